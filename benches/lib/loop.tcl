@@ -1,0 +1,320 @@
+# ---------------------------------------------------------------------------
+# loop.tcl    top-deck runs and figures for the loop bench
+# ---------------------------------------------------------------------------
+
+namespace eval loop {
+    variable codes [dict create]
+    variable aligned [dict create]
+    variable period 4e-9
+    variable tref_probe 1e-9
+    variable tstart 5e-9
+}
+
+proc loop::bits {value width prefix} {
+    set result {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend result $prefix$bit [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+proc loop::set_divider {n} {
+    variable codes
+    if {$n < 10 || $n > 20} { bench::fail "N = $n is outside 10 to 20" }
+    dict set codes n $n
+    set codes [dict merge $codes [bits [expr {$n / 2}] 4 p] [list s [expr {$n % 2}]]]
+}
+
+proc loop::set_codes {band trim} {
+    variable codes
+    dict set codes band $band
+    dict set codes trim $trim
+}
+
+# Parameter lines for the top deck
+proc loop::parameters {settings} {
+    variable codes
+    set values [dict merge {
+        band 16 trim 8 cpen 0 pre 0 ssarm 0 tsel 0 tdel 0 t0arm 0
+        tref 1e-9 tpwren 0.1e-9 trstn 0.3e-9 tpfden 1
+    } $codes $settings]
+    set values [dict merge $values [bits [dict get $values band] 5 band] [bits [dict get $values trim] 4 trim]]
+    set lines {}
+    foreach name [lsort [dict keys $values]] {
+        if {$name in {band trim n}} continue
+        lappend lines ".param $name=[dict get $values $name]"
+    }
+    return [join $lines "\n"]
+}
+
+# The top deck, with blocks swapped for their behavioural models
+proc loop::top {variant behaviour} {
+    set handle [open [bench::path spice/kc_top.sp] r]
+    set text [read $handle]
+    close $handle
+    set swaps {}
+    if {$variant in {settling model}} {
+        set f0 [dict get $behaviour f0]
+        set kvco [dict get $behaviour kvco]
+        set vref [dict get $behaviour vref]
+        set k2 [dict get $behaviour k2]
+        set tdelay [dict get $behaviour tdelay]
+        variable codes
+        lappend swaps kc_vco "kc_vco_beh f0=$f0 kvco=$kvco vref=$vref k2=$k2"
+        lappend swaps kc_div "kc_div_beh n=[dict get $codes n] tdelay=$tdelay"
+    }
+    if {$variant eq "model"} {
+        lappend swaps kc_pfd "kc_pfd_beh"
+        lappend swaps kc_cp "kc_cp_beh ip=[dict get $behaviour ip]"
+    }
+    foreach {cell replacement} $swaps {
+        if {![regsub -line "\\s$cell\\s*$" $text " $replacement" text]} {
+            bench::fail "the top deck has no instance of $cell"
+        }
+    }
+    if {$swaps ne ""} {
+        set text ".include \"[bench::path model/kc_behav.sp]\"\n$text"
+    }
+    return $text
+}
+
+# One transient of the top deck; returns the table and the run's cost
+proc loop::transient {name variant settings ic tstop behaviour} {
+    set tmax [expr {$variant eq "transistor" ? "1p" : "2p"}]
+    set table [file join $bench::dir $name.txt]
+    set body [join [list \
+        [top $variant $behaviour] \
+        [parameters $settings] \
+        ".ic v(VCTRL)=$ic v(VC1)=$ic" \
+        ".options method=trap" \
+        ".tran 1p $tstop 0 $tmax" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "run" \
+        "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
+        "rusage everything" \
+        ".endc"] "\n"]
+    set text [bench::run [bench::deck $name "loop bench: $name, $variant" $body]]
+    set cpu [bench::value $text "Transient analysis time"]
+    set steps [bench::value $text "Accepted timepoints"]
+    set data [measure::read_table $table]
+    set names [dict keys $data]
+    if {[llength $names] != 7} { bench::fail "$table has columns $names" }
+    lassign $names time ref fb ckp vctrl vc1 idd
+    set half [expr {[bench::vdd] / 2.0}]
+    set times [dict get $data $time]
+    return [dict create cpu $cpu steps $steps times $times \
+        ref [measure::crossings $times [dict get $data $ref] $half rise] \
+        fb [measure::crossings $times [dict get $data $fb] $half rise] \
+        ck [measure::crossings $times [dict get $data $ckp] $half rise] \
+        vctrl [dict get $data $vctrl] vc1 [dict get $data $vc1] idd [dict get $data $idd]]
+}
+
+# Loop open, detector held reset, filter preset
+proc loop::open_run {name variant vlock tstop {behaviour {}}} {
+    variable tref_probe
+    variable aligned
+    set run [transient $name $variant [list tref $tref_probe cpen 0] $vlock $tstop $behaviour]
+    dict set aligned $variant $run
+    return $run
+}
+
+proc loop::oscillator_frequency {band v} {
+    variable codes
+    set saved $codes
+    dict set codes band $band
+    set run [transient osc_b${band}_[format %.0f [expr {$v * 1000}]]mv transistor [list cpen 0] $v 3e-9 {}]
+    set codes $saved
+    set edges {}
+    foreach edge [dict get $run ck] {
+        if {$edge > 1.2e-9} { lappend edges $edge }
+    }
+    if {[llength $edges] < 4} { bench::fail "band $band at $v V: the oscillator gave [llength $edges] edges in 3 ns" }
+    return [measure::frequency $edges]
+}
+
+# f = f0 + kvco (v - vref) + k2 (v - vref)^2 through three points
+proc loop::fit_quadratic {points vref} {
+    if {[llength $points] != 3} { bench::fail "the fit takes three points" }
+    lassign $points a b c
+    lassign $a x1 y1
+    lassign $b x2 y2
+    lassign $c x3 y3
+    set d1 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set d2 [expr {($y3 - $y2) / ($x3 - $x2)}]
+    set k2 [expr {($d2 - $d1) / ($x3 - $x1)}]
+    set k1 [expr {$d1 - $k2 * ($x1 + $x2)}]
+    set k0 [expr {$y1 - $k1 * $x1 - $k2 * $x1 * $x1}]
+    set f0 [expr {$k0 + $k1 * $vref + $k2 * $vref * $vref}]
+    set kvco [expr {$k1 + 2 * $k2 * $vref}]
+    if {$kvco <= 0} { bench::fail "the oscillator gain is not positive: $points" }
+    return [list $f0 $kvco $k2]
+}
+
+proc loop::solve_frequency {f0 kvco k2 vref target} {
+    set df [expr {$target - $f0}]
+    if {abs($k2) < 1e-3 * abs($kvco)} { return [expr {$vref + $df / $kvco}] }
+    set disc [expr {$kvco * $kvco + 4 * $k2 * $df}]
+    if {$disc < 0} { bench::fail "no control voltage reaches $target Hz" }
+    return [expr {$vref + (-$kvco + sqrt($disc)) / (2 * $k2)}]
+}
+
+# Loop pump current for every trim code, UP on, OUT held at v
+proc loop::pump_currents {v} {
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        set lines [list \
+            "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
+            "Vup_s up_s 0 0" "Xup VSS VDD up_s UP INVx1_ASAP7_75t_L" \
+            "Vupb_s upb_s 0 {vdd}" "Xupb VSS VDD upb_s UPB INVx1_ASAP7_75t_L" \
+            "Vdn_s dn_s 0 {vdd}" "Xdn VSS VDD dn_s DN INVx1_ASAP7_75t_L" \
+            "Vdnb_s dnb_s 0 0" "Xdnb VSS VDD dnb_s DNB INVx1_ASAP7_75t_L" \
+            "Vtp_s tp_s 0 {vdd}" "Xtp VSS VDD tp_s TP INVx1_ASAP7_75t_L" \
+            "Vcpen_s cpen_s 0 0" "Xcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" \
+            "Vpre_s pre_s 0 {vdd}" "Xpre VSS VDD pre_s PRE INVx1_ASAP7_75t_L" \
+            "Vpwren_s pwren_s 0 0" "Xpwren VSS VDD pwren_s PWREN INVx1_ASAP7_75t_L"]
+        foreach {name bit} [bits $code 4 trim] {
+            set level [expr {$bit ? 0 : "{vdd}"}]
+            lappend lines "V${name}_s ${name}_s 0 $level" "X$name VSS VDD ${name}_s [string toupper $name] INVx1_ASAP7_75t_L"
+        }
+        lappend lines \
+            "Xcp UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE OUT TPOUT VDD VSS kc_cp" \
+            "Xbias PWREN IBIAS_CP IBIAS_VCO VPRE VDD VSS kc_bias" \
+            "Xload VDD IBIAS_VCO pfet_load" \
+            ".subckt pfet_load VDD IB" "N1 IB IB VDD VDD pmos_lvt l=20n nfin=2" ".ends" \
+            "Vout OUT 0 $v" "Vtpout TPOUT 0 $v" \
+            ".op" ".control" "run" "print -i(Vout)" ".endc"
+        set text [bench::run [bench::deck pump$code "loop bench: pump current, code $code" [join $lines "\n"]]]
+        if {![regexp -nocase {(?m)^\s*-i\(vout\)\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
+            bench::fail "pump code $code: no current in the log"
+        }
+        if {$current <= 0} { bench::fail "pump code $code sources no current ($current A)" }
+        lappend currents $current
+    }
+    return $currents
+}
+
+# CK rising edge to FB rising edge
+proc loop::divider_delay {run} {
+    variable tstart
+    set delays {}
+    set ck [dict get $run ck]
+    foreach edge [dict get $run fb] {
+        if {$edge < $tstart} continue
+        set before ""
+        foreach clock $ck {
+            if {$clock < $edge} { set before $clock } else { break }
+        }
+        if {$before ne ""} { lappend delays [expr {$edge - $before}] }
+    }
+    if {[llength $delays] == 0} { bench::fail "no FB edge after [expr {$tstart * 1e9}] ns" }
+    set sum 0.0
+    foreach delay $delays { set sum [expr {$sum + $delay}] }
+    return [expr {$sum / [llength $delays]}]
+}
+
+# Closed loop from a known phase: the first reference edge is placed lag
+# ahead of an FB edge seen in the open run of the same deck, and the
+# detector is enabled just before it.
+proc loop::closed_run {name variant vlock lag duration behaviour} {
+    variable aligned
+    variable tref_probe
+    variable tstart
+    if {![dict exists $aligned $variant]} {
+        open_run align_$variant $variant $vlock 10e-9 $behaviour
+    }
+    set probe [dict get $aligned $variant]
+    set path [expr {[lindex [dict get $probe ref] 0] - $tref_probe}]
+    set target ""
+    foreach edge [dict get $probe fb] {
+        if {$edge > $tstart} { set target $edge; break }
+    }
+    if {$target eq ""} { bench::fail "the open $variant run shows no FB edge after [expr {$tstart * 1e9}] ns" }
+    set tref [expr {$target - $lag - $path}]
+    set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
+    set run [transient $name $variant $settings $vlock [expr {$tref + $duration}] $behaviour]
+    set errors [measure::phase_errors [dict get $run ref] [dict get $run fb] [expr {$tref}]]
+    dict set run errors $errors
+    dict set run tref $tref
+    return $run
+}
+
+proc loop::sample {times values at} {
+    set index [lsearch -sorted -real -bisect $times $at]
+    if {$index < 0 || $index >= [llength $times] - 1} { bench::fail "no sample at $at s" }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$t1 == $t0 ? $v0 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+proc loop::cycle_edges {run first count} {
+    set edges [lrange [dict get $run ref] $first [expr {$first + $count}]]
+    if {[llength $edges] < $count + 1} { bench::fail "the run holds [llength $edges] of [expr {$count + 1}] reference edges" }
+    return $edges
+}
+
+proc loop::count_error {run n first count} {
+    set edges [cycle_edges $run $first $count]
+    set ck [dict get $run ck]
+    set worst 0
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set cycles 0
+        foreach clock $ck {
+            if {$clock >= $start && $clock < $stop} { incr cycles }
+        }
+        set worst [expr {max($worst, abs($cycles - $n))}]
+    }
+    return $worst
+}
+
+# Charge the pumps put on C1 and C2 in each cycle, against the phase error
+proc loop::wrong_corrections {run first count} {
+    set c1 [expr {3e-12 * [bench::param cscale]}]
+    set c2 [expr {0.1e-12 * [bench::param cscale]}]
+    set edges [cycle_edges $run $first $count]
+    set errors [lrange [dict get $run errors] $first [expr {$first + $count - 1}]]
+    set times [dict get $run times]
+    set wrong 0
+    set index 0
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] error $errors {
+        set before [expr {$start - 0.5e-9}]
+        set after [expr {$stop - 0.5e-9}]
+        set charge [expr {$c1 * ([sample $times [dict get $run vc1] $after] - [sample $times [dict get $run vc1] $before]) \
+                        + $c2 * ([sample $times [dict get $run vctrl] $after] - [sample $times [dict get $run vctrl] $before])}]
+        bench::note [format "cycle %2d: FB lag %7.2f ps, charge %+8.3f fC" [incr index] [expr {$error * 1e12}] [expr {$charge * 1e15}]]
+        if {$error * $charge < 0} { incr wrong }
+    }
+    return $wrong
+}
+
+proc loop::power {run vdd first count} {
+    set edges [cycle_edges $run $first $count]
+    return [measure::mean_power [dict get $run times] [dict get $run idd] $vdd [lindex $edges 0] [lindex $edges end]]
+}
+
+proc loop::step_error {reference other step} {
+    set a [dict get $reference errors]
+    set b [dict get $other errors]
+    set count [expr {min([llength $a], [llength $b])}]
+    if {$count < 10} { bench::fail "too few cycles to compare step responses" }
+    set worst 0.0
+    foreach x [lrange $a 0 $count-1] y [lrange $b 0 $count-1] {
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    return [expr {100.0 * $worst / $step}]
+}
+
+proc loop::write_trace {path first second} {
+    set handle [open $path w]
+    puts $handle "cycle transistor_ps model_ps"
+    set a [dict get $first errors]
+    set b [dict get $second errors]
+    set count [expr {min([llength $a], [llength $b])}]
+    for {set k 0} {$k < $count} {incr k} {
+        puts $handle [format "%d %.3f %.3f" $k [expr {[lindex $a $k] * 1e12}] [expr {[lindex $b $k] * 1e12}]]
+    }
+    close $handle
+}
