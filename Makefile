@@ -38,6 +38,7 @@ build/model/%.osdi: model/%.va
 # Main job: the loop locking at the typical corner
 lock: all
 	signoff sim $(CONFIG) loop --corner tt -j $(JOBS)
+	gnuplot -e "trace='$$(ls build/signoff/katabatic/spec/loop/tt*/lock.txt | head -1)'; output='doc/plots/lock.png'" benches/plot_lock.gp
 
 # Tests
 test: all

@@ -87,6 +87,7 @@ proc add_wire_loads {text} {
 
 if {[llength $argv] != 2} { fail "usage: tclsh cells/netlist.tcl CELL.sch OUT.spice" }
 lassign $argv schematic output
+set schematic [file normalize $schematic]
 if {![file readable $schematic]} { fail "no schematic $schematic" }
 set here [file dirname [file normalize [info script]]]
 set name [file rootname [file tail $output]]
@@ -104,7 +105,7 @@ if {![file exists $output]} { fail "xschem wrote no netlist for $schematic" }
 
 set text [read_file $output]
 if {![regexp -nocase "\n\\.subckt $name " $text]} { fail "$schematic gives no .subckt $name" }
-if {[regexp -nocase {\*\*\s*(error|unconnected|floating)} $text found]} {
+if {[regexp -nocase {\*\*\s*(error|unconnected|floating)|IS MISSING} $text found]} {
     fail "$schematic: xschem reports '$found'"
 }
 set handle [open $output w]

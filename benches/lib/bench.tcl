@@ -57,21 +57,39 @@ proc bench::deck {name title body {temp ""}} {
     return $path
 }
 
-# Run a deck; any sign of a bad run stops the bench
+# Run a deck; any sign of a bad run stops the bench. ngspice runs in the
+# deck's own folder, so that relative wrdata files land beside the deck.
 proc bench::run {deck {timeout 1800}} {
-    variable dir
+    set deck [file normalize $deck]
+    if {![file isfile $deck] || ![file readable $deck]} { fail "no deck $deck" }
     set log [file rootname $deck].log
-    set status [catch {exec timeout $timeout ngspice -b $deck >& $log} message]
+    file delete $log
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec timeout $timeout ngspice -b $deck >& $log} message options]
+    cd $here
+
     set text ""
     if {[file readable $log]} {
         set handle [open $log r]
         set text [read $handle]
         close $handle
     }
-    if {$status} { fail "ngspice failed on [file tail $deck] ($message); see $log" }
+    if {$status} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] eq "CHILDSTATUS" && [lindex $error 2] == 124} {
+            fail "ngspice ran out of its $timeout s on [file tail $deck]; see $log"
+        }
+        fail "ngspice failed on [file tail $deck] ($message); see $log"
+    }
+    if {[string trim $text] eq ""} { fail "ngspice wrote no log for [file tail $deck]" }
+
+    # An aborted run, a failed measure or an ignored line can still exit 0
     foreach pattern {
-        {(?i)simulation\(s\) aborted} {Timestep too small} {(?m)^\s*(Error|ERROR|Fatal)\b}
-        {(?i)measure\s+\S+.*failed} {(?m)^\s*\S+\s*=\s*failed} {(?i)no such vector} {(?i)doAnalyses: .*}
+        {(?in)doAnalyses: .*$} {(?n)^.*Timestep too small.*$} {(?in)simulation\(s\) aborted}
+        {(?n)^[ \t]*(Error|ERROR|Fatal)\M.*$} {(?in)measure[ \t]+\S+.*failed} {(?n)^[ \t]*\.?meas\S*[ \t].*failed}
+        {(?n)^[ \t]*\S+[ \t]*=[ \t]*failed} {(?in)no such vector} {(?in)simulation interrupted} {(?in)no simulations run}
+        {(?n)^.*is not a valid \S+ instance line.*$} {(?in)^.*unsupported \S+.*$}
     } {
         if {[regexp -- $pattern $text found]} { fail "[file tail $deck]: '[string trim $found]'; see $log" }
     }
@@ -80,9 +98,10 @@ proc bench::run {deck {timeout 1800}} {
 
 # The value of 'name = number' in a log, which must be there once at least
 proc bench::value {text name} {
-    set pattern "(?m)^\\s*[string tolower $name]\\s*=\\s*(\[-+0-9.eE\]+)"
-    if {![regexp -nocase -- $pattern $text -> value]} { fail "the log has no value for $name" }
-    if {![string is double -strict $value]} { fail "$name is not a number: $value" }
+    set key [regsub -all {[][\\.^$*+?(){}|]} $name {\\&}]
+    set pattern "(?mi)^\[ \t\]*$key\[ \t\]*=\[ \t\]*(\[^ \t\n\]+)"
+    if {![regexp -- $pattern $text -> value]} { fail "the log has no value for $name" }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { fail "$name is not a number: $value" }
     return $value
 }
 

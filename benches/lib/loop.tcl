@@ -309,12 +309,17 @@ proc loop::step_error {reference other step} {
 
 proc loop::write_trace {path first second} {
     set handle [open $path w]
-    puts $handle "cycle transistor_ps model_ps"
+    puts $handle "time_ns transistor_ps model_ps vctrl_v"
     set a [dict get $first errors]
     set b [dict get $second errors]
+    set edges [dict get $first ref]
+    set tref [dict get $first tref]
     set count [expr {min([llength $a], [llength $b])}]
     for {set k 0} {$k < $count} {incr k} {
-        puts $handle [format "%d %.3f %.3f" $k [expr {[lindex $a $k] * 1e12}] [expr {[lindex $b $k] * 1e12}]]
+        set edge [lindex $edges $k]
+        set vctrl [sample [dict get $first times] [dict get $first vctrl] [expr {$edge - 0.5e-9}]]
+        puts $handle [format "%.3f %.3f %.3f %.5f" [expr {($edge - $tref) * 1e9}] \
+            [expr {[lindex $a $k] * 1e12}] [expr {[lindex $b $k] * 1e12}] $vctrl]
     }
     close $handle
 }

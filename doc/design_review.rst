@@ -1,0 +1,241 @@
+==============================
+Katabatic-clock design review
+==============================
+
+1 Scope
+=======
+
+The plan was reviewed before any design work by reviewers who had no part
+in it and who were given only the requirements and the plan. They worked
+concrete cases through it and reported only faults that they could show
+with a failing case. Each fault below is kept with its severity, the fix
+taken into the plan and the test or run that covers it. The status column
+says whether that test exists and runs in CI now.
+
+2 First review of the plan
+==========================
+
+The first review covered ordinary operation, limits and mode changes, and
+the budgets. Its findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The test pump fed the top of C2, whose R·C2 of 2.8 ns is far longer
+       than a T0 pulse. A 4·T0 pulse at N = 10 moved VCTRL by 2.4 V, so the
+       pump saturated and calibration raised Ip by 1.33x.
+     - high
+     - The test pump has its own output TPOUT into VC1. The step budget is
+       4·T0 and VPRE is 0.25 V.
+     - testpump bench: pulses of 1 to 4 T0 at N = 10, 16 and 20, charge per
+       T0 within 2%, VC1 and VCTRL at or below 0.50 V
+     - STATUS_R1
+   * - R2
+     - UPSS was the flip-flop's UP, so its width held the reset time and a
+       one-period reading came out 20 to 30% high at N = 20.
+     - high
+     - UPSS = UP·DNB of the armed shot, and a zero reading N_SS0 is
+       subtracted from every sample.
+     - shot bench: UPSS widths for offsets of 0 to 3 T0 at N = 10 and 20
+       within 3 ps; model bist_error at N = 20
+     - STATUS_R2
+   * - R3
+     - PHOK sampled UP or DN only after REF, so it read high for any FB lead
+       and lock was declared with FB 45 ps early.
+     - high
+     - UP is sampled t_w after REF and DN t_w after FB, with t_w a replica
+       of the reset path plus 100 ps.
+     - shot bench: PHOK for a 150 ps lead and lag and a 25 ps lag; model
+       relock after self-test readings
+     - STATUS_R3
+   * - R4
+     - Loss of lock required exactly 64 FB counts in 64 REF cycles, and
+       every calibration window moves the oscillator by 1.7 to 7%, so
+       calibration restarted forever.
+     - high
+     - Loss of lock is judged only with the loop closed and lock held for
+       256 cycles, accepts 64 ± 1, and window gates launch on the REF
+       falling edge.
+     - logic bench: calibration and a self-test sample at N = 10 complete
+       without a restart
+     - STATUS_LOGIC
+   * - R5
+     - The trim of coarse 1.35 and fine 1.08 spanned only 3.10:1, and an
+       out-of-range result kept the default code.
+     - high
+     - Coarse 1.46 and fine 1.10 give 16 steps of 10% over 4.2:1. A result
+       out of range clamps and sets the flag.
+     - model: calibration with the pump gain forced to each end; logic
+       bench: a target one step beyond each end
+     - STATUS_LOGIC
+   * - R6
+     - The band search kept band 0 with no flag when no band could reach the
+       target, and restarted every 1.6 us forever.
+     - medium
+     - Unreachable targets are flagged. Acquisition times out after 1024
+       cycles, retries once and then holds with the flag.
+     - logic bench: targets above the top band and below the bottom band
+     - STATUS_LOGIC
+   * - R7
+     - One enable stopped the ring when the loop was opened for
+       calibration, so N0 = N_CAL = 0. PHOK was missing from the logic's
+       inputs.
+     - high
+     - PWREN and PFDEN are separate and PHOK is a logic input.
+     - drive check of the top deck in the test command; model calibration
+       with N0 = 4096 ± 2
+     - STATUS_R7
+   * - R8
+     - The CPU budget assumed 5 ps steps. The ring takes 1 ps steps, so
+       400 ns of the whole loop takes 40 to 55 minutes a corner.
+     - high
+     - The loop bench times a 10 ns slice and uses the two-run form when
+       the full run would exceed 30 minutes.
+     - loop bench log: the slice's CPU time and step count and the form
+       chosen
+     - STATUS_R8
+   * - R9
+     - With C1/C2 = 20 the phase margin at ff fell to 54.9° once half a trim
+       step, the sampled detector, loop delay and VCTRL parasitics were
+       stacked.
+     - medium
+     - C1/C2 = 30 with the VCTRL parasitics counted in C2 = 100 fF.
+     - model: phase margin at ff, N = 20, code one step low
+     - STATUS_MODEL
+   * - R10
+     - The idle 16x test pump leaks 100 nA at 125 C, giving 24 ps of static
+       phase error and 0.5 V of drift over a window.
+     - high
+     - Net leakage into VCTRL and VC1 with both pumps off is held within
+       5 nA at 125 C.
+     - testpump bench: idle leakage at ss and 125 C
+     - STATUS_R10
+
+3 Second review of the plan
+===========================
+
+A second review, again by reading only, found the cases below. Each held
+for the plan as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The zero reading N_SS0 is taken once. If leakage rises after
+       calibration (25 C to 125 C), the open filter drifts 13 mV on average
+       over a window, about 38 counts or 150 ps of error in every later
+       sample.
+     - high
+     - Every single-shot sample, N_SS0 included, is paired with an adjacent
+       no-pulse window whose count is subtracted before Δt is formed.
+     - model: a case in which leakage changes after calibration
+     - STATUS_S1
+   * - S2
+     - In common mode the four-stage ring is an even ring of inverters with
+       a stable latched state, so it can stay still after power-up and FB
+       never toggles.
+     - high
+     - PWREN low forces the ring into one complementary state, from which
+       it starts when PWREN rises.
+     - vco bench: start-up from equal node voltages without a kick
+     - STATUS_S2
+   * - S3
+     - kc_div had no arm for T0P, so a divider that gives one T0P per FB
+       cycle fires the test pump every cycle and runs VCTRL to the supply in
+       about 20 cycles of the calibration window.
+     - high
+     - kc_div has an input T0ARM, and T0P passes exactly one pulse after
+       T0ARM rises and none otherwise.
+     - div bench: one pulse armed, none unarmed
+     - STATUS_S3
+   * - S4
+     - Loss of lock was judged only after lock had held for 256 cycles, so a
+       lock lost at cycle 100 was never detected and no search followed.
+     - high
+     - Loss of lock is judged from the moment lock is declared whenever the
+       loop is closed, and the acquisition time-out runs until the 256-cycle
+       hold completes.
+     - logic bench: a case that loses lock at cycle 100
+     - STATUS_LOGIC
+
+4 Review of the changes
+=======================
+
+Two changes followed the second review: an arm input T0ARM on kc_div, and a
+forced complementary state of the ring while PWREN is low. They were
+reviewed in the same way, by a reviewer given only the requirements and
+the changed plan, working by hand calculation with no simulation. The
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - A start-up run from equal node voltages on a perfectly symmetric ring
+       keeps both sides of every pair equal in a noiseless transient, so a
+       good ring would fail it, and the run says nothing of the forced state
+       or the bias ramp.
+     - medium
+     - The run starts from equal node voltages with PWREN low, so the
+       forcing devices must first pull the pairs apart. kc_bias is
+       included and PWREN rises through a kit inverter.
+     - vco bench: start-up figure at every corner and both temperatures
+     - STATUS_C1
+   * - C2
+     - Which edge samples T0ARM was not stated. In lock T0ARM arrives about
+       2 ns after an FB rising edge, which is where FB falls at 50% duty, so
+       an arm flop on that edge or a T0P gated by T0ARM directly can give a
+       runt or a second pulse.
+     - medium
+     - T0ARM is sampled on the FB rising edge only, and T0P is formed in
+       CK-clocked flip-flops from that armed state, never gated by T0ARM
+       itself.
+     - div bench: one pulse one CK period wide for T0ARM arriving at
+       several phases
+     - STATUS_C2
+   * - C3
+     - A fired state held on a dynamic node must last the whole 16.4 us
+       window. One extra pulse doubles N_CAL − N0 and halves Ip after
+       calibration.
+     - medium
+     - The armed and fired states are held in static flip-flops, cleared
+       only by T0ARM low or RSTN, so a short run stands for the window.
+     - div bench: T0ARM held high for several FB cycles after the pulse
+     - STATUS_C3
+   * - C4
+     - The port table of kc_logic and the N0 sequence still described a
+       suppressed pulse, and the model's divider had no T0ARM input.
+     - low
+     - T0ARM is a port of kc_div, of the behavioural divider and of the
+       top deck, driven through a kit inverter like the other controls.
+       N0 is counted with T0ARM low.
+     - drive check of the top deck; the logic's reset test when the logic
+       exists
+     - STATUS_C4
+
+The reviewer also checked and found sound the 22 mV step of one test
+pulse at 4 GHz, the timing of T0ARM against the fall of CPEN and PFDEN,
+the cleanliness of the N0 window, the relock after N_CAL and the release
+of the forced ring state.

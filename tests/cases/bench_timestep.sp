@@ -1,0 +1,10 @@
+* bench_timestep.sp    relaxation loop with no delay, aborts yet exits 0
+B1 y 0 V = V(x) > 0.5 ? 0 : 1
+R1 y x 1k
+C1 x 0 10f
+.tran 1p 1n uic
+.control
+run
+quit
+.endc
+.end
