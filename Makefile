@@ -13,9 +13,26 @@ KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
 VA        := $(wildcard model/*.va)
 OSDI      := $(VA:model/%.va=build/model/%.osdi)
 
-.PHONY: all netlists kit model lock test signoff clean
+.PHONY: all deps netlists kit model lock test signoff clean
 
-all: netlists kit model
+all: deps netlists kit model
+
+# Debian packages; ngspice, xschem, OpenVAF, signoff and the kit come with
+# the machine image and are only checked
+PACKAGES := make tcl tcllib gnuplot-nox
+TOOLS    := ngspice xschem openvaf signoff tclsh gnuplot
+
+deps: build/.deps
+
+build/.deps:
+	@missing=$$(for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || echo $$p; done); \
+	if [ -n "$$missing" ]; then \
+	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@[ -d "$$PDK_ROOT/asap7" ] || { echo "PDK_ROOT has no asap7" >&2; exit 1; }
+	@mkdir -p build && touch $@
 
 # Netlists
 netlists: $(NETLISTS)

@@ -80,7 +80,7 @@ proc loop::top {variant behaviour} {
 
 # One transient of the top deck; returns the table and the run's cost
 proc loop::transient {name variant settings ic tstop behaviour} {
-    set tmax [expr {$variant eq "transistor" ? "1p" : "2p"}]
+    set tmax [expr {$variant eq "transistor" ? "1p" : "5p"}]
     set table [file join $bench::dir $name.txt]
     set body [join [list \
         [top $variant $behaviour] \
