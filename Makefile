@@ -40,6 +40,8 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch cells/netlist.tcl cells/xschemrc
 	tclsh cells/netlist.tcl $< $@
 
+build/netlist/kc_div.spice: $(wildcard cells/sub/div_*)
+
 kit: build/kit/kitcells.spice
 
 build/kit/kitcells.spice: spice/kitcells.tcl

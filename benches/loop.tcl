@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
 source [file join $here lib measure.tcl]
+source [file join $here lib model.tcl]
 source [file join $here lib loop.tcl]
 
 bench::setup
@@ -20,7 +21,8 @@ set N          16
 set fref       250e6
 set period     [expr {1.0 / $fref}]
 set ftarget    [expr {$N * $fref}]
-set settle_ns  400
+set settle_ns  240
+set judge_ns   400
 set slice_ns   10
 set budget_s   1800
 set lock_lag   30e-12
@@ -80,29 +82,49 @@ loop::set_codes $band $trim
 set slice [loop::open_run slice transistor $vlock [expr {$slice_ns * 1e-9}]]
 set cpu   [dict get $slice cpu]
 set steps [dict get $slice steps]
-set estimate [expr {$cpu * $settle_ns / double($slice_ns)}]
+set estimate [expr {$cpu * $judge_ns / double($slice_ns)}]
 set form [expr {$estimate > $budget_s ? "two-run" : "full"}]
-bench::note "slice: $slice_ns ns of the transistor deck took [format %.1f $cpu] s CPU in $steps steps; $settle_ns ns would take [format %.0f $estimate] s, so the $form form is used"
+bench::note "slice: $slice_ns ns of the transistor deck took [format %.1f $cpu] s CPU in $steps steps; $judge_ns ns would take [format %.0f $estimate] s, so the $form form is used"
+
+# The fit runs are short and see the bias still settling, so the oscillator
+# is fitted again to the end of the slice, with the divider as its load.
+set late {}
+foreach edge [dict get $slice ck] {
+    if {$edge > 0.6 * $slice_ns * 1e-9} { lappend late $edge }
+}
+set f_slice [measure::frequency $late]
+bench::note [format "in place: %.4f GHz at VCTRL = %.4f V, %+.2f%% from the fit" \
+    [expr {$f_slice / 1e9}] $vlock [expr {100.0 * ($f_slice / $ftarget - 1)}]]
+set f0 [expr {$f0 + $f_slice - $ftarget}]
+set vstart [loop::solve_frequency $f0 $kvco $k2 0.35 $ftarget]
 set tdelay [loop::divider_delay $slice]
-bench::note "divider: CK to FB [format %.1f [expr {$tdelay * 1e12}]] ps on transistors"
+set path   [expr {[lindex [dict get $slice ref] 0] - $loop::tref_probe}]
+bench::note [format "preset VCTRL %.4f V; divider CK to FB %.1f ps; reference path %.1f ps" \
+    $vstart [expr {$tdelay * 1e12}] [expr {$path * 1e12}]]
+set behaviour [dict create f0 $f0 kvco $kvco vref 0.35 k2 $k2 tdelay $tdelay ip $ip cin 20e-15]
 
 # ---------------------------------------------------------------------------
 # Settling run
 # ---------------------------------------------------------------------------
 
-set behaviour [dict create f0 $f0 kvco $kvco vref 0.35 k2 $k2 tdelay $tdelay ip $ip]
 if {$form eq "full"} {
-    set settling_variant transistor
     set settling_name "full transistor settling run"
+    set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
+    set settling [loop::closed_run settling transistor $vstart \
+        [loop::reference_time $fb_edge $step_lag $path] [expr {$settle_ns * 1e-9}] $behaviour]
 } else {
-    set settling_variant settling
+    # FB of the behavioural oscillator rises at k N / f + tdelay
     set settling_name "settling run, oscillator and divider behavioural"
+    set k [expr {int(ceil(6e-9 * $ftarget / $N))}]
+    set fb_edge [expr {$k * $N / $ftarget + $tdelay}]
+    set settling [loop::closed_run settling settling $vstart \
+        [loop::reference_time $fb_edge $step_lag $path] [expr {$settle_ns * 1e-9}] $behaviour]
 }
-set settling [loop::closed_run settling $settling_variant $vlock $step_lag \
-                  [expr {$settle_ns * 1e-9}] $behaviour]
 set errors [dict get $settling errors]
 if {[llength $errors] < 40} { bench::fail "the settling run gave only [llength $errors] reference cycles" }
 set lock_error [measure::largest_magnitude [lrange $errors end-19 end]]
+bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps" \
+    [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}]]
 bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU)"
 
 # ---------------------------------------------------------------------------
@@ -117,8 +139,9 @@ if {$form eq "full"} {
     set wrong       [loop::wrong_corrections $cycles 0 10]
     set power       [loop::power $cycles $vdd [expr {$total - 11}] 10]
 } else {
-    set cycles [loop::closed_run cycles transistor $vlock $lock_lag \
-                    [expr {11.5 * $period}] $behaviour]
+    set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
+    set cycles [loop::closed_run cycles transistor $vstart \
+        [loop::reference_time $fb_edge $lock_lag $path] [expr {10.5 * $period}] $behaviour]
     set cycles_name "ten cycles on transistors started in lock"
     set count_error [loop::count_error $cycles $N 0 10]
     set wrong       [loop::wrong_corrections $cycles 0 10]
@@ -130,7 +153,7 @@ bench::note "count_error, wrong_corrections and power_mw from the $cycles_name (
 # Model against transistors on the same phase step
 # ---------------------------------------------------------------------------
 
-set model [loop::closed_run model model $vlock $step_lag [expr {$settle_ns * 1e-9}] $behaviour]
+set model [loop::model_run model $behaviour $vstart $step_lag [expr {$settle_ns * 1e-9}]]
 set step_error [loop::step_error $settling $model $step_lag]
 bench::note "step_error_pct: behavioural loop against the $settling_name, same start ([format %.0f [dict get $model cpu]] s CPU)"
 loop::write_trace [file join $bench::dir lock.txt] $settling $model
@@ -139,13 +162,13 @@ loop::write_trace [file join $bench::dir lock.txt] $settling $model
 # Figures
 # ---------------------------------------------------------------------------
 
-bench::figure lock_error_ps    [expr {$lock_error * 1e12}]
-bench::figure count_error      $count_error %d
+bench::figure lock_error_ps     [expr {$lock_error * 1e12}]
+bench::figure count_error       $count_error %d
 bench::figure wrong_corrections $wrong %d
-bench::figure power_mw         [expr {$power * 1e3}]
-bench::figure step_error_pct   $step_error
-bench::figure kvco_ghz_per_v   [expr {$kvco / 1e9}]
-bench::figure band             $band %d
-bench::figure trim             $trim %d
-bench::figure slice_cpu_s      $cpu
-bench::figure slice_steps      $steps %d
+bench::figure power_mw          [expr {$power * 1e3}]
+bench::figure step_error_pct    $step_error
+bench::figure kvco_ghz_per_v    [expr {$kvco / 1e9}]
+bench::figure band              $band %d
+bench::figure trim              $trim %d
+bench::figure slice_cpu_s       $cpu
+bench::figure slice_steps       $steps %d

@@ -53,41 +53,52 @@ proc loop::top {variant behaviour} {
     set text [read $handle]
     close $handle
     set swaps {}
-    if {$variant in {settling model}} {
-        set f0 [dict get $behaviour f0]
-        set kvco [dict get $behaviour kvco]
-        set vref [dict get $behaviour vref]
-        set k2 [dict get $behaviour k2]
-        set tdelay [dict get $behaviour tdelay]
-        variable codes
-        lappend swaps kc_vco "kc_vco_beh f0=$f0 kvco=$kvco vref=$vref k2=$k2"
-        lappend swaps kc_div "kc_div_beh n=[dict get $codes n] tdelay=$tdelay"
+    if {$variant eq "oscillator"} {
+        # The divider's clock input is stood in for by a kit inverter, which
+        # halves the run; the slice then shows the frequency in place.
+        append text "\nXckload VSS VDD CKP ckload INVx2_ASAP7_75t_L\nCckload ckload VSS 1f\n"
+        foreach cell {kc_pfd kc_tsel kc_cp kc_div} {
+            if {![regsub -line "^X\\S+\\s.*\\s$cell\\s*$" $text "" text]} {
+                bench::fail "the top deck has no instance of $cell"
+            }
+        }
     }
-    if {$variant eq "model"} {
-        lappend swaps kc_pfd "kc_pfd_beh"
-        lappend swaps kc_cp "kc_cp_beh ip=[dict get $behaviour ip]"
+    if {$variant eq "settling"} {
+        # The output buffer hangs on the oscillator outside the loop, so it
+        # leaves with the oscillator.
+        foreach cell {kc_vco kc_div kc_obuf} {
+            if {![regsub -line "^X\\S+\\s.*\\s$cell\\s*$" $text "" text]} {
+                bench::fail "the top deck has no instance of $cell"
+            }
+        }
+        regsub -line {^Cload\s.*$} $text "" text
+        variable codes
+        set values {}
+        foreach name {f0 kvco vref k2 tdelay} {
+            lappend values "$name=[dict get $behaviour $name]"
+        }
+        append text "\n.model vcodiv kc_vcodiv\n"
+        append text "Nvcodiv VCTRL PWREN FB VDD VSS vcodiv n=[dict get $codes n] [join $values]\n"
+        append text "Cvcodiv VCTRL VSS [dict get $behaviour cin]\n"
     }
     foreach {cell replacement} $swaps {
         if {![regsub -line "\\s$cell\\s*$" $text " $replacement" text]} {
             bench::fail "the top deck has no instance of $cell"
         }
     }
-    if {$swaps ne ""} {
-        set text ".include \"[bench::path model/kc_behav.sp]\"\n$text"
-    }
     return $text
 }
 
 # One transient of the top deck; returns the table and the run's cost
 proc loop::transient {name variant settings ic tstop behaviour} {
-    set tmax [expr {$variant eq "transistor" ? "1p" : "5p"}]
+    set tmax [expr {$variant in {transistor oscillator} ? "1p" : "10p"}]
     set table [file join $bench::dir $name.txt]
     set body [join [list \
         [top $variant $behaviour] \
         [parameters $settings] \
         ".ic v(VCTRL)=$ic v(VC1)=$ic" \
         ".options method=trap" \
-        ".tran 1p $tstop 0 $tmax" \
+        ".tran 1p $tstop 0 $tmax uic" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -95,7 +106,7 @@ proc loop::transient {name variant settings ic tstop behaviour} {
         "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
         "rusage everything" \
         ".endc"] "\n"]
-    set text [bench::run [bench::deck $name "loop bench: $name, $variant" $body]]
+    set text [bench::run [bench::deck $name "loop bench: $name, $variant" $body] 5400]
     set cpu [bench::value $text "Transient analysis time"]
     set steps [bench::value $text "Accepted timepoints"]
     set data [measure::read_table $table]
@@ -122,16 +133,21 @@ proc loop::open_run {name variant vlock tstop {behaviour {}}} {
 
 proc loop::oscillator_frequency {band v} {
     variable codes
+    variable measured
+    set key $band/$v
+    if {[info exists measured($key)]} { return $measured($key) }
     set saved $codes
     dict set codes band $band
-    set run [transient osc_b${band}_[format %.0f [expr {$v * 1000}]]mv transistor [list cpen 0] $v 3e-9 {}]
+    set run [transient osc_b${band}_[format %.0f [expr {$v * 1000}]]mv oscillator [list cpen 0] $v 3e-9 {}]
     set codes $saved
     set edges {}
     foreach edge [dict get $run ck] {
-        if {$edge > 1.2e-9} { lappend edges $edge }
+        if {$edge > 1.5e-9} { lappend edges $edge }
     }
     if {[llength $edges] < 4} { bench::fail "band $band at $v V: the oscillator gave [llength $edges] edges in 3 ns" }
-    return [measure::frequency $edges]
+    set measured($key) [measure::frequency $edges]
+    bench::note [format "band %2d at %.3f V: %.4f GHz (%.0f s CPU)" $band $v [expr {$measured($key) / 1e9}] [dict get $run cpu]]
+    return $measured($key)
 }
 
 # f = f0 + kvco (v - vref) + k2 (v - vref)^2 through three points
@@ -184,9 +200,9 @@ proc loop::pump_currents {v} {
             "Xload VDD IBIAS_VCO pfet_load" \
             ".subckt pfet_load VDD IB" "N1 IB IB VDD VDD pmos_lvt l=20n nfin=2" ".ends" \
             "Vout OUT 0 $v" "Vtpout TPOUT 0 $v" \
-            ".op" ".control" "run" "print -i(Vout)" ".endc"
+            ".op" ".control" "run" "print i(Vout)" ".endc"
         set text [bench::run [bench::deck pump$code "loop bench: pump current, code $code" [join $lines "\n"]]]
-        if {![regexp -nocase {(?m)^\s*-i\(vout\)\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
+        if {![regexp -nocase {(?m)^\s*i\(vout\)\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
             bench::fail "pump code $code: no current in the log"
         }
         if {$current <= 0} { bench::fail "pump code $code sources no current ($current A)" }
@@ -214,28 +230,17 @@ proc loop::divider_delay {run} {
     return [expr {$sum / [llength $delays]}]
 }
 
-# Closed loop from a known phase: the first reference edge is placed lag
-# ahead of an FB edge seen in the open run of the same deck, and the
-# detector is enabled just before it.
-proc loop::closed_run {name variant vlock lag duration behaviour} {
-    variable aligned
-    variable tref_probe
-    variable tstart
-    if {![dict exists $aligned $variant]} {
-        open_run align_$variant $variant $vlock 10e-9 $behaviour
-    }
-    set probe [dict get $aligned $variant]
-    set path [expr {[lindex [dict get $probe ref] 0] - $tref_probe}]
-    set target ""
-    foreach edge [dict get $probe fb] {
-        if {$edge > $tstart} { set target $edge; break }
-    }
-    if {$target eq ""} { bench::fail "the open $variant run shows no FB edge after [expr {$tstart * 1e9}] ns" }
-    set tref [expr {$target - $lag - $path}]
+# Reference source delay that puts a REF edge at the detector lag ahead of
+# an FB edge expected at fb_edge
+proc loop::reference_time {fb_edge lag path} {
+    return [expr {$fb_edge - $lag - $path}]
+}
+
+# Closed loop: the detector is enabled just before the first REF edge
+proc loop::closed_run {name variant vctrl tref duration behaviour} {
     set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
-    set run [transient $name $variant $settings $vlock [expr {$tref + $duration}] $behaviour]
-    set errors [measure::phase_errors [dict get $run ref] [dict get $run fb] [expr {$tref}]]
-    dict set run errors $errors
+    set run [transient $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour]
+    dict set run errors [measure::phase_errors [dict get $run ref] [dict get $run fb] $tref]
     dict set run tref $tref
     return $run
 }
@@ -322,4 +327,32 @@ proc loop::write_trace {path first second} {
             [expr {[lindex $a $k] * 1e12}] [expr {[lindex $b $k] * 1e12}] $vctrl]
     }
     close $handle
+}
+
+# FB edge of the transistor deck expected at vstart, from the slice run at
+# vlock: the first edge after tstart, moved as the oscillator phase scales
+# with the new frequency from power-up on
+proc loop::expected_edge {slice vlock vstart kvco f_slice} {
+    variable tstart
+    set target ""
+    foreach edge [dict get $slice fb] {
+        if {$edge > $tstart} { set target $edge; break }
+    }
+    if {$target eq ""} { bench::fail "the slice shows no FB edge after [expr {$tstart * 1e9}] ns" }
+    set f_new [expr {$f_slice + $kvco * ($vstart - $vlock)}]
+    set origin 0.1e-9
+    return [expr {$origin + ($target - $origin) * $f_slice / $f_new}]
+}
+
+# The whole behavioural loop from the same preset and phase step
+proc loop::model_run {name behaviour vctrl lag duration} {
+    variable codes
+    set table [file join $bench::dir $name.txt]
+    set body [model::loop_body n [dict get $codes n] f0 [dict get $behaviour f0] kvco [dict get $behaviour kvco] \
+        vref [dict get $behaviour vref] k2 [dict get $behaviour k2] ip [dict get $behaviour ip] \
+        tdelay [dict get $behaviour tdelay] cin [dict get $behaviour cin] vdd [bench::vdd] \
+        rscale [bench::param rscale] cscale [bench::param cscale] vctrl $vctrl phase_error $lag \
+        tstop $duration table $table]
+    set text [bench::run [bench::deck $name "loop bench: behavioural model" $body] 1800]
+    return [dict create cpu [bench::value $text "Transient analysis time"] errors [model::phase_errors $table]]
 }

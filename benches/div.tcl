@@ -1,0 +1,323 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# div.tcl    divider and output buffer bench
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
+
+bench::setup
+set vdd    [bench::vdd]
+set corner [bench::corner]
+set kit    INVx1_ASAP7_75t_L
+
+# ---------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------
+
+# A control pin as a list of {time level}, driven through a kit inverter.
+# The source carries the complement with 20 ps edges.
+proc control {net schedule} {
+    global vdd kit
+    set points {}
+    set previous ""
+    foreach {time level} [join $schedule] {
+        set value [expr {$level ? 0.0 : $vdd}]
+        if {$previous eq ""} {
+            lappend points 0 $value
+        } elseif {$value != $previous} {
+            lappend points [format %.4gn $time] $previous [format %.4gn [expr {$time + 0.02}]] $value
+        }
+        set previous $value
+    }
+    return [list "V$net ${net}_in 0 PWL([join $points { }])" \
+                 "X$net 0 vddk ${net}_in $net $kit"]
+}
+
+# Time at which RSTN releases the divider, in seconds
+proc release {controls} {
+    return [expr {[lindex [dict get $controls rstn] 1 0] * 1e-9}]
+}
+
+# Value of a schedule at a time
+proc level_at {schedule time} {
+    set value [lindex $schedule 0 1]
+    foreach point $schedule {
+        lassign $point start level
+        if {$start <= $time} { set value $level }
+    }
+    return $value
+}
+
+# Clocks through a series resistor and a kit inverter pair, CKN opposite
+proc clocks {period} {
+    global vdd
+    set high [expr {$period / 2.0 - 0.02}]
+    set lines {}
+    foreach {name delay} [list ck 0.05 ckn [expr {0.05 + $period / 2.0}]] {
+        lappend lines "V${name} ${name}_src 0 PULSE(0 $vdd ${delay}n 20p 20p ${high}n ${period}n)"
+        lappend lines "R${name} ${name}_src ${name}_r 1k"
+        lappend lines "X${name}1 0 vddk ${name}_r ${name}_b INVx1_ASAP7_75t_L"
+        lappend lines "X${name}2 0 vddk ${name}_b $name INVx2_ASAP7_75t_L"
+    }
+    return $lines
+}
+
+# One transient of both cells. Controls map a pin to its schedule in ns.
+proc run_case {name title period stop controls} {
+    global vdd
+    set body [list ".option method=trap klu"]
+    lappend body "Vddk vddk 0 PWL(0 0 50p $vdd)"
+    lappend body "Vdiv vddd 0 PWL(0 0 50p $vdd)"
+    lappend body "Vbuf vddo 0 PWL(0 0 50p $vdd)"
+    lappend body {*}[clocks $period]
+    foreach pin {p3 p2 p1 p0 s rstn tdel t0arm} {
+        lappend body {*}[control $pin [dict get $controls $pin]]
+    }
+    lappend body "Xdiv ck p3 p2 p1 p0 s rstn tdel t0arm fb t0p vddd 0 kc_div"
+    lappend body "Xbuf ck ckn ckout vddo 0 kc_obuf"
+
+    # next stages: PFD and test pump select inputs, pad load
+    lappend body "Xfbload 0 vddk fb fb_next INVx1_ASAP7_75t_L"
+    lappend body "Xt0load 0 vddk t0p t0p_next INVx1_ASAP7_75t_L"
+    lappend body "Cout ckout 0 50f"
+
+    # The run starts from zero with the supplies ramping, because the
+    # dynamic flip-flops leave the operating point without a solution.
+    lappend body ".tran 3p ${stop}n uic"
+    lappend body ".control" "set wr_singlescale" "set wr_vecnames" "run"
+    lappend body "wrdata $name.txt v(ck) v(fb) v(t0p) v(ckout) i(vdiv) i(vbuf)"
+    lappend body ".endc"
+    set deck [bench::deck $name $title [join $body "\n"]]
+    bench::run $deck
+    return [measure::read_table [file join $bench::dir $name.txt]]
+}
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+# Divide ratio for a P and S pair
+proc ratio {controls time} {
+    set p 0
+    foreach pin {p3 p2 p1 p0} weight {8 4 2 1} {
+        incr p [expr {$weight * [level_at [dict get $controls $pin] $time]}]
+    }
+    return [expr {2 * $p + [level_at [dict get $controls s] $time]}]
+}
+
+# Times at which any of the given controls change, after reset
+proc changes {controls pins} {
+    set times {}
+    foreach pin $pins {
+        foreach point [lrange [dict get $controls $pin] 1 end] { lappend times [lindex $point 0] }
+    }
+    return $times
+}
+
+# CK cycles between FB rising edges against the expected ratio. P and S are
+# loaded in the counter cycle that ends at the FB falling edge, so the ratio
+# is read there, and no change may fall between the terminal count and that
+# load. An interval in which TDEL rises must hold one extra cycle.
+proc count_errors {table controls period} {
+    global vdd duty_range
+    set time [measure::column $table time]
+    set ck [measure::crossings $time [measure::column $table v(ck)] [expr {$vdd / 2}] rise]
+    set fb [measure::column $table v(fb)]
+    set rises {}
+    foreach edge [measure::crossings $time $fb [expr {$vdd / 2}] rise] {
+        if {$edge > [release $controls]} { lappend rises $edge }
+    }
+    set falls [measure::crossings $time $fb [expr {$vdd / 2}] fall]
+    if {[llength $rises] < 2} { bench::fail "FB rose [llength $rises] times, too few to count" }
+    set worst 0
+    set report {}
+    foreach start [lrange $rises 0 end-1] end [lrange $rises 1 end] {
+        set fall ""
+        foreach edge $falls {
+            if {$edge > $start && $edge < $end} { set fall $edge; break }
+        }
+        if {$fall eq ""} { bench::fail "no FB falling edge between [expr {$start * 1e9}] and [expr {$end * 1e9}] ns" }
+        set tc [expr {$start * 1e9 + 2 * $period}]
+        foreach change [changes $controls {p3 p2 p1 p0 s}] {
+            if {$change >= $tc && $change <= $fall * 1e9 + $period} {
+                bench::fail "a P or S change at $change ns lies too near the load at [expr {$fall * 1e9}] ns"
+            }
+        }
+        set expected [ratio $controls [expr {$fall * 1e9}]]
+        set schedule [dict get $controls tdel]
+        if {[level_at $schedule [expr {$end * 1e9}]] != [level_at $schedule [expr {$start * 1e9}]]} {
+            foreach change [changes $controls tdel] {
+                if {$change > $start * 1e9 && $change < $end * 1e9 &&
+                    ($change < $start * 1e9 + $period || $change > $end * 1e9 - $period)} {
+                    bench::fail "TDEL changes at $change ns, within a CK period of an FB edge"
+                }
+            }
+            incr expected
+        }
+        set cycles 0
+        foreach edge $ck {
+            if {$edge > $start && $edge <= $end} { incr cycles }
+        }
+        set duty [expr {100.0 * ($fall - $start) / ($end - $start)}]
+        set duty_range [list [expr {min([lindex $duty_range 0], $duty)}] [expr {max([lindex $duty_range 1], $duty)}]]
+        set error [expr {abs($cycles - $expected)}]
+        if {$error > $worst} { set worst $error }
+        lappend report "$cycles/$expected"
+    }
+    bench::note "CK cycles per FB cycle, seen/expected: [join $report { }]"
+    return [list $worst $rises $ck]
+}
+
+# FB delay from the last CK rising edge before it
+proc fb_delays {rises ck} {
+    set delays {}
+    foreach edge $rises {
+        set last ""
+        foreach clock $ck {
+            if {$clock < $edge} { set last $clock }
+        }
+        if {$last eq ""} { bench::fail "FB rose before the first CK edge" }
+        lappend delays [expr {$edge - $last}]
+    }
+    return $delays
+}
+
+proc mean {values} {
+    if {[llength $values] == 0} { bench::fail "mean of nothing" }
+    return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+}
+
+# T0P pulses after reset as {start rise fall}, counted at 30% of the supply
+# so that a runt counts as a pulse
+proc pulses {table controls} {
+    global vdd
+    set time [measure::column $table time]
+    set t0p [measure::column $table v(t0p)]
+    set low [measure::crossings $time $t0p [expr {0.3 * $vdd}] rise]
+    set rises [measure::crossings $time $t0p [expr {$vdd / 2}] rise]
+    set falls [measure::crossings $time $t0p [expr {$vdd / 2}] fall]
+    set found {}
+    foreach start $low {
+        if {$start < [release $controls]} continue
+        set rise ""
+        set fall ""
+        foreach edge $rises {
+            if {$edge >= $start} { set rise $edge; break }
+        }
+        if {$rise ne ""} {
+            foreach edge $falls {
+                if {$edge > $rise} { set fall $edge; break }
+            }
+        }
+        lappend found [list $start $rise $fall]
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+set count_error 0
+set duty_range {100 0}
+set width_error 0
+set widths_seen 0
+set armed 0
+set unarmed 0
+
+# Divide by 10 at 5 GHz. T0ARM rises in the FB low time after the first FB
+# edge. TDEL rises between the falls of R1 and R2 after the fourth, where
+# the divider must hold it until R2 follows.
+set period 0.2
+set controls [dict create \
+    p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
+    rstn {{0 0} {0.3 1}} tdel {{0 0} {8.6 1}} t0arm {{0 0} {2.9 1}}]
+set table [run_case div_n10 "divider, N = 10 at 5 GHz" $period 14.9 $controls]
+lassign [count_errors $table $controls $period] error rises ck
+set count_error [expr {max($count_error, $error)}]
+set delays [fb_delays $rises $ck]
+set before {}
+set after {}
+foreach edge $rises delay $delays {
+    if {$edge * 1e9 < 8.6} { lappend before $delay } else { lappend after $delay }
+}
+set tdel_error [expr {abs([mean $after] - [mean $before]) * 1e12}]
+bench::note "FB delay from CK [format %.1f [expr {[mean $before] * 1e12}]] ps, with TDEL [format %.1f [expr {[mean $after] * 1e12}]] ps"
+set arm 2.9
+set window [expr {$arm + 6 * 10 * $period}]
+foreach pulse [pulses $table $controls] {
+    lassign $pulse start rise fall
+    set at [expr {$start * 1e9}]
+    if {$at > $arm && $at <= $window} { incr armed } else { incr unarmed }
+    if {$rise ne "" && $fall ne ""} {
+        set width [expr {($fall - $rise) * 1e12}]
+        bench::note "T0P pulse at [format %.3f [expr {$rise * 1e9}]] ns, [format %.1f $width] ps wide"
+        set width_error [expr {max($width_error, abs($width - $period * 1e3))}]
+        incr widths_seen
+    }
+}
+
+# Divide by 17, then 20, at 5 GHz with T0ARM low. P and S change early in the
+# second FB high time, ahead of the terminal count.
+set controls [dict create \
+    p3 {{0 1}} p2 {{0 0}} p1 {{0 0} {6.2 1}} p0 {{0 0}} s {{0 1} {6.2 0}} \
+    rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm {{0 0}}]
+set table [run_case div_n17 "divider, N = 17 then 20 at 5 GHz" $period 14.1 $controls]
+set count_error [expr {max($count_error, [lindex [count_errors $table $controls $period] 0])}]
+incr unarmed [llength [pulses $table $controls]]
+
+# Divide by 16 at 4 GHz for power, with the buffer's output edges
+set period 0.25
+set controls [dict create \
+    p3 {{0 1}} p2 {{0 0}} p1 {{0 0}} p0 {{0 0}} s {{0 0}} \
+    rstn {{0 0} {0.2 1}} tdel {{0 0}} t0arm {{0 0}}]
+set table [run_case div_n16 "divider, N = 16 at 4 GHz" $period 7.0 $controls]
+lassign [count_errors $table $controls $period] error rises
+set count_error [expr {max($count_error, $error)}]
+incr unarmed [llength [pulses $table $controls]]
+set time [measure::column $table time]
+set from [lindex $rises end-1]
+set to [lindex $rises end]
+set div_power [measure::mean_power $time [measure::column $table i(vdiv)] $vdd $from $to]
+set buf_power [measure::mean_power $time [measure::column $table i(vbuf)] $vdd $from $to]
+set out [measure::column $table v(ckout)]
+set lows [measure::crossings $time $out [expr {0.2 * $vdd}] rise]
+set highs [measure::crossings $time $out [expr {0.8 * $vdd}] rise]
+set rise_times {}
+foreach low $lows {
+    if {$low < $from || $low > $to} continue
+    foreach high $highs {
+        if {$high > $low} { lappend rise_times [expr {$high - $low}]; break }
+    }
+}
+set obuf_rise [expr {[mean $rise_times] * 1e12}]
+bench::note "buffer power [format %.0f [expr {$buf_power * 1e6}]] uW at 4 GHz into 50 fF"
+
+# Divide by 10 at 6 GHz, the top band of the fast corner. The slow corner
+# is held to 5 GHz.
+if {$corner ne "ss"} {
+    set period [expr {1.0 / 6.0}]
+    set controls [dict create \
+        p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
+        rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm {{0 0}}]
+    set table [run_case div_6g "divider, N = 10 at 6 GHz" $period 7.6 $controls]
+    set count_error [expr {max($count_error, [lindex [count_errors $table $controls $period] 0])}]
+    incr unarmed [llength [pulses $table $controls]]
+} else {
+    bench::note "no 6 GHz run at the slow corner"
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+bench::note "FB duty cycle [format %.0f [lindex $duty_range 0]] to [format %.0f [lindex $duty_range 1]] %"
+bench::figure count_error $count_error %d
+bench::figure t0p_pulses_armed $armed %d
+bench::figure t0p_pulses_unarmed $unarmed %d
+bench::figure tdel_error_ps $tdel_error %.2f
+bench::figure div_power_uw [expr {$div_power * 1e6}] %.1f
+bench::figure obuf_rise_ps $obuf_rise %.2f
+if {$widths_seen == 0} { bench::fail "no whole T0P pulse to measure" }
+bench::figure t0p_width_error_ps $width_error %.2f
