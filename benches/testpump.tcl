@@ -1,0 +1,310 @@
+# ---------------------------------------------------------------------------
+# testpump.tcl    test pump charge, pump current, trim and leakage
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib bench.tcl]
+
+bench::setup
+set vdd    [bench::vdd]
+set cscale [bench::param cscale]
+
+set fref      250e6
+set dividers  {10 16 20}
+set widths    {1 2 3 4}
+set settle    20e-9
+set edge      20e-12
+set release   2e-9
+set start     12e-9
+set filter_c  [expr {(3e-12 + 100e-15) * $cscale}]
+set test_gain 16
+set outs      {0.20 0.35 0.50}
+set default   8
+set time_step 10p
+
+# At -40 C the open switch nodes float and plain trap rings on the kit
+# inverters at a T0P edge, which stops the solver and moves a step by 0.6%.
+# Damped trap with a tight truncation check matches 2 ps steps within
+# 0.05%, and 1 TOhm on every node adds 0.5 pA at most.
+set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=1e12"
+
+# ---------------------------------------------------------------------------
+# Netlist pieces
+# ---------------------------------------------------------------------------
+
+# Logic level from kc_logic, through a kit inverter like every control
+proc level_line {name node level} {
+    global vdd
+    return [join [list \
+        "Vlevel_$name ${node}_source VSS DC [expr {$level ? 0 : $vdd}]" \
+        "Xlevel_$name VSS VDD ${node}_source $node INVx1_ASAP7_75t_L"] "\n"]
+}
+
+# Same, with changes at given times as {initial time level ...}
+proc timed_line {name node changes} {
+    global vdd edge
+    set points "0 [expr {[lindex $changes 0] ? 0 : $vdd}]"
+    foreach {time level} [lrange $changes 1 end] {
+        set from [expr {$level ? $vdd : 0}]
+        set to [expr {$level ? 0 : $vdd}]
+        append points " $time $from [expr {$time + $edge}] $to"
+    }
+    return [join [list \
+        "Vlevel_$name ${node}_source VSS PWL($points)" \
+        "Xlevel_$name VSS VDD ${node}_source $node INVx1_ASAP7_75t_L"] "\n"]
+}
+
+proc alter_level {name level} {
+    global vdd
+    return "alter vlevel_$name dc = [expr {$level ? 0 : $vdd}]"
+}
+
+proc alter_code {code} {
+    set lines {}
+    foreach bit {3 2 1 0} {
+        lappend lines [alter_level trim$bit [expr {($code >> $bit) & 1}]]
+    }
+    return [join $lines "\n"]
+}
+
+# kc_bias drives IBIAS and VPRE once its netlist holds devices. Until then a
+# bench sink of 10 uA and a 0.25 V source stand in, and the log says so.
+proc bias_is_real {} {
+    set handle [open $::env(SIGNOFF_NETLIST) r]
+    set text [read $handle]
+    close $handle
+    set first [string first ".subckt kc_bias " [string tolower $text]]
+    if {$first < 0} { return 0 }
+    set last [string first ".ends" [string tolower $text] $first]
+    set body [lrange [split [string range $text $first $last] "\n"] 1 end-1]
+    foreach line $body {
+        if {[regexp -nocase {^\s*[nmx]} $line]} { return 1 }
+    }
+    return 0
+}
+
+# IBIAS_VCO feeds a diode like the one kc_vco holds
+proc bias_lines {} {
+    if {[bias_is_real]} {
+        return [join [list \
+            [level_line pwren PWREN 1] \
+            "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias" \
+            "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=40n nfin=16"] "\n"]
+    }
+    return [join [list \
+        "Ibias IBIAS VSS 10u" \
+        "Vvpre VPRE VSS 0.25"] "\n"]
+}
+
+proc pump_lines {{out OUT} {tpout TPOUT}} {
+    return [join [list \
+        "Vsupply VDD 0 {vdd}" \
+        "Vground VSS 0 0" \
+        [bias_lines] \
+        [level_line upss UPSS 0] \
+        [level_line tsel TSEL 1] \
+        "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE $out $tpout VDD VSS kc_cp"] "\n"]
+}
+
+proc code_lines {code} {
+    set lines {}
+    foreach bit {3 2 1 0} {
+        lappend lines [level_line trim$bit TRIM$bit [expr {($code >> $bit) & 1}]]
+    }
+    return [join $lines "\n"]
+}
+
+# T0P from a kit inverter pair fed through 1 kOhm
+proc t0p_lines {source} {
+    return [join [list \
+        "Vt0p t0p_source VSS $source" \
+        "Rt0p t0p_source t0p_input 1k" \
+        "Xt0p_first VSS VDD t0p_input t0p_middle INVx1_ASAP7_75t_L" \
+        "Xt0p_second VSS VDD t0p_middle T0P INVx1_ASAP7_75t_L"] "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Static runs: trim, pump current, leakage
+# ---------------------------------------------------------------------------
+
+# OUT and TPOUT are held by sources that read the current. The loop pump
+# current is read at VPRE, where every test pulse starts.
+set control {}
+lappend control "op" "let vpre_now = v(VPRE)" {echo "vpre_v = $&vpre_now"}
+lappend control {alter vout dc = $&vpre_now} {alter vtpout dc = $&vpre_now}
+lappend control [alter_level cpen 1] [alter_level up 1] [alter_level upb 0]
+for {set code 0} {$code < 16} {incr code} {
+    lappend control [alter_code $code] "op" "let current = i(vout)" "echo \"ip_code_$code = \$&current\""
+}
+lappend control [alter_code $default]
+foreach out $outs {
+    set tag [string map {. _} $out]
+    lappend control "alter vout dc = $out" "op" "let current = i(vout)" "echo \"ip_at_$tag = \$&current\""
+}
+
+# Both pumps off
+lappend control [alter_level cpen 0] [alter_level up 0] [alter_level upb 1]
+foreach out $outs {
+    set tag [string map {. _} $out]
+    lappend control "alter vout dc = $out" "alter vtpout dc = $out" "op" \
+        "let into_out = -i(vout)" "let into_tpout = -i(vtpout)" \
+        "echo \"leak_out_$tag = \$&into_out\"" "echo \"leak_tpout_$tag = \$&into_tpout\""
+}
+
+set body [join [list \
+    [pump_lines] \
+    [t0p_lines "DC 0"] \
+    [level_line up UP 0] \
+    [level_line upb UPB 1] \
+    [level_line dn DN 0] \
+    [level_line dnb DNB 1] \
+    [level_line cpen CPEN 0] \
+    [level_line pre PRE 0] \
+    [code_lines $default] \
+    "Vout OUT VSS 0.25" \
+    "Vtpout TPOUT VSS 0.25" \
+    ".control" [join $control "\n"] ".endc"] "\n"]
+set log [bench::run [bench::deck static "testpump static runs" $body]]
+
+set vpre [bench::value $log vpre_v]
+set codes {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend codes [expr {[bench::value $log ip_code_$code] * 1e6}]
+}
+set ip [lindex $codes $default]
+set leak 0.0
+foreach out $outs {
+    set tag [string map {. _} $out]
+    set ip_at($out) [bench::value $log ip_at_$tag]
+    foreach node {out tpout} {
+        set value [expr {abs([bench::value $log leak_${node}_$tag]) * 1e9}]
+        if {$value > $leak} { set leak $value }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# UP and DN mismatch
+# ---------------------------------------------------------------------------
+
+# UP and DN are asserted together, so OUT takes exactly Iup - Idn. A lone UP
+# or DN pulse would also move the dummy node and its replica loop.
+set control {}
+foreach out $outs {
+    set tag [string map {. _} $out]
+    lappend control "alterparam vout = $out" "reset" "tran 5p 8n" \
+        "meas tran both_$tag avg i(vout) from=4n to=5n"
+}
+set together [list 0 3e-9 1 5e-9 0]
+set apart [list 1 3e-9 0 5e-9 1]
+set body [join [list \
+    $options \
+    ".param vout = 0.35" \
+    [pump_lines] \
+    [t0p_lines "DC 0"] \
+    [timed_line up UP $together] \
+    [timed_line upb UPB $apart] \
+    [timed_line dn DN $together] \
+    [timed_line dnb DNB $apart] \
+    [level_line cpen CPEN 1] \
+    [level_line pre PRE 0] \
+    [code_lines $default] \
+    "Vout OUT VSS {vout}" \
+    "Vtpout TPOUT VSS {vout}" \
+    ".control" [join $control "\n"] ".endc"] "\n"]
+set log [bench::run [bench::deck mismatch "testpump UP and DN together" $body]]
+
+set mismatch 0.0
+foreach out $outs {
+    set tag [string map {. _} $out]
+    set value [expr {100.0 * abs([bench::value $log both_$tag] / $ip_at($out))}]
+    bench::note [format "OUT = %.2f V: Ip = %.2f uA, UP less DN = %.3f%%" $out [expr {$ip_at($out) * 1e6}] $value]
+    if {$value > $mismatch} { set mismatch $value }
+}
+
+# ---------------------------------------------------------------------------
+# Test pulses
+# ---------------------------------------------------------------------------
+
+# Every pulse starts from PRE released at VPRE, one run each. The oscillator
+# input on VCTRL is taken as 10 fF of the 20 fF the filter leaves to its loads.
+set control {}
+set runs {}
+foreach n $dividers {
+    set t0 [expr {1.0 / ($n * $fref)}]
+    foreach k $widths {
+        set width [expr {$k * $t0}]
+        set stop [expr {$start + $width + $settle}]
+        set settled [expr {$stop - 0.1e-9}]
+        set name n${n}_w$k
+        lappend runs [list $name $n $k $width]
+        lappend control "alterparam width = [expr {$width - $edge}]" "reset" \
+            "tran $time_step [format %.4g $stop]" \
+            "meas tran vc1_before_$name find v(VC1) at=[expr {$start - 0.2e-9}]" \
+            "meas tran vctrl_before_$name find v(VCTRL) at=[expr {$start - 0.2e-9}]" \
+            "meas tran vc1_after_$name find v(VC1) at=$settled" \
+            "meas tran vctrl_after_$name find v(VCTRL) at=$settled" \
+            "meas tran vc1_peak_$name max v(VC1) from=$release to=$stop" \
+            "meas tran vctrl_peak_$name max v(VCTRL) from=$release to=$stop"
+    }
+}
+set body [join [list \
+    $options \
+    ".param width = 400p" \
+    [pump_lines VCTRL VC1] \
+    [t0p_lines "PULSE(0 {vdd} $start $edge $edge {width} 1)"] \
+    [level_line up UP 0] \
+    [level_line upb UPB 1] \
+    [level_line dn DN 0] \
+    [level_line dnb DNB 1] \
+    [level_line cpen CPEN 0] \
+    [timed_line pre PRE [list 1 $release 0]] \
+    [code_lines $default] \
+    "Xfilter VCTRL VC1 VSS kc_lf" \
+    "Coscillator VCTRL VSS {10f*cscale}" \
+    ".control" [join $control "\n"] ".endc"] "\n"]
+set log [bench::run [bench::deck pulses "testpump test pulses" $body]]
+
+set step_error 0.0
+set peak 0.0
+set per_width {}
+foreach run $runs {
+    lassign $run name n k width
+    set expected [expr {$test_gain * $ip * 1e-6 * $width / $filter_c}]
+    foreach node {vc1 vctrl} {
+        set step($node) [expr {[bench::value $log ${node}_after_$name] - [bench::value $log ${node}_before_$name]}]
+        set error [expr {100.0 * abs($step($node) / $expected - 1.0)}]
+        if {$error > $step_error} { set step_error $error }
+        set value [bench::value $log ${node}_peak_$name]
+        if {$value > $peak} { set peak $value }
+    }
+
+    # Charge per T0 is divided by T0 as well, so that N = 10, 16 and 20 compare
+    lappend per_width [expr {$step(vc1) * $filter_c / $width}]
+    bench::note [format "N = %d, %d T0: step %.2f mV on VC1, %.2f mV on VCTRL, expected %.2f mV" \
+        $n $k [expr {$step(vc1) * 1e3}] [expr {$step(vctrl) * 1e3}] [expr {$expected * 1e3}]]
+}
+set low [tcl::mathfunc::min {*}$per_width]
+set high [tcl::mathfunc::max {*}$per_width]
+set mean [expr {[tcl::mathop::+ {*}$per_width] / [llength $per_width]}]
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+bench::note [expr {[bias_is_real] ? "IBIAS and VPRE from kc_bias" : "IBIAS from a 10 uA bench sink and VPRE from a 0.25 V bench source, kc_bias has no devices yet"}]
+bench::note [format "VPRE = %.4f V" $vpre]
+set monotonic 1
+for {set code 0} {$code < 16} {incr code} {
+    bench::note [format "TRIM = %2d: Ip = %.2f uA" $code [lindex $codes $code]]
+    if {$code > 0 && [lindex $codes $code] <= [lindex $codes [expr {$code - 1}]]} { set monotonic 0 }
+}
+if {!$monotonic} { bench::note "trim codes are not monotonic" }
+
+bench::figure tp_step_error_pct $step_error
+bench::figure tp_charge_spread_pct [expr {100.0 * ($high - $low) / $mean}]
+bench::figure tp_peak_v $peak
+bench::figure ip_ua $ip
+bench::figure updn_mismatch_pct $mismatch
+bench::figure leak_na $leak
+bench::figure trim_ratio [expr {[lindex $codes 15] / [lindex $codes 0]}]
