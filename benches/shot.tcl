@@ -1,0 +1,287 @@
+# ---------------------------------------------------------------------------
+# shot.tcl    detector single shot, lock window and reset
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib bench.tcl]
+source [file join $here lib measure.tcl]
+
+bench::setup
+set vdd [bench::vdd]
+set half [expr {$vdd / 2.0}]
+
+set period 4e-9
+set edge   20e-12
+set settle 0.1e-9
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+# Clock whose first rising edge is at rise. A clock that starts high falls
+# half a period earlier.
+proc source_line {name node rise high} {
+    global vdd period edge
+    set width [expr {$period / 2.0 - $edge}]
+    if {$high} {
+        return "V$name $node 0 PULSE($vdd 0 [expr {$rise - $period / 2.0}] $edge $edge $width $period)"
+    }
+    return "V$name $node 0 PULSE(0 $vdd $rise $edge $edge $width $period)"
+}
+
+# A logic level from kc_logic, which reaches the block through a kit inverter
+proc level_line {name node changes} {
+    global vdd edge
+    set points "0 [expr {[lindex $changes 0] ? 0 : $vdd}]"
+    foreach {time level} [lrange $changes 1 end] {
+        set from [expr {$level ? $vdd : 0}]
+        set to [expr {$level ? 0 : $vdd}]
+        append points " $time $from [expr {$time + $edge}] $to"
+    }
+    return [join [list \
+        "Vlevel_$name ${node}_source 0 PWL($points)" \
+        "Xlevel_$name VSS VDD ${node}_source $node INVx1_ASAP7_75t_L"] "\n"]
+}
+
+# One transient: first REF edge, FB offset, PFDEN and SSARM as
+# {initial time level ...}
+proc case_deck {name rise high offset pfden ssarm stop {tsel {0}} {t0p {0}}} {
+    set body [join [list \
+        ".option method=%method%" \
+        "Vsupply VDD 0 {vdd}" \
+        "Vground VSS 0 0" \
+        "Vdetector VDD_PFD 0 {vdd}" \
+        "" \
+        "* clocks" \
+        [source_line ref ref_source $rise $high] \
+        [source_line fb fb_source [expr {$rise + $offset}] $high] \
+        "Rref ref_source ref_input 1k" \
+        "Rfb fb_source fb_input 1k" \
+        "Cref_input ref_input VSS {cwire}" \
+        "Cfb_input fb_input VSS {cwire}" \
+        "Xref1 VSS VDD ref_input ref_middle INVx1_ASAP7_75t_L" \
+        "Xref2 VSS VDD ref_middle REF INVx1_ASAP7_75t_L" \
+        "Xfb1 VSS VDD fb_input fb_middle INVx1_ASAP7_75t_L" \
+        "Xfb2 VSS VDD fb_middle FB INVx1_ASAP7_75t_L" \
+        "" \
+        "* controls" \
+        [level_line pfden PFDEN $pfden] \
+        [level_line ssarm SSARM $ssarm] \
+        [level_line tsel TSEL $tsel] \
+        [level_line t0p T0P $t0p] \
+        "" \
+        "* blocks" \
+        "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD_PFD VSS kc_pfd" \
+        "Xtsel UPSS T0P TSEL TP VDD VSS kc_tsel" \
+        "" \
+        "* loads: pump switch gates, logic input, test pump switch" \
+        "Xload_up VSS VDD UP load_up INVx1_ASAP7_75t_L" \
+        "Xload_upb VSS VDD UPB load_upb INVx1_ASAP7_75t_L" \
+        "Xload_dn VSS VDD DN load_dn INVx1_ASAP7_75t_L" \
+        "Xload_dnb VSS VDD DNB load_dnb INVx1_ASAP7_75t_L" \
+        "Xload_phok VSS VDD PHOK load_phok INVx1_ASAP7_75t_L" \
+        "Ctp TP VSS 2f" \
+        "" \
+        ".tran 1p $stop 0 %limit%" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "run" \
+        "wrdata [file join $bench::dir $name.txt] v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(upss) v(t0p) v(tp) v(phok) i(vdetector)" \
+        ".endc"] "\n"]
+    return [run_case $name $body]
+}
+
+# A run that stops on "Timestep too small" is repeated with more operating
+# point iterations, a 3 ps step limit and then gear, because the kit's cards
+# at times stall Newton on an ordinary gate edge (mostly ff at -40 C). At ff
+# the ladder starts at the third rung, since the first two nearly always fail.
+proc run_case {name body} {
+    set attempts {
+        {trap 5p ""}
+        {trap 5p itl1=1000}
+        {trap 3p itl1=1000}
+        {gear 2p itl1=1000}
+    }
+    if {[bench::corner] eq "ff"} { set attempts [lrange $attempts 2 end] }
+    foreach attempt $attempts {
+        lassign $attempt method limit options
+        set text [string map [list %method% "$method $options" %limit% $limit] $body]
+        set deck [bench::deck $name "shot bench, $name" $text]
+        rename bench::fail bench::fail_saved
+        proc bench::fail {message} { error $message }
+        set status [catch {bench::run $deck} message]
+        rename bench::fail {}
+        rename bench::fail_saved bench::fail
+        if {!$status} {
+            if {$attempt ne [lindex $attempts 0] || $options ne ""} {
+                bench::note "$name ran with $method $options and a $limit step limit"
+            }
+            return [measure::read_table [file join $bench::dir $name.txt]]
+        }
+        set handle [open [file rootname $deck].log r]
+        set log [read $handle]
+        close $handle
+        if {![string match -nocase "*timestep too small*" $log]} { bench::fail $message }
+    }
+    bench::fail $message
+}
+
+proc edges {table column direction} {
+    global half
+    return [measure::crossings [measure::column $table time] [measure::column $table $column] $half $direction]
+}
+
+# Pulses of a signal as {rise fall} pairs from after a time
+proc pulses {table column after} {
+    set rises [edges $table $column rise]
+    set falls [edges $table $column fall]
+    set found {}
+    foreach rise $rises {
+        if {$rise < $after} continue
+        set fall ""
+        foreach candidate $falls {
+            if {$candidate > $rise} { set fall $candidate; break }
+        }
+        if {$fall eq ""} { bench::fail "$column rises at $rise and never falls" }
+        lappend found [list $rise $fall]
+    }
+    return $found
+}
+
+proc edge_after {table column direction after} {
+    foreach time [edges $table $column $direction] {
+        if {$time > $after} { return $time }
+    }
+    bench::fail "no $direction edge of $column after $after"
+}
+
+# Value of a column at a time, linearly interpolated
+proc value_at {table column at} {
+    set times [measure::column $table time]
+    set values [measure::column $table $column]
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} { return $value }
+            return [expr {$previous + ($value - $previous) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    bench::fail "$column has no sample at $at"
+}
+
+# ---------------------------------------------------------------------------
+# Single shot
+# ---------------------------------------------------------------------------
+# The clocks start high and SSARM rises after their falling edge, so the
+# shot is taken on the first rising edges. FB may still be high when SSARM
+# rises, as in the self-test, and its flip-flop must wait for a fresh edge.
+# PFDEN stays low, so UP and DN must stay low too.
+
+set shot_edge 2.2e-9
+set arm 0.45e-9
+set upss_error 0.0
+set offsets_ps {}
+foreach t0 {200 400} {
+    foreach count {0 1 2 3} { lappend offsets_ps [expr {$t0 * $count}] }
+}
+set offsets_ps [lsort -unique -integer $offsets_ps]
+foreach offset_ps $offsets_ps {
+    set offset [expr {$offset_ps * 1e-12}]
+
+    # the widest shot runs one more cycle to show that no second shot follows
+    set stop [expr {$shot_edge + $offset + 0.35e-9}]
+    if {$offset_ps == [lindex $offsets_ps end]} { set stop [expr {$stop + $period}] }
+
+    set table [case_deck shot_$offset_ps $shot_edge 1 $offset {0} [list 0 $arm 1] $stop]
+    set ref_rise [edge_after $table v(ref) rise [expr {$shot_edge - 0.5e-9}]]
+    set fb_rise [edge_after $table v(fb) rise [expr {$ref_rise - 0.5e-9}]]
+    set measured [expr {$fb_rise - $ref_rise}]
+    if {[llength [pulses $table v(up) $settle]] || [llength [pulses $table v(dn) $settle]]} {
+        bench::fail "UP or DN pulses with PFDEN low at an offset of $offset_ps ps"
+    }
+    set shots [pulses $table v(upss) $settle]
+    if {[llength $shots] > 1} { bench::fail "UPSS pulses [llength $shots] times at an offset of $offset_ps ps" }
+    set width 0.0
+    if {[llength $shots] == 1} {
+        lassign [lindex $shots 0] rise fall
+        set width [expr {$fall - $rise}]
+    }
+    set tp_shots [pulses $table v(tp) $settle]
+    set tp_width 0.0
+    if {[llength $tp_shots] == 1} {
+        lassign [lindex $tp_shots 0] tp_rise tp_fall
+        set tp_width [expr {$tp_fall - $tp_rise}]
+        set shot_delays [list [expr {$tp_rise - $rise}] [expr {$tp_fall - $fall}]]
+    }
+
+    set error [expr {abs($width - $measured) * 1e12}]
+    if {$error > $upss_error} { set upss_error $error }
+    bench::note [format "offset %4d ps: REF to FB %7.2f ps, UPSS %7.2f ps, TP %7.2f ps" \
+        $offset_ps [expr {$measured * 1e12}] [expr {$width * 1e12}] [expr {$tp_width * 1e12}]]
+}
+bench::figure upss_error_ps $upss_error
+
+# T0P path through the select, against the UPSS path above
+set table [case_deck select 0.3e-9 0 0 {0} {0} 0.9e-9 {1} {0 0.3e-9 1 0.6e-9 0}]
+lassign [lindex [pulses $table v(t0p) $settle] 0] rise fall
+lassign [lindex [pulses $table v(tp) $settle] 0] tp_rise tp_fall
+if {$tp_fall eq ""} { bench::fail "no TP pulse from T0P" }
+bench::note [format "select delay rise/fall: UPSS to TP %.2f/%.2f ps, T0P to TP %.2f/%.2f ps" \
+    [expr {[lindex $shot_delays 0] * 1e12}] [expr {[lindex $shot_delays 1] * 1e12}] \
+    [expr {($tp_rise - $rise) * 1e12}] [expr {($tp_fall - $fall) * 1e12}]]
+
+# ---------------------------------------------------------------------------
+# Lock window
+# ---------------------------------------------------------------------------
+# PHOK is read as the logic reads it, at the REF rising edge after one
+# detector cycle.
+
+set first 0.3e-9
+set enable [list 0 0.1e-9 1]
+foreach {name offset} {phok_lead150 -150e-12 phok_lag150 150e-12 phok_lag25 25e-12} {
+    set table [case_deck $name $first 0 $offset $enable {0} [expr {$first + $period + 0.1e-9}]]
+    set read [edge_after $table v(ref) rise [expr {$first + $period / 2.0}]]
+    set level [value_at $table v(phok) $read]
+    bench::figure $name [expr {$level > $half ? 1 : 0}] %d
+    if {$name ne "phok_lag25"} continue
+
+    set power [measure::mean_power [measure::column $table time] [measure::column $table i(vdetector)] \
+        $vdd [expr {$first - 0.1e-9}] [expr {$first + $period - 0.1e-9}]]
+}
+
+# ---------------------------------------------------------------------------
+# Reset width and dead zone
+# ---------------------------------------------------------------------------
+
+set nets {}
+foreach offset_ps {-5 -2 0 2 5} {
+    set table [case_deck lock_$offset_ps $first 0 [expr {$offset_ps * 1e-12}] $enable {0} [expr {$first + 0.4e-9}]]
+    lassign [lindex [pulses $table v(up) $settle] 0] up_rise up_fall
+    lassign [lindex [pulses $table v(dn) $settle] 0] dn_rise dn_fall
+    if {$up_fall eq "" || $dn_fall eq ""} { bench::fail "no UP or DN pulse at an offset of $offset_ps ps" }
+    set net [expr {(($up_fall - $up_rise) - ($dn_fall - $dn_rise)) * 1e12}]
+    lappend nets $net
+    bench::note [format "offset %3d ps: UP %6.2f ps, DN %6.2f ps, net %6.2f ps" $offset_ps \
+        [expr {($up_fall - $up_rise) * 1e12}] [expr {($dn_fall - $dn_rise) * 1e12}] $net]
+    if {$offset_ps != 0} continue
+
+    set overlap [expr {(min($up_fall, $dn_fall) - max($up_rise, $dn_rise)) * 1e12}]
+    set skew 0.0
+    foreach bar {upb dnb} rise [list $up_rise $dn_rise] fall [list $up_fall $dn_fall] {
+        set bar_fall [edge_after $table v($bar) fall [expr {$rise - 50e-12}]]
+        set bar_rise [edge_after $table v($bar) rise [expr {$fall - 50e-12}]]
+        set skew [expr {max($skew, abs($bar_fall - $rise), abs($bar_rise - $fall))}]
+    }
+}
+bench::figure reset_width_ps $overlap
+set monotonic 1
+foreach lower [lrange $nets 0 end-1] upper [lrange $nets 1 end] {
+    if {$upper <= $lower} { set monotonic 0 }
+}
+bench::figure deadzone_ok $monotonic %d
+bench::note [format "complement skew %.2f ps, detector power %.1f uW at 250 MHz, 25 ps lag" \
+    [expr {$skew * 1e12}] [expr {$power * 1e6}]]
