@@ -13,17 +13,17 @@ module kc_vcodiv(vctrl, en, fb, vdd, vss);
     // -----------------------------------------------------------------------
     // Parameters
     // -----------------------------------------------------------------------
-    parameter real f0     = 4.0e9  from (0:inf);
-    parameter real kvco   = 2.8e9;
-    parameter real vref   = 0.35;
-    parameter real k2     = 0.0;
-    parameter real n      = 16     from [1:inf);
-    parameter real tdelay = 30e-12 from [0:inf);
+    (* type="instance" *) parameter real f0     = 4.0e9  from (0:inf);
+    (* type="instance" *) parameter real kvco   = 2.8e9;
+    (* type="instance" *) parameter real vref   = 0.35;
+    (* type="instance" *) parameter real k2     = 0.0;
+    (* type="instance" *) parameter real n      = 16     from [1:inf);
+    (* type="instance" *) parameter real tdelay = 30e-12 from [0:inf);
     parameter real tedge  = 20e-12 from (0:inf);
     parameter real fmin   = 1.0e8  from (0:inf);
     parameter real cstate = 1e-12  from (0:inf);
 
-    real offset, freq, divided, gain;
+    real offset, freq, divided, gain, fraction, distance, step;
 
     analog begin
 
@@ -32,7 +32,7 @@ module kc_vcodiv(vctrl, en, fb, vdd, vss);
         freq = f0 + kvco * offset + k2 * offset * offset;
         if (freq < fmin)
             freq = fmin;
-        freq = freq * 0.5 * (1 + tanh(20 * (V(en, vss) / V(vdd, vss) - 0.5)));
+        freq = freq * 0.5 * (1 + tanh(20 * (V(en, vss) / max(V(vdd, vss), 0.1) - 0.5)));
 
         // Oscillator phase in cycles, zero at the start of the run
         if ($abstime > 0)
@@ -47,5 +47,17 @@ module kc_vcodiv(vctrl, en, fb, vdd, vss);
         divided = (V(phase) - tdelay * freq) / n;
         gain = 2.2 / (`M_TWO_PI * max(freq, fmin) / n * tedge);
         V(fb, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(gain * sin(`M_TWO_PI * divided)));
+
+        // Step bound near FB edges
+        // FB carries no charge, so nothing else shortens the time step ahead
+        // of an edge, and a step that lands inside an edge stalls the
+        // transistor detector's Newton solve. The step is held to a few
+        // percent of the edge within two edge times of a crossing.
+        fraction = divided - floor(divided);
+        distance = min(min(fraction, abs(fraction - 0.5)), 1 - fraction) * n / max(freq, fmin);
+        step = 0.5 * (distance - 2 * tedge);
+        if (step < tedge / 20)
+            step = tedge / 20;
+        $bound_step(step);
     end
 endmodule

@@ -1,0 +1,201 @@
+==============================
+Katabatic-clock design notes
+==============================
+
+Each note records a design failure met while the first cut was built, with
+its cause and the fix that was taken. The notes are grouped by block.
+
+1 Detector and test select
+==========================
+
+1.1 Simulator stall at ff
+-------------------------
+
+The first flip-flops of kc_pfd used transmission gates. At ff (−40 C)
+ngspice stopped with "Timestep too small", and a lone NAND2 of two fins
+showed the same stall. The cause inside the simulator was not found;
+turning off the model card's gate tunnelling or GIDL did not help. The
+flip-flops are now built from NAND gates only, and the shot bench retries a
+failed run with more operating-point iterations, then a 3 ps step limit,
+then gear integration. At ff the bench starts on the 3 ps rung.
+
+1.2 Lock window too wide at ss
+------------------------------
+
+The extra 100 ps of the PHOK window was first made of capacitor-loaded
+inverters. The window then grew 1.45 times from tt to ss, and PHOK read high
+with FB 150 ps late. The extra delay is now made of RC stages, whose ideal
+resistors and capacitors spread less over corners than gate delay.
+
+1.3 Reset width at ff
+---------------------
+
+The reset overlap spreads 1.76 to 1 from ff to ss, and even a pure RC delay
+spreads 1.65 to 1 under these corners, more than the 1.5 to 1 that a 40 to
+60 ps window allows. The path is sized to meet ss, so ff gives 33 ps. The
+row stays open in signoff/pending with that figure. The dead-zone check
+still passes at ff.
+
+1.4 Operating point at ff
+-------------------------
+
+The operating point of the detector fails at ff with the default iteration
+limit. Raising the limit at every corner tripled the CPU time at tt, so the
+higher limit is used only on a retry.
+
+2 Charge pump
+=============
+
+2.1 Net named GND
+-----------------
+
+ngspice treats a node named GND as ground. A net of that name in the test
+pump's dummy path grounded its gates and stuck the follower at the rail.
+The net was renamed.
+
+2.2 PMOS-only steering switches
+-------------------------------
+
+At an output of 0.2 to 0.5 V a PMOS switch has only 0.2 to 0.5 V of gate
+drive and could not pass 270 uA. The inner node rose and the off switch
+leaked 8.6 nA at ss. The steering switches are now transmission gates, 96
+plus 96 fins in the test pump and 8 plus 8 in the loop pump.
+
+2.3 Switch crossover
+--------------------
+
+With complementary gate drives both transmission gates were weak at the
+crossover. The inner node spiked to 0.58 V and dumped about 2 fC a pulse,
+so the test charge spread by 4%. Each gate type now has its own driver,
+and the follower input is sampled only while the pump is idle. The spread
+is 0.7%.
+
+2.4 Follower sensing the dummy node
+-----------------------------------
+
+The idle test pump's follower first sensed the dummy node, so the off gate
+to TPOUT saw 20 to 30 mV and leaked 5.4 nA at ss. The follower now senses
+the source node through a hold switch, and the leakage is 0.59 nA.
+
+2.5 Replica amplifier offset
+----------------------------
+
+The replica amplifier's output sat below its tail node at an output of
+0.5 V, giving a 48 mV offset at ss. A longer DN sink raises its bias to
+about 0.4 V, and the offset is now 2 mV.
+
+2.6 Miller charge of the test pump
+----------------------------------
+
+The drain ramp of the 544-fin test pump device coupled onto its gate and
+cut the current by 1 to 1.5% over a 4·T0 pulse. A 4 pF capacitor from the
+gate to VDD holds it.
+
+3 Divider
+=========
+
+3.1 No DC operating point
+-------------------------
+
+gmin and source stepping both fail on the divider, because of the floating
+TSPC nodes and the latches. Every divider run starts from zero node
+voltages with the supplies ramped, and the bench ignores edges before
+RSTN is released.
+
+3.2 FB glitch from TDEL
+-----------------------
+
+A TDEL rise just after an FB fall made a runt one CK period wide on FB. The
+output multiplexer switched from the first retiming flip-flop, already
+low, to the second, still high. TDEL now passes a latch that is open only
+while both flip-flops are low.
+
+3.3 TDEL delay error
+--------------------
+
+The TDEL delay was 4.7 ps off one CK period at tt, against 5 ps allowed,
+because only the second retiming flip-flop drove the T0P gate. A dummy
+inverter of the same size on the first brought the error to 1.3 ps.
+
+3.4 T0P one FB cycle late
+-------------------------
+
+The first arm design sampled T0ARM on the second retiming flip-flop, which
+put the pulse at the second FB edge after T0ARM. A latch open only while
+both retiming flip-flops are low now arms the first FB edge, and the enable
+never changes inside a pulse.
+
+4 Model
+=======
+
+4.1 Flip-flop delays of XSPICE
+------------------------------
+
+XSPICE d_dff has its own 1 ns rise and fall delays beside its clock delay,
+so both behavioural flip-flops fired 1 ns late. Every delay is now given.
+
+4.2 Leakage of the behavioural test pump
+----------------------------------------
+
+A tanh switch tail let the idle behavioural test pump leak 12 nA into VC1,
+giving 3 ps of static phase error. The switches are now clipped ramps,
+which also cut the model's CPU time by about 1.5 times.
+
+4.3 Oscillator parameters on a model card
+-----------------------------------------
+
+An OSDI model card inside a subcircuit gave every instance the default
+values, so the oscillator stayed at 4 GHz at N = 10 and the loop never
+locked. The oscillator's parameters are instance parameters.
+
+4.4 Divider start in the operating point
+----------------------------------------
+
+Newton iterations at the operating point swung CK through the threshold
+and added counts, so the first FB edge moved by two CK periods. The
+behavioural divider and detector read sense nodes that are held low until
+the transient starts.
+
+4.5 Oscillator with the divider in one phase
+--------------------------------------------
+
+The oscillator-and-divider module of the settling run computed its
+enable as V(en)/V(vdd). In the first Newton iteration V(vdd) is zero, the
+output became NaN and neither the operating point nor a start from zero
+recovered. The divisor is now bounded below.
+
+5 Loop
+======
+
+5.1 Duplicate instance name
+---------------------------
+
+The kit inverter driving TSEL and the kc_tsel block were both named Xtsel
+in the top deck, and ngspice stopped with "device already exists". The
+control drivers are now named Xd followed by the control.
+
+5.2 No operating point for the whole loop
+-----------------------------------------
+
+The whole transistor loop has no DC operating point, for the same floating
+TSPC nodes as the divider. Every run of the top deck starts from zero node
+voltages with the filter preset by initial conditions, and the ring is held
+in its forced state by PWREN for the first 0.1 ns.
+
+5.3 Mixed XSPICE and transistor settling run
+--------------------------------------------
+
+The first settling run used the XSPICE divider with transistor detector
+and pump. XSPICE devices force the transient tolerance trtol to 1, the run
+took about ten Newton iterations a step and stopped with "Timestep too
+small". The settling run now uses a Verilog-A oscillator with the divider
+in its phase, which puts out FB alone, and the XSPICE divider stays in the
+all-behavioural model.
+
+5.4 First reference edge of a run from zero
+-------------------------------------------
+
+Started from zero node voltages, the kit inverter pair on REF gives a
+rising glitch in the first picoseconds, which the bench first took for a
+reference edge. Reference edges are counted only after the source's first
+edge.

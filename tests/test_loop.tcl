@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# test_loop.tcl    loop bench figures against known answers
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib bench.tcl]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib loop.tcl]
+
+# A failed check must raise here, where the bench would exit
+proc bench::fail {message} { error "bench: $message" }
+proc bench::note {text} {}
+set env(SIGNOFF_CSCALE) 1.0
+
+# ---------------------------------------------------------------------------
+# Harness
+# ---------------------------------------------------------------------------
+
+set passed 0
+set failed 0
+
+proc test {name script expected {tolerance ""}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
+    if {$tolerance eq ""} {
+        set good [string match $expected $result]
+    } else {
+        set good [expr {[llength $result] == [llength $expected]}]
+        foreach value $result want $expected {
+            if {![string is double -strict $value] || abs($value - $want) > $tolerance} { set good 0 }
+        }
+    }
+    if {$good} {
+        incr passed
+    } else {
+        puts "FAILED $name: got '$result', expected '$expected'"
+        incr failed
+    }
+}
+
+# Rising edges of a clock of period from start, count edges
+proc clock_edges {start period count} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} { lappend edges [expr {$start + $k * $period}] }
+    return $edges
+}
+
+# ---------------------------------------------------------------------------
+# Oscillator fit
+# ---------------------------------------------------------------------------
+
+# f = 4 GHz + 3 GHz/V (v - 0.35) + 1 GHz/V^2 (v - 0.35)^2
+proc quadratic {v} { expr {4e9 + 3e9 * ($v - 0.35) + 1e9 * ($v - 0.35) ** 2} }
+set points [list [list 0.25 [quadratic 0.25]] [list 0.35 [quadratic 0.35]] [list 0.45 [quadratic 0.45]]]
+test fit_known    {loop::fit_quadratic $points 0.35} {4e9 3e9 1e9} 1.0
+test fit_shuffled {loop::fit_quadratic [lreverse $points] 0.35} {4e9 3e9 1e9} 1.0
+test fit_other_reference {lrange [loop::fit_quadratic $points 0.25] 0 1} [list [quadratic 0.25] 2.8e9] 1.0
+test fit_two_points {loop::fit_quadratic [lrange $points 0 1] 0.35} {error: bench: the fit takes three points}
+test fit_falling  {loop::fit_quadratic {{0.25 5e9} {0.35 4e9} {0.45 3e9}} 0.35} {error: bench: the oscillator gain is not positive*}
+
+test solve_linear    {loop::solve_frequency 4e9 3e9 0 0.35 4.3e9} 0.45 1e-9
+test solve_quadratic {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.45]} 0.45 1e-9
+test solve_below     {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.30]} 0.30 1e-9
+
+# ---------------------------------------------------------------------------
+# Divider delay and expected edges
+# ---------------------------------------------------------------------------
+
+set run [dict create ck [clock_edges 1e-9 250e-12 60] fb [list 2.03e-9 6.03e-9 10.03e-9]]
+test delay_known {loop::divider_delay $run} 30e-12 1e-15
+dict set run fb {2.03e-9 3e-9}
+test delay_none_late {loop::divider_delay $run} {error: bench: no FB edge after 5.0 ns}
+
+set slice [dict create fb {2e-9 6.1e-9 10.1e-9}]
+test edge_same_frequency {loop::expected_edge $slice 0.3 0.3 3e9 4e9} 6.1e-9 1e-15
+test edge_scaled   {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e9 4e9} [expr {0.1e-9 + 6.0e-9 / 2}] 1e-15
+test edge_none     {loop::expected_edge [dict create fb {1e-9}] 0.3 0.3 3e9 4e9} {error: bench: the slice shows no FB edge*}
+test reference_time {loop::reference_time 8e-9 30e-12 20e-12} 7.95e-9 1e-18
+
+# ---------------------------------------------------------------------------
+# Counts, corrections, power and step error
+# ---------------------------------------------------------------------------
+
+# Sixteen CK edges in each 4 ns cycle
+set reference [clock_edges 10e-9 4e-9 12]
+set run [dict create ref $reference ck [clock_edges 10.1e-9 250e-12 200]]
+test count_exact {loop::count_error $run 16 0 10} 0
+dict set run ck [lsort -real [concat [clock_edges 10.1e-9 250e-12 200] 26.2e-9]]
+test count_one_extra {loop::count_error $run 16 0 10} 1
+dict set run ck [lreplace [clock_edges 10.1e-9 250e-12 200] 20 20]
+test count_one_missing {loop::count_error $run 16 0 10} 1
+test count_too_few_edges {loop::count_error $run 16 5 10} {error: bench: the run holds*}
+
+# The filter charges up by 0.3 fC a cycle: C1 = 3 pF takes 0.1 mV
+proc ramp_run {reference errors slope} {
+    set times {}
+    set vc1 {}
+    set vctrl {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set t [expr {8e-9 + $k * 0.1e-9}]
+        lappend times $t
+        lappend vc1 [expr {0.3 + $slope * ($t - 8e-9) / 4e-9}]
+        lappend vctrl [expr {0.3 + $slope * ($t - 8e-9) / 4e-9}]
+    }
+    return [dict create ref $reference errors $errors times $times vc1 $vc1 vctrl $vctrl]
+}
+set lag [lrepeat 10 20e-12]
+test sign_right   {loop::wrong_corrections [ramp_run $reference $lag 1e-4] 0 10} 0
+test sign_swapped {loop::wrong_corrections [ramp_run $reference $lag -1e-4] 0 10} 10
+set mixed [list 20e-12 -20e-12 20e-12 -20e-12 20e-12 20e-12 20e-12 20e-12 20e-12 20e-12]
+test sign_lead_cycles {loop::wrong_corrections [ramp_run $reference $mixed 1e-4] 0 10} 2
+
+# 1 mA from 0.7 V is 0.7 mW
+set times {}
+set currents {}
+for {set k 0} {$k <= 500} {incr k} {
+    lappend times [expr {$k * 0.1e-9}]
+    lappend currents -1e-3
+}
+set run [dict create ref [clock_edges 5e-9 4e-9 11] times $times idd $currents]
+test power_known {loop::power $run 0.7 0 10} 0.7e-3 1e-12
+dict set run idd [lrepeat 501 1e-3]
+test power_sign {loop::power $run 0.7 0 10} -0.7e-3 1e-12
+
+set a [dict create errors {100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 0 0 0}]
+set b [dict create errors {100e-12 62e-12 35e-12 12e-12 5e-12 2e-12 1e-12 0 0 0 0}]
+test step_error_known   {loop::step_error $a $b 100e-12} 5.0 1e-9
+test step_error_swapped {loop::step_error $b $a 100e-12} 5.0 1e-9
+test step_error_short   {loop::step_error [dict create errors {1 2}] $b 100e-12} {error: bench: too few cycles*}
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+test bits_five   {loop::bits 22 5 band} {band0 0 band1 1 band2 1 band3 0 band4 1}
+test divider_16  {loop::set_divider 16; dict get $loop::codes p3} 1
+test divider_17s {loop::set_divider 17; list [dict get $loop::codes p3] [dict get $loop::codes s]} {1 1}
+test divider_low {loop::set_divider 9} {error: bench: N = 9 is outside 10 to 20}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
