@@ -21,7 +21,7 @@ set N          16
 set fref       250e6
 set period     [expr {1.0 / $fref}]
 set ftarget    [expr {$N * $fref}]
-set settle_ns  240
+set settle_ns  160
 set judge_ns   400
 set slice_ns   10
 set budget_s   1800
@@ -98,7 +98,11 @@ bench::note [format "in place: %.4f GHz at VCTRL = %.4f V, %+.2f%% from the fit"
 set f0 [expr {$f0 + $f_slice - $ftarget}]
 set vstart [loop::solve_frequency $f0 $kvco $k2 0.35 $ftarget]
 set tdelay [loop::divider_delay $slice]
-set path   [expr {[lindex [dict get $slice ref] 0] - $loop::tref_probe}]
+set path ""
+foreach edge [dict get $slice ref] {
+    if {$edge > 0.5 * $loop::tref_probe} { set path [expr {$edge - $loop::tref_probe}]; break }
+}
+if {$path eq ""} { bench::fail "the slice shows no reference edge" }
 bench::note [format "preset VCTRL %.4f V; divider CK to FB %.1f ps; reference path %.1f ps" \
     $vstart [expr {$tdelay * 1e12}] [expr {$path * 1e12}]]
 set behaviour [dict create f0 $f0 kvco $kvco vref 0.35 k2 $k2 tdelay $tdelay ip $ip cin 20e-15]

@@ -78,8 +78,9 @@ proc loop::top {variant behaviour} {
             lappend values "$name=[dict get $behaviour $name]"
         }
         append text "\n.model vcodiv kc_vcodiv\n"
-        append text "Nvcodiv VCTRL PWREN FB VDD VSS vcodiv n=[dict get $codes n] [join $values]\n"
+        append text "Nvcodiv VCTRL VDD FB VDD VSS vcodiv n=[dict get $codes n] [join $values]\n"
         append text "Cvcodiv VCTRL VSS [dict get $behaviour cin]\n"
+        append text "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32\n"
     }
     foreach {cell replacement} $swaps {
         if {![regsub -line "\\s$cell\\s*$" $text " $replacement" text]} {
@@ -91,12 +92,13 @@ proc loop::top {variant behaviour} {
 
 # One transient of the top deck; returns the table and the run's cost
 proc loop::transient {name variant settings ic tstop behaviour} {
-    set tmax [expr {$variant in {transistor oscillator} ? "1p" : "10p"}]
+    set tmax [expr {$variant in {transistor oscillator} ? "1p" : "5p"}]
     set table [file join $bench::dir $name.txt]
     set body [join [list \
         [top $variant $behaviour] \
         [parameters $settings] \
         ".ic v(VCTRL)=$ic v(VC1)=$ic" \
+        [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
         ".options method=trap" \
         ".tran 1p $tstop 0 $tmax uic" \
         ".control" \
@@ -176,32 +178,29 @@ proc loop::solve_frequency {f0 kvco k2 vref target} {
     return [expr {$vref + (-$kvco + sqrt($disc)) / (2 * $k2)}]
 }
 
-# Loop pump current for every trim code, UP on, OUT held at v
+# Pump and bias alone, OUT and TPOUT held at v, in an operating point
+proc loop::pump_deck {name title v code up analysis} {
+    set lines [list "Vdd VDD 0 {vdd}" "Vss VSS 0 0"]
+    set levels [list up [expr {$up ? 1 : 0}] upb [expr {$up ? 0 : 1}] dn 0 dnb 1 tp 0 cpen 1 pre 0 pwren 1]
+    foreach {name_bit bit} [concat $levels [bits $code 4 trim]] {
+        set level [expr {$bit ? 0 : "{vdd}"}]
+        set pin [string toupper $name_bit]
+        lappend lines "V${name_bit}_s ${name_bit}_s 0 $level" "Xd$name_bit VSS VDD ${name_bit}_s $pin INVx1_ASAP7_75t_L"
+    }
+    lappend lines \
+        "Xcp UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE OUT TPOUT VDD VSS kc_cp" \
+        "Xbias PWREN IBIAS_CP IBIAS_VCO VPRE VDD VSS kc_bias" \
+        "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32" \
+        "Vout OUT 0 $v" "Vtpout TPOUT 0 $v" \
+        ".op" ".control" "run" $analysis ".endc"
+    return [bench::run [bench::deck $name $title [join $lines "\n"]]]
+}
+
+# Loop pump current for every trim code, UP on
 proc loop::pump_currents {v} {
     set currents {}
     for {set code 0} {$code < 16} {incr code} {
-        set lines [list \
-            "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
-            "Vup_s up_s 0 0" "Xup VSS VDD up_s UP INVx1_ASAP7_75t_L" \
-            "Vupb_s upb_s 0 {vdd}" "Xupb VSS VDD upb_s UPB INVx1_ASAP7_75t_L" \
-            "Vdn_s dn_s 0 {vdd}" "Xdn VSS VDD dn_s DN INVx1_ASAP7_75t_L" \
-            "Vdnb_s dnb_s 0 0" "Xdnb VSS VDD dnb_s DNB INVx1_ASAP7_75t_L" \
-            "Vtp_s tp_s 0 {vdd}" "Xtp VSS VDD tp_s TP INVx1_ASAP7_75t_L" \
-            "Vcpen_s cpen_s 0 0" "Xcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" \
-            "Vpre_s pre_s 0 {vdd}" "Xpre VSS VDD pre_s PRE INVx1_ASAP7_75t_L" \
-            "Vpwren_s pwren_s 0 0" "Xpwren VSS VDD pwren_s PWREN INVx1_ASAP7_75t_L"]
-        foreach {name bit} [bits $code 4 trim] {
-            set level [expr {$bit ? 0 : "{vdd}"}]
-            lappend lines "V${name}_s ${name}_s 0 $level" "X$name VSS VDD ${name}_s [string toupper $name] INVx1_ASAP7_75t_L"
-        }
-        lappend lines \
-            "Xcp UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE OUT TPOUT VDD VSS kc_cp" \
-            "Xbias PWREN IBIAS_CP IBIAS_VCO VPRE VDD VSS kc_bias" \
-            "Xload VDD IBIAS_VCO pfet_load" \
-            ".subckt pfet_load VDD IB" "N1 IB IB VDD VDD pmos_lvt l=20n nfin=2" ".ends" \
-            "Vout OUT 0 $v" "Vtpout TPOUT 0 $v" \
-            ".op" ".control" "run" "print i(Vout)" ".endc"
-        set text [bench::run [bench::deck pump$code "loop bench: pump current, code $code" [join $lines "\n"]]]
+        set text [pump_deck pump$code "loop bench: pump current, code $code" $v $code 1 "print i(Vout)"]
         if {![regexp -nocase {(?m)^\s*i\(vout\)\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
             bench::fail "pump code $code: no current in the log"
         }
@@ -209,6 +208,28 @@ proc loop::pump_currents {v} {
         lappend currents $current
     }
     return $currents
+}
+
+# Initial conditions of the pump and bias nodes, from their own operating
+# point with the pump idle at v. The whole loop has no operating point and
+# starts from zero, and the pump's bias capacitors would take some hundred
+# nanoseconds to charge from there.
+proc loop::bias_state {v blocks} {
+    variable codes
+    variable state
+    set trim [expr {[dict exists $codes trim] ? [dict get $codes trim] : 8}]
+    set key $v/$trim/$blocks
+    if {![info exists state($key)]} {
+        set text [pump_deck bias_state "loop bench: pump and bias at rest" $v $trim 0 "print all"]
+        set lines {}
+        foreach {-> node value} [regexp -all -inline -line "^\\s*((?:$blocks)\\.\[\\w.\]+)\\s*=\\s*(\\S+)\\s*\$" $text] {
+            if {![string is double -strict $value]} { bench::fail "bias state: $node = $value" }
+            lappend lines "v($node)=$value"
+        }
+        if {[llength $lines] < 5} { bench::fail "bias state: the operating point gave [llength $lines] pump and bias nodes" }
+        set state($key) ".ic [join $lines]"
+    }
+    return $state($key)
 }
 
 # CK rising edge to FB rising edge
@@ -240,7 +261,12 @@ proc loop::reference_time {fb_edge lag path} {
 proc loop::closed_run {name variant vctrl tref duration behaviour} {
     set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
     set run [transient $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour]
-    dict set run errors [measure::phase_errors [dict get $run ref] [dict get $run fb] $tref]
+    set edges {}
+    foreach edge [dict get $run ref] {
+        if {$edge >= $tref} { lappend edges $edge }
+    }
+    dict set run ref $edges
+    dict set run errors [measure::phase_errors $edges [dict get $run fb] $tref]
     dict set run tref $tref
     return $run
 }
