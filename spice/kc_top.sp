@@ -19,9 +19,9 @@ Xref2   VSS VDD  ref_mid REF      INVx2_ASAP7_75t_L
 Vpwren  pwren_s  0  PWL(0 {vdd} {tpwren} {vdd} {tpwren+20p} 0)
 Vrstn   rstn_s   0  PWL(0 {vdd} {trstn} {vdd} {trstn+20p} 0)
 Vpfden  pfden_s  0  PWL(0 {vdd} {tpfden} {vdd} {tpfden+20p} 0)
-Xpwren  VSS VDD  pwren_s  PWREN  INVx1_ASAP7_75t_L
-Xrstn   VSS VDD  rstn_s   RSTN   INVx1_ASAP7_75t_L
-Xpfden  VSS VDD  pfden_s  PFDEN  INVx1_ASAP7_75t_L
+Xdpwren VSS VDD  pwren_s  PWREN  INVx1_ASAP7_75t_L
+Xdrstn  VSS VDD  rstn_s   RSTN   INVx1_ASAP7_75t_L
+Xdpfden VSS VDD  pfden_s  PFDEN  INVx1_ASAP7_75t_L
 
 * Static controls
 Vssarm  ssarm_s  0  {vdd*(1-ssarm)}
@@ -30,12 +30,12 @@ Vpre    pre_s    0  {vdd*(1-pre)}
 Vtsel   tsel_s   0  {vdd*(1-tsel)}
 Vtdel   tdel_s   0  {vdd*(1-tdel)}
 Vt0arm  t0arm_s  0  {vdd*(1-t0arm)}
-Xssarm  VSS VDD  ssarm_s  SSARM  INVx1_ASAP7_75t_L
-Xcpen   VSS VDD  cpen_s   CPEN   INVx1_ASAP7_75t_L
-Xpre    VSS VDD  pre_s    PRE    INVx1_ASAP7_75t_L
-Xtsel   VSS VDD  tsel_s   TSEL   INVx1_ASAP7_75t_L
-Xtdel   VSS VDD  tdel_s   TDEL   INVx1_ASAP7_75t_L
-Xt0arm  VSS VDD  t0arm_s  T0ARM  INVx1_ASAP7_75t_L
+Xdssarm VSS VDD  ssarm_s  SSARM  INVx1_ASAP7_75t_L
+Xdcpen  VSS VDD  cpen_s   CPEN   INVx1_ASAP7_75t_L
+Xdpre   VSS VDD  pre_s    PRE    INVx1_ASAP7_75t_L
+Xdtsel  VSS VDD  tsel_s   TSEL   INVx1_ASAP7_75t_L
+Xdtdel  VSS VDD  tdel_s   TDEL   INVx1_ASAP7_75t_L
+Xdt0arm VSS VDD  t0arm_s  T0ARM  INVx1_ASAP7_75t_L
 
 * Band, trim and divider codes
 Vband4  band4_s  0  {vdd*(1-band4)}
@@ -52,20 +52,20 @@ Vp2     p2_s     0  {vdd*(1-p2)}
 Vp1     p1_s     0  {vdd*(1-p1)}
 Vp0     p0_s     0  {vdd*(1-p0)}
 Vs      s_s      0  {vdd*(1-s)}
-Xband4  VSS VDD  band4_s  BAND4  INVx1_ASAP7_75t_L
-Xband3  VSS VDD  band3_s  BAND3  INVx1_ASAP7_75t_L
-Xband2  VSS VDD  band2_s  BAND2  INVx1_ASAP7_75t_L
-Xband1  VSS VDD  band1_s  BAND1  INVx1_ASAP7_75t_L
-Xband0  VSS VDD  band0_s  BAND0  INVx1_ASAP7_75t_L
-Xtrim3  VSS VDD  trim3_s  TRIM3  INVx1_ASAP7_75t_L
-Xtrim2  VSS VDD  trim2_s  TRIM2  INVx1_ASAP7_75t_L
-Xtrim1  VSS VDD  trim1_s  TRIM1  INVx1_ASAP7_75t_L
-Xtrim0  VSS VDD  trim0_s  TRIM0  INVx1_ASAP7_75t_L
-Xp3     VSS VDD  p3_s     P3     INVx1_ASAP7_75t_L
-Xp2     VSS VDD  p2_s     P2     INVx1_ASAP7_75t_L
-Xp1     VSS VDD  p1_s     P1     INVx1_ASAP7_75t_L
-Xp0     VSS VDD  p0_s     P0     INVx1_ASAP7_75t_L
-Xs      VSS VDD  s_s      S      INVx1_ASAP7_75t_L
+Xdband4 VSS VDD  band4_s  BAND4  INVx1_ASAP7_75t_L
+Xdband3 VSS VDD  band3_s  BAND3  INVx1_ASAP7_75t_L
+Xdband2 VSS VDD  band2_s  BAND2  INVx1_ASAP7_75t_L
+Xdband1 VSS VDD  band1_s  BAND1  INVx1_ASAP7_75t_L
+Xdband0 VSS VDD  band0_s  BAND0  INVx1_ASAP7_75t_L
+Xdtrim3 VSS VDD  trim3_s  TRIM3  INVx1_ASAP7_75t_L
+Xdtrim2 VSS VDD  trim2_s  TRIM2  INVx1_ASAP7_75t_L
+Xdtrim1 VSS VDD  trim1_s  TRIM1  INVx1_ASAP7_75t_L
+Xdtrim0 VSS VDD  trim0_s  TRIM0  INVx1_ASAP7_75t_L
+Xdp3    VSS VDD  p3_s     P3     INVx1_ASAP7_75t_L
+Xdp2    VSS VDD  p2_s     P2     INVx1_ASAP7_75t_L
+Xdp1    VSS VDD  p1_s     P1     INVx1_ASAP7_75t_L
+Xdp0    VSS VDD  p0_s     P0     INVx1_ASAP7_75t_L
+Xds     VSS VDD  s_s      S      INVx1_ASAP7_75t_L
 
 * ---------------------------------------------------------------------------
 * Blocks
