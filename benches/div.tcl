@@ -5,6 +5,7 @@
 
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib div.tcl]
 
 bench::setup
 set vdd    [bench::vdd]
@@ -32,21 +33,6 @@ proc control {net schedule} {
     }
     return [list "V$net ${net}_in 0 PWL([join $points { }])" \
                  "X$net 0 vddk ${net}_in $net $kit"]
-}
-
-# Time at which RSTN releases the divider, in seconds
-proc release {controls} {
-    return [expr {[lindex [dict get $controls rstn] 1 0] * 1e-9}]
-}
-
-# Value of a schedule at a time
-proc level_at {schedule time} {
-    set value [lindex $schedule 0 1]
-    foreach point $schedule {
-        lassign $point start level
-        if {$start <= $time} { set value $level }
-    }
-    return $value
 }
 
 # Clocks through a series resistor and a kit inverter pair, CKN opposite
@@ -91,128 +77,6 @@ proc run_case {name title period stop controls} {
     set deck [bench::deck $name $title [join $body "\n"]]
     bench::run $deck
     return [measure::read_table [file join $bench::dir $name.txt]]
-}
-
-# ---------------------------------------------------------------------------
-# Measurements
-# ---------------------------------------------------------------------------
-
-# Divide ratio for a P and S pair
-proc ratio {controls time} {
-    set p 0
-    foreach pin {p3 p2 p1 p0} weight {8 4 2 1} {
-        incr p [expr {$weight * [level_at [dict get $controls $pin] $time]}]
-    }
-    return [expr {2 * $p + [level_at [dict get $controls s] $time]}]
-}
-
-# Times at which any of the given controls change, after reset
-proc changes {controls pins} {
-    set times {}
-    foreach pin $pins {
-        foreach point [lrange [dict get $controls $pin] 1 end] { lappend times [lindex $point 0] }
-    }
-    return $times
-}
-
-# CK cycles between FB rising edges against the expected ratio. P and S are
-# loaded in the counter cycle that ends at the FB falling edge, so the ratio
-# is read there, and no change may fall between the terminal count and that
-# load. An interval in which TDEL rises must hold one extra cycle.
-proc count_errors {table controls period} {
-    global vdd duty_range
-    set time [measure::column $table time]
-    set ck [measure::crossings $time [measure::column $table v(ck)] [expr {$vdd / 2}] rise]
-    set fb [measure::column $table v(fb)]
-    set rises {}
-    foreach edge [measure::crossings $time $fb [expr {$vdd / 2}] rise] {
-        if {$edge > [release $controls]} { lappend rises $edge }
-    }
-    set falls [measure::crossings $time $fb [expr {$vdd / 2}] fall]
-    if {[llength $rises] < 2} { bench::fail "FB rose [llength $rises] times, too few to count" }
-    set worst 0
-    set report {}
-    foreach start [lrange $rises 0 end-1] end [lrange $rises 1 end] {
-        set fall ""
-        foreach edge $falls {
-            if {$edge > $start && $edge < $end} { set fall $edge; break }
-        }
-        if {$fall eq ""} { bench::fail "no FB falling edge between [expr {$start * 1e9}] and [expr {$end * 1e9}] ns" }
-        set tc [expr {$start * 1e9 + 2 * $period}]
-        foreach change [changes $controls {p3 p2 p1 p0 s}] {
-            if {$change >= $tc && $change <= $fall * 1e9 + $period} {
-                bench::fail "a P or S change at $change ns lies too near the load at [expr {$fall * 1e9}] ns"
-            }
-        }
-        set expected [ratio $controls [expr {$fall * 1e9}]]
-        set schedule [dict get $controls tdel]
-        if {[level_at $schedule [expr {$end * 1e9}]] != [level_at $schedule [expr {$start * 1e9}]]} {
-            foreach change [changes $controls tdel] {
-                if {$change > $start * 1e9 && $change < $end * 1e9 &&
-                    ($change < $start * 1e9 + $period || $change > $end * 1e9 - $period)} {
-                    bench::fail "TDEL changes at $change ns, within a CK period of an FB edge"
-                }
-            }
-            incr expected
-        }
-        set cycles 0
-        foreach edge $ck {
-            if {$edge > $start && $edge <= $end} { incr cycles }
-        }
-        set duty [expr {100.0 * ($fall - $start) / ($end - $start)}]
-        set duty_range [list [expr {min([lindex $duty_range 0], $duty)}] [expr {max([lindex $duty_range 1], $duty)}]]
-        set error [expr {abs($cycles - $expected)}]
-        if {$error > $worst} { set worst $error }
-        lappend report "$cycles/$expected"
-    }
-    bench::note "CK cycles per FB cycle, seen/expected: [join $report { }]"
-    return [list $worst $rises $ck]
-}
-
-# FB delay from the last CK rising edge before it
-proc fb_delays {rises ck} {
-    set delays {}
-    foreach edge $rises {
-        set last ""
-        foreach clock $ck {
-            if {$clock < $edge} { set last $clock }
-        }
-        if {$last eq ""} { bench::fail "FB rose before the first CK edge" }
-        lappend delays [expr {$edge - $last}]
-    }
-    return $delays
-}
-
-proc mean {values} {
-    if {[llength $values] == 0} { bench::fail "mean of nothing" }
-    return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-}
-
-# T0P pulses after reset as {start rise fall}, counted at 30% of the supply
-# so that a runt counts as a pulse
-proc pulses {table controls} {
-    global vdd
-    set time [measure::column $table time]
-    set t0p [measure::column $table v(t0p)]
-    set low [measure::crossings $time $t0p [expr {0.3 * $vdd}] rise]
-    set rises [measure::crossings $time $t0p [expr {$vdd / 2}] rise]
-    set falls [measure::crossings $time $t0p [expr {$vdd / 2}] fall]
-    set found {}
-    foreach start $low {
-        if {$start < [release $controls]} continue
-        set rise ""
-        set fall ""
-        foreach edge $rises {
-            if {$edge >= $start} { set rise $edge; break }
-        }
-        if {$rise ne ""} {
-            foreach edge $falls {
-                if {$edge > $rise} { set fall $edge; break }
-            }
-        }
-        lappend found [list $start $rise $fall]
-    }
-    return $found
 }
 
 # ---------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
+source [file join $here lib testpump.tcl]
 
 bench::setup
 set vdd    [bench::vdd]
@@ -168,20 +169,10 @@ set body [join [list \
 set log [bench::run [bench::deck static "testpump static runs" $body]]
 
 set vpre [bench::value $log vpre_v]
-set codes {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend codes [expr {[bench::value $log ip_code_$code] * 1e6}]
-}
+set codes [trim_currents $log]
 set ip [lindex $codes $default]
-set leak 0.0
-foreach out $outs {
-    set tag [string map {. _} $out]
-    set ip_at($out) [bench::value $log ip_at_$tag]
-    foreach node {out tpout} {
-        set value [expr {abs([bench::value $log leak_${node}_$tag]) * 1e9}]
-        if {$value > $leak} { set leak $value }
-    }
-}
+set currents [pump_currents $log $outs]
+set leak [leakage_na $log $outs]
 
 # ---------------------------------------------------------------------------
 # UP and DN mismatch
@@ -214,13 +205,7 @@ set body [join [list \
     ".control" [join $control "\n"] ".endc"] "\n"]
 set log [bench::run [bench::deck mismatch "testpump UP and DN together" $body]]
 
-set mismatch 0.0
-foreach out $outs {
-    set tag [string map {. _} $out]
-    set value [expr {100.0 * abs([bench::value $log both_$tag] / $ip_at($out))}]
-    bench::note [format "OUT = %.2f V: Ip = %.2f uA, UP less DN = %.3f%%" $out [expr {$ip_at($out) * 1e6}] $value]
-    if {$value > $mismatch} { set mismatch $value }
-}
+set mismatch [mismatch_pct $log $currents $outs]
 
 # ---------------------------------------------------------------------------
 # Test pulses
@@ -265,28 +250,7 @@ set body [join [list \
     ".control" [join $control "\n"] ".endc"] "\n"]
 set log [bench::run [bench::deck pulses "testpump test pulses" $body]]
 
-set step_error 0.0
-set peak 0.0
-set per_width {}
-foreach run $runs {
-    lassign $run name n k width
-    set expected [expr {$test_gain * $ip * 1e-6 * $width / $filter_c}]
-    foreach node {vc1 vctrl} {
-        set step($node) [expr {[bench::value $log ${node}_after_$name] - [bench::value $log ${node}_before_$name]}]
-        set error [expr {100.0 * abs($step($node) / $expected - 1.0)}]
-        if {$error > $step_error} { set step_error $error }
-        set value [bench::value $log ${node}_peak_$name]
-        if {$value > $peak} { set peak $value }
-    }
-
-    # Charge per T0 is divided by T0 as well, so that N = 10, 16 and 20 compare
-    lappend per_width [expr {$step(vc1) * $filter_c / $width}]
-    bench::note [format "N = %d, %d T0: step %.2f mV on VC1, %.2f mV on VCTRL, expected %.2f mV" \
-        $n $k [expr {$step(vc1) * 1e3}] [expr {$step(vctrl) * 1e3}] [expr {$expected * 1e3}]]
-}
-set low [tcl::mathfunc::min {*}$per_width]
-set high [tcl::mathfunc::max {*}$per_width]
-set mean [expr {[tcl::mathop::+ {*}$per_width] / [llength $per_width]}]
+lassign [test_steps $log $runs $ip $filter_c $test_gain] step_error peak per_width
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -294,17 +258,15 @@ set mean [expr {[tcl::mathop::+ {*}$per_width] / [llength $per_width]}]
 
 bench::note [expr {[bias_is_real] ? "IBIAS and VPRE from kc_bias" : "IBIAS from a 10 uA bench sink and VPRE from a 0.25 V bench source, kc_bias has no devices yet"}]
 bench::note [format "VPRE = %.4f V" $vpre]
-set monotonic 1
 for {set code 0} {$code < 16} {incr code} {
     bench::note [format "TRIM = %2d: Ip = %.2f uA" $code [lindex $codes $code]]
-    if {$code > 0 && [lindex $codes $code] <= [lindex $codes [expr {$code - 1}]]} { set monotonic 0 }
 }
-if {!$monotonic} { bench::note "trim codes are not monotonic" }
+if {![monotonic $codes]} { bench::note "trim codes are not monotonic" }
 
 bench::figure tp_step_error_pct $step_error
-bench::figure tp_charge_spread_pct [expr {100.0 * ($high - $low) / $mean}]
+bench::figure tp_charge_spread_pct [spread_pct $per_width]
 bench::figure tp_peak_v $peak
 bench::figure ip_ua $ip
 bench::figure updn_mismatch_pct $mismatch
 bench::figure leak_na $leak
-bench::figure trim_ratio [expr {[lindex $codes 15] / [lindex $codes 0]}]
+bench::figure trim_ratio [trim_ratio $codes]

@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# testpump.tcl    pump currents, leakage and test steps from logs
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Static runs
+# ---------------------------------------------------------------------------
+
+# Loop pump current in uA for each of the 16 trim codes
+proc trim_currents {log} {
+    set codes {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes [expr {[bench::value $log ip_code_$code] * 1e6}]
+    }
+    return $codes
+}
+
+proc trim_ratio {codes} {
+    return [expr {[lindex $codes 15] / [lindex $codes 0]}]
+}
+
+proc monotonic {values} {
+    foreach lower [lrange $values 0 end-1] upper [lrange $values 1 end] {
+        if {$upper <= $lower} { return 0 }
+    }
+    return 1
+}
+
+proc out_tag {out} {
+    return [string map {. _} $out]
+}
+
+# Loop pump current in A at each OUT voltage, as a dictionary
+proc pump_currents {log outs} {
+    set currents [dict create]
+    foreach out $outs {
+        dict set currents $out [bench::value $log ip_at_[out_tag $out]]
+    }
+    return $currents
+}
+
+# Largest leakage in nA into OUT or TPOUT, of either sign
+proc leakage_na {log outs} {
+    set leak 0.0
+    foreach out $outs {
+        foreach node {out tpout} {
+            set value [expr {abs([bench::value $log leak_${node}_[out_tag $out]]) * 1e9}]
+            if {$value > $leak} { set leak $value }
+        }
+    }
+    return $leak
+}
+
+# ---------------------------------------------------------------------------
+# UP and DN together
+# ---------------------------------------------------------------------------
+
+# Largest UP less DN current in percent of the pump current at the same OUT
+proc mismatch_pct {log currents outs} {
+    set mismatch 0.0
+    foreach out $outs {
+        set ip [dict get $currents $out]
+        set value [expr {100.0 * abs([bench::value $log both_[out_tag $out]] / $ip)}]
+        bench::note [format "OUT = %.2f V: Ip = %.2f uA, UP less DN = %.3f%%" $out [expr {$ip * 1e6}] $value]
+        if {$value > $mismatch} { set mismatch $value }
+    }
+    return $mismatch
+}
+
+# ---------------------------------------------------------------------------
+# Test pulses
+# ---------------------------------------------------------------------------
+
+# Settled steps on VC1 and VCTRL against gain times Ip times the width over
+# the filter capacitance. Runs are {name n k width} with Ip in uA. Returns
+# the largest error in percent, the highest peak and the VC1 charge per
+# second of pulse width for each run.
+proc test_steps {log runs ip filter_c gain} {
+    set step_error 0.0
+    set peak 0.0
+    set per_width {}
+    foreach run $runs {
+        lassign $run name n k width
+        set expected [expr {$gain * $ip * 1e-6 * $width / $filter_c}]
+        foreach node {vc1 vctrl} {
+            set step($node) [expr {[bench::value $log ${node}_after_$name] - [bench::value $log ${node}_before_$name]}]
+            set error [expr {100.0 * abs($step($node) / $expected - 1.0)}]
+            if {$error > $step_error} { set step_error $error }
+            set value [bench::value $log ${node}_peak_$name]
+            if {$value > $peak} { set peak $value }
+        }
+
+        # Charge per T0 is divided by T0 as well, so that N = 10, 16 and 20 compare
+        lappend per_width [expr {$step(vc1) * $filter_c / $width}]
+        bench::note [format "N = %d, %d T0: step %.2f mV on VC1, %.2f mV on VCTRL, expected %.2f mV" \
+            $n $k [expr {$step(vc1) * 1e3}] [expr {$step(vctrl) * 1e3}] [expr {$expected * 1e3}]]
+    }
+    return [list $step_error $peak $per_width]
+}
+
+# Spread from the lowest to the highest value in percent of the mean. The
+# mean is taken by magnitude, because charges of the wrong sign would
+# otherwise give a negative spread that passes any limit.
+proc spread_pct {values} {
+    if {[llength $values] == 0} { bench::fail "spread of nothing" }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    return [expr {100.0 * ($high - $low) / abs($mean)}]
+}

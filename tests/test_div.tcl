@@ -1,0 +1,252 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# test_div.tcl    divider bench measurements against known answers
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib bench.tcl]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib div.tcl]
+
+# ---------------------------------------------------------------------------
+# Harness
+# ---------------------------------------------------------------------------
+
+# Names of cases that fail today and stay in as listed misses
+set listed_misses {}
+
+set passed 0
+set failed 0
+
+# Compare exactly, by glob, or element by element within a tolerance
+proc test {name script expected {match exact}} {
+    global passed failed listed_misses
+    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
+    switch -- $match {
+        exact  { set good [expr {$result eq $expected}] }
+        glob   { set good [string match $expected $result] }
+        default {
+            set good [expr {[llength $result] == [llength $expected]}]
+            if {$good} {
+                foreach value $result want $expected {
+                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
+                }
+            }
+        }
+    }
+    set listed [expr {$name in $listed_misses}]
+    if {$good && !$listed} {
+        incr passed
+    } elseif {$good} {
+        puts "FAILED $name: listed as a miss but passes, so it must leave the list"
+        incr failed
+    } elseif {$listed} {
+        puts "listed miss: $name: got '$result'"
+    } else {
+        puts "FAILED $name: got '$result', expected '$expected'"
+        incr failed
+    }
+}
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message]} { return "error: $message" }
+    return "ok: $message"
+}
+
+proc finish {} {
+    global passed failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
+
+# The bench stops the process on a failure, and a test must go on
+proc bench::fail {message} { error "bench: $message" }
+
+set notes {}
+proc bench::note {text} { lappend ::notes $text }
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+
+set vdd 0.7
+
+# Samples every picosecond of a signal that starts at 0 V and ramps to each
+# {time volts} point over 10 ps centred on its time
+proc wave {points stop} {
+    set values {}
+    set index 0
+    set count [llength $points]
+    set from 0.0
+    for {set k 0} {$k * 1e-12 <= $stop + 1e-16} {incr k} {
+        set time [expr {$k * 1e-12}]
+        while {$index + 1 < $count && $time >= [lindex $points $index+1 0] - 5e-12} {
+            set from [lindex $points $index 1]
+            incr index
+        }
+        if {$index < $count && $time >= [lindex $points $index 0] - 5e-12} {
+            lassign [lindex $points $index] at to
+            set fraction [expr {min(1.0, ($time - $at + 5e-12) / 10e-12)}]
+            lappend values [expr {$from + ($to - $from) * $fraction}]
+        } else {
+            lappend values $from
+        }
+    }
+    return $values
+}
+
+proc sample_times {stop} {
+    set times {}
+    for {set k 0} {$k * 1e-12 <= $stop + 1e-16} {incr k} { lappend times [expr {$k * 1e-12}] }
+    return $times
+}
+
+# CK of period 0.2 ns rising at 0.1 ns, and FB retimed 20 ps after CK. FB
+# first rises on CK edge 2 and then after each count of cycles, high for
+# half of the count.
+set period 0.2
+proc ck_edge {index} { return [expr {(0.1 + $index * 0.2) * 1e-9}] }
+
+proc divider_table {counts {delays {}} {t0p {}}} {
+    global vdd
+    set ck {}
+    set stop [ck_edge [expr {2 + [tcl::mathop::+ {*}$counts] + 4}]]
+    for {set index 0} {[ck_edge $index] < $stop - 0.15e-9} {incr index} {
+        lappend ck [list [ck_edge $index] $vdd] [list [expr {[ck_edge $index] + 0.1e-9}] 0.0]
+    }
+    set fb {}
+    set index 2
+    set interval 0
+    foreach count [concat $counts 6] {
+        set delay [expr {$interval < [llength $delays] ? [lindex $delays $interval] : 20e-12}]
+        lappend fb [list [expr {[ck_edge $index] + $delay}] $vdd] \
+                   [list [expr {[ck_edge [expr {$index + $count / 2}]] + 20e-12}] 0.0]
+        incr index $count
+        incr interval
+    }
+    set times [sample_times $stop]
+    return [dict create time $times v(ck) [wave $ck $stop] v(fb) [wave $fb $stop] v(t0p) [wave $t0p $stop]]
+}
+
+set divide_10 [dict create \
+    p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
+    rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm {{0 0}}]
+
+proc with {controls args} { return [dict merge $controls $args] }
+
+proc worst {table controls} {
+    global duty_range period
+    set duty_range {100 0}
+    return [lindex [count_errors $table $controls $period] 0]
+}
+
+# Times in ps to one decimal, with a missing edge shown as a dash
+proc in_ps {pulses} {
+    set out {}
+    foreach pulse $pulses {
+        set row {}
+        foreach time $pulse { lappend row [expr {$time eq "" ? "-" : [format %.1f [expr {$time * 1e12}]]}] }
+        lappend out $row
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------
+# Schedules and ratio
+# ---------------------------------------------------------------------------
+
+test release_time     { release $divide_10 } 0.3e-9 1e-18
+test level_before     { level_at {{0 0} {6.2 1}} 6.1 } 0
+test level_on_change  { level_at {{0 0} {6.2 1}} 6.2 } 1
+test level_after      { level_at {{0 1} {6.2 0} {9 1}} 7 } 0
+test ratio_10         { ratio $divide_10 1 } 10
+test ratio_17_to_20   { list [ratio [with $divide_10 p3 {{0 1}} p2 {{0 0}} p1 {{0 0} {6.2 1}} p0 {{0 0}} s {{0 1} {6.2 0}}] 6] \
+                             [ratio [with $divide_10 p3 {{0 1}} p2 {{0 0}} p1 {{0 0} {6.2 1}} p0 {{0 0}} s {{0 1} {6.2 0}}] 7] } {17 20}
+test ratio_p3_weight  { ratio [with $divide_10 p3 {{0 1}} p2 {{0 0}} p0 {{0 0}}] 1 } 16
+test ratio_p0_weight  { ratio [with $divide_10 p2 {{0 0}} p0 {{0 1}}] 1 } 2
+test changes_after_reset { changes [with $divide_10 p1 {{0 0} {6.2 1}} s {{0 1} {6.2 0} {9 1}}] {p1 s} } {6.2 6.2 9}
+
+# ---------------------------------------------------------------------------
+# Cycle count
+# ---------------------------------------------------------------------------
+
+set table [divider_table {10 10 10 10}]
+test count_exact { worst $table $divide_10 } 0
+test count_report { set notes {}; worst $table $divide_10; lindex $notes end } \
+    {CK cycles per FB cycle, seen/expected: 10/10 10/10 10/10 10/10}
+test count_duty { worst $table $divide_10; set duty_range } {50.0 50.0} 1e-9
+test count_rises { lindex [count_errors $table $divide_10 $period] 1 } \
+    [list 0.52e-9 2.52e-9 4.52e-9 6.52e-9 8.52e-9] 1e-16
+
+# Unequal errors in both orders, and a ratio of half
+test count_worst_late  { worst [divider_table {10 11 10 8}] $divide_10 } 2
+test count_worst_early { worst [divider_table {8 10 11 10}] $divide_10 } 2
+test count_half        { worst [divider_table {5 5 5}] $divide_10 } 5
+
+# N = 17 until P and S change early in the third FB high time, then 20
+set change [expr {[ck_edge [expr {2 + 34}]] * 1e9 + 0.1}]
+set divide_17_20 [with $divide_10 p3 {{0 1}} p2 {{0 0}} p1 [list {0 0} [list $change 1]] p0 {{0 0}} \
+    s [list {0 1} [list $change 0]]]
+test count_ratio_change  { worst [divider_table {17 17 20 20}] $divide_17_20 } 0
+test count_ratio_at_fall { worst [divider_table {17 17 17 20}] $divide_17_20 } 3
+
+set late [expr {[ck_edge [expr {2 + 34 + 4}]] * 1e9}]
+test count_change_near_load {
+    outcome { worst [divider_table {17 17 20 20}] [with $divide_17_20 s [list {0 1} [list $late 0]]] }
+} {error: bench: a P or S change at * lies too near the load*} glob
+
+# TDEL holds one FB edge a cycle late on a rise and lets one through a
+# cycle early on a fall
+set middle [expr {[ck_edge [expr {2 + 20 + 5}]] * 1e9}]
+test count_tdel_rise      { worst [divider_table {10 10 11 10}] [with $divide_10 tdel [list {0 0} [list $middle 1]]] } 0
+test count_tdel_rise_miss { worst [divider_table {10 10 10 10}] [with $divide_10 tdel [list {0 0} [list $middle 1]]] } 1
+test count_tdel_fall      { worst [divider_table {10 10 9 10}] [with $divide_10 tdel [list {0 1} [list $middle 0]]] } 0
+test count_tdel_fall_miss { worst [divider_table {10 10 11 10}] [with $divide_10 tdel [list {0 1} [list $middle 0]]] } 2
+set edge_near [expr {[ck_edge [expr {2 + 20}]] * 1e9 + 0.1}]
+test count_tdel_near_edge {
+    outcome { worst [divider_table {10 10 11 10}] [with $divide_10 tdel [list {0 0} [list $edge_near 1]]] }
+} {error: bench: TDEL changes at * ns, within a CK period of an FB edge} glob
+
+# FB edges before RSTN releases the divider do not count
+test count_after_release { llength [lindex [count_errors $table [with $divide_10 rstn {{0 0} {2.6 1}}] $period] 1] } 3
+test count_too_few { outcome { worst $table [with $divide_10 rstn {{0 0} {7 1}}] } } \
+    {error: bench: FB rose 1 times, too few to count}
+test count_no_fb { outcome { worst [dict remove $table v(fb)] $divide_10 } } {error: measure: no column v(fb)*} glob
+test count_garbled_ck {
+    outcome { worst [dict replace $table v(ck) [lreplace [dict get $table v(ck)] 700 700 0.3x]] $divide_10 }
+} {error: measure: *'0.3x', which is not a number} glob
+
+# ---------------------------------------------------------------------------
+# FB delay
+# ---------------------------------------------------------------------------
+
+set ck_edges [lindex [count_errors $table $divide_10 $period] 2]
+test ck_edges { list [llength $ck_edges] [lindex $ck_edges 0] } [list 46 0.1e-9] 1e-16
+
+set rises [lindex [count_errors [divider_table {10 10 10} {20e-12 20e-12 220e-12}] $divide_10 $period] 1]
+test fb_delay_known { fb_delays $rises $ck_edges } {20e-12 20e-12 20e-12 20e-12} 1e-16
+set shifted [lindex [count_errors [divider_table {10 10 10} {20e-12 35e-12 20e-12}] $divide_10 $period] 1]
+test fb_delay_unequal { fb_delays $shifted $ck_edges } {20e-12 35e-12 20e-12 20e-12} 1e-16
+test fb_before_ck     { outcome { fb_delays {0.05e-9 0.52e-9} $ck_edges } } {error: bench: FB rose before the first CK edge}
+
+test mean_doubles  { mean {20e-12 35e-12} } 27.5e-12 1e-18
+test mean_integers { mean {1 2} } 1.5 1e-12
+test mean_empty    { outcome { mean {} } } {error: bench: mean of nothing}
+
+# ---------------------------------------------------------------------------
+# T0P pulses
+# ---------------------------------------------------------------------------
+
+# One CK period wide at 3.0 ns, a runt to 40% of the supply at 5.0 ns, a
+# pulse before the release and one cut off by the end of the record
+set runt [expr {0.4 * $vdd}]
+set t0p [list {0.1e-9 0.7} {0.2e-9 0.0} {3.0e-9 0.7} {3.2e-9 0.0} [list 5.0e-9 $runt] {5.1e-9 0.0} \
+    {7.0e-9 0.7} {7.25e-9 0.0} {9.2e-9 0.7}]
+set table [divider_table {10 10 10 10} {} $t0p]
+test t0p_pulses { in_ps [pulses $table $divide_10] } \
+    {{2998.0 3000.0 3200.0} {5002.5 - -} {6998.0 7000.0 7250.0} {9198.0 9200.0 -}}
+test t0p_release { llength [pulses $table [with $divide_10 rstn {{0 0} {0.05 1}}]] } 5
+test t0p_none    { pulses [divider_table {10 10}] $divide_10 } {}
+test t0p_missing { outcome { pulses [dict remove $table v(t0p)] $divide_10 } } {error: measure: no column v(t0p)*} glob
+
+finish

@@ -1,0 +1,201 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# test_testpump.tcl    test pump bench log readings against known answers
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib bench.tcl]
+source [file join $root benches lib testpump.tcl]
+
+# ---------------------------------------------------------------------------
+# Harness
+# ---------------------------------------------------------------------------
+
+# Names of cases that fail today and stay in as listed misses
+set listed_misses {}
+
+set passed 0
+set failed 0
+
+# Compare exactly, by glob, or element by element within a tolerance
+proc test {name script expected {match exact}} {
+    global passed failed listed_misses
+    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
+    switch -- $match {
+        exact  { set good [expr {$result eq $expected}] }
+        glob   { set good [string match $expected $result] }
+        default {
+            set good [expr {[llength $result] == [llength $expected]}]
+            if {$good} {
+                foreach value $result want $expected {
+                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
+                }
+            }
+        }
+    }
+    set listed [expr {$name in $listed_misses}]
+    if {$good && !$listed} {
+        incr passed
+    } elseif {$good} {
+        puts "FAILED $name: listed as a miss but passes, so it must leave the list"
+        incr failed
+    } elseif {$listed} {
+        puts "listed miss: $name: got '$result'"
+    } else {
+        puts "FAILED $name: got '$result', expected '$expected'"
+        incr failed
+    }
+}
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message]} { return "error: $message" }
+    return "ok: $message"
+}
+
+proc finish {} {
+    global passed failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
+
+# The bench stops the process on a failure, and a test must go on
+proc bench::fail {message} { error "bench: $message" }
+
+set notes {}
+proc bench::note {text} { lappend ::notes $text }
+
+# ---------------------------------------------------------------------------
+# Logs
+# ---------------------------------------------------------------------------
+
+# Log lines as ngspice writes them for echo and for a measure
+proc log_of {args} {
+    set lines {}
+    foreach {name value} $args {
+        lappend lines [format "%-24s=  %s" $name $value]
+    }
+    return "Circuit: testpump\n\n[join $lines \n]\n"
+}
+
+set outs {0.20 0.35 0.50}
+
+# ---------------------------------------------------------------------------
+# Trim codes
+# ---------------------------------------------------------------------------
+
+# 8 uA at code 0 in steps of 10%, written from the top code down
+set pairs {}
+set expected_codes {}
+for {set code 0} {$code < 16} {incr code} {
+    set current [expr {8e-6 * pow(1.1, $code)}]
+    set pairs [linsert $pairs 0 ip_code_$code [format %.6e $current]]
+    lappend expected_codes [expr {$current * 1e6}]
+}
+set static [log_of {*}$pairs]
+test trim_known   { trim_currents $static } $expected_codes 1e-5
+test trim_ratio   { trim_ratio [trim_currents $static] } [expr {pow(1.1, 15)}] 1e-5
+test trim_missing { outcome { trim_currents [string map {ip_code_15 ip_code_xx} $static] } } \
+    {error: bench: the log has no value for ip_code_15}
+test trim_garbled { outcome { trim_currents [regsub {(ip_code_3 +=  )\S+} $static {\1nan}] } } \
+    {error: bench: ip_code_3 is not a number: nan}
+
+test monotonic_rising  { monotonic {8.0 8.8 9.7 10.6} } 1
+test monotonic_flat    { monotonic {8.0 8.8 8.8 10.6} } 0
+test monotonic_dip_end { monotonic {8.0 8.8 9.7 9.6} } 0
+test monotonic_dip_top { monotonic {8.9 8.8 9.7 10.6} } 0
+
+# ---------------------------------------------------------------------------
+# Pump current and leakage
+# ---------------------------------------------------------------------------
+
+set static [log_of ip_at_0_20 17e-6 ip_at_0_35 16e-6 ip_at_0_50 15e-6 \
+    leak_out_0_20 1.0e-9 leak_tpout_0_20 -0.5e-9 \
+    leak_out_0_35 0.2e-9 leak_tpout_0_35 -3.0e-9 \
+    leak_out_0_50 2.0e-9 leak_tpout_0_50 0.1e-9]
+set currents [pump_currents $static $outs]
+test currents_known { dict values $currents } {17e-6 16e-6 15e-6} 1e-15
+test currents_keys  { dict keys $currents } $outs
+
+test leak_negative_tpout { leakage_na $static $outs } 3.0 1e-9
+set swapped [string map {leak_tpout_0_35 leak_out_0_35 leak_out_0_35 leak_tpout_0_35} $static]
+set swapped [string map {-3.0e-9 -0.5e-9 -0.5e-9 -3.0e-9} $swapped]
+test leak_swapped { leakage_na $swapped $outs } 3.0 1e-9
+test leak_positive_out { leakage_na [string map {2.0e-9 4.5e-9} $static] $outs } 4.5 1e-9
+test leak_missing { outcome { leakage_na [string map {leak_tpout_0_50 leak_tpout_0_5} $static] $outs } } \
+    {error: bench: the log has no value for leak_tpout_0_50}
+
+# ---------------------------------------------------------------------------
+# UP and DN together
+# ---------------------------------------------------------------------------
+
+# 1%, -2% and 2% of the current at the same OUT, with the worst first or last
+set together [log_of both_0_20 0.17e-6 both_0_35 -0.32e-6 both_0_50 0.15e-6]
+test mismatch_middle { mismatch_pct $together $currents $outs } 2.0 1e-9
+test mismatch_note   { set notes {}; mismatch_pct $together $currents $outs; lindex $notes 1 } \
+    {OUT = 0.35 V: Ip = 16.00 uA, UP less DN = 2.000%}
+set last [log_of both_0_20 -0.17e-6 both_0_35 0.16e-6 both_0_50 0.30e-6]
+test mismatch_last   { mismatch_pct $last $currents $outs } 2.0 1e-9
+set first [log_of both_0_20 0.34e-6 both_0_35 0.16e-6 both_0_50 -0.15e-6]
+test mismatch_first  { mismatch_pct $first $currents $outs } 2.0 1e-9
+test mismatch_missing { outcome { mismatch_pct [log_of both_0_20 0 both_0_35 0] $currents $outs } } \
+    {error: bench: the log has no value for both_0_50}
+
+# ---------------------------------------------------------------------------
+# Test pulses
+# ---------------------------------------------------------------------------
+
+# 16 times 16 uA for 0.4 and 0.8 ns into 3.1 pF: 33.03 and 66.06 mV. The
+# settled steps are 2% high and 3% low on the first run, exact and 5% high
+# on the second.
+set ip 16.0
+set filter_c 3.1e-12
+set gain 16
+set runs {{n10_w1 10 1 0.4e-9} {n20_w4 20 4 0.8e-9}}
+set step_1 [expr {16 * 16e-6 * 0.4e-9 / 3.1e-12}]
+set step_2 [expr {2 * $step_1}]
+proc pulse_log {vc1_1 vctrl_1 vc1_2 vctrl_2} {
+    return [log_of \
+        vc1_before_n10_w1 0.25 vctrl_before_n10_w1 0.25 \
+        vc1_after_n10_w1 [expr {0.25 + $vc1_1}] vctrl_after_n10_w1 [expr {0.25 + $vctrl_1}] \
+        vc1_peak_n10_w1 "0.31 at= 1.24e-08" vctrl_peak_n10_w1 "0.29 at= 1.25e-08" \
+        vc1_before_n20_w4 0.25 vctrl_before_n20_w4 0.25 \
+        vc1_after_n20_w4 [expr {0.25 + $vc1_2}] vctrl_after_n20_w4 [expr {0.25 + $vctrl_2}] \
+        vc1_peak_n20_w4 "0.33 at= 1.29e-08" vctrl_peak_n20_w4 "0.36 at= 1.30e-08"]
+}
+set pulses [pulse_log [expr {1.02 * $step_1}] [expr {0.97 * $step_1}] $step_2 [expr {1.05 * $step_2}]]
+lassign [test_steps $pulses $runs $ip $filter_c $gain] step_error peak per_width
+test step_error_known { set step_error } 5.0 1e-6
+test step_peak        { set peak } 0.36 1e-12
+test step_charge      { set per_width } [list [expr {1.02 * 16 * 16e-6}] [expr {16 * 16e-6}]] 1e-12
+test step_error_first { lindex [test_steps $pulses [lreverse $runs] $ip $filter_c $gain] 0 } 5.0 1e-6
+test step_peak_first  { lindex [test_steps $pulses [lreverse $runs] $ip $filter_c $gain] 1 } 0.36 1e-12
+test step_error_vc1 {
+    lindex [test_steps [pulse_log [expr {0.94 * $step_1}] $step_1 $step_2 $step_2] $runs $ip $filter_c $gain] 0
+} 6.0 1e-6
+test step_note {
+    set notes {}
+    test_steps $pulses $runs $ip $filter_c $gain
+    lindex $notes 0
+} {N = 10, 1 T0: step 33.69 mV on VC1, 32.04 mV on VCTRL, expected 33.03 mV}
+
+# A step of the wrong sign is 200% off, and half a step 50% off
+test step_sign {
+    lindex [test_steps [pulse_log [expr {-$step_1}] $step_1 $step_2 $step_2] $runs $ip $filter_c $gain] 0
+} 200.0 1e-6
+test step_half {
+    lindex [test_steps [pulse_log $step_1 $step_1 $step_2 [expr {0.5 * $step_2}]] $runs $ip $filter_c $gain] 0
+} 50.0 1e-6
+test step_missing {
+    outcome { test_steps [string map {vctrl_after_n20_w4 vctrl_after_n20} $pulses] $runs $ip $filter_c $gain }
+} {error: bench: the log has no value for vctrl_after_n20_w4}
+test step_garbled {
+    outcome { test_steps [string map {"0.36 at" "0.3.6 at"} $pulses] $runs $ip $filter_c $gain }
+} {error: bench: vctrl_peak_n20_w4 is not a number: 0.3.6}
+
+test spread_known     { spread_pct $per_width } [expr {100.0 * 0.02 / 1.01}] 1e-9
+test spread_reversed  { spread_pct [lreverse $per_width] } [expr {100.0 * 0.02 / 1.01}] 1e-9
+test spread_negative  { spread_pct {-2.6112e-4 -2.56e-4} } [expr {100.0 * 0.02 / 1.01}] 1e-9
+test spread_integers  { spread_pct {1 2} } [expr {100.0 / 1.5}] 1e-9
+test spread_empty     { outcome { spread_pct {} } } {error: bench: spread of nothing}
+
+finish
