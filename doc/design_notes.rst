@@ -199,3 +199,23 @@ Started from zero node voltages, the kit inverter pair on REF gives a
 rising glitch in the first picoseconds, which the bench first took for a
 reference edge. Reference edges are counted only after the source's first
 edge.
+
+5.5 Supply left out of the initial conditions
+---------------------------------------------
+
+A run that starts from initial conditions sets every capacitor from the
+node voltages it is given, and takes any node that has none as 0 V. The
+pump's 4 pF gate capacitor to VDD was therefore set up with VDD at 0 V, and
+its gate rose to 1.13 V when the supply came in, so the UP source stayed
+off and the first settling run drifted away from lock. VDD is now among the
+initial conditions, together with the pump and bias nodes from their own
+operating point.
+
+5.6 Oscillator output without steps of its own
+----------------------------------------------
+
+A behavioural FB output carries no charge, so nothing shortens the time
+step ahead of its edges. With a step limit above 5 ps an edge landed
+inside one step, the detector's Newton solve failed and the run stopped
+with "Timestep too small". The oscillator-and-divider module bounds the
+step near each FB crossing, and the settling run keeps a 5 ps limit.

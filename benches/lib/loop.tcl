@@ -97,7 +97,7 @@ proc loop::transient {name variant settings ic tstop behaviour} {
     set body [join [list \
         [top $variant $behaviour] \
         [parameters $settings] \
-        ".ic v(VCTRL)=$ic v(VC1)=$ic" \
+        ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
         [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
         ".options method=trap" \
         ".tran 1p $tstop 0 $tmax uic" \
