@@ -11,7 +11,7 @@ set cases [file join $root tests cases]
 # ---------------------------------------------------------------------------
 
 # Names of cases that fail today and stay in as listed misses
-set listed_misses {top_deck}
+set listed_misses {}
 
 set passed 0
 set failed 0

@@ -102,11 +102,13 @@ set tclsh [info nameofexecutable]
 # ---------------------------------------------------------------------------
 
 set products {
+    kc_bias.tcl {kc_bias.sch}
     kc_cp.tcl   {kc_cp.sch}
     kc_div.tcl  {kc_div.sch sub/div_dff.sch sub/div_dff.sym sub/div_dffs.sch sub/div_dffs.sym
                  sub/div_latch.sch sub/div_latch.sym sub/div_tspc.sch sub/div_tspc.sym}
     kc_obuf.tcl {kc_obuf.sch}
     kc_pfd.tcl  {kc_pfd.sch kc_tsel.sch}
+    kc_vco.tcl  {kc_vco.sch}
 }
 
 set present [lsort [lmap path [glob -directory [file join $cells gen] kc_*.tcl] { file tail $path }]]
