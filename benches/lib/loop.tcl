@@ -90,25 +90,40 @@ proc loop::top {variant behaviour} {
     return $text
 }
 
-# One transient of the top deck; returns the table and the run's cost
+# One transient of the top deck; returns the table and the run's cost.
+# A run that stalls with "Timestep too small" is tried again with a tighter
+# step limit, because the kit cells' parasitic networks stall trapezoidal
+# steps that cross an edge, more often at ff.
 proc loop::transient {name variant settings ic tstop behaviour} {
-    set tmax [expr {$variant in {transistor oscillator} ? "1p" : "5p"}]
+    set limits [expr {$variant in {transistor oscillator} ? {1p 0.5p} : {5p 2p 1p}}]
     set table [file join $bench::dir $name.txt]
-    set body [join [list \
-        [top $variant $behaviour] \
-        [parameters $settings] \
-        ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
-        [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
-        ".options method=trap" \
-        ".tran 1p $tstop 0 $tmax uic" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "run" \
-        "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
-        "rusage everything" \
-        ".endc"] "\n"]
-    set text [bench::run [bench::deck $name "loop bench: $name, $variant" $body] 5400]
+    foreach tmax $limits {
+        set body [join [list \
+            [top $variant $behaviour] \
+            [parameters $settings] \
+            ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
+            [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
+            ".options method=trap" \
+            ".tran 1p $tstop 0 $tmax uic" \
+            ".control" \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "run" \
+            "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
+            "rusage everything" \
+            ".endc"] "\n"]
+        set deck [bench::deck $name "loop bench: $name, $variant" $body]
+        rename bench::fail bench::fail_exit
+        proc bench::fail {message} { error $message }
+        set status [catch {bench::run $deck 5400} text]
+        rename bench::fail {}
+        rename bench::fail_exit bench::fail
+        if {!$status} break
+        if {![string match -nocase "*timestep too small*" $text] || $tmax eq [lindex $limits end]} {
+            bench::fail $text
+        }
+        bench::note "$name: $text; again with a step limit below $tmax"
+    }
     set cpu [bench::value $text "Transient analysis time"]
     set steps [bench::value $text "Accepted timepoints"]
     set data [measure::read_table $table]
