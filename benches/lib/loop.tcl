@@ -113,11 +113,11 @@ proc loop::transient {name variant settings ic tstop behaviour} {
             "rusage everything" \
             ".endc"] "\n"]
         set deck [bench::deck $name "loop bench: $name, $variant" $body]
-        rename bench::fail bench::fail_exit
-        proc bench::fail {message} { error $message }
+        rename ::bench::fail ::bench::fail_exit
+        proc ::bench::fail {message} { error $message }
         set status [catch {bench::run $deck 5400} text]
-        rename bench::fail {}
-        rename bench::fail_exit bench::fail
+        rename ::bench::fail {}
+        rename ::bench::fail_exit ::bench::fail
         if {!$status} break
         if {![string match -nocase "*timestep too small*" $text] || $tmax eq [lindex $limits end]} {
             bench::fail $text
