@@ -127,8 +127,10 @@ if {$form eq "full"} {
 set errors [dict get $settling errors]
 if {[llength $errors] < 40} { bench::fail "the settling run gave only [llength $errors] reference cycles" }
 set lock_error [measure::largest_magnitude [lrange $errors end-19 end]]
-bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps" \
-    [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}]]
+set lock_point 0.0
+foreach error [lrange $errors end-9 end] { set lock_point [expr {$lock_point + $error / 10.0}] }
+bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps, lock point %.2f ps" \
+    [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}] [expr {$lock_point * 1e12}]]
 bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU)"
 
 # ---------------------------------------------------------------------------
@@ -140,7 +142,7 @@ if {$form eq "full"} {
     set cycles_name $settling_name
     set total [llength [dict get $cycles errors]]
     set count_error [loop::count_error $cycles $N [expr {$total - 11}] 10]
-    set wrong       [loop::wrong_corrections $cycles 0 10]
+    set wrong       [loop::wrong_corrections $cycles 0 10 $lock_point]
     set power       [loop::power $cycles $vdd [expr {$total - 11}] 10]
 } else {
     set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
@@ -148,7 +150,7 @@ if {$form eq "full"} {
         [loop::reference_time $fb_edge $lock_lag $path] [expr {10.5 * $period}] $behaviour]
     set cycles_name "ten cycles on transistors started in lock"
     set count_error [loop::count_error $cycles $N 0 10]
-    set wrong       [loop::wrong_corrections $cycles 0 10]
+    set wrong       [loop::wrong_corrections $cycles 0 10 $lock_point]
     set power       [loop::power $cycles $vdd 0 10]
 }
 bench::note "count_error, wrong_corrections and power_mw from the $cycles_name ([format %.0f [dict get $cycles cpu]] s CPU)"
@@ -171,6 +173,7 @@ bench::figure count_error       $count_error %d
 bench::figure wrong_corrections $wrong %d
 bench::figure power_mw          [expr {$power * 1e3}]
 bench::figure step_error_pct    $step_error
+bench::figure lock_point_ps     [expr {$lock_point * 1e12}]
 bench::figure kvco_ghz_per_v    [expr {$kvco / 1e9}]
 bench::figure band              $band %d
 bench::figure trim              $trim %d

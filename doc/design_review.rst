@@ -37,7 +37,7 @@ the budgets. Its findings are listed in the table below.
        4·T0 and VPRE is 0.25 V.
      - testpump bench: pulses of 1 to 4 T0 at N = 10, 16 and 20, charge per
        T0 within 2%, VC1 and VCTRL at or below 0.50 V
-     - STATUS_R1
+     - covered: testpump bench at every corner
    * - R2
      - UPSS was the flip-flop's UP, so its width held the reset time and a
        one-period reading came out 20 to 30% high at N = 20.
@@ -46,7 +46,7 @@ the budgets. Its findings are listed in the table below.
        subtracted from every sample.
      - shot bench: UPSS widths for offsets of 0 to 3 T0 at N = 10 and 20
        within 3 ps; model bist_error at N = 20
-     - STATUS_R2
+     - detector part covered: shot bench; model part waits for the model bench
    * - R3
      - PHOK sampled UP or DN only after REF, so it read high for any FB lead
        and lock was declared with FB 45 ps early.
@@ -55,7 +55,7 @@ the budgets. Its findings are listed in the table below.
        of the reset path plus 100 ps.
      - shot bench: PHOK for a 150 ps lead and lag and a 25 ps lag; model
        relock after self-test readings
-     - STATUS_R3
+     - detector part covered: shot bench; model relock waits for the model bench
    * - R4
      - Loss of lock required exactly 64 FB counts in 64 REF cycles, and
        every calibration window moves the oscillator by 1.7 to 7%, so
@@ -66,7 +66,7 @@ the budgets. Its findings are listed in the table below.
        falling edge.
      - logic bench: calibration and a self-test sample at N = 10 complete
        without a restart
-     - STATUS_LOGIC
+     - waits for the logic
    * - R5
      - The trim of coarse 1.35 and fine 1.08 spanned only 3.10:1, and an
        out-of-range result kept the default code.
@@ -75,7 +75,7 @@ the budgets. Its findings are listed in the table below.
        out of range clamps and sets the flag.
      - model: calibration with the pump gain forced to each end; logic
        bench: a target one step beyond each end
-     - STATUS_LOGIC
+     - waits for the logic
    * - R6
      - The band search kept band 0 with no flag when no band could reach the
        target, and restarted every 1.6 us forever.
@@ -83,7 +83,7 @@ the budgets. Its findings are listed in the table below.
      - Unreachable targets are flagged. Acquisition times out after 1024
        cycles, retries once and then holds with the flag.
      - logic bench: targets above the top band and below the bottom band
-     - STATUS_LOGIC
+     - waits for the logic
    * - R7
      - One enable stopped the ring when the loop was opened for
        calibration, so N0 = N_CAL = 0. PHOK was missing from the logic's
@@ -92,7 +92,7 @@ the budgets. Its findings are listed in the table below.
      - PWREN and PFDEN are separate and PHOK is a logic input.
      - drive check of the top deck in the test command; model calibration
        with N0 = 4096 ± 2
-     - STATUS_R7
+     - drive check covered in the tests; model calibration waits for the model bench
    * - R8
      - The CPU budget assumed 5 ps steps. The ring takes 1 ps steps, so
        400 ns of the whole loop takes 40 to 55 minutes a corner.
@@ -101,7 +101,7 @@ the budgets. Its findings are listed in the table below.
        the full run would exceed 30 minutes.
      - loop bench log: the slice's CPU time and step count and the form
        chosen
-     - STATUS_R8
+     - covered: loop bench log at every corner
    * - R9
      - With C1/C2 = 20 the phase margin at ff fell to 54.9° once half a trim
        step, the sampled detector, loop delay and VCTRL parasitics were
@@ -109,7 +109,7 @@ the budgets. Its findings are listed in the table below.
      - medium
      - C1/C2 = 30 with the VCTRL parasitics counted in C2 = 100 fF.
      - model: phase margin at ff, N = 20, code one step low
-     - STATUS_MODEL
+     - waits for the model bench
    * - R10
      - The idle 16x test pump leaks 100 nA at 125 C, giving 24 ps of static
        phase error and 0.5 V of drift over a window.
@@ -117,7 +117,7 @@ the budgets. Its findings are listed in the table below.
      - Net leakage into VCTRL and VC1 with both pumps off is held within
        5 nA at 125 C.
      - testpump bench: idle leakage at ss and 125 C
-     - STATUS_R10
+     - covered: testpump bench at every corner0
 
 3 Second review of the plan
 ===========================
@@ -144,7 +144,7 @@ for the plan as it then stood.
      - Every single-shot sample, N_SS0 included, is paired with an adjacent
        no-pulse window whose count is subtracted before Δt is formed.
      - model: a case in which leakage changes after calibration
-     - STATUS_S1
+     - waits for the logic and the model
    * - S2
      - In common mode the four-stage ring is an even ring of inverters with
        a stable latched state, so it can stay still after power-up and FB
@@ -153,7 +153,7 @@ for the plan as it then stood.
      - PWREN low forces the ring into one complementary state, from which
        it starts when PWREN rises.
      - vco bench: start-up from equal node voltages without a kick
-     - STATUS_S2
+     - covered: vco bench start-up row
    * - S3
      - kc_div had no arm for T0P, so a divider that gives one T0P per FB
        cycle fires the test pump every cycle and runs VCTRL to the supply in
@@ -162,7 +162,7 @@ for the plan as it then stood.
      - kc_div has an input T0ARM, and T0P passes exactly one pulse after
        T0ARM rises and none otherwise.
      - div bench: one pulse armed, none unarmed
-     - STATUS_S3
+     - covered: div bench and arm bench
    * - S4
      - Loss of lock was judged only after lock had held for 256 cycles, so a
        lock lost at cycle 100 was never detected and no search followed.
@@ -171,7 +171,7 @@ for the plan as it then stood.
        loop is closed, and the acquisition time-out runs until the 256-cycle
        hold completes.
      - logic bench: a case that loses lock at cycle 100
-     - STATUS_LOGIC
+     - waits for the logic
 
 4 Review of the changes
 =======================
@@ -202,7 +202,7 @@ findings are listed in the table below.
        forcing devices must first pull the pairs apart. kc_bias is
        included and PWREN rises through a kit inverter.
      - vco bench: start-up figure at every corner and both temperatures
-     - STATUS_C1
+     - covered: vco bench start-up row
    * - C2
      - Which edge samples T0ARM was not stated. In lock T0ARM arrives about
        2 ns after an FB rising edge, which is where FB falls at 50% duty, so
@@ -214,7 +214,7 @@ findings are listed in the table below.
        itself.
      - div bench: one pulse one CK period wide for T0ARM arriving at
        several phases
-     - STATUS_C2
+     - one arrival phase covered by the div bench; a sweep of arrival phases is not yet run
    * - C3
      - A fired state held on a dynamic node must last the whole 16.4 us
        window. One extra pulse doubles N_CAL − N0 and halves Ip after
@@ -223,7 +223,7 @@ findings are listed in the table below.
      - The armed and fired states are held in static flip-flops, cleared
        only by T0ARM low or RSTN, so a short run stands for the window.
      - div bench: T0ARM held high for several FB cycles after the pulse
-     - STATUS_C3
+     - covered for six FB cycles by the div bench; the whole window waits for the model
    * - C4
      - The port table of kc_logic and the N0 sequence still described a
        suppressed pulse, and the model's divider had no T0ARM input.
@@ -233,7 +233,7 @@ findings are listed in the table below.
        N0 is counted with T0ARM low.
      - drive check of the top deck; the logic's reset test when the logic
        exists
-     - STATUS_C4
+     - covered: drive check of the top deck; reset test waits for the logic
 
 The reviewer also checked and found sound the 22 mV step of one test
 pulse at 4 GHz, the timing of T0ARM against the fall of CPEN and PFDEN,

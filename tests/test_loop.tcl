@@ -110,6 +110,10 @@ test sign_right   {loop::wrong_corrections [ramp_run $reference $lag 1e-4] 0 10}
 test sign_swapped {loop::wrong_corrections [ramp_run $reference $lag -1e-4] 0 10} 10
 set mixed [list 20e-12 -20e-12 20e-12 -20e-12 20e-12 20e-12 20e-12 20e-12 20e-12 20e-12]
 test sign_lead_cycles {loop::wrong_corrections [ramp_run $reference $mixed 1e-4] 0 10} 2
+set near [list 20e-12 -5e-12 -5e-12 20e-12 20e-12 20e-12 20e-12 20e-12 20e-12 20e-12]
+test sign_lock_point_below {loop::wrong_corrections [ramp_run $reference $near 1e-4] 0 10 -9e-12} 0
+test sign_lock_point_zero  {loop::wrong_corrections [ramp_run $reference $near 1e-4] 0 10} 2
+test sign_lock_point_above {loop::wrong_corrections [ramp_run $reference $near 1e-4] 0 10 30e-12} 10
 
 # 1 mA from 0.7 V is 0.7 mW
 set times {}

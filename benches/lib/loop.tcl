@@ -317,7 +317,10 @@ proc loop::count_error {run n first count} {
 }
 
 # Charge the pumps put on C1 and C2 in each cycle, against the phase error
-proc loop::wrong_corrections {run first count} {
+# measured from the loop's own lock point. The pump's mismatch and leakage
+# put that point a few picoseconds off zero, and within that offset the
+# pump rightly pushes toward it.
+proc loop::wrong_corrections {run first count {lock_point 0}} {
     set c1 [expr {3e-12 * [bench::param cscale]}]
     set c2 [expr {0.1e-12 * [bench::param cscale]}]
     set edges [cycle_edges $run $first $count]
@@ -331,7 +334,7 @@ proc loop::wrong_corrections {run first count} {
         set charge [expr {$c1 * ([sample $times [dict get $run vc1] $after] - [sample $times [dict get $run vc1] $before]) \
                         + $c2 * ([sample $times [dict get $run vctrl] $after] - [sample $times [dict get $run vctrl] $before])}]
         bench::note [format "cycle %2d: FB lag %7.2f ps, charge %+8.3f fC" [incr index] [expr {$error * 1e12}] [expr {$charge * 1e15}]]
-        if {$error * $charge < 0} { incr wrong }
+        if {($error - $lock_point) * $charge < 0} { incr wrong }
     }
     return $wrong
 }

@@ -1,0 +1,217 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# arm.tcl    one T0 pulse from divider to loop filter
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib bench.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib arm.tcl]
+
+bench::setup
+set vdd    [bench::vdd]
+set cscale [bench::param cscale]
+set kit    INVx1_ASAP7_75t_L
+
+set period    0.25
+set release   0.2
+set arm_at    8.6
+set stop      27.7
+set preset    0.30
+set sample    1.0e-9
+set test_gain 16
+set default   8
+set c1        [expr {3e-12 * $cscale}]
+set c2        [expr {100e-15 * $cscale}]
+
+# Damped trap with a shunt on every node, as in the test pump bench, to
+# keep the kit inverters from ringing at a T0P edge when cold
+set options ".option method=trap xmu=0.4 klu rshunt=1e12"
+
+# At ff the CK input node stops the solver within the first CK period with
+# 4 or 5 ps steps, so that corner runs at 3 ps and takes longer.
+set time_step [expr {[bench::corner] eq "ff" ? "3p" : "5p"}]
+
+# ---------------------------------------------------------------------------
+# Netlist pieces
+# ---------------------------------------------------------------------------
+
+# Static logic level through a kit inverter
+proc level_lines {node level {supply VDD}} {
+    global vdd kit
+    return [list "V$node ${node}_source VSS DC [expr {$level ? 0 : $vdd}]" \
+                 "X$node VSS $supply ${node}_source $node $kit"]
+}
+
+# Logic level changing at the given times in ns, as {initial time level ...}
+proc timed_lines {node changes {supply VDD}} {
+    global vdd kit
+    set points [list 0 [expr {[lindex $changes 0] ? 0 : $vdd}]]
+    foreach {time level} [lrange $changes 1 end] {
+        lappend points [format %.4gn $time] [expr {$level ? $vdd : 0}] \
+                       [format %.4gn [expr {$time + 0.02}]] [expr {$level ? 0 : $vdd}]
+    }
+    return [list "V$node ${node}_source VSS PWL([join $points { }])" \
+                 "X$node VSS $supply ${node}_source $node $kit"]
+}
+
+# CK through 1 kOhm and a kit inverter pair
+proc clock_lines {supply} {
+    global vdd period
+    set high [expr {$period / 2.0 - 0.02}]
+    return [list \
+        "Vck ck_source VSS PULSE(0 $vdd 0.05n 20p 20p ${high}n ${period}n)" \
+        "Rck ck_source ck_input 1k" \
+        "Xck_first VSS $supply ck_input ck_middle INVx1_ASAP7_75t_L" \
+        "Xck_second VSS $supply ck_middle CK INVx2_ASAP7_75t_L"]
+}
+
+proc trim_lines {code} {
+    set lines {}
+    foreach bit {3 2 1 0} {
+        lappend lines {*}[level_lines TRIM$bit [expr {($code >> $bit) & 1}]]
+    }
+    return $lines
+}
+
+# Bias with the oscillator's input diode on IBIAS_VCO
+proc bias_lines {} {
+    return [concat [level_lines PWREN 1] [list \
+        "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias" \
+        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"]]
+}
+
+# Nets of the deck outside the blocks, supplies left out
+proc deck_nets {lines} {
+    set nets {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [lindex $words 0] {
+            {^[Xx]} { set pins [lrange $words 1 end-1] }
+            {^[VvRrCcNn]} { set pins [lrange $words 1 2] }
+            default { set pins {} }
+        }
+        foreach net $pins {
+            if {[string toupper $net] ni {0 VSS VDD VDDD} && $net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+proc wire_lines {lines} {
+    set loads {}
+    set nets [deck_nets $lines]
+    foreach net $nets { lappend loads "Cwire_$net $net VSS {cwire}" }
+    return $loads
+}
+
+# ---------------------------------------------------------------------------
+# Loop pump current
+# ---------------------------------------------------------------------------
+
+# UP on with OUT and TPOUT held at the preset level, default trim code
+set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0"]
+lappend lines {*}[bias_lines] {*}[trim_lines $default]
+foreach {node level} {UP 1 UPB 0 DN 0 DNB 1 CPEN 1 PRE 0 TSEL 1 UPSS 0 T0P 0} {
+    lappend lines {*}[level_lines $node $level]
+}
+lappend lines "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
+    "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp" \
+    "Vout OUT VSS $preset" "Vtpout TPOUT VSS $preset"
+set nets [concat VDD [lsearch -all -inline -not -regexp [deck_nets $lines] {^(OUT|TPOUT|T0P.*)$}]]
+lappend lines {*}[wire_lines $lines]
+lappend lines ".control" "op" "let current = i(vout)" {echo "ip = $&current"}
+
+# Idle state for the transient's start
+lappend lines "alter vcpen dc = $vdd" "alter vup dc = $vdd" "alter vupb dc = 0" "op" "print all" ".endc"
+set log [bench::run [bench::deck pump "arm loop pump current" [join $lines "\n"]]]
+set ip [bench::value $log ip]
+if {$ip <= 0} { bench::fail "loop pump current is not positive: $ip A" }
+set expected [expr {$test_gain * $ip * $period * 1e-9}]
+set idle [idle_nodes $log {xbias xpump xselect} [string tolower $nets]]
+
+# ---------------------------------------------------------------------------
+# Transient runs
+# ---------------------------------------------------------------------------
+
+# Loop open with the test pump on T0P. N = 16 (P = 8, S = 0).
+proc run_case {name title t0arm} {
+    global options release stop preset default idle time_step
+    set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})" "Vground VSS 0 0"]
+    lappend lines {*}[clock_lines VDDD] {*}[bias_lines] {*}[trim_lines $default]
+    foreach {node level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0} {
+        lappend lines {*}[level_lines $node $level VDDD]
+    }
+    foreach {node level} {UP 0 UPB 1 DN 0 DNB 1 CPEN 0 PRE 0 TSEL 1 UPSS 0} {
+        lappend lines {*}[level_lines $node $level]
+    }
+    lappend lines {*}[timed_lines RSTN [list 0 $release 1] VDDD] {*}[timed_lines T0ARM $t0arm VDDD]
+    lappend lines "Xdiv CK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDDD VSS kc_div" \
+        "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL VC1 VDD VSS kc_cp" \
+        "Xfilter VCTRL VC1 VSS kc_lf"
+
+    # next stages: detector FB input, oscillator input on VCTRL
+    lappend lines "Xfb_load VSS VDDD FB fb_next INVx1_ASAP7_75t_L" \
+        "Coscillator VCTRL VSS {10f*cscale}"
+    lappend lines {*}[wire_lines $lines]
+
+    # The divider has no DC operating point, so the run starts from zero
+    # with its own supply ramping. The pump and bias start from their idle
+    # operating point instead, because the test pump's replica loop takes
+    # longer than the whole run to settle from zero. VDD is set too, since
+    # uic leaves every node without a value at 0 V and the 4 pF on the
+    # pump's VBP would then kick it above the supply.
+    set initial [list "v(VC1)=$preset" "v(VCTRL)=$preset"]
+    dict for {node volts} $idle { lappend initial "v($node)=$volts" }
+    lappend lines ".ic [join $initial { }]" ".tran $time_step ${stop}n uic" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata $name.txt v(fb) v(t0p) v(t0arm) v(vc1) v(vctrl)" ".endc"
+    bench::run [bench::deck $name $title [join $lines "\n"]]
+    return [measure::read_table [file join $bench::dir $name.txt]]
+}
+
+# Events and T0P pulses of one run, after RSTN is released
+proc run_events {table} {
+    global vdd release stop sample c1 c2 expected
+    set time [measure::column $table time]
+    set rises {}
+    foreach edge [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise] {
+        if {$edge > $release * 1e-9} { lappend rises $edge }
+    }
+    if {[llength $rises] < 7} { bench::fail "FB rose [llength $rises] times, seven are needed" }
+    set instants [sample_instants $rises $sample [expr {$stop * 1e-9}]]
+    set charges [filter_charges $time [measure::column $table v(vc1)] \
+        [measure::column $table v(vctrl)] $c1 $c2 $instants]
+    set events [charge_events $charges [expr {$expected / 4.0}]]
+    set t0p 0
+    foreach edge [measure::crossings $time [measure::column $table v(t0p)] [expr {$vdd / 2}] rise] {
+        if {$edge > $release * 1e-9} { incr t0p }
+    }
+    return [list $rises $events $t0p [llength $instants]]
+}
+
+set table [run_case armed "arm, T0ARM raised" [list 0 $arm_at 1]]
+lassign [run_events $table] rises armed_events armed_t0p samples
+set time [measure::column $table time]
+set arm_rise [lindex [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise] 0]
+if {$arm_rise eq ""} { bench::fail "T0ARM never rose" }
+arm_placement $rises $arm_rise 1.5e-9 2.5e-9 5
+set vc1 [measure::column $table v(vc1)]
+bench::note [format "armed: %d FB cycles sampled, VC1 %.4f V to %.4f V, %d T0P pulses" \
+    [expr {$samples - 1}] [lindex $vc1 0] [lindex $vc1 end] $armed_t0p]
+
+set table [run_case unarmed "arm, T0ARM held low" [list 0]]
+lassign [run_events $table] rises unarmed_events unarmed_t0p samples
+bench::note [format "unarmed: %d FB cycles sampled, %d T0P pulses" [expr {$samples - 1}] $unarmed_t0p]
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+bench::note [format "Ip = %.2f uA, expected test charge %.2f fC" [expr {$ip * 1e6}] [expr {$expected * 1e15}]]
+foreach step $armed_events { bench::note [format "armed event %.2f fC" [expr {$step * 1e15}]] }
+foreach step $unarmed_events { bench::note [format "unarmed event %.2f fC" [expr {$step * 1e15}]] }
+bench::figure arm_pulses_armed [llength $armed_events] %d
+bench::figure arm_pulses_unarmed [llength $unarmed_events] %d
+bench::figure arm_charge_error_pct [charge_error_pct $armed_events $expected] %.2f
