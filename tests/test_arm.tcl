@@ -6,43 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib arm.tcl]
-
-# ---------------------------------------------------------------------------
-# Harness
-# ---------------------------------------------------------------------------
-
-set passed 0
-set failed 0
-
-# Compare exactly, by glob, or element by element within a tolerance
-proc test {name script expected {match exact}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
-    switch -- $match {
-        exact  { set good [expr {$result eq $expected}] }
-        glob   { set good [string match $expected $result] }
-        default {
-            set good [expr {[llength $result] == [llength $expected]}]
-            if {$good} {
-                foreach value $result want $expected {
-                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
-                }
-            }
-        }
-    }
-    if {$good} {
-        incr passed
-    } else {
-        puts "FAILED $name: got '$result', expected '$expected'"
-        incr failed
-    }
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
+source [file join $root tests harness.tcl]
 
 # The bench stops the process on a failure, and a test must go on
 proc bench::fail {message} { error "bench: $message" }

@@ -10,51 +10,12 @@ set cases [file join $root tests cases]
 # Harness
 # ---------------------------------------------------------------------------
 
+source [file join $root tests harness.tcl]
+
 # Names of cases that fail today and stay in as listed misses
 set listed_misses {}
 
-set passed 0
-set failed 0
-
-proc test {name script expected {match exact}} {
-    global passed failed listed_misses
-    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
-    switch -- $match {
-        exact { set good [expr {$result eq $expected}] }
-        glob  { set good [string match $expected $result] }
-        default {
-            set good [expr {[llength $result] == [llength $expected]}]
-            if {$good} {
-                foreach value $result want $expected {
-                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
-                }
-            }
-        }
-    }
-    set listed [expr {$name in $listed_misses}]
-    if {$good && !$listed} {
-        incr passed
-    } elseif {$good} {
-        puts "FAILED $name: listed as a miss but passes, so it must leave the list"
-        incr failed
-    } elseif {$listed} {
-        puts "listed miss: $name: got '$result'"
-    } else {
-        puts "FAILED $name: got '$result', expected '$expected'"
-        incr failed
-    }
-}
-
-proc finish {} {
-    global passed failed scratch
-    file delete -force $scratch
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
-
-set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary kc_test_bench_[pid]]
-file mkdir [file join $scratch home] [file join $scratch decks]
+set scratch [scratch_folder test_bench home decks]
 set env(HOME) [file join $scratch home]
 
 # Exit code and output of a tclsh that has sourced bench.tcl, because
@@ -66,15 +27,7 @@ proc child {script} {
     puts $handle [list source [file join $root benches lib bench.tcl]]
     puts $handle $script
     close $handle
-    set status [catch {exec [info nameofexecutable] $path 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code 1
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] eq "CHILDSTATUS"} { set code [lindex $error 2] }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $code $output]
+    return [run [info nameofexecutable] $path]
 }
 
 # Copy of a case deck in scratch, so that logs and tables stay out of the tree

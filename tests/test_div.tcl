@@ -12,52 +12,10 @@ source [file join $root benches lib div.tcl]
 # Harness
 # ---------------------------------------------------------------------------
 
+source [file join $root tests harness.tcl]
+
 # Names of cases that fail today and stay in as listed misses
 set listed_misses {}
-
-set passed 0
-set failed 0
-
-# Compare exactly, by glob, or element by element within a tolerance
-proc test {name script expected {match exact}} {
-    global passed failed listed_misses
-    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
-    switch -- $match {
-        exact  { set good [expr {$result eq $expected}] }
-        glob   { set good [string match $expected $result] }
-        default {
-            set good [expr {[llength $result] == [llength $expected]}]
-            if {$good} {
-                foreach value $result want $expected {
-                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
-                }
-            }
-        }
-    }
-    set listed [expr {$name in $listed_misses}]
-    if {$good && !$listed} {
-        incr passed
-    } elseif {$good} {
-        puts "FAILED $name: listed as a miss but passes, so it must leave the list"
-        incr failed
-    } elseif {$listed} {
-        puts "listed miss: $name: got '$result'"
-    } else {
-        puts "FAILED $name: got '$result', expected '$expected'"
-        incr failed
-    }
-}
-
-proc outcome {script} {
-    if {[catch {uplevel 1 $script} message]} { return "error: $message" }
-    return "ok: $message"
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
 
 # The bench stops the process on a failure, and a test must go on
 proc bench::fail {message} { error "bench: $message" }

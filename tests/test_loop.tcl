@@ -7,37 +7,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib loop.tcl]
+source [file join $root tests harness.tcl]
 
 # A failed check must raise here, where the bench would exit
 proc bench::fail {message} { error "bench: $message" }
 proc bench::note {text} {}
 set env(SIGNOFF_CSCALE) 1.0
-
-# ---------------------------------------------------------------------------
-# Harness
-# ---------------------------------------------------------------------------
-
-set passed 0
-set failed 0
-
-proc test {name script expected {tolerance ""}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
-    if {$tolerance eq ""} {
-        set good [string match $expected $result]
-    } else {
-        set good [expr {[llength $result] == [llength $expected]}]
-        foreach value $result want $expected {
-            if {![string is double -strict $value] || abs($value - $want) > $tolerance} { set good 0 }
-        }
-    }
-    if {$good} {
-        incr passed
-    } else {
-        puts "FAILED $name: got '$result', expected '$expected'"
-        incr failed
-    }
-}
 
 # Rising edges of a clock of period from start, count edges
 proc clock_edges {start period count} {
@@ -57,7 +32,7 @@ test fit_known    {loop::fit_quadratic $points 0.35} {4e9 3e9 1e9} 1.0
 test fit_shuffled {loop::fit_quadratic [lreverse $points] 0.35} {4e9 3e9 1e9} 1.0
 test fit_other_reference {lrange [loop::fit_quadratic $points 0.25] 0 1} [list [quadratic 0.25] 2.8e9] 1.0
 test fit_two_points {loop::fit_quadratic [lrange $points 0 1] 0.35} {error: bench: the fit takes three points}
-test fit_falling  {loop::fit_quadratic {{0.25 5e9} {0.35 4e9} {0.45 3e9}} 0.35} {error: bench: the oscillator gain is not positive*}
+test fit_falling  {loop::fit_quadratic {{0.25 5e9} {0.35 4e9} {0.45 3e9}} 0.35} {error: bench: the oscillator gain is not positive*} glob
 
 test solve_linear    {loop::solve_frequency 4e9 3e9 0 0.35 4.3e9} 0.45 1e-9
 test solve_quadratic {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.45]} 0.45 1e-9
@@ -75,7 +50,7 @@ test delay_none_late {loop::divider_delay $run} {error: bench: no FB edge after 
 set slice [dict create fb {2e-9 6.1e-9 10.1e-9}]
 test edge_same_frequency {loop::expected_edge $slice 0.3 0.3 3e9 4e9} 6.1e-9 1e-15
 test edge_scaled   {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e9 4e9} [expr {0.1e-9 + 6.0e-9 / 2}] 1e-15
-test edge_none     {loop::expected_edge [dict create fb {1e-9}] 0.3 0.3 3e9 4e9} {error: bench: the slice shows no FB edge*}
+test edge_none     {loop::expected_edge [dict create fb {1e-9}] 0.3 0.3 3e9 4e9} {error: bench: the slice shows no FB edge*} glob
 test reference_time {loop::reference_time 8e-9 30e-12 20e-12} 7.95e-9 1e-18
 
 # ---------------------------------------------------------------------------
@@ -90,7 +65,7 @@ dict set run ck [lsort -real [concat [clock_edges 10.1e-9 250e-12 200] 26.2e-9]]
 test count_one_extra {loop::count_error $run 16 0 10} 1
 dict set run ck [lreplace [clock_edges 10.1e-9 250e-12 200] 20 20]
 test count_one_missing {loop::count_error $run 16 0 10} 1
-test count_too_few_edges {loop::count_error $run 16 5 10} {error: bench: the run holds*}
+test count_too_few_edges {loop::count_error $run 16 5 10} {error: bench: the run holds*} glob
 
 # The filter charges up by 0.3 fC a cycle: C1 = 3 pF takes 0.1 mV
 proc ramp_run {reference errors slope} {
@@ -131,7 +106,7 @@ set a [dict create errors {100e-12 60e-12 30e-12 10e-12 5e-12 2e-12 1e-12 0 0 0 
 set b [dict create errors {100e-12 62e-12 35e-12 12e-12 5e-12 2e-12 1e-12 0 0 0 0}]
 test step_error_known   {loop::step_error $a $b 100e-12} 5.0 1e-9
 test step_error_swapped {loop::step_error $b $a 100e-12} 5.0 1e-9
-test step_error_short   {loop::step_error [dict create errors {1 2}] $b 100e-12} {error: bench: too few cycles*}
+test step_error_short   {loop::step_error [dict create errors {1 2}] $b 100e-12} {error: bench: too few cycles*} glob
 
 # ---------------------------------------------------------------------------
 # Codes
@@ -142,5 +117,4 @@ test divider_16  {loop::set_divider 16; dict get $loop::codes p3} 1
 test divider_17s {loop::set_divider 17; list [dict get $loop::codes p3] [dict get $loop::codes s]} {1 1}
 test divider_low {loop::set_divider 9} {error: bench: N = 9 is outside 10 to 20}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

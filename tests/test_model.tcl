@@ -6,9 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib model.tcl]
-
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 proc check {name good {detail ""}} {
     global passed failed
@@ -39,21 +37,6 @@ proc linear_step {error cycles ip gain r c1 c2 period} {
         }
     }
     return $result
-}
-
-# The scratch folder is kept after a failure, for its decks and logs
-proc finish {} {
-    global passed failed scratch
-    if {[info exists scratch]} {
-        if {$failed} { puts "# runs kept in $scratch" } else { file delete -force $scratch }
-    }
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
-
-proc outcome {script} {
-    if {[catch {uplevel 1 $script} message]} { return "error: $message" }
-    return "ok: $message"
 }
 
 # Square wave sampled every 5 ps, with 20 ps linear edges rising at each
@@ -110,9 +93,7 @@ foreach needed [list $osdi $filter] {
 }
 if {$failed} finish
 
-set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
-set scratch [file join $base test_model.[pid]]
-file mkdir $scratch
+set scratch [scratch_folder test_model]
 
 set handle [open [file join $scratch .spiceinit] w]
 puts $handle "set num_threads=1\nosdi $osdi"

@@ -10,52 +10,10 @@ set cases [file join $root tests cases]
 # Harness
 # ---------------------------------------------------------------------------
 
+source [file join $root tests harness.tcl]
+
 # Names of cases that fail today and stay in as listed misses
 set listed_misses {}
-
-set passed 0
-set failed 0
-
-proc test {name script expected {match exact}} {
-    global passed failed listed_misses
-    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
-    switch -- $match {
-        exact { set good [expr {$result eq $expected}] }
-        glob  { set good [string match $expected $result] }
-    }
-    set listed [expr {$name in $listed_misses}]
-    if {$good && !$listed} {
-        incr passed
-    } elseif {$good} {
-        puts "FAILED $name: listed as a miss but passes, so it must leave the list"
-        incr failed
-    } elseif {$listed} {
-        puts "listed miss: $name: got '$result'"
-    } else {
-        puts "FAILED $name: got '$result', expected '$expected'"
-        incr failed
-    }
-}
-
-proc finish {} {
-    global passed failed scratch
-    file delete -force $scratch
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
-
-# Exit code and output of a child process
-proc run {args} {
-    set status [catch {exec {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code 1
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] eq "CHILDSTATUS"} { set code [lindex $error 2] }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $code $output]
-}
 
 proc read_text {path} {
     set handle [open $path r]
@@ -72,9 +30,7 @@ proc lines_like {text pattern} {
     return $found
 }
 
-set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary kc_test_netlist_[pid]]
-file mkdir [file join $scratch home]
+set scratch [scratch_folder test_netlist home]
 
 # xschem must start from an empty home, as in CI
 set env(HOME) [file join $scratch home]

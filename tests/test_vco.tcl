@@ -5,39 +5,14 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches vco.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_vco_[pid]]
-file mkdir $scratch
 
 # ---------------------------------------------------------------------------
 # Harness
 # ---------------------------------------------------------------------------
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
-# Compare exactly, by glob, or element by element within a tolerance
-proc test {name script expected {match exact}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
-    switch -- $match {
-        exact  { set good [expr {$result eq $expected}] }
-        glob   { set good [string match $expected $result] }
-        default {
-            set good [expr {[llength $result] == [llength $expected]}]
-            if {$good} {
-                foreach value $result want $expected {
-                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
-                }
-            }
-        }
-    }
-    if {$good} {
-        incr passed
-    } else {
-        puts "FAILED $name: got '$result', expected '$expected'"
-        incr failed
-    }
-}
+set scratch [scratch_folder test_vco]
 
 # Sampled waveform: times and values of an expression in t, 1 ps apart
 proc wave {stop expression} {
@@ -208,6 +183,4 @@ test "plot refuses a garbled table" {
     string match "*bad row*" $message
 } 1
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# harness.tcl    checks, counts and scratch folder for the test files
+# ---------------------------------------------------------------------------
+
+set listed_misses {}
+set passed 0
+set failed 0
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+# Compare exactly, by glob, or element by element within a tolerance
+proc test {name script expected {match exact}} {
+    global passed failed listed_misses
+    if {[catch {uplevel 1 $script} result]} { set result "error: $result" }
+    switch -- $match {
+        exact  { set good [expr {$result eq $expected}] }
+        glob   { set good [string match $expected $result] }
+        default {
+            set good [expr {[llength $result] == [llength $expected]}]
+            if {$good} {
+                foreach value $result want $expected {
+                    if {![string is double -strict $value] || abs($value - $want) > $match} { set good 0 }
+                }
+            }
+        }
+    }
+
+    set listed [expr {$name in $listed_misses}]
+    if {$good && !$listed} {
+        incr passed
+    } elseif {$good} {
+        puts "FAILED $name: listed as a miss but passes, so it must leave the list"
+        incr failed
+    } elseif {$listed} {
+        puts "listed miss: $name: got '$result'"
+    } else {
+        puts "FAILED $name: got '$result', expected '$expected'"
+        incr failed
+    }
+}
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message]} { return "error: $message" }
+    return "ok: $message"
+}
+
+# Exit code and output of a child process
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code 1
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] eq "CHILDSTATUS"} { set code [lindex $error 2] }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# ---------------------------------------------------------------------------
+# Scratch folder
+# ---------------------------------------------------------------------------
+
+# New folder kc_NAME_PID under TMPDIR, with any subfolders given
+proc scratch_folder {name args} {
+    global env
+    set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+    set folder [file join $temporary kc_${name}_[pid]]
+    file mkdir $folder
+    foreach subfolder $args { file mkdir [file join $folder $subfolder] }
+    return $folder
+}
+
+proc write {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# ---------------------------------------------------------------------------
+# Counts
+# ---------------------------------------------------------------------------
+
+# The scratch folder is kept after a failure, for its decks and logs
+proc finish {} {
+    global passed failed scratch
+    if {[info exists scratch]} {
+        if {$failed} { puts "# scratch folder kept in $scratch" } else { file delete -force $scratch }
+    }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
