@@ -63,7 +63,12 @@ build/model/%.osdi: model/%.va
 # Main job: the loop locking at the typical corner
 lock: all
 	signoff sim $(CONFIG) loop --corner tt -j $(JOBS)
-	gnuplot -e "trace='$$(ls build/signoff/katabatic/spec/loop/tt*/lock.txt | head -1)'; output='doc/plots/lock.png'" benches/plot_lock.gp
+	gnuplot -e "trace='$$(ls build/signoff/katabatic.sim.loop/spec/loop/tt*/lock.txt | head -1)'; output='doc/plots/lock.png'" benches/plot_lock.gp
+
+# Tuning curves at the typical corner
+tuning: all
+	signoff sim $(CONFIG) vco --corner tt --at temp=25 -j $(JOBS)
+	tclsh benches/plot_tuning.tcl $$(ls build/signoff/katabatic.sim.vco/spec/vco/tt*/tuning.txt | head -1) doc/plots/tuning.png
 
 # Tests
 test: all
