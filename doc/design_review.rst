@@ -101,7 +101,7 @@ the budgets. Its findings are listed in the table below.
        the full run would exceed 30 minutes.
      - loop bench log: the slice's CPU time and step count and the form
        chosen
-     - covered: loop bench log at every corner
+     - covered: loop bench log at every corner (at tt, 10 ns took 339 s of CPU in 10058 steps, so the two-run form is used)
    * - R9
      - With C1/C2 = 20 the phase margin at ff fell to 54.9° once half a trim
        step, the sampled detector, loop delay and VCTRL parasitics were
