@@ -219,3 +219,12 @@ step ahead of its edges. With a step limit above 5 ps an edge landed
 inside one step, the detector's Newton solve failed and the run stopped
 with "Timestep too small". The oscillator-and-divider module bounds the
 step near each FB crossing, and the settling run keeps a 5 ps limit.
+
+5.7 Retry that never fired
+--------------------------
+
+At ff the settling run stalls at 5 ps steps, and the bench is meant to run
+it again with a tighter limit. The retry first looked for "Timestep too
+small" in the bench's own error message, which only said that ngspice had
+exited abnormally, so the bench stopped at ff. The retry now reads the
+ngspice log. The settling deck at ff runs cleanly at a 2 ps limit.

@@ -119,7 +119,14 @@ proc loop::transient {name variant settings ic tstop behaviour} {
         rename ::bench::fail {}
         rename ::bench::fail_exit ::bench::fail
         if {!$status} break
-        if {![string match -nocase "*timestep too small*" $text] || $tmax eq [lindex $limits end]} {
+        set log [file rootname $deck].log
+        set stalled 0
+        if {[file readable $log]} {
+            set handle [open $log r]
+            set stalled [regexp -nocase {timestep too small} [read $handle]]
+            close $handle
+        }
+        if {!$stalled || $tmax eq [lindex $limits end]} {
             bench::fail $text
         }
         bench::note "$name: $text; again with a step limit below $tmax"
