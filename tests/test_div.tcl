@@ -29,36 +29,6 @@ proc bench::note {text} { lappend ::notes $text }
 
 set vdd 0.7
 
-# Samples every picosecond of a signal that starts at 0 V and ramps to each
-# {time volts} point over 10 ps centred on its time
-proc wave {points stop} {
-    set values {}
-    set index 0
-    set count [llength $points]
-    set from 0.0
-    for {set k 0} {$k * 1e-12 <= $stop + 1e-16} {incr k} {
-        set time [expr {$k * 1e-12}]
-        while {$index + 1 < $count && $time >= [lindex $points $index+1 0] - 5e-12} {
-            set from [lindex $points $index 1]
-            incr index
-        }
-        if {$index < $count && $time >= [lindex $points $index 0] - 5e-12} {
-            lassign [lindex $points $index] at to
-            set fraction [expr {min(1.0, ($time - $at + 5e-12) / 10e-12)}]
-            lappend values [expr {$from + ($to - $from) * $fraction}]
-        } else {
-            lappend values $from
-        }
-    }
-    return $values
-}
-
-proc sample_times {stop} {
-    set times {}
-    for {set k 0} {$k * 1e-12 <= $stop + 1e-16} {incr k} { lappend times [expr {$k * 1e-12}] }
-    return $times
-}
-
 # CK of period 0.2 ns rising at 0.1 ns, and FB retimed 20 ps after CK. FB
 # first rises on CK edge 2 and then after each count of cycles, high for
 # half of the count.
