@@ -228,3 +228,69 @@ it again with a tighter limit. The retry first looked for "Timestep too
 small" in the bench's own error message, which only said that ngspice had
 exited abnormally, so the bench stopped at ff. The retry now reads the
 ngspice log. The settling deck at ff runs cleanly at a 2 ps limit.
+
+6 Oscillator and bias
+=====================
+
+The notes below come from the oscillator bench runs at tt, ss and ff.
+
+6.1 Stage-1 enables too small
+-----------------------------
+
+The ring stayed in its forced state after PWREN rose, because the gating
+devices of the first stage were too weak to release it. They are now sized
+at twice the stage inverter, which also removed floating nodes.
+
+6.2 Floating band units
+-----------------------
+
+An unselected capacitor unit floated, and its switch conducted on the
+negative swing, so band 0 ran near 5 GHz. Unselected units are now held at
+VDD through 1 MOhm, written 1meg because "1M" is 1 milliohm in SPICE.
+
+6.3 Output buffer trip point
+----------------------------
+
+The ring swings only from 0 to about 0.45 V, below the trip point of a plain
+inverter at ff, so CKP stuck. CKP and CKN now come from AC-coupled,
+self-biased inverters.
+
+6.4 Bias temperature drift
+--------------------------
+
+A purely PTAT bias gave 66% more current at ff and 125 C and moved the
+lowest frequency to 3.3 GHz. A VGS/R share now flattens the current to
+within −3 and +5% at tt.
+
+6.5 Fine window at ss
+---------------------
+
+At 0.665 V the ring's header ran out of headroom and the fine window
+covered only 12% at ss and 125 C. The header is now a 32 to 800 fin mirror
+at 80 nm, and the fine path's degeneration was cut from 18 to 14 kOhm,
+which also raised the band overlap at ss and 125 C from 3.9% to 7.2%.
+
+6.6 Step limit on the kit inverters
+-----------------------------------
+
+Trapezoidal steps above 3 ps stopped with "Timestep too small" on the
+parasitic networks of the kit inverters, and the stopped ring has no
+operating point. The oscillator bench caps the step at 2.5 ps, starts the
+sweep from preset initial conditions and the start-up run from zero.
+
+7 Arm bench
+===========
+
+7.1 Pump bias from zero
+-----------------------
+
+Started from zero node voltages, the test pump's replica loop had not
+settled by the T0P pulse, and VC1 fell instead of rising. The bench now
+loads the operating point of bias, pump and select as initial conditions,
+with VDD and every control net among them, for the reason given in 5.5.
+
+7.2 Stall at ff
+---------------
+
+At ff and −40 C the clock input node stalled the solver at 4 and 5 ps
+steps, with gear too. The arm bench runs ff at a 3 ps limit.
