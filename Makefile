@@ -13,7 +13,7 @@ KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
 VA        := $(wildcard model/*.va)
 OSDI      := $(VA:model/%.va=build/model/%.osdi)
 
-.PHONY: all deps netlists schematics kit model lock test signoff clean
+.PHONY: all deps netlists kit model lock tuning test signoff clean
 
 all: deps netlists kit model
 
@@ -41,12 +41,6 @@ build/netlist/%.spice: cells/%.sch cells/netlist.tcl cells/xschemrc
 	tclsh cells/netlist.tcl $< $@
 
 build/netlist/kc_div.spice: $(wildcard cells/sub/div_*)
-
-# Schematics from their generators, run by hand
-GENERATORS := $(wildcard cells/gen/kc_*.tcl)
-
-schematics:
-	@for generator in $(GENERATORS); do echo "tclsh $$generator"; tclsh $$generator || exit 1; done
 
 kit: build/kit/kitcells.spice
 

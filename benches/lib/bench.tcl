@@ -57,11 +57,17 @@ proc bench::deck {name title body {temp ""}} {
     return $path
 }
 
-# Run a deck; any sign of a bad run stops the bench. ngspice runs in the
-# deck's own folder, so that relative wrdata files land beside the deck.
+# Run a deck; any sign of a bad run stops the bench
 proc bench::run {deck {timeout 1800}} {
+    if {[catch {attempt $deck $timeout} text]} { fail $text }
+    return $text
+}
+
+# One ngspice run in the deck's own folder, so that relative wrdata files
+# land beside the deck. A bad run raises an error with its reason.
+proc bench::attempt {deck {timeout 1800}} {
     set deck [file normalize $deck]
-    if {![file isfile $deck] || ![file readable $deck]} { fail "no deck $deck" }
+    if {![file isfile $deck] || ![file readable $deck]} { error "no deck $deck" }
     set log [file rootname $deck].log
     file delete $log
     set here [pwd]
@@ -76,13 +82,13 @@ proc bench::run {deck {timeout 1800}} {
         close $handle
     }
     if {$status} {
-        set error [dict get $options -errorcode]
-        if {[lindex $error 0] eq "CHILDSTATUS" && [lindex $error 2] == 124} {
-            fail "ngspice ran out of its $timeout s on [file tail $deck]; see $log"
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            error "ngspice ran out of its $timeout s on [file tail $deck]; see $log"
         }
-        fail "ngspice failed on [file tail $deck] ($message); see $log"
+        error "ngspice failed on [file tail $deck] ($message); see $log"
     }
-    if {[string trim $text] eq ""} { fail "ngspice wrote no log for [file tail $deck]" }
+    if {[string trim $text] eq ""} { error "ngspice wrote no log for [file tail $deck]" }
 
     # An aborted run, a failed measure or an ignored line can still exit 0
     foreach pattern {
@@ -91,9 +97,73 @@ proc bench::run {deck {timeout 1800}} {
         {(?n)^[ \t]*\S+[ \t]*=[ \t]*failed} {(?in)no such vector} {(?in)simulation interrupted} {(?in)no simulations run}
         {(?n)^.*is not a valid \S+ instance line.*$} {(?in)^.*unsupported \S+.*$}
     } {
-        if {[regexp -- $pattern $text found]} { fail "[file tail $deck]: '[string trim $found]'; see $log" }
+        if {[regexp -- $pattern $text found]} { error "[file tail $deck]: '[string trim $found]'; see $log" }
     }
     return $text
+}
+
+# ---------------------------------------------------------------------------
+# Transient with the step-limit ladder
+# ---------------------------------------------------------------------------
+# The body carries %limit% where the .tran card takes its step limit. A run
+# that stalls with "Timestep too small" is tried again one rung finer,
+# because the kit devices can stall a trapezoidal step across an edge. Any
+# other failure stops the bench at once. Each run's CPU time and step count
+# go into the log; the result is the log text, and bench::cost gives the
+# figures of the last run.
+
+namespace eval bench {
+    variable limits {2p 1p 0.5p}
+    variable last [dict create cpu 0 steps 0 limit ""]
+    variable total_cpu 0.0
+}
+
+proc bench::transient {name title body {timeout 1800} {temp ""}} {
+    variable limits
+    variable last
+    variable total_cpu
+    if {[string first %limit% $body] < 0} { fail "$name: the deck has no %limit% in its .tran card" }
+    foreach limit $limits {
+        set deck [deck $name $title [string map [list %limit% $limit] $body] $temp]
+        set status [catch {attempt $deck $timeout} text]
+        set log [file rootname $deck].log
+        set cpu [log_value $log {Total analysis time \(seconds\)}]
+        set steps [log_value $log {No\. of Data Rows}]
+        if {[string is double -strict $cpu]} { set total_cpu [expr {$total_cpu + $cpu}] }
+        if {!$status} {
+            set last [dict create cpu $cpu steps $steps limit $limit]
+            note "$name: [format %.1f $cpu] s CPU, $steps steps at a $limit step limit"
+            return $text
+        }
+        if {![regexp -nocase {timestep too small} $text] || $limit eq [lindex $limits end]} {
+            fail $text
+        }
+        note "$name: stalled at a $limit step limit at corner [corner] after [format %.1f $cpu] s CPU; again one rung finer"
+    }
+}
+
+proc bench::cost {} {
+    variable last
+    return $last
+}
+
+# A number after 'label =' or 'label :' in a log, or 0 where there is none
+proc bench::log_value {log label} {
+    if {![file readable $log]} { return 0 }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set value 0
+    foreach {- found} [regexp -all -inline -- "$label\\s*\[=:\]\\s*(\[0-9.eE+-\]+)" $text] {
+        set value $found
+    }
+    return $value
+}
+
+# Total CPU of the bench's ladder runs, for its closing line
+proc bench::cpu_note {} {
+    variable total_cpu
+    note "bench CPU in ngspice transients: [format %.0f $total_cpu] s at corner [corner]"
 }
 
 # The value of 'name = number' in a log, which must be there once at least
