@@ -11,7 +11,6 @@ source [file join $here lib arm.tcl]
 bench::setup
 set vdd    [bench::vdd]
 set cscale [bench::param cscale]
-set kit    INVx1_ASAP7_75t_L
 
 set period    0.25
 set release   0.2
@@ -28,42 +27,28 @@ set c2        [expr {100e-15 * $cscale}]
 # keep the kit inverters from ringing at a T0P edge when cold
 set options ".option method=trap xmu=0.4 klu rshunt=1e12"
 
-# At ff the CK input node stops the solver within the first CK period with
-# 4 or 5 ps steps, so that corner runs at 3 ps and takes longer.
-set time_step [expr {[bench::corner] eq "ff" ? "3p" : "5p"}]
-
 # ---------------------------------------------------------------------------
 # Netlist pieces
 # ---------------------------------------------------------------------------
 
 # Static logic level through a kit inverter
 proc level_lines {node level {supply VDD}} {
-    global vdd kit
-    return [list "V$node ${node}_source VSS DC [expr {$level ? 0 : $vdd}]" \
-                 "X$node VSS $supply ${node}_source $node $kit"]
+    return [split [bench::driver [string tolower $node] $node [bench::level $level] -supply $supply] "\n"]
 }
 
 # Logic level changing at the given times in ns, as {initial time level ...}
 proc timed_lines {node changes {supply VDD}} {
-    global vdd kit
-    set points [list 0 [expr {[lindex $changes 0] ? 0 : $vdd}]]
-    foreach {time level} [lrange $changes 1 end] {
-        lappend points [format %.4gn $time] [expr {$level ? $vdd : 0}] \
-                       [format %.4gn [expr {$time + 0.02}]] [expr {$level ? 0 : $vdd}]
-    }
-    return [list "V$node ${node}_source VSS PWL([join $points { }])" \
-                 "X$node VSS $supply ${node}_source $node $kit"]
+    set seconds [lindex $changes 0]
+    foreach {time level} [lrange $changes 1 end] { lappend seconds [expr {$time * 1e-9}] $level }
+    return [split [bench::driver [string tolower $node] $node [bench::level $seconds] -supply $supply] "\n"]
 }
 
 # CK through 1 kOhm and a kit inverter pair
 proc clock_lines {supply} {
     global vdd period
     set high [expr {$period / 2.0 - 0.02}]
-    return [list \
-        "Vck ck_source VSS PULSE(0 $vdd 0.05n 20p 20p ${high}n ${period}n)" \
-        "Rck ck_source ck_input 1k" \
-        "Xck_first VSS $supply ck_input ck_middle INVx1_ASAP7_75t_L" \
-        "Xck_second VSS $supply ck_middle CK INVx2_ASAP7_75t_L"]
+    set waveform "PULSE(0 $vdd 0.05n 20p 20p ${high}n ${period}n)"
+    return [split [bench::driver ck CK $waveform -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply $supply] "\n"]
 }
 
 proc trim_lines {code} {
@@ -118,12 +103,12 @@ foreach {node level} {UP 1 UPB 0 DN 0 DNB 1 CPEN 1 PRE 0 TSEL 1 UPSS 0 T0P 0} {
 lappend lines "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
     "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp" \
     "Vout OUT VSS $preset" "Vtpout TPOUT VSS $preset"
-set nets [concat VDD [lsearch -all -inline -not -regexp [deck_nets $lines] {^(OUT|TPOUT|T0P.*)$}]]
+set nets [concat VDD [lsearch -all -inline -not -regexp [deck_nets $lines] {(?i)^(OUT|TPOUT|T0P|drive_t0p_.*)$}]]
 lappend lines {*}[wire_lines $lines]
 lappend lines ".control" "op" "let current = i(vout)" {echo "ip = $&current"}
 
 # Idle state for the transient's start
-lappend lines "alter vcpen dc = $vdd" "alter vup dc = $vdd" "alter vupb dc = 0" "op" "print all" ".endc"
+lappend lines "alter vdrive_cpen dc = $vdd" "alter vdrive_up dc = $vdd" "alter vdrive_upb dc = 0" "op" "print all" ".endc"
 set log [bench::run [bench::deck pump "arm loop pump current" [join $lines "\n"]]]
 set ip [bench::value $log ip]
 if {$ip <= 0} { bench::fail "loop pump current is not positive: $ip A" }
@@ -136,7 +121,7 @@ set idle [idle_nodes $log {xbias xpump xselect} [string tolower $nets]]
 
 # Loop open with the test pump on T0P. N = 16 (P = 8, S = 0).
 proc run_case {name title t0arm} {
-    global options release stop preset default idle time_step
+    global options release stop preset default idle
     set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})" "Vground VSS 0 0"]
     lappend lines {*}[clock_lines VDDD] {*}[bias_lines] {*}[trim_lines $default]
     foreach {node level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0} {
@@ -164,10 +149,10 @@ proc run_case {name title t0arm} {
     # pump's VBP would then kick it above the supply.
     set initial [list "v(VC1)=$preset" "v(VCTRL)=$preset"]
     dict for {node volts} $idle { lappend initial "v($node)=$volts" }
-    lappend lines ".ic [join $initial { }]" ".tran $time_step ${stop}n uic" \
+    lappend lines ".ic [join $initial { }]" ".tran 1p ${stop}n 0 %limit% uic" \
         ".control" "set wr_singlescale" "set wr_vecnames" "run" \
         "wrdata $name.txt v(fb) v(t0p) v(t0arm) v(vc1) v(vctrl)" ".endc"
-    bench::run [bench::deck $name $title [join $lines "\n"]]
+    bench::transient $name $title [join $lines "\n"]
     return [measure::read_table [file join $bench::dir $name.txt]]
 }
 
@@ -215,3 +200,4 @@ foreach step $unarmed_events { bench::note [format "unarmed event %.2f fC" [expr
 bench::figure arm_pulses_armed [llength $armed_events] %d
 bench::figure arm_pulses_unarmed [llength $unarmed_events] %d
 bench::figure arm_charge_error_pct [charge_error_pct $armed_events $expected] %.2f
+bench::cpu_note

@@ -10,29 +10,20 @@ source [file join [file dirname [info script]] lib div.tcl]
 bench::setup
 set vdd    [bench::vdd]
 set corner [bench::corner]
-set kit    INVx1_ASAP7_75t_L
 
 # ---------------------------------------------------------------------------
 # Stimulus
 # ---------------------------------------------------------------------------
 
-# A control pin as a list of {time level}, driven through a kit inverter.
-# The source carries the complement with 20 ps edges.
+# A control pin as a list of {time level} in ns, driven through a kit
+# inverter on the ramping logic supply
 proc control {net schedule} {
-    global vdd kit
-    set points {}
-    set previous ""
+    set changes {}
     foreach {time level} [join $schedule] {
-        set value [expr {$level ? 0.0 : $vdd}]
-        if {$previous eq ""} {
-            lappend points 0 $value
-        } elseif {$value != $previous} {
-            lappend points [format %.4gn $time] $previous [format %.4gn [expr {$time + 0.02}]] $value
-        }
-        set previous $value
+        if {$changes eq ""} { lappend changes $level; continue }
+        lappend changes [expr {$time * 1e-9}] $level
     }
-    return [list "V$net ${net}_in 0 PWL([join $points { }])" \
-                 "X$net 0 vddk ${net}_in $net $kit"]
+    return [split [bench::driver $net $net [bench::level $changes] -supply vddk -ground 0] "\n"]
 }
 
 # Clocks through a series resistor and a kit inverter pair, CKN opposite
@@ -41,10 +32,9 @@ proc clocks {period} {
     set high [expr {$period / 2.0 - 0.02}]
     set lines {}
     foreach {name delay} [list ck 0.05 ckn [expr {0.05 + $period / 2.0}]] {
-        lappend lines "V${name} ${name}_src 0 PULSE(0 $vdd ${delay}n 20p 20p ${high}n ${period}n)"
-        lappend lines "R${name} ${name}_src ${name}_r 1k"
-        lappend lines "X${name}1 0 vddk ${name}_r ${name}_b INVx1_ASAP7_75t_L"
-        lappend lines "X${name}2 0 vddk ${name}_b $name INVx2_ASAP7_75t_L"
+        set waveform "PULSE(0 $vdd ${delay}n 20p 20p ${high}n ${period}n)"
+        lappend lines {*}[split [bench::driver $name $name $waveform \
+            -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply vddk -ground 0] "\n"]
     }
     return $lines
 }
@@ -70,12 +60,11 @@ proc run_case {name title period stop controls} {
 
     # The run starts from zero with the supplies ramping, because the
     # dynamic flip-flops leave the operating point without a solution.
-    lappend body ".tran 3p ${stop}n uic"
+    lappend body ".tran 1p ${stop}n 0 %limit% uic"
     lappend body ".control" "set wr_singlescale" "set wr_vecnames" "run"
     lappend body "wrdata $name.txt v(ck) v(fb) v(t0p) v(ckout) i(vdiv) i(vbuf)"
     lappend body ".endc"
-    set deck [bench::deck $name $title [join $body "\n"]]
-    bench::run $deck
+    bench::transient $name $title [join $body "\n"]
     return [measure::read_table [file join $bench::dir $name.txt]]
 }
 
@@ -185,3 +174,4 @@ bench::figure div_power_uw [expr {$div_power * 1e6}] %.1f
 bench::figure obuf_rise_ps $obuf_rise %.2f
 if {$widths_seen == 0} { bench::fail "no whole T0P pulse to measure" }
 bench::figure t0p_width_error_ps $width_error %.2f
+bench::cpu_note

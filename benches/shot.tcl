@@ -19,57 +19,37 @@ set settle 0.1e-9
 # Deck
 # ---------------------------------------------------------------------------
 
-# Clock whose first rising edge is at rise. A clock that starts high falls
-# half a period earlier.
-proc source_line {name node rise high} {
+# Clock whose first rising edge is at rise, through an inverter pair. A
+# clock that starts high falls half a period earlier.
+proc clock_lines {name node rise high} {
     global vdd period edge
     set width [expr {$period / 2.0 - $edge}]
     if {$high} {
-        return "V$name $node 0 PULSE($vdd 0 [expr {$rise - $period / 2.0}] $edge $edge $width $period)"
+        set waveform "PULSE($vdd 0 [expr {$rise - $period / 2.0}] $edge $edge $width $period)"
+    } else {
+        set waveform "PULSE(0 $vdd $rise $edge $edge $width $period)"
     }
-    return "V$name $node 0 PULSE(0 $vdd $rise $edge $edge $width $period)"
-}
-
-# A logic level from kc_logic, which reaches the block through a kit inverter
-proc level_line {name node changes} {
-    global vdd edge
-    set points "0 [expr {[lindex $changes 0] ? 0 : $vdd}]"
-    foreach {time level} [lrange $changes 1 end] {
-        set from [expr {$level ? $vdd : 0}]
-        set to [expr {$level ? 0 : $vdd}]
-        append points " $time $from [expr {$time + $edge}] $to"
-    }
-    return [join [list \
-        "Vlevel_$name ${node}_source 0 PWL($points)" \
-        "Xlevel_$name VSS VDD ${node}_source $node INVx1_ASAP7_75t_L"] "\n"]
+    return [bench::driver $name $node $waveform -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}]
 }
 
 # One transient: first REF edge, FB offset, PFDEN and SSARM as
 # {initial time level ...}
 proc case_deck {name rise high offset pfden ssarm stop {tsel {0}} {t0p {0}}} {
     set body [join [list \
-        ".option method=%method%" \
+        ".option method=trap" \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 0" \
         "Vdetector VDD_PFD 0 {vdd}" \
         "" \
         "* clocks" \
-        [source_line ref ref_source $rise $high] \
-        [source_line fb fb_source [expr {$rise + $offset}] $high] \
-        "Rref ref_source ref_input 1k" \
-        "Rfb fb_source fb_input 1k" \
-        "Cref_input ref_input VSS {cwire}" \
-        "Cfb_input fb_input VSS {cwire}" \
-        "Xref1 VSS VDD ref_input ref_middle INVx1_ASAP7_75t_L" \
-        "Xref2 VSS VDD ref_middle REF INVx1_ASAP7_75t_L" \
-        "Xfb1 VSS VDD fb_input fb_middle INVx1_ASAP7_75t_L" \
-        "Xfb2 VSS VDD fb_middle FB INVx1_ASAP7_75t_L" \
+        [clock_lines ref REF $rise $high] \
+        [clock_lines fb FB [expr {$rise + $offset}] $high] \
         "" \
         "* controls" \
-        [level_line pfden PFDEN $pfden] \
-        [level_line ssarm SSARM $ssarm] \
-        [level_line tsel TSEL $tsel] \
-        [level_line t0p T0P $t0p] \
+        [bench::driver pfden PFDEN [bench::level $pfden]] \
+        [bench::driver ssarm SSARM [bench::level $ssarm]] \
+        [bench::driver tsel TSEL [bench::level $tsel]] \
+        [bench::driver t0p T0P [bench::level $t0p]] \
         "" \
         "* blocks" \
         "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD_PFD VSS kc_pfd" \
@@ -93,39 +73,9 @@ proc case_deck {name rise high offset pfden ssarm stop {tsel {0}} {t0p {0}}} {
     return [run_case $name $body]
 }
 
-# A run that stops on "Timestep too small" is repeated with more operating
-# point iterations, a 3 ps step limit and then gear, because the kit's cards
-# at times stall Newton on an ordinary gate edge (mostly ff at -40 C). At ff
-# the ladder starts at the third rung, since the first two nearly always fail.
 proc run_case {name body} {
-    set attempts {
-        {trap 5p ""}
-        {trap 5p itl1=1000}
-        {trap 3p itl1=1000}
-        {gear 2p itl1=1000}
-    }
-    if {[bench::corner] eq "ff"} { set attempts [lrange $attempts 2 end] }
-    foreach attempt $attempts {
-        lassign $attempt method limit options
-        set text [string map [list %method% "$method $options" %limit% $limit] $body]
-        set deck [bench::deck $name "shot bench, $name" $text]
-        rename bench::fail bench::fail_saved
-        proc bench::fail {message} { error $message }
-        set status [catch {bench::run $deck} message]
-        rename bench::fail {}
-        rename bench::fail_saved bench::fail
-        if {!$status} {
-            if {$attempt ne [lindex $attempts 0] || $options ne ""} {
-                bench::note "$name ran with $method $options and a $limit step limit"
-            }
-            return [measure::read_table [file join $bench::dir $name.txt]]
-        }
-        set handle [open [file rootname $deck].log r]
-        set log [read $handle]
-        close $handle
-        if {![string match -nocase "*timestep too small*" $log]} { bench::fail $message }
-    }
-    bench::fail $message
+    bench::transient $name "shot bench, $name" $body
+    return [measure::read_table [file join $bench::dir $name.txt]]
 }
 
 # ---------------------------------------------------------------------------
@@ -240,3 +190,4 @@ foreach lower [lrange $nets 0 end-1] upper [lrange $nets 1 end] {
 bench::figure deadzone_ok $monotonic %d
 bench::note [format "complement skew %.2f ps, detector power %.1f uW at 250 MHz, 25 ps lag" \
     [expr {$skew * 1e12}] [expr {$power * 1e6}]]
+bench::cpu_note

@@ -21,7 +21,6 @@ set filter_c  [expr {(3e-12 + 100e-15) * $cscale}]
 set test_gain 16
 set outs      {0.20 0.35 0.50}
 set default   8
-set time_step 10p
 
 # At -40 C the open switch nodes float and plain trap rings on the kit
 # inverters at a T0P edge, which stops the solver and moves a step by 0.6%.
@@ -35,29 +34,17 @@ set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=1e12"
 
 # Logic level from kc_logic, through a kit inverter like every control
 proc level_line {name node level} {
-    global vdd
-    return [join [list \
-        "Vlevel_$name ${node}_source VSS DC [expr {$level ? 0 : $vdd}]" \
-        "Xlevel_$name VSS VDD ${node}_source $node INVx1_ASAP7_75t_L"] "\n"]
+    return [bench::driver $name $node [bench::level $level]]
 }
 
 # Same, with changes at given times as {initial time level ...}
 proc timed_line {name node changes} {
-    global vdd edge
-    set points "0 [expr {[lindex $changes 0] ? 0 : $vdd}]"
-    foreach {time level} [lrange $changes 1 end] {
-        set from [expr {$level ? $vdd : 0}]
-        set to [expr {$level ? 0 : $vdd}]
-        append points " $time $from [expr {$time + $edge}] $to"
-    }
-    return [join [list \
-        "Vlevel_$name ${node}_source VSS PWL($points)" \
-        "Xlevel_$name VSS VDD ${node}_source $node INVx1_ASAP7_75t_L"] "\n"]
+    return [bench::driver $name $node [bench::level $changes]]
 }
 
 proc alter_level {name level} {
     global vdd
-    return "alter vlevel_$name dc = [expr {$level ? 0 : $vdd}]"
+    return "alter vdrive_$name dc = [expr {$level ? 0 : $vdd}]"
 }
 
 proc alter_code {code} {
@@ -118,11 +105,7 @@ proc code_lines {code} {
 
 # T0P from a kit inverter pair fed through 1 kOhm
 proc t0p_lines {source} {
-    return [join [list \
-        "Vt0p t0p_source VSS $source" \
-        "Rt0p t0p_source t0p_input 1k" \
-        "Xt0p_first VSS VDD t0p_input t0p_middle INVx1_ASAP7_75t_L" \
-        "Xt0p_second VSS VDD t0p_middle T0P INVx1_ASAP7_75t_L"] "\n"]
+    return [bench::driver t0p T0P $source -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}]
 }
 
 # ---------------------------------------------------------------------------
@@ -183,7 +166,7 @@ set leak [leakage_na $log $outs]
 set control {}
 foreach out $outs {
     set tag [string map {. _} $out]
-    lappend control "alterparam vout = $out" "reset" "tran 5p 8n" \
+    lappend control "alterparam vout = $out" "reset" "tran 1p 8n 0 %limit%" \
         "meas tran both_$tag avg i(vout) from=4n to=5n"
 }
 set together [list 0 3e-9 1 5e-9 0]
@@ -203,7 +186,7 @@ set body [join [list \
     "Vout OUT VSS {vout}" \
     "Vtpout TPOUT VSS {vout}" \
     ".control" [join $control "\n"] ".endc"] "\n"]
-set log [bench::run [bench::deck mismatch "testpump UP and DN together" $body]]
+set log [bench::transient mismatch "testpump UP and DN together" $body]
 
 set mismatch [mismatch_pct $log $currents $outs]
 
@@ -224,7 +207,7 @@ foreach n $dividers {
         set name n${n}_w$k
         lappend runs [list $name $n $k $width]
         lappend control "alterparam width = [expr {$width - $edge}]" "reset" \
-            "tran $time_step [format %.4g $stop]" \
+            "tran 1p [format %.4g $stop] 0 %limit%" \
             "meas tran vc1_before_$name find v(VC1) at=[expr {$start - 0.2e-9}]" \
             "meas tran vctrl_before_$name find v(VCTRL) at=[expr {$start - 0.2e-9}]" \
             "meas tran vc1_after_$name find v(VC1) at=$settled" \
@@ -248,7 +231,7 @@ set body [join [list \
     "Xfilter VCTRL VC1 VSS kc_lf" \
     "Coscillator VCTRL VSS {10f*cscale}" \
     ".control" [join $control "\n"] ".endc"] "\n"]
-set log [bench::run [bench::deck pulses "testpump test pulses" $body]]
+set log [bench::transient pulses "testpump test pulses" $body]
 
 lassign [test_steps $log $runs $ip $filter_c $test_gain] step_error peak per_width
 
@@ -270,3 +253,4 @@ bench::figure ip_ua $ip
 bench::figure updn_mismatch_pct $mismatch
 bench::figure leak_na $leak
 bench::figure trim_ratio [trim_ratio $codes]
+bench::cpu_note

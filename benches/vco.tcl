@@ -18,7 +18,6 @@ set settle          0.4e-9
 set step_settle     0.4e-9
 set periods         3
 set steps_per_cycle 100
-set step_limit      2.5e-12
 set target_ghz      4.0
 set startup_band    16
 set startup_by      10e-9
@@ -178,12 +177,11 @@ proc fixture {vctrl code {pwren_at ""} {bias_running 0}} {
 # with PWREN high and VCTRL at the bottom of the window, and VCTRL steps to
 # the top once enough cycles have been seen. Run lengths and time steps follow
 # the period of the code before, since every code is slower than the one
-# before it. Steps stop at 2.5 ps, because longer trapezoidal steps ring on
-# the kit inverters' small parasitics until the run aborts. The operating
-# point of the stopped ring often fails to converge, so the sweep avoids it.
+# before it. Steps are capped at the ladder's limit. The operating point of
+# the stopped ring often fails to converge, so the sweep avoids it.
 
 proc sweep_deck {} {
-    global settle step_settle periods vdd window_low window_high steps_per_cycle step_limit
+    global settle step_settle periods vdd window_low window_high steps_per_cycle
     set level [expr {$vdd / 2}]
     set lines [list ".control" "set wr_singlescale" "set wr_vecnames" "let period = 220e-12"]
     for {set code 0} {$code < 32} {incr code} {
@@ -194,7 +192,7 @@ proc sweep_deck {} {
             "let switch = $settle + ($periods + 1.2) * guess" \
             "let stop = switch + $step_settle + ($periods + 1.2) * guess" \
             "let step = guess / $steps_per_cycle" \
-            "if step > $step_limit" "let step = $step_limit" "end" \
+            "if step > %limit%" "let step = %limit%" "end" \
             "alterparam code=$code" \
             "alterparam switch=\$&switch" \
             "reset" \
@@ -209,8 +207,7 @@ proc sweep_deck {} {
     set source "pwl(0 $window_low {switch} $window_low {switch+20p} $window_high)"
     set preset {}
     foreach stage {1 2 3 4} { lappend preset "v(xv.op$stage)=$vdd" "v(xv.on$stage)=0" }
-    set body ".param switch=2n\n[fixture $source 0]\n.ic [join $preset]\n[join $lines \n]"
-    return [bench::deck sweep "vco band sweep over the fine window" $body $::temp]
+    return ".param switch=2n\n[fixture $source 0]\n.ic [join $preset]\n[join $lines \n]"
 }
 
 # Frequency and kc_vco current on each side of the VCTRL step
@@ -239,16 +236,11 @@ proc main {} {
     set vdd [bench::vdd]
     set temp [bench::temp]
 
-    # ngspice reads .spiceinit from the folder it starts in
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
-    close $handle
     cd $dir
 
     # Band sweep
     set started [clock milliseconds]
-    set text [bench::run [sweep_deck] 1500]
+    set text [bench::transient sweep "vco band sweep over the fine window" [sweep_deck] 1500 $temp]
     for {set code 0} {$code < 32} {incr code} {
         if {![regexp -line "^switch $code (\\S+)" $text -> switch]} { bench::fail "the sweep log has no switch time for code $code" }
         lassign [band_result sweep_$code.txt $switch] low i(low,$code) high i(high,$code)
@@ -309,8 +301,8 @@ proc main {} {
     }
     set body [fixture $window_mid $startup_band 1e-9]
     append body "\n.ic [join $pattern]\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "tran 2p [expr {$startup_by + 2.5e-9}] 0 2p uic\nwrdata startup.txt v(ckp) v(pwren)\n.endc"
-    bench::run [bench::deck startup "vco start-up from equal sides" $body $temp]
+    append body "tran 1p [expr {$startup_by + 2.5e-9}] 0 %limit% uic\nwrdata startup.txt v(ckp) v(pwren)\n.endc"
+    bench::transient startup "vco start-up from equal sides" $body 1800 $temp
 
     set table [measure::read_table startup.txt]
     set times [measure::column $table time]
@@ -351,10 +343,10 @@ CPR  LOAD 0 {$precharge_c*cscale}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 400n 0 0.1n uic
+tran 1p 400n 0 %limit% uic
 wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc)
 .endc"
-        bench::run [bench::deck bias_$name "kc_bias start-up from $start V" $body $temp]
+        bench::transient bias_$name "kc_bias start-up from $start V" $body 1800 $temp
 
         set table [measure::read_table bias_$name.txt]
         set cp [expr {1e6 * [lindex [measure::column $table i(vcp)] end]}]
@@ -385,6 +377,7 @@ wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc)
     } else {
         bench::note "VCTRL capacitance not measured, see vctrl_cin.log"
     }
+    bench::cpu_note
 }
 
 # The tests source this file for its procedures alone

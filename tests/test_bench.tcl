@@ -91,4 +91,142 @@ test value_empty     { child "bench::value [list $log] late" } {1 {bench: the lo
 test value_nan       { child "bench::value [list $log] bad" }  {1 {bench: bad is not a number: nan}}
 test value_missing   { child "bench::value [list $log] slew" } {1 {bench: the log has no value for slew}}
 
+# ---------------------------------------------------------------------------
+# Step-limit ladder
+# ---------------------------------------------------------------------------
+
+# A corner as signoff gives it, with empty cell files
+set corner [file join $scratch corner]
+file mkdir $corner [file join $corner build kit]
+foreach file {header.spice cells.spice build/kit/kitcells.spice} {
+    set handle [open [file join $corner $file] w]
+    puts $handle "* [file tail $file] for the ladder tests"
+    close $handle
+}
+array set env [list SIGNOFF_DIR $corner SIGNOFF_HEADER [file join $corner header.spice] \
+    SIGNOFF_NETLIST [file join $corner cells.spice] SIGNOFF_CORNER tt SIGNOFF_VDD 0.7 SIGNOFF_TEMP 25]
+
+# A deck body from tests/cases
+proc body {name} {
+    global cases
+    set handle [open [file join $cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ladder {script} {
+    global corner
+    return [child "set bench::root [list $corner]\nbench::setup\n$script"]
+}
+
+proc deck_text {name} {
+    global corner
+    set handle [open [file join $corner $name.sp] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Good run at the first rung, with its cost in the log
+set script "puts \[bench::value \[bench::transient good {ladder good} [list [body bench_limit.sp]]\] width\]\n"
+append script "puts \[bench::cost\]\nbench::cpu_note"
+lassign [ladder $script] code output
+set lines [split $output "\n"]
+test limit_exit  { set code } 0
+test limit_note  { lindex $lines 0 } {# good: * s CPU, * steps at a 2p step limit, corner tt} glob
+test limit_width { lindex $lines 1 } 110e-12 1e-12
+test limit_cost  { dict get [lindex $lines 2] limit } 2p
+test limit_steps { set steps [dict get [lindex $lines 2] steps]; expr {$steps >= 200 && $steps < 400} } 1
+test limit_cpu   { string is double -strict [dict get [lindex $lines 2] cpu] } 1
+test limit_total { lindex $lines 3 } {# bench CPU in ngspice transients: * s at corner tt} glob
+test limit_card  { regexp -line {^\.tran 1p 400p 0 2p$} [deck_text good] } 1
+
+# A control section that quits gets its rusage ahead of the quit
+lassign [ladder "bench::transient control {ladder control} [list [body bench_limit_control.sp]]"] code output
+test control_exit    { set code } 0
+test control_note    { set output } {# control: * s CPU, * steps at a 2p step limit, corner tt} glob
+test control_rusage  { regexp {\nrusage\nquit\n} [deck_text control] } 1
+
+# Only a stall is tried again
+lassign [ladder "bench::transient plain {ladder plain} {R1 a 0 1k\n.tran 1p 1n}"] code output
+test no_limit { list $code $output } {1 {bench: plain: the deck has no %limit% in its .tran card}}
+
+lassign [ladder "bench::transient measure {ladder measure} [list [body bench_limit_measure.sp]]"] code output
+test other_failure     { list $code $output } {1 {bench: measure.sp: '*measure*width*out of interval*'; see *}} glob
+test other_not_retried { regexp -line {^\.tran 1p 400p 0 2p$} [deck_text measure] } 1
+
+lassign [ladder "bench::transient stall {ladder stall} [list [body bench_limit_stall.sp]]"] code output
+set lines [split $output "\n"]
+test stall_exit   { set code } 1
+test stall_rungs  { llength [lsearch -all $lines "# stall: stalled at a *"] } 2
+test stall_first  { lindex $lines 0 } {# stall: stalled at a 2p step limit after * s CPU and * steps, corner tt; again one rung finer} glob
+test stall_second { lindex $lines 1 } {# stall: stalled at a 1p step limit *} glob
+test stall_last   { lindex $lines 2 } {bench: stall.sp: '*Timestep too small*'; see *} glob
+
+# A stand-in ngspice that stalls at 2 ps and runs at 1 ps
+set bin [file join $scratch bin]
+file mkdir $bin
+file copy -force [file join $cases ngspice_stall.sh] [file join $bin ngspice]
+set path "set ::env(PATH) [list $bin:$env(PATH)]\n"
+set script "${path}bench::transient good {ladder good} [list [body bench_limit.sp]]\nputs \[bench::cost\]\nbench::cpu_note"
+lassign [ladder $script] code output
+set lines [split $output "\n"]
+test finer_exit  { set code } 0
+test finer_stall { lindex $lines 0 } {# good: stalled at a 2p step limit after 0.50 s CPU and 60 steps, corner tt; again one rung finer}
+test finer_run   { lindex $lines 1 } {# good: 0.30 s CPU, 400 steps at a 1p step limit, corner tt}
+test finer_cost  { lindex $lines 2 } {cpu 0.3 steps 400 limit 1p}
+test finer_total { lindex $lines 3 } {# bench CPU in ngspice transients: 0.8 s at corner tt}
+
+set script "${path}set bench::limits 0.5p\nbench::transient good {ladder good} [list [body bench_limit.sp]]"
+test no_cpu { ladder $script } {1 {bench: good: the log gives no analysis time}}
+
+# ---------------------------------------------------------------------------
+# Cost in a log and the rusage line
+# ---------------------------------------------------------------------------
+
+set log "No. of Data Rows : 432\nNo. of Data Rows : 856\nTotal analysis time (seconds) = 0.00892496\n"
+test cost_sum     { child "puts \[bench::run_cost [list $log]\]" } {0 {0.00892496 1288}}
+test cost_no_time { child "puts \[bench::run_cost {No. of Data Rows : 5}\]" } {0 {{} 5}}
+test cost_empty   { child "puts \[bench::run_cost {}\]" } {0 {{} 0}}
+
+test rusage_batch { child "puts \[bench::with_rusage {R1 a 0 1k\n.tran 1p 1n 0 %limit%}\]" } \
+    {0 {R1 a 0 1k
+.tran 1p 1n 0 %limit%}}
+test rusage_endc  { child "puts \[bench::with_rusage {.control\nrun\nwrdata a.txt v(a)\n.endc}\]" } \
+    {0 {.control
+run
+wrdata a.txt v(a)
+rusage
+.endc}}
+test rusage_quit  { child "puts \[bench::with_rusage {.control\nrun\nquit\n.endc}\]" } \
+    {0 {.control
+run
+rusage
+quit
+.endc}}
+
+# ---------------------------------------------------------------------------
+# Drivers
+# ---------------------------------------------------------------------------
+
+test level_high    { child "puts \[bench::level 1\]" } {0 {DC 0}}
+test level_low     { child "puts \[bench::level 0\]" } {0 {DC 0.7}}
+test level_rise    { child "puts \[bench::level {0 1e-10 1}\]" } {0 {PWL(0 0.7 1e-10 0.7 1.2e-10 0)}}
+test level_fall    { child "puts \[bench::level {1 1e-10 0}\]" } {0 {PWL(0 0 1e-10 0 1.2e-10 0.7)}}
+test level_pulse   { child "puts \[bench::level {0 1e-10 1 3e-10 0} 5e-12\]" } \
+    {0 {PWL(0 0.7 1e-10 0.7 1.05e-10 0 3e-10 0 3.05e-10 0.7)}}
+test level_garbled { child "bench::level {0 1e-10}" } {1 {bench: level changes 0 1e-10 are not {initial time level ...}}}
+
+test driver_one { child "puts \[bench::driver en EN {DC 0}\]" } {0 {Vdrive_en drive_en_source VSS DC 0
+Rdrive_en drive_en_source drive_en_0 1k
+Xdrive_en_0 VSS VDD drive_en_0 EN INVx1_ASAP7_75t_L}}
+test driver_pair { child "puts \[bench::driver ck CK {PULSE(0 0.7 0 20p 20p 105p 250p)} -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply VDDD -ground 0 -resistance 2k\]" } \
+    {0 {Vdrive_ck drive_ck_source 0 PULSE(0 0.7 0 20p 20p 105p 250p)
+Rdrive_ck drive_ck_source drive_ck_0 2k
+Xdrive_ck_0 0 VDDD drive_ck_0 drive_ck_1 INVx1_ASAP7_75t_L
+Xdrive_ck_1 0 VDDD drive_ck_1 CK INVx2_ASAP7_75t_L}}
+test driver_option { child "bench::driver en EN {DC 0} -load 1f" } {1 {bench: driver en: unknown option -load}}
+test driver_empty  { child "bench::driver en EN {DC 0} -cells {}" } {1 {bench: driver en: no inverter}}
+
 finish

@@ -103,14 +103,57 @@ proc bench::attempt {deck {timeout 1800}} {
 }
 
 # ---------------------------------------------------------------------------
+# Drivers
+# ---------------------------------------------------------------------------
+# A clock or logic input reaches a block from a source through a series
+# resistor and a chain of kit inverters, so that its edges and drive are
+# those of a real gate. Options: -cells (one inverter a stage), -supply,
+# -ground and -resistance.
+
+proc bench::driver {name node waveform args} {
+    set options [dict merge {-cells INVx1_ASAP7_75t_L -supply VDD -ground VSS -resistance 1k} $args]
+    dict for {key value} $options {
+        if {$key ni {-cells -supply -ground -resistance}} { fail "driver $name: unknown option $key" }
+    }
+    set cells [dict get $options -cells]
+    set supply [dict get $options -supply]
+    set ground [dict get $options -ground]
+    if {[llength $cells] == 0} { fail "driver $name: no inverter" }
+
+    set lines [list \
+        "Vdrive_$name drive_${name}_source $ground $waveform" \
+        "Rdrive_$name drive_${name}_source drive_${name}_0 [dict get $options -resistance]"]
+    set last [expr {[llength $cells] - 1}]
+    foreach cell $cells stage [lsearch -all $cells *] {
+        set output [expr {$stage == $last ? $node : "drive_${name}_[expr {$stage + 1}]"}]
+        lappend lines "Xdrive_${name}_$stage $ground $supply drive_${name}_$stage $output $cell"
+    }
+    return [join $lines "\n"]
+}
+
+# Source waveform of a one-inverter driver, so the complement of the level
+# wanted at the block, given as {initial time level ...} in seconds
+proc bench::level {changes {edge 20e-12}} {
+    set vdd [vdd]
+    set value [expr {[lindex $changes 0] ? 0 : $vdd}]
+    if {[llength $changes] == 1} { return "DC $value" }
+    if {[llength $changes] % 2 == 0} { fail "level changes $changes are not {initial time level ...}" }
+    set points [list 0 $value]
+    foreach {time level} [lrange $changes 1 end] {
+        set next [expr {$level ? 0 : $vdd}]
+        lappend points [format %.6g $time] $value [format %.6g [expr {$time + $edge}]] $next
+        set value $next
+    }
+    return "PWL([join $points { }])"
+}
+
+# ---------------------------------------------------------------------------
 # Transient with the step-limit ladder
 # ---------------------------------------------------------------------------
 # The body carries %limit% where the .tran card takes its step limit. A run
 # that stalls with "Timestep too small" is tried again one rung finer,
 # because the kit devices can stall a trapezoidal step across an edge. Any
-# other failure stops the bench at once. Each run's CPU time and step count
-# go into the log; the result is the log text, and bench::cost gives the
-# figures of the last run.
+# other failure stops the bench at once.
 
 namespace eval bench {
     variable limits {2p 1p 0.5p}
@@ -123,47 +166,75 @@ proc bench::transient {name title body {timeout 1800} {temp ""}} {
     variable last
     variable total_cpu
     if {[string first %limit% $body] < 0} { fail "$name: the deck has no %limit% in its .tran card" }
+    set body [with_rusage $body]
     foreach limit $limits {
         set deck [deck $name $title [string map [list %limit% $limit] $body] $temp]
         set status [catch {attempt $deck $timeout} text]
-        set log [file rootname $deck].log
-        set cpu [log_value $log {Total analysis time \(seconds\)}]
-        set steps [log_value $log {No\. of Data Rows}]
-        if {[string is double -strict $cpu]} { set total_cpu [expr {$total_cpu + $cpu}] }
+        set log ""
+        if {[file readable [file rootname $deck].log]} {
+            set handle [open [file rootname $deck].log r]
+            set log [read $handle]
+            close $handle
+        }
+        lassign [run_cost $log] cpu steps
+        if {$cpu ne ""} { set total_cpu [expr {$total_cpu + $cpu}] }
+
         if {!$status} {
+            if {$cpu eq ""} { fail "$name: the log gives no analysis time" }
             set last [dict create cpu $cpu steps $steps limit $limit]
-            note "$name: [format %.1f $cpu] s CPU, $steps steps at a $limit step limit"
+            note "$name: [format %.2f $cpu] s CPU, $steps steps at a $limit step limit, corner [corner]"
             return $text
         }
-        if {![regexp -nocase {timestep too small} $text] || $limit eq [lindex $limits end]} {
+        if {![regexp -nocase {timestep too small} $log] || $limit eq [lindex $limits end]} {
             fail $text
         }
-        note "$name: stalled at a $limit step limit at corner [corner] after [format %.1f $cpu] s CPU; again one rung finer"
+        set spent unknown
+        if {$cpu ne ""} { set spent [format %.2f $cpu] }
+        note "$name: stalled at a $limit step limit after $spent s CPU and $steps steps, corner [corner]; again one rung finer"
     }
 }
 
+# A deck with a control section prints its analysis time only on rusage,
+# which must come before any quit
+proc bench::with_rusage {body} {
+    set lines [split $body "\n"]
+    set inside 0
+    foreach index [lsearch -all -regexp $lines {^\s*\.(control|endc)\M}] {
+        set line [string tolower [string trim [lindex $lines $index]]]
+        if {[string match .control* $line]} { set inside $index; continue }
+        set stop $index
+        for {set row $inside} {$row < $index} {incr row} {
+            if {[regexp -nocase {^\s*(quit|exit)\M} [lindex $lines $row]]} { set stop $row; break }
+        }
+        return [join [linsert $lines $stop rusage] "\n"]
+    }
+    return $body
+}
+
+# CPU seconds and output rows of a run's log, summed over its analyses.
+# The CPU is empty where the log gives none.
+proc bench::run_cost {log} {
+    set cpu ""
+    foreach {- seconds} [regexp -all -inline -- {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log] {
+        set cpu $seconds
+    }
+    set steps 0
+    foreach {- rows} [regexp -all -inline -- {No\. of Data Rows\s*:\s*([0-9]+)} $log] {
+        incr steps $rows
+    }
+    return [list $cpu $steps]
+}
+
+# Dict of cpu, steps and limit of the last ladder run
 proc bench::cost {} {
     variable last
     return $last
 }
 
-# A number after 'label =' or 'label :' in a log, or 0 where there is none
-proc bench::log_value {log label} {
-    if {![file readable $log]} { return 0 }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    set value 0
-    foreach {- found} [regexp -all -inline -- "$label\\s*\[=:\]\\s*(\[0-9.eE+-\]+)" $text] {
-        set value $found
-    }
-    return $value
-}
-
 # Total CPU of the bench's ladder runs, for its closing line
 proc bench::cpu_note {} {
     variable total_cpu
-    note "bench CPU in ngspice transients: [format %.0f $total_cpu] s at corner [corner]"
+    note "bench CPU in ngspice transients: [format %.1f $total_cpu] s at corner [corner]"
 }
 
 # The value of 'name = number' in a log, which must be there once at least
