@@ -142,11 +142,10 @@ test limit_cpu   { string is double -strict [dict get [lindex $lines 2] cpu] } 1
 test limit_total { lindex $lines 3 } {# bench CPU in ngspice transients: * s at corner tt} glob
 test limit_card  { regexp -line {^\.tran 1p 400p 0 2p$} [deck_text good] } 1
 
-# A control section that quits gets its rusage ahead of the quit
+# A control section that quits
 lassign [ladder "bench::transient control {ladder control} [list [body bench_limit_control.sp]]"] code output
-test control_exit    { set code } 0
-test control_note    { set output } {# control: * s CPU, * steps at a 2p step limit, corner tt} glob
-test control_rusage  { regexp {\nrusage\nquit\n} [deck_text control] } 1
+test control_exit { set code } 0
+test control_note { set output } {# control: * s CPU, * steps at a 2p step limit, corner tt} glob
 
 # Only a stall is tried again
 lassign [ladder "bench::transient plain {ladder plain} {R1 a 0 1k\n.tran 1p 1n}"] code output
@@ -173,38 +172,22 @@ set script "${path}bench::transient good {ladder good} [list [body bench_limit.s
 lassign [ladder $script] code output
 set lines [split $output "\n"]
 test finer_exit  { set code } 0
-test finer_stall { lindex $lines 0 } {# good: stalled at a 2p step limit after 0.50 s CPU and 60 steps, corner tt; again one rung finer}
-test finer_run   { lindex $lines 1 } {# good: 0.30 s CPU, 400 steps at a 1p step limit, corner tt}
-test finer_cost  { lindex $lines 2 } {cpu 0.3 steps 400 limit 1p}
-test finer_total { lindex $lines 3 } {# bench CPU in ngspice transients: 0.8 s at corner tt}
-
-set script "${path}set bench::limits 0.5p\nbench::transient good {ladder good} [list [body bench_limit.sp]]"
-test no_cpu { ladder $script } {1 {bench: good: the log gives no analysis time}}
+test finer_stall { lindex $lines 0 } {# good: stalled at a 2p step limit after * s CPU and 60 steps, corner tt; again one rung finer} glob
+test finer_run   { lindex $lines 1 } {# good: * s CPU, 400 steps at a 1p step limit, corner tt} glob
+test finer_cost  { lrange [lindex $lines 2] 2 end } {steps 400 limit 1p}
+test finer_total { lindex $lines 3 } {# bench CPU in ngspice transients: * s at corner tt} glob
+test finer_files { lsort [glob -tails -directory $corner good.*] } {good.cpu good.log good.sp}
 
 # ---------------------------------------------------------------------------
-# Cost in a log and the rusage line
+# Cost of a run
 # ---------------------------------------------------------------------------
 
-set log "No. of Data Rows : 432\nNo. of Data Rows : 856\nTotal analysis time (seconds) = 0.00892496\n"
-test cost_sum     { child "puts \[bench::run_cost [list $log]\]" } {0 {0.00892496 1288}}
-test cost_no_time { child "puts \[bench::run_cost {No. of Data Rows : 5}\]" } {0 {{} 5}}
-test cost_empty   { child "puts \[bench::run_cost {}\]" } {0 {{} 0}}
-
-test rusage_batch { child "puts \[bench::with_rusage {R1 a 0 1k\n.tran 1p 1n 0 %limit%}\]" } \
-    {0 {R1 a 0 1k
-.tran 1p 1n 0 %limit%}}
-test rusage_endc  { child "puts \[bench::with_rusage {.control\nrun\nwrdata a.txt v(a)\n.endc}\]" } \
-    {0 {.control
-run
-wrdata a.txt v(a)
-rusage
-.endc}}
-test rusage_quit  { child "puts \[bench::with_rusage {.control\nrun\nquit\n.endc}\]" } \
-    {0 {.control
-run
-rusage
-quit
-.endc}}
+test cpu_times   { child "puts \[bench::process_cpu {0m0.002s 0m0.000s\n1m4.250s 0m0.750s}\]" } {0 65.0}
+test cpu_one     { child "puts \[bench::process_cpu {0m0.002s 0m0.000s}\]" } {0 {}}
+test cpu_garbled { child "puts \[bench::process_cpu {0m0.002s 0m0.000s\n4.25 0.75}\]" } {0 {}}
+test cpu_empty   { child "puts \[bench::process_cpu {}\]" } {0 {}}
+test rows_sum    { child "puts \[bench::data_rows {No. of Data Rows : 432\nwidth = 1\nNo. of Data Rows : 856}\]" } {0 1288}
+test rows_none   { child "puts \[bench::data_rows {width = 1}\]" } {0 0}
 
 # ---------------------------------------------------------------------------
 # Drivers
@@ -228,5 +211,6 @@ Xdrive_ck_0 0 VDDD drive_ck_0 drive_ck_1 INVx1_ASAP7_75t_L
 Xdrive_ck_1 0 VDDD drive_ck_1 CK INVx2_ASAP7_75t_L}}
 test driver_option { child "bench::driver en EN {DC 0} -load 1f" } {1 {bench: driver en: unknown option -load}}
 test driver_empty  { child "bench::driver en EN {DC 0} -cells {}" } {1 {bench: driver en: no inverter}}
+test driver_odd    { child "bench::driver en EN {DC 0} -supply" } {1 {bench: driver en: options -supply are not in pairs}}
 
 finish

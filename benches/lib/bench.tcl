@@ -65,14 +65,18 @@ proc bench::run {deck {timeout 1800}} {
 
 # One ngspice run in the deck's own folder, so that relative wrdata files
 # land beside the deck. A bad run raises an error with its reason.
+# ngspice reports wall time as its analysis time, so the process CPU time
+# is taken from bash's times into a .cpu file beside the log.
 proc bench::attempt {deck {timeout 1800}} {
     set deck [file normalize $deck]
     if {![file isfile $deck] || ![file readable $deck]} { error "no deck $deck" }
     set log [file rootname $deck].log
-    file delete $log
+    set cpu [file rootname $deck].cpu
+    file delete $log $cpu
     set here [pwd]
     cd [file dirname $deck]
-    set status [catch {exec timeout $timeout ngspice -b $deck >& $log} message options]
+    set script {timeout "$1" ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
+    set status [catch {exec bash -c $script bench $timeout $deck $log $cpu} message options]
     cd $here
 
     set text ""
@@ -111,6 +115,7 @@ proc bench::attempt {deck {timeout 1800}} {
 # -ground and -resistance.
 
 proc bench::driver {name node waveform args} {
+    if {[llength $args] % 2} { fail "driver $name: options $args are not in pairs" }
     set options [dict merge {-cells INVx1_ASAP7_75t_L -supply VDD -ground VSS -resistance 1k} $args]
     dict for {key value} $options {
         if {$key ni {-cells -supply -ground -resistance}} { fail "driver $name: unknown option $key" }
@@ -124,9 +129,9 @@ proc bench::driver {name node waveform args} {
         "Vdrive_$name drive_${name}_source $ground $waveform" \
         "Rdrive_$name drive_${name}_source drive_${name}_0 [dict get $options -resistance]"]
     set last [expr {[llength $cells] - 1}]
-    foreach cell $cells stage [lsearch -all $cells *] {
+    for {set stage 0} {$stage <= $last} {incr stage} {
         set output [expr {$stage == $last ? $node : "drive_${name}_[expr {$stage + 1}]"}]
-        lappend lines "Xdrive_${name}_$stage $ground $supply drive_${name}_$stage $output $cell"
+        lappend lines "Xdrive_${name}_$stage $ground $supply drive_${name}_$stage $output [lindex $cells $stage]"
     }
     return [join $lines "\n"]
 }
@@ -166,63 +171,51 @@ proc bench::transient {name title body {timeout 1800} {temp ""}} {
     variable last
     variable total_cpu
     if {[string first %limit% $body] < 0} { fail "$name: the deck has no %limit% in its .tran card" }
-    set body [with_rusage $body]
     foreach limit $limits {
         set deck [deck $name $title [string map [list %limit% $limit] $body] $temp]
         set status [catch {attempt $deck $timeout} text]
-        set log ""
-        if {[file readable [file rootname $deck].log]} {
-            set handle [open [file rootname $deck].log r]
-            set log [read $handle]
-            close $handle
+        set log [read_text [file rootname $deck].log]
+        set cpu [process_cpu [read_text [file rootname $deck].cpu]]
+        set steps [data_rows $log]
+        if {$status && (![regexp -nocase {timestep too small} $log] || $limit eq [lindex $limits end])} {
+            fail $text
         }
-        lassign [run_cost $log] cpu steps
-        if {$cpu ne ""} { set total_cpu [expr {$total_cpu + $cpu}] }
+        if {$cpu eq ""} { fail "$name: no CPU time for [file tail $deck]" }
+        set total_cpu [expr {$total_cpu + $cpu}]
 
         if {!$status} {
-            if {$cpu eq ""} { fail "$name: the log gives no analysis time" }
             set last [dict create cpu $cpu steps $steps limit $limit]
             note "$name: [format %.2f $cpu] s CPU, $steps steps at a $limit step limit, corner [corner]"
             return $text
         }
-        if {![regexp -nocase {timestep too small} $log] || $limit eq [lindex $limits end]} {
-            fail $text
-        }
-        set spent unknown
-        if {$cpu ne ""} { set spent [format %.2f $cpu] }
-        note "$name: stalled at a $limit step limit after $spent s CPU and $steps steps, corner [corner]; again one rung finer"
+        note "$name: stalled at a $limit step limit after [format %.2f $cpu] s CPU and $steps steps, corner [corner]; again one rung finer"
     }
 }
 
-# A deck with a control section prints its analysis time only on rusage,
-# which must come before any quit
-proc bench::with_rusage {body} {
-    set lines [split $body "\n"]
-    set inside 0
-    foreach index [lsearch -all -regexp $lines {^\s*\.(control|endc)\M}] {
-        set line [string tolower [string trim [lindex $lines $index]]]
-        if {[string match .control* $line]} { set inside $index; continue }
-        set stop $index
-        for {set row $inside} {$row < $index} {incr row} {
-            if {[regexp -nocase {^\s*(quit|exit)\M} [lindex $lines $row]]} { set stop $row; break }
-        }
-        return [join [linsert $lines $stop rusage] "\n"]
-    }
-    return $body
+proc bench::read_text {path} {
+    if {![file readable $path]} { return "" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
-# CPU seconds and output rows of a run's log, summed over its analyses.
-# The CPU is empty where the log gives none.
-proc bench::run_cost {log} {
-    set cpu ""
-    foreach {- seconds} [regexp -all -inline -- {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log] {
-        set cpu $seconds
-    }
+# User and system seconds of the children from the second line of bash's
+# times, or empty where it cannot be read
+proc bench::process_cpu {text} {
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] != 2} { return "" }
+    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [string trim [lindex $lines 1]] -> um us sm ss]} { return "" }
+    return [expr {60.0 * $um + $us + 60.0 * $sm + $ss}]
+}
+
+# Output rows of a run's log, summed over its analyses
+proc bench::data_rows {log} {
     set steps 0
     foreach {- rows} [regexp -all -inline -- {No\. of Data Rows\s*:\s*([0-9]+)} $log] {
         incr steps $rows
     }
-    return [list $cpu $steps]
+    return $steps
 }
 
 # Dict of cpu, steps and limit of the last ladder run

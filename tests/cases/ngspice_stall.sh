@@ -8,17 +8,9 @@ deck="$2"
 if grep -q '400p 0 2p' "$deck"; then
     echo "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22"
     echo "No. of Data Rows : 60"
-    echo "Total analysis time (seconds) = 0.5"
     echo "tran simulation(s) aborted"
     exit 0
 fi
 
-if grep -q '400p 0 1p' "$deck"; then
-    echo "No. of Data Rows : 400"
-    echo "Total analysis time (seconds) = 0.3"
-    echo "width = 1.1e-10"
-    exit 0
-fi
-
-# no analysis time at any other limit
+echo "No. of Data Rows : 400"
 echo "width = 1.1e-10"
