@@ -48,7 +48,7 @@ proc clock_lines {supply} {
     global vdd period
     set high [expr {$period / 2.0 - 0.02}]
     set waveform "PULSE(0 $vdd 0.05n 20p 20p ${high}n ${period}n)"
-    return [split [bench::driver ck CK $waveform -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply $supply] "\n"]
+    return [split [bench::driver ck CK $waveform -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply $supply -resistance 1k] "\n"]
 }
 
 proc trim_lines {code} {

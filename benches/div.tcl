@@ -34,7 +34,7 @@ proc clocks {period} {
     foreach {name delay} [list ck 0.05 ckn [expr {0.05 + $period / 2.0}]] {
         set waveform "PULSE(0 $vdd ${delay}n 20p 20p ${high}n ${period}n)"
         lappend lines {*}[split [bench::driver $name $name $waveform \
-            -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply vddk -ground 0] "\n"]
+            -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply vddk -ground 0 -resistance 1k] "\n"]
     }
     return $lines
 }

@@ -15,6 +15,10 @@ set period 4e-9
 set edge   20e-12
 set settle 0.1e-9
 
+# The detector's operating point at ff needs more than the default 100
+# iterations. The higher limit costs CPU at tt, so only ff takes it.
+set iterations [expr {[bench::corner] eq "ff" ? "itl1=1000" : ""}]
+
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
@@ -29,14 +33,14 @@ proc clock_lines {name node rise high} {
     } else {
         set waveform "PULSE(0 $vdd $rise $edge $edge $width $period)"
     }
-    return [bench::driver $name $node $waveform -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}]
+    return [bench::driver $name $node $waveform -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k]
 }
 
 # One transient: first REF edge, FB offset, PFDEN and SSARM as
 # {initial time level ...}
 proc case_deck {name rise high offset pfden ssarm stop {tsel {0}} {t0p {0}}} {
     set body [join [list \
-        ".option method=trap" \
+        "[string trim ".option method=trap $::iterations"]" \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 0" \
         "Vdetector VDD_PFD 0 {vdd}" \

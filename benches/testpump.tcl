@@ -105,7 +105,7 @@ proc code_lines {code} {
 
 # T0P from a kit inverter pair fed through 1 kOhm
 proc t0p_lines {source} {
-    return [bench::driver t0p T0P $source -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}]
+    return [bench::driver t0p T0P $source -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k]
 }
 
 # ---------------------------------------------------------------------------

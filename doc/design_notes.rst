@@ -294,3 +294,192 @@ with VDD and every control net among them, for the reason given in 5.5.
 
 At ff and −40 C the clock input node stalled the solver at 4 and 5 ps
 steps, with gear too. The arm bench runs ff at a 3 ps limit.
+
+8 Step limits of the short benches
+==================================
+
+Every transient of the vco, div, shot, testpump and arm benches runs
+through the step-limit ladder of the bench library. A run starts at a 2 ps
+limit and is repeated at 1 ps, then 0.5 ps, only when its log shows
+"Timestep too small". Any other failure stops the bench at once. Each run
+logs its CPU time, step count, limit and corner, and each bench closes with
+its total. The local retries described in 1.1, 6.6 and 7.2 were removed,
+with the extra operating-point iterations, gear integration, the 3 ps
+start at ff, the 2.5 ps cap of the band sweep and the 5 ps steps of the arm
+bench. Clocks and logic levels of the shot, testpump, arm and div benches
+come from one driver in the bench library, a source and one or two kit
+inverters. Clocks also get 1 kOhm in series, with the wire load on the
+node between the resistor and the first inverter.
+
+8.1 Test pump bench out of time
+-------------------------------
+
+The pulse runs of the test pump bench used 10 ps steps. At a 2 ps limit
+the twelve runs took about 12 minutes, and signoff stopped the bench at
+its 10-minute limit with no figures. The bench is now allowed 25 minutes,
+and the arm bench 25 minutes for the same reason.
+
+8.2 Shot bench at ff without its retries
+----------------------------------------
+
+With the local retries gone, the first shot run at ff stopped at its first
+time step at every rung of the ladder, with "trouble with node
+drive_ref_0". Three causes were found by changing one deck line at a time.
+The first cut of the driver put 1 kOhm in series with every static level,
+and it left the clock input nodes without the wire load that the old deck
+had. The operating point at ff also needs more than the default 100
+iterations. The driver now puts a resistor on clocks only, always with the
+wire load, and the shot bench sets itl1=1000 at ff alone, because the
+higher limit costs CPU at tt. Even so, the outcome at ff changed with the
+order of two capacitor lines in one test deck, so the detector's operating
+point at ff stays fragile.
+
+8.3 Analysis time is wall time
+------------------------------
+
+ngspice prints its "Total analysis time" from the wall clock. On a loaded
+machine the arm bench reported 885 s of analysis time, while the whole
+bench used 646 s of CPU. The ladder now takes the CPU time of each run
+from the user and system time of its ngspice process, which bash's times
+writes to a .cpu file beside the log.
+
+8.4 Figures at 2 ps and 1 ps
+----------------------------
+
+The figures below are schematic figures at tt, each from one
+``signoff sim signoff/katabatic.toml BENCH --corner tt`` run at each limit.
+The 1 ps runs used a ladder of 1 ps and 0.5 ps. No run stalled at either
+limit. The vco bench runs at −40 and 125 C at every corner, and its rows
+give the worse of the two. These runs were made with the first cut of the
+driver described in 8.2. The shot bench was run again at 2 ps with the
+final driver and gave the same figures within 0.01 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 14 14 14
+
+   * - Bench
+     - Figure
+     - Limit
+     - 2 ps
+     - 1 ps
+   * - vco
+     - ``f_low_ghz``
+     - ≤ 2.5 GHz
+     - 1.747
+     - 1.747
+   * - vco
+     - ``f_high_ghz``
+     - ≥ 5.0 GHz
+     - 9.056
+     - 9.067
+   * - vco
+     - ``overlap_min_pct``
+     - ≥ 5 %
+     - 10.42
+     - 10.43
+   * - vco
+     - ``startup_ok``
+     - 1
+     - 1
+     - 1
+   * - vco
+     - ``bias_startup_ok``
+     - 1
+     - 1
+     - 1
+   * - div
+     - ``count_error``
+     - 0
+     - 0
+     - 0
+   * - div
+     - ``t0p_width_error_ps``
+     - ≤ 5 ps
+     - 0.56
+     - 0.35
+   * - div
+     - ``t0p_pulses_armed``
+     - 1
+     - 1
+     - 1
+   * - div
+     - ``t0p_pulses_unarmed``
+     - 0
+     - 0
+     - 0
+   * - div
+     - ``tdel_error_ps``
+     - ≤ 5 ps
+     - 1.52
+     - 1.54
+   * - shot
+     - ``upss_error_ps``
+     - ≤ 3 ps
+     - 0.83
+     - 1.07
+   * - shot
+     - ``phok_lead150``
+     - 0
+     - 0
+     - 0
+   * - shot
+     - ``phok_lag150``
+     - 0
+     - 0
+     - 0
+   * - shot
+     - ``phok_lag25``
+     - 1
+     - 1
+     - 1
+   * - shot
+     - ``reset_width_ps``
+     - 40 to 60 ps
+     - 43.02
+     - 42.92
+   * - shot
+     - ``deadzone_ok``
+     - 1
+     - 1
+     - 1
+   * - testpump
+     - ``tp_step_error_pct``
+     - ≤ 20 %
+     - 2.10
+     - 2.17
+   * - testpump
+     - ``tp_charge_spread_pct``
+     - ≤ 2 %
+     - 0.82
+     - 0.87
+   * - testpump
+     - ``tp_peak_v``
+     - ≤ 0.50 V
+     - 0.372
+     - 0.372
+   * - testpump
+     - ``updn_mismatch_pct``
+     - ≤ 3 %
+     - 0.161
+     - 0.161
+   * - testpump
+     - ``leak_na``
+     - ≤ 5 nA
+     - 0.177
+     - 0.177
+   * - arm
+     - ``arm_pulses_armed``
+     - 1
+     - 1
+     - 1
+   * - arm
+     - ``arm_pulses_unarmed``
+     - 0
+     - 0
+     - 0
+   * - arm
+     - ``arm_charge_error_pct``
+     - ≤ 20 %
+     - 3.69
+     - 3.72

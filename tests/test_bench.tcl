@@ -201,12 +201,12 @@ test level_pulse   { child "puts \[bench::level {0 1e-10 1 3e-10 0} 5e-12\]" } \
     {0 {PWL(0 0.7 1e-10 0.7 1.05e-10 0 3e-10 0 3.05e-10 0.7)}}
 test level_garbled { child "bench::level {0 1e-10}" } {1 {bench: level changes 0 1e-10 are not {initial time level ...}}}
 
-test driver_one { child "puts \[bench::driver en EN {DC 0}\]" } {0 {Vdrive_en drive_en_source VSS DC 0
-Rdrive_en drive_en_source drive_en_0 1k
+test driver_one { child "puts \[bench::driver en EN {DC 0}\]" } {0 {Vdrive_en drive_en_0 VSS DC 0
 Xdrive_en_0 VSS VDD drive_en_0 EN INVx1_ASAP7_75t_L}}
 test driver_pair { child "puts \[bench::driver ck CK {PULSE(0 0.7 0 20p 20p 105p 250p)} -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply VDDD -ground 0 -resistance 2k\]" } \
     {0 {Vdrive_ck drive_ck_source 0 PULSE(0 0.7 0 20p 20p 105p 250p)
 Rdrive_ck drive_ck_source drive_ck_0 2k
+Cdrive_ck drive_ck_0 0 {cwire}
 Xdrive_ck_0 0 VDDD drive_ck_0 drive_ck_1 INVx1_ASAP7_75t_L
 Xdrive_ck_1 0 VDDD drive_ck_1 CK INVx2_ASAP7_75t_L}}
 test driver_option { child "bench::driver en EN {DC 0} -load 1f" } {1 {bench: driver en: unknown option -load}}

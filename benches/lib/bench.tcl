@@ -109,25 +109,32 @@ proc bench::attempt {deck {timeout 1800}} {
 # ---------------------------------------------------------------------------
 # Drivers
 # ---------------------------------------------------------------------------
-# A clock or logic input reaches a block from a source through a series
-# resistor and a chain of kit inverters, so that its edges and drive are
-# those of a real gate. Options: -cells (one inverter a stage), -supply,
-# -ground and -resistance.
+# A clock or logic input reaches a block from a source through a chain of
+# kit inverters, so that its edges and drive are those of a real gate.
+# A clock also gets a series resistor (-resistance) with the wire load on
+# its far node. Without that load, or with a bare resistor on a level, the
+# shot bench stopped at its first time step at ff.
 
 proc bench::driver {name node waveform args} {
     if {[llength $args] % 2} { fail "driver $name: options $args are not in pairs" }
-    set options [dict merge {-cells INVx1_ASAP7_75t_L -supply VDD -ground VSS -resistance 1k} $args]
+    set options [dict merge {-cells INVx1_ASAP7_75t_L -supply VDD -ground VSS -resistance ""} $args]
     dict for {key value} $options {
         if {$key ni {-cells -supply -ground -resistance}} { fail "driver $name: unknown option $key" }
     }
     set cells [dict get $options -cells]
     set supply [dict get $options -supply]
     set ground [dict get $options -ground]
+    set resistance [dict get $options -resistance]
     if {[llength $cells] == 0} { fail "driver $name: no inverter" }
 
-    set lines [list \
-        "Vdrive_$name drive_${name}_source $ground $waveform" \
-        "Rdrive_$name drive_${name}_source drive_${name}_0 [dict get $options -resistance]"]
+    if {$resistance eq ""} {
+        set lines [list "Vdrive_$name drive_${name}_0 $ground $waveform"]
+    } else {
+        set lines [list \
+            "Vdrive_$name drive_${name}_source $ground $waveform" \
+            "Rdrive_$name drive_${name}_source drive_${name}_0 $resistance" \
+            "Cdrive_$name drive_${name}_0 $ground {cwire}"]
+    }
     set last [expr {[llength $cells] - 1}]
     for {set stage 0} {$stage <= $last} {incr stage} {
         set output [expr {$stage == $last ? $node : "drive_${name}_[expr {$stage + 1}]"}]
