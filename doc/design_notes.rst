@@ -303,10 +303,11 @@ through the step-limit ladder of the bench library. A run starts at a 2 ps
 limit and is repeated at 1 ps, then 0.5 ps, only when its log shows
 "Timestep too small". Any other failure stops the bench at once. Each run
 logs its CPU time, step count, limit and corner, and each bench closes with
-its total. The local retries described in 1.1, 6.6 and 7.2 were removed,
-with the extra operating-point iterations, gear integration, the 3 ps
-start at ff, the 2.5 ps cap of the band sweep and the 5 ps steps of the arm
-bench. Clocks and logic levels of the shot, testpump, arm and div benches
+its total. The ladder replaces the local retries and step limits of 1.1,
+6.6 and 7.2, that is gear integration, the 3 ps start at ff, the 2.5 ps
+cap of the band sweep and the 5 ps steps of the arm bench. Only the raised
+operating-point iteration limit of the shot bench stays, at ff alone
+(8.2). Clocks and logic levels of the shot, testpump, arm and div benches
 come from one driver in the bench library, a source and one or two kit
 inverters. Clocks also get 1 kOhm in series, with the wire load on the
 node between the resistor and the first inverter.
@@ -330,9 +331,11 @@ and it left the clock input nodes without the wire load that the old deck
 had. The operating point at ff also needs more than the default 100
 iterations. The driver now puts a resistor on clocks only, always with the
 wire load, and the shot bench sets itl1=1000 at ff alone, because the
-higher limit costs CPU at tt. Even so, the outcome at ff changed with the
-order of two capacitor lines in one test deck, so the detector's operating
-point at ff stays fragile.
+higher limit costs CPU at tt. The whole shot bench then ran at ff at the
+2 ps rung with no stall, and the reset width read 33.0 ps, the open item of
+1.3. Even so, the outcome at ff changed with the order of two capacitor
+lines in one test deck, so the detector's operating point at ff stays
+fragile.
 
 8.3 Analysis time is wall time
 ------------------------------
@@ -350,9 +353,10 @@ The figures below are schematic figures at tt, each from one
 ``signoff sim signoff/katabatic.toml BENCH --corner tt`` run at each limit.
 The 1 ps runs used a ladder of 1 ps and 0.5 ps. No run stalled at either
 limit. The vco bench runs at −40 and 125 C at every corner, and its rows
-give the worse of the two. These runs were made with the first cut of the
-driver described in 8.2. The shot bench was run again at 2 ps with the
-final driver and gave the same figures within 0.01 ps.
+give the worse of the two. The div, shot, testpump and arm runs were made
+with the first cut of the driver described in 8.2, and the vco bench does
+not use the driver. The shot bench was run again at 2 ps with the final
+driver and gave the same figures within 0.04 ps.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +487,47 @@ final driver and gave the same figures within 0.01 ps.
      - ≤ 20 %
      - 3.69
      - 3.72
+
+The CPU time of each bench is given below. It is the user time of the
+whole bench, ngspice and Tcl together, read by the system's time command,
+and was measured while other runs shared the machine. The vco bench covers
+both temperatures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Bench
+     - 2 ps, min
+     - 1 ps, min
+     - 1 ps against 2 ps
+   * - vco
+     - 19.8
+     - 28.6
+     - 1.44
+   * - div
+     - 6.1
+     - 9.3
+     - 1.52
+   * - shot
+     - 2.8
+     - 5.9
+     - 2.06
+   * - testpump
+     - 13.5
+     - 19.6
+     - 1.45
+   * - arm
+     - 10.8
+     - 13.8
+     - 1.28
+   * - All five
+     - 53.0
+     - 77.2
+     - 1.46
+
+At 2 ps the five benches take about 53 CPU-minutes at tt. The band sweep of
+the vco bench and the twelve test pulse runs of the testpump bench take the
+largest shares. In the test pulse runs and in the 400 ns bias start-up runs
+of the vco bench the limit sets nearly every step, since their step counts
+equal the run lengths divided by 2 ps.
