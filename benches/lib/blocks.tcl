@@ -1,0 +1,988 @@
+# ---------------------------------------------------------------------------
+# blocks.tcl    block figures for the model at one corner
+# ---------------------------------------------------------------------------
+
+namespace eval blocks {
+    variable here [file dirname [file normalize [info script]]]
+
+    variable fref         250e6
+    variable dividers     {10 11 12 13 14 15 16 17 18 19 20}
+    variable vref         0.35
+    variable vpre         0.25
+    variable voltages     {0.25 0.35 0.45}
+    variable search_set   {0 1 2 4 8 16}
+    variable first_settle 1.6e-9
+    variable step_settle  0.9e-9
+    variable periods      2.2
+    variable edge         20e-12
+    variable timeout      900
+
+    # Window sizes for the search set come from this tt period at VPRE,
+    # stretched 1.5 times so that the slow corner still shows its edges
+    variable guess_base   143e-12
+    variable guess_slope  14.4e-12
+    variable guess_margin 1.5
+
+    variable pump_v       0.35
+    variable pump_code    8
+    variable pump_n       16
+    variable widths       {1 2 3 4}
+    variable test_gain    16
+
+    variable spent [dict create]
+}
+
+# ---------------------------------------------------------------------------
+# Libraries
+# ---------------------------------------------------------------------------
+# The oscillator fixture lives in the vco bench, which must be sourced at
+# the top level. Sourcing it also sources bench.tcl again, which clears the
+# bench folder, so that is put back. The divider and detector libraries
+# share proc names and are kept apart in namespaces of their own.
+
+apply {{} {
+    set here $::blocks::here
+    foreach file {bench.tcl measure.tcl loop.tcl testpump.tcl} {
+        uplevel #0 [list source [file join $here $file]]
+    }
+    set dir $::bench::dir
+    set cpu $::bench::total_cpu
+    if {[info procs ::fixture] eq ""} {
+        uplevel #0 [list source [file join $here .. vco.tcl]]
+    }
+    set ::bench::dir $dir
+    set ::bench::total_cpu $cpu
+    namespace eval ::blocks::div [list source [file join $here div.tcl]]
+    namespace eval ::blocks::shot [list source [file join $here shot.tcl]]
+}}
+
+# ---------------------------------------------------------------------------
+# Bookkeeping
+# ---------------------------------------------------------------------------
+
+proc blocks::charge {part cpu} {
+    variable spent
+    if {![string is double -strict $cpu]} { set cpu 0 }
+    if {![dict exists $spent $part]} { dict set spent $part 0.0 }
+    dict set spent $part [expr {[dict get $spent $part] + $cpu}]
+}
+
+# CPU seconds of every child process this one has waited for. ngspice's
+# own figure covers only the last analysis after a reset, and misses the
+# operating points, so the kernel's count is used.
+proc blocks::children_cpu {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+            bench::fail "no clock tick rate for the CPU count: $ticks"
+        }
+    }
+    if {[catch {open /proc/self/stat r} handle]} { bench::fail "no CPU count: $handle" }
+    set text [read $handle]
+    close $handle
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+
+# Transient through the ladder, with its CPU put against a part
+proc blocks::transient {part name title body} {
+    variable timeout
+    set before [children_cpu]
+    set text [bench::transient $name $title $body $timeout]
+    charge $part [expr {[children_cpu] - $before}]
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Two lanes
+# ---------------------------------------------------------------------------
+# Each command runs in a tclsh of its own, so that two ngspice runs go side
+# by side. A lane prints its notes, then its result and its CPU by part on
+# lines of their own. A lane that fails ends the bench with its message.
+
+proc blocks::lanes {commands} {
+    variable here
+    if {[llength $commands] > 2} { bench::fail "at most two lanes, not [llength $commands]" }
+    set channels {}
+    set index 0
+    foreach command $commands {
+        incr index
+        set script [file join $bench::dir lane_$index.tcl]
+        set handle [open $script w]
+        puts $handle [list source [file join $here bench.tcl]]
+        puts $handle [list source [file join $here blocks.tcl]]
+        puts $handle "bench::setup"
+        puts $handle "set result \[$command\]"
+        puts $handle {puts "blocks-result [list $result]"}
+        puts $handle {puts "blocks-cpu [list $blocks::spent]"}
+        close $handle
+        lappend channels [open "|[list [info nameofexecutable] $script] 2>@1" r]
+    }
+
+    set results {}
+    set index 0
+    foreach channel $channels {
+        incr index
+        set text [read $channel]
+        set status [catch {close $channel} message]
+        set result ""
+        set found 0
+        set lines {}
+        foreach line [split $text "\n"] {
+            if {[string match "blocks-result *" $line]} {
+                set result [lindex [string range $line 14 end] 0]
+                set found 1
+            } elseif {[string match "blocks-cpu *" $line]} {
+                dict for {part cpu} [lindex [string range $line 11 end] 0] { charge $part $cpu }
+            } elseif {$line ne ""} {
+                if {![string match "bench: *" $line]} { puts $line }
+                lappend lines $line
+            }
+        }
+        if {$status || !$found} {
+            set reason [lsearch -inline -glob $lines "bench: *"]
+            if {$reason eq ""} { set reason [lindex [lsearch -all -inline -not -glob $lines "# *"] 0] }
+            bench::fail "lane $index ([lindex [lindex $commands $index-1] 0]) failed: $reason"
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------------------
+# Oscillator runs
+# ---------------------------------------------------------------------------
+# One transient steps through several bands and control voltages without a
+# restart, because the ring and its bias node take about 1 ns to settle
+# from the operating point but only a few periods after a step. Each
+# segment is {band v period}, with the period a guess used only to size the
+# window.
+
+proc blocks::schedule {segments} {
+    variable first_settle
+    variable step_settle
+    variable periods
+    set windows {}
+    set time 0.0
+    foreach segment $segments {
+        lassign $segment band v period
+        set settle [expr {$time == 0.0 ? $first_settle : $step_settle}]
+        set from [expr {$time + $settle}]
+        set to [expr {$from + $periods * $period}]
+        lappend windows [list $band $v $time $from $to]
+        set time $to
+    }
+    return $windows
+}
+
+# Piecewise-linear source points, a level each window, switching with an edge
+proc blocks::steps {windows level} {
+    variable edge
+    set points {}
+    set previous ""
+    foreach window $windows {
+        lassign $window band v start
+        set value [{*}$level $band $v]
+        if {$previous eq ""} {
+            lappend points 0 $value
+        } elseif {$value != $previous} {
+            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $value
+        }
+        set previous $value
+    }
+    if {[llength $points] == 2} { lappend points 1 [lindex $points 1] }
+    return "pwl([join $points { }])"
+}
+
+proc blocks::control_level {band v} { return $v }
+
+# The fixture's band sources carry the complement of each bit
+proc blocks::band_level {bit band v} {
+    return [expr {(($band >> $bit) & 1) ? 0 : [bench::vdd]}]
+}
+
+proc blocks::oscillator_deck {name windows} {
+    set first [lindex $windows 0 0]
+    set body [fixture [steps $windows blocks::control_level] $first]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set source [steps $windows [list blocks::band_level $bit]]
+        if {![regsub -line "^vb$bit\\s+BN$bit\\s+0\\s.*\$" $body "vb$bit BN$bit 0 $source" body]} {
+            bench::fail "the oscillator fixture has no source for band bit $bit"
+        }
+    }
+    set preset {}
+    foreach stage {1 2 3 4} { lappend preset "v(xv.op$stage)=[bench::vdd]" "v(xv.on$stage)=0" }
+    set stop [lindex $windows end 4]
+    append body "\n.ic [join $preset]" \
+        "\n.tran 1p [format %.6g $stop] 0 %limit%" \
+        "\n.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.txt v(ckp)\nrusage everything\n.endc"
+    return $body
+}
+
+# Frequency in a window, rising and falling edges averaged. A window of
+# 2.2 periods always holds one whole period of each, and after 0.9 ns of
+# settling one period is worth more than three after 0.5 ns.
+proc blocks::window_frequency {times values level from to} {
+    set frequencies {}
+    foreach direction {rise fall} {
+        set edges {}
+        foreach edge [measure::crossings $times $values $level $direction] {
+            if {$edge > $from && $edge < $to} { lappend edges $edge }
+        }
+        if {[llength $edges] < 2} {
+            error "[llength $edges] $direction edges from [format %.3f [expr {$from * 1e9}]] to [format %.3f [expr {$to * 1e9}]] ns, 2 needed"
+        }
+        lappend frequencies [measure::frequency $edges]
+    }
+    return [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2.0}]
+}
+
+# Frequencies of every window as {band v f}
+proc blocks::window_frequencies {table windows level} {
+    set times [measure::column $table time]
+    set clock [measure::column $table v(ckp)]
+    set found {}
+    foreach window $windows {
+        lassign $window band v start from to
+        if {[catch {window_frequency $times $clock $level $from $to} frequency]} {
+            bench::fail "band $band at $v V: $frequency"
+        }
+        lappend found [list $band $v $frequency]
+    }
+    return $found
+}
+
+# One lane of oscillator runs; returns {band v f} for every segment
+proc blocks::oscillator_lane {name segments} {
+    set windows [schedule $segments]
+    blocks::transient oscillator $name "oscillator bands, $name" [oscillator_deck $name $windows]
+    set table [measure::read_table [file join $bench::dir $name.txt]]
+    return [window_frequencies $table $windows [expr {[bench::vdd] / 2.0}]]
+}
+
+# Segments for bands, three voltages each in alternating order so that a
+# band change never comes with a control step
+proc blocks::segments {bands voltages guesses} {
+    set segments {}
+    set order $voltages
+    foreach band $bands {
+        foreach v $order {
+            lappend segments [list $band $v [dict get $guesses $band]]
+        }
+        set order [lreverse $order]
+    }
+    return $segments
+}
+
+# Bands split into two lanes of about equal simulated time
+proc blocks::share {bands guesses} {
+    set lanes {{} {}}
+    set loads {0 0}
+    foreach band [lsort -command [list blocks::by_guess $guesses] $bands] {
+        set lane [expr {[lindex $loads 0] <= [lindex $loads 1] ? 0 : 1}]
+        lset lanes $lane [concat [lindex $lanes $lane] $band]
+        lset loads $lane [expr {[lindex $loads $lane] + [dict get $guesses $band]}]
+    }
+    return [list [lsort -integer [lindex $lanes 0]] [lsort -integer [lindex $lanes 1]]]
+}
+
+proc blocks::by_guess {guesses a b} {
+    return [expr {[dict get $guesses $a] < [dict get $guesses $b] ? 1 : -1}]
+}
+
+# ---------------------------------------------------------------------------
+# Band interpolation
+# ---------------------------------------------------------------------------
+# The period at one control voltage is taken as linear in the bank
+# capacitance, T = a + sum b_k bit_k, with one weight for each of the five
+# binary bank bits. The weights are a least-squares fit to the bands
+# simulated at that voltage, so they need six bands that separate every
+# bit. A simulated band keeps its own figure.
+
+proc blocks::bits {code} {
+    set result {1}
+    for {set bit 0} {$bit < 5} {incr bit} { lappend result [expr {($code >> $bit) & 1}] }
+    return $result
+}
+
+# Solve A x = y by Gauss elimination with partial pivoting
+proc blocks::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} { set pivot $row }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-9} { error "singular" }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / double([lindex $matrix $column $column])}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / double([lindex $matrix $row $row])}]
+    }
+    return $result
+}
+
+# Bank weights {a b0 b1 b2 b3 b4} from {band period} pairs. Periods are
+# fitted in picoseconds to keep the normal equations well scaled.
+proc blocks::bank_fit {samples} {
+    set normal [lrepeat 6 [lrepeat 6 0.0]]
+    set right [lrepeat 6 0.0]
+    foreach sample $samples {
+        lassign $sample band period
+        if {![string is integer -strict $band] || $band < 0 || $band > 31} { bench::fail "no band $band" }
+        if {![string is double -strict $period] || $period <= 0} { bench::fail "band $band has a period of '$period'" }
+        set row [bits $band]
+        for {set i 0} {$i < 6} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $period * 1e12}]
+            for {set j 0} {$j < 6} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    if {[catch {solve $normal $right} weights]} {
+        set bands [lsort -integer -unique [lmap sample $samples {lindex $sample 0}]]
+        bench::fail "bands [join $bands {, }] do not separate every bank bit"
+    }
+    return [lmap weight $weights {expr {$weight * 1e-12}}]
+}
+
+proc blocks::bank_period {weights band} {
+    set period 0.0
+    foreach weight $weights bit [bits $band] { set period [expr {$period + $weight * $bit}] }
+    return $period
+}
+
+# Frequencies {band v f} to a table of every band at every voltage, as a
+# dict band -> v -> {f measured}
+proc blocks::band_table {found voltages} {
+    set table [dict create]
+    foreach v $voltages {
+        set samples {}
+        set known [dict create]
+        foreach item $found {
+            lassign $item band fv frequency
+            if {$fv != $v} continue
+            if {![string is double -strict $frequency] || $frequency <= 0} {
+                bench::fail "band $band at $v V has no frequency ('$frequency')"
+            }
+            lappend samples [list $band [expr {1.0 / $frequency}]]
+            dict set known $band $frequency
+        }
+        if {![llength $samples]} continue
+        set weights [bank_fit $samples]
+        for {set band 0} {$band < 32} {incr band} {
+            if {[dict exists $known $band]} {
+                dict set table $band $v [list [dict get $known $band] 1]
+            } else {
+                set period [bank_period $weights $band]
+                if {$period <= 0} { bench::fail "the bank fit gives band $band no period at $v V" }
+                dict set table $band $v [list [expr {1.0 / $period}] 0]
+            }
+        }
+    }
+    return $table
+}
+
+# Largest relative error of the bank fit at the simulated points, in percent
+proc blocks::bank_residual {found voltages} {
+    set worst 0.0
+    foreach v $voltages {
+        set samples {}
+        foreach item $found {
+            lassign $item band fv frequency
+            if {$fv == $v} { lappend samples [list $band [expr {1.0 / $frequency}]] }
+        }
+        set weights [bank_fit $samples]
+        foreach sample $samples {
+            lassign $sample band period
+            set worst [expr {max($worst, 100.0 * abs([bank_period $weights $band] / $period - 1.0))}]
+        }
+    }
+    return $worst
+}
+
+# Fastest band whose frequency at VPRE does not exceed the target, or -1
+proc blocks::select_band {table target} {
+    variable vpre
+    set best -1
+    set best_frequency 0.0
+    dict for {band levels} $table {
+        set frequency [lindex [dict get $levels $vpre] 0]
+        if {$frequency <= $target && $frequency > $best_frequency} {
+            set best $band
+            set best_frequency $frequency
+        }
+    }
+    return $best
+}
+
+proc blocks::selected_bands {table} {
+    variable dividers
+    variable fref
+    set bands {}
+    foreach n $dividers {
+        set band [select_band $table [expr {$n * $fref}]]
+        if {$band >= 0 && $band ni $bands} { lappend bands $band }
+    }
+    return [lsort -integer $bands]
+}
+
+# Bands that still lack a simulated point at some voltage
+proc blocks::missing {table bands voltages} {
+    set wanted {}
+    foreach band $bands {
+        foreach v $voltages {
+            if {![dict exists $table $band $v] || ![lindex [dict get $table $band $v] 1]} { lappend wanted $band; break }
+        }
+    }
+    return $wanted
+}
+
+proc blocks::separates {bands} {
+    set normal [lrepeat 6 [lrepeat 6 0.0]]
+    foreach band $bands {
+        set row [bits $band]
+        for {set i 0} {$i < 6} {incr i} {
+            for {set j 0} {$j < 6} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    return [expr {![catch {solve $normal [lrepeat 6 0.0]}]}]
+}
+
+# Bands to add from the search set until the three-voltage bands separate
+# every bank bit
+proc blocks::complete {table wanted voltages} {
+    variable search_set
+    set full $wanted
+    for {set band 0} {$band < 32} {incr band} {
+        if {$band ni $full && ![llength [missing $table [list $band] $voltages]]} { lappend full $band }
+    }
+    foreach band [lreverse $search_set] {
+        if {[separates $full]} break
+        if {$band ni $full} {
+            lappend wanted $band
+            lappend full $band
+        }
+    }
+    return [lsort -integer $wanted]
+}
+
+# The fitted figures of every band, {f0 kvco k2 measured} each
+proc blocks::band_fits {table voltages} {
+    variable vref
+    set bands {}
+    for {set band 0} {$band < 32} {incr band} {
+        if {![dict exists $table $band]} { bench::fail "band $band is missing from the band table" }
+        set points {}
+        set measured 1
+        foreach v $voltages {
+            lassign [dict get $table $band $v] frequency simulated
+            lappend points [list $v $frequency]
+            if {!$simulated} { set measured 0 }
+        }
+        lassign [loop::fit_quadratic $points $vref] f0 kvco k2
+        lappend bands [dict create f0 $f0 kvco $kvco k2 $k2 measured $measured]
+    }
+    return $bands
+}
+
+# Window guesses from the tt line, or from a fitted table
+proc blocks::first_guesses {bands} {
+    variable guess_base
+    variable guess_slope
+    variable guess_margin
+    set guesses [dict create]
+    foreach band $bands {
+        dict set guesses $band [expr {$guess_margin * ($guess_base + $guess_slope * $band)}]
+    }
+    return $guesses
+}
+
+proc blocks::table_guesses {table bands} {
+    variable voltages
+    set guesses [dict create]
+    foreach band $bands {
+        set slowest 0.0
+        foreach v $voltages {
+            if {[dict exists $table $band $v]} {
+                set slowest [expr {max($slowest, 1.0 / [lindex [dict get $table $band $v] 0])}]
+            }
+        }
+        dict set guesses $band [expr {1.15 * $slowest}]
+    }
+    return $guesses
+}
+
+# ---------------------------------------------------------------------------
+# Loop pump currents
+# ---------------------------------------------------------------------------
+# OUT is held at 0.35 V and each code gets its own short run from the idle
+# operating point, with an UP pulse and then a DN pulse. A lone DN cannot be
+# read in an operating point, because the replica amplifier then has no
+# current in its dummy branch and its output runs to the rail. Stepping the
+# code inside one run does not work either, since the trim mirrors take
+# tens of nanoseconds to settle.
+
+proc blocks::pump_deck {} {
+    variable pump_v
+    set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0"]
+    lappend lines {*}[bias_lines]
+    foreach {name level} {cpen 1 pre 0 tp 0} {
+        lappend lines {*}[level $name [string toupper $name] [list $level]]
+    }
+    lappend lines {*}[level up UP {0 0.1e-9 1 0.35e-9 0}] {*}[level upb UPB {1 0.1e-9 0 0.35e-9 1}] \
+        {*}[level dn DN {0 0.45e-9 1 0.7e-9 0}] {*}[level dnb DNB {1 0.45e-9 0 0.7e-9 1}]
+    foreach {bit level} [loop::bits 0 4 trim] {
+        lappend lines {*}[level $bit [string toupper $bit] [list $level]]
+    }
+    lappend lines \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp" \
+        "Vout OUT VSS $pump_v" "Vtpout TPOUT VSS $pump_v"
+    foreach net {UP UPB DN DNB IBIAS VPRE} { lappend lines "Cwire_$net $net VSS {cwire}" }
+    lappend lines [operating_point_options] ".control"
+    for {set code 0} {$code < 16} {incr code} {
+        foreach {bit level} [loop::bits $code 4 trim] {
+            lappend lines "alter v$bit dc = [expr {$level ? 0 : [bench::vdd]}]"
+        }
+        lappend lines "tran 1p 0.75n 0 %limit%" \
+            "meas tran up_$code avg i(vout) from=0.2n to=0.35n" \
+            "meas tran dn_$code avg i(vout) from=0.55n to=0.7n"
+    }
+    lappend lines "rusage everything" ".endc"
+    return [join $lines "\n"]
+}
+
+proc blocks::pump_currents {} {
+    set text [blocks::transient pump pump_codes "blocks: loop pump current, every code" [pump_deck]]
+    return [pump_figures $text]
+}
+
+# Currents from the log as {ip up dn}, each a list of 16 in A. DN shows as
+# current out of OUT, so it reads negative.
+proc blocks::pump_figures {text} {
+    set ip {}
+    set up {}
+    set dn {}
+    for {set code 0} {$code < 16} {incr code} {
+        set source [bench::value $text up_$code]
+        set sink [expr {-[bench::value $text dn_$code]}]
+        if {$source <= 0 || $sink <= 0} {
+            bench::fail "trim code $code: UP gives [format %.3g $source] A and DN [format %.3g $sink] A, both must be positive"
+        }
+        lappend up $source
+        lappend dn $sink
+        lappend ip [expr {($source + $sink) / 2.0}]
+    }
+    return [list $ip $up $dn]
+}
+
+# The pump and bias always need a homotopy for their operating point. With
+# Newton skipped, source stepping finds it in about a third of the time
+# that the default gmin stepping takes, with the same solution.
+proc blocks::operating_point_options {} {
+    return ".option method=trap noopiter gminsteps=5"
+}
+
+proc blocks::bias_lines {} {
+    return [list {*}[level pwren PWREN {1}] \
+        "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias" \
+        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"]
+}
+
+# ---------------------------------------------------------------------------
+# Test pump charge
+# ---------------------------------------------------------------------------
+# T0P pulses of 1 to 4 T0 at N = 16 through kc_tsel into the test pump at
+# code 8, with the filter on OUT and TPOUT. A 0 V source between TPOUT and
+# VC1 reads the current, and its integral over the pulse is the charge, so
+# the run can stop as soon as the pump has turned off.
+
+proc blocks::level {name node changes} {
+    variable edge
+    set vdd [bench::vdd]
+    set points "0 [expr {[lindex $changes 0] ? 0 : $vdd}]"
+    foreach {time value} [lrange $changes 1 end] {
+        append points " $time [expr {$value ? $vdd : 0}] [expr {$time + $edge}] [expr {$value ? 0 : $vdd}]"
+    }
+    set source [expr {[llength $changes] == 1 ? "DC [lindex $points 1]" : "PWL($points)"}]
+    return [list "V$name ${name}_source VSS $source" "X$name VSS VDD ${name}_source $node INVx1_ASAP7_75t_L"]
+}
+
+proc blocks::pulse_deck {widths} {
+    variable pump_code
+    variable edge
+    set release 0.2e-9
+    set start 0.5e-9
+    set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0" ".param width = 250p"]
+    lappend lines {*}[bias_lines]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1 cpen 0 tsel 1 upss 0} {
+        lappend lines {*}[level $name [string toupper $name] [list $level]]
+    }
+    lappend lines {*}[level pre PRE [list 1 $release 0]]
+    foreach {bit level} [loop::bits $pump_code 4 trim] {
+        lappend lines {*}[level $bit [string toupper $bit] [list $level]]
+    }
+    lappend lines \
+        "Vt0p t0p_source VSS PULSE(0 {vdd} $start $edge $edge {width} 1)" \
+        "Rt0p t0p_source t0p_input 1k" \
+        "Xt0p_first VSS VDD t0p_input t0p_middle INVx1_ASAP7_75t_L" \
+        "Xt0p_second VSS VDD t0p_middle T0P INVx1_ASAP7_75t_L" \
+        "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL TPOUT VDD VSS kc_cp" \
+        "Vsense TPOUT VC1 0" \
+        "Xfilter VCTRL VC1 VSS kc_lf" \
+        "Coscillator VCTRL VSS {10f*cscale}"
+    foreach net {VCTRL VC1 TP T0P IBIAS VPRE} { lappend lines "Cwire_$net $net VSS {cwire}" }
+
+    # Each width is its own run from PRE released at VPRE
+    lappend lines [operating_point_options] ".control"
+    foreach {k width} $widths {
+        set stop [expr {$start + $width + 0.25e-9}]
+        lappend lines "alterparam width = [expr {$width - $edge}]" "reset" \
+            "tran 1p [format %.6g $stop] 0 %limit%" \
+            "meas tran charge_$k integ i(vsense) from=[expr {$start - 0.1e-9}] to=[format %.6g $stop]"
+    }
+    lappend lines "rusage everything" ".endc"
+    return [join $lines "\n"]
+}
+
+proc blocks::test_charge {} {
+    variable widths
+    variable pump_n
+    variable fref
+    set t0 [expr {1.0 / ($pump_n * $fref)}]
+    set pairs {}
+    foreach k $widths { lappend pairs $k [expr {$k * $t0}] }
+    set text [blocks::transient pump test_pulses "blocks: test pump pulses at N = $pump_n" [pulse_deck $pairs]]
+    return [charge_figures $text $pairs]
+}
+
+# Charge per second of pulse for each width, from 'charge_K = coulombs'
+proc blocks::charge_figures {text pairs} {
+    set rates {}
+    foreach {k width} $pairs {
+        set charge [bench::value $text charge_$k]
+        if {$charge <= 0} { bench::fail "the $k T0 test pulse put [format %.3g $charge] C on the filter" }
+        lappend rates [expr {$charge / $width}]
+        bench::note [format "test pulse of %d T0: %.2f fC, %.2f uA over its width" $k [expr {$charge * 1e15}] [expr {$charge / $width * 1e6}]]
+    }
+    return $rates
+}
+
+# ---------------------------------------------------------------------------
+# Divider delay
+# ---------------------------------------------------------------------------
+# kc_div at N = 16 and 4 GHz, with CK through 1 kOhm and a kit inverter
+# pair and FB loaded by a detector input. The run starts from zero with the
+# supply ramping, because the dynamic flip-flops have no operating point.
+
+proc blocks::divider_deck {stop} {
+    variable edge
+    set vdd [bench::vdd]
+    set period 250e-12
+    set release 0.2e-9
+    set lines [list "Vdd VDD 0 PWL(0 0 50p $vdd)" "Vground VSS 0 0" \
+        "Vck ck_source VSS PULSE(0 $vdd 50p $edge $edge [expr {$period / 2 - $edge}] $period)" \
+        "Rck ck_source ck_input 1k" \
+        "Xck_first VSS VDD ck_input ck_middle INVx1_ASAP7_75t_L" \
+        "Xck_second VSS VDD ck_middle CK INVx2_ASAP7_75t_L"]
+    foreach {pin level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0 T0ARM 0} {
+        lappend lines {*}[level [string tolower $pin] $pin [list $level]]
+    }
+    lappend lines {*}[level rstn RSTN [list 0 $release 1]] \
+        "Xdiv CK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS kc_div" \
+        "Xfb_load VSS VDD FB fb_next INVx1_ASAP7_75t_L" \
+        "Xt0p_load VSS VDD T0P t0p_next INVx1_ASAP7_75t_L"
+    foreach net {CK FB T0P} { lappend lines "Cwire_$net $net VSS {cwire}" }
+    lappend lines ".option method=trap" ".tran 1p [format %.6g $stop] 0 %limit% uic" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata divider.txt v(ck) v(fb)" "rusage everything" ".endc"
+    return [join $lines "\n"]
+}
+
+proc blocks::divider_delay {} {
+    blocks::transient divider divider "blocks: divider at N = 16" [divider_deck 3.2e-9]
+    set table [measure::read_table [file join $bench::dir divider.txt]]
+    return [divider_figure $table 0.2e-9]
+}
+
+# Mean CK-to-FB delay over the FB rising edges after reset release
+proc blocks::divider_figure {table release} {
+    set level [expr {[bench::vdd] / 2.0}]
+    set times [measure::column $table time]
+    set ck [measure::crossings $times [measure::column $table v(ck)] $level rise]
+    set rises {}
+    foreach edge [measure::crossings $times [measure::column $table v(fb)] $level rise] {
+        if {$edge > $release} { lappend rises $edge }
+    }
+    if {[llength $rises] == 0} { bench::fail "FB never rose after reset release" }
+    set delays [div::fb_delays $rises $ck]
+    bench::note "divider: FB delays from CK [join [lmap delay $delays {format %.2f [expr {$delay * 1e12}]}] {, }] ps"
+    return [div::mean $delays]
+}
+
+# ---------------------------------------------------------------------------
+# Detector reset overlap
+# ---------------------------------------------------------------------------
+# REF and FB rise together through equal source paths; the overlap is the
+# time UP and DN are both high.
+
+proc blocks::reset_deck {first stop} {
+    variable edge
+    set vdd [bench::vdd]
+    set period 4e-9
+    set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0" "Vdetector VDD_PFD 0 {vdd}"]
+    foreach clock {ref fb} {
+        lappend lines \
+            "V$clock ${clock}_source 0 PULSE(0 $vdd $first $edge $edge [expr {$period / 2 - $edge}] $period)" \
+            "R$clock ${clock}_source ${clock}_input 1k" \
+            "C${clock}_input ${clock}_input VSS {cwire}" \
+            "X${clock}_first VSS VDD ${clock}_input ${clock}_middle INVx1_ASAP7_75t_L" \
+            "X${clock}_second VSS VDD ${clock}_middle [string toupper $clock] INVx1_ASAP7_75t_L"
+    }
+    lappend lines {*}[level pfden PFDEN [list 0 0.1e-9 1]] {*}[level ssarm SSARM {0}] \
+        "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD_PFD VSS kc_pfd"
+    foreach net {UP UPB DN DNB PHOK UPSS} {
+        lappend lines "Xload_$net VSS VDD $net load_$net INVx1_ASAP7_75t_L" "Cwire_$net $net VSS {cwire}"
+    }
+    lappend lines ".option method=trap" ".tran 1p [format %.6g $stop] 0 %limit%" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata reset.txt v(up) v(dn)" "rusage everything" ".endc"
+    return [join $lines "\n"]
+}
+
+proc blocks::reset_overlap {} {
+    set first 0.3e-9
+    blocks::transient detector reset "blocks: detector reset with equal edges" [reset_deck $first [expr {$first + 0.4e-9}]]
+    set table [measure::read_table [file join $bench::dir reset.txt]]
+    return [reset_figure $table [expr {$first - 0.1e-9}]]
+}
+
+proc blocks::reset_figure {table after} {
+    set ::half [expr {[bench::vdd] / 2.0}]
+    set up [shot::pulses $table v(up) $after]
+    set dn [shot::pulses $table v(dn) $after]
+    if {[llength $up] == 0 || [llength $dn] == 0} { bench::fail "UP or DN gave no pulse with equal edges" }
+    lassign [lindex $up 0] up_rise up_fall
+    lassign [lindex $dn 0] dn_rise dn_fall
+    set overlap [expr {min($up_fall, $dn_fall) - max($up_rise, $dn_rise)}]
+    if {$overlap <= 0} { bench::fail "UP and DN do not overlap with equal edges" }
+    bench::note [format "detector: UP %.2f ps, DN %.2f ps, overlap %.2f ps" \
+        [expr {($up_fall - $up_rise) * 1e12}] [expr {($dn_fall - $dn_rise) * 1e12}] [expr {$overlap * 1e12}]]
+    return $overlap
+}
+
+# ---------------------------------------------------------------------------
+# Lanes of work
+# ---------------------------------------------------------------------------
+
+proc blocks::pump_lane {} {
+    lassign [pump_currents] ip up dn
+    set rates [test_charge]
+    return [dict create ip $ip up $up dn $dn rates $rates treset [reset_overlap]]
+}
+
+proc blocks::divider_lane {name segments} {
+    set tdiv [divider_delay]
+    set windows {}
+    if {[llength $segments]} { set windows [oscillator_lane $name $segments] }
+    return [dict create tdiv $tdiv windows $windows]
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+# Every figure there and a number, band and code lists complete
+proc blocks::check {figures} {
+    foreach key {bands ip tq tq_spread_pct ip8 tdiv treset cpu} {
+        if {![dict exists $figures $key]} { bench::fail "block figure $key is missing" }
+    }
+    set bands [dict get $figures bands]
+    if {[llength $bands] != 32} { bench::fail "[llength $bands] bands, 32 needed" }
+    set index 0
+    foreach band $bands {
+        foreach key {f0 kvco k2 measured} {
+            if {[catch {dict get $band $key} value]} { bench::fail "band $index has no $key" }
+            if {![measure::is_number $value]} { bench::fail "band $index: $key is '$value'" }
+        }
+        if {[dict get $band f0] <= 0 || [dict get $band kvco] <= 0} { bench::fail "band $index: f0 and kvco must be positive" }
+        incr index
+    }
+    set ip [dict get $figures ip]
+    if {[llength $ip] != 16} { bench::fail "[llength $ip] pump currents, 16 needed" }
+    foreach value $ip {
+        if {![measure::is_number $value] || $value <= 0} { bench::fail "pump current '$value'" }
+    }
+    foreach key {tq tq_spread_pct ip8 tdiv treset cpu} {
+        set value [dict get $figures $key]
+        if {![measure::is_number $value]} { bench::fail "block figure $key is '$value'" }
+        if {$key ne "tq_spread_pct" && $value <= 0} { bench::fail "block figure $key is not positive: $value" }
+    }
+    return $figures
+}
+
+proc blocks::band_notes {table fits} {
+    variable voltages
+    variable vpre
+    set band 0
+    foreach fit $fits {
+        set simulated {}
+        foreach v $voltages {
+            if {[lindex [dict get $table $band $v] 1]} { lappend simulated $v }
+        }
+        if {[llength $simulated] == [llength $voltages]} {
+            set how "simulated"
+        } elseif {[llength $simulated]} {
+            set how "bank fit, simulated at [join $simulated {, }] V"
+        } else {
+            set how "bank fit"
+        }
+        bench::note [format "band %2d: %.4f GHz at %.2f V, %.4f GHz at 0.35 V, Kvco %.3f GHz/V, k2 %+.2f GHz/V2 (%s)" \
+            $band [expr {[lindex [dict get $table $band $vpre] 0] / 1e9}] $vpre \
+            [expr {[dict get $fit f0] / 1e9}] [expr {[dict get $fit kvco] / 1e9}] [expr {[dict get $fit k2] / 1e9}] $how]
+        incr band
+    }
+}
+
+# Bank-fit error against a run of extra bands, in percent of frequency
+proc blocks::check_interpolation {table found} {
+    set worst 0.0
+    set where ""
+    foreach item $found {
+        lassign $item band v frequency
+        lassign [dict get $table $band $v] predicted simulated
+        if {$simulated} continue
+        set error [expr {100.0 * ($predicted / $frequency - 1.0)}]
+        bench::note [format "check: band %2d at %.2f V simulated %.4f GHz, bank fit %.4f GHz, %+.3f%%" \
+            $band $v [expr {$frequency / 1e9}] [expr {$predicted / 1e9}] $error]
+        if {abs($error) > abs($worst)} { set worst $error; set where "band $band at $v V" }
+    }
+    return [list $worst $where]
+}
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+# -check BANDS runs those bands as well, after the figures are fixed, and
+# logs the bank fit's error on each of them.
+
+proc blocks::measure {args} {
+    variable voltages
+    variable vpre
+    variable search_set
+    variable spent
+    set check {}
+    foreach {option value} $args {
+        switch -- $option {
+            -check { set check $value }
+            default { bench::fail "blocks::measure: unknown option $option" }
+        }
+    }
+    set spent [dict create]
+    set started [clock milliseconds]
+
+    # Search set at VPRE beside the pump, test pump and detector
+    set segments {}
+    set guesses [first_guesses $search_set]
+    foreach band $search_set { lappend segments [list $band $vpre [dict get $guesses $band]] }
+    lassign [lanes [list [list blocks::oscillator_lane search $segments] blocks::pump_lane]] found pump
+
+    # Bands the search selects, three voltages each
+    set table [band_table $found $voltages]
+    set round 0
+    set divider ""
+    while {1} {
+        set wanted [complete $table [missing $table [selected_bands $table] $voltages] $voltages]
+        if {![llength $wanted] && $divider ne ""} break
+        incr round
+        if {$round > 3} { bench::fail "the selected bands still change after three rounds: $wanted" }
+        lassign [share $wanted [table_guesses $table $wanted]] first second
+        set commands {}
+        set first_segments [segments $first $voltages [table_guesses $table $first]]
+        set second_segments [segments $second $voltages [table_guesses $table $second]]
+        if {$divider eq ""} {
+            lappend commands [list blocks::divider_lane selected_${round}b $second_segments]
+            if {[llength $first]} { lappend commands [list blocks::oscillator_lane selected_${round}a $first_segments] }
+        } else {
+            if {[llength $first]} { lappend commands [list blocks::oscillator_lane selected_${round}a $first_segments] }
+            if {[llength $second]} { lappend commands [list blocks::oscillator_lane selected_${round}b $second_segments] }
+        }
+        set results [lanes $commands]
+        if {$divider eq ""} {
+            set divider [lindex $results 0]
+            set results [lreplace $results 0 0 [dict get $divider windows]]
+        }
+        foreach result $results { lappend found {*}$result }
+        set table [band_table $found $voltages]
+        bench::note "round $round: bands [join $wanted {, }] simulated at [join $voltages {, }] V"
+    }
+
+    set fits [band_fits $table $voltages]
+    band_notes $table $fits
+    set selected [selected_bands $table]
+    bench::note "selected bands for N = 10 to 20: [join $selected {, }]"
+    bench::note [format "bank fit: T = a + sum b_k bit_k at each voltage, within %.3f%% of every simulated band" \
+        [bank_residual $found $voltages]]
+
+    # Pump figures
+    set ip [dict get $pump ip]
+    for {set code 0} {$code < 16} {incr code} {
+        bench::note [format "trim %2d: UP %.3f uA, DN %.3f uA, mean %.3f uA" $code \
+            [expr {[lindex [dict get $pump up] $code] * 1e6}] [expr {[lindex [dict get $pump dn] $code] * 1e6}] \
+            [expr {[lindex $ip $code] * 1e6}]]
+    }
+    set rates [dict get $pump rates]
+    set tq [expr {[tcl::mathop::+ {*}$rates] / double([llength $rates])}]
+
+    set figures [dict create \
+        bands $fits ip $ip tq $tq tq_spread_pct [spread_pct $rates] ip8 [lindex $ip 8] \
+        tdiv [dict get $divider tdiv] treset [dict get $pump treset] \
+        cpu [tcl::mathop::+ 0.0 {*}[dict values $spent]]]
+    dict for {part cpu} $spent { bench::note [format "CPU %-10s %6.1f s" $part $cpu] }
+    bench::note "block runs took [expr {([clock milliseconds] - $started) / 1000}] s of wall time"
+    check $figures
+
+    # Error of the bank fit on extra bands, for the log only
+    set extra {}
+    foreach band $check {
+        if {[missing $table [list $band] $voltages] ne ""} { lappend extra $band }
+    }
+    if {[llength $extra]} {
+        set saved $spent
+        set guesses [table_guesses $table $extra]
+        set commands {}
+        set index 0
+        foreach lane [share $extra $guesses] {
+            incr index
+            if {[llength $lane]} { lappend commands [list blocks::oscillator_lane check_$index [segments $lane $voltages $guesses]] }
+        }
+        set checked {}
+        foreach result [lanes $commands] { lappend checked {*}$result }
+        lassign [check_interpolation $table $checked] worst where
+        bench::note [format "bank fit against %d extra bands: worst %+.3f%% (%s), %.0f s CPU" \
+            [llength $extra] $worst $where [expr {[tcl::mathop::+ 0.0 {*}[dict values $spent]] - [dict get $figures cpu]}]]
+        set spent $saved
+    }
+    return $figures
+}
+

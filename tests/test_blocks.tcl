@@ -1,0 +1,254 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# test_blocks.tcl    block figures for the model against known answers
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches lib bench.tcl]
+source [file join $root benches lib blocks.tcl]
+
+# ---------------------------------------------------------------------------
+# Harness
+# ---------------------------------------------------------------------------
+
+source [file join $root tests harness.tcl]
+
+# Names of cases that fail today and stay in as listed misses
+set listed_misses {}
+
+# The bench stops the process on a failure, and a test must go on
+proc bench::fail {message} { error "bench: $message" }
+
+set notes {}
+proc bench::note {text} { lappend ::notes $text }
+
+set scratch [scratch_folder test_blocks run]
+set env(SIGNOFF_VDD) 0.7
+
+proc read_case {name} {
+    set handle [open [file join $::cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Bank fit
+# ---------------------------------------------------------------------------
+
+# Period in ps of a bank with unequal bit weights, and its frequency
+set weights {140 9.5 19 41 80 165}
+proc bank_period {band} {
+    set period 0.0
+    foreach weight $::weights bit [blocks::bits $band] { set period [expr {$period + $weight * $bit}] }
+    return [expr {$period * 1e-12}]
+}
+proc samples {bands} { lmap band $bands {list $band [bank_period $band]} }
+
+set expected [lmap weight $weights {expr {$weight * 1e-12}}]
+test bank_weights          {blocks::bank_fit [samples {0 1 2 4 8 16}]} $expected 1e-16
+test bank_weights_reversed {blocks::bank_fit [samples {16 8 4 2 1 0}]} $expected 1e-16
+test bank_weights_mixed    {blocks::bank_fit [samples {3 5 6 9 17 18 30 31}]} $expected 1e-16
+test bank_period_31        {blocks::bank_period [blocks::bank_fit [samples {0 1 2 4 8 16}]] 31} 454.5e-12 1e-16
+test bank_no_bit4          {blocks::bank_fit [samples {0 1 2 4 8 12 15}]} {error: bench: bands 0, 1, 2, 4, 8, 12, 15 do not separate every bank bit}
+test bank_too_few          {blocks::bank_fit [samples {0 1 2 4 8}]} {error: bench: bands*do not separate every bank bit} glob
+test bank_bad_period       {blocks::bank_fit {{0 1e-10} {1 abc}}} {error: bench: band 1 has a period of 'abc'}
+test bank_bad_band         {blocks::bank_fit {{32 1e-10}}} {error: bench: no band 32}
+
+test separates_yes {blocks::separates {4 5 6 7 8 9 10 12 14 16 18}} 1
+test separates_no  {blocks::separates {4 5 6 7 8 9 10 12 14}} 0
+test bits_22       {blocks::bits 22} {1 0 1 1 0 1}
+
+# ---------------------------------------------------------------------------
+# Band table and fits
+# ---------------------------------------------------------------------------
+
+# f(v) = f(0.35) + kvco (v - 0.35) + k2 (v - 0.35)^2, with the period at
+# each voltage linear in the bank capacitance
+proc frequency {band v} {
+    set f35 [expr {1.0 / [bank_period $band]}]
+    return [expr {$f35 * (1.0 + 1.1 * ($v - 0.35) - 0.8 * ($v - 0.35) ** 2)}]
+}
+proc found {bands voltages} {
+    set result {}
+    foreach band $bands {
+        foreach v $voltages { lappend result [list $band $v [frequency $band $v]] }
+    }
+    return $result
+}
+
+set found [found {0 1 2 4 8 16 5 9} {0.25 0.35 0.45}]
+set table [blocks::band_table $found {0.25 0.35 0.45}]
+test table_simulated    {dict get $table 9 0.45} [list [frequency 9 0.45] 1]
+test table_interpolated {lindex [dict get $table 27 0.25] 0} [frequency 27 0.25] 1e3
+test table_flag         {lindex [dict get $table 27 0.25] 1} 0
+test table_only_vpre    {dict keys [dict get [blocks::band_table [found {0 1 2 4 8 16} 0.25] {0.25 0.35}] 3]} 0.25
+test table_bad_frequency {blocks::band_table {{0 0.25 0} {1 0.25 1e9}} 0.25} {error: bench: band 0 at 0.25 V has no frequency ('0')}
+
+set fits [blocks::band_fits $table {0.25 0.35 0.45}]
+set f35 [expr {1.0 / [bank_period 20]}]
+test fit_count     {llength $fits} 32
+test fit_band20    {dict get [lindex $fits 20] f0} $f35 1e3
+test fit_kvco20    {dict get [lindex $fits 20] kvco} [expr {1.1 * $f35}] 1e3
+test fit_k2_20     {dict get [lindex $fits 20] k2} [expr {-0.8 * $f35}] 1e4
+test fit_measured  {lmap index {4 5 6} {dict get [lindex $fits $index] measured}} {1 1 0}
+test fit_missing   {blocks::band_fits [dict remove $table 7] {0.25 0.35 0.45}} {error: bench: band 7 is missing from the band table}
+set falling [dict replace $table 3 [dict create 0.25 {5e9 1} 0.35 {4.5e9 1} 0.45 {4e9 1}]]
+test fit_falling   {blocks::band_fits $falling {0.25 0.35 0.45}} {error: bench: the oscillator gain is not positive*} glob
+
+test missing_bands {blocks::missing $table {3 4 5 6} {0.25 0.35 0.45}} {3 6}
+test complete_adds_bit4 {
+    blocks::complete [blocks::band_table [found {0 1 2 4 8 16} 0.25] 0.25] {4 5 6 7 8 9 10 12} {0.25 0.35 0.45}
+} {4 5 6 7 8 9 10 12 16}
+test complete_enough {
+    blocks::complete [blocks::band_table [found {0 1 2 4 8 16} 0.25] 0.25] {4 5 6 7 8 9 10 12 14 16 18} {0.25 0.35 0.45}
+} {4 5 6 7 8 9 10 12 14 16 18}
+
+test residual_exact {blocks::bank_residual $found {0.25 0.35 0.45}} 0.0 1e-9
+lset found 0 2 [expr {1.02 * [lindex $found 0 2]}]
+test residual_shows {expr {[blocks::bank_residual $found {0.25 0.35 0.45}] > 0.5}} 1
+
+# ---------------------------------------------------------------------------
+# Band selection
+# ---------------------------------------------------------------------------
+
+# Bands 0 to 31 falling from 6.1 to 3.0 GHz at VPRE in 100 MHz steps
+set table [dict create]
+for {set band 0} {$band < 32} {incr band} {
+    dict set table $band 0.25 [list [expr {6.1e9 - $band * 0.1e9}] 1]
+}
+test select_exact     {blocks::select_band $table 4.0e9} 21
+test select_between   {blocks::select_band $table 4.05e9} 21
+test select_top       {blocks::select_band $table 7e9} 0
+test select_none      {blocks::select_band $table 2.5e9} -1
+set shuffled [dict create]
+foreach band [lreverse [dict keys $table]] { dict set shuffled $band [dict get $table $band] }
+test select_reversed  {blocks::select_band $shuffled 4.05e9} 21
+test selected_n10_20  {blocks::selected_bands $table} {11 14 16 19 21 24 26 29 31}
+
+# ---------------------------------------------------------------------------
+# Oscillator windows
+# ---------------------------------------------------------------------------
+
+set windows [blocks::schedule {{3 0.25 200e-12} {3 0.35 200e-12} {5 0.35 250e-12}}]
+test schedule_first  {lrange [lindex $windows 0] 2 4} {0.0 1.6e-09 2.04e-09} 1e-15
+test schedule_second {lrange [lindex $windows 1] 2 4} {2.04e-09 2.94e-09 3.38e-09} 1e-15
+test schedule_third  {lrange [lindex $windows 2] 2 4} {3.38e-09 4.28e-09 4.83e-09} 1e-15
+test steps_control   {blocks::steps $windows blocks::control_level} {pwl(0 0.25 2.04e-09 0.25 2.06e-09 0.35)}
+test steps_bit1      {blocks::steps $windows {blocks::band_level 1}} {pwl(0 0 3.38e-09 0 3.4e-09 0.7)}
+test steps_bit2      {blocks::steps $windows {blocks::band_level 2}} {pwl(0 0.7 3.38e-09 0.7 3.4e-09 0)}
+test steps_bit3      {blocks::steps $windows {blocks::band_level 3}} {pwl(0 0.7 1 0.7)}
+test segments_alternate {blocks::segments {3 5} {0.25 0.45} {3 2e-10 5 3e-10}} {{3 0.25 2e-10} {3 0.45 2e-10} {5 0.45 3e-10} {5 0.25 3e-10}}
+test share_balanced  {blocks::share {1 2 3 4} {1 1e-10 2 2e-10 3 3e-10 4 4e-10}} {{1 4} {2 3}}
+
+test deck_band_sources {
+    set body [blocks::oscillator_deck osc $windows]
+    list [regexp -all -line {^vb[0-4] BN[0-4] 0 pwl\(} $body] [regexp -all {floor\(code} $body] [regexp {\.tran 1p 4\.83e-09 0 %limit%} $body]
+} {5 0 1}
+
+# A clock whose period is 250 ps before 2 ns and 200 ps after
+set times {}
+set values {}
+for {set k 0} {$k <= 4000} {incr k} {
+    set t [expr {$k * 1e-12}]
+    set phase [expr {$t < 2e-9 ? $t / 250e-12 : 8.0 + ($t - 2e-9) / 200e-12}]
+    lappend times $t
+    lappend values [expr {0.35 + 0.35 * sin(2 * acos(-1) * $phase)}]
+}
+test window_4ghz  {blocks::window_frequency $times $values 0.35 0.1e-9 1.9e-9} 4e9 2e5
+test window_5ghz  {blocks::window_frequency $times $values 0.35 2.05e-9 3.9e-9} 5e9 2e5
+test window_short {blocks::window_frequency $times $values 0.35 2.05e-9 2.35e-9} {error: 1 rise edges from 2.050 to 2.350 ns, 2 needed}
+set flat [measure::read_table [file join $cases blocks_osc_flat.txt]]
+test window_no_edges {
+    blocks::window_frequencies $flat {{12 0.35 0 0.5e-9 2.5e-9}} 0.35
+} {error: bench: band 12 at 0.35 V: 0 rise edges from 0.500 to 2.500 ns, 2 needed}
+set table [dict create time $times v(ckp) $values]
+test window_list {
+    lindex [blocks::window_frequencies $table {{7 0.25 0 0.1e-9 1.9e-9} {7 0.35 2e-9 2.05e-9 3.9e-9}} 0.35] 1
+} [list 7 0.35 5e9] 2e5
+
+# ---------------------------------------------------------------------------
+# Pump currents and test charge
+# ---------------------------------------------------------------------------
+
+lassign [blocks::pump_figures [read_case blocks_pump_good.txt]] ip up dn
+test pump_up8   {lindex $up 8} [expr {7.46e-6 * 1.1 ** 8}] 1e-11
+test pump_dn8   {lindex $dn 8} [expr {0.98 * 7.46e-6 * 1.1 ** 8}] 1e-11
+test pump_mean8 {lindex $ip 8} [expr {0.99 * 7.46e-6 * 1.1 ** 8}] 1e-11
+test pump_count {llength $ip} 16
+test pump_missing {blocks::pump_figures [read_case blocks_pump_missing.txt]} {error: bench: the log has no value for dn_3}
+test pump_garbled {blocks::pump_figures [read_case blocks_pump_garbled.txt]} {error: bench: up_5 is not a number: 7.4e-0x6}
+test pump_dn_sign {blocks::pump_figures [string map {"dn_2              =  -" "dn_2              =  "} [read_case blocks_pump_good.txt]]} \
+    {error: bench: trim code 2: UP gives * A and DN * A, both must be positive} glob
+
+set pairs {1 250e-12 2 500e-12}
+test charge_rates    {blocks::charge_figures "charge_1 = 64e-15\ncharge_2 = 130e-15\n" $pairs} {256e-6 260e-6} 1e-12
+test charge_negative {blocks::charge_figures "charge_1 = -64e-15\ncharge_2 = 130e-15\n" $pairs} {error: bench: the 1 T0 test pulse put -6.4e-14 C on the filter}
+test charge_missing  {blocks::charge_figures "charge_1 = 64e-15\n" $pairs} {error: bench: the log has no value for charge_2}
+test spread_of_rates {spread_pct {256e-6 260e-6}} [expr {100.0 * 4 / 258}] 1e-9
+
+# ---------------------------------------------------------------------------
+# Divider delay and reset overlap
+# ---------------------------------------------------------------------------
+
+# CK at 4 GHz from 50 ps, FB rising 45 ps after CK edges 10 and 26
+set times {}
+set ck {}
+set fb {}
+for {set k 0} {$k <= 7000} {incr k} {
+    set t [expr {$k * 1e-12}]
+    lappend times $t
+    set phase [expr {fmod($t - 50e-12 + 1e-9, 250e-12)}]
+    lappend ck [expr {$phase < 125e-12 ? 0.7 : 0.0}]
+    set high [expr {($t >= 2.595e-9 && $t < 4.595e-9) || ($t >= 6.595e-9)}]
+    lappend fb [expr {$high ? 0.7 : 0.0}]
+}
+set table [dict create time $times v(ck) $ck v(fb) $fb]
+test divider_known    {blocks::divider_figure $table 0.2e-9} 45e-12 1.5e-12
+test divider_no_fb    {blocks::divider_figure $table 7e-9} {error: bench: FB never rose after reset release}
+
+# UP from 300 to 343 ps, DN from 302 to 341 ps
+proc pulse_wave {rise fall} {
+    set values {}
+    foreach t $::times { lappend values [expr {$t >= $rise && $t < $fall ? 0.7 : 0.0}] }
+    return $values
+}
+set times [sample_times 0.7e-9]
+set up [pulse_wave 300e-12 343e-12]
+set dn [pulse_wave 302e-12 341e-12]
+test reset_known   {blocks::reset_figure [dict create time $times v(up) $up v(dn) $dn] 0.2e-9} 39e-12 1e-13
+test reset_swapped {blocks::reset_figure [dict create time $times v(up) $dn v(dn) $up] 0.2e-9} 39e-12 1e-13
+test reset_apart   {blocks::reset_figure [dict create time $times v(up) $up v(dn) [pulse_wave 400e-12 420e-12]] 0.2e-9} \
+    {error: bench: UP and DN do not overlap with equal edges}
+test reset_no_dn   {blocks::reset_figure [dict create time $times v(up) $up v(dn) [lrepeat [llength $times] 0.0]] 0.2e-9} \
+    {error: bench: UP or DN gave no pulse with equal edges}
+
+# ---------------------------------------------------------------------------
+# Figure check
+# ---------------------------------------------------------------------------
+
+set good [dict create \
+    bands [lrepeat 32 {f0 4e9 kvco 3e9 k2 -1e9 measured 1}] ip [lrepeat 16 1e-5] \
+    tq 2.6e-4 tq_spread_pct 0.4 ip8 1e-5 tdiv 45e-12 treset 43e-12 cpu 200]
+test check_good       {expr {[blocks::check $good] eq $good}} 1
+test check_missing    {blocks::check [dict remove $good tdiv]} {error: bench: block figure tdiv is missing}
+test check_short      {blocks::check [dict replace $good bands [lrepeat 31 {f0 4e9 kvco 3e9 k2 0 measured 1}]]} {error: bench: 31 bands, 32 needed}
+test check_band_key   {blocks::check [dict replace $good bands [lreplace [dict get $good bands] 5 5 {f0 4e9 k2 0 measured 1}]]} {error: bench: band 5 has no kvco}
+test check_nan        {blocks::check [dict replace $good treset nan]} {error: bench: block figure treset is 'nan'}
+test check_negative   {blocks::check [dict replace $good tq -2.6e-4]} {error: bench: block figure tq is not positive: -2.6e-4}
+test check_ip_count   {blocks::check [dict replace $good ip [lrepeat 15 1e-5]]} {error: bench: 15 pump currents, 16 needed}
+
+# ---------------------------------------------------------------------------
+# Lanes and CPU count
+# ---------------------------------------------------------------------------
+
+set env(SIGNOFF_DIR) [file join $scratch run]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} { set env($name) unused }
+set bench::dir $env(SIGNOFF_DIR)
+test lanes_results {blocks::lanes {{expr {6 * 7}} {string length abcd}}} {42 4}
+test lanes_failure {blocks::lanes {{expr {1}} {bench::fail "no edges in band 3"}}} {error: bench: lane 2 (bench::fail) failed: bench: no edges in band 3}
+test lanes_three   {blocks::lanes {a b c}} {error: bench: at most two lanes, not 3}
+test cpu_count     {expr {[blocks::children_cpu] >= 0}} 1
+
+finish
