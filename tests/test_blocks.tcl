@@ -56,8 +56,6 @@ test bank_too_few          {blocks::bank_fit [samples {0 1 2 4 8}]} {error: benc
 test bank_bad_period       {blocks::bank_fit {{0 1e-10} {1 abc}}} {error: bench: band 1 has a period of 'abc'}
 test bank_bad_band         {blocks::bank_fit {{32 1e-10}}} {error: bench: no band 32}
 
-test separates_yes {blocks::separates {4 5 6 7 8 9 10 12 14 16 18}} 1
-test separates_no  {blocks::separates {4 5 6 7 8 9 10 12 14}} 0
 test bits_22       {blocks::bits 22} {1 0 1 1 0 1}
 
 # ---------------------------------------------------------------------------
@@ -98,16 +96,39 @@ set falling [dict replace $table 3 [dict create 0.25 {5e9 1} 0.35 {4.5e9 1} 0.45
 test fit_falling   {blocks::band_fits $falling {0.25 0.35 0.45}} {error: bench: the oscillator gain is not positive*} glob
 
 test missing_bands {blocks::missing $table {3 4 5 6} {0.25 0.35 0.45}} {3 6}
-test complete_adds_bit4 {
-    blocks::complete [blocks::band_table [found {0 1 2 4 8 16} 0.25] 0.25] {4 5 6 7 8 9 10 12} {0.25 0.35 0.45}
-} {4 5 6 7 8 9 10 12 16}
-test complete_enough {
-    blocks::complete [blocks::band_table [found {0 1 2 4 8 16} 0.25] 0.25] {4 5 6 7 8 9 10 12 14 16 18} {0.25 0.35 0.45}
-} {4 5 6 7 8 9 10 12 14 16 18}
-
-test residual_exact {blocks::bank_residual $found {0.25 0.35 0.45}} 0.0 1e-9
+test residual_exact {blocks::bank_residual $found} 0.0 1e-9
 lset found 0 2 [expr {1.02 * [lindex $found 0 2]}]
-test residual_shows {expr {[blocks::bank_residual $found {0.25 0.35 0.45}] > 0.5}} 1
+test residual_shows {expr {[blocks::bank_residual $found] > 0.5}} 1
+test table_no_vpre  {blocks::band_table [found {0 1 2 4 8 16} 0.35] {0.25 0.35}} {error: bench: no band was simulated at VPRE (0.25 V)}
+
+# A bank 3% slow from band 10 on at VPRE only: the neighbours carry the
+# error into the bands between them, and the ratio at 0.45 V follows the
+# nearest simulated bands
+proc bent {band v} { expr {[frequency $band $v] / ($band >= 10 && $v == 0.25 ? 1.03 : 1.0)} }
+set found {}
+foreach band {0 1 2 4 8 16} { lappend found [list $band 0.25 [bent $band 0.25]] }
+foreach band {9 12} { foreach v {0.25 0.45} { lappend found [list $band $v [bent $band $v]] } }
+set table [blocks::band_table $found {0.25 0.45}]
+set bank [blocks::bank_fit [lmap item [lsearch -all -inline -index 1 $found 0.25] {list [lindex $item 0] [expr {1.0 / [lindex $item 2]}]}]]
+proc error_pct {band frequency} { expr {100.0 * abs($frequency / [bent $band 0.25] - 1)} }
+set bare [error_pct 13 [expr {1.0 / [blocks::bank_period $bank 13]}]]
+set corrected [error_pct 13 [lindex [dict get $table 13 0.25] 0]]
+test bent_bare_off   {expr {$bare > 0.8}} 1
+test bent_corrected  {expr {$corrected < 0.4 * $bare}} 1
+test bent_simulated  {dict get $table 12 0.25} [list [bent 12 0.25] 1]
+set ratio9 [expr {[bent 9 0.25] / [bent 9 0.45]}]
+set ratio12 [expr {[bent 12 0.25] / [bent 12 0.45]}]
+test bent_ratio   {lindex [dict get $table 11 0.45] 0} [expr {[lindex [dict get $table 11 0.25] 0] / ($ratio9 + ($ratio12 - $ratio9) * 2 / 3.0)}] 1e3
+test bent_beyond  {lindex [dict get $table 30 0.45] 0} [expr {[lindex [dict get $table 30 0.25] 0] / $ratio12}] 1e3
+test bent_below   {lindex [dict get $table 3 0.45] 0} [expr {[lindex [dict get $table 3 0.25] 0] / $ratio9}] 1e3
+test bent_flag    {lindex [dict get $table 9 0.45] 1} 1
+
+test interpolate_between {blocks::interpolate {{4 1.0} {8 2.0}} 5} 1.25 1e-12
+test interpolate_reversed {blocks::interpolate {{8 2.0} {4 1.0}} 7} 1.75 1e-12
+test interpolate_below   {blocks::interpolate {{4 1.0} {8 2.0}} 0} 1.0 1e-12
+test interpolate_above   {blocks::interpolate {{4 1.0} {8 2.0}} 31} 2.0 1e-12
+test interpolate_on      {blocks::interpolate {{4 1.0} {8 2.0}} 8} 2.0 1e-12
+test interpolate_empty   {blocks::interpolate {} 3} {error: bench: nothing to interpolate band 3 from}
 
 # ---------------------------------------------------------------------------
 # Band selection
@@ -133,18 +154,18 @@ test selected_n10_20  {blocks::selected_bands $table} {11 14 16 19 21 24 26 29 3
 
 set windows [blocks::schedule {{3 0.25 200e-12} {3 0.35 200e-12} {5 0.35 250e-12}}]
 test schedule_first  {lrange [lindex $windows 0] 2 4} {0.0 1.6e-09 2.04e-09} 1e-15
-test schedule_second {lrange [lindex $windows 1] 2 4} {2.04e-09 2.94e-09 3.38e-09} 1e-15
-test schedule_third  {lrange [lindex $windows 2] 2 4} {3.38e-09 4.28e-09 4.83e-09} 1e-15
+test schedule_second {lrange [lindex $windows 1] 2 4} {2.04e-09 2.79e-09 3.23e-09} 1e-15
+test schedule_third  {lrange [lindex $windows 2] 2 4} {3.23e-09 3.98e-09 4.53e-09} 1e-15
 test steps_control   {blocks::steps $windows blocks::control_level} {pwl(0 0.25 2.04e-09 0.25 2.06e-09 0.35)}
-test steps_bit1      {blocks::steps $windows {blocks::band_level 1}} {pwl(0 0 3.38e-09 0 3.4e-09 0.7)}
-test steps_bit2      {blocks::steps $windows {blocks::band_level 2}} {pwl(0 0.7 3.38e-09 0.7 3.4e-09 0)}
+test steps_bit1      {blocks::steps $windows {blocks::band_level 1}} {pwl(0 0 3.23e-09 0 3.25e-09 0.7)}
+test steps_bit2      {blocks::steps $windows {blocks::band_level 2}} {pwl(0 0.7 3.23e-09 0.7 3.25e-09 0)}
 test steps_bit3      {blocks::steps $windows {blocks::band_level 3}} {pwl(0 0.7 1 0.7)}
 test segments_alternate {blocks::segments {3 5} {0.25 0.45} {3 2e-10 5 3e-10}} {{3 0.25 2e-10} {3 0.45 2e-10} {5 0.45 3e-10} {5 0.25 3e-10}}
 test share_balanced  {blocks::share {1 2 3 4} {1 1e-10 2 2e-10 3 3e-10 4 4e-10}} {{1 4} {2 3}}
 
 test deck_band_sources {
     set body [blocks::oscillator_deck osc $windows]
-    list [regexp -all -line {^vb[0-4] BN[0-4] 0 pwl\(} $body] [regexp -all {floor\(code} $body] [regexp {\.tran 1p 4\.83e-09 0 %limit%} $body]
+    list [regexp -all -line {^vb[0-4] BN[0-4] 0 pwl\(} $body] [regexp -all {floor\(code} $body] [regexp {\.tran 1p 4\.53e-09 0 %limit%} $body]
 } {5 0 1}
 
 # A clock whose period is 250 ps before 2 ns and 200 ps after

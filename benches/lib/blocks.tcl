@@ -12,16 +12,16 @@ namespace eval blocks {
     variable voltages     {0.25 0.35 0.45}
     variable search_set   {0 1 2 4 8 16}
     variable first_settle 1.6e-9
-    variable step_settle  0.9e-9
+    variable step_settle  0.75e-9
     variable periods      2.2
     variable edge         20e-12
     variable timeout      900
 
     # Window sizes for the search set come from this tt period at VPRE,
-    # stretched 1.5 times so that the slow corner still shows its edges
+    # stretched 1.3 times so that the slow corner still shows its edges
     variable guess_base   143e-12
     variable guess_slope  14.4e-12
-    variable guess_margin 1.5
+    variable guess_margin 1.3
 
     variable pump_v       0.35
     variable pump_code    8
@@ -220,7 +220,7 @@ proc blocks::oscillator_deck {name windows} {
 }
 
 # Frequency in a window, rising and falling edges averaged. A window of
-# 2.2 periods always holds one whole period of each, and after 0.9 ns of
+# 2.2 periods always holds one whole period of each, and after 0.75 ns of
 # settling one period is worth more than three after 0.5 ns.
 proc blocks::window_frequency {times values level from to} {
     set frequencies {}
@@ -293,11 +293,14 @@ proc blocks::by_guess {guesses a b} {
 # ---------------------------------------------------------------------------
 # Band interpolation
 # ---------------------------------------------------------------------------
-# The period at one control voltage is taken as linear in the bank
-# capacitance, T = a + sum b_k bit_k, with one weight for each of the five
-# binary bank bits. The weights are a least-squares fit to the bands
-# simulated at that voltage, so they need six bands that separate every
-# bit. A simulated band keeps its own figure.
+# At VPRE the period is taken as linear in the bank capacitance,
+# T = a + sum b_k bit_k, with one weight for each of the five binary bank
+# bits, fitted by least squares to every band simulated there. A band left
+# out also takes the fit's error at the nearest simulated band on each
+# side, interpolated in code. At the other control voltages the ratio of
+# the period to that at VPRE is interpolated in code between the bands
+# simulated at both, and held beyond the last of them. A simulated band
+# keeps its own figure.
 
 proc blocks::bits {code} {
     set result {1}
@@ -371,51 +374,96 @@ proc blocks::bank_period {weights band} {
     return $period
 }
 
-# Frequencies {band v f} to a table of every band at every voltage, as a
-# dict band -> v -> {f measured}
-proc blocks::band_table {found voltages} {
-    set table [dict create]
-    foreach v $voltages {
-        set samples {}
-        set known [dict create]
-        foreach item $found {
-            lassign $item band fv frequency
-            if {$fv != $v} continue
-            if {![string is double -strict $frequency] || $frequency <= 0} {
-                bench::fail "band $band at $v V has no frequency ('$frequency')"
-            }
-            lappend samples [list $band [expr {1.0 / $frequency}]]
-            dict set known $band $frequency
+# Linear interpolation in code between {code value} pairs, held beyond them
+proc blocks::interpolate {points code} {
+    set below ""
+    set above ""
+    foreach point [lsort -integer -index 0 $points] {
+        lassign $point at value
+        if {$at <= $code} { set below $point }
+        if {$at >= $code && $above eq ""} { set above $point }
+    }
+    if {$below eq "" && $above eq ""} { bench::fail "nothing to interpolate band $code from" }
+    if {$below eq ""} { return [lindex $above 1] }
+    if {$above eq ""} { return [lindex $below 1] }
+    lassign $below low low_value
+    lassign $above high high_value
+    if {$high == $low} { return $low_value }
+    return [expr {$low_value + ($high_value - $low_value) * ($code - $low) / double($high - $low)}]
+}
+
+# Simulated frequencies {band v f} as a dict v -> band -> f, with v taken
+# from the voltage list
+proc blocks::simulated {found voltages} {
+    set known [dict create]
+    foreach item $found {
+        lassign $item band fv frequency
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            bench::fail "band $band at $fv V has no frequency ('$frequency')"
         }
-        if {![llength $samples]} continue
-        set weights [bank_fit $samples]
+        foreach v $voltages {
+            if {$fv == $v} { dict set known $v $band $frequency }
+        }
+    }
+    return $known
+}
+
+# Frequencies {band v f} to a table of every band at every voltage, as a
+# dict band -> v -> {f simulated}
+proc blocks::band_table {found voltages} {
+    variable vpre
+    set known [simulated $found $voltages]
+    set table [dict create]
+    if {![dict exists $known $vpre]} { bench::fail "no band was simulated at VPRE ($vpre V)" }
+
+    # Bank fit at VPRE
+    set samples {}
+    dict for {band frequency} [dict get $known $vpre] { lappend samples [list $band [expr {1.0 / $frequency}]] }
+    set weights [bank_fit $samples]
+    set errors [lmap sample $samples {list [lindex $sample 0] [expr {[lindex $sample 1] / [bank_period $weights [lindex $sample 0]]}]}]
+    for {set band 0} {$band < 32} {incr band} {
+        if {[dict exists $known $vpre $band]} {
+            dict set table $band $vpre [list [dict get $known $vpre $band] 1]
+        } else {
+            set period [expr {[bank_period $weights $band] * [interpolate $errors $band]}]
+            if {$period <= 0} { bench::fail "the bank fit gives band $band no period at $vpre V" }
+            dict set table $band $vpre [list [expr {1.0 / $period}] 0]
+        }
+    }
+
+    # Other voltages by the period ratio
+    foreach v $voltages {
+        if {$v == $vpre || ![dict exists $known $v]} continue
+        set ratios {}
+        dict for {band frequency} [dict get $known $v] {
+            if {[dict exists $known $vpre $band]} { lappend ratios [list $band [expr {[dict get $known $vpre $band] / $frequency}]] }
+        }
+        if {![llength $ratios]} continue
         for {set band 0} {$band < 32} {incr band} {
-            if {[dict exists $known $band]} {
-                dict set table $band $v [list [dict get $known $band] 1]
+            if {[dict exists $known $v $band]} {
+                dict set table $band $v [list [dict get $known $v $band] 1]
             } else {
-                set period [bank_period $weights $band]
-                if {$period <= 0} { bench::fail "the bank fit gives band $band no period at $v V" }
-                dict set table $band $v [list [expr {1.0 / $period}] 0]
+                set frequency [lindex [dict get $table $band $vpre] 0]
+                dict set table $band $v [list [expr {$frequency / [interpolate $ratios $band]}] 0]
             }
         }
     }
     return $table
 }
 
-# Largest relative error of the bank fit at the simulated points, in percent
-proc blocks::bank_residual {found voltages} {
+# Largest relative error of the bank fit at VPRE against the simulated
+# bands, in percent, before the correction from their neighbours
+proc blocks::bank_residual {found} {
+    variable vpre
+    set samples {}
+    dict for {band frequency} [dict get [simulated $found [list $vpre]] $vpre] {
+        lappend samples [list $band [expr {1.0 / $frequency}]]
+    }
+    set weights [bank_fit $samples]
     set worst 0.0
-    foreach v $voltages {
-        set samples {}
-        foreach item $found {
-            lassign $item band fv frequency
-            if {$fv == $v} { lappend samples [list $band [expr {1.0 / $frequency}]] }
-        }
-        set weights [bank_fit $samples]
-        foreach sample $samples {
-            lassign $sample band period
-            set worst [expr {max($worst, 100.0 * abs([bank_period $weights $band] / $period - 1.0))}]
-        }
+    foreach sample $samples {
+        lassign $sample band period
+        set worst [expr {max($worst, 100.0 * abs([bank_period $weights $band] / $period - 1.0))}]
     }
     return $worst
 }
@@ -455,37 +503,6 @@ proc blocks::missing {table bands voltages} {
         }
     }
     return $wanted
-}
-
-proc blocks::separates {bands} {
-    set normal [lrepeat 6 [lrepeat 6 0.0]]
-    foreach band $bands {
-        set row [bits $band]
-        for {set i 0} {$i < 6} {incr i} {
-            for {set j 0} {$j < 6} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
-    }
-    return [expr {![catch {solve $normal [lrepeat 6 0.0]}]}]
-}
-
-# Bands to add from the search set until the three-voltage bands separate
-# every bank bit
-proc blocks::complete {table wanted voltages} {
-    variable search_set
-    set full $wanted
-    for {set band 0} {$band < 32} {incr band} {
-        if {$band ni $full && ![llength [missing $table [list $band] $voltages]]} { lappend full $band }
-    }
-    foreach band [lreverse $search_set] {
-        if {[separates $full]} break
-        if {$band ni $full} {
-            lappend wanted $band
-            lappend full $band
-        }
-    }
-    return [lsort -integer $wanted]
 }
 
 # The fitted figures of every band, {f0 kvco k2 measured} each
@@ -912,7 +929,7 @@ proc blocks::measure {args} {
     set round 0
     set divider ""
     while {1} {
-        set wanted [complete $table [missing $table [selected_bands $table] $voltages] $voltages]
+        set wanted [missing $table [selected_bands $table] $voltages]
         if {![llength $wanted] && $divider ne ""} break
         incr round
         if {$round > 3} { bench::fail "the selected bands still change after three rounds: $wanted" }
@@ -941,8 +958,8 @@ proc blocks::measure {args} {
     band_notes $table $fits
     set selected [selected_bands $table]
     bench::note "selected bands for N = 10 to 20: [join $selected {, }]"
-    bench::note [format "bank fit: T = a + sum b_k bit_k at each voltage, within %.3f%% of every simulated band" \
-        [bank_residual $found $voltages]]
+    bench::note [format "bank fit at VPRE: T = a + sum b_k bit_k, within %.3f%% of every simulated band before the neighbour correction" \
+        [bank_residual $found]]
 
     # Pump figures
     set ip [dict get $pump ip]
