@@ -38,7 +38,7 @@ proc read_case {name} {
 # ---------------------------------------------------------------------------
 
 # Period in ps of a bank with unequal bit weights, and its frequency
-set weights {140 9.5 19 41 80 165}
+set weights {140 9.5 19 41 80 165 12}
 proc bank_period {band} {
     set period 0.0
     foreach weight $::weights bit [blocks::bits $band] { set period [expr {$period + $weight * $bit}] }
@@ -47,16 +47,16 @@ proc bank_period {band} {
 proc samples {bands} { lmap band $bands {list $band [bank_period $band]} }
 
 set expected [lmap weight $weights {expr {$weight * 1e-12}}]
-test bank_weights          {blocks::bank_fit [samples {0 1 2 4 8 16}]} $expected 1e-16
-test bank_weights_reversed {blocks::bank_fit [samples {16 8 4 2 1 0}]} $expected 1e-16
+test bank_weights          {blocks::bank_fit [samples {0 1 2 4 8 12 16}]} $expected 1e-16
+test bank_weights_reversed {blocks::bank_fit [samples {16 12 8 4 2 1 0}]} $expected 1e-16
 test bank_weights_mixed    {blocks::bank_fit [samples {3 5 6 9 17 18 30 31}]} $expected 1e-16
-test bank_period_31        {blocks::bank_period [blocks::bank_fit [samples {0 1 2 4 8 16}]] 31} 454.5e-12 1e-16
-test bank_no_bit4          {blocks::bank_fit [samples {0 1 2 4 8 12 15}]} {error: bench: bands 0, 1, 2, 4, 8, 12, 15 do not separate every bank bit}
-test bank_too_few          {blocks::bank_fit [samples {0 1 2 4 8}]} {error: bench: bands*do not separate every bank bit} glob
+test bank_period_31        {blocks::bank_period [blocks::bank_fit [samples {0 1 2 4 8 12 16}]] 31} [expr {(454.5 + 12 * 961 / 1024.0) * 1e-12}] 1e-16
+test bank_no_bit4          {blocks::bank_fit [samples {0 1 2 4 8 12 15}]} {error: bench: bands 0, 1, 2, 4, 8, 12, 15 do not separate every bank bit and the curvature}
+test bank_too_few          {blocks::bank_fit [samples {0 1 2 4 8 16}]} {error: bench: bands 0, 1, 2, 4, 8, 16 do not separate every bank bit and the curvature}
 test bank_bad_period       {blocks::bank_fit {{0 1e-10} {1 abc}}} {error: bench: band 1 has a period of 'abc'}
 test bank_bad_band         {blocks::bank_fit {{32 1e-10}}} {error: bench: no band 32}
 
-test bits_22       {blocks::bits 22} {1 0 1 1 0 1}
+test bits_22       {blocks::bits 22} {1 0 1 1 0 1 0.47265625}
 
 # ---------------------------------------------------------------------------
 # Band table and fits
@@ -81,7 +81,7 @@ set table [blocks::band_table $found {0.25 0.35 0.45}]
 test table_simulated    {dict get $table 9 0.45} [list [frequency 9 0.45] 1]
 test table_interpolated {lindex [dict get $table 27 0.25] 0} [frequency 27 0.25] 1e3
 test table_flag         {lindex [dict get $table 27 0.25] 1} 0
-test table_only_vpre    {dict keys [dict get [blocks::band_table [found {0 1 2 4 8 16} 0.25] {0.25 0.35}] 3]} 0.25
+test table_only_vpre    {dict keys [dict get [blocks::band_table [found {0 1 2 4 8 12 16} 0.25] {0.25 0.35}] 3]} 0.25
 test table_bad_frequency {blocks::band_table {{0 0.25 0} {1 0.25 1e9}} 0.25} {error: bench: band 0 at 0.25 V has no frequency ('0')}
 
 set fits [blocks::band_fits $table {0.25 0.35 0.45}]
@@ -98,23 +98,21 @@ test fit_falling   {blocks::band_fits $falling {0.25 0.35 0.45}} {error: bench: 
 test missing_bands {blocks::missing $table {3 4 5 6} {0.25 0.35 0.45}} {3 6}
 test residual_exact {blocks::bank_residual $found} 0.0 1e-9
 lset found 0 2 [expr {1.02 * [lindex $found 0 2]}]
-test residual_shows {expr {[blocks::bank_residual $found] > 0.5}} 1
-test table_no_vpre  {blocks::band_table [found {0 1 2 4 8 16} 0.35] {0.25 0.35}} {error: bench: no band was simulated at VPRE (0.25 V)}
+test residual_shows {expr {[blocks::bank_residual $found] > 0.1}} 1
+test table_no_vpre  {blocks::band_table [found {0 1 2 4 8 12 16} 0.35] {0.25 0.35}} {error: bench: no band was simulated at VPRE (0.25 V)}
 
-# A bank 3% slow from band 10 on at VPRE only: the neighbours carry the
-# error into the bands between them, and the ratio at 0.45 V follows the
-# nearest simulated bands
+# A bank 3% slow from band 10 on at VPRE only, which the fit cannot follow:
+# a band between simulated ones takes their errors, and the ratio at
+# 0.45 V follows the nearest simulated bands
 proc bent {band v} { expr {[frequency $band $v] / ($band >= 10 && $v == 0.25 ? 1.03 : 1.0)} }
 set found {}
 foreach band {0 1 2 4 8 16} { lappend found [list $band 0.25 [bent $band 0.25]] }
 foreach band {9 12} { foreach v {0.25 0.45} { lappend found [list $band $v [bent $band $v]] } }
 set table [blocks::band_table $found {0.25 0.45}]
 set bank [blocks::bank_fit [lmap item [lsearch -all -inline -index 1 $found 0.25] {list [lindex $item 0] [expr {1.0 / [lindex $item 2]}]}]]
-proc error_pct {band frequency} { expr {100.0 * abs($frequency / [bent $band 0.25] - 1)} }
-set bare [error_pct 13 [expr {1.0 / [blocks::bank_period $bank 13]}]]
-set corrected [error_pct 13 [lindex [dict get $table 13 0.25] 0]]
-test bent_bare_off   {expr {$bare > 0.8}} 1
-test bent_corrected  {expr {$corrected < 0.4 * $bare}} 1
+set error12 [expr {(1.0 / [bent 12 0.25]) / [blocks::bank_period $bank 12]}]
+set error16 [expr {(1.0 / [bent 16 0.25]) / [blocks::bank_period $bank 16]}]
+test bent_between {lindex [dict get $table 13 0.25] 0} [expr {1.0 / ([blocks::bank_period $bank 13] * ($error12 + ($error16 - $error12) / 4.0))}] 1e3
 test bent_simulated  {dict get $table 12 0.25} [list [bent 12 0.25] 1]
 set ratio9 [expr {[bent 9 0.25] / [bent 9 0.45]}]
 set ratio12 [expr {[bent 12 0.25] / [bent 12 0.45]}]

@@ -10,7 +10,7 @@ namespace eval blocks {
     variable vref         0.35
     variable vpre         0.25
     variable voltages     {0.25 0.35 0.45}
-    variable search_set   {0 1 2 4 8 16}
+    variable search_set   {0 1 2 4 8 12 16}
     variable first_settle 1.6e-9
     variable step_settle  0.75e-9
     variable periods      2.2
@@ -27,7 +27,6 @@ namespace eval blocks {
     variable pump_code    8
     variable pump_n       16
     variable widths       {1 2 3 4}
-    variable test_gain    16
 
     variable spent [dict create]
 }
@@ -119,12 +118,17 @@ proc blocks::lanes {commands} {
         lappend channels [open "|[list [info nameofexecutable] $script] 2>@1" r]
     }
 
+    set outputs {}
+    foreach channel $channels {
+        set text [read $channel]
+        lappend outputs [list [catch {close $channel}] $text]
+    }
+
     set results {}
     set index 0
-    foreach channel $channels {
+    foreach output $outputs {
         incr index
-        set text [read $channel]
-        set status [catch {close $channel} message]
+        lassign $output status text
         set result ""
         set found 0
         set lines {}
@@ -220,8 +224,9 @@ proc blocks::oscillator_deck {name windows} {
 }
 
 # Frequency in a window, rising and falling edges averaged. A window of
-# 2.2 periods always holds one whole period of each, and after 0.75 ns of
-# settling one period is worth more than three after 0.5 ns.
+# 2.2 periods always holds one whole period of each. The bias node settles
+# with a time constant of about 0.2 ns after a step, so a long settle with
+# one period read beats a short one with three.
 proc blocks::window_frequency {times values level from to} {
     set frequencies {}
     foreach direction {rise fall} {
@@ -293,18 +298,22 @@ proc blocks::by_guess {guesses a b} {
 # ---------------------------------------------------------------------------
 # Band interpolation
 # ---------------------------------------------------------------------------
-# At VPRE the period is taken as linear in the bank capacitance,
-# T = a + sum b_k bit_k, with one weight for each of the five binary bank
-# bits, fitted by least squares to every band simulated there. A band left
-# out also takes the fit's error at the nearest simulated band on each
-# side, interpolated in code. At the other control voltages the ratio of
+# At VPRE the period is taken as nearly linear in the bank capacitance,
+# T = a + sum b_k bit_k + c code^2, with one weight for each of the five
+# binary bank bits and a small curvature, because the stage delay grows a
+# little faster than its load. The fit is by least squares over every band
+# simulated there, so it needs seven bands that separate every bit and the
+# curvature. A band left out also takes the fit's error at the nearest
+# simulated band on each side, interpolated in code. At the other control voltages the ratio of
 # the period to that at VPRE is interpolated in code between the bands
 # simulated at both, and held beyond the last of them. A simulated band
 # keeps its own figure.
 
+# Terms of the bank fit for one code: 1, the five bits and code^2 / 1024
 proc blocks::bits {code} {
     set result {1}
     for {set bit 0} {$bit < 5} {incr bit} { lappend result [expr {($code >> $bit) & 1}] }
+    lappend result [expr {$code * $code / 1024.0}]
     return $result
 }
 
@@ -344,26 +353,26 @@ proc blocks::solve {matrix vector} {
     return $result
 }
 
-# Bank weights {a b0 b1 b2 b3 b4} from {band period} pairs. Periods are
+# Bank weights {a b0 b1 b2 b3 b4 c} from {band period} pairs. Periods are
 # fitted in picoseconds to keep the normal equations well scaled.
 proc blocks::bank_fit {samples} {
-    set normal [lrepeat 6 [lrepeat 6 0.0]]
-    set right [lrepeat 6 0.0]
+    set normal [lrepeat 7 [lrepeat 7 0.0]]
+    set right [lrepeat 7 0.0]
     foreach sample $samples {
         lassign $sample band period
         if {![string is integer -strict $band] || $band < 0 || $band > 31} { bench::fail "no band $band" }
         if {![string is double -strict $period] || $period <= 0} { bench::fail "band $band has a period of '$period'" }
         set row [bits $band]
-        for {set i 0} {$i < 6} {incr i} {
+        for {set i 0} {$i < 7} {incr i} {
             lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $period * 1e12}]
-            for {set j 0} {$j < 6} {incr j} {
+            for {set j 0} {$j < 7} {incr j} {
                 lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
             }
         }
     }
     if {[catch {solve $normal $right} weights]} {
         set bands [lsort -integer -unique [lmap sample $samples {lindex $sample 0}]]
-        bench::fail "bands [join $bands {, }] do not separate every bank bit"
+        bench::fail "bands [join $bands {, }] do not separate every bank bit and the curvature"
     }
     return [lmap weight $weights {expr {$weight * 1e-12}}]
 }
@@ -958,7 +967,7 @@ proc blocks::measure {args} {
     band_notes $table $fits
     set selected [selected_bands $table]
     bench::note "selected bands for N = 10 to 20: [join $selected {, }]"
-    bench::note [format "bank fit at VPRE: T = a + sum b_k bit_k, within %.3f%% of every simulated band before the neighbour correction" \
+    bench::note [format "bank fit at VPRE: T = a + sum b_k bit_k + c code^2, within %.3f%% of every simulated band before the neighbour correction" \
         [bank_residual $found]]
 
     # Pump figures
