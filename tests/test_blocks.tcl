@@ -159,6 +159,8 @@ test steps_bit1      {blocks::steps $windows {blocks::band_level 1}} {pwl(0 0 3.
 test steps_bit2      {blocks::steps $windows {blocks::band_level 2}} {pwl(0 0.7 3.23e-09 0.7 3.25e-09 0)}
 test steps_bit3      {blocks::steps $windows {blocks::band_level 3}} {pwl(0 0.7 1 0.7)}
 test segments_alternate {blocks::segments {3 5} {0.25 0.45} {3 2e-10 5 3e-10}} {{3 0.25 2e-10} {3 0.45 2e-10} {5 0.45 3e-10} {5 0.25 3e-10}}
+test segments_skip {blocks::segments {3 5} {0.25 0.35 0.45} {3 2e-10 5 3e-10} [dict create 3 [dict create 0.25 {4e9 1} 0.35 {4.4e9 0}]]} \
+    {{3 0.35 2e-10} {3 0.45 2e-10} {5 0.45 3e-10} {5 0.35 3e-10} {5 0.25 3e-10}}
 test share_balanced  {blocks::share {1 2 3 4} {1 1e-10 2 2e-10 3 3e-10 4 4e-10}} {{1 4} {2 3}}
 
 test deck_band_sources {

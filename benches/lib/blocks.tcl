@@ -10,7 +10,7 @@ namespace eval blocks {
     variable vref         0.35
     variable vpre         0.25
     variable voltages     {0.25 0.35 0.45}
-    variable search_set   {0 1 2 4 8 12 16}
+    variable search_set   {1 2 4 8 12 16 24}
     variable first_settle 1.6e-9
     variable step_settle  0.75e-9
     variable periods      2.2
@@ -265,16 +265,19 @@ proc blocks::oscillator_lane {name segments} {
     return [window_frequencies $table $windows [expr {[bench::vdd] / 2.0}]]
 }
 
-# Segments for bands, three voltages each in alternating order so that a
-# band change never comes with a control step
-proc blocks::segments {bands voltages guesses} {
+# Segments for bands at every voltage not yet simulated in the table, in
+# alternating order so that a band change seldom comes with a control step
+proc blocks::segments {bands voltages guesses {table {}}} {
     set segments {}
     set order $voltages
     foreach band $bands {
+        set last ""
         foreach v $order {
+            if {[dict exists $table $band $v] && [lindex [dict get $table $band $v] 1]} continue
             lappend segments [list $band $v [dict get $guesses $band]]
+            set last $v
         }
-        set order [lreverse $order]
+        if {$last ne "" && $last != [lindex $order 0]} { set order [lreverse $order] }
     }
     return $segments
 }
@@ -567,8 +570,8 @@ proc blocks::table_guesses {table bands} {
 # operating point, with an UP pulse and then a DN pulse. A lone DN cannot be
 # read in an operating point, because the replica amplifier then has no
 # current in its dummy branch and its output runs to the rail. Stepping the
-# code inside one run does not work either, since the trim mirrors take
-# tens of nanoseconds to settle.
+# code inside one run does not work either, since the trim mirrors are
+# still far from settled a nanosecond after a change.
 
 proc blocks::pump_deck {} {
     variable pump_v
@@ -577,8 +580,8 @@ proc blocks::pump_deck {} {
     foreach {name level} {cpen 1 pre 0 tp 0} {
         lappend lines {*}[level $name [string toupper $name] [list $level]]
     }
-    lappend lines {*}[level up UP {0 0.1e-9 1 0.35e-9 0}] {*}[level upb UPB {1 0.1e-9 0 0.35e-9 1}] \
-        {*}[level dn DN {0 0.45e-9 1 0.7e-9 0}] {*}[level dnb DNB {1 0.45e-9 0 0.7e-9 1}]
+    lappend lines {*}[level up UP {0 0.1e-9 1 0.3e-9 0}] {*}[level upb UPB {1 0.1e-9 0 0.3e-9 1}] \
+        {*}[level dn DN {0 0.35e-9 1 0.55e-9 0}] {*}[level dnb DNB {1 0.35e-9 0 0.55e-9 1}]
     foreach {bit level} [loop::bits 0 4 trim] {
         lappend lines {*}[level $bit [string toupper $bit] [list $level]]
     }
@@ -591,9 +594,9 @@ proc blocks::pump_deck {} {
         foreach {bit level} [loop::bits $code 4 trim] {
             lappend lines "alter v$bit dc = [expr {$level ? 0 : [bench::vdd]}]"
         }
-        lappend lines "tran 1p 0.75n 0 %limit%" \
-            "meas tran up_$code avg i(vout) from=0.2n to=0.35n" \
-            "meas tran dn_$code avg i(vout) from=0.55n to=0.7n"
+        lappend lines "tran 1p 0.6n 0 %limit%" \
+            "meas tran up_$code avg i(vout) from=0.17n to=0.3n" \
+            "meas tran dn_$code avg i(vout) from=0.42n to=0.55n"
     }
     lappend lines "rusage everything" ".endc"
     return [join $lines "\n"]
@@ -623,11 +626,11 @@ proc blocks::pump_figures {text} {
     return [list $ip $up $dn]
 }
 
-# The pump and bias always need a homotopy for their operating point. With
-# Newton skipped, source stepping finds it in about a third of the time
-# that the default gmin stepping takes, with the same solution.
+# Plain Newton never finds the operating point of the pump and bias, so it
+# is skipped and dynamic gmin stepping starts at once, which saves about a
+# quarter of the time. Source stepping is faster at tt but fails at ff.
 proc blocks::operating_point_options {} {
-    return ".option method=trap noopiter gminsteps=5"
+    return ".option method=trap noopiter"
 }
 
 proc blocks::bias_lines {} {
@@ -747,7 +750,7 @@ proc blocks::divider_deck {stop} {
 }
 
 proc blocks::divider_delay {} {
-    blocks::transient divider divider "blocks: divider at N = 16" [divider_deck 3.2e-9]
+    blocks::transient divider divider "blocks: divider at N = 16" [divider_deck 3.0e-9]
     set table [measure::read_table [file join $bench::dir divider.txt]]
     return [divider_figure $table 0.2e-9]
 }
@@ -944,8 +947,8 @@ proc blocks::measure {args} {
         if {$round > 3} { bench::fail "the selected bands still change after three rounds: $wanted" }
         lassign [share $wanted [table_guesses $table $wanted]] first second
         set commands {}
-        set first_segments [segments $first $voltages [table_guesses $table $first]]
-        set second_segments [segments $second $voltages [table_guesses $table $second]]
+        set first_segments [segments $first $voltages [table_guesses $table $first] $table]
+        set second_segments [segments $second $voltages [table_guesses $table $second] $table]
         if {$divider eq ""} {
             lappend commands [list blocks::divider_lane selected_${round}b $second_segments]
             if {[llength $first]} { lappend commands [list blocks::oscillator_lane selected_${round}a $first_segments] }
@@ -964,6 +967,8 @@ proc blocks::measure {args} {
     }
 
     set fits [band_fits $table $voltages]
+    bench::note "bands marked 'bank fit' take their period at VPRE from the bank fit, corrected by the simulated bands on either side,"
+    bench::note "and their periods at the other voltages from the ratio to VPRE of the nearest bands simulated at every voltage"
     band_notes $table $fits
     set selected [selected_bands $table]
     bench::note "selected bands for N = 10 to 20: [join $selected {, }]"
