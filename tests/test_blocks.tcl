@@ -92,6 +92,7 @@ test fit_kvco20    {dict get [lindex $fits 20] kvco} [expr {1.1 * $f35}] 1e3
 test fit_k2_20     {dict get [lindex $fits 20] k2} [expr {-0.8 * $f35}] 1e4
 test fit_measured  {lmap index {4 5 6} {dict get [lindex $fits $index] measured}} {1 1 0}
 test fit_missing   {blocks::band_fits [dict remove $table 7] {0.25 0.35 0.45}} {error: bench: band 7 is missing from the band table}
+test fit_no_voltage {blocks::band_fits [dict replace $table 7 [dict remove [dict get $table 7] 0.35]] {0.25 0.35 0.45}} {error: bench: band 7 has no frequency at 0.35 V}
 set falling [dict replace $table 3 [dict create 0.25 {5e9 1} 0.35 {4.5e9 1} 0.45 {4e9 1}]]
 test fit_falling   {blocks::band_fits $falling {0.25 0.35 0.45}} {error: bench: the oscillator gain is not positive*} glob
 

@@ -22,6 +22,7 @@ namespace eval blocks {
     variable guess_base   143e-12
     variable guess_slope  14.4e-12
     variable guess_margin 1.3
+    variable refit_margin 1.1
 
     variable pump_v       0.35
     variable pump_code    8
@@ -526,6 +527,7 @@ proc blocks::band_fits {table voltages} {
         set points {}
         set measured 1
         foreach v $voltages {
+            if {![dict exists $table $band $v]} { bench::fail "band $band has no frequency at $v V" }
             lassign [dict get $table $band $v] frequency simulated
             lappend points [list $v $frequency]
             if {!$simulated} { set measured 0 }
@@ -550,6 +552,7 @@ proc blocks::first_guesses {bands} {
 
 proc blocks::table_guesses {table bands} {
     variable voltages
+    variable refit_margin
     set guesses [dict create]
     foreach band $bands {
         set slowest 0.0
@@ -558,7 +561,7 @@ proc blocks::table_guesses {table bands} {
                 set slowest [expr {max($slowest, 1.0 / [lindex [dict get $table $band $v] 0])}]
             }
         }
-        dict set guesses $band [expr {1.15 * $slowest}]
+        dict set guesses $band [expr {$refit_margin * $slowest}]
     }
     return $guesses
 }
