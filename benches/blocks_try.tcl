@@ -9,7 +9,8 @@ source [file join $here lib blocks.tcl]
 
 bench::setup
 
-# At tt every band left to the bank fit is also simulated, for its error
+# With BLOCKS_CHECK set, the tt run also simulates every band left to the
+# bank fit and logs the fit's error on each
 set check {}
 if {[bench::corner] eq "tt" && [info exists ::env(BLOCKS_CHECK)]} {
     for {set band 0} {$band < 32} {incr band} { lappend check $band }
@@ -26,7 +27,7 @@ foreach band [dict get $figures bands] {
 }
 set code 0
 foreach current [dict get $figures ip] {
-    bench::figure ip${code}_ua [expr {$current * 1e6}]
+    bench::figure ip_code${code}_ua [expr {$current * 1e6}]
     incr code
 }
 bench::figure tq_ua [expr {[dict get $figures tq] * 1e6}]

@@ -312,6 +312,12 @@ proc blocks::by_guess {guesses a b} {
 # the period to that at VPRE is interpolated in code between the bands
 # simulated at both, and held beyond the last of them. A simulated band
 # keeps its own figure.
+#
+# Checked once at tt against a run of the 22 other bands, the rule is
+# within 0.44% in frequency and 1.2% in Kvco for bands 5 to 18, 0.8% and
+# 2.7% for bands 19 to 31, and 3.5% and 17% for bands 0 to 4, which all lie
+# above 5 GHz. The windows read within 0.21% of a run with 2.5 ns of
+# settling, so k2 carries an error of about 0.5 GHz/V^2.
 
 # Terms of the bank fit for one code: 1, the five bits and code^2 / 1024
 proc blocks::bits {code} {
