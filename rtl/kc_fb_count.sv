@@ -1,0 +1,121 @@
+// ---------------------------------------------------------------------------
+// kc_fb_count.sv    FB edge counter over REF-timed windows
+// ---------------------------------------------------------------------------
+
+module kc_fb_count (
+    input  logic        rst_n,
+    input  logic        ref_clk,
+    input  logic        fb,
+    input  logic        start,
+    input  logic        long_window,
+    output logic        idle,
+    output logic        done,
+    output logic        dead,
+    output logic [15:0] count
+);
+
+    localparam int SHORT_CYCLES = 64;
+    localparam int LONG_CYCLES  = 4096;
+    localparam int WAIT_CYCLES  = 32;
+
+    // -----------------------------------------------------------------------
+    // REF side, on the falling edge
+    // -----------------------------------------------------------------------
+    // The gate opens and closes half a REF period away from the rising edge,
+    // where FB lands in lock, so a locked count is never one edge off.
+
+    localparam logic [1:0] IDLE = 2'd0, GATE = 2'd1, HOLD = 2'd2;
+
+    logic [1:0]  phase;
+    logic [12:0] timer;
+    logic        gate;
+    logic [2:0]  toggle_sync;
+    logic        toggle_seen;
+    logic        fb_toggle;
+    logic [15:0] fb_held;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= IDLE;
+            timer       <= '0;
+            gate        <= 1'b0;
+            toggle_sync <= '0;
+            toggle_seen <= 1'b0;
+            done        <= 1'b0;
+            dead        <= 1'b0;
+            count       <= '0;
+        end else begin
+            toggle_sync <= {toggle_sync[1:0], fb_toggle};
+            done        <= 1'b0;
+
+            case (phase)
+                IDLE: if (start) begin
+                    phase       <= GATE;
+                    gate        <= 1'b1;
+                    timer       <= long_window ? 13'(LONG_CYCLES - 1) : 13'(SHORT_CYCLES - 1);
+                    toggle_seen <= toggle_sync[1];
+                end
+
+                GATE: if (timer == 0) begin
+                    phase <= HOLD;
+                    gate  <= 1'b0;
+                    timer <= 13'(WAIT_CYCLES);
+                end else begin
+                    timer <= timer - 1'b1;
+                end
+
+                // Hold-then-read: the FB side freezes its count before it
+                // flips the toggle, so the count is stable when the toggle
+                // arrives here through two flops.
+                HOLD: if (toggle_sync[1] != toggle_seen) begin
+                    phase <= IDLE;
+                    count <= fb_held;
+                    dead  <= 1'b0;
+                    done  <= 1'b1;
+                end else if (timer == 0) begin
+                    phase <= IDLE;
+                    count <= '0;
+                    dead  <= 1'b1;
+                    done  <= 1'b1;
+                end else begin
+                    timer <= timer - 1'b1;
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+    assign idle = (phase == IDLE);
+
+    // -----------------------------------------------------------------------
+    // FB side
+    // -----------------------------------------------------------------------
+    // Reset releases without regard to FB. The gate synchroniser is low at
+    // release, so no counter flop can change on the first FB edges.
+
+    logic [2:0]  gate_sync;
+    logic [15:0] fb_count;
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            gate_sync <= '0;
+            fb_count  <= '0;
+            fb_held   <= '0;
+            fb_toggle <= 1'b0;
+        end else begin
+            gate_sync <= {gate_sync[1:0], gate};
+
+            if (gate_sync[1] && !gate_sync[2])
+                fb_count <= 16'd1;
+            else if (gate_sync[1] && fb_count != 16'hffff)
+                fb_count <= fb_count + 1'b1;
+
+            if (!gate_sync[1] && gate_sync[2]) begin
+                fb_held   <= fb_count;
+                fb_toggle <= !fb_toggle;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,37 @@
+// ---------------------------------------------------------------------------
+// kc_logic_cosim.sv    logic and host for ngspice d_cosim
+// ---------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module kc_logic_cosim (
+    input  logic [3:0]  din,
+    output logic [30:0] dout
+);
+
+    logic       rstn, ref_clk, fb, phok;
+    logic       reg_we;
+    logic [3:0] reg_addr;
+    logic [7:0] reg_wdata, reg_rdata;
+    logic [4:0] band;
+    logic [3:0] trim, p;
+    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, lock, flag;
+    logic [1:0] off;
+    logic       leak, kick, done;
+
+    assign {rstn, ref_clk, fb, phok} = din;
+
+    kc_logic logic_core (
+        .rstn, .ref_clk, .fb, .phok, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .band, .trim, .p, .s, .pwren, .pfden, .cpen, .pre, .ssarm, .tsel, .tdel, .t0arm,
+        .lock, .flag
+    );
+
+    kc_host host (
+        .rstn, .ref_clk, .reg_rdata, .reg_we, .reg_addr, .reg_wdata, .off, .leak, .kick, .done
+    );
+
+    assign dout = {band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm,
+                   lock, flag, off, leak, kick, done, 2'b00};
+
+endmodule

@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# test_rtl.tcl    logic in Icarus and through d_cosim
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches lib bench.tcl]
+source [file join $root benches lib logic.tcl]
+
+# ---------------------------------------------------------------------------
+# Harness
+# ---------------------------------------------------------------------------
+
+source [file join $root tests harness.tcl]
+
+# Names of cases that fail today and stay in as listed misses
+set listed_misses {}
+
+set scratch [scratch_folder test_rtl]
+
+# Host values of one scenario around the behavioural loop
+proc scenario {name args} {
+    global scratch
+    set tag [join [concat $name [regsub -all {[^A-Za-z0-9]+} $args _]] _]
+    set compiled [logic::compile kc_logic_tb [file join $scratch $tag.vvp] [concat KC_CASE=$name $args]]
+    return [logic::host_values [logic::simulate $compiled]]
+}
+
+proc failures {script} {
+    if {[catch {uplevel 1 $script} result]} { return "error: $result" }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Reset
+# ---------------------------------------------------------------------------
+
+test reset_unknowns {
+    logic::reset_unknowns [logic::simulate [logic::compile kc_logic_reset_tb [file join $scratch reset.vvp]]]
+} 0
+
+# Stand-in logic with two undriven bits must count them, and a file that
+# does not compile must stop the bench
+test reset_counts_undriven {
+    set compiled [logic::compile kc_logic_reset_tb [file join $scratch unknown.vvp] {} [list [file join $cases kc_logic_unknown.sv]]]
+    logic::reset_unknowns [logic::simulate $compiled]
+} 2
+test reset_broken_source {
+    outcome { logic::compile kc_logic_reset_tb [file join $scratch broken.vvp] {} [list [file join $cases kc_logic_broken.sv]] }
+} "error: logic: iverilog failed on kc_logic_reset_tb*" glob
+test reset_no_count {
+    outcome { logic::reset_unknowns "reset: unknown bits after 4 cycles in reset = 0" }
+} "error: logic: the reset bench printed no count"
+
+# ---------------------------------------------------------------------------
+# Host lines
+# ---------------------------------------------------------------------------
+
+test host_values {
+    logic::host_values "noise\nhost: lock_cycle = 512\nhost: d1 = -3\nhost: done\n"
+} {lock_cycle 512 d1 -3}
+test host_not_done {
+    outcome { logic::host_values "host: lock_cycle = 512\n" }
+} "error: logic: the host never printed done"
+test host_garbled {
+    outcome { logic::host_values "host: lock_cycle = 5x12\nhost: done\n" }
+} "error: logic: unparsed host line 'host: lock_cycle = 5x12'"
+test host_error {
+    outcome { logic::host_values "host: error no lock within 8000 cycles\nhost: done\n" }
+} "error: logic: host error: no lock within 8000 cycles"
+test host_twice {
+    outcome { logic::host_values "host: n0 = 1\nhost: n0 = 2\nhost: done\n" }
+} "error: logic: host printed n0 twice"
+
+# ---------------------------------------------------------------------------
+# Checks on made-up host values
+# ---------------------------------------------------------------------------
+
+set good {
+    lock_cycle 512 band 15 band_flag 0 acq_flag 0 searches 1 n0 4096 ncal 4156 trim 8 cal_flag 0
+    cal_abort 0 cal_cycles 8764 d_ss0 60 abort0 0 reading1 61 abort1 0 reading2 123 abort2 0
+    reading3 183 abort3 0 searches_end 1 flags_end 0
+}
+test check_good {
+    logic::check_selftest $good 16
+} {}
+test check_reading_half {
+    failures { logic::check_selftest [dict replace $good reading2 62] 16 }
+} {{reading2 = 62 against 125.0 (-50%)}}
+test check_reading_double {
+    failures { logic::check_selftest [dict replace $good reading1 125] 16 }
+} {{reading1 = 125 against 62.5 (+100%)}}
+test check_restart {
+    failures { logic::check_selftest [dict replace $good searches_end 2] 16 }
+} {{a single search (searches_end = 2)}}
+test check_missing {
+    failures { logic::check_cal [dict remove $good cal_flag] 16 }
+} {{calibration neither flagged nor cut short: no cal_flag}}
+test check_trim_wrong {
+    failures { logic::check_cal [dict replace $good trim 10] 16 }
+} {{predicted T0 difference 72.6 at code 10 against 62.5}}
+test check_late_lock {
+    failures { logic::check_cold [dict replace $good lock_cycle 1001] }
+} {{lock within 1000 cycles (lock_cycle = 1001)}}
+test check_clamp_wrong_end {
+    failures { logic::check_clamp {trim 0 cal_flag 1 cal_abort 0} 15 }
+} {{trim clamped to code 15 (trim = 0)}}
+test check_unreachable_locked {
+    failures { logic::check_unreachable {lock_cycle 600 band 0 band_flag 0 acq_flag 0} }
+} {{lock declared at cycle 600 with the target out of reach}}
+test check_lostlock_kept {
+    failures { logic::check_lostlock {kick_cycle 613 lost 0 recovered 1 end_cycle 900 acq_flag 0} }
+} {{loss of lock detected (lost = 0)}}
+
+# ---------------------------------------------------------------------------
+# Behavioural loop
+# ---------------------------------------------------------------------------
+# Band 15 holds 4 GHz in the bench's band table. Ip at code 8 gives a T0
+# difference of 60 counts at every N, 4% under 1000/N.
+
+foreach n {10 16 20} {
+    test cold_n$n { logic::check_cold [scenario cold KC_N=$n] } {}
+}
+test cold_band_n16 { dict get [scenario cold KC_N=16] band } 15
+test selftest_n10 { logic::check_selftest [scenario selftest KC_N=10] 10 } {}
+test selftest_n20 { logic::check_selftest [scenario selftest KC_N=20] 20 } {}
+test leakstep_n16 { logic::check_selftest [scenario leakstep KC_N=16] 16 } {}
+test late_30ps { logic::check_cal [scenario cal KC_N=16 KC_LATE=30.0] 16 } {}
+
+# One step beyond each end of the trim at N = 16
+test gain_high { logic::check_clamp [scenario cal KC_N=16 KC_GAIN=2.4] 0 } {}
+test gain_low  { logic::check_clamp [scenario cal KC_N=16 KC_GAIN=0.40] 15 } {}
+
+# Band tables scaled so that no band reaches the target
+test bands_slow { logic::check_unreachable [scenario cold KC_N=20 KC_BANDS=0.45] } {}
+test bands_fast { logic::check_unreachable [scenario cold KC_N=10 KC_BANDS=1.8] } {}
+
+test lostlock { logic::check_lostlock [scenario lostlock KC_N=16] } {}
+
+# ---------------------------------------------------------------------------
+# d_cosim
+# ---------------------------------------------------------------------------
+# Reset releases at 20 ns. PWREN rises on the falling edge after the
+# synchroniser and one register, and P = 8 shows the reset N of 16.
+
+proc smoke {vvp {timeout 120}} {
+    global cases scratch
+    set text [read [set handle [open [file join $cases cosim_smoke.sp]]]]
+    close $handle
+    set deck [write smoke_$vvp.sp [string map [list %vvp% $vvp] $text]]
+    set log [logic::ngspice $deck $timeout]
+    return [list [bench::value $log pwren_rise] [bench::value $log pwren_early] \
+                 [bench::value $log p3_late] [bench::value $log p0_late]]
+}
+
+logic::compile kc_logic_cosim [file join $scratch smoke.vvp] {KC_CASE=cold KC_N=16}
+test cosim_pwren {
+    lassign [smoke smoke.vvp] rise early p3 p0
+    list [expr {$rise > 20e-9 && $rise < 40e-9}] [expr {$early < 0.5}] [expr {$p3 > 0.5}] [expr {$p0 < 0.5}]
+} {1 1 1 1}
+test cosim_missing_file {
+    outcome { smoke nothere.vvp 10 }
+} "error: logic: the co-simulator did not load: 'nothere.vvp: Unable to open input file.'"
+
+finish
