@@ -20,7 +20,7 @@ all: deps netlists kit model
 # Debian packages; ngspice, xschem, OpenVAF, signoff and the kit come with
 # the machine image and are only checked
 PACKAGES := make tcl tcllib gnuplot-nox
-TOOLS    := ngspice xschem openvaf signoff tclsh gnuplot
+TOOLS    := ngspice xschem openvaf iverilog vvp signoff tclsh gnuplot
 
 deps: build/.deps
 
@@ -55,8 +55,10 @@ build/model/%.osdi: model/%.va
 	openvaf -o $@ $<
 
 # Main job: the loop locking at the typical corner
+# The bench's own log is shown as it grows, because the run takes half an hour
 lock: all
-	signoff sim $(CONFIG) loop --corner tt -j $(JOBS)
+	tclsh benches/follow.tcl 'build/signoff/katabatic.sim.loop/spec/loop/tt*/command.log' \
+	    signoff sim $(CONFIG) loop --corner tt -j $(JOBS)
 	gnuplot -e "trace='$$(ls build/signoff/katabatic.sim.loop/spec/loop/tt*/lock.txt | head -1)'; output='doc/plots/lock.png'" benches/plot_lock.gp
 
 # Tuning curves at the typical corner

@@ -21,6 +21,9 @@ proc bench::setup {} {
         }
     }
     set dir $::env(SIGNOFF_DIR)
+
+    # Line buffering, so that a long run shows its progress in its log
+    fconfigure stdout -buffering line
     return $dir
 }
 
