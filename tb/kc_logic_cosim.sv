@@ -34,4 +34,16 @@ module kc_logic_cosim (
     assign dout = {band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm,
                    lock, flag, off, leak, kick, done, 2'b00};
 
+    // Unknown outputs
+    // d_cosim passes an unknown bit on without complaint, so the first one
+    // after reset is reported as a host error, which fails the case.
+    logic reported = 1'b0;
+
+    always @(negedge ref_clk) begin
+        if (rstn && !reported && $isunknown(dout)) begin
+            $display("host: error logic output unknown (dout = %b)", dout);
+            reported = 1'b1;
+        end
+    end
+
 endmodule

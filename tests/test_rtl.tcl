@@ -130,7 +130,7 @@ test late_30ps { logic::check_cal [scenario cal KC_N=16 KC_LATE=30.0] 16 } {}
 
 # One step beyond each end of the trim at N = 16
 test gain_high { logic::check_clamp [scenario cal KC_N=16 KC_GAIN=2.4] 0 } {}
-test gain_low  { logic::check_clamp [scenario cal KC_N=16 KC_GAIN=0.40] 15 } {}
+test gain_low  { logic::check_clamp [scenario cal KC_N=16 KC_GAIN=0.45] 15 } {}
 
 # Band tables scaled so that no band reaches the target
 test bands_slow { logic::check_unreachable [scenario cold KC_N=20 KC_BANDS=0.45] } {}
@@ -159,6 +159,14 @@ test cosim_pwren {
     lassign [smoke smoke.vvp] rise early p3 p0
     list [expr {$rise > 20e-9 && $rise < 40e-9}] [expr {$early < 0.5}] [expr {$p3 > 0.5}] [expr {$p0 < 0.5}]
 } {1 1 1 1}
+# Stand-in logic with undriven bits must end the case with a host error
+test cosim_unknown_output {
+    logic::compile kc_logic_cosim [file join $scratch unknown_cosim.vvp] {KC_CASE=cold} [list [file join $cases kc_logic_unknown.sv]]
+    set text [read [set handle [open [file join $cases cosim_smoke.sp]]]]
+    close $handle
+    set deck [write smoke_unknown.sp [string map [list %vvp% unknown_cosim.vvp] $text]]
+    outcome { logic::host_values [logic::ngspice $deck 120] }
+} "error: logic: host error: logic output unknown (dout = *)" glob
 test cosim_missing_file {
     outcome { smoke nothere.vvp 10 }
 } "error: logic: the co-simulator did not load: 'nothere.vvp: Unable to open input file.'"

@@ -1,0 +1,182 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# logic.tcl    self-checking logic bench around the loop model
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib bench.tcl]
+source [file join $here lib logic.tcl]
+if {[file readable [file join $here lib model.tcl]]} { source [file join $here lib model.tcl] }
+
+set parallel 2
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+# Each case is: name, host scenario, N, model settings, check. The gain is
+# the pump gain against the nominal one. A band table out of reach is high
+# (every band too slow) or low (every band too fast). The offset is the
+# static offset current, in ps of FB lag that it holds in lock.
+
+set model_cases {
+    cold_n10       cold      10 {}                     {check_cold}
+    cold_n16       cold      16 {}                     {check_cold}
+    cold_n20       cold      20 {}                     {check_cold}
+    bands_high     cold      20 {bands high}           {check_unreachable}
+    bands_low      cold      10 {bands low}            {check_unreachable}
+    gain_high      cal       16 {gain 2.4}             {check_clamp 0}
+    gain_low       cal       16 {gain 0.45}            {check_clamp 15}
+    lostlock       lostlock  16 {}                     {check_lostlock}
+    leakstep       leakstep  16 {}                     {check_selftest 16}
+    selftest_n10   selftest  10 {}                     {check_selftest 10}
+    selftest_n20   selftest  20 {}                     {check_selftest 20}
+    leak_n10       selftest  10 {leak 5e-9}            {check_selftest 10}
+    leak_n20       selftest  20 {leak 5e-9}            {check_selftest 20}
+    late_30ps      cal       16 {offset 30e-12}        {check_cal 16}
+}
+
+# The same scenarios around the behavioural loop of tb/kc_logic_tb.sv in
+# Icarus, which run in seconds and hold the logic apart from the model
+set icarus_cases {
+    tb_cold_n16    cold      16 {}                     {check_cold}
+    tb_bands_high  cold      20 {KC_BANDS=0.45}        {check_unreachable}
+    tb_bands_low   cold      10 {KC_BANDS=1.8}         {check_unreachable}
+    tb_gain_high   cal       16 {KC_GAIN=2.4}          {check_clamp 0}
+    tb_gain_low    cal       16 {KC_GAIN=0.45}         {check_clamp 15}
+    tb_lostlock    lostlock  16 {}                     {check_lostlock}
+    tb_leakstep    leakstep  16 {}                     {check_selftest 16}
+    tb_selftest    selftest  20 {}                     {check_selftest 20}
+    tb_late_30ps   cal       16 {KC_LATE=30.0}         {check_cal 16}
+}
+
+# ---------------------------------------------------------------------------
+# One model case, in a child process
+# ---------------------------------------------------------------------------
+# The child writes the host values to NAME.values, or its reason to
+# NAME.reason, so that an abort in one case leaves the others running.
+
+proc run_model_case {dir name scenario n settings} {
+    set compiled [logic::compile kc_logic_cosim [file join $dir $name.vvp] [list KC_CASE=$scenario KC_N=$n]]
+    if {[info commands ::model::scenario] eq ""} {
+        error "the loop model has no model::scenario yet, so the case cannot run"
+    }
+    set options [list -n $n]
+    foreach {key value} $settings { lappend options -$key $value }
+    set result [model::scenario $compiled {*}$options]
+
+    # Raw host text is parsed here, so that an error line fails the case
+    if {[string match "*host:*" $result]} { set result [logic::host_values $result] }
+    return $result
+}
+
+if {[lindex $argv 0] eq "case"} {
+    lassign [lrange $argv 1 end] dir name scenario n settings
+    if {[catch {run_model_case $dir $name $scenario $n $settings} result]} {
+        set handle [open [file join $dir $name.reason] w]
+        puts $handle [string map {"\n" " "} $result]
+        close $handle
+        exit 1
+    }
+    set handle [open [file join $dir $name.values] w]
+    puts $handle $result
+    close $handle
+    exit 0
+}
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    bench::fail "SIGNOFF_DIR is not set: run the bench through signoff"
+}
+set dir $::env(SIGNOFF_DIR)
+file mkdir $dir
+set failures 0
+set results {}
+
+proc record {name failed} {
+    global failures results
+    if {[llength $failed]} {
+        incr failures [llength $failed]
+        foreach reason $failed { bench::note "$name FAILED: $reason" }
+        lappend results $name fail
+    } else {
+        bench::note "$name passed"
+        lappend results $name pass
+    }
+}
+
+# Reset
+set reset_text [logic::simulate [logic::compile kc_logic_reset_tb [file join $dir reset.vvp]]]
+set reset_unknowns [logic::reset_unknowns $reset_text]
+bench::note "reset test in Icarus: $reset_unknowns unknown output bits"
+
+# Model cases, two ngspice runs at a time
+set started [clock seconds]
+set waiting {}
+foreach {name scenario n settings check} $model_cases {
+    file delete [file join $dir $name.values] [file join $dir $name.reason]
+    lappend waiting [list $name [list [info nameofexecutable] [info script] case $dir $name $scenario $n $settings]]
+}
+set running 0
+
+proc launch {} {
+    global waiting running parallel dir
+    while {$running < $parallel && [llength $waiting]} {
+        lassign [lindex $waiting 0] name command
+        set waiting [lrange $waiting 1 end]
+        set handle [open |[concat $command [list 2>@1]] r]
+        fconfigure $handle -blocking 0
+        fileevent $handle readable [list collect $name $handle [open [file join $dir $name.log] w]]
+        incr running
+    }
+    if {$running == 0} { set ::finished 1 }
+}
+
+proc collect {name handle log} {
+    global running
+    puts -nonewline $log [read $handle]
+    if {![eof $handle]} { return }
+    fconfigure $handle -blocking 1
+    catch {close $handle}
+    close $log
+    incr running -1
+    launch
+}
+
+launch
+if {$running} { vwait finished }
+bench::note "model cases took [expr {[clock seconds] - $started}] s of wall time"
+
+foreach {name scenario n settings check} $model_cases {
+    set values_path [file join $dir $name.values]
+    set reason_path [file join $dir $name.reason]
+    if {[file readable $values_path]} {
+        set handle [open $values_path r]
+        set values [string trim [read $handle]]
+        close $handle
+        record $name [logic::[lindex $check 0] $values {*}[lrange $check 1 end]]
+    } elseif {[file readable $reason_path]} {
+        set handle [open $reason_path r]
+        record $name [list "did not run: [string trim [read $handle]]"]
+        close $handle
+    } else {
+        record $name [list "did not run: the case left no result; see [file join $dir $name.log]"]
+    }
+}
+
+# Icarus cases
+foreach {name scenario n defines check} $icarus_cases {
+    set compiled [logic::compile kc_logic_tb [file join $dir $name.vvp] [concat KC_CASE=$scenario KC_N=$n $defines]]
+    if {[catch {logic::host_values [logic::simulate $compiled]} values]} {
+        record $name [list "did not run: $values"]
+    } else {
+        record $name [logic::[lindex $check 0] $values {*}[lrange $check 1 end]]
+    }
+}
+
+set passed [llength [lsearch -all $results pass]]
+bench::note "$passed of [expr {[llength $results] / 2}] cases passed"
+bench::figure failures $failures %d
+bench::figure reset_unknowns $reset_unknowns %d
