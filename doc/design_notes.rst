@@ -294,3 +294,25 @@ with VDD and every control net among them, for the reason given in 5.5.
 
 At ff and −40 C the clock input node stalled the solver at 4 and 5 ps
 steps, with gear too. The arm bench runs ff at a 3 ps limit.
+
+8 Logic
+=======
+
+8.1 Writes lost after reset
+---------------------------
+
+The register host wrote N on the first REF edge after reset release, while
+the logic's reset synchroniser still held every register in reset. The
+write was lost and the loop searched for the reset N of 16 whatever N was
+asked for. The host now waits three REF edges after the release, and the
+register map states that writes in the first two cycles are lost.
+
+8.2 Co-simulator hang on a missing file
+---------------------------------------
+
+When d_cosim is given a compiled file name that does not exist, ngspice
+prints the load error, runs the transient with idle outputs and then, in
+about one run of three, never exits. The logic bench runs its d_cosim
+decks with standard input closed and a time-out, and reads the log for
+the load error before it reports a time-out, so the reason given is the
+missing file.
