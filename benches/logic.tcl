@@ -13,26 +13,30 @@ set parallel 2
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
-# Each case is: name, host scenario, N, model settings, check. The gain is
-# the pump gain against the nominal one. A band table out of reach is high
-# (every band too slow) or low (every band too fast). The offset is the
-# static offset current, in ps of FB lag that it holds in lock.
+# Each case is: name, host scenario, N, settings, check. Settings are the
+# pump gain against the nominal pump, a band table scaled out of reach, a
+# static current into the filter, and the FB lag in lock that a static
+# offset current holds. The gain cases run after cal_n16, whose difference
+# at code 8 places the nominal result on the trim scale.
 
 set model_cases {
     cold_n10       cold      10 {}                     {check_cold}
     cold_n16       cold      16 {}                     {check_cold}
     cold_n20       cold      20 {}                     {check_cold}
-    bands_high     cold      20 {bands high}           {check_unreachable}
-    bands_low      cold      10 {bands low}            {check_unreachable}
-    gain_high      cal       16 {gain 2.4}             {check_clamp 0}
-    gain_low       cal       16 {gain 0.45}            {check_clamp 15}
+    bands_high     cold      20 {band_scale 0.4}       {check_unreachable}
+    bands_low      cold      10 {band_scale 2.0}       {check_unreachable}
+    cal_n16        cal       16 {}                     {check_cal 16}
+    late_30ps      cal       16 {late 30e-12}          {check_cal 16}
     lostlock       lostlock  16 {}                     {check_lostlock}
     leakstep       leakstep  16 {}                     {check_selftest 16}
     selftest_n10   selftest  10 {}                     {check_selftest 10}
     selftest_n20   selftest  20 {}                     {check_selftest 20}
-    leak_n10       selftest  10 {leak 5e-9}            {check_selftest 10}
-    leak_n20       selftest  20 {leak 5e-9}            {check_selftest 20}
-    late_30ps      cal       16 {offset 30e-12}        {check_cal 16}
+    leak_n10       selftest  10 {static 5e-9}          {check_selftest 10}
+    leak_n20       selftest  20 {static 5e-9}          {check_selftest 20}
+}
+set gain_cases {
+    gain_high      cal       16 {beyond 0}             {check_clamp 0}
+    gain_low       cal       16 {beyond 15}            {check_clamp 15}
 }
 
 # The same scenarios around the behavioural loop of tb/kc_logic_tb.sv in
@@ -56,21 +60,19 @@ set icarus_cases {
 # NAME.reason, so that an abort in one case leaves the others running.
 
 proc run_model_case {dir name scenario n settings} {
-    set compiled [logic::compile kc_logic_cosim [file join $dir $name.vvp] [list KC_CASE=$scenario KC_N=$n]]
     if {[info commands ::model::scenario] eq ""} {
         error "the loop model has no model::scenario yet, so the case cannot run"
     }
-    set options [list -n $n]
-    foreach {key value} $settings { lappend options -$key $value }
-    set result [model::scenario $compiled {*}$options]
-
-    # Raw host text is parsed here, so that an error line fails the case
-    if {[string match "*host:*" $result]} { set result [logic::host_values $result] }
-    return $result
+    set bench::dir $dir
+    set ip8 [dict get [model::typical_blocks] ip8]
+    set result [model::scenario $scenario $n [dict merge [logic::model_settings $settings $ip8] [list name $name]]]
+    if {![dict exists $result values]} { error "the model returned no host values" }
+    return [dict get $result values]
 }
 
 if {[lindex $argv 0] eq "case"} {
     lassign [lrange $argv 1 end] dir name scenario n settings
+    proc bench::fail {message} { error $message }
     if {[catch {run_model_case $dir $name $scenario $n $settings} result]} {
         set handle [open [file join $dir $name.reason] w]
         puts $handle [string map {"\n" " "} $result]
@@ -107,19 +109,26 @@ proc record {name failed} {
     }
 }
 
-# Reset
+# ---------------------------------------------------------------------------
+# Reset test
+# ---------------------------------------------------------------------------
+
 set reset_text [logic::simulate [logic::compile kc_logic_reset_tb [file join $dir reset.vvp]]]
 set reset_unknowns [logic::reset_unknowns $reset_text]
 bench::note "reset test in Icarus: $reset_unknowns unknown output bits"
 
+# ---------------------------------------------------------------------------
 # Model cases, two ngspice runs at a time
-set started [clock seconds]
+# ---------------------------------------------------------------------------
+
+set running 0
 set waiting {}
-foreach {name scenario n settings check} $model_cases {
+
+proc queue {name scenario n settings} {
+    global waiting dir
     file delete [file join $dir $name.values] [file join $dir $name.reason]
     lappend waiting [list $name [list [info nameofexecutable] [info script] case $dir $name $scenario $n $settings]]
 }
-set running 0
 
 proc launch {} {
     global waiting running parallel dir
@@ -145,28 +154,75 @@ proc collect {name handle log} {
     launch
 }
 
-launch
-if {$running} { vwait finished }
-bench::note "model cases took [expr {[clock seconds] - $started}] s of wall time"
+proc run_queue {} {
+    global running
+    launch
+    if {$running} { vwait ::finished }
+}
 
-foreach {name scenario n settings check} $model_cases {
+# Host values of a finished case, or its reason in an error
+proc case_values {name} {
+    global dir
     set values_path [file join $dir $name.values]
     set reason_path [file join $dir $name.reason]
     if {[file readable $values_path]} {
         set handle [open $values_path r]
         set values [string trim [read $handle]]
         close $handle
-        record $name [logic::[lindex $check 0] $values {*}[lrange $check 1 end]]
-    } elseif {[file readable $reason_path]} {
+        return $values
+    }
+    if {[file readable $reason_path]} {
         set handle [open $reason_path r]
-        record $name [list "did not run: [string trim [read $handle]]"]
+        set reason [string trim [read $handle]]
         close $handle
+        error "did not run: $reason"
+    }
+    error "did not run: the case left no result; see [file join $dir $name.log]"
+}
+
+proc judge {name check} {
+    if {[catch {case_values $name} values]} {
+        record $name [list $values]
     } else {
-        record $name [list "did not run: the case left no result; see [file join $dir $name.log]"]
+        record $name [logic::[lindex $check 0] $values {*}[lrange $check 1 end]]
     }
 }
 
+set started [clock seconds]
+foreach {name scenario n settings check} $model_cases { queue $name $scenario $n $settings }
+run_queue
+
+# Pump gains that put the ideal code one step beyond each end, placed by
+# the nominal calibration
+set ideal ""
+if {![catch {case_values cal_n16} nominal] && [dict exists $nominal ncal] && [dict exists $nominal n0]} {
+    set difference [expr {[dict get $nominal ncal] - [dict get $nominal n0]}]
+    if {$difference > 0} {
+        set ideal [logic::ideal_code $difference 16]
+        bench::note [format "nominal calibration at N = 16: D = %d at code 8, ideal code %.2f" $difference $ideal]
+    }
+}
+foreach {name scenario n settings check} $gain_cases {
+    if {$ideal eq ""} {
+        set handle [open [file join $dir $name.reason] w]
+        puts $handle "no nominal calibration to place the gain on"
+        close $handle
+        continue
+    }
+    set target [expr {[dict get $settings beyond] == 0 ? -1 : 16}]
+    set gain [logic::gain_for_code $ideal $target]
+    bench::note [format "%s: pump gain %.3f puts the ideal code at %d" $name $gain $target]
+    queue $name $scenario $n [list gain $gain]
+}
+run_queue
+bench::note "model cases took [expr {[clock seconds] - $started}] s of wall time"
+
+foreach {name scenario n settings check} [concat $model_cases $gain_cases] { judge $name $check }
+
+# ---------------------------------------------------------------------------
 # Icarus cases
+# ---------------------------------------------------------------------------
+
 foreach {name scenario n defines check} $icarus_cases {
     set compiled [logic::compile kc_logic_tb [file join $dir $name.vvp] [concat KC_CASE=$scenario KC_N=$n $defines]]
     if {[catch {logic::host_values [logic::simulate $compiled]} values]} {

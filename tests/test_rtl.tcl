@@ -114,6 +114,30 @@ test check_lostlock_kept {
 } {{loss of lock detected (lost = 0)}}
 
 # ---------------------------------------------------------------------------
+# Model settings
+# ---------------------------------------------------------------------------
+
+test settings_late {
+    dict get [logic::model_settings {late 30e-12} 10e-6] offset_current
+} -7.5e-8 1e-12
+test settings_all {
+    logic::model_settings {band_scale 0.4 static 5e-9 gain 2.5} 10e-6
+} {band_scale 0.4 offset_current 5e-9 pump_scale 2.5}
+test settings_unknown {
+    outcome { logic::model_settings {temperature 125} 10e-6 }
+} "error: logic: unknown case setting temperature"
+
+# D = 62.5 at N = 16 is on target at code 8; D = 125 is 7.27 codes lower
+test ideal_on_target { logic::ideal_code 62.5 16 } 8.0 1e-9
+test ideal_high_gain { logic::ideal_code 125 16 } 0.7274 1e-3
+test ideal_none { outcome { logic::ideal_code 0 16 } } "error: logic: no positive difference to place: 0"
+
+# From ideal code 8, one step beyond code 0 needs 1.1^9 more gain, and one
+# beyond code 15 needs 1.1^8 less
+test gain_beyond_0  { logic::gain_for_code 8.0 -1 } 2.3579 1e-4
+test gain_beyond_15 { logic::gain_for_code 8.0 16 } 0.46651 1e-5
+
+# ---------------------------------------------------------------------------
 # Behavioural loop
 # ---------------------------------------------------------------------------
 # Band 15 holds 4 GHz in the bench's band table. Ip at code 8 gives a T0

@@ -87,6 +87,40 @@ proc logic::ngspice {deck {timeout 1800}} {
 }
 
 # ---------------------------------------------------------------------------
+# Model settings
+# ---------------------------------------------------------------------------
+
+# Settings of model::scenario for a case: band_scale, static (a current
+# into the filter), gain (of the pump) and late (the FB lag in lock, held
+# by a sink of Ip8·lag/Tref)
+proc logic::model_settings {settings ip8} {
+    set result [dict create]
+    foreach {key value} $settings {
+        switch -- $key {
+            band_scale { dict set result band_scale $value }
+            static     { dict set result offset_current $value }
+            gain       { dict set result pump_scale $value }
+            late       { dict set result offset_current [expr {-$value * 250e6 * $ip8}] }
+            default    { fail "unknown case setting $key" }
+        }
+    }
+    return $result
+}
+
+# Code that would bring a difference measured at code 8 to 1000/N, on the
+# geometric 10% scale of the trim
+proc logic::ideal_code {difference n} {
+    variable t0_counts
+    if {$difference <= 0} { fail "no positive difference to place: $difference" }
+    return [expr {8 + log($t0_counts / ($difference * double($n))) / log(1.1)}]
+}
+
+# Pump gain that moves the ideal code to the target code
+proc logic::gain_for_code {ideal target} {
+    return [expr {pow(1.1, $ideal - $target)}]
+}
+
+# ---------------------------------------------------------------------------
 # Logs
 # ---------------------------------------------------------------------------
 
