@@ -11,7 +11,6 @@ module kc_band_search (
     input  logic [15:0] count,
     output logic        count_start,
     output logic [4:0]  band,
-    output logic        busy,
     output logic        done,
     output logic        flag
 );
@@ -55,7 +54,6 @@ module kc_band_search (
             settle      <= '0;
             waiting     <= 1'b0;
             band        <= RESET_BAND;
-            busy        <= 1'b0;
             done        <= 1'b0;
             flag        <= 1'b0;
             count_start <= 1'b0;
@@ -73,7 +71,6 @@ module kc_band_search (
                 last_step  <= 1'b0;
                 last_count <= '0;
                 settle     <= '0;
-                busy       <= 1'b1;
                 flag       <= 1'b0;
                 band       <= ~5'b10000;
             end else case (state)
@@ -120,7 +117,6 @@ module kc_band_search (
                 end
 
                 FINISH: begin
-                    busy  <= 1'b0;
                     done  <= 1'b1;
                     state <= IDLE;
                 end

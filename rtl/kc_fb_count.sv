@@ -10,7 +10,6 @@ module kc_fb_count (
     input  logic        long_window,
     output logic        idle,
     output logic        done,
-    output logic        dead,
     output logic [15:0] count
 );
 
@@ -29,7 +28,7 @@ module kc_fb_count (
     logic [1:0]  phase;
     logic [12:0] timer;
     logic        gate;
-    logic [2:0]  toggle_sync;
+    logic [1:0]  toggle_sync;
     logic        toggle_seen;
     logic        fb_toggle;
     logic [15:0] fb_held;
@@ -42,10 +41,9 @@ module kc_fb_count (
             toggle_sync <= '0;
             toggle_seen <= 1'b0;
             done        <= 1'b0;
-            dead        <= 1'b0;
             count       <= '0;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], fb_toggle};
+            toggle_sync <= {toggle_sync[0], fb_toggle};
             done        <= 1'b0;
 
             case (phase)
@@ -67,15 +65,15 @@ module kc_fb_count (
                 // Hold-then-read: the FB side freezes its count before it
                 // flips the toggle, so the count is stable when the toggle
                 // arrives here through two flops.
+                // A stopped or very slow FB returns a count of 0 after
+                // WAIT_CYCLES, so no window can hang the sequence.
                 HOLD: if (toggle_sync[1] != toggle_seen) begin
                     phase <= IDLE;
                     count <= fb_held;
-                    dead  <= 1'b0;
                     done  <= 1'b1;
                 end else if (timer == 0) begin
                     phase <= IDLE;
                     count <= '0;
-                    dead  <= 1'b1;
                     done  <= 1'b1;
                 end else begin
                     timer <= timer - 1'b1;

@@ -51,11 +51,11 @@ module kc_logic (
     logic [5:0]  hist_index;
     logic [7:0]  hist_value;
 
-    logic        count_idle, count_done, count_dead;
+    logic        count_idle, count_done;
     logic [15:0] count;
     logic        search_count_start, lock_count_start, window_count_start;
 
-    logic        search_start, search_busy, search_done, search_flag;
+    logic        search_start, search_done, search_flag;
     logic        pwren_next, pre_next, closed, acquire, restart, settled, acq_flag;
     logic [7:0]  searches;
 
@@ -90,13 +90,12 @@ module kc_logic (
         .d_ss0, .reading, .last_bin, .lock_time, .hist_value
     );
 
-    kc_fb_count fb_count (
+    kc_fb_count counter (
         .rst_n, .ref_clk, .fb,
         .start       (search_count_start || lock_count_start || window_count_start),
         .long_window (window_count_start),
         .idle        (count_idle),
         .done        (count_done),
-        .dead        (count_dead),
         .count
     );
 
@@ -114,7 +113,6 @@ module kc_logic (
         .count_idle, .count_done, .count,
         .count_start (search_count_start),
         .band,
-        .busy        (search_busy),
         .done        (search_done),
         .flag        (search_flag)
     );
