@@ -76,3 +76,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+
+.PHONY: logic
+
+# Icarus tests of the logic, then its bench around the loop model
+logic: all
+	tclsh tests/test_rtl.tcl
+	signoff sim $(CONFIG) logic --corner tt
