@@ -11,7 +11,8 @@ which ``reg_we`` is high. Read data is registered, so ``reg_rdata`` shows
 the register addressed at one rising edge after the next. Reset is
 asserted asynchronously by ``rstn`` and released through a two-flop
 synchroniser, so writes in the first two REF cycles after the release are
-lost.
+lost. Every output is at a known level within 4 REF cycles of reset being
+asserted and stays known after the release.
 
 The port signals are listed below.
 
