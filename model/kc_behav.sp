@@ -164,3 +164,145 @@ Rt0arm T0ARM VSS 1G
 +                      rise_delay={max(tdelay-trise/2-2.1p, 1f)} fall_delay={max(tdelay-trise/2-2.1p, 1f)})
 .model gate     d_and(rise_delay=1f fall_delay=1f input_load=1f)
 .ends kc_div_beh
+
+* ---------------------------------------------------------------------------
+* Detector with single shot and PHOK
+* ---------------------------------------------------------------------------
+* The cell's ports, then two test bits. OFF1 and OFF0 delay the FB edge
+* that the armed shot captures by OFF oscillator periods (t0 each), which
+* stands for a REF-to-FB offset. The loop flip-flops never see that delay.
+
+.subckt kc_pfd_shot REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD VSS OFF1 OFF0
++ params: treset=50p t0=250p
+
+* Input edges
+* REF and FB are read directly. The deck gives REF 1 ps edges and
+* kc_phasediv lands a step just past each FB crossing, so no edge moves by
+* more than a picosecond.
+Aedge [REF FB PFDEN SSARM OFF1 OFF0] [ref_d fb_d en_d arm_d off1_d off0_d] edge_in
+
+* Loop flip-flops and reset
+Ahigh one pull_high
+Aup   one ref_d NULL reset up_d upb_d flop
+Adn   one fb_d  NULL reset dn_d dnb_d flop
+Aboth [up_d dn_d] both_d and_reset
+Aoff  en_d off_d not_fast
+Arst  [both_d off_d] reset or_fast
+
+* Lock window
+* UP is sampled t_w after REF and DN t_w after FB, t_w = treset + 100 ps.
+Arefw ref_d ref_w window
+Afbw  fb_d  fb_w  window
+Aups  up_d ref_w NULL NULL up_late NULL flop
+Adns  dn_d fb_w  NULL NULL dn_late NULL flop
+Aphok [up_late dn_late] phok_d nor_fast
+
+* Single shot
+* Each shot flip-flop takes the first edge after SSARM rises and holds it
+* until SSARM falls, so UPSS is the REF-to-FB interval alone.
+Aclr  arm_d clear not_fast
+Afb1  fb_d fb_1 period
+Afb2  fb_1 fb_2 period
+Afb3  fb_2 fb_3 period
+Asel0 [~off1_d ~off0_d fb_d] sel_0 and_fast
+Asel1 [~off1_d off0_d  fb_1] sel_1 and_fast
+Asel2 [off1_d  ~off0_d fb_2] sel_2 and_fast
+Asel3 [off1_d  off0_d  fb_3] sel_3 and_fast
+Ashot [sel_0 sel_1 sel_2 sel_3] fb_shot or_fast
+Ashr  arm_d ref_d   NULL clear shot_ref NULL flop
+Ashf  arm_d fb_shot NULL clear shot_fb  shot_fbb flop
+Aupss [shot_ref shot_fbb] upss_d and_fast
+
+* Outputs
+Aout  [up_d upb_d dn_d dnb_d upss_d phok_d] [UP UPB DN DNB UPSS PHOK] edge_out
+
+.model sense_in  adc_bridge(in_low=0 in_high=0 rise_delay=1f fall_delay=1f)
+.model edge_in   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
+.model edge_out  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                           t_rise=20p t_fall=20p)
+.model pull_high d_pullup(load=1f)
+.model flop      d_dff(clk_delay=1f set_delay=1f reset_delay=1f rise_delay=1f fall_delay=1f ic=0
++                      data_load=1f clk_load=1f reset_load=1f)
+.model and_reset d_and(rise_delay={treset} fall_delay=1f input_load=1f)
+.model and_fast  d_and(rise_delay=1f fall_delay=1f input_load=1f)
+.model not_fast  d_inverter(rise_delay=1f fall_delay=1f input_load=1f)
+.model or_fast   d_or(rise_delay=1f fall_delay=1f input_load=1f)
+.model nor_fast  d_nor(rise_delay=1f fall_delay=1f input_load=1f)
+.model window    d_buffer(rise_delay={treset+100p} fall_delay={treset+100p} input_load=1f)
+.model period    d_buffer(rise_delay={t0} fall_delay={t0} input_load=1f)
+.ends kc_pfd_shot
+
+* ---------------------------------------------------------------------------
+* Charge pump with trim and test pump
+* ---------------------------------------------------------------------------
+* ip0 to ip15 are the loop pump currents of the trim codes. The test pump
+* gives tq while TP is high at code 8 and scales with the code's current.
+* Neither pump has a switching offset, so the self-test zero reading holds
+* only the static phase error.
+
+.subckt kc_cp_trim UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE
++ OUT TPOUT VDD VSS
++ params: ip0=4.69u ip1=5.16u ip2=5.68u ip3=6.25u ip4=6.85u ip5=7.53u ip6=8.29u
++         ip7=9.12u ip8=10u ip9=11u ip10=12.1u ip11=13.3u ip12=14.6u ip13=16.1u
++         ip14=17.7u ip15=19.5u tq=160u mismatch=0
+
+* Trim code and current
+Bcode code 0 V={(8*V(TRIM3) + 4*V(TRIM2) + 2*V(TRIM1) + V(TRIM0))/vdd}
+Aip   code ipu trim_table
+.model trim_table pwl(x_array=[0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15]
++                     y_array=[{ip0*1e6} {ip1*1e6} {ip2*1e6} {ip3*1e6} {ip4*1e6} {ip5*1e6}
++                              {ip6*1e6} {ip7*1e6} {ip8*1e6} {ip9*1e6} {ip10*1e6} {ip11*1e6}
++                              {ip12*1e6} {ip13*1e6} {ip14*1e6} {ip15*1e6}]
++                     input_domain=0.01 fraction=true)
+
+* Pumps
+* ipu holds the code's current in uA, to keep it well above the solver's
+* voltage tolerance.
+Bsource VDD OUT   I={1e-6*V(ipu)*(1+mismatch/2)*kc_on(V(CPEN)/vdd)*kc_on(V(UP)/vdd)*kc_on(V(VDD,OUT)/50m)}
+Bsink   OUT VSS   I={1e-6*V(ipu)*(1-mismatch/2)*kc_on(V(CPEN)/vdd)*kc_on(V(DN)/vdd)*kc_on(V(OUT)/50m)}
+Btest   VDD TPOUT I={1e-6*V(ipu)*tq/ip8*kc_on(V(TP)/vdd)*kc_on(V(VDD,TPOUT)/50m)}
+Bpre    OUT VPRE  I={kc_on(V(PRE)/vdd)*V(OUT,VPRE)/2k}
+
+* Unused pins
+Rupb   UPB   VSS 1G
+Rdnb   DNB   VSS 1G
+Ribias IBIAS VSS 1G
+.ends kc_cp_trim
+
+* ---------------------------------------------------------------------------
+* Test pulse select
+* ---------------------------------------------------------------------------
+
+.subckt kc_tsel_beh UPSS T0P TSEL TP VDD VSS
+Btp TP VSS V={V(TSEL) > vdd/2 ? V(UPSS) : V(T0P)}
+.ends kc_tsel_beh
+
+* ---------------------------------------------------------------------------
+* Divider on the oscillator phase
+* ---------------------------------------------------------------------------
+* The oscillator is not simulated edge by edge. FSET takes the place of CK
+* and carries the oscillator frequency in GHz (see the band table of the
+* deck), and kc_phasediv turns its phase into FB, so the time step follows
+* FB and not CK. T0P is one period t0 = 1/(N fref) wide after each rise of
+* T0ARM, and needs kc_phasediv.osdi loaded.
+
+.subckt kc_div_phase FSET P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS
++ params: n=16 tdelay=30p t0=250p
+
+* Ratio and phase
+Bratio nset 0 V={(16*V(P3) + 8*V(P2) + 4*V(P1) + 2*V(P0) + V(S))/vdd}
+Nphase FSET nset TDEL RSTN FB VDD VSS phasediv n={n} tdelay={tdelay}
+
+* T0 pulse
+Aarm  [T0ARM] [arm_d] edge_in
+Alate arm_d arm_late period_not
+Apul  [arm_d arm_late] pulse_d and_fast
+Aout  [pulse_d] [T0P] edge_out
+
+.model phasediv   kc_phasediv
+.model edge_in    adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
+.model edge_out   dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                            t_rise=20p t_fall=20p)
+.model period_not d_inverter(rise_delay={t0} fall_delay={t0} input_load=1f)
+.model and_fast   d_and(rise_delay=1f fall_delay=1f input_load=1f)
+.ends kc_div_phase

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] measure.tcl]
+if {![namespace exists ::bench]} { source [file join [file dirname [info script]] bench.tcl] }
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -228,4 +229,369 @@ proc model::phase_errors {path} {
     lassign [edges $path] reference feedback
     if {[llength $reference] == 0} { fail "no REF edge in $path" }
     return [measure::phase_errors $reference $feedback]
+}
+
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+namespace eval model {
+    variable block_keys {bands ip tq tq_spread_pct ip8 tdiv treset cpu}
+    variable band_keys  {f0 kvco k2 measured}
+}
+
+# Typical figures until the block runs are available. The bands are read
+# from the oscillator bench's recorded tt tuning curves (8.25 GHz in band 0
+# and 1.92 GHz in band 31 at 0.35 V, period linear in the code) with Kvco/f
+# of 1.2 /V from band 8 (5.35 GHz/V near 4.46 GHz). The pump currents follow
+# the trim's design ratios (coarse 1.46, fine 1.10, 10 uA at code 8) and the
+# test pump is taken as an exact 16x mirror, so none of these is a run.
+proc model::typical_blocks {} {
+    set fast [expr {1.0 / 8.25e9}]
+    set slow [expr {1.0 / 1.92e9}]
+    set bands {}
+    for {set band 0} {$band < 32} {incr band} {
+        set f0 [expr {1.0 / ($fast + ($slow - $fast) * $band / 31.0)}]
+        lappend bands [dict create f0 $f0 kvco [expr {1.2 * $f0}] k2 0.0 measured 0]
+    }
+    set ip {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend ip [expr {10e-6 / 1.46 ** 2 * 1.46 ** ($code / 4) * 1.10 ** ($code % 4)}]
+    }
+    set ip8 [lindex $ip 8]
+    return [dict create bands $bands ip $ip tq [expr {16 * $ip8}] tq_spread_pct 0.0 \
+        ip8 $ip8 tdiv 30e-12 treset 50e-12 cpu 0.0]
+}
+
+# Every figure present and a number, or an error naming the first that is not
+proc model::check_blocks {blocks} {
+    variable block_keys
+    variable band_keys
+    if {[catch {dict size $blocks}]} { fail "the block figures are not a dict" }
+    foreach key $block_keys {
+        if {![dict exists $blocks $key]} { fail "block figure $key is missing" }
+    }
+    set bands [dict get $blocks bands]
+    if {[llength $bands] != 32} { fail "block figure bands has [llength $bands] entries, not 32" }
+    set band 0
+    foreach entry $bands {
+        foreach key $band_keys {
+            if {[catch {dict get $entry $key} value]} { fail "band $band has no $key" }
+            if {![string is double -strict $value]} { fail "band $band $key is not a number: $value" }
+        }
+        if {[dict get $entry f0] <= 0 || [dict get $entry kvco] <= 0} { fail "band $band has f0 or kvco of zero or less" }
+        incr band
+    }
+    set currents [dict get $blocks ip]
+    if {[llength $currents] != 16} { fail "block figure ip has [llength $currents] entries, not 16" }
+    foreach current $currents {
+        if {![string is double -strict $current] || $current <= 0} { fail "pump current $current is not a positive number" }
+    }
+    foreach key {tq tq_spread_pct ip8 tdiv treset cpu} {
+        set value [dict get $blocks $key]
+        if {![string is double -strict $value]} { fail "block figure $key is not a number: $value" }
+    }
+    foreach key {tq ip8} {
+        if {[dict get $blocks $key] <= 0} { fail "block figure $key must be above zero" }
+    }
+    return $blocks
+}
+
+# Frequency of a band at VCTRL, and its slope there
+proc model::band_frequency {blocks band vctrl {scale 1.0}} {
+    set entry [lindex [dict get $blocks bands] $band]
+    set offset [expr {$vctrl - 0.35}]
+    return [expr {$scale * ([dict get $entry f0] + [dict get $entry kvco] * $offset \
+        + [dict get $entry k2] * $offset * $offset)}]
+}
+
+proc model::band_gain {blocks band vctrl {scale 1.0}} {
+    set entry [lindex [dict get $blocks bands] $band]
+    return [expr {$scale * ([dict get $entry kvco] + 2 * [dict get $entry k2] * ($vctrl - 0.35))}]
+}
+
+# VCTRL at which a band runs at a frequency, by bisection over 0 to 0.7 V
+proc model::lock_voltage {blocks band frequency {scale 1.0}} {
+    set low 0.0
+    set high 0.7
+    if {([band_frequency $blocks $band $low $scale] - $frequency) * ([band_frequency $blocks $band $high $scale] - $frequency) > 0} {
+        fail "band $band does not reach [format %.4g $frequency] Hz between 0 and 0.7 V"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {([band_frequency $blocks $band $middle $scale] - $frequency) * ([band_frequency $blocks $band $low $scale] - $frequency) > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Scenario deck
+# ---------------------------------------------------------------------------
+
+namespace eval model {
+    variable cases {cold cal selftest leakstep lostlock}
+    variable scenario_defaults {
+        pump_scale     1.0
+        band_scale     1.0
+        offset_current 0.0
+        leak_current   5e-9
+        kick_step      0.1
+        cpar           20e-15
+        vpre           0.25
+        fref           250e6
+        rstn_time      10e-9
+        maxstep        1e-9
+        tstop          ""
+        vdd            0.7
+        rscale         1.0
+        cscale         1.0
+        cwire          0.15f
+        sources        ""
+        timeout        1800
+    }
+    # Logic outputs, most significant bit first; SPARE bits are not bridged
+    variable outputs {
+        BAND4 BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0 P3 P2 P1 P0 S
+        PWREN PFDEN CPEN PRE SSARM TSEL TDEL T0ARM LOCK FLAG OFF1 OFF0 LEAK KICK DONE
+        SPARE1 SPARE0
+    }
+    # Measurement windows a case runs, each closed loop plus 4096 open cycles
+    variable windows {cold 0 cal 2 selftest 10 leakstep 10 lostlock 0}
+}
+
+proc model::scenario_options {case n settings} {
+    variable cases
+    variable scenario_defaults
+    variable windows
+    if {$case ni $cases} { fail "unknown case $case (cases: $cases)" }
+    if {![string is integer -strict $n] || $n < 10 || $n > 20} { fail "N must be a whole number from 10 to 20, not $n" }
+    if {[catch {dict size $settings}]} { fail "settings are not a dict" }
+    set options $scenario_defaults
+    foreach {key value} $settings {
+        if {$key eq "blocks"} continue
+        if {![dict exists $scenario_defaults $key]} { fail "unknown setting $key" }
+        dict set options $key $value
+    }
+    foreach key {pump_scale band_scale offset_current leak_current kick_step cpar vpre fref rstn_time maxstep vdd rscale cscale} {
+        if {![string is double -strict [dict get $options $key]]} { fail "setting $key is not a number: [dict get $options $key]" }
+    }
+    if {[dict get $options tstop] eq ""} {
+        set extra [expr {$case eq "lostlock" ? 10e-6 : 0.0}]
+        dict set options tstop [expr {8e-6 + $extra + [dict get $windows $case] * 20e-6}]
+    }
+    dict set options blocks [check_blocks [expr {[dict exists $settings blocks] ? [dict get $settings blocks] : [typical_blocks]}]]
+    return $options
+}
+
+# Oscillator frequency in GHz from BAND and VCTRL, onto FSET. The band
+# figures are tables over the code, which stays on whole values except while
+# a bit switches.
+proc model::band_table {blocks scale kick_step} {
+    set tables {}
+    foreach key {f0 kvco k2} {
+        set values [lmap entry [dict get $blocks bands] {format %.6g [expr {1e-9 * $scale * [dict get $entry $key]}]}]
+        set codes {}
+        for {set code 0} {$code < 32} {incr code} { lappend codes $code }
+        lappend tables ".model table_$key pwl(x_array=\[[join $codes]\] y_array=\[[join $values]\] input_domain=0.01 fraction=true)"
+    }
+    return [join [list \
+        ".subckt kc_bands VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 PWREN KICK FSET VDD VSS" \
+        "Bcode code 0 V={(16*V(BAND4) + 8*V(BAND3) + 4*V(BAND2) + 2*V(BAND1) + V(BAND0))/vdd}" \
+        "Af0   code f0   table_f0" \
+        "Akvco code kvco table_kvco" \
+        "Ak2   code k2   table_k2" \
+        "Bset  FSET VSS V={max(V(f0) + V(kvco)*(V(VCTRL)-0.35) + V(k2)*(V(VCTRL)-0.35)^2, 0.1)*kc_on(V(PWREN)/vdd)*(1 + $kick_step*kc_on(V(KICK)/vdd))}" \
+        {*}$tables \
+        ".ends kc_bands"] "\n"]
+}
+
+# Deck body of one scenario; the vvp file sits beside the deck
+proc model::scenario_body {options n vvp} {
+    variable outputs
+    set blocks [dict get $options blocks]
+    set fref [dict get $options fref]
+    set period [expr {1.0 / $fref}]
+    set t0 [expr {$period / $n}]
+    set lines {}
+
+    lappend lines ".include \"[file join $model::root model kc_behav.sp]\""
+    lappend lines [band_table $blocks [dict get $options band_scale] [dict get $options kick_step]]
+
+    # Supplies, reset and reference
+    # REF and the oscillator stop once the host is done, so that the rest of
+    # the run costs few steps.
+    lappend lines \
+        "Vsupply VDD 0 {vdd}" \
+        "Vvpre   VPRE 0 [dict get $options vpre]" \
+        [format "Vrstn   RSTN 0 PWL(0 0 %.6g 0 %.6g {vdd})" [dict get $options rstn_time] [expr {[dict get $options rstn_time] + 20e-12}]] \
+        [format "Vclock  ref_source 0 PULSE(0 {vdd} 1n 1p 1p %.6g %.6g)" [expr {$period / 2 - 1e-12}] $period] \
+        "Bref    REF 0 V={V(ref_source)*(1 - kc_on(V(DONE)/vdd))}" \
+        "Boscen  osc_en 0 V={V(PWREN)*(1 - kc_on(V(DONE)/vdd))}"
+
+    # Logic through the co-simulator
+    set bridged [lmap name $outputs {string cat d_ [string tolower $name]}]
+    set analog [lmap name $outputs {expr {[string match SPARE* $name] ? [continue] : $name}}]
+    set digital [lmap name $analog {string cat d_ [string tolower $name]}]
+    lappend lines \
+        "Ain    \[RSTN REF FB PHOK\] \[d_rstn d_ref d_fb d_phok\] to_logic" \
+        "Alogic \[d_rstn d_ref d_fb d_phok\] \[[join $bridged]\] logic" \
+        "Aout   \[[join $digital]\] \[[join $analog]\] from_logic" \
+        ".model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)" \
+        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)" \
+        ".model logic      d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1p"
+
+    # Loop
+    set ip [lmap current [dict get $blocks ip] {expr {$current * [dict get $options pump_scale]}}]
+    set pump {}
+    set code 0
+    foreach current $ip {
+        lappend pump [format "ip%d=%.6g" $code $current]
+        incr code
+    }
+    set ip8 [expr {[dict get $blocks ip8] * [dict get $options pump_scale]}]
+    set tq [expr {[dict get $blocks tq] * [dict get $options pump_scale]}]
+    lappend lines \
+        [format "Xpfd  REF FBPFD PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 OFF1 OFF0 kc_pfd_shot treset=%.6g t0=%.6g" [dict get $blocks treset] $t0] \
+        "Xcp   UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE VCTRL VC1 VDD 0 kc_cp_trim [join $pump] ip8=[format %.6g $ip8] tq=[format %.6g $tq]" \
+        "Xtsel UPSS T0P TSEL TP VDD 0 kc_tsel_beh" \
+        "Xlf   VCTRL VC1 0 kc_lf" \
+        [format "Cpar  VCTRL 0 %.6g" [dict get $options cpar]] \
+        "Xvco  VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 osc_en KICK FSET VDD 0 kc_bands" \
+        [format "Xdiv  FSET P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD 0 kc_div_phase n=%d tdelay=%.6g t0=%.6g" $n [dict get $blocks tdiv] $t0] \
+        "Rfb   FB FBPFD 1"
+
+    # Test currents into VCTRL
+    lappend lines [format "Bleak 0 VCTRL I={%.6g*kc_on(V(LEAK)/vdd) + %.6g}" \
+        [dict get $options leak_current] [dict get $options offset_current]]
+
+    # Lock monitor
+    # Time in ns for which UP or DN alone stayed high beyond 100 ps while
+    # lock was declared.
+    lappend lines \
+        "Amon   \[UP DN LOCK\] \[m_up m_dn m_lock\] to_logic" \
+        "Awide  \[m_up m_dn\] m_wide monitor_xor" \
+        "Alate  m_wide m_late monitor_delay" \
+        "Abad   \[m_wide m_late m_lock\] m_bad monitor_and" \
+        "Abadv  \[m_bad\] \[bad\] from_logic" \
+        "Bover  0 overtime I={1e-6*kc_on(V(bad)/vdd)}" \
+        "Cover  overtime 0 1f" \
+        "Rover  overtime 0 1e15" \
+        ".model monitor_xor   d_xor(rise_delay=1f fall_delay=1f input_load=1f)" \
+        ".model monitor_delay d_buffer(rise_delay=100p fall_delay=100p input_load=1f)" \
+        ".model monitor_and   d_and(rise_delay=1f fall_delay=1f input_load=1f)"
+
+    # Run
+    set tstop [dict get $options tstop]
+    set maxstep [dict get $options maxstep]
+    lappend lines \
+        ".ic v(VCTRL)=[dict get $options vpre] v(VC1)=[dict get $options vpre]" \
+        ".option method=trap" \
+        ".control" \
+        [format "tran %.6g %.6g 0 %.6g" $maxstep $tstop $maxstep] \
+        [format "meas tran overtime_ns find v(overtime) at=%.6g" $tstop] \
+        [format "meas tran vctrl_end find v(vctrl) at=%.6g" $tstop] \
+        "rusage everything" \
+        ".endc"
+    return [join $lines "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Scenario run
+# ---------------------------------------------------------------------------
+
+# The logic, its host and the monitor, compiled into the run folder
+proc model::compile {case n folder name sources} {
+    variable root
+    if {$sources eq ""} {
+        set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
+        if {[llength $rtl] == 0} { fail "no SystemVerilog in [file join $root rtl]" }
+        set sources [list [file join $root tb kc_logic_cosim.sv] [file join $root tb kc_host.sv] {*}$rtl]
+    }
+    lappend sources [file join $root model kc_model_monitor.sv]
+    foreach source $sources {
+        if {![file readable $source]} { fail "no source $source" }
+    }
+    set vvp [file join $folder $name.vvp]
+    file delete $vvp
+    if {[catch {exec iverilog -g2012 -DKC_CASE=$case -DKC_N=$n -o $vvp {*}$sources 2>@1} message]} {
+        fail "iverilog failed on case $case, N = $n: $message"
+    }
+    if {![file readable $vvp]} { fail "iverilog wrote no $vvp" }
+    return $vvp
+}
+
+# Host lines and monitor lines of a run log. Every key is an integer, and
+# the time of each line is that of the last stamp before it (50 ns apart).
+proc model::host_lines {text} {
+    set values [dict create]
+    set times [dict create]
+    set locks {}
+    set now 0.0
+    set done ""
+    foreach line [split $text "\n\r"] {
+        regexp {(host:.*|model:.*)$} $line line
+        set line [string trim $line]
+        if {[regexp {^model: time (\d+)$} $line -> stamp]} {
+            set now [expr {$stamp * 1e-12}]
+        } elseif {[regexp {^model: unknown output (\S+) at (\d+)$} $line -> bits stamp]} {
+            fail "a logic output went unknown ($bits) at [format %.3f [expr {$stamp * 1e-6}]] us"
+        } elseif {[regexp {^model: lock ([01]) at (\d+)$} $line -> level stamp]} {
+            lappend locks [list $level [expr {$stamp * 1e-12}]]
+        } elseif {[regexp {^model: done at (\d+)$} $line -> stamp]} {
+            set done [expr {$stamp * 1e-12}]
+        } elseif {[regexp {^host: error(.*)$} $line -> reason]} {
+            fail "the host reported an error:[string trimright $reason]"
+        } elseif {$line eq "host: done"} {
+            dict set values done 1
+            dict set times done $now
+        } elseif {[regexp {^host: (\w+) = (-?\d+)$} $line -> key value]} {
+            dict set values $key $value
+            dict set times $key $now
+        } elseif {[string match host:* $line]} {
+            fail "host line not understood: '$line'"
+        }
+    }
+    if {![dict exists $values done]} { fail "the host never printed 'host: done'" }
+    dict unset values done
+    return [dict create values $values times $times locks $locks done_time $done]
+}
+
+# One scenario in the bench folder: compile, run, read
+proc model::scenario {case n settings} {
+    if {[catch {scenario_run $case $n $settings} result]} { bench::fail $result }
+    return $result
+}
+
+proc model::scenario_run {case n settings} {
+    set options [scenario_options $case $n $settings]
+    set name model_${case}_n$n
+    if {[dict exists $settings name]} { set name [dict get $settings name] }
+    set folder $bench::dir
+    if {$folder eq ""} { fail "no run folder: bench::setup was not called" }
+    set vvp [compile $case $n $folder $name [dict get $options sources]]
+    set deck [bench::deck $name "model scenario $case, N = $n" [scenario_body $options $n $vvp]]
+    return [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
+}
+
+# Results from a run's log text
+proc model::scenario_read {text log} {
+    foreach pattern {{Unable to open input file} {mismatched}} {
+        if {[regexp -nocase -- $pattern $text]} { fail "the co-simulator did not load ('$pattern'); see $log" }
+    }
+    set result [host_lines $text]
+    set cpu [bench::log_value $log {Total analysis time \(seconds\)}]
+    if {![string is double -strict $cpu] || $cpu <= 0} { fail "no CPU time in $log" }
+    dict set result cpu $cpu
+    foreach {key label} {overtime_ns overtime_ns vctrl_end vctrl_end} {
+        if {![regexp -line -- "^$label\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            fail "no $label in $log"
+        }
+        dict set result $key $value
+    }
+    dict set result log $log
+    return $result
 }

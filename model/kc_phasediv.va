@@ -1,0 +1,76 @@
+// ---------------------------------------------------------------------------
+// kc_phasediv.va    Divider on the oscillator phase, with TDEL
+// ---------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module kc_phasediv(fset, nset, tdel, rstn, fb, vdd, vss);
+    inout fset, nset, tdel, rstn, fb, vdd, vss;
+    electrical fset, nset, tdel, rstn, fb, vdd, vss;
+    electrical phase, held;
+
+    // -----------------------------------------------------------------------
+    // Parameters
+    // -----------------------------------------------------------------------
+    (* type="instance" *) parameter real n      = 16     from [2:inf);
+    (* type="instance" *) parameter real tdelay = 30e-12 from [0:inf);
+    parameter real tedge  = 2e-12  from (0:inf);
+    parameter real tland  = 0.3e-12 from (0:inf);
+    parameter real fmin   = 1.0e6  from (0:inf);
+    parameter real cstate = 1e-12  from (0:inf);
+    parameter real ttrack = 10e-12 from (0:inf);
+
+    real swing, freq, ratio, divided, fraction, window, gain, distance, step;
+
+    analog begin
+        swing = max(V(vdd, vss), 0.1);
+
+        // Frequency and ratio
+        // FSET carries the oscillator frequency in GHz. NSET carries 2P + S
+        // in volts, and a ratio below 2 (codes not yet written) falls back
+        // to n.
+        freq = max(V(fset, vss) * 1e9, 0);
+        ratio = V(nset, vss);
+        if (ratio < 2)
+            ratio = n;
+
+        // Divided phase in FB cycles
+        // Integrating f/N keeps the phase continuous when the ratio is
+        // written after reset.
+        if ($abstime > 0)
+            I(phase) <+ cstate * ddt(V(phase)) - cstate * freq / ratio;
+        else
+            I(phase) <+ cstate * ddt(V(phase)) + cstate * 1e12 * V(phase);
+
+        // TDEL latch
+        // The held level follows TDEL only between 15 and 35% and between
+        // 65 and 85% of the FB cycle, so the shift of one oscillator period
+        // never lands on an FB edge.
+        fraction = V(phase) - floor(V(phase));
+        window = ((fraction > 0.15 && fraction < 0.35) || (fraction > 0.65 && fraction < 0.85)) ? 1.0 : 0.0;
+        if ($abstime > 0)
+            I(held) <+ ddt(V(held)) * ttrack * 1e-3 - 1e-3 * window * (V(tdel, vss) / swing - V(held));
+        else
+            I(held) <+ 1e-3 * V(held);
+
+        // FB output
+        divided = V(phase) - (tdelay * freq + min(max(V(held), 0), 1)) / ratio;
+        gain = 2.2 / (`M_TWO_PI * max(freq, fmin) / ratio * tedge);
+        if (gain < 2)
+            gain = 2;
+        V(fb, vss) <+ 0.5 * swing * (1 + tanh(gain * sin(`M_TWO_PI * divided)))
+                      * 0.5 * (1 + tanh(20 * (V(rstn, vss) / swing - 0.5)));
+
+        // Step bound
+        // Each step ends at most tland past the next FB crossing, so the
+        // bridges that read FB place its edges within tland.
+        fraction = divided - floor(divided);
+        if (fraction < 0.5)
+            distance = 0.5 - fraction;
+        else
+            distance = 1 - fraction;
+        step = distance * ratio / max(freq, fmin) + tland;
+        $bound_step(step);
+    end
+endmodule
