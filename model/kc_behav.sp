@@ -199,7 +199,9 @@ Aphok [up_late dn_late] phok_d nor_fast
 
 * Single shot
 * Each shot flip-flop takes the first edge after SSARM rises and holds it
-* until SSARM falls, so UPSS is the REF-to-FB interval alone.
+* until SSARM falls, so UPSS is the REF-to-FB interval alone. The REF side
+* waits 2 ps to match the two gates of the FB select, because XSPICE raises
+* every gate delay to at least 1 ps.
 Aclr  arm_d clear not_fast
 Afb1  fb_d fb_1 period
 Afb2  fb_1 fb_2 period
@@ -209,7 +211,8 @@ Asel1 [~off1_d off0_d  fb_1] sel_1 and_fast
 Asel2 [off1_d  ~off0_d fb_2] sel_2 and_fast
 Asel3 [off1_d  off0_d  fb_3] sel_3 and_fast
 Ashot [sel_0 sel_1 sel_2 sel_3] fb_shot or_fast
-Ashr  arm_d ref_d   NULL clear shot_ref NULL flop
+Arefs ref_d ref_shot select_match
+Ashr  arm_d ref_shot NULL clear shot_ref NULL flop
 Ashf  arm_d fb_shot NULL clear shot_fb  shot_fbb flop
 Aupss [shot_ref shot_fbb] upss_d and_fast
 
@@ -230,6 +233,7 @@ Aout  [up_d upb_d dn_d dnb_d upss_d phok_d] [UP UPB DN DNB UPSS PHOK] edge_out
 .model nor_fast  d_nor(rise_delay=1f fall_delay=1f input_load=1f)
 .model window    d_buffer(rise_delay={treset+100p} fall_delay={treset+100p} input_load=1f)
 .model period    d_buffer(rise_delay={t0} fall_delay={t0} input_load=1f)
+.model select_match d_buffer(rise_delay=2p fall_delay=2p input_load=1f)
 .ends kc_pfd_shot
 
 * ---------------------------------------------------------------------------

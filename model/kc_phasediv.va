@@ -63,14 +63,18 @@ module kc_phasediv(fset, nset, tdel, rstn, fb, vdd, vss);
                       * 0.5 * (1 + tanh(20 * (V(rstn, vss) / swing - 0.5)));
 
         // Step bound
-        // Each step ends at most tland past the next FB crossing, so the
-        // bridges that read FB place its edges within tland.
+        // Steps land tland before and tland after each FB crossing, so the
+        // bridges that read FB place its edges within tland and a table of
+        // FB can be interpolated across the edge.
         fraction = divided - floor(divided);
         if (fraction < 0.5)
-            distance = 0.5 - fraction;
+            distance = (0.5 - fraction) * ratio / max(freq, fmin);
         else
-            distance = 1 - fraction;
-        step = distance * ratio / max(freq, fmin) + tland;
+            distance = (1 - fraction) * ratio / max(freq, fmin);
+        if (distance > 2 * tland)
+            step = distance - tland;
+        else
+            step = distance + tland;
         $bound_step(step);
     end
 endmodule

@@ -213,4 +213,158 @@ set last [measure::largest_magnitude [lrange $errors end-19 end]]
 check "locked within 5 ps" [expr {$last < 5e-12}] "([format %.2f [expr {$last * 1e12}]] ps)"
 puts "# largest error over the last 20 cycles [format %.2f [expr {$last * 1e12}]] ps"
 
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+# Failures inside the scenario procedures raise errors here, not exits
+proc bench::fail {message} { error "bench: $message" }
+
+set typical [model::typical_blocks]
+check "typical blocks" [string match "ok:*" [outcome {model::check_blocks $typical}]]
+check "missing tq" [string match "error:*tq is missing*" [outcome {model::check_blocks [dict remove $typical tq]}]]
+set garbled [dict get $typical bands]
+lset garbled 5 [dict replace [lindex $garbled 5] kvco 5.3x9]
+check "garbled kvco" [string match "error:*band 5 kvco*" [outcome {model::check_blocks [dict replace $typical bands $garbled]}]]
+check "31 bands" [string match "error:*31 entries*" [outcome {model::check_blocks [dict replace $typical bands [lrange $garbled 0 30]]}]]
+check "not a dict" [string match "error:*not a dict*" [outcome {model::check_blocks {bands}}]]
+
+# Band 8 runs at f0 (1 + 1.2 (v - 0.35)), so 4 GHz sits below 0.35 V
+set f0 [dict get [lindex [dict get $typical bands] 8] f0]
+set want [expr {0.35 + (4e9 / $f0 - 1) / 1.2}]
+set vlock [model::lock_voltage $typical 8 4e9]
+check "lock voltage" [expr {abs($vlock - $want) < 1e-9}] "($vlock against $want)"
+check "unreachable band" [string match "error:*does not reach*" [outcome {model::lock_voltage $typical 31 8e9}]]
+
+# k_RES = N C / (Tc Itp Kvco): N = 16, 3.1 pF, 16.384 us, 160 uA, 1.2 f0 at lock
+set figures [model::loop_figures [dict create blocks $typical] 16 8 8]
+set want [expr {16 * 3.1e-12 / (16.384e-6 * 160e-6 * 1.2 * $f0)}]
+check "k_RES" [expr {abs([dict get $figures kres] / $want - 1) < 1e-6}] "([dict get $figures kres] against $want)"
+set doubled [model::loop_figures [dict create blocks $typical pump_scale 2] 16 8 8]
+check "k_RES halves with the pump" [expr {abs([dict get $doubled kres] / $want - 0.5) < 1e-6}]
+check "trim out of range" [string match "error:*trim 16*" [outcome {model::loop_figures [dict create blocks $typical] 16 8 16}]]
+
+# Self-test error: 4 ps a count, T0 = 250 ps, zero reading 10
+check "exact readings" [expr {[model::bist_error_pct 4e-12 250e-12 10 {72.5 135 197.5}] < 1e-9}]
+set first [model::bist_error_pct 4e-12 250e-12 10 {66.25 135 197.5}]
+set last [model::bist_error_pct 4e-12 250e-12 10 {72.5 135 210}]
+check "worst error first" [expr {abs($first - 10) < 1e-9}] "($first)"
+check "worst error last" [expr {abs($last - 6.6666667) < 1e-6}] "($last)"
+check "garbled reading" [string match "error:*not a number*" [outcome {model::bist_error_pct 4e-12 250e-12 10 {72.5 x 197.5}}]]
+
+# ---------------------------------------------------------------------------
+# Host lines
+# ---------------------------------------------------------------------------
+
+set text "model: time 50000\n Reference value :  6.1e-08host: lock_cycle = 812\nmodel: lock 1 at 3252011\nmodel: time 3300000\nhost: trim = -3\nhost: done\n"
+set lines [model::host_lines $text]
+check "host values" [expr {[dict get $lines values] eq {lock_cycle 812 trim -3}}] "([dict get $lines values])"
+check "host times" [expr {abs([dict get $lines times lock_cycle] - 50e-9) < 1e-15 && abs([dict get $lines times trim] - 3.3e-6) < 1e-15}] "([dict get $lines times])"
+check "lock events" [expr {[dict get $lines locks] eq {{1 3.252011e-6}}}] "([dict get $lines locks])"
+check "no done" [string match "error:*never printed*" [outcome {model::host_lines "host: trim = 3\n"}]]
+check "host error" [string match "error:*host reported an error: no lock*" [outcome {model::host_lines "host: error no lock\nhost: done\n"}]]
+check "garbled host line" [string match "error:*not understood*" [outcome {model::host_lines "host: trim = 3.5\nhost: done\n"}]]
+check "unknown output" [string match "error:*went unknown*" [outcome {model::host_lines "model: unknown output 1x0 at 5000\nhost: done\n"}]]
+check "co-simulator not loaded" [string match "error:*did not load*" [outcome {model::scenario_read "Unable to open input file x.vvp\nhost: done" none.log}]]
+
+# ---------------------------------------------------------------------------
+# Blocks in the model
+# ---------------------------------------------------------------------------
+
+set phasediv [file join $root build model kc_phasediv.osdi]
+check "input kc_phasediv.osdi" [file readable $phasediv] "(missing: run make model)"
+if {$failed} finish
+set handle [open [file join $scratch .spiceinit] w]
+puts $handle "set num_threads=1\nosdi $osdi\nosdi $phasediv"
+close $handle
+
+# Single shot: REF at 2 ns, FB 50 ps later, OFF = 2, t0 = 250 ps gives a
+# 550 ps UPSS. TP follows UPSS, so the test pump at code 3 puts
+# tq ip3/ip8 for 550 ps on VC1 (160 uA, 6.244 uA, 10 uA), and the loop pump
+# gives ip3 to OUT with UP and CPEN high. The divider runs
+# on 4.25 GHz with P = 8, S = 1, so FB is 250 MHz, and T0ARM fires one
+# 250 ps T0P at 40 ns. TDEL at 19 ns makes one FB period a T0 longer.
+set code3 [lindex [dict get $typical ip] 3]
+simulate blocks [join [list \
+    "* model blocks with known answers" \
+    ".param vdd=0.7" \
+    ".include \"[file join $root model kc_behav.sp]\"" \
+    "Vdd VDD 0 0.7" \
+    "Vref REF 0 PULSE(0 0.7 2n 1p 1p 1n 100n)" \
+    "Vfb FB 0 PULSE(0 0.7 2.05n 1p 1p 1n 100n)" \
+    "Vpfden PFDEN 0 0" \
+    "Vssarm SSARM 0 PWL(0 0 1n 0 1.02n 0.7)" \
+    "Voff1 OFF1 0 0.7" \
+    "Voff0 OFF0 0 0" \
+    "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 OFF1 OFF0 kc_pfd_shot treset=50p t0=250p" \
+    "Vtsel TSEL 0 0.7" \
+    "Xtsel UPSS T0P TSEL TP VDD 0 kc_tsel_beh" \
+    "Vlow low 0 0" \
+    "Vhigh high 0 0.7" \
+    "Vvc1 VC1 0 0.35" \
+    "Vout OUT 0 0.35" \
+    "Xcp high low low high TP high low low low high high IBIAS VPRE OUT VC1 VDD 0 kc_cp_trim ip3=$code3 tq=160u" \
+    "Vfset FSET 0 4.25" \
+    "Vtdel TDEL 0 PWL(0 0 19n 0 19.02n 0.7)" \
+    "Vt0arm T0ARM 0 PWL(0 0 40n 0 40.02n 0.7)" \
+    "Xdiv FSET high low low low high high TDEL T0ARM FBDIV T0P VDD 0 kc_div_phase n=16 tdelay=30p t0=250p" \
+    ".option method=trap" \
+    ".control" \
+    "tran 10p 60n 0 50p" \
+    "meas tran up_rise when v(upss)=0.35 rise=1" \
+    "meas tran up_fall when v(upss)=0.35 fall=1" \
+    "meas tran charge integ i(vvc1) from=0 to=10n" \
+    "meas tran pump integ i(vout) from=10n to=11n" \
+    "meas tran fb1 when v(fbdiv)=0.35 rise=1" \
+    "meas tran fb2 when v(fbdiv)=0.35 rise=2" \
+    "meas tran fb3 when v(fbdiv)=0.35 rise=3" \
+    "meas tran fb6 when v(fbdiv)=0.35 rise=6" \
+    "meas tran fb7 when v(fbdiv)=0.35 rise=7" \
+    "meas tran t0p_rise when v(t0p)=0.35 rise=1" \
+    "meas tran t0p_fall when v(t0p)=0.35 fall=1" \
+    "meas tran t0p_top max v(t0p) from=42n to=60n" \
+    "rusage everything" ".endc" ".end"] "\n"]
+set handle [open [file join $scratch blocks.log] r]
+set log [read $handle]
+close $handle
+foreach name {up_rise up_fall charge pump fb1 fb2 fb3 fb6 fb7 t0p_rise t0p_fall t0p_top} {
+    set $name [bench::value $log $name]
+}
+set width [expr {$up_fall - $up_rise}]
+check "single shot width" [expr {abs($width - 550e-12) < 1.5e-12}] "([format %.2f [expr {$width * 1e12}]] ps)"
+check "single shot start" [expr {$up_rise > 2.0005e-9 && $up_rise < 2.02e-9}] "($up_rise)"
+set want [expr {160e-6 * $code3 / 10e-6 * 550e-12}]
+check "test pump charge" [expr {abs($charge / $want - 1) < 0.005}] "([format %.4g $charge] C against [format %.4g $want] C)"
+check "loop pump at code 3" [expr {abs($pump / ($code3 * 1e-9) - 1) < 0.001}] "($pump)"
+set period [expr {$fb2 - $fb1}]
+check "FB period at N = 17" [expr {abs($period - 4e-9) < 1e-12}] "($period)"
+set late [expr {$fb6 - $fb3 - 3 * 4e-9}]
+check "TDEL one T0 late" [expr {abs($late - 1 / 4.25e9) < 1e-12}] "([format %.2f [expr {$late * 1e12}]] ps)"
+check "T0P width" [expr {abs($t0p_fall - $t0p_rise - 250e-12) < 1e-12 && $t0p_rise > 40.01e-9 && $t0p_rise < 40.03e-9}] "($t0p_rise $t0p_fall)"
+check "one T0P" [expr {$t0p_top < 0.01}] "($t0p_top)"
+
+# ---------------------------------------------------------------------------
+# Scenario through the co-simulator
+# ---------------------------------------------------------------------------
+
+set header [write header.sp ".param vdd=0.7 rscale=1 cscale=1 cwire=0.15f\n.control\npre_osdi $phasediv\n.endc\n"]
+array set env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $filter]
+set bench::dir $scratch
+set standin [file join $root tests cases model_standin.sv]
+set short [dict create sources $standin tstop 200e-9]
+set result [model::scenario cold 16 [dict merge $short [dict create name standin tstop 260e-9]]]
+check "stand-in lock cycle" [expr {[dict get $result values] eq {lock_cycle 40}}] "([dict get $result values])"
+check "stand-in lock event" [expr {abs([lindex [dict get $result locks] 0 1] - 173e-9) < 1e-9}] "([dict get $result locks])"
+check "stand-in CPU" [expr {[dict get $result cpu] > 0}]
+check "stand-in never done" [string match "error:*never printed*" \
+    [outcome {model::scenario cold 16 [dict merge $short [dict create name nodone defines KC_NODONE]]}]]
+check "stand-in unknown output" [string match "error:*went unknown*" \
+    [outcome {model::scenario cold 16 [dict merge $short [dict create name unknown defines KC_UNKNOWN]]}]]
+check "stand-in error line" [string match "error:*host reported an error*" \
+    [outcome {model::scenario cold 16 [dict merge $short [dict create name error defines KC_ERROR]]}]]
+check "stand-in wrong ports" [string match "error:*did not load*" \
+    [outcome {model::scenario cold 16 [dict merge $short [dict create name narrow defines KC_NARROW]]}]]
+check "unknown case" [string match "error:*unknown case*" [outcome {model::scenario warm 16 $short}]]
+check "N out of range" [string match "error:*from 10 to 20*" [outcome {model::scenario cold 9 $short}]]
+
 finish

@@ -351,6 +351,7 @@ namespace eval model {
         cscale         1.0
         cwire          0.15f
         sources        ""
+        defines        ""
         timeout        1800
     }
     # Logic outputs, most significant bit first; SPARE bits are not bridged
@@ -372,7 +373,7 @@ proc model::scenario_options {case n settings} {
     if {[catch {dict size $settings}]} { fail "settings are not a dict" }
     set options $scenario_defaults
     foreach {key value} $settings {
-        if {$key eq "blocks"} continue
+        if {$key in {blocks name}} continue
         if {![dict exists $scenario_defaults $key]} { fail "unknown setting $key" }
         dict set options $key $value
     }
@@ -504,7 +505,7 @@ proc model::scenario_body {options n vvp} {
 # ---------------------------------------------------------------------------
 
 # The logic, its host and the monitor, compiled into the run folder
-proc model::compile {case n folder name sources} {
+proc model::compile {case n folder name sources {defines ""}} {
     variable root
     if {$sources eq ""} {
         set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
@@ -517,7 +518,7 @@ proc model::compile {case n folder name sources} {
     }
     set vvp [file join $folder $name.vvp]
     file delete $vvp
-    if {[catch {exec iverilog -g2012 -DKC_CASE=$case -DKC_N=$n -o $vvp {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -DKC_CASE=$case -DKC_N=$n {*}[lmap define $defines {string cat -D $define}] -o $vvp {*}$sources 2>@1} message]} {
         fail "iverilog failed on case $case, N = $n: $message"
     }
     if {![file readable $vvp]} { fail "iverilog wrote no $vvp" }
@@ -572,7 +573,7 @@ proc model::scenario_run {case n settings} {
     if {[dict exists $settings name]} { set name [dict get $settings name] }
     set folder $bench::dir
     if {$folder eq ""} { fail "no run folder: bench::setup was not called" }
-    set vvp [compile $case $n $folder $name [dict get $options sources]]
+    set vvp [compile $case $n $folder $name [dict get $options sources] [dict get $options defines]]
     set deck [bench::deck $name "model scenario $case, N = $n" [scenario_body $options $n $vvp]]
     return [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
 }
@@ -594,4 +595,59 @@ proc model::scenario_read {text log} {
     }
     dict set result log $log
     return $result
+}
+
+# ---------------------------------------------------------------------------
+# Loop figures after calibration
+# ---------------------------------------------------------------------------
+
+namespace eval model {
+    variable window_cycles 4096
+    variable kstar         4.0e-12
+}
+
+# Pump, oscillator and filter figures of a calibrated loop. settings holds
+# blocks, pump_scale, band_scale, rscale, cscale and cpar.
+proc model::loop_figures {settings n band code} {
+    variable window_cycles
+    set options [scenario_options cold $n $settings]
+    set blocks [dict get $options blocks]
+    if {![string is integer -strict $band] || $band < 0 || $band > 31} { fail "band $band is not a code from 0 to 31" }
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { fail "trim $code is not a code from 0 to 15" }
+    set fref [dict get $options fref]
+    set scale [dict get $options band_scale]
+    set vlock [lock_voltage $blocks $band [expr {$n * $fref}] $scale]
+    set kvco [band_gain $blocks $band $vlock $scale]
+    set ip [expr {[lindex [dict get $blocks ip] $code] * [dict get $options pump_scale]}]
+    set itp [expr {[dict get $blocks tq] * [lindex [dict get $blocks ip] $code] / [dict get $blocks ip8] * [dict get $options pump_scale]}]
+    set r [expr {20e3 * [dict get $options rscale]}]
+    set c1 [expr {3e-12 * [dict get $options cscale]}]
+    set c2 [expr {80e-15 * [dict get $options cscale] + [dict get $options cpar]}]
+    set tc [expr {$window_cycles / $fref}]
+    set kres [expr {$n * ($c1 + $c2) / ($tc * $itp * $kvco)}]
+    return [dict create ip $ip itp $itp kvco $kvco vlock $vlock r $r c1 $c1 c2 $c2 n $n fref $fref \
+        delay [expr {[dict get $blocks tdiv] + [dict get $blocks treset]}] kres $kres]
+}
+
+# Worst relative error in percent of the readings of 1, 2, ... T0
+proc model::bist_error_pct {kres t0 zero readings} {
+    foreach value [list $kres $t0 $zero {*}$readings] {
+        if {![string is double -strict $value]} { fail "self-test figure is not a number: $value" }
+    }
+    if {[llength $readings] == 0} { fail "no self-test readings" }
+    set worst 0.0
+    set periods 0
+    foreach reading $readings {
+        incr periods
+        set error [expr {100.0 * abs($kres * ($reading - $zero) / ($periods * $t0) - 1)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return $worst
+}
+
+# Host value that must be there
+proc model::host_value {result key} {
+    set values [dict get $result values]
+    if {![dict exists $values $key]} { fail "the host printed no $key" }
+    return [dict get $values $key]
 }

@@ -4,7 +4,11 @@
 
 `timescale 1ps/1ps
 
+`ifdef KC_NARROW
+module kc_logic_cosim(input [2:0] din, output reg [30:0] dout);
+`else
 module kc_logic_cosim(input [3:0] din, output reg [30:0] dout);
+`endif
 
     wire rstn    = din[3];
     wire ref_clk = din[2];

@@ -1,0 +1,191 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# model.tcl    behavioural loop: lock, calibration and self-test
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib bench.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib model.tcl]
+
+bench::setup
+set corner [bench::corner]
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+set fref       250e6
+set self_tests {10 16 20}
+set cal_only   {11 12 13 14 15 17 18 19}
+set r5_scales  {0.3 3.0}
+set r5_n       16
+
+# ---------------------------------------------------------------------------
+# Block figures at this corner
+# ---------------------------------------------------------------------------
+
+set library [file join $here lib blocks.tcl]
+if {[file readable $library]} {
+    source $library
+    set blocks [blocks::measure]
+    bench::note "block figures measured at corner $corner in [format %.1f [dict get $blocks cpu]] s CPU"
+} else {
+    set blocks [model::typical_blocks]
+    bench::note "no block measurement library yet: typical tt figures are used at corner $corner, not this corner's own"
+}
+if {[catch {model::check_blocks $blocks} message]} { bench::fail $message }
+set measured [lmap entry [dict get $blocks bands] {dict get $entry measured}]
+bench::note "bands simulated on transistors: [llength [lsearch -all $measured 1]] of 32"
+bench::note [format "pump %.2f uA at code 0, %.2f uA at code 8, %.2f uA at code 15; test pump %.1f uA at code 8" \
+    [expr {[lindex [dict get $blocks ip] 0] * 1e6}] [expr {[dict get $blocks ip8] * 1e6}] \
+    [expr {[lindex [dict get $blocks ip] 15] * 1e6}] [expr {[dict get $blocks tq] * 1e6}]]
+
+set settings [dict create blocks $blocks vdd [bench::vdd] \
+    rscale [bench::param rscale] cscale [bench::param cscale] cwire [bench::param cwire]]
+
+# ---------------------------------------------------------------------------
+# Scenarios
+# ---------------------------------------------------------------------------
+
+set results [dict create]
+set cpu_runs 0.0
+foreach n $self_tests {
+    dict set results $n [model::scenario selftest $n $settings]
+}
+foreach n $cal_only {
+    dict set results $n [model::scenario cal $n $settings]
+}
+dict for {n result} $results {
+    set cpu_runs [expr {$cpu_runs + [dict get $result cpu]}]
+    bench::note [format "N = %2d: %s run, %.1f s CPU, done at %.2f us" $n \
+        [expr {$n in $self_tests ? "self-test" : "calibration"}] [dict get $result cpu] \
+        [expr {[dict get $result done_time] * 1e6}]]
+}
+
+# ---------------------------------------------------------------------------
+# Lock time
+# ---------------------------------------------------------------------------
+
+set lock_time 0.0
+foreach n $self_tests {
+    set cycle [model::host_value [dict get $results $n] lock_cycle]
+    set time [expr {$cycle / $fref * 1e6}]
+    bench::note [format "N = %2d: lock declared at cycle %d, %.3f us after reset release" $n $cycle $time]
+    if {$time > $lock_time} { set lock_time $time }
+}
+
+# ---------------------------------------------------------------------------
+# Calibration and loop figures
+# ---------------------------------------------------------------------------
+
+set kres_worst 0.0
+set loops [dict create]
+set codes {}
+foreach n [lsort -integer [dict keys $results]] {
+    set result [dict get $results $n]
+    set band [model::host_value $result band]
+    set code [model::host_value $result trim]
+    set flag [model::host_value $result cal_flag]
+    set n0   [model::host_value $result n0]
+    set ncal [model::host_value $result ncal]
+    if {[catch {model::loop_figures $settings $n $band $code} figures]} { bench::fail $figures }
+    dict set loops $n $figures
+    lappend codes $code
+    set kres [dict get $figures kres]
+    if {$kres > $kres_worst} { set kres_worst $kres }
+    set measured_kres [expr {$ncal > $n0 ? 1.0 / ($n * $fref) / ($ncal - $n0) : 0.0}]
+    bench::note [format "N = %2d: band %2d, N0 %d, N_CAL %d (%.2f ps a count at code 8), code %2d, flag %d, Ip %.2f uA, Kvco %.3f GHz/V at %.3f V, k_RES %.2f ps" \
+        $n $band $n0 $ncal [expr {$measured_kres * 1e12}] $code $flag [expr {[dict get $figures ip] * 1e6}] \
+        [expr {[dict get $figures kvco] * 1e-9}] [dict get $figures vlock] [expr {$kres * 1e12}]]
+    if {$flag || $code < 1 || $code > 14} {
+        bench::note "N = $n: calibration left no code to spare at an end of the trim (code $code, flag $flag)"
+    }
+}
+bench::note "calibrated codes for N = 10 to 20: $codes"
+
+# ---------------------------------------------------------------------------
+# Self-test readings
+# ---------------------------------------------------------------------------
+
+set bist_worst 0.0
+foreach n $self_tests {
+    set result [dict get $results $n]
+    set zero [model::host_value $result d_ss0]
+    set readings [lmap key {d1 d2 d3} {model::host_value $result $key}]
+    set kres [dict get $loops $n kres]
+    set t0 [expr {1.0 / ($n * $fref)}]
+    if {[catch {model::bist_error_pct $kres $t0 $zero $readings} error]} { bench::fail $error }
+    bench::note [format "N = %2d: D_SS0 %d, D for 1 to 3 T0: %s, read as %s ps against %s ps, worst %.1f %%" \
+        $n $zero $readings \
+        [join [lmap reading $readings {format %.0f [expr {$kres * ($reading - $zero) * 1e12}]}] " "] \
+        [join [lmap k {1 2 3} {format %.0f [expr {$k * $t0 * 1e12}]}] " "] $error]
+    if {$error > $bist_worst} { set bist_worst $error }
+}
+
+# ---------------------------------------------------------------------------
+# Lock window (R3)
+# ---------------------------------------------------------------------------
+
+set overtime 0.0
+dict for {n result} $results {
+    set overtime [expr {max($overtime, [dict get $result overtime_ns])}]
+}
+if {$overtime > 1e-3} {
+    bench::note [format "R3: UP or DN alone stayed high beyond 100 ps for up to %.3f ns of a run while lock was declared" $overtime]
+} else {
+    bench::note "R3: lock was never held with |FB - REF| above 100 ps in these runs"
+}
+
+# ---------------------------------------------------------------------------
+# Calibration at the ends of the trim range (R5)
+# ---------------------------------------------------------------------------
+
+foreach scale $r5_scales {
+    set result [model::scenario cal $r5_n [dict merge $settings [dict create pump_scale $scale name model_cal_pump$scale]]]
+    set cpu_runs [expr {$cpu_runs + [dict get $result cpu]}]
+    bench::note [format "R5: pump gain x%s at N = %d: code %d, calibration flag %d (%.1f s CPU)" \
+        $scale $r5_n [model::host_value $result trim] [model::host_value $result cal_flag] [dict get $result cpu]]
+}
+
+# ---------------------------------------------------------------------------
+# Bandwidth and phase margin
+# ---------------------------------------------------------------------------
+
+set gain_library [file join $here lib loopgain.tcl]
+if {![file readable $gain_library]} { bench::fail "no loop-gain analysis ($gain_library), so bandwidth and phase margin cannot be given" }
+source $gain_library
+
+set bw_min ""
+set bw_max ""
+set pm_min ""
+dict for {n figures} $loops {
+    set analysis [loopgain::analyse [dict filter $figures key ip kvco n r c1 c2 fref delay]]
+    set bw [expr {[dict get $analysis bw_hz] / 1e6}]
+    set pm [dict get $analysis pm_deg]
+    bench::note [format "N = %2d: bandwidth %.2f MHz, phase margin %.1f deg (loop delay %.0f ps)" \
+        $n $bw $pm [expr {[dict get $figures delay] * 1e12}]]
+    if {$bw_min eq "" || $bw < $bw_min} { set bw_min $bw }
+    if {$bw_max eq "" || $bw > $bw_max} { set bw_max $bw }
+    if {$pm_min eq "" || $pm < $pm_min} { set pm_min $pm }
+}
+
+# One trim step low at N = 20 (R9)
+set result [dict get $results 20]
+set code [expr {max([model::host_value $result trim] - 1, 0)}]
+set figures [model::loop_figures $settings 20 [model::host_value $result band] $code]
+set analysis [loopgain::analyse [dict filter $figures key ip kvco n r c1 c2 fref delay]]
+bench::note [format "R9: N = 20 with code %d, one step low: bandwidth %.2f MHz, phase margin %.1f deg at corner %s" \
+    $code [expr {[dict get $analysis bw_hz] / 1e6}] [dict get $analysis pm_deg] $corner]
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+bench::note [format "CPU: block runs %.1f s, model runs %.1f s" [dict get $blocks cpu] $cpu_runs]
+bench::figure lock_time_us   $lock_time             %.3f
+bench::figure kres_ps        [expr {$kres_worst * 1e12}] %.3f
+bench::figure bist_error_pct $bist_worst            %.2f
+bench::figure bw_min_mhz     $bw_min                %.3f
+bench::figure bw_max_mhz     $bw_max                %.3f
+bench::figure pm_min_deg     $pm_min                %.2f
