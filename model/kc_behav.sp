@@ -251,7 +251,13 @@ Aout  [up_d upb_d dn_d dnb_d upss_d phok_d] [UP UPB DN DNB UPSS PHOK] edge_out
 +         ip14=17.7u ip15=19.5u tq=160u mismatch=0
 
 * Trim code and current
-Bcode code 0 V={(8*V(TRIM3) + 4*V(TRIM2) + 2*V(TRIM1) + V(TRIM0))/vdd}
+* The code is summed by linear sources, which cost far less a time step
+* than behavioural ones.
+G3    0 code TRIM3 VSS {8/vdd}
+G2    0 code TRIM2 VSS {4/vdd}
+G1    0 code TRIM1 VSS {2/vdd}
+G0    0 code TRIM0 VSS {1/vdd}
+Rcode code 0 1
 Aip   code ipu trim_table
 .model trim_table pwl(x_array=[0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15]
 +                     y_array=[{ip0*1e6} {ip1*1e6} {ip2*1e6} {ip3*1e6} {ip4*1e6} {ip5*1e6}
@@ -261,16 +267,16 @@ Aip   code ipu trim_table
 
 * Pumps
 * ipu holds the code's current in uA, to keep it well above the solver's
-* voltage tolerance.
-Bsource VDD OUT   I={1e-6*V(ipu)*(1+mismatch/2)*kc_on(V(CPEN)/vdd)*kc_on(V(UP)/vdd)*kc_on(V(VDD,OUT)/50m)}
-Bsink   OUT VSS   I={1e-6*V(ipu)*(1-mismatch/2)*kc_on(V(CPEN)/vdd)*kc_on(V(DN)/vdd)*kc_on(V(OUT)/50m)}
-Btest   VDD TPOUT I={1e-6*V(ipu)*tq/ip8*kc_on(V(TP)/vdd)*kc_on(V(VDD,TPOUT)/50m)}
-Bpre    OUT VPRE  I={kc_on(V(PRE)/vdd)*V(OUT,VPRE)/2k}
+* voltage tolerance. The loop pump and PRE share one source into OUT.
+Bloop  VSS OUT   I={1e-6*V(ipu)*kc_on(V(CPEN)/vdd)*((1+mismatch/2)*kc_on(V(UP)/vdd)*kc_on(V(VDD,OUT)/50m)
++                   - (1-mismatch/2)*kc_on(V(DN)/vdd)*kc_on(V(OUT)/50m)) + kc_on(V(PRE)/vdd)*V(VPRE,OUT)/2k}
+Btest  VDD TPOUT I={1e-6*V(ipu)*tq/ip8*kc_on(V(TP)/vdd)*kc_on(V(VDD,TPOUT)/50m)}
 
-* Unused pins
+* Unused and sensed pins
 Rupb   UPB   VSS 1G
 Rdnb   DNB   VSS 1G
 Ribias IBIAS VSS 1G
+Rvpre  VPRE  VSS 1G
 .ends kc_cp_trim
 
 * ---------------------------------------------------------------------------
@@ -278,24 +284,39 @@ Ribias IBIAS VSS 1G
 * ---------------------------------------------------------------------------
 
 .subckt kc_tsel_beh UPSS T0P TSEL TP VDD VSS
-Btp TP VSS V={V(TSEL) > vdd/2 ? V(UPSS) : V(T0P)}
+Ain   [UPSS T0P TSEL] [upss_d t0p_d tsel_d] edge_in
+Ashot [tsel_d upss_d] shot_d and_fast
+Aarm  [~tsel_d t0p_d] arm_d and_fast
+Asel  [shot_d arm_d] tp_d or_fast
+Aout  [tp_d] [TP] edge_out
+.model edge_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
+.model edge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                          t_rise=20p t_fall=20p)
+.model and_fast d_and(rise_delay=1f fall_delay=1f input_load=1f)
+.model or_fast  d_or(rise_delay=1f fall_delay=1f input_load=1f)
 .ends kc_tsel_beh
 
 * ---------------------------------------------------------------------------
-* Divider on the oscillator phase
+* Oscillator and divider on one phase
 * ---------------------------------------------------------------------------
-* The oscillator is not simulated edge by edge. FSET takes the place of CK
-* and carries the oscillator frequency in GHz (see the band table of the
-* deck), and kc_phasediv turns its phase into FB, so the time step follows
-* FB and not CK. T0P is one period t0 = 1/(N fref) wide after each rise of
-* T0ARM, and needs kc_phasediv.osdi loaded.
+* The oscillator is not simulated edge by edge. F0, KVCO and K2 carry the
+* selected band's fit in GHz, GHz/V and GHz/V^2 (see kc_bands, written by
+* the deck), and kc_phasediv turns the phase into FB, so the time step
+* follows FB and not CK. KICK high raises the frequency by kick. T0P is one
+* period t0 = 1/(N fref) wide after each rise of T0ARM. Needs
+* kc_phasediv.osdi loaded.
 
-.subckt kc_div_phase FSET P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS
-+ params: n=16 tdelay=30p t0=250p
+.subckt kc_oscdiv F0 KVCO K2 VCTRL PWREN KICK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS
++ params: n=16 tdelay=30p t0=250p kick=0.1
 
 * Ratio and phase
-Bratio nset 0 V={(16*V(P3) + 8*V(P2) + 4*V(P1) + 2*V(P0) + V(S))/vdd}
-Nphase FSET nset TDEL RSTN FB VDD VSS phasediv n={n} tdelay={tdelay}
+Gp3    0 nset P3 VSS {16/vdd}
+Gp2    0 nset P2 VSS {8/vdd}
+Gp1    0 nset P1 VSS {4/vdd}
+Gp0    0 nset P0 VSS {2/vdd}
+Gs     0 nset S  VSS {1/vdd}
+Rnset  nset 0 1
+Nphase F0 KVCO K2 VCTRL PWREN KICK nset TDEL RSTN FB VDD VSS phasediv n={n} tdelay={tdelay} fkick={kick}
 
 * T0 pulse
 Aarm  [T0ARM] [arm_d] edge_in
@@ -309,4 +330,4 @@ Aout  [pulse_d] [T0P] edge_out
 +                            t_rise=20p t_fall=20p)
 .model period_not d_inverter(rise_delay={t0} fall_delay={t0} input_load=1f)
 .model and_fast   d_and(rise_delay=1f fall_delay=1f input_load=1f)
-.ends kc_div_phase
+.ends kc_oscdiv

@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kc_phasediv(fset, nset, tdel, rstn, fb, vdd, vss);
-    inout fset, nset, tdel, rstn, fb, vdd, vss;
-    electrical fset, nset, tdel, rstn, fb, vdd, vss;
+module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss);
+    inout f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss;
+    electrical f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss;
     electrical phase, held;
 
     // -----------------------------------------------------------------------
@@ -15,22 +15,26 @@ module kc_phasediv(fset, nset, tdel, rstn, fb, vdd, vss);
     // -----------------------------------------------------------------------
     (* type="instance" *) parameter real n      = 16     from [2:inf);
     (* type="instance" *) parameter real tdelay = 30e-12 from [0:inf);
-    parameter real tedge  = 2e-12  from (0:inf);
-    parameter real tland  = 0.3e-12 from (0:inf);
+    (* type="instance" *) parameter real fkick  = 0.1    from [0:inf);
+    parameter real tedge  = 10e-12 from (0:inf);
+    parameter real tland  = 1e-12  from (0:inf);
     parameter real fmin   = 1.0e6  from (0:inf);
     parameter real cstate = 1e-12  from (0:inf);
     parameter real ttrack = 10e-12 from (0:inf);
 
-    real swing, freq, ratio, divided, fraction, window, gain, distance, step;
+    real swing, offset, freq, ratio, divided, fraction, window, gain, distance, step;
 
     analog begin
         swing = max(V(vdd, vss), 0.1);
 
         // Frequency and ratio
-        // FSET carries the oscillator frequency in GHz. NSET carries 2P + S
-        // in volts, and a ratio below 2 (codes not yet written) falls back
-        // to n.
-        freq = max(V(fset, vss) * 1e9, 0);
+        // F0, KVCO and K2 carry the band's fit in GHz units. NSET carries
+        // 2P + S in volts, and a ratio below 2 (codes not yet written)
+        // falls back to n.
+        offset = V(vctrl, vss) - 0.35;
+        freq = 1e9 * (V(f0, vss) + V(kvco, vss) * offset + V(k2, vss) * offset * offset);
+        freq = max(freq, 0.1e9) * min(max(V(en, vss) / swing, 0), 1)
+               * (1 + fkick * min(max(V(kick, vss) / swing, 0), 1));
         ratio = V(nset, vss);
         if (ratio < 2)
             ratio = n;
@@ -63,18 +67,15 @@ module kc_phasediv(fset, nset, tdel, rstn, fb, vdd, vss);
                       * 0.5 * (1 + tanh(20 * (V(rstn, vss) / swing - 0.5)));
 
         // Step bound
-        // Steps land tland before and tland after each FB crossing, so the
-        // bridges that read FB place its edges within tland and a table of
-        // FB can be interpolated across the edge.
+        // Each step ends at most tland past the next rising FB crossing, so
+        // the bridges that read FB place its rising edges within tland.
+        // Falling edges are left free because nothing reads their time.
+        // Landing just before a crossing as well would halve the error, but
+        // ngspice rejects every step longer than the bound it finds at the
+        // step's end, which costs more steps than it saves.
         fraction = divided - floor(divided);
-        if (fraction < 0.5)
-            distance = (0.5 - fraction) * ratio / max(freq, fmin);
-        else
-            distance = (1 - fraction) * ratio / max(freq, fmin);
-        if (distance > 2 * tland)
-            step = distance - tland;
-        else
-            step = distance + tland;
+        distance = (1 - fraction) * ratio / max(freq, fmin);
+        step = distance + tland;
         $bound_step(step);
     end
 endmodule

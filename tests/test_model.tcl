@@ -283,7 +283,8 @@ close $handle
 # tq ip3/ip8 for 550 ps on VC1 (160 uA, 6.244 uA, 10 uA), and the loop pump
 # gives ip3 to OUT with UP and CPEN high. The divider runs
 # on 4.25 GHz with P = 8, S = 1, so FB is 250 MHz, and T0ARM fires one
-# 250 ps T0P at 40 ns. TDEL at 19 ns makes one FB period a T0 longer.
+# 250 ps T0P at 40 ns. TDEL at 19 ns makes one FB period a T0 longer. FB
+# is read through a bridge pair, as the detector reads it.
 set code3 [lindex [dict get $typical ip] 3]
 simulate blocks [join [list \
     "* model blocks with known answers" \
@@ -304,10 +305,14 @@ simulate blocks [join [list \
     "Vvc1 VC1 0 0.35" \
     "Vout OUT 0 0.35" \
     "Xcp high low low high TP high low low low high high IBIAS VPRE OUT VC1 VDD 0 kc_cp_trim ip3=$code3 tq=160u" \
-    "Vfset FSET 0 4.25" \
+    "Vf0 F0 0 4.25" \
     "Vtdel TDEL 0 PWL(0 0 19n 0 19.02n 0.7)" \
     "Vt0arm T0ARM 0 PWL(0 0 40n 0 40.02n 0.7)" \
-    "Xdiv FSET high low low low high high TDEL T0ARM FBDIV T0P VDD 0 kc_div_phase n=16 tdelay=30p t0=250p" \
+    "Xosc F0 low low low high low high low low low high high TDEL T0ARM FBDIV T0P VDD 0 kc_oscdiv n=16 tdelay=30p t0=250p" \
+    "Afbin \[FBDIV\] \[fb_d\] sense" \
+    "Afbout \[fb_d\] \[FBCOPY\] copy" \
+    ".model sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)" \
+    ".model copy dac_bridge(out_low=0 out_high=0.7 t_rise=20p t_fall=20p)" \
     ".option method=trap" \
     ".control" \
     "tran 10p 60n 0 50p" \
@@ -315,11 +320,11 @@ simulate blocks [join [list \
     "meas tran up_fall when v(upss)=0.35 fall=1" \
     "meas tran charge integ i(vvc1) from=0 to=10n" \
     "meas tran pump integ i(vout) from=10n to=11n" \
-    "meas tran fb1 when v(fbdiv)=0.35 rise=1" \
-    "meas tran fb2 when v(fbdiv)=0.35 rise=2" \
-    "meas tran fb3 when v(fbdiv)=0.35 rise=3" \
-    "meas tran fb6 when v(fbdiv)=0.35 rise=6" \
-    "meas tran fb7 when v(fbdiv)=0.35 rise=7" \
+    "meas tran fb1 when v(fbcopy)=0.35 rise=1" \
+    "meas tran fb2 when v(fbcopy)=0.35 rise=2" \
+    "meas tran fb3 when v(fbcopy)=0.35 rise=3" \
+    "meas tran fb6 when v(fbcopy)=0.35 rise=6" \
+    "meas tran fb7 when v(fbcopy)=0.35 rise=7" \
     "meas tran t0p_rise when v(t0p)=0.35 rise=1" \
     "meas tran t0p_fall when v(t0p)=0.35 fall=1" \
     "meas tran t0p_top max v(t0p) from=42n to=60n" \

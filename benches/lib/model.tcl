@@ -388,26 +388,24 @@ proc model::scenario_options {case n settings} {
     return $options
 }
 
-# Oscillator frequency in GHz from BAND and VCTRL, onto FSET. The band
-# figures are tables over the code, which stays on whole values except while
-# a bit switches.
-proc model::band_table {blocks scale kick_step} {
-    set tables {}
+# Band figures in GHz units from the BAND code, as tables over the code,
+# which stays on whole values except while a bit switches
+proc model::band_table {blocks scale} {
+    set lines [list ".subckt kc_bands BAND4 BAND3 BAND2 BAND1 BAND0 F0 KVCO K2 VSS"]
+    foreach bit {4 3 2 1 0} {
+        lappend lines [format "Gb%d 0 code BAND%d VSS {%d/vdd}" $bit $bit [expr {1 << $bit}]]
+    }
+    lappend lines "Rcode code 0 1"
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} { lappend codes $code }
     foreach key {f0 kvco k2} {
         set values [lmap entry [dict get $blocks bands] {format %.6g [expr {1e-9 * $scale * [dict get $entry $key]}]}]
-        set codes {}
-        for {set code 0} {$code < 32} {incr code} { lappend codes $code }
-        lappend tables ".model table_$key pwl(x_array=\[[join $codes]\] y_array=\[[join $values]\] input_domain=0.01 fraction=true)"
+        lappend lines \
+            "A$key code [string toupper $key] table_$key" \
+            ".model table_$key pwl(x_array=\[[join $codes]\] y_array=\[[join $values]\] input_domain=0.01 fraction=true)"
     }
-    return [join [list \
-        ".subckt kc_bands VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 PWREN KICK FSET VDD VSS" \
-        "Bcode code 0 V={(16*V(BAND4) + 8*V(BAND3) + 4*V(BAND2) + 2*V(BAND1) + V(BAND0))/vdd}" \
-        "Af0   code f0   table_f0" \
-        "Akvco code kvco table_kvco" \
-        "Ak2   code k2   table_k2" \
-        "Bset  FSET VSS V={max(V(f0) + V(kvco)*(V(VCTRL)-0.35) + V(k2)*(V(VCTRL)-0.35)^2, 0.1)*kc_on(V(PWREN)/vdd)*(1 + $kick_step*kc_on(V(KICK)/vdd))}" \
-        {*}$tables \
-        ".ends kc_bands"] "\n"]
+    lappend lines ".ends kc_bands"
+    return [join $lines "\n"]
 }
 
 # Deck body of one scenario; the vvp file sits beside the deck
@@ -420,18 +418,16 @@ proc model::scenario_body {options n vvp} {
     set lines {}
 
     lappend lines ".include \"[file join $model::root model kc_behav.sp]\""
-    lappend lines [band_table $blocks [dict get $options band_scale] [dict get $options kick_step]]
+    lappend lines [band_table $blocks [dict get $options band_scale]]
 
     # Supplies, reset and reference
-    # REF and the oscillator stop once the host is done, so that the rest of
-    # the run costs few steps.
+    # REF falls over 1 ns, because only its rising edge needs an exact time
+    # and a slow edge lets the time step grow again at once.
     lappend lines \
         "Vsupply VDD 0 {vdd}" \
         "Vvpre   VPRE 0 [dict get $options vpre]" \
         [format "Vrstn   RSTN 0 PWL(0 0 %.6g 0 %.6g {vdd})" [dict get $options rstn_time] [expr {[dict get $options rstn_time] + 20e-12}]] \
-        [format "Vclock  ref_source 0 PULSE(0 {vdd} 1n 1p 1p %.6g %.6g)" [expr {$period / 2 - 1e-12}] $period] \
-        "Bref    REF 0 V={V(ref_source)*(1 - kc_on(V(DONE)/vdd))}" \
-        "Boscen  osc_en 0 V={V(PWREN)*(1 - kc_on(V(DONE)/vdd))}"
+        [format "Vref    REF 0 PULSE(0 {vdd} 1n 20p 1n %.6g %.6g)" [expr {$period / 2 - 520e-12}] $period]
 
     # Logic through the co-simulator
     set bridged [lmap name $outputs {string cat d_ [string tolower $name]}]
@@ -444,6 +440,13 @@ proc model::scenario_body {options n vvp} {
         ".model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)" \
         ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)" \
         ".model logic      d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1p"
+
+    # The oscillator stops once the host is done, so that the rest of the
+    # run costs few steps.
+    lappend lines \
+        "Aoscen \[d_pwren ~d_done\] d_oscen osc_and" \
+        "Aosc   \[d_oscen\] \[OSCEN\] from_logic" \
+        ".model osc_and d_and(rise_delay=1p fall_delay=1p input_load=1f)"
 
     # Loop
     set ip [lmap current [dict get $blocks ip] {expr {$current * [dict get $options pump_scale]}}]
@@ -461,13 +464,15 @@ proc model::scenario_body {options n vvp} {
         "Xtsel UPSS T0P TSEL TP VDD 0 kc_tsel_beh" \
         "Xlf   VCTRL VC1 0 kc_lf" \
         [format "Cpar  VCTRL 0 %.6g" [dict get $options cpar]] \
-        "Xvco  VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 osc_en KICK FSET VDD 0 kc_bands" \
-        [format "Xdiv  FSET P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD 0 kc_div_phase n=%d tdelay=%.6g t0=%.6g" $n [dict get $blocks tdiv] $t0] \
+        "Xband BAND4 BAND3 BAND2 BAND1 BAND0 F0 KVCO K2 0 kc_bands" \
+        [format "Xosc  F0 KVCO K2 VCTRL OSCEN KICK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD 0 kc_oscdiv n=%d tdelay=%.6g t0=%.6g kick=%.6g" \
+            $n [dict get $blocks tdiv] $t0 [dict get $options kick_step]] \
         "Rfb   FB FBPFD 1"
 
     # Test currents into VCTRL
-    lappend lines [format "Bleak 0 VCTRL I={%.6g*kc_on(V(LEAK)/vdd) + %.6g}" \
-        [dict get $options leak_current] [dict get $options offset_current]]
+    lappend lines \
+        [format "Gleak 0 VCTRL LEAK 0 %.6g" [expr {[dict get $options leak_current] / [dict get $options vdd]}]] \
+        [format "Ioffs 0 VCTRL %.6g" [dict get $options offset_current]]
 
     # Lock monitor
     # Time in ns for which UP or DN alone stayed high beyond 100 ps while
@@ -478,7 +483,7 @@ proc model::scenario_body {options n vvp} {
         "Alate  m_wide m_late monitor_delay" \
         "Abad   \[m_wide m_late m_lock\] m_bad monitor_and" \
         "Abadv  \[m_bad\] \[bad\] from_logic" \
-        "Bover  0 overtime I={1e-6*kc_on(V(bad)/vdd)}" \
+        [format "Gover  0 overtime bad 0 %.6g" [expr {1e-6 / [dict get $options vdd]}]] \
         "Cover  overtime 0 1f" \
         "Rover  overtime 0 1e15" \
         ".model monitor_xor   d_xor(rise_delay=1f fall_delay=1f input_load=1f)" \
