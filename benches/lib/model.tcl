@@ -589,8 +589,8 @@ proc model::scenario_read {text log} {
         if {[regexp -nocase -- $pattern $text]} { fail "the co-simulator did not load ('$pattern'); see $log" }
     }
     set result [host_lines $text]
-    set cpu [bench::log_value $log {Total analysis time \(seconds\)}]
-    if {![string is double -strict $cpu] || $cpu <= 0} { fail "no CPU time in $log" }
+    set cpu [lindex [bench::run_cost $text] 0]
+    if {![string is double -strict $cpu] || $cpu <= 0} { fail "no analysis time in $log" }
     dict set result cpu $cpu
     foreach {key label} {overtime_ns overtime_ns vctrl_end vctrl_end} {
         if {![regexp -line -- "^$label\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
