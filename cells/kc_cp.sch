@@ -292,30 +292,30 @@ C {lab_pin.sym} 1380 210 0 0 {name=l174 lab=IBIAS}
 C {lab_pin.sym} 1420 240 0 0 {name=l175 lab=S1B}
 C {lab_pin.sym} 1420 210 0 0 {name=l176 lab=VDD}
 T {18/12: 1.46 with the drain offset} 1460 250 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -400 360 0 0 {name=NCD0S model=nmos_lvt l=20n nfin=8}
+C {devices/nfet.sym} -400 360 0 0 {name=NCD0S model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} -380 330 0 0 {name=l177 lab=T1A}
 C {lab_pin.sym} -420 360 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} -380 390 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} -380 360 0 0 {name=l180 lab=VSS}
 T {dummy source switch} -340 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 360 0 0 {name=NCD0 model=nmos_lvt l=40n nfin=8}
+C {devices/nfet.sym} -40 360 0 0 {name=NCD0 model=nmos_lvt l=40n nfin=13}
 C {lab_pin.sym} -20 330 0 0 {name=l181 lab=VBTRIM}
 C {lab_pin.sym} -60 360 0 0 {name=l182 lab=VBTRIM}
 C {lab_pin.sym} -20 390 0 0 {name=l183 lab=T1A}
 C {lab_pin.sym} -20 360 0 0 {name=l184 lab=VSS}
-T {coarse diode, 8 fins} 20 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 320 360 0 0 {name=NCD1S model=nmos_lvt l=20n nfin=10}
+T {coarse diode, 10/29 into the fine stage} 20 400 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 320 360 0 0 {name=NCD1S model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 340 330 0 0 {name=l185 lab=T1B}
 C {lab_pin.sym} 300 360 0 0 {name=l186 lab=TRIM3B}
 C {lab_pin.sym} 340 390 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 340 360 0 0 {name=l188 lab=VSS}
 T {off for TRIM3} 380 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 680 360 0 0 {name=NCD1 model=nmos_lvt l=40n nfin=10}
+C {devices/nfet.sym} 680 360 0 0 {name=NCD1 model=nmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 700 330 0 0 {name=l189 lab=VBTRIM}
 C {lab_pin.sym} 660 360 0 0 {name=l190 lab=VBTRIM}
 C {lab_pin.sym} 700 390 0 0 {name=l191 lab=T1B}
 C {lab_pin.sym} 700 360 0 0 {name=l192 lab=VSS}
-T {18/8: 2.13 with the drain offset} 740 400 0 0 0.15 0.15 {}
+T {29/13: 2.15 with the drain offset} 740 400 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 360 0 0 {name=NF0S model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 1060 330 0 0 {name=l193 lab=T2A}
 C {lab_pin.sym} 1020 360 0 0 {name=l194 lab=VDD}
@@ -340,30 +340,30 @@ C {lab_pin.sym} -60 510 0 0 {name=l206 lab=VBTRIM}
 C {lab_pin.sym} -20 540 0 0 {name=l207 lab=T2B}
 C {lab_pin.sym} -20 510 0 0 {name=l208 lab=VSS}
 T {11/10 = 1.10 with TRIM0} 20 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 320 510 0 0 {name=NFD0S model=pmos_lvt l=20n nfin=28}
+C {devices/pfet.sym} 320 510 0 0 {name=NFD0S model=pmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 340 480 0 0 {name=l209 lab=S2A}
 C {lab_pin.sym} 300 510 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 340 540 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 340 510 0 0 {name=l212 lab=VDD}
 T {dummy source switch} 380 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=80n nfin=28}
+C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=80n nfin=23}
 C {lab_pin.sym} 700 480 0 0 {name=l213 lab=VBP}
 C {lab_pin.sym} 660 510 0 0 {name=l214 lab=VBP}
 C {lab_pin.sym} 700 540 0 0 {name=l215 lab=S2A}
 C {lab_pin.sym} 700 510 0 0 {name=l216 lab=VDD}
-T {0.5 uA/fin, sets VBP for NUP and NTP} 740 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 510 0 0 {name=NFD1S model=pmos_lvt l=20n nfin=6}
+T {34/28: code 8 at 12.3 uA, mid of the corner targets} 740 550 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 510 0 0 {name=NFD1S model=pmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 1060 480 0 0 {name=l217 lab=S2B}
 C {lab_pin.sym} 1020 510 0 0 {name=l218 lab=TRIM1}
 C {lab_pin.sym} 1060 540 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 1060 510 0 0 {name=l220 lab=VDD}
 T {off for TRIM1} 1100 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=80n nfin=6}
+C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=80n nfin=5}
 C {lab_pin.sym} 1420 480 0 0 {name=l221 lab=VBP}
 C {lab_pin.sym} 1380 510 0 0 {name=l222 lab=VBP}
 C {lab_pin.sym} 1420 540 0 0 {name=l223 lab=S2B}
 C {lab_pin.sym} 1420 510 0 0 {name=l224 lab=VDD}
-T {34/28 = 1.21 with TRIM1} 1460 550 0 0 0.15 0.15 {}
+T {28/23 = 1.22 with TRIM1} 1460 550 0 0 0.15 0.15 {}
 C {capa.sym} -400 660 0 0 {name=CVBP value="\{4p*cscale\}" m=1}
 C {lab_pin.sym} -400 630 0 0 {name=l225 lab=VBP}
 C {lab_pin.sym} -400 690 0 0 {name=l226 lab=VDD}
@@ -399,7 +399,7 @@ C {lab_pin.sym} -20 940 0 0 {name=l243 lab=UPSRC}
 C {lab_pin.sym} -60 970 0 0 {name=l244 lab=VBP}
 C {lab_pin.sym} -20 1000 0 0 {name=l245 lab=S3}
 C {lab_pin.sym} -20 970 0 0 {name=l246 lab=VDD}
-T {0.5 uA/fin: holds Ip to OUT = 0.5 V} 20 1010 0 0 0.15 0.15 {}
+T {0.36 uA/fin at code 8: holds Ip to OUT = 0.5 V} 20 1010 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 970 0 0 {name=NUOUTP model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 940 0 0 {name=l247 lab=OUT}
 C {lab_pin.sym} 300 970 0 0 {name=l248 lab=UPOUTB}

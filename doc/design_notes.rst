@@ -294,3 +294,155 @@ with VDD and every control net among them, for the reason given in 5.5.
 
 At ff and −40 C the clock input node stalled the solver at 4 and 5 ps
 steps, with gear too. The arm bench runs ff at a 3 ps limit.
+
+8 Pump trim
+===========
+
+Calibration sets TRIM so that Q = Ip·Kvco/(N·C) meets Q* = 9.54e14 s⁻²,
+with C = (3.0 pF + 100 fF)·cscale. The pump target of a band is therefore
+Ip = Q*·C·N/Kvco. The band is the fastest whose frequency at VPRE does not
+exceed N·fref, and Kvco is its mean gain over the fine window. The code is
+the one nearest the target on a log scale, which is also the rule of the
+loop bench.
+
+8.1 Trim range short at ss and ff
+---------------------------------
+
+The first cut placed the tt target at code 2 (9.2 uA), and the ff target
+fell below code 0. The oscillator bench gives Kvco/f of 1.07 to 1.23 /V at
+tt over the bands in use, 1.27 to 1.44 /V at ff (−40 C) and only 0.67 to
+0.86 /V at ss (125 C). The targets therefore run from 7.4 uA at ff to
+19.5 uA at ss. The current of each code also follows the bias, to 0.91 of
+its tt value at ss and 1.18 at ff. With code 8 on the median tt target
+(10.2 uA), every N from 16 up at ss would have needed code 15 or more.
+
+The coarse diode was widened from 8 + 10 to 13 + 16 fins and the VBP
+diode narrowed from 28 + 6 to 23 + 5 fins. Every code moved by 0.76 with
+the steps kept, and code 8 now gives 12.3 uA at tt. The lowest ff target
+then lies 5.4% above the midpoint of codes 0 and 1, and the highest ss
+target 5.3% below the midpoint of codes 14 and 15. Code 8 is about two
+steps above the median tt target, which calibration removes.
+
+The loop pump current at OUT = 0.35 V of every code is listed below in uA,
+from the pump_codes bench at each corner. The steps lie between 9.4 and
+10.8% and the range is 4.06:1 at ss, 4.20:1 at tt and 4.24:1 at ff.
+
+====  ======  ======  ======
+code    tt      ss      ff
+====  ======  ======  ======
+   0    5.72    5.30    6.71
+   1    6.28    5.81    7.37
+   2    6.93    6.38    8.14
+   3    7.61    7.00    8.93
+   4    8.43    7.74    9.90
+   5    9.25    8.49   10.87
+   6   10.22    9.33   12.01
+   7   11.21   10.23   13.18
+   8   12.31   11.22   14.48
+   9   13.51   12.30   15.90
+  10   14.92   13.53   17.57
+  11   16.37   14.82   19.29
+  12   18.10   16.32   21.35
+  13   19.86   17.87   23.45
+  14   21.92   19.65   25.89
+  15   24.04   21.50   28.43
+====  ======  ======  ======
+
+8.2 Calibrated code for every N
+-------------------------------
+
+The band and its gain for every N come from the oscillator bench at the
+corner's own temperature, read at the measured VPRE (0.236 V at tt,
+0.219 V at ss, 0.251 V at ff). They are listed below.
+
+=====  ======  ======  ======  ======  ======  ======
+       band                    Kvco (GHz/V)
+-----  ----------------------  ----------------------
+N       tt      ss      ff      tt      ss      ff
+=====  ======  ======  ======  ======  ======  ======
+10         18      14      26    3.08    2.16    3.51
+11         16      12      22    3.36    2.29    3.95
+12         14      10      20    3.61    2.57    4.15
+13         12       9      18    3.90    2.66    4.42
+14         11       8      16    4.05    2.81    4.72
+15         10       7      14    4.18    2.95    5.01
+16          8       6      13    4.66    3.01    5.26
+17          8       5      11    4.66    3.23    5.64
+18          7       5      10    4.83    3.23    5.84
+19          6       4       9    5.08    3.33    6.04
+20          5       4       8    5.36    3.33    6.39
+=====  ======  ======  ======  ======  ======  ======
+
+The targets and the codes that calibration picks are listed below. Every
+N at every corner calibrates between codes 1 and 14, so one code is left
+at each end.
+
+=====  ======  ======  ======  ======  ======  ======
+       target (uA)             code
+-----  ----------------------  ----------------------
+N       tt      ss      ff      tt      ss      ff
+=====  ======  ======  ======  ======  ======  ======
+10       9.61   15.07    7.58       5      11       1
+11       9.68   15.63    7.41       5      12       1
+12       9.83   15.16    7.69       6      11       1
+13       9.87   15.90    7.82       6      12       2
+14      10.22   16.19    7.90       6      12       2
+15      10.61   16.56    7.97       6      12       2
+16      10.16   17.28    8.10       6      13       2
+17      10.80   17.14    8.02       7      13       2
+18      11.03   18.15    8.20       7      13       2
+19      11.07   18.54    8.37       7      13       2
+20      11.03   19.52    8.34       7      14       2
+=====  ======  ======  ======  ======  ======  ======
+
+The bandwidth and phase margin after calibration are listed below. They
+are computed from the exact loop gain of benches/lib/loopgain.tcl, with
+the calibrated current and the measured Kvco, R = 20 kΩ·rscale,
+C1 = 3.0 pF·cscale, C2 = 100 fF·cscale, the detector sampling at 250 MHz
+and 0.5 ns of loop delay. They are a calculation, not a model bench run.
+
+=====  ======  ======  ======  ======  ======  ======
+       bandwidth (MHz)         phase margin (°)
+-----  ----------------------  ----------------------
+N       tt      ss      ff      tt      ss      ff
+=====  ======  ======  ======  ======  ======  ======
+10       9.14   11.43    7.51    64.9    66.7    59.0
+11       9.08   12.10    7.66    64.9    66.5    59.3
+12       9.81   11.36    7.42    65.3    66.7    58.8
+13       9.78   11.90    7.96    65.3    66.5    59.8
+14       9.47   11.70    7.89    65.1    66.6    59.7
+15       9.14   11.45    7.83    64.9    66.7    59.6
+16       9.52   11.99    7.73    65.2    66.5    59.4
+17       9.81   12.08    7.79    65.3    66.5    59.5
+18       9.62   11.44    7.64    65.2    66.7    59.2
+19       9.59   11.21    7.51    65.2    66.7    59.0
+20       9.62   11.68    7.54    65.2    66.6    59.0
+=====  ======  ======  ======  ======  ======  ======
+
+At the default code 8, before calibration, the same calculation gives
+6.9 MHz at ss with N = 20 and 14.1 MHz at ff with N = 11, with the phase
+margin at or above 64°.
+
+8.3 Limits of the new range
+---------------------------
+
+The UP less DN current at ss reaches 2.3% at code 0 and OUT = 0.50 V, and
+1.2% at code 8, against 0.45% at tt. It is 0.46% at code 15, and the
+codes used at ss (11 to 14) were not measured apart. At ss the current of code 15 falls by 13% from OUT = 0.35 V to
+0.50 V, because the UP source runs at 0.63 uA a fin. The ss corner was run
+at 125 C and the ff corner at −40 C only.
+
+8.4 Trim code lost on a reset
+-----------------------------
+
+The first matching deck of the pump_codes bench set the code with alter
+and then called reset, which restores every source to its netlist value.
+Every run measured code 8 whatever code was asked for. The code is now set
+after each reset.
+
+8.5 Stall at ff in the pump_codes bench
+---------------------------------------
+
+At ff and −40 C the matching transient stopped with "Timestep too small"
+at a UP edge on a kit inverter node, at a 5 ps step. The deck now runs
+through the step-limit ladder and completes at 2 ps.
