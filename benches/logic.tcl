@@ -67,7 +67,8 @@ proc run_model_case {dir name scenario n settings} {
     set ip8 [dict get [model::typical_blocks] ip8]
     set result [model::scenario $scenario $n [dict merge [logic::model_settings $settings $ip8] [list name $name]]]
     if {![dict exists $result values]} { error "the model returned no host values" }
-    return [dict get $result values]
+    set cpu [expr {[dict exists $result cpu] ? [dict get $result cpu] : 0}]
+    return [list [dict get $result values] $cpu]
 }
 
 if {[lindex $argv 0] eq "case"} {
@@ -79,8 +80,12 @@ if {[lindex $argv 0] eq "case"} {
         close $handle
         exit 1
     }
+    lassign $result values cpu
     set handle [open [file join $dir $name.values] w]
-    puts $handle $result
+    puts $handle $values
+    close $handle
+    set handle [open [file join $dir $name.cpu] w]
+    puts $handle $cpu
     close $handle
     exit 0
 }
@@ -126,7 +131,7 @@ set waiting {}
 
 proc queue {name scenario n settings} {
     global waiting dir
-    file delete [file join $dir $name.values] [file join $dir $name.reason]
+    file delete [file join $dir $name.values] [file join $dir $name.reason] [file join $dir $name.cpu]
     lappend waiting [list $name [list [info nameofexecutable] [info script] case $dir $name $scenario $n $settings]]
 }
 
@@ -181,6 +186,17 @@ proc case_values {name} {
 }
 
 proc judge {name check} {
+    global dir total_cpu
+    set cpu_path [file join $dir $name.cpu]
+    if {[file readable $cpu_path]} {
+        set handle [open $cpu_path r]
+        set cpu [string trim [read $handle]]
+        close $handle
+        if {[string is double -strict $cpu]} {
+            bench::note [format "%s: %.1f s CPU in ngspice" $name $cpu]
+            set total_cpu [expr {$total_cpu + $cpu}]
+        }
+    }
     if {[catch {case_values $name} values]} {
         record $name [list $values]
     } else {
@@ -217,7 +233,9 @@ foreach {name scenario n settings check} $gain_cases {
 run_queue
 bench::note "model cases took [expr {[clock seconds] - $started}] s of wall time"
 
+set total_cpu 0.0
 foreach {name scenario n settings check} [concat $model_cases $gain_cases] { judge $name $check }
+bench::note [format "model cases: %.0f s CPU in ngspice" $total_cpu]
 
 # ---------------------------------------------------------------------------
 # Icarus cases
