@@ -408,6 +408,11 @@ proc model::band_table {blocks scale} {
     return [join $lines "\n"]
 }
 
+# Deck body of a case at N, with the compiled logic at vvp
+proc model::deck {case n settings vvp} {
+    return [scenario_body [scenario_options $case $n $settings] $n $vvp]
+}
+
 # Deck body of one scenario; the vvp file sits beside the deck
 proc model::scenario_body {options n vvp} {
     variable outputs
@@ -476,12 +481,12 @@ proc model::scenario_body {options n vvp} {
 
     # Lock monitor
     # Time in ns for which UP or DN alone stayed high beyond 100 ps while
-    # lock was declared.
+    # lock was declared, up to the end of the host's sequence.
     lappend lines \
-        "Amon   \[UP DN LOCK\] \[m_up m_dn m_lock\] to_logic" \
+        "Amon   \[UP DN\] \[m_up m_dn\] to_logic" \
         "Awide  \[m_up m_dn\] m_wide monitor_xor" \
         "Alate  m_wide m_late monitor_delay" \
-        "Abad   \[m_wide m_late m_lock\] m_bad monitor_and" \
+        "Abad   \[m_wide m_late d_lock ~d_done\] m_bad monitor_and" \
         "Abadv  \[m_bad\] \[bad\] from_logic" \
         [format "Gover  0 overtime bad 0 %.6g" [expr {1e-6 / [dict get $options vdd]}]] \
         "Cover  overtime 0 1f" \
@@ -499,7 +504,6 @@ proc model::scenario_body {options n vvp} {
         ".control" \
         [format "tran %.6g %.6g 0 %.6g" $maxstep $tstop $maxstep] \
         [format "meas tran overtime_ns find v(overtime) at=%.6g" $tstop] \
-        [format "meas tran vctrl_end find v(vctrl) at=%.6g" $tstop] \
         "rusage everything" \
         ".endc"
     return [join $lines "\n"]
@@ -579,7 +583,7 @@ proc model::scenario_run {case n settings} {
     set folder $bench::dir
     if {$folder eq ""} { fail "no run folder: bench::setup was not called" }
     set vvp [compile $case $n $folder $name [dict get $options sources] [dict get $options defines]]
-    set deck [bench::deck $name "model scenario $case, N = $n" [scenario_body $options $n $vvp]]
+    set deck [bench::deck $name "model scenario $case, N = $n" [deck $case $n $settings $vvp]]
     return [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
 }
 
@@ -592,7 +596,7 @@ proc model::scenario_read {text log} {
     set cpu [lindex [bench::run_cost $text] 0]
     if {![string is double -strict $cpu] || $cpu <= 0} { fail "no analysis time in $log" }
     dict set result cpu $cpu
-    foreach {key label} {overtime_ns overtime_ns vctrl_end vctrl_end} {
+    foreach {key label} {overtime_ns overtime_ns} {
         if {![regexp -line -- "^$label\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             fail "no $label in $log"
         }
