@@ -21,6 +21,9 @@ set cal_only   {11 12 13 14 15 17 18 19}
 set r5_scales  {0.3 3.0}
 set r5_n       16
 
+# The pump gain is forced to each end of the trim only at ss and ff, where
+# the calibrated code lies nearest an end.
+
 # ---------------------------------------------------------------------------
 # Block figures at this corner
 # ---------------------------------------------------------------------------
@@ -67,19 +70,19 @@ dict for {n result} $results {
 # Lock time
 # ---------------------------------------------------------------------------
 
-set lock_time 0.0
+set cycles {}
 foreach n $self_tests {
     set cycle [model::host_value [dict get $results $n] lock_cycle]
-    set time [expr {$cycle / $fref * 1e6}]
-    bench::note [format "N = %2d: lock declared at cycle %d, %.3f us after reset release" $n $cycle $time]
-    if {$time > $lock_time} { set lock_time $time }
+    bench::note [format "N = %2d: lock declared at cycle %d, %.3f us after reset release" $n $cycle [expr {$cycle / $fref * 1e6}]]
+    lappend cycles $cycle
 }
+set lock_time [model::lock_time_us $cycles $fref]
 
 # ---------------------------------------------------------------------------
 # Calibration and loop figures
 # ---------------------------------------------------------------------------
 
-set kres_worst 0.0
+set kres_all {}
 set loops [dict create]
 set codes {}
 foreach n [lsort -integer [dict keys $results]] {
@@ -93,7 +96,7 @@ foreach n [lsort -integer [dict keys $results]] {
     dict set loops $n $figures
     lappend codes $code
     set kres [dict get $figures kres]
-    if {$kres > $kres_worst} { set kres_worst $kres }
+    lappend kres_all $kres
     set measured_kres [expr {$ncal > $n0 ? 1.0 / ($n * $fref) / ($ncal - $n0) : 0.0}]
     bench::note [format "N = %2d: band %2d, N0 %d, N_CAL %d (%.2f ps a count at code 8), code %2d, flag %d, Ip %.2f uA, Kvco %.3f GHz/V at %.3f V, k_RES %.2f ps" \
         $n $band $n0 $ncal [expr {$measured_kres * 1e12}] $code $flag [expr {[dict get $figures ip] * 1e6}] \
@@ -103,12 +106,13 @@ foreach n [lsort -integer [dict keys $results]] {
     }
 }
 bench::note "calibrated codes for N = 10 to 20: $codes"
+set kres_worst [model::extreme max $kres_all]
 
 # ---------------------------------------------------------------------------
 # Self-test readings
 # ---------------------------------------------------------------------------
 
-set bist_worst 0.0
+set bist_all {}
 foreach n $self_tests {
     set result [dict get $results $n]
     set zero [model::host_value $result d_ss0]
@@ -120,17 +124,19 @@ foreach n $self_tests {
         $n $zero $readings \
         [join [lmap reading $readings {format %.0f [expr {$kres * ($reading - $zero) * 1e12}]}] " "] \
         [join [lmap k {1 2 3} {format %.0f [expr {$k * $t0 * 1e12}]}] " "] $error]
-    if {$error > $bist_worst} { set bist_worst $error }
+    lappend bist_all $error
 }
+set bist_worst [model::extreme max $bist_all]
+
+bench::figure lock_time_us   $lock_time                  %.3f
+bench::figure kres_ps        [expr {$kres_worst * 1e12}] %.3f
+bench::figure bist_error_pct $bist_worst                 %.2f
 
 # ---------------------------------------------------------------------------
 # Lock window (R3)
 # ---------------------------------------------------------------------------
 
-set overtime 0.0
-dict for {n result} $results {
-    set overtime [expr {max($overtime, [dict get $result overtime_ns])}]
-}
+set overtime [model::extreme max [lmap {n result} $results {dict get $result overtime_ns}]]
 if {$overtime > 1e-3} {
     bench::note [format "R3: UP or DN alone stayed high beyond 100 ps for up to %.3f ns of a run while lock was declared" $overtime]
 } else {
@@ -141,12 +147,15 @@ if {$overtime > 1e-3} {
 # Calibration at the ends of the trim range (R5)
 # ---------------------------------------------------------------------------
 
+if {$corner eq "tt"} { set r5_scales {} }
 foreach scale $r5_scales {
     set result [model::scenario cal $r5_n [dict merge $settings [dict create pump_scale $scale name model_cal_pump$scale]]]
     set cpu_runs [expr {$cpu_runs + [dict get $result cpu]}]
     bench::note [format "R5: pump gain x%s at N = %d: code %d, calibration flag %d (%.1f s CPU)" \
         $scale $r5_n [model::host_value $result trim] [model::host_value $result cal_flag] [dict get $result cpu]]
 }
+
+bench::note [format "CPU: block runs %.1f s, model runs %.1f s, budget 600 s a corner" [dict get $blocks cpu] $cpu_runs]
 
 # ---------------------------------------------------------------------------
 # Bandwidth and phase margin
@@ -156,18 +165,16 @@ set gain_library [file join $here lib loopgain.tcl]
 if {![file readable $gain_library]} { bench::fail "no loop-gain analysis ($gain_library), so bandwidth and phase margin cannot be given" }
 source $gain_library
 
-set bw_min ""
-set bw_max ""
-set pm_min ""
+set bws {}
+set pms {}
 dict for {n figures} $loops {
     set analysis [loopgain::analyse [dict filter $figures key ip kvco n r c1 c2 fref delay]]
     set bw [expr {[dict get $analysis bw_hz] / 1e6}]
     set pm [dict get $analysis pm_deg]
     bench::note [format "N = %2d: bandwidth %.2f MHz, phase margin %.1f deg (loop delay %.0f ps)" \
         $n $bw $pm [expr {[dict get $figures delay] * 1e12}]]
-    if {$bw_min eq "" || $bw < $bw_min} { set bw_min $bw }
-    if {$bw_max eq "" || $bw > $bw_max} { set bw_max $bw }
-    if {$pm_min eq "" || $pm < $pm_min} { set pm_min $pm }
+    lappend bws $bw
+    lappend pms $pm
 }
 
 # One trim step low at N = 20 (R9)
@@ -178,14 +185,6 @@ set analysis [loopgain::analyse [dict filter $figures key ip kvco n r c1 c2 fref
 bench::note [format "R9: N = 20 with code %d, one step low: bandwidth %.2f MHz, phase margin %.1f deg at corner %s" \
     $code [expr {[dict get $analysis bw_hz] / 1e6}] [dict get $analysis pm_deg] $corner]
 
-# ---------------------------------------------------------------------------
-# Figures
-# ---------------------------------------------------------------------------
-
-bench::note [format "CPU: block runs %.1f s, model runs %.1f s" [dict get $blocks cpu] $cpu_runs]
-bench::figure lock_time_us   $lock_time             %.3f
-bench::figure kres_ps        [expr {$kres_worst * 1e12}] %.3f
-bench::figure bist_error_pct $bist_worst            %.2f
-bench::figure bw_min_mhz     $bw_min                %.3f
-bench::figure bw_max_mhz     $bw_max                %.3f
-bench::figure pm_min_deg     $pm_min                %.2f
+bench::figure bw_min_mhz [model::extreme min $bws] %.3f
+bench::figure bw_max_mhz [model::extreme max $bws] %.3f
+bench::figure pm_min_deg [model::extreme min $pms] %.2f

@@ -316,3 +316,34 @@ about one run of three, never exits. The logic bench runs its d_cosim
 decks with standard input closed and a time-out, and reads the log for
 the load error before it reports a time-out, so the reason given is the
 missing file.
+
+9 Model bench
+=============
+
+9.1 Co-simulator bound to the monitor
+-------------------------------------
+
+The time-stamp monitor compiled beside the logic was first named
+kc_cosim_monitor. ngspice then aborted in vpi_scan at the start of every
+run. Renamed kc_model_monitor, so that it sorts after kc_logic_cosim, it
+runs, so the co-simulator appears to bind to the first root module by name.
+Any module compiled beside the logic must keep a name that sorts after it.
+
+9.2 Rejected steps at FB edges
+------------------------------
+
+The phase divider first bounded the step so that one point landed just
+before and one just after every FB crossing. ngspice rejects a step that is
+longer than the bound found at its own end, so every step that came close
+to a crossing was thrown away and the step length restarted from a few
+picoseconds, and a fifth of all steps were rejected. The bound now places
+one point 1 ps past each rising FB crossing only, and REF falls over 1 ns,
+since only its rising edge is timed. A closed loop then takes about 46
+points a reference cycle instead of 75.
+
+9.3 Floating VPRE in the pump model
+-----------------------------------
+
+When PRE was folded into the loop pump's single behavioural source, VPRE
+became a sensed pin only, and a bench that left it undriven had no
+operating point. The pin now has 1 GOhm to VSS like the other inputs.

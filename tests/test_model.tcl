@@ -252,6 +252,15 @@ check "worst error first" [expr {abs($first - 10) < 1e-9}] "($first)"
 check "worst error last" [expr {abs($last - 6.6666667) < 1e-6}] "($last)"
 check "garbled reading" [string match "error:*not a number*" [outcome {model::bist_error_pct 4e-12 250e-12 10 {72.5 x 197.5}}]]
 
+# Worst values in both orders, and lock time from cycles at 250 MHz
+check "largest first" [expr {[model::extreme max {9.5 7.2 8.1}] == 9.5}]
+check "largest last" [expr {[model::extreme max {7.2 8.1 9.5}] == 9.5}]
+check "smallest first" [expr {[model::extreme min {7.2 9.5 8.1}] == 7.2}]
+check "smallest last" [expr {[model::extreme min {9.5 8.1 7.2}] == 7.2}]
+check "garbled worst" [string match "error:*not a number*" [outcome {model::extreme max {7.2 x}}]]
+check "no values" [string match "error:*no values*" [outcome {model::extreme min {}}]]
+check "lock time" [expr {abs([model::lock_time_us {812 490 640} 250e6] - 3.248) < 1e-9}]
+
 # ---------------------------------------------------------------------------
 # Host lines
 # ---------------------------------------------------------------------------

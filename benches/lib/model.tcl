@@ -583,8 +583,33 @@ proc model::scenario_run {case n settings} {
     set folder $bench::dir
     if {$folder eq ""} { fail "no run folder: bench::setup was not called" }
     set vvp [compile $case $n $folder $name [dict get $options sources] [dict get $options defines]]
-    set deck [bench::deck $name "model scenario $case, N = $n" [deck $case $n $settings $vvp]]
+    set body [deck $case $n $settings $vvp]
+    if {[info exists ::env(SIGNOFF_HEADER)] && [info exists ::env(SIGNOFF_NETLIST)]} {
+        set deck [bench::deck $name "model scenario $case, N = $n" $body]
+    } else {
+        set deck [own_deck $folder $name "model scenario $case, N = $n" $options $body]
+    }
     return [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
+}
+
+# A deck for a bench with no corner, so no signoff header: the options'
+# supply, passives and wire load, the filter cell and the phase divider
+proc model::own_deck {folder name title options body} {
+    variable root
+    set filter [file join $root build netlist kc_lf.spice]
+    set osdi [file join $root build model kc_phasediv.osdi]
+    foreach needed [list $filter $osdi] {
+        if {![file readable $needed]} { fail "no $needed: run make first" }
+    }
+    set corner {}
+    foreach key {vdd rscale cscale cwire} { append corner " $key=[dict get $options $key]" }
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle [join [list "* $title" ".param$corner" \
+        ".control" "set num_threads=1" "pre_osdi $osdi" ".endc" \
+        ".include \"$filter\"" $body ".end"] "\n"]
+    close $handle
+    return $path
 }
 
 # Results from a run's log text
@@ -659,4 +684,19 @@ proc model::host_value {result key} {
     set values [dict get $result values]
     if {![dict exists $values $key]} { fail "the host printed no $key" }
     return [dict get $values $key]
+}
+
+# Largest or smallest of a list of numbers
+proc model::extreme {which values} {
+    if {$which ni {max min}} { fail "extreme is max or min, not $which" }
+    if {[llength $values] == 0} { fail "no values for the $which" }
+    foreach value $values {
+        if {![string is double -strict $value]} { fail "not a number: $value" }
+    }
+    return [tcl::mathfunc::$which {*}$values]
+}
+
+# Worst lock time in us from the host's lock cycles, counted from reset release
+proc model::lock_time_us {cycles fref} {
+    return [expr {[extreme max $cycles] / $fref * 1e6}]
 }
