@@ -284,16 +284,12 @@ Rvpre  VPRE  VSS 1G
 * ---------------------------------------------------------------------------
 
 .subckt kc_tsel_beh UPSS T0P TSEL TP VDD VSS
-Ain   [UPSS T0P TSEL] [upss_d t0p_d tsel_d] edge_in
-Ashot [tsel_d upss_d] shot_d and_fast
-Aarm  [~tsel_d t0p_d] arm_d and_fast
-Asel  [shot_d arm_d] tp_d or_fast
-Aout  [tp_d] [TP] edge_out
-.model edge_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1f fall_delay=1f)
-.model edge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+                          t_rise=20p t_fall=20p)
-.model and_fast d_and(rise_delay=1f fall_delay=1f input_load=1f)
-.model or_fast  d_or(rise_delay=1f fall_delay=1f input_load=1f)
+
+* Select
+* TP follows the chosen input's own edges. Reading the pulses through
+* bridges and gates widened the T0 pulse by up to 8 ps, with the bridge
+* firing at the first time point past each edge.
+Btp TP VSS V={V(TSEL) > vdd/2 ? V(UPSS) : V(T0P)}
 .ends kc_tsel_beh
 
 * ---------------------------------------------------------------------------

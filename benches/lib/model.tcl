@@ -496,11 +496,13 @@ proc model::scenario_body {options n vvp} {
         ".model monitor_and   d_and(rise_delay=1f fall_delay=1f input_load=1f)"
 
     # Run
+    # The default reltol of 1e-3 lets VCTRL settle 0.3 mV off, 2% of the
+    # step of a one-period test pulse, so it is tightened tenfold.
     set tstop [dict get $options tstop]
     set maxstep [dict get $options maxstep]
     lappend lines \
         ".ic v(VCTRL)=[dict get $options vpre] v(VC1)=[dict get $options vpre]" \
-        ".option method=trap" \
+        ".option method=trap reltol=1e-4" \
         ".control" \
         [format "tran %.6g %.6g 0 %.6g" $maxstep $tstop $maxstep] \
         [format "meas tran overtime_ns find v(overtime) at=%.6g" $tstop] \
