@@ -468,3 +468,34 @@ after each reset.
 At ff and −40 C the matching transient stopped with "Timestep too small"
 at a UP edge on a kit inverter node, at a 5 ps step. The deck now runs
 through the step-limit ladder and completes at 2 ps.
+
+10 Model bench
+==============
+
+10.1 Co-simulator bound to the monitor
+--------------------------------------
+
+The time-stamp monitor compiled beside the logic was first named
+kc_cosim_monitor. ngspice then aborted in vpi_scan at the start of every
+run. Renamed kc_model_monitor, so that it sorts after kc_logic_cosim, it
+runs, so the co-simulator appears to bind to the first root module by name.
+Any module compiled beside the logic must keep a name that sorts after it.
+
+10.2 Rejected steps at FB edges
+-------------------------------
+
+The phase divider first bounded the step so that one point landed just
+before and one just after every FB crossing. ngspice rejects a step that is
+longer than the bound found at its own end, so every step that came close
+to a crossing was thrown away and the step length restarted from a few
+picoseconds, and a fifth of all steps were rejected. The bound now places
+one point 1 ps past each rising FB crossing only, and REF falls over 1 ns,
+since only its rising edge is timed. A closed loop then takes about 46
+points a reference cycle instead of 75.
+
+10.3 Floating VPRE in the pump model
+------------------------------------
+
+When PRE was folded into the loop pump's single behavioural source, VPRE
+became a sensed pin only, and a bench that left it undriven had no
+operating point. The pin now has 1 GOhm to VSS like the other inputs.

@@ -408,6 +408,11 @@ proc model::band_table {blocks scale} {
     return [join $lines "\n"]
 }
 
+# Deck body of a case at N, with the compiled logic at vvp
+proc model::deck {case n settings vvp} {
+    return [scenario_body [scenario_options $case $n $settings] $n $vvp]
+}
+
 # Deck body of one scenario; the vvp file sits beside the deck
 proc model::scenario_body {options n vvp} {
     variable outputs
@@ -476,12 +481,12 @@ proc model::scenario_body {options n vvp} {
 
     # Lock monitor
     # Time in ns for which UP or DN alone stayed high beyond 100 ps while
-    # lock was declared.
+    # lock was declared, up to the end of the host's sequence.
     lappend lines \
-        "Amon   \[UP DN LOCK\] \[m_up m_dn m_lock\] to_logic" \
+        "Amon   \[UP DN\] \[m_up m_dn\] to_logic" \
         "Awide  \[m_up m_dn\] m_wide monitor_xor" \
         "Alate  m_wide m_late monitor_delay" \
-        "Abad   \[m_wide m_late m_lock\] m_bad monitor_and" \
+        "Abad   \[m_wide m_late d_lock ~d_done\] m_bad monitor_and" \
         "Abadv  \[m_bad\] \[bad\] from_logic" \
         [format "Gover  0 overtime bad 0 %.6g" [expr {1e-6 / [dict get $options vdd]}]] \
         "Cover  overtime 0 1f" \
@@ -491,15 +496,16 @@ proc model::scenario_body {options n vvp} {
         ".model monitor_and   d_and(rise_delay=1f fall_delay=1f input_load=1f)"
 
     # Run
+    # The default reltol of 1e-3 lets VCTRL settle 0.3 mV off, 2% of the
+    # step of a one-period test pulse, so it is tightened tenfold.
     set tstop [dict get $options tstop]
     set maxstep [dict get $options maxstep]
     lappend lines \
         ".ic v(VCTRL)=[dict get $options vpre] v(VC1)=[dict get $options vpre]" \
-        ".option method=trap" \
+        ".option method=trap reltol=1e-4" \
         ".control" \
         [format "tran %.6g %.6g 0 %.6g" $maxstep $tstop $maxstep] \
         [format "meas tran overtime_ns find v(overtime) at=%.6g" $tstop] \
-        [format "meas tran vctrl_end find v(vctrl) at=%.6g" $tstop] \
         "rusage everything" \
         ".endc"
     return [join $lines "\n"]
@@ -579,8 +585,33 @@ proc model::scenario_run {case n settings} {
     set folder $bench::dir
     if {$folder eq ""} { fail "no run folder: bench::setup was not called" }
     set vvp [compile $case $n $folder $name [dict get $options sources] [dict get $options defines]]
-    set deck [bench::deck $name "model scenario $case, N = $n" [scenario_body $options $n $vvp]]
+    set body [deck $case $n $settings $vvp]
+    if {[info exists ::env(SIGNOFF_HEADER)] && [info exists ::env(SIGNOFF_NETLIST)]} {
+        set deck [bench::deck $name "model scenario $case, N = $n" $body]
+    } else {
+        set deck [own_deck $folder $name "model scenario $case, N = $n" $options $body]
+    }
     return [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
+}
+
+# A deck for a bench with no corner, so no signoff header: the options'
+# supply, passives and wire load, the filter cell and the phase divider
+proc model::own_deck {folder name title options body} {
+    variable root
+    set filter [file join $root build netlist kc_lf.spice]
+    set osdi [file join $root build model kc_phasediv.osdi]
+    foreach needed [list $filter $osdi] {
+        if {![file readable $needed]} { fail "no $needed: run make first" }
+    }
+    set corner {}
+    foreach key {vdd rscale cscale cwire} { append corner " $key=[dict get $options $key]" }
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle [join [list "* $title" ".param$corner" \
+        ".control" "set num_threads=1" "pre_osdi $osdi" ".endc" \
+        ".include \"$filter\"" $body ".end"] "\n"]
+    close $handle
+    return $path
 }
 
 # Results from a run's log text
@@ -592,7 +623,7 @@ proc model::scenario_read {text log} {
     set cpu [lindex [bench::run_cost $text] 0]
     if {![string is double -strict $cpu] || $cpu <= 0} { fail "no analysis time in $log" }
     dict set result cpu $cpu
-    foreach {key label} {overtime_ns overtime_ns vctrl_end vctrl_end} {
+    foreach {key label} {overtime_ns overtime_ns} {
         if {![regexp -line -- "^$label\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             fail "no $label in $log"
         }
@@ -655,4 +686,19 @@ proc model::host_value {result key} {
     set values [dict get $result values]
     if {![dict exists $values $key]} { fail "the host printed no $key" }
     return [dict get $values $key]
+}
+
+# Largest or smallest of a list of numbers
+proc model::extreme {which values} {
+    if {$which ni {max min}} { fail "extreme is max or min, not $which" }
+    if {[llength $values] == 0} { fail "no values for the $which" }
+    foreach value $values {
+        if {![string is double -strict $value]} { fail "not a number: $value" }
+    }
+    return [tcl::mathfunc::$which {*}$values]
+}
+
+# Worst lock time in us from the host's lock cycles, counted from reset release
+proc model::lock_time_us {cycles fref} {
+    return [expr {[extreme max $cycles] / $fref * 1e6}]
 }
