@@ -620,7 +620,8 @@ proc model::scenario_read {text log} {
         if {[regexp -nocase -- $pattern $text]} { fail "the co-simulator did not load ('$pattern'); see $log" }
     }
     set result [host_lines $text]
-    set cpu [lindex [bench::run_cost $text] 0]
+    set cpu ""
+    regexp -- {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> cpu
     if {![string is double -strict $cpu] || $cpu <= 0} { fail "no analysis time in $log" }
     dict set result cpu $cpu
     foreach {key label} {overtime_ns overtime_ns} {
