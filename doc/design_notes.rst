@@ -428,9 +428,29 @@ margin at or above 64°.
 
 The UP less DN current at ss reaches 2.3% at code 0 and OUT = 0.50 V, and
 1.2% at code 8, against 0.45% at tt. It is 0.46% at code 15, and the
-codes used at ss (11 to 14) were not measured apart. At ss the current of code 15 falls by 13% from OUT = 0.35 V to
-0.50 V, because the UP source runs at 0.63 uA a fin. The ss corner was run
-at 125 C and the ff corner at −40 C only.
+codes used at ss (11 to 14) were not measured apart. At ss the current of
+code 15 falls by 13% from OUT = 0.35 V to 0.50 V, because the UP source
+runs at 0.63 uA a fin.
+
+The testpump bench works at code 8, which now carries 23% less current,
+and its rows at ss moved closer to their limits. A switching charge of
+fixed size takes a larger share of a smaller pulse, which may explain it
+but was not checked further. The rows of the first cut and of the new trim
+are compared below, and every row still holds.
+
+=============================  ======  ==========  ==========  ==========
+row                            limit   first cut   new, ss     new, tt
+=============================  ======  ==========  ==========  ==========
+Ip at code 8 (uA)                        15.04       11.51       12.53
+test step error (%)            20          2.21        2.53        1.69
+test charge spread (%)         2           1.09        1.47        0.64
+highest VC1 or VCTRL (V)       0.50        0.333       0.307       0.340
+UP less DN at code 8 (%)       3           0.89        1.17        0.22
+idle leakage (nA)              5           0.59        0.86        0.18
+=============================  ======  ==========  ==========  ==========
+
+The first cut was run at ss only. The ss corner was run at 125 C and the
+ff corner at −40 C, and the other temperature of each corner was not run.
 
 8.4 Trim code lost on a reset
 -----------------------------
