@@ -21,6 +21,9 @@ proc bench::setup {} {
         }
     }
     set dir $::env(SIGNOFF_DIR)
+
+    # Line buffering, so that a long run shows its progress in its log
+    fconfigure stdout -buffering line
     return $dir
 }
 
@@ -65,14 +68,18 @@ proc bench::run {deck {timeout 1800}} {
 
 # One ngspice run in the deck's own folder, so that relative wrdata files
 # land beside the deck. A bad run raises an error with its reason.
+# ngspice reports wall time as its analysis time, so the process CPU time
+# is taken from bash's times into a .cpu file beside the log.
 proc bench::attempt {deck {timeout 1800}} {
     set deck [file normalize $deck]
     if {![file isfile $deck] || ![file readable $deck]} { error "no deck $deck" }
     set log [file rootname $deck].log
-    file delete $log
+    set cpu [file rootname $deck].cpu
+    file delete $log $cpu
     set here [pwd]
     cd [file dirname $deck]
-    set status [catch {exec timeout $timeout ngspice -b $deck >& $log} message options]
+    set script {timeout "$1" ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
+    set status [catch {exec bash -c $script bench $timeout $deck $log $cpu} message options]
     cd $here
 
     set text ""
@@ -103,14 +110,58 @@ proc bench::attempt {deck {timeout 1800}} {
 }
 
 # ---------------------------------------------------------------------------
+# Drivers
+# ---------------------------------------------------------------------------
+# A clock or logic input reaches a block from a source through a series
+# resistor and a chain of kit inverters, so that its edges and drive are
+# those of a real gate. Options: -cells (one inverter a stage), -supply,
+# -ground and -resistance.
+
+proc bench::driver {name node waveform args} {
+    if {[llength $args] % 2} { fail "driver $name: options $args are not in pairs" }
+    set options [dict merge {-cells INVx1_ASAP7_75t_L -supply VDD -ground VSS -resistance 1k} $args]
+    dict for {key value} $options {
+        if {$key ni {-cells -supply -ground -resistance}} { fail "driver $name: unknown option $key" }
+    }
+    set cells [dict get $options -cells]
+    set supply [dict get $options -supply]
+    set ground [dict get $options -ground]
+    if {[llength $cells] == 0} { fail "driver $name: no inverter" }
+
+    set lines [list \
+        "Vdrive_$name drive_${name}_source $ground $waveform" \
+        "Rdrive_$name drive_${name}_source drive_${name}_0 [dict get $options -resistance]"]
+    set last [expr {[llength $cells] - 1}]
+    for {set stage 0} {$stage <= $last} {incr stage} {
+        set output [expr {$stage == $last ? $node : "drive_${name}_[expr {$stage + 1}]"}]
+        lappend lines "Xdrive_${name}_$stage $ground $supply drive_${name}_$stage $output [lindex $cells $stage]"
+    }
+    return [join $lines "\n"]
+}
+
+# Source waveform of a one-inverter driver, so the complement of the level
+# wanted at the block, given as {initial time level ...} in seconds
+proc bench::level {changes {edge 20e-12}} {
+    set vdd [vdd]
+    set value [expr {[lindex $changes 0] ? 0 : $vdd}]
+    if {[llength $changes] == 1} { return "DC $value" }
+    if {[llength $changes] % 2 == 0} { fail "level changes $changes are not {initial time level ...}" }
+    set points [list 0 $value]
+    foreach {time level} [lrange $changes 1 end] {
+        set next [expr {$level ? 0 : $vdd}]
+        lappend points [format %.6g $time] $value [format %.6g [expr {$time + $edge}]] $next
+        set value $next
+    }
+    return "PWL([join $points { }])"
+}
+
+# ---------------------------------------------------------------------------
 # Transient with the step-limit ladder
 # ---------------------------------------------------------------------------
 # The body carries %limit% where the .tran card takes its step limit. A run
 # that stalls with "Timestep too small" is tried again one rung finer,
 # because the kit devices can stall a trapezoidal step across an edge. Any
-# other failure stops the bench at once. Each run's CPU time and step count
-# go into the log; the result is the log text, and bench::cost gives the
-# figures of the last run.
+# other failure stops the bench at once.
 
 namespace eval bench {
     variable limits {2p 1p 0.5p}
@@ -126,44 +177,60 @@ proc bench::transient {name title body {timeout 1800} {temp ""}} {
     foreach limit $limits {
         set deck [deck $name $title [string map [list %limit% $limit] $body] $temp]
         set status [catch {attempt $deck $timeout} text]
-        set log [file rootname $deck].log
-        set cpu [log_value $log {Total analysis time \(seconds\)}]
-        set steps [log_value $log {No\. of Data Rows}]
-        if {[string is double -strict $cpu]} { set total_cpu [expr {$total_cpu + $cpu}] }
-        if {!$status} {
-            set last [dict create cpu $cpu steps $steps limit $limit]
-            note "$name: [format %.1f $cpu] s CPU, $steps steps at a $limit step limit"
-            return $text
-        }
-        if {![regexp -nocase {timestep too small} $text] || $limit eq [lindex $limits end]} {
+        set log [read_text [file rootname $deck].log]
+        set cpu [process_cpu [read_text [file rootname $deck].cpu]]
+        set steps [data_rows $log]
+        if {$status && (![regexp -nocase {timestep too small} $log] || $limit eq [lindex $limits end])} {
             fail $text
         }
-        note "$name: stalled at a $limit step limit at corner [corner] after [format %.1f $cpu] s CPU; again one rung finer"
+        if {$cpu eq ""} { fail "$name: no CPU time for [file tail $deck]" }
+        set total_cpu [expr {$total_cpu + $cpu}]
+
+        if {!$status} {
+            set last [dict create cpu $cpu steps $steps limit $limit]
+            note "$name: [format %.2f $cpu] s CPU, $steps steps at a $limit step limit, corner [corner]"
+            return $text
+        }
+        note "$name: stalled at a $limit step limit after [format %.2f $cpu] s CPU and $steps steps, corner [corner]; again one rung finer"
     }
 }
 
+proc bench::read_text {path} {
+    if {![file readable $path]} { return "" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# User and system seconds of the children from the second line of bash's
+# times, or empty where it cannot be read
+proc bench::process_cpu {text} {
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] != 2} { return "" }
+    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [string trim [lindex $lines 1]] -> um us sm ss]} { return "" }
+    return [expr {60.0 * $um + $us + 60.0 * $sm + $ss}]
+}
+
+# Output rows of a run's log, summed over its analyses
+proc bench::data_rows {log} {
+    set steps 0
+    foreach {- rows} [regexp -all -inline -- {No\. of Data Rows\s*:\s*([0-9]+)} $log] {
+        incr steps $rows
+    }
+    return $steps
+}
+
+# Dict of cpu, steps and limit of the last ladder run
 proc bench::cost {} {
     variable last
     return $last
 }
 
-# A number after 'label =' or 'label :' in a log, or 0 where there is none
-proc bench::log_value {log label} {
-    if {![file readable $log]} { return 0 }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    set value 0
-    foreach {- found} [regexp -all -inline -- "$label\\s*\[=:\]\\s*(\[0-9.eE+-\]+)" $text] {
-        set value $found
-    }
-    return $value
-}
-
 # Total CPU of the bench's ladder runs, for its closing line
 proc bench::cpu_note {} {
     variable total_cpu
-    note "bench CPU in ngspice transients: [format %.0f $total_cpu] s at corner [corner]"
+    note "bench CPU in ngspice transients: [format %.1f $total_cpu] s at corner [corner]"
 }
 
 # The value of 'name = number' in a log, which must be there once at least
