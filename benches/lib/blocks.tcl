@@ -587,12 +587,12 @@ proc blocks::pump_deck {} {
     set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0"]
     lappend lines {*}[bias_lines]
     foreach {name level} {cpen 1 pre 0 tp 0} {
-        lappend lines {*}[level $name [string toupper $name] [list $level]]
+        lappend lines [bench::driver $name [string toupper $name] [bench::level [list $level]]]
     }
-    lappend lines {*}[level up UP {0 0.1e-9 1 0.3e-9 0}] {*}[level upb UPB {1 0.1e-9 0 0.3e-9 1}] \
-        {*}[level dn DN {0 0.35e-9 1 0.55e-9 0}] {*}[level dnb DNB {1 0.35e-9 0 0.55e-9 1}]
+    lappend lines [bench::driver up UP [bench::level {0 0.1e-9 1 0.3e-9 0}]] [bench::driver upb UPB [bench::level {1 0.1e-9 0 0.3e-9 1}]] \
+        [bench::driver dn DN [bench::level {0 0.35e-9 1 0.55e-9 0}]] [bench::driver dnb DNB [bench::level {1 0.35e-9 0 0.55e-9 1}]]
     foreach {bit level} [loop::bits 0 4 trim] {
-        lappend lines {*}[level $bit [string toupper $bit] [list $level]]
+        lappend lines [bench::driver $bit [string toupper $bit] [bench::level [list $level]]]
     }
     lappend lines \
         "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp" \
@@ -601,7 +601,7 @@ proc blocks::pump_deck {} {
     lappend lines [operating_point_options] ".control"
     for {set code 0} {$code < 16} {incr code} {
         foreach {bit level} [loop::bits $code 4 trim] {
-            lappend lines "alter v$bit dc = [expr {$level ? 0 : [bench::vdd]}]"
+            lappend lines "alter vdrive_$bit dc = [expr {$level ? 0 : [bench::vdd]}]"
         }
         lappend lines "tran 1p 0.6n 0 %limit%" \
             "meas tran up_$code avg i(vout) from=0.17n to=0.3n" \
@@ -643,7 +643,7 @@ proc blocks::operating_point_options {} {
 }
 
 proc blocks::bias_lines {} {
-    return [list {*}[level pwren PWREN {1}] \
+    return [list [bench::driver pwren PWREN [bench::level {1}]] \
         "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias" \
         "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"]
 }
@@ -656,17 +656,6 @@ proc blocks::bias_lines {} {
 # VC1 reads the current, and its integral over the pulse is the charge, so
 # the run can stop as soon as the pump has turned off.
 
-proc blocks::level {name node changes} {
-    variable edge
-    set vdd [bench::vdd]
-    set points "0 [expr {[lindex $changes 0] ? 0 : $vdd}]"
-    foreach {time value} [lrange $changes 1 end] {
-        append points " $time [expr {$value ? $vdd : 0}] [expr {$time + $edge}] [expr {$value ? 0 : $vdd}]"
-    }
-    set source [expr {[llength $changes] == 1 ? "DC [lindex $points 1]" : "PWL($points)"}]
-    return [list "V$name ${name}_source VSS $source" "X$name VSS VDD ${name}_source $node INVx1_ASAP7_75t_L"]
-}
-
 proc blocks::pulse_deck {widths} {
     variable pump_code
     variable edge
@@ -675,17 +664,14 @@ proc blocks::pulse_deck {widths} {
     set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0" ".param width = 250p"]
     lappend lines {*}[bias_lines]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1 cpen 0 tsel 1 upss 0} {
-        lappend lines {*}[level $name [string toupper $name] [list $level]]
+        lappend lines [bench::driver $name [string toupper $name] [bench::level [list $level]]]
     }
-    lappend lines {*}[level pre PRE [list 1 $release 0]]
+    lappend lines [bench::driver pre PRE [bench::level [list 1 $release 0]]]
     foreach {bit level} [loop::bits $pump_code 4 trim] {
-        lappend lines {*}[level $bit [string toupper $bit] [list $level]]
+        lappend lines [bench::driver $bit [string toupper $bit] [bench::level [list $level]]]
     }
     lappend lines \
-        "Vt0p t0p_source VSS PULSE(0 {vdd} $start $edge $edge {width} 1)" \
-        "Rt0p t0p_source t0p_input 1k" \
-        "Xt0p_first VSS VDD t0p_input t0p_middle INVx1_ASAP7_75t_L" \
-        "Xt0p_second VSS VDD t0p_middle T0P INVx1_ASAP7_75t_L" \
+        [bench::driver t0p T0P "PULSE(0 {vdd} $start $edge $edge {width} 1)" -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}] \
         "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
         "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL TPOUT VDD VSS kc_cp" \
         "Vsense TPOUT VC1 0" \
@@ -741,14 +727,12 @@ proc blocks::divider_deck {stop} {
     set period 250e-12
     set release 0.2e-9
     set lines [list "Vdd VDD 0 PWL(0 0 50p $vdd)" "Vground VSS 0 0" \
-        "Vck ck_source VSS PULSE(0 $vdd 50p $edge $edge [expr {$period / 2 - $edge}] $period)" \
-        "Rck ck_source ck_input 1k" \
-        "Xck_first VSS VDD ck_input ck_middle INVx1_ASAP7_75t_L" \
-        "Xck_second VSS VDD ck_middle CK INVx2_ASAP7_75t_L"]
+        [bench::driver ck CK "PULSE(0 $vdd 50p $edge $edge [expr {$period / 2 - $edge}] $period)" \
+            -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L}]]
     foreach {pin level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0 T0ARM 0} {
-        lappend lines {*}[level [string tolower $pin] $pin [list $level]]
+        lappend lines [bench::driver [string tolower $pin] $pin [bench::level [list $level]]]
     }
-    lappend lines {*}[level rstn RSTN [list 0 $release 1]] \
+    lappend lines [bench::driver rstn RSTN [bench::level [list 0 $release 1]]] \
         "Xdiv CK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS kc_div" \
         "Xfb_load VSS VDD FB fb_next INVx1_ASAP7_75t_L" \
         "Xt0p_load VSS VDD T0P t0p_next INVx1_ASAP7_75t_L"
@@ -792,13 +776,11 @@ proc blocks::reset_deck {first stop} {
     set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0" "Vdetector VDD_PFD 0 {vdd}"]
     foreach clock {ref fb} {
         lappend lines \
-            "V$clock ${clock}_source 0 PULSE(0 $vdd $first $edge $edge [expr {$period / 2 - $edge}] $period)" \
-            "R$clock ${clock}_source ${clock}_input 1k" \
-            "C${clock}_input ${clock}_input VSS {cwire}" \
-            "X${clock}_first VSS VDD ${clock}_input ${clock}_middle INVx1_ASAP7_75t_L" \
-            "X${clock}_second VSS VDD ${clock}_middle [string toupper $clock] INVx1_ASAP7_75t_L"
+            [bench::driver $clock [string toupper $clock] "PULSE(0 $vdd $first $edge $edge [expr {$period / 2 - $edge}] $period)" \
+                -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}] \
+            "C${clock}_input drive_${clock}_0 VSS {cwire}"
     }
-    lappend lines {*}[level pfden PFDEN [list 0 0.1e-9 1]] {*}[level ssarm SSARM {0}] \
+    lappend lines [bench::driver pfden PFDEN [bench::level [list 0 0.1e-9 1]]] [bench::driver ssarm SSARM [bench::level {0}]] \
         "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD_PFD VSS kc_pfd"
     foreach net {UP UPB DN DNB PHOK UPSS} {
         lappend lines "Xload_$net VSS VDD $net load_$net INVx1_ASAP7_75t_L" "Cwire_$net $net VSS {cwire}"
