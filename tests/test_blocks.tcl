@@ -129,6 +129,15 @@ test interpolate_above   {blocks::interpolate {{4 1.0} {8 2.0}} 31} 2.0 1e-12
 test interpolate_on      {blocks::interpolate {{4 1.0} {8 2.0}} 8} 2.0 1e-12
 test interpolate_empty   {blocks::interpolate {} 3} {error: bench: nothing to interpolate band 3 from}
 
+# Error of the rule against extra bands: the largest magnitude, either sign,
+# and a simulated point is left out
+set check_table [dict create 3 [dict create 0.25 {4.0e9 0} 0.35 {4.4e9 1}] 7 [dict create 0.25 {3.0e9 0}]]
+test check_worst_first  {lindex [blocks::check_interpolation $check_table {{3 0.25 4.04e9} {7 0.25 2.97e9}}] 0} [expr {100 * (3.0 / 2.97 - 1)}] 1e-9
+test check_where_first  {lindex [blocks::check_interpolation $check_table {{3 0.25 4.04e9} {7 0.25 2.97e9}}] 1} {band 7 at 0.25 V}
+test check_worst_second {lindex [blocks::check_interpolation $check_table {{7 0.25 2.97e9} {3 0.25 4.1e9}}] 0} [expr {100 * (4.0 / 4.1 - 1)}] 1e-9
+test check_where_second {lindex [blocks::check_interpolation $check_table {{7 0.25 2.97e9} {3 0.25 4.1e9}}] 1} {band 3 at 0.25 V}
+test check_simulated    {blocks::check_interpolation $check_table {{3 0.35 5e9}}} {0.0 {}}
+
 # ---------------------------------------------------------------------------
 # Band selection
 # ---------------------------------------------------------------------------

@@ -963,6 +963,11 @@ proc blocks::measure {args} {
     band_notes $table $fits
     set selected [selected_bands $table]
     bench::note "selected bands for N = 10 to 20: [join $selected {, }]"
+    variable dividers
+    variable fref
+    foreach n $dividers {
+        if {[select_band $table [expr {$n * $fref}]] < 0} { bench::note "no band runs at or below N fref at VPRE for N = $n" }
+    }
     bench::note [format "bank fit at VPRE: T = a + sum b_k bit_k + c code^2, within %.3f%% of every simulated band before the neighbour correction" \
         [bank_residual $found]]
 
