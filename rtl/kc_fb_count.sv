@@ -62,11 +62,9 @@ module kc_fb_count (
                     timer <= timer - 1'b1;
                 end
 
-                // Hold-then-read: the FB side freezes its count before it
-                // flips the toggle, so the count is stable when the toggle
-                // arrives here through two flops.
-                // A stopped or very slow FB returns a count of 0 after
-                // WAIT_CYCLES, so no window can hang the sequence.
+                // The FB side holds its count before it flips the toggle, so
+                // the count is stable once the toggle is seen here. A stopped
+                // FB returns a count of 0 after WAIT_CYCLES to avoid a hang.
                 HOLD: if (toggle_sync[1] != toggle_seen) begin
                     phase <= IDLE;
                     count <= fb_held;

@@ -166,9 +166,6 @@ module kc_logic (
     // =======================================================================
     // Commands
     // =======================================================================
-    // A command waits in its block until the loop is settled. One that
-    // arrives while the sequencer holds with a flag, or that a restart cuts
-    // short, ends at once with the abort flag.
 
     wire  holding = closed && !settled;
     wire  command = cal_command || sample_command;

@@ -47,10 +47,6 @@ module kc_self_test (
     // =======================================================================
     // Window engine
     // =======================================================================
-    // Every window waits for lock held 256 cycles, opens the loop, arms the
-    // chosen pulse and counts FB over 4096 cycles. The arms and the loop
-    // controls are retimed to the REF falling edge at the top level, together
-    // with the counter gate.
 
     localparam logic [1:0] W_IDLE = 2'd0, W_WAIT = 2'd1, W_OPEN = 2'd2;
 
@@ -122,8 +118,6 @@ module kc_self_test (
     // =======================================================================
     // Sample pairs
     // =======================================================================
-    // A sample is a window without the shot and then one with it, each from
-    // a fresh lock, so leakage drift cancels within the pair.
 
     localparam logic [1:0] S_IDLE = 2'd0, S_BASE = 2'd1, S_PULSE = 2'd2, S_BIN = 2'd3;
 
