@@ -538,7 +538,7 @@ inverters. Clocks also get 1 kOhm in series, with the wire load on the
 node between the resistor and the first inverter.
 
 11.1 Test pump bench out of time
--------------------------------
+--------------------------------
 
 The pulse runs of the test pump bench used 10 ps steps. At a 2 ps limit
 the twelve runs took about 12 minutes, and signoff stopped the bench at
@@ -546,7 +546,7 @@ its 10-minute limit with no figures. The bench is now allowed 25 minutes,
 and the arm bench 25 minutes for the same reason.
 
 11.2 Shot bench at ff without its retries
-----------------------------------------
+-----------------------------------------
 
 With the local retries gone, the first shot run at ff stopped at its first
 time step at every rung of the ladder, with "trouble with node
@@ -563,7 +563,7 @@ lines in one test deck, so the detector's operating point at ff stays
 fragile.
 
 11.3 Analysis time is wall time
-------------------------------
+-------------------------------
 
 ngspice prints its "Total analysis time" from the wall clock. On a loaded
 machine the arm bench reported 885 s of analysis time, while the whole
@@ -572,7 +572,7 @@ from the user and system time of its ngspice process, which bash's times
 writes to a .cpu file beside the log.
 
 11.4 Figures at 2 ps and 1 ps
-----------------------------
+-----------------------------
 
 The figures below are schematic figures at tt, each from one
 ``signoff sim signoff/katabatic.toml BENCH --corner tt`` run at each limit.
