@@ -9,6 +9,9 @@ source [file join $here lib measure.tcl]
 source [file join $here lib model.tcl]
 source [file join $here lib loop.tcl]
 
+# Progress lines must reach the log as each part starts and ends
+fconfigure stdout -buffering line
+
 bench::setup
 set corner [bench::corner]
 set vdd    [bench::vdd]
@@ -25,8 +28,9 @@ set settle_ns  160
 set judge_ns   400
 set slice_ns   10
 set budget_s   1800
-set lock_lag   30e-12
+set step       65e-12
 set step_lag   100e-12
+set preset_tol 3e-4
 set qstar      9.54e14
 set ctotal     [expr {3.1e-12 * [bench::param cscale]}]
 
@@ -38,7 +42,9 @@ bench::note "corner $corner, N = $N, target [format %.3f [expr {$ftarget / 1e9}]
 # ---------------------------------------------------------------------------
 
 # Same rule as the band search: the fastest band whose frequency at VPRE
-# does not exceed the target, so that lock lies above VPRE.
+# does not exceed the target, so that lock lies above VPRE. Each probe
+# depends on the last, so these runs go one at a time.
+loop::begin "band search"
 set vpre 0.25
 set low 0
 set high 31
@@ -48,9 +54,13 @@ while {$low < $high} {
     if {$f > $ftarget} { set low [expr {$middle + 1}] } else { set high $middle }
 }
 set band $low
+loop::end "band search"
+
+loop::begin "oscillator fit"
+set voltages {0.25 0.35 0.45}
 set points {}
-foreach v {0.25 0.35 0.45} {
-    lappend points [list $v [loop::oscillator_frequency $band $v]]
+foreach v $voltages f [loop::oscillator_frequencies $band $voltages] {
+    lappend points [list $v $f]
 }
 lassign [loop::fit_quadratic $points 0.35] f0 kvco k2
 set vlock [loop::solve_frequency $f0 $kvco $k2 0.35 $ftarget]
@@ -58,11 +68,13 @@ if {$vlock < 0.20 || $vlock > 0.50} {
     bench::fail "band $band reaches [format %.3f [expr {$ftarget / 1e9}]] GHz at VCTRL = [format %.3f $vlock] V, outside the fine window"
 }
 bench::note "band $band: f(0.35 V) = [format %.4f [expr {$f0 / 1e9}]] GHz, Kvco = [format %.3f [expr {$kvco / 1e9}]] GHz/V, lock at VCTRL = [format %.3f $vlock] V"
+loop::end "oscillator fit"
 
 # ---------------------------------------------------------------------------
 # Pump code from the measured gain
 # ---------------------------------------------------------------------------
 
+loop::begin "pump currents"
 set ip_target [expr {$qstar * $ctotal * $N / $kvco}]
 set currents [loop::pump_currents $vlock]
 set trim 0
@@ -74,26 +86,25 @@ for {set code 0} {$code < 16} {incr code} {
 set ip [lindex $currents $trim]
 bench::note "pump target [format %.2f [expr {$ip_target * 1e6}]] uA, trim code $trim gives [format %.2f [expr {$ip * 1e6}]] uA"
 loop::set_codes $band $trim
+loop::end "pump currents"
 
 # ---------------------------------------------------------------------------
 # Slice: CPU time of the whole transistor deck
 # ---------------------------------------------------------------------------
 
-set slice [loop::open_run slice transistor $vlock [expr {$slice_ns * 1e-9}]]
+loop::begin "slice"
+set slice_s [expr {$slice_ns * 1e-9}]
+set slice [dict get [loop::run_jobs [list [loop::open_job slice transistor $vlock $slice_s]]] slice]
 set cpu   [dict get $slice cpu]
 set steps [dict get $slice steps]
 set estimate [expr {$cpu * $judge_ns / double($slice_ns)}]
 set form [expr {$estimate > $budget_s ? "two-run" : "full"}]
-bench::note "slice: $slice_ns ns of the transistor deck took [format %.1f $cpu] s CPU in $steps steps; $judge_ns ns would take [format %.0f $estimate] s, so the $form form is used"
+bench::note "slice: $slice_ns ns of the transistor deck took [format %.1f $cpu] s CPU in $steps steps at a [dict get $slice limit] limit; $judge_ns ns would take [format %.0f $estimate] s, so the $form form is used"
 
 # The fit runs are short and see the bias still settling, so the oscillator
 # is fitted again to the end of the slice, with the divider as its load.
-set late {}
-foreach edge [dict get $slice ck] {
-    if {$edge > 0.6 * $slice_ns * 1e-9} { lappend late $edge }
-}
-set f_slice [measure::frequency $late]
-bench::note [format "in place: %.4f GHz at VCTRL = %.4f V, %+.2f%% from the fit" \
+set f_slice [loop::in_place_frequency $slice $slice_s]
+bench::note [format "in place: %.4f GHz at VCTRL = %.4f V, %+.3f%% from the fit" \
     [expr {$f_slice / 1e9}] $vlock [expr {100.0 * ($f_slice / $ftarget - 1)}]]
 set f0 [expr {$f0 + $f_slice - $ftarget}]
 set vstart [loop::solve_frequency $f0 $kvco $k2 0.35 $ftarget]
@@ -103,79 +114,159 @@ foreach edge [dict get $slice ref] {
     if {$edge > 0.5 * $loop::tref_probe} { set path [expr {$edge - $loop::tref_probe}]; break }
 }
 if {$path eq ""} { bench::fail "the slice shows no reference edge" }
-bench::note [format "preset VCTRL %.4f V; divider CK to FB %.1f ps; reference path %.1f ps" \
+bench::note [format "preset VCTRL %.4f V from the slice and the fitted gain; divider CK to FB %.1f ps; reference path %.1f ps" \
     $vstart [expr {$tdelay * 1e12}] [expr {$path * 1e12}]]
 set behaviour [dict create f0 $f0 kvco $kvco vref 0.35 k2 $k2 tdelay $tdelay ip $ip cin 20e-15]
+loop::end "slice"
 
 # ---------------------------------------------------------------------------
-# Settling run
+# Settling run, with the preset checked in place beside it
 # ---------------------------------------------------------------------------
 
+# The check is an open run of the whole deck at the preset. Its FB edges
+# also place the reference of the ten cycles, which start the same way.
+loop::begin "settling run and preset check"
+set settle_s [expr {$settle_ns * 1e-9}]
 if {$form eq "full"} {
     set settling_name "full transistor settling run"
     set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
-    set settling [loop::closed_run settling transistor $vstart \
-        [loop::reference_time $fb_edge $step_lag $path] [expr {$settle_ns * 1e-9}] $behaviour]
+    set settling_variant transistor
 } else {
     # FB of the behavioural oscillator rises at k N / f + tdelay
     set settling_name "settling run, oscillator and divider behavioural"
     set k [expr {int(ceil(6e-9 * $ftarget / $N))}]
     set fb_edge [expr {$k * $N / $ftarget + $tdelay}]
-    set settling [loop::closed_run settling settling $vstart \
-        [loop::reference_time $fb_edge $step_lag $path] [expr {$settle_ns * 1e-9}] $behaviour]
+    set settling_variant settling
 }
+set tref_settling [loop::reference_time $fb_edge $step_lag $path]
+set runs [loop::run_jobs [list \
+    [loop::open_job preset transistor $vstart $slice_s] \
+    [loop::closed_job settling $settling_variant $vstart $tref_settling $settle_s $behaviour]]]
+set preset [dict get $runs preset]
+set settling [loop::closed_result [dict get $runs settling] $tref_settling]
+
 set errors [dict get $settling errors]
 if {[llength $errors] < 40} { bench::fail "the settling run gave only [llength $errors] reference cycles" }
 set lock_error [measure::largest_magnitude [lrange $errors end-19 end]]
-set lock_point 0.0
-foreach error [lrange $errors end-9 end] { set lock_point [expr {$lock_point + $error / 10.0}] }
+set lock_point [loop::lock_point $errors]
 bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps, lock point %.2f ps" \
     [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}] [expr {$lock_point * 1e12}]]
 bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU)"
 
+set vpreset $vstart
+set f_preset [loop::in_place_frequency $preset $slice_s]
+set preset_error [expr {$f_preset / $ftarget - 1}]
+set preset_how "measured in place at the preset"
+bench::note [format "preset check: %.5f GHz at VCTRL = %.4f V, %+.4f%% from N fref" \
+    [expr {$f_preset / 1e9}] $vpreset [expr {100.0 * $preset_error}]]
+loop::end "settling run and preset check"
+
+# A preset outside the tolerance is moved along the secant through the
+# slice and the check, and checked once more
+set model_settling ""
+if {abs($preset_error) > $preset_tol} {
+    loop::begin "second preset check"
+    if {abs($vstart - $vlock) > 1e-3} {
+        set slope [expr {($f_preset - $f_slice) / ($vstart - $vlock)}]
+    } else {
+        set slope $kvco
+    }
+    set vpreset [expr {$vstart - ($f_preset - $ftarget) / $slope}]
+    set runs [loop::run_jobs [list \
+        [loop::open_job preset2 transistor $vpreset $slice_s] \
+        [loop::model_job model $behaviour $vstart $step_lag $settle_s]]]
+    set preset [dict get $runs preset2]
+    set model_settling [dict get $runs model]
+    set f_preset [loop::in_place_frequency $preset $slice_s]
+    set preset_error [expr {$f_preset / $ftarget - 1}]
+    set preset_how "measured in place at a preset moved along the secant of the slice and the first check"
+    bench::note [format "second preset check: %.5f GHz at VCTRL = %.4f V, %+.4f%% from N fref" \
+        [expr {$f_preset / 1e9}] $vpreset [expr {100.0 * $preset_error}]]
+    loop::end "second preset check"
+}
+if {abs($preset_error) > $preset_tol} {
+    bench::note [format "the preset stays %+.4f%% from N fref, outside the %.2f%% aimed at" \
+        [expr {100.0 * $preset_error}] [expr {100.0 * $preset_tol}]]
+}
+bench::note [format "preset frequency error %+.4f%% (%s)" [expr {100.0 * $preset_error}] $preset_how]
+
 # ---------------------------------------------------------------------------
-# Ten reference cycles on transistors, started in lock
+# Ten reference cycles on transistors, a phase step from the lock point
 # ---------------------------------------------------------------------------
 
-if {$form eq "full"} {
-    set cycles $settling
-    set cycles_name $settling_name
-    set total [llength [dict get $cycles errors]]
-    set count_error [loop::count_error $cycles $N [expr {$total - 11}] 10]
-    set wrong       [loop::wrong_corrections $cycles 0 10 $lock_point]
-    set power       [loop::power $cycles $vdd [expr {$total - 11}] 10]
-} else {
-    set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
-    set cycles [loop::closed_run cycles transistor $vstart \
-        [loop::reference_time $fb_edge $lock_lag $path] [expr {10.5 * $period}] $behaviour]
-    set cycles_name "ten cycles on transistors started in lock"
-    set count_error [loop::count_error $cycles $N 0 10]
-    set wrong       [loop::wrong_corrections $cycles 0 10 $lock_point]
-    set power       [loop::power $cycles $vdd 0 10]
+loop::begin "ten cycles"
+set fb_edge ""
+foreach edge [dict get $preset fb] {
+    if {$edge > $loop::tstart} { set fb_edge $edge; break }
 }
+if {$fb_edge eq ""} { bench::fail "the preset check shows no FB edge after [expr {$loop::tstart * 1e9}] ns" }
+set tref_cycles [loop::reference_time $fb_edge [expr {$lock_point + $step}] $path]
+set jobs [list [loop::closed_job cycles transistor $vpreset $tref_cycles [expr {10.5 * $period}] $behaviour]]
+if {$model_settling eq ""} {
+    lappend jobs [loop::model_job model $behaviour $vstart $step_lag $settle_s]
+}
+set runs [loop::run_jobs $jobs]
+set cycles [loop::closed_result [dict get $runs cycles] $tref_cycles]
+if {$model_settling eq ""} { set model_settling [dict get $runs model] }
+set cycles_name "ten cycles on transistors, a phase step from the lock point"
+set count_error [loop::count_error $cycles $N 0 10]
+set wrong       [loop::wrong_corrections $cycles 0 10 $lock_point]
+set power       [loop::power $cycles $vdd 0 10]
+set first_error [lindex [dict get $cycles errors] 0]
+bench::note [format "ten cycles: first error %.1f ps, a step of %.1f ps from the lock point" \
+    [expr {$first_error * 1e12}] [expr {($first_error - $lock_point) * 1e12}]]
 bench::note "count_error, wrong_corrections and power_mw from the $cycles_name ([format %.0f [dict get $cycles cpu]] s CPU)"
+loop::end "ten cycles"
 
 # ---------------------------------------------------------------------------
 # Model against transistors on the same phase step
 # ---------------------------------------------------------------------------
 
-set model [loop::model_run model $behaviour $vstart $step_lag [expr {$settle_ns * 1e-9}]]
-set step_error [loop::step_error $settling $model $step_lag]
-bench::note "step_error_pct: behavioural loop against the $settling_name, same start ([format %.0f [dict get $model cpu]] s CPU)"
-loop::write_trace [file join $bench::dir lock.txt] $settling $model
+# The model starts from the same step about its own lock point and from the
+# frequency measured at the preset
+loop::begin "model ten cycles"
+set settling_error [loop::step_error $settling $model_settling $step_lag]
+set model_point [loop::lock_point [dict get $model_settling errors]]
+set offset [expr {$vpreset - 0.35}]
+set f_model [expr {$f0 + $kvco * $offset + $k2 * $offset * $offset}]
+set stepped [dict replace $behaviour f0 [expr {$f0 + $f_preset - $f_model}]]
+set model_lag [expr {$model_point + $first_error - $lock_point}]
+set model_cycles [dict get [loop::run_jobs [list \
+    [loop::model_job model_cycles $stepped $vpreset $model_lag [expr {11.5 * $period}]]]] model_cycles]
+bench::note [format "model: lock point %.2f ps, first error %.1f ps" \
+    [expr {$model_point * 1e12}] [expr {[lindex [dict get $model_cycles errors] 0] * 1e12}]]
+set step_error [loop::correction_error [dict get $cycles errors] [dict get $model_cycles errors] 4]
+bench::note "step_error_pct: per-cycle corrections over four cycles, model against the $cycles_name"
+bench::note [format "second figure: the model against the %s over %d ns, %.1f%% of the %.0f ps step" \
+    $settling_name $settle_ns $settling_error [expr {$step_lag * 1e12}]]
+loop::write_trace [file join $bench::dir lock.txt] $settling $model_settling $cycles $model_cycles $lock_point $model_point
+loop::end "model ten cycles"
+
+# ---------------------------------------------------------------------------
+# CPU time
+# ---------------------------------------------------------------------------
+
+set total [loop::cpu_now]
+foreach {part spent} $loop::parts {
+    bench::note [format "CPU %-30s %6.0f s" $part $spent]
+}
+bench::note [format "CPU %-30s %6.0f s at corner %s, against %.0f s" "loop bench" $total $corner $budget_s]
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-bench::figure lock_error_ps     [expr {$lock_error * 1e12}]
-bench::figure count_error       $count_error %d
-bench::figure wrong_corrections $wrong %d
-bench::figure power_mw          [expr {$power * 1e3}]
-bench::figure step_error_pct    $step_error
-bench::figure lock_point_ps     [expr {$lock_point * 1e12}]
-bench::figure kvco_ghz_per_v    [expr {$kvco / 1e9}]
-bench::figure band              $band %d
-bench::figure trim              $trim %d
-bench::figure slice_cpu_s       $cpu
-bench::figure slice_steps       $steps %d
+bench::figure lock_error_ps      [expr {$lock_error * 1e12}]
+bench::figure count_error        $count_error %d
+bench::figure wrong_corrections  $wrong %d
+bench::figure power_mw           [expr {$power * 1e3}]
+bench::figure step_error_pct     $step_error
+bench::figure settling_error_pct $settling_error
+bench::figure lock_point_ps      [expr {$lock_point * 1e12}]
+bench::figure preset_error_pct   [expr {100.0 * $preset_error}]
+bench::figure kvco_ghz_per_v     [expr {$kvco / 1e9}]
+bench::figure band               $band %d
+bench::figure trim               $trim %d
+bench::figure slice_cpu_s        $cpu
+bench::figure slice_steps        $steps %d
+bench::figure bench_cpu_s        $total

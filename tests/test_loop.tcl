@@ -109,6 +109,58 @@ test step_error_swapped {loop::step_error $b $a 100e-12} 5.0 1e-9
 test step_error_short   {loop::step_error [dict create errors {1 2}] $b 100e-12} {error: bench: too few cycles*} glob
 
 # ---------------------------------------------------------------------------
+# Per-cycle corrections after a phase step
+# ---------------------------------------------------------------------------
+
+# A sampled type-II loop at the loop's own per-cycle gains: each cycle
+# removes 27% of the error through R and 1.7% of the summed error through
+# C1, both in proportion to Ip Kvco / N
+proc step_response {gain step lock_point} {
+    set proportional [expr {0.27 * $gain}]
+    set integral [expr {0.017 * $gain}]
+    set error $step
+    set sum 0.0
+    set errors {}
+    for {set k 0} {$k < 11} {incr k} {
+        lappend errors [expr {$lock_point + $error}]
+        set sum [expr {$sum + $error}]
+        set error [expr {$error - $proportional * $error - $integral * $sum}]
+    }
+    return $errors
+}
+
+set transistor [step_response 1.0 65e-12 8e-12]
+test corrections_same_gain {loop::correction_error $transistor [step_response 1.0 65e-12 -3e-12]} 0.0 1e-9
+test corrections_gain_2x   {loop::correction_error $transistor [step_response 2.0 65e-12 0]} 100.0 1e-6
+test corrections_gain_half {loop::correction_error $transistor [step_response 0.5 65e-12 0]} 50.0 1e-6
+test corrections_gain_13_value {loop::correction_error $transistor [step_response 1.13 65e-12 0]} 13.0 1e-6
+
+# The agreement row allows 20%. The first correction scales exactly with
+# the loop gain and the later ones less, so a gain 13% off reads 13% and
+# passes the row. These two stay in as listed misses.
+lappend listed_misses corrections_gain_13_high_fails corrections_gain_13_low_fails
+test corrections_gain_13_high_fails {expr {[loop::correction_error $transistor [step_response 1.13 65e-12 0]] > 20}} 1
+test corrections_gain_13_low_fails  {expr {[loop::correction_error $transistor [step_response 0.87 65e-12 0]] > 20}} 1
+test corrections_gain_30_high_fails {expr {[loop::correction_error $transistor [step_response 1.3 65e-12 0]] > 20}} 1
+
+# Corrections 40, 30, 20, 10 ps against 44, 30, 20, 10 ps, in both orders
+set first  {100e-12 60e-12 30e-12 10e-12 0 0}
+set second {100e-12 56e-12 26e-12 6e-12 -4e-12 0}
+test corrections_known   {loop::correction_error $first $second} 10.0 1e-9
+test corrections_swapped {loop::correction_error $second $first} [expr {100.0 * 4 / 44}] 1e-9
+test corrections_late_cycle {loop::correction_error $first {100e-12 60e-12 30e-12 10e-12 -5e-12}} 50.0 1e-9
+test corrections_beyond_four {loop::correction_error $first {100e-12 60e-12 30e-12 10e-12 0 -50e-12}} 0.0 1e-9
+
+test corrections_short   {loop::correction_error {100e-12 60e-12 30e-12 10e-12} $second} {error: bench: the transistor run gives 4 phase errors, 5 are needed}
+test corrections_model_short {loop::correction_error $first {}} {error: bench: the model run gives 0 phase errors, 5 are needed}
+test corrections_garbled {loop::correction_error $first {100e-12 56e-12 nan 6e-12 -4e-12}} {error: bench: model phase error 'nan' is not a number}
+test corrections_text    {loop::correction_error {100e-12 60ps 30e-12 10e-12 0} $second} {error: bench: transistor phase error '60ps' is not a number}
+test corrections_flat    {loop::correction_error {10e-12 10e-12 9e-12 8e-12 7e-12} $second} {error: bench: the transistor correction in cycle 1 is below 0.1 ps}
+
+test lock_point_known {loop::lock_point [concat {50e-12 40e-12} [lrepeat 5 2e-12] [lrepeat 5 4e-12]]} 3e-12 1e-18
+test lock_point_short {loop::lock_point {1e-12 2e-12}} {error: bench: a lock point needs ten cycles, the run gives 2}
+
+# ---------------------------------------------------------------------------
 # Codes
 # ---------------------------------------------------------------------------
 

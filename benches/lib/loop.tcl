@@ -4,7 +4,6 @@
 
 namespace eval loop {
     variable codes [dict create]
-    variable aligned [dict create]
     variable period 4e-9
     variable tref_probe 1e-9
     variable tstart 5e-9
@@ -90,88 +89,265 @@ proc loop::top {variant behaviour} {
     return $text
 }
 
-# One transient of the top deck; returns the table and the run's cost.
-# A run that stalls with "Timestep too small" is tried again with a tighter
-# step limit, because the kit cells' parasitic networks stall trapezoidal
-# steps that cross an edge, more often at ff.
-proc loop::transient {name variant settings ic tstop behaviour} {
-    set limits [expr {$variant in {transistor oscillator} ? {1p 0.5p} : {5p 2p 1p}}]
+# ---------------------------------------------------------------------------
+# Transients of the top deck
+# ---------------------------------------------------------------------------
+
+# Deck body with %limit% in its .tran card, for bench::transient
+proc loop::body {name variant settings ic tstop behaviour} {
     set table [file join $bench::dir $name.txt]
-    foreach tmax $limits {
-        set body [join [list \
-            [top $variant $behaviour] \
-            [parameters $settings] \
-            ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
-            [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
-            ".options method=trap" \
-            ".tran 1p $tstop 0 $tmax uic" \
-            ".control" \
-            "set wr_singlescale" \
-            "set wr_vecnames" \
-            "run" \
-            "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
-            "rusage everything" \
-            ".endc"] "\n"]
-        set deck [bench::deck $name "loop bench: $name, $variant" $body]
-        rename ::bench::fail ::bench::fail_exit
-        proc ::bench::fail {message} { error $message }
-        set status [catch {bench::run $deck 5400} text]
-        rename ::bench::fail {}
-        rename ::bench::fail_exit ::bench::fail
-        if {!$status} break
-        set log [file rootname $deck].log
-        set stalled 0
-        if {[file readable $log]} {
-            set handle [open $log r]
-            set stalled [regexp -nocase {timestep too small} [read $handle]]
-            close $handle
-        }
-        if {!$stalled || $tmax eq [lindex $limits end]} {
-            bench::fail $text
-        }
-        bench::note "$name: $text; again with a step limit below $tmax"
-    }
-    set cpu [bench::value $text "Transient analysis time"]
-    set steps [bench::value $text "Accepted timepoints"]
+    return [join [list \
+        [top $variant $behaviour] \
+        [parameters $settings] \
+        ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
+        [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
+        ".options method=trap" \
+        ".tran 1p $tstop 0 %limit% uic" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "run" \
+        "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
+        "rusage everything" \
+        ".endc"] "\n"]
+}
+
+# Edges and waveforms of a finished run, from its table
+proc loop::results {name cost} {
+    set table [file join $bench::dir $name.txt]
     set data [measure::read_table $table]
     set names [dict keys $data]
     if {[llength $names] != 7} { bench::fail "$table has columns $names" }
     lassign $names time ref fb ckp vctrl vc1 idd
     set half [expr {[bench::vdd] / 2.0}]
     set times [dict get $data $time]
-    return [dict create cpu $cpu steps $steps times $times \
+    return [dict create cpu [dict get $cost cpu] steps [dict get $cost steps] limit [dict get $cost limit] \
+        times $times \
         ref [measure::crossings $times [dict get $data $ref] $half rise] \
         fb [measure::crossings $times [dict get $data $fb] $half rise] \
         ck [measure::crossings $times [dict get $data $ckp] $half rise] \
         vctrl [dict get $data $vctrl] vc1 [dict get $data $vc1] idd [dict get $data $idd]]
 }
 
+# A job is {name title body timeout finish}, and finish turns the run's
+# name and cost into its result
+proc loop::top_job {name variant settings ic tstop behaviour} {
+    return [list $name "loop bench: $name, $variant" [body $name $variant $settings $ic $tstop $behaviour] 3600 loop::results]
+}
+
+# ---------------------------------------------------------------------------
+# Runs side by side
+# ---------------------------------------------------------------------------
+# Each job is {name title body timeout}. A job runs bench::transient in a
+# tclsh of its own, at most two at once, and its notes are passed on as
+# they come. A job that fails lets the others finish, then stops the bench.
+
+namespace eval loop {
+    variable width 2
+    variable running 0
+    variable outcome [dict create]
+}
+
+proc loop::side_by_side {jobs} {
+    variable width
+    variable running
+    variable outcome
+    set outcome [dict create]
+    set script [file join $bench::dir side_job.tcl]
+    set handle [open $script w]
+    puts $handle [join [list \
+        "source [list [bench::path benches/lib/bench.tcl]]" \
+        "fconfigure stdout -buffering line" \
+        "lassign \$argv name title file timeout" \
+        "bench::setup" \
+        "set handle \[open \$file r\]" \
+        "set body \[read \$handle\]" \
+        "close \$handle" \
+        "bench::transient \$name \$title \$body \$timeout" \
+        "set cost \[bench::cost\]" \
+        "puts \"cost \[dict get \$cost cpu\] \[dict get \$cost steps\] \[dict get \$cost limit\]\""] "\n"]
+    close $handle
+
+    set queue $jobs
+    set running 0
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $width} {
+            lassign [lindex $queue 0] name title body timeout
+            set queue [lrange $queue 1 end]
+            set file [file join $bench::dir $name.body]
+            set handle [open $file w]
+            puts $handle $body
+            close $handle
+            set pipe [open |[list [info nameofexecutable] $script $name $title $file $timeout 2>@1] r]
+            fconfigure $pipe -blocking 0 -buffering line
+            fileevent $pipe readable [list loop::job_line $pipe $name]
+            dict set outcome $name ""
+            incr running
+        }
+        vwait loop::running
+    }
+
+    set failed {}
+    dict for {name cost} $outcome {
+        if {$cost in {"" failed}} { lappend failed $name }
+    }
+    if {[llength $failed] > 0} { bench::fail "side-by-side runs failed: [join $failed {, }]" }
+    return $outcome
+}
+
+proc loop::job_line {pipe name} {
+    variable running
+    variable outcome
+    if {[gets $pipe line] >= 0} {
+        if {[regexp {^cost (\S+) (\S+) (\S+)$} $line -> cpu steps limit]} {
+            dict set outcome $name [dict create cpu $cpu steps $steps limit $limit]
+        } else {
+            puts $line
+        }
+        return
+    }
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        puts "# $name: [string trim $message]"
+        dict set outcome $name failed
+    }
+    incr running -1
+}
+
+# Jobs alone run in this process, and more than one run side by side.
+# The result is a dictionary of runs by name.
+proc loop::run_jobs {jobs} {
+    if {[llength $jobs] == 1} {
+        lassign [lindex $jobs 0] name title body timeout
+        bench::transient $name $title $body $timeout
+        set costs [dict create $name [bench::cost]]
+    } else {
+        set costs [side_by_side $jobs]
+    }
+    set runs [dict create]
+    foreach job $jobs {
+        lassign $job name - - - finish
+        dict set runs $name [{*}$finish $name [dict get $costs $name]]
+    }
+    return $runs
+}
+
+# ---------------------------------------------------------------------------
+# CPU time and progress
+# ---------------------------------------------------------------------------
+# CPU of this process and every child it has waited for (ngspice and the
+# side-by-side jobs), from /proc.
+
+namespace eval loop {
+    variable ticks ""
+    variable parts {}
+    variable started [dict create]
+}
+
+proc loop::cpu_now {} {
+    variable ticks
+    if {$ticks eq ""} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} { set ticks 100 }
+    }
+    set handle [open /proc/self/stat r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\)\s+(.*)$} $text -> rest]} { bench::fail "cannot read /proc/self/stat" }
+    lassign [lrange $rest 11 14] user system child_user child_system
+    return [expr {double($user + $system + $child_user + $child_system) / $ticks}]
+}
+
+proc loop::begin {part} {
+    variable started
+    set now [cpu_now]
+    dict set started $part $now
+    bench::note [format "start %s (%.0f s CPU so far)" $part $now]
+}
+
+proc loop::end {part} {
+    variable started
+    variable parts
+    set now [cpu_now]
+    set spent [expr {$now - [dict get $started $part]}]
+    lappend parts $part $spent
+    bench::note [format "end %s: %.0f s CPU (%.0f s so far)" $part $spent $now]
+    return $spent
+}
+
+# ---------------------------------------------------------------------------
+# Open and closed runs
+# ---------------------------------------------------------------------------
+
 # Loop open, detector held reset, filter preset
-proc loop::open_run {name variant vlock tstop {behaviour {}}} {
+proc loop::open_job {name variant v tstop {behaviour {}}} {
     variable tref_probe
-    variable aligned
-    set run [transient $name $variant [list tref $tref_probe cpen 0] $vlock $tstop $behaviour]
-    dict set aligned $variant $run
+    return [top_job $name $variant [list tref $tref_probe cpen 0] $v $tstop $behaviour]
+}
+
+# Closed loop: the detector is enabled just before the first REF edge
+proc loop::closed_job {name variant vctrl tref duration behaviour} {
+    set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
+    return [top_job $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour]
+}
+
+proc loop::closed_result {run tref} {
+    set edges {}
+    foreach edge [dict get $run ref] {
+        if {$edge >= $tref} { lappend edges $edge }
+    }
+    dict set run ref $edges
+    dict set run errors [measure::phase_errors $edges [dict get $run fb] $tref]
+    dict set run tref $tref
     return $run
 }
 
-proc loop::oscillator_frequency {band v} {
+# Mean CK frequency over the last 40% of an open run, where the bias has
+# settled
+proc loop::in_place_frequency {run tstop} {
+    set late {}
+    foreach edge [dict get $run ck] {
+        if {$edge > 0.6 * $tstop} { lappend late $edge }
+    }
+    if {[llength $late] < 4} { bench::fail "the open run shows [llength $late] CK edges after [expr {0.6 * $tstop * 1e9}] ns" }
+    return [measure::frequency $late]
+}
+
+# Oscillator alone in one band; points not yet measured run side by side
+proc loop::oscillator_frequencies {band voltages} {
     variable codes
     variable measured
-    set key $band/$v
-    if {[info exists measured($key)]} { return $measured($key) }
+    set jobs {}
+    set wanted [dict create]
     set saved $codes
     dict set codes band $band
-    set run [transient osc_b${band}_[format %.0f [expr {$v * 1000}]]mv oscillator [list cpen 0] $v 3e-9 {}]
-    set codes $saved
-    set edges {}
-    foreach edge [dict get $run ck] {
-        if {$edge > 1.5e-9} { lappend edges $edge }
+    foreach v $voltages {
+        set name osc_b${band}_[format %.0f [expr {$v * 1000}]]mv
+        if {![info exists measured($band/$v)] && ![dict exists $wanted $name]} {
+            dict set wanted $name $v
+            lappend jobs [top_job $name oscillator [list cpen 0] $v 3e-9 {}]
+        }
     }
-    if {[llength $edges] < 4} { bench::fail "band $band at $v V: the oscillator gave [llength $edges] edges in 3 ns" }
-    set measured($key) [measure::frequency $edges]
-    bench::note [format "band %2d at %.3f V: %.4f GHz (%.0f s CPU)" $band $v [expr {$measured($key) / 1e9}] [dict get $run cpu]]
-    return $measured($key)
+    set runs {}
+    if {[llength $jobs] > 0} { set runs [run_jobs $jobs] }
+    set codes $saved
+
+    dict for {name v} $wanted {
+        set edges {}
+        foreach edge [dict get $runs $name ck] {
+            if {$edge > 1.5e-9} { lappend edges $edge }
+        }
+        if {[llength $edges] < 4} { bench::fail "band $band at $v V: the oscillator gave [llength $edges] edges in 3 ns" }
+        set measured($band/$v) [measure::frequency $edges]
+        bench::note [format "band %2d at %.3f V: %.4f GHz" $band $v [expr {$measured($band/$v) / 1e9}]]
+    }
+    set result {}
+    foreach v $voltages { lappend result $measured($band/$v) }
+    return $result
+}
+
+proc loop::oscillator_frequency {band v} {
+    return [lindex [oscillator_frequencies $band [list $v]] 0]
 }
 
 # f = f0 + kvco (v - vref) + k2 (v - vref)^2 through three points
@@ -279,20 +455,6 @@ proc loop::reference_time {fb_edge lag path} {
     return [expr {$fb_edge - $lag - $path}]
 }
 
-# Closed loop: the detector is enabled just before the first REF edge
-proc loop::closed_run {name variant vctrl tref duration behaviour} {
-    set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
-    set run [transient $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour]
-    set edges {}
-    foreach edge [dict get $run ref] {
-        if {$edge >= $tref} { lappend edges $edge }
-    }
-    dict set run ref $edges
-    dict set run errors [measure::phase_errors $edges [dict get $run fb] $tref]
-    dict set run tref $tref
-    return $run
-}
-
 proc loop::sample {times values at} {
     set index [lsearch -sorted -real -bisect $times $at]
     if {$index < 0 || $index >= [llength $times] - 1} { bench::fail "no sample at $at s" }
@@ -363,19 +525,65 @@ proc loop::step_error {reference other step} {
     return [expr {100.0 * $worst / $step}]
 }
 
-proc loop::write_trace {path first second} {
+# Mean phase error over the last ten cycles of a run
+proc loop::lock_point {errors} {
+    if {[llength $errors] < 10} { bench::fail "a lock point needs ten cycles, the run gives [llength $errors]" }
+    set sum 0.0
+    foreach error [lrange $errors end-9 end] {
+        if {![measure::is_number $error]} { bench::fail "phase error '$error' is not a number" }
+        set sum [expr {$sum + $error}]
+    }
+    return [expr {$sum / 10.0}]
+}
+
+# Largest difference of the per-cycle corrections e[n] - e[n+1] of model
+# and transistors over the first count cycles, in percent of the transistor
+# correction. The corrections are the same about any lock point.
+proc loop::correction_error {transistor model {count 4}} {
+    foreach what {transistor model} errors [list $transistor $model] {
+        if {[llength $errors] < $count + 1} {
+            bench::fail "the $what run gives [llength $errors] phase errors, [expr {$count + 1}] are needed"
+        }
+        foreach error [lrange $errors 0 $count] {
+            if {![measure::is_number $error]} { bench::fail "$what phase error '$error' is not a number" }
+        }
+    }
+    set worst 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        set own [expr {[lindex $transistor $n] - [lindex $transistor $n+1]}]
+        set other [expr {[lindex $model $n] - [lindex $model $n+1]}]
+        if {abs($own) < 0.1e-12} { bench::fail "the transistor correction in cycle [expr {$n + 1}] is below 0.1 ps" }
+        set difference [expr {100.0 * abs($other - $own) / abs($own)}]
+        bench::note [format "cycle %d: correction %6.2f ps on transistors, %6.2f ps in the model, %5.1f%% apart" \
+            [expr {$n + 1}] [expr {$own * 1e12}] [expr {$other * 1e12}] $difference]
+        set worst [expr {max($worst, $difference)}]
+    }
+    return $worst
+}
+
+# Settling run against the model, then the ten cycles against the model
+# about their own lock points, as two gnuplot data blocks
+proc loop::write_trace {path settling model cycles steps lock_point model_point} {
     set handle [open $path w]
-    puts $handle "time_ns transistor_ps model_ps vctrl_v"
-    set a [dict get $first errors]
-    set b [dict get $second errors]
-    set edges [dict get $first ref]
-    set tref [dict get $first tref]
+    puts $handle "# time_ns transistor_ps model_ps vctrl_v"
+    set a [dict get $settling errors]
+    set b [dict get $model errors]
+    set edges [dict get $settling ref]
+    set tref [dict get $settling tref]
     set count [expr {min([llength $a], [llength $b])}]
     for {set k 0} {$k < $count} {incr k} {
         set edge [lindex $edges $k]
-        set vctrl [sample [dict get $first times] [dict get $first vctrl] [expr {$edge - 0.5e-9}]]
+        set vctrl [sample [dict get $settling times] [dict get $settling vctrl] [expr {$edge - 0.5e-9}]]
         puts $handle [format "%.3f %.3f %.3f %.5f" [expr {($edge - $tref) * 1e9}] \
             [expr {[lindex $a $k] * 1e12}] [expr {[lindex $b $k] * 1e12}] $vctrl]
+    }
+    puts $handle "\n\n# cycle transistor_ps model_ps"
+    set a [dict get $cycles errors]
+    set b [dict get $steps errors]
+    set count [expr {min([llength $a], [llength $b], 11)}]
+    for {set k 0} {$k < $count} {incr k} {
+        puts $handle [format "%d %.3f %.3f" $k [expr {([lindex $a $k] - $lock_point) * 1e12}] \
+            [expr {([lindex $b $k] - $model_point) * 1e12}]]
     }
     close $handle
 }
@@ -395,8 +603,10 @@ proc loop::expected_edge {slice vlock vstart kvco f_slice} {
     return [expr {$origin + ($target - $origin) * $f_slice / $f_new}]
 }
 
-# The whole behavioural loop from the same preset and phase step
-proc loop::model_run {name behaviour vctrl lag duration} {
+# The whole behavioural loop from a preset and a phase error. The model
+# writes its own step limit into the tran line, which is taken over by the
+# ladder here.
+proc loop::model_job {name behaviour vctrl lag duration} {
     variable codes
     set table [file join $bench::dir $name.txt]
     set body [model::loop_body n [dict get $codes n] f0 [dict get $behaviour f0] kvco [dict get $behaviour kvco] \
@@ -404,6 +614,12 @@ proc loop::model_run {name behaviour vctrl lag duration} {
         tdelay [dict get $behaviour tdelay] cin [dict get $behaviour cin] vdd [bench::vdd] \
         rscale [bench::param rscale] cscale [bench::param cscale] vctrl $vctrl phase_error $lag \
         tstop $duration table $table]
-    set text [bench::run [bench::deck $name "loop bench: behavioural model" $body] 1800]
-    return [dict create cpu [bench::value $text "Transient analysis time"] errors [model::phase_errors $table]]
+    if {![regsub -line {^tran \S+ (\S+) 0 \S+$} $body {tran %limit% \1 0 %limit%} body]} {
+        bench::fail "the model deck has no tran line"
+    }
+    return [list $name "loop bench: $name, behavioural model" $body 1800 loop::model_result]
+}
+
+proc loop::model_result {name cost} {
+    return [dict merge $cost [dict create errors [model::phase_errors [file join $bench::dir $name.txt]]]]
 }
