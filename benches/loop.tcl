@@ -31,6 +31,7 @@ set budget_s   1800
 set step       65e-12
 set step_lag   100e-12
 set preset_tol 3e-4
+set settled    6e-9
 set qstar      9.54e14
 set ctotal     [expr {3.1e-12 * [bench::param cscale]}]
 
@@ -76,14 +77,8 @@ loop::end "oscillator fit"
 
 loop::begin "pump currents"
 set ip_target [expr {$qstar * $ctotal * $N / $kvco}]
-set currents [loop::pump_currents $vlock]
-set trim 0
-set best ""
-for {set code 0} {$code < 16} {incr code} {
-    set error [expr {abs(log([lindex $currents $code] / $ip_target))}]
-    if {$best eq "" || $error < $best} { set best $error; set trim $code }
-}
-set ip [lindex $currents $trim]
+set trim [loop::pump_code $vlock $ip_target]
+set ip [loop::pump_current $vlock $trim]
 bench::note "pump target [format %.2f [expr {$ip_target * 1e6}]] uA, trim code $trim gives [format %.2f [expr {$ip * 1e6}]] uA"
 loop::set_codes $band $trim
 loop::end "pump currents"
@@ -103,7 +98,7 @@ bench::note "slice: $slice_ns ns of the transistor deck took [format %.1f $cpu] 
 
 # The fit runs are short and see the bias still settling, so the oscillator
 # is fitted again to the end of the slice, with the divider as its load.
-set f_slice [loop::in_place_frequency $slice $slice_s]
+set f_slice [loop::in_place_frequency $slice $settled $slice_s]
 bench::note [format "in place: %.4f GHz at VCTRL = %.4f V, %+.3f%% from the fit" \
     [expr {$f_slice / 1e9}] $vlock [expr {100.0 * ($f_slice / $ftarget - 1)}]]
 set f0 [expr {$f0 + $f_slice - $ftarget}]
@@ -120,12 +115,10 @@ set behaviour [dict create f0 $f0 kvco $kvco vref 0.35 k2 $k2 tdelay $tdelay ip 
 loop::end "slice"
 
 # ---------------------------------------------------------------------------
-# Settling run, with the preset checked in place beside it
+# Settling run, with the model beside it
 # ---------------------------------------------------------------------------
 
-# The check is an open run of the whole deck at the preset. Its FB edges
-# also place the reference of the ten cycles, which start the same way.
-loop::begin "settling run and preset check"
+loop::begin "settling run"
 set settle_s [expr {$settle_ns * 1e-9}]
 if {$form eq "full"} {
     set settling_name "full transistor settling run"
@@ -140,10 +133,10 @@ if {$form eq "full"} {
 }
 set tref_settling [loop::reference_time $fb_edge $step_lag $path]
 set runs [loop::run_jobs [list \
-    [loop::open_job preset transistor $vstart $slice_s] \
-    [loop::closed_job settling $settling_variant $vstart $tref_settling $settle_s $behaviour]]]
-set preset [dict get $runs preset]
+    [loop::closed_job settling $settling_variant $vstart $tref_settling $settle_s $behaviour] \
+    [loop::model_job model $behaviour $vstart $step_lag $settle_s]]]
 set settling [loop::closed_result [dict get $runs settling] $tref_settling]
+set model_settling [dict get $runs model]
 
 set errors [dict get $settling errors]
 if {[llength $errors] < 40} { bench::fail "the settling run gave only [llength $errors] reference cycles" }
@@ -152,62 +145,30 @@ set lock_point [loop::lock_point $errors]
 bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps, lock point %.2f ps" \
     [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}] [expr {$lock_point * 1e12}]]
 bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU)"
-
-set vpreset $vstart
-set f_preset [loop::in_place_frequency $preset $slice_s]
-set preset_error [expr {$f_preset / $ftarget - 1}]
-set preset_how "measured in place at the preset"
-bench::note [format "preset check: %.5f GHz at VCTRL = %.4f V, %+.4f%% from N fref" \
-    [expr {$f_preset / 1e9}] $vpreset [expr {100.0 * $preset_error}]]
-loop::end "settling run and preset check"
-
-# A preset outside the tolerance is moved along the secant through the
-# slice and the check, and checked once more
-set model_settling ""
-if {abs($preset_error) > $preset_tol} {
-    loop::begin "second preset check"
-    if {abs($vstart - $vlock) > 1e-3} {
-        set slope [expr {($f_preset - $f_slice) / ($vstart - $vlock)}]
-    } else {
-        set slope $kvco
-    }
-    set vpreset [expr {$vstart - ($f_preset - $ftarget) / $slope}]
-    set runs [loop::run_jobs [list \
-        [loop::open_job preset2 transistor $vpreset $slice_s] \
-        [loop::model_job model $behaviour $vstart $step_lag $settle_s]]]
-    set preset [dict get $runs preset2]
-    set model_settling [dict get $runs model]
-    set f_preset [loop::in_place_frequency $preset $slice_s]
-    set preset_error [expr {$f_preset / $ftarget - 1}]
-    set preset_how "measured in place at a preset moved along the secant of the slice and the first check"
-    bench::note [format "second preset check: %.5f GHz at VCTRL = %.4f V, %+.4f%% from N fref" \
-        [expr {$f_preset / 1e9}] $vpreset [expr {100.0 * $preset_error}]]
-    loop::end "second preset check"
-}
-if {abs($preset_error) > $preset_tol} {
-    bench::note [format "the preset stays %+.4f%% from N fref, outside the %.2f%% aimed at" \
-        [expr {100.0 * $preset_error}] [expr {100.0 * $preset_tol}]]
-}
-bench::note [format "preset frequency error %+.4f%% (%s)" [expr {100.0 * $preset_error}] $preset_how]
+loop::end "settling run"
 
 # ---------------------------------------------------------------------------
 # Ten reference cycles on transistors, a phase step from the lock point
 # ---------------------------------------------------------------------------
 
+# The loop is held open for the first 10 ns, as in the slice, so that the
+# preset's frequency is measured in place in this same run before the
+# detector is enabled
 loop::begin "ten cycles"
-set fb_edge ""
-foreach edge [dict get $preset fb] {
-    if {$edge > $loop::tstart} { set fb_edge $edge; break }
-}
-if {$fb_edge eq ""} { bench::fail "the preset check shows no FB edge after [expr {$loop::tstart * 1e9}] ns" }
+set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice $slice_s]
 set tref_cycles [loop::reference_time $fb_edge [expr {$lock_point + $step}] $path]
-set jobs [list [loop::closed_job cycles transistor $vpreset $tref_cycles [expr {10.5 * $period}] $behaviour]]
-if {$model_settling eq ""} {
-    lappend jobs [loop::model_job model $behaviour $vstart $step_lag $settle_s]
-}
-set runs [loop::run_jobs $jobs]
+set runs [loop::run_jobs [list [loop::closed_job cycles transistor $vstart $tref_cycles [expr {10.5 * $period}] $behaviour]]]
 set cycles [loop::closed_result [dict get $runs cycles] $tref_cycles]
-if {$model_settling eq ""} { set model_settling [dict get $runs model] }
+
+set f_preset [loop::in_place_frequency $cycles $settled [expr {$tref_cycles - 1e-9}]]
+set preset_error [expr {$f_preset / $ftarget - 1}]
+bench::note [format "preset frequency error %+.4f%%: %.5f GHz at VCTRL = %.4f V, measured from %.0f ns to the detector enable in the ten-cycle run" \
+    [expr {100.0 * $preset_error}] [expr {$f_preset / 1e9}] $vstart [expr {$settled * 1e9}]]
+if {abs($preset_error) > $preset_tol} {
+    bench::note [format "the preset is %+.4f%% from N fref, outside the %.2f%% aimed at" \
+        [expr {100.0 * $preset_error}] [expr {100.0 * $preset_tol}]]
+}
+
 set cycles_name "ten cycles on transistors, a phase step from the lock point"
 set count_error [loop::count_error $cycles $N 0 10]
 set wrong       [loop::wrong_corrections $cycles 0 10 $lock_point]
@@ -227,12 +188,12 @@ loop::end "ten cycles"
 loop::begin "model ten cycles"
 set settling_error [loop::step_error $settling $model_settling $step_lag]
 set model_point [loop::lock_point [dict get $model_settling errors]]
-set offset [expr {$vpreset - 0.35}]
+set offset [expr {$vstart - 0.35}]
 set f_model [expr {$f0 + $kvco * $offset + $k2 * $offset * $offset}]
 set stepped [dict replace $behaviour f0 [expr {$f0 + $f_preset - $f_model}]]
 set model_lag [expr {$model_point + $first_error - $lock_point}]
 set model_cycles [dict get [loop::run_jobs [list \
-    [loop::model_job model_cycles $stepped $vpreset $model_lag [expr {11.5 * $period}]]]] model_cycles]
+    [loop::model_job model_cycles $stepped $vstart $model_lag [expr {11.5 * $period}]]]] model_cycles]
 bench::note [format "model: lock point %.2f ps, first error %.1f ps" \
     [expr {$model_point * 1e12}] [expr {[lindex [dict get $model_cycles errors] 0] * 1e12}]]
 set step_error [loop::correction_error [dict get $cycles errors] [dict get $model_cycles errors] 4]

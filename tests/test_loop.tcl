@@ -53,6 +53,29 @@ test edge_scaled   {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e
 test edge_none     {loop::expected_edge [dict create fb {1e-9}] 0.3 0.3 3e9 4e9} {error: bench: the slice shows no FB edge*} glob
 test reference_time {loop::reference_time 8e-9 30e-12 20e-12} 7.95e-9 1e-18
 
+# Carried on past the slice in whole FB periods of N / f
+loop::set_divider 16
+test edge_after_slice {loop::expected_edge $slice 0.3 0.3 3e9 4e9 12e-9} 14.1e-9 1e-15
+test edge_after_scaled {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e9 4e9 10.5e-9} \
+    [expr {0.1e-9 + 10.0e-9 / 2 + 2e-9 * 3}] 1e-15
+
+# ---------------------------------------------------------------------------
+# Top-deck variants
+# ---------------------------------------------------------------------------
+
+set behaviour [dict create f0 4e9 kvco 5e9 vref 0.35 k2 0 tdelay 40e-12 cin 20e-15]
+set settling_deck [loop::top settling $behaviour]
+set oscillator_deck [loop::top oscillator {}]
+test settling_drops_band   {regexp -line {^Xdband0\s} $settling_deck} 0
+test settling_drops_wire   {regexp -line {^Cw\d+\s+P3\s} $settling_deck} 0
+test settling_keeps_cpen   {regexp -line {^Xdcpen\s} $settling_deck} 1
+test settling_keeps_ssarm  {regexp -line {^Cw\d+\s+SSARM\s} $settling_deck} 1
+test oscillator_keeps_band {regexp -line {^Xdband0\s} $oscillator_deck} 1
+test oscillator_drops_cpen {regexp -line {^Vcpen\s} $oscillator_deck} 0
+test oscillator_keeps_pwren {regexp -line {^Xdpwren\s} $oscillator_deck} 1
+test drop_missing {loop::drop_controls "Vcpen cpen_s 0 0\nXdcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" {cpen}} \
+    {error: bench: the top deck has no line for control cpen}
+
 # ---------------------------------------------------------------------------
 # Counts, corrections, power and step error
 # ---------------------------------------------------------------------------
@@ -66,6 +89,18 @@ test count_one_extra {loop::count_error $run 16 0 10} 1
 dict set run ck [lreplace [clock_edges 10.1e-9 250e-12 200] 20 20]
 test count_one_missing {loop::count_error $run 16 0 10} 1
 test count_too_few_edges {loop::count_error $run 16 5 10} {error: bench: the run holds*} glob
+
+# CK edges 1 ps either side of the REF edges, in turn, as in lock
+set straddling {}
+for {set k 0} {$k < 240} {incr k} {
+    set shift [expr {$k % 16 == 0 ? ($k % 32 == 0 ? 1e-12 : -1e-12) : 0}]
+    lappend straddling [expr {6e-9 + $k * 250e-12 + $shift}]
+}
+test count_straddling {loop::count_error [dict create ref $reference ck $straddling] 16 0 10} 0
+test count_straddling_extra {loop::count_error [dict create ref $reference ck [lsort -real [concat $straddling 21.1e-9]]] 16 0 10} 1
+test count_straddling_missing {loop::count_error [dict create ref $reference ck [lreplace $straddling 100 100]] 16 0 10} 1
+set late_start [dict create ref $reference ck [lrange $straddling 16 end]]
+test count_straddling_record_start {loop::count_error $late_start 16 0 10} 0
 
 # The filter charges up by 0.3 fC a cycle: C1 = 3 pF takes 0.1 mV
 proc ramp_run {reference errors slope} {

@@ -81,9 +81,29 @@ proc loop::top {variant behaviour} {
         append text "Cvcodiv VCTRL VSS [dict get $behaviour cin]\n"
         append text "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32\n"
     }
+    if {$variant eq "oscillator"} {
+        set text [drop_controls $text {rstn pfden ssarm cpen pre tsel tdel t0arm trim3 trim2 trim1 trim0 p3 p2 p1 p0 s}]
+    }
+    if {$variant eq "settling"} {
+        set text [drop_controls $text {band4 band3 band2 band1 band0 p3 p2 p1 p0 s tdel t0arm}]
+    }
     foreach {cell replacement} $swaps {
         if {![regsub -line "\\s$cell\\s*$" $text " $replacement" text]} {
             bench::fail "the top deck has no instance of $cell"
+        }
+    }
+    return $text
+}
+
+# Control drivers whose blocks have left the deck, with their sources and
+# wire loads. A lone wire load would leave a node with no DC path.
+proc loop::drop_controls {text names} {
+    foreach name $names {
+        set net [string toupper $name]
+        foreach pattern [list "^V$name\\s.*$" "^Xd$name\\s.*$" "^Cw\\d+\\s+$net\\s.*$"] {
+            if {![regsub -line -nocase -- $pattern $text "" text]} {
+                bench::fail "the top deck has no line for control $name"
+            }
         }
     }
     return $text
@@ -139,11 +159,18 @@ proc loop::top_job {name variant settings ic tstop behaviour} {
 # Runs side by side
 # ---------------------------------------------------------------------------
 # Each job is {name title body timeout}. A job runs bench::transient in a
-# tclsh of its own, at most two at once, and its notes are passed on as
-# they come. A job that fails lets the others finish, then stops the bench.
+# tclsh of its own, at most two at once (KC_LOOP_JOBS sets another number),
+# and its notes are passed on as they come. A job that fails lets the others
+# finish, then stops the bench.
 
 namespace eval loop {
     variable width 2
+    if {[info exists ::env(KC_LOOP_JOBS)]} {
+        if {![string is integer -strict $::env(KC_LOOP_JOBS)] || $::env(KC_LOOP_JOBS) < 1} {
+            error "KC_LOOP_JOBS must be a whole number of 1 or more, not '$::env(KC_LOOP_JOBS)'"
+        }
+        set width $::env(KC_LOOP_JOBS)
+    }
     variable running 0
     variable outcome [dict create]
 }
@@ -302,14 +329,16 @@ proc loop::closed_result {run tref} {
     return $run
 }
 
-# Mean CK frequency over the last 40% of an open run, where the bias has
-# settled
-proc loop::in_place_frequency {run tstop} {
+# Mean CK frequency of the loop held open from 6 ns on, where the bias has
+# nearly settled
+proc loop::in_place_frequency {run from to} {
     set late {}
     foreach edge [dict get $run ck] {
-        if {$edge > 0.6 * $tstop} { lappend late $edge }
+        if {$edge > $from && $edge < $to} { lappend late $edge }
     }
-    if {[llength $late] < 4} { bench::fail "the open run shows [llength $late] CK edges after [expr {0.6 * $tstop * 1e9}] ns" }
+    if {[llength $late] < 4} {
+        bench::fail "the run shows [llength $late] CK edges from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns"
+    }
     return [measure::frequency $late]
 }
 
@@ -394,18 +423,33 @@ proc loop::pump_deck {name title v code up analysis} {
     return [bench::run [bench::deck $name $title [join $lines "\n"]]]
 }
 
-# Loop pump current for every trim code, UP on
-proc loop::pump_currents {v} {
-    set currents {}
-    for {set code 0} {$code < 16} {incr code} {
-        set text [pump_deck pump$code "loop bench: pump current, code $code" $v $code 1 "print i(Vout)"]
-        if {![regexp -nocase {(?m)^\s*i\(vout\)\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
-            bench::fail "pump code $code: no current in the log"
-        }
-        if {$current <= 0} { bench::fail "pump code $code sources no current ($current A)" }
-        lappend currents $current
+# Loop pump current at one trim code, UP on
+proc loop::pump_current {v code} {
+    variable currents
+    if {[info exists currents($v/$code)]} { return $currents($v/$code) }
+    set text [pump_deck pump$code "loop bench: pump current, code $code" $v $code 1 "print i(Vout)"]
+    if {![regexp -nocase {(?m)^\s*i\(vout\)\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
+        bench::fail "pump code $code: no current in the log"
     }
-    return $currents
+    if {$current <= 0} { bench::fail "pump code $code sources no current ($current A)" }
+    set currents($v/$code) $current
+    return $current
+}
+
+# Trim code nearest the target current on a log scale, found by bisection
+# because the current rises with the code
+proc loop::pump_code {v target} {
+    set low 0
+    set high 15
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[pump_current $v $middle] > $target} { set high $middle } else { set low $middle }
+    }
+    set below [pump_current $v $low]
+    set above [pump_current $v $high]
+    if {$above <= $below} { bench::fail "pump current does not rise from code $low to $high" }
+    if {abs(log($above / $target)) < abs(log($below / $target))} { return $high }
+    return $low
 }
 
 # Initial conditions of the pump and bias nodes, from their own operating
@@ -471,11 +515,30 @@ proc loop::cycle_edges {run first count} {
     return $edges
 }
 
+# In lock a CK edge lies within a few picoseconds of each REF edge, because
+# FB lags by about the divider's own delay. Every cycle boundary is
+# therefore moved from its REF edge by the same amount, to the middle of
+# the CK period after the CK edge nearest to it on average, so that no edge
+# is counted in the wrong cycle.
 proc loop::count_error {run n first count} {
     set edges [cycle_edges $run $first $count]
     set ck [dict get $run ck]
+    if {[llength $ck] < 2} { bench::fail "the run shows [llength $ck] CK edges" }
+    set ck_period [expr {([lindex $ck end] - [lindex $ck 0]) / ([llength $ck] - 1)}]
+    set sum 0.0
+    foreach edge $edges {
+        set index [lsearch -sorted -real -bisect $ck $edge]
+        set nearest [lindex $ck [expr {max($index, 0)}]]
+        if {$index + 1 < [llength $ck] && ($index < 0 || [lindex $ck $index+1] - $edge < $edge - $nearest)} {
+            set nearest [lindex $ck $index+1]
+        }
+        set sum [expr {$sum + $nearest - $edge}]
+    }
+    set shift [expr {$sum / [llength $edges] + $ck_period / 2.0}]
+    set boundaries {}
+    foreach edge $edges { lappend boundaries [expr {$edge + $shift}] }
     set worst 0
-    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+    foreach start [lrange $boundaries 0 end-1] stop [lrange $boundaries 1 end] {
         set cycles 0
         foreach clock $ck {
             if {$clock >= $start && $clock < $stop} { incr cycles }
@@ -590,17 +653,25 @@ proc loop::write_trace {path settling model cycles steps lock_point model_point}
 
 # FB edge of the transistor deck expected at vstart, from the slice run at
 # vlock: the first edge after tstart, moved as the oscillator phase scales
-# with the new frequency from power-up on
-proc loop::expected_edge {slice vlock vstart kvco f_slice} {
+# with the new frequency from power-up on. An edge wanted later than the
+# slice is carried on from its last edge in whole FB periods.
+proc loop::expected_edge {slice vlock vstart kvco f_slice {after ""}} {
     variable tstart
-    set target ""
+    variable codes
+    set edges {}
     foreach edge [dict get $slice fb] {
-        if {$edge > $tstart} { set target $edge; break }
+        if {$edge > $tstart} { lappend edges $edge }
     }
-    if {$target eq ""} { bench::fail "the slice shows no FB edge after [expr {$tstart * 1e9}] ns" }
+    if {[llength $edges] == 0} { bench::fail "the slice shows no FB edge after [expr {$tstart * 1e9}] ns" }
     set f_new [expr {$f_slice + $kvco * ($vstart - $vlock)}]
     set origin 0.1e-9
-    return [expr {$origin + ($target - $origin) * $f_slice / $f_new}]
+    if {$after eq ""} {
+        return [expr {$origin + ([lindex $edges 0] - $origin) * $f_slice / $f_new}]
+    }
+    set edge [expr {$origin + ([lindex $edges end] - $origin) * $f_slice / $f_new}]
+    set fb_period [expr {[dict get $codes n] / $f_new}]
+    while {$edge <= $after} { set edge [expr {$edge + $fb_period}] }
+    return $edge
 }
 
 # The whole behavioural loop from a preset and a phase error. The model
