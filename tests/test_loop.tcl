@@ -73,6 +73,13 @@ test settling_keeps_ssarm  {regexp -line {^Cw\d+\s+SSARM\s} $settling_deck} 1
 test oscillator_keeps_band {regexp -line {^Xdband0\s} $oscillator_deck} 1
 test oscillator_drops_cpen {regexp -line {^Vcpen\s} $oscillator_deck} 0
 test oscillator_keeps_pwren {regexp -line {^Xdpwren\s} $oscillator_deck} 1
+set env(SIGNOFF_VDD) 0.7
+loop::set_codes 8 2
+set bank [loop::bank_state transistor]
+test bank_selected   {regexp {v\(xvco\.kop1_3\)=0 } $bank} 1
+test bank_unselected {regexp {v\(xvco\.kon4_4\)=0\.7$} $bank} 1
+test bank_count      {llength [regexp -all -inline {v\(xvco\.} $bank]} 40
+test bank_settling   {loop::bank_state settling} {}
 test drop_missing {loop::drop_controls "Vcpen cpen_s 0 0\nXdcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" {cpen}} \
     {error: bench: the top deck has no line for control cpen}
 

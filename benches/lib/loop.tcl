@@ -121,6 +121,7 @@ proc loop::body {name variant settings ic tstop behaviour} {
         [parameters $settings] \
         ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
         [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
+        [bank_state $variant] \
         ".options method=trap" \
         ".tran 1p $tstop 0 %limit% uic" \
         ".control" \
@@ -130,6 +131,24 @@ proc loop::body {name variant settings ic tstop behaviour} {
         "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
         "rusage everything" \
         ".endc"] "\n"]
+}
+
+# Band-bank units of the ring at their settled levels: a selected unit at
+# VSS and an unselected one at VDD. Each is held through 1 MOhm, so from
+# zero its node takes up to 40 ns to settle and pulls the frequency down by
+# about 0.05% over the ten cycles.
+proc loop::bank_state {variant} {
+    variable codes
+    if {$variant eq "settling"} { return "" }
+    set band [expr {[dict exists $codes band] ? [dict get $codes band] : 16}]
+    set levels {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($band >> $bit) & 1 ? 0 : [bench::vdd]}]
+        foreach side {kop kon} {
+            for {set stage 1} {$stage <= 4} {incr stage} { lappend levels "v(xvco.$side${stage}_$bit)=$level" }
+        }
+    }
+    return ".ic [join $levels]"
 }
 
 # Edges and waveforms of a finished run, from its table
