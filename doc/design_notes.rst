@@ -316,3 +316,197 @@ about one run of three, never exits. The logic bench runs its d_cosim
 decks with standard input closed and a time-out, and reads the log for
 the load error before it reports a time-out, so the reason given is the
 missing file.
+
+9 Loop bench
+============
+
+The loop bench finds the band, the oscillator gain and the pump code on
+the transistor deck, then times a 10 ns slice of the whole deck. At a 2 ps
+step limit the slice takes about 170 to 240 s of CPU, so 400 ns would take
+two hours or more and the bench uses the two-run form. Every transient
+goes through the step-limit ladder. Runs that do not depend on each other
+(the fit points, and the settling run with the model beside it) go side by
+side, two at most, one thread each. The environment variable KC_LOOP_JOBS
+sets another number, and 1 runs them one after the other.
+
+The bench prints a line as each part starts and ends, with the CPU time
+so far. The CPU time is that of the bench process and every child it has
+waited for, so runs side by side are summed. These lines are in the run
+log (``command.log`` in the bench's run folder). ``signoff sim`` prints
+them only when the bench ends, and ``make lock`` shows the log as it grows.
+
+9.1 Phase step on transistors
+-----------------------------
+
+The ten cycles on transistors start from the settling run's lock point
+with a phase step of 65 ps, FB lagging. The preset VCTRL comes from the
+slice's in-place frequency at the fitted lock voltage, moved by the fitted
+gain. The ten-cycle run holds the loop open for its first 10 ns, like the
+slice, and the preset's frequency error is measured in place from 6 ns to
+the detector enable. The model runs the same ten cycles from the same step
+about its own lock point, with its oscillator set to the frequency
+measured at the preset.
+
+The agreement figure (step_error_pct) is the largest difference of the
+per-cycle corrections e[n] − e[n+1] over the first four cycles after the
+step, as a share of the transistor correction. The corrections do not
+depend on the lock point. The settling run's comparison with the model
+over 160 ns is printed beside it as settling_error_pct, the largest
+difference as a share of the 100 ps step.
+
+9.2 Resolution of the agreement figure
+--------------------------------------
+
+The first correction after a step scales exactly with the loop gain
+Ip·Kvco/N, and the later ones less, because a stronger loop leaves less
+error for them. A loop gain 13% off therefore reads 13% and passes the
+specification's 20%, while a gain 30% off fails it. The known-answer test
+keeps the two 13% cases as listed misses.
+
+9.3 Figures at 1 ps and 2 ps
+----------------------------
+
+The table below sets the loop bench's figures and CPU times at the old
+1 ps step limit against those at the 2 ps limit now. The 1 ps column is
+the first cut's run at tt, whose settling run had a 5 ps limit and whose
+agreement figure compared the model with the settling run. The 2 ps
+columns are ``signoff sim signoff/katabatic.toml loop`` at tt and ff,
+with KC_LOOP_JOBS=1 because the machine was shared. No run stalled at
+2 ps, at ff either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 14 14
+
+   * - Figure
+     - Limit
+     - tt, 1 ps
+     - tt, 2 ps
+     - ff, 2 ps
+   * - lock_error_ps
+     - ≤ 25
+     - 15.3
+     - 19.7
+     - 19.3
+   * - count_error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wrong_corrections
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power_mw
+     - ≤ 15
+     - 0.77
+     - 0.77
+     - 0.92
+   * - step_error_pct
+     - ≤ 20
+     - 6.5
+     - 16.2
+     - 10.9
+   * - settling_error_pct
+     - none
+     - not printed
+     - 5.9
+     - 6.0
+   * - preset frequency error
+     - 0.03%
+     - not measured
+     - +0.024%
+     - −0.006%
+   * - slice of 10 ns, CPU
+     -
+     - 339 s
+     - 165 s
+     - 167 s
+   * - ten cycles, CPU
+     -
+     - 1858 s
+     - 1027 s
+     - 1102 s
+   * - loop bench, CPU
+     - 1800 s
+     - 45 to 55 min
+     - 1994 s
+     - 2062 s
+
+The lock error rose from 15.3 to 19.7 ps with the settling run's step
+limit (18.3 ps at 2 ps with the old trim code 2) and with trim code 1,
+which the refitted gain now selects. The ten cycles include an open
+lead-in of 11 ns, against 7 ns in the first cut.
+
+The CPU time of each part at the 2 ps limit is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Part
+     - tt
+     - ff
+   * - Band search, five oscillator runs
+     - 31 s
+     - 33 s
+   * - Oscillator fit, two runs
+     - 15 s
+     - 17 s
+   * - Pump code, five operating points
+     - 5 s
+     - 5 s
+   * - Slice
+     - 166 s
+     - 168 s
+   * - Settling run and model
+     - 746 s
+     - 733 s
+   * - Ten cycles
+     - 1027 s
+     - 1102 s
+   * - Model ten cycles
+     - 4 s
+     - 3 s
+   * - Loop bench
+     - 1994 s
+     - 2062 s
+
+9.4 Drift of the band bank
+--------------------------
+
+The first runs of the phase step gave transistor corrections of only 0.64
+times the model's, and step_error_pct read 107% at tt. With the loop
+open, the ring's frequency was still falling by about 0.025% a nanosecond
+from 6 to 10 ns. Every band-bank unit is held through 1 MOhm, so its node,
+which started from 0 V, settles with a time constant of up to 37 ns. The
+pump spent its corrections on that drift. The runs now start every unit
+at its settled level (VSS when selected, VDD when not). The drift over the
+same window is now about +0.01% a nanosecond, and the agreement figure is
+16.2% at tt.
+
+9.5 Count window on a CK edge
+-----------------------------
+
+count_error read 1 at tt, with 17 and 16 CK edges in adjacent cycles. In
+lock FB lags REF by about the divider's own delay, so a CK edge lies
+within a few picoseconds of every REF edge and can fall on either side.
+The count now moves every cycle boundary by the same amount, to the
+middle of the CK period after the CK edge nearest the REF edges.
+
+9.6 CPU time over the budget
+----------------------------
+
+The loop bench takes about 2000 s of CPU a corner against 1800 s. At 2 ps
+the settling run needs about 88,000 steps of the detector and pump at
+8 ms a step, against about 480 s at the 5 ps limit it had before, and
+the ten cycles take about 1000 s. The drivers of blocks that a run leaves
+out are dropped with them (17% less on the settling deck), the separate
+preset check is folded into the ten-cycle run, and the pump code is found
+by bisection. The budget is still missed by 11% at tt and 15% at ff.
+CPU time also depends on the load of the machine: the same slice took
+165 s and 239 s on two runs. ngspice's own analysis time, which the
+ladder prints for each run, followed wall time in a run on the loaded
+machine (236 s against 163 s of CPU), so the bench's part and total lines
+are taken from the process accounting.

@@ -135,8 +135,8 @@ proc loop::body {name variant settings ic tstop behaviour} {
 
 # Band-bank units of the ring at their settled levels: a selected unit at
 # VSS and an unselected one at VDD. Each is held through 1 MOhm, so from
-# zero its node takes up to 40 ns to settle and pulls the frequency down by
-# about 0.05% over the ten cycles.
+# zero its node takes up to 40 ns to settle, and the frequency fell by
+# about 0.025% a nanosecond from 6 to 10 ns.
 proc loop::bank_state {variant} {
     variable codes
     if {$variant eq "settling"} { return "" }
