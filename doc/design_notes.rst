@@ -574,7 +574,8 @@ The table below sets the loop bench's figures and CPU times at the old
 the first cut's run at tt, whose settling run had a 5 ps limit and whose
 agreement figure compared the model with the settling run. The 2 ps
 columns are ``signoff sim signoff/katabatic.toml loop`` at tt and ff,
-with KC_LOOP_JOBS=1 because the machine was shared. No run stalled at
+with KC_LOOP_JOBS=1 because the machine was shared, and with the pump
+trim of the first cut (code 1 at tt, code 0 at ff). No run stalled at
 2 ps, at ff either.
 
 .. list-table::
@@ -638,8 +639,8 @@ with KC_LOOP_JOBS=1 because the machine was shared. No run stalled at
      - 2062 s
 
 The lock error rose from 15.3 to 19.7 ps with the settling run's step
-limit (18.3 ps at 2 ps with the old trim code 2) and with trim code 1,
-which the refitted gain now selects. The ten cycles include an open
+limit (18.3 ps at 2 ps with trim code 2) and with trim code 1, which the
+refitted gain selects. The ten cycles include an open
 lead-in of 11 ns, against 7 ns in the first cut.
 
 The CPU time of each part at the 2 ps limit is given in the next table.
