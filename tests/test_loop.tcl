@@ -53,6 +53,36 @@ test edge_scaled   {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e
 test edge_none     {loop::expected_edge [dict create fb {1e-9}] 0.3 0.3 3e9 4e9} {error: bench: the slice shows no FB edge*} glob
 test reference_time {loop::reference_time 8e-9 30e-12 20e-12} 7.95e-9 1e-18
 
+# Carried on past the slice in whole FB periods of N / f
+loop::set_divider 16
+test edge_after_slice {loop::expected_edge $slice 0.3 0.3 3e9 4e9 12e-9} 14.1e-9 1e-15
+test edge_after_scaled {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e9 4e9 10.5e-9} \
+    [expr {0.1e-9 + 10.0e-9 / 2 + 2e-9 * 3}] 1e-15
+
+# ---------------------------------------------------------------------------
+# Top-deck variants
+# ---------------------------------------------------------------------------
+
+set behaviour [dict create f0 4e9 kvco 5e9 vref 0.35 k2 0 tdelay 40e-12 cin 20e-15]
+set settling_deck [loop::top settling $behaviour]
+set oscillator_deck [loop::top oscillator {}]
+test settling_drops_band   {regexp -line {^Xdband0\s} $settling_deck} 0
+test settling_drops_wire   {regexp -line {^Cw\d+\s+P3\s} $settling_deck} 0
+test settling_keeps_cpen   {regexp -line {^Xdcpen\s} $settling_deck} 1
+test settling_keeps_ssarm  {regexp -line {^Cw\d+\s+SSARM\s} $settling_deck} 1
+test oscillator_keeps_band {regexp -line {^Xdband0\s} $oscillator_deck} 1
+test oscillator_drops_cpen {regexp -line {^Vcpen\s} $oscillator_deck} 0
+test oscillator_keeps_pwren {regexp -line {^Xdpwren\s} $oscillator_deck} 1
+set env(SIGNOFF_VDD) 0.7
+loop::set_codes 8 2
+set bank [loop::bank_state transistor]
+test bank_selected   {regexp {v\(xvco\.kop1_3\)=0 } $bank} 1
+test bank_unselected {regexp {v\(xvco\.kon4_4\)=0\.7$} $bank} 1
+test bank_count      {llength [regexp -all -inline {v\(xvco\.} $bank]} 40
+test bank_settling   {loop::bank_state settling} {}
+test drop_missing {loop::drop_controls "Vcpen cpen_s 0 0\nXdcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" {cpen}} \
+    {error: bench: the top deck has no line for control cpen}
+
 # ---------------------------------------------------------------------------
 # Counts, corrections, power and step error
 # ---------------------------------------------------------------------------
@@ -66,6 +96,18 @@ test count_one_extra {loop::count_error $run 16 0 10} 1
 dict set run ck [lreplace [clock_edges 10.1e-9 250e-12 200] 20 20]
 test count_one_missing {loop::count_error $run 16 0 10} 1
 test count_too_few_edges {loop::count_error $run 16 5 10} {error: bench: the run holds*} glob
+
+# CK edges 1 ps either side of the REF edges, in turn, as in lock
+set straddling {}
+for {set k 0} {$k < 240} {incr k} {
+    set shift [expr {$k % 16 == 0 ? ($k % 32 == 0 ? 1e-12 : -1e-12) : 0}]
+    lappend straddling [expr {6e-9 + $k * 250e-12 + $shift}]
+}
+test count_straddling {loop::count_error [dict create ref $reference ck $straddling] 16 0 10} 0
+test count_straddling_extra {loop::count_error [dict create ref $reference ck [lsort -real [concat $straddling 21.1e-9]]] 16 0 10} 1
+test count_straddling_missing {loop::count_error [dict create ref $reference ck [lreplace $straddling 100 100]] 16 0 10} 1
+set late_start [dict create ref $reference ck [lrange $straddling 16 end]]
+test count_straddling_record_start {loop::count_error $late_start 16 0 10} 0
 
 # The filter charges up by 0.3 fC a cycle: C1 = 3 pF takes 0.1 mV
 proc ramp_run {reference errors slope} {
@@ -107,6 +149,58 @@ set b [dict create errors {100e-12 62e-12 35e-12 12e-12 5e-12 2e-12 1e-12 0 0 0 
 test step_error_known   {loop::step_error $a $b 100e-12} 5.0 1e-9
 test step_error_swapped {loop::step_error $b $a 100e-12} 5.0 1e-9
 test step_error_short   {loop::step_error [dict create errors {1 2}] $b 100e-12} {error: bench: too few cycles*} glob
+
+# ---------------------------------------------------------------------------
+# Per-cycle corrections after a phase step
+# ---------------------------------------------------------------------------
+
+# A sampled type-II loop at the loop's own per-cycle gains: each cycle
+# removes 27% of the error through R and 1.7% of the summed error through
+# C1, both in proportion to Ip Kvco / N
+proc step_response {gain step lock_point} {
+    set proportional [expr {0.27 * $gain}]
+    set integral [expr {0.017 * $gain}]
+    set error $step
+    set sum 0.0
+    set errors {}
+    for {set k 0} {$k < 11} {incr k} {
+        lappend errors [expr {$lock_point + $error}]
+        set sum [expr {$sum + $error}]
+        set error [expr {$error - $proportional * $error - $integral * $sum}]
+    }
+    return $errors
+}
+
+set transistor [step_response 1.0 65e-12 8e-12]
+test corrections_same_gain {loop::correction_error $transistor [step_response 1.0 65e-12 -3e-12]} 0.0 1e-9
+test corrections_gain_2x   {loop::correction_error $transistor [step_response 2.0 65e-12 0]} 100.0 1e-6
+test corrections_gain_half {loop::correction_error $transistor [step_response 0.5 65e-12 0]} 50.0 1e-6
+test corrections_gain_13_value {loop::correction_error $transistor [step_response 1.13 65e-12 0]} 13.0 1e-6
+
+# The agreement row allows 20%. The first correction scales exactly with
+# the loop gain and the later ones less, so a gain 13% off reads 13% and
+# passes the row. These two stay in as listed misses.
+lappend listed_misses corrections_gain_13_high_fails corrections_gain_13_low_fails
+test corrections_gain_13_high_fails {expr {[loop::correction_error $transistor [step_response 1.13 65e-12 0]] > 20}} 1
+test corrections_gain_13_low_fails  {expr {[loop::correction_error $transistor [step_response 0.87 65e-12 0]] > 20}} 1
+test corrections_gain_30_high_fails {expr {[loop::correction_error $transistor [step_response 1.3 65e-12 0]] > 20}} 1
+
+# Corrections 40, 30, 20, 10 ps against 44, 30, 20, 10 ps, in both orders
+set first  {100e-12 60e-12 30e-12 10e-12 0 0}
+set second {100e-12 56e-12 26e-12 6e-12 -4e-12 0}
+test corrections_known   {loop::correction_error $first $second} 10.0 1e-9
+test corrections_swapped {loop::correction_error $second $first} [expr {100.0 * 4 / 44}] 1e-9
+test corrections_late_cycle {loop::correction_error $first {100e-12 60e-12 30e-12 10e-12 -5e-12}} 50.0 1e-9
+test corrections_beyond_four {loop::correction_error $first {100e-12 60e-12 30e-12 10e-12 0 -50e-12}} 0.0 1e-9
+
+test corrections_short   {loop::correction_error {100e-12 60e-12 30e-12 10e-12} $second} {error: bench: the transistor run gives 4 phase errors, 5 are needed}
+test corrections_model_short {loop::correction_error $first {}} {error: bench: the model run gives 0 phase errors, 5 are needed}
+test corrections_garbled {loop::correction_error $first {100e-12 56e-12 nan 6e-12 -4e-12}} {error: bench: model phase error 'nan' is not a number}
+test corrections_text    {loop::correction_error {100e-12 60ps 30e-12 10e-12 0} $second} {error: bench: transistor phase error '60ps' is not a number}
+test corrections_flat    {loop::correction_error {10e-12 10e-12 9e-12 8e-12 7e-12} $second} {error: bench: the transistor correction in cycle 1 is below 0.1 ps}
+
+test lock_point_known {loop::lock_point [concat {50e-12 40e-12} [lrepeat 5 2e-12] [lrepeat 5 4e-12]]} 3e-12 1e-18
+test lock_point_short {loop::lock_point {1e-12 2e-12}} {error: bench: a lock point needs ten cycles, the run gives 2}
 
 # ---------------------------------------------------------------------------
 # Codes
