@@ -71,6 +71,10 @@ foreach {name file pattern} $bad {
     test $name { child "bench::run [list $path]" } [list 1 "bench: $file: '$pattern'; see *"] glob
 }
 
+# A co-simulator that does not load is named, not taken for a time-out
+set path [deck bench_cosim_missing.sp]
+test cosim_missing { child "bench::run [list $path] 60" } {1 {bench: bench_cosim_missing.sp: the co-simulator did not load: *}} glob
+
 set path [deck bench_dotcard.sp]
 test unknown_card { child "bench::run [list $path]" } {1 {bench: ngspice failed on bench_dotcard.sp*}} glob
 

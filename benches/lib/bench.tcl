@@ -78,7 +78,7 @@ proc bench::attempt {deck {timeout 1800}} {
     file delete $log $cpu
     set here [pwd]
     cd [file dirname $deck]
-    set script {timeout "$1" ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
+    set script {timeout "$1" ngspice -b "$2" < /dev/null > "$3" 2>&1; status=$?; times > "$4"; exit $status}
     set status [catch {exec bash -c $script bench $timeout $deck $log $cpu} message options]
     cd $here
 
@@ -87,6 +87,11 @@ proc bench::attempt {deck {timeout 1800}} {
         set handle [open $log r]
         set text [read $handle]
         close $handle
+    }
+    # A co-simulator that did not load can leave ngspice hanging, so its
+    # message is looked for ahead of the time-out
+    if {[regexp -line -- {^.*(Unable to open input file|mismatched XSPICE).*$} $text found]} {
+        error "[file tail $deck]: the co-simulator did not load: '[string trim $found]'; see $log"
     }
     if {$status} {
         set code [dict get $options -errorcode]
