@@ -580,8 +580,9 @@ The 1 ps runs used a ladder of 1 ps and 0.5 ps. No run stalled at either
 limit. The vco bench runs at −40 and 125 C at every corner, and its rows
 give the worse of the two. The div, shot, testpump and arm runs were made
 with the first cut of the driver described in 11.2, and the vco bench does
-not use the driver. The shot and div benches were run again at 2 ps with
-the final driver and gave the same figures within 0.04 ps.
+not use the driver. The shot, div and testpump benches were run again at
+2 ps with the final driver. Their figures moved by 0.04 ps and 0.003 points
+of percentage at most.
 
 .. list-table::
    :header-rows: 1
