@@ -580,9 +580,9 @@ The 1 ps runs used a ladder of 1 ps and 0.5 ps. No run stalled at either
 limit. The vco bench runs at −40 and 125 C at every corner, and its rows
 give the worse of the two. The div, shot, testpump and arm runs were made
 with the first cut of the driver described in 11.2, and the vco bench does
-not use the driver. The shot, div and testpump benches were run again at
-2 ps with the final driver. Their figures moved by 0.04 ps and 0.003 points
-of percentage at most.
+not use the driver. The shot, div, testpump and arm benches were run again
+at 2 ps with the final driver. Their figures moved by 0.04 ps and 0.01
+percentage points at most.
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +717,9 @@ of percentage at most.
 The CPU time of each bench is given below. It is the user time of the
 whole bench, ngspice and Tcl together, read by the system's time command,
 and was measured while other runs shared the machine. The vco bench covers
-both temperatures.
+both temperatures. The load moved these figures widely. The arm bench took
+16.8 CPU-minutes at 2 ps in its rerun with the final driver, against 10.8
+in the table.
 
 .. list-table::
    :header-rows: 1
