@@ -671,7 +671,7 @@ proc blocks::pulse_deck {widths} {
         lappend lines [bench::driver $bit [string toupper $bit] [bench::level [list $level]]]
     }
     lappend lines \
-        [bench::driver t0p T0P "PULSE(0 {vdd} $start $edge $edge {width} 1)" -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}] \
+        [bench::driver t0p T0P "PULSE(0 {vdd} $start $edge $edge {width} 1)" -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k] \
         "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
         "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL TPOUT VDD VSS kc_cp" \
         "Vsense TPOUT VC1 0" \
@@ -728,7 +728,7 @@ proc blocks::divider_deck {stop} {
     set release 0.2e-9
     set lines [list "Vdd VDD 0 PWL(0 0 50p $vdd)" "Vground VSS 0 0" \
         [bench::driver ck CK "PULSE(0 $vdd 50p $edge $edge [expr {$period / 2 - $edge}] $period)" \
-            -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L}]]
+            -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -resistance 1k]]
     foreach {pin level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0 T0ARM 0} {
         lappend lines [bench::driver [string tolower $pin] $pin [bench::level [list $level]]]
     }
@@ -777,8 +777,7 @@ proc blocks::reset_deck {first stop} {
     foreach clock {ref fb} {
         lappend lines \
             [bench::driver $clock [string toupper $clock] "PULSE(0 $vdd $first $edge $edge [expr {$period / 2 - $edge}] $period)" \
-                -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L}] \
-            "C${clock}_input drive_${clock}_0 VSS {cwire}"
+                -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k]
     }
     lappend lines [bench::driver pfden PFDEN [bench::level [list 0 0.1e-9 1]]] [bench::driver ssarm SSARM [bench::level {0}]] \
         "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD_PFD VSS kc_pfd"
