@@ -51,16 +51,23 @@ set settings [dict create blocks $blocks vdd [bench::vdd] \
 # Scenarios
 # ---------------------------------------------------------------------------
 
+# Two runs side by side, self-tests first since they are the longest
+set jobs {}
+foreach n $self_tests { lappend jobs $n selftest $n $settings }
+foreach n $cal_only { lappend jobs $n cal $n $settings }
+if {$corner ne "tt"} {
+    foreach scale $r5_scales {
+        lappend jobs pump$scale cal $r5_n [dict merge $settings [dict create pump_scale $scale name model_cal_pump$scale]]
+    }
+}
+if {[catch {model::scenarios $jobs 2} runs]} { bench::fail $runs }
 set results [dict create]
+dict for {key result} $runs {
+    if {[string is integer -strict $key]} { dict set results $key $result }
+}
 set cpu_runs 0.0
-foreach n $self_tests {
-    dict set results $n [model::scenario selftest $n $settings]
-}
-foreach n $cal_only {
-    dict set results $n [model::scenario cal $n $settings]
-}
+dict for {key result} $runs { set cpu_runs [expr {$cpu_runs + [dict get $result cpu]}] }
 dict for {n result} $results {
-    set cpu_runs [expr {$cpu_runs + [dict get $result cpu]}]
     bench::note [format "N = %2d: %s run, %.1f s CPU, done at %.2f us" $n \
         [expr {$n in $self_tests ? "self-test" : "calibration"}] [dict get $result cpu] \
         [expr {[dict get $result done_time] * 1e6}]]
@@ -147,12 +154,14 @@ if {$overtime > 1e-3} {
 # Calibration at the ends of the trim range (R5)
 # ---------------------------------------------------------------------------
 
-if {$corner eq "tt"} { set r5_scales {} }
-foreach scale $r5_scales {
-    set result [model::scenario cal $r5_n [dict merge $settings [dict create pump_scale $scale name model_cal_pump$scale]]]
-    set cpu_runs [expr {$cpu_runs + [dict get $result cpu]}]
-    bench::note [format "R5: pump gain x%s at N = %d: code %d, calibration flag %d (%.1f s CPU)" \
-        $scale $r5_n [model::host_value $result trim] [model::host_value $result cal_flag] [dict get $result cpu]]
+if {$corner ne "tt"} {
+    foreach scale $r5_scales {
+        set result [dict get $runs pump$scale]
+        bench::note [format "R5: pump gain x%s at N = %d: code %d, calibration flag %d (%.1f s CPU)" \
+            $scale $r5_n [model::host_value $result trim] [model::host_value $result cal_flag] [dict get $result cpu]]
+    }
+} else {
+    bench::note "R5: the pump gain is forced to the ends of the trim at ss and ff only"
 }
 
 bench::note [format "CPU: block runs %.1f s, model runs %.1f s, budget 600 s a corner" [dict get $blocks cpu] $cpu_runs]

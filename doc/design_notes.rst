@@ -347,3 +347,29 @@ points a reference cycle instead of 75.
 When PRE was folded into the loop pump's single behavioural source, VPRE
 became a sensed pin only, and a bench that left it undriven had no
 operating point. The pin now has 1 GOhm to VSS like the other inputs.
+
+9.4 Test pulse read twice
+-------------------------
+
+The test pulse select first read UPSS and T0P through bridges and gates
+and drove TP from a bridge of its own. Each bridge fires at the first time
+point past an edge, so the 250 ps T0 pulse came out up to 8 ps wide, and
+calibration at N = 16 read 73 counts where the charge gives 71. TP now
+follows the chosen input's own waveform.
+
+9.5 VCTRL within the solver tolerance
+-------------------------------------
+
+With the default reltol of 1e-3, VCTRL settled up to 0.3 mV away from the
+charge put on the filter, 2% of the 13 mV step of a one-period test pulse
+and about 1.5 counts of a window. The scenario decks run at a reltol of
+1e-4, at no measurable cost in CPU time.
+
+9.6 Time step stall at TDEL
+---------------------------
+
+The divider's TDEL latch first tracked TDEL through a window that switched
+on and off, with a state equation that held nothing but a derivative while
+the window was shut. A self-test at N = 10 stopped with "Timestep too
+small" on that equation 56 us into the run. The window now has smooth
+sides and the state is a 1 pF node, so its equation stays well scaled.

@@ -21,8 +21,9 @@ module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss
     parameter real fmin   = 1.0e6  from (0:inf);
     parameter real cstate = 1e-12  from (0:inf);
     parameter real ttrack = 10e-12 from (0:inf);
+    parameter real cheld  = 1e-12  from (0:inf);
 
-    real swing, offset, freq, ratio, divided, fraction, window, gain, distance, step;
+    real swing, offset, freq, ratio, divided, fraction, half, window, gain, distance, step;
 
     analog begin
         swing = max(V(vdd, vss), 0.1);
@@ -48,15 +49,17 @@ module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss
             I(phase) <+ cstate * ddt(V(phase)) + cstate * 1e12 * V(phase);
 
         // TDEL latch
-        // The held level follows TDEL only between 15 and 35% and between
-        // 65 and 85% of the FB cycle, so the shift of one oscillator period
-        // never lands on an FB edge.
+        // The held level follows TDEL only from 15 to 40% and from 65 to
+        // 90% of the FB cycle, so the shift of one oscillator period never
+        // takes FB back across an edge it has just passed. The window has smooth
+        // sides, because a switched window stalled the time step.
         fraction = V(phase) - floor(V(phase));
-        window = ((fraction > 0.15 && fraction < 0.35) || (fraction > 0.65 && fraction < 0.85)) ? 1.0 : 0.0;
+        half = 2 * fraction - floor(2 * fraction);
+        window = 0.25 * (1 + tanh(100 * (half / 2 - 0.15))) * (1 - tanh(100 * (half / 2 - 0.40)));
         if ($abstime > 0)
-            I(held) <+ ddt(V(held)) * ttrack * 1e-3 - 1e-3 * window * (V(tdel, vss) / swing - V(held));
+            I(held) <+ cheld * ddt(V(held)) + cheld / ttrack * window * (V(held) - V(tdel, vss) / swing);
         else
-            I(held) <+ 1e-3 * V(held);
+            I(held) <+ cheld * 1e12 * V(held);
 
         // FB output
         divided = V(phase) - (tdelay * freq + min(max(V(held), 0), 1)) / ratio;

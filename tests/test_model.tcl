@@ -379,6 +379,20 @@ check "stand-in error line" [string match "error:*host reported an error*" \
 check "stand-in wrong ports" [string match "error:*did not load*" \
     [outcome {model::scenario cold 16 [dict merge $short [dict create name narrow defines KC_NARROW]]}]]
 check "unknown case" [string match "error:*unknown case*" [outcome {model::scenario warm 16 $short}]]
+
+# Two runs side by side, then one that fails beside one that passes
+set results [model::scenarios [list \
+    first cold 16 [dict merge $short [dict create name first tstop 260e-9]] \
+    second cold 10 [dict merge $short [dict create name second tstop 260e-9]]]]
+check "side by side" [expr {[dict get $results first values] eq {lock_cycle 40} && [dict get $results second values] eq {lock_cycle 40}}] "($results)"
+check "side by side failure" [string match "error:*late: *never printed*" [outcome {model::scenarios [list \
+    early cold 16 [dict merge $short [dict create name early tstop 260e-9]] \
+    late cold 16 [dict merge $short [dict create name late defines KC_NODONE]]]}]]
+
+# A run with no signoff header writes its own
+unset env(SIGNOFF_HEADER)
+set result [model::scenario cold 16 [dict merge $short [dict create name own tstop 260e-9]]]
+check "own header" [expr {[dict get $result values] eq {lock_cycle 40}}] "([dict get $result values])"
 check "N out of range" [string match "error:*from 10 to 20*" [outcome {model::scenario cold 9 $short}]]
 
 finish

@@ -702,3 +702,86 @@ proc model::extreme {which values} {
 proc model::lock_time_us {cycles fref} {
     return [expr {[extreme max $cycles] / $fref * 1e6}]
 }
+
+# ---------------------------------------------------------------------------
+# Scenarios side by side
+# ---------------------------------------------------------------------------
+# Each scenario runs in a child tclsh that writes NAME.result, or its reason
+# to NAME.reason, so that one failed run cannot stop the others midway. The
+# children inherit the signoff settings through the environment.
+
+proc model::scenarios {jobs {width 2}} {
+    set folder $bench::dir
+    if {$folder eq ""} { fail "no run folder: bench::setup was not called" }
+    set script [file join $model::root benches lib model.tcl]
+    set pending {}
+    foreach {key case n settings} $jobs {
+        set name model_${case}_n$n
+        if {[dict exists $settings name]} { set name [dict get $settings name] }
+        dict set settings name $name
+        lappend pending [list $key $case $n $settings $name]
+    }
+
+    set running {}
+    set results [dict create]
+    set failures {}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $width && [llength $pending]} {
+            lassign [lindex $pending 0] key case n settings name
+            set pending [lrange $pending 1 end]
+            foreach suffix {result reason} { file delete [file join $folder $name.$suffix] }
+            set input [file join $folder $name.settings]
+            set handle [open $input w]
+            puts $handle [list $case $n $settings]
+            close $handle
+            set process [exec [info nameofexecutable] $script child $folder $input >@ stdout 2>@ stderr &]
+            lappend running [list $process $key $name]
+        }
+        after 2000
+        set still {}
+        foreach entry $running {
+            lassign $entry process key name
+            if {[file exists /proc/$process] && [lindex [split [read_file /proc/$process/stat] " "] 2] ne "Z"} {
+                lappend still $entry
+                continue
+            }
+            set result [file join $folder $name.result]
+            set reason [file join $folder $name.reason]
+            if {[file exists $result]} {
+                dict set results $key [read_file $result]
+            } elseif {[file exists $reason]} {
+                lappend failures "$name: [string trim [read_file $reason]]"
+            } else {
+                lappend failures "$name: the run ended without a result"
+            }
+        }
+        set running $still
+    }
+    if {[llength $failures]} { fail [join $failures "; "] }
+    return $results
+}
+
+proc model::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Child process entry
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]] && [lindex $::argv 0] eq "child"} {
+    lassign [lrange $::argv 1 end] folder input
+    set bench::dir $folder
+    lassign [model::read_file $input] case n settings
+    set name [dict get $settings name]
+    if {[catch {model::scenario_run $case $n $settings} result]} {
+        set handle [open [file join $folder $name.reason] w]
+        puts $handle [string map {"\n" " "} $result]
+        close $handle
+        exit 1
+    }
+    set handle [open [file join $folder $name.result] w]
+    puts $handle $result
+    close $handle
+    exit 0
+}
