@@ -520,8 +520,11 @@ and about 1.5 counts of a window. The scenario decks run at a reltol of
 9.6 Time step stall at TDEL
 ---------------------------
 
-The divider's TDEL latch first tracked TDEL through a window that switched
-on and off, with a state equation that held nothing but a derivative while
-the window was shut. A self-test at N = 10 stopped with "Timestep too
-small" on that equation 56 us into the run. The window now has smooth
-sides and the state is a 1 pF node, so its equation stays well scaled.
+The phase divider first applied TDEL through a latch on its own phase,
+tracking TDEL only away from FB edges. With a switched window a self-test
+at N = 10 stopped with "Timestep too small" on the latch 56 us into the
+run, and with smooth window sides the shot windows broke into bursts of
+hundreds of femtosecond steps, which held one run for minutes. TDEL now
+delays only the FB edge that the armed shot captures, inside the detector
+model, next to the test offset. FB itself no longer moves with TDEL, which
+can change a window's count by at most one.

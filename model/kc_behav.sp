@@ -168,18 +168,21 @@ Rt0arm T0ARM VSS 1G
 * ---------------------------------------------------------------------------
 * Detector with single shot and PHOK
 * ---------------------------------------------------------------------------
-* The cell's ports, then two test bits. OFF1 and OFF0 delay the FB edge
-* that the armed shot captures by OFF oscillator periods (t0 each), which
-* stands for a REF-to-FB offset. The loop flip-flops never see that delay.
+* The cell's ports, then TDEL and two test bits. The FB edge that the armed
+* shot captures is taken TDEL + OFF oscillator periods (t0 each) late. TDEL
+* stands for the divider's own delayed edge and OFF for a REF-to-FB offset.
+* The loop flip-flops, the divider output and the logic never see either
+* delay, which differs from the divider only by the one FB edge that TDEL
+* moves in a window.
 
-.subckt kc_pfd_shot REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD VSS OFF1 OFF0
+.subckt kc_pfd_shot REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD VSS TDEL OFF1 OFF0
 + params: treset=50p t0=250p
 
 * Input edges
-* REF and FB are read directly. The deck gives REF 1 ps edges and
-* kc_phasediv lands a step just past each FB crossing, so no edge moves by
-* more than a picosecond.
-Aedge [REF FB PFDEN SSARM OFF1 OFF0] [ref_d fb_d en_d arm_d off1_d off0_d] edge_in
+* REF and FB are read directly. The deck gives REF 20 ps edges and
+* kc_phasediv lands a step just past each rising FB crossing, so no rising
+* edge moves by more than a few picoseconds.
+Aedge [REF FB PFDEN SSARM TDEL OFF1 OFF0] [ref_d fb_d en_d arm_d tdel_d off1_d off0_d] edge_in
 
 * Loop flip-flops and reset
 Ahigh one pull_high
@@ -200,13 +203,17 @@ Aphok [up_late dn_late] phok_d nor_fast
 * Single shot
 * Each shot flip-flop takes the first edge after SSARM rises and holds it
 * until SSARM falls, so UPSS is the REF-to-FB interval alone. The REF side
-* waits 2 ps to match the two gates of the FB select, because XSPICE raises
-* every gate delay to at least 1 ps.
+* waits 4 ps to match the four gates of the FB selects, because XSPICE
+* raises every gate delay to at least 1 ps.
 Aclr  arm_d clear not_fast
-Afb1  fb_d fb_1 period
+Afbt  fb_d fb_t period
+Atd0  [~tdel_d fb_d] td_0 and_fast
+Atd1  [tdel_d fb_t] td_1 and_fast
+Atd   [td_0 td_1] fb_del or_fast
+Afb1  fb_del fb_1 period
 Afb2  fb_1 fb_2 period
 Afb3  fb_2 fb_3 period
-Asel0 [~off1_d ~off0_d fb_d] sel_0 and_fast
+Asel0 [~off1_d ~off0_d fb_del] sel_0 and_fast
 Asel1 [~off1_d off0_d  fb_1] sel_1 and_fast
 Asel2 [off1_d  ~off0_d fb_2] sel_2 and_fast
 Asel3 [off1_d  off0_d  fb_3] sel_3 and_fast
@@ -233,7 +240,7 @@ Aout  [up_d upb_d dn_d dnb_d upss_d phok_d] [UP UPB DN DNB UPSS PHOK] edge_out
 .model nor_fast  d_nor(rise_delay=1f fall_delay=1f input_load=1f)
 .model window    d_buffer(rise_delay={treset+100p} fall_delay={treset+100p} input_load=1f)
 .model period    d_buffer(rise_delay={t0} fall_delay={t0} input_load=1f)
-.model select_match d_buffer(rise_delay=2p fall_delay=2p input_load=1f)
+.model select_match d_buffer(rise_delay=4p fall_delay=4p input_load=1f)
 .ends kc_pfd_shot
 
 * ---------------------------------------------------------------------------
@@ -299,7 +306,8 @@ Btp TP VSS V={V(TSEL) > vdd/2 ? V(UPSS) : V(T0P)}
 * selected band's fit in GHz, GHz/V and GHz/V^2 (see kc_bands, written by
 * the deck), and kc_phasediv turns the phase into FB, so the time step
 * follows FB and not CK. KICK high raises the frequency by kick. T0P is one
-* period t0 = 1/(N fref) wide after each rise of T0ARM. Needs
+* period t0 = 1/(N fref) wide after each rise of T0ARM. TDEL acts in
+* kc_pfd_shot, because a latch on the phase stalled the time step. Needs
 * kc_phasediv.osdi loaded.
 
 .subckt kc_oscdiv F0 KVCO K2 VCTRL PWREN KICK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS
@@ -312,7 +320,8 @@ Gp1    0 nset P1 VSS {4/vdd}
 Gp0    0 nset P0 VSS {2/vdd}
 Gs     0 nset S  VSS {1/vdd}
 Rnset  nset 0 1
-Nphase F0 KVCO K2 VCTRL PWREN KICK nset TDEL RSTN FB VDD VSS phasediv n={n} tdelay={tdelay} fkick={kick}
+Nphase F0 KVCO K2 VCTRL PWREN KICK nset RSTN FB VDD VSS phasediv n={n} tdelay={tdelay} fkick={kick}
+Rtdel  TDEL VSS 1G
 
 * T0 pulse
 Aarm  [T0ARM] [arm_d] edge_in

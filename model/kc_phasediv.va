@@ -1,14 +1,14 @@
 // ---------------------------------------------------------------------------
-// kc_phasediv.va    Divider on the oscillator phase, with TDEL
+// kc_phasediv.va    Divider on the oscillator phase
 // ---------------------------------------------------------------------------
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss);
-    inout f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss;
-    electrical f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss;
-    electrical phase, held;
+module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, rstn, fb, vdd, vss);
+    inout f0, kvco, k2, vctrl, en, kick, nset, rstn, fb, vdd, vss;
+    electrical f0, kvco, k2, vctrl, en, kick, nset, rstn, fb, vdd, vss;
+    electrical phase;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -20,10 +20,8 @@ module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss
     parameter real tland  = 1e-12  from (0:inf);
     parameter real fmin   = 1.0e6  from (0:inf);
     parameter real cstate = 1e-12  from (0:inf);
-    parameter real ttrack = 10e-12 from (0:inf);
-    parameter real cheld  = 1e-12  from (0:inf);
 
-    real swing, offset, freq, ratio, divided, fraction, half, window, gain, distance, step;
+    real swing, offset, freq, ratio, divided, fraction, gain, distance, step;
 
     analog begin
         swing = max(V(vdd, vss), 0.1);
@@ -48,21 +46,8 @@ module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss
         else
             I(phase) <+ cstate * ddt(V(phase)) + cstate * 1e12 * V(phase);
 
-        // TDEL latch
-        // The held level follows TDEL only from 15 to 40% and from 65 to
-        // 90% of the FB cycle, so the shift of one oscillator period never
-        // takes FB back across an edge it has just passed. The window has smooth
-        // sides, because a switched window stalled the time step.
-        fraction = V(phase) - floor(V(phase));
-        half = 2 * fraction - floor(2 * fraction);
-        window = 0.25 * (1 + tanh(100 * (half / 2 - 0.15))) * (1 - tanh(100 * (half / 2 - 0.40)));
-        if ($abstime > 0)
-            I(held) <+ cheld * ddt(V(held)) + cheld / ttrack * window * (V(held) - V(tdel, vss) / swing);
-        else
-            I(held) <+ cheld * 1e12 * V(held);
-
         // FB output
-        divided = V(phase) - (tdelay * freq + min(max(V(held), 0), 1)) / ratio;
+        divided = V(phase) - tdelay * freq / ratio;
         gain = 2.2 / (`M_TWO_PI * max(freq, fmin) / ratio * tedge);
         if (gain < 2)
             gain = 2;

@@ -292,8 +292,9 @@ close $handle
 # tq ip3/ip8 for 550 ps on VC1 (160 uA, 6.244 uA, 10 uA), and the loop pump
 # gives ip3 to OUT with UP and CPEN high. The divider runs
 # on 4.25 GHz with P = 8, S = 1, so FB is 250 MHz, and T0ARM fires one
-# 250 ps T0P at 40 ns. TDEL at 19 ns makes one FB period a T0 longer. FB
-# is read through a bridge pair, as the detector reads it.
+# 250 ps T0P at 40 ns. A second detector with TDEL high gives 800 ps, and
+# the divider's FB keeps its period when TDEL rises at 19 ns. FB is read
+# through a bridge pair, as the detector reads it.
 set code3 [lindex [dict get $typical ip] 3]
 simulate blocks [join [list \
     "* model blocks with known answers" \
@@ -306,7 +307,8 @@ simulate blocks [join [list \
     "Vssarm SSARM 0 PWL(0 0 1n 0 1.02n 0.7)" \
     "Voff1 OFF1 0 0.7" \
     "Voff0 OFF0 0 0" \
-    "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 OFF1 OFF0 kc_pfd_shot treset=50p t0=250p" \
+    "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 low OFF1 OFF0 kc_pfd_shot treset=50p t0=250p" \
+    "Xlate REF FB PFDEN SSARM UPL UPBL DNL DNBL UPSSL PHOKL VDD 0 high OFF1 OFF0 kc_pfd_shot treset=50p t0=250p" \
     "Vtsel TSEL 0 0.7" \
     "Xtsel UPSS T0P TSEL TP VDD 0 kc_tsel_beh" \
     "Vlow low 0 0" \
@@ -327,6 +329,8 @@ simulate blocks [join [list \
     "tran 10p 60n 0 50p" \
     "meas tran up_rise when v(upss)=0.35 rise=1" \
     "meas tran up_fall when v(upss)=0.35 fall=1" \
+    "meas tran late_rise when v(upssl)=0.35 rise=1" \
+    "meas tran late_fall when v(upssl)=0.35 fall=1" \
     "meas tran charge integ i(vvc1) from=0 to=10n" \
     "meas tran pump integ i(vout) from=10n to=11n" \
     "meas tran fb1 when v(fbcopy)=0.35 rise=1" \
@@ -341,7 +345,7 @@ simulate blocks [join [list \
 set handle [open [file join $scratch blocks.log] r]
 set log [read $handle]
 close $handle
-foreach name {up_rise up_fall charge pump fb1 fb2 fb3 fb6 fb7 t0p_rise t0p_fall t0p_top} {
+foreach name {up_rise up_fall late_rise late_fall charge pump fb1 fb2 fb3 fb6 fb7 t0p_rise t0p_fall t0p_top} {
     set $name [bench::value $log $name]
 }
 set width [expr {$up_fall - $up_rise}]
@@ -352,8 +356,10 @@ check "test pump charge" [expr {abs($charge / $want - 1) < 0.005}] "([format %.4
 check "loop pump at code 3" [expr {abs($pump / ($code3 * 1e-9) - 1) < 0.001}] "($pump)"
 set period [expr {$fb2 - $fb1}]
 check "FB period at N = 17" [expr {abs($period - 4e-9) < 1e-12}] "($period)"
-set late [expr {$fb6 - $fb3 - 3 * 4e-9}]
-check "TDEL one T0 late" [expr {abs($late - 1 / 4.25e9) < 1e-12}] "([format %.2f [expr {$late * 1e12}]] ps)"
+set late [expr {$late_fall - $late_rise}]
+check "TDEL one T0 more" [expr {abs($late - 800e-12) < 1.5e-12}] "([format %.2f [expr {$late * 1e12}]] ps)"
+set steady [expr {$fb6 - $fb3 - 3 * 4e-9}]
+check "FB steady through TDEL" [expr {abs($steady) < 1e-12}] "([format %.2f [expr {$steady * 1e12}]] ps)"
 check "T0P width" [expr {abs($t0p_fall - $t0p_rise - 250e-12) < 1e-12 && $t0p_rise > 40.01e-9 && $t0p_rise < 40.03e-9}] "($t0p_rise $t0p_fall)"
 check "one T0P" [expr {$t0p_top < 0.01}] "($t0p_top)"
 

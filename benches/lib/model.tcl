@@ -464,7 +464,7 @@ proc model::scenario_body {options n vvp} {
     set ip8 [expr {[dict get $blocks ip8] * [dict get $options pump_scale]}]
     set tq [expr {[dict get $blocks tq] * [dict get $options pump_scale]}]
     lappend lines \
-        [format "Xpfd  REF FBPFD PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 OFF1 OFF0 kc_pfd_shot treset=%.6g t0=%.6g" [dict get $blocks treset] $t0] \
+        [format "Xpfd  REF FBPFD PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 TDEL OFF1 OFF0 kc_pfd_shot treset=%.6g t0=%.6g" [dict get $blocks treset] $t0] \
         "Xcp   UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE VCTRL VC1 VDD 0 kc_cp_trim [join $pump] ip8=[format %.6g $ip8] tq=[format %.6g $tq]" \
         "Xtsel UPSS T0P TSEL TP VDD 0 kc_tsel_beh" \
         "Xlf   VCTRL VC1 0 kc_lf" \
