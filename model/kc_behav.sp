@@ -201,8 +201,11 @@ Adns  dn_d fb_w  NULL NULL dn_late NULL flop
 Aphok [up_late dn_late] phok_d nor_fast
 
 * Single shot
-* Each shot flip-flop takes the first edge after SSARM rises and holds it
-* until SSARM falls, so UPSS is the REF-to-FB interval alone. The REF side
+* The REF flip-flop takes the first REF edge after SSARM rises, the FB
+* flip-flop the first delayed FB edge after that, and both hold until SSARM
+* falls, so UPSS is the REF-to-FB interval alone. The logic raises SSARM
+* just after a REF edge, when that cycle's FB edge may still be to come, so
+* the FB side must wait for the REF side. The REF side
 * waits 4 ps to match the four gates of the FB selects, because XSPICE
 * raises every gate delay to at least 1 ps.
 Aclr  arm_d clear not_fast
@@ -220,7 +223,7 @@ Asel3 [off1_d  off0_d  fb_3] sel_3 and_fast
 Ashot [sel_0 sel_1 sel_2 sel_3] fb_shot or_fast
 Arefs ref_d ref_shot select_match
 Ashr  arm_d ref_shot NULL clear shot_ref NULL flop
-Ashf  arm_d fb_shot NULL clear shot_fb  shot_fbb flop
+Ashf  shot_ref fb_shot NULL clear shot_fb shot_fbb flop
 Aupss [shot_ref shot_fbb] upss_d and_fast
 
 * Outputs

@@ -292,7 +292,9 @@ close $handle
 # tq ip3/ip8 for 550 ps on VC1 (160 uA, 6.244 uA, 10 uA), and the loop pump
 # gives ip3 to OUT with UP and CPEN high. The divider runs
 # on 4.25 GHz with P = 8, S = 1, so FB is 250 MHz, and T0ARM fires one
-# 250 ps T0P at 40 ns. A second detector with TDEL high gives 800 ps, and
+# 250 ps T0P at 40 ns. A detector armed between a REF edge and its FB edge
+# 50 ps later must take the next pair. A second detector with TDEL high
+# gives 800 ps, and
 # the divider's FB keeps its period when TDEL rises at 19 ns. FB is read
 # through a bridge pair, as the detector reads it.
 set code3 [lindex [dict get $typical ip] 3]
@@ -309,6 +311,10 @@ simulate blocks [join [list \
     "Voff0 OFF0 0 0" \
     "Xpfd REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD 0 low OFF1 OFF0 kc_pfd_shot treset=50p t0=250p" \
     "Xlate REF FB PFDEN SSARM UPL UPBL DNL DNBL UPSSL PHOKL VDD 0 high OFF1 OFF0 kc_pfd_shot treset=50p t0=250p" \
+    "Vref4 REF4 0 PULSE(0 0.7 2n 1p 1p 1.9n 4n)" \
+    "Vfb4 FB4 0 PULSE(0 0.7 2.05n 1p 1p 1.9n 4n)" \
+    "Varm4 SSARM4 0 PWL(0 0 2.01n 0 2.03n 0.7)" \
+    "Xnext REF4 FB4 PFDEN SSARM4 UPN UPBN DNN DNBN UPSSN PHOKN VDD 0 low low low kc_pfd_shot treset=50p t0=250p" \
     "Vtsel TSEL 0 0.7" \
     "Xtsel UPSS T0P TSEL TP VDD 0 kc_tsel_beh" \
     "Vlow low 0 0" \
@@ -330,6 +336,8 @@ simulate blocks [join [list \
     "meas tran up_rise when v(upss)=0.35 rise=1" \
     "meas tran up_fall when v(upss)=0.35 fall=1" \
     "meas tran late_rise when v(upssl)=0.35 rise=1" \
+    "meas tran next_rise when v(upssn)=0.35 rise=1" \
+    "meas tran next_fall when v(upssn)=0.35 fall=1" \
     "meas tran late_fall when v(upssl)=0.35 fall=1" \
     "meas tran charge integ i(vvc1) from=0 to=10n" \
     "meas tran pump integ i(vout) from=10n to=11n" \
@@ -345,7 +353,7 @@ simulate blocks [join [list \
 set handle [open [file join $scratch blocks.log] r]
 set log [read $handle]
 close $handle
-foreach name {up_rise up_fall late_rise late_fall charge pump fb1 fb2 fb3 fb6 fb7 t0p_rise t0p_fall t0p_top} {
+foreach name {up_rise up_fall late_rise late_fall next_rise next_fall charge pump fb1 fb2 fb3 fb6 fb7 t0p_rise t0p_fall t0p_top} {
     set $name [bench::value $log $name]
 }
 set width [expr {$up_fall - $up_rise}]
@@ -358,6 +366,7 @@ set period [expr {$fb2 - $fb1}]
 check "FB period at N = 17" [expr {abs($period - 4e-9) < 1e-12}] "($period)"
 set late [expr {$late_fall - $late_rise}]
 check "TDEL one T0 more" [expr {abs($late - 800e-12) < 1.5e-12}] "([format %.2f [expr {$late * 1e12}]] ps)"
+check "shot waits for the next REF" [expr {$next_rise > 6e-9 && $next_rise < 6.02e-9 && abs($next_fall - $next_rise - 50e-12) < 1.5e-12}] "($next_rise $next_fall)"
 set steady [expr {$fb6 - $fb3 - 3 * 4e-9}]
 check "FB steady through TDEL" [expr {abs($steady) < 1e-12}] "([format %.2f [expr {$steady * 1e12}]] ps)"
 check "T0P width" [expr {abs($t0p_fall - $t0p_rise - 250e-12) < 1e-12 && $t0p_rise > 40.01e-9 && $t0p_rise < 40.03e-9}] "($t0p_rise $t0p_fall)"
