@@ -528,3 +528,12 @@ hundreds of femtosecond steps, which held one run for minutes. TDEL now
 delays only the FB edge that the armed shot captures, inside the detector
 model, next to the test offset. FB itself no longer moves with TDEL, which
 can change a window's count by at most one.
+
+9.7 Single shot armed before its own FB edge
+--------------------------------------------
+
+The logic raises SSARM just after a REF edge. With FB a few picoseconds
+late, the shot model took that cycle's FB edge before any REF edge, so UPSS
+never rose and every self-test sample read zero. The FB side of the shot
+now waits for the REF side, so the shot always spans the next REF edge and
+the FB edge after it.
