@@ -1,14 +1,14 @@
 // ---------------------------------------------------------------------------
-// kc_phasediv.va    Divider on the oscillator phase, with TDEL
+// kc_phasediv.va    Divider on the oscillator phase
 // ---------------------------------------------------------------------------
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss);
-    inout f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss;
-    electrical f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss;
-    electrical phase, held;
+module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, rstn, fb, vdd, vss);
+    inout f0, kvco, k2, vctrl, en, kick, nset, rstn, fb, vdd, vss;
+    electrical f0, kvco, k2, vctrl, en, kick, nset, rstn, fb, vdd, vss;
+    electrical phase;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -20,9 +20,8 @@ module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss
     parameter real tland  = 1e-12  from (0:inf);
     parameter real fmin   = 1.0e6  from (0:inf);
     parameter real cstate = 1e-12  from (0:inf);
-    parameter real ttrack = 10e-12 from (0:inf);
 
-    real swing, offset, freq, ratio, divided, fraction, window, gain, distance, step;
+    real swing, offset, freq, ratio, divided, fraction, gain, distance, step;
 
     analog begin
         swing = max(V(vdd, vss), 0.1);
@@ -47,19 +46,8 @@ module kc_phasediv(f0, kvco, k2, vctrl, en, kick, nset, tdel, rstn, fb, vdd, vss
         else
             I(phase) <+ cstate * ddt(V(phase)) + cstate * 1e12 * V(phase);
 
-        // TDEL latch
-        // The held level follows TDEL only between 15 and 35% and between
-        // 65 and 85% of the FB cycle, so the shift of one oscillator period
-        // never lands on an FB edge.
-        fraction = V(phase) - floor(V(phase));
-        window = ((fraction > 0.15 && fraction < 0.35) || (fraction > 0.65 && fraction < 0.85)) ? 1.0 : 0.0;
-        if ($abstime > 0)
-            I(held) <+ ddt(V(held)) * ttrack * 1e-3 - 1e-3 * window * (V(tdel, vss) / swing - V(held));
-        else
-            I(held) <+ 1e-3 * V(held);
-
         // FB output
-        divided = V(phase) - (tdelay * freq + min(max(V(held), 0), 1)) / ratio;
+        divided = V(phase) - tdelay * freq / ratio;
         gain = 2.2 / (`M_TWO_PI * max(freq, fmin) / ratio * tedge);
         if (gain < 2)
             gain = 2;
