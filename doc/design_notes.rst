@@ -520,7 +520,44 @@ When PRE was folded into the loop pump's single behavioural source, VPRE
 became a sensed pin only, and a bench that left it undriven had no
 operating point. The pin now has 1 GOhm to VSS like the other inputs.
 
-<<<<<<< HEAD
+10.4 Test pulse read twice
+--------------------------
+
+The test pulse select first read UPSS and T0P through bridges and gates
+and drove TP from a bridge of its own. Each bridge fires at the first time
+point past an edge, so the 250 ps T0 pulse came out up to 8 ps wide, and
+calibration at N = 16 read 73 counts where the charge gives 71. TP now
+follows the chosen input's own waveform.
+
+10.5 VCTRL within the solver tolerance
+--------------------------------------
+
+With the default reltol of 1e-3, VCTRL settled up to 0.3 mV away from the
+charge put on the filter, 2% of the 13 mV step of a one-period test pulse
+and about 1.5 counts of a window. The scenario decks run at a reltol of
+1e-4, at no measurable cost in CPU time.
+
+10.6 Time step stall at TDEL
+----------------------------
+
+The phase divider first applied TDEL through a latch on its own phase,
+tracking TDEL only away from FB edges. With a switched window a self-test
+at N = 10 stopped with "Timestep too small" on the latch 56 us into the
+run, and with smooth window sides the shot windows broke into bursts of
+hundreds of femtosecond steps, which held one run for minutes. TDEL now
+delays only the FB edge that the armed shot captures, inside the detector
+model, next to the test offset. FB itself no longer moves with TDEL, which
+can change a window's count by at most one.
+
+10.7 Single shot armed before its own FB edge
+---------------------------------------------
+
+The logic raises SSARM just after a REF edge. With FB a few picoseconds
+late, the shot model took that cycle's FB edge before any REF edge, so UPSS
+never rose and every self-test sample read zero. The FB side of the shot
+now waits for the REF side, so the shot always spans the next REF edge and
+the FB edge after it.
+
 11 Step limits of the short benches
 ===================================
 
@@ -952,42 +989,3 @@ preset check is folded into the ten-cycle run, and the pump code is found
 by bisection. The budget is still missed by 11% at tt and 15% at ff.
 CPU time also depends on the load of the machine: the same slice took
 165 s and 239 s on two runs.
-=======
-9.4 Test pulse read twice
--------------------------
-
-The test pulse select first read UPSS and T0P through bridges and gates
-and drove TP from a bridge of its own. Each bridge fires at the first time
-point past an edge, so the 250 ps T0 pulse came out up to 8 ps wide, and
-calibration at N = 16 read 73 counts where the charge gives 71. TP now
-follows the chosen input's own waveform.
-
-9.5 VCTRL within the solver tolerance
--------------------------------------
-
-With the default reltol of 1e-3, VCTRL settled up to 0.3 mV away from the
-charge put on the filter, 2% of the 13 mV step of a one-period test pulse
-and about 1.5 counts of a window. The scenario decks run at a reltol of
-1e-4, at no measurable cost in CPU time.
-
-9.6 Time step stall at TDEL
----------------------------
-
-The phase divider first applied TDEL through a latch on its own phase,
-tracking TDEL only away from FB edges. With a switched window a self-test
-at N = 10 stopped with "Timestep too small" on the latch 56 us into the
-run, and with smooth window sides the shot windows broke into bursts of
-hundreds of femtosecond steps, which held one run for minutes. TDEL now
-delays only the FB edge that the armed shot captures, inside the detector
-model, next to the test offset. FB itself no longer moves with TDEL, which
-can change a window's count by at most one.
-
-9.7 Single shot armed before its own FB edge
---------------------------------------------
-
-The logic raises SSARM just after a REF edge. With FB a few picoseconds
-late, the shot model took that cycle's FB edge before any REF edge, so UPSS
-never rose and every self-test sample read zero. The FB side of the shot
-now waits for the REF side, so the shot always spans the next REF edge and
-the FB edge after it.
->>>>>>> model
