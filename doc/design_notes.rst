@@ -638,6 +638,12 @@ trim of the first cut (code 1 at tt, code 0 at ff). No run stalled at
      - 1994 s
      - 2062 s
 
+A later run at tt with the re-centred trim (code 4, 8.54 uA) and the fit
+points side by side gave lock_error_ps 19.05, count_error 0,
+wrong_corrections 0, power_mw 0.77, step_error_pct 15.9 and a preset
+error of +0.024%, in 1881 s of CPU (slice 153 s, settling run 697 s, ten
+cycles 968 s).
+
 The lock error rose from 15.3 to 19.7 ps with the settling run's step
 limit (18.3 ps at 2 ps with trim code 2) and with trim code 1, which the
 refitted gain selects. The ten cycles include an open
@@ -708,6 +714,7 @@ the settling run needs about 88,000 steps of the detector and pump at
 the ten cycles take about 1000 s. The drivers of blocks that a run leaves
 out are dropped with them (17% less on the settling deck), the separate
 preset check is folded into the ten-cycle run, and the pump code is found
-by bisection. The budget is still missed by 11% at tt and 15% at ff.
+by bisection. The budget is still missed by 11% at tt and 15% at ff (5% at tt in the
+later run).
 CPU time also depends on the load of the machine: the same slice took
 165 s and 239 s on two runs.
