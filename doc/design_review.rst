@@ -46,7 +46,7 @@ the budgets. Its findings are listed in the table below.
        subtracted from every sample.
      - shot bench: UPSS widths for offsets of 0 to 3 T0 at N = 10 and 20
        within 3 ps; model bist_error at N = 20
-     - detector part covered: shot bench; model part waits for the model bench
+     - covered: shot bench; model bist_error at N = 10, 16 and 20 at every corner
    * - R3
      - PHOK sampled UP or DN only after REF, so it read high for any FB lead
        and lock was declared with FB 45 ps early.
@@ -55,7 +55,7 @@ the budgets. Its findings are listed in the table below.
        of the reset path plus 100 ps.
      - shot bench: PHOK for a 150 ps lead and lag and a 25 ps lag; model
        relock after self-test readings
-     - detector part covered: shot bench; model relock waits for the model bench
+     - covered: shot bench; the model bench logs that lock is never declared with |FB − REF| over 100 ps in any of its runs
    * - R4
      - Loss of lock required exactly 64 FB counts in 64 REF cycles, and
        every calibration window moves the oscillator by 1.7 to 7%, so
@@ -66,7 +66,7 @@ the budgets. Its findings are listed in the table below.
        falling edge.
      - logic bench: calibration and a self-test sample at N = 10 complete
        without a restart
-     - waits for the logic
+     - covered: logic bench, calibration and a self-test pair at N = 10 and 20 with no restart
    * - R5
      - The trim of coarse 1.35 and fine 1.08 spanned only 3.10:1, and an
        out-of-range result kept the default code.
@@ -75,7 +75,7 @@ the budgets. Its findings are listed in the table below.
        out of range clamps and sets the flag.
      - model: calibration with the pump gain forced to each end; logic
        bench: a target one step beyond each end
-     - waits for the logic
+     - covered: logic bench, gain one step beyond each end clamped and flagged; model bench at ss and ff
    * - R6
      - The band search kept band 0 with no flag when no band could reach the
        target, and restarted every 1.6 us forever.
@@ -83,7 +83,7 @@ the budgets. Its findings are listed in the table below.
      - Unreachable targets are flagged. Acquisition times out after 1024
        cycles, retries once and then holds with the flag.
      - logic bench: targets above the top band and below the bottom band
-     - waits for the logic
+     - covered: logic bench, both flagged within 520 REF cycles
    * - R7
      - One enable stopped the ring when the loop was opened for
        calibration, so N0 = N_CAL = 0. PHOK was missing from the logic's
@@ -92,7 +92,7 @@ the budgets. Its findings are listed in the table below.
      - PWREN and PFDEN are separate and PHOK is a logic input.
      - drive check of the top deck in the test command; model calibration
        with N0 = 4096 ± 2
-     - drive check covered in the tests; model calibration waits for the model bench
+     - covered: drive check in the tests; model calibrations with the loop open read N0 near 4096
    * - R8
      - The CPU budget assumed 5 ps steps. The ring takes 1 ps steps, so
        400 ns of the whole loop takes 40 to 55 minutes a corner.
@@ -109,7 +109,7 @@ the budgets. Its findings are listed in the table below.
      - medium
      - C1/C2 = 30 with the VCTRL parasitics counted in C2 = 100 fF.
      - model: phase margin at ff, N = 20, code one step low
-     - waits for the model bench
+     - covered: model bench log at every corner (64.8° at tt, 67.6° at ss with the code one step low)
    * - R10
      - The idle 16x test pump leaks 100 nA at 125 C, giving 24 ps of static
        phase error and 0.5 V of drift over a window.
@@ -117,7 +117,7 @@ the budgets. Its findings are listed in the table below.
      - Net leakage into VCTRL and VC1 with both pumps off is held within
        5 nA at 125 C.
      - testpump bench: idle leakage at ss and 125 C
-     - covered: testpump bench at every corner0
+     - covered: testpump bench at every corner
 
 3 Second review of the plan
 ===========================
@@ -144,7 +144,7 @@ for the plan as it then stood.
      - Every single-shot sample, N_SS0 included, is paired with an adjacent
        no-pulse window whose count is subtracted before Δt is formed.
      - model: a case in which leakage changes after calibration
-     - waits for the logic and the model
+     - covered: logic bench, 5 nA switched on after calibration, then 1 to 3 T0 read within 20%
    * - S2
      - In common mode the four-stage ring is an even ring of inverters with
        a stable latched state, so it can stay still after power-up and FB
@@ -171,7 +171,7 @@ for the plan as it then stood.
        loop is closed, and the acquisition time-out runs until the 256-cycle
        hold completes.
      - logic bench: a case that loses lock at cycle 100
-     - waits for the logic
+     - covered: logic bench, loss seen 7 cycles after the disturbance and lock declared again
 
 4 Review of the changes
 =======================
@@ -214,7 +214,7 @@ findings are listed in the table below.
        itself.
      - div bench: one pulse one CK period wide for T0ARM arriving at
        several phases
-     - one arrival phase covered by the div bench; a sweep of arrival phases is not yet run
+     - one arrival phase covered by the div bench; a sweep of arrival phases is not yet run (listed in signoff/pending)
    * - C3
      - A fired state held on a dynamic node must last the whole 16.4 us
        window. One extra pulse doubles N_CAL − N0 and halves Ip after
@@ -223,7 +223,7 @@ findings are listed in the table below.
      - The armed and fired states are held in static flip-flops, cleared
        only by T0ARM low or RSTN, so a short run stands for the window.
      - div bench: T0ARM held high for several FB cycles after the pulse
-     - covered for six FB cycles by the div bench; the whole window waits for the model
+     - covered for six FB cycles by the div bench; over a whole window only in the model, whose divider is behavioural
    * - C4
      - The port table of kc_logic and the N0 sequence still described a
        suppressed pulse, and the model's divider had no T0ARM input.
@@ -233,9 +233,126 @@ findings are listed in the table below.
        N0 is counted with T0ARM low.
      - drive check of the top deck; the logic's reset test when the logic
        exists
-     - covered: drive check of the top deck; reset test waits for the logic
+     - covered: drive check of the top deck and the logic's reset test
 
 The reviewer also checked and found sound the 22 mV step of one test
 pulse at 4 GHz, the timing of T0ARM against the fall of CPEN and PFDEN,
 the cleanliness of the N0 window, the relock after N_CAL and the release
 of the forced ring state.
+
+5 Review of the first cut
+=========================
+
+The first transistor cut was read as netlists, benches and waveforms, and
+its CI run was repeated on a clean clone. The findings below changed the
+plan or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The agreement row compared the model with the settling run, whose
+       oscillator and divider are themselves behavioural, so a wrong
+       oscillator or divider model could never fail it.
+     - high
+     - The ten transistor cycles start from the lock point with a phase
+       step of 50 to 80 ps, and the model runs the same ten cycles.
+     - loop bench at tt, ss and ff
+     - covered: loop bench at tt and ff, run for this record; ss runs in CI
+   * - F2
+     - At a 1 ps step limit the loop bench took 31 to 55 minutes a corner
+       and CI 41 to 62 minutes on 8 cores, before the model, pump, logic
+       and flow benches existed.
+     - high
+     - A 2 ps step limit with retries at 1 and 0.5 ps, runs side by side
+       inside a bench, and the CPU budgets of the plan.
+     - CPU time of every bench and corner in the CI log; figures at 2 ps
+       against 1 ps at tt
+     - covered: every bench on the 2 ps ladder; figures at 2 ps and 1 ps at tt in the design notes, section 11 and 12. The loop bench takes about 1900 to 2100 s of CPU a corner against 1800 s (listed in signoff/pending)
+   * - F3
+     - Kvco/f measured 1.0 to 1.35 /V against 0.7 /V in the plan, so the tt
+       pump target sat at trim code 2 and the ff target fell below code 0.
+     - high
+     - The trim is re-centred so that code 8 gives the median tt target.
+     - model bench: calibrated code for every N at tt, ss and ff
+     - covered: code 8 is placed at 12.3 uA, the middle of every corner's targets rather than the tt median, because the ss targets reach 19.5 uA; the model bench calibrates every N at tt and ss inside codes 1 to 14
+   * - F4
+     - The leaf cells were written by a schematic generator, so no sheet was
+       the designer's own source.
+     - medium
+     - The generators are removed and the sheets are the sources.
+     - review of cells/
+     - covered: cells/ holds only the sheets, edited by hand
+   * - F5
+     - The detector's reset overlap is 33 ps at ff against the 40 to 60 ps
+       row of the shot bench.
+     - medium
+     - Open: a delay whose spread over corners fits the window, or an
+       analysis with three recorded attempts.
+     - shot bench at ff
+     - open: listed in signoff/pending as reset_width
+   * - F6
+     - The bank spans 1.6 to 9.3 GHz at tt, so more than half of the codes
+       lie outside 2.5 to 5.0 GHz and the least overlap is 7.2%.
+     - medium
+     - Re-centre the bank on about 1.9 to 6.5 GHz at tt.
+     - vco bench at every corner and both temperatures
+     - open: the bank is not yet re-centred
+
+6 Review of the revised plan
+============================
+
+The revised plan was read once more by a reviewer who had no part in it,
+against the requirements and the first cut's measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The declared lock lasted through an open window, so on closing PHOK
+       stayed low, loss of lock fired before N0 was counted, and calibration
+       looped every 21 us with no flag.
+     - high
+     - Opening the loop clears the declared lock, and closing it starts a
+       new acquisition under the 1024-cycle time-out.
+     - logic bench: calibration and a self-test pair at N = 10 and 20 with
+       no restart, with and without 5 nA of leakage
+     - covered: logic bench, at zero leakage and at 5 nA
+   * - V2
+     - Ten cycles cannot remove a frequency offset in the preset. A 4 mV
+       preset error turns a 50 ps step into a correction of the wrong sign.
+     - high
+     - The preset comes from the slice's in-place frequency within 0.03% of
+       N·fref, and the model starts from the same offset.
+     - loop bench log: the preset's frequency error at every corner
+     - covered: loop bench log (+0.024% at tt, −0.006% at ff)
+   * - V3
+     - Agreement on the step alone moves only 6.5% for a model gain 13% low,
+       so it could not fail a wrong model.
+     - high
+     - The row compares the per-cycle corrections over the first four
+       cycles, each within 20%.
+     - loop bench; a known-answer test in which a gain 13% off fails
+     - covered: loop bench; the known-answer test shows that a loop gain 13% off reads 13% and passes the 20% row, so those two cases stand as listed misses, and a gain 30% off fails
+   * - V4
+     - At 2 ps the loop bench still needed 24 to 29 CPU-minutes a corner,
+       and a retry at 1 ps 31 minutes more.
+     - medium
+     - 30 minutes a corner with retries, only the block runs and model runs
+       that the loop bench compares, and independent runs side by side.
+     - CPU table of the loop bench at every corner
+     - partly covered: the CPU table of the loop bench in the design notes, section 12, over the 30-minute budget by 5 to 15%
