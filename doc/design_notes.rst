@@ -489,6 +489,20 @@ At ff and −40 C the matching transient stopped with "Timestep too small"
 at a UP edge on a kit inverter node, at a 5 ps step. The deck now runs
 through the step-limit ladder and completes at 2 ps.
 
+9.6 Codes at the bottom of the trim at ff
+-----------------------------------------
+
+The codes above were predicted from each band's mean gain over the fine
+window. Calibration in the model bench measures the gain where the loop
+locks, near VPRE at ff (0.247 V in band 7 at N = 20), where the ring's gain
+is highest. The model bench therefore calibrates every N to code 5 at tt,
+to 9 or 10 at ss and to 0 or 1 at ff, so N = 10 to 13 reach code 0 at ff
+with no code to spare, although no calibration flag is set and every row
+of the model bench is met there (least bandwidth 7.33 MHz). The fix is to
+move the whole trim two steps down, with code 8 near 10.2 uA at tt, which
+centres the codes of all three corners near 3, 7 and 11. It has not been
+made yet.
+
 10 Model bench
 ==============
 

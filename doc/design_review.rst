@@ -282,7 +282,7 @@ plan or the benches.
      - high
      - The trim is re-centred so that code 8 gives the median tt target.
      - model bench: calibrated code for every N at tt, ss and ff
-     - covered: code 8 is placed at 12.3 uA, the middle of every corner's targets rather than the tt median, because the ss targets reach 19.5 uA; the model bench calibrates every N at tt and ss inside codes 1 to 14
+     - open: code 8 was placed at 12.3 uA from the mean gain over the fine window. The model bench calibrates N = 10 to 20 to code 5 at tt and 9 or 10 at ss, but to 0 or 1 at ff, so N = 10 to 13 have no code to spare at ff (listed in signoff/pending)
    * - F4
      - The leaf cells were written by a schematic generator, so no sheet was
        the designer's own source.
