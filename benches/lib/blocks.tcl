@@ -42,11 +42,11 @@ namespace eval blocks {
 
 apply {{} {
     set here $::blocks::here
+    set dir [expr {[info exists ::bench::dir] ? $::bench::dir : ""}]
+    set cpu [expr {[info exists ::bench::total_cpu] ? $::bench::total_cpu : 0.0}]
     foreach file {bench.tcl measure.tcl loop.tcl testpump.tcl} {
         uplevel #0 [list source [file join $here $file]]
     }
-    set dir $::bench::dir
-    set cpu $::bench::total_cpu
     if {[info procs ::fixture] eq ""} {
         uplevel #0 [list source [file join $here .. vco.tcl]]
     }
@@ -107,6 +107,7 @@ proc blocks::lanes {commands} {
     set index 0
     foreach command $commands {
         incr index
+        if {$bench::dir eq ""} { bench::fail "the lanes have no run folder: call bench::setup first" }
         set script [file join $bench::dir lane_$index.tcl]
         set handle [open $script w]
         puts $handle [list source [file join $here bench.tcl]]
