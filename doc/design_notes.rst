@@ -500,8 +500,15 @@ to 9 or 10 at ss and to 0 or 1 at ff, so N = 10 to 13 reach code 0 at ff
 with no code to spare, although no calibration flag is set and every row
 of the model bench is met there (least bandwidth 7.33 MHz). The fix is to
 move the whole trim two steps down, with code 8 near 10.2 uA at tt, which
-centres the codes of all three corners near 3, 7 and 11. It has not been
-made yet.
+centres the codes of all three corners near 3, 7 and 11.
+
+That change was tried on its own, with the VBP diode at 28 + 6 fins
+rather than 23 + 5. Code 8 then gives 10.18 uA at tt, 9.30 uA at ss and
+11.97 uA at ff (pump_codes bench), and the model bench at ff calibrates
+N = 10 to 20 to codes 2 and 3 with every row met. The testpump bench at
+tt still meets every row, but its charge spread rises from 0.64% to 1.54%
+against 2%. The change is not in the design yet, because the testpump,
+arm, loop and model benches have not been run with it at every corner.
 
 10 Model bench
 ==============
