@@ -1017,3 +1017,19 @@ by bisection. The budget is still missed by 11% at tt and 15% at ff (5% at tt in
 later run).
 CPU time also depends on the load of the machine: the same slice took
 165 s and 239 s on two runs.
+
+12.7 Wrong-way correction at ss
+-------------------------------
+
+In the first CI run of the phase step, the ten cycles at ss gave one
+wrong-way correction. The error fell from 59.3 ps through the lock point
+and cycle 6 read −4.31 ps with a charge of −0.013 fC, while the lock point
+taken from the settling run was −6.31 ps. That lock point comes from a
+loop whose oscillator and divider are behavioural. The transistor loop's
+own zero-charge error, where a straight line through the ten cycles'
+charges against their errors crosses zero, is −3.33 ps, so cycle 6 lay
+between the two points, where either sign is right. A cycle is now judged
+wrong only when its charge opposes both points. Where the charges do not
+rise along a line with the error (r² below 0.9, or a falling line, as with
+a swapped pump) the settling run's lock point alone is used. Recomputed on
+the same transistor run, ss gives no wrong-way correction and tt none.

@@ -132,6 +132,48 @@ test sign_lock_point_below {loop::wrong_corrections [ramp_run $reference $near 1
 test sign_lock_point_zero  {loop::wrong_corrections [ramp_run $reference $near 1e-4] 0 10} 2
 test sign_lock_point_above {loop::wrong_corrections [ramp_run $reference $near 1e-4] 0 10 30e-12} 10
 
+# Charges that follow the error, as a pump does: C1 steps by q/C1 just
+# after each REF edge
+proc step_run {reference errors charges} {
+    set times {}
+    set vc1 {}
+    set vctrl {}
+    for {set k 0} {$k <= 480} {incr k} {
+        set t [expr {8e-9 + $k * 0.1e-9}]
+        set v 0.3
+        foreach edge $reference charge $charges {
+            if {$charge ne "" && $t >= $edge + 0.2e-9} { set v [expr {$v + $charge / 3e-12}] }
+        }
+        lappend times $t
+        lappend vc1 $v
+        lappend vctrl 0.3
+    }
+    return [dict create ref $reference errors $errors times $times vc1 $vc1 vctrl $vctrl]
+}
+
+# Ten cycles of a step at ss, typed in from a loop bench log: the pump's
+# zero-charge error is near -3.2 ps and the settling run's lock point
+# -6.31 ps, so cycle 6 (-4.31 ps, -0.013 fC) lies between them. Swapped
+# charges fit no rising line, so only the lock point judges them, and
+# cycle 6 is then right.
+set ss_errors [lmap e {59.31 43.67 27.65 14.37 3.85 -4.31 -10.44 -15.05 -18.46 -20.95} {expr {$e * 1e-12}}]
+set ss_charges [lmap q {0.778 0.562 0.367 0.212 0.088 -0.013 -0.086 -0.140 -0.181 -0.212} {expr {$q * 1e-15}}]
+set ss_zero [loop::zero_charge_error $ss_errors $ss_charges]
+test zero_charge_ss {expr {$ss_zero > -4.0e-12 && $ss_zero < -2.5e-12}} 1
+test sign_between_lock_points {loop::wrong_corrections [step_run $reference $ss_errors $ss_charges] 0 10 -6.31e-12} 0
+test sign_swapped_linear {loop::wrong_corrections [step_run $reference $ss_errors [lmap q $ss_charges {expr {-$q}}]] 0 10 -6.31e-12} 9
+test sign_outside_both {loop::wrong_corrections [step_run $reference $ss_errors [lreplace $ss_charges 4 4 -0.02e-15]] 0 10 -6.31e-12} 1
+
+# Zero-charge fit: a line of 12.3 uA about -3 ps, both orders, flat, swapped, garbled
+set line_errors [lmap e {40 25 10 -5 -20} {expr {$e * 1e-12}}]
+set line_charges [lmap e $line_errors {expr {12.3e-6 * ($e + 3e-12)}}]
+test zero_charge_line   {loop::zero_charge_error $line_errors $line_charges} -3e-12 1e-16
+test zero_charge_order  {loop::zero_charge_error [lreverse $line_errors] [lreverse $line_charges]} -3e-12 1e-16
+test zero_charge_flat   {loop::zero_charge_error $line_errors [lrepeat 5 1e-16]} {}
+test zero_charge_falls  {loop::zero_charge_error $line_errors [lmap q $line_charges {expr {-$q}}]} {}
+test zero_charge_garbled {loop::zero_charge_error $line_errors [lreplace $line_charges 1 1 nan]} {error: bench: zero-charge fit: 'nan' is not a number}
+test zero_charge_short  {loop::zero_charge_error $line_errors [lrange $line_charges 0 3]} {error: bench: zero-charge fit: 5 errors and 4 charges}
+
 # 1 mA from 0.7 V is 0.7 mW
 set times {}
 set currents {}

@@ -571,23 +571,69 @@ proc loop::count_error {run n first count} {
 # measured from the loop's own lock point. The pump's mismatch and leakage
 # put that point a few picoseconds off zero, and within that offset the
 # pump rightly pushes toward it.
+# The lock point comes from the settling run, whose oscillator and divider
+# are behavioural, so it can sit a few picoseconds from the transistor
+# loop's own. That one is where a straight line through the cycles'
+# charges against their errors crosses zero. A cycle whose error lies
+# between the two points is not judged, because either sign is right for
+# it; every other cycle must move the control voltage toward both.
 proc loop::wrong_corrections {run first count {lock_point 0}} {
     set c1 [expr {3e-12 * [bench::param cscale]}]
     set c2 [expr {0.1e-12 * [bench::param cscale]}]
     set edges [cycle_edges $run $first $count]
     set errors [lrange [dict get $run errors] $first [expr {$first + $count - 1}]]
     set times [dict get $run times]
-    set wrong 0
-    set index 0
-    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] error $errors {
+    set charges {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
         set before [expr {$start - 0.5e-9}]
         set after [expr {$stop - 0.5e-9}]
-        set charge [expr {$c1 * ([sample $times [dict get $run vc1] $after] - [sample $times [dict get $run vc1] $before]) \
+        lappend charges [expr {$c1 * ([sample $times [dict get $run vc1] $after] - [sample $times [dict get $run vc1] $before]) \
                         + $c2 * ([sample $times [dict get $run vctrl] $after] - [sample $times [dict get $run vctrl] $before])}]
+    }
+    set zero [zero_charge_error $errors $charges]
+    if {$zero eq ""} {
+        bench::note "the charges do not rise along a line with the error, so only the lock point [format %.2f [expr {$lock_point * 1e12}]] ps is used"
+    } else {
+        bench::note [format "zero-charge error %.2f ps on transistors, lock point %.2f ps from the settling run" \
+            [expr {$zero * 1e12}] [expr {$lock_point * 1e12}]]
+    }
+
+    set wrong 0
+    set index 0
+    foreach error $errors charge $charges {
         bench::note [format "cycle %2d: FB lag %7.2f ps, charge %+8.3f fC" [incr index] [expr {$error * 1e12}] [expr {$charge * 1e15}]]
-        if {($error - $lock_point) * $charge < 0} { incr wrong }
+        if {($error - $lock_point) * $charge >= 0} continue
+        if {$zero ne "" && ($error - $zero) * $charge >= 0} continue
+        incr wrong
     }
     return $wrong
+}
+
+# Error at which a least-squares line through charge against error crosses
+# zero, or empty where the charge does not rise with the error along a
+# line (r squared below 0.9)
+proc loop::zero_charge_error {errors charges} {
+    set count [llength $errors]
+    if {$count < 2 || [llength $charges] != $count} { bench::fail "zero-charge fit: $count errors and [llength $charges] charges" }
+    foreach value [concat $errors $charges] {
+        if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} { bench::fail "zero-charge fit: '$value' is not a number" }
+    }
+    set error_mean 0.0
+    set charge_mean 0.0
+    foreach error $errors charge $charges {
+        set error_mean [expr {$error_mean + $error / $count}]
+        set charge_mean [expr {$charge_mean + $charge / $count}]
+    }
+    set sxx 0.0
+    set syy 0.0
+    set sxy 0.0
+    foreach error $errors charge $charges {
+        set sxx [expr {$sxx + ($error - $error_mean) ** 2}]
+        set syy [expr {$syy + ($charge - $charge_mean) ** 2}]
+        set sxy [expr {$sxy + ($error - $error_mean) * ($charge - $charge_mean)}]
+    }
+    if {$sxx <= 0 || $syy <= 0 || $sxy <= 0 || $sxy * $sxy < 0.9 * $sxx * $syy} { return "" }
+    return [expr {$error_mean - $charge_mean * $sxx / $sxy}]
 }
 
 proc loop::power {run vdd first count} {
