@@ -24,7 +24,7 @@ set N          16
 set fref       250e6
 set period     [expr {1.0 / $fref}]
 set ftarget    [expr {$N * $fref}]
-set settle_ns  160
+set settle_ns  240
 set judge_ns   400
 set slice_ns   10
 set budget_s   1800

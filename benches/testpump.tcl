@@ -136,6 +136,10 @@ foreach out $outs {
         "echo \"leak_out_$tag = \$&into_out\"" "echo \"leak_tpout_$tag = \$&into_tpout\""
 }
 
+# Plain Newton lost code 14 at ff, on a driver node, and every later point
+# with it. Dynamic gmin stepping from the start finds each point.
+set static_options ".option rshunt=1e12 noopiter"
+
 set body [join [list \
     [pump_lines] \
     [t0p_lines "DC 0"] \
@@ -148,6 +152,7 @@ set body [join [list \
     [code_lines $default] \
     "Vout OUT VSS 0.25" \
     "Vtpout TPOUT VSS 0.25" \
+    $static_options \
     ".control" [join $control "\n"] ".endc"] "\n"]
 set log [bench::run [bench::deck static "testpump static runs" $body]]
 

@@ -853,7 +853,7 @@ The agreement figure (step_error_pct) is the largest difference of the
 per-cycle corrections e[n] − e[n+1] over the first four cycles after the
 step, as a share of the transistor correction. The corrections do not
 depend on the lock point. The settling run's comparison with the model
-over 160 ns is printed beside it as settling_error_pct, the largest
+over the whole settling run is printed beside it as settling_error_pct, the largest
 difference as a share of the 100 ps step.
 
 12.2 Resolution of the agreement figure
@@ -1033,3 +1033,15 @@ wrong only when its charge opposes both points. Where the charges do not
 rise along a line with the error (r² below 0.9, or a falling line, as with
 a swapped pump) the settling run's lock point alone is used. Recomputed on
 the same transistor run, ss gives no wrong-way correction and tt none.
+
+12.8 Settling run too short at ff
+---------------------------------
+
+In the first CI run of the re-centred trim, the ff settling run gave a
+lock error of 26.76 ps against 25 ps. Calibration places the ff loop near
+7.3 MHz, the slowest of the three corners, and the loop bench's own code
+choice gives 6.8 uA there. The error after the 100 ps step overshot to
+−27.4 ps at cycle 19 and was still recovering at −8.6 ps in cycle 40, so
+the last 20 of 40 cycles described the overshoot and not the lock. The
+settling run now lasts 240 ns (60 cycles) at every corner, and the loop
+bench's time-out is 90 minutes.
