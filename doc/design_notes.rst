@@ -852,9 +852,9 @@ measured at the preset.
 The agreement figure (step_error_pct) is the largest difference of the
 per-cycle corrections e[n] − e[n+1] over the first four cycles after the
 step, as a share of the transistor correction. The corrections do not
-depend on the lock point. The settling run's comparison with the model
-over the whole settling run is printed beside it as settling_error_pct, the largest
-difference as a share of the 100 ps step.
+depend on the lock point. The model's comparison with the whole settling
+run is printed beside it as settling_error_pct, the largest difference as
+a share of the 100 ps step.
 
 12.2 Resolution of the agreement figure
 ---------------------------------------
