@@ -265,7 +265,7 @@ plan or the benches.
      - The ten transistor cycles start from the lock point with a phase
        step of 50 to 80 ps, and the model runs the same ten cycles.
      - loop bench at tt, ss and ff
-     - covered: loop bench at tt and ff, run for this record; ss runs in CI
+     - covered: loop bench at tt, ss and ff (agreement 15.9%, 13.6% and 11.4% in the first CI run of this change)
    * - F2
      - At a 1 ps step limit the loop bench took 31 to 55 minutes a corner
        and CI 41 to 62 minutes on 8 cores, before the model, pump, logic
@@ -339,7 +339,7 @@ against the requirements and the first cut's measurements.
      - The preset comes from the slice's in-place frequency within 0.03% of
        N·fref, and the model starts from the same offset.
      - loop bench log: the preset's frequency error at every corner
-     - covered: loop bench log (+0.024% at tt, −0.006% at ff)
+     - covered: loop bench log (+0.024% at tt, +0.007% at ss, −0.006% at ff)
    * - V3
      - Agreement on the step alone moves only 6.5% for a model gain 13% low,
        so it could not fail a wrong model.
