@@ -1044,4 +1044,7 @@ choice gives 6.8 uA there. The error after the 100 ps step overshot to
 −27.4 ps at cycle 19 and was still recovering at −8.6 ps in cycle 40, so
 the last 20 of 40 cycles described the overshoot and not the lock. The
 settling run now lasts 240 ns (60 cycles) at every corner, and the loop
-bench's time-out is 90 minutes.
+bench's time-out is 90 minutes. The same ff settling deck, run by hand to
+240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
+near the model's −5.38 ps. The whole loop bench has not been run with the
+longer settling run yet.
