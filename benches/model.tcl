@@ -32,9 +32,6 @@ set library [file join $here lib blocks.tcl]
 if {[file readable $library]} {
     source $library
     set blocks [blocks::measure]
-
-    # The block library sources bench.tcl again, which clears the folder
-    bench::setup
     bench::note "block figures measured at corner $corner in [format %.1f [dict get $blocks cpu]] s CPU"
 } else {
     set blocks [model::typical_blocks]

@@ -129,3 +129,24 @@ proc sample_times {stop} {
     for {set k 0} {$k * 1e-12 <= $stop + 1e-16} {incr k} { lappend times [expr {$k * 1e-12}] }
     return $times
 }
+
+# ---------------------------------------------------------------------------
+# Bench procedures inside a test
+# ---------------------------------------------------------------------------
+
+# bench::fail ends the process, and a test must go on, so it raises an
+# error instead; notes are kept in ::notes
+proc keep_bench_running {} {
+    proc ::bench::fail {message} { error "bench: $message" }
+    set ::notes {}
+    proc ::bench::note {text} { lappend ::notes $text }
+}
+
+# Log lines as ngspice writes them for echo and for a measure
+proc ngspice_log {circuit args} {
+    set lines {}
+    foreach {name value} $args {
+        lappend lines [format "%-24s=  %s" $name $value]
+    }
+    return "Circuit: $circuit\n\n[join $lines \n]\n"
+}

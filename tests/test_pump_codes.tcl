@@ -16,19 +16,7 @@ source [file join $root tests harness.tcl]
 # Names of cases that fail today and stay in as listed misses
 set listed_misses {}
 
-# The bench stops the process on a failure, and a test must go on
-proc bench::fail {message} { error "bench: $message" }
-
-set notes {}
-proc bench::note {text} { lappend ::notes $text }
-
-proc log_of {args} {
-    set lines {}
-    foreach {name value} $args {
-        lappend lines [format "%-24s=  %s" $name $value]
-    }
-    return "Circuit: pump_codes\n\n[join $lines \n]\n"
-}
+keep_bench_running
 
 # ---------------------------------------------------------------------------
 # Steps
@@ -61,23 +49,23 @@ foreach code {0 8} {
         lappend pairs up_$tag 1.0e-5 both_$tag $both
     }
 }
-set log [log_of {*}$pairs]
+set log [ngspice_log pump_codes {*}$pairs]
 test matching_known { matching_worst $log {0 8} $outs } 2.0 1e-9
 test matching_order { matching_worst $log {8 0} [lreverse $outs] } 2.0 1e-9
 
 # The same error as DN above UP, and at the first point instead of the last
-set negative [log_of {*}[dict replace $pairs both_c8_0_50 -2e-7]]
+set negative [ngspice_log pump_codes {*}[dict replace $pairs both_c8_0_50 -2e-7]]
 test matching_negative { matching_worst $negative {0 8} $outs } 2.0 1e-9
-set moved [log_of {*}[dict replace $pairs both_c8_0_50 1e-8 both_c0_0_20 -2e-7]]
+set moved [ngspice_log pump_codes {*}[dict replace $pairs both_c8_0_50 1e-8 both_c0_0_20 -2e-7]]
 test matching_first { matching_worst $moved {0 8} $outs } 2.0 1e-9
-test matching_small { matching_worst [log_of {*}[dict replace $pairs both_c8_0_50 1e-8]] {0 8} $outs } 0.1 1e-9
+test matching_small { matching_worst [ngspice_log pump_codes {*}[dict replace $pairs both_c8_0_50 1e-8]] {0 8} $outs } 0.1 1e-9
 
 test matching_missing { outcome { matching_worst $log {0 8 15} $outs } } {error: bench: the log has no value for up_c15_0_20}
-test matching_garbled { outcome { matching_worst [log_of {*}[dict replace $pairs up_c0_0_20 nan]] {0} $outs } } \
+test matching_garbled { outcome { matching_worst [ngspice_log pump_codes {*}[dict replace $pairs up_c0_0_20 nan]] {0} $outs } } \
     {error: bench: up_c0_0_20 is not a number: nan}
-test matching_no_up { outcome { matching_worst [log_of {*}[dict replace $pairs up_c0_0_20 0]] {0} $outs } } \
+test matching_no_up { outcome { matching_worst [ngspice_log pump_codes {*}[dict replace $pairs up_c0_0_20 0]] {0} $outs } } \
     {error: bench: UP alone gives 0 A at code 0 and OUT = 0.20 V}
-test matching_up_reversed { outcome { matching_worst [log_of {*}[dict replace $pairs up_c8_0_20 -1.0e-5]] {0 8} $outs } } \
+test matching_up_reversed { outcome { matching_worst [ngspice_log pump_codes {*}[dict replace $pairs up_c8_0_20 -1.0e-5]] {0 8} $outs } } \
     {error: bench: UP alone gives -1.0e-5 A at code 8 and OUT = 0.20 V}
 
 finish

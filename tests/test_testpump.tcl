@@ -16,24 +16,7 @@ source [file join $root tests harness.tcl]
 # Names of cases that fail today and stay in as listed misses
 set listed_misses {}
 
-# The bench stops the process on a failure, and a test must go on
-proc bench::fail {message} { error "bench: $message" }
-
-set notes {}
-proc bench::note {text} { lappend ::notes $text }
-
-# ---------------------------------------------------------------------------
-# Logs
-# ---------------------------------------------------------------------------
-
-# Log lines as ngspice writes them for echo and for a measure
-proc log_of {args} {
-    set lines {}
-    foreach {name value} $args {
-        lappend lines [format "%-24s=  %s" $name $value]
-    }
-    return "Circuit: testpump\n\n[join $lines \n]\n"
-}
+keep_bench_running
 
 set outs {0.20 0.35 0.50}
 
@@ -49,7 +32,7 @@ for {set code 0} {$code < 16} {incr code} {
     set pairs [linsert $pairs 0 ip_code_$code [format %.6e $current]]
     lappend expected_codes [expr {$current * 1e6}]
 }
-set static [log_of {*}$pairs]
+set static [ngspice_log testpump {*}$pairs]
 test trim_known   { trim_currents $static } $expected_codes 1e-5
 test trim_ratio   { trim_ratio [trim_currents $static] } [expr {pow(1.1, 15)}] 1e-5
 test trim_missing { outcome { trim_currents [string map {ip_code_15 ip_code_xx} $static] } } \
@@ -66,7 +49,7 @@ test monotonic_dip_top { monotonic {8.9 8.8 9.7 10.6} } 0
 # Pump current and leakage
 # ---------------------------------------------------------------------------
 
-set static [log_of ip_at_0_20 17e-6 ip_at_0_35 16e-6 ip_at_0_50 15e-6 \
+set static [ngspice_log testpump ip_at_0_20 17e-6 ip_at_0_35 16e-6 ip_at_0_50 15e-6 \
     leak_out_0_20 1.0e-9 leak_tpout_0_20 -0.5e-9 \
     leak_out_0_35 0.2e-9 leak_tpout_0_35 -3.0e-9 \
     leak_out_0_50 2.0e-9 leak_tpout_0_50 0.1e-9]
@@ -87,15 +70,15 @@ test leak_missing { outcome { leakage_na [string map {leak_tpout_0_50 leak_tpout
 # ---------------------------------------------------------------------------
 
 # 1%, -2% and 2% of the current at the same OUT, with the worst first or last
-set together [log_of both_0_20 0.17e-6 both_0_35 -0.32e-6 both_0_50 0.15e-6]
+set together [ngspice_log testpump both_0_20 0.17e-6 both_0_35 -0.32e-6 both_0_50 0.15e-6]
 test mismatch_middle { mismatch_pct $together $currents $outs } 2.0 1e-9
 test mismatch_note   { set notes {}; mismatch_pct $together $currents $outs; lindex $notes 1 } \
     {OUT = 0.35 V: Ip = 16.00 uA, UP less DN = 2.000%}
-set last [log_of both_0_20 -0.17e-6 both_0_35 0.16e-6 both_0_50 0.30e-6]
+set last [ngspice_log testpump both_0_20 -0.17e-6 both_0_35 0.16e-6 both_0_50 0.30e-6]
 test mismatch_last   { mismatch_pct $last $currents $outs } 2.0 1e-9
-set first [log_of both_0_20 0.34e-6 both_0_35 0.16e-6 both_0_50 -0.15e-6]
+set first [ngspice_log testpump both_0_20 0.34e-6 both_0_35 0.16e-6 both_0_50 -0.15e-6]
 test mismatch_first  { mismatch_pct $first $currents $outs } 2.0 1e-9
-test mismatch_missing { outcome { mismatch_pct [log_of both_0_20 0 both_0_35 0] $currents $outs } } \
+test mismatch_missing { outcome { mismatch_pct [ngspice_log testpump both_0_20 0 both_0_35 0] $currents $outs } } \
     {error: bench: the log has no value for both_0_50}
 
 # ---------------------------------------------------------------------------
@@ -112,7 +95,7 @@ set runs {{n10_w1 10 1 0.4e-9} {n20_w4 20 4 0.8e-9}}
 set step_1 [expr {16 * 16e-6 * 0.4e-9 / 3.1e-12}]
 set step_2 [expr {2 * $step_1}]
 proc pulse_log {vc1_1 vctrl_1 vc1_2 vctrl_2} {
-    return [log_of \
+    return [ngspice_log testpump \
         vc1_before_n10_w1 0.25 vctrl_before_n10_w1 0.25 \
         vc1_after_n10_w1 [expr {0.25 + $vc1_1}] vctrl_after_n10_w1 [expr {0.25 + $vctrl_1}] \
         vc1_peak_n10_w1 "0.31 at= 1.24e-08" vctrl_peak_n10_w1 "0.29 at= 1.25e-08" \
