@@ -50,39 +50,12 @@ proc logic::simulate {compiled {timeout 300}} {
     return $text
 }
 
-# One ngspice run of a d_cosim deck in its own folder, with standard input
-# closed. Returns the log text. A run whose co-simulator found no file
-# can hang at its end in about one run of three, so the log is read for
-# that reason before a time-out is reported.
+# One ngspice run of a d_cosim deck, through the bench runner. The log is
+# read for a co-simulator that did not load before any other reason.
 proc logic::ngspice {deck {timeout 1800}} {
-    set deck [file normalize $deck]
-    if {![file readable $deck]} { fail "no deck $deck" }
-    set log [file rootname $deck].log
-    file delete $log
-    set here [pwd]
-    cd [file dirname $deck]
-    set status [catch {exec timeout $timeout ngspice -b $deck < /dev/null >& $log} message options]
-    cd $here
-    set text ""
-    if {[file readable $log]} {
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
-    }
-    cosim_check $text
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            fail "ngspice ran out of its $timeout s on [file tail $deck]; see $log"
-        }
-        fail "ngspice failed on [file tail $deck] ($message); see $log"
-    }
-    foreach pattern {
-        {(?n)^.*Timestep too small.*$} {(?in)simulation\(s\) aborted} {(?n)^[ \t]*(Error|ERROR|Fatal)\M.*$}
-        {(?in)no simulations run} {(?in)^.*unsupported \S+.*$}
-    } {
-        if {[regexp -- $pattern $text found]} { fail "[file tail $deck]: '[string trim $found]'; see $log" }
-    }
+    set status [catch {bench::attempt $deck $timeout} text]
+    cosim_check [bench::read_text [file rootname [file normalize $deck]].log]
+    if {$status} { fail $text }
     return $text
 }
 
