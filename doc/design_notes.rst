@@ -819,6 +819,17 @@ largest shares. In the test pulse runs and in the 400 ns bias start-up runs
 of the vco bench the limit sets nearly every step, since their step counts
 equal the run lengths divided by 2 ps.
 
+11.5 Test pump operating points at ff
+-------------------------------------
+
+In the first CI run of the re-centred trim, the testpump bench stopped at
+ff in its static deck. Plain Newton lost the operating point at trim
+code 14 on the PWREN driver's inner node, and every later point of the
+deck read nan. The static deck now starts each point with dynamic gmin
+stepping (noopiter, with rshunt at 1 TOhm). Rerun at ff, every testpump
+row is met (step error 2.47%, charge spread 0.96%, leakage 0.24 nA), and
+the static deck at tt gives the same currents as before.
+
 12 Loop bench
 =============
 
