@@ -340,30 +340,30 @@ C {lab_pin.sym} -60 510 0 0 {name=l206 lab=VBTRIM}
 C {lab_pin.sym} -20 540 0 0 {name=l207 lab=T2B}
 C {lab_pin.sym} -20 510 0 0 {name=l208 lab=VSS}
 T {11/10 = 1.10 with TRIM0} 20 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 320 510 0 0 {name=NFD0S model=pmos_lvt l=20n nfin=23}
+C {devices/pfet.sym} 320 510 0 0 {name=NFD0S model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 340 480 0 0 {name=l209 lab=S2A}
 C {lab_pin.sym} 300 510 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 340 540 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 340 510 0 0 {name=l212 lab=VDD}
 T {dummy source switch} 380 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=80n nfin=23}
+C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=80n nfin=28}
 C {lab_pin.sym} 700 480 0 0 {name=l213 lab=VBP}
 C {lab_pin.sym} 660 510 0 0 {name=l214 lab=VBP}
 C {lab_pin.sym} 700 540 0 0 {name=l215 lab=S2A}
 C {lab_pin.sym} 700 510 0 0 {name=l216 lab=VDD}
-T {34/28: code 8 at 12.3 uA, mid of the corner targets} 740 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 510 0 0 {name=NFD1S model=pmos_lvt l=20n nfin=5}
+T {34/34: code 8 at 10.2 uA, codes 3 to 11 over the corners} 740 550 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 510 0 0 {name=NFD1S model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1060 480 0 0 {name=l217 lab=S2B}
 C {lab_pin.sym} 1020 510 0 0 {name=l218 lab=TRIM1}
 C {lab_pin.sym} 1060 540 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 1060 510 0 0 {name=l220 lab=VDD}
 T {off for TRIM1} 1100 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=80n nfin=5}
+C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=80n nfin=6}
 C {lab_pin.sym} 1420 480 0 0 {name=l221 lab=VBP}
 C {lab_pin.sym} 1380 510 0 0 {name=l222 lab=VBP}
 C {lab_pin.sym} 1420 540 0 0 {name=l223 lab=S2B}
 C {lab_pin.sym} 1420 510 0 0 {name=l224 lab=VDD}
-T {28/23 = 1.22 with TRIM1} 1460 550 0 0 0.15 0.15 {}
+T {34/28 = 1.21 with TRIM1} 1460 550 0 0 0.15 0.15 {}
 C {capa.sym} -400 660 0 0 {name=CVBP value="\{4p*cscale\}" m=1}
 C {lab_pin.sym} -400 630 0 0 {name=l225 lab=VBP}
 C {lab_pin.sym} -400 690 0 0 {name=l226 lab=VDD}
@@ -399,7 +399,7 @@ C {lab_pin.sym} -20 940 0 0 {name=l243 lab=UPSRC}
 C {lab_pin.sym} -60 970 0 0 {name=l244 lab=VBP}
 C {lab_pin.sym} -20 1000 0 0 {name=l245 lab=S3}
 C {lab_pin.sym} -20 970 0 0 {name=l246 lab=VDD}
-T {0.36 uA/fin at code 8: holds Ip to OUT = 0.5 V} 20 1010 0 0 0.15 0.15 {}
+T {0.30 uA/fin at code 8: holds Ip to OUT = 0.5 V} 20 1010 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 970 0 0 {name=NUOUTP model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 940 0 0 {name=l247 lab=OUT}
 C {lab_pin.sym} 300 970 0 0 {name=l248 lab=UPOUTB}
