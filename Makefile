@@ -87,3 +87,14 @@ clean:
 logic: all
 	tclsh tests/test_rtl.tcl
 	signoff sim $(CONFIG) logic --corner tt
+
+# ---------------------------------------------------------------------------
+# Phase noise
+# ---------------------------------------------------------------------------
+
+.PHONY: phase_noise
+
+# The model bench at the typical corner, then its phase noise by source
+phase_noise: all
+	signoff sim $(CONFIG) model --corner tt -j $(JOBS)
+	gnuplot -e "table='$$(ls build/signoff/katabatic.sim.model/spec/model/tt*/phase_noise.txt | head -1)'; output='doc/plots/phase_noise.png'" benches/plot_noise.gp

@@ -197,3 +197,61 @@ bench::note [format "R9: N = 20 with code %d, one step low: bandwidth %.2f MHz, 
 bench::figure bw_min_mhz [model::extreme min $bws] %.3f
 bench::figure bw_max_mhz [model::extreme max $bws] %.3f
 bench::figure pm_min_deg [model::extreme min $pms] %.2f
+
+# ---------------------------------------------------------------------------
+# Jitter estimate at 4.0 GHz
+# ---------------------------------------------------------------------------
+# The ring's own noise comes from kicks and frozen .noise of the transistor
+# ring at the band and lock voltage of N = 16, the pump's from .noise at
+# lock, and both are shaped by the calibrated loop. Transients carry no
+# device noise, so nothing here is read from a noisy run.
+
+source [file join $here lib noise.tcl]
+
+set n_jitter 16
+set figures [dict get $loops $n_jitter]
+set result [dict get $results $n_jitter]
+set band [model::host_value $result band]
+set code [model::host_value $result trim]
+set vlock [dict get $figures vlock]
+set f0 [expr {$n_jitter * $fref}]
+bench::note [format "jitter: estimate from simulated sensitivities and device noise, not from a noisy run; N = %d, band %d, code %d, VCTRL %.3f V" \
+    $n_jitter $band $code $vlock]
+
+if {[catch {noise::ring $band $vlock $f0} ring]} { bench::fail $ring }
+if {[catch {noise::pump $vlock $code} pump]} { bench::fail $pump }
+set duty [expr {[dict get $blocks treset] * $fref}]
+set kelvin [expr {[bench::temp] + 273.15}]
+set resistor [expr {4.0 * $noise::boltzmann * $kelvin * [dict get $figures r]}]
+set ring_f0 [expr {1.0 / [dict get $ring period]}]
+bench::note [format "jitter: ring at %.4f GHz in the kick run against %.4f GHz wanted" [expr {$ring_f0 * 1e-9}] [expr {$f0 * 1e-9}]]
+bench::note [format "jitter: pump duty %.4f (reset overlap %.1f ps), pump noise %.3g A/rtHz at 1 MHz with both on, resistor %.3g V/rtHz" \
+    $duty [expr {[dict get $blocks treset] * 1e12}] [expr {sqrt([noise::psd_at [dict get $pump spectrum] 1e6])}] [expr {sqrt($resistor)}]]
+
+set loop [dict filter $figures key {*}$loopgain::keys]
+set oscillator [list noise::oscillator_sphi [dict get $ring groups] $ring_f0]
+if {[catch {noise::estimate $loop $f0 $oscillator [dict get $pump spectrum] $duty $resistor} estimate]} { bench::fail $estimate }
+
+bench::note "jitter: phase noise by source at the output, dBc/Hz (free = the ring free-running)"
+bench::note [format "  %-10s %8s %8s %8s %8s %8s %8s" offset total osc pump resistor ref free]
+foreach offset $noise::offsets {
+    set row [noise::at_offset $estimate $offset]
+    bench::note [format "  %-10s %8.1f %8.1f %8.1f %8.1f %8.1f %8.1f" [format %.0e $offset] \
+        [dict get $row total] [dict get $row osc] [dict get $row pump] [dict get $row resistor] [dict get $row ref] [dict get $row free]]
+}
+set groups [dict get $ring groups]
+bench::note "jitter: the ring free-running by node group, dBc/Hz: the eight ring nodes, and VR with the header and bias behind it"
+foreach offset $noise::offsets {
+    bench::note [format "  %-10s ring nodes %7.1f   VR %7.1f" [format %.0e $offset] \
+        [noise::dbc [noise::group_sphi [lindex $groups 0] $ring_f0 $offset]] [noise::dbc [noise::group_sphi [lindex $groups 1] $ring_f0 $offset]]]
+}
+set rms [dict get $estimate rms]
+bench::note [format "jitter: rms from 10 kHz to 100 MHz, oscillator %.3f ps, pump %.3f ps, resistor %.3f ps, reference %.3f ps, total %.3f ps" \
+    [expr {[dict get $rms osc] * 1e12}] [expr {[dict get $rms pump] * 1e12}] [expr {[dict get $rms resistor] * 1e12}] \
+    [expr {[dict get $rms ref] * 1e12}] [expr {[dict get $rms total] * 1e12}]]
+bench::note "jitter: the detector's own noise is not in the estimate; the divider's is taken inside the reference term"
+noise::write_table $estimate [file join $bench::dir phase_noise.txt]
+bench::note [format "CPU: jitter runs %.1f s (ring %.1f s, pump %.1f s)" \
+    [expr {[dict get $ring cpu] + [dict get $pump cpu]}] [dict get $ring cpu] [dict get $pump cpu]]
+
+bench::figure jitter_rms_ps [expr {[dict get $rms total] * 1e12}] %.3f
