@@ -1059,3 +1059,90 @@ bench's time-out is 90 minutes. The same ff settling deck, run by hand to
 240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
 near the model's −5.38 ps. The whole loop bench has not been run with the
 longer settling run yet.
+
+14 Jitter estimate
+==================
+
+The model bench estimates the integrated jitter at 4.0 GHz (N = 16) from
+simulated sensitivities and device noise, because ngspice devices are
+silent in a transient. The transistor ring runs in the band and at the
+lock voltage that calibration found at the corner. Thirty charge kicks of
+1 fC into OP3, one kick of 2 fC and six kicks of 10 fC into VR give the
+impulse sensitivity of a ring node and of VR. The other seven ring nodes
+take the sensitivity of OP3 shifted in phase, since the four stages are
+alike apart from the enable devices of stage 1. The ring is then frozen
+at 16 points of one cycle, and .noise gives the current noise into OP3
+and into VR at each point. The pump's output noise comes from .noise with
+UP and DN both on and OUT held at the lock voltage, scaled by the reset
+overlap over the reference period. The filter resistor is taken as 4kTR
+at the corner, and the reference as −150 dBc/Hz flat. The calibrated
+loop of N = 16 shapes each source, and the sum is integrated from 10 kHz
+to 100 MHz.
+
+14.1 Start-up drift in the kick run
+-----------------------------------
+
+The first fit of the kick run took one period for the whole run, and read
+a sensitivity near −6 at every phase. The ring's period still creeps
+after start-up (249.80 ps at 1.7 ns, 249.99 ps at 3.7 ns and 250.14 ps
+at 30 ns at tt), because VR settles slowly on its 300 fF. The crossings
+before the first kick also took in the first cycles of the start-up.
+The window before the first kick is now no longer than the others, and
+the fit takes a cubic drift of the period with an offset for each window
+between kicks. Two kicks about 0.005 of a cycle apart now read within
+0.02 of each other.
+
+14.2 VR kicks settle over three periods
+---------------------------------------
+
+A 10 fC kick into VR shortens the next three periods by 7.5, 1.1 and
+0.15 ps, while a kick into a ring node has settled one period later. The
+VR kicks are therefore spaced 4.618 periods apart and skip three periods
+before their crossings are used, and the node kicks are spaced 2.618
+periods apart and skip one. The window after the last node kick first
+ran on into the VR kicks, and the doubled kick read 65% of the largest
+sensitivity away from its neighbours. The node kicks now use only the
+crossings before the first VR kick, and the doubled kick reads within 2%.
+
+14.3 Noise analysis with no AC input
+------------------------------------
+
+ngspice runs no noise analysis when the input source named on the noise
+line has no AC value. It writes no spectrum and prints "no simulations
+run". Every frozen and pump deck gives its input source AC 1, and a
+missing spectrum stops the bench.
+
+14.4 Oscillator noise over the budget
+-------------------------------------
+
+At tt the estimate is 11.6 ps against the 5 ps of the specification, and
+the oscillator alone gives 11.5 ps. The ring ran in band 8 at 0.260 V
+(3.987 GHz in the kick run) with trim code 6. The sources are compared
+with the plan's budget below.
+
+=================  ==========  ==========
+source             budget      tt (ps)
+=================  ==========  ==========
+oscillator         1.5         11.47
+pump               0.8         0.62
+filter resistor    0.7         1.64
+reference          0.2         0.13
+total              1.9         11.61
+=================  ==========  ==========
+
+The free-running ring reads −66.4 dBc/Hz at 1 MHz, and nearly all of it
+comes through VR. The eight ring nodes alone give −84.8 dBc/Hz there.
+A 10 fC kick into VR advances the ring by 10.7 ps, and the header
+mirrors IBIAS 25 times, so current noise on IBIAS reaches VR 25 times
+larger. A one-point run of the frozen deck at band 10 and
+0.35 V, with the noise of each device listed, put 1.57e-10 A/√Hz into VR
+at 1 MHz. The devices of kc_bias gave 88% of that power, and the diode
+of kc_vco most of the rest. The header itself was not among the largest
+terms. The loop removes this noise only below its bandwidth, so the
+output peaks near 5 MHz at −85 dBc/Hz.
+
+The row stays open. A low-pass filter on the bias current that kc_bias
+sends to the ring, placed so that the VCTRL path does not pass through
+it, would remove most of the VR term above its corner. This has not been
+tried. The resistor term (Kvco 5.36 GHz/V at the lock point, R = 20 kΩ)
+is also above its share of the budget.
