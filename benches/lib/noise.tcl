@@ -7,35 +7,35 @@ if {![namespace exists ::bench]} { source [file join [file dirname [info script]
 if {![namespace exists ::loopgain]} { source [file join [file dirname [info script]] loopgain.tcl] }
 
 namespace eval noise {
-    variable pi        [expr {acos(-1.0)}]
-    variable boltzmann 1.380649e-23
+    variable pi             [expr {acos(-1.0)}]
+    variable boltzmann      1.380649e-23
 
     # Ring kicks
-    variable node_kicks   30
-    variable supply_kicks 6
-    variable kick_charge  1e-15
-    variable supply_charge 10e-15
-    variable kick_width   4e-12
-    variable spacing      2.618
-    variable settle       1.0
+    variable node_kicks     30
+    variable supply_kicks   6
+    variable kick_charge    1e-15
+    variable supply_charge  10e-15
+    variable kick_width     4e-12
+    variable spacing        2.618
+    variable settle         1.0
     variable supply_spacing 4.618
     variable supply_settle  3.0
-    variable first_kick   3e-9
-    variable ring_nodes   {OP1 OP2 OP3 OP4 ON1 ON2 ON3 ON4}
-    variable kicked       OP3
-    variable linearity    0.2
+    variable first_kick     3e-9
+    variable ring_nodes     {OP1 OP2 OP3 OP4 ON1 ON2 ON3 ON4}
+    variable kicked         OP3
+    variable linearity      0.2
 
     # Noise points and sweeps
-    variable points       16
-    variable sweep        {dec 4 1e3 1e10}
-    variable white_at     4e9
+    variable points         16
+    variable sweep          {dec 4 1e3 1e10}
+    variable white_at       4e9
 
     # Integration
-    variable low          1e4
-    variable high         1e8
-    variable per_decade   20
-    variable offsets      {1e4 1e5 1e6 1e7 1e8}
-    variable reference_dbc -150.0
+    variable low            1e4
+    variable high           1e8
+    variable per_decade     20
+    variable offsets        {1e4 1e5 1e6 1e7 1e8}
+    variable reference_dbc  -150.0
 }
 
 proc noise::fail {message} {
@@ -72,9 +72,9 @@ proc noise::kick_source {name node times charges {width ""}} {
 
 # Impulse sensitivity from the rising crossings of an unkicked reference
 # and the kicks put into one node. Crossings closer than settle periods
-# after a kick are left out. Between kicks the crossings lie on lines of
-# one common period, fitted by pooled least squares, and each kick moves
-# the line by its phase shift. Returns {period {phase gamma} ...} with the
+# after a kick are left out. Between kicks the crossings lie on one
+# drifting line, fitted by pooled least squares with an offset for each
+# window, and each kick moves the offset by its phase shift. Returns {period {phase gamma} ...} with the
 # phase in cycles after the rising crossing and gamma = 2 pi dt/T qmax/dq,
 # dt being the advance of the later crossings.
 proc noise::isf {crossings kicks charges qmax {settle ""}} {
@@ -92,7 +92,7 @@ proc noise::isf {crossings kicks charges qmax {settle ""}} {
 
     # Windows of crossings between kicks, indexed by cycle
     set windows {}
-    set index 0
+
     # The first window is no longer than the others, to keep the start-up
     # drift of the ring out of the fit
     set first [lindex $kicks 0]
