@@ -1070,14 +1070,18 @@ lock voltage that calibration found at the corner. Thirty charge kicks of
 1 fC into OP3, one kick of 2 fC and six kicks of 10 fC into VR give the
 impulse sensitivity of a ring node and of VR. The other seven ring nodes
 take the sensitivity of OP3 shifted in phase, since the four stages are
-alike apart from the enable devices of stage 1. The ring is then frozen
-at 16 points of one cycle, and .noise gives the current noise into OP3
-and into VR at each point. The pump's output noise comes from .noise with
-UP and DN both on and OUT held at the lock voltage, scaled by the reset
-overlap over the reference period. The filter resistor is taken as 4kTR
-at the corner, and the reference as −150 dBc/Hz flat. The calibrated
-loop of N = 16 shapes each source, and the sum is integrated from 10 kHz
-to 100 MHz.
+alike apart from the enable devices of stage 1. The ring is then frozen at
+16 points of one cycle, and .noise gives the current noise into OP3 and
+into VR at each point. The ring devices between VR and a node are counted
+in both, which overstates their share a little. The pump's output noise
+comes from .noise with UP and DN both on and OUT held at the lock voltage,
+scaled by the reset overlap over the reference period. The filter resistor
+is taken as 4kTR at the corner, and the reference as −150 dBc/Hz flat. The
+calibrated loop of N = 16 shapes each source, and the sum is integrated
+from 10 kHz to 100 MHz. The kick run uses the 2 ps step limit. At tt, in
+band 8 at 0.2601 V, a run at 1 ps gave the same rms and mean sensitivity
+(0.212 and 0.120) and the same free-running phase noise within 0.1 dB, for
+129.5 s of CPU against 71.8 s.
 
 14.1 Start-up drift in the kick run
 -----------------------------------
@@ -1146,3 +1150,13 @@ sends to the ring, placed so that the VCTRL path does not pass through
 it, would remove most of the VR term above its corner. This has not been
 tried. The resistor term (Kvco 5.36 GHz/V at the lock point, R = 20 kΩ)
 is also above its share of the budget.
+
+14.5 Pump operating point at ff
+-------------------------------
+
+The first model bench run at ff stopped at the pump's .noise deck. With
+UP and DN both on and OUT held at 0.273 V (code 3), dynamic gmin
+stepping, true gmin stepping, source stepping and the transient operating
+point all failed. The deck now sets rshunt to 1 TΩ, as the testpump
+bench's static deck does, and the same ff deck then converges. At tt the
+spectrum at 1 MHz moved by less than 1e-5 of its value.

@@ -536,7 +536,9 @@ proc noise::frozen_deck {vctrl band points} {
 # UP and DN both on, as in the reset overlap, with OUT and TPOUT held at
 # the lock voltage. The filter is left out because a held OUT would short
 # it, so that its resistor noise would land in the pump's figure; the
-# resistor is taken on its own.
+# resistor is taken on its own. With both pumps on, every stepping method
+# lost the operating point at ff until rshunt was set, which moves the
+# tt spectrum by less than 1e-5.
 
 proc noise::pump_deck {vlock code} {
     variable sweep
@@ -553,7 +555,7 @@ proc noise::pump_deck {vlock code} {
         "Vout OUT VSS DC [format %.6f $vlock] AC 1" "Vtpout TPOUT VSS [format %.6f $vlock]" \
         "Hsense sense 0 Vout 1"
     foreach net {UP UPB DN DNB IBIAS VPRE} { lappend lines "Cwire_$net $net VSS {cwire}" }
-    lappend lines [blocks::operating_point_options] ".option sparse" ".control" "set wr_singlescale" "set wr_vecnames" \
+    lappend lines [blocks::operating_point_options] ".option rshunt=1e12" ".option sparse" ".control" "set wr_singlescale" "set wr_vecnames" \
         "noise v(sense) vout $sweep" "setplot noise1" "wrdata noise_pump.txt onoise_spectrum" "rusage everything" ".endc"
     return [join $lines "\n"]
 }
