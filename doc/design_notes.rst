@@ -1119,37 +1119,40 @@ missing spectrum stops the bench.
 14.4 Oscillator noise over the budget
 -------------------------------------
 
-At tt the estimate is 11.6 ps against the 5 ps of the specification, and
-the oscillator alone gives 11.5 ps. The ring ran in band 8 at 0.260 V
-(3.987 GHz in the kick run) with trim code 6. The sources are compared
-with the plan's budget below.
+The estimate misses the 5 ps of the specification at every corner, and
+the oscillator gives nearly all of it. The ring ran in band 8 at 0.260 V
+with trim code 6 at tt, band 6 at 0.272 V with code 11 at ss, and band 12
+at 0.273 V with code 3 at ff. The sources are compared with the plan's
+budget below, in ps.
 
-=================  ==========  ==========
-source             budget      tt (ps)
-=================  ==========  ==========
-oscillator         1.5         11.47
-pump               0.8         0.62
-filter resistor    0.7         1.64
-reference          0.2         0.13
-total              1.9         11.61
-=================  ==========  ==========
+=================  ======  ======  ======  ======
+source             budget  tt      ss      ff
+=================  ======  ======  ======  ======
+oscillator         1.5     11.47   8.75    12.62
+pump               0.8     0.62    2.49    0.58
+filter resistor    0.7     1.64    1.39    1.62
+reference          0.2     0.13    0.14    0.12
+total              1.9     11.61   9.20    12.74
+=================  ======  ======  ======  ======
 
-The free-running ring reads −66.4 dBc/Hz at 1 MHz, and nearly all of it
-comes through VR. The eight ring nodes alone give −84.8 dBc/Hz there.
-A 10 fC kick into VR advances the ring by 10.7 ps, and the header
-mirrors IBIAS 25 times, so current noise on IBIAS reaches VR 25 times
-larger. A one-point run of the frozen deck at band 10 and
-0.35 V, with the noise of each device listed, put 1.57e-10 A/√Hz into VR
-at 1 MHz. The devices of kc_bias gave 88% of that power, and the diode
-of kc_vco most of the rest. The header itself was not among the largest
-terms. The loop removes this noise only below its bandwidth, so the
-output peaks near 5 MHz at −85 dBc/Hz.
+At tt the free-running ring reads −66.4 dBc/Hz at 1 MHz, and nearly all of
+it comes through VR. The eight ring nodes alone give −84.8 dBc/Hz there,
+and ss and ff are within 1.5 dB of both figures. A 10 fC kick into VR
+advances the ring by 10.7 ps, and the header mirrors IBIAS 25 times, so
+current noise on IBIAS reaches VR 25 times larger. A one-point run of the
+frozen deck at tt in band 10 at 0.35 V, with the noise of each device
+listed, put 1.57e-10 A/√Hz into VR at 1 MHz. The devices of kc_bias gave
+88% of that power, and the diode of kc_vco most of the rest. The header
+itself was not among the largest terms. The loop removes this noise only
+below its bandwidth, so the output peaks near 5 MHz at −85 dBc/Hz.
 
 The row stays open. A low-pass filter on the bias current that kc_bias
 sends to the ring, placed so that the VCTRL path does not pass through
 it, would remove most of the VR term above its corner. This has not been
-tried. The resistor term (Kvco 5.36 GHz/V at the lock point, R = 20 kΩ)
-is also above its share of the budget.
+tried. The resistor term (Kvco 5.36 GHz/V at the lock point at tt,
+R = 20 kΩ) is also above its share of the budget at every corner, and
+the pump term at ss (2.49 ps) comes from its flicker noise, which gives
+−73.2 dBc/Hz at 10 kHz.
 
 14.5 Pump operating point at ff
 -------------------------------
