@@ -82,7 +82,7 @@ set path [file join $scratch decks nothere.sp]
 test missing_deck { child "bench::run [list $path]" } [list 1 "bench: no deck $path"]
 
 set path [deck bench_slow.sp]
-test time_out { child "bench::run [list $path] 1" } {1 {bench: ngspice ran out of its 1 s on bench_slow.sp*}} glob
+test time_out { child "bench::run [list $path] 1" } {1 {bench: ngspice ran out of its 1 s of CPU on bench_slow.sp*}} glob
 
 # ---------------------------------------------------------------------------
 # Values in a log
