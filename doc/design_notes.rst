@@ -579,6 +579,28 @@ never rose and every self-test sample read zero. The FB side of the shot
 now waits for the REF side, so the shot always spans the next REF edge and
 the FB edge after it.
 
+10.8 CPU time over the budget
+-----------------------------
+
+The model bench takes about 1550 s of CPU a corner against 600 s, of
+which the block runs take about 230 s. The model runs simulate about
+830 us in all (eleven calibrations of 37 us and three self-tests of
+178 us), and each reference cycle costs about 6.4 ms, so the runs alone
+would need about 3.5 times less CPU to fit. The attempts so far are
+listed below, each on the calibration run at N = 11 at tt.
+
+- Points at FB edges (10.2): 46 points a cycle instead of 75, kept.
+- reltol of 1e-3 in place of 1e-4: 6% more accepted points and 12% more
+  CPU, because the steps after each edge grew more slowly. Not kept.
+- A profile of the same run: ngspice itself 60%, thread switches of the
+  co-simulator in the kernel and the C library 27%, Icarus 3%. About 24
+  points a cycle remain while the loop is open, most of them in the
+  doubling of the step after the breakpoints of the REF and FB edges.
+
+Moving the logic to Verilator would remove at most the 27% of the thread
+switches, and the points after each breakpoint belong to ngspice's own
+step control, so neither closes the budget. The row stays open.
+
 11 Step limits of the short benches
 ===================================
 
@@ -1057,5 +1079,220 @@ the last 20 of 40 cycles described the overshoot and not the lock. The
 settling run now lasts 240 ns (60 cycles) at every corner, and the loop
 bench's time-out is 90 minutes. The same ff settling deck, run by hand to
 240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
-near the model's −5.38 ps. The whole loop bench has not been run with the
-longer settling run yet.
+near the model's −5.38 ps. The CI run of this change met every loop row
+at tt, ss and ff.
+
+12.9 Runs ended by a loaded machine
+-----------------------------------
+
+The time-outs of single ngspice runs were first counted in wall time. With
+the loop, model, testpump and arm benches run at every corner beside other
+simulations, about 20 processes shared 8 cores. The testpump pulse runs
+then ended at their 1800 s time-out with about 600 s of CPU used, and the
+loop bench ended at its 90 minutes during the ten transistor cycles,
+although neither run had stalled. Each run's limit is now in CPU seconds
+(ulimit), with four times as long and a minute in wall time as a backstop for a hung
+co-simulator, which uses no CPU. The loop bench's own time-out in the
+sign-off configuration is 120 minutes.
+
+16 Reset overlap
+================
+
+The reset_width row holds the overlap of UP and DN between 40 and 60 ps at
+every corner, so the overlap may spread at most 1.5 to 1 from ff to ss.
+The first cut gave 33.0 ps at ff, 43.0 ps at tt and 58.4 ps at ss (1.3).
+Unless a figure is named as a shot bench figure, it comes from a one-case
+deck built like the shot bench's lock_0 case (REF and FB aligned, PFDEN
+rising at 0.1 ns, the same drivers, loads and options).
+
+16.1 Gate part of the reset path
+--------------------------------
+
+With the 0.5 fF on reset_start removed, the overlap was 30.4 ps at ff,
+38.6 ps at tt and 51.3 ps at ss. The flip-flops, the reset gates and the
+clear-to-Q path alone therefore leave 8.7 ps of the ss budget and need 9.6
+ps more at ff. No delay that grows from ff to ss can close that gap, and
+the ideal R and C spread 1.65 to 1 under the corner scales. The added
+delay has to be longer at ff than at ss.
+
+On these models the drain current of a low-threshold device at a fixed
+gate voltage near 0.3 V hardly moves over the corners, and below that
+point it is larger at ss (125 C) than at ff (−40 C). A current set by a
+gate held at a fixed fraction of VDD by an ideal divider, whose ratio does
+not follow rscale, gives such a delay. The three attempts below use it in
+different places. None of them is taken into kc_pfd, which keeps the
+first cut (16.7).
+
+16.2 Attempt 1, subthreshold source under both_b
+------------------------------------------------
+
+A series nfet was placed in the pull-down of both_b and of the ref_d1 and
+fb_d1 replicas, its gate on a divider at k·VDD, and the three 0.5 fF
+capacitors were removed. The overlap became nearly flat, but far too long.
+The results are listed below.
+
+====  ====  ======  ======  ======
+k     fins  ff      tt      ss
+====  ====  ======  ======  ======
+0.36     8  103.2   104.1   101.5
+0.36    32  119.9   109.6   103.4
+0.38    24   90.0    91.3    93.2
+0.40    16   72.1    78.8    85.4
+====  ====  ======  ======  ======
+
+The source's drain capacitance grows with its fins as fast as its current,
+and near 0.27 V the current a fin is 10 to 20 times below that of a gate
+at VDD. A starved stage with its gate at that level cannot be shorter than
+about 50 ps, so this form fell short.
+
+16.3 Attempt 2, mirrored pull-up on reset_start
+-----------------------------------------------
+
+An nfet reference of 8 fins with its gate at 0.37 VDD fed a pfet diode of
+4 fins, mirrored into a pfet source of 8 fins in series with the
+reset_start pull-ups and the ref_d2 and fb_d2 replicas. Through the mirror
+the source runs at a gate's current density, while its current still
+follows the reference. With the source between the pull-ups and the output
+the overlap was 66.9 ps at tt and 74.6 ps at ss, and with the source above
+the pull-ups 48.9 ps at tt and 58.5 ps at ss. At ff neither form had an
+operating point, even at itl1=1000, and every node ended at NaN. With the
+sources on the replicas alone the ff point was found. This form fell short
+for want of an ff figure.
+
+16.4 Attempt 3, mirrored pull-down at the foot of both_b
+--------------------------------------------------------
+
+The same reference, now mirrored twice (pfet 1:1, then an nfet diode of 2
+fins), feeds an nfet source of 4 fins at the foot of the both_b stack and
+of the ref_d1 and fb_d1 replicas (N249 to N251, biased by R7, R8, C10, C11
+and N252 to N255). The three 0.5 fF capacitors are gone. The both_b fall
+is current limited, and the rest of the reset path is unchanged. With this
+form the ff operating point of the lock case was found. The scan below set
+k, the reference width, the nfet diode and the source width (fins), with
+the pfet mirror at 4 and 4 fins.
+
+====  ========  =====  ======  ======  ======  ======  =====
+k     ref fins  diode  source  ff      tt      ss      ss/ff
+====  ========  =====  ======  ======  ======  ======  =====
+0.37         8      4       8   36.8    44.8    55.7    1.51
+0.37         8      4       4   47.6    55.7    63.8    1.34
+0.34        16      4       4   48.0    53.2    60.0    1.25
+0.34        10      2       4   43.6    49.4    57.7    1.32
+0.32        16      2       4   45.1    49.0    56.8    1.26
+0.31        22      2       4   45.0    47.9    56.0    1.24
+====  ========  =====  ======  ======  ======  ======  =====
+
+The lower k gives the flatter spread. Drawn in the sheet, the new nets
+carry their wire loads, which cost about 2.5 ps at ff, and the reference
+was narrowed from 22 to 20 fins to centre the window again. The final
+sizes are a 138k and 62k divider (0.31 VDD), a 20-fin reference, 4-fin
+pfet mirror, a 2-fin nfet diode and 4-fin foot sources, with 20 fF on the
+divider node and on the nfet bias.
+
+The shot bench then gave the figures below, each from one
+``signoff sim signoff/katabatic.toml shot --corner C`` run. Every other
+row of the bench also held at each corner.
+
+==================================  ======  ======  ======  ======
+figure                              limit   ff      tt      ss
+==================================  ======  ======  ======  ======
+reset_width (ps)                    40–60   43.72   47.49   56.18
+upss_error (ps)                     3       0.93    0.83    0.90
+net UP less DN at −5 ps (ps)                −5.02   −4.90   −4.80
+net UP less DN at +5 ps (ps)                 5.23    5.21    5.42
+detector power, 250 MHz (uW)                16.3    16.3    20.2
+bench CPU (s)                               196.5   189.9   165.6
+==================================  ======  ======  ======  ======
+
+The spread is now 1.28 to 1. The PHOK rows (FB 150 ps early or late reads
+low, 25 ps late reads high) and the dead-zone row held at every corner.
+The bias draws 15.1 uA at ff, 16.8 uA at tt and 23.6 uA at ss at all
+times, and the detector's power at 250 MHz rose from 5.4, 4.7 and 4.7 uW
+(the phok_lag25 deck of each corner, run again with the first cut's
+sheet). In the scan form, a reference of 18 or 27 fins in place of 22
+(−18% and +23% of the current) moved the lock case from 45.0 ps to 48.2
+and 42.3 ps at ff, and from 56.0 ps to 57.0 and 55.4 ps at ss. With
+vt_sigma at 20 mV the 20-fin reference has about 4.5 mV of offset, roughly
+15% of its current at tt, and the mirrors add their own. No run with
+mismatch was made.
+
+16.5 Operating point of the shot decks at ff
+--------------------------------------------
+
+With attempt 3 in place the lock case found its ff operating point, but
+the first single-shot deck of the shot bench (clocks high, PFDEN low) did
+not. It stalled at the 2 ps and 1 ps rungs, and a rerun by hand ended with
+NaN on every node. Tying the gate of the main foot source to VDD removed
+the failure, and putting it on any lower node (the divider, either bias)
+brought it back. A 1 MOhm resistor across the foot source, moving the
+source above the stack and a 24-fin reference did not help, nor did
+gmin=1e-14, KLU or the default itl1. rshunt=1e12 did, as in the arm,
+pump_codes and testpump benches, so the shot bench run with attempt 3
+added it at ff beside itl1=1000. The lock case built like the model bench's reset deck,
+which sets neither option, found its ff operating point and gave the same
+43.72 ps. The loop and model benches were not run with the new detector.
+
+16.6 Overlap at the crossings
+-----------------------------
+
+Attempt 3 meets the three corners because ss is hot and ff is cold, and
+the reference current falls steeply with temperature. At one temperature
+the old path already spread about 1.5 to 1 (49.9 ps at ss and 33.0 ps at
+ff, both at −40 C with their own supply and scales). At a slow or typical
+process and −40 C the reference current collapses, and the overlap grows
+far past 60 ps. The lock case at the crossings is compared below for the
+first cut and attempt 3, in ps. Each run used rshunt (1e12 or 1e10),
+itl1=1000 or both, whichever found the operating point.
+
+============================================  =========  =========
+process, supply, temperature, R and C scale   first cut  attempt 3
+============================================  =========  =========
+ss, 0.665 V, −40 C, 1.15 and 1.10             49.9       113.3
+tt, 0.70 V, −40 C, 1.00                       39.9       65.5
+tt, 0.70 V, 125 C, 1.00                       46.9       45.2
+ff, 0.665 V, 125 C, 0.85 and 0.90             42.6       42.0
+ff, 0.735 V, 125 C, 0.85 and 0.90             39.0       38.0
+ss, 0.665 V, 125 C, 0.85 and 0.90             57.2       56.2
+ff, 0.735 V, −40 C, 1.15 and 1.10             33.7       43.8
+============================================  =========  =========
+
+Attempt 3 holds against the passives, which no longer sit in the path, and
+it matches the first cut when hot, where both miss 40 ps at ff, 0.735 V
+and 125 C. It misses the window by 53 ps at slow and cold and by 5.5 ps at
+typical and cold, where the first cut was inside or 0.1 ps short. A form
+with k at 0.34 (10-fin reference) gave 120.1 ps and 65.9 ps at the same
+two points, so a higher k does not help. Because the process spread at one
+temperature already equals the window, a fixed reset delay can meet both
+the three corners and the crossings only if part of it is longer at a fast
+process than at a slow one, and none of the three attempts has such a
+part.
+
+A fourth form was tried to cut the process term. The reference gate was
+taken from 0.85 of the gate voltage of an 8-fin nfet diode fed through
+200k from VDD, so that it follows the threshold. The lock case then gave
+36.8 ps at ff, 42.7 ps at tt and 53.8 ps at ss, and 76.4 ps at ss, 0.665 V
+and −40 C. By a hand estimate the diode current halves from fast and cold
+to slow and cold, and the shift below its gate grows with the threshold,
+so the process term stays. This form was not tuned further.
+
+The whole shot bench was also run once at ff, 0.665 V and 125 C, and every
+row held (reset_width 42.01 ps, upss_error 1.29 ps, detector power 36.5
+uW, 276.4 s of CPU). At ss and −40 C the first single-shot deck ended with
+NaN on every node at each rung, so no figure came from it. That bench set
+rshunt and itl1=1000 at ff only, and the lock case at that point found its
+operating point only with rshunt=1e10.
+
+16.7 Outcome
+------------
+
+Attempt 3 is not taken into the product. It meets the row at the three
+corners only through the temperatures that the corners pair with each
+process, and at slow process and −40 C it gives 113 ps, almost twice the
+upper limit, where the first cut stays inside the window. kc_pfd keeps
+the first cut, with 33.0 ps at ff, and the reset_width row stays open with
+that figure. Three attempts and a fourth form are recorded above. The
+process spread of the gate path at one temperature already fills the
+40 to 60 ps window, so a fixed delay can meet the row at the corners and
+the crossings together only with a part that is longer at a fast process
+than at a slow one. Such a part, for example a delay chosen by a code at
+start-up, has not been tried.

@@ -71,8 +71,8 @@ proc bench::run {deck {timeout 1800}} {
 # ngspice reports wall time as its analysis time, so the process CPU time
 # is taken from bash's times into a .cpu file beside the log.
 # The limit is on CPU seconds, so that a loaded machine cannot end a run
-# early. Wall time gets four times as long, to end a hung co-simulator,
-# which uses no CPU.
+# early. Wall time gets four times as long and a minute, to end a hung
+# co-simulator, which uses no CPU.
 proc bench::attempt {deck {timeout 1800}} {
     set deck [file normalize $deck]
     if {![file isfile $deck] || ![file readable $deck]} { error "no deck $deck" }
@@ -82,7 +82,7 @@ proc bench::attempt {deck {timeout 1800}} {
     set here [pwd]
     cd [file dirname $deck]
     set script {ulimit -S -t "$1"; timeout "$5" ngspice -b "$2" < /dev/null > "$3" 2>&1; status=$?; times > "$4"; exit $status}
-    set status [catch {exec bash -c $script bench $timeout $deck $log $cpu [expr {4 * $timeout}]} message options]
+    set status [catch {exec bash -c $script bench $timeout $deck $log $cpu [expr {4 * $timeout + 60}]} message options]
     cd $here
 
     set text ""
@@ -102,7 +102,7 @@ proc bench::attempt {deck {timeout 1800}} {
             error "ngspice ran out of its $timeout s of CPU on [file tail $deck]; see $log"
         }
         if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            error "ngspice ran out of its [expr {4 * $timeout}] s of wall time on [file tail $deck]; see $log"
+            error "ngspice ran out of its [expr {4 * $timeout + 60}] s of wall time on [file tail $deck]; see $log"
         }
         error "ngspice failed on [file tail $deck] ($message); see $log"
     }
