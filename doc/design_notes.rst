@@ -340,14 +340,16 @@ its tt value at ss and 1.18 at ff. With code 8 on the median tt target
 
 The coarse diode was widened from 8 + 10 to 13 + 16 fins and the VBP
 diode narrowed from 28 + 6 to 23 + 5 fins. Every code moved by 0.76 with
-the steps kept, and code 8 now gives 12.3 uA at tt. The lowest ff target
-then lies 5.4% above the midpoint of codes 0 and 1, and the highest ss
-target 5.3% below the midpoint of codes 14 and 15. Code 8 is about two
-steps above the median tt target, which calibration removes.
+the steps kept, and code 8 then gave 12.3 uA at tt. The lowest ff target
+lay 5.4% above the midpoint of codes 0 and 1, and the highest ss target
+5.3% below the midpoint of codes 14 and 15. Code 8 was about two steps
+above the median tt target, which calibration removes. The trim was later
+moved two steps down (9.6).
 
-The loop pump current at OUT = 0.35 V of every code is listed below in uA,
-from the pump_codes bench at each corner. The steps lie between 9.4 and
-10.8% and the range is 4.06:1 at ss, 4.20:1 at tt and 4.24:1 at ff.
+The loop pump current at OUT = 0.35 V of every code after this change is
+listed below in uA, from the pump_codes bench at each corner. The steps
+lay between 9.4 and 10.8% and the range was 4.06:1 at ss, 4.20:1 at tt
+and 4.24:1 at ff.
 
 ====  ======  ======  ======
 code    tt      ss      ff
@@ -395,9 +397,11 @@ N       tt      ss      ff      tt      ss      ff
 20          5       4       8    5.36    3.33    6.39
 =====  ======  ======  ======  ======  ======  ======
 
-The targets and the codes that calibration picks are listed below. Every
-N at every corner calibrates between codes 1 and 14, so one code is left
-at each end.
+The targets and the codes that calibration picks with the trim of 9.1 are
+listed below. Every N at every corner calibrates between codes 1 and 14,
+so one code is left at each end. The trim of 9.6 moves every code up by
+about two, and this prediction then puts ss at code 15 for N = 16 to 20,
+but the model bench calibrates in the loop and picks lower codes (9.6).
 
 =====  ======  ======  ======  ======  ======  ======
        target (uA)             code
@@ -492,23 +496,80 @@ through the step-limit ladder and completes at 2 ps.
 9.6 Codes at the bottom of the trim at ff
 -----------------------------------------
 
-The codes above were predicted from each band's mean gain over the fine
+The codes of 9.2 were predicted from each band's mean gain over the fine
 window. Calibration in the model bench measures the gain where the loop
-locks, near VPRE at ff (0.247 V in band 7 at N = 20), where the ring's gain
-is highest. The model bench therefore calibrates every N to code 5 at tt,
-to 9 or 10 at ss and to 0 or 1 at ff, so N = 10 to 13 reach code 0 at ff
-with no code to spare, although no calibration flag is set and every row
-of the model bench is met there (least bandwidth 7.33 MHz). The fix is to
-move the whole trim two steps down, with code 8 near 10.2 uA at tt, which
-centres the codes of all three corners near 3, 7 and 11.
+locks, near VPRE (0.247 V in band 7 at N = 20 at ff), where the ring's gain
+is highest. With code 8 at 12.3 uA the model bench calibrated every N to
+code 5 at tt, to 9 or 10 at ss and to 0 or 1 at ff. N = 10 to 13 then
+reached code 0 at ff with no code to spare, although no calibration flag
+was set and every row of the model bench was met there.
 
-That change was tried on its own, with the VBP diode at 28 + 6 fins
-rather than 23 + 5. Code 8 then gives 10.18 uA at tt, 9.30 uA at ss and
-11.97 uA at ff (pump_codes bench), and the model bench at ff calibrates
-N = 10 to 20 to codes 2 and 3 with every row met. The testpump bench at
-tt still meets every row, but its charge spread rises from 0.64% to 1.54%
-against 2%. The change is not in the design yet, because the testpump,
-arm, loop and model benches have not been run with it at every corner.
+The VBP diode was widened from 23 + 5 to 28 + 6 fins, so that the loop pump
+(34 fins) mirrors it 1:1 at code 8. The TRIM1 step stays at 34/28, and the
+test pump still mirrors 16 times the loop pump. The current of every code
+fell by 1.21, two trim steps, and code 8 now gives 10.18 uA at tt.
+
+The loop pump current at OUT = 0.35 V of every code is listed below in uA,
+from the pump_codes bench at each corner. The steps lie between 9.5 and
+11.1% and the range is 4.06:1 at ss, 4.20:1 at tt and 4.23:1 at ff.
+
+====  ======  ======  ======
+code    tt      ss      ff
+====  ======  ======  ======
+   0    4.73    4.39    5.55
+   1    5.19    4.82    6.09
+   2    5.72    5.27    6.71
+   3    6.28    5.78    7.37
+   4    6.97    6.41    8.18
+   5    7.65    7.03    8.98
+   6    8.43    7.71    9.90
+   7    9.25    8.46   10.87
+   8   10.18    9.30   11.97
+   9   11.17   10.20   13.15
+  10   12.31   11.19   14.48
+  11   13.51   12.27   15.90
+  12   14.97   13.55   17.65
+  13   16.43   14.84   19.38
+  14   18.10   16.29   21.35
+  15   19.86   17.84   23.45
+====  ======  ======  ======
+
+The model bench, run at each corner with the new trim, calibrates N = 10
+to 20 to the codes listed below. At least two codes are left at each end
+of the trim at every corner, and no calibration flag is set.
+
+======  =================================
+corner  code for N = 10 to 20
+======  =================================
+tt      7 7 7 7 7 7 6 7 7 8 8
+ss      11 11 12 11 12 12 11 11 11 12 12
+ff      2 2 2 2 3 3 3 3 3 3 3
+======  =================================
+
+The same runs gave the rows below. From the runs with the trim of 9.1
+they moved by less than 0.1 MHz, 0.1° and 0.03 us, and the self-test
+error by up to 1.4 points, because calibration sets the loop gain and not
+the code.
+
+===========================  ======  ======  ======  ======
+row                          limit   tt      ss      ff
+===========================  ======  ======  ======  ======
+least bandwidth (MHz)        7       9.09    11.16   7.33
+largest bandwidth (MHz)      13      9.90    11.99   7.81
+least phase margin (°)       55      65.4    67.5    59.0
+lock time (us)               4       2.07    2.09    2.04
+self-test resolution (ps)    5       4.19    4.16    4.26
+self-test error (%)          20      1.5     3.6     2.8
+===========================  ======  ======  ======  ======
+
+The testpump bench met every row at the three corners. The test charge
+spread rose to 1.54% at tt, 1.70% at ss and 1.28% at ff against 2%, from 0.64%
+at tt before, in line with the trend noted in 9.3 for a smaller pump
+current. In the loop bench, which picks its own code from the oscillator
+gain it measures, the settling run held within 8.07 ps at tt, 5.61 ps at
+ss and 8.02 ps at ff over its last 20 cycles. The ten transistor cycles of
+that run were cut short by the bench's time-out on a loaded machine
+(12.9), so the loop bench's other rows come from the CI run.
 
 10 Model bench
 ==============
@@ -1091,8 +1152,8 @@ simulations, about 20 processes shared 8 cores. The testpump pulse runs
 then ended at their 1800 s time-out with about 600 s of CPU used, and the
 loop bench ended at its 90 minutes during the ten transistor cycles,
 although neither run had stalled. Each run's limit is now in CPU seconds
-(ulimit), with four times as long and a minute in wall time as a backstop for a hung
-co-simulator, which uses no CPU. The loop bench's own time-out in the
+(ulimit), with four times as long and a minute in wall time as a
+backstop for a hung co-simulator, which uses no CPU. The loop bench's own time-out in the
 sign-off configuration is 120 minutes.
 
 16 Reset overlap

@@ -282,7 +282,7 @@ plan or the benches.
      - high
      - The trim is re-centred so that code 8 gives the median tt target.
      - model bench: calibrated code for every N at tt, ss and ff
-     - open: code 8 was placed at 12.3 uA from the mean gain over the fine window. The model bench calibrates N = 10 to 20 to code 5 at tt and 9 or 10 at ss, but to 0 or 1 at ff, so N = 10 to 13 have no code to spare at ff (listed in signoff/pending)
+     - covered: code 8 gives 10.18 uA at tt. The model bench calibrates N = 10 to 20 to codes 6 to 8 at tt, 11 or 12 at ss and 2 or 3 at ff, so at least two codes are left at each end at every corner (design notes 9.6)
    * - F4
      - The leaf cells were written by a schematic generator, so no sheet was
        the designer's own source.
@@ -297,14 +297,14 @@ plan or the benches.
      - Open: a delay whose spread over corners fits the window, or an
        analysis with three recorded attempts.
      - shot bench at ff
-     - open: listed in signoff/pending as reset_width
+     - open: three attempts with a subthreshold-referenced reset delay met the corners only through their temperatures and gave 113 ps at ss and −40 C, so none is taken (design notes 16); listed in signoff/pending as reset_width
    * - F6
      - The bank spans 1.6 to 9.3 GHz at tt, so more than half of the codes
        lie outside 2.5 to 5.0 GHz and the least overlap is 7.2%.
      - medium
      - Re-centre the bank on about 1.9 to 6.5 GHz at tt.
      - vco bench at every corner and both temperatures
-     - open: the bank is not yet re-centred
+     - open: the bank is not yet re-centred (listed in signoff/pending as review_F6)
 
 6 Review of the revised plan
 ============================
