@@ -340,14 +340,16 @@ its tt value at ss and 1.18 at ff. With code 8 on the median tt target
 
 The coarse diode was widened from 8 + 10 to 13 + 16 fins and the VBP
 diode narrowed from 28 + 6 to 23 + 5 fins. Every code moved by 0.76 with
-the steps kept, and code 8 now gives 12.3 uA at tt. The lowest ff target
-then lies 5.4% above the midpoint of codes 0 and 1, and the highest ss
-target 5.3% below the midpoint of codes 14 and 15. Code 8 is about two
-steps above the median tt target, which calibration removes.
+the steps kept, and code 8 then gave 12.3 uA at tt. The lowest ff target
+lay 5.4% above the midpoint of codes 0 and 1, and the highest ss target
+5.3% below the midpoint of codes 14 and 15. Code 8 was about two steps
+above the median tt target, which calibration removes. The trim was later
+moved two steps down (9.6).
 
-The loop pump current at OUT = 0.35 V of every code is listed below in uA,
-from the pump_codes bench at each corner. The steps lie between 9.4 and
-10.8% and the range is 4.06:1 at ss, 4.20:1 at tt and 4.24:1 at ff.
+The loop pump current at OUT = 0.35 V of every code after this change is
+listed below in uA, from the pump_codes bench at each corner. The steps
+lay between 9.4 and 10.8% and the range was 4.06:1 at ss, 4.20:1 at tt
+and 4.24:1 at ff.
 
 ====  ======  ======  ======
 code    tt      ss      ff
@@ -395,9 +397,11 @@ N       tt      ss      ff      tt      ss      ff
 20          5       4       8    5.36    3.33    6.39
 =====  ======  ======  ======  ======  ======  ======
 
-The targets and the codes that calibration picks are listed below. Every
-N at every corner calibrates between codes 1 and 14, so one code is left
-at each end.
+The targets and the codes that calibration picks with the trim of 9.1 are
+listed below. Every N at every corner calibrates between codes 1 and 14,
+so one code is left at each end. The trim of 9.6 moves every code up by
+about two, and this prediction then puts ss at code 15 for N = 16 to 20,
+but the model bench calibrates in the loop and picks lower codes (9.6).
 
 =====  ======  ======  ======  ======  ======  ======
        target (uA)             code
@@ -492,23 +496,80 @@ through the step-limit ladder and completes at 2 ps.
 9.6 Codes at the bottom of the trim at ff
 -----------------------------------------
 
-The codes above were predicted from each band's mean gain over the fine
+The codes of 9.2 were predicted from each band's mean gain over the fine
 window. Calibration in the model bench measures the gain where the loop
-locks, near VPRE at ff (0.247 V in band 7 at N = 20), where the ring's gain
-is highest. The model bench therefore calibrates every N to code 5 at tt,
-to 9 or 10 at ss and to 0 or 1 at ff, so N = 10 to 13 reach code 0 at ff
-with no code to spare, although no calibration flag is set and every row
-of the model bench is met there (least bandwidth 7.33 MHz). The fix is to
-move the whole trim two steps down, with code 8 near 10.2 uA at tt, which
-centres the codes of all three corners near 3, 7 and 11.
+locks, near VPRE (0.247 V in band 7 at N = 20 at ff), where the ring's gain
+is highest. With code 8 at 12.3 uA the model bench calibrated every N to
+code 5 at tt, to 9 or 10 at ss and to 0 or 1 at ff. N = 10 to 13 then
+reached code 0 at ff with no code to spare, although no calibration flag
+was set and every row of the model bench was met there.
 
-That change was tried on its own, with the VBP diode at 28 + 6 fins
-rather than 23 + 5. Code 8 then gives 10.18 uA at tt, 9.30 uA at ss and
-11.97 uA at ff (pump_codes bench), and the model bench at ff calibrates
-N = 10 to 20 to codes 2 and 3 with every row met. The testpump bench at
-tt still meets every row, but its charge spread rises from 0.64% to 1.54%
-against 2%. The change is not in the design yet, because the testpump,
-arm, loop and model benches have not been run with it at every corner.
+The VBP diode was widened from 23 + 5 to 28 + 6 fins, so that the loop pump
+(34 fins) mirrors it 1:1 at code 8. The TRIM1 step stays at 34/28, and the
+test pump still mirrors 16 times the loop pump. The current of every code
+fell by 1.21, two trim steps, and code 8 now gives 10.18 uA at tt.
+
+The loop pump current at OUT = 0.35 V of every code is listed below in uA,
+from the pump_codes bench at each corner. The steps lie between 9.5 and
+11.1% and the range is 4.06:1 at ss, 4.20:1 at tt and 4.23:1 at ff.
+
+====  ======  ======  ======
+code    tt      ss      ff
+====  ======  ======  ======
+   0    4.73    4.39    5.55
+   1    5.19    4.82    6.09
+   2    5.72    5.27    6.71
+   3    6.28    5.78    7.37
+   4    6.97    6.41    8.18
+   5    7.65    7.03    8.98
+   6    8.43    7.71    9.90
+   7    9.25    8.46   10.87
+   8   10.18    9.30   11.97
+   9   11.17   10.20   13.15
+  10   12.31   11.19   14.48
+  11   13.51   12.27   15.90
+  12   14.97   13.55   17.65
+  13   16.43   14.84   19.38
+  14   18.10   16.29   21.35
+  15   19.86   17.84   23.45
+====  ======  ======  ======
+
+The model bench, run at each corner with the new trim, calibrates N = 10
+to 20 to the codes listed below. At least two codes are left at each end
+of the trim at every corner, and no calibration flag is set.
+
+======  =================================
+corner  code for N = 10 to 20
+======  =================================
+tt      7 7 7 7 7 7 6 7 7 8 8
+ss      11 11 12 11 12 12 11 11 11 12 12
+ff      2 2 2 2 3 3 3 3 3 3 3
+======  =================================
+
+The same runs gave the rows below. From the runs with the trim of 9.1
+they moved by less than 0.1 MHz, 0.1° and 0.03 us, and the self-test
+error by up to 1.4 points, because calibration sets the loop gain and not
+the code.
+
+===========================  ======  ======  ======  ======
+row                          limit   tt      ss      ff
+===========================  ======  ======  ======  ======
+least bandwidth (MHz)        7       9.09    11.16   7.33
+largest bandwidth (MHz)      13      9.90    11.99   7.81
+least phase margin (°)       55      65.4    67.5    59.0
+lock time (us)               4       2.07    2.09    2.04
+self-test resolution (ps)    5       4.19    4.16    4.26
+self-test error (%)          20      1.5     3.6     2.8
+===========================  ======  ======  ======  ======
+
+The testpump bench met every row at the three corners. The test charge
+spread rose to 1.54% at tt, 1.70% at ss and 1.28% at ff against 2%, from 0.64%
+at tt before, in line with the trend noted in 9.3 for a smaller pump
+current. In the loop bench, which picks its own code from the oscillator
+gain it measures, the settling run held within 8.07 ps at tt, 5.61 ps at
+ss and 8.02 ps at ff over its last 20 cycles. The ten transistor cycles of
+that run were cut short by the bench's time-out on a loaded machine
+(12.9), so the loop bench's other rows come from the CI run.
 
 10 Model bench
 ==============
@@ -578,6 +639,28 @@ late, the shot model took that cycle's FB edge before any REF edge, so UPSS
 never rose and every self-test sample read zero. The FB side of the shot
 now waits for the REF side, so the shot always spans the next REF edge and
 the FB edge after it.
+
+10.8 CPU time over the budget
+-----------------------------
+
+The model bench takes about 1550 s of CPU a corner against 600 s, of
+which the block runs take about 230 s. The model runs simulate about
+830 us in all (eleven calibrations of 37 us and three self-tests of
+178 us), and each reference cycle costs about 6.4 ms, so the runs alone
+would need about 3.5 times less CPU to fit. The attempts so far are
+listed below, each on the calibration run at N = 11 at tt.
+
+- Points at FB edges (10.2): 46 points a cycle instead of 75, kept.
+- reltol of 1e-3 in place of 1e-4: 6% more accepted points and 12% more
+  CPU, because the steps after each edge grew more slowly. Not kept.
+- A profile of the same run: ngspice itself 60%, thread switches of the
+  co-simulator in the kernel and the C library 27%, Icarus 3%. About 24
+  points a cycle remain while the loop is open, most of them in the
+  doubling of the step after the breakpoints of the REF and FB edges.
+
+Moving the logic to Verilator would remove at most the 27% of the thread
+switches, and the points after each breakpoint belong to ngspice's own
+step control, so neither closes the budget. The row stays open.
 
 11 Step limits of the short benches
 ===================================
@@ -1057,8 +1140,21 @@ the last 20 of 40 cycles described the overshoot and not the lock. The
 settling run now lasts 240 ns (60 cycles) at every corner, and the loop
 bench's time-out is 90 minutes. The same ff settling deck, run by hand to
 240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
-near the model's −5.38 ps. The whole loop bench has not been run with the
-longer settling run yet.
+near the model's −5.38 ps. The CI run of this change met every loop row
+at tt, ss and ff.
+
+12.9 Runs ended by a loaded machine
+-----------------------------------
+
+The time-outs of single ngspice runs were first counted in wall time. With
+the loop, model, testpump and arm benches run at every corner beside other
+simulations, about 20 processes shared 8 cores. The testpump pulse runs
+then ended at their 1800 s time-out with about 600 s of CPU used, and the
+loop bench ended at its 90 minutes during the ten transistor cycles,
+although neither run had stalled. Each run's limit is now in CPU seconds
+(ulimit), with four times as long and a minute in wall time as a
+backstop for a hung co-simulator, which uses no CPU. The loop bench's own time-out in the
+sign-off configuration is 120 minutes.
 
 14 Jitter estimate
 ==================
@@ -1163,3 +1259,205 @@ stepping, true gmin stepping, source stepping and the transient operating
 point all failed. The deck now sets rshunt to 1 TΩ, as the testpump
 bench's static deck does, and the same ff deck then converges. At tt the
 spectrum at 1 MHz moved by less than 1e-5 of its value.
+
+16 Reset overlap
+================
+
+The reset_width row holds the overlap of UP and DN between 40 and 60 ps at
+every corner, so the overlap may spread at most 1.5 to 1 from ff to ss.
+The first cut gave 33.0 ps at ff, 43.0 ps at tt and 58.4 ps at ss (1.3).
+Unless a figure is named as a shot bench figure, it comes from a one-case
+deck built like the shot bench's lock_0 case (REF and FB aligned, PFDEN
+rising at 0.1 ns, the same drivers, loads and options).
+
+16.1 Gate part of the reset path
+--------------------------------
+
+With the 0.5 fF on reset_start removed, the overlap was 30.4 ps at ff,
+38.6 ps at tt and 51.3 ps at ss. The flip-flops, the reset gates and the
+clear-to-Q path alone therefore leave 8.7 ps of the ss budget and need 9.6
+ps more at ff. No delay that grows from ff to ss can close that gap, and
+the ideal R and C spread 1.65 to 1 under the corner scales. The added
+delay has to be longer at ff than at ss.
+
+On these models the drain current of a low-threshold device at a fixed
+gate voltage near 0.3 V hardly moves over the corners, and below that
+point it is larger at ss (125 C) than at ff (−40 C). A current set by a
+gate held at a fixed fraction of VDD by an ideal divider, whose ratio does
+not follow rscale, gives such a delay. The three attempts below use it in
+different places. None of them is taken into kc_pfd, which keeps the
+first cut (16.7).
+
+16.2 Attempt 1, subthreshold source under both_b
+------------------------------------------------
+
+A series nfet was placed in the pull-down of both_b and of the ref_d1 and
+fb_d1 replicas, its gate on a divider at k·VDD, and the three 0.5 fF
+capacitors were removed. The overlap became nearly flat, but far too long.
+The results are listed below.
+
+====  ====  ======  ======  ======
+k     fins  ff      tt      ss
+====  ====  ======  ======  ======
+0.36     8  103.2   104.1   101.5
+0.36    32  119.9   109.6   103.4
+0.38    24   90.0    91.3    93.2
+0.40    16   72.1    78.8    85.4
+====  ====  ======  ======  ======
+
+The source's drain capacitance grows with its fins as fast as its current,
+and near 0.27 V the current a fin is 10 to 20 times below that of a gate
+at VDD. A starved stage with its gate at that level cannot be shorter than
+about 50 ps, so this form fell short.
+
+16.3 Attempt 2, mirrored pull-up on reset_start
+-----------------------------------------------
+
+An nfet reference of 8 fins with its gate at 0.37 VDD fed a pfet diode of
+4 fins, mirrored into a pfet source of 8 fins in series with the
+reset_start pull-ups and the ref_d2 and fb_d2 replicas. Through the mirror
+the source runs at a gate's current density, while its current still
+follows the reference. With the source between the pull-ups and the output
+the overlap was 66.9 ps at tt and 74.6 ps at ss, and with the source above
+the pull-ups 48.9 ps at tt and 58.5 ps at ss. At ff neither form had an
+operating point, even at itl1=1000, and every node ended at NaN. With the
+sources on the replicas alone the ff point was found. This form fell short
+for want of an ff figure.
+
+16.4 Attempt 3, mirrored pull-down at the foot of both_b
+--------------------------------------------------------
+
+The same reference, now mirrored twice (pfet 1:1, then an nfet diode of 2
+fins), feeds an nfet source of 4 fins at the foot of the both_b stack and
+of the ref_d1 and fb_d1 replicas (N249 to N251, biased by R7, R8, C10, C11
+and N252 to N255). The three 0.5 fF capacitors are gone. The both_b fall
+is current limited, and the rest of the reset path is unchanged. With this
+form the ff operating point of the lock case was found. The scan below set
+k, the reference width, the nfet diode and the source width (fins), with
+the pfet mirror at 4 and 4 fins.
+
+====  ========  =====  ======  ======  ======  ======  =====
+k     ref fins  diode  source  ff      tt      ss      ss/ff
+====  ========  =====  ======  ======  ======  ======  =====
+0.37         8      4       8   36.8    44.8    55.7    1.51
+0.37         8      4       4   47.6    55.7    63.8    1.34
+0.34        16      4       4   48.0    53.2    60.0    1.25
+0.34        10      2       4   43.6    49.4    57.7    1.32
+0.32        16      2       4   45.1    49.0    56.8    1.26
+0.31        22      2       4   45.0    47.9    56.0    1.24
+====  ========  =====  ======  ======  ======  ======  =====
+
+The lower k gives the flatter spread. Drawn in the sheet, the new nets
+carry their wire loads, which cost about 2.5 ps at ff, and the reference
+was narrowed from 22 to 20 fins to centre the window again. The final
+sizes are a 138k and 62k divider (0.31 VDD), a 20-fin reference, 4-fin
+pfet mirror, a 2-fin nfet diode and 4-fin foot sources, with 20 fF on the
+divider node and on the nfet bias.
+
+The shot bench then gave the figures below, each from one
+``signoff sim signoff/katabatic.toml shot --corner C`` run. Every other
+row of the bench also held at each corner.
+
+==================================  ======  ======  ======  ======
+figure                              limit   ff      tt      ss
+==================================  ======  ======  ======  ======
+reset_width (ps)                    40–60   43.72   47.49   56.18
+upss_error (ps)                     3       0.93    0.83    0.90
+net UP less DN at −5 ps (ps)                −5.02   −4.90   −4.80
+net UP less DN at +5 ps (ps)                 5.23    5.21    5.42
+detector power, 250 MHz (uW)                16.3    16.3    20.2
+bench CPU (s)                               196.5   189.9   165.6
+==================================  ======  ======  ======  ======
+
+The spread is now 1.28 to 1. The PHOK rows (FB 150 ps early or late reads
+low, 25 ps late reads high) and the dead-zone row held at every corner.
+The bias draws 15.1 uA at ff, 16.8 uA at tt and 23.6 uA at ss at all
+times, and the detector's power at 250 MHz rose from 5.4, 4.7 and 4.7 uW
+(the phok_lag25 deck of each corner, run again with the first cut's
+sheet). In the scan form, a reference of 18 or 27 fins in place of 22
+(−18% and +23% of the current) moved the lock case from 45.0 ps to 48.2
+and 42.3 ps at ff, and from 56.0 ps to 57.0 and 55.4 ps at ss. With
+vt_sigma at 20 mV the 20-fin reference has about 4.5 mV of offset, roughly
+15% of its current at tt, and the mirrors add their own. No run with
+mismatch was made.
+
+16.5 Operating point of the shot decks at ff
+--------------------------------------------
+
+With attempt 3 in place the lock case found its ff operating point, but
+the first single-shot deck of the shot bench (clocks high, PFDEN low) did
+not. It stalled at the 2 ps and 1 ps rungs, and a rerun by hand ended with
+NaN on every node. Tying the gate of the main foot source to VDD removed
+the failure, and putting it on any lower node (the divider, either bias)
+brought it back. A 1 MOhm resistor across the foot source, moving the
+source above the stack and a 24-fin reference did not help, nor did
+gmin=1e-14, KLU or the default itl1. rshunt=1e12 did, as in the arm,
+pump_codes and testpump benches, so the shot bench run with attempt 3
+added it at ff beside itl1=1000. The lock case built like the model bench's reset deck,
+which sets neither option, found its ff operating point and gave the same
+43.72 ps. The loop and model benches were not run with the new detector.
+
+16.6 Overlap at the crossings
+-----------------------------
+
+Attempt 3 meets the three corners because ss is hot and ff is cold, and
+the reference current falls steeply with temperature. At one temperature
+the old path already spread about 1.5 to 1 (49.9 ps at ss and 33.0 ps at
+ff, both at −40 C with their own supply and scales). At a slow or typical
+process and −40 C the reference current collapses, and the overlap grows
+far past 60 ps. The lock case at the crossings is compared below for the
+first cut and attempt 3, in ps. Each run used rshunt (1e12 or 1e10),
+itl1=1000 or both, whichever found the operating point.
+
+============================================  =========  =========
+process, supply, temperature, R and C scale   first cut  attempt 3
+============================================  =========  =========
+ss, 0.665 V, −40 C, 1.15 and 1.10             49.9       113.3
+tt, 0.70 V, −40 C, 1.00                       39.9       65.5
+tt, 0.70 V, 125 C, 1.00                       46.9       45.2
+ff, 0.665 V, 125 C, 0.85 and 0.90             42.6       42.0
+ff, 0.735 V, 125 C, 0.85 and 0.90             39.0       38.0
+ss, 0.665 V, 125 C, 0.85 and 0.90             57.2       56.2
+ff, 0.735 V, −40 C, 1.15 and 1.10             33.7       43.8
+============================================  =========  =========
+
+Attempt 3 holds against the passives, which no longer sit in the path, and
+it matches the first cut when hot, where both miss 40 ps at ff, 0.735 V
+and 125 C. It misses the window by 53 ps at slow and cold and by 5.5 ps at
+typical and cold, where the first cut was inside or 0.1 ps short. A form
+with k at 0.34 (10-fin reference) gave 120.1 ps and 65.9 ps at the same
+two points, so a higher k does not help. Because the process spread at one
+temperature already equals the window, a fixed reset delay can meet both
+the three corners and the crossings only if part of it is longer at a fast
+process than at a slow one, and none of the three attempts has such a
+part.
+
+A fourth form was tried to cut the process term. The reference gate was
+taken from 0.85 of the gate voltage of an 8-fin nfet diode fed through
+200k from VDD, so that it follows the threshold. The lock case then gave
+36.8 ps at ff, 42.7 ps at tt and 53.8 ps at ss, and 76.4 ps at ss, 0.665 V
+and −40 C. By a hand estimate the diode current halves from fast and cold
+to slow and cold, and the shift below its gate grows with the threshold,
+so the process term stays. This form was not tuned further.
+
+The whole shot bench was also run once at ff, 0.665 V and 125 C, and every
+row held (reset_width 42.01 ps, upss_error 1.29 ps, detector power 36.5
+uW, 276.4 s of CPU). At ss and −40 C the first single-shot deck ended with
+NaN on every node at each rung, so no figure came from it. That bench set
+rshunt and itl1=1000 at ff only, and the lock case at that point found its
+operating point only with rshunt=1e10.
+
+16.7 Outcome
+------------
+
+Attempt 3 is not taken into the product. It meets the row at the three
+corners only through the temperatures that the corners pair with each
+process, and at slow process and −40 C it gives 113 ps, almost twice the
+upper limit, where the first cut stays inside the window. kc_pfd keeps
+the first cut, with 33.0 ps at ff, and the reset_width row stays open with
+that figure. Three attempts and a fourth form are recorded above. The
+process spread of the gate path at one temperature already fills the
+40 to 60 ps window, so a fixed delay can meet the row at the corners and
+the crossings together only with a part that is longer at a fast process
+than at a slow one. Such a part, for example a delay chosen by a code at
+start-up, has not been tried.
