@@ -87,3 +87,14 @@ clean:
 logic: all
 	tclsh tests/test_rtl.tcl
 	signoff sim $(CONFIG) logic --corner tt
+
+# ---------------------------------------------------------------------------
+# Logic flow
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The kit's OpenROAD flow on kc_logic in build/flow, then the layout picture
+flow: all
+	signoff sim $(CONFIG) flow --corner tt
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/kc_logic/base/6_final.gds doc/plots/flow.png
