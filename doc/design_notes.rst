@@ -1059,3 +1059,42 @@ bench's time-out is 90 minutes. The same ff settling deck, run by hand to
 240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
 near the model's −5.38 ps. The whole loop bench has not been run with the
 longer settling run yet.
+
+17 Logic flow
+=============
+
+The logic is placed and routed by the kit's stock OpenROAD flow
+(``flow/config.mk``) on the low-threshold ASAP7 library. Synthesis maps
+against the slow library, and every later step times the slow (0.63 V,
+100 C) and fast (0.77 V, 25 C) libraries together, with a 5% derate on
+early and late delays. REF is timed at 4 ns and FB at 1 ns. The two
+clocks are declared asynchronous, because the window gate reaches the FB
+counter through a two-flop synchroniser and the count returns by a
+hold-then-read handshake. RSTN and PHOK are not timed, since each enters
+a two-flop synchroniser. The stock Yosys reader takes the RTL as it is, so
+no read_slang front end is used.
+
+Synthesis gives 7725 cells, 960 of them flip-flops with asynchronous reset,
+and 512 of those hold the 64-bin histogram. The core is 2194 um² at 45%
+utilisation. The one run of the flow met every row, as listed below.
+
+=====================  ========  ==========================================
+Row                    Figure    Worst path
+=====================  ========  ==========================================
+Setup slack            0.259 ns  FB counter, slow corner
+Hold slack             0.019 ns  REF synchroniser, fast corner
+Routing violations     0         after the router's seventh pass
+=====================  ========  ==========================================
+
+17.1 Detailed routing time
+--------------------------
+
+No design failure was met. The detailed router is the long step, and the
+run took 116 minutes of wall time and 104 minutes of CPU on the shared
+machine at two threads, against the 10 to 30 minutes expected. The router
+alone took 99 minutes (87 of CPU). Its first pass left 2753 violations,
+mostly end-of-line keep-out and spacing on M2 next to cell pins, and its
+second pass took 56 minutes of wall time for 25 minutes of CPU and left
+396. The global router showed no overflow, so the time is pin access and
+machine load rather than congestion. The bench is therefore given 240
+minutes, which is over the whole CI budget of the plan.

@@ -13,21 +13,16 @@ gds, png = sys.argv[1:]
 if not os.path.isfile(gds):
     sys.exit(f"layout_png: no {gds}")
 
-# Layer colours of the platform
-flow_home = os.environ.get("FLOW_HOME", "")
-layers = os.path.join(flow_home, "platforms", "asap7", "KLayout", "asap7.lyp")
-if not os.path.isfile(layers):
-    sys.exit(f"layout_png: no layer properties at {layers}")
-
+# KLayout's own colours, because the platform's layer file draws the
+# routing in pale hatching that hides it at this size
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, True)
-view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
 
-# Width only, so that the file stays near 100 kB
-view.save_image_with_options(png, 900, 900, 0, 0, 0, None, False)
+# 600 pixels keeps the file near 100 kB
+view.save_image(png, 600, 600)
 print(f"layout_png: {png}, {os.path.getsize(png)} bytes")
