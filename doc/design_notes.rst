@@ -1082,7 +1082,7 @@ utilisation. The one run of the flow met every row, as listed below.
 Row                    Figure    Worst path
 =====================  ========  ==========================================
 Setup slack            0.259 ns  FB counter, slow corner
-Hold slack             0.019 ns  REF synchroniser, fast corner
+Hold slack             0.019 ns  PHOK synchroniser, fast corner
 Routing violations     0         after the router's seventh pass
 =====================  ========  ==========================================
 
