@@ -98,3 +98,15 @@ logic: all
 phase_noise: all
 	signoff sim $(CONFIG) model --corner tt -j $(JOBS)
 	gnuplot -e "table='$$(ls build/signoff/katabatic.sim.model/spec/model/tt*/phase_noise.txt | head -1)'; output='doc/plots/phase_noise.png'" benches/plot_noise.gp
+
+# ---------------------------------------------------------------------------
+# Logic flow
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The kit's OpenROAD flow on kc_logic in build/flow, then the layout picture.
+# The script runs on its own while the flow is kept out of CI.
+flow: all
+	tclsh flow/flow.tcl
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/kc_logic/base/6_final.gds doc/plots/flow.png
