@@ -87,3 +87,19 @@ clean:
 logic: all
 	tclsh tests/test_rtl.tcl
 	signoff sim $(CONFIG) logic --corner tt
+
+# ---------------------------------------------------------------------------
+# Corner studies
+# ---------------------------------------------------------------------------
+
+.PHONY: crossings crossings_doc wire_loads wire_loads_doc
+
+STUDY_JOBS ?= 2
+
+# Shortest bench of each block at the crossings, run once outside CI
+crossings: all
+	tclsh benches/study.tcl crossings -jobs $(STUDY_JOBS)
+	tclsh benches/study.tcl crossings_doc
+
+crossings_doc:
+	tclsh benches/study.tcl crossings_doc

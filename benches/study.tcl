@@ -1,0 +1,326 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# study.tcl    crossing runs and the doubled wire-load study
+# ---------------------------------------------------------------------------
+# usage: tclsh benches/study.tcl crossings|crossings_doc|wire_loads|wire_loads_doc ?-option value ...?
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib study.tcl]
+cd $root
+
+set config   signoff/katabatic.toml
+set limits   signoff/katabatic.limits.toml
+set jobs     2
+set signoff  signoff
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+
+set crossing_benches {vco div shot pump_codes testpump}
+set crossing_folder  build/study/crossings
+set wire_benches     {vco shot testpump div arm loop model pump_codes logic}
+set wire_folder      build/study/wire_loads
+set doubled          0.30f
+
+# Bench that serves each block at the crossings, and why
+set block_benches {
+    kc_vco   vco        "band sweep, start-up and bias start-up"
+    kc_obuf  div        "driven by the divider's own CK, the vco bench holds only a stand-in load"
+    kc_div   div        "counts, T0P, T0ARM and TDEL"
+    kc_pfd   shot       "single shot, lock window, reset width and dead zone"
+    kc_cp    pump_codes "loop pump trim and UP/DN matching"
+    kc_cp    testpump   "test pump steps, peak and leakage, which pump_codes does not drive"
+    kc_bias  pump_codes "bias of the loop pump"
+    kc_lf    testpump   "test steps land on C1 and C2"
+    kc_tsel  testpump   "TSEL selects T0P into the test pump, judged by its step rows"
+}
+
+# Crossing conditions, from the corners of the limits file:
+# {name title corner {parameter value ...}}
+proc crossings {} {
+    global limits
+    set corners [study::read_corners $limits]
+    foreach name {ss ff} {
+        if {![dict exists $corners $name]} { study::fail "$limits has no corner $name" }
+    }
+    set ss [dict get $corners ss]
+    set ff [dict get $corners ff]
+    set low [dict get $ss vdd]
+    set cold [dict get $ff temp]
+    set hot [dict get $ss temp]
+    return [list \
+        [list ss_cold "ss cold" ss [list vdd $low temp $cold]] \
+        [list ff_hot_low "ff hot at low supply" ff [list vdd $low temp $hot]] \
+        [list ss_fast_passives "ss transistors, ff passives" ss \
+            [list rscale [dict get $ff rscale] cscale [dict get $ff cscale] temp $hot]] \
+        [list ff_slow_passives "ff transistors, ss passives" ff \
+            [list rscale [dict get $ss rscale] cscale [dict get $ss cscale] temp $cold]]]
+}
+
+proc at_options {changes} {
+    set words {}
+    foreach {name value} $changes { lappend words --at $name=$value }
+    return $words
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+proc stamp {} { return [clock format [clock seconds] -format %H:%M:%S -gmt 1] }
+
+proc commit {} {
+    if {[catch {exec git rev-parse --short=12 HEAD} hash]} { return "unknown" }
+    if {![catch {exec git status --porcelain --untracked-files=no -- cells spice benches model signoff} changed] && $changed ne ""} {
+        append hash " with uncommitted changes"
+    }
+    return $hash
+}
+
+# One signoff sim, its output shown as it comes and kept in LOG. Returns
+# the exit status; a run that printed nothing is an error.
+proc signoff_run {command log} {
+    file mkdir [file dirname $log]
+    set out [open $log w]
+    puts $out "\$ [join $command]"
+    set pipe [open |[list {*}$command 2>@1] r]
+    set lines 0
+    while {[gets $pipe line] >= 0} {
+        puts "    $line"
+        puts $out $line
+        incr lines
+    }
+    set status [catch {close $pipe} message options]
+    close $out
+    set code 0
+    if {$status} {
+        set code 1
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] eq "CHILDSTATUS"} { set code [lindex $error 2] }
+    }
+    if {$lines == 0} { study::fail "[join $command] printed nothing (exit $code)" }
+    return $code
+}
+
+proc record {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+proc run_crossings {options} {
+    global config jobs signoff crossing_benches crossing_folder
+    set benches [dict get $options -benches]
+    set wanted [dict get $options -conditions]
+    set conditions [crossings]
+    if {$wanted ne ""} {
+        set conditions [lmap condition $conditions { expr {[lindex $condition 0] in $wanted ? $condition : [continue]} }]
+        if {[llength $conditions] == 0} { study::fail "no crossing is named $wanted" }
+    }
+
+    file mkdir $crossing_folder
+    set record [list "commit [commit]" "benches $benches"]
+    set index 0
+    foreach condition $conditions {
+        lassign $condition name title corner changes
+        incr index
+        set out [file join $crossing_folder $name]
+        set command [list $signoff sim $config {*}$benches --corner $corner {*}[at_options $changes] -j $jobs --out $out]
+        puts "\[[stamp]\] crossing $index of [llength $conditions]: $title ($corner, $changes)"
+        puts "    [join $command]"
+        set started [clock seconds]
+        set code [signoff_run $command $out.log]
+        set minutes [expr {([clock seconds] - $started) / 60.0}]
+        puts [format "\[%s\] crossing %s done in %.1f min, signoff exit %d" [stamp] $name $minutes $code]
+        lappend record "condition $name | $title | $corner | $changes | [join $command] | exit $code | [format %.1f $minutes] min"
+        record [file join $crossing_folder run.txt] $record
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Crossings document
+# ---------------------------------------------------------------------------
+
+proc write_crossings_doc {options} {
+    global config crossing_folder block_benches
+    set rows [study::read_rows $config]
+    set record [split [string trim [study::read_text [file join $crossing_folder run.txt]]] "\n"]
+    set commit [string range [lindex $record 0] 7 end]
+    set benches [lrange [lindex $record 1] 1 end]
+    set names [study::rows_of $rows $benches]
+
+    set conditions {}
+    foreach line [lrange $record 2 end] {
+        set fields [lmap field [split [string range $line 10 end] |] { string trim $field }]
+        if {[llength $fields] != 7} { study::fail "run.txt line '$line' is not a condition record" }
+        lappend conditions $fields
+    }
+    if {[llength $conditions] == 0} { study::fail "run.txt names no condition" }
+
+    set missed 0
+    set sections {}
+    set section 2
+    foreach condition $conditions {
+        lassign $condition name title corner changes command status minutes
+        incr section
+        set log [file join $crossing_folder $name.log]
+        set verdicts [study::read_verdicts $log]
+        set csv [file join $crossing_folder $name spec values.csv]
+        set values [expr {[file exists $csv] ? [study::read_values $csv] : {}}]
+        set faults [bench_faults $log]
+
+        set lines {}
+        foreach row $names {
+            set figures [lmap item $values { expr {[lindex $item 0] eq $row ? [study::number [lindex $item 2]] : [continue]} }]
+            set verdict "not run"
+            if {[dict exists $verdicts $row]} { set verdict [lindex [dict get $verdicts $row] 0] }
+            if {![string match "met*" $verdict]} { incr missed }
+            if {[llength $figures] == 0} { set figures {none} }
+            lappend lines [list "``$row``" [study::limit_text [dict get $rows $row]] [join $figures ", "] $verdict]
+        }
+        set text [list [study::title "$section [crossing_heading $title]" =] ""]
+        lappend text [wrap "The run at $corner with [change_words $changes] took $minutes minutes of wall time and [condition_verdict $status]. The table below gives every row of its benches."] ""
+        lappend text [study::table {Row Limit Figure Verdict} $lines "22 18 20 20"] ""
+        foreach {bench fault} $faults {
+            lappend text [wrap "The $bench bench gave no figures: $fault."] ""
+        }
+        lappend text "The run was ``$command``." ""
+        lappend sections [join $text "\n"]
+    }
+
+    set blocks {}
+    foreach {block bench reason} $block_benches { lappend blocks [list $block $bench $reason] }
+    set head [list [study::title "Katabatic-clock crossing runs" = 1] "" \
+        [study::title "1 Conditions" =] "" \
+        [wrap "Each block's shortest bench is run once, outside CI, at the crossings of the specification's ranges that the three sign-off corners leave out. Every figure below comes from simulation of the schematics (pre-layout, ideal resistors and capacitors, the locked wire load on every net). The runs were made on commit $commit with the step-limit ladder of the benches."] "" \
+        "The conditions are listed below." "" \
+        [study::table {Condition Process {Supply and temperature} Passives} [condition_lines $conditions] "20 12 30 30"] "" \
+        [study::title "2 Benches" =] "" \
+        "The bench run for each block is given below." "" \
+        [study::table {Block Bench Reason} $blocks "14 14 50"] "" \
+        [wrap "The loop and model benches are not part of the crossings. The arm bench is left out because the testpump bench also drives kc_tsel into the test pump and is shorter."] ""]
+
+    set path [dict get $options -doc]
+    set handle [open $path w]
+    puts $handle [join $head "\n"]
+    puts -nonewline $handle [join $sections "\n"]
+    set notes [dict get $options -notes]
+    if {$notes ne ""} { puts $handle "\n[string trim [study::read_text $notes]]" }
+    close $handle
+    puts "wrote $path: [llength $conditions] conditions, $missed rows not met or not run"
+    return $missed
+}
+
+proc crossing_heading {title} {
+    return [string toupper $title 0 0]
+}
+
+proc change_words {changes} {
+    set words {}
+    foreach {name value} $changes {
+        switch -- $name {
+            vdd     { lappend words "VDD = $value V" }
+            temp    { lappend words "$value C" }
+            default { lappend words "$name = $value" }
+        }
+    }
+    return [join $words ", "]
+}
+
+proc condition_verdict {status} {
+    if {$status eq "exit 0"} { return "met every row" }
+    return "did not meet every row (signoff $status)"
+}
+
+proc condition_lines {conditions} {
+    global limits
+    set corners [study::read_corners $limits]
+    set lines {}
+    foreach condition $conditions {
+        lassign $condition name title corner changes
+        set point [dict merge [dict get $corners $corner] $changes]
+        lappend lines [list [crossing_heading $title] $corner \
+            "[dict get $point vdd] V, [dict get $point temp] C" \
+            "rscale [dict get $point rscale], cscale [dict get $point cscale]"]
+    }
+    return $lines
+}
+
+# Benches of a signoff sim log that gave no figures, as {bench reason ...}
+proc bench_faults {log} {
+    set faults {}
+    foreach line [split [study::read_text $log] "\n"] {
+        if {[regexp {^(\w+) (\S+(?: \S+=\S+)*): (.*)$} $line -> bench where text] && ![regexp {^\w+=} $text]
+            && ![string match "no line*" $text]} {
+            lappend faults $bench [string trimright $text .]
+        }
+    }
+    return $faults
+}
+
+# Paragraph wrapped at 76 columns
+proc wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$word eq ""} continue
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    if {$line ne ""} { lappend lines $line }
+    return [join $lines "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+proc options {words defaults} {
+    if {[llength $words] % 2} { study::fail "options '$words' are not in pairs" }
+    set options $defaults
+    foreach {key value} $words {
+        if {![dict exists $defaults $key]} { study::fail "unknown option $key; known: [dict keys $defaults]" }
+        dict set options $key $value
+    }
+    return $options
+}
+
+proc main {argv} {
+    global crossing_benches
+    set action [lindex $argv 0]
+    set words [lrange $argv 1 end]
+    switch -- $action {
+        crossings {
+            set options [options $words [list -benches $crossing_benches -conditions "" -jobs $::jobs]]
+            set ::jobs [dict get $options -jobs]
+            run_crossings $options
+        }
+        crossings_doc {
+            set missed [write_crossings_doc [options $words {-doc build/study/crossings/crossings.rst -notes ""}]]
+            return [expr {$missed > 0}]
+        }
+        wire_loads {
+            run_wire_loads [options $words [list -benches $::wire_benches -corners "tt ss ff" -base "" -cwire $::doubled]]
+        }
+        wire_loads_doc {
+            return [write_wire_doc [options $words {-doc doc/wire_loads.rst -base "" -notes ""}]]
+        }
+        default { study::fail "usage: study.tcl crossings|crossings_doc|wire_loads|wire_loads_doc ?-option value ...?" }
+    }
+    return 0
+}
+
+# The tests source this file for its procedures alone
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} code]} {
+        puts stderr $code
+        exit 1
+    }
+    exit $code
+}
