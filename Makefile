@@ -103,3 +103,16 @@ crossings: all
 
 crossings_doc:
 	tclsh benches/study.tcl crossings_doc
+
+# Every bench at every corner with the wire load doubled, against a base
+# run or a values.csv given as BASE; BENCHES and CORNERS narrow it
+BENCHES ?= vco shot testpump div arm loop model pump_codes logic
+CORNERS ?= tt ss ff
+BASE    ?=
+
+wire_loads: all
+	tclsh benches/study.tcl wire_loads -benches "$(BENCHES)" -corners "$(CORNERS)" -base "$(BASE)" -jobs $(STUDY_JOBS)
+	tclsh benches/study.tcl wire_loads_doc
+
+wire_loads_doc:
+	tclsh benches/study.tcl wire_loads_doc

@@ -252,8 +252,7 @@ proc condition_lines {conditions} {
 proc bench_faults {log} {
     set faults {}
     foreach line [split [study::read_text $log] "\n"] {
-        if {[regexp {^(\w+) (\S+(?: \S+=\S+)*): (.*)$} $line -> bench where text] && ![regexp {^\w+=} $text]
-            && ![string match "no line*" $text]} {
+        if {[regexp {^(\w+) (\S+(?: \S+=\S+)*): (.*)$} $line -> bench where text] && ![regexp {^\w+=} $text]} {
             lappend faults $bench [string trimright $text .]
         }
     }
@@ -275,6 +274,140 @@ proc wrap {text} {
     }
     if {$line ne ""} { lappend lines $line }
     return [join $lines "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Doubled wire loads
+# ---------------------------------------------------------------------------
+
+# The logic bench simulates no corner, so it runs once
+proc bench_corners {bench corners} {
+    if {$bench eq "logic"} { return tt }
+    return $corners
+}
+
+proc run_wire_loads {options} {
+    global config jobs signoff wire_folder
+    set benches [dict get $options -benches]
+    set corners [dict get $options -corners]
+    set base [dict get $options -base]
+    set cwire [dict get $options -cwire]
+    if {$base ne ""} { study::read_values $base }
+
+    file delete -force $wire_folder
+    file mkdir $wire_folder
+    set record [list "commit [commit]" "benches $benches" "corners $corners" "cwire $cwire" "base [expr {$base eq "" ? "run" : $base}]"]
+    set sides [expr {$base eq "" ? {base doubled} : {doubled}}]
+    set index 0
+    foreach bench $benches {
+        incr index
+        set where [join [bench_corners $bench $corners] ,]
+        foreach side $sides {
+            set out [file join $wire_folder $side $bench]
+            set at [expr {$side eq "doubled" ? [list --at cwire=$cwire] : {}}]
+            set command [list $signoff sim $config $bench --corner $where {*}$at -j $jobs --out $out]
+            puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), $side run at $where"
+            puts "    [join $command]"
+            set started [clock seconds]
+            set code [signoff_run $command $out.log]
+            set minutes [expr {([clock seconds] - $started) / 60.0}]
+            puts [format "\[%s\] %s %s done in %.1f min, signoff exit %d" [stamp] $bench $side $minutes $code]
+            lappend record "run $bench | $side | $where | [join $command] | exit $code | [format %.1f $minutes] min"
+            record [file join $wire_folder run.txt] $record
+        }
+    }
+}
+
+proc write_wire_doc {options} {
+    global config wire_folder wire_benches doubled
+    set rows [study::read_rows $config]
+    set record [split [string trim [study::read_text [file join $wire_folder run.txt]]] "\n"]
+    if {[llength $record] < 5} { study::fail "run.txt of the wire-load study is incomplete" }
+    lassign [lmap line [lrange $record 0 4] { lrange [split $line " "] 1 end }] commit benches corners cwire base
+    set commit [join $commit " "]
+    set base [join $base " "]
+    if {[dict get $options -base] ne ""} { set base [dict get $options -base] }
+
+    set runs {}
+    foreach line [lrange $record 5 end] {
+        set fields [lmap field [split [string range $line 4 end] |] { string trim $field }]
+        if {[llength $fields] != 6} { study::fail "run.txt line '$line' is not a run record" }
+        lappend runs $fields
+    }
+    if {[llength $runs] == 0} { study::fail "run.txt names no run" }
+
+    set given {}
+    if {$base ne "run"} { set given [study::read_values $base] }
+
+    set sections {}
+    set section 2
+    set failures 0
+    set checked {}
+    foreach bench $benches {
+        incr section
+        set names [study::rows_of $rows $bench]
+        set values(base) $given
+        set values(doubled) {}
+        set commands {}
+        foreach run $runs {
+            lassign $run name side where command status minutes
+            if {$name ne $bench} continue
+            lappend commands "``$command`` ($minutes, $status)"
+            if {$status ne "exit 0"} { incr failures }
+            set csv [file join $wire_folder $side $bench spec values.csv]
+            if {[file exists $csv]} {
+                set values($side) [concat $values($side) [study::read_values $csv]]
+            } else {
+                incr failures
+            }
+            if {$side eq "doubled"} {
+                foreach deck [lsort [glob -nocomplain [file join $wire_folder $side $bench spec $bench * *.sp]]] {
+                    set nets [study::unloaded_nets [study::read_text $deck]]
+                    if {[llength $nets]} { lappend checked [list $bench [file tail $deck] [join $nets ", "]] }
+                }
+            }
+        }
+        set lines {}
+        foreach line [study::compare $rows $names $values(base) $values(doubled)] {
+            lassign $line row where limit base_value base_margin doubled_value doubled_margin shift
+            lappend lines [list "``$row``" $where $limit [study::number $base_value] [study::number $base_margin] \
+                [study::number $doubled_value] [study::number $doubled_margin] [study::number $shift]]
+        }
+        set text [list [study::title "$section [string toupper $bench 0 0] bench" =] ""]
+        if {[llength $names] == 0} {
+            lappend text [wrap "The $bench bench holds no row of its own, so it is left out of the table."] ""
+        } else {
+            lappend text "The figures and margins of the $bench bench are given below, in the unit of each row." ""
+            lappend text [study::table {Row Condition Limit Base Margin Doubled Margin Change} $lines "16 10 12 10 10 10 10 10"] ""
+        }
+        lappend text [wrap "Runs: [join $commands {, }]."] ""
+        lappend sections [join $text "\n"]
+    }
+
+    set whole [expr {[lsort $benches] eq [lsort $wire_benches] && [lsort $corners] eq {ff ss tt}}]
+    set scope [expr {$whole ? "The study covers every bench and corner." : \
+        "Only the [join $benches {, }] bench at [join $corners {, }] has been run, as a smoke run of the study. The whole study, every bench at every corner, has not been run yet."}]
+    set base_words [expr {$base eq "run" ? "a base run made beside it with the locked wire load" : "the values of an earlier run ($base)"}]
+    set head [list [study::title "Katabatic-clock wire-load study" = 1] "" \
+        [study::title "1 Design" =] "" \
+        [wrap "The benches are rerun with the wire load on every local net doubled, from the locked 0.15 fF to cwire = $cwire, and each row's margin is set against $base_words. The product, its configuration and CI keep 0.15 fF. A margin is the distance from the figure to the nearer limit of the row, in the row's unit, and is negative where the row is missed. The change is the doubled margin less the base margin. Every figure comes from simulation of the schematics. The runs were made on commit $commit."] "" \
+        [wrap $scope] "" \
+        [study::title "2 Nets without a wire load" =] "" ]
+    if {[llength $checked]} {
+        lappend head "The top-level nets of the doubled runs' decks that carry no {cwire} are listed below. Nets held by a voltage source are left out." "" \
+            [study::table {Bench Deck Nets} $checked "12 16 60"] ""
+    } else {
+        lappend head "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source." ""
+    }
+    set path [dict get $options -doc]
+    set handle [open $path w]
+    puts $handle [join $head "\n"]
+    puts -nonewline $handle [join $sections "\n"]
+    set notes [dict get $options -notes]
+    if {$notes ne ""} { puts $handle "\n[string trim [study::read_text $notes]]" }
+    close $handle
+    puts "wrote $path: [llength $runs] runs, $failures failed or without figures"
+    return [expr {$failures > 0}]
 }
 
 # ---------------------------------------------------------------------------
@@ -306,7 +439,9 @@ proc main {argv} {
             return [expr {$missed > 0}]
         }
         wire_loads {
-            run_wire_loads [options $words [list -benches $::wire_benches -corners "tt ss ff" -base "" -cwire $::doubled]]
+            set options [options $words [list -benches $::wire_benches -corners "tt ss ff" -base "" -cwire $::doubled -jobs $::jobs]]
+            set ::jobs [dict get $options -jobs]
+            run_wire_loads $options
         }
         wire_loads_doc {
             return [write_wire_doc [options $words {-doc doc/wire_loads.rst -base "" -notes ""}]]

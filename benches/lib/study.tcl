@@ -40,16 +40,17 @@ proc study::scalar {text where} {
 }
 
 # Every [[spec]] of a configuration and the files it includes, as a dict
-# of row name to a dict of figure, min, max, unit, stretch and about
+# of row name to a dict of figure, min, max, unit, stretch and about.
+# Included paths are taken from the project root, as signoff takes them,
+# so this runs from there.
 proc study::read_rows {config} {
     set rows [dict create]
-    set root [file dirname [file dirname [file normalize $config]]]
-    read_rows_into rows $root $config
+    read_rows_into rows $config
     if {[dict size $rows] == 0} { fail "$config holds no \[\[spec\]\] row" }
     return $rows
 }
 
-proc study::read_rows_into {rowsName root config} {
+proc study::read_rows_into {rowsName config} {
     upvar 1 $rowsName rows
     set text [read_text $config]
     set joined [regsub -all {,\s*\n\s*} $text {, }]
@@ -59,10 +60,10 @@ proc study::read_rows_into {rowsName root config} {
     # Included files first
     if {[regexp -line {^include\s*=\s*\[([^\]]*)\]} $joined -> list]} {
         foreach item [regexp -all -inline {"[^"]*"} $list] {
-            read_rows_into rows $root [file join $root [string trim $item \"]]
+            read_rows_into rows [string trim $item \"]
         }
     } elseif {[regexp -line {^include\s*=\s*"([^"]*)"} $joined -> one]} {
-        read_rows_into rows $root [file join $root $one]
+        read_rows_into rows $one
     }
 
     set inside 0
@@ -160,7 +161,7 @@ proc study::read_values {path} {
 proc study::read_verdicts {path} {
     set verdicts [dict create]
     foreach line [split [read_text $path] "\n"] {
-        if {[regexp {^row (\S+), (\w+): (.*)$} $line -> name status text]} {
+        if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> name status text]} {
             dict set verdicts $name [list $status $text]
         }
     }
@@ -313,4 +314,68 @@ proc study::read_corners {path} {
     }
     if {[dict size $corners] == 0} { fail "$path holds no \[\[corner\]\]" }
     return $corners
+}
+
+# ---------------------------------------------------------------------------
+# Wire loads of a deck
+# ---------------------------------------------------------------------------
+
+# Nodes of one element line at the top of a deck, or nothing for a line
+# that joins no nets (a card, a comment, an XSPICE model)
+proc study::element_nodes {words} {
+    set name [string tolower [lindex $words 0]]
+    switch -- [string index $name 0] {
+        x {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend nodes $word
+            }
+            return [lrange $nodes 0 end-1]
+        }
+        n - m       { return [lrange $words 1 4] }
+        e - g       { return [lrange $words 1 4] }
+        v - i - r - c - l - b - f - h { return [lrange $words 1 2] }
+        default     { return {} }
+    }
+}
+
+# Nets of a deck's top level that carry no {cwire} capacitor. Ground and
+# nets held by a voltage source are left out, since a load there changes
+# nothing. Subcircuit bodies and the control section are skipped.
+proc study::unloaded_nets {text} {
+    set text [string map [list "\r" ""] $text]
+    set text [regsub -all {\n\+} $text " "]
+    set depth 0
+    set control 0
+    set nets {}
+    set held {0 vss gnd}
+    set loaded {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ""} continue
+        if {$first eq ".subckt"} { incr depth; continue }
+        if {$first eq ".ends"} { incr depth -1; continue }
+        if {$first eq ".control"} { set control 1; continue }
+        if {$first eq ".endc"} { set control 0; continue }
+        if {$depth > 0 || $control || [string index $first 0] in {* . ;}} continue
+
+        set nodes [lmap node [element_nodes $words] { string tolower $node }]
+        foreach node $nodes {
+            if {$node ni $nets} { lappend nets $node }
+        }
+        switch -- [string index $first 0] {
+            v { lappend held {*}$nodes }
+            c {
+                if {[string match -nocase "*cwire*" [join [lrange $words 3 end]]]} { lappend loaded {*}$nodes }
+            }
+        }
+    }
+    if {[llength $nets] == 0} { fail "the deck has no element at its top level" }
+    set missing {}
+    foreach net $nets {
+        if {$net ni $held && $net ni $loaded} { lappend missing $net }
+    }
+    return [lsort -dictionary $missing]
 }
