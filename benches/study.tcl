@@ -51,11 +51,11 @@ proc crossings {} {
     set cold [dict get $ff temp]
     set hot [dict get $ss temp]
     return [list \
-        [list ss_cold "ss cold" ss [list vdd $low temp $cold]] \
-        [list ff_hot_low "ff hot at low supply" ff [list vdd $low temp $hot]] \
-        [list ss_fast_passives "ss transistors, ff passives" ss \
+        [list ss_cold "slow and cold" ss [list vdd $low temp $cold]] \
+        [list ff_hot_low "fast and hot at low supply" ff [list vdd $low temp $hot]] \
+        [list ss_fast_passives "slow transistors with fast passives" ss \
             [list rscale [dict get $ff rscale] cscale [dict get $ff cscale] temp $hot]] \
-        [list ff_slow_passives "ff transistors, ss passives" ff \
+        [list ff_slow_passives "fast transistors with slow passives" ff \
             [list rscale [dict get $ss rscale] cscale [dict get $ss cscale] temp $cold]]]
 }
 
@@ -151,10 +151,14 @@ proc write_crossings_doc {options} {
     set benches [lrange [lindex $record 1] 1 end]
     set names [study::rows_of $rows $benches]
 
+    # Titles as this script now words them
+    set titles [dict create]
+    foreach condition [crossings] { dict set titles [lindex $condition 0] [lindex $condition 1] }
     set conditions {}
     foreach line [lrange $record 2 end] {
         set fields [lmap field [split [string range $line 10 end] |] { string trim $field }]
         if {[llength $fields] != 7} { study::fail "run.txt line '$line' is not a condition record" }
+        if {[dict exists $titles [lindex $fields 0]]} { lset fields 1 [dict get $titles [lindex $fields 0]] }
         lappend conditions $fields
     }
     if {[llength $conditions] == 0} { study::fail "run.txt names no condition" }
@@ -164,6 +168,7 @@ proc write_crossings_doc {options} {
     set section 2
     foreach condition $conditions {
         lassign $condition name title corner changes command status minutes
+        set minutes [lindex $minutes 0]
         incr section
         set log [file join $crossing_folder $name.log]
         set verdicts [study::read_verdicts $log]
@@ -176,7 +181,12 @@ proc write_crossings_doc {options} {
             set figures [lmap item $values { expr {[lindex $item 0] eq $row ? [study::number [lindex $item 2]] : [continue]} }]
             set verdict "not run"
             if {[dict exists $verdicts $row]} { set verdict [lindex [dict get $verdicts $row] 0] }
-            if {![string match "met*" $verdict]} { incr missed }
+            set held [dict get $rows $row corners]
+            if {$held ne "" && $corner ni $held} {
+                append verdict " (row held at [join $held {, }] only)"
+            } elseif {![string match "met*" $verdict]} {
+                incr missed
+            }
             if {[llength $figures] == 0} { set figures {none} }
             lappend lines [list "``$row``" [study::limit_text [dict get $rows $row]] [join $figures ", "] $verdict]
         }

@@ -26,7 +26,8 @@ set doubled [study::read_values $cases/study_doubled.csv]
 # Rows and corners
 # ---------------------------------------------------------------------------
 
-test rows_names       { lsort [dict keys $rows] } {error overlap width}
+test rows_names       { lsort [dict keys $rows] } {code error overlap width}
+test rows_corners     { list [dict get $rows code corners] [dict get $rows width corners] } {tt {}}
 test rows_window      { dict get $rows width min } 40
 test rows_max_only    { list [dict get $rows error min] [dict get $rows error max] } {{} 3}
 test rows_of_bench    { study::rows_of $rows {vco shot} } {overlap width error}

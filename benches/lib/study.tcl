@@ -76,13 +76,16 @@ proc study::read_rows_into {rowsName config} {
         if {[string index $line 0] eq "\["} {
             if {$inside} { add_row rows $row $config }
             set inside [expr {$line eq "\[\[spec\]\]"}]
-            set row [dict create min "" max "" unit "" stretch 0 about ""]
+            set row [dict create min "" max "" unit "" stretch 0 about "" corners ""]
             continue
         }
         if {!$inside} continue
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { fail "$config: line '$line' is not 'key = value'" }
         if {$key in {name figure min max unit stretch about}} {
             dict set row $key [scalar $value "$config, row key $key"]
+        } elseif {$key eq "corners"} {
+            if {![regexp {^\[(.*)\]$} [string trim $value] -> inner]} { fail "$config: corners '$value' is not a list" }
+            dict set row corners [lmap item [regexp -all -inline {"[^"]*"} $inner] { string trim $item \" }]
         }
     }
     if {$inside} { add_row rows $row $config }

@@ -23,3 +23,11 @@ name   = "error"
 figure = "shot.error_ps"
 max    = 3
 unit   = "ps"
+
+[[spec]]
+name    = "code"
+figure  = "pump_codes.ip_code8_ua"
+min     = 9.7
+max     = 10.7
+unit    = "uA"
+corners = ["tt"]
