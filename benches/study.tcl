@@ -19,6 +19,9 @@ set signoff  signoff
 # ---------------------------------------------------------------------------
 
 set crossing_benches {vco div shot pump_codes testpump}
+
+# Benches whose blocks hold no scaled resistor or capacitor
+set passive_free     {div}
 set crossing_folder  build/study/crossings
 set wire_benches     {vco shot testpump div arm loop model pump_codes logic}
 set wire_folder      build/study/wire_loads
@@ -111,32 +114,69 @@ proc record {path lines} {
 }
 
 proc run_crossings {options} {
-    global config jobs signoff crossing_benches crossing_folder
+    global config jobs signoff crossing_folder passive_free
     set benches [dict get $options -benches]
     set wanted [dict get $options -conditions]
     set conditions [crossings]
-    if {$wanted ne ""} {
+    file mkdir $crossing_folder
+    if {$wanted eq ""} {
+        file delete {*}[glob -nocomplain -directory $crossing_folder *.record] [file join $crossing_folder run.txt]
+    } else {
         set conditions [lmap condition $conditions { expr {[lindex $condition 0] in $wanted ? $condition : [continue]} }]
         if {[llength $conditions] == 0} { study::fail "no crossing is named $wanted" }
     }
 
-    file mkdir $crossing_folder
-    set record [list "commit [commit]" "benches $benches"]
+    set hash [commit]
     set index 0
     foreach condition $conditions {
         lassign $condition name title corner changes
         incr index
         set out [file join $crossing_folder $name]
-        set command [list $signoff sim $config {*}$benches --corner $corner {*}[at_options $changes] -j $jobs --out $out]
+
+        # A block with no scaled resistor or capacitor gives the plain
+        # corner's figures when only the passives move
+        set chosen $benches
+        if {[dict exists $changes rscale]} { set chosen [lmap bench $benches { expr {$bench in $passive_free ? [continue] : $bench} }] }
+
+        set command [list $signoff sim $config {*}$chosen --corner $corner {*}[at_options $changes] -j $jobs --out $out]
         puts "\[[stamp]\] crossing $index of [llength $conditions]: $title ($corner, $changes)"
         puts "    [join $command]"
         set started [clock seconds]
         set code [signoff_run $command $out.log]
         set minutes [expr {([clock seconds] - $started) / 60.0}]
         puts [format "\[%s\] crossing %s done in %.1f min, signoff exit %d" [stamp] $name $minutes $code]
-        lappend record "condition $name | $title | $corner | $changes | [join $command] | exit $code | [format %.1f $minutes] min"
-        record [file join $crossing_folder run.txt] $record
+        record [file join $crossing_folder $name.record] \
+            [list "condition $name | $title | $corner | $changes | [join $command] | exit $code | [format %.1f $minutes] min | $hash"]
     }
+}
+
+# Condition records: those of run.txt, which an earlier form of this
+# script wrote with one commit for all, then one file for each condition
+proc crossing_records {} {
+    global crossing_folder
+    set records [dict create]
+    set summary [file join $crossing_folder run.txt]
+    if {[file exists $summary]} {
+        set lines [split [string trim [study::read_text $summary]] "\n"]
+        set commit [string range [lindex $lines 0] 7 end]
+        foreach line [lrange $lines 2 end] {
+            set fields [record_fields $line 7]
+            dict set records [lindex $fields 0] [linsert $fields end $commit]
+        }
+    }
+    foreach path [lsort [glob -nocomplain -directory $crossing_folder *.record]] {
+        set fields [record_fields [string trim [study::read_text $path]] 8]
+        dict set records [lindex $fields 0] $fields
+    }
+    if {[dict size $records] == 0} { study::fail "$crossing_folder holds no crossing run" }
+    return $records
+}
+
+proc record_fields {line count} {
+    if {![string match "condition *" $line]} { study::fail "'$line' is not a condition record" }
+    set fields [lmap field [split [string range $line 10 end] |] { string trim $field }]
+    if {[llength $fields] != $count} { study::fail "condition record '$line' has [llength $fields] fields, $count expected" }
+    return $fields
 }
 
 # ---------------------------------------------------------------------------
@@ -144,24 +184,23 @@ proc run_crossings {options} {
 # ---------------------------------------------------------------------------
 
 proc write_crossings_doc {options} {
-    global config crossing_folder block_benches
+    global config crossing_folder block_benches crossing_benches passive_free
     set rows [study::read_rows $config]
-    set record [split [string trim [study::read_text [file join $crossing_folder run.txt]]] "\n"]
-    set commit [string range [lindex $record 0] 7 end]
-    set benches [lrange [lindex $record 1] 1 end]
-    set names [study::rows_of $rows $benches]
+    set names [study::rows_of $rows $crossing_benches]
+    set records [crossing_records]
 
-    # Titles as this script now words them
-    set titles [dict create]
-    foreach condition [crossings] { dict set titles [lindex $condition 0] [lindex $condition 1] }
+    # Titles as this script now words them, in the order of the crossings
     set conditions {}
-    foreach line [lrange $record 2 end] {
-        set fields [lmap field [split [string range $line 10 end] |] { string trim $field }]
-        if {[llength $fields] != 7} { study::fail "run.txt line '$line' is not a condition record" }
-        if {[dict exists $titles [lindex $fields 0]]} { lset fields 1 [dict get $titles [lindex $fields 0]] }
+    set commits {}
+    foreach condition [crossings] {
+        lassign $condition name title
+        if {![dict exists $records $name]} continue
+        set fields [dict get $records $name]
+        lset fields 1 $title
         lappend conditions $fields
+        if {[lindex $fields end] ni $commits} { lappend commits [lindex $fields end] }
     }
-    if {[llength $conditions] == 0} { study::fail "run.txt names no condition" }
+    set commit [join $commits " and "]
 
     set missed 0
     set sections {}
@@ -169,6 +208,11 @@ proc write_crossings_doc {options} {
     foreach condition $conditions {
         lassign $condition name title corner changes command status minutes
         set minutes [lindex $minutes 0]
+        set ran {}
+        foreach word [lrange [split $command " "] 3 end] {
+            if {[string match -* $word]} break
+            lappend ran $word
+        }
         incr section
         set log [file join $crossing_folder $name.log]
         set verdicts [study::read_verdicts $log]
@@ -181,6 +225,16 @@ proc write_crossings_doc {options} {
             set figures [lmap item $values { expr {[lindex $item 0] eq $row ? [study::number [lindex $item 2]] : [continue]} }]
             set verdict "not run"
             if {[dict exists $verdicts $row]} { set verdict [lindex [dict get $verdicts $row] 0] }
+            set bench [lindex [split [dict get $rows $row figure] .] 0]
+            if {$bench ni $ran} {
+                if {$bench in $passive_free && [dict exists $changes rscale]} {
+                    set verdict "not run, equal to the plain corner"
+                } else {
+                    incr missed
+                }
+                lappend lines [list "``$row``" [study::limit_text [dict get $rows $row]] none $verdict]
+                continue
+            }
             set held [dict get $rows $row corners]
             if {$held ne "" && $corner ni $held} {
                 append verdict " (row held at [join $held {, }] only)"
@@ -204,13 +258,13 @@ proc write_crossings_doc {options} {
     foreach {block bench reason} $block_benches { lappend blocks [list $block $bench $reason] }
     set head [list [study::title "Katabatic-clock crossing runs" = 1] "" \
         [study::title "1 Conditions" =] "" \
-        [wrap "Each block's shortest bench is run once, outside CI, at the crossings of the specification's ranges that the three sign-off corners leave out. Every figure below comes from simulation of the schematics (pre-layout, ideal resistors and capacitors, the locked wire load on every net). The runs were made on commit $commit with the step-limit ladder of the benches."] "" \
+        [wrap "Each block's shortest bench is run once, outside CI, at the crossings of the specification's ranges that the three sign-off corners leave out. Every figure below comes from simulation of the schematics (pre-layout, ideal resistors and capacitors, the locked wire load on every net). The runs were made on [expr {[llength $commits] > 1 ? "commits" : "commit"}] $commit with the step-limit ladder of the benches."] "" \
         "The conditions are listed below." "" \
         [study::table {Condition Process {Supply and temperature} Passives} [condition_lines $conditions] "20 12 30 30"] "" \
         [study::title "2 Benches" =] "" \
         "The bench run for each block is given below." "" \
         [study::table {Block Bench Reason} $blocks "14 14 50"] "" \
-        [wrap "The loop and model benches are not part of the crossings. The arm bench is left out because the testpump bench also drives kc_tsel into the test pump and is shorter."] ""]
+        [wrap "The loop and model benches are not part of the crossings. The arm bench is left out because the testpump bench also drives kc_tsel into the test pump and is shorter. Where only the passives move, the [join $passive_free {, }] bench is not run, because its blocks hold no scaled resistor or capacitor and its figures are those of the plain corner, which CI runs."] ""]
 
     set path [dict get $options -doc]
     set handle [open $path w]

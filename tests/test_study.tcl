@@ -115,4 +115,9 @@ test bench_faults     { bench_faults $cases/study_sim.txt } {shot {the command o
 test unloaded_nets    { study::unloaded_nets [study::read_text $cases/study_deck.sp] } {out ref_in}
 test unloaded_empty   { outcome { study::unloaded_nets "* title\n.end\n" } } {error: study: the deck has no element at its top level}
 
+# Condition records of the crossing runs
+test record_fields    { record_fields "condition ss_cold | slow and cold | ss | vdd 0.665 | signoff sim x | exit 0 | 3.0 min | abc" 8 } {ss_cold {slow and cold} ss {vdd 0.665} {signoff sim x} {exit 0} {3.0 min} abc}
+test record_short     { outcome { record_fields "condition ss_cold | ss | exit 0" 8 } } {error: study: condition record 'condition ss_cold | ss | exit 0' has 3 fields, 8 expected}
+test record_garbled   { outcome { record_fields "ss_cold | ss" 8 } } {error: study: 'ss_cold | ss' is not a condition record}
+
 finish
