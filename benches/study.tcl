@@ -138,15 +138,20 @@ proc run_crossings {options} {
         set chosen $benches
         if {[dict exists $changes rscale]} { set chosen [lmap bench $benches { expr {$bench in $passive_free ? [continue] : $bench} }] }
 
-        set command [list $signoff sim $config {*}$chosen --corner $corner {*}[at_options $changes] -j $jobs --out $out]
+        # One signoff call a bench, so that a bench that ends is final even
+        # where a later one is cut short
         puts "\[[stamp]\] crossing $index of [llength $conditions]: $title ($corner, $changes)"
-        puts "    [join $command]"
-        set started [clock seconds]
-        set code [signoff_run $command $out.log]
-        set minutes [expr {([clock seconds] - $started) / 60.0}]
-        puts [format "\[%s\] crossing %s done in %.1f min, signoff exit %d" [stamp] $name $minutes $code]
-        record [file join $crossing_folder $name.record] \
-            [list "condition $name | $title | $corner | $changes | [join $command] | exit $code | [format %.1f $minutes] min | $hash"]
+        foreach bench $chosen {
+            set out [file join $crossing_folder $name $bench]
+            set command [list $signoff sim $config $bench --corner $corner {*}[at_options $changes] -j $jobs --out $out]
+            puts "\[[stamp]\] $name, bench $bench: [join $command]"
+            set started [clock seconds]
+            set code [signoff_run $command $out.log]
+            set minutes [expr {([clock seconds] - $started) / 60.0}]
+            puts [format "\[%s\] %s, bench %s done in %.1f min, signoff exit %d" [stamp] $name $bench $minutes $code]
+            record [file join $crossing_folder $name.$bench.record] \
+                [list "condition $name | $title | $corner | $changes | [join $command] | exit $code | [format %.1f $minutes] min | $hash"]
+        }
     }
 }
 
@@ -161,12 +166,12 @@ proc crossing_records {} {
         set commit [string range [lindex $lines 0] 7 end]
         foreach line [lrange $lines 2 end] {
             set fields [record_fields $line 7]
-            dict set records [lindex $fields 0] [linsert $fields end $commit]
+            dict lappend records [lindex $fields 0] [linsert $fields end $commit]
         }
     }
     foreach path [lsort [glob -nocomplain -directory $crossing_folder *.record]] {
         set fields [record_fields [string trim [study::read_text $path]] 8]
-        dict set records [lindex $fields 0] $fields
+        dict lappend records [lindex $fields 0] $fields
     }
     if {[dict size $records] == 0} { study::fail "$crossing_folder holds no crossing run" }
     return $records
@@ -193,12 +198,13 @@ proc write_crossings_doc {options} {
     set conditions {}
     set commits {}
     foreach condition [crossings] {
-        lassign $condition name title
+        lassign $condition name title corner changes
         if {![dict exists $records $name]} continue
-        set fields [dict get $records $name]
-        lset fields 1 $title
-        lappend conditions $fields
-        if {[lindex $fields end] ni $commits} { lappend commits [lindex $fields end] }
+        set runs [dict get $records $name]
+        lappend conditions [list $name $title $corner $changes $runs]
+        foreach run $runs {
+            if {[lindex $run end] ni $commits} { lappend commits [lindex $run end] }
+        }
     }
     set commit [join $commits " and "]
 
@@ -206,19 +212,35 @@ proc write_crossings_doc {options} {
     set sections {}
     set section 2
     foreach condition $conditions {
-        lassign $condition name title corner changes command status minutes
-        set minutes [lindex $minutes 0]
-        set ran {}
-        foreach word [lrange [split $command " "] 3 end] {
-            if {[string match -* $word]} break
-            lappend ran $word
-        }
+        lassign $condition name title corner changes runs
         incr section
-        set log [file join $crossing_folder $name.log]
-        set verdicts [study::read_verdicts $log]
-        set csv [file join $crossing_folder $name spec values.csv]
-        set values [expr {[file exists $csv] ? [study::read_values $csv] : {}}]
-        set faults [bench_faults $log]
+        set ran {}
+        set verdicts [dict create]
+        set values {}
+        set faults {}
+        set minutes 0.0
+        set codes {}
+        set commands {}
+        foreach run $runs {
+            lassign $run - - - - command status spent
+            set words [split $command " "]
+            foreach word [lrange $words 3 end] {
+                if {[string match -* $word]} break
+                lappend ran $word
+            }
+            set out [lindex $words [lsearch -exact $words --out]+1]
+            set verdicts [dict merge $verdicts [study::read_verdicts $out.log]]
+            set csv [file join $out spec values.csv]
+            if {[file exists $csv]} { lappend values {*}[study::read_values $csv] }
+            lappend faults {*}[bench_faults $out.log]
+            set minutes [expr {$minutes + [lindex $spent 0]}]
+            lappend codes $status
+            lappend commands "``$command``"
+        }
+        set status [expr {[lsort -unique $codes] eq {{exit 0}} ? "exit 0" : "exit 1"}]
+        set expected [expr {[dict exists $changes rscale] ? [lmap bench $crossing_benches { expr {$bench in $passive_free ? [continue] : $bench} }] : $crossing_benches}]
+        set unrun [lmap bench $expected { expr {$bench in $ran ? [continue] : $bench} }]
+        set before $missed
 
         set lines {}
         foreach row $names {
@@ -245,12 +267,16 @@ proc write_crossings_doc {options} {
             lappend lines [list "``$row``" [study::limit_text [dict get $rows $row]] [join $figures ", "] $verdict]
         }
         set text [list [study::title "$section [crossing_heading $title]" =] ""]
-        lappend text [wrap "The run at $corner with [change_words $changes] took $minutes minutes of wall time and [condition_verdict $status]. The table below gives every row of its benches."] ""
+        set outcome [expr {$missed == $before ? "met every row" : "did not meet every row"}]
+        lappend text [wrap "The runs at $corner with [change_words $changes] took [format %.1f $minutes] minutes of wall time and $outcome. The table below gives every row of their benches."] ""
+        if {[llength $unrun]} {
+            lappend text [wrap "The [words $unrun] [expr {[llength $unrun] > 1 ? "benches were" : "bench was"}] not run at this condition."] ""
+        }
         lappend text [study::table {Row Limit Figure Verdict} $lines "22 18 20 20"] ""
         foreach {bench fault} $faults {
             lappend text [wrap "The $bench bench gave no figures: $fault."] ""
         }
-        lappend text "The run was ``$command``." ""
+        lappend text [wrap "[expr {[llength $commands] > 1 ? "The runs were" : "The run was"}] [join $commands {, }]."] ""
         lappend sections [join $text "\n"]
     }
 
@@ -293,11 +319,6 @@ proc change_words {changes} {
     return [join $words ", "]
 }
 
-proc condition_verdict {status} {
-    if {$status eq "exit 0"} { return "met every row" }
-    return "did not meet every row (signoff $status)"
-}
-
 proc condition_lines {conditions} {
     global limits
     set corners [study::read_corners $limits]
@@ -321,6 +342,12 @@ proc bench_faults {log} {
         }
     }
     return $faults
+}
+
+# a, b and c
+proc words {items} {
+    if {[llength $items] < 2} { return [join $items] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
 # Paragraph wrapped at 76 columns
