@@ -393,17 +393,49 @@ proc run_wire_loads {options} {
     foreach bench $benches {
         incr index
         set where [join [bench_corners $bench $corners] ,]
+        set commands {}
         foreach side $sides {
             set out [file join $wire_folder $side $bench]
             set at [expr {$side eq "doubled" ? [list --at cwire=$cwire] : {}}]
-            set command [list $signoff sim $config $bench --corner $where {*}$at -j $jobs --out $out]
+            dict set commands $side [list $signoff sim $config $bench --corner $where {*}$at -j $jobs --out $out]
+        }
+
+        # With two jobs or more the base run goes beside the doubled one,
+        # its output kept in its log alone
+        set started [clock seconds]
+        set pair $started
+        set beside ""
+        if {$jobs >= 2 && [llength $sides] == 2} {
+            set beside [dict get $commands base]
+            set log [file join $wire_folder base $bench].log
+            file mkdir [file dirname $log]
+            file delete $log.status
+            puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), base run at $where beside the doubled run"
+            puts "    [join $beside]"
+            exec bash -c {echo "\$ $*" > "$0"; "$@" >> "$0" 2>&1; echo $? > "$0.status"} $log {*}$beside &
+            set sides {doubled}
+        }
+        foreach side $sides {
+            set command [dict get $commands $side]
+            set out [file join $wire_folder $side $bench]
             puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), $side run at $where"
             puts "    [join $command]"
-            set started [clock seconds]
             set code [signoff_run $command $out.log]
             set minutes [expr {([clock seconds] - $started) / 60.0}]
             puts [format "\[%s\] %s %s done in %.1f min, signoff exit %d" [stamp] $bench $side $minutes $code]
             lappend record "run $bench | $side | $where | [join $command] | exit $code | [format %.1f $minutes] min"
+            record [file join $wire_folder run.txt] $record
+            set started [clock seconds]
+        }
+        if {$beside ne ""} {
+            set log [file join $wire_folder base $bench].log
+            while {![file exists $log.status]} { after 5000 }
+            after 500
+            set code [string trim [study::read_text $log.status]]
+            set minutes [expr {([clock seconds] - $pair) / 60.0}]
+            puts [format "\[%s\] %s base done, signoff exit %s" [stamp] $bench $code]
+            puts [study::read_text $log]
+            lappend record "run $bench | base | $where | [join $beside] | exit $code | [format %.1f $minutes] min"
             record [file join $wire_folder run.txt] $record
         }
     }
@@ -468,7 +500,7 @@ proc write_wire_doc {options} {
         if {[llength $names] == 0} {
             lappend text [wrap "The $bench bench holds no row of its own, so it is left out of the table."] ""
         } else {
-            lappend text "The figures and margins of the $bench bench are given below, in the unit of each row." ""
+            lappend text [wrap "The figures and margins of the $bench bench are given below, in the unit of each row."] ""
             lappend text [study::table {Row Condition Limit Base Margin Doubled Margin Change} $lines "16 10 12 10 10 10 10 10"] ""
         }
         lappend text [wrap "Runs: [join $commands {, }]."] ""
@@ -485,10 +517,10 @@ proc write_wire_doc {options} {
         [wrap $scope] "" \
         [study::title "2 Nets without a wire load" =] "" ]
     if {[llength $checked]} {
-        lappend head "The top-level nets of the doubled runs' decks that carry no {cwire} are listed below. Nets held by a voltage source are left out." "" \
+        lappend head [wrap "The top-level nets of the doubled runs' decks that carry no {cwire} are listed below, so their load was not doubled. Nets held by a voltage source are left out."] "" \
             [study::table {Bench Deck Nets} $checked "12 16 60"] ""
     } else {
-        lappend head "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source." ""
+        lappend head [wrap "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source."] ""
     }
     set path [dict get $options -doc]
     set handle [open $path w]

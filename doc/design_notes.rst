@@ -1059,3 +1059,36 @@ bench's time-out is 90 minutes. The same ff settling deck, run by hand to
 240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
 near the model's −5.38 ps. The whole loop bench has not been run with the
 longer settling run yet.
+
+15 Corner studies
+=================
+
+15.1 Operating point at ss and −40 C
+------------------------------------
+
+At the slow-and-cold crossing (ss models, 0.665 V, −40 C) the shot,
+testpump and pump_codes benches gave no figures. Each stopped at its
+first operating point, at every rung of the ladder, with "Timestep too
+small" on the inner drain node of a kit inverter in a bench driver
+(xdrive_ref_0 in the shot bench, xdrive_pwren_0 in the testpump static
+deck, every node nan in the pump_codes deck). The vco and div benches,
+whose runs start from initial conditions or a ramped supply, met every
+row there. The shot bench raises the operating-point iteration limit
+(itl1=1000) only when the corner is named ff (1.4, 11.2), so a cold run
+under the ss corner name goes without it, and the testpump static deck
+fails even with gmin stepping (11.5). No bench or cell was changed. The
+proposed mend is to take the raised limit from the temperature (at or
+below 0 C) instead of the corner name in every bench that starts from an
+operating point, and to add a nodeset of each driver output at its
+intended level where that is not enough.
+
+15.2 Bench time-out on a loaded machine
+---------------------------------------
+
+At the fast, hot, low-supply crossing the testpump bench's test pulse deck
+ran out of its 1800 s time-out after 480 s of CPU, because more than 25
+simulations shared the 8 cores. The time-out of the bench library counts
+wall time, so the load of the machine decides whether a long deck
+finishes. The deck was not rerun. The proposed mend is to limit each
+ngspice run by CPU time (for example with ulimit -t in the bench library)
+and to keep the wall-time limit of signoff as the outer bound.
