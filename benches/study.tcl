@@ -484,10 +484,13 @@ proc write_wire_doc {options} {
                 incr failures
             }
             if {$side eq "doubled"} {
-                foreach deck [lsort [glob -nocomplain [file join $wire_folder $side $bench spec $bench * *.sp]]] {
+                # Decks with the same nets left bare share one line
+                set groups [dict create]
+                foreach deck [lsort -dictionary [glob -nocomplain [file join $wire_folder $side $bench spec $bench * *.sp]]] {
                     set nets [study::unloaded_nets [study::read_text $deck]]
-                    if {[llength $nets]} { lappend checked [list $bench [file tail $deck] [join $nets ", "]] }
+                    if {[llength $nets]} { dict lappend groups [join $nets ", "] [file tail $deck] }
                 }
+                dict for {nets decks} $groups { lappend checked [list $bench [join $decks ", "] $nets] }
             }
         }
         set lines {}
@@ -518,7 +521,7 @@ proc write_wire_doc {options} {
         [study::title "2 Nets without a wire load" =] "" ]
     if {[llength $checked]} {
         lappend head [wrap "The top-level nets of the doubled runs' decks that carry no {cwire} are listed below, so their load was not doubled. Nets held by a voltage source are left out."] "" \
-            [study::table {Bench Deck Nets} $checked "12 16 60"] ""
+            [study::table {Bench Decks Nets} $checked "12 30 50"] ""
     } else {
         lappend head [wrap "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source."] ""
     }
