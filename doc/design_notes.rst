@@ -1063,24 +1063,27 @@ longer settling run yet.
 15 Corner studies
 =================
 
-15.1 Operating point at ss and −40 C
-------------------------------------
+15.1 Operating point at −40 C
+-----------------------------
 
 At the slow-and-cold crossing (ss models, 0.665 V, −40 C) the shot,
 testpump and pump_codes benches gave no figures. Each stopped at its
 first operating point, at every rung of the ladder, with "Timestep too
-small" on the inner drain node of a kit inverter in a bench driver
-(xdrive_ref_0 in the shot bench, xdrive_pwren_0 in the testpump static
-deck, every node nan in the pump_codes deck). The vco and div benches,
-whose runs start from initial conditions or a ramped supply, met every
-row there. The shot bench raises the operating-point iteration limit
-(itl1=1000) only when the corner is named ff (1.4, 11.2), so a cold run
-under the ss corner name goes without it, and the testpump static deck
-fails even with gmin stepping (11.5). No bench or cell was changed. The
-proposed mend is to take the raised limit from the temperature (at or
-below 0 C) instead of the corner name in every bench that starts from an
-operating point, and to add a nodeset of each driver output at its
-intended level where that is not enough.
+small" on a node of a bench driver (the inner drain node of the kit
+inverter of xdrive_ref_0 in the shot bench and of xdrive_pwren_0 in the
+testpump static deck, every node nan in the pump_codes deck). The vco and
+div benches, whose runs start from initial conditions or a ramped supply,
+met every row there. The shot bench raises the operating-point iteration
+limit (itl1=1000) only when the corner is named ff (1.4, 11.2), so a cold
+run under the ss corner name goes without it, and the testpump static
+deck fails even with gmin stepping (11.5). At ff and −40 C with the slow
+corner's resistors and capacitors, the shot bench failed the same way on
+drive_ref_0 with itl1=1000 in place, so the raised limit alone is not
+enough. No bench or cell was changed. The proposed mend is a nodeset of
+every driver output and of the detector's state nodes at their intended
+levels in the decks that start from an operating point, with the raised
+iteration limit taken from the temperature (at or below 0 C) instead of
+the corner name.
 
 15.2 Bench time-out on a loaded machine
 ---------------------------------------
