@@ -338,7 +338,10 @@ proc bench_faults {log} {
     set faults {}
     foreach line [split [study::read_text $log] "\n"] {
         if {[regexp {^(\w+) (\S+(?: \S+=\S+)*): (.*)$} $line -> bench where text] && ![regexp {^\w+=} $text]} {
-            lappend faults $bench [string trimright $text .]
+            # The reason alone, without the paths of the logs
+            regsub {^the command of bench \S+ exited with \d+: (bench: )?} $text {} text
+            regsub {;? ?see \S+.*$} $text {} text
+            lappend faults $bench [string trimright [string trim $text] .]
         }
     }
     return $faults

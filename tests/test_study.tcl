@@ -108,7 +108,7 @@ set verdicts [study::read_verdicts $cases/study_sim.txt]
 test verdict_met      { lindex [dict get $verdicts trim_code8] 0 } {met on the schematic}
 test verdict_missed   { lindex [dict get $verdicts width] 0 } missed
 test verdict_missing  { outcome { study::read_verdicts $cases/study_nolog.txt } } {error: study: no file tests/cases/study_nolog.txt}
-test bench_faults     { bench_faults $cases/study_sim.txt } {shot {the command of bench shot exited with 1; see build/x/command.log}}
+test bench_faults     { bench_faults $cases/study_sim.txt } {shot {the command of bench shot exited with 1}}
 
 # The resistor node and the block output lack {cwire}, the source nodes
 # are held, and the subcircuit and control nets are not top-level nets
