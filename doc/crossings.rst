@@ -533,6 +533,7 @@ signoff/katabatic.toml shot --corner ff --at rscale=1.15 --at cscale=1.10
 ``signoff sim signoff/katabatic.toml testpump --corner ff --at rscale=1.15
 --at cscale=1.10 --at temp=-40 -j 1 --out
 build/study/crossings/ff_slow_passives/testpump``.
+
 7 Failures and proposed mends
 =============================
 
