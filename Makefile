@@ -110,3 +110,32 @@ phase_noise: all
 flow: all
 	tclsh flow/flow.tcl
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/kc_logic/base/6_final.gds doc/plots/flow.png
+
+# ---------------------------------------------------------------------------
+# Corner studies
+# ---------------------------------------------------------------------------
+
+.PHONY: crossings crossings_doc wire_loads wire_loads_doc
+
+STUDY_JOBS ?= 2
+
+# Shortest bench of each block at the crossings, run once outside CI
+crossings: all
+	tclsh benches/study.tcl crossings -jobs $(STUDY_JOBS)
+	tclsh benches/study.tcl crossings_doc
+
+crossings_doc:
+	tclsh benches/study.tcl crossings_doc
+
+# Every bench at every corner with the wire load doubled, against a base
+# run or a values.csv given as BASE; BENCHES and CORNERS narrow it
+BENCHES ?= vco shot testpump div arm loop model pump_codes logic
+CORNERS ?= tt ss ff
+BASE    ?=
+
+wire_loads: all
+	tclsh benches/study.tcl wire_loads -benches "$(BENCHES)" -corners "$(CORNERS)" -base "$(BASE)" -jobs $(STUDY_JOBS)
+	tclsh benches/study.tcl wire_loads_doc
+
+wire_loads_doc:
+	tclsh benches/study.tcl wire_loads_doc

@@ -1260,6 +1260,42 @@ point all failed. The deck now sets rshunt to 1 TΩ, as the testpump
 bench's static deck does, and the same ff deck then converges. At tt the
 spectrum at 1 MHz moved by less than 1e-5 of its value.
 
+15 Corner studies
+=================
+
+15.1 Operating point at −40 C
+-----------------------------
+
+At the slow-and-cold crossing (ss models, 0.665 V, −40 C) the shot,
+testpump and pump_codes benches gave no figures. Each stopped at its
+first operating point, at every rung of the ladder, with "Timestep too
+small" on a node of a bench driver (the inner drain node of the kit
+inverter of xdrive_ref_0 in the shot bench and of xdrive_pwren_0 in the
+testpump static deck, every node nan in the pump_codes deck). The vco and
+div benches, whose runs start from initial conditions or a ramped supply,
+met every row there. The shot bench raises the operating-point iteration
+limit (itl1=1000) only when the corner is named ff (1.4, 11.2), so a cold
+run under the ss corner name goes without it, and the testpump static
+deck fails even with gmin stepping (11.5). At ff and −40 C with the slow
+corner's resistors and capacitors, the shot bench failed the same way on
+drive_ref_0 with itl1=1000 in place, so the raised limit alone is not
+enough. No bench or cell was changed. The proposed mend is a nodeset of
+every driver output and of the detector's state nodes at their intended
+levels in the decks that start from an operating point, with the raised
+iteration limit taken from the temperature (at or below 0 C) instead of
+the corner name.
+
+15.2 Bench time-out on a loaded machine
+---------------------------------------
+
+At the fast, hot, low-supply crossing the testpump bench's test pulse deck
+ran out of its 1800 s time-out after 480 s of CPU, because more than 25
+simulations shared the 8 cores. The time-out of the bench library counts
+wall time, so the load of the machine decides whether a long deck
+finishes. The deck was not rerun. Each ngspice run of the bench library
+is now limited in CPU seconds, with the wall-time limit of signoff as the
+outer bound (12.9).
+
 16 Reset overlap
 ================
 

@@ -1,0 +1,590 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# study.tcl    crossing runs and the doubled wire-load study
+# ---------------------------------------------------------------------------
+# usage: tclsh benches/study.tcl crossings|crossings_doc|wire_loads|wire_loads_doc ?-option value ...?
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib study.tcl]
+cd $root
+
+set config   signoff/katabatic.toml
+set limits   signoff/katabatic.limits.toml
+set jobs     2
+set signoff  signoff
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+
+set crossing_benches {vco div shot pump_codes testpump}
+
+# Benches whose blocks hold no scaled resistor or capacitor
+set passive_free     {div}
+set crossing_folder  build/study/crossings
+set wire_benches     {vco shot testpump div arm loop model pump_codes logic}
+set wire_folder      build/study/wire_loads
+set doubled          0.30f
+
+# Bench that serves each block at the crossings, and why
+set block_benches {
+    kc_vco   vco        "band sweep, start-up and bias start-up"
+    kc_obuf  div        "driven by the divider's own CK, the vco bench holds only a stand-in load"
+    kc_div   div        "counts, T0P, T0ARM and TDEL"
+    kc_pfd   shot       "single shot, lock window, reset width and dead zone"
+    kc_cp    pump_codes "loop pump trim and UP/DN matching"
+    kc_cp    testpump   "test pump steps, peak and leakage, which pump_codes does not drive"
+    kc_bias  pump_codes "bias of the loop pump"
+    kc_lf    testpump   "test steps land on C1 and C2"
+    kc_tsel  testpump   "TSEL selects T0P into the test pump, judged by its step rows"
+}
+
+# Crossing conditions, from the corners of the limits file:
+# {name title corner {parameter value ...}}
+proc crossings {} {
+    global limits
+    set corners [study::read_corners $limits]
+    foreach name {ss ff} {
+        if {![dict exists $corners $name]} { study::fail "$limits has no corner $name" }
+    }
+    set ss [dict get $corners ss]
+    set ff [dict get $corners ff]
+    set low [dict get $ss vdd]
+    set cold [dict get $ff temp]
+    set hot [dict get $ss temp]
+    return [list \
+        [list ss_cold "slow and cold" ss [list vdd $low temp $cold]] \
+        [list ff_hot_low "fast and hot at low supply" ff [list vdd $low temp $hot]] \
+        [list ss_fast_passives "slow transistors with fast passives" ss \
+            [list rscale [dict get $ff rscale] cscale [dict get $ff cscale] temp $hot]] \
+        [list ff_slow_passives "fast transistors with slow passives" ff \
+            [list rscale [dict get $ss rscale] cscale [dict get $ss cscale] temp $cold]]]
+}
+
+proc at_options {changes} {
+    set words {}
+    foreach {name value} $changes { lappend words --at $name=$value }
+    return $words
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+proc stamp {} { return [clock format [clock seconds] -format %H:%M:%S -gmt 1] }
+
+proc commit {} {
+    if {[catch {exec git rev-parse --short=12 HEAD} hash]} { return "unknown" }
+    if {![catch {exec git status --porcelain --untracked-files=no -- cells spice benches model signoff} changed] && $changed ne ""} {
+        append hash " with uncommitted changes"
+    }
+    return $hash
+}
+
+# One signoff sim, its output shown as it comes and kept in LOG. Returns
+# the exit status; a run that printed nothing is an error.
+proc signoff_run {command log} {
+    file mkdir [file dirname $log]
+    set out [open $log w]
+    puts $out "\$ [join $command]"
+    set pipe [open |[list {*}$command 2>@1] r]
+    set lines 0
+    while {[gets $pipe line] >= 0} {
+        puts "    $line"
+        puts $out $line
+        incr lines
+    }
+    set status [catch {close $pipe} message options]
+    close $out
+    set code 0
+    if {$status} {
+        set code 1
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] eq "CHILDSTATUS"} { set code [lindex $error 2] }
+    }
+    if {$lines == 0} { study::fail "[join $command] printed nothing (exit $code)" }
+    return $code
+}
+
+proc record {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+proc run_crossings {options} {
+    global config jobs signoff crossing_folder passive_free
+    set benches [dict get $options -benches]
+    set wanted [dict get $options -conditions]
+    set conditions [crossings]
+    file mkdir $crossing_folder
+    if {$wanted eq ""} {
+        file delete {*}[glob -nocomplain -directory $crossing_folder *.record] [file join $crossing_folder run.txt]
+    } else {
+        set conditions [lmap condition $conditions { expr {[lindex $condition 0] in $wanted ? $condition : [continue]} }]
+        if {[llength $conditions] == 0} { study::fail "no crossing is named $wanted" }
+    }
+
+    set hash [commit]
+    set index 0
+    foreach condition $conditions {
+        lassign $condition name title corner changes
+        incr index
+        set out [file join $crossing_folder $name]
+
+        # A block with no scaled resistor or capacitor gives the plain
+        # corner's figures when only the passives move
+        set chosen $benches
+        if {[dict exists $changes rscale]} { set chosen [lmap bench $benches { expr {$bench in $passive_free ? [continue] : $bench} }] }
+
+        # One signoff call a bench, so that a bench that ends is final even
+        # where a later one is cut short
+        puts "\[[stamp]\] crossing $index of [llength $conditions]: $title ($corner, $changes)"
+        foreach bench $chosen {
+            set out [file join $crossing_folder $name $bench]
+            set command [list $signoff sim $config $bench --corner $corner {*}[at_options $changes] -j $jobs --out $out]
+            puts "\[[stamp]\] $name, bench $bench: [join $command]"
+            set started [clock seconds]
+            set code [signoff_run $command $out.log]
+            set minutes [expr {([clock seconds] - $started) / 60.0}]
+            puts [format "\[%s\] %s, bench %s done in %.1f min, signoff exit %d" [stamp] $name $bench $minutes $code]
+            record [file join $crossing_folder $name.$bench.record] \
+                [list "condition $name | $title | $corner | $changes | [join $command] | exit $code | [format %.1f $minutes] min | $hash"]
+        }
+    }
+}
+
+# Condition records: those of run.txt, which an earlier form of this
+# script wrote with one commit for all, then one file for each condition
+proc crossing_records {} {
+    global crossing_folder
+    set records [dict create]
+    set summary [file join $crossing_folder run.txt]
+    if {[file exists $summary]} {
+        set lines [split [string trim [study::read_text $summary]] "\n"]
+        set commit [string range [lindex $lines 0] 7 end]
+        foreach line [lrange $lines 2 end] {
+            set fields [record_fields $line 7]
+            dict lappend records [lindex $fields 0] [linsert $fields end $commit]
+        }
+    }
+    foreach path [lsort [glob -nocomplain -directory $crossing_folder *.record]] {
+        set fields [record_fields [string trim [study::read_text $path]] 8]
+        dict lappend records [lindex $fields 0] $fields
+    }
+    if {[dict size $records] == 0} { study::fail "$crossing_folder holds no crossing run" }
+    return $records
+}
+
+proc record_fields {line count} {
+    if {![string match "condition *" $line]} { study::fail "'$line' is not a condition record" }
+    set fields [lmap field [split [string range $line 10 end] |] { string trim $field }]
+    if {[llength $fields] != $count} { study::fail "condition record '$line' has [llength $fields] fields, $count expected" }
+    return $fields
+}
+
+# ---------------------------------------------------------------------------
+# Crossings document
+# ---------------------------------------------------------------------------
+
+proc write_crossings_doc {options} {
+    global config crossing_folder block_benches crossing_benches passive_free
+    set rows [study::read_rows $config]
+    set names [study::rows_of $rows $crossing_benches]
+    set records [crossing_records]
+
+    # Titles as this script now words them, in the order of the crossings
+    set conditions {}
+    set commits {}
+    foreach condition [crossings] {
+        lassign $condition name title corner changes
+        if {![dict exists $records $name]} continue
+        set runs [dict get $records $name]
+        lappend conditions [list $name $title $corner $changes $runs]
+        foreach run $runs {
+            if {[lindex $run end] ni $commits} { lappend commits [lindex $run end] }
+        }
+    }
+    set commit [join $commits " and "]
+
+    set missed 0
+    set sections {}
+    set section 2
+    foreach condition $conditions {
+        lassign $condition name title corner changes runs
+        incr section
+        set ran {}
+        set verdicts [dict create]
+        set values {}
+        set faults {}
+        set minutes 0.0
+        set codes {}
+        set commands {}
+        foreach run $runs {
+            lassign $run - - - - command status spent
+            set words [split $command " "]
+            foreach word [lrange $words 3 end] {
+                if {[string match -* $word]} break
+                lappend ran $word
+            }
+            set out [lindex $words [lsearch -exact $words --out]+1]
+            set verdicts [dict merge $verdicts [study::read_verdicts $out.log]]
+            set csv [file join $out spec values.csv]
+            if {[file exists $csv]} { lappend values {*}[study::read_values $csv] }
+            lappend faults {*}[bench_faults $out.log]
+            set minutes [expr {$minutes + [lindex $spent 0]}]
+            lappend codes $status
+            lappend commands "``$command``"
+        }
+        set status [expr {[lsort -unique $codes] eq {{exit 0}} ? "exit 0" : "exit 1"}]
+        set expected [expr {[dict exists $changes rscale] ? [lmap bench $crossing_benches { expr {$bench in $passive_free ? [continue] : $bench} }] : $crossing_benches}]
+        set unrun [lmap bench $expected { expr {$bench in $ran ? [continue] : $bench} }]
+        set before $missed
+
+        set lines {}
+        foreach row $names {
+            set figures [lmap item $values { expr {[lindex $item 0] eq $row ? [study::number [lindex $item 2]] : [continue]} }]
+            set verdict "not run"
+            if {[dict exists $verdicts $row]} { set verdict [lindex [dict get $verdicts $row] 0] }
+            set bench [lindex [split [dict get $rows $row figure] .] 0]
+            if {$bench ni $ran} {
+                if {$bench in $passive_free && [dict exists $changes rscale]} {
+                    set verdict "not run, equal to the plain corner"
+                } else {
+                    incr missed
+                }
+                lappend lines [list "``$row``" [study::limit_text [dict get $rows $row]] none $verdict]
+                continue
+            }
+            set held [dict get $rows $row corners]
+            if {$held ne "" && $corner ni $held} {
+                append verdict " (row held at [join $held {, }] only)"
+            } elseif {![string match "met*" $verdict]} {
+                incr missed
+            }
+            if {[llength $figures] == 0} { set figures {none} }
+            lappend lines [list "``$row``" [study::limit_text [dict get $rows $row]] [join $figures ", "] $verdict]
+        }
+        set text [list [study::title "$section [crossing_heading $title]" =] ""]
+        set outcome [expr {$missed == $before ? "met every row" : "did not meet every row"}]
+        lappend text [wrap "The runs at $corner with [change_words $changes] took [format %.1f $minutes] minutes of wall time and $outcome. The table below gives every row of their benches."] ""
+        if {[llength $unrun]} {
+            lappend text [wrap "The [words $unrun] [expr {[llength $unrun] > 1 ? "benches were" : "bench was"}] not run at this condition."] ""
+        }
+        lappend text [study::table {Row Limit Figure Verdict} $lines "22 18 20 20"] ""
+        foreach {bench fault} $faults {
+            lappend text [wrap "The $bench bench gave no figures: $fault."] ""
+        }
+        lappend text [wrap "[expr {[llength $commands] > 1 ? "The runs were" : "The run was"}] [join $commands {, }]."] ""
+        lappend sections [join $text "\n"]
+    }
+
+    set blocks {}
+    foreach {block bench reason} $block_benches { lappend blocks [list $block $bench $reason] }
+    set head [list [study::title "Katabatic-clock crossing runs" = 1] "" \
+        [study::title "1 Conditions" =] "" \
+        [wrap "Each block's shortest bench is run once, outside CI, at the crossings of the specification's ranges that the three sign-off corners leave out. Every figure below comes from simulation of the schematics (pre-layout, ideal resistors and capacitors, the locked wire load on every net). The runs were made on [expr {[llength $commits] > 1 ? "commits" : "commit"}] $commit with the step-limit ladder of the benches."] "" \
+        "The conditions are listed below." "" \
+        [study::table {Condition Process {Supply and temperature} Passives} [condition_lines $conditions] "20 12 30 30"] "" \
+        [study::title "2 Benches" =] "" \
+        "The bench run for each block is given below." "" \
+        [study::table {Block Bench Reason} $blocks "14 14 50"] "" \
+        [wrap "The loop and model benches are not part of the crossings. The arm bench is left out because the testpump bench also drives kc_tsel into the test pump and is shorter. Where only the passives move, the [join $passive_free {, }] bench is not run, because its blocks hold no scaled resistor or capacitor and its figures are those of the plain corner, which CI runs."] ""]
+
+    set path [dict get $options -doc]
+    set handle [open $path w]
+    puts $handle [join $head "\n"]
+    puts -nonewline $handle [join $sections "\n"]
+    set notes [dict get $options -notes]
+    if {$notes ne ""} { puts $handle "\n[string trim [study::read_text $notes]]" }
+    close $handle
+    puts "wrote $path: [llength $conditions] conditions, $missed rows not met or not run"
+    return $missed
+}
+
+proc crossing_heading {title} {
+    return [string toupper $title 0 0]
+}
+
+proc change_words {changes} {
+    set words {}
+    foreach {name value} $changes {
+        switch -- $name {
+            vdd     { lappend words "VDD = $value V" }
+            temp    { lappend words "$value C" }
+            default { lappend words "$name = $value" }
+        }
+    }
+    return [join $words ", "]
+}
+
+proc condition_lines {conditions} {
+    global limits
+    set corners [study::read_corners $limits]
+    set lines {}
+    foreach condition $conditions {
+        lassign $condition name title corner changes
+        set point [dict merge [dict get $corners $corner] $changes]
+        lappend lines [list [crossing_heading $title] $corner \
+            "[dict get $point vdd] V, [dict get $point temp] C" \
+            "rscale [dict get $point rscale], cscale [dict get $point cscale]"]
+    }
+    return $lines
+}
+
+# Benches of a signoff sim log that gave no figures, as {bench reason ...}
+proc bench_faults {log} {
+    set faults {}
+    foreach line [split [study::read_text $log] "\n"] {
+        if {[regexp {^(\w+) (\S+(?: \S+=\S+)*): (.*)$} $line -> bench where text] && ![regexp {^\w+=} $text]} {
+            # The reason alone, without the paths of the logs
+            regsub {^the command of bench \S+ exited with \d+: (bench: )?} $text {} text
+            regsub {;? ?see \S+.*$} $text {} text
+            lappend faults $bench [string trimright [string trim $text] .]
+        }
+    }
+    return $faults
+}
+
+# a, b and c
+proc words {items} {
+    if {[llength $items] < 2} { return [join $items] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# Paragraph wrapped at 76 columns
+proc wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$word eq ""} continue
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    if {$line ne ""} { lappend lines $line }
+    return [join $lines "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Doubled wire loads
+# ---------------------------------------------------------------------------
+
+# The logic bench simulates no corner, so it runs once
+proc bench_corners {bench corners} {
+    if {$bench eq "logic"} { return tt }
+    return $corners
+}
+
+proc run_wire_loads {options} {
+    global config jobs signoff wire_folder
+    set benches [dict get $options -benches]
+    set corners [dict get $options -corners]
+    set base [dict get $options -base]
+    set cwire [dict get $options -cwire]
+    if {$base ne ""} { study::read_values $base }
+
+    file delete -force $wire_folder
+    file mkdir $wire_folder
+    set record [list "commit [commit]" "benches $benches" "corners $corners" "cwire $cwire" "base [expr {$base eq "" ? "run" : $base}]"]
+    set sides [expr {$base eq "" ? {base doubled} : {doubled}}]
+    set index 0
+    foreach bench $benches {
+        incr index
+        set where [join [bench_corners $bench $corners] ,]
+        set commands {}
+        foreach side $sides {
+            set out [file join $wire_folder $side $bench]
+            set at [expr {$side eq "doubled" ? [list --at cwire=$cwire] : {}}]
+            dict set commands $side [list $signoff sim $config $bench --corner $where {*}$at -j $jobs --out $out]
+        }
+
+        # With two jobs or more the base run goes beside the doubled one,
+        # its output kept in its log alone
+        set started [clock seconds]
+        set pair $started
+        set beside ""
+        if {$jobs >= 2 && [llength $sides] == 2} {
+            set beside [dict get $commands base]
+            set log [file join $wire_folder base $bench].log
+            file mkdir [file dirname $log]
+            file delete $log.status
+            puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), base run at $where beside the doubled run"
+            puts "    [join $beside]"
+            exec bash -c {echo "\$ $*" > "$0"; "$@" >> "$0" 2>&1; echo $? > "$0.status"} $log {*}$beside &
+            set sides {doubled}
+        }
+        foreach side $sides {
+            set command [dict get $commands $side]
+            set out [file join $wire_folder $side $bench]
+            puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), $side run at $where"
+            puts "    [join $command]"
+            set code [signoff_run $command $out.log]
+            set minutes [expr {([clock seconds] - $started) / 60.0}]
+            puts [format "\[%s\] %s %s done in %.1f min, signoff exit %d" [stamp] $bench $side $minutes $code]
+            lappend record "run $bench | $side | $where | [join $command] | exit $code | [format %.1f $minutes] min"
+            record [file join $wire_folder run.txt] $record
+            set started [clock seconds]
+        }
+        if {$beside ne ""} {
+            set log [file join $wire_folder base $bench].log
+            while {![file exists $log.status]} { after 5000 }
+            after 500
+            set code [string trim [study::read_text $log.status]]
+            set minutes [expr {([clock seconds] - $pair) / 60.0}]
+            puts [format "\[%s\] %s base done, signoff exit %s" [stamp] $bench $code]
+            puts [study::read_text $log]
+            lappend record "run $bench | base | $where | [join $beside] | exit $code | [format %.1f $minutes] min"
+            record [file join $wire_folder run.txt] $record
+        }
+    }
+}
+
+proc write_wire_doc {options} {
+    global config wire_folder wire_benches doubled
+    set rows [study::read_rows $config]
+    set record [split [string trim [study::read_text [file join $wire_folder run.txt]]] "\n"]
+    if {[llength $record] < 5} { study::fail "run.txt of the wire-load study is incomplete" }
+    lassign [lmap line [lrange $record 0 4] { lrange [split $line " "] 1 end }] commit benches corners cwire base
+    set commit [join $commit " "]
+    set base [join $base " "]
+    if {[dict get $options -base] ne ""} { set base [dict get $options -base] }
+
+    set runs {}
+    foreach line [lrange $record 5 end] {
+        set fields [lmap field [split [string range $line 4 end] |] { string trim $field }]
+        if {[llength $fields] != 6} { study::fail "run.txt line '$line' is not a run record" }
+        lappend runs $fields
+    }
+    if {[llength $runs] == 0} { study::fail "run.txt names no run" }
+
+    set given {}
+    if {$base ne "run"} { set given [study::read_values $base] }
+
+    set sections {}
+    set section 2
+    set failures 0
+    set checked {}
+    foreach bench $benches {
+        incr section
+        set names [study::rows_of $rows $bench]
+        set values(base) $given
+        set values(doubled) {}
+        set commands {}
+        foreach run $runs {
+            lassign $run name side where command status minutes
+            if {$name ne $bench} continue
+            lappend commands "``$command`` ($minutes, $status)"
+            if {$status ne "exit 0"} { incr failures }
+            set csv [file join $wire_folder $side $bench spec values.csv]
+            if {[file exists $csv]} {
+                set values($side) [concat $values($side) [study::read_values $csv]]
+            } else {
+                incr failures
+            }
+            if {$side eq "doubled"} {
+                # Decks with the same nets left bare share one line
+                set groups [dict create]
+                foreach deck [lsort -dictionary [glob -nocomplain [file join $wire_folder $side $bench spec $bench * *.sp]]] {
+                    set nets [study::unloaded_nets [study::read_text $deck]]
+                    if {[llength $nets]} { dict lappend groups [join $nets ", "] [file tail $deck] }
+                }
+                dict for {nets decks} $groups { lappend checked [list $bench [join $decks ", "] $nets] }
+            }
+        }
+        set lines {}
+        foreach line [study::compare $rows $names $values(base) $values(doubled)] {
+            lassign $line row where limit base_value base_margin doubled_value doubled_margin shift
+            lappend lines [list "``$row``" $where $limit [study::number $base_value] [study::number $base_margin] \
+                [study::number $doubled_value] [study::number $doubled_margin] [study::number $shift]]
+        }
+        set text [list [study::title "$section [string toupper $bench 0 0] bench" =] ""]
+        if {[llength $names] == 0} {
+            lappend text [wrap "The $bench bench holds no row of its own, so it is left out of the table."] ""
+        } else {
+            lappend text [wrap "The figures and margins of the $bench bench are given below, in the unit of each row."] ""
+            lappend text [study::table {Row Condition Limit Base Margin Doubled Margin Change} $lines "16 10 12 10 10 10 10 10"] ""
+        }
+        lappend text [wrap "Runs: [join $commands {, }]."] ""
+        lappend sections [join $text "\n"]
+    }
+
+    set whole [expr {[lsort $benches] eq [lsort $wire_benches] && [lsort $corners] eq {ff ss tt}}]
+    set scope [expr {$whole ? "The study covers every bench and corner." : \
+        "Only the [join $benches {, }] bench at [join $corners {, }] has been run, as a smoke run of the study. The whole study, every bench at every corner, has not been run yet."}]
+    set base_words [expr {$base eq "run" ? "a base run made beside it with the locked wire load" : "the values of an earlier run ($base)"}]
+    set head [list [study::title "Katabatic-clock wire-load study" = 1] "" \
+        [study::title "1 Design" =] "" \
+        [wrap "The benches are rerun with the wire load on every local net doubled, from the locked 0.15 fF to cwire = $cwire, and each row's margin is set against $base_words. The product, its configuration and CI keep 0.15 fF. A margin is the distance from the figure to the nearer limit of the row, in the row's unit, and is negative where the row is missed. The change is the doubled margin less the base margin. Every figure comes from simulation of the schematics. The runs were made on commit $commit."] "" \
+        [wrap $scope] "" \
+        [study::title "2 Nets without a wire load" =] "" ]
+    if {[llength $checked]} {
+        lappend head [wrap "The top-level nets of the doubled runs' decks that carry no {cwire} are listed below, so their load was not doubled. Nets held by a voltage source are left out."] "" \
+            [study::table {Bench Decks Nets} $checked "12 30 50"] ""
+    } else {
+        lappend head [wrap "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source."] ""
+    }
+    set path [dict get $options -doc]
+    set handle [open $path w]
+    puts $handle [join $head "\n"]
+    puts -nonewline $handle [join $sections "\n"]
+    set notes [dict get $options -notes]
+    if {$notes ne ""} { puts $handle "\n[string trim [study::read_text $notes]]" }
+    close $handle
+    puts "wrote $path: [llength $runs] runs, $failures failed or without figures"
+    return [expr {$failures > 0}]
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+proc options {words defaults} {
+    if {[llength $words] % 2} { study::fail "options '$words' are not in pairs" }
+    set options $defaults
+    foreach {key value} $words {
+        if {![dict exists $defaults $key]} { study::fail "unknown option $key; known: [dict keys $defaults]" }
+        dict set options $key $value
+    }
+    return $options
+}
+
+proc main {argv} {
+    global crossing_benches
+    set action [lindex $argv 0]
+    set words [lrange $argv 1 end]
+    switch -- $action {
+        crossings {
+            set options [options $words [list -benches $crossing_benches -conditions "" -jobs $::jobs]]
+            set ::jobs [dict get $options -jobs]
+            run_crossings $options
+        }
+        crossings_doc {
+            set missed [write_crossings_doc [options $words {-doc build/study/crossings/crossings.rst -notes ""}]]
+            return [expr {$missed > 0}]
+        }
+        wire_loads {
+            set options [options $words [list -benches $::wire_benches -corners "tt ss ff" -base "" -cwire $::doubled -jobs $::jobs]]
+            set ::jobs [dict get $options -jobs]
+            run_wire_loads $options
+        }
+        wire_loads_doc {
+            return [write_wire_doc [options $words {-doc doc/wire_loads.rst -base "" -notes ""}]]
+        }
+        default { study::fail "usage: study.tcl crossings|crossings_doc|wire_loads|wire_loads_doc ?-option value ...?" }
+    }
+    return 0
+}
+
+# The tests source this file for its procedures alone
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} code]} {
+        puts stderr $code
+        exit 1
+    }
+    exit $code
+}
