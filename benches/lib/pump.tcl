@@ -1,0 +1,296 @@
+# ---------------------------------------------------------------------------
+# pump.tcl    mismatch draws, cycle charges, phase error and spur
+# ---------------------------------------------------------------------------
+
+namespace eval pump {}
+
+# ---------------------------------------------------------------------------
+# Mismatch
+# ---------------------------------------------------------------------------
+
+# Standard normal values from Tcl's own seeded generator, by Box-Muller
+proc pump::normals {seed count} {
+    if {![string is integer -strict $seed] || $seed < 1} { bench::fail "seed '$seed' is not a whole number above 0" }
+    expr {srand($seed)}
+    set values {}
+    while {[llength $values] < $count} {
+        set radius [expr {sqrt(-2.0 * log(rand()))}]
+        set angle [expr {2.0 * acos(-1.0) * rand()}]
+        lappend values [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+    }
+    return [lrange $values 0 [expr {$count - 1}]]
+}
+
+# The subcircuits of the named cells from a netlist, each renamed with the
+# suffix, with every device given delvtrand drawn with a sigma of
+# sigma/sqrt(nfin). Draws follow the order of the cells given and of the
+# devices in each. Returns {text devices}.
+proc pump::mismatch_netlist {text cells seed sigma suffix} {
+    if {![string is double -strict $sigma] || $sigma <= 0} { bench::fail "vt sigma '$sigma' is not a positive number" }
+    foreach cell $cells { set found($cell) {} }
+
+    # Entries are {line} or {line fins} for a device
+    set cell ""
+    set count 0
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            if {![info exists found($name)]} { set cell "-"; continue }
+            if {[llength $found($name)] > 0} { bench::fail "the netlist defines $name twice" }
+            set cell $name
+            lappend found($cell) [list [regsub -nocase "^(\\s*\\.subckt\\s+)$name" $line "\\1$name$suffix"]]
+            continue
+        }
+        if {$cell in {"" "-"}} {
+            if {[regexp -nocase {^\s*\.ends} $line]} { set cell "" }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            lappend found($cell) [list $line] [list ""]
+            set cell ""
+            continue
+        }
+        if {[regexp {^\s*\+} $line]} { bench::fail "$cell continues a line, which the mismatch draw does not read: $line" }
+        if {[regexp -nocase {^\s*x} $line]} { bench::fail "$cell holds an instance, whose devices would get no mismatch: $line" }
+        if {[regexp -nocase {^\s*n} $line]} {
+            if {[regexp -nocase {delvtrand} $line]} { bench::fail "$cell already sets delvtrand: $line" }
+            if {![regexp -nocase {\mnfin\s*=\s*([0-9]+)\M} $line -> fins] || $fins < 1} {
+                bench::fail "$cell has a device with no fin count: $line"
+            }
+            lappend found($cell) [list $line $fins]
+            incr count
+            continue
+        }
+        lappend found($cell) [list $line]
+    }
+    foreach cell $cells {
+        if {[llength $found($cell)] == 0} { bench::fail "the netlist has no subcircuit $cell" }
+        if {[lindex $found($cell) end 0] ne ""} { bench::fail "$cell has no .ends" }
+    }
+
+    set draws [normals $seed $count]
+    set index 0
+    set lines {}
+    foreach cell $cells {
+        foreach entry $found($cell) {
+            if {[llength $entry] == 2} {
+                lassign $entry line fins
+                set shift [expr {$sigma / sqrt($fins) * [lindex $draws $index]}]
+                lappend lines "$line delvtrand=[format %.6g $shift]"
+                incr index
+            } else {
+                lappend lines [lindex $entry 0]
+            }
+        }
+    }
+    return [list [join $lines "\n"] $count]
+}
+
+# ---------------------------------------------------------------------------
+# Charge and phase error
+# ---------------------------------------------------------------------------
+
+# Linear interpolation in a sampled waveform
+proc pump::at {times values time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index == [llength $times] - 1 && $time == [lindex $times end]} { return [lindex $values end] }
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        bench::fail [format "no sample at %.4g s, the record runs from %.4g to %.4g s" $time [lindex $times 0] [lindex $times end]]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Charge that reaches C1 (on VC1) and C2 (on VCTRL) between each pair of
+# sample times
+proc pump::cycle_charges {times vc1 vctrl samples c1 c2} {
+    if {[llength $samples] < 2} { bench::fail "charges need two sample times at least, not [llength $samples]" }
+    set charges {}
+    foreach start [lrange $samples 0 end-1] stop [lrange $samples 1 end] {
+        if {$stop <= $start} { bench::fail "sample times do not advance at $stop s" }
+        lappend charges [expr {$c1 * ([at $times $vc1 $stop] - [at $times $vc1 $start])
+                             + $c2 * ([at $times $vctrl $stop] - [at $times $vctrl $start])}]
+    }
+    return $charges
+}
+
+# REF-to-FB offset of each cycle, from the rising edges at the detector
+# pins: the first FB edge within half a period of each REF edge
+proc pump::cycle_offsets {ref fb count period} {
+    if {[llength $ref] < $count} { bench::fail "[llength $ref] REF edges for $count cycles" }
+    set offsets {}
+    foreach edge [lrange $ref 0 [expr {$count - 1}]] {
+        set offset ""
+        foreach other $fb {
+            if {abs($other - $edge) < $period / 2.0} { set offset [expr {$other - $edge}]; break }
+        }
+        if {$offset eq ""} { bench::fail "no FB edge within half a period of the REF edge at [format %.4g $edge] s" }
+        lappend offsets $offset
+    }
+    return $offsets
+}
+
+# Charges and pin offsets of every whole cycle in a table of time, v(ref),
+# v(fb), v(vctrl) and v(vc1). Charge is read before each REF source edge,
+# at first + k period - lead.
+proc pump::read_cycles {table first period lead c1 c2 half} {
+    set times [measure::column $table time]
+    set vc1 [measure::column $table v(vc1)]
+    set vctrl [measure::column $table v(vctrl)]
+    set ref [measure::crossings $times [measure::column $table v(ref)] $half rise]
+    set fb [measure::crossings $times [measure::column $table v(fb)] $half rise]
+    set samples {}
+    for {set k 0} {$first + $k * $period - $lead < [lindex $times end]} {incr k} {
+        lappend samples [expr {$first + $k * $period - $lead}]
+    }
+    set charges [cycle_charges $times $vc1 $vctrl $samples $c1 $c2]
+    set offsets [cycle_offsets $ref $fb [llength $charges] $period]
+    return [dict create charges $charges offsets $offsets samples $samples times $times vctrl $vctrl]
+}
+
+# Offset at which a straight line through {offset charge} points gives no
+# net charge, and the slope of that line. A later FB widens UP, so the
+# charge must rise with the offset.
+proc pump::zero_crossing {points} {
+    if {[llength $points] < 2} { bench::fail "a zero-charge line needs two offsets at least, not [llength $points]" }
+    set count [llength $points]
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach point $points {
+        if {[llength $point] != 2} { bench::fail "'$point' is not an offset and a charge" }
+        lassign $point x y
+        foreach value [list $x $y] {
+            if {![string is double -strict $value] || $value != $value} { bench::fail "'$value' is not a number" }
+        }
+        set mean_x [expr {$mean_x + $x / $count}]
+        set mean_y [expr {$mean_y + $y / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx <= 0} { bench::fail "the offsets do not differ, so no slope can be read" }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope <= 0} {
+        bench::fail [format "the net charge falls by %.4g C/s as FB lags more, so UP and DN act the wrong way round" [expr {-$slope}]]
+    }
+    return [list [expr {$mean_x - $mean_y / $slope}] $slope]
+}
+
+# Zero-charge offset from one offset and its charge, with a known slope
+proc pump::zero_from_slope {offset charge slope} {
+    foreach value [list $offset $charge $slope] {
+        if {![string is double -strict $value] || $value != $value} { bench::fail "'$value' is not a number" }
+    }
+    if {$slope <= 0} { bench::fail "the slope [format %.4g $slope] C/s is not positive" }
+    return [expr {$offset - $charge / $slope}]
+}
+
+# Largest magnitude over {seed value} pairs, as {seed value}
+proc pump::worst {pairs} {
+    if {[llength $pairs] == 0} { bench::fail "no mismatch seeds gave a phase error, so there is no worst case" }
+    set worst ""
+    foreach pair $pairs {
+        if {[llength $pair] != 2} { bench::fail "'$pair' is not a seed and a value" }
+        lassign $pair seed value
+        if {![string is double -strict $value] || $value != $value} { bench::fail "seed $seed: '$value' is not a number" }
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} { set worst $pair }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------------------
+# Ripple and spur
+# ---------------------------------------------------------------------------
+
+# Peak amplitude of harmonics 1 to count over one whole period from the
+# given start. The straight line between the two ends is taken off first,
+# so that a drift over the cycle does not read as ripple.
+proc pump::harmonics {times values from period count} {
+    if {$period <= 0 || $count < 1} { bench::fail "harmonics need a positive period and count" }
+    set to [expr {$from + $period}]
+    set first [at $times $values $from]
+    set last [at $times $values $to]
+    set points [list [list $from $first]]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} { lappend points [list $time $value] }
+    }
+    lappend points [list $to $last]
+    if {[llength $points] < 8 * $count} { bench::fail "[llength $points] samples in the cycle are too few for $count harmonics" }
+
+    set pi2 [expr {2.0 * acos(-1.0)}]
+    set amplitudes {}
+    for {set n 1} {$n <= $count} {incr n} {
+        set real 0.0
+        set imag 0.0
+        set previous ""
+        foreach point $points {
+            lassign $point time value
+            set phase [expr {$pi2 * $n * ($time - $from) / $period}]
+            set ripple [expr {$value - $first - ($last - $first) * ($time - $from) / $period}]
+            set c [expr {$ripple * cos($phase)}]
+            set s [expr {$ripple * sin($phase)}]
+            if {$previous ne ""} {
+                lassign $previous t0 c0 s0
+                set real [expr {$real + 0.5 * ($c + $c0) * ($time - $t0)}]
+                set imag [expr {$imag + 0.5 * ($s + $s0) * ($time - $t0)}]
+            }
+            set previous [list $time $c $s]
+        }
+        lappend amplitudes [expr {2.0 / $period * hypot($real, $imag)}]
+    }
+    return $amplitudes
+}
+
+# Narrowband FM: a tone of amplitude A at harmonic n of fref on the control
+# voltage puts sidebands at n fref of Kvco A / (2 n fref) on the carrier
+proc pump::spur_dbc {kvco amplitude fref {harmonic 1}} {
+    foreach {name value} [list Kvco $kvco amplitude $amplitude fref $fref] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            bench::fail "$name '$value' is not a positive number"
+        }
+    }
+    return [expr {20.0 * log10($kvco * $amplitude / (2.0 * $harmonic * $fref))}]
+}
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+# Nodeset lines from the 'node = volts' lines that print all writes after
+# an operating point. Device inner nodes (with #), the bench drivers and
+# the nodes named in skip are left out.
+proc pump::nodeset {log skip {least 1}} {
+    set lines {}
+    foreach {- node value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $log] {
+        if {[string first # $node] >= 0 || [string match -nocase drive_* $node]} continue
+        if {[string tolower $node] in [string tolower $skip]} continue
+        if {![measure::is_number $value]} { bench::fail "operating point: $node = $value" }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {[llength $lines] < $least} { bench::fail "the operating point gave [llength $lines] node voltages, $least needed" }
+    return $lines
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+# Every name must have a number in the dict before any figure is printed,
+# so a bench never prints half its figures
+proc pump::report {names values {formats {}}} {
+    foreach name $names {
+        if {![dict exists $values $name]} { bench::fail "no figure $name was measured" }
+    }
+    foreach name $names {
+        set format %.4g
+        if {[dict exists $formats $name]} { set format [dict get $formats $name] }
+        bench::figure $name [dict get $values $name] $format
+    }
+}

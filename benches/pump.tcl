@@ -1,0 +1,382 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# pump.tcl    detector and pump at lock: phase error and spur
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib bench.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib blocks.tcl]
+source [file join $here lib pump.tcl]
+
+bench::setup
+set corner [bench::corner]
+set vdd    [bench::vdd]
+set cscale [bench::param cscale]
+set sigma  [bench::param vt_sigma]
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+set fref      250e6
+set period    [expr {1.0 / $fref}]
+set divider   16
+set target    [expr {$divider * $fref}]
+set vpre      0.25
+set window    {0.20 0.50}
+set span      0.02
+set code      8
+set seeds     {1 2 3 4 5 6 7 8 9 10}
+set probes    {12e-12 -12e-12}
+set cells     {kc_pfd kc_cp kc_tsel kc_bias}
+set harmonics 5
+set timeout   900
+
+# The first REF edge leaves the source at 0.5 ns, after PFDEN has released
+# the detector reset. Charge is read 0.3 ns before each REF edge, when both
+# pumps have long been off.
+set enable    0.1e-9
+set first     0.5e-9
+set lead      0.3e-9
+set edge      20e-12
+
+# C2 is counted with the VCTRL parasitics, as in the plan of the filter
+set c1        [expr {3e-12 * $cscale}]
+set c2        [expr {0.1e-12 * $cscale}]
+
+bench::note "corner $corner, N = $divider, REF [expr {$fref / 1e6}] MHz, pump code $code, vt sigma [expr {$sigma * 1e3}] mV for one fin"
+
+# ---------------------------------------------------------------------------
+# Netlist pieces
+# ---------------------------------------------------------------------------
+
+proc level_line {name level} {
+    return [bench::driver $name [string toupper $name] [bench::level [list $level]]]
+}
+
+proc code_lines {code} {
+    set lines {}
+    foreach {bit level} [loop::bits $code 4 trim] { lappend lines [level_line $bit $level] }
+    return [join $lines "\n"]
+}
+
+# Clock at REF, or at FB with one offset for each cycle, through a source
+# resistance and a kit inverter pair. REF and FB take the same path, so
+# they reach the detector with the offset of their sources.
+proc clock_line {name node offsets} {
+    global vdd period first edge
+    set points [list 0 0]
+    set cycle 0
+    foreach offset $offsets {
+        set rise [expr {$first + $cycle * $period + $offset}]
+        set fall [expr {$rise + $period / 2.0}]
+        foreach {at from to} [list $rise 0 $vdd $fall $vdd 0] {
+            lappend points [format %.6g $at] $from [format %.6g [expr {$at + $edge}]] $to
+        }
+        incr cycle
+    }
+    return [bench::driver $name $node "PWL([join $points { }])" \
+        -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -resistance 1k]
+}
+
+# kc_bias feeds the pump, and IBIAS_VCO its diode in kc_vco
+proc bias_lines {suffix} {
+    return [join [list \
+        [level_line pwren 1] \
+        "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias$suffix" \
+        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"] "\n"]
+}
+
+proc wire_lines {nets} {
+    set lines {}
+    foreach net $nets { lappend lines "Cwire_$net $net VSS {cwire}" }
+    return [join $lines "\n"]
+}
+
+# Plain Newton seldom finds the pump's operating point, so dynamic gmin
+# stepping starts at once
+set options ".option method=trap noopiter"
+
+# Subcircuits of one mismatch seed, renamed with the seed's suffix
+proc seed_include {seed} {
+    global cells sigma
+    set handle [open $::env(SIGNOFF_NETLIST) r]
+    set text [read $handle]
+    close $handle
+    lassign [pump::mismatch_netlist $text $cells $seed $sigma _seed$seed] netlist devices
+    set path [file join $bench::dir seed_$seed.spice]
+    set handle [open $path w]
+    puts $handle "* mismatch seed $seed: $devices devices"
+    puts $handle $netlist
+    close $handle
+    return [list ".include \"$path\"" $devices]
+}
+
+# ---------------------------------------------------------------------------
+# Pump alone in operating points
+# ---------------------------------------------------------------------------
+# OUT and TPOUT are held at the lock voltage by sources that read the
+# current. A positive current charges the filter. UP alone gives the loop
+# pump current, then both pumps idle as in lock, then both disabled.
+
+proc static_body {suffix include vlock} {
+    global options vdd code
+    set control [list "op" "let current = i(vout)" {echo "up_current = $&current"}]
+    foreach {name level} {up 0 upb 1} { lappend control "alter vdrive_$name dc = [expr {$level ? 0 : $vdd}]" }
+    foreach state {idle off} {
+        if {$state eq "off"} { lappend control "alter vdrive_cpen dc = $vdd" }
+        lappend control "op" "let into_out = i(vout)" "let into_tpout = i(vtpout)" \
+            "echo \"${state}_out = \$&into_out\"" "echo \"${state}_tpout = \$&into_tpout\""
+    }
+    return [join [list \
+        $include \
+        $options \
+        "Vsupply VDD 0 {vdd}" \
+        "Vground VSS 0 0" \
+        [bias_lines $suffix] \
+        [level_line up 1] [level_line upb 0] [level_line dn 0] [level_line dnb 1] \
+        [level_line tp 0] [level_line cpen 1] [level_line pre 0] \
+        [code_lines $code] \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp$suffix" \
+        "Vout OUT VSS $vlock" \
+        "Vtpout TPOUT VSS $vlock" \
+        [wire_lines {UP UPB DN DNB TP IBIAS VPRE}] \
+        ".control" [join $control "\n"] ".endc"] "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Detector, pumps and filter held at lock
+# ---------------------------------------------------------------------------
+# No oscillator: FB is a 250 MHz clock whose offset to REF is set cycle by
+# cycle. The run starts from the operating point with VCTRL and VC1 at the
+# lock voltage and the detector held reset, so the bias, the dummy branch
+# and the replica amplifier start settled. The oscillator's VCTRL input is
+# taken as 10 fF, as in the testpump bench.
+
+proc cycle_body {name suffix include offsets vlock {start ""}} {
+    global code enable period first lead
+    set zeros [lrepeat [llength $offsets] 0]
+    set stop [expr {$first + [llength $offsets] * $period - $lead + 0.05e-9}]
+    return [join [list \
+        $include \
+        [expr {$start eq "" ? $::options : ".option method=trap"}] \
+        "Vsupply VDD 0 {vdd}" \
+        "Vground VSS 0 0" \
+        [clock_line ref REF $zeros] \
+        [clock_line fb FB $offsets] \
+        [bench::driver pfden PFDEN [bench::level [list 0 $enable 1]]] \
+        [level_line ssarm 0] [level_line tsel 0] [level_line t0p 0] \
+        [level_line cpen 1] [level_line pre 0] \
+        [code_lines $code] \
+        [bias_lines $suffix] \
+        "Xdetector REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD VSS kc_pfd$suffix" \
+        "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel$suffix" \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL VC1 VDD VSS kc_cp$suffix" \
+        "Xfilter VCTRL VC1 VSS kc_lf" \
+        "Coscillator VCTRL VSS {10f*cscale}" \
+        "Xphok_load VSS VDD PHOK phok_load INVx1_ASAP7_75t_L" \
+        [wire_lines {REF FB UP UPB DN DNB UPSS PHOK TP VCTRL VC1 IBIAS VPRE IBIAS_VCO}] \
+        ".ic v(VCTRL)=$vlock v(VC1)=$vlock" \
+        $start \
+        ".tran 1p [format %.6g $stop] 0 %limit%" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        [expr {$start eq "" ? "op\nprint all" : ""}] \
+        "run" \
+        "wrdata $name.txt v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(VC1)" \
+        "rusage everything" \
+        ".endc"] "\n"]
+}
+
+proc cycle_job {name suffix include offsets vlock {start ""}} {
+    global timeout
+    return [list $name "pump bench: $name" [cycle_body $name $suffix $include $offsets $vlock $start] $timeout cycle_result]
+}
+
+proc cycle_result {name cost} {
+    global first period lead c1 c2 vdd
+    set table [measure::read_table [file join $bench::dir $name.txt]]
+    return [dict merge $cost [pump::read_cycles $table $first $period $lead $c1 $c2 [expr {$vdd / 2.0}]]]
+}
+
+# Node voltages of the nominal operating point as a nodeset file. Given
+# that, plain Newton finds a seed's operating point in a tenth of the time
+# that gmin stepping takes from nothing.
+proc nodeset_include {log} {
+    set lines [pump::nodeset $log {vdd vss vctrl vc1} 100]
+    set path [file join $bench::dir nominal_nodeset.spice]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    bench::note "nodeset of [llength $lines] nodes from the nominal operating point for the lock and seed runs"
+    return ".include \"$path\""
+}
+
+# ---------------------------------------------------------------------------
+# Oscillator: band and gain at 4.0 GHz
+# ---------------------------------------------------------------------------
+# Same rule as the band search: the fastest band whose frequency at VPRE
+# does not exceed the target. Each probe depends on the last, so the runs
+# go one at a time.
+
+loop::begin "oscillator"
+proc frequency {name points} {
+    set segments {}
+    set guesses [blocks::first_guesses [lsort -unique [lmap point $points {lindex $point 0}]]]
+    foreach point $points {
+        lassign $point band v
+        lappend segments [list $band $v [dict get $guesses $band]]
+    }
+    return [lmap found [blocks::oscillator_lane $name $segments] {lindex $found 2}]
+}
+
+set low 0
+set high 31
+while {$low < $high} {
+    set middle [expr {($low + $high) / 2}]
+    set f [lindex [frequency probe_$middle [list [list $middle $vpre]]] 0]
+    set probed($middle) $f
+    bench::note [format "band %2d at %.3f V: %.4f GHz" $middle $vpre [expr {$f / 1e9}]]
+    if {$f > $target} { set low [expr {$middle + 1}] } else { set high $middle }
+}
+set band $low
+if {![info exists probed($band)]} {
+    set probed($band) [lindex [frequency probe_$band [list [list $band $vpre]]] 0]
+    bench::note [format "band %2d at %.3f V: %.4f GHz" $band $vpre [expr {$probed($band) / 1e9}]]
+}
+if {$probed($band) > $target} { bench::fail "no band is at or below [expr {$target / 1e9}] GHz at VPRE" }
+
+# A first slope from VPRE and 0.35 V, then two points around the estimate
+set f_mid [lindex [frequency slope [list [list $band 0.35]]] 0]
+set estimate [expr {$vpre + ($target - $probed($band)) * (0.35 - $vpre) / ($f_mid - $probed($band))}]
+set estimate [expr {min(max($estimate, [lindex $window 0] + $span), [lindex $window 1] - $span)}]
+set v_low [expr {$estimate - $span}]
+set v_high [expr {$estimate + $span}]
+lassign [frequency gain [list [list $band $v_low] [list $band $v_high]]] f_low f_high
+set kvco [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+if {$kvco <= 0} { bench::fail "band $band does not speed up from $v_low to $v_high V" }
+set vlock [expr {$v_low + ($target - $f_low) / $kvco}]
+if {$vlock < [lindex $window 0] || $vlock > [lindex $window 1]} {
+    bench::fail [format "band %d reaches %.1f GHz at VCTRL = %.3f V, outside the fine window" $band [expr {$target / 1e9}] $vlock]
+}
+bench::note [format "band %d: %.4f GHz at %.3f V and %.4f GHz at %.3f V, Kvco %.3f GHz/V, lock at VCTRL = %.4f V" \
+    $band [expr {$f_low / 1e9}] $v_low [expr {$f_high / 1e9}] $v_high [expr {$kvco / 1e9}] $vlock]
+loop::end "oscillator"
+
+# ---------------------------------------------------------------------------
+# Pump currents and leakage
+# ---------------------------------------------------------------------------
+
+loop::begin "operating points"
+set variants [list nominal "" "" 0]
+foreach seed $seeds {
+    lassign [seed_include $seed] include devices
+    lappend variants seed$seed _seed$seed $include $devices
+}
+bench::note "seeds [join $seeds {, }]: delvtrand on each of [lindex $variants end] devices of [join $cells {, }], sigma vt_sigma/sqrt(nfin); the bench drivers and kc_lf stay nominal"
+
+foreach {variant suffix include devices} $variants {
+    set log [bench::run [bench::deck static_$variant "pump bench: pump currents, $variant" [static_body $suffix $include $vlock]] $timeout]
+    set up($variant) [bench::value $log up_current]
+    if {$up($variant) <= 0} { bench::fail "$variant: UP gives [format %.4g $up($variant)] A" }
+    if {$variant eq "nominal"} {
+        foreach state {idle off} {
+            foreach node {out tpout} { set leak($state,$node) [bench::value $log ${state}_$node] }
+        }
+    }
+}
+bench::note [format "leakage at %.4f V, %s C, into VCTRL and VC1: %+.3f and %+.3f nA with both pumps idle as in lock, %+.3f and %+.3f nA with both disabled" \
+    $vlock [bench::temp] [expr {$leak(idle,out) * 1e9}] [expr {$leak(idle,tpout) * 1e9}] \
+    [expr {$leak(off,out) * 1e9}] [expr {$leak(off,tpout) * 1e9}]]
+loop::end "operating points"
+
+# ---------------------------------------------------------------------------
+# Zero-charge offset, nominal devices
+# ---------------------------------------------------------------------------
+
+loop::begin "nominal offsets"
+set run [dict get [loop::run_jobs [list [cycle_job nominal_probe "" "" $probes $vlock]]] nominal_probe]
+set points {}
+foreach offset [dict get $run offsets] charge [dict get $run charges] source $probes {
+    lappend points [list $offset $charge]
+    bench::note [format "nominal: FB %+.2f ps late at the source, %+.2f ps at the detector, net charge %+.4f fC" \
+        [expr {$source * 1e12}] [expr {$offset * 1e12}] [expr {$charge * 1e15}]]
+}
+lassign [pump::zero_crossing $points] zero slope
+set skew 0.0
+foreach offset [dict get $run offsets] source $probes { set skew [expr {$skew + ($offset - $source) / [llength $probes]}] }
+set source_zero [expr {$zero - $skew}]
+bench::note [format "nominal zero-charge offset %+.3f ps, slope %.3f uA against %.3f uA of UP current alone" \
+    [expr {$zero * 1e12}] [expr {$slope * 1e6}] [expr {$up(nominal) * 1e6}]]
+set start [nodeset_include [bench::read_text [file join $bench::dir nominal_probe.log]]]
+loop::end "nominal offsets"
+
+# ---------------------------------------------------------------------------
+# Lock run and mismatch seeds
+# ---------------------------------------------------------------------------
+# Every seed runs one cycle at the nominal zero-charge offset. Its own
+# slope is the nominal slope scaled by its UP current, so its small charge
+# gives its own zero-charge offset. The nominal lock run takes two cycles,
+# which show how far the first cycle is from settled.
+
+loop::begin "lock and seeds"
+set jobs [list [cycle_job lock "" "" [list $source_zero $source_zero] $vlock $start]]
+foreach {variant suffix include devices} [lrange $variants 4 end] {
+    lappend jobs [cycle_job $variant $suffix $include [list $source_zero] $vlock $start]
+}
+set runs [loop::run_jobs $jobs]
+
+set lock [dict get $runs lock]
+lassign [dict get $lock charges] first_charge settled_charge
+bench::note [format "nominal at the zero-charge offset: %+.4f fC in the first cycle, %+.4f fC in the second, so %+.3f ps of error left and %+.3f ps between first and settled cycle" \
+    [expr {$first_charge * 1e15}] [expr {$settled_charge * 1e15}] \
+    [expr {-$settled_charge / $slope * 1e12}] [expr {($settled_charge - $first_charge) / $slope * 1e12}]]
+
+set errors {}
+foreach seed $seeds {
+    set run [dict get $runs seed$seed]
+    set own [expr {$slope * $up(seed$seed) / $up(nominal)}]
+    set offset [lindex [dict get $run offsets] 0]
+    set charge [lindex [dict get $run charges] 0]
+    set error [pump::zero_from_slope $offset $charge $own]
+    lappend errors [list $seed $error]
+    bench::note [format "seed %2d: UP %.3f uA, %+.4f fC at %+.2f ps, zero-charge offset %+.3f ps" \
+        $seed [expr {$up(seed$seed) * 1e6}] [expr {$charge * 1e15}] [expr {$offset * 1e12}] [expr {$error * 1e12}]]
+}
+lassign [pump::worst $errors] worst_seed worst
+bench::note [format "static phase error: worst seed %d at %+.3f ps" $worst_seed [expr {$worst * 1e12}]]
+loop::end "lock and seeds"
+
+# ---------------------------------------------------------------------------
+# Reference spur
+# ---------------------------------------------------------------------------
+
+set from [lindex [dict get $lock samples] 1]
+set amplitudes [pump::harmonics [dict get $lock times] [dict get $lock vctrl] $from $period $harmonics]
+bench::note [format "ripple read on VCTRL over the second reference cycle of the nominal lock run, %.3f to %.3f ns, after the straight line between its ends is taken off; Fourier sums over that whole cycle" \
+    [expr {$from * 1e9}] [expr {($from + $period) * 1e9}]]
+set harmonic 0
+foreach amplitude $amplitudes {
+    incr harmonic
+    bench::note [format "harmonic %d at %4.0f MHz: %.4g uV, %.2f dBc at %.1f GHz" $harmonic [expr {$harmonic * $fref / 1e6}] \
+        [expr {$amplitude * 1e6}] [pump::spur_dbc $kvco $amplitude $fref $harmonic] [expr {$target / 1e9}]]
+}
+set spur [pump::spur_dbc $kvco [lindex $amplitudes 0] $fref]
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+set total [loop::cpu_now]
+foreach {part spent} $loop::parts {
+    bench::note [format "CPU %-20s %6.1f s" $part $spent]
+}
+bench::note [format "CPU %-20s %6.1f s at corner %s" "pump bench" $total $corner]
+
+pump::report {spur_dbc static_phase_error_ps zero_offset_ps kvco_ghz_per_v vlock_v band ip_ua leak_vctrl_na leak_vc1_na bench_cpu_s} \
+    [dict create spur_dbc $spur static_phase_error_ps [expr {abs($worst) * 1e12}] zero_offset_ps [expr {$zero * 1e12}] \
+        kvco_ghz_per_v [expr {$kvco / 1e9}] vlock_v $vlock band $band ip_ua [expr {$up(nominal) * 1e6}] \
+        leak_vctrl_na [expr {$leak(idle,out) * 1e9}] leak_vc1_na [expr {$leak(idle,tpout) * 1e9}] bench_cpu_s $total] \
+    {band %d}
