@@ -334,6 +334,14 @@ bench::note [format "nominal at the zero-charge offset: %+.4f fC in the first cy
     [expr {$first_charge * 1e15}] [expr {$settled_charge * 1e15}] \
     [expr {-$settled_charge / $slope * 1e12}] [expr {($settled_charge - $first_charge) / $slope * 1e12}]]
 
+# A large charge left at the zero-charge offset means that the charge is
+# not a straight line in the offset there, and the seeds' offsets below are
+# extrapolated from it
+set left [expr {-$settled_charge / $slope}]
+if {abs($left) > 2e-12} {
+    bench::note [format "the charge is not linear in the offset: %+.1f ps of error left at the zero-charge offset, so the seed figures below are extrapolations" [expr {$left * 1e12}]]
+}
+
 set errors {}
 foreach seed $seeds {
     set run [dict get $runs seed$seed]
