@@ -94,9 +94,12 @@ proc wire_lines {nets} {
     return [join $lines "\n"]
 }
 
-# Plain Newton seldom finds the pump's operating point, so dynamic gmin
-# stepping starts at once
-set options ".option method=trap noopiter"
+# Plain Newton seldom finds the pump's operating point from nothing, so
+# dynamic gmin stepping starts at once. At ff one seed lost its pump
+# operating point on a driver node, which 1 TOhm on every node (0.3 pA)
+# mends, and another seed's lock run found its operating point only with
+# 1000 iterations in place of 100, even from the nominal nodeset.
+set options ".option method=trap noopiter rshunt=1e12 itl1=1000"
 
 # Subcircuits of one mismatch seed, renamed with the seed's suffix
 proc seed_include {seed} {
@@ -118,13 +121,16 @@ proc seed_include {seed} {
 # ---------------------------------------------------------------------------
 # OUT and TPOUT are held at the lock voltage by sources that read the
 # current. A positive current charges the filter. UP alone gives the loop
-# pump current, then both pumps idle as in lock, then both disabled.
+# pump current, and with nominal devices both pumps then idle as in lock,
+# then both disabled, for the leakage.
 
-proc static_body {suffix include vlock} {
+proc static_body {suffix include vlock {leakage 0}} {
     global options vdd code
     set control [list "op" "let current = i(vout)" {echo "up_current = $&current"}]
-    foreach {name level} {up 0 upb 1} { lappend control "alter vdrive_$name dc = [expr {$level ? 0 : $vdd}]" }
-    foreach state {idle off} {
+    if {$leakage} {
+        foreach {name level} {up 0 upb 1} { lappend control "alter vdrive_$name dc = [expr {$level ? 0 : $vdd}]" }
+    }
+    foreach state [expr {$leakage ? {idle off} : {}}] {
         if {$state eq "off"} { lappend control "alter vdrive_cpen dc = $vdd" }
         lappend control "op" "let into_out = i(vout)" "let into_tpout = i(vtpout)" \
             "echo \"${state}_out = \$&into_out\"" "echo \"${state}_tpout = \$&into_tpout\""
@@ -155,12 +161,27 @@ proc static_body {suffix include vlock} {
 # taken as 10 fF, as in the testpump bench.
 
 proc cycle_body {name suffix include offsets vlock {start ""}} {
-    global code enable period first lead
-    set zeros [lrepeat [llength $offsets] 0]
+    global period first lead
     set stop [expr {$first + [llength $offsets] * $period - $lead + 0.05e-9}]
+    return [join [list [circuit_lines $suffix $include $offsets $start] \
+        ".ic v(VCTRL)=$vlock v(VC1)=$vlock" \
+        $start \
+        ".tran 1p [format %.6g $stop] 0 %limit%" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "run" \
+        "wrdata $name.txt v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(VC1)" \
+        "rusage everything" \
+        ".endc"] "\n"]
+}
+
+proc circuit_lines {suffix include offsets start} {
+    global code enable
+    set zeros [lrepeat [llength $offsets] 0]
     return [join [list \
         $include \
-        [expr {$start eq "" ? $::options : ".option method=trap"}] \
+        [expr {$start eq "" ? $::options : ".option method=trap rshunt=1e12 itl1=1000"}] \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 0" \
         [clock_line ref REF $zeros] \
@@ -176,18 +197,18 @@ proc cycle_body {name suffix include offsets vlock {start ""}} {
         "Xfilter VCTRL VC1 VSS kc_lf" \
         "Coscillator VCTRL VSS {10f*cscale}" \
         "Xphok_load VSS VDD PHOK phok_load INVx1_ASAP7_75t_L" \
-        [wire_lines {REF FB UP UPB DN DNB UPSS PHOK TP VCTRL VC1 IBIAS VPRE IBIAS_VCO}] \
-        ".ic v(VCTRL)=$vlock v(VC1)=$vlock" \
-        $start \
-        ".tran 1p [format %.6g $stop] 0 %limit%" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        [expr {$start eq "" ? "op\nprint all" : ""}] \
-        "run" \
-        "wrdata $name.txt v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(VC1)" \
-        "rusage everything" \
-        ".endc"] "\n"]
+        [wire_lines {REF FB UP UPB DN DNB UPSS PHOK TP VCTRL VC1 IBIAS VPRE IBIAS_VCO}]] "\n"]
+}
+
+# The same circuit in an operating point, VCTRL and VC1 held by sources
+# as the transient's .ic holds them. A plain op would leave the filter
+# floating, and at ff its replica amplifier then latched with the dummy
+# node at VSS.
+proc hold_body {vlock} {
+    return [join [list [circuit_lines "" "" {0} ""] \
+        "Vhold_vctrl VCTRL VSS $vlock" \
+        "Vhold_vc1 VC1 VSS $vlock" \
+        ".control" "op" "print all" ".endc"] "\n"]
 }
 
 proc cycle_job {name suffix include offsets vlock {start ""}} {
@@ -248,13 +269,19 @@ if {![info exists probed($band)]} {
 }
 if {$probed($band) > $target} { bench::fail "no band is at or below [expr {$target / 1e9}] GHz at VPRE" }
 
-# A first slope from VPRE and 0.35 V, then two points around the estimate
-set f_mid [lindex [frequency slope [list [list $band 0.35]]] 0]
-set estimate [expr {$vpre + ($target - $probed($band)) * (0.35 - $vpre) / ($f_mid - $probed($band))}]
-set estimate [expr {min(max($estimate, [lindex $window 0] + $span), [lindex $window 1] - $span)}]
-set v_low [expr {$estimate - $span}]
-set v_high [expr {$estimate + $span}]
-lassign [frequency gain [list [list $band $v_low] [list $band $v_high]]] f_low f_high
+# Two points around the lock voltage, first guessed from the tt gain of
+# about 1.2 /V of the frequency, and measured again around the result when
+# it lies more than one step outside them
+set estimate [expr {$vpre + ($target - $probed($band)) / (1.2 * $probed($band))}]
+for {set attempt 1} {$attempt <= 2} {incr attempt} {
+    set estimate [expr {min(max($estimate, [lindex $window 0] + $span), [lindex $window 1] - $span)}]
+    set v_low [expr {$estimate - $span}]
+    set v_high [expr {$estimate + $span}]
+    lassign [frequency gain_$attempt [list [list $band $v_low] [list $band $v_high]]] f_low f_high
+    if {$f_high <= $f_low} { bench::fail "band $band does not speed up from $v_low to $v_high V" }
+    set estimate [expr {$v_low + ($target - $f_low) * ($v_high - $v_low) / ($f_high - $f_low)}]
+    if {$estimate > $v_low - $span && $estimate < $v_high + $span} break
+}
 set kvco [expr {($f_high - $f_low) / ($v_high - $v_low)}]
 if {$kvco <= 0} { bench::fail "band $band does not speed up from $v_low to $v_high V" }
 set vlock [expr {$v_low + ($target - $f_low) / $kvco}]
@@ -278,7 +305,8 @@ foreach seed $seeds {
 bench::note "seeds [join $seeds {, }]: delvtrand on each of [lindex $variants end] devices of [join $cells {, }], sigma vt_sigma/sqrt(nfin); the bench drivers and kc_lf stay nominal"
 
 foreach {variant suffix include devices} $variants {
-    set log [bench::run [bench::deck static_$variant "pump bench: pump currents, $variant" [static_body $suffix $include $vlock]] $timeout]
+    set log [bench::run [bench::deck static_$variant "pump bench: pump currents, $variant" \
+        [static_body $suffix $include $vlock [expr {$variant eq "nominal"}]]] $timeout]
     set up($variant) [bench::value $log up_current]
     if {$up($variant) <= 0} { bench::fail "$variant: UP gives [format %.4g $up($variant)] A" }
     if {$variant eq "nominal"} {
@@ -310,7 +338,8 @@ foreach offset [dict get $run offsets] source $probes { set skew [expr {$skew + 
 set source_zero [expr {$zero - $skew}]
 bench::note [format "nominal zero-charge offset %+.3f ps, slope %.3f uA against %.3f uA of UP current alone" \
     [expr {$zero * 1e12}] [expr {$slope * 1e6}] [expr {$up(nominal) * 1e6}]]
-set start [nodeset_include [bench::read_text [file join $bench::dir nominal_probe.log]]]
+set log [bench::run [bench::deck nominal_op "pump bench: nominal operating point at lock" [hold_body $vlock]] $timeout]
+set start [nodeset_include $log]
 loop::end "nominal offsets"
 
 # ---------------------------------------------------------------------------
