@@ -41,7 +41,7 @@ set first     0.5e-9
 set lead      0.3e-9
 set edge      20e-12
 
-# C2 is counted with the VCTRL parasitics, as in the plan of the filter
+# C2 is counted with the VCTRL parasitics, 100 fF in all
 set c1        [expr {3e-12 * $cscale}]
 set c2        [expr {0.1e-12 * $cscale}]
 
@@ -204,8 +204,9 @@ proc circuit_lines {suffix include offsets start} {
 # as the transient's .ic holds them. A plain op would leave the filter
 # floating, and at ff its replica amplifier then latched with the dummy
 # node at VSS.
-proc hold_body {vlock} {
-    return [join [list [circuit_lines "" "" {0} ""] \
+proc hold_body {vlock {suffix ""} {include ""} {start ""}} {
+    return [join [list [circuit_lines $suffix $include {0} $start] \
+        $start \
         "Vhold_vctrl VCTRL VSS $vlock" \
         "Vhold_vc1 VC1 VSS $vlock" \
         ".control" "op" "print all" ".endc"] "\n"]
@@ -222,16 +223,33 @@ proc cycle_result {name cost} {
     return [dict merge $cost [pump::read_cycles $table $first $period $lead $c1 $c2 [expr {$vdd / 2.0}]]]
 }
 
+# A seed's own operating point at lock, as a nodeset for its transient.
+# At ff one seed's point was found only by plain Newton from the nominal
+# nodeset, and another's only by Newton with ngspice's own stepping turned
+# off or by gmin stepping. Newton alone goes first, because when it fails
+# the stepping that ngspice then tries took over 200 s.
+proc seed_start {seed suffix include nominal} {
+    global timeout vlock
+    set newton ".option method=trap rshunt=1e12 itl1=1000"
+    set body [hold_body $vlock $suffix $include $nominal]
+    set first [string map [list $newton "$newton gminsteps=0 srcsteps=0"] $body]
+    if {[catch {bench::attempt [bench::deck hold_seed$seed "pump bench: seed $seed at lock" $first] $timeout} log]} {
+        bench::note "seed $seed: no operating point by Newton from the nominal nodeset, so by gmin stepping"
+        set body [string map [list $newton ".option method=trap noopiter rshunt=1e12 itl1=1000"] $body]
+        set log [bench::run [bench::deck hold_seed$seed "pump bench: seed $seed at lock" $body] $timeout]
+    }
+    return [nodeset_include $log seed$seed]
+}
+
 # Node voltages of the nominal operating point as a nodeset file. Given
 # that, plain Newton finds a seed's operating point in a tenth of the time
 # that gmin stepping takes from nothing.
-proc nodeset_include {log} {
+proc nodeset_include {log {name nominal}} {
     set lines [pump::nodeset $log {vdd vss vctrl vc1} 100]
-    set path [file join $bench::dir nominal_nodeset.spice]
+    set path [file join $bench::dir ${name}_nodeset.spice]
     set handle [open $path w]
     puts $handle [join $lines "\n"]
     close $handle
-    bench::note "nodeset of [llength $lines] nodes from the nominal operating point for the lock and seed runs"
     return ".include \"$path\""
 }
 
@@ -342,6 +360,13 @@ set log [bench::run [bench::deck nominal_op "pump bench: nominal operating point
 set start [nodeset_include $log]
 loop::end "nominal offsets"
 
+loop::begin "seed operating points"
+foreach seed $seeds {
+    set own($seed) [seed_start $seed _seed$seed [lindex [seed_include $seed] 0] $start]
+}
+bench::note "the lock run starts from the nominal operating point at lock, and each seed from its own"
+loop::end "seed operating points"
+
 # ---------------------------------------------------------------------------
 # Lock run and mismatch seeds
 # ---------------------------------------------------------------------------
@@ -352,8 +377,8 @@ loop::end "nominal offsets"
 
 loop::begin "lock and seeds"
 set jobs [list [cycle_job lock "" "" [list $source_zero $source_zero] $vlock $start]]
-foreach {variant suffix include devices} [lrange $variants 4 end] {
-    lappend jobs [cycle_job $variant $suffix $include [list $source_zero] $vlock $start]
+foreach seed $seeds {
+    lappend jobs [cycle_job seed$seed _seed$seed [lindex [seed_include $seed] 0] [list $source_zero] $vlock $own($seed)]
 }
 set runs [loop::run_jobs $jobs]
 
