@@ -1059,3 +1059,74 @@ bench's time-out is 90 minutes. The same ff settling deck, run by hand to
 240 ns, gives 8.0 ps over the last 20 cycles and a lock point of −5.45 ps,
 near the model's −5.38 ps. The whole loop bench has not been run with the
 longer settling run yet.
+
+13 Pump bench
+=============
+
+The pump bench holds kc_pfd, kc_cp, kc_tsel, kc_lf and kc_bias at lock at
+4.0 GHz and N = 16, with no oscillator in the deck. FB is a 250 MHz clock
+whose offset to REF is set cycle by cycle, and the static phase error is
+the offset at which the net charge into the filter over one reference
+cycle is zero. The bench finds the oscillator band and gain at the corner
+on its own short runs of kc_vco.
+
+13.1 Ten seeds inside the CPU budget
+------------------------------------
+
+At the 2 ps step limit the deck of about 400 devices costs about 6 s of CPU
+for each simulated nanosecond at tt, so two cycles for each of ten seeds
+would take about 500 s of the 600 s budget on their own. Each seed now runs
+a single cycle from its own operating point, at the nominal zero-charge
+offset. Its charge is small there, and the seed's own slope is the
+nominal slope scaled by the seed's UP current from an operating point.
+The nominal lock run takes two cycles, and its first cycle lies within
+0.31 ps of its second at tt and within 0.01 ps at ss.
+
+13.2 Operating point of the seeds
+---------------------------------
+
+Dynamic gmin stepping took about 8 s for the operating point of every
+transient, a fifth of a seed's cost. The lock run now starts from a
+nodeset taken from the nominal operating point, with VCTRL and VC1 held
+at the lock voltage by sources. The first nodeset came from a plain
+operating point of the transient deck, which leaves the filter floating,
+and at ff that point had the replica amplifier latched with the dummy node
+near VSS. At ff one seed then lost its pump operating point on a driver
+node, which 1 TOhm on every node (0.3 pA) mends, and two seeds found no
+operating point for their lock run. Seed 2 converged only by plain Newton
+from the nominal nodeset with 1000 iterations, and seed 6 only by gmin
+stepping or by Newton with ngspice's own stepping turned off, while the
+full fallback of ngspice took over 200 s and failed. Each seed now finds
+its own operating point at lock first, by Newton alone and then by gmin
+stepping, and its transient starts from that point.
+
+13.3 Pump current under mismatch
+--------------------------------
+
+Over the ten seeds the UP current at the default code spreads from 6.2 to
+16.9 uA at tt (10.3 uA nominal) and from 6.5 to 14.1 uA at ss. The static
+phase error stays within the limit, because the replica amplifier holds DN
+to UP in each seed. Calibration sets the code for each band, but the loop
+runs from the default code during acquisition, and the lock time row is
+judged on the model with the nominal current. No run has yet placed these
+currents in the model.
+
+13.4 Replica amplifier inputs swapped
+-------------------------------------
+
+The planted slip tests/faults/replica_inputs_swapped.patch swaps the gates
+of the replica amplifier's input pair in kc_cp, which turns its loop
+positive. At tt the pump bench then reads a net charge of −2.8 fC at
++12 ps and −3.8 fC at −12 ps, a nominal zero-charge offset of +83.7 ps
+extrapolated, a static phase error of 200.1 ps and a spur of −23.5 dBc.
+The charge is far from a straight line in the offset there, so these
+figures are extrapolations, but the nominal charge stays negative from
+−12 to +84 ps, so the true offset lies beyond +84 ps.
+
+13.5 Time-out under load
+------------------------
+
+One ff run was stopped by the bench's 30-minute limit after 27 minutes of
+wall time in its seed runs, with the machine at a load average near 30 on
+8 cores. Its CPU time to that point was within the 600 s budget. The limit
+is now 60 minutes.
