@@ -1126,7 +1126,6 @@ figures are extrapolations, but the nominal charge stays negative from
 13.5 Time-out under load
 ------------------------
 
-One ff run was stopped by the bench's 30-minute limit after 27 minutes of
-wall time in its seed runs, with the machine at a load average near 30 on
-8 cores. Its CPU time to that point was within the 600 s budget. The limit
-is now 60 minutes.
+One ff run was stopped by the bench's 30-minute limit during its seed
+runs, with the machine at a load average near 30 on
+8 cores. The limit is now 60 minutes.
