@@ -1127,5 +1127,5 @@ figures are extrapolations, but the nominal charge stays negative from
 ------------------------
 
 One ff run was stopped by the bench's 30-minute limit during its seed
-runs, with the machine at a load average near 30 on
-8 cores. The limit is now 60 minutes.
+runs, with the machine at a load average near 30 on 8 cores. The limit is
+now 60 minutes.
