@@ -224,21 +224,25 @@ proc cycle_result {name cost} {
 }
 
 # A seed's own operating point at lock, as a nodeset for its transient.
-# At ff one seed's point was found only by plain Newton from the nominal
-# nodeset, and another's only by Newton with ngspice's own stepping turned
-# off or by gmin stepping. Newton alone goes first, because when it fails
-# the stepping that ngspice then tries took over 200 s.
+# At ff no single method found every seed's point: seeds 2 and 6 needed
+# plain Newton from the nominal nodeset, and seed 4 gmin stepping without
+# it. Newton alone goes first, with ngspice's own stepping turned off,
+# because a failed stepping took up to 200 s.
 proc seed_start {seed suffix include nominal} {
     global timeout vlock
     set newton ".option method=trap rshunt=1e12 itl1=1000"
-    set body [hold_body $vlock $suffix $include $nominal]
-    set first [string map [list $newton "$newton gminsteps=0 srcsteps=0"] $body]
-    if {[catch {bench::attempt [bench::deck hold_seed$seed "pump bench: seed $seed at lock" $first] $timeout} log]} {
-        bench::note "seed $seed: no operating point by Newton from the nominal nodeset, so by gmin stepping"
-        set body [string map [list $newton ".option method=trap noopiter rshunt=1e12 itl1=1000"] $body]
-        set log [bench::run [bench::deck hold_seed$seed "pump bench: seed $seed at lock" $body] $timeout]
+    set stepping ".option method=trap noopiter rshunt=1e12 itl1=1000"
+    set tries [list \
+        "Newton from the nominal nodeset" [string map [list $newton "$newton gminsteps=0 srcsteps=0"] [hold_body $vlock $suffix $include $nominal]] \
+        "gmin stepping" [string map [list $newton $stepping] [hold_body $vlock $suffix $include "* no nodeset"]] \
+        "gmin stepping from the nominal nodeset" [string map [list $newton $stepping] [hold_body $vlock $suffix $include $nominal]]]
+    foreach {method body} $tries {
+        if {![catch {bench::attempt [bench::deck hold_seed$seed "pump bench: seed $seed at lock" $body] $timeout} log]} {
+            if {$method ne [lindex $tries 0]} { bench::note "seed $seed: operating point at lock by $method" }
+            return [nodeset_include $log seed$seed]
+        }
     }
-    return [nodeset_include $log seed$seed]
+    bench::fail "seed $seed: no operating point at lock by any of [join [dict keys $tries] {, }]: $log"
 }
 
 # Node voltages of the nominal operating point as a nodeset file. Given
