@@ -1092,13 +1092,15 @@ at the lock voltage by sources. The first nodeset came from a plain
 operating point of the transient deck, which leaves the filter floating,
 and at ff that point had the replica amplifier latched with the dummy node
 near VSS. At ff one seed then lost its pump operating point on a driver
-node, which 1 TOhm on every node (0.3 pA) mends, and two seeds found no
+node, which 1 TOhm on every node (0.3 pA) mends, and three seeds found no
 operating point for their lock run. Seed 2 converged only by plain Newton
-from the nominal nodeset with 1000 iterations, and seed 6 only by gmin
-stepping or by Newton with ngspice's own stepping turned off, while the
-full fallback of ngspice took over 200 s and failed. Each seed now finds
-its own operating point at lock first, by Newton alone and then by gmin
-stepping, and its transient starts from that point.
+from the nominal nodeset with 1000 iterations, seed 6 only by gmin
+stepping from that nodeset or by Newton with ngspice's own stepping turned
+off, and seed 4 only by gmin stepping without the nodeset. A failed
+fallback of ngspice took up to 200 s. Each seed now finds its own
+operating point at lock by Newton alone, then by gmin stepping without and
+with the nodeset, and its transient starts from that point. This order
+has not yet run through all ten seeds at every corner.
 
 13.3 Pump current under mismatch
 --------------------------------
