@@ -366,7 +366,7 @@ loop::end "nominal offsets"
 
 loop::begin "seed operating points"
 foreach seed $seeds {
-    set own($seed) [seed_start $seed _seed$seed [lindex [seed_include $seed] 0] $start]
+    set starts($seed) [seed_start $seed _seed$seed [lindex [seed_include $seed] 0] $start]
 }
 bench::note "the lock run starts from the nominal operating point at lock, and each seed from its own"
 loop::end "seed operating points"
@@ -382,7 +382,7 @@ loop::end "seed operating points"
 loop::begin "lock and seeds"
 set jobs [list [cycle_job lock "" "" [list $source_zero $source_zero] $vlock $start]]
 foreach seed $seeds {
-    lappend jobs [cycle_job seed$seed _seed$seed [lindex [seed_include $seed] 0] [list $source_zero] $vlock $own($seed)]
+    lappend jobs [cycle_job seed$seed _seed$seed [lindex [seed_include $seed] 0] [list $source_zero] $vlock $starts($seed)]
 }
 set runs [loop::run_jobs $jobs]
 
