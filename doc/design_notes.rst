@@ -1461,3 +1461,109 @@ process spread of the gate path at one temperature already fills the
 the crossings together only with a part that is longer at a fast process
 than at a slow one. Such a part, for example a delay chosen by a code at
 start-up, has not been tried.
+
+18 Ring bias noise
+==================
+
+Three changes to the ring's supply mirror were tried against the VR term of
+the jitter estimate (14.4). Each was measured by the jitter part of the
+model bench alone at tt. Those runs held the tt loop of the present design
+(band 8, code 6, VCTRL 0.2601 V, Kvco 5.356 GHz/V, Ip 8.41 µA, loop delay
+88 ps, reset overlap 42.8 ps) and took 129 to 142 s of CPU each. The
+present design gave 11.62 ps in that form, against 11.61 ps from the whole
+bench. No attempt is taken into the product, and kc_vco and kc_bias are
+unchanged.
+
+18.1 Attempt 1, filtered bias mirror
+------------------------------------
+
+The diode and header of kc_vco were split in two. IBIAS from kc_bias feeds
+a diode of 8 fins, whose gate reaches a header of 200 fins through 10 kΩ,
+with 3 pF from the header gate to VDD. The fine path (N3, N4, R1) feeds its
+own diode of 24 fins and a header of 600 fins, so the VCTRL path sees no
+added pole. Both mirrors keep the ratio of 25, both diodes keep l = 80 nm,
+and both header gates are pulled to VDD while the ring is stopped. The diode that
+stands for kc_vco in the bias start-up deck of the vco bench was cut from
+32 to 8 fins to match.
+
+The estimate fell to 6.00 ps (oscillator 5.73 ps). The VR group of the
+free-running ring moved from −87.0 to −94.7 dBc/Hz at 10 MHz and from
+−107.1 to −119.3 dBc/Hz at 100 MHz, while at 1 MHz it stayed at −66.9
+dBc/Hz. At the same VCTRL the ring ran at 3.874 GHz in the kick run
+against 3.987 GHz before, so the lock voltage and the fitted Kvco would
+move, and these were not refitted.
+
+18.2 Attempt 2, lower ratio in the fine mirror
+----------------------------------------------
+
+On top of attempt 1 the fine mirror ratio was cut from 25 to 10, to gain
+the fine diode's own noise less. The fine diode went to 60 fins, N3 to 20
+fins, N4 to 80 fins and R1 to 5.6 kΩ, which keeps the fine gain into VR
+and adds about 1.5 times the old fine current. The estimate fell only to
+5.84 ps (oscillator 5.57 ps), and VR at 10 MHz to −95.2 dBc/Hz. The fine
+diode is therefore not the main remaining source, and the extra current
+is not worth the 0.16 ps.
+
+18.3 Attempt 3, lower filter corner
+-----------------------------------
+
+Attempt 1 with 40 kΩ in place of 10 kΩ gave 4.54 ps (oscillator 4.18 ps),
+the only form under the 5 ps limit, with VR at −97.9 dBc/Hz at 10 MHz and
+still −67.0 dBc/Hz at 1 MHz. The noise that remains near 1 MHz is therefore
+mostly not from the bias current, and the filter acts between about 2 and 20 MHz, where
+the loop no longer removes the ring's noise.
+
+18.4 Settling and tuning
+------------------------
+
+The sequencer waits 64 REF cycles (256 ns) after PWREN before the band
+search. By hand, the header gate settles with a time constant of the
+filter resistor plus the diode's 1/gm (about 3 kΩ at 20 µA) times 3 pF.
+This is about 40 ns in attempt 1, which leaves about 0.2% of the bias
+share of the ring current at 256 ns. In attempt 3 it is about 130 ns,
+which leaves about 14% of that share, so attempt 3 cannot be used without
+a means to speed up the start-up, such as a switch across the resistor for
+the first part of the wait. That has not been designed. A start-up
+transient of attempt 1 (band 8, VCTRL 0.2601 V, 330 ns) ran to the end in
+14.7 min of CPU but wrote no data, because the script asked for a node name
+that does not exist, so no simulated settling error is given.
+
+The vco bench was run on attempt 1 at tt only. Its figures are listed
+below.
+
+================================  =========  ======  ======
+figure                            limit      −40 C   125 C
+================================  =========  ======  ======
+f_low_ghz                         ≤ 2.5      1.464   1.674
+f_high_ghz                        ≥ 5.0      9.431   8.882
+overlap_min_pct                   ≥ 5        23.99   13.52
+startup_ok                        1          0       0
+startup_ns                                   10.000  7.010
+bias_startup_ok                   1          1       1
+kvco_4g_ghz_per_v                            4.786   3.546
+vctrl_4g_v                                   0.371   0.324
+ivco_4g_ma                                   0.737   0.787
+ibias_vco_ua                                 19.30   20.83
+================================  =========  ======  ======
+
+The sweeps took 404 s and 365 s of CPU. The band rows hold, but the
+vco_startup row fails at both temperatures. At −40 C the ring gave fewer
+than ten CKP edges in the 10 ns after PWREN, and at 125 C the last cycles
+of the run were more than 10% from the expected frequency. The likely
+cause is the filtered share of the header current, which rises with a
+time constant near 40 ns, so any bias filter slower than a few ns needs a start-up aid to meet this row as
+well. The bench put 4.0 GHz in band 10 at 0.371 V (−40 C) and 0.324 V
+(125 C), while the jitter runs above held band 8 at 0.2601 V with the loop
+figures of the present design. The ring drew 0.74 to 0.79 mA at 4.0 GHz,
+about 0.55 mW at 0.7 V, well inside the 2 mW budget.
+
+18.5 Outcome
+------------
+
+Neither sheet is changed. The jitter_rms_ps row stays open with 11.61 ps
+at tt. A filtered bias mirror can bring the estimate near or under 5 ps at
+tt, but only with a way to start the ring at full current within 10 ns and
+to settle the filtered share within 256 ns, for example a switch across
+the filter resistor that opens some time after PWREN. This has not been
+designed. The vco bench was not run at ss or ff, and the model bench was
+not run as a whole, for any attempt.
