@@ -117,7 +117,7 @@ the budgets. Its findings are listed in the table below.
      - Net leakage into VCTRL and VC1 with both pumps off is held within
        5 nA at 125 C.
      - testpump bench: idle leakage at ss and 125 C
-     - covered: testpump bench at every corner
+     - covered: testpump bench at every corner, and the pump bench at lock (−0.011 nA into VCTRL and −0.021 nA into VC1 at ss with both pumps idle)
 
 3 Second review of the plan
 ===========================
