@@ -292,6 +292,13 @@ proc write_crossings_doc {options} {
         [study::table {Block Bench Reason} $blocks "14 14 50"] "" \
         [wrap "The loop and model benches are not part of the crossings. The arm bench is left out because the testpump bench also drives kc_tsel into the test pump and is shorter. Where only the passives move, the [join $passive_free {, }] bench is not run, because its blocks hold no scaled resistor or capacitor and its figures are those of the plain corner, which CI runs."] ""]
 
+    set path [write_doc $options $head $sections]
+    puts "wrote $path: [llength $conditions] conditions, $missed rows not met or not run"
+    return $missed
+}
+
+# Document of head lines, sections and the hand-written notes, if any
+proc write_doc {options head sections} {
     set path [dict get $options -doc]
     set handle [open $path w]
     puts $handle [join $head "\n"]
@@ -299,8 +306,7 @@ proc write_crossings_doc {options} {
     set notes [dict get $options -notes]
     if {$notes ne ""} { puts $handle "\n[string trim [study::read_text $notes]]" }
     close $handle
-    puts "wrote $path: [llength $conditions] conditions, $missed rows not met or not run"
-    return $missed
+    return $path
 }
 
 proc crossing_heading {title} {
@@ -528,13 +534,7 @@ proc write_wire_doc {options} {
     } else {
         lappend head [wrap "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source."] ""
     }
-    set path [dict get $options -doc]
-    set handle [open $path w]
-    puts $handle [join $head "\n"]
-    puts -nonewline $handle [join $sections "\n"]
-    set notes [dict get $options -notes]
-    if {$notes ne ""} { puts $handle "\n[string trim [study::read_text $notes]]" }
-    close $handle
+    set path [write_doc $options $head $sections]
     puts "wrote $path: [llength $runs] runs, $failures failed or without figures"
     return [expr {$failures > 0}]
 }

@@ -221,4 +221,15 @@ test table_empty      { outcome { measure::read_table $path } } {error: measure:
 test table_missing    { outcome { measure::read_table [file join $scratch nothere.txt] } } {error: measure: no table*} glob
 test table_folder     { outcome { measure::read_table $scratch } } {error: measure: no table*} glob
 
+
+# ---------------------------------------------------------------------------
+# Linear solve
+# ---------------------------------------------------------------------------
+
+# 2x + y = 5, x + 3y = 10 gives x = 1, y = 3; the second needs a row swap
+test solve_two      { measure::solve {{2 1} {1 3}} {5 10} } {1.0 3.0} 1e-12
+test solve_swapped  { measure::solve {{0 1 0} {1 0 0} {0 0 2}} {7 -4 6} } {-4.0 7.0 3.0} 1e-12
+test solve_singular { outcome { measure::solve {{1 2} {2 4}} {1 2} } } {error: singular}
+test solve_tiny     { outcome { measure::solve {{1e-12 0} {0 1}} {1 1} 1e-9 } } {error: singular}
+
 finish
