@@ -284,7 +284,7 @@ proc write_crossings_doc {options} {
     foreach {block bench reason} $block_benches { lappend blocks [list $block $bench $reason] }
     set head [list [study::title "Katabatic-clock crossing runs" = 1] "" \
         [study::title "1 Conditions" =] "" \
-        [wrap "Each block's shortest bench is run once, outside CI, at the crossings of the specification's ranges that the three sign-off corners leave out. Every figure below comes from simulation of the schematics (pre-layout, ideal resistors and capacitors, the locked wire load on every net). The runs were made on [expr {[llength $commits] > 1 ? "commits" : "commit"}] $commit with the step-limit ladder of the benches."] "" \
+        [wrap "Each block's shortest bench is run once, outside CI, at the crossings of the specification's ranges that the three sign-off corners leave out. Every figure below comes from simulation of the schematics (pre-layout, ideal resistors and capacitors, the locked wire load on every local net of the cells). The runs were made on [expr {[llength $commits] > 1 ? "commits" : "commit"}] $commit with the step-limit ladder of the benches."] "" \
         "The conditions are listed below." "" \
         [study::table {Condition Process {Supply and temperature} Passives} [condition_lines $conditions] "20 12 30 30"] "" \
         [study::title "2 Benches" =] "" \

@@ -8,8 +8,8 @@ Katabatic-clock crossing runs
 Each block's shortest bench is run once, outside CI, at the crossings of the
 specification's ranges that the three sign-off corners leave out. Every
 figure below comes from simulation of the schematics (pre-layout, ideal
-resistors and capacitors, the locked wire load on every net). The runs were
-made on commits 198f72c2b3e0 and 700c31558020 with the step-limit ladder of
+resistors and capacitors, the locked wire load on every local net of the
+cells). The runs were made on commits 198f72c2b3e0 and 700c31558020 with the step-limit ladder of
 the benches. The cells and benches are the same in both commits, which
 differ only in the study script, its tests, the Makefile and the design
 notes.
