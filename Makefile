@@ -139,3 +139,16 @@ wire_loads: all
 
 wire_loads_doc:
 	tclsh benches/study.tcl wire_loads_doc
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+.PHONY: characteristics
+
+VALUES ?= build/signoff/katabatic/spec/values.csv
+RUN    ?= the last signoff run in build/signoff/katabatic
+
+# Electrical characteristics table of the datasheet from a sign-off run
+characteristics:
+	tclsh benches/datasheet.tcl $(CONFIG) signoff/pending $(VALUES) "$(RUN)" doc/characteristics.rst

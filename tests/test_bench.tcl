@@ -73,7 +73,7 @@ foreach {name file pattern} $bad {
 
 # A co-simulator that does not load is named, not taken for a time-out
 set path [deck bench_cosim_missing.sp]
-test cosim_missing { child "bench::run [list $path] 60" } {1 {bench: bench_cosim_missing.sp: the co-simulator did not load: *}} glob
+test cosim_missing { child "bench::run [list $path] 10" } {1 {bench: bench_cosim_missing.sp: the co-simulator did not load: *}} glob
 
 set path [deck bench_dotcard.sp]
 test unknown_card { child "bench::run [list $path]" } {1 {bench: ngspice failed on bench_dotcard.sp*}} glob
