@@ -1291,16 +1291,19 @@ The estimate misses the 5 ps of the specification at every corner, and
 the oscillator gives nearly all of it. The ring ran in band 8 at 0.260 V
 with trim code 6 at tt, band 6 at 0.272 V with code 11 at ss, and band 12
 at 0.273 V with code 3 at ff. The sources are compared with the plan's
-budget below, in ps.
+budget below, in ps, from the CI run of the merged bench. An earlier ss
+run, made before the last changes to the pump deck, read 2.49 ps for the
+pump and 9.20 ps in all. The cause of that difference has not been
+traced.
 
 =================  ======  ======  ======  ======
 source             budget  tt      ss      ff
 =================  ======  ======  ======  ======
 oscillator         1.5     11.47   8.75    12.62
-pump               0.8     0.62    2.49    0.58
+pump               0.8     0.62    1.49    0.58
 filter resistor    0.7     1.64    1.39    1.62
 reference          0.2     0.13    0.14    0.12
-total              1.9     11.61   9.20    12.74
+total              1.9     11.61   8.98    12.74
 =================  ======  ======  ======  ======
 
 At tt the free-running ring reads −66.4 dBc/Hz at 1 MHz, and nearly all of

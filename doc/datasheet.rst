@@ -1,0 +1,261 @@
+==========================
+Katabatic-clock datasheet
+==========================
+
+Katabatic-clock is an integer-N charge-pump PLL that multiplies a 250 MHz
+reference by N = 10 to 20, giving 2.5 to 5.0 GHz, on ASAP7 low-threshold
+FinFETs. A built-in self-test reuses the loop's own pump, filter,
+oscillator and divider as a time-to-digital converter, and the same
+measurement calibrates the loop gain of each band. The design is
+pre-layout: every analog figure comes from the schematics or from the
+behavioural model, with ideal resistors and capacitors that follow the
+corner and 0.15 fF of wire on every local net of the cells.
+
+1 Features
+==========
+
+- Output 2.5 to 5.0 GHz in 250 MHz steps from a 250 MHz reference.
+- Four-stage pseudo-differential ring with a 32-band capacitor bank and a
+  V-to-I fine path, searched in five binary steps at start-up.
+- Current-steering charge pump with a replica amplifier and a 16-step
+  trim of about 10%, and a 16-times test pump on the same filter.
+- Loop gain calibrated in place for each band: bandwidth 7 to 13 MHz and
+  phase margin of at least 55° at every corner and N (model).
+- Jitter self-test reading REF-to-FB offsets of one to three oscillator
+  periods with a resolution of about 4.2 ps a count (model), into a
+  64-bin histogram.
+- Lock from reset, band search included, in about 2.1 us (model).
+- SystemVerilog control logic with an 8-bit register port, routed by the
+  kit's OpenROAD flow.
+
+2 Block diagram
+===============
+
+The loop and its self-test path are shown below.
+
+::
+
+   REF ──►┌────────┐ UP,DN ┌──────────────┐  VCTRL  ┌──────────────────┐ CKP ┌─────────┐
+          │ kc_pfd ├──────►│ kc_cp        ├───┬────►│ kc_vco           ├──┬─►│ kc_obuf ├─► CKOUT
+   FB ───►│ single ├─UPSS─►│ loop pump    │ ┌─┴───┐ │ 4-stage ring,    │  │  └─────────┘
+          │ shot,  │  via  │ test pump x16├►│kc_lf│ │ 5-bit band bank, │  │
+          │ PHOK   │kc_tsel│ replica amp  │ │ VC1 │ │ V-to-I fine path │  │
+          └───▲────┘       └──▲───────▲───┘ └─────┘ └───▲──────────────┘  │
+              │ FB     TRIM[3:0]  PRE,VPRE              │ BAND[4:0]       │
+              │        ┌───────────────────────────────────────┐ ◄── CKP ─┘
+              └────────┤ kc_div: TSPC 2/3 prescaler, P and S    │
+                       │ counters, retimed FB, T0P, TDEL, T0ARM │
+                       └───────────────────────────────────────┘
+
+kc_tsel selects UPSS or T0P for the test pump, and kc_bias feeds kc_cp,
+kc_vco and VPRE. The logic (kc_logic) runs from REF and drives every
+control input of the blocks.
+
+3 Pins
+======
+
+The pins of the IP are listed below. The controls between kc_logic and
+the analog blocks (BAND, TRIM, P, S, PWREN, PFDEN, CPEN, PRE, SSARM, TSEL,
+TDEL, T0ARM, FB and PHOK) are internal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 10 66
+
+   * - Pin
+     - Width
+     - Direction
+     - Function
+   * - ``VDD``, ``VSS``
+     - 1
+     - supply
+     - 0.70 V ±5%
+   * - ``REF``
+     - 1
+     - in
+     - 250 MHz reference, also the logic's clock
+   * - ``CKOUT``
+     - 1
+     - out
+     - Output clock, N times REF
+   * - ``rstn``
+     - 1
+     - in
+     - Asynchronous reset, active low, released through two flip-flops
+   * - ``reg_we``
+     - 1
+     - in
+     - Register write strobe, sampled on the REF rising edge
+   * - ``reg_addr``
+     - 4
+     - in
+     - Register address
+   * - ``reg_wdata``
+     - 8
+     - in
+     - Register write data
+   * - ``reg_rdata``
+     - 8
+     - out
+     - Register read data
+   * - ``lock``
+     - 1
+     - out
+     - High while lock is declared
+   * - ``flag``
+     - 1
+     - out
+     - High when a band, acquisition or calibration failure is flagged
+
+4 Registers
+===========
+
+The register port is synchronous to REF. The register map, the status
+bits and the result words are given in Katabatic-clock logic registers,
+sections 1 to 4. NDIV (address 0x1) sets N, CTRL (address 0x0) starts a
+calibration or a self-test sample, and STATUS (address 0x2) reports lock
+and the flags.
+
+5 Operation
+===========
+
+5.1 Start-up and band search
+----------------------------
+
+PWREN rises when reset is released. The sequencer waits 64 REF cycles for
+the bias, then holds VCTRL at VPRE with the loop open and searches the
+band in five binary steps, each counting FB over 64 REF cycles. The search
+keeps the fastest band whose frequency at VPRE does not exceed N·fref, so
+the locked VCTRL lies above VPRE. The loop then closes with the default
+trim code 8 and acquires. Lock is declared after 32 REF cycles with PHOK
+high. A target that no band reaches is flagged, and an acquisition that
+has not locked after 1024 cycles restarts the search once and then holds
+with the flag set.
+
+5.2 Calibration
+---------------
+
+A calibration compares two windows of 4096 REF cycles with the loop
+opened. Before each, the loop locks and holds lock for 256 cycles. In the
+first window the test pump fires one pulse one oscillator period wide
+(T0), and in the second it fires none. The difference N_CAL − N0 gives
+the resolution k_RES = T0/(N_CAL − N0), and the logic sets TRIM so that
+the difference meets the target count of the band. A result beyond the
+trim range clamps TRIM to the end code and sets the calibration flag.
+
+5.3 Self-test
+-------------
+
+A self-test sample is a pair of adjacent windows, one with the single
+shot armed and one without, each opened from a fresh lock. The shot
+passes one REF edge and the FB edge after it to the test pump, so the
+count difference D reads the REF-to-FB interval. One sample taken right
+after calibration gives the zero reading D_SS0, and each later sample
+gives Δt = k_RES·(D − D_SS0) into the 64-bin histogram. Leakage and its
+drift cancel within each pair.
+
+5.4 Loss of lock
+----------------
+
+Loss of lock is declared after 4 cycles with PHOK low, or when the FB
+count over 64 REF cycles leaves 64 ± 1. It is judged from the cycle lock
+is declared and only while the loop is closed. Loss of lock, a band
+change or a new N restarts the search.
+
+6 Electrical characteristics
+============================
+
+Every row of the specification is listed in the table of this section,
+with its figure at tt, ss and ff, its least margin and the source of the
+figure. The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 0.700 V
+     - 25 C
+     - nominal
+   * - ss
+     - slow
+     - 0.665 V
+     - 125 C
+     - +15% and +10%
+   * - ff
+     - fast
+     - 0.735 V
+     - −40 C
+     - −15% and −10%
+
+.. include:: characteristics.rst
+
+The logic flow runs outside CI (section 9). Its one run met every row:
+setup slack 0.259 ns at the slow corner, hold slack 0.019 ns at the fast
+corner and no routing violation, with a 5% derate (layout of the logic).
+
+Random jitter and phase noise are estimates from simulated sensitivities
+and device noise: the ring's impulse sensitivity from charge kicks in one
+transient, and .noise of the ring at points of its cycle, of the pump and
+of the filter resistor, each shaped by the calibrated loop.
+
+7 Plots
+=======
+
+The oscillator's tuning curves at tt are shown below (vco bench, schematic).
+
+.. image:: plots/tuning.png
+
+The lock transient at tt is shown below. The settling run has the
+oscillator and divider behavioural, and the ten cycles after the phase
+step are on transistors, with the model beside them (loop bench).
+
+.. image:: plots/lock.png
+
+The phase noise at 4.0 GHz by source at tt is shown below. It is an
+estimate from simulated sensitivities and device noise (model bench).
+
+.. image:: plots/phase_noise.png
+
+The routed logic is shown below (logic flow, one run).
+
+.. image:: plots/flow.png
+
+A plot of the self-test reading against pulse width has not been made.
+The model bench logs the readings of one, two and three T0 at N = 10, 16
+and 20.
+
+8 Doubled wire loads
+====================
+
+The study that reruns every bench with the wire load doubled to 0.30 fF
+has been built but not run whole. Its one smoke run, the shot bench at
+tt, kept every row: the reset overlap rose from 42.98 to 50.63 ps. The
+study is described in Katabatic-clock wire-load study.
+
+9 Not covered
+=============
+
+The items below are not covered by this release, and each stands in
+``signoff/pending``.
+
+- No analog layout is drawn on ASAP7, so no figure is from an extracted
+  layout and no layout fault is planted.
+- The jitter estimate misses the 5 ps row at every corner (11.6 ps at
+  tt). Bias noise on the ring supply sets it.
+- The detector's reset overlap is 33 ps at ff against 40 ps.
+- The logic flow runs by ``make flow`` and not in CI, because its
+  detailed routing takes about 100 minutes.
+- The crossings were run in part. Three benches find no operating point
+  at slow process and −40 C, and the test charge spread is 2.03% against
+  2% with fast transistors and slow passives.
+- Mismatch is run in the pump bench only. Its spread of the default pump
+  current (6.2 to 16.9 uA at tt) has not been placed in the model.
+- The CPU budgets of the loop, model and pump benches and of the whole CI
+  run are exceeded.
