@@ -265,7 +265,7 @@ plan or the benches.
      - The ten transistor cycles start from the lock point with a phase
        step of 50 to 80 ps, and the model runs the same ten cycles.
      - loop bench at tt, ss and ff
-     - covered: loop bench at tt, ss and ff (agreement 15.9%, 13.6% and 11.4% in the first CI run of this change)
+     - covered: loop bench at tt, ss and ff (agreement 16.4%, 15.5% and 10.9% in the CI run of fecf392)
    * - F2
      - At a 1 ps step limit the loop bench took 31 to 55 minutes a corner
        and CI 41 to 62 minutes on 8 cores, before the model, pump, logic
@@ -275,7 +275,7 @@ plan or the benches.
        inside a bench, and the CPU budgets of the plan.
      - CPU time of every bench and corner in the CI log; figures at 2 ps
        against 1 ps at tt
-     - covered: every bench on the 2 ps ladder; figures at 2 ps and 1 ps at tt in the design notes, section 11 and 12. The loop bench takes about 1900 to 2100 s of CPU a corner against 1800 s (listed in signoff/pending)
+     - covered: every bench on the 2 ps ladder; figures at 2 ps and 1 ps at tt in the design notes, section 11 and 12. The loop bench took 2892 to 2986 s of CPU a corner in the CI run of fecf392 against 1800 s, and the model bench 1791 to 2159 s against 600 s (listed in signoff/pending)
    * - F3
      - Kvco/f measured 1.0 to 1.35 /V against 0.7 /V in the plan, so the tt
        pump target sat at trim code 2 and the ff target fell below code 0.
@@ -355,4 +355,4 @@ against the requirements and the first cut's measurements.
      - 30 minutes a corner with retries, only the block runs and model runs
        that the loop bench compares, and independent runs side by side.
      - CPU table of the loop bench at every corner
-     - partly covered: the CPU table of the loop bench in the design notes, section 12, over the 30-minute budget by 5 to 15%
+     - partly covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of fecf392 it took 48 to 50 CPU-minutes a corner, over the 30-minute budget, mostly in the 240 ns settling run and the ten transistor cycles (listed in signoff/pending as loop_cpu)
