@@ -42,19 +42,13 @@ bench::note "corner $corner, N = $N, target [format %.3f [expr {$ftarget / 1e9}]
 # Band and oscillator gain, measured on the transistor deck
 # ---------------------------------------------------------------------------
 
-# Same rule as the band search: the fastest band whose frequency at VPRE
-# does not exceed the target, so that lock lies above VPRE. Each probe
-# depends on the last, so these runs go one at a time.
 loop::begin "band search"
 set vpre 0.25
-set low 0
-set high 31
-while {$low < $high} {
-    set middle [expr {($low + $high) / 2}]
-    set f [loop::oscillator_frequency $middle $vpre]
-    if {$f > $ftarget} { set low [expr {$middle + 1}] } else { set high $middle }
+proc probe {band} {
+    global vpre
+    return [loop::oscillator_frequency $band $vpre]
 }
-set band $low
+set band [lindex [loop::band_search probe $ftarget] 0]
 loop::end "band search"
 
 loop::begin "oscillator fit"

@@ -80,14 +80,6 @@ proc clock_line {name node offsets} {
         -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -resistance 1k]
 }
 
-# kc_bias feeds the pump, and IBIAS_VCO its diode in kc_vco
-proc bias_lines {suffix} {
-    return [join [list \
-        [level_line pwren 1] \
-        "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias$suffix" \
-        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"] "\n"]
-}
-
 proc wire_lines {nets} {
     set lines {}
     foreach net $nets { lappend lines "Cwire_$net $net VSS {cwire}" }
@@ -140,7 +132,7 @@ proc static_body {suffix include vlock {leakage 0}} {
         $options \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 0" \
-        [bias_lines $suffix] \
+        [join [blocks::bias_lines $suffix] "\n"] \
         [level_line up 1] [level_line upb 0] [level_line dn 0] [level_line dnb 1] \
         [level_line tp 0] [level_line cpen 1] [level_line pre 0] \
         [code_lines $code] \
@@ -190,7 +182,7 @@ proc circuit_lines {suffix include offsets start} {
         [level_line ssarm 0] [level_line tsel 0] [level_line t0p 0] \
         [level_line cpen 1] [level_line pre 0] \
         [code_lines $code] \
-        [bias_lines $suffix] \
+        [join [blocks::bias_lines $suffix] "\n"] \
         "Xdetector REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD VSS kc_pfd$suffix" \
         "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel$suffix" \
         "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL VC1 VDD VSS kc_cp$suffix" \
@@ -260,9 +252,6 @@ proc nodeset_include {log {name nominal}} {
 # ---------------------------------------------------------------------------
 # Oscillator: band and gain at 4.0 GHz
 # ---------------------------------------------------------------------------
-# Same rule as the band search: the fastest band whose frequency at VPRE
-# does not exceed the target. Each probe depends on the last, so the runs
-# go one at a time.
 
 loop::begin "oscillator"
 proc frequency {name points} {
@@ -275,20 +264,16 @@ proc frequency {name points} {
     return [lmap found [blocks::oscillator_lane $name $segments] {lindex $found 2}]
 }
 
-set low 0
-set high 31
-while {$low < $high} {
-    set middle [expr {($low + $high) / 2}]
-    set f [lindex [frequency probe_$middle [list [list $middle $vpre]]] 0]
-    set probed($middle) $f
-    bench::note [format "band %2d at %.3f V: %.4f GHz" $middle $vpre [expr {$f / 1e9}]]
-    if {$f > $target} { set low [expr {$middle + 1}] } else { set high $middle }
+proc probe {band} {
+    global vpre
+    set f [lindex [frequency probe_$band [list [list $band $vpre]]] 0]
+    bench::note [format "band %2d at %.3f V: %.4f GHz" $band $vpre [expr {$f / 1e9}]]
+    return $f
 }
-set band $low
-if {![info exists probed($band)]} {
-    set probed($band) [lindex [frequency probe_$band [list [list $band $vpre]]] 0]
-    bench::note [format "band %2d at %.3f V: %.4f GHz" $band $vpre [expr {$probed($band) / 1e9}]]
-}
+
+lassign [loop::band_search probe $target] band found
+array set probed $found
+if {![info exists probed($band)]} { set probed($band) [probe $band] }
 if {$probed($band) > $target} { bench::fail "no band is at or below [expr {$target / 1e9}] GHz at VPRE" }
 
 # Two points around the lock voltage, first guessed from the tt gain of

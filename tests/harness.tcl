@@ -41,6 +41,15 @@ proc test {name script expected {match exact}} {
     }
 }
 
+# Text of a test input in tests/cases (the test file sets cases)
+proc read_case {name} {
+    global cases
+    set handle [open [file join $cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc outcome {script} {
     if {[catch {uplevel 1 $script} message]} { return "error: $message" }
     return "ok: $message"

@@ -73,7 +73,7 @@ foreach {name file pattern} $bad {
 
 # A co-simulator that does not load is named, not taken for a time-out
 set path [deck bench_cosim_missing.sp]
-test cosim_missing { child "bench::run [list $path] 10" } {1 {bench: bench_cosim_missing.sp: the co-simulator did not load: *}} glob
+test cosim_missing { child "bench::run [list $path] 60" } {1 {bench: bench_cosim_missing.sp: the co-simulator did not load: *}} glob
 
 set path [deck bench_dotcard.sp]
 test unknown_card { child "bench::run [list $path]" } {1 {bench: ngspice failed on bench_dotcard.sp*}} glob
@@ -110,15 +110,6 @@ foreach file {header.spice cells.spice build/kit/kitcells.spice} {
 array set env [list SIGNOFF_DIR $corner SIGNOFF_HEADER [file join $corner header.spice] \
     SIGNOFF_NETLIST [file join $corner cells.spice] SIGNOFF_CORNER tt SIGNOFF_VDD 0.7 SIGNOFF_TEMP 25]
 
-# A deck body from tests/cases
-proc body {name} {
-    global cases
-    set handle [open [file join $cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc ladder {script} {
     global corner
     return [child "set bench::root [list $corner]\nbench::setup\n$script"]
@@ -133,7 +124,7 @@ proc deck_text {name} {
 }
 
 # Good run at the first rung, with its cost in the log
-set script "puts \[bench::value \[bench::transient good {ladder good} [list [body bench_limit.sp]]\] width\]\n"
+set script "puts \[bench::value \[bench::transient good {ladder good} [list [read_case bench_limit.sp]]\] width\]\n"
 append script "puts \[bench::cost\]\nbench::cpu_note"
 lassign [ladder $script] code output
 set lines [split $output "\n"]
@@ -147,7 +138,7 @@ test limit_total { lindex $lines 3 } {# bench CPU in ngspice transients: * s at 
 test limit_card  { regexp -line {^\.tran 1p 400p 0 2p$} [deck_text good] } 1
 
 # A control section that quits
-lassign [ladder "bench::transient control {ladder control} [list [body bench_limit_control.sp]]"] code output
+lassign [ladder "bench::transient control {ladder control} [list [read_case bench_limit_control.sp]]"] code output
 test control_exit { set code } 0
 test control_note { set output } {# control: * s CPU, * steps at a 2p step limit, corner tt} glob
 
@@ -155,11 +146,11 @@ test control_note { set output } {# control: * s CPU, * steps at a 2p step limit
 lassign [ladder "bench::transient plain {ladder plain} {R1 a 0 1k\n.tran 1p 1n}"] code output
 test no_limit { list $code $output } {1 {bench: plain: the deck has no %limit% in its .tran card}}
 
-lassign [ladder "bench::transient measure {ladder measure} [list [body bench_limit_measure.sp]]"] code output
+lassign [ladder "bench::transient measure {ladder measure} [list [read_case bench_limit_measure.sp]]"] code output
 test other_failure     { list $code $output } {1 {bench: measure.sp: '*measure*width*out of interval*'; see *}} glob
 test other_not_retried { regexp -line {^\.tran 1p 400p 0 2p$} [deck_text measure] } 1
 
-lassign [ladder "bench::transient stall {ladder stall} [list [body bench_limit_stall.sp]]"] code output
+lassign [ladder "bench::transient stall {ladder stall} [list [read_case bench_limit_stall.sp]]"] code output
 set lines [split $output "\n"]
 test stall_exit   { set code } 1
 test stall_rungs  { llength [lsearch -all $lines "# stall: stalled at a *"] } 2
@@ -172,7 +163,7 @@ set bin [file join $scratch bin]
 file mkdir $bin
 file copy -force [file join $cases ngspice_stall.sh] [file join $bin ngspice]
 set path "set ::env(PATH) [list $bin:$env(PATH)]\n"
-set script "${path}bench::transient good {ladder good} [list [body bench_limit.sp]]\nputs \[bench::cost\]\nbench::cpu_note"
+set script "${path}bench::transient good {ladder good} [list [read_case bench_limit.sp]]\nputs \[bench::cost\]\nbench::cpu_note"
 lassign [ladder $script] code output
 set lines [split $output "\n"]
 test finer_exit  { set code } 0

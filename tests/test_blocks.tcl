@@ -26,13 +26,6 @@ proc bench::note {text} { lappend ::notes $text }
 set scratch [scratch_folder test_blocks run]
 set env(SIGNOFF_VDD) 0.7
 
-proc read_case {name} {
-    set handle [open [file join $::cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # ---------------------------------------------------------------------------
 # Bank fit
 # ---------------------------------------------------------------------------

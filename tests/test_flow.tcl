@@ -12,7 +12,6 @@ set listed_misses {}
 keep_bench_running
 set scratch [scratch_folder test_flow logs]
 
-proc read_case {name} { return [flow::read_text [file join $::cases $name]] }
 
 # ---------------------------------------------------------------------------
 # Corner slacks

@@ -253,4 +253,17 @@ test divider_16  {loop::set_divider 16; dict get $loop::codes p3} 1
 test divider_17s {loop::set_divider 17; list [dict get $loop::codes p3] [dict get $loop::codes s]} {1 1}
 test divider_low {loop::set_divider 9} {error: bench: N = 9 is outside 10 to 20}
 
+
+# ---------------------------------------------------------------------------
+# Band search
+# ---------------------------------------------------------------------------
+
+# Bands 200 MHz apart from 8 GHz down: the fastest at or below the target
+proc stub_band {band} { expr {8e9 - 0.2e9 * $band} }
+test band_exact      { lindex [loop::band_search stub_band 4.0e9] 0 } 20
+test band_between    { lindex [loop::band_search stub_band 4.1e9] 0 } 20
+test band_top        { lindex [loop::band_search stub_band 9e9] 0 } 0
+test band_probes     { expr {[dict size [lindex [loop::band_search stub_band 4.1e9] 1]] <= 5} } 1
+test band_probed     { dict get [lindex [loop::band_search stub_band 4.1e9] 1] 15 } 5e9 1e-3
+
 finish

@@ -232,4 +232,32 @@ test solve_swapped  { measure::solve {{0 1 0} {1 0 0} {0 0 2}} {7 -4 6} } {-4.0 
 test solve_singular { outcome { measure::solve {{1 2} {2 4}} {1 2} } } {error: singular}
 test solve_tiny     { outcome { measure::solve {{1e-12 0} {0 1}} {1 1} 1e-9 } } {error: singular}
 
+
+# ---------------------------------------------------------------------------
+# Samples, filter charge and lines
+# ---------------------------------------------------------------------------
+
+set ramp_times {0 1e-9 2e-9 4e-9}
+set ramp_values {0.0 0.1 0.2 0.4}
+test sample_between  { measure::sample $ramp_times $ramp_values 3e-9 } 0.3 1e-12
+test sample_first    { measure::sample $ramp_times $ramp_values 0 } 0.0 1e-12
+test sample_last     { measure::sample $ramp_times $ramp_values 4e-9 } 0.4 1e-12
+test sample_before   { outcome { measure::sample $ramp_times $ramp_values -1e-9 } } {error: measure: no sample at -1e-09 s, the record runs from 0 to 4e-09 s}
+test sample_after    { outcome { measure::sample $ramp_times $ramp_values 5e-9 } } {error: measure: no sample at 5e-09 s, the record runs from 0 to 4e-09 s}
+
+# 3 pF rising 0.1 V and 0.1 pF falling 0.2 V from 1 to 2 ns
+set falling {0.5 0.5 0.3 0.3}
+test charge_known    { measure::filter_charge $ramp_times $ramp_values $falling 3e-12 0.1e-12 1e-9 2e-9 } 2.8e-13 1e-20
+test charge_reversed { measure::filter_charge $ramp_times $ramp_values $falling 3e-12 0.1e-12 2e-9 1e-9 } -2.8e-13 1e-20
+
+# y = 2 (x - 3): slope 2, zero at 3, r squared 1, in either order
+test line_known      { dict get [measure::line {1 2 4 5} {-4 -2 2 4}] slope } 2.0 1e-12
+test line_zero       { dict get [measure::line {5 4 2 1} {4 2 -2 -4}] zero } 3.0 1e-12
+test line_r2         { dict get [measure::line {1 2 4 5} {-4 -2 2 4}] r2 } 1.0 1e-12
+test line_scatter    { expr {[dict get [measure::line {1 2 3 4} {1 -1 1 -1}] r2] < 0.9} } 1
+test line_flat_y     { dict get [measure::line {1 2 3} {5 5 5}] r2 } 0.0
+test line_flat_x     { outcome { measure::line {2 2 2} {1 2 3} } } {error: measure: the x values do not differ}
+test line_short      { outcome { measure::line {1} {1} } } {error: measure: a line needs two points at least, and as many x as y}
+test line_garbled    { outcome { measure::line {1 2} {1 nan} } } {error: measure: y values holds 'nan', which is not a number}
+
 finish

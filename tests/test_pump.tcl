@@ -21,14 +21,6 @@ set listed_misses {}
 keep_bench_running
 set scratch [scratch_folder test_pump run]
 
-proc read_case {name} {
-    global cases
-    set handle [open [file join $cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # ---------------------------------------------------------------------------
 # Mismatch draws
 # ---------------------------------------------------------------------------
@@ -75,7 +67,7 @@ test charges_known { pump::cycle_charges $times $vc1 $vctrl {0 2e-9 4e-9} 3e-12 
 test charges_middle { pump::cycle_charges $times $vc1 $vctrl {0.5e-9 1.5e-9} 3e-12 0.1e-12 } \
     [list [expr {3e-12 * 0.5e-3 + 0.1e-12 * 1e-3}]] 1e-21
 test charges_outside { outcome { pump::cycle_charges $times $vc1 $vctrl {0 5e-9} 3e-12 0.1e-12 } } \
-    {error: bench: no sample at 5e-09 s, the record runs from 0 to 4e-09 s}
+    {error: bench: measure: no sample at 5e-09 s, the record runs from 0 to 4e-09 s}
 test charges_one { outcome { pump::cycle_charges $times $vc1 $vctrl {0} 3e-12 0.1e-12 } } \
     {error: bench: charges need two sample times at least, not 1}
 
@@ -160,7 +152,7 @@ test harmonics_known { pump::harmonics $times $values 1.2e-9 $period 3 } {1e-3 0
 test harmonics_short { outcome { pump::harmonics [lrange $times 0 100] [lrange $values 0 100] 1.02e-9 0.05e-9 10 } } \
     {error: bench: 51 samples in the cycle are too few for 10 harmonics}
 test harmonics_outside { outcome { pump::harmonics $times $values 3e-9 $period 1 } } \
-    {error: bench: no sample at 7e-09 s, the record runs from 1e-09 to 6e-09 s}
+    {error: bench: measure: no sample at 7e-09 s, the record runs from 1e-09 to 6e-09 s}
 
 # 5 GHz/V and 0.1 mV at 250 MHz: Kvco A / (2 fref) = 1e-3, so -60 dBc
 test spur_known    { pump::spur_dbc 5e9 1e-4 250e6 } -60.0 1e-9

@@ -193,6 +193,6 @@ test cosim_unknown_output {
 } "error: logic: host error: logic output unknown (dout = *)" glob
 test cosim_missing_file {
     outcome { smoke nothere.vvp 10 }
-} "error: logic: the co-simulator did not load: 'nothere.vvp: Unable to open input file.'"
+} "error: logic: smoke_nothere.vvp.sp: the co-simulator did not load: no file nothere.vvp beside the deck"
 
 finish

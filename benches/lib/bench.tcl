@@ -76,6 +76,14 @@ proc bench::run {deck {timeout 1800}} {
 proc bench::attempt {deck {timeout 1800}} {
     set deck [file normalize $deck]
     if {![file isfile $deck] || ![file readable $deck]} { error "no deck $deck" }
+
+    # A co-simulator whose file is missing hangs ngspice with no CPU used,
+    # so the file is looked for before the run
+    foreach {found name} [regexp -all -inline {sim_args\s*=\s*\[\s*"([^"]+)"} [read_text $deck]] {
+        if {![file readable [file join [file dirname $deck] $name]]} {
+            error "[file tail $deck]: the co-simulator did not load: no file $name beside the deck"
+        }
+    }
     set log [file rootname $deck].log
     set cpu [file rootname $deck].cpu
     file delete $log $cpu
@@ -219,6 +227,13 @@ proc bench::read_text {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# CPU seconds of a deck's last run, from its .cpu file
+proc bench::deck_cpu {deck} {
+    set cpu [process_cpu [read_text [file rootname $deck].cpu]]
+    if {$cpu eq ""} { fail "no CPU time for [file tail $deck]" }
+    return $cpu
 }
 
 # User and system seconds of the children from the second line of bash's

@@ -361,6 +361,23 @@ proc loop::in_place_frequency {run from to} {
     return [measure::frequency $late]
 }
 
+# The band the logic's search picks: the fastest band whose frequency at
+# VPRE does not exceed the target, so that lock lies above VPRE. frequency
+# is a command that takes a band and returns its frequency at VPRE. Each
+# probe depends on the last, so the probes run one at a time. Returns the
+# band and a dict of the frequencies probed.
+proc loop::band_search {frequency target} {
+    set probed [dict create]
+    set low 0
+    set high 31
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        dict set probed $middle [{*}$frequency $middle]
+        if {[dict get $probed $middle] > $target} { set low [expr {$middle + 1}] } else { set high $middle }
+    }
+    return [list $low $probed]
+}
+
 # Oscillator alone in one band; points not yet measured run side by side
 proc loop::oscillator_frequencies {band voltages} {
     variable codes
@@ -518,16 +535,6 @@ proc loop::reference_time {fb_edge lag path} {
     return [expr {$fb_edge - $lag - $path}]
 }
 
-proc loop::sample {times values at} {
-    set index [lsearch -sorted -real -bisect $times $at]
-    if {$index < 0 || $index >= [llength $times] - 1} { bench::fail "no sample at $at s" }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $index+1]
-    return [expr {$t1 == $t0 ? $v0 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
-}
-
 proc loop::cycle_edges {run first count} {
     set edges [lrange [dict get $run ref] $first [expr {$first + $count}]]
     if {[llength $edges] < $count + 1} { bench::fail "the run holds [llength $edges] of [expr {$count + 1}] reference edges" }
@@ -585,10 +592,8 @@ proc loop::wrong_corrections {run first count {lock_point 0}} {
     set times [dict get $run times]
     set charges {}
     foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
-        set before [expr {$start - 0.5e-9}]
-        set after [expr {$stop - 0.5e-9}]
-        lappend charges [expr {$c1 * ([sample $times [dict get $run vc1] $after] - [sample $times [dict get $run vc1] $before]) \
-                        + $c2 * ([sample $times [dict get $run vctrl] $after] - [sample $times [dict get $run vctrl] $before])}]
+        lappend charges [measure::filter_charge $times [dict get $run vc1] [dict get $run vctrl] $c1 $c2 \
+            [expr {$start - 0.5e-9}] [expr {$stop - 0.5e-9}]]
     }
     set zero [zero_charge_error $errors $charges]
     if {$zero eq ""} {
@@ -618,22 +623,10 @@ proc loop::zero_charge_error {errors charges} {
     foreach value [concat $errors $charges] {
         if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} { bench::fail "zero-charge fit: '$value' is not a number" }
     }
-    set error_mean 0.0
-    set charge_mean 0.0
-    foreach error $errors charge $charges {
-        set error_mean [expr {$error_mean + $error / $count}]
-        set charge_mean [expr {$charge_mean + $charge / $count}]
-    }
-    set sxx 0.0
-    set syy 0.0
-    set sxy 0.0
-    foreach error $errors charge $charges {
-        set sxx [expr {$sxx + ($error - $error_mean) ** 2}]
-        set syy [expr {$syy + ($charge - $charge_mean) ** 2}]
-        set sxy [expr {$sxy + ($error - $error_mean) * ($charge - $charge_mean)}]
-    }
-    if {$sxx <= 0 || $syy <= 0 || $sxy <= 0 || $sxy * $sxy < 0.9 * $sxx * $syy} { return "" }
-    return [expr {$error_mean - $charge_mean * $sxx / $sxy}]
+    if {[llength [lsort -unique -real $errors]] < 2} { return "" }
+    set fit [measure::line $errors $charges]
+    if {[dict get $fit slope] <= 0 || [dict get $fit r2] < 0.9} { return "" }
+    return [dict get $fit zero]
 }
 
 proc loop::power {run vdd first count} {
@@ -701,7 +694,7 @@ proc loop::write_trace {path settling model cycles steps lock_point model_point}
     set count [expr {min([llength $a], [llength $b])}]
     for {set k 0} {$k < $count} {incr k} {
         set edge [lindex $edges $k]
-        set vctrl [sample [dict get $settling times] [dict get $settling vctrl] [expr {$edge - 0.5e-9}]]
+        set vctrl [measure::sample [dict get $settling times] [dict get $settling vctrl] [expr {$edge - 0.5e-9}]]
         puts $handle [format "%.3f %.3f %.3f %.5f" [expr {($edge - $tref) * 1e9}] \
             [expr {[lindex $a $k] * 1e12}] [expr {[lindex $b $k] * 1e12}] $vctrl]
     }

@@ -274,3 +274,53 @@ proc measure::solve {matrix vector {tiny 0.0}} {
     }
     return $result
 }
+
+# Value of a sampled waveform at a time, by linear interpolation
+proc measure::sample {times values at} {
+    set last [expr {[llength $times] - 1}]
+    set index [lsearch -sorted -real -bisect $times $at]
+    if {$index == $last && $at == [lindex $times end]} { return [lindex $values end] }
+    if {$index < 0 || $index >= $last} {
+        fail [format "no sample at %.6g s, the record runs from %.6g to %.6g s" $at [lindex $times 0] [lindex $times end]]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$t1 == $t0 ? $v0 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Charge put on the filter from one time to another, read from the
+# voltages on C1 (VC1) and C2 (VCTRL)
+proc measure::filter_charge {times vc1 vctrl c1 c2 from to} {
+    return [expr {$c1 * ([sample $times $vc1 $to] - [sample $times $vc1 $from])
+                + $c2 * ([sample $times $vctrl $to] - [sample $times $vctrl $from])}]
+}
+
+# Least-squares line through points x, y: its slope, the x at which it
+# crosses zero (empty for a flat line) and r squared (0 where y is flat)
+proc measure::line {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || [llength $ys] != $count} { fail "a line needs two points at least, and as many x as y" }
+    numbers "x values" $xs
+    numbers "y values" $ys
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach x $xs y $ys {
+        set mean_x [expr {$mean_x + $x / double($count)}]
+        set mean_y [expr {$mean_y + $y / double($count)}]
+    }
+    set sxx 0.0
+    set syy 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set syy [expr {$syy + ($y - $mean_y) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx <= 0} { fail "the x values do not differ" }
+    set slope [expr {$sxy / $sxx}]
+    set zero [expr {$slope == 0 ? "" : $mean_x - $mean_y / $slope}]
+    set r2 [expr {$syy > 0 ? $sxy * $sxy / ($sxx * $syy) : 0.0}]
+    return [dict create slope $slope zero $zero r2 $r2]
+}

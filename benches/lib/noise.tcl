@@ -438,26 +438,11 @@ proc noise::frozen_points {table start period count} {
         set at [expr {$start + $k * $period / $count}]
         set values {}
         foreach node [concat $ring_nodes VR] {
-            lappend values $node [sample $times [measure::column $table v([string tolower $node])] $at]
+            lappend values $node [measure::sample $times [measure::column $table v([string tolower $node])] $at]
         }
         lappend points $values
     }
     return $points
-}
-
-proc noise::sample {times values at} {
-    set count [llength $times]
-    if {$at < [lindex $times 0] || $at > [lindex $times end]} { fail "no sample at [format %.6g $at] s" }
-    set low 0
-    set high [expr {$count - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $at} { set low $middle } else { set high $middle }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    if {$t1 == $t0} { return [lindex $values $low] }
-    return [expr {[lindex $values $low] + ([lindex $values $high] - [lindex $values $low]) * ($at - $t0) / ($t1 - $t0)}]
 }
 
 # The ring frozen at each point, noise current into the kicked node and
@@ -621,9 +606,9 @@ proc noise::ring {band vctrl frequency} {
     }
     if {$start eq ""} { bench::fail "no rising crossing before the first kick to freeze the ring from" }
     set frozen [frozen_points $table $start $period $points]
-    set before [children_cpu]
-    bench::run [bench::deck ring_noise "ring frozen at $points points of the cycle" [frozen_deck $vctrl $band $frozen]]
-    set noise_cpu [expr {[children_cpu] - $before}]
+    set deck [bench::deck ring_noise "ring frozen at $points points of the cycle" [frozen_deck $vctrl $band $frozen]]
+    bench::run $deck
+    set noise_cpu [bench::deck_cpu $deck]
     set node_spectra {}
     set supply_spectra {}
     for {set k 0} {$k < $points} {incr k} {
@@ -638,15 +623,6 @@ proc noise::ring {band vctrl frequency} {
     return [dict create groups $groups period $period cpu [expr {$cpu + $noise_cpu}]]
 }
 
-proc noise::children_cpu {} {
-    if {[catch {open /proc/self/stat r} handle]} { bench::fail "no CPU count: $handle" }
-    set text [read $handle]
-    close $handle
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    if {![info exists ::noise::ticks]} { set ::noise::ticks [exec getconf CLK_TCK] }
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($::noise::ticks)}]
-}
-
 proc noise::oscillator_sphi {groups f0 frequency} {
     set total 0.0
     foreach group $groups { set total [expr {$total + [group_sphi $group $f0 $frequency]}] }
@@ -654,9 +630,9 @@ proc noise::oscillator_sphi {groups f0 frequency} {
 }
 
 proc noise::pump {vlock code} {
-    set before [children_cpu]
-    bench::run [bench::deck pump_noise "pump at lock with UP and DN on, code $code, OUT at [format %.3f $vlock] V" [pump_deck $vlock $code]]
-    set cpu [expr {[children_cpu] - $before}]
+    set deck [bench::deck pump_noise "pump at lock with UP and DN on, code $code, OUT at [format %.3f $vlock] V" [pump_deck $vlock $code]]
+    bench::run $deck
+    set cpu [bench::deck_cpu $deck]
     return [dict create spectrum [read_spectrum [file join $bench::dir noise_pump.txt]] cpu $cpu]
 }
 

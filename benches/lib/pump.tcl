@@ -89,21 +89,6 @@ proc pump::mismatch_netlist {text cells seed sigma suffix} {
 # Charge and phase error
 # ---------------------------------------------------------------------------
 
-# Linear interpolation in a sampled waveform
-proc pump::at {times values time} {
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index == [llength $times] - 1 && $time == [lindex $times end]} { return [lindex $values end] }
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        bench::fail [format "no sample at %.4g s, the record runs from %.4g to %.4g s" $time [lindex $times 0] [lindex $times end]]
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $index+1]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
 # Charge that reaches C1 (on VC1) and C2 (on VCTRL) between each pair of
 # sample times
 proc pump::cycle_charges {times vc1 vctrl samples c1 c2} {
@@ -111,8 +96,8 @@ proc pump::cycle_charges {times vc1 vctrl samples c1 c2} {
     set charges {}
     foreach start [lrange $samples 0 end-1] stop [lrange $samples 1 end] {
         if {$stop <= $start} { bench::fail "sample times do not advance at $stop s" }
-        lappend charges [expr {$c1 * ([at $times $vc1 $stop] - [at $times $vc1 $start])
-                             + $c2 * ([at $times $vctrl $stop] - [at $times $vctrl $start])}]
+        if {[catch {measure::filter_charge $times $vc1 $vctrl $c1 $c2 $start $stop} charge]} { bench::fail $charge }
+        lappend charges $charge
     }
     return $charges
 }
@@ -156,31 +141,24 @@ proc pump::read_cycles {table first period lead c1 c2 half} {
 # charge must rise with the offset.
 proc pump::zero_crossing {points} {
     if {[llength $points] < 2} { bench::fail "a zero-charge line needs two offsets at least, not [llength $points]" }
-    set count [llength $points]
-    set mean_x 0.0
-    set mean_y 0.0
+    set offsets {}
+    set charges {}
     foreach point $points {
         if {[llength $point] != 2} { bench::fail "'$point' is not an offset and a charge" }
         lassign $point x y
         foreach value [list $x $y] {
             if {![string is double -strict $value] || $value != $value} { bench::fail "'$value' is not a number" }
         }
-        set mean_x [expr {$mean_x + $x / $count}]
-        set mean_y [expr {$mean_y + $y / $count}]
+        lappend offsets $x
+        lappend charges $y
     }
-    set sxx 0.0
-    set sxy 0.0
-    foreach point $points {
-        lassign $point x y
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx <= 0} { bench::fail "the offsets do not differ, so no slope can be read" }
-    set slope [expr {$sxy / $sxx}]
+    if {[llength [lsort -unique -real $offsets]] < 2} { bench::fail "the offsets do not differ, so no slope can be read" }
+    set fit [measure::line $offsets $charges]
+    set slope [dict get $fit slope]
     if {$slope <= 0} {
         bench::fail [format "the net charge falls by %.4g C/s as FB lags more, so UP and DN act the wrong way round" [expr {-$slope}]]
     }
-    return [list [expr {$mean_x - $mean_y / $slope}] $slope]
+    return [list [dict get $fit zero] $slope]
 }
 
 # Zero-charge offset from one offset and its charge, with a known slope
@@ -215,8 +193,8 @@ proc pump::worst {pairs} {
 proc pump::harmonics {times values from period count} {
     if {$period <= 0 || $count < 1} { bench::fail "harmonics need a positive period and count" }
     set to [expr {$from + $period}]
-    set first [at $times $values $from]
-    set last [at $times $values $to]
+    if {[catch {list [measure::sample $times $values $from] [measure::sample $times $values $to]} ends]} { bench::fail $ends }
+    lassign $ends first last
     set points [list [list $from $first]]
     foreach time $times value $values {
         if {$time > $from && $time < $to} { lappend points [list $time $value] }

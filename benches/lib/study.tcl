@@ -3,10 +3,9 @@
 # ---------------------------------------------------------------------------
 
 package require csv
+if {![namespace exists ::measure]} { source [file join [file dirname [info script]] measure.tcl] }
 
-namespace eval study {
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
+namespace eval study {}
 
 proc study::fail {message} {
     error "study: $message"
@@ -20,12 +19,6 @@ proc study::read_text {path} {
     return $text
 }
 
-proc study::is_number {word} {
-    variable number
-    if {![regexp "^$number\$" $word]} { return 0 }
-    return [expr {abs(double($word)) <= 1.7976931348623157e308}]
-}
-
 # ---------------------------------------------------------------------------
 # Rows of the configuration
 # ---------------------------------------------------------------------------
@@ -35,7 +28,7 @@ proc study::scalar {text where} {
     set text [string trim $text]
     if {[regexp {^"([^"]*)"$} $text -> inner]} { return $inner }
     if {$text in {true false}} { return [expr {$text eq "true"}] }
-    if {[is_number $text]} { return $text }
+    if {[measure::is_number $text]} { return $text }
     fail "$where: '$text' is not a string, number or boolean"
 }
 
@@ -119,7 +112,7 @@ proc study::rows_of {rows benches} {
 
 # Distance inside the nearer limit, negative when the figure is outside
 proc study::margin {row value} {
-    if {![is_number $value]} { fail "figure '$value' is not a number" }
+    if {![measure::is_number $value]} { fail "figure '$value' is not a number" }
     set sides {}
     if {[dict get $row min] ne ""} { lappend sides [expr {$value - [dict get $row min]}] }
     if {[dict get $row max] ne ""} { lappend sides [expr {[dict get $row max] - $value}] }
@@ -154,7 +147,7 @@ proc study::read_values {path} {
         if {[llength $fields] != 5} { fail "$path line $count: [llength $fields] fields, 5 expected" }
         lassign $fields row where value
         if {$row eq "" || $where eq ""} { fail "$path line $count: no row or condition" }
-        if {![is_number $value]} { fail "$path line $count: '$value' is not a number" }
+        if {![measure::is_number $value]} { fail "$path line $count: '$value' is not a number" }
         lappend values [list $row $where $value]
     }
     return $values
@@ -260,7 +253,7 @@ proc study::least_margin {lines} {
 # ---------------------------------------------------------------------------
 
 proc study::number {value} {
-    if {![is_number $value]} { return $value }
+    if {![measure::is_number $value]} { return $value }
     return [format %.4g $value]
 }
 
