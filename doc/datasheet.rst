@@ -196,7 +196,8 @@ figure. The corners are listed below.
 
 .. include:: characteristics.rst
 
-The logic flow runs outside CI (section 9). Its one run met every row:
+The logic flow runs outside CI (section 9). Its one run, on commit
+26e4f23, met every row:
 setup slack 0.259 ns at the slow corner, hold slack 0.019 ns at the fast
 corner and no routing violation, with a 5% derate (layout of the logic).
 
@@ -208,22 +209,25 @@ of the filter resistor, each shaped by the calibrated loop.
 7 Plots
 =======
 
-The oscillator's tuning curves at tt are shown below (vco bench, schematic).
+The oscillator's tuning curves at tt and −40 C are shown below, from the
+vco bench in the CI run of commit fecf392 (schematic).
 
 .. image:: plots/tuning.png
 
-The lock transient at tt is shown below. The settling run has the
-oscillator and divider behavioural, and the ten cycles after the phase
-step are on transistors, with the model beside them (loop bench).
+The lock transient at tt is shown below, from the loop bench in the CI
+run of commit fecf392. The settling run has the oscillator and divider
+behavioural, and the ten cycles after the phase step are on transistors,
+with the model beside them.
 
 .. image:: plots/lock.png
 
-The phase noise at 4.0 GHz by source at tt is shown below. It is an
-estimate from simulated sensitivities and device noise (model bench).
+The phase noise at 4.0 GHz by source at tt is shown below, from the model
+bench run at tt on commit 1f8325f. It is an estimate from simulated
+sensitivities and device noise.
 
 .. image:: plots/phase_noise.png
 
-The routed logic is shown below (logic flow, one run).
+The routed logic is shown below (logic flow, the run on commit 26e4f23).
 
 .. image:: plots/flow.png
 
@@ -236,7 +240,7 @@ and 20.
 
 The study that reruns every bench with the wire load doubled to 0.30 fF
 has been built but not run whole. Its one smoke run, the shot bench at
-tt, kept every row: the reset overlap rose from 42.98 to 50.63 ps. The
+tt on commit 5d914d7, kept every row: the reset overlap rose from 42.98 to 50.63 ps. The
 study is described in Katabatic-clock wire-load study.
 
 9 Not covered

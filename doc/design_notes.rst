@@ -1156,6 +1156,19 @@ although neither run had stalled. Each run's limit is now in CPU seconds
 backstop for a hung co-simulator, which uses no CPU. The loop bench's own
 time-out in the sign-off configuration is 120 minutes.
 
+12.10 Missing co-simulator file after the CPU limit
+---------------------------------------------------
+
+The first CI run after the CPU limit of 12.9 failed in the unit tests.
+The bench library's test of a deck whose d_cosim file is missing ran out
+of the 300 s that a test file is given. With that file missing, ngspice
+hangs without using CPU, so the run no longer ended at its 60 s limit but
+at the wall backstop of 300 s. In the working tree the same deck did not
+hang and the test passed, while in the clean clone with an empty home
+folder it hung every time it was run. Every d_cosim file named
+in a deck is now looked for beside the deck before ngspice starts, and a
+missing one stops the run at once with its name.
+
 13 Pump bench
 =============
 
