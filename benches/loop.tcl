@@ -114,6 +114,7 @@ loop::end "slice"
 
 loop::begin "settling run"
 set settle_s [expr {$settle_ns * 1e-9}]
+set settle_length [loop::run_length [expr {int(round($settle_s / $period)) - 1}] $period]
 if {$form eq "full"} {
     set settling_name "full transistor settling run"
     set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
@@ -127,7 +128,7 @@ if {$form eq "full"} {
 }
 set tref_settling [loop::reference_time $fb_edge $step_lag $path]
 set runs [loop::run_jobs [list \
-    [loop::closed_job settling $settling_variant $vstart $tref_settling $settle_s $behaviour] \
+    [loop::closed_job settling $settling_variant $vstart $tref_settling $settle_length $behaviour] \
     [loop::model_job model $behaviour $vstart $step_lag $settle_s]]]
 set settling [loop::closed_result [dict get $runs settling] $tref_settling]
 set model_settling [dict get $runs model]
@@ -151,7 +152,7 @@ loop::end "settling run"
 loop::begin "ten cycles"
 set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice $slice_s]
 set tref_cycles [loop::reference_time $fb_edge [expr {$lock_point + $step}] $path]
-set runs [loop::run_jobs [list [loop::closed_job cycles transistor $vstart $tref_cycles [expr {10.5 * $period}] $behaviour]]]
+set runs [loop::run_jobs [list [loop::closed_job cycles transistor $vstart $tref_cycles [loop::run_length 10 $period] $behaviour]]]
 set cycles [loop::closed_result [dict get $runs cycles] $tref_cycles]
 
 set f_preset [loop::in_place_frequency $cycles $settled [expr {$tref_cycles - 1e-9}]]

@@ -54,6 +54,23 @@ test table_beside_deck { lindex [child "bench::run [list $path]"] 0 } 0
 test table_written     { file exists [file join $scratch decks bench_table.txt] } 1
 test table_not_in_root { file exists [file join $root bench_table.txt] } 0
 
+# A run ended by its own stop condition is a good run
+set path [deck bench_stop.sp]
+lassign [child "puts \[bench::value \[bench::run [list $path]\] crossing\]"] code output
+test stop_exit     { set code } 0
+test stop_crossing { set output } 6.0e-9 0.05e-9
+
+# Only the two messages that follow the condition are taken out
+proc halted {text} { child "puts \[regexp -nocase {doAnalyses|interrupted} \[bench::without_stop [list $text]\]\]" }
+set condition "1 : condition met: stop  when v(b) > 0.5"
+test stop_lines_out    { halted "$condition\ndoAnalyses: pause requested\n\ntran simulation interrupted\nx = 1" } {0 0}
+test stop_split_lines  { halted "mo3 : condition met: stop  when v(done) > 0.525\ndoAnalyses: pause requested\n\ntran simulation interrupted\ndel: time 1" } {0 0}
+test stop_no_condition { halted "doAnalyses: pause requested\ntran simulation interrupted" } {0 1}
+test stop_then_stall   { halted "$condition\ndoAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted" } {0 1}
+test stop_far_away     { halted "$condition\n1\n2\n3\n4\n5\ndoAnalyses: pause requested\ntran simulation interrupted" } {0 1}
+test stop_keeps_rest   { child "puts -nonewline \[bench::without_stop [list "a\n$condition\ndoAnalyses: pause requested\nx = 1\n1\n2\n3\n4"]\]" } \
+    [list 0 "a\n$condition\n\nx = 1\n1\n2\n3\n4"]
+
 # ---------------------------------------------------------------------------
 # Bad runs
 # ---------------------------------------------------------------------------
@@ -65,6 +82,7 @@ set bad {
     control_measure bench_control_measure.sp {*measure*late*out of interval*}
     ignored_line    bench_syntax.sp          {*is not a valid resistor instance line*}
     unknown_option  bench_option.sp          {*unsupported integration*}
+    stop_measure    bench_stop_measure.sp    {*measure*late*out of interval*}
 }
 foreach {name file pattern} $bad {
     set path [deck $file]

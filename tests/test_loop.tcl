@@ -59,6 +59,21 @@ test edge_after_slice {loop::expected_edge $slice 0.3 0.3 3e9 4e9 12e-9} 14.1e-9
 test edge_after_scaled {loop::expected_edge $slice 0.30 [expr {0.30 + 4e9 / 3e9}] 3e9 4e9 10.5e-9} \
     [expr {0.1e-9 + 10.0e-9 / 2 + 2e-9 * 3}] 1e-15
 
+# Closed runs end half a nanosecond past the last REF edge read
+proc edges_within {length} {
+    set count 0
+    for {set k 0} {$k * 4e-9 + 10e-12 <= $length} {incr k} { incr count }
+    return $count
+}
+test run_length_settling {loop::run_length 59 4e-9} 236.5e-9 1e-15
+test run_length_cycles   {loop::run_length 10 4e-9} 40.5e-9 1e-15
+test run_length_60_edges {edges_within [loop::run_length 59 4e-9]} 60
+test run_length_11_edges {edges_within [loop::run_length 10 4e-9]} 11
+test run_length_other_period {loop::run_length 10 2e-9} 20.5e-9 1e-15
+test run_length_zero     {loop::run_length 0 4e-9} {error: bench: the last REF edge read must be a whole number above 0, not 0}
+test run_length_text     {loop::run_length ten 4e-9} {error: bench: the last REF edge read must be*} glob
+test run_length_period   {loop::run_length 10 -4e-9} {error: bench: the reference period must be above zero, not -4e-9}
+
 # ---------------------------------------------------------------------------
 # Top-deck variants
 # ---------------------------------------------------------------------------

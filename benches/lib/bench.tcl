@@ -117,15 +117,33 @@ proc bench::attempt {deck {timeout 1800}} {
     if {[string trim $text] eq ""} { error "ngspice wrote no log for [file tail $deck]" }
 
     # An aborted run, a failed measure or an ignored line can still exit 0
+    set checked [without_stop $text]
     foreach pattern {
         {(?in)doAnalyses: .*$} {(?n)^.*Timestep too small.*$} {(?in)simulation\(s\) aborted}
         {(?n)^[ \t]*(Error|ERROR|Fatal)\M.*$} {(?in)measure[ \t]+\S+.*failed} {(?n)^[ \t]*\.?meas\S*[ \t].*failed}
         {(?n)^[ \t]*\S+[ \t]*=[ \t]*failed} {(?in)no such vector} {(?in)simulation interrupted} {(?in)no simulations run}
         {(?n)^.*is not a valid \S+ instance line.*$} {(?in)^.*unsupported \S+.*$}
     } {
-        if {[regexp -- $pattern $text found]} { error "[file tail $deck]: '[string trim $found]'; see $log" }
+        if {[regexp -- $pattern $checked found]} { error "[file tail $deck]: '[string trim $found]'; see $log" }
     }
     return $text
+}
+
+# A deck's own stop condition ends its run with two messages that read like
+# an abort, so those are taken out where they follow the condition within
+# five lines. A co-simulator's output can split these lines, so they are not
+# anchored.
+proc bench::without_stop {text} {
+    if {![regexp -indices -nocase -- {[0-9]+[ \t]*:[ \t]*condition met: stop[ \t]+when[ \t][^\n]*\n} $text found]} {
+        return $text
+    }
+    set cut [expr {[lindex $found 1] + 1}]
+    set lines [split [string range $text $cut end] "\n"]
+    set near [join [lrange $lines 0 4] "\n"]
+    foreach pattern {{doAnalyses: pause requested} {[a-z]+ simulation interrupted}} {
+        regsub -nocase -- $pattern $near "" near
+    }
+    return [join [concat [list [string range $text 0 [expr {$cut - 2}]] $near] [lrange $lines 5 end]] "\n"]
 }
 
 # ---------------------------------------------------------------------------

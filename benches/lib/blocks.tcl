@@ -220,6 +220,7 @@ proc blocks::oscillator_deck {name windows} {
     foreach stage {1 2 3 4} { lappend preset "v(xv.op$stage)=[bench::vdd]" "v(xv.on$stage)=0" }
     set stop [lindex $windows end 4]
     append body "\n.ic [join $preset]" \
+        "\n.save v(ckp)" \
         "\n.tran 1p [format %.6g $stop] 0 %limit%" \
         "\n.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.txt v(ckp)\nrusage everything\n.endc"
     return $body
@@ -702,7 +703,7 @@ proc blocks::divider_deck {stop} {
         "Xfb_load VSS VDD FB fb_next INVx1_ASAP7_75t_L" \
         "Xt0p_load VSS VDD T0P t0p_next INVx1_ASAP7_75t_L"
     foreach net {CK FB T0P} { lappend lines "Cwire_$net $net VSS {cwire}" }
-    lappend lines ".option method=trap" ".tran 1p [format %.6g $stop] 0 %limit% uic" \
+    lappend lines ".option method=trap" ".save v(ck) v(fb)" ".tran 1p [format %.6g $stop] 0 %limit% uic" \
         ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata divider.txt v(ck) v(fb)" "rusage everything" ".endc"
     return [join $lines "\n"]
 }
@@ -749,7 +750,7 @@ proc blocks::reset_deck {first stop} {
     foreach net {UP UPB DN DNB PHOK UPSS} {
         lappend lines "Xload_$net VSS VDD $net load_$net INVx1_ASAP7_75t_L" "Cwire_$net $net VSS {cwire}"
     }
-    lappend lines ".option method=trap" ".tran 1p [format %.6g $stop] 0 %limit%" \
+    lappend lines ".option method=trap" ".save v(up) v(dn)" ".tran 1p [format %.6g $stop] 0 %limit%" \
         ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata reset.txt v(up) v(dn)" "rusage everything" ".endc"
     return [join $lines "\n"]
 }

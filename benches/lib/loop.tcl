@@ -114,21 +114,26 @@ proc loop::drop_controls {text names} {
 # ---------------------------------------------------------------------------
 
 # Deck body with %limit% in its .tran card, for bench::transient
+# Only the table's vectors are saved, because saving every node held about
+# 1.5 GB in the settling run and cost a few per cent of CPU. KLU gave the
+# same steps and took a few per cent less CPU than the sparse solver.
 proc loop::body {name variant settings ic tstop behaviour} {
     set table [file join $bench::dir $name.txt]
+    set vectors "v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)"
     return [join [list \
         [top $variant $behaviour] \
         [parameters $settings] \
         ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
         [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
         [bank_state $variant] \
-        ".options method=trap" \
+        ".options method=trap klu" \
+        ".save $vectors" \
         ".tran 1p $tstop 0 %limit% uic" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "run" \
-        "wrdata $table v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)" \
+        "wrdata $table $vectors" \
         "rusage everything" \
         ".endc"] "\n"]
 }
@@ -335,6 +340,15 @@ proc loop::open_job {name variant v tstop {behaviour {}}} {
 proc loop::closed_job {name variant vctrl tref duration behaviour} {
     set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
     return [top_job $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour]
+}
+
+# Length of a closed run that ends half a nanosecond past REF edge last,
+# counted from the first edge at zero. That holds the FB edge paired with
+# it and the CK edges of the count window after it, so nothing read is cut.
+proc loop::run_length {last period} {
+    if {![string is integer -strict $last] || $last < 1} { bench::fail "the last REF edge read must be a whole number above 0, not $last" }
+    if {![string is double -strict $period] || $period <= 0} { bench::fail "the reference period must be above zero, not $period" }
+    return [expr {$last * $period + 0.5e-9}]
 }
 
 proc loop::closed_result {run tref} {

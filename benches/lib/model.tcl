@@ -498,14 +498,21 @@ proc model::scenario_body {options n vvp} {
     # Run
     # The default reltol of 1e-3 lets VCTRL settle 0.3 mV off, 2% of the
     # step of a one-period test pulse, so it is tightened tenfold.
+    # The run stops once the host is done, which it prints after its last
+    # figure. The stop level is above the bridge's unknown level of vdd/2.
+    # Only the monitor and DONE are saved, since every other figure comes
+    # from the host's lines.
     set tstop [dict get $options tstop]
     set maxstep [dict get $options maxstep]
     lappend lines \
         ".ic v(VCTRL)=[dict get $options vpre] v(VC1)=[dict get $options vpre]" \
         ".option method=trap reltol=1e-4" \
+        ".save v(overtime) v(DONE)" \
         ".control" \
+        [format "stop when v(DONE) > %.6g" [expr {0.75 * [dict get $options vdd]}]] \
         [format "tran %.6g %.6g 0 %.6g" $maxstep $tstop $maxstep] \
-        [format "meas tran overtime_ns find v(overtime) at=%.6g" $tstop] \
+        "let overtime_ns = v(overtime)\[length(v(overtime)) - 1\]" \
+        "print overtime_ns" \
         "rusage everything" \
         ".endc"
     return [join $lines "\n"]

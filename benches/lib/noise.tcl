@@ -423,6 +423,7 @@ proc noise::kick_deck {vctrl band kicks charges supply_kicks supply_charges stop
     foreach stage {1 2 3 4} { lappend preset "v(op$stage)=$vdd" "v(on$stage)=0" }
     set vectors [lmap node [concat $ring_nodes VR] {string cat "v(" [string tolower $node] ")"}]
     lappend lines ".ic [join $preset]" \
+        ".save [join $vectors]" \
         ".tran 0.5p [format %.6g $stop] 0 %limit%" \
         ".control" "set wr_singlescale" "set wr_vecnames" "run" \
         "wrdata kicks.txt [join $vectors]" "rusage everything" ".endc"
