@@ -51,7 +51,8 @@ set settings [dict create blocks $blocks vdd [bench::vdd] \
 # Scenarios
 # ---------------------------------------------------------------------------
 
-# Two runs side by side, self-tests first since they are the longest
+# Two runs side by side unless KC_MODEL_JOBS says otherwise, self-tests
+# first since they are the longest
 set jobs {}
 foreach n $self_tests { lappend jobs $n selftest $n $settings }
 foreach n $cal_only { lappend jobs $n cal $n $settings }
@@ -60,7 +61,7 @@ if {$corner ne "tt"} {
         lappend jobs pump$scale cal $r5_n [dict merge $settings [dict create pump_scale $scale name model_cal_pump$scale]]
     }
 }
-if {[catch {model::scenarios $jobs 2} runs]} { bench::fail $runs }
+if {[catch {model::scenarios $jobs [bench::width KC_MODEL_JOBS 2]} runs]} { bench::fail $runs }
 set results [dict create]
 dict for {key result} $runs {
     if {[string is integer -strict $key]} { dict set results $key $result }

@@ -195,6 +195,15 @@ test finer_files { lsort [glob -tails -directory $corner good.*] } {good.cpu goo
 # Cost of a run
 # ---------------------------------------------------------------------------
 
+test width_default { child "puts \[bench::width KC_NONE_SET 2\]" } {0 2}
+set env(KC_TEST_JOBS) 1
+test width_set     { child "puts \[bench::width KC_TEST_JOBS 2\]" } {0 1}
+set env(KC_TEST_JOBS) two
+test width_garbled { child "bench::width KC_TEST_JOBS 2" } {1 {bench: KC_TEST_JOBS must be a whole number of 1 or more, not 'two'}}
+set env(KC_TEST_JOBS) 0
+test width_zero    { child "bench::width KC_TEST_JOBS 2" } {1 {bench: KC_TEST_JOBS must be a whole number of 1 or more, not '0'}}
+unset env(KC_TEST_JOBS)
+
 test cpu_times   { child "puts \[bench::process_cpu {0m0.002s 0m0.000s\n1m4.250s 0m0.750s}\]" } {0 65.0}
 test cpu_one     { child "puts \[bench::process_cpu {0m0.002s 0m0.000s}\]" } {0 {}}
 test cpu_garbled { child "puts \[bench::process_cpu {0m0.002s 0m0.000s\n4.25 0.75}\]" } {0 {}}

@@ -273,6 +273,10 @@ set bench::dir $env(SIGNOFF_DIR)
 test lanes_results {blocks::lanes {{expr {6 * 7}} {string length abcd}}} {42 4}
 test lanes_failure {blocks::lanes {{expr {1}} {bench::fail "no edges in band 3"}}} {error: bench: lane 2 (bench::fail) failed: bench: no edges in band 3}
 test lanes_three   {blocks::lanes {a b c}} {error: bench: at most two lanes, not 3}
+set env(KC_MODEL_JOBS) 1
+test lanes_in_turn {blocks::lanes {{expr {6 * 7}} {string length abcd}}} {42 4}
+test lanes_in_turn_failure {blocks::lanes {{bench::fail "no edges in band 3"} {expr {1}}}} {error: bench: lane 1 (bench::fail) failed: bench: no edges in band 3}
+unset env(KC_MODEL_JOBS)
 test cpu_count     {expr {[blocks::children_cpu] >= 0}} 1
 
 finish

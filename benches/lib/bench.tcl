@@ -37,6 +37,14 @@ proc bench::param {name} {
     return $::env($key)
 }
 
+# Number of runs side by side, from an environment variable where it is set
+proc bench::width {name default} {
+    if {![info exists ::env($name)]} { return $default }
+    set width $::env($name)
+    if {![string is integer -strict $width] || $width < 1} { fail "$name must be a whole number of 1 or more, not '$width'" }
+    return $width
+}
+
 proc bench::path {relative} {
     variable root
     return [file join $root $relative]

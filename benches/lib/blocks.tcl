@@ -97,13 +97,16 @@ proc blocks::transient {part name title body} {
 # Two lanes
 # ---------------------------------------------------------------------------
 # Each command runs in a tclsh of its own, so that two ngspice runs go side
-# by side. A lane prints its notes, then its result and its CPU by part on
-# lines of their own. A lane that fails ends the bench with its message.
+# by side (KC_MODEL_JOBS=1 runs them one after the other). A lane prints its
+# notes, then its result and its CPU by part on lines of their own. A lane
+# that fails ends the bench with its message.
 
 proc blocks::lanes {commands} {
     variable here
     if {[llength $commands] > 2} { bench::fail "at most two lanes, not [llength $commands]" }
+    set width [bench::width KC_MODEL_JOBS 2]
     set channels {}
+    set outputs {}
     set index 0
     foreach command $commands {
         incr index
@@ -117,10 +120,15 @@ proc blocks::lanes {commands} {
         puts $handle {puts "blocks-result [list $result]"}
         puts $handle {puts "blocks-cpu [list $blocks::spent]"}
         close $handle
-        lappend channels [open "|[list [info nameofexecutable] $script] 2>@1" r]
+        set channel [open "|[list [info nameofexecutable] $script] 2>@1" r]
+        if {$width > 1} {
+            lappend channels $channel
+            continue
+        }
+        set text [read $channel]
+        lappend outputs [list [catch {close $channel}] $text]
     }
 
-    set outputs {}
     foreach channel $channels {
         set text [read $channel]
         lappend outputs [list [catch {close $channel}] $text]
