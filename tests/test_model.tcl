@@ -385,6 +385,7 @@ set result [model::scenario cold 16 [dict merge $short [dict create name standin
 check "stand-in lock cycle" [expr {[dict get $result values] eq {lock_cycle 40}}] "([dict get $result values])"
 check "stand-in lock event" [expr {abs([lindex [dict get $result locks] 0 1] - 173e-9) < 1e-9}] "([dict get $result locks])"
 check "stand-in CPU" [expr {[dict get $result cpu] > 0}]
+check "stand-in CPU from the .cpu file" [expr {[dict get $result cpu] == [bench::deck_cpu [file rootname [dict get $result log]].sp]}]
 set log [model::read_file [dict get $result log]]
 check "stand-in stops when done" [regexp -nocase {condition met: stop +when v\(done\) > 0.525} $log]
 check "stand-in overtime read" [expr {[regexp -line {^overtime_ns\s*=\s*(\S+)$} $log -> value] && $value == [dict get $result overtime_ns]}]

@@ -598,7 +598,11 @@ proc model::scenario_run {case n settings} {
     } else {
         set deck [own_deck $folder $name "model scenario $case, N = $n" $options $body]
     }
-    return [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
+    set result [scenario_read [bench::run $deck [dict get $options timeout]] [file rootname $deck].log]
+
+    # ngspice's analysis time is wall time, so the CPU comes from the .cpu file
+    dict set result cpu [bench::deck_cpu $deck]
+    return $result
 }
 
 # A deck for a bench with no corner, so no signoff header: the options'
