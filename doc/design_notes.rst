@@ -1731,3 +1731,176 @@ to settle the filtered share within 256 ns, for example a switch across
 the filter resistor that opens some time after PWREN. This has not been
 designed. The vco bench was not run at ss or ff, and the model bench was
 not run as a whole, for any attempt.
+
+19 CPU time of the loop and model benches
+=========================================
+
+In the CI run of commit fecf392 the loop bench took 2909 s of CPU at tt
+against 1800 s, and the model bench about 1790 s against 600 s. Both were
+profiled at tt from their own logs, and the changes kept below leave every
+run at its conditions: the same decks, step limits, presets and lengths of
+everything that a row reads. The CPU times below were taken with 10 to 14
+processes on the 8 cores, so the same deck with the same steps varied by up
+to 30% from run to run. Step counts are therefore given beside them.
+
+19.1 Loop bench profile
+-----------------------
+
+The runs of the loop bench at tt in the CI run of fecf392 are listed below.
+
+=====================================  ===========  ========  ========  ==========
+run                                    simulated    steps     CPU (s)   ms a step
+=====================================  ===========  ========  ========  ==========
+band search, five oscillator runs      5 × 3 ns     5 × 1528  49        6.4
+oscillator fit, two oscillator runs    2 × 3 ns     2 × 1528  21        6.9
+pump code, four operating points       none         none      9
+slice                                  10 ns        5059      233       46
+settling run                           247.9 ns     130171    1418      10.9
+model beside the settling run          240 ns       137341    12
+ten cycles                             53.2 ns      26759     1147      42.9
+model ten cycles                       46 ns        26365     3
+=====================================  ===========  ========  ========  ==========
+
+Every transient averaged close to 2 ps a step, so its step count is that of
+the first rung of the ladder. No run stalled, and none ran finer than the
+ladder asks. In the settling run the device loads took 1332 s of the
+1570 s that ngspice reported, factoring and solving 116 s, at 2.2
+iterations a step, so the BSIM-CMG devices of the detector, pumps and bias
+set the cost of a step. ngspice also kept every node of the 1553 equations
+at every point, 1.5 GB in the settling run.
+
+The settling run reads 60 REF edges, the last 236 ns after the first, and
+ran on to 240 ns. The ten cycles read 11 REF edges, the last 40 ns after
+the first, and ran on to 42 ns. The ten-cycle run repeats the slice's open
+start from power-up for about 11 ns, with a preset 2.5 mV away. That lead-in
+measures the preset's frequency in place, which the model of the agreement
+row takes over, so it stays.
+
+19.2 Model bench profile
+------------------------
+
+At tt the block runs took 227 s (oscillator 147 s, pump 51 s, divider 26 s,
+detector 4 s), the eleven scenario runs 1093 s and the jitter runs 131 s.
+The log gave the scenario runs as 1434 s, because it took ngspice's
+analysis time, which is wall time (11.3). A calibration run printed its
+last figure at 37.2 µs of 48 µs and a self-test at 178.2 µs of 208 µs. The
+oscillator stops there, but REF, the bridges and the co-simulator go on,
+and the rest of a calibration run held 21% of its accepted points. Every
+node was kept, 1.46 GB in a self-test run.
+
+Two savings were looked at and left. A calibration of one band cannot
+serve another N in the same band, because N_CAL − N0 is
+16·Ip·Kvco·Tc/(C·N²·fref) with Kvco taken at the lock voltage of that N.
+At tt N = 18 and 19 both use band 6 and calibrate to codes 7 and 8. Lock
+time is read from the self-test runs, which must go on for the self-test,
+so there is no run for lock alone to end early.
+
+19.3 Changes kept
+-----------------
+
+Each change below is kept. The first two were timed on the settling deck
+of the CI run cut to 20 ns, two decks side by side.
+
+1. Only the vectors that a run writes or measures are saved: the table of
+   every loop deck, the lock monitor and DONE of the model scenarios, and
+   the tables of the oscillator, divider, detector and ring kick runs of
+   the model bench. The 20 ns deck gave the same table in 88.3 s against
+   91.9 s, and 24 MB against 148 MB.
+2. The loop decks use KLU. The 20 ns deck took the same 10540 steps and
+   23639 iterations, with VCTRL within 15 nV, in 69.8 s against 72.8 s.
+   No loop deck runs .noise, which KLU breaks.
+3. A closed run of the loop bench ends 0.5 ns past the last REF edge that
+   its rows read: the settling run at 236.5 ns and the ten cycles at
+   40.5 ns after the first edge. That holds the FB edge paired with the
+   last edge (within 30 ps of it in both runs at tt) and the end of the
+   last count window (at most a quarter CK period past it). The rows read
+   60 and 11 edges, as before.
+4. A model scenario stops when DONE rises above 0.75·vdd, above the level
+   that the bridge gives an unknown. The host prints its last figure
+   before it raises DONE, and the lock monitor stops counting at DONE, so
+   nothing read is lost. A stop prints "pause requested" and "simulation
+   interrupted", which the run checks take for an abort, so those two are
+   taken out where they follow the stop condition within five lines. The
+   calibration deck of N = 11 from the CI run gave the same host lines in
+   242787 points against 307306, and 36.8 s against 38.8 s side by side.
+5. The scenario runs report the CPU of their .cpu files, no longer the
+   analysis time.
+6. KC_MODEL_JOBS sets how many runs of the model bench go side by side,
+   as KC_LOOP_JOBS does for the loop bench. The runs below used 1 for both
+   benches, so that they could run at once within two processes.
+
+19.4 Results at tt and ff
+-------------------------
+
+The loop bench was run at tt with ``signoff sim`` and KC_LOOP_JOBS=1. Its
+figures against those of the CI run of fecf392 are listed below.
+
+=========================  ==========  ===========
+figure or run              CI run      this change
+=========================  ==========  ===========
+lock_error_ps              8.068       8.068
+count_error                0           0
+wrong_corrections          0           0
+power_mw                   0.7724      0.7724
+step_error_pct             16.41       15.29
+settling_error_pct         5.8         5.8
+lock_point_ps              −5.904      −5.904
+preset_error_pct           0.02359     0.02359
+band, trim                 8, 6        8, 6
+slice, steps and CPU       5059, 233   5059, 180
+settling run               130171,     128358,
+                           1418 s      1252 s
+ten cycles                 26759,      26009,
+                           1147 s      974 s
+bench CPU                  2909 s      2514 s
+=========================  ==========  ===========
+
+Every transistor figure is unchanged, and so are the ten cycles' errors
+and charges to the 0.01 ps and 0.001 fC that the log prints. The settling
+run now holds 31 MB against 1.5 GB. The slice ran the same 5059 steps in
+180 s against 233 s, so about half of the 14% saved may be the machine's
+load. The agreement figure moved from 16.41% to 15.29% although the
+transistor corrections are the same. KLU moved the fitted f0 and k2 of the
+oscillator in their eighth digit, and with them the model's REF delay by
+10 fs where the deck rounds it to six digits. The old model deck with only
+that 10 fs changed gives the new corrections (13.47, 13.04, 11.02 and
+8.95 ps against 13.41, 12.88, 11.05 and 8.83 ps). The model run at a 2 ps
+limit therefore carries about 0.15 ps, or about one point of the figure,
+of step noise, whatever the change that starts it.
+
+The model bench was run at tt and ff with KC_MODEL_JOBS=1. Every row was
+unchanged at both corners (tt: lock_time_us 2.072, kres_ps 4.194,
+bist_error_pct 1.52, bw 9.090 to 9.902 MHz, pm_min_deg 65.44,
+jitter_rms_ps 11.608; ff: 2.044, 4.262, 2.81, 7.333 to 7.810, 58.99,
+12.739), and at ff every host value of the thirteen scenario runs, the
+two R5 runs included, was the same as in the CI run. The CPU by part is
+given below, in seconds, with the scenario runs from their .cpu files.
+
+===========================  =======  =======  =======  =======
+part                         tt, CI   tt, new  ff, CI   ff, new
+===========================  =======  =======  =======  =======
+block runs                   226.8    170.6    320.7    286.3
+scenario runs                1092.5   768.5    1243.9   987.6
+jitter runs                  130.7    129.4    122.3    138.9
+sum                          1450.0   1068.5   1686.9   1412.8
+===========================  =======  =======  =======  =======
+
+The block runs took the same steps, so their change is the machine's load
+and the saved vectors. The scenario runs took 5,899,721 accepted points at
+tt against 6,924,389. The sums leave out the co-simulator builds and the
+Tcl of the bench, about 340 s at tt in the CI run.
+
+19.5 Outcome
+------------
+
+The loop bench still takes about 2500 s at tt against 1800 s, and the
+model bench about 1100 to 1400 s of simulation against 600 s. The settling
+run alone cannot go below about 124,000 steps at the 2 ps rung, about
+1200 s at 9 to 11 ms a step, and 12.8 shows that ff needs its 240 ns. The
+first cut ran it at a 5 ps limit, with the oscillator and divider
+behavioural, in about 480 s. Meeting the loop budget within the present
+two-run form needs either a coarser first rung for the settling run or a
+cheaper step of the detector, pumps and bias, and neither was tried here.
+The model runs still cost about 5 ms of CPU a reference cycle, most of it
+in ngspice and the co-simulator's thread switches (10.8). The loop bench
+was not run at ss or ff after these changes.
