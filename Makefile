@@ -89,15 +89,19 @@ logic: all
 	signoff sim $(CONFIG) logic --corner tt
 
 # ---------------------------------------------------------------------------
-# Phase noise
+# Model bench plots
 # ---------------------------------------------------------------------------
 
-.PHONY: phase_noise
+.PHONY: phase_noise selftest_plot
 
 # The model bench at the typical corner, then its phase noise by source
 phase_noise: all
 	signoff sim $(CONFIG) model --corner tt -j $(JOBS)
 	gnuplot -e "table='$$(ls build/signoff/katabatic.sim.model/spec/model/tt*/phase_noise.txt | head -1)'; output='doc/plots/phase_noise.png'" benches/plot_noise.gp
+
+# Self-test readings of the model bench at every corner of the last full run
+selftest_plot:
+	tclsh benches/plot_selftest.tcl doc/plots/selftest.png $(wildcard build/signoff/katabatic/spec/model/*/command.log)
 
 # ---------------------------------------------------------------------------
 # Logic flow

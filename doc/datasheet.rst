@@ -231,9 +231,14 @@ The routed logic is shown below (logic flow, the run on commit 26e4f23).
 
 .. image:: plots/flow.png
 
-A plot of the self-test reading against pulse width has not been made.
-The model bench logs the readings of one, two and three T0 at N = 10, 16
-and 20.
+The self-test reading against the width of the test pulse is shown below
+for N = 10, 16 and 20 at tt, ss and ff, from the model bench in the CI run
+of commit fecf392. The readings come from the loop model, with the test
+charges that the same bench measures on the transistor test pump. The
+reading at zero width is the single-shot offset D_SS0, and the slope is
+one count for each k_RES.
+
+.. image:: plots/selftest.png
 
 8 Doubled wire loads
 ====================
