@@ -86,19 +86,19 @@ test command_garbled { list $status [string match "*not a number*" $message] [fi
 source [file join $root benches plot_selftest.tcl]
 
 # Corner from the CPU lines, readings in ps and counts for each N
-test selftest_corner   { lindex [selftest::readings $cases/selftest_model.log] 0 } ss
-test selftest_n10      { dict get [lindex [selftest::readings $cases/selftest_model.log] 1] 10 } {0 100 400 200 800 300 1200 400}
-test selftest_n15      { dict get [lindex [selftest::readings $cases/selftest_model.log] 1] 15 } {0 60 267 130 533 201 800 271}
+test selftest_corner   { lindex [selftest::readings $cases/selftest_model.txt] 0 } ss
+test selftest_n10      { dict get [lindex [selftest::readings $cases/selftest_model.txt] 1] 10 } {0 100 400 200 800 300 1200 400}
+test selftest_n15      { dict get [lindex [selftest::readings $cases/selftest_model.txt] 1] 15 } {0 60 267 130 533 201 800 271}
 
-test selftest_garbled  { catch {selftest::readings $cases/selftest_garbled.log} message; set message } "unparsed self-test line*" glob
-test selftest_corners  { catch {selftest::readings $cases/selftest_two_corners.log} message; set message } "*names 2 corners, not one" glob
-test selftest_missing  { catch {selftest::readings $cases/no_such.log} message; set message } "no model bench log*" glob
+test selftest_garbled  { catch {selftest::readings $cases/selftest_garbled.txt} message; set message } "unparsed self-test line*" glob
+test selftest_corners  { catch {selftest::readings $cases/selftest_two_corners.txt} message; set message } "*names 2 corners, not one" glob
+test selftest_missing  { catch {selftest::readings $cases/no_such.txt} message; set message } "no model bench log*" glob
 test selftest_empty    { catch {selftest::readings $cases/datasheet_pending} message; set message } "*names 0 corners*" glob
 
 set scratch [scratch_folder datasheet]
 set picture [file join $scratch selftest.png]
 test selftest_plot     {
-    selftest::plot $picture [list $cases/selftest_model.log]
+    selftest::plot $picture [list $cases/selftest_model.txt]
     expr {[file size $picture] > 1000}
 } 1
 
