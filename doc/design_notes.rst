@@ -1829,8 +1829,8 @@ of the CI run cut to 20 ns, two decks side by side.
    as KC_LOOP_JOBS does for the loop bench. The runs below used 1 for both
    benches, so that they could run at once within two processes.
 
-19.4 Results at tt and ff
--------------------------
+19.4 Results
+------------
 
 The loop bench was run at tt with ``signoff sim`` and KC_LOOP_JOBS=1. Its
 figures against those of the CI run of fecf392 are listed below.
@@ -1868,22 +1868,23 @@ that 10 fs changed gives the new corrections (13.47, 13.04, 11.02 and
 limit therefore carries about 0.15 ps, or about one point of the figure,
 of step noise, whatever the change that starts it.
 
-The model bench was run at tt and ff with KC_MODEL_JOBS=1. Every row was
-unchanged at both corners (tt: lock_time_us 2.072, kres_ps 4.194,
+The model bench was run at tt, ss and ff with KC_MODEL_JOBS=1. Every row
+was unchanged at every corner (tt: lock_time_us 2.072, kres_ps 4.194,
 bist_error_pct 1.52, bw 9.090 to 9.902 MHz, pm_min_deg 65.44,
-jitter_rms_ps 11.608; ff: 2.044, 4.262, 2.81, 7.333 to 7.810, 58.99,
-12.739), and at ff every host value of the thirteen scenario runs, the
-two R5 runs included, was the same as in the CI run. The CPU by part is
+jitter_rms_ps 11.608; ss: 2.088, 4.161, 3.57, 11.156 to 11.993, 67.45,
+8.983; ff: 2.044, 4.262, 2.81, 7.333 to 7.810, 58.99, 12.739). At ss and
+ff every host value of the thirteen scenario runs, the two R5 runs
+included, was the same as in the CI run. The CPU by part is
 given below, in seconds, with the scenario runs from their .cpu files.
 
-===========================  =======  =======  =======  =======
-part                         tt, CI   tt, new  ff, CI   ff, new
-===========================  =======  =======  =======  =======
-block runs                   226.8    170.6    320.7    286.3
-scenario runs                1092.5   768.5    1243.9   987.6
-jitter runs                  130.7    129.4    122.3    138.9
-sum                          1450.0   1068.5   1686.9   1412.8
-===========================  =======  =======  =======  =======
+=================  =======  =======  =======  =======  =======  =======
+part               tt, CI   tt, new  ss, CI   ss, new  ff, CI   ff, new
+=================  =======  =======  =======  =======  =======  =======
+block runs         226.8    170.6    236.9    200.3    320.7    286.3
+scenario runs      1092.5   768.5    1258.8   946.7    1243.9   987.6
+jitter runs        130.7    129.4    104.2    93.3     122.3    138.9
+sum                1450.0   1068.5   1599.9   1240.3   1686.9   1412.8
+=================  =======  =======  =======  =======  =======  =======
 
 The block runs took the same steps, so their change is the machine's load
 and the saved vectors. The scenario runs took 5,899,721 accepted points at
