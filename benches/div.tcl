@@ -62,7 +62,7 @@ proc run_case {name title period stop controls} {
     # dynamic flip-flops leave the operating point without a solution.
     lappend body ".tran 1p ${stop}n 0 %limit% uic"
     lappend body ".control" "set wr_singlescale" "set wr_vecnames" "run"
-    lappend body "wrdata $name.txt v(ck) v(fb) v(t0p) v(ckout) i(vdiv) i(vbuf)"
+    lappend body "wrdata $name.txt v(ck) v(fb) v(t0p) v(ckout) v(t0arm) i(vdiv) i(vbuf)"
     lappend body ".endc"
     bench::transient $name $title [join $body "\n"]
     return [measure::read_table [file join $bench::dir $name.txt]]
@@ -110,6 +110,57 @@ foreach pulse [pulses $table $controls] {
         incr widths_seen
     }
 }
+
+# T0ARM at several phases of FB, divide by 10 at 5 GHz. The arm flop samples
+# T0ARM on the FB rising edge only, so T0ARM is placed just before and just
+# after the second FB rise of div_n10 and on its FB fall. Exactly one pulse,
+# one CK period wide, must follow, and none in the FB cycle after it. The arm
+# history flop keeps its power-up state until the first FB cycle after RSTN
+# ends, so a T0ARM rise inside that cycle can be lost; the logic holds
+# T0ARM low for microseconds after reset, and the sweep starts after it.
+set fb_rise [expr {[lindex $rises 1] * 1e9}]
+set fb_fall ""
+foreach edge [measure::crossings [measure::column $table time] [measure::column $table v(fb)] [expr {$vdd / 2}] fall] {
+    if {$edge * 1e9 > $fb_rise} { set fb_fall [expr {$edge * 1e9}]; break }
+}
+if {$fb_fall eq ""} { bench::fail "div_n10 has no FB fall after its first rise" }
+set phase_counts {}
+set phase_width_error 0
+foreach {label at} [list early [expr {$fb_rise - 0.040}] edge [expr {$fb_rise - 0.022}] \
+                         after [expr {$fb_rise - 0.010}] fall $fb_fall] {
+    set controls [dict create \
+        p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
+        rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm [list {0 0} [list $at 1]]]
+    set table [run_case arm_$label "divider, N = 10 at 5 GHz, T0ARM $label" $period [expr {$at + 4.4}] $controls]
+    set time [measure::column $table time]
+    set arrival [lindex [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise] 0]
+    set edges [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise]
+    if {$arrival eq "" || [llength $edges] == 0} { bench::fail "arm_$label has no T0ARM or FB rise" }
+    set nearest [lindex $edges 0]
+    foreach edge $edges {
+        if {abs($edge - $arrival) < abs($nearest - $arrival)} { set nearest $edge }
+    }
+    set count 0
+    set widths {}
+    foreach pulse [pulses $table $controls] {
+        lassign $pulse start rise fall
+        if {$start < $arrival} { incr unarmed; continue }
+        incr count
+        set width ""
+        if {$rise ne "" && $fall ne ""} { set width [expr {($fall - $rise) * 1e12}] }
+        if {$width eq ""} {
+            set phase_width_error [expr {$period * 1e3}]
+        } else {
+            set phase_width_error [expr {max($phase_width_error, abs($width - $period * 1e3))}]
+        }
+        lappend widths [expr {$width eq "" ? "runt" : [format "%.1f ps" $width]}]
+    }
+    bench::note [format "T0ARM %s, %+.1f ps from the nearest FB rise: %d T0P pulse(s), %s" \
+        $label [expr {($arrival - $nearest) * 1e12}] $count [join $widths ", "]]
+    lappend phase_counts $count
+}
+set armed_least [tcl::mathfunc::min {*}$phase_counts]
+set armed_most  [tcl::mathfunc::max {*}$phase_counts]
 
 # Divide by 17, then 20, at 5 GHz with T0ARM low. P and S change early in the
 # second FB high time, ahead of the terminal count.
@@ -169,6 +220,9 @@ bench::note "FB duty cycle [format %.0f [lindex $duty_range 0]] to [format %.0f 
 bench::figure count_error $count_error %d
 bench::figure t0p_pulses_armed $armed %d
 bench::figure t0p_pulses_unarmed $unarmed %d
+bench::figure t0p_armed_least $armed_least %d
+bench::figure t0p_armed_most $armed_most %d
+bench::figure t0p_phase_width_error_ps $phase_width_error %.2f
 bench::figure tdel_error_ps $tdel_error %.2f
 bench::figure div_power_uw [expr {$div_power * 1e6}] %.1f
 bench::figure obuf_rise_ps $obuf_rise %.2f

@@ -1731,3 +1731,40 @@ to settle the filtered share within 256 ns, for example a switch across
 the filter resistor that opens some time after PWREN. This has not been
 designed. The vco bench was not run at ss or ff, and the model bench was
 not run as a whole, for any attempt.
+
+19 Arm sweep
+============
+
+The divider bench places T0ARM at four phases of FB: about 24 ps and
+6 ps before an FB rise, 5 ps after it, and 780 ps before the next rise
+(on the FB fall). Each must give exactly one T0P pulse, one CK period
+wide, and none in the following FB cycle.
+
+The first sweep took the first FB rise after RSTN, and at tt the case
+24.5 ps before it gave no pulse. The arm history flop (arm2) had come up
+high with the supply and is clocked only by the FB-derived armck, which
+does not run while RSTN holds the counter, so it still held its power-up
+state when arm1 took T0ARM, and the enable arm1·arm2b never rose. A T0ARM
+rise inside the first FB cycle after RSTN can therefore be lost. The logic
+raises T0ARM only in self-test windows, which open at least 256 REF
+cycles after lock, so the product never meets this case. The sweep now
+takes the second FB rise, and the cell is unchanged.
+
+At tt the case 24.5 ps before the FB rise gives its one pulse 17.5 ps late
+and 18.2 ps short (181.9 ps against the 200 ps CK period). T0ARM then
+passes the arm latch in the last picoseconds before it closes, so arm1
+and the enable arm1·arm2b rise while the CK-clocked gate already forms
+T0P, against the sheet's rule that the enable never changes inside a T0P
+pulse. The other three phases give 199.4 ps. In lock T0ARM leaves the
+logic on the REF fall and reaches the divider near the FB fall, far from
+this case, but in calibration and self-test windows the loop is open and
+FB drifts against REF, so a T0ARM rise can land in the latch's last
+25 ps or so of each 4 ns FB cycle. A short pulse there moves one reading
+by up to 9% of one T0 at N = 20.
+
+The fix is not yet made. A second armck flop after arm2, with the enable
+taken as arm2·arm3b, would change the enable only at armck, about 200 ps
+after the FB rise and far from either end of a T0P pulse, at the cost of
+one FB cycle of delay to T0P, which the logic, its model and the arm and
+model benches would all have to follow. The row t0p_phase_width keeps the
+case and stands in signoff/pending.

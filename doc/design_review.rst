@@ -214,7 +214,10 @@ findings are listed in the table below.
        itself.
      - div bench: one pulse one CK period wide for T0ARM arriving at
        several phases
-     - one arrival phase covered by the div bench; a sweep of arrival phases is not yet run (listed in signoff/pending)
+     - div bench, four arrival phases at every corner: one pulse at each
+       (rows t0p_phase_min and t0p_phase_max); at tt the phase 24.5 ps
+       before the FB rise gives a pulse 18.2 ps short, so row
+       t0p_phase_width is open (design notes, arm sweep)
    * - C3
      - A fired state held on a dynamic node must last the whole 16.4 us
        window. One extra pulse doubles N_CAL − N0 and halves Ip after
