@@ -7,6 +7,7 @@ namespace eval flow {
     variable here    [file dirname [file normalize [info script]]]
     variable root    [file dirname $here]
     variable corners {slow fast}
+    variable threads 4
     variable stages  {1_2_yosys 2_1_floorplan 3_3_place_gp 3_4_place_resized 3_5_place_dp 4_1_cts 5_1_grt 5_2_route 6_report}
 }
 
@@ -102,6 +103,17 @@ proc flow::check_stages {logs} {
     }
 }
 
+# Wall and CPU seconds of one stage, from the last time line of its log
+proc flow::stage_time {text} {
+    set pattern {^Elapsed time: (?:(\d+):)?(\d+):([0-9.]+)\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+)}
+    set lines [regexp -all -inline -line $pattern $text]
+    if {[llength $lines] == 0} { bench::fail "a stage log gives no elapsed and CPU time" }
+    lassign [lrange $lines end-5 end] - hours minutes seconds user system
+    if {$hours eq ""} { set hours 0 }
+    scan "$hours $minutes" {%d %d} hours minutes
+    return [list [expr {3600 * $hours + 60 * $minutes + $seconds}] [expr {$user + $system}]]
+}
+
 # Seconds of user and system time summed over the stage logs
 proc flow::cpu_seconds {logs} {
     set total 0.0
@@ -128,6 +140,7 @@ proc flow::check_derate {text} {
 
 proc flow::run {} {
     variable root
+    variable threads
 
     if {![info exists ::env(FLOW_HOME)] || ![file readable [file join $::env(FLOW_HOME) Makefile]]} {
         bench::fail "FLOW_HOME does not hold the OpenROAD flow's Makefile"
@@ -144,8 +157,8 @@ proc flow::run {} {
     bench::note "OpenROAD flow on kc_logic in $work"
     set started [clock seconds]
     set status [catch {
-        exec bash -c {cd "$1" && make -f "$2/Makefile" DESIGN_CONFIG="$3" WORK_HOME="$1" NUM_CORES=2 finish > "$4" 2>&1} \
-            flow $work $::env(FLOW_HOME) [file join $root flow config.mk] $log
+        exec bash -c {cd "$1" && make -f "$2/Makefile" DESIGN_CONFIG="$3" WORK_HOME="$1" NUM_CORES="$5" finish > "$4" 2>&1} \
+            flow $work $::env(FLOW_HOME) [file join $root flow config.mk] $log $threads
     } message]
     set wall [expr {[clock seconds] - $started}]
 
@@ -154,7 +167,11 @@ proc flow::run {} {
     set results [file join $work results asap7 kc_logic base]
     if {$status} { bench::fail "the flow failed after $wall s ($message); see $log" }
     check_stages $logs
-    bench::note [format "flow finished in %d s of wall time, %.0f s of CPU" $wall [cpu_seconds $logs]]
+    foreach path [lsort [glob -directory $logs *.log]] {
+        lassign [stage_time [read_text $path]] stage_wall stage_cpu
+        bench::note [format "%-24s %7.1f s wall %7.1f s CPU" [file rootname [file tail $path]] $stage_wall $stage_cpu]
+    }
+    bench::note [format "flow finished in %d s of wall time, %.0f s of CPU at %d threads" $wall [cpu_seconds $logs] $threads]
 
     check_derate [read_text [file join $results 6_final.sdc]]
     set slacks [worst_slacks [read_text [file join $reports 6_finish_corners.rpt]]]

@@ -97,6 +97,25 @@ test stages_cpu        {flow::cpu_seconds [stage_logs $logs 6_report]} [expr {9.
 test stages_no_route   {flow::check_stages [stage_logs $logs 5_1_grt]} {error: bench: the flow stopped before 5_2_route: no 5_2_route.log}
 test stages_cut        {flow::check_stages [stage_logs $logs 6_report 5_2_route]} {error: bench: the flow stopped inside 5_2_route}
 
+# Stage logs of a real run stopped after global routing, and the same with a
+# detailed route log cut short
+set stopped [file join $cases flow_stopped]
+set cut [file join $scratch cut]
+file delete -force $cut
+file copy $stopped $cut
+file copy [file join $cases flow_route_stopped.txt] [file join $cut 5_2_route.log]
+
+test stopped_no_route  {flow::check_stages $stopped} {error: bench: the flow stopped before 5_2_route: no 5_2_route.log}
+test stopped_inside    {flow::check_stages $cut} {error: bench: the flow stopped inside 5_2_route}
+test stopped_cpu       {flow::cpu_seconds $stopped} 565.11 1e-6
+
+test time_minutes      {flow::stage_time [read_case flow_stopped/5_1_grt.log]} {184.63 299.54} 1e-6
+test time_hours        {flow::stage_time "Elapsed time: 1:08:09.50\[h:\]min:sec. CPU time: user 1562.30 sys 9.81 (120%)."} {4089.5 1572.11} 1e-6
+test time_zero_padded  {flow::stage_time "Elapsed time: 1:09:08.00\[h:\]min:sec. CPU time: user 9.00 sys 0.00 (1%)."} {4148.0 9.0} 1e-6
+test time_last_line    {flow::stage_time "Elapsed time: 0:05.00\[h:\]min:sec. CPU time: user 1.00 sys 0.00 (20%).\nElapsed time: 0:07.00\[h:\]min:sec. CPU time: user 3.00 sys 1.00 (57%)."} {7.0 4.0} 1e-6
+test time_missing      {flow::stage_time [read_case flow_route_stopped.txt]} {error: bench: a stage log gives no elapsed and CPU time}
+test time_garbled      {flow::stage_time "Elapsed time: 0:1O.00\[h:\]min:sec. CPU time: user 1.00 sys 0.00 (10%)."} {error: bench: a stage log gives no elapsed and CPU time}
+
 set sdc "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
 test derate_kept       {flow::check_derate $sdc} {}
 test derate_missing    {flow::check_derate [lindex [split $sdc \n] 0]} {error: bench: the final SDC has no -late derate of 1.05}
