@@ -1731,3 +1731,49 @@ to settle the filtered share within 256 ns, for example a switch across
 the filter resistor that opens some time after PWREN. This has not been
 designed. The vco bench was not run at ss or ff, and the model bench was
 not run as a whole, for any attempt.
+
+19 Logic flow run time
+======================
+
+The runs below were made on this machine at ``nice -n 5`` while other
+benches kept it at a load of 11 to 16 on 8 cores, so their wall times
+are long and only the CPU times compare. Each started from the same
+synthesis (7725 cells, of them 960 DFFASRHQNx1, 264 FAx1 and 301 HAxp5).
+
+19.1 Where the time goes
+------------------------
+
+A run of the present settings up to global routing took 6.7 minutes of
+wall time and 9.7 minutes of CPU at four threads. The router then sees
+8897 instances, among them 962 tie cells (one on the set pin of every
+flip-flop), 433 tap and end cells and 58 clock buffers, with 27695 pins
+in 203 unique instances, on a die of 51.08 µm square. The global router
+left no overflow, with M2 at 31.8% and M3 at 27.6% of their derated
+capacity, so the logic is not congested.
+
+Pin access is computed twice, once in global routing and again in
+detailed routing. It took 224 s of CPU in the first and 323 s in the
+second. The router's
+first pass is the long step. In the run recorded in 17.1 it took 19.6
+minutes of CPU and left 2753 violations, mostly end-of-line keep-out
+(873) and rechecks (518) on M2 beside cell pins, and six more passes
+took 67 minutes of CPU to reach zero. In the first pass the router also
+checks 250,000 V1 cuts against 147,000 M1 shapes of the cells. The cuts
+belong to the platform's power grid, which ties the M1 and M2 rails of
+every row along their whole length, and their number grows with the
+die area while the cells' shapes do not.
+
+19.2 Attempt 1, lower utilisation and cell padding
+--------------------------------------------------
+
+CORE_UTILIZATION was cut from 45 to 30% and cells were padded by two
+sites in global placement and one in detailed placement, to take the
+pin-side violations away from the router. The die grew to 61.66 µm.
+Pin access fell to 35 s of CPU in global routing and 32 s in detailed
+routing, six to ten times less, presumably because padded cells no
+longer abut and their access points need not be matched with those of
+a neighbour. The first routing pass did not get clearly cheaper. At two
+threads it reached 30% after 3.8 minutes of wall time (5.0 minutes with
+the present settings) and 60% after 10.9 minutes with 1014 violations,
+and the V1 cuts grew to 364,000 with the die. The run was stopped
+there.
