@@ -1777,3 +1777,54 @@ threads it reached 30% after 3.8 minutes of wall time (5.0 minutes with
 the present settings) and 60% after 10.9 minutes with 1014 violations,
 and the V1 cuts grew to 364,000 with the die. The run was stopped
 there.
+
+19.3 Attempt 2, routing up to M5
+--------------------------------
+
+Attempt 1 was run again with MAX_ROUTING_LAYER at M5 in place of M7,
+to shrink the router's grid, since M6 and M7 carried less than 1.5% of
+the global routes. The global router still left no overflow (M2 28.7%,
+M3 21.8%, M4 8.2%, M5 3.0%), and pin access took 48 s of CPU. The
+stages up to global routing took 8.7 minutes of CPU. The first routing
+pass reached 30% after 7.7 minutes at a load of 15, with 431 violations,
+no faster than attempt 1.
+
+19.4 Attempt 3, routing up to M4
+--------------------------------
+
+The same with MAX_ROUTING_LAYER at M4, clock routes allowed from M2 and
+the vertical pins on M3, so that only three layers remain. The global
+router left no overflow (M2 31.3%, M3 26.9%, M4 5.2%), and the first
+pass reached 30% after 8.1 minutes with 524 violations. The number of
+layers therefore does not set the router's time, and the attempt was
+stopped. Attempt 2 was stopped with it by mistake and was restarted from
+its global route.
+
+19.5 Attempt 4, padding at the present die
+------------------------------------------
+
+The present utilisation of 45% was kept, with one site of padding on
+each side in both placements and PLACE_DENSITY raised from 0.60 to 0.70
+to make room for it (the padded cells fill 62 to 65% of the core). The
+die stays at 51.08 µm. The global router left no overflow (M2 34.3%,
+M3 26.2%), and pin access took 46 s of CPU in global routing and 35 s in
+detailed routing, against 224 s and 323 s without padding. The first
+routing pass ran at about 1.6 minutes of CPU for each tenth of its
+workers, against 1.7 to 2.2 in attempts 1 and 2 and 2.0 in the run of
+17.1.
+
+19.6 Outcome
+------------
+
+The flow stays out of CI. At the rates measured, the first routing pass
+alone takes 16 to 22 minutes of CPU in every form tried, and the stages
+before routing take about 9, so even a first pass that left no
+violation would put the whole flow near 30 minutes of CPU. No attempt
+was routed to the end within the session,
+so no setup or hold slack or violation count of a new form is known, and
+flow/config.mk keeps the settings of the run in 17.1. Padding is the
+one lever found that cuts a cost, the double pin access, by about 7
+minutes of CPU. The power grid's rail vias are the largest set of
+shapes that the router checks, and a grid that joins the M1 and M2
+rails less often has not been tried. The flow script now runs four
+threads and logs the wall and CPU time of every stage.

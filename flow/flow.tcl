@@ -140,6 +140,7 @@ proc flow::check_derate {text} {
 
 proc flow::run {} {
     variable root
+    variable stages
     variable threads
 
     if {![info exists ::env(FLOW_HOME)] || ![file readable [file join $::env(FLOW_HOME) Makefile]]} {
@@ -167,9 +168,9 @@ proc flow::run {} {
     set results [file join $work results asap7 kc_logic base]
     if {$status} { bench::fail "the flow failed after $wall s ($message); see $log" }
     check_stages $logs
-    foreach path [lsort [glob -directory $logs *.log]] {
-        lassign [stage_time [read_text $path]] stage_wall stage_cpu
-        bench::note [format "%-24s %7.1f s wall %7.1f s CPU" [file rootname [file tail $path]] $stage_wall $stage_cpu]
+    foreach stage $stages {
+        lassign [stage_time [read_text [file join $logs $stage.log]]] stage_wall stage_cpu
+        bench::note [format "%-20s %7.1f s wall %7.1f s CPU" $stage $stage_wall $stage_cpu]
     }
     bench::note [format "flow finished in %d s of wall time, %.0f s of CPU at %d threads" $wall [cpu_seconds $logs] $threads]
 
