@@ -1753,11 +1753,11 @@ capacity, so the logic is not congested.
 
 Pin access is computed twice, once in global routing and again in
 detailed routing. It took 224 s of CPU in the first and 323 s in the
-second. The router's
-first pass is the long step. In the run recorded in 17.1 it took 19.6
-minutes of CPU and left 2753 violations, mostly end-of-line keep-out
-(873) and rechecks (518) on M2 beside cell pins, and six more passes
-took 67 minutes of CPU to reach zero. In the first pass the router also
+second. The router's first pass is the long step. In the run recorded
+in 17.1 it took 19.6 minutes of CPU and left 2753 violations, mostly
+end-of-line keep-out (873) and rechecks (518) on M2 beside cell pins,
+and the rest of the step, six more passes and pin access, took 67
+minutes of CPU to reach zero. In the first pass the router also
 checks 250,000 V1 cuts against 147,000 M1 shapes of the cells. The cuts
 belong to the platform's power grid, which ties the M1 and M2 rails of
 every row along their whole length, and their number grows with the
@@ -1785,9 +1785,12 @@ Attempt 1 was run again with MAX_ROUTING_LAYER at M5 in place of M7,
 to shrink the router's grid, since M6 and M7 carried less than 1.5% of
 the global routes. The global router still left no overflow (M2 28.7%,
 M3 21.8%, M4 8.2%, M5 3.0%), and pin access took 48 s of CPU. The
-stages up to global routing took 8.7 minutes of CPU. The first routing
-pass reached 30% after 7.7 minutes at a load of 15, with 431 violations,
-no faster than attempt 1.
+stages up to global routing took 8.7 minutes of CPU. After the restart
+the first routing pass took 21.4 minutes of CPU (37 minutes of wall time
+at two threads and a load of 15) and left 2276 violations, against 19.6
+minutes and 2753 in 17.1. They were of the same kinds, mostly
+end-of-line keep-out (855), rechecks (291), shorts (192) and end-of-line
+spacing (149) on M2. The run was stopped there.
 
 19.4 Attempt 3, routing up to M4
 --------------------------------
@@ -1809,20 +1812,22 @@ to make room for it (the padded cells fill 62 to 65% of the core). The
 die stays at 51.08 µm. The global router left no overflow (M2 34.3%,
 M3 26.2%), and pin access took 46 s of CPU in global routing and 35 s in
 detailed routing, against 224 s and 323 s without padding. The first
-routing pass ran at about 1.6 minutes of CPU for each tenth of its
-workers, against 1.7 to 2.2 in attempts 1 and 2 and 2.0 in the run of
-17.1.
+routing pass ran at about 2 minutes of CPU for each tenth of its
+workers, as in the other attempts and in the run of 17.1, and stood at
+80% with 1487 violations after 16.8 minutes of CPU in the step. The
+run was stopped there.
 
 19.6 Outcome
 ------------
 
-The flow stays out of CI. At the rates measured, the first routing pass
-alone takes 16 to 22 minutes of CPU in every form tried, and the stages
-before routing take about 9, so even a first pass that left no
-violation would put the whole flow near 30 minutes of CPU. No attempt
-was routed to the end within the session,
-so no setup or hold slack or violation count of a new form is known, and
-flow/config.mk keeps the settings of the run in 17.1. Padding is the
+The flow stays out of CI. The first routing pass alone takes about 20
+minutes of CPU in every form tried, and where it finished it left over
+2000 violations of the same kinds. The stages before routing take about
+9 minutes, so even a first pass that left no violation would put the
+whole flow near 30 minutes of CPU. No attempt was routed to the end
+within the session, so no setup or hold slack or violation count of a
+new form is known, and flow/config.mk keeps the settings of the run in
+17.1. Padding is the
 one lever found that cuts a cost, the double pin access, by about 7
 minutes of CPU. The power grid's rail vias are the largest set of
 shapes that the router checks, and a grid that joins the M1 and M2
