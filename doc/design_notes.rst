@@ -1812,7 +1812,7 @@ to make room for it (the padded cells fill 62 to 65% of the core). The
 die stays at 51.08 µm. The global router left no overflow (M2 34.3%,
 M3 26.2%), and pin access took 46 s of CPU in global routing and 35 s in
 detailed routing, against 224 s and 323 s without padding. The first
-routing pass took 23.0 minutes of CPU in the step (31 minutes of wall
+routing pass took 23.0 minutes of CPU (31 minutes of wall
 time at two threads) and left 2552 violations, again mostly end-of-line
 keep-out (858) and rechecks (377) on M2. The run was stopped early in
 the second pass.
