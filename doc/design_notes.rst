@@ -1733,8 +1733,7 @@ designed. The vco bench was not run at ss or ff, and the model bench was
 not run as a whole, for any attempt.
 
 19 CPU time of the loop and model benches
-==================================
-In the CI run of commit fecf392 the loop bench took 2909 s of CPU at tt
+===========================In the CI run of commit fecf392 the loop bench took 2909 s of CPU at tt
 against 1800 s, and the model bench about 1790 s against 600 s. Both were
 profiled at tt from their own logs, and the changes kept below leave every
 run at its conditions: the same decks, step limits, presets and lengths of
@@ -1941,3 +1940,105 @@ after the FB rise and far from either end of a T0P pulse, at the cost of
 one FB cycle of delay to T0P, which the logic, its model and the arm and
 model benches would all have to follow. The row t0p_phase_width keeps the
 case and stands in signoff/pending.
+=======
+21 Logic flow run time
+======================
+
+The runs below were made on this machine at ``nice -n 5`` while other
+benches kept it at a load of 11 to 16 on 8 cores, so their wall times
+are long and only the CPU times compare. Each started from the same
+synthesis (7725 cells, of them 960 DFFASRHQNx1, 264 FAx1 and 301 HAxp5).
+
+21.1 Where the time goes
+------------------------
+
+A run of the present settings up to global routing took 6.7 minutes of
+wall time and 9.7 minutes of CPU at four threads. The router then sees
+8897 instances, among them 962 tie cells (one on the set pin of every
+flip-flop), 433 tap and end cells and 58 clock buffers, with 27695 pins
+in 203 unique instances, on a die of 51.08 µm square. The global router
+left no overflow, with M2 at 31.8% and M3 at 27.6% of their derated
+capacity, so the logic is not congested.
+
+Pin access is computed twice, once in global routing and again in
+detailed routing. It took 224 s of CPU in the first and 323 s in the
+second. The router's first pass is the long step. In the run recorded
+in 17.1 it took 19.6 minutes of CPU and left 2753 violations, mostly
+end-of-line keep-out (873) and rechecks (518) on M2 beside cell pins,
+and the rest of the step, six more passes and pin access, took 67
+minutes of CPU to reach zero. In the first pass the router also
+checks 250,000 V1 cuts against 147,000 M1 shapes of the cells. The cuts
+belong to the platform's power grid, which ties the M1 and M2 rails of
+every row along their whole length, and their number grows with the
+die area while the cells' shapes do not.
+
+21.2 Attempt 1, lower utilisation and cell padding
+--------------------------------------------------
+
+CORE_UTILIZATION was cut from 45 to 30% and cells were padded by two
+sites in global placement and one in detailed placement, to take the
+pin-side violations away from the router. The die grew to 61.66 µm.
+Pin access fell to 35 s of CPU in global routing and 32 s in detailed
+routing, six to ten times less, presumably because padded cells no
+longer abut and their access points need not be matched with those of
+a neighbour. The first routing pass did not get clearly cheaper. At two
+threads it reached 30% after 3.8 minutes of wall time (5.0 minutes with
+the present settings) and 60% after 10.9 minutes with 1014 violations,
+and the V1 cuts grew to 364,000 with the die. The run was stopped
+there.
+
+21.3 Attempt 2, routing up to M5
+--------------------------------
+
+Attempt 1 was run again with MAX_ROUTING_LAYER at M5 in place of M7,
+to shrink the router's grid, since M6 and M7 carried less than 1.5% of
+the global routes. The global router still left no overflow (M2 28.7%,
+M3 21.8%, M4 8.2%, M5 3.0%), and pin access took 48 s of CPU. The
+stages up to global routing took 8.7 minutes of CPU. After the restart
+the first routing pass took 21.4 minutes of CPU (37 minutes of wall time
+at two threads and a load of 15) and left 2276 violations, against 19.6
+minutes and 2753 in 17.1. They were of the same kinds, mostly
+end-of-line keep-out (855), rechecks (291), shorts (192) and end-of-line
+spacing (149) on M2. The run was stopped there.
+
+21.4 Attempt 3, routing up to M4
+--------------------------------
+
+The same with MAX_ROUTING_LAYER at M4, clock routes allowed from M2 and
+the vertical pins on M3, so that only three layers remain. The global
+router left no overflow (M2 31.3%, M3 26.9%, M4 5.2%), and the first
+pass reached 30% after 8.1 minutes with 524 violations. The number of
+layers therefore does not set the router's time, and the attempt was
+stopped. Attempt 2 was stopped with it by mistake and was restarted from
+its global route.
+
+21.5 Attempt 4, padding at the present die
+------------------------------------------
+
+The present utilisation of 45% was kept, with one site of padding on
+each side in both placements and PLACE_DENSITY raised from 0.60 to 0.70
+to make room for it (the padded cells fill 62 to 65% of the core). The
+die stays at 51.08 µm. The global router left no overflow (M2 34.3%,
+M3 26.2%), and pin access took 46 s of CPU in global routing and 35 s in
+detailed routing, against 224 s and 323 s without padding. The first
+routing pass took 23.0 minutes of CPU (31 minutes of wall
+time at two threads) and left 2552 violations, again mostly end-of-line
+keep-out (858) and rechecks (377) on M2. The run was stopped early in
+the second pass.
+
+21.6 Outcome
+------------
+
+The flow stays out of CI. The first routing pass alone takes about 20
+minutes of CPU in every form tried, and where it finished it left over
+2000 violations of the same kinds. The stages before routing take about
+9 minutes, so even a first pass that left no violation would put the
+whole flow near 30 minutes of CPU. No attempt was routed to the end
+within the session, so no setup or hold slack or violation count of a
+new form is known, and flow/config.mk keeps the settings of the run in
+17.1. Padding is the
+one lever found that cuts a cost, the double pin access, by about 7
+minutes of CPU. The power grid's rail vias are the largest set of
+shapes that the router checks, and a grid that joins the M1 and M2
+rails less often has not been tried. The flow script now runs four
+threads and logs the wall and CPU time of every stage.
