@@ -12,7 +12,7 @@ set out      0.35
 set outs     {0.20 0.35 0.50}
 set default  8
 set matched  {0 8 15}
-set options  ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=1e12"
+set options  ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=%shunt%"
 
 # ---------------------------------------------------------------------------
 # Readings
@@ -101,6 +101,12 @@ proc main {} {
     bench::setup
     set vdd [bench::vdd]
 
+    # Below 0 C a fin's off current is a few pA at ss, and the operating
+    # point is lost without 100 GOhm on every node (5 pA at most)
+    set cold [expr {[bench::temp] <= 0}]
+    set options [string map [list %shunt% [expr {$cold ? "1e11" : "1e12"}]] $options]
+    set static [expr {$cold ? ".option rshunt=1e11" : ""}]
+
     # Every code at one OUT
     set control {}
     for {set code 0} {$code < 16} {incr code} {
@@ -116,6 +122,7 @@ proc main {} {
         [code_lines $default] \
         "Vout OUT VSS $out" \
         "Vtpout TPOUT VSS $out" \
+        $static \
         ".control" [join $control "\n"] ".endc"] "\n"]
     set log [bench::run [bench::deck codes "pump current of every trim code" $body]]
     set codes [trim_currents $log]

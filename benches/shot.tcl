@@ -16,8 +16,12 @@ set edge   20e-12
 set settle 0.1e-9
 
 # The detector's operating point at ff needs more than the default 100
-# iterations. The higher limit costs CPU at tt, so only ff takes it.
-set iterations [expr {[bench::corner] eq "ff" ? "itl1=1000" : ""}]
+# iterations. The higher limit costs CPU at tt, so only ff and cold runs
+# take it. Below 0 C a fin's off current is a few pA, and the flip-flops'
+# operating point also needs 100 pS on every node (70 pA at VDD).
+set cold [expr {[bench::temp] <= 0}]
+set iterations [expr {[bench::corner] eq "ff" || $cold ? "itl1=1000" : ""}]
+if {$cold} { append iterations " rshunt=1e10" }
 
 # ---------------------------------------------------------------------------
 # Deck

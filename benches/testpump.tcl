@@ -25,8 +25,11 @@ set default   8
 # At -40 C the open switch nodes float and plain trap rings on the kit
 # inverters at a T0P edge, which stops the solver and moves a step by 0.6%.
 # Damped trap with a tight truncation check matches 2 ps steps within
-# 0.05%, and 1 TOhm on every node adds 0.5 pA at most.
-set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=1e12"
+# 0.05%, and 1 TOhm on every node adds 0.5 pA at most. Below 0 C the slow
+# corner's off currents are near 2 pA a fin, and the operating point needs
+# 100 GOhm on every node, 5 pA at most.
+set shunt     [expr {[bench::temp] <= 0 ? "1e11" : "1e12"}]
+set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=$shunt"
 
 # ---------------------------------------------------------------------------
 # Netlist pieces
@@ -138,7 +141,7 @@ foreach out $outs {
 
 # Plain Newton lost code 14 at ff, on a driver node, and every later point
 # with it. Dynamic gmin stepping from the start finds each point.
-set static_options ".option rshunt=1e12 noopiter"
+set static_options ".option rshunt=$shunt noopiter"
 
 set body [join [list \
     [pump_lines] \
