@@ -102,10 +102,10 @@ proc main {} {
     set vdd [bench::vdd]
 
     # Below 0 C a fin's off current is a few pA at ss, and the operating
-    # point is lost without 100 GOhm on every node (5 pA at most)
+    # points of the trim codes are lost without 10 GOhm on every node
     set cold [expr {[bench::temp] <= 0}]
-    set options [string map [list %shunt% [expr {$cold ? "1e11" : "1e12"}]] $options]
-    set static [expr {$cold ? ".option rshunt=1e11" : ""}]
+    set options [string map [list %shunt% [expr {$cold ? "1e10" : "1e12"}]] $options]
+    set static [expr {$cold ? ".option rshunt=1e10" : ""}]
 
     # Every code at one OUT
     set control {}
