@@ -123,13 +123,16 @@ flow: all
 
 STUDY_JOBS ?= 2
 
-# Shortest bench of each block at the crossings, run once outside CI
+# Shortest bench of each block at the crossings, run once outside CI. The
+# document takes the hand-written account of its failures at its end.
+CROSSINGS_DOC := -doc doc/crossings.rst -notes doc/crossings_notes.rst
+
 crossings: all
 	tclsh benches/study.tcl crossings -jobs $(STUDY_JOBS)
-	tclsh benches/study.tcl crossings_doc
+	tclsh benches/study.tcl crossings_doc $(CROSSINGS_DOC)
 
 crossings_doc:
-	tclsh benches/study.tcl crossings_doc
+	tclsh benches/study.tcl crossings_doc $(CROSSINGS_DOC)
 
 # Every bench at every corner with the wire load doubled, against a base
 # run or a values.csv given as BASE; BENCHES and CORNERS narrow it

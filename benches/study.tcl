@@ -222,7 +222,7 @@ proc write_crossings_doc {options} {
         set codes {}
         set commands {}
         foreach run $runs {
-            lassign $run - - - - command status spent
+            lassign $run - - - - command status spent hash
             set words [split $command " "]
             foreach word [lrange $words 3 end] {
                 if {[string match -* $word]} break
@@ -235,7 +235,7 @@ proc write_crossings_doc {options} {
             lappend faults {*}[bench_faults $out.log]
             set minutes [expr {$minutes + [lindex $spent 0]}]
             lappend codes $status
-            lappend commands "``$command``"
+            lappend commands "``$command`` (commit $hash, $status)"
         }
         set status [expr {[lsort -unique $codes] eq {{exit 0}} ? "exit 0" : "exit 1"}]
         set expected [expr {[dict exists $changes rscale] ? [lmap bench $crossing_benches { expr {$bench in $passive_free ? [continue] : $bench} }] : $crossing_benches}]
