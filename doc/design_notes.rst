@@ -1731,3 +1731,105 @@ to settle the filtered share within 256 ns, for example a switch across
 the filter resistor that opens some time after PWREN. This has not been
 designed. The vco bench was not run at ss or ff, and the model bench was
 not run as a whole, for any attempt.
+
+19 Crossing runs
+================
+
+The notes below come from the runs of the shortest benches at the
+crossings, recorded in the crossing runs document.
+
+19.1 Operating point below 0 C
+------------------------------
+
+At ss, 0.665 V and −40 C the shot, testpump and pump_codes benches found
+no operating point (15.1), and at ff and −40 C with the slow corner's
+resistors and capacitors the shot bench failed the same way. A lone kit
+inverter, and the drivers of the shot deck without the detector, converge
+there. With kc_pfd in place, ngspice reported a singular matrix at the
+internal nodes of BSIM-CMG devices beside the hold flip-flops of the lock
+window (hold_up_g4, hold_dn_qb). At 0.665 V and −40 C one fin of the ss
+models passes 5.5 pA (nfet) and 1.9 pA (pfet) when off, against 138 and
+183 pA at tt and 25 C, so a node held only through off devices has little
+more conductance than the solver's own gmin. On the first shot deck a
+larger gmin (1e-10), itl1=1000, nodesets of the hold flip-flops and
+rshunt=1e11 each failed. In the pump decks rshunt=1e11 still lost trim
+code 3 of the pump_codes static run and a point of the testpump static
+run.
+
+Every run below 0 C now sets rshunt=1e10, 100 pS from every node to
+ground (about 70 pA at VDD). The shot bench sets it beside itl1=1000, and
+the testpump and pump_codes benches in their static and transient decks.
+Warmer runs keep their earlier options, so tt and ss are unchanged. The
+shunt on OUT and TPOUT is read as leakage, up to 50 pA each at 0.50 V, so
+the leak figure reads high when cold. The operating points then found
+are the expected logic states, and at slow and cold every row of the
+three benches was met apart from trim_code8, which is held at tt alone.
+The IP has a valid operating point at these conditions, and the failure
+was the solver's. The ff corner, which runs at −40 C, was run again with
+the new options, and its figures are listed below against the CI run of
+commit fecf392.
+
+======================  ========  ==========  ==========
+figure                  limit     CI fecf392  rshunt
+======================  ========  ==========  ==========
+upss_error (ps)         3         0.9173      0.9178
+reset_width (ps)        40–60     33.04       33.03
+tp_step_error (%)       20        2.785       2.796
+tp_charge_spread (%)    2         1.283       1.292
+tp_peak (V)             0.50      0.3624      0.3624
+updn_mismatch (%)       3         0.176       0.1766
+leak (nA)               5         0.2427      0.3952
+======================  ========  ==========  ==========
+
+The PHOK and dead-zone rows held as before. The leak figure rose by
+0.15 nA, about three times the shunt on the held node itself, so the
+shunts on the idle pump's inner nodes likely add to it. Which nodes do
+was not traced. The reading is higher, so the row is not eased. The pump_codes bench has no row at ff, and gave
+11.97 uA at code 8.
+
+19.2 Test charge spread with slow passives
+------------------------------------------
+
+With ff transistors, slow passives and −40 C the test charge spread was
+2.048% against 2%. The twelve pulses of the testpump bench fit a step
+error of a − F/w − D·w within 0.05 points, where w is the pulse width.
+The fits are listed below.
+
+==========================  ==========  ===============  ======
+condition                   Ip, code 8  F                spread
+==========================  ==========  ===============  ======
+ff, slow passives, −40 C    9.11 uA     6.1 ps, 0.89 fC  2.05%
+ff corner, −40 C            12.16 uA    4.5 ps, 0.88 fC  1.29%
+ss, 0.665 V, −40 C          7.32 uA     5.0 ps, 0.58 fC  1.71%
+==========================  ==========  ===============  ======
+
+The loss F is therefore close to a fixed charge of about 0.9 fC at each
+pulse at ff. The slow passives do not change it, but the bias resistor,
+1.35 times that of the ff corner, lowers Ip at code 8, so the same charge
+is 3.1% of the shortest pulse (N = 20, one T0 of 200 ps) in place of
+2.3%. The droop D (0.49 and 0.70 %/ns) comes from VC1 rising during the
+longer pulses, and is smaller with the larger C1.
+
+Single 200 ps pulses at ff and −40 C, with the current into VC1 recorded,
+showed where the charge goes. At either passive setting the current at
+the pump output is 195.0 ps wide at half height against 200.75 ps of TP
+at kc_cp. It rises 15.2 ps after TP and falls 9.4 ps after it, while the
+switch gates are 205 ps wide at half supply, so the switches conduct for
+less time than their gates are on. A further 0.14 to 0.36 fC flows back
+out of VC1 in the nanosecond after the pulse.
+
+In the loop, calibration at ff places the code near 3, about 0.6 of the
+current of code 8, so the same loss would be about 4% of a one-T0 pulse
+there. By hand, a reading of 3 T0 against a one-T0 calibration is then
+about 2.5% high, inside the 20% of the self-test rows, but this was not
+run in the model.
+
+As a trial, the pfet of the first TP inverter in kc_cp (TPINV) was cut
+from 8 to 4 fins in a copy of the netlist, so that a falling TP reaches
+the switches later. At ff, slow passives and −40 C the current pulse grew
+by 4 ps, and the charge rose by 0.69 fC for a 200 ps pulse and by 0.55 fC
+for a 1.6 ns pulse. The charge per unit width of the two pulses then
+differed by 0.3% in place of 2.5%. The trial was not run at tt, ss or ff
+or at the other crossings, and it was not taken into kc_cp. The row is
+kept as a listed miss of the crossings, and the trial is the proposed
+mend.
