@@ -7,7 +7,7 @@ of a fin there is only a few pA and nodes held through off devices carry
 little more conductance than the solver's gmin. Each run below 0 C now
 puts 100 pS from every node to ground (rshunt=1e10). The IP has a valid
 operating point at these conditions, so this was a bench failure and not
-a design one (design notes 19.1). Runs above 0 C keep their earlier
+a design one (design notes 20.1). Runs above 0 C keep their earlier
 options, and the ff corner, which is at −40 C, was run again with the new
 options and meets the same rows as before.
 
@@ -32,7 +32,7 @@ conditions, so it is not counted among them.
    * - Fast transistors with slow passives
      - testpump
      - ``tp_charge_spread`` 2.048% against 2%.
-     - About 0.9 fC is lost at each test pulse, whatever the passives. The bias resistor, 1.35 times that of the ff corner, lowers Ip at code 8 from 12.16 to 9.11 uA, so the loss grows from 2.3 to 3.1% of the shortest pulse (N = 20, one T0) (design notes 19.2).
+     - About 0.9 fC is lost at each test pulse, whatever the passives. The bias resistor, 1.35 times that of the ff corner, lowers Ip at code 8 from 12.16 to 9.11 uA, so the loss grows from 2.3 to 3.1% of the shortest pulse (N = 20, one T0) (design notes 20.2).
      - Kept as a listed miss. The mend proposed is to lengthen the test pump's current pulse by about 6 ps in the TP path of kc_cp, which has not been run at the corners.
    * - Fast transistors with slow passives
      - shot

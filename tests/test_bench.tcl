@@ -54,6 +54,23 @@ test table_beside_deck { lindex [child "bench::run [list $path]"] 0 } 0
 test table_written     { file exists [file join $scratch decks bench_table.txt] } 1
 test table_not_in_root { file exists [file join $root bench_table.txt] } 0
 
+# A run ended by its own stop condition is a good run
+set path [deck bench_stop.sp]
+lassign [child "puts \[bench::value \[bench::run [list $path]\] crossing\]"] code output
+test stop_exit     { set code } 0
+test stop_crossing { set output } 6.0e-9 0.05e-9
+
+# Only the two messages that follow the condition are taken out
+proc halted {text} { child "puts \[regexp -nocase {doAnalyses|interrupted} \[bench::without_stop [list $text]\]\]" }
+set condition "1 : condition met: stop  when v(b) > 0.5"
+test stop_lines_out    { halted "$condition\ndoAnalyses: pause requested\n\ntran simulation interrupted\nx = 1" } {0 0}
+test stop_split_lines  { halted "mo3 : condition met: stop  when v(done) > 0.525\ndoAnalyses: pause requested\n\ntran simulation interrupted\ndel: time 1" } {0 0}
+test stop_no_condition { halted "doAnalyses: pause requested\ntran simulation interrupted" } {0 1}
+test stop_then_stall   { halted "$condition\ndoAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted" } {0 1}
+test stop_far_away     { halted "$condition\n1\n2\n3\n4\n5\ndoAnalyses: pause requested\ntran simulation interrupted" } {0 1}
+test stop_keeps_rest   { child "puts -nonewline \[bench::without_stop [list "a\n$condition\ndoAnalyses: pause requested\nx = 1\n1\n2\n3\n4"]\]" } \
+    [list 0 "a\n$condition\n\nx = 1\n1\n2\n3\n4"]
+
 # ---------------------------------------------------------------------------
 # Bad runs
 # ---------------------------------------------------------------------------
@@ -65,6 +82,7 @@ set bad {
     control_measure bench_control_measure.sp {*measure*late*out of interval*}
     ignored_line    bench_syntax.sp          {*is not a valid resistor instance line*}
     unknown_option  bench_option.sp          {*unsupported integration*}
+    stop_measure    bench_stop_measure.sp    {*measure*late*out of interval*}
 }
 foreach {name file pattern} $bad {
     set path [deck $file]
@@ -176,6 +194,15 @@ test finer_files { lsort [glob -tails -directory $corner good.*] } {good.cpu goo
 # ---------------------------------------------------------------------------
 # Cost of a run
 # ---------------------------------------------------------------------------
+
+test width_default { child "puts \[bench::width KC_NONE_SET 2\]" } {0 2}
+set env(KC_TEST_JOBS) 1
+test width_set     { child "puts \[bench::width KC_TEST_JOBS 2\]" } {0 1}
+set env(KC_TEST_JOBS) two
+test width_garbled { child "bench::width KC_TEST_JOBS 2" } {1 {bench: KC_TEST_JOBS must be a whole number of 1 or more, not 'two'}}
+set env(KC_TEST_JOBS) 0
+test width_zero    { child "bench::width KC_TEST_JOBS 2" } {1 {bench: KC_TEST_JOBS must be a whole number of 1 or more, not '0'}}
+unset env(KC_TEST_JOBS)
 
 test cpu_times   { child "puts \[bench::process_cpu {0m0.002s 0m0.000s\n1m4.250s 0m0.750s}\]" } {0 65.0}
 test cpu_one     { child "puts \[bench::process_cpu {0m0.002s 0m0.000s}\]" } {0 {}}
