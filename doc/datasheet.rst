@@ -261,9 +261,9 @@ The items below are not covered by this release, and each stands in
 - The detector's reset overlap is 33 ps at ff against 40 ps.
 - The logic flow runs by ``make flow`` and not in CI, because its
   detailed routing takes about 100 minutes.
-- The crossings were run in part. Three benches find no operating point
-  at slow process and −40 C, and the test charge spread is 2.03% against
-  2% with fast transistors and slow passives.
+- Every block's shortest bench has run at the four crossings. With fast
+  transistors and slow passives the test charge spread is 2.05% against
+  2%, and the reset overlap is 33.7 ps, as at ff.
 - Mismatch is run in the pump bench only. Its spread of the default pump
   current (6.2 to 16.9 uA at tt) has not been placed in the model.
 - The CPU budgets of the loop, model and pump benches and of the whole CI
