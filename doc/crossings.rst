@@ -9,10 +9,8 @@ Each block's shortest bench is run once, outside CI, at the crossings of the
 specification's ranges that the three sign-off corners leave out. Every
 figure below comes from simulation of the schematics (pre-layout, ideal
 resistors and capacitors, the locked wire load on every local net of the
-cells). The runs were made on commits 198f72c2b3e0 and 700c31558020 with the step-limit ladder of
-the benches. The cells and benches are the same in both commits, which
-differ only in the study script, its tests, the Makefile and the design
-notes.
+cells). The runs were made on commits 92f4c1304973 and e0d3b73b8a0c and
+8da9f8fb6711 with the step-limit ladder of the benches.
 
 The conditions are listed below.
 
@@ -26,7 +24,7 @@ The conditions are listed below.
      - Passives
    * - Slow and cold
      - ss
-     - 0.665 V, −40 C
+     - 0.665 V, -40 C
      - rscale 1.15, cscale 1.10
    * - Fast and hot at low supply
      - ff
@@ -38,7 +36,7 @@ The conditions are listed below.
      - rscale 0.85, cscale 0.90
    * - Fast transistors with slow passives
      - ff
-     - 0.735 V, −40 C
+     - 0.735 V, -40 C
      - rscale 1.15, cscale 1.10
 
 2 Benches
@@ -90,8 +88,8 @@ those of the plain corner, which CI runs.
 3 Slow and cold
 ===============
 
-The runs at ss with VDD = 0.665 V, −40 C took 27.9 minutes of wall time and
-did not meet every row. The table below gives every row of their benches.
+The runs at ss with VDD = 0.665 V, -40 C took 41.5 minutes of wall time and
+met every row. The table below gives every row of their benches.
 
 .. list-table::
    :header-rows: 1
@@ -147,82 +145,72 @@ did not meet every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``upss_error``
      - ≤ 3 ps
-     - none
-     - not measured
+     - 0.9314
+     - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
-     - none
-     - not measured
+     - 0
+     - met on the schematic
    * - ``phok_lag150``
      - ≤ 0
-     - none
-     - not measured
+     - 0
+     - met on the schematic
    * - ``phok_lag25``
      - ≥ 1
-     - none
-     - not measured
+     - 1
+     - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
-     - none
-     - not measured
+     - 49.91
+     - met on the schematic
    * - ``deadzone``
      - ≥ 1
-     - none
-     - not measured
+     - 1
+     - met on the schematic
    * - ``trim_code8``
      - 9.7 to 10.7 uA
-     - none
-     - not measured (row held at tt only)
+     - 7.32
+     - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - none
-     - not measured
+     - 2.732
+     - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - none
-     - not measured
+     - 1.735
+     - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
-     - none
-     - not measured
+     - 0.2814
+     - met on the schematic
    * - ``updn_mismatch``
      - ≤ 3 %
-     - none
-     - not measured
+     - 0.09173
+     - met on the schematic
    * - ``leak``
      - ≤ 5 nA
-     - none
-     - not measured
+     - 0.3732
+     - met on the schematic
 
-The shot bench gave no figures: ngspice failed on shot_0.sp (child process
-exited abnormally).
-
-The testpump bench gave no figures: static.sp: 'doAnalyses: OP: Timestep too
-small; trouble with node "xdrive_pwren_0.n_m0_d"'.
-
-The pump_codes bench gave no figures: ngspice failed on codes.sp (child
-process exited abnormally).
-
-The run was ``signoff sim signoff/katabatic.toml vco div shot pump_codes
-testpump --corner ss --at vdd=0.665 --at temp=-40 -j 2 --out
-build/study/crossings/ss_cold``.
+The runs were ``signoff sim signoff/katabatic.toml div --corner ss --at
+vdd=0.665 --at temp=-40 -j 1 --out build/study/crossings/ss_cold/div``
+(commit 92f4c1304973, exit 0), ``signoff sim signoff/katabatic.toml
+pump_codes --corner ss --at vdd=0.665 --at temp=-40 -j 1 --out
+build/study/crossings/ss_cold/pump_codes`` (commit e0d3b73b8a0c, exit 1),
+``signoff sim signoff/katabatic.toml shot --corner ss --at vdd=0.665 --at
+temp=-40 -j 1 --out build/study/crossings/ss_cold/shot`` (commit
+8da9f8fb6711, exit 0), ``signoff sim signoff/katabatic.toml testpump
+--corner ss --at vdd=0.665 --at temp=-40 -j 1 --out
+build/study/crossings/ss_cold/testpump`` (commit e0d3b73b8a0c, exit 0),
+``signoff sim signoff/katabatic.toml vco --corner ss --at vdd=0.665 --at
+temp=-40 -j 1 --out build/study/crossings/ss_cold/vco`` (commit
+92f4c1304973, exit 0).
 
 4 Fast and hot at low supply
 ============================
 
-The runs at ff with VDD = 0.665 V, 125 C were stopped after 50 minutes of
-wall time, before signoff printed its verdicts, to leave the two
-simulation slots to the wire-load smoke run. The machine carried more than
-25 simulations on its 8 cores, so each run had about a fifth of a core.
-The figures below are those the vco and shot benches printed in their own
-logs before the stop, set against the limits by hand. The testpump bench
-ran out of its 1800 s time-out on the test pulse deck after 480 s of CPU
-(design notes 15.2). Its UP and DN deck had finished, and its log gives at
-most 2.705% of UP less DN at OUT = 0.50 V against the 3% limit, but the
-bench printed no figure. The div bench had finished N = 10 only, and the
-pump_codes bench had no figure.
-
-The table below gives every row of these benches.
+The runs at ff with VDD = 0.665 V, 125 C took 40.8 minutes of wall time and
+met every row. The table below gives every row of their benches.
 
 .. list-table::
    :header-rows: 1
@@ -235,72 +223,118 @@ The table below gives every row of these benches.
    * - ``vco_low``
      - ≤ 2.5 GHz
      - 2.189
-     - met, by hand
+     - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
      - 9.847
-     - met, by hand
+     - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
      - 12
-     - met, by hand
+     - met on the schematic
    * - ``vco_startup``
      - ≥ 1
      - 1
-     - met, by hand
+     - met on the schematic
    * - ``bias_startup``
      - ≥ 1
      - 1
-     - met, by hand
-   * - ``div_count``, ``t0p_width``, ``t0p_armed_min``, ``t0p_armed_max``, ``t0p_unarmed``, ``tdel``
-     - as in section 3
-     - none
-     - not finished
+     - met on the schematic
+   * - ``div_count``
+     - ≤ 0 cycles
+     - 0
+     - met on the schematic
+   * - ``t0p_width``
+     - ≤ 5 ps
+     - 0.29
+     - met on the schematic
+   * - ``t0p_armed_min``
+     - ≥ 1
+     - 1
+     - met on the schematic
+   * - ``t0p_armed_max``
+     - ≤ 1
+     - 1
+     - met on the schematic
+   * - ``t0p_unarmed``
+     - ≤ 0
+     - 0
+     - met on the schematic
+   * - ``tdel``
+     - ≤ 5 ps
+     - 1.48
+     - met on the schematic
    * - ``upss_error``
      - ≤ 3 ps
      - 1.279
-     - met, by hand
+     - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
      - 0
-     - met, by hand
+     - met on the schematic
    * - ``phok_lag150``
      - ≤ 0
      - 0
-     - met, by hand
+     - met on the schematic
    * - ``phok_lag25``
      - ≥ 1
      - 1
-     - met, by hand
+     - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
      - 42.62
-     - met, by hand
+     - met on the schematic
    * - ``deadzone``
      - ≥ 1
      - 1
-     - met, by hand
+     - met on the schematic
    * - ``trim_code8``
      - 9.7 to 10.7 uA
-     - none
-     - not finished (row held at tt only)
-   * - ``tp_step_error``, ``tp_charge_spread``, ``tp_peak``, ``updn_mismatch``, ``leak``
-     - as in section 3
-     - none
-     - time-out, no figure
+     - 12.66
+     - missed on the schematic (row held at tt only)
+   * - ``tp_step_error``
+     - ≤ 20 %
+     - 2.661
+     - met on the schematic
+   * - ``tp_charge_spread``
+     - ≤ 2 %
+     - 1.228
+     - met on the schematic
+   * - ``tp_peak``
+     - ≤ 0.50 V
+     - 0.3412
+     - met on the schematic
+   * - ``updn_mismatch``
+     - ≤ 3 %
+     - 2.705
+     - met on the schematic
+   * - ``leak``
+     - ≤ 5 nA
+     - 2.956
+     - met on the schematic
 
-The run was ``signoff sim signoff/katabatic.toml vco div shot pump_codes
-testpump --corner ff --at vdd=0.665 --at temp=125 -j 2 --out
-build/study/crossings/ff_hot_low``, on commit 198f72c.
+The runs were ``signoff sim signoff/katabatic.toml div --corner ff --at
+vdd=0.665 --at temp=125 -j 1 --out build/study/crossings/ff_hot_low/div``
+(commit 92f4c1304973, exit 0), ``signoff sim signoff/katabatic.toml
+pump_codes --corner ff --at vdd=0.665 --at temp=125 -j 1 --out
+build/study/crossings/ff_hot_low/pump_codes`` (commit 92f4c1304973, exit 1),
+``signoff sim signoff/katabatic.toml shot --corner ff --at vdd=0.665 --at
+temp=125 -j 1 --out build/study/crossings/ff_hot_low/shot`` (commit
+92f4c1304973, exit 0), ``signoff sim signoff/katabatic.toml testpump
+--corner ff --at vdd=0.665 --at temp=125 -j 1 --out
+build/study/crossings/ff_hot_low/testpump`` (commit 92f4c1304973, exit 0),
+``signoff sim signoff/katabatic.toml vco --corner ff --at vdd=0.665 --at
+temp=125 -j 1 --out build/study/crossings/ff_hot_low/vco`` (commit
+92f4c1304973, exit 0).
 
 5 Slow transistors with fast passives
 =====================================
 
-The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 26.3 minutes of
+The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 16.5 minutes of
 wall time and did not meet every row. The table below gives every row of
 their benches.
 
-The vco bench was not run at this condition.
+The testpump bench was not run at this condition.
 
 .. list-table::
    :header-rows: 1
@@ -312,24 +346,24 @@ The vco bench was not run at this condition.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - none
-     - not run
+     - 1.788
+     - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - none
-     - not run
+     - 8.696
+     - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - none
-     - not run
+     - 7.647
+     - met on the schematic
    * - ``vco_startup``
      - ≥ 1
-     - none
-     - not run
+     - 1
+     - met on the schematic
    * - ``bias_startup``
      - ≥ 1
-     - none
-     - not run
+     - 1
+     - met on the schematic
    * - ``div_count``
      - ≤ 0 cycles
      - none
@@ -384,42 +418,41 @@ The vco bench was not run at this condition.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 2.501
-     - met on the schematic
+     - none
+     - not run
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.188
-     - met on the schematic
+     - none
+     - not run
    * - ``tp_peak``
      - ≤ 0.50 V
-     - 0.3249
-     - met on the schematic
+     - none
+     - not run
    * - ``updn_mismatch``
      - ≤ 3 %
-     - 0.9117
-     - met on the schematic
+     - none
+     - not run
    * - ``leak``
      - ≤ 5 nA
-     - 0.6845
-     - met on the schematic
+     - none
+     - not run
 
 The runs were ``signoff sim signoff/katabatic.toml pump_codes --corner ss
 --at rscale=0.85 --at cscale=0.90 --at temp=125 -j 1 --out
-build/study/crossings/ss_fast_passives/pump_codes``, ``signoff sim
-signoff/katabatic.toml shot --corner ss --at rscale=0.85 --at cscale=0.90
---at temp=125 -j 1 --out build/study/crossings/ss_fast_passives/shot``,
-``signoff sim signoff/katabatic.toml testpump --corner ss --at rscale=0.85
---at cscale=0.90 --at temp=125 -j 1 --out
-build/study/crossings/ss_fast_passives/testpump``.
+build/study/crossings/ss_fast_passives/pump_codes`` (commit 92f4c1304973,
+exit 1), ``signoff sim signoff/katabatic.toml shot --corner ss --at
+rscale=0.85 --at cscale=0.90 --at temp=125 -j 1 --out
+build/study/crossings/ss_fast_passives/shot`` (commit 92f4c1304973, exit 0),
+``signoff sim signoff/katabatic.toml vco --corner ss --at rscale=0.85 --at
+cscale=0.90 --at temp=125 -j 1 --out
+build/study/crossings/ss_fast_passives/vco`` (commit 92f4c1304973, exit 0).
 
 6 Fast transistors with slow passives
 =====================================
 
-The runs at ff with rscale = 1.15, cscale = 1.10, −40 C took 24.0 minutes of
+The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 39.0 minutes of
 wall time and did not meet every row. The table below gives every row of
 their benches.
-
-The vco bench was not run at this condition.
 
 .. list-table::
    :header-rows: 1
@@ -431,24 +464,24 @@ The vco bench was not run at this condition.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - none
-     - not run
+     - 1.339
+     - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - none
-     - not run
+     - 8.959
+     - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - none
-     - not run
+     - 25.08
+     - met on the schematic
    * - ``vco_startup``
      - ≥ 1
-     - none
-     - not run
+     - 1
+     - met on the schematic
    * - ``bias_startup``
      - ≥ 1
-     - none
-     - not run
+     - 1
+     - met on the schematic
    * - ``div_count``
      - ≤ 0 cycles
      - none
@@ -475,84 +508,87 @@ The vco bench was not run at this condition.
      - not run, equal to the plain corner
    * - ``upss_error``
      - ≤ 3 ps
-     - none
-     - not measured
+     - 0.9177
+     - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
-     - none
-     - not measured
+     - 0
+     - met on the schematic
    * - ``phok_lag150``
      - ≤ 0
-     - none
-     - not measured
+     - 0
+     - met on the schematic
    * - ``phok_lag25``
      - ≥ 1
-     - none
-     - not measured
+     - 1
+     - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
-     - none
-     - not measured
+     - 33.66
+     - missed on the schematic
    * - ``deadzone``
      - ≥ 1
-     - none
-     - not measured
+     - 1
+     - met on the schematic
    * - ``trim_code8``
      - 9.7 to 10.7 uA
      - 8.96
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 3.288
+     - 3.302
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 2.033
+     - 2.048
      - missed on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
-     - 0.3233
+     - 0.3232
      - met on the schematic
    * - ``updn_mismatch``
      - ≤ 3 %
-     - 0.2137
+     - 0.2138
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
-     - 0.2427
+     - 0.3952
      - met on the schematic
-
-The shot bench gave no figures: ngspice failed on shot_0.sp (child process
-exited abnormally).
 
 The runs were ``signoff sim signoff/katabatic.toml pump_codes --corner ff
 --at rscale=1.15 --at cscale=1.10 --at temp=-40 -j 1 --out
-build/study/crossings/ff_slow_passives/pump_codes``, ``signoff sim
-signoff/katabatic.toml shot --corner ff --at rscale=1.15 --at cscale=1.10
---at temp=-40 -j 1 --out build/study/crossings/ff_slow_passives/shot``,
+build/study/crossings/ff_slow_passives/pump_codes`` (commit 92f4c1304973,
+exit 1), ``signoff sim signoff/katabatic.toml shot --corner ff --at
+rscale=1.15 --at cscale=1.10 --at temp=-40 -j 1 --out
+build/study/crossings/ff_slow_passives/shot`` (commit 8da9f8fb6711, exit 1),
 ``signoff sim signoff/katabatic.toml testpump --corner ff --at rscale=1.15
 --at cscale=1.10 --at temp=-40 -j 1 --out
-build/study/crossings/ff_slow_passives/testpump``.
+build/study/crossings/ff_slow_passives/testpump`` (commit 92f4c1304973, exit
+1), ``signoff sim signoff/katabatic.toml vco --corner ff --at rscale=1.15
+--at cscale=1.10 --at temp=-40 -j 1 --out
+build/study/crossings/ff_slow_passives/vco`` (commit 8da9f8fb6711, exit 0).
 
-7 Failures and proposed mends
-=============================
+7 Failures and mends
+====================
 
-Where a bench ran to the end at a crossing, every row it holds was met,
-apart from ``tp_charge_spread`` with ff transistors and slow passives and
-``trim_code8``. That row places code 8 at tt alone, and its
-current follows the bias at the other corners (8.96 uA with ff
-transistors, 11.9 uA with ss transistors), as in CI. The pump_codes bench
-also gave the largest UP less DN current over codes 0, 8 and 15 as 0.371%
-(ff transistors, slow passives) and 1.899% (ss transistors, fast
-passives). The reset width of the detector read 57.18 ps with ss
-transistors and fast passives, 2.8 ps inside its 60 ps limit.
+Every bench now runs at every crossing. The shot, testpump and pump_codes
+benches first found no operating point below 0 C, because the off current
+of a fin there is only a few pA and nodes held through off devices carry
+little more conductance than the solver's gmin. Each run below 0 C now
+puts 100 pS from every node to ground (rshunt=1e10). The IP has a valid
+operating point at these conditions, so this was a bench failure and not
+a design one (design notes 20.1). Runs above 0 C keep their earlier
+options, and the ff corner, which is at −40 C, was run again with the new
+options and meets the same rows as before.
 
-The failures met at the crossings are listed below. No cell or bench was
-changed, because the cells were being changed elsewhere, so each stands as
-an open item with its proposed mend. Because of them, kc_pfd, kc_cp,
-kc_lf, kc_tsel and kc_bias have no figures at the slow-and-cold crossing,
-and kc_pfd has none with ff transistors and slow passives, so whether
-these blocks work there is not known.
+The cells are the same in every commit named above. The testpump and
+pump_codes benches of commit 8da9f8fb6711 set 10 pS in place of 100 pS
+below 0 C, and the later commits differ from it in that value, in the
+study script and in the documents only.
+
+The rows not met where a bench ran are listed below. ``trim_code8`` is
+held at tt alone, and its current follows the bias at the other
+conditions, so it is not counted among them.
 
 .. list-table::
    :header-rows: 1
@@ -561,39 +597,37 @@ these blocks work there is not known.
    * - Condition
      - Bench
      - Failure
-     - Likely cause
-     - Proposed mend
-   * - Slow and cold
-     - shot, testpump, pump_codes
-     - No operating point in the first deck at any rung of the ladder, with "Timestep too small" on a node of a bench driver.
-     - The kit inverters of the drivers and the blocks behind them do not converge from a plain start at ss, 0.665 V and −40 C. The shot bench raises its iteration limit only under the corner name ff.
-     - Nodeset every driver output and the detector's state nodes at their intended levels, take the raised limit from the temperature, and rerun (design notes 15.1).
+     - Cause
+     - Outcome
+   * - Fast transistors with slow passives
+     - testpump
+     - ``tp_charge_spread`` 2.048% against 2%.
+     - About 0.9 fC is lost at each test pulse, whatever the passives. The bias resistor, 1.35 times that of the ff corner, lowers Ip at code 8 from 12.16 to 9.11 uA, so the loss grows from 2.3 to 3.1% of the shortest pulse (N = 20, one T0) (design notes 20.2).
+     - Kept as a listed miss. The mend proposed is to lengthen the test pump's current pulse by about 6 ps in the TP path of kc_cp, which has not been run at the corners.
    * - Fast transistors with slow passives
      - shot
-     - The same, on drive_ref_0, with itl1=1000 in place.
-     - The detector deck's operating point at −40 C is fragile (design notes 11.2).
-     - As above.
-   * - Fast transistors with slow passives
-     - testpump
-     - ``tp_charge_spread`` read 2.033% against its 2% limit.
-     - The shortest pulse (N = 20, one T0 of 200 ps) gives a step 3.4% short of 16·Ip·width/C, against 1.3% for the longest, so a nearly fixed charge is lost at the pulse edges. Why the slow passives raise the spread from the 0.96% of the plain ff corner (design notes 11.5) is not established.
-     - Run the pulse deck at ff and −40 C with the plain and the slow passives side by side to locate the lost charge, then set the test pump's switching edge so that the spread stays well inside 2% at every corner. Keep this case as a row.
-   * - Fast and hot at low supply
-     - testpump
-     - The test pulse deck ran out of its 1800 s time-out after 480 s of CPU.
-     - The time-out counts wall time, and the machine carried more than 25 simulations.
-     - Limit each ngspice run by CPU time and rerun (design notes 15.2).
-   * - Fast and hot at low supply
-     - div, pump_codes
-     - Stopped before their end.
-     - Stopped to give both simulation slots to the wire-load smoke run.
-     - Rerun.
-   * - Both passive crossings
-     - vco
-     - Not run.
-     - Stopped at the end of the session.
-     - Rerun.
+     - ``reset_width`` 33.66 ps against 40 to 60 ps.
+     - The open row of the ff corner (33.03 ps there), whose cause is the process spread of the reset path (design notes 1.3 and 16.7).
+     - Stays open, as at the ff corner.
 
-The missing runs can be repeated one condition at a time with
-``tclsh benches/study.tcl crossings -conditions NAME``, which keeps the
-records of the other conditions, followed by ``make crossings_doc``.
+The runs also gave the figures below, which no row holds.
+
+- At slow and cold the trim currents run from 3.38 uA (code 0) to
+  14.34 uA (code 15), with 7.32 uA at code 8, 0.60 of its tt value. The
+  code that calibration picks there was not found, because the model
+  bench is not part of the crossings.
+- At fast and hot at low supply, the pump_codes bench gave 4.23% of UP
+  less DN current at code 0 and OUT = 0.50 V, against 0.37% at 0.20 V.
+  The testpump bench, at code 8, met the 3% row with 2.705%. The leakage
+  there was 2.956 nA against 5 nA.
+- With ss transistors and fast passives, the least band overlap was
+  7.65% against 5%.
+
+With ss transistors and fast passives the testpump bench was not run
+this time. It ran there on commit 198f72c2b3e0, whose logs are not kept
+beside this document, and met every row (``tp_step_error`` 2.501%,
+``tp_charge_spread`` 1.188%, ``tp_peak`` 0.3249 V, ``updn_mismatch``
+0.9117%, ``leak`` 0.6845 nA). Its decks at 125 C are unchanged since, so
+the run was not repeated, and its rows show as not run in section 5. The
+first div run at fast and hot at low supply was ended by a signal from
+outside the study after 4.4 minutes and was run again.
