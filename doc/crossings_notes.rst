@@ -53,11 +53,5 @@ The runs also gave the figures below, which no row holds.
 - With ss transistors and fast passives, the least band overlap was
   7.65% against 5%.
 
-With ss transistors and fast passives the testpump bench was not run
-this time. It ran there on commit 198f72c2b3e0, whose logs are not kept
-beside this document, and met every row (``tp_step_error`` 2.501%,
-``tp_charge_spread`` 1.188%, ``tp_peak`` 0.3249 V, ``updn_mismatch``
-0.9117%, ``leak`` 0.6845 nA). Its decks at 125 C are unchanged since, so
-the run was not repeated, and its rows show as not run in section 5. The
-first div run at fast and hot at low supply was ended by a signal from
-outside the study after 4.4 minutes and was run again.
+The first div run at fast and hot at low supply was ended by a signal
+from outside the study after 4.4 minutes and was run again.
