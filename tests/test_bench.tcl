@@ -105,6 +105,7 @@ file mkdir $corner [file join $corner build kit]
 foreach file {header.spice cells.spice build/kit/kitcells.spice} {
     set handle [open [file join $corner $file] w]
     puts $handle "* [file tail $file] for the ladder tests"
+    if {$file eq "header.spice"} { puts $handle ".param cwire=0.15f" }
     close $handle
 }
 array set env [list SIGNOFF_DIR $corner SIGNOFF_HEADER [file join $corner header.spice] \
@@ -136,6 +137,14 @@ test limit_steps { set steps [dict get [lindex $lines 2] steps]; expr {$steps >=
 test limit_cpu   { string is double -strict [dict get [lindex $lines 2] cpu] } 1
 test limit_total { lindex $lines 3 } {# bench CPU in ngspice transients: * s at corner tt} glob
 test limit_card  { regexp -line {^\.tran 1p 400p 0 2p$} [deck_text good] } 1
+test limit_wire  { regexp -all -line {^Cwire_top_\S+ .*$} [deck_text good] } 1
+test limit_wire_net { regexp -line {^Cwire_top_b b 0 \{cwire\}$} [deck_text good] } 1
+
+# A behavioural deck is marked and gets no wire load
+lassign [ladder "bench::deck behaviour {ladder behaviour} {R1 a b 1k\nC1 b 0 1f} {} 0"] code output
+test behaviour_exit   { set code } 0
+test behaviour_marked { regexp -line {^\* behavioural deck} [deck_text behaviour] } 1
+test behaviour_bare   { regexp -line {^Cwire} [deck_text behaviour] } 0
 
 # A control section that quits
 lassign [ladder "bench::transient control {ladder control} [list [read_case bench_limit_control.sp]]"] code output

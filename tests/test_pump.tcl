@@ -198,7 +198,7 @@ set env(SIGNOFF_CORNER) tt
 set env(SIGNOFF_VDD) 0.7
 set env(SIGNOFF_TEMP) 25
 set handle [open $env(SIGNOFF_HEADER) w]
-puts $handle ".param vdd=0.7"
+puts $handle ".param vdd=0.7 cwire=0.15f"
 close $handle
 close [open $env(SIGNOFF_NETLIST) w]
 set bench::dir $run_dir

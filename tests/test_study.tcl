@@ -115,6 +115,14 @@ test bench_faults     { bench_faults $cases/study_sim.txt } {shot {the command o
 test unloaded_nets    { study::unloaded_nets [study::read_text $cases/study_deck.sp] } {out ref_in}
 test unloaded_empty   { outcome { study::unloaded_nets "* title\n.end\n" } } {error: study: the deck has no element at its top level}
 
+# The benches' own loads go on exactly those nets, and leave none bare
+set deck_text [study::read_text $cases/study_deck.sp]
+test wire_loads       { split [bench::wire_loads $deck_text] "\n" } {{Cwire_top_out out 0 {cwire}} {Cwire_top_ref_in ref_in 0 {cwire}}}
+test wire_loads_done  { study::unloaded_nets "$deck_text\n[bench::wire_loads $deck_text]" } {}
+test wire_loads_held  { bench::wire_loads "Vsupply VDD 0 0.7\nVin in 0 0\nRload in VDD 1k" } {}
+test behavioural      { study::behavioural "* model run\n* behavioural deck: no wire loads\nR1 a 0 1" } 1
+test not_behavioural  { study::behavioural $deck_text } 0
+
 # Condition records of the crossing runs
 test record_fields    { record_fields "condition ss_cold | slow and cold | ss | vdd 0.665 | signoff sim x | exit 0 | 3.0 min | abc" 8 } {ss_cold {slow and cold} ss {vdd 0.665} {signoff sim x} {exit 0} {3.0 min} abc}
 test record_short     { outcome { record_fields "condition ss_cold | ss | exit 0" 8 } } {error: study: condition record 'condition ss_cold | ss | exit 0' has 3 fields, 8 expected}

@@ -42,17 +42,22 @@ proc bench::path {relative} {
     return [file join $root $relative]
 }
 
-# Deck text around a body: header, cells, kit cells
-proc bench::deck {name title body {temp ""}} {
+# Deck text around a body: header, cells, kit cells and the wire loads of
+# the body's own nets. A behavioural deck (wires 0) gets none, because its
+# nets carry model quantities rather than wires.
+proc bench::deck {name title body {temp ""} {wires 1}} {
     variable dir
     set lines [list "* $title"]
+    if {!$wires} { lappend lines "* behavioural deck: no wire loads" }
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\""
     lappend lines ".include \"$::env(SIGNOFF_NETLIST)\""
     set kit [path build/kit/kitcells.spice]
     if {![file readable $kit]} { fail "no $kit: run make first" }
     lappend lines ".include \"$kit\""
     if {$temp ne ""} { lappend lines ".temp $temp" }
-    lappend lines $body ".end"
+    lappend lines $body
+    if {$wires} { lappend lines [wire_loads $body] }
+    lappend lines ".end"
     set path [file join $dir $name.sp]
     set handle [open $path w]
     puts $handle [join $lines "\n"]
@@ -126,6 +131,84 @@ proc bench::attempt {deck {timeout 1800}} {
         if {[regexp -- $pattern $text found]} { error "[file tail $deck]: '[string trim $found]'; see $log" }
     }
     return $text
+}
+
+# ---------------------------------------------------------------------------
+# Wire loads of the top level
+# ---------------------------------------------------------------------------
+
+# Nodes of one element line at the top of a deck, or nothing for a line
+# that joins no analog net (a card, a comment, an XSPICE model)
+proc bench::element_nodes {words} {
+    set name [string tolower [lindex $words 0]]
+    switch -- [string index $name 0] {
+        x {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend nodes $word
+            }
+            return [lrange $nodes 0 end-1]
+        }
+        n - m       { return [lrange $words 1 4] }
+        e - g       { return [lrange $words 1 4] }
+        v - i - r - c - l - b - f - h { return [lrange $words 1 2] }
+        default     { return {} }
+    }
+}
+
+# Top-level nets of a deck as a dict of nets, held and loaded, in lower
+# case. Held nets are ground and the nodes of voltage sources, loaded nets
+# those of a {cwire} capacitor. Subcircuit bodies and the control section
+# are skipped.
+proc bench::top_nets {text} {
+    set text [string map [list "\r" ""] $text]
+    set text [regsub -all {\n\+} $text " "]
+    set depth 0
+    set control 0
+    set nets {}
+    set held {0 vss gnd}
+    set loaded {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ""} continue
+        if {$first eq ".subckt"} { incr depth; continue }
+        if {$first eq ".ends"} { incr depth -1; continue }
+        if {$first eq ".control"} { set control 1; continue }
+        if {$first eq ".endc"} { set control 0; continue }
+        if {$depth > 0 || $control || [string index $first 0] in {* . ;}} continue
+
+        set nodes [lmap node [element_nodes $words] { string tolower $node }]
+        foreach node $nodes {
+            if {$node ni $nets} { lappend nets $node }
+        }
+        switch -- [string index $first 0] {
+            v { lappend held {*}$nodes }
+            c {
+                if {[string match -nocase "*cwire*" [join [lrange $words 3 end]]]} { lappend loaded {*}$nodes }
+            }
+        }
+    }
+    return [dict create nets $nets held $held loaded $loaded]
+}
+
+# Top-level nets with no {cwire} that are not held, sorted
+proc bench::unloaded_nets {text} {
+    set found [top_nets $text]
+    set missing {}
+    foreach net [dict get $found nets] {
+        if {$net ni [dict get $found held] && $net ni [dict get $found loaded]} { lappend missing $net }
+    }
+    return [lsort -dictionary $missing]
+}
+
+# {cwire} to ground on every unloaded top-level net of a deck body, as the
+# netlister gives every inner net of a cell
+proc bench::wire_loads {body} {
+    set lines {}
+    foreach net [unloaded_nets $body] { lappend lines "Cwire_top_$net $net 0 {cwire}" }
+    return [join $lines "\n"]
 }
 
 # ---------------------------------------------------------------------------

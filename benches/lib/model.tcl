@@ -587,7 +587,7 @@ proc model::scenario_run {case n settings} {
     set vvp [compile $case $n $folder $name [dict get $options sources] [dict get $options defines]]
     set body [deck $case $n $settings $vvp]
     if {[info exists ::env(SIGNOFF_HEADER)] && [info exists ::env(SIGNOFF_NETLIST)]} {
-        set deck [bench::deck $name "model scenario $case, N = $n" $body]
+        set deck [bench::deck $name "model scenario $case, N = $n" $body "" 0]
     } else {
         set deck [own_deck $folder $name "model scenario $case, N = $n" $options $body]
     }
@@ -607,7 +607,7 @@ proc model::own_deck {folder name title options body} {
     foreach key {vdd rscale cscale cwire} { append corner " $key=[dict get $options $key]" }
     set path [file join $folder $name.sp]
     set handle [open $path w]
-    puts $handle [join [list "* $title" ".param$corner" \
+    puts $handle [join [list "* $title" "* behavioural deck: no wire loads" ".param$corner" \
         ".control" "set num_threads=1" "pre_osdi $osdi" ".endc" \
         ".include \"$filter\"" $body ".end"] "\n"]
     close $handle

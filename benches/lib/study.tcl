@@ -4,6 +4,7 @@
 
 package require csv
 if {![namespace exists ::measure]} { source [file join [file dirname [info script]] measure.tcl] }
+if {![namespace exists ::bench]} { source [file join [file dirname [info script]] bench.tcl] }
 
 namespace eval study {}
 
@@ -316,62 +317,15 @@ proc study::read_corners {path} {
 # Wire loads of a deck
 # ---------------------------------------------------------------------------
 
-# Nodes of one element line at the top of a deck, or nothing for a line
-# that joins no nets (a card, a comment, an XSPICE model)
-proc study::element_nodes {words} {
-    set name [string tolower [lindex $words 0]]
-    switch -- [string index $name 0] {
-        x {
-            set nodes {}
-            foreach word [lrange $words 1 end] {
-                if {[string first = $word] >= 0} break
-                lappend nodes $word
-            }
-            return [lrange $nodes 0 end-1]
-        }
-        n - m       { return [lrange $words 1 4] }
-        e - g       { return [lrange $words 1 4] }
-        v - i - r - c - l - b - f - h { return [lrange $words 1 2] }
-        default     { return {} }
-    }
+# Nets of a deck's top level that carry no {cwire}, by the parser that
+# gives the benches their wire loads. Ground and nets held by a voltage
+# source are left out, since a load there changes nothing.
+proc study::unloaded_nets {text} {
+    if {[llength [dict get [bench::top_nets $text] nets]] == 0} { fail "the deck has no element at its top level" }
+    return [bench::unloaded_nets $text]
 }
 
-# Nets of a deck's top level that carry no {cwire} capacitor. Ground and
-# nets held by a voltage source are left out, since a load there changes
-# nothing. Subcircuit bodies and the control section are skipped.
-proc study::unloaded_nets {text} {
-    set text [string map [list "\r" ""] $text]
-    set text [regsub -all {\n\+} $text " "]
-    set depth 0
-    set control 0
-    set nets {}
-    set held {0 vss gnd}
-    set loaded {}
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ""} continue
-        if {$first eq ".subckt"} { incr depth; continue }
-        if {$first eq ".ends"} { incr depth -1; continue }
-        if {$first eq ".control"} { set control 1; continue }
-        if {$first eq ".endc"} { set control 0; continue }
-        if {$depth > 0 || $control || [string index $first 0] in {* . ;}} continue
-
-        set nodes [lmap node [element_nodes $words] { string tolower $node }]
-        foreach node $nodes {
-            if {$node ni $nets} { lappend nets $node }
-        }
-        switch -- [string index $first 0] {
-            v { lappend held {*}$nodes }
-            c {
-                if {[string match -nocase "*cwire*" [join [lrange $words 3 end]]]} { lappend loaded {*}$nodes }
-            }
-        }
-    }
-    if {[llength $nets] == 0} { fail "the deck has no element at its top level" }
-    set missing {}
-    foreach net $nets {
-        if {$net ni $held && $net ni $loaded} { lappend missing $net }
-    }
-    return [lsort -dictionary $missing]
+# A deck that bench::deck marked behavioural
+proc study::behavioural {text} {
+    return [regexp -line {^\* behavioural deck} $text]
 }
