@@ -127,18 +127,21 @@ crossings: all
 crossings_doc:
 	tclsh benches/study.tcl crossings_doc
 
-# Every bench at every corner with the wire load doubled, against a base
-# run or a values.csv given as BASE; BENCHES and CORNERS narrow it
-BENCHES ?= vco shot testpump div arm loop model pump_codes logic
-CORNERS ?= tt ss ff
-BASE    ?=
+# Every bench at every corner with the wire load doubled. The base side is
+# run beside it (SIDES) or taken from a sign-off run's values.csv (BASE,
+# made on BASE_COMMIT). BENCHES and CORNERS narrow it.
+BENCHES     ?= pump_codes shot div pump testpump vco arm model logic loop
+CORNERS     ?= tt ss ff
+SIDES       ?= base doubled
+BASE        ?=
+BASE_COMMIT ?=
 
 wire_loads: all
-	tclsh benches/study.tcl wire_loads -benches "$(BENCHES)" -corners "$(CORNERS)" -base "$(BASE)" -jobs $(STUDY_JOBS)
-	tclsh benches/study.tcl wire_loads_doc
+	tclsh benches/study.tcl wire_loads -benches "$(BENCHES)" -corners "$(CORNERS)" -sides "$(SIDES)" -jobs $(STUDY_JOBS)
+	tclsh benches/study.tcl wire_loads_doc -base "$(BASE)" -base_commit "$(BASE_COMMIT)"
 
 wire_loads_doc:
-	tclsh benches/study.tcl wire_loads_doc
+	tclsh benches/study.tcl wire_loads_doc -base "$(BASE)" -base_commit "$(BASE_COMMIT)"
 
 # ---------------------------------------------------------------------------
 # Datasheet

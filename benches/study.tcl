@@ -23,7 +23,7 @@ set crossing_benches {vco div shot pump_codes testpump}
 # Benches whose blocks hold no scaled resistor or capacitor
 set passive_free     {div}
 set crossing_folder  build/study/crossings
-set wire_benches     {vco shot testpump div arm loop model pump_codes logic}
+set wire_benches     {pump_codes shot div pump testpump vco arm model logic loop}
 set wire_folder      build/study/wire_loads
 set doubled          0.30f
 
@@ -382,111 +382,182 @@ proc wrap {text} {
 
 # The logic bench simulates no corner, so it runs once
 proc bench_corners {bench corners} {
-    if {$bench eq "logic"} { return tt }
+    if {$bench eq "logic"} { return [expr {"tt" in $corners ? "tt" : ""}] }
     return $corners
 }
 
+proc wire_out {folder side corner bench} {
+    return [file join $folder $side $corner $bench]
+}
+
+# One signoff call for each side, corner and bench, every bench at one
+# corner before the next corner. Each run keeps a record of its own, so a
+# study can be made over several calls and a cut-short call keeps what ended.
 proc run_wire_loads {options} {
-    global config jobs signoff wire_folder
+    global config jobs signoff
     set benches [dict get $options -benches]
     set corners [dict get $options -corners]
-    set base [dict get $options -base]
+    set sides [dict get $options -sides]
     set cwire [dict get $options -cwire]
-    if {$base ne ""} { study::read_values $base }
+    set folder [dict get $options -folder]
+    foreach side $sides {
+        if {$side ni {base doubled}} { study::fail "side '$side' is neither base nor doubled" }
+    }
 
-    file delete -force $wire_folder
-    file mkdir $wire_folder
-    set record [list "commit [commit]" "benches $benches" "corners $corners" "cwire $cwire" "base [expr {$base eq "" ? "run" : $base}]"]
-    set sides [expr {$base eq "" ? {base doubled} : {doubled}}]
+    set planned {}
+    foreach corner $corners {
+        foreach bench $benches {
+            if {$corner in [bench_corners $bench $corners]} { lappend planned [list $corner $bench] }
+        }
+    }
+    if {[llength $planned] == 0} { study::fail "no bench to run at $corners" }
+
+    set hash [commit]
     set index 0
-    foreach bench $benches {
+    foreach item $planned {
+        lassign $item corner bench
         incr index
-        set where [join [bench_corners $bench $corners] ,]
-        set commands {}
         foreach side $sides {
-            set out [file join $wire_folder $side $bench]
+            set out [wire_out $folder $side $corner $bench]
+            set record [file join $folder $side.$corner.$bench.record]
+            file delete -force $out $out.log $record
             set at [expr {$side eq "doubled" ? [list --at cwire=$cwire] : {}}]
-            dict set commands $side [list $signoff sim $config $bench --corner $where {*}$at -j $jobs --out $out]
-        }
-
-        # With two jobs or more the base run goes beside the doubled one,
-        # its output kept in its log alone
-        set started [clock seconds]
-        set pair $started
-        set beside ""
-        if {$jobs >= 2 && [llength $sides] == 2} {
-            set beside [dict get $commands base]
-            set log [file join $wire_folder base $bench].log
-            file mkdir [file dirname $log]
-            file delete $log.status
-            puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), base run at $where beside the doubled run"
-            puts "    [join $beside]"
-            exec bash -c {echo "\$ $*" > "$0"; "$@" >> "$0" 2>&1; echo $? > "$0.status"} $log {*}$beside &
-            set sides {doubled}
-        }
-        foreach side $sides {
-            set command [dict get $commands $side]
-            set out [file join $wire_folder $side $bench]
-            puts "\[[stamp]\] wire loads, bench $index of [llength $benches] ($bench), $side run at $where"
+            set command [list $signoff sim $config $bench --corner $corner {*}$at -j $jobs --out $out]
+            puts "\[[stamp]\] wire loads, run $index of [llength $planned]: $bench at $corner, $side"
             puts "    [join $command]"
+            set started [clock seconds]
             set code [signoff_run $command $out.log]
             set minutes [expr {([clock seconds] - $started) / 60.0}]
-            puts [format "\[%s\] %s %s done in %.1f min, signoff exit %d" [stamp] $bench $side $minutes $code]
-            lappend record "run $bench | $side | $where | [join $command] | exit $code | [format %.1f $minutes] min"
-            record [file join $wire_folder run.txt] $record
-            set started [clock seconds]
-        }
-        if {$beside ne ""} {
-            set log [file join $wire_folder base $bench].log
-            while {![file exists $log.status]} { after 5000 }
-            after 500
-            set code [string trim [study::read_text $log.status]]
-            set minutes [expr {([clock seconds] - $pair) / 60.0}]
-            puts [format "\[%s\] %s base done, signoff exit %s" [stamp] $bench $code]
-            puts [study::read_text $log]
-            lappend record "run $bench | base | $where | [join $beside] | exit $code | [format %.1f $minutes] min"
-            record [file join $wire_folder run.txt] $record
+            puts [format "\[%s\] %s at %s, %s, done in %.1f min, signoff exit %d" [stamp] $bench $corner $side $minutes $code]
+            record $record [list "run $bench | $side | $corner | [join $command] | exit $code | [format %.1f $minutes] min | $hash"]
         }
     }
 }
 
-proc write_wire_doc {options} {
-    global config wire_folder wire_benches doubled
-    set rows [study::read_rows $config]
-    set record [split [string trim [study::read_text [file join $wire_folder run.txt]]] "\n"]
-    if {[llength $record] < 5} { study::fail "run.txt of the wire-load study is incomplete" }
-    lassign [lmap line [lrange $record 0 4] { lrange [split $line " "] 1 end }] commit benches corners cwire base
-    set commit [join $commit " "]
-    set base [join $base " "]
-    if {[dict get $options -base] ne ""} { set base [dict get $options -base] }
-
+# Run records of a study folder, as lists of {bench side corner command
+# status minutes commit}
+proc wire_records {folder} {
     set runs {}
-    foreach line [lrange $record 5 end] {
+    foreach path [lsort [glob -nocomplain -directory $folder *.record]] {
+        set line [string trim [study::read_text $path]]
+        if {![string match "run *" $line]} { study::fail "$path: '$line' is not a run record" }
         set fields [lmap field [split [string range $line 4 end] |] { string trim $field }]
-        if {[llength $fields] != 6} { study::fail "run.txt line '$line' is not a run record" }
+        if {[llength $fields] != 7} { study::fail "$path: [llength $fields] fields, 7 expected" }
         lappend runs $fields
     }
-    if {[llength $runs] == 0} { study::fail "run.txt names no run" }
+    if {[llength $runs] == 0} { study::fail "$folder holds no wire-load run" }
+    return $runs
+}
 
+# Files that change a figure and differ between two commits, or an error
+proc changed_sources {from to} {
+    set paths [list cells spice model benches signoff \
+        :(exclude)benches/study.tcl :(exclude)benches/lib/study.tcl \
+        :(exclude)benches/datasheet.tcl :(exclude)benches/lib/datasheet.tcl :(exclude)signoff/pending]
+    return [exec git diff --name-only $from $to -- {*}$paths]
+}
+
+# Base figures at the corners where the doubled side ran; a condition
+# that names no corner is kept
+proc base_at {values corners} {
+    return [lmap item $values {
+        set corner [lindex [split [lindex $item 1] " "] 0]
+        expr {$corner in {tt ss ff} && $corner ni $corners ? [continue] : $item}
+    }]
+}
+
+proc write_wire_doc {options} {
+    global config wire_benches
+    set rows [study::read_rows $config]
+    set folder [dict get $options -folder]
+    set base [dict get $options -base]
+    set base_commit [dict get $options -base_commit]
+    set runs [wire_records $folder]
+    set failures 0
+
+    # Base side: a given values.csv or base runs of the folder
     set given {}
-    if {$base ne "run"} { set given [study::read_values $base] }
+    if {$base ne ""} {
+        if {$base_commit eq ""} { study::fail "a base values.csv needs the commit that made it (-base_commit)" }
+        set given [study::read_values $base]
+    }
+
+    set doubled_commits {}
+    set base_commits {}
+    set cwire ""
+    foreach run $runs {
+        lassign $run bench side corner command status minutes hash
+        if {[string match "*uncommitted*" $hash]} { incr failures }
+        if {$side eq "doubled"} {
+            if {$hash ni $doubled_commits} { lappend doubled_commits $hash }
+            regexp {cwire=(\S+)} $command -> cwire
+        } elseif {$base eq "" && $hash ni $base_commits} {
+            lappend base_commits $hash
+        }
+    }
+    if {$base ne ""} { set base_commits [list $base_commit] }
+    if {[llength $doubled_commits] == 0} { study::fail "$folder holds no doubled run" }
+    if {[llength $base_commits] == 0} { study::fail "no base side: give -base and -base_commit, or run the base side" }
+
+    # Same cells and benches on both sides
+    set differ {}
+    set unchecked {}
+    foreach from $base_commits {
+        foreach to $doubled_commits {
+            if {[catch {changed_sources [lindex $from 0] [lindex $to 0]} files]} {
+                lappend unchecked "$from and $to"
+                incr failures
+            } else {
+                foreach file [split $files "\n"] {
+                    if {$file ne "" && $file ni $differ} { lappend differ $file }
+                }
+            }
+        }
+    }
+    if {[llength $differ]} { incr failures }
+
+    # Runs at each bench and corner
+    set corners {}
+    foreach corner {tt ss ff} {
+        foreach run $runs {
+            if {[lindex $run 2] eq $corner && $corner ni $corners} { lappend corners $corner }
+        }
+    }
+    set coverage {}
+    set unrun {}
+    foreach bench $wire_benches {
+        set line [list $bench]
+        foreach corner {tt ss ff} {
+            set cell "not run"
+            if {$corner ni [bench_corners $bench {tt ss ff}]} { set cell "no corner" }
+            foreach run $runs {
+                lassign $run name side where command status minutes
+                if {$name eq $bench && $side eq "doubled" && $where eq $corner} { set cell "$status, $minutes" }
+            }
+            if {$cell eq "not run"} { lappend unrun "$bench at $corner" }
+            lappend line $cell
+        }
+        lappend coverage $line
+    }
 
     set sections {}
-    set section 2
-    set failures 0
+    set section 3
     set checked {}
-    foreach bench $benches {
-        incr section
+    set behavioural {}
+    foreach bench $wire_benches {
         set names [study::rows_of $rows $bench]
-        set values(base) $given
+        set values(base) {}
         set values(doubled) {}
         set commands {}
+        set ran {}
         foreach run $runs {
-            lassign $run name side where command status minutes
+            lassign $run name side corner command status minutes
             if {$name ne $bench} continue
             lappend commands "``$command`` ($minutes, $status)"
             if {$status ne "exit 0"} { incr failures }
-            set csv [file join $wire_folder $side $bench spec values.csv]
+            if {$side eq "doubled"} { lappend ran $corner }
+            set out [wire_out $folder $side $corner $bench]
+            set csv [file join $out spec values.csv]
             if {[file exists $csv]} {
                 set values($side) [concat $values($side) [study::read_values $csv]]
             } else {
@@ -495,13 +566,21 @@ proc write_wire_doc {options} {
             if {$side eq "doubled"} {
                 # Decks with the same nets left bare share one line
                 set groups [dict create]
-                foreach deck [lsort -dictionary [glob -nocomplain [file join $wire_folder $side $bench spec $bench * *.sp]]] {
-                    set nets [study::unloaded_nets [study::read_text $deck]]
-                    if {[llength $nets]} { dict lappend groups [join $nets ", "] [file tail $deck] }
+                foreach deck [lsort -dictionary [glob -nocomplain [file join $out spec $bench * *.sp]]] {
+                    set text [study::read_text $deck]
+                    if {[study::behavioural $text]} {
+                        if {[file tail $deck] ni $behavioural} { lappend behavioural [file tail $deck] }
+                        continue
+                    }
+                    set nets [study::unloaded_nets $text]
+                    if {[llength $nets]} { dict lappend groups [join $nets ", "] "$corner/[file tail $deck]" }
                 }
                 dict for {nets decks} $groups { lappend checked [list $bench [join $decks ", "] $nets] }
             }
         }
+        if {[llength $ran] == 0} continue
+        if {$base ne ""} { set values(base) [base_at [lmap item $given { expr {[lindex $item 0] in $names ? $item : [continue]} }] $ran] }
+        incr section
         set lines {}
         foreach line [study::compare $rows $names $values(base) $values(doubled)] {
             lassign $line row where limit base_value base_margin doubled_value doubled_margin shift
@@ -512,30 +591,46 @@ proc write_wire_doc {options} {
         if {[llength $names] == 0} {
             lappend text [wrap "The $bench bench holds no row of its own, so it is left out of the table."] ""
         } else {
-            lappend text [wrap "The figures and margins of the $bench bench are given below, in the unit of each row."] ""
+            lappend text [wrap "The figures and margins of the $bench bench at [words $ran] are given below, in the unit of each row."] ""
             lappend text [study::table {Row Condition Limit Base Margin Doubled Margin Change} $lines "16 10 12 10 10 10 10 10"] ""
         }
         lappend text [wrap "Runs: [join $commands {, }]."] ""
         lappend sections [join $text "\n"]
     }
 
-    set whole [expr {[lsort $benches] eq [lsort $wire_benches] && [lsort $corners] eq {ff ss tt}}]
-    set scope [expr {$whole ? "The study covers every bench and corner." : \
-        "Only the [join $benches {, }] bench at [join $corners {, }] has been run, as a smoke run of the study. The whole study, every bench at every corner, has not been run yet."}]
-    set base_words [expr {$base eq "run" ? "a base run made beside it with the locked wire load" : "the values of an earlier run ($base)"}]
-    set head [list [study::title "Katabatic-clock wire-load study" = 1] "" \
-        [study::title "1 Design" =] "" \
-        [wrap "The benches are rerun with the wire load on every local net doubled, from the locked 0.15 fF to cwire = $cwire, and each row's margin is set against $base_words. The product, its configuration and CI keep 0.15 fF. A margin is the distance from the figure to the nearer limit of the row, in the row's unit, and is negative where the row is missed. The change is the doubled margin less the base margin. Every figure comes from simulation of the schematics. The runs were made on commit $commit."] "" \
-        [wrap $scope] "" \
-        [study::title "2 Nets without a wire load" =] "" ]
+    # Design
+    set base_words [expr {$base eq "" ? "base runs with the locked wire load, made with this script" : "the figures of a sign-off run with the locked wire load ($base)"}]
+    set design [list [wrap "The benches are rerun with the wire load doubled, from the locked 0.15 fF to cwire = $cwire on every local net of the cells and on every net of each bench's top deck, and each row's margin is set against $base_words. The product, its configuration and CI keep 0.15 fF. A margin is the distance from the figure to the nearer limit of the row, in the row's unit, and is negative where the row is missed. The change is the doubled margin less the base margin. Every figure comes from simulation of the schematics."] ""]
+    set made "The doubled side was made on [expr {[llength $doubled_commits] > 1 ? "commits" : "commit"}] [words $doubled_commits] and the base side on [expr {[llength $base_commits] > 1 ? "commits" : "commit"}] [words $base_commits]."
+    if {[llength $unchecked]} {
+        append made " The cells and benches of [words $unchecked] could not be compared, so the sides are not known to match."
+    } elseif {[llength $differ]} {
+        append made " The two sides differ in [words $differ], so a change below is not due to the wire load alone."
+    } else {
+        append made " Both sides have the same cells, decks and benches."
+    }
+    lappend design [wrap $made] ""
+
+    set head [list [study::title "Katabatic-clock wire-load study" = 1] "" [study::title "1 Design" =] "" {*}$design]
+    lappend head "The doubled runs made at each bench and corner are listed below, with their wall time." "" \
+        [study::table {Bench tt ss ff} $coverage "14 20 20 20"] ""
+    if {[llength $unrun]} {
+        lappend head [wrap "The doubled side was not run for [words $unrun]."] ""
+    } else {
+        lappend head "The study covers every bench and corner." ""
+    }
+    lappend head [study::title "2 Nets without a wire load" =] ""
     if {[llength $checked]} {
         lappend head [wrap "The top-level nets of the doubled runs' decks that carry no {cwire} are listed below, so their load was not doubled. Nets held by a voltage source are left out."] "" \
             [study::table {Bench Decks Nets} $checked "12 30 50"] ""
     } else {
-        lappend head [wrap "Every top-level net of the doubled runs' decks carries {cwire}, apart from nets held by a voltage source."] ""
+        lappend head [wrap "Every top-level net of the doubled runs' transistor decks carries {cwire}, apart from nets held by a voltage source."] ""
+    }
+    if {[llength $behavioural]} {
+        lappend head [wrap "The behavioural loop decks of the model ([join $behavioural {, }]) carry no wire load, because their nets hold model quantities such as the band code and the oscillator phase rather than wires. Their filter cell keeps the wire load of its own inner nets, and the control voltage carries the model's fixed parasitic capacitance (cpar), which does not follow cwire."] ""
     }
     set path [write_doc $options $head $sections]
-    puts "wrote $path: [llength $runs] runs, $failures failed or without figures"
+    puts "wrote $path: [llength $runs] runs, $failures failed, without figures or unmatched"
     return [expr {$failures > 0}]
 }
 
@@ -568,12 +663,12 @@ proc main {argv} {
             return [expr {$missed > 0}]
         }
         wire_loads {
-            set options [options $words [list -benches $::wire_benches -corners "tt ss ff" -base "" -cwire $::doubled -jobs $::jobs]]
+            set options [options $words [list -benches $::wire_benches -corners "tt ss ff" -sides "base doubled" -cwire $::doubled -jobs $::jobs -folder $::wire_folder]]
             set ::jobs [dict get $options -jobs]
             run_wire_loads $options
         }
         wire_loads_doc {
-            return [write_wire_doc [options $words {-doc doc/wire_loads.rst -base "" -notes ""}]]
+            return [write_wire_doc [options $words [list -doc doc/wire_loads.rst -base "" -base_commit "" -notes "" -folder $::wire_folder]]]
         }
         default { study::fail "usage: study.tcl crossings|crossings_doc|wire_loads|wire_loads_doc ?-option value ...?" }
     }
