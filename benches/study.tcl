@@ -541,9 +541,10 @@ proc write_wire_doc {options} {
     }
 
     set sections {}
-    set section 3
+    set section 2
     set checked {}
     set behavioural {}
+    set modelled {}
     foreach bench $wire_benches {
         set names [study::rows_of $rows $bench]
         set values(base) {}
@@ -569,6 +570,7 @@ proc write_wire_doc {options} {
                 foreach deck [lsort -dictionary [glob -nocomplain [file join $out spec $bench * *.sp]]] {
                     set text [study::read_text $deck]
                     if {[study::behavioural $text]} {
+                        if {$bench ni $modelled} { lappend modelled $bench }
                         if {[file tail $deck] ni $behavioural} { lappend behavioural [file tail $deck] }
                         continue
                     }
@@ -612,7 +614,7 @@ proc write_wire_doc {options} {
     lappend design [wrap $made] ""
 
     set head [list [study::title "Katabatic-clock wire-load study" = 1] "" [study::title "1 Design" =] "" {*}$design]
-    lappend head "The doubled runs made at each bench and corner are listed below, with their wall time." "" \
+    lappend head [wrap "The doubled runs made at each bench and corner are listed below, with their wall time."] "" \
         [study::table {Bench tt ss ff} $coverage "14 20 20 20"] ""
     if {[llength $unrun]} {
         lappend head [wrap "The doubled side was not run for [words $unrun]."] ""
@@ -627,7 +629,7 @@ proc write_wire_doc {options} {
         lappend head [wrap "Every top-level net of the doubled runs' transistor decks carries {cwire}, apart from nets held by a voltage source."] ""
     }
     if {[llength $behavioural]} {
-        lappend head [wrap "The behavioural loop decks of the model ([join $behavioural {, }]) carry no wire load, because their nets hold model quantities such as the band code and the oscillator phase rather than wires. Their filter cell keeps the wire load of its own inner nets, and the control voltage carries the model's fixed parasitic capacitance (cpar), which does not follow cwire."] ""
+        lappend head [wrap "The behavioural loop decks of the [words $modelled] [expr {[llength $modelled] > 1 ? "benches" : "bench"}] ([join $behavioural {, }]) carry no wire load, because their nets hold model quantities such as the band code and the oscillator gain rather than wires. Their filter cell keeps the wire load of its own inner nets, and the control voltage carries the model's fixed parasitic capacitance (cpar), which does not follow cwire."] ""
     }
     set path [write_doc $options $head $sections]
     puts "wrote $path: [llength $runs] runs, $failures failed, without figures or unmatched"

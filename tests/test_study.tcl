@@ -123,6 +123,57 @@ test wire_loads_held  { bench::wire_loads "Vsupply VDD 0 0.7\nVin in 0 0\nRload 
 test behavioural      { study::behavioural "* model run\n* behavioural deck: no wire loads\nR1 a 0 1" } 1
 test not_behavioural  { study::behavioural $deck_text } 0
 
+# ---------------------------------------------------------------------------
+# Wire-load runs and their document
+# ---------------------------------------------------------------------------
+
+test corners_logic    { list [bench_corners logic {tt ss}] [bench_corners logic {ss ff}] [bench_corners vco {ss ff}] } {tt {} {ss ff}}
+test base_at_tt       { base_at [concat $base {{code all 10.1}} {{width ss 44}}] tt } {{width tt 50} {error tt 1.0} {overlap {tt temp=-40.0} 10.4} {overlap {tt temp=125.0} 8.0} {code all 10.1}}
+test base_at_ss       { base_at [concat $base {{width ss 44}}] ss } {{width ss 44}}
+
+# A study folder as the runs leave it: one doubled shot run at tt with a
+# deck that leaves two nets bare and a behavioural deck
+set scratch [scratch_folder study]
+set wire [file join $scratch wire]
+set out [wire_out $wire doubled tt shot]
+file mkdir [file join $out spec shot tt]
+file copy $cases/study_doubled.csv [file join $out spec values.csv]
+file copy $cases/study_deck.sp [file join $out spec shot tt lock.sp]
+file copy $cases/study_behavioural.sp [file join $out spec shot tt model_lock.sp]
+record [file join $wire doubled.tt.shot.record] [list "run shot | doubled | tt | signoff sim x shot --corner tt --at cwire=0.30f | exit 0 | 3.0 min | HEAD"]
+
+test records          { wire_records $wire } {{shot doubled tt {signoff sim x shot --corner tt --at cwire=0.30f} {exit 0} {3.0 min} HEAD}}
+set garbled [file join $scratch garbled]
+file mkdir $garbled
+record [file join $garbled doubled.tt.shot.record] [list "run shot | doubled | tt | exit 0"]
+test records_garbled  { outcome { wire_records $garbled } } "error: study: [file join $garbled doubled.tt.shot.record]: 4 fields, 7 expected"
+test records_none     { outcome { wire_records [file join $scratch none] } } "error: study: [file join $scratch none] holds no wire-load run"
+
+set saved [list $config $wire_benches]
+set config $cases/study_rows.toml
+set wire_benches {shot vco}
+proc wire_doc {args} {
+    global wire scratch
+    set doc [file join $scratch wire_loads.rst]
+    set code [write_wire_doc [options $args [list -doc $doc -base "" -base_commit "" -notes "" -folder $wire]]]
+    return [list $code [string map {"\n" " "} [study::read_text $doc]]]
+}
+lassign [wire_doc -base $cases/study_base.csv -base_commit HEAD] code text
+test doc_code         { set code } 0
+test doc_same         { string match "*on commit HEAD and the base side on commit HEAD. Both sides have the same cells, decks and benches.*" $text } 1
+test doc_cwire        { string match "*to cwire = 0.30f on every local net*" $text } 1
+test doc_unrun        { string match "*not run for shot at ss, shot at ff, vco at tt, vco at ss and vco at ff.*" $text } 1
+test doc_bare         { string match "*- shot      - tt/lock.sp      - out, ref_in*" $text } 1
+test doc_behavioural  { string match "*decks of the shot bench (model_lock.sp) carry no wire load*" $text } 1
+test doc_sections     { list [string match "*2 Nets without a wire load*" $text] [string match "*3 Shot bench*" $text] } {1 1}
+test doc_width        { string match "*``width``      - tt      - 40 to 60 ps      - 50      - 10      - 57      - 3      - -7*" $text } 1
+test doc_no_ss        { string match "*``width``      - ss*" $text } 0
+test doc_unknown      { lindex [wire_doc -base $cases/study_base.csv -base_commit 0000000] 0 } 1
+test doc_unknown_text { string match "*could not be compared*" [lindex [wire_doc -base $cases/study_base.csv -base_commit 0000000] 1] } 1
+test doc_no_commit    { outcome { wire_doc -base $cases/study_base.csv } } {error: study: a base values.csv needs the commit that made it (-base_commit)}
+test doc_no_base      { outcome { wire_doc } } {error: study: no base side: give -base and -base_commit, or run the base side}
+lassign $saved config wire_benches
+
 # Condition records of the crossing runs
 test record_fields    { record_fields "condition ss_cold | slow and cold | ss | vdd 0.665 | signoff sim x | exit 0 | 3.0 min | abc" 8 } {ss_cold {slow and cold} ss {vdd 0.665} {signoff sim x} {exit 0} {3.0 min} abc}
 test record_short     { outcome { record_fields "condition ss_cold | ss | exit 0" 8 } } {error: study: condition record 'condition ss_cold | ss | exit 0' has 3 fields, 8 expected}
