@@ -497,7 +497,7 @@ proc write_wire_doc {options} {
     }
     if {$base ne ""} { set base_commits [list $base_commit] }
     if {[llength $doubled_commits] == 0} { study::fail "$folder holds no doubled run" }
-    if {[llength $base_commits] == 0} { study::fail "no base side: give -base and -base_commit, or run the base side" }
+    if {[llength $base_commits] == 0} { incr failures }
 
     # Same cells and benches on both sides
     set differ {}
@@ -601,10 +601,17 @@ proc write_wire_doc {options} {
     }
 
     # Design
-    set base_words [expr {$base eq "" ? "base runs with the locked wire load, made with this script" : "the figures of a sign-off run with the locked wire load ($base)"}]
+    set base_words "the figures of a sign-off run with the locked wire load"
+    if {$base ne ""} {
+        append base_words " ($base)"
+    } elseif {[llength $base_commits]} {
+        set base_words "base runs with the locked wire load, made with this script"
+    }
     set design [list [wrap "The benches are rerun with the wire load doubled, from the locked 0.15 fF to cwire = $cwire on every local net of the cells and on every net of each bench's top deck, and each row's margin is set against $base_words. The product, its configuration and CI keep 0.15 fF. A margin is the distance from the figure to the nearer limit of the row, in the row's unit, and is negative where the row is missed. The change is the doubled margin less the base margin. Every figure comes from simulation of the schematics."] ""]
     set made "The doubled side was made on [expr {[llength $doubled_commits] > 1 ? "commits" : "commit"}] [words $doubled_commits] and the base side on [expr {[llength $base_commits] > 1 ? "commits" : "commit"}] [words $base_commits]."
-    if {[llength $unchecked]} {
+    if {[llength $base_commits] == 0} {
+        set made "The doubled side was made on [expr {[llength $doubled_commits] > 1 ? "commits" : "commit"}] [words $doubled_commits]. The base side has not been given yet, so its columns read none. It is to be the values.csv of a sign-off run, given with its commit as BASE and BASE_COMMIT to make wire_loads_doc."
+    } elseif {[llength $unchecked]} {
         append made " The cells and benches of [words $unchecked] could not be compared, so the sides are not known to match."
     } elseif {[llength $differ]} {
         append made " The two sides differ in [words $differ], so a change below is not due to the wire load alone."

@@ -171,7 +171,10 @@ test doc_no_ss        { string match "*``width``      - ss*" $text } 0
 test doc_unknown      { lindex [wire_doc -base $cases/study_base.csv -base_commit 0000000] 0 } 1
 test doc_unknown_text { string match "*could not be compared*" [lindex [wire_doc -base $cases/study_base.csv -base_commit 0000000] 1] } 1
 test doc_no_commit    { outcome { wire_doc -base $cases/study_base.csv } } {error: study: a base values.csv needs the commit that made it (-base_commit)}
-test doc_no_base      { outcome { wire_doc } } {error: study: no base side: give -base and -base_commit, or run the base side}
+lassign [wire_doc] code text
+test doc_no_base      { set code } 1
+test doc_no_base_text { string match "*The base side has not been given yet, so its columns read none.*" $text } 1
+test doc_no_base_rows { string match "*``width``      - tt      - 40 to 60 ps      - none      - none      - 57      - 3      - none*" $text } 1
 lassign $saved config wire_benches
 
 # Condition records of the crossing runs
