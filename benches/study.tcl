@@ -550,6 +550,7 @@ proc write_wire_doc {options} {
         set values(base) {}
         set values(doubled) {}
         set commands {}
+        set faults {}
         set ran {}
         foreach run $runs {
             lassign $run name side corner command status minutes
@@ -558,6 +559,9 @@ proc write_wire_doc {options} {
             if {$status ne "exit 0"} { incr failures }
             if {$side eq "doubled"} { lappend ran $corner }
             set out [wire_out $folder $side $corner $bench]
+            if {[file exists $out.log]} {
+                foreach {- fault} [bench_faults $out.log] { lappend faults "The $side run at $corner gave no figures: $fault." }
+            }
             set csv [file join $out spec values.csv]
             if {[file exists $csv]} {
                 set values($side) [concat $values($side) [study::read_values $csv]]
@@ -596,6 +600,7 @@ proc write_wire_doc {options} {
             lappend text [wrap "The figures and margins of the $bench bench at [words $ran] are given below, in the unit of each row."] ""
             lappend text [study::table {Row Condition Limit Base Margin Doubled Margin Change} $lines "16 10 12 10 10 10 10 10"] ""
         }
+        foreach fault $faults { lappend text [wrap $fault] "" }
         lappend text [wrap "Runs: [join $commands {, }]."] ""
         lappend sections [join $text "\n"]
     }

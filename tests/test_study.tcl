@@ -140,6 +140,7 @@ file mkdir [file join $out spec shot tt]
 file copy $cases/study_doubled.csv [file join $out spec values.csv]
 file copy $cases/study_deck.sp [file join $out spec shot tt lock.sp]
 file copy $cases/study_behavioural.sp [file join $out spec shot tt model_lock.sp]
+file copy $cases/study_sim.txt $out.log
 record [file join $wire doubled.tt.shot.record] [list "run shot | doubled | tt | signoff sim x shot --corner tt --at cwire=0.30f | exit 0 | 3.0 min | HEAD"]
 
 test records          { wire_records $wire } {{shot doubled tt {signoff sim x shot --corner tt --at cwire=0.30f} {exit 0} {3.0 min} HEAD}}
@@ -167,6 +168,7 @@ test doc_bare         { string match "*- shot      - tt/lock.sp      - out, ref_
 test doc_behavioural  { string match "*decks of the shot bench (model_lock.sp) carry no wire load*" $text } 1
 test doc_sections     { list [string match "*2 Nets without a wire load*" $text] [string match "*3 Shot bench*" $text] } {1 1}
 test doc_width        { string match "*``width``      - tt      - 40 to 60 ps      - 50      - 10      - 57      - 3      - -7*" $text } 1
+test doc_fault        { string match "*The doubled run at tt gave no figures: the command of bench shot exited with 1.*" $text } 1
 test doc_no_ss        { string match "*``width``      - ss*" $text } 0
 test doc_unknown      { lindex [wire_doc -base $cases/study_base.csv -base_commit 0000000] 0 } 1
 test doc_unknown_text { string match "*could not be compared*" [lindex [wire_doc -base $cases/study_base.csv -base_commit 0000000] 1] } 1
