@@ -534,7 +534,7 @@ proc write_wire_doc {options} {
                 lassign $run name side where command status minutes
                 if {$name eq $bench && $side eq "doubled" && $where eq $corner} { set cell "$status, $minutes" }
             }
-            if {$cell eq "not run"} { lappend unrun "$bench at $corner" }
+            if {$cell eq "not run"} { dict lappend unrun $corner $bench }
             lappend line $cell
         }
         lappend coverage $line
@@ -628,8 +628,15 @@ proc write_wire_doc {options} {
     set head [list [study::title "Katabatic-clock wire-load study" = 1] "" [study::title "1 Design" =] "" {*}$design]
     lappend head [wrap "The doubled runs made at each bench and corner are listed below, with their wall time."] "" \
         [study::table {Bench tt ss ff} $coverage "14 20 20 20"] ""
-    if {[llength $unrun]} {
-        lappend head [wrap "The doubled side was not run for [words $unrun]."] ""
+    if {[dict size $unrun]} {
+        set missing {}
+        foreach corner {tt ss ff} {
+            if {![dict exists $unrun $corner]} continue
+            set names [dict get $unrun $corner]
+            set all [lmap bench $wire_benches { expr {$corner in [bench_corners $bench {tt ss ff}] ? $bench : [continue]} }]
+            lappend missing [expr {$names eq $all ? "any bench at $corner" : "[words $names] at $corner"}]
+        }
+        lappend head [wrap "The doubled side was not run for [words $missing]."] ""
     } else {
         lappend head "The study covers every bench and corner." ""
     }

@@ -5,41 +5,117 @@ Katabatic-clock wire-load study
 1 Design
 ========
 
-The benches are rerun with the wire load on every local net doubled, from
-the locked 0.15 fF to cwire = 0.30f, and each row's margin is set against a
-base run made beside it with the locked wire load. The product, its
-configuration and CI keep 0.15 fF. A margin is the distance from the figure
-to the nearer limit of the row, in the row's unit, and is negative where the
-row is missed. The change is the doubled margin less the base margin. Every
-figure comes from simulation of the schematics. The runs were made on commit
-700c31558020.
+The benches are rerun with the wire load doubled, from the locked 0.15 fF to
+cwire = 0.30f on every local net of the cells and on every net of each
+bench's top deck, and each row's margin is set against the figures of a
+sign-off run with the locked wire load. The product, its configuration and
+CI keep 0.15 fF. A margin is the distance from the figure to the nearer
+limit of the row, in the row's unit, and is negative where the row is
+missed. The change is the doubled margin less the base margin. Every figure
+comes from simulation of the schematics.
 
-Only the shot bench at tt has been run, as a smoke run of the study. The
-whole study, every bench at every corner, has not been run yet.
+The doubled side was made on commit e6e1c9b83ecb. The base side has not been
+given yet, so its columns read none. It is to be the values.csv of a
+sign-off run, given with its commit as BASE and BASE_COMMIT to make
+wire_loads_doc.
+
+The doubled runs made at each bench and corner are listed below, with their
+wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 20 20
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - pump_codes
+     - exit 0, 1.4 min
+     - not run
+     - not run
+   * - shot
+     - exit 0, 2.2 min
+     - not run
+     - not run
+   * - div
+     - exit 1, 4.3 min
+     - not run
+     - not run
+   * - pump
+     - exit 0, 5.2 min
+     - not run
+     - not run
+   * - testpump
+     - exit 0, 11.5 min
+     - not run
+     - not run
+   * - vco
+     - exit 0, 22.7 min
+     - not run
+     - not run
+   * - arm
+     - exit 0, 24.2 min
+     - not run
+     - not run
+   * - model
+     - not run
+     - not run
+     - not run
+   * - logic
+     - not run
+     - no corner
+     - no corner
+   * - loop
+     - not run
+     - not run
+     - not run
+
+The doubled side was not run for model, logic and loop at tt, any bench at
+ss and any bench at ff.
 
 2 Nets without a wire load
 ==========================
 
-The top-level nets of the doubled runs' decks that carry no {cwire} are
-listed below, so their load was not doubled. Nets held by a voltage source
-are left out.
+Every top-level net of the doubled runs' transistor decks carries {cwire},
+apart from nets held by a voltage source.
+
+3 Pump_codes bench
+==================
+
+The figures and margins of the pump_codes bench at tt are given below, in
+the unit of each row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 30 50
+   :widths: 16 10 12 10 10 10 10 10
 
-   * - Bench
-     - Decks
-     - Nets
-   * - shot
-     - lock_-2.sp, lock_-5.sp, lock_0.sp, lock_2.sp, lock_5.sp, phok_lag25.sp, phok_lag150.sp, phok_lead150.sp, select.sp, shot_0.sp, shot_200.sp, shot_400.sp, shot_600.sp, shot_800.sp, shot_1200.sp
-     - dn, dnb, drive_fb_1, drive_ref_1, fb, load_dn, load_dnb, load_phok, load_up, load_upb, pfden, phok, ref, ssarm, t0p, tp, tsel, up, upb, upss
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``trim_code8``
+     - tt
+     - 9.7 to 10.7 uA
+     - none
+     - none
+     - 10.18
+     - 0.48
+     - none
 
-3 Shot bench
+Runs: ``signoff sim signoff/katabatic.toml pump_codes --corner tt --at
+cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/pump_codes`` (1.4
+min, exit 0).
+
+4 Shot bench
 ============
 
-The figures and margins of the shot bench are given below, in the unit of
-each row.
+The figures and margins of the shot bench at tt are given below, in the unit
+of each row.
 
 .. list-table::
    :header-rows: 1
@@ -56,53 +132,381 @@ each row.
    * - ``upss_error``
      - tt
      - ≤ 3 ps
-     - 0.8328
-     - 2.167
-     - 0.07572
-     - 2.924
-     - 0.7571
+     - none
+     - none
+     - 0.04128
+     - 2.959
+     - none
    * - ``phok_lead150``
      - tt
      - ≤ 0
+     - none
+     - none
      - 0
      - 0
-     - 0
-     - 0
-     - 0
+     - none
    * - ``phok_lag150``
      - tt
      - ≤ 0
+     - none
+     - none
      - 0
      - 0
-     - 0
-     - 0
-     - 0
+     - none
    * - ``phok_lag25``
      - tt
      - ≥ 1
+     - none
+     - none
      - 1
      - 0
-     - 1
-     - 0
-     - 0
+     - none
    * - ``reset_width``
      - tt
      - 40 to 60 ps
-     - 42.98
-     - 2.98
-     - 50.63
-     - 9.37
-     - 6.39
+     - none
+     - none
+     - 50.59
+     - 9.41
+     - none
    * - ``deadzone``
      - tt
      - ≥ 1
+     - none
+     - none
      - 1
      - 0
-     - 1
-     - 0
-     - 0
+     - none
 
 Runs: ``signoff sim signoff/katabatic.toml shot --corner tt --at cwire=0.30f
--j 2 --out build/study/wire_loads/doubled/shot`` (14.8 min, exit 0),
-``signoff sim signoff/katabatic.toml shot --corner tt -j 2 --out
-build/study/wire_loads/base/shot`` (15.1 min, exit 0).
+-j 1 --out build/study/wire_loads/doubled/tt/shot`` (2.2 min, exit 0).
+
+5 Div bench
+===========
+
+The figures and margins of the div bench at tt are given below, in the unit
+of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 10 10 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``div_count``
+     - none
+     - ≤ 0 cycles
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - ``t0p_width``
+     - none
+     - ≤ 5 ps
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - ``t0p_armed_min``
+     - none
+     - ≥ 1
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - ``t0p_armed_max``
+     - none
+     - ≤ 1
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - ``t0p_unarmed``
+     - none
+     - ≤ 0
+     - none
+     - none
+     - none
+     - none
+     - none
+   * - ``tdel``
+     - none
+     - ≤ 5 ps
+     - none
+     - none
+     - none
+     - none
+     - none
+
+The doubled run at tt gave no figures: a P or S change at 6.2 ns lies too
+near the load at 6.932607309162038 ns.
+
+Runs: ``signoff sim signoff/katabatic.toml div --corner tt --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/tt/div`` (4.3 min, exit 1).
+
+6 Pump bench
+============
+
+The figures and margins of the pump bench at tt are given below, in the unit
+of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 10 10 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``spur``
+     - tt
+     - ≤ -35 dBc
+     - none
+     - none
+     - -85.82
+     - 50.82
+     - none
+   * - ``static_phase``
+     - tt
+     - ≤ 25 ps
+     - none
+     - none
+     - 13.51
+     - 11.49
+     - none
+
+Runs: ``signoff sim signoff/katabatic.toml pump --corner tt --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/tt/pump`` (5.2 min, exit 0).
+
+7 Testpump bench
+================
+
+The figures and margins of the testpump bench at tt are given below, in the
+unit of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 10 10 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``tp_step_error``
+     - tt
+     - ≤ 20 %
+     - none
+     - none
+     - 2.799
+     - 17.2
+     - none
+   * - ``tp_charge_spread``
+     - tt
+     - ≤ 2 %
+     - none
+     - none
+     - 1.567
+     - 0.433
+     - none
+   * - ``tp_peak``
+     - tt
+     - ≤ 0.50 V
+     - none
+     - none
+     - 0.3223
+     - 0.1777
+     - none
+   * - ``updn_mismatch``
+     - tt
+     - ≤ 3 %
+     - none
+     - none
+     - 0.2545
+     - 2.745
+     - none
+   * - ``leak``
+     - tt
+     - ≤ 5 nA
+     - none
+     - none
+     - 0.1786
+     - 4.821
+     - none
+
+Runs: ``signoff sim signoff/katabatic.toml testpump --corner tt --at
+cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/testpump`` (11.5
+min, exit 0).
+
+8 Vco bench
+===========
+
+The figures and margins of the vco bench at tt are given below, in the unit
+of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 10 10 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``vco_low``
+     - tt temp=-40
+     - ≤ 2.5 GHz
+     - none
+     - none
+     - 1.503
+     - 0.997
+     - none
+   * - ``vco_low``
+     - tt temp=125
+     - ≤ 2.5 GHz
+     - none
+     - none
+     - 1.744
+     - 0.756
+     - none
+   * - ``vco_high``
+     - tt temp=-40
+     - ≥ 5.0 GHz
+     - none
+     - none
+     - 9.201
+     - 4.201
+     - none
+   * - ``vco_high``
+     - tt temp=125
+     - ≥ 5.0 GHz
+     - none
+     - none
+     - 8.723
+     - 3.723
+     - none
+   * - ``vco_overlap``
+     - tt temp=-40
+     - ≥ 5 %
+     - none
+     - none
+     - 24.66
+     - 19.66
+     - none
+   * - ``vco_overlap``
+     - tt temp=125
+     - ≥ 5 %
+     - none
+     - none
+     - 10.84
+     - 5.84
+     - none
+   * - ``vco_startup``
+     - tt temp=-40
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``vco_startup``
+     - tt temp=125
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``bias_startup``
+     - tt temp=-40
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``bias_startup``
+     - tt temp=125
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+
+Runs: ``signoff sim signoff/katabatic.toml vco --corner tt --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/tt/vco`` (22.7 min, exit 0).
+
+9 Arm bench
+===========
+
+The figures and margins of the arm bench at tt are given below, in the unit
+of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 10 10 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``arm_armed_min``
+     - tt
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``arm_armed_max``
+     - tt
+     - ≤ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``arm_unarmed``
+     - tt
+     - ≤ 0
+     - none
+     - none
+     - 0
+     - 0
+     - none
+   * - ``arm_charge``
+     - tt
+     - ≤ 20 %
+     - none
+     - none
+     - 5.29
+     - 14.71
+     - none
+
+Runs: ``signoff sim signoff/katabatic.toml arm --corner tt --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/tt/arm`` (24.2 min, exit 0).

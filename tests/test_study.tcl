@@ -163,7 +163,7 @@ lassign [wire_doc -base $cases/study_base.csv -base_commit HEAD] code text
 test doc_code         { set code } 0
 test doc_same         { string match "*on commit HEAD and the base side on commit HEAD. Both sides have the same cells, decks and benches.*" $text } 1
 test doc_cwire        { string match "*to cwire = 0.30f on every local net*" $text } 1
-test doc_unrun        { string match "*not run for shot at ss, shot at ff, vco at tt, vco at ss and vco at ff.*" $text } 1
+test doc_unrun        { string match "*not run for vco at tt, any bench at ss and any bench at ff.*" $text } 1
 test doc_bare         { string match "*- shot      - tt/lock.sp      - out, ref_in*" $text } 1
 test doc_behavioural  { string match "*decks of the shot bench (model_lock.sp) carry no wire load*" $text } 1
 test doc_sections     { list [string match "*2 Nets without a wire load*" $text] [string match "*3 Shot bench*" $text] } {1 1}
