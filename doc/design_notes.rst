@@ -1731,3 +1731,45 @@ to settle the filtered share within 256 ns, for example a switch across
 the filter resistor that opens some time after PWREN. This has not been
 designed. The vco bench was not run at ss or ff, and the model bench was
 not run as a whole, for any attempt.
+
+19 Wire loads of the top decks
+==============================
+
+The cells carry {cwire} on every inner net and leave their ports to the
+level above, but the top decks of most benches loaded only a few of their
+own nets. Driver chains, load inverters and block pins had no wire load, so
+a run with the wire load doubled left them at zero. bench::deck now adds
+{cwire} to ground on every top-level net of its body that has none and is
+not held by a voltage source, using the net parser with which the study
+lists bare nets. The behavioural loop decks of the model and logic benches
+are marked and left bare, because their nets are model quantities.
+
+Each changed bench was then run once at tt with the locked wire load. The
+figures are compared below with the CI run of commit fecf392, which had
+the bare top nets. Every row of these benches is still met at tt. The vco
+figures are the worst of −40 and 125 C.
+
+================  ======  =======  ================
+Row               Unit    fecf392  bare nets loaded
+================  ======  =======  ================
+trim_code8        uA      10.18    10.18
+upss_error        ps      0.8328   0.8597
+reset_width       ps      42.98    42.86
+div_count         cycles  0        0
+t0p_width         ps      0.57     0.79
+tdel              ps      1.53     1.61
+spur              dBc     −85.83   −81.36
+static_phase      ps      13.45    13.06
+tp_step_error     %       2.757    2.603
+tp_charge_spread  %       1.544    1.402
+tp_peak           V       0.3223   0.3223
+updn_mismatch     %       0.2599   0.2615
+leak              nA      0.1787   0.1786
+vco_low           GHz     1.747    1.747
+vco_high          GHz     9.056    9.056
+vco_overlap       %       10.42    10.41
+arm_charge        %       4.92     4.92
+================  ======  =======  ================
+
+The count, PHOK, dead-zone, start-up and arm rows kept their figures. The
+model and loop benches were not run with the change.
