@@ -1746,8 +1746,9 @@ are marked and left bare, because their nets are model quantities.
 
 Each changed bench was then run once at tt with the locked wire load. The
 figures are compared below with the CI run of commit fecf392, which had
-the bare top nets. Every row of these benches is still met at tt. The vco
-figures are the worst of −40 and 125 C.
+the bare top nets. Every row of these benches that was met is still met at
+tt, and the jitter and stretch resolution rows stay missed as before. The
+vco figures are the worst of −40 and 125 C.
 
 ================  ======  =======  ================
 Row               Unit    fecf392  bare nets loaded
@@ -1769,7 +1770,14 @@ vco_low           GHz     1.747    1.747
 vco_high          GHz     9.056    9.056
 vco_overlap       %       10.42    10.41
 arm_charge        %       4.92     4.92
+jitter            ps      11.61    11.50
+bw_low            MHz     9.09     9.086
+bw_high           MHz     9.902    9.901
+phase_margin      deg     65.44    65.44
+lock_time         us      2.072    2.072
+kres              ps      4.194    4.196
+bist_error        %       1.52     1.50
 ================  ======  =======  ================
 
 The count, PHOK, dead-zone, start-up and arm rows kept their figures. The
-model and loop benches were not run with the change.
+loop bench was not run with the change.

@@ -59,7 +59,7 @@ wall time.
      - not run
      - not run
    * - model
-     - not run
+     - exit 1, 15.9 min
      - not run
      - not run
    * - logic
@@ -71,14 +71,23 @@ wall time.
      - not run
      - not run
 
-The doubled side was not run for model, logic and loop at tt, any bench at
-ss and any bench at ff.
+The doubled side was not run for logic and loop at tt, any bench at ss and
+any bench at ff.
 
 2 Nets without a wire load
 ==========================
 
 Every top-level net of the doubled runs' transistor decks carries {cwire},
 apart from nets held by a voltage source.
+
+The behavioural loop decks of the model bench (model_cal_n11.sp,
+model_cal_n12.sp, model_cal_n13.sp, model_cal_n14.sp, model_cal_n15.sp,
+model_cal_n17.sp, model_cal_n18.sp, model_cal_n19.sp, model_selftest_n10.sp,
+model_selftest_n16.sp, model_selftest_n20.sp) carry no wire load, because
+their nets hold model quantities such as the band code and the oscillator
+gain rather than wires. Their filter cell keeps the wire load of its own
+inner nets, and the control voltage carries the model's fixed parasitic
+capacitance (cpar), which does not follow cwire.
 
 3 Pump_codes bench
 ==================
@@ -510,3 +519,90 @@ of each row.
 
 Runs: ``signoff sim signoff/katabatic.toml arm --corner tt --at cwire=0.30f
 -j 1 --out build/study/wire_loads/doubled/tt/arm`` (24.2 min, exit 0).
+
+10 Model bench
+==============
+
+The figures and margins of the model bench at tt are given below, in the
+unit of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 10 10 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Base
+     - Margin
+     - Doubled
+     - Margin
+     - Change
+   * - ``jitter``
+     - tt
+     - ≤ 5 ps
+     - none
+     - none
+     - 10.92
+     - -5.917
+     - none
+   * - ``bw_low``
+     - tt
+     - ≥ 7 MHz
+     - none
+     - none
+     - 9.128
+     - 2.128
+     - none
+   * - ``bw_high``
+     - tt
+     - ≤ 13 MHz
+     - none
+     - none
+     - 9.797
+     - 3.203
+     - none
+   * - ``phase_margin``
+     - tt
+     - ≥ 55 deg
+     - none
+     - none
+     - 65.45
+     - 10.45
+     - none
+   * - ``lock_time``
+     - tt
+     - ≤ 4 us
+     - none
+     - none
+     - 2.032
+     - 1.968
+     - none
+   * - ``kres``
+     - tt
+     - ≤ 5 ps
+     - none
+     - none
+     - 4.176
+     - 0.824
+     - none
+   * - ``kres_stretch``
+     - tt
+     - ≤ 2.5 ps
+     - none
+     - none
+     - 4.176
+     - -1.676
+     - none
+   * - ``bist_error``
+     - tt
+     - ≤ 20 %
+     - none
+     - none
+     - 1.97
+     - 18.03
+     - none
+
+Runs: ``signoff sim signoff/katabatic.toml model --corner tt --at
+cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/model`` (15.9 min,
+exit 1).
