@@ -590,6 +590,8 @@ proc write_wire_doc {options} {
         set lines {}
         foreach line [study::compare $rows $names $values(base) $values(doubled)] {
             lassign $line row where limit base_value base_margin doubled_value doubled_margin shift
+            set held [dict get $rows $row corners]
+            if {$held ne "" && [lindex [split $where " "] 0] ni $held} { append limit " (held at [join $held {, }] only)" }
             lappend lines [list "``$row``" $where $limit [study::number $base_value] [study::number $base_margin] \
                 [study::number $doubled_value] [study::number $doubled_margin] [study::number $shift]]
         }

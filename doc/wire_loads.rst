@@ -14,10 +14,10 @@ limit of the row, in the row's unit, and is negative where the row is
 missed. The change is the doubled margin less the base margin. Every figure
 comes from simulation of the schematics.
 
-The doubled side was made on commit e6e1c9b83ecb. The base side has not been
-given yet, so its columns read none. It is to be the values.csv of a
-sign-off run, given with its commit as BASE and BASE_COMMIT to make
-wire_loads_doc.
+The doubled side was made on commits 01d701bbb432 and e6e1c9b83ecb. The base
+side has not been given yet, so its columns read none. It is to be the
+values.csv of a sign-off run, given with its commit as BASE and BASE_COMMIT
+to make wire_loads_doc.
 
 The doubled runs made at each bench and corner are listed below, with their
 wall time.
@@ -32,15 +32,15 @@ wall time.
      - ff
    * - pump_codes
      - exit 0, 1.4 min
-     - not run
+     - exit 1, 2.5 min
      - not run
    * - shot
      - exit 0, 2.2 min
-     - not run
+     - exit 1, 3.1 min
      - not run
    * - div
      - exit 1, 4.3 min
-     - not run
+     - exit 1, 4.7 min
      - not run
    * - pump
      - exit 0, 5.2 min
@@ -71,8 +71,8 @@ wall time.
      - not run
      - not run
 
-The doubled side was not run for logic and loop at tt, any bench at ss and
-any bench at ff.
+The doubled side was not run for logic and loop at tt, pump, testpump, vco,
+arm, model and loop at ss and any bench at ff.
 
 2 Nets without a wire load
 ==========================
@@ -92,8 +92,8 @@ capacitance (cpar), which does not follow cwire.
 3 Pump_codes bench
 ==================
 
-The figures and margins of the pump_codes bench at tt are given below, in
-the unit of each row.
+The figures and margins of the pump_codes bench at ss and tt are given
+below, in the unit of each row.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,14 @@ the unit of each row.
      - Margin
      - Change
    * - ``trim_code8``
+     - ss
+     - 9.7 to 10.7 uA (held at tt only)
+     - none
+     - none
+     - 9.302
+     - -0.398
+     - none
+   * - ``trim_code8``
      - tt
      - 9.7 to 10.7 uA
      - none
@@ -116,15 +124,17 @@ the unit of each row.
      - 0.48
      - none
 
-Runs: ``signoff sim signoff/katabatic.toml pump_codes --corner tt --at
-cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/pump_codes`` (1.4
-min, exit 0).
+Runs: ``signoff sim signoff/katabatic.toml pump_codes --corner ss --at
+cwire=0.30f -j 1 --out build/study/wire_loads/doubled/ss/pump_codes`` (2.5
+min, exit 1), ``signoff sim signoff/katabatic.toml pump_codes --corner tt
+--at cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/pump_codes``
+(1.4 min, exit 0).
 
 4 Shot bench
 ============
 
-The figures and margins of the shot bench at tt are given below, in the unit
-of each row.
+The figures and margins of the shot bench at ss and tt are given below, in
+the unit of each row.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +149,14 @@ of each row.
      - Margin
      - Change
    * - ``upss_error``
+     - ss
+     - ≤ 3 ps
+     - none
+     - none
+     - 0.5245
+     - 2.476
+     - none
+   * - ``upss_error``
      - tt
      - ≤ 3 ps
      - none
@@ -147,7 +165,23 @@ of each row.
      - 2.959
      - none
    * - ``phok_lead150``
+     - ss
+     - ≤ 0
+     - none
+     - none
+     - 0
+     - 0
+     - none
+   * - ``phok_lead150``
      - tt
+     - ≤ 0
+     - none
+     - none
+     - 0
+     - 0
+     - none
+   * - ``phok_lag150``
+     - ss
      - ≤ 0
      - none
      - none
@@ -163,12 +197,28 @@ of each row.
      - 0
      - none
    * - ``phok_lag25``
+     - ss
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``phok_lag25``
      - tt
      - ≥ 1
      - none
      - none
      - 1
      - 0
+     - none
+   * - ``reset_width``
+     - ss
+     - 40 to 60 ps
+     - none
+     - none
+     - 69.3
+     - -9.3
      - none
    * - ``reset_width``
      - tt
@@ -179,6 +229,14 @@ of each row.
      - 9.41
      - none
    * - ``deadzone``
+     - ss
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``deadzone``
      - tt
      - ≥ 1
      - none
@@ -187,14 +245,16 @@ of each row.
      - 0
      - none
 
-Runs: ``signoff sim signoff/katabatic.toml shot --corner tt --at cwire=0.30f
--j 1 --out build/study/wire_loads/doubled/tt/shot`` (2.2 min, exit 0).
+Runs: ``signoff sim signoff/katabatic.toml shot --corner ss --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/ss/shot`` (3.1 min, exit 1),
+``signoff sim signoff/katabatic.toml shot --corner tt --at cwire=0.30f -j 1
+--out build/study/wire_loads/doubled/tt/shot`` (2.2 min, exit 0).
 
 5 Div bench
 ===========
 
-The figures and margins of the div bench at tt are given below, in the unit
-of each row.
+The figures and margins of the div bench at ss and tt are given below, in
+the unit of each row.
 
 .. list-table::
    :header-rows: 1
@@ -257,11 +317,16 @@ of each row.
      - none
      - none
 
+The doubled run at ss gave no figures: a P or S change at 6.2 ns lies too
+near the load at 6.956537411758813 ns.
+
 The doubled run at tt gave no figures: a P or S change at 6.2 ns lies too
 near the load at 6.932607309162038 ns.
 
-Runs: ``signoff sim signoff/katabatic.toml div --corner tt --at cwire=0.30f
--j 1 --out build/study/wire_loads/doubled/tt/div`` (4.3 min, exit 1).
+Runs: ``signoff sim signoff/katabatic.toml div --corner ss --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/ss/div`` (4.7 min, exit 1),
+``signoff sim signoff/katabatic.toml div --corner tt --at cwire=0.30f -j 1
+--out build/study/wire_loads/doubled/tt/div`` (4.3 min, exit 1).
 
 6 Pump bench
 ============
