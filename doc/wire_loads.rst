@@ -44,15 +44,15 @@ wall time.
      - not run
    * - pump
      - exit 0, 5.2 min
-     - not run
+     - exit 0, 4.5 min
      - not run
    * - testpump
      - exit 0, 11.5 min
-     - not run
+     - exit 0, 12.5 min
      - not run
    * - vco
      - exit 0, 22.7 min
-     - not run
+     - exit 0, 22.2 min
      - not run
    * - arm
      - exit 0, 24.2 min
@@ -71,8 +71,8 @@ wall time.
      - not run
      - not run
 
-The doubled side was not run for logic and loop at tt, pump, testpump, vco,
-arm, model and loop at ss and any bench at ff.
+The doubled side was not run for logic and loop at tt, arm, model and loop
+at ss and any bench at ff.
 
 2 Nets without a wire load
 ==========================
@@ -331,8 +331,8 @@ Runs: ``signoff sim signoff/katabatic.toml div --corner ss --at cwire=0.30f
 6 Pump bench
 ============
 
-The figures and margins of the pump bench at tt are given below, in the unit
-of each row.
+The figures and margins of the pump bench at ss and tt are given below, in
+the unit of each row.
 
 .. list-table::
    :header-rows: 1
@@ -347,12 +347,28 @@ of each row.
      - Margin
      - Change
    * - ``spur``
+     - ss
+     - ≤ -35 dBc
+     - none
+     - none
+     - -85.2
+     - 50.2
+     - none
+   * - ``spur``
      - tt
      - ≤ -35 dBc
      - none
      - none
      - -85.82
      - 50.82
+     - none
+   * - ``static_phase``
+     - ss
+     - ≤ 25 ps
+     - none
+     - none
+     - 10.68
+     - 14.32
      - none
    * - ``static_phase``
      - tt
@@ -363,14 +379,16 @@ of each row.
      - 11.49
      - none
 
-Runs: ``signoff sim signoff/katabatic.toml pump --corner tt --at cwire=0.30f
--j 1 --out build/study/wire_loads/doubled/tt/pump`` (5.2 min, exit 0).
+Runs: ``signoff sim signoff/katabatic.toml pump --corner ss --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/ss/pump`` (4.5 min, exit 0),
+``signoff sim signoff/katabatic.toml pump --corner tt --at cwire=0.30f -j 1
+--out build/study/wire_loads/doubled/tt/pump`` (5.2 min, exit 0).
 
 7 Testpump bench
 ================
 
-The figures and margins of the testpump bench at tt are given below, in the
-unit of each row.
+The figures and margins of the testpump bench at ss and tt are given below,
+in the unit of each row.
 
 .. list-table::
    :header-rows: 1
@@ -385,12 +403,28 @@ unit of each row.
      - Margin
      - Change
    * - ``tp_step_error``
+     - ss
+     - ≤ 20 %
+     - none
+     - none
+     - 2.714
+     - 17.29
+     - none
+   * - ``tp_step_error``
      - tt
      - ≤ 20 %
      - none
      - none
      - 2.799
      - 17.2
+     - none
+   * - ``tp_charge_spread``
+     - ss
+     - ≤ 2 %
+     - none
+     - none
+     - 1.669
+     - 0.331
      - none
    * - ``tp_charge_spread``
      - tt
@@ -401,12 +435,28 @@ unit of each row.
      - 0.433
      - none
    * - ``tp_peak``
+     - ss
+     - ≤ 0.50 V
+     - none
+     - none
+     - 0.2916
+     - 0.2084
+     - none
+   * - ``tp_peak``
      - tt
      - ≤ 0.50 V
      - none
      - none
      - 0.3223
      - 0.1777
+     - none
+   * - ``updn_mismatch``
+     - ss
+     - ≤ 3 %
+     - none
+     - none
+     - 1.403
+     - 1.597
      - none
    * - ``updn_mismatch``
      - tt
@@ -417,6 +467,14 @@ unit of each row.
      - 2.745
      - none
    * - ``leak``
+     - ss
+     - ≤ 5 nA
+     - none
+     - none
+     - 1.092
+     - 3.908
+     - none
+   * - ``leak``
      - tt
      - ≤ 5 nA
      - none
@@ -425,15 +483,17 @@ unit of each row.
      - 4.821
      - none
 
-Runs: ``signoff sim signoff/katabatic.toml testpump --corner tt --at
+Runs: ``signoff sim signoff/katabatic.toml testpump --corner ss --at
+cwire=0.30f -j 1 --out build/study/wire_loads/doubled/ss/testpump`` (12.5
+min, exit 0), ``signoff sim signoff/katabatic.toml testpump --corner tt --at
 cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/testpump`` (11.5
 min, exit 0).
 
 8 Vco bench
 ===========
 
-The figures and margins of the vco bench at tt are given below, in the unit
-of each row.
+The figures and margins of the vco bench at ss and tt are given below, in
+the unit of each row.
 
 .. list-table::
    :header-rows: 1
@@ -447,6 +507,22 @@ of each row.
      - Doubled
      - Margin
      - Change
+   * - ``vco_low``
+     - ss temp=-40
+     - ≤ 2.5 GHz
+     - none
+     - none
+     - 1.083
+     - 1.417
+     - none
+   * - ``vco_low``
+     - ss temp=125
+     - ≤ 2.5 GHz
+     - none
+     - none
+     - 1.306
+     - 1.194
+     - none
    * - ``vco_low``
      - tt temp=-40
      - ≤ 2.5 GHz
@@ -462,6 +538,22 @@ of each row.
      - none
      - 1.744
      - 0.756
+     - none
+   * - ``vco_high``
+     - ss temp=-40
+     - ≥ 5.0 GHz
+     - none
+     - none
+     - 7.78
+     - 2.78
+     - none
+   * - ``vco_high``
+     - ss temp=125
+     - ≥ 5.0 GHz
+     - none
+     - none
+     - 7.416
+     - 2.416
      - none
    * - ``vco_high``
      - tt temp=-40
@@ -480,6 +572,22 @@ of each row.
      - 3.723
      - none
    * - ``vco_overlap``
+     - ss temp=-40
+     - ≥ 5 %
+     - none
+     - none
+     - 24.15
+     - 19.15
+     - none
+   * - ``vco_overlap``
+     - ss temp=125
+     - ≥ 5 %
+     - none
+     - none
+     - 8.094
+     - 3.094
+     - none
+   * - ``vco_overlap``
      - tt temp=-40
      - ≥ 5 %
      - none
@@ -496,6 +604,22 @@ of each row.
      - 5.84
      - none
    * - ``vco_startup``
+     - ss temp=-40
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``vco_startup``
+     - ss temp=125
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``vco_startup``
      - tt temp=-40
      - ≥ 1
      - none
@@ -505,6 +629,22 @@ of each row.
      - none
    * - ``vco_startup``
      - tt temp=125
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``bias_startup``
+     - ss temp=-40
+     - ≥ 1
+     - none
+     - none
+     - 1
+     - 0
+     - none
+   * - ``bias_startup``
+     - ss temp=125
      - ≥ 1
      - none
      - none
@@ -528,8 +668,10 @@ of each row.
      - 0
      - none
 
-Runs: ``signoff sim signoff/katabatic.toml vco --corner tt --at cwire=0.30f
--j 1 --out build/study/wire_loads/doubled/tt/vco`` (22.7 min, exit 0).
+Runs: ``signoff sim signoff/katabatic.toml vco --corner ss --at cwire=0.30f
+-j 1 --out build/study/wire_loads/doubled/ss/vco`` (22.2 min, exit 0),
+``signoff sim signoff/katabatic.toml vco --corner tt --at cwire=0.30f -j 1
+--out build/study/wire_loads/doubled/tt/vco`` (22.7 min, exit 0).
 
 9 Arm bench
 ===========
