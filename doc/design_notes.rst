@@ -2143,3 +2143,53 @@ differed by 0.3% in place of 2.5%. The trial was not run at tt, ss or ff
 or at the other crossings, and it was not taken into kc_cp. The row is
 kept as a listed miss of the crossings, and the trial is the proposed
 mend.
+
+23 Wire loads of the top decks
+==============================
+
+The cells carry {cwire} on every inner net and leave their ports to the
+level above, but the top decks of most benches loaded only a few of their
+own nets. Driver chains, load inverters and block pins had no wire load, so
+a run with the wire load doubled left them at zero. bench::deck now adds
+{cwire} to ground on every top-level net of its body that has none and is
+not held by a voltage source, using the net parser with which the study
+lists bare nets. The behavioural loop decks of the model and logic benches
+are marked and left bare, because their nets are model quantities.
+
+Each changed bench was then run once at tt with the locked wire load. The
+figures are compared below with the CI run of commit fecf392, which had
+the bare top nets. Every row of these benches that was met is still met at
+tt, and the jitter and stretch resolution rows stay missed as before. The
+vco figures are the worst of −40 and 125 C.
+
+================  ======  =======  ================
+Row               Unit    fecf392  bare nets loaded
+================  ======  =======  ================
+trim_code8        uA      10.18    10.18
+upss_error        ps      0.8328   0.8597
+reset_width       ps      42.98    42.86
+div_count         cycles  0        0
+t0p_width         ps      0.57     0.79
+tdel              ps      1.53     1.61
+spur              dBc     −85.83   −81.36
+static_phase      ps      13.45    13.06
+tp_step_error     %       2.757    2.603
+tp_charge_spread  %       1.544    1.402
+tp_peak           V       0.3223   0.3223
+updn_mismatch     %       0.2599   0.2615
+leak              nA      0.1787   0.1786
+vco_low           GHz     1.747    1.747
+vco_high          GHz     9.056    9.056
+vco_overlap       %       10.42    10.41
+arm_charge        %       4.92     4.92
+jitter            ps      11.61    11.50
+bw_low            MHz     9.09     9.086
+bw_high           MHz     9.902    9.901
+phase_margin      deg     65.44    65.44
+lock_time         us      2.072    2.072
+kres              ps      4.194    4.196
+bist_error        %       1.52     1.50
+================  ======  =======  ================
+
+The count, PHOK, dead-zone, start-up and arm rows kept their figures. The
+loop bench was not run with the change.
