@@ -2193,3 +2193,60 @@ bist_error        %       1.52     1.50
 
 The count, PHOK, dead-zone, start-up and arm rows kept their figures. The
 loop bench was not run with the change.
+
+24 Band bank re-centring
+========================
+
+The bank spans about 1.6 to 9.3 GHz at tt, so many of its 32 codes lie
+outside 2.5 to 5.0 GHz, and its least overlap is 7.24% at ss and 125 C.
+At a fixed control voltage the ring's period grows nearly linearly with
+the load on its eight nodes, so the step from one band to the next is one
+unit over the whole load and is largest in band 0. The present bank
+(3 fF fixed, binary units of 2.3 to 36.8 fF on each node) runs at about
+121 ps in band 0 and 521 ps in band 31 at 0.35 V at tt, 12.9 ps a unit,
+so one unit is 10.6% of the band 0 period. Kvco/f is the fine path's
+share of the ring current per volt, which the bank does not set to first
+order.
+
+Three figures bound the ends. The bottom of the fine window at ff lies
+1.32 times above that at tt, so band 31 cannot move up by more than about
+5% without vco_low at ff losing its margin. The top at ss lies 0.855
+times below that at tt. Band 0 at ss and 125 C must run above 5.0 GHz at
+VPRE, or N = 20 locks high in band 0 and a 4·T0 test step carries VCTRL
+past 0.50 V. The 1.9 to 6.5 GHz first proposed for the bank does not fit
+these bounds, since 1.9 GHz at tt gives about 2.5 GHz at ff, and 6.5 GHz
+at the top of the window at tt gives about 4.5 GHz at VPRE at ss. Band 31
+is therefore kept and only band 0 moved down.
+
+Two banks were run on the vco bench. With 10 fF fixed and units of 2 to
+32 fF the rows held at tt and ss, but band 0 at ss and 125 C ran at only
+about 4.73 GHz at VPRE, and at ss and −40 C about 4.3 GHz, under the
+4.45 GHz below which the logic flags N = 20 as out of reach. With 7 fF
+fixed and units of 2.15 to 34.4 fF (66.7 fF in all) band 0 runs at 144 ps
+at 0.35 V at tt and at about 5.37 GHz at VPRE at ss and 125 C. Its rows
+are compared below with those of the CI run of fecf392, each the worse of
+the two temperatures.
+
+=================  ==========  ======  ======  ======  ======  ======  ======
+row                limit       old tt  new tt  old ss  new ss  old ff  new ff
+=================  ==========  ======  ======  ======  ======  ======  ======
+vco_low (GHz)      ≤ 2.5       1.747   1.758   1.308   1.316   2.298   2.312
+vco_high (GHz)     ≥ 5.0       9.056   7.689   7.747   6.381   10.28   9.004
+vco_overlap (%)    ≥ 5         10.42   12.98   7.24    10.95   12.62   14.51
+vco_startup        1           1       1       1       1       1       1
+bias_startup       1           1       1       1       1       1       1
+=================  ==========  ======  ======  ======  ======  ======  ======
+
+The runs were ``signoff sim signoff/katabatic.toml vco`` at each corner,
+at the 2 ps step limit with no retry, and took 624 to 853 s of CPU a
+corner and temperature on a machine loaded 11 to 15 on its 8 cores.
+Kvco/f was left as it is. Calibration picks codes 11 or 12 at ss, so a
+lower gain would push ss towards code 15, and of the jitter terms only
+the filter resistor's 1.64 ps at tt scales with Kvco.
+
+The new bank is not yet in kc_vco. The band search lands closer to VPRE
+with it, so the calibrated codes may move by a step, towards code 0 at
+ff, and the loop, model, pump and logic benches have not been run on it.
+One loop bench run at tt took band 7 and trim code 7 and was stopped in
+its settling run. The Icarus testbench of the logic and the model's
+typical band figures must follow the bank when it is taken.

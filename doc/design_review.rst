@@ -307,7 +307,11 @@ plan or the benches.
      - medium
      - Re-centre the bank on about 1.9 to 6.5 GHz at tt.
      - vco bench at every corner and both temperatures
-     - open: the bank is not yet re-centred (listed in signoff/pending as review_F6)
+     - open: a bank with 7 fF fixed and units of 2.15 to 34.4 fF meets
+       every vco row at every corner and both temperatures, with the least
+       overlap 10.95%, but is not yet in kc_vco (design notes 24). The
+       1.9 to 6.5 GHz target itself does not fit, because it puts vco_low
+       at ff at 2.5 GHz and band 0 under 5.0 GHz at VPRE at ss.
 
 6 Review of the revised plan
 ============================
