@@ -210,19 +210,19 @@ of the filter resistor, each shaped by the calibrated loop.
 =======
 
 The oscillator's tuning curves at tt and −40 C are shown below, from the
-vco bench in the CI run of commit fecf392 (schematic).
+vco bench in the CI run of commit ae6a2b5 (schematic).
 
 .. image:: plots/tuning.png
 
 The lock transient at tt is shown below, from the loop bench in the CI
-run of commit fecf392. The settling run has the oscillator and divider
+run of commit ae6a2b5. The settling run has the oscillator and divider
 behavioural, and the ten cycles after the phase step are on transistors,
 with the model beside them.
 
 .. image:: plots/lock.png
 
 The phase noise at 4.0 GHz by source at tt is shown below, from the model
-bench run at tt on commit 1f8325f. It is an estimate from simulated
+bench in the CI run of commit ae6a2b5. It is an estimate from simulated
 sensitivities and device noise.
 
 .. image:: plots/phase_noise.png
@@ -233,7 +233,7 @@ The routed logic is shown below (logic flow, the run on commit 26e4f23).
 
 The self-test reading against the width of the test pulse is shown below
 for N = 10, 16 and 20 at tt, ss and ff, from the model bench in the CI run
-of commit fecf392. The readings come from the loop model, with the test
+of commit ae6a2b5. The readings come from the loop model, with the test
 charges that the same bench measures on the transistor test pump. The
 reading at zero width is the single-shot offset D_SS0, and the slope is
 one count for each k_RES.
@@ -243,10 +243,74 @@ one count for each k_RES.
 8 Doubled wire loads
 ====================
 
-The study that reruns every bench with the wire load doubled to 0.30 fF
-has been built but not run whole. Its one smoke run, the shot bench at
-tt on commit 5d914d7, kept every row: the reset overlap rose from 42.98 to 50.63 ps. The
-study is described in Katabatic-clock wire-load study.
+Every bench was to be rerun with 0.30 fF of wire on every local net of the
+cells and on every net of its top deck, against the locked 0.15 fF. The
+doubled side has run at tt for seven benches and at ss for six (commits
+e6e1c9b and 01d701b), and the base side is the CI run of commit ae6a2b5,
+whose benches differ from them in ways listed in the study, not in the
+cells. The rows that moved most are given below, each with its margin in
+the row's unit (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 16 12 12 12
+
+   * - Row
+     - Corner
+     - Limit
+     - Base
+     - Doubled
+     - Margin change
+   * - reset overlap (reset_width)
+     - ss
+     - 40 to 60 ps
+     - 58.13 ps
+     - 69.3 ps, missed
+     - −11.2
+   * - reset overlap (reset_width)
+     - tt
+     - 40 to 60 ps
+     - 42.86 ps
+     - 50.59 ps
+     - +6.6
+   * - highest frequency (vco_high)
+     - ss, 125 C
+     - ≥ 5.0 GHz
+     - 7.747 GHz
+     - 7.416 GHz
+     - −0.33
+   * - reference spur (spur)
+     - ss
+     - ≤ −35 dBc
+     - −88.5 dBc
+     - −85.2 dBc
+     - −3.3
+   * - static phase error (static_phase)
+     - tt
+     - ≤ 25 ps
+     - 13.06 ps
+     - 13.51 ps
+     - −0.45
+   * - test charge spread (tp_charge_spread)
+     - tt
+     - ≤ 2 %
+     - 1.40 %
+     - 1.57 %
+     - −0.17
+   * - self-test error (bist_error)
+     - tt
+     - ≤ 20 %
+     - 1.5 %
+     - 1.97 %
+     - −0.47
+
+The reset overlap is the one row that the doubled load breaks. It is a
+chain of gate delays, which grows by about 18% when the wire doubles. The divider bench gave no figures at doubled load, because
+the heavier FB edge moves into the window in which its N = 17 case changes
+P and S at a fixed time, which the bench refuses. The loop and logic
+benches, the arm and model benches at ss and every bench at ff have not
+been run at doubled load. The full table is in Katabatic-clock wire-load
+study.
 
 9 Not covered
 =============
@@ -261,6 +325,12 @@ The items below are not covered by this release, and each stands in
 - The detector's reset overlap is 33 ps at ff against 40 ps.
 - The logic flow runs by ``make flow`` and not in CI, because its
   detailed routing takes about 100 minutes.
+- A T0ARM rise in the last 25 ps or so before the arm latch closes gives
+  a T0P pulse 20 ps short at tt (divider bench). In calibration and
+  self-test windows the loop is open, so T0ARM can land there.
+- The oscillator's band bank still spans about 1.6 to 9.3 GHz at tt. A
+  re-centred bank meets every oscillator row but has not been run in the
+  loop.
 - Every block's shortest bench has run at the four crossings. With fast
   transistors and slow passives the test charge spread is 2.05% against
   2%, and the reset overlap is 33.7 ps, as at ff.

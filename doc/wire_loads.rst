@@ -8,16 +8,19 @@ Katabatic-clock wire-load study
 The benches are rerun with the wire load doubled, from the locked 0.15 fF to
 cwire = 0.30f on every local net of the cells and on every net of each
 bench's top deck, and each row's margin is set against the figures of a
-sign-off run with the locked wire load. The product, its configuration and
-CI keep 0.15 fF. A margin is the distance from the figure to the nearer
-limit of the row, in the row's unit, and is negative where the row is
-missed. The change is the doubled margin less the base margin. Every figure
-comes from simulation of the schematics.
+sign-off run with the locked wire load (build/ci/values.csv). The product,
+its configuration and CI keep 0.15 fF. A margin is the distance from the
+figure to the nearer limit of the row, in the row's unit, and is negative
+where the row is missed. The change is the doubled margin less the base
+margin. Every figure comes from simulation of the schematics.
 
-The doubled side was made on commits 01d701bbb432 and e6e1c9b83ecb. The base
-side has not been given yet, so its columns read none. It is to be the
-values.csv of a sign-off run, given with its commit as BASE and BASE_COMMIT
-to make wire_loads_doc.
+The doubled side was made on commits 01d701bbb432 and e6e1c9b83ecb and the
+base side on commit ae6a2b5. The two sides differ in benches/div.tcl,
+benches/lib/bench.tcl, benches/lib/blocks.tcl, benches/lib/loop.tcl,
+benches/lib/model.tcl, benches/lib/noise.tcl, benches/loop.tcl,
+benches/model.tcl, benches/plot_selftest.tcl, benches/pump_codes.tcl,
+benches/shot.tcl, benches/testpump.tcl and signoff/div.toml, so a change
+below is not due to the wire load alone.
 
 The doubled runs made at each bench and corner are listed below, with their
 wall time.
@@ -118,11 +121,11 @@ below, in the unit of each row.
    * - ``trim_code8``
      - tt
      - 9.7 to 10.7 uA
-     - none
-     - none
      - 10.18
      - 0.48
-     - none
+     - 10.18
+     - 0.48
+     - 0
 
 Runs: ``signoff sim signoff/katabatic.toml pump_codes --corner ss --at
 cwire=0.30f -j 1 --out build/study/wire_loads/doubled/ss/pump_codes`` (2.5
@@ -151,99 +154,99 @@ the unit of each row.
    * - ``upss_error``
      - ss
      - ≤ 3 ps
-     - none
-     - none
+     - 0.8727
+     - 2.127
      - 0.5245
      - 2.476
-     - none
+     - 0.3482
    * - ``upss_error``
      - tt
      - ≤ 3 ps
-     - none
-     - none
+     - 0.8597
+     - 2.14
      - 0.04128
      - 2.959
-     - none
+     - 0.8184
    * - ``phok_lead150``
      - ss
      - ≤ 0
-     - none
-     - none
      - 0
      - 0
-     - none
+     - 0
+     - 0
+     - 0
    * - ``phok_lead150``
      - tt
      - ≤ 0
-     - none
-     - none
      - 0
      - 0
-     - none
+     - 0
+     - 0
+     - 0
    * - ``phok_lag150``
      - ss
      - ≤ 0
-     - none
-     - none
      - 0
      - 0
-     - none
+     - 0
+     - 0
+     - 0
    * - ``phok_lag150``
      - tt
      - ≤ 0
-     - none
-     - none
      - 0
      - 0
-     - none
+     - 0
+     - 0
+     - 0
    * - ``phok_lag25``
      - ss
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``phok_lag25``
      - tt
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``reset_width``
      - ss
      - 40 to 60 ps
-     - none
-     - none
+     - 58.13
+     - 1.87
      - 69.3
      - -9.3
-     - none
+     - -11.17
    * - ``reset_width``
      - tt
      - 40 to 60 ps
-     - none
-     - none
+     - 42.86
+     - 2.86
      - 50.59
      - 9.41
-     - none
+     - 6.55
    * - ``deadzone``
      - ss
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``deadzone``
      - tt
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
 
 Runs: ``signoff sim signoff/katabatic.toml shot --corner ss --at cwire=0.30f
 -j 1 --out build/study/wire_loads/doubled/ss/shot`` (3.1 min, exit 1),
@@ -269,50 +272,146 @@ the unit of each row.
      - Margin
      - Change
    * - ``div_count``
-     - none
+     - ss
      - ≤ 0 cycles
+     - 0
+     - 0
      - none
      - none
+     - none
+   * - ``div_count``
+     - tt
+     - ≤ 0 cycles
+     - 0
+     - 0
      - none
      - none
      - none
    * - ``t0p_width``
-     - none
+     - ss
      - ≤ 5 ps
+     - 1.42
+     - 3.58
      - none
      - none
+     - none
+   * - ``t0p_width``
+     - tt
+     - ≤ 5 ps
+     - 0.79
+     - 4.21
      - none
      - none
      - none
    * - ``t0p_armed_min``
-     - none
+     - ss
      - ≥ 1
+     - 1
+     - 0
      - none
      - none
+     - none
+   * - ``t0p_armed_min``
+     - tt
+     - ≥ 1
+     - 1
+     - 0
      - none
      - none
      - none
    * - ``t0p_armed_max``
-     - none
+     - ss
      - ≤ 1
+     - 1
+     - 0
      - none
      - none
+     - none
+   * - ``t0p_armed_max``
+     - tt
+     - ≤ 1
+     - 1
+     - 0
      - none
      - none
      - none
    * - ``t0p_unarmed``
-     - none
+     - ss
      - ≤ 0
+     - 0
+     - 0
      - none
      - none
+     - none
+   * - ``t0p_unarmed``
+     - tt
+     - ≤ 0
+     - 0
+     - 0
      - none
      - none
      - none
    * - ``tdel``
-     - none
+     - ss
      - ≤ 5 ps
+     - 2.18
+     - 2.82
      - none
      - none
+     - none
+   * - ``tdel``
+     - tt
+     - ≤ 5 ps
+     - 1.61
+     - 3.39
+     - none
+     - none
+     - none
+   * - ``t0p_phase_min``
+     - ss
+     - ≥ 1
+     - 1
+     - 0
+     - none
+     - none
+     - none
+   * - ``t0p_phase_min``
+     - tt
+     - ≥ 1
+     - 1
+     - 0
+     - none
+     - none
+     - none
+   * - ``t0p_phase_max``
+     - ss
+     - ≤ 1
+     - 1
+     - 0
+     - none
+     - none
+     - none
+   * - ``t0p_phase_max``
+     - tt
+     - ≤ 1
+     - 1
+     - 0
+     - none
+     - none
+     - none
+   * - ``t0p_phase_width``
+     - ss
+     - ≤ 5 ps
+     - 1.42
+     - 3.58
+     - none
+     - none
+     - none
+   * - ``t0p_phase_width``
+     - tt
+     - ≤ 5 ps
+     - 20.26
+     - -15.26
      - none
      - none
      - none
@@ -349,35 +448,35 @@ the unit of each row.
    * - ``spur``
      - ss
      - ≤ -35 dBc
-     - none
-     - none
+     - -88.48
+     - 53.48
      - -85.2
      - 50.2
-     - none
+     - -3.28
    * - ``spur``
      - tt
      - ≤ -35 dBc
-     - none
-     - none
+     - -81.36
+     - 46.36
      - -85.82
      - 50.82
-     - none
+     - 4.46
    * - ``static_phase``
      - ss
      - ≤ 25 ps
-     - none
-     - none
+     - 10.17
+     - 14.83
      - 10.68
      - 14.32
-     - none
+     - -0.51
    * - ``static_phase``
      - tt
      - ≤ 25 ps
-     - none
-     - none
+     - 13.06
+     - 11.94
      - 13.51
      - 11.49
-     - none
+     - -0.45
 
 Runs: ``signoff sim signoff/katabatic.toml pump --corner ss --at cwire=0.30f
 -j 1 --out build/study/wire_loads/doubled/ss/pump`` (4.5 min, exit 0),
@@ -405,83 +504,83 @@ in the unit of each row.
    * - ``tp_step_error``
      - ss
      - ≤ 20 %
-     - none
-     - none
+     - 2.586
+     - 17.41
      - 2.714
      - 17.29
-     - none
+     - -0.128
    * - ``tp_step_error``
      - tt
      - ≤ 20 %
-     - none
-     - none
+     - 2.603
+     - 17.4
      - 2.799
      - 17.2
-     - none
+     - -0.196
    * - ``tp_charge_spread``
      - ss
      - ≤ 2 %
-     - none
-     - none
+     - 1.558
+     - 0.442
      - 1.669
      - 0.331
-     - none
+     - -0.111
    * - ``tp_charge_spread``
      - tt
      - ≤ 2 %
-     - none
-     - none
+     - 1.402
+     - 0.598
      - 1.567
      - 0.433
-     - none
+     - -0.165
    * - ``tp_peak``
      - ss
      - ≤ 0.50 V
-     - none
-     - none
      - 0.2916
      - 0.2084
-     - none
+     - 0.2916
+     - 0.2084
+     - 0
    * - ``tp_peak``
      - tt
      - ≤ 0.50 V
-     - none
-     - none
      - 0.3223
      - 0.1777
-     - none
+     - 0.3223
+     - 0.1777
+     - 0
    * - ``updn_mismatch``
      - ss
      - ≤ 3 %
-     - none
-     - none
+     - 1.405
+     - 1.595
      - 1.403
      - 1.597
-     - none
+     - 0.002
    * - ``updn_mismatch``
      - tt
      - ≤ 3 %
-     - none
-     - none
+     - 0.2615
+     - 2.739
      - 0.2545
      - 2.745
-     - none
+     - 0.007
    * - ``leak``
      - ss
      - ≤ 5 nA
-     - none
-     - none
      - 1.092
      - 3.908
-     - none
+     - 1.092
+     - 3.908
+     - 0
    * - ``leak``
      - tt
      - ≤ 5 nA
-     - none
-     - none
      - 0.1786
      - 4.821
-     - none
+     - 0.1786
+     - 4.821
+     - 0
 
 Runs: ``signoff sim signoff/katabatic.toml testpump --corner ss --at
 cwire=0.30f -j 1 --out build/study/wire_loads/doubled/ss/testpump`` (12.5
@@ -510,163 +609,163 @@ the unit of each row.
    * - ``vco_low``
      - ss temp=-40
      - ≤ 2.5 GHz
-     - none
-     - none
+     - 1.085
+     - 1.415
      - 1.083
      - 1.417
-     - none
+     - 0.002
    * - ``vco_low``
      - ss temp=125
      - ≤ 2.5 GHz
-     - none
-     - none
+     - 1.308
+     - 1.192
      - 1.306
      - 1.194
-     - none
+     - 0.002
    * - ``vco_low``
      - tt temp=-40
      - ≤ 2.5 GHz
-     - none
-     - none
+     - 1.505
+     - 0.995
      - 1.503
      - 0.997
-     - none
+     - 0.002
    * - ``vco_low``
      - tt temp=125
      - ≤ 2.5 GHz
-     - none
-     - none
+     - 1.747
+     - 0.753
      - 1.744
      - 0.756
-     - none
+     - 0.003
    * - ``vco_high``
      - ss temp=-40
      - ≥ 5.0 GHz
-     - none
-     - none
+     - 8.133
+     - 3.133
      - 7.78
      - 2.78
-     - none
+     - -0.353
    * - ``vco_high``
      - ss temp=125
      - ≥ 5.0 GHz
-     - none
-     - none
+     - 7.747
+     - 2.747
      - 7.416
      - 2.416
-     - none
+     - -0.331
    * - ``vco_high``
      - tt temp=-40
      - ≥ 5.0 GHz
-     - none
-     - none
+     - 9.583
+     - 4.583
      - 9.201
      - 4.201
-     - none
+     - -0.382
    * - ``vco_high``
      - tt temp=125
      - ≥ 5.0 GHz
-     - none
-     - none
+     - 9.056
+     - 4.056
      - 8.723
      - 3.723
-     - none
+     - -0.333
    * - ``vco_overlap``
      - ss temp=-40
      - ≥ 5 %
-     - none
-     - none
+     - 22.88
+     - 17.88
      - 24.15
      - 19.15
-     - none
+     - 1.27
    * - ``vco_overlap``
      - ss temp=125
      - ≥ 5 %
-     - none
-     - none
+     - 7.225
+     - 2.225
      - 8.094
      - 3.094
-     - none
+     - 0.869
    * - ``vco_overlap``
      - tt temp=-40
      - ≥ 5 %
-     - none
-     - none
+     - 23.52
+     - 18.52
      - 24.66
      - 19.66
-     - none
+     - 1.14
    * - ``vco_overlap``
      - tt temp=125
      - ≥ 5 %
-     - none
-     - none
+     - 10.41
+     - 5.41
      - 10.84
      - 5.84
-     - none
+     - 0.43
    * - ``vco_startup``
      - ss temp=-40
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``vco_startup``
      - ss temp=125
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``vco_startup``
      - tt temp=-40
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``vco_startup``
      - tt temp=125
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``bias_startup``
      - ss temp=-40
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``bias_startup``
      - ss temp=125
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``bias_startup``
      - tt temp=-40
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``bias_startup``
      - tt temp=125
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
 
 Runs: ``signoff sim signoff/katabatic.toml vco --corner ss --at cwire=0.30f
 -j 1 --out build/study/wire_loads/doubled/ss/vco`` (22.2 min, exit 0),
@@ -694,35 +793,35 @@ of each row.
    * - ``arm_armed_min``
      - tt
      - ≥ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``arm_armed_max``
      - tt
      - ≤ 1
-     - none
-     - none
      - 1
      - 0
-     - none
+     - 1
+     - 0
+     - 0
    * - ``arm_unarmed``
      - tt
      - ≤ 0
-     - none
-     - none
      - 0
      - 0
-     - none
+     - 0
+     - 0
+     - 0
    * - ``arm_charge``
      - tt
      - ≤ 20 %
-     - none
-     - none
+     - 4.92
+     - 15.08
      - 5.29
      - 14.71
-     - none
+     - -0.37
 
 Runs: ``signoff sim signoff/katabatic.toml arm --corner tt --at cwire=0.30f
 -j 1 --out build/study/wire_loads/doubled/tt/arm`` (24.2 min, exit 0).
@@ -748,67 +847,67 @@ unit of each row.
    * - ``jitter``
      - tt
      - ≤ 5 ps
-     - none
-     - none
+     - 11.5
+     - -6.5
      - 10.92
      - -5.917
-     - none
+     - 0.583
    * - ``bw_low``
      - tt
      - ≥ 7 MHz
-     - none
-     - none
+     - 9.086
+     - 2.086
      - 9.128
      - 2.128
-     - none
+     - 0.042
    * - ``bw_high``
      - tt
      - ≤ 13 MHz
-     - none
-     - none
+     - 9.901
+     - 3.099
      - 9.797
      - 3.203
-     - none
+     - 0.104
    * - ``phase_margin``
      - tt
      - ≥ 55 deg
-     - none
-     - none
+     - 65.44
+     - 10.44
      - 65.45
      - 10.45
-     - none
+     - 0.01
    * - ``lock_time``
      - tt
      - ≤ 4 us
-     - none
-     - none
+     - 2.072
+     - 1.928
      - 2.032
      - 1.968
-     - none
+     - 0.04
    * - ``kres``
      - tt
      - ≤ 5 ps
-     - none
-     - none
+     - 4.196
+     - 0.804
      - 4.176
      - 0.824
-     - none
+     - 0.02
    * - ``kres_stretch``
      - tt
      - ≤ 2.5 ps
-     - none
-     - none
+     - 4.196
+     - -1.696
      - 4.176
      - -1.676
-     - none
+     - 0.02
    * - ``bist_error``
      - tt
      - ≤ 20 %
-     - none
-     - none
+     - 1.5
+     - 18.5
      - 1.97
      - 18.03
-     - none
+     - -0.47
 
 Runs: ``signoff sim signoff/katabatic.toml model --corner tt --at
 cwire=0.30f -j 1 --out build/study/wire_loads/doubled/tt/model`` (15.9 min,
