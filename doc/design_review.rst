@@ -362,4 +362,4 @@ against the requirements and the first cut's measurements.
      - 30 minutes a corner with retries, only the block runs and model runs
        that the loop bench compares, and independent runs side by side.
      - CPU table of the loop bench at every corner
-     - partly covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of fecf392 it took 48 to 50 CPU-minutes a corner, over the 30-minute budget, mostly in the 240 ns settling run and the ten transistor cycles (listed in signoff/pending as loop_cpu)
+     - partly covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of ae6a2b5 it took 44.5 to 46.2 CPU-minutes a corner, over the 30-minute budget, mostly in the 240 ns settling run and the ten transistor cycles (listed in signoff/pending as loop_cpu)

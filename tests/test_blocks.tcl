@@ -279,4 +279,14 @@ test lanes_in_turn_failure {blocks::lanes {{bench::fail "no edges in band 3"} {e
 unset env(KC_MODEL_JOBS)
 test cpu_count     {expr {[blocks::children_cpu] >= 0}} 1
 
+
+# Shunt on every node for cold operating points only
+set env(SIGNOFF_TEMP) -40
+test options_cold  {blocks::operating_point_options} {.option method=trap noopiter rshunt=1e10}
+set env(SIGNOFF_TEMP) 0
+test options_zero  {blocks::operating_point_options} {.option method=trap noopiter rshunt=1e10}
+set env(SIGNOFF_TEMP) 125
+test options_hot   {blocks::operating_point_options} {.option method=trap noopiter}
+set env(SIGNOFF_TEMP) unused
+
 finish
