@@ -2250,3 +2250,34 @@ ff, and the loop, model, pump and logic benches have not been run on it.
 One loop bench run at tt took band 7 and trim code 7 and was stopped in
 its settling run. The Icarus testbench of the logic and the model's
 typical band figures must follow the bank when it is taken.
+
+25 Block decks at ff with a half-size test pump
+================================================
+
+In the CI run of ae6a2b5 the planted fault test_pump_half was not shown by
+bw_high, because the model bench at ff, with the fault in place, stopped
+in its pump block run. At trim code 7 the transient's operating point
+failed at every rung of the ladder ("initial timepoint: trouble with node
+xdrive_pwren_0.n_m0_d"), at −40 C on the ff models. The same deck without
+the fault converged, and the fault run of fecf392 had converged too. The
+only difference in the deck is the top-level wire loads added since,
+which carry no current at DC and so presumably changed only the solver's
+path. This is the same class
+of failure as 22.1: below 0 C an off fin passes only a few pA, so some
+nodes have about as much conductance as the solver's own gmin.
+
+The block decks of the model and loop benches (blocks::operating_point_options)
+now add rshunt=1e10 below 0 C, as the shot, testpump and pump_codes
+benches do. The faulted deck then converged at all 16 codes, and on the
+same deck without the fault the UP and DN currents of every code moved by
+less than 3 parts in 10^5.
+
+After the change the model bench was run at ff on its own, once with the
+fault's patch applied and once without. With the half-size test pump it
+ran to the end and bw_high read 14.75 MHz against 13 MHz, so the row shows
+the fault at ff as well. Without it every row read as in the CI run
+(bw 7.33 to 7.82 MHz, phase margin 58.97°, lock time 2.044 us, kres
+4.267 ps, jitter 12.75 ps), except bist_error at 4.6% against 2.84%. The
+test charges were the same to 0.01 fC, and the readings moved by one or
+two counts (D_SS0 at N = 16 went from 62 to 60), which the row's 20% limit
+leaves far inside.
