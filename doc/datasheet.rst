@@ -9,7 +9,8 @@ oscillator and divider as a time-to-digital converter, and the same
 measurement calibrates the loop gain of each band. The design is
 pre-layout: every analog figure comes from the schematics or from the
 behavioural model, with ideal resistors and capacitors that follow the
-corner and 0.15 fF of wire on every local net of the cells.
+corner and 0.15 fF of wire on every local net of the cells and on every
+net of each testbench's top deck.
 
 1 Features
 ==========
