@@ -4,6 +4,8 @@
 # ---------------------------------------------------------------------------
 # usage: tclsh benches/plot_selftest.tcl OUT.png MODEL_LOG...
 
+source [file join [file dirname [info script]] lib plot.tcl]
+
 namespace eval selftest {}
 
 # ---------------------------------------------------------------------------
@@ -38,19 +40,17 @@ proc selftest::readings {path} {
 # ---------------------------------------------------------------------------
 
 proc selftest::plot {output logs} {
-    set folder [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set data [file join $folder selftest_[pid].dat]
-    set handle [open $data w]
+    set text ""
     set series {}
     foreach path $logs {
         lassign [readings $path] corner rows
         foreach n [lsort -integer [dict keys $rows]] {
-            foreach {width reading} [dict get $rows $n] { puts $handle "$width $reading" }
-            puts $handle "\n"
+            foreach {width reading} [dict get $rows $n] { append text "$width $reading\n" }
+            append text "\n\n"
             lappend series $corner $n
         }
     }
-    close $handle
+    set data [plot::data selftest $text]
 
     # Colour by N, point and dash by corner
     set colours {#1b4f72 #c0392b #1e8449 #7d3c98 #b9770e}
@@ -58,26 +58,14 @@ proc selftest::plot {output logs} {
     set all_corners {}
     foreach {corner -} $series { if {$corner ni $all_corners} { lappend all_corners $corner } }
 
-    set script [file rootname $data].gp
-    set handle [open $script w]
-    puts $handle "set terminal pngcairo noenhanced size 560,420 font 'Sans,9'"
-    puts $handle "set output '[file normalize $output]'"
-    puts $handle "set title 'Self-test reading D against test pulse width'"
-    puts $handle "set xlabel 'test pulse width (ps)'"
-    puts $handle "set ylabel 'reading D (counts)'"
-    puts $handle "set grid"
-    puts $handle "set key top left"
     set plots {}
     foreach {corner n} $series {
         set colour [lindex $colours [expr {[lsearch $all_n $n] % [llength $colours]}]]
         set style [expr {[lsearch $all_corners $corner] + 1}]
         lappend plots "'$data' index [llength $plots] using 1:2 with linespoints lc rgb '$colour' dt $style pt [expr {$style + 4}] ps 0.6 title '$corner, N = $n'"
     }
-    puts $handle "plot [join $plots {, }]"
-    close $handle
-
-    if {[catch {exec gnuplot $script} message]} { error "gnuplot failed: $message" }
-    file delete $data $script
+    plot::png $output $data "Self-test reading D against test pulse width" \
+        "test pulse width (ps)" "reading D (counts)" [list "set key top left" "plot [join $plots {, }]"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

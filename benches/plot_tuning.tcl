@@ -4,6 +4,8 @@
 # ---------------------------------------------------------------------------
 # usage: tclsh benches/plot_tuning.tcl TUNING.txt OUT.png [TITLE]
 
+source [file join [file dirname [info script]] lib plot.tcl]
+
 proc fail {message} {
     puts stderr "plot_tuning.tcl: $message"
     exit 1
@@ -31,30 +33,17 @@ close $handle
 if {[llength $rows] != 32} { fail "$table holds [llength $rows] bands, not 32" }
 
 # One segment per band, blank line between blocks
-set folder [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-set data [file join $folder tuning_[pid].dat]
-set handle [open $data w]
+set text ""
 foreach row $rows {
     lassign $row band low high
-    puts $handle "0.20 $low $band\n0.50 $high $band\n"
+    append text "0.20 $low $band\n0.50 $high $band\n\n"
 }
-close $handle
-
-set script [file rootname $data].gp
-set handle [open $script w]
-puts $handle "set terminal pngcairo noenhanced size 560,420 font 'Sans,9'"
-puts $handle "set output '[file normalize $output]'"
-puts $handle "set title '$title'"
-puts $handle "set xlabel 'VCTRL (V)'"
-puts $handle "set ylabel 'frequency (GHz)'"
-puts $handle "set xrange \[0.18:0.52\]"
-puts $handle "set grid"
-puts $handle "set key off"
-puts $handle "set palette defined (0 '#1b4f72', 31 '#c0392b')"
-puts $handle "set cbrange \[0:31\]"
-puts $handle "set cblabel 'BAND code'"
-puts $handle "plot '$data' using 1:2:3 with linespoints lw 1.5 pt 7 ps 0.4 lc palette"
-close $handle
-
-if {[catch {exec gnuplot $script} message]} { fail "gnuplot failed: $message" }
-file delete $data $script
+set data [plot::data tuning $text]
+set settings [list \
+    "set xrange \[0.18:0.52\]" \
+    "set key off" \
+    "set palette defined (0 '#1b4f72', 31 '#c0392b')" \
+    "set cbrange \[0:31\]" \
+    "set cblabel 'BAND code'" \
+    "plot '$data' using 1:2:3 with linespoints lw 1.5 pt 7 ps 0.4 lc palette"]
+if {[catch {plot::png $output $data $title "VCTRL (V)" "frequency (GHz)" $settings} message]} { fail $message }

@@ -101,11 +101,9 @@ proc main {} {
     bench::setup
     set vdd [bench::vdd]
 
-    # Below 0 C a fin's off current is a few pA at ss, and the operating
-    # points of the trim codes are lost without 10 GOhm on every node
-    set cold [expr {[bench::temp] <= 0}]
-    set options [string map [list %shunt% [expr {$cold ? "1e10" : "1e12"}]] $options]
-    set static [expr {$cold ? ".option rshunt=1e10" : ""}]
+    # Cold operating points of the trim codes need the shunt
+    set options [string map [list %shunt% [bench::shunt 1e12]] $options]
+    set static [expr {[bench::cold] ? ".option rshunt=[bench::shunt]" : ""}]
 
     # Every code at one OUT
     set control {}

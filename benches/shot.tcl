@@ -17,11 +17,10 @@ set settle 0.1e-9
 
 # The detector's operating point at ff needs more than the default 100
 # iterations. The higher limit costs CPU at tt, so only ff and cold runs
-# take it. Below 0 C a fin's off current is a few pA, and the flip-flops'
-# operating point also needs 100 pS on every node (70 pA at VDD).
-set cold [expr {[bench::temp] <= 0}]
+# take it. Cold runs also need the shunt on every node.
+set cold [bench::cold]
 set iterations [expr {[bench::corner] eq "ff" || $cold ? "itl1=1000" : ""}]
-if {$cold} { append iterations " rshunt=1e10" }
+if {$cold} { append iterations " rshunt=[bench::shunt]" }
 
 # ---------------------------------------------------------------------------
 # Deck

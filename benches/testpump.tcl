@@ -25,11 +25,10 @@ set default   8
 # At -40 C the open switch nodes float and plain trap rings on the kit
 # inverters at a T0P edge, which stops the solver and moves a step by 0.6%.
 # Damped trap with a tight truncation check matches 2 ps steps within
-# 0.05%, and 1 TOhm on every node adds 0.5 pA at most. Below 0 C the slow
-# corner's off currents are near 2 pA a fin, and the operating points of
-# the trim codes need 10 GOhm on every node. Its 50 pA at 0.50 V on OUT and
-# TPOUT is read as leakage, so the leak figure reads high when cold.
-set shunt     [expr {[bench::temp] <= 0 ? "1e10" : "1e12"}]
+# 0.05%, and 1 TOhm on every node adds 0.5 pA at most. Cold runs take the
+# 10 GOhm shunt, whose 50 pA at 0.50 V on OUT and TPOUT is read as leakage,
+# so the leak figure reads high when cold.
+set shunt     [bench::shunt 1e12]
 set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=$shunt"
 
 # ---------------------------------------------------------------------------

@@ -244,4 +244,5 @@ test driver_option { child "bench::driver en EN {DC 0} -load 1f" } {1 {bench: dr
 test driver_empty  { child "bench::driver en EN {DC 0} -cells {}" } {1 {bench: driver en: no inverter}}
 test driver_odd    { child "bench::driver en EN {DC 0} -supply" } {1 {bench: driver en: options -supply are not in pairs}}
 
+
 finish

@@ -289,4 +289,17 @@ set env(SIGNOFF_TEMP) 125
 test options_hot   {blocks::operating_point_options} {.option method=trap noopiter}
 set env(SIGNOFF_TEMP) unused
 
+
+# ---------------------------------------------------------------------------
+# Cold shunt
+# ---------------------------------------------------------------------------
+
+set env(SIGNOFF_TEMP) -40
+test shunt_cold      {list [bench::cold] [bench::shunt] [bench::shunt 1e12]} {1 1e10 1e10}
+set env(SIGNOFF_TEMP) 0
+test shunt_zero      {list [bench::cold] [bench::shunt 1e12]} {1 1e10}
+set env(SIGNOFF_TEMP) 125
+test shunt_hot       {list [bench::cold] [bench::shunt] [bench::shunt 1e12]} {0 {} 1e12}
+set env(SIGNOFF_TEMP) unused
+
 finish

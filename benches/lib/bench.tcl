@@ -31,6 +31,13 @@ proc bench::corner {} { return $::env(SIGNOFF_CORNER) }
 proc bench::vdd {} { return $::env(SIGNOFF_VDD) }
 proc bench::temp {} { return $::env(SIGNOFF_TEMP) }
 
+# Below 0 C an off fin passes only a few pA, so a node held through off
+# devices alone has about the solver's own gmin of conductance, and
+# operating points are lost. Cold runs put 10 GOhm on every node, 70 pA at
+# VDD; warm runs keep the bench's own value, if any.
+proc bench::cold {} { expr {[temp] <= 0} }
+proc bench::shunt {{warm ""}} { if {[cold]} { return 1e10 } else { return $warm } }
+
 proc bench::param {name} {
     set key SIGNOFF_[string toupper $name]
     if {![info exists ::env($key)]} { fail "the corner sets no $name" }

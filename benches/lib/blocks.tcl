@@ -612,11 +612,11 @@ proc blocks::pump_figures {text} {
 # Plain Newton never finds the operating point of the pump and bias, so it
 # is skipped and dynamic gmin stepping starts at once, which saves about a
 # quarter of the time. Source stepping is faster at tt but fails at ff.
-# Below 0 C every node gets 100 pS to ground: off fins there pass only a few
-# pA, and the operating point was lost at ff with a half-size test pump.
+# Cold runs take the shunt, without which the operating point was lost at
+# ff with a half-size test pump.
 proc blocks::operating_point_options {} {
     set options ".option method=trap noopiter"
-    if {[bench::temp] <= 0} { append options " rshunt=1e10" }
+    if {[bench::cold]} { append options " rshunt=[bench::shunt]" }
     return $options
 }
 
