@@ -21,11 +21,14 @@ net of each testbench's top deck.
 - Current-steering charge pump with a replica amplifier and a 16-step
   trim of about 10%, and a 16-times test pump on the same filter.
 - Loop gain calibrated in place for each band: bandwidth 7 to 13 MHz and
-  phase margin of at least 55° at every corner and N (model).
+  phase margin of at least 55° at every corner and N (model bench, CI
+  run of ae6a2b5).
 - Jitter self-test reading REF-to-FB offsets of one to three oscillator
-  periods with a resolution of about 4.2 ps a count (model), into a
+  periods with a resolution of about 4.2 ps a count (model bench, CI run
+  of ae6a2b5), into a
   64-bin histogram.
-- Lock from reset, band search included, in about 2.1 us (model).
+- Lock from reset, band search included, in about 2.1 us (model bench,
+  CI run of ae6a2b5).
 - SystemVerilog control logic with an 8-bit register port, routed by the
   kit's OpenROAD flow.
 

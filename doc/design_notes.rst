@@ -2281,3 +2281,28 @@ the fault at ff as well. Without it every row read as in the CI run
 test charges were the same to 0.01 fC, and the readings moved by one or
 two counts (D_SS0 at N = 16 went from 62 to 60), which the row's 20% limit
 leaves far inside.
+
+26 Doubled wire loads
+=====================
+
+Two failures came out of the doubled-load runs (Katabatic-clock wire-load
+study, doubled side on commits e6e1c9b and 01d701b).
+
+The div bench gave no figures at tt or ss. Its N = 17 case changes P and
+S at 6.2 ns, a fixed time chosen ahead of the terminal count with the
+locked load, and the bench refuses a change within a CK period of the
+ratio's load point so that a count is never judged against an ambiguous
+ratio. With the load doubled, the FB fall moved to 6.93 ns at tt and
+6.96 ns at ss, which brought the load point into that guard, so the bench
+stopped as it should. The fix is to place the change a set number of CK
+periods after a measured FB rise rather than at a fixed time. It is not
+yet made, so the divider has no doubled figures.
+
+The reset overlap at ss rose from 58.13 ps to 69.3 ps, past the 60 ps
+maximum, and at tt from 42.86 to 50.59 ps. The overlap is a chain of gate
+delays driving their own nets, and it grows by about 18% when the wire on
+those nets doubles. At ss the locked load already leaves only 1.9 ps of
+margin, and at ff the row is missed low (section 16), so the 40 to 60 ps
+window cannot hold both the process spread and a doubled wire with this
+delay chain. No fix is made. The row stands in signoff/pending with the
+ff figure, and the doubled figure is kept in the study.
