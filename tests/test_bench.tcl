@@ -245,4 +245,17 @@ test driver_empty  { child "bench::driver en EN {DC 0} -cells {}" } {1 {bench: d
 test driver_odd    { child "bench::driver en EN {DC 0} -supply" } {1 {bench: driver en: options -supply are not in pairs}}
 
 
+
+# ---------------------------------------------------------------------------
+# Core pinning
+# ---------------------------------------------------------------------------
+
+test cores_range   { child "puts \[bench::core_list 0-3,6\]" } {0 {0 1 2 3 6}}
+test cores_single  { child "puts \[bench::core_list 5\]" } {0 5}
+test cores_garbled { child "bench::core_list 0-x" } {1 {bench: core list '0-x' is not understood}}
+test cores_reverse { child "bench::core_list 3-1" } {1 {bench: core list '3-1' is not understood}}
+test cores_own     { expr {[llength [lindex [child "puts \[bench::allowed_cores\]"] 1]] > 0} } 1
+test cosim_plain   { child "puts \[bench::cosimulates [list [file join $cases bench_good.sp]]\]" } {0 0}
+test cosim_found   { child "puts \[bench::cosimulates [list [file join $cases cosim_smoke.sp]]\]" } {0 1}
+
 finish

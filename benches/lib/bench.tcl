@@ -107,10 +107,23 @@ proc bench::attempt {deck {timeout 1800}} {
     set log [file rootname $deck].log
     set cpu [file rootname $deck].cpu
     file delete $log $cpu
+    set cores [expr {[cosimulates $deck] ? [join [allowed_cores] " "] : ""}]
     set here [pwd]
     cd [file dirname $deck]
-    set script {ulimit -S -t "$1"; timeout "$5" ngspice -b "$2" < /dev/null > "$3" 2>&1; status=$?; times > "$4"; exit $status}
-    set status [catch {exec bash -c $script bench $timeout $deck $log $cpu [expr {4 * $timeout + 60}]} message options]
+    set script {
+        ulimit -S -t "$1"
+        pin=()
+        for core in $6; do
+            exec 9> "$7/core$core"
+            if flock -n 9; then pin=(taskset -c "$core"); break; fi
+            exec 9>&-
+        done
+        timeout "$5" "${pin[@]}" ngspice -b "$2" < /dev/null > "$3" 2>&1
+        status=$?
+        times > "$4"
+        exit $status
+    }
+    set status [catch {exec bash -c $script bench $timeout $deck $log $cpu [expr {4 * $timeout + 60}] $cores [core_locks]} message options]
     cd $here
 
     set text ""
@@ -147,6 +160,46 @@ proc bench::attempt {deck {timeout 1800}} {
         if {[regexp -- $pattern $checked found]} { error "[file tail $deck]: '[string trim $found]'; see $log" }
     }
     return $text
+}
+
+# ---------------------------------------------------------------------------
+# Core pinning of co-simulating runs
+# ---------------------------------------------------------------------------
+# ngspice and Icarus hand over at every event, and each wake-up on an idle
+# core is slow, so a d_cosim run is pinned to one free core, claimed by a
+# lock file for the length of the run. With every core claimed the run
+# goes unpinned.
+
+proc bench::cosimulates {deck} {
+    return [regexp -nocase {\md_cosim\M} [read_text $deck]]
+}
+
+proc bench::core_locks {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] katabatic-cores]
+    file mkdir $folder
+    return $folder
+}
+
+# Cores this process may run on, from taskset's list such as 0-3,6
+proc bench::allowed_cores {} {
+    if {[catch {exec taskset -pc [pid]} text] || ![regexp {:\s*([0-9,-]+)\s*$} $text -> list]} {
+        fail "taskset cannot read the cores of this process: $text"
+    }
+    return [core_list $list]
+}
+
+proc bench::core_list {list} {
+    set cores {}
+    foreach part [split $list ,] {
+        if {[regexp {^(\d+)-(\d+)$} $part -> first last] && $first <= $last} {
+            for {set core $first} {$core <= $last} {incr core} { lappend cores $core }
+        } elseif {[string is integer -strict $part] && $part >= 0} {
+            lappend cores $part
+        } else {
+            fail "core list '$list' is not understood"
+        }
+    }
+    return $cores
 }
 
 # A deck's own stop condition ends its run with two messages that read like
