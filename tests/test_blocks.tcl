@@ -148,6 +148,10 @@ set shuffled [dict create]
 foreach band [lreverse [dict keys $table]] { dict set shuffled $band [dict get $table $band] }
 test select_reversed  {blocks::select_band $shuffled 4.05e9} 21
 test selected_n10_20  {blocks::selected_bands $table} {11 14 16 19 21 24 26 29 31}
+test selected_some    {blocks::selected_bands $table {16 20}} {11 21}
+test selected_reverse {blocks::selected_bands $table {20 16}} {11 21}
+test selected_margin  {blocks::selected_bands $table {16 20} 0.03} {10 11 20 21}
+test selected_small   {blocks::selected_bands $table {16 20} 0.01} {11 21}
 
 # ---------------------------------------------------------------------------
 # Oscillator windows
@@ -205,6 +209,36 @@ test pump_missing {blocks::pump_figures [read_case blocks_pump_missing.txt]} {er
 test pump_garbled {blocks::pump_figures [read_case blocks_pump_garbled.txt]} {error: bench: up_5 is not a number: 7.4e-0x6}
 test pump_dn_sign {blocks::pump_figures [string map {"dn_2              =  -" "dn_2              =  "} [read_case blocks_pump_good.txt]]} \
     {error: bench: trim code 2: UP gives * A and DN * A, both must be positive} glob
+
+lassign [blocks::pump_figures [read_case blocks_pump_good.txt] {8}] ip up dn
+set env(SIGNOFF_TEMP) 25
+test pump_one_code  {list [llength $ip] [lindex $up 0]} [list 1 [expr {7.46e-6 * 1.1 ** 8}]] 1e-11
+test pump_one_deck  {
+    set deck [blocks::pump_deck {8}]
+    list [regexp -all -line {^tran } $deck] [regexp -all {meas tran (up|dn)_8 } $deck] [regexp {_7 } $deck]
+} {1 2 0}
+test pump_all_deck  {regexp -all -line {^tran } [blocks::pump_deck]} 16
+
+# Design steps from code 8 alone, and from two codes in either order
+set from8 [blocks::design_currents {8} {1e-5}]
+test design_from8   {lmap code {0 8 9 15} {lindex $from8 $code}} \
+    [list [expr {1e-5 / 1.46 ** 2}] 1e-5 1.1e-5 [expr {1e-5 * 1.46 * 1.1 ** 3}]] 1e-12
+set two [list [blocks::design_currents {4 12} {5e-6 2e-5}] [blocks::design_currents {12 4} {2e-5 5e-6}]]
+set wanted [list [expr {5e-6 * 1.1}] [expr {5e-6 * 1.46}] [expr {2e-5 * 1.1 ** 3 / 1.46}] 5e-6 2e-5]
+test design_two     {lmap code {5 8 11 4 12} {lindex $two 0 $code}} $wanted 1e-12
+test design_swapped {lmap code {5 8 11 4 12} {lindex $two 1 $code}} $wanted 1e-12
+test design_count   {llength $from8} 16
+test design_short   {blocks::design_currents {4 8} {1e-5}} {error: bench: 1 pump currents for 2 codes}
+test design_none    {blocks::design_currents {} {}} {error: bench: 0 pump currents for 0 codes}
+
+# Options of the measurement, refused before any run
+test measure_ratio  {blocks::measure -dividers {10 21}} {error: bench: blocks::measure: no divider ratio 21}
+test measure_code   {blocks::measure -codes {8 16}} {error: bench: blocks::measure: no trim code 16}
+test measure_test   {blocks::measure -test 2} {error: bench: blocks::measure: -test is 0 or 1, not 2}
+test measure_pairs  {blocks::measure -codes} {error: bench: blocks::measure: options come in pairs: -codes}
+test measure_empty  {blocks::measure -dividers {}} {error: bench: blocks::measure: no divider ratio or no trim code to measure}
+test measure_margin {blocks::measure -margin 0.5} {error: bench: blocks::measure: -margin is a fraction from 0 to 0.1, not 0.5}
+test measure_option {blocks::measure -bands {1 2}} {error: bench: blocks::measure: unknown option -bands}
 
 set pairs {1 250e-12 2 500e-12}
 test charge_rates    {blocks::charge_figures "charge_1 = 64e-15\ncharge_2 = 130e-15\n" $pairs} {256e-6 260e-6} 1e-12

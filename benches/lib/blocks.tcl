@@ -26,6 +26,9 @@ namespace eval blocks {
 
     variable pump_v       0.35
     variable pump_code    8
+    variable coarse_step  1.46
+    variable fine_step    1.10
+    variable test_ratio   16
     variable pump_n       16
     variable widths       {1 2 3 4}
 
@@ -476,13 +479,18 @@ proc blocks::select_band {table target} {
     return $best
 }
 
-proc blocks::selected_bands {table} {
+# Bands selected for each N, and with a margin also the fastest band that
+# runs up to that fraction above N fref
+proc blocks::selected_bands {table {targets ""} {margin 0.0}} {
     variable dividers
     variable fref
+    if {$targets eq ""} { set targets $dividers }
     set bands {}
-    foreach n $dividers {
-        set band [select_band $table [expr {$n * $fref}]]
-        if {$band >= 0 && $band ni $bands} { lappend bands $band }
+    foreach n $targets {
+        foreach scale [lsort -unique -real [list 1.0 [expr {1.0 + $margin}]]] {
+            set band [select_band $table [expr {$n * $fref * $scale}]]
+            if {$band >= 0 && $band ni $bands} { lappend bands $band }
+        }
     }
     return [lsort -integer $bands]
 }
@@ -556,8 +564,9 @@ proc blocks::table_guesses {table bands} {
 # code inside one run does not work either, since the trim mirrors are
 # still far from settled a nanosecond after a change.
 
-proc blocks::pump_deck {} {
+proc blocks::pump_deck {{codes ""}} {
     variable pump_v
+    if {$codes eq ""} { set codes [all_codes] }
     set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0"]
     lappend lines {*}[bias_lines]
     foreach {name level} {cpen 1 pre 0 tp 0} {
@@ -573,7 +582,7 @@ proc blocks::pump_deck {} {
         "Vout OUT VSS $pump_v" "Vtpout TPOUT VSS $pump_v"
     foreach net {UP UPB DN DNB IBIAS VPRE} { lappend lines "Cwire_$net $net VSS {cwire}" }
     lappend lines [operating_point_options] ".control"
-    for {set code 0} {$code < 16} {incr code} {
+    foreach code $codes {
         foreach {bit level} [loop::bits $code 4 trim] {
             lappend lines "alter vdrive_$bit dc = [expr {$level ? 0 : [bench::vdd]}]"
         }
@@ -585,18 +594,27 @@ proc blocks::pump_deck {} {
     return [join $lines "\n"]
 }
 
-proc blocks::pump_currents {} {
-    set text [blocks::transient pump pump_codes "blocks: loop pump current, every code" [pump_deck]]
-    return [pump_figures $text]
+proc blocks::all_codes {} {
+    set codes {}
+    for {set code 0} {$code < 16} {incr code} { lappend codes $code }
+    return $codes
 }
 
-# Currents from the log as {ip up dn}, each a list of 16 in A. DN shows as
-# current out of OUT, so it reads negative.
-proc blocks::pump_figures {text} {
+proc blocks::pump_currents {{codes ""}} {
+    if {$codes eq ""} { set codes [all_codes] }
+    set title [expr {[llength $codes] == 16 ? "every code" : "codes [join $codes {, }]"}]
+    set text [blocks::transient pump pump_codes "blocks: loop pump current, $title" [pump_deck $codes]]
+    return [pump_figures $text $codes]
+}
+
+# Currents from the log as {ip up dn}, each a list in A with one entry a
+# code. DN shows as current out of OUT, so it reads negative.
+proc blocks::pump_figures {text {codes ""}} {
+    if {$codes eq ""} { set codes [all_codes] }
     set ip {}
     set up {}
     set dn {}
-    for {set code 0} {$code < 16} {incr code} {
+    foreach code $codes {
         set source [bench::value $text up_$code]
         set sink [expr {-[bench::value $text dn_$code]}]
         if {$source <= 0 || $sink <= 0} {
@@ -792,9 +810,9 @@ proc blocks::reset_figure {table after} {
 # Lanes of work
 # ---------------------------------------------------------------------------
 
-proc blocks::pump_lane {} {
-    lassign [pump_currents] ip up dn
-    set rates [test_charge]
+proc blocks::pump_lane {{codes ""} {test 1}} {
+    lassign [pump_currents $codes] ip up dn
+    set rates [expr {$test ? [test_charge] : {}}]
     return [dict create ip $ip up $up dn $dn rates $rates treset [reset_overlap]]
 }
 
@@ -808,6 +826,32 @@ proc blocks::divider_lane {name segments} {
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+
+# Currents of all 16 codes from those of the codes simulated. A code left
+# out takes the nearest simulated code's current, the lower one on a tie,
+# moved by the trim's design steps of 1.46 a coarse and 1.10 a fine code.
+proc blocks::design_currents {codes currents} {
+    variable coarse_step
+    variable fine_step
+    if {![llength $codes] || [llength $codes] != [llength $currents]} {
+        bench::fail "[llength $currents] pump currents for [llength $codes] codes"
+    }
+    set ip {}
+    for {set code 0} {$code < 16} {incr code} {
+        set index [lsearch -exact $codes $code]
+        if {$index >= 0} {
+            lappend ip [lindex $currents $index]
+            continue
+        }
+        set nearest ""
+        foreach simulated [lsort -integer $codes] {
+            if {$nearest eq "" || abs($simulated - $code) < abs($nearest - $code)} { set nearest $simulated }
+        }
+        set current [lindex $currents [lsearch -exact $codes $nearest]]
+        lappend ip [expr {$current * $coarse_step ** ($code / 4 - $nearest / 4) * $fine_step ** ($code % 4 - $nearest % 4)}]
+    }
+    return $ip
+}
 
 # Every figure there and a number, band and code lists complete
 proc blocks::check {figures} {
@@ -888,12 +932,34 @@ proc blocks::measure {args} {
     variable vpre
     variable search_set
     variable spent
+    variable dividers
+    variable test_ratio
     set check {}
+    set targets $dividers
+    set codes [all_codes]
+    set test 1
+    set margin 0.0
+    if {[llength $args] % 2} { bench::fail "blocks::measure: options come in pairs: $args" }
     foreach {option value} $args {
         switch -- $option {
-            -check { set check $value }
-            default { bench::fail "blocks::measure: unknown option $option" }
+            -check    { set check $value }
+            -dividers { set targets $value }
+            -codes    { set codes $value }
+            -test     { set test $value }
+            -margin   { set margin $value }
+            default   { bench::fail "blocks::measure: unknown option $option" }
         }
+    }
+    foreach n $targets {
+        if {![string is integer -strict $n] || $n ni $dividers} { bench::fail "blocks::measure: no divider ratio $n" }
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} { bench::fail "blocks::measure: no trim code $code" }
+    }
+    if {![llength $targets] || ![llength $codes]} { bench::fail "blocks::measure: no divider ratio or no trim code to measure" }
+    if {$test ni {0 1}} { bench::fail "blocks::measure: -test is 0 or 1, not $test" }
+    if {![string is double -strict $margin] || $margin < 0 || $margin > 0.1} {
+        bench::fail "blocks::measure: -margin is a fraction from 0 to 0.1, not $margin"
     }
     set spent [dict create]
     set started [clock milliseconds]
@@ -902,14 +968,14 @@ proc blocks::measure {args} {
     set segments {}
     set guesses [first_guesses $search_set]
     foreach band $search_set { lappend segments [list $band $vpre [dict get $guesses $band]] }
-    lassign [lanes [list [list blocks::oscillator_lane search $segments] blocks::pump_lane]] found pump
+    lassign [lanes [list [list blocks::oscillator_lane search $segments] [list blocks::pump_lane $codes $test]]] found pump
 
     # Bands the search selects, three voltages each
     set table [band_table $found $voltages]
     set round 0
     set divider ""
     while {1} {
-        set wanted [missing $table [selected_bands $table] $voltages]
+        set wanted [missing $table [selected_bands $table $targets $margin] $voltages]
         if {![llength $wanted] && $divider ne ""} break
         incr round
         if {$round > 3} { bench::fail "the selected bands still change after three rounds: $wanted" }
@@ -938,28 +1004,40 @@ proc blocks::measure {args} {
     bench::note "bands marked 'bank fit' take their period at VPRE from the bank fit, corrected by the simulated bands on either side,"
     bench::note "and their periods at the other voltages from the ratio to VPRE of the nearest bands simulated at every voltage"
     band_notes $table $fits
-    set selected [selected_bands $table]
-    bench::note "selected bands for N = 10 to 20: [join $selected {, }]"
-    variable dividers
+    set selected [selected_bands $table $targets]
+    bench::note "selected bands for N = [join $targets {, }]: [join $selected {, }]"
+    if {$margin > 0} {
+        bench::note [format "bands simulated for a search that keeps a band up to %.2f%% above N fref: %s" \
+            [expr {100.0 * $margin}] [join [selected_bands $table $targets $margin] {, }]]
+    }
     variable fref
-    foreach n $dividers {
+    foreach n $targets {
         if {[select_band $table [expr {$n * $fref}]] < 0} { bench::note "no band runs at or below N fref at VPRE for N = $n" }
     }
     bench::note [format "bank fit at VPRE: T = a + sum b_k bit_k + c code^2, within %.3f%% of every simulated band before the neighbour correction" \
         [bank_residual $found]]
 
     # Pump figures
-    set ip [dict get $pump ip]
-    for {set code 0} {$code < 16} {incr code} {
+    foreach code $codes up [dict get $pump up] dn [dict get $pump dn] mean [dict get $pump ip] {
         bench::note [format "trim %2d: UP %.3f uA, DN %.3f uA, mean %.3f uA" $code \
-            [expr {[lindex [dict get $pump up] $code] * 1e6}] [expr {[lindex [dict get $pump dn] $code] * 1e6}] \
-            [expr {[lindex $ip $code] * 1e6}]]
+            [expr {$up * 1e6}] [expr {$dn * 1e6}] [expr {$mean * 1e6}]]
     }
-    set rates [dict get $pump rates]
-    set tq [expr {[tcl::mathop::+ {*}$rates] / double([llength $rates])}]
+    set ip [design_currents $codes [dict get $pump ip]]
+    if {[llength $codes] < 16} {
+        bench::note "trim codes other than [join $codes {, }] take the design steps from the nearest simulated code, not a run"
+    }
+    if {$test} {
+        set rates [dict get $pump rates]
+        set tq [expr {[tcl::mathop::+ {*}$rates] / double([llength $rates])}]
+        set spread [spread_pct $rates]
+    } else {
+        set tq [expr {$test_ratio * [lindex $ip 8]}]
+        set spread 0.0
+        bench::note "test pump not simulated: its charge rate is taken as $test_ratio times the pump current at code 8"
+    }
 
     set figures [dict create \
-        bands $fits ip $ip tq $tq tq_spread_pct [spread_pct $rates] ip8 [lindex $ip 8] \
+        bands $fits ip $ip tq $tq tq_spread_pct $spread ip8 [lindex $ip 8] \
         tdiv [dict get $divider tdiv] treset [dict get $pump treset] \
         cpu [tcl::mathop::+ 0.0 {*}[dict values $spent]]]
     dict for {part cpu} $spent { bench::note [format "CPU %-10s %6.1f s" $part $cpu] }
