@@ -1005,7 +1005,8 @@ proc blocks::measure {args} {
     bench::note "and their periods at the other voltages from the ratio to VPRE of the nearest bands simulated at every voltage"
     band_notes $table $fits
     set selected [selected_bands $table $targets]
-    bench::note "selected bands for N = [join $targets {, }]: [join $selected {, }]"
+    set ratios [expr {$targets eq $dividers ? "[lindex $dividers 0] to [lindex $dividers end]" : [join $targets {, }]}]
+    bench::note "selected bands for N = $ratios: [join $selected {, }]"
     if {$margin > 0} {
         bench::note [format "bands simulated for a search that keeps a band up to %.2f%% above N fref: %s" \
             [expr {100.0 * $margin}] [join [selected_bands $table $targets $margin] {, }]]
