@@ -137,7 +137,7 @@ crossings_doc:
 # Every bench at every corner with the wire load doubled. The base side is
 # run beside it (SIDES) or taken from a sign-off run's values.csv (BASE,
 # made on BASE_COMMIT). BENCHES and CORNERS narrow it.
-BENCHES     ?= pump_codes shot div pump testpump vco arm model logic loop
+BENCHES     ?= pump_codes shot div pump testpump vco arm lock model logic loop
 CORNERS     ?= tt ss ff
 SIDES       ?= base doubled
 BASE        ?=

@@ -23,7 +23,7 @@ set crossing_benches {vco div shot pump_codes testpump}
 # Benches whose blocks hold no scaled resistor or capacitor
 set passive_free     {div}
 set crossing_folder  build/study/crossings
-set wire_benches     {pump_codes shot div pump testpump vco arm model logic loop}
+set wire_benches     {pump_codes shot div pump testpump vco arm lock model logic loop}
 set wire_folder      build/study/wire_loads
 set doubled          0.30f
 

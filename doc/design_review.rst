@@ -192,7 +192,7 @@ findings are listed in the table below.
      - Fix
      - Test or run
      - Status
-   * - C1
+   * - A1
      - A start-up run from equal node voltages on a perfectly symmetric ring
        keeps both sides of every pair equal in a noiseless transient, so a
        good ring would fail it, and the run says nothing of the forced state
@@ -203,7 +203,7 @@ findings are listed in the table below.
        included and PWREN rises through a kit inverter.
      - vco bench: start-up figure at every corner and both temperatures
      - covered: vco bench start-up row
-   * - C2
+   * - A2
      - Which edge samples T0ARM was not stated. In lock T0ARM arrives about
        2 ns after an FB rising edge, which is where FB falls at 50% duty, so
        an arm flop on that edge or a T0P gated by T0ARM directly can give a
@@ -218,7 +218,7 @@ findings are listed in the table below.
        (rows t0p_phase_min and t0p_phase_max); at tt the phase 24.5 ps
        before the FB rise gives a pulse 18.2 ps short, so row
        t0p_phase_width is open (design notes 20)
-   * - C3
+   * - A3
      - A fired state held on a dynamic node must last the whole 16.4 us
        window. One extra pulse doubles N_CAL − N0 and halves Ip after
        calibration.
@@ -227,7 +227,7 @@ findings are listed in the table below.
        only by T0ARM low or RSTN, so a short run stands for the window.
      - div bench: T0ARM held high for several FB cycles after the pulse
      - covered for six FB cycles by the div bench; over a whole window only in the model, whose divider is behavioural
-   * - C4
+   * - A4
      - The port table of kc_logic and the N0 sequence still described a
        suppressed pulse, and the model's divider had no T0ARM input.
      - low
@@ -363,3 +363,204 @@ against the requirements and the first cut's measurements.
        that the loop bench compares, and independent runs side by side.
      - CPU table of the loop bench at every corner
      - partly covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of ae6a2b5 it took 44.5 to 46.2 CPU-minutes a corner, over the 30-minute budget, mostly in the 240 ns settling run and the ten transistor cycles (listed in signoff/pending as loop_cpu)
+
+7 Review of the corners and the logic
+=====================================
+
+The landed design was read as netlists, benches, RTL and logs, its CI run
+was repeated on a clean clone, and logic cases written for the review were
+run against the RTL in Icarus. The findings below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - Jitter is 11.5 ps at tt, 9.1 ps at ss and 12.7 ps at ff against
+       5 ps. Nearly all of it is bias noise on the ring supply VR, because
+       kc_bias's core devices of 4 fins give 88% of the VR noise and the
+       header mirrors it 25 times. A filtered header gate reached 4.5 ps
+       at tt but could not start the ring within 10 ns or settle within
+       the 256 ns bias wait.
+     - high
+     - The bias share of the header is filtered, with its corner at or
+       below 1 MHz at ff, and a switch across the filter resistor, closed
+       while the new logic output BFAST is high, starts and settles it.
+       kc_bias is sized for flicker, and Kvco/f may come down to about
+       0.8 /V.
+     - model bench jitter at tt, ss and ff; vco bench start-up rows with
+       BFAST driven as the logic drives it; phase noise by source at tt
+     - open: the header is not yet split and BFAST does not exist; the
+       jitter row stands in signoff/pending
+   * - C2
+     - CI took 93 to 103 minutes of wall time on 8 cores against its hard
+       limit of 120, with the logic flow still outside it. A repeat on a
+       clean clone failed, because the model fault reran the whole model
+       bench at three corners and did not finish within signoff's 60
+       minutes.
+     - high
+     - Budgets by bench, aimed at 200 CPU-minutes in all and held under
+       280 and 50 minutes on 8 cores. The settling run starts on a coarser
+       rung, the arm bench drives CK from a source, self-test windows run
+       at one N, and each fault is aimed at a short bench, with lock time
+       in a short bench of its own.
+     - CPU table by bench, corner and fault from the CI log, and the CI
+       wall time
+     - STATUS_C2
+   * - C3
+     - The routed logic holds 7725 cells, 960 of them set-reset flip-flops
+       with a tie cell each, 512 of them the histogram. The flow took 104
+       CPU-minutes, 87 of them in detailed routing, so it stayed out of
+       CI. Clearing only the histogram synchronously still left 7707
+       cells and 84 CPU-minutes.
+     - high
+     - Data-only storage is cleared synchronously, and the logic shrinks
+       toward 3,000 cells with serial calibration arithmetic, narrow result
+       muxes and a histogram of no more bits than its use needs. The flow
+       bench runs in CI.
+     - flow bench in CI: setup and hold slack at the slow and fast corners
+       with the 5% derate, routing violations, and the flow's CPU
+     - open: the logic is unchanged and the flow runs by make flow only;
+       flow_setup, flow_hold, flow_route and flow_ci stand in
+       signoff/pending
+   * - C4
+     - Over the pump bench's ten seeds the loop pump current at the
+       default code spreads from 6.2 to 16.9 uA at tt (−40% to +64%). The
+       corners already use codes 2 to 12, so the worst seed at ff needs a
+       code below 0, and the bandwidth of that part runs up to 60% high.
+     - high
+     - Mirror devices are sized so that the default-code current stays
+       within ±13% over the seeds at every corner, and the model
+       calibrates with the worst seed's current at ss and ff.
+     - pump bench: current spread over the seeds at every corner; model
+       bench: calibrated codes with the worst seed at ss and ff
+     - open: the pump bench logs the spread, but the mirrors are unchanged
+       and no row holds it (pump_mismatch in signoff/pending)
+   * - C5
+     - A T0ARM rise about 24 ps before an FB rise passes the arm latch as
+       it closes, so T0P comes out 18 to 20 ps short, up to 9% of one
+       reading at N = 20. In open windows FB drifts against REF, so this
+       phase does occur.
+     - medium
+     - A second arm flop, so that the enable changes only on the arm
+       clock. T0P then comes one FB cycle later, and the logic and the
+       model follow.
+     - div bench arm sweep: row t0p_phase_width at four phases at every
+       corner
+     - open: the div bench shows the short pulse at every corner, and the
+       second flop is not yet in kc_div (t0p_phase_width in
+       signoff/pending)
+   * - C6
+     - A self-test sample asked straight after lock, before any
+       calibration, was accepted. It returned a reading of 60 counts with
+       N0 and N_CAL still 0, so the host has no k_RES for it.
+     - medium
+     - A sample is refused with ABORT until the selected band has been
+       calibrated since the last search.
+     - logic bench case
+     - open: not built (review_C6 in signoff/pending)
+   * - C7
+     - The detector's reset overlap is 33 ps at ff against its own 40 to
+       60 ps row. The gate path alone spreads about 1.5 to 1 over process
+       at one temperature, which fills the window, and three recorded
+       attempts met the corners only through their temperatures.
+     - low
+     - A delay chosen at start-up, or the row stands out of reach with its
+       analysis and the three attempts.
+     - shot bench at the corners and the crossings
+     - open: reset_width stands in signoff/pending with the three attempts
+       of design notes 16
+
+The review also ran and found sound an independent alias sum of the
+sampled loop gain, which gives the model bench's 9.09 MHz and 65.4° at
+N = 16 and tt, k_RES from its definition with the logged Ip, Kvco and C
+(4.20 ps against the model's 4.196 ps), a reset pulsed inside the N0 and
+N_CAL windows at five seeded points, an N written in lock, and FB stopped
+in lock.
+
+8 Review of the repair plan
+===========================
+
+The repairs of section 7 were read by a reviewer who had no part in them,
+against the requirements and the plan. Its five faults are fixed in the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - A band spans 0.30 V·Kvco/f, and the capacitor step does not follow
+       the fine gain. The re-centred bank's least overlap of 11% at about
+       1.0 /V falls to about 2% at 0.7 /V, under the 5% row.
+     - high
+     - Kvco/f comes down no further than about 0.8 /V at the band with the
+       least overlap, and the 5-bit bank stays.
+     - vco bench at the lowered gain, every band at both window ends at
+       the six points
+     - open: the gain is not yet lowered (review_W1 in signoff/pending)
+   * - W2
+     - With a slow point whose top band runs 25% low at VPRE, 5.0 GHz sits
+       on an 11.7% step. At 0.7 /V the lock point reaches 0.417 V, and the
+       4·T0 step with 26 mV of drift takes VCTRL to 0.512 V, out of the
+       window.
+     - high
+     - Every band used at every point meets s ≤ 0.224·Kvco/f − 0.976/N,
+       which keeps Kvco/f at or above about 0.8 /V there.
+     - vco bench: the step of the bands serving 2.5 and 5.0 GHz at the six
+       points against the bound; pump bench: the 4·T0 run at N = 10 and
+       20 from the worst lock point plus 26 mV, VCTRL and VC1 at or below
+       0.50 V
+     - open: neither run is built (review_W2 in signoff/pending)
+   * - W3
+     - The corners use codes 2 to 12. With ±20% of mismatch and a code to
+       spare at each end the trim needs about 16 codes of its 15, and a
+       lowered gain moves every code up by 2 to 4 steps, so code 15 at the
+       low seed gives k_RES near 5.6 ps with the calibration flag.
+     - high
+     - Default-code mismatch is held to ±13%, code 8 moves with the median
+       target if the gain is lowered, and the trim stays 4 bits.
+     - pump bench: default-code current over the seeds at every corner;
+       model: calibrated codes at ss and ff with the worst seed, within
+       codes 1 to 14 with no flag, and lock time at the worst seed
+     - open: not built (review_W3 and pump_mismatch in signoff/pending)
+   * - W4
+     - The budget table added to 200 only by allowing 10 a corner for the
+       model bench and 18 for all faults, while calibration at 11 N and
+       the self-test windows alone cost about 10 a corner, and a fault on
+       a model row reran the model bench at three corners.
+     - high
+     - The model is budgeted by its window count (14 a corner), lock time
+       moves to a short bench of its own at which the model fault is
+       aimed, the loop is budgeted from its measured floor (30 a corner),
+       and the sum is aimed at 200 and held under 280.
+     - CPU table by bench, corner and fault in the CI log
+     - STATUS_W4
+   * - W5
+     - A 40 kΩ, 3 pF header filter has its corner at 1.3 MHz at tt and
+       1.7 MHz at ff, where the calibrated bandwidth falls to 7.5 MHz, so
+       the bias term is about 1.35 times larger at ff.
+     - medium
+     - The filter corner is placed at or below 1 MHz at ff, and the bias
+       devices are sized on the ff figure.
+     - model bench: jitter at tt, ss and ff, with the bias term given for
+       each corner
+     - open: the filter is not built (review_W5 in signoff/pending)
+
+The reviewer also checked and found sound the charge of the BFAST switch
+on the filtered gate, a new N or a loss of lock searched again without a
+bias wait, drift inside a window in the window pairs, the reading moved by
+the second arm flop, the ABORT rule against the restart rules, and the
+histogram's synchronous clear under the Icarus reset test.
