@@ -8,7 +8,8 @@ source [file join $here lib bench.tcl]
 source [file join $here lib logic.tcl]
 if {[file readable [file join $here lib model.tcl]]} { source [file join $here lib model.tcl] }
 
-set parallel 2
+set parallel  [bench::width KC_LOGIC_JOBS 2]
+set budget_s  480
 
 # ---------------------------------------------------------------------------
 # Cases
@@ -252,5 +253,14 @@ foreach {name scenario n defines check} $icarus_cases {
 
 set passed [llength [lsearch -all $results pass]]
 bench::note "$passed of [expr {[llength $results] / 2}] cases passed"
+
+# ---------------------------------------------------------------------------
+# CPU time
+# ---------------------------------------------------------------------------
+# The count covers this process and every child it waited for: the case
+# children with their ngspice runs, iverilog and vvp.
+
+bench::note [format "logic bench: %.0f s CPU, against %.0f s" [logic::cpu_now] $budget_s]
+
 bench::figure failures $failures %d
 bench::figure reset_unknowns $reset_unknowns %d
