@@ -34,6 +34,12 @@ module kc_logic_cosim (
     assign dout = {band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm,
                    lock, flag, off, leak, kick, done, 2'b00};
 
+    // Output flush
+    // Icarus and ngspice buffer their output apart, so ngspice's stop message
+    // could land inside a host line. Flushing on every REF fall keeps each
+    // host line whole at a cost of one write in about twelve cycles.
+    always @(negedge ref_clk) $fflush;
+
     // Unknown outputs
     // d_cosim passes an unknown bit on without complaint, so the first one
     // after reset is reported as a host error, which fails the case.

@@ -217,6 +217,14 @@ test cosim_unknown_output {
     set deck [write smoke_unknown.sp [string map [list %vvp% unknown_cosim.vvp] $text]]
     outcome { logic::host_values [logic::ngspice $deck 120] }
 } "error: logic: host error: logic output unknown (dout = *)" glob
+# ngspice's stop message must fall between host lines, never inside one,
+# with stand-in logic whose filler fills Icarus's output buffer
+test cosim_stop_between_lines {
+    logic::compile kc_logic_cosim [file join $scratch chatty.vvp] {KC_CASE=cold KC_N=16} [list [file join $cases kc_logic_chatty.sv]]
+    set deck [write stop_chatty.sp [string map {%vvp% chatty.vvp} [read_case cosim_stop.sp]]]
+    set values [logic::host_values [logic::ngspice $deck 120]]
+    list [dict size $values] [dict get $values searches_end] [dict get $values flags_end]
+} {7 1 0}
 test cosim_missing_file {
     outcome { smoke nothere.vvp 10 }
 } "error: logic: smoke_nothere.vvp.sp: the co-simulator did not load: no file nothere.vvp beside the deck"
