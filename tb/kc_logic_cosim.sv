@@ -37,7 +37,7 @@ module kc_logic_cosim (
     // Output flush
     // Icarus and ngspice buffer their output apart, so ngspice's stop message
     // could land inside a host line. Flushing on every REF fall keeps each
-    // host line whole at a cost of one write in about twelve cycles.
+    // host line whole, and a flush with nothing buffered costs no write.
     always @(negedge ref_clk) $fflush;
 
     // Unknown outputs
