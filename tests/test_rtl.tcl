@@ -74,6 +74,32 @@ test host_twice {
 } "error: logic: host printed n0 twice"
 
 # ---------------------------------------------------------------------------
+# CPU count
+# ---------------------------------------------------------------------------
+# Own user 15 s and system 2.5 s, waited-for children 410 s and 72.5 s, at
+# 100 ticks a second; the name holds a space and a parenthesis
+
+test stat_seconds { logic::stat_seconds [read_case logic_stat.txt] 100 } 500.0 1e-9
+test stat_seconds_ticks { logic::stat_seconds [read_case logic_stat.txt] 250 } 200.0 1e-9
+test stat_short {
+    outcome { logic::stat_seconds [read_case logic_stat_short.txt] 100 }
+} "error: logic: the stat line has 13 fields after the name, not 15 or more"
+test stat_garbled {
+    outcome { logic::stat_seconds [string map {" 41000 " " 41k00 "} [read_case logic_stat.txt]] 100 }
+} "error: logic: CPU field '41k00' of the stat line is not a count"
+test stat_no_name {
+    outcome { logic::stat_seconds "27566 S 27564" 100 }
+} "error: logic: no process name in the stat line '27566 S 27564'"
+test stat_no_ticks {
+    outcome { logic::stat_seconds [read_case logic_stat.txt] "" }
+} "error: logic: clock ticks '' are not a positive count"
+test cpu_now_grows {
+    set before [logic::cpu_now]
+    exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
+    expr {[logic::cpu_now] > $before && $before >= 0}
+} 1
+
+# ---------------------------------------------------------------------------
 # Checks on made-up host values
 # ---------------------------------------------------------------------------
 
@@ -191,6 +217,14 @@ test cosim_unknown_output {
     set deck [write smoke_unknown.sp [string map [list %vvp% unknown_cosim.vvp] $text]]
     outcome { logic::host_values [logic::ngspice $deck 120] }
 } "error: logic: host error: logic output unknown (dout = *)" glob
+# ngspice's stop message must fall between host lines, never inside one,
+# with stand-in logic whose filler fills Icarus's output buffer
+test cosim_stop_between_lines {
+    logic::compile kc_logic_cosim [file join $scratch chatty.vvp] {KC_CASE=cold KC_N=16} [list [file join $cases kc_logic_chatty.sv]]
+    set deck [write stop_chatty.sp [string map {%vvp% chatty.vvp} [read_case cosim_stop.sp]]]
+    set values [logic::host_values [logic::ngspice $deck 120]]
+    list [dict size $values] [dict get $values searches_end] [dict get $values flags_end]
+} {7 1 0}
 test cosim_missing_file {
     outcome { smoke nothere.vvp 10 }
 } "error: logic: smoke_nothere.vvp.sp: the co-simulator did not load: no file nothere.vvp beside the deck"
