@@ -158,6 +158,7 @@ proc cycle_body {name suffix include offsets vlock {start ""}} {
     return [join [list [circuit_lines $suffix $include $offsets $start] \
         ".ic v(VCTRL)=$vlock v(VC1)=$vlock" \
         $start \
+        ".save v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(VC1)" \
         ".tran 1p [format %.6g $stop] 0 %limit%" \
         ".control" \
         "set wr_singlescale" \
@@ -196,12 +197,12 @@ proc circuit_lines {suffix include offsets start} {
 # as the transient's .ic holds them. A plain op would leave the filter
 # floating, and at ff its replica amplifier then latched with the dummy
 # node at VSS.
-proc hold_body {vlock {suffix ""} {include ""} {start ""}} {
+proc hold_body {vlock {suffix ""} {include ""} {start ""} {first {}}} {
     return [join [list [circuit_lines $suffix $include {0} $start] \
         $start \
         "Vhold_vctrl VCTRL VSS $vlock" \
         "Vhold_vc1 VC1 VSS $vlock" \
-        ".control" "op" "print all" ".endc"] "\n"]
+        ".control" {*}$first "op" "print all" ".endc"] "\n"]
 }
 
 proc cycle_job {name suffix include offsets vlock {start ""}} {
@@ -219,13 +220,16 @@ proc cycle_result {name cost} {
 # At ff no single method found every seed's point: seeds 2 and 6 needed
 # plain Newton from the nominal nodeset, and seed 4 gmin stepping without
 # it. Newton alone goes first, with ngspice's own stepping turned off,
-# because a failed stepping took up to 200 s.
+# because a failed stepping took up to 200 s. A failed Newton also falls
+# back to ngspice's transient operating point, which ran 60 to 70 s at ff
+# before it failed too, so the first try turns that off (a step of 0).
 proc seed_start {seed suffix include nominal} {
     global timeout vlock
     set newton ".option method=trap rshunt=1e12 itl1=1000"
     set stepping ".option method=trap noopiter rshunt=1e12 itl1=1000"
     set tries [list \
-        "Newton from the nominal nodeset" [string map [list $newton "$newton gminsteps=0 srcsteps=0"] [hold_body $vlock $suffix $include $nominal]] \
+        "Newton from the nominal nodeset" [string map [list $newton "$newton gminsteps=0 srcsteps=0"] \
+            [hold_body $vlock $suffix $include $nominal {"optran 1 0 0 0 1n 0"}]] \
         "gmin stepping" [string map [list $newton $stepping] [hold_body $vlock $suffix $include "* no nodeset"]] \
         "gmin stepping from the nominal nodeset" [string map [list $newton $stepping] [hold_body $vlock $suffix $include $nominal]]]
     foreach {method body} $tries {
@@ -331,8 +335,12 @@ loop::end "operating points"
 # Zero-charge offset, nominal devices
 # ---------------------------------------------------------------------------
 
+# The probe run starts from the nominal operating point at lock, as the
+# lock run does, which spares it a second round of gmin stepping
 loop::begin "nominal offsets"
-set run [dict get [loop::run_jobs [list [cycle_job nominal_probe "" "" $probes $vlock]]] nominal_probe]
+set log [bench::run [bench::deck nominal_op "pump bench: nominal operating point at lock" [hold_body $vlock]] $timeout]
+set start [nodeset_include $log]
+set run [dict get [loop::run_jobs [list [cycle_job nominal_probe "" "" $probes $vlock $start]]] nominal_probe]
 set points {}
 foreach offset [dict get $run offsets] charge [dict get $run charges] source $probes {
     lappend points [list $offset $charge]
@@ -345,15 +353,13 @@ foreach offset [dict get $run offsets] source $probes { set skew [expr {$skew + 
 set source_zero [expr {$zero - $skew}]
 bench::note [format "nominal zero-charge offset %+.3f ps, slope %.3f uA against %.3f uA of UP current alone" \
     [expr {$zero * 1e12}] [expr {$slope * 1e6}] [expr {$up(nominal) * 1e6}]]
-set log [bench::run [bench::deck nominal_op "pump bench: nominal operating point at lock" [hold_body $vlock]] $timeout]
-set start [nodeset_include $log]
 loop::end "nominal offsets"
 
 loop::begin "seed operating points"
 foreach seed $seeds {
     set starts($seed) [seed_start $seed _seed$seed [lindex [seed_include $seed] 0] $start]
 }
-bench::note "the lock run starts from the nominal operating point at lock, and each seed from its own"
+bench::note "the probe and lock runs start from the nominal operating point at lock, and each seed from its own"
 loop::end "seed operating points"
 
 # ---------------------------------------------------------------------------

@@ -13,11 +13,12 @@ set cscale [bench::param cscale]
 set fref      250e6
 set dividers  {10 16 20}
 set widths    {1 2 3 4}
-set settle    20e-9
+set settle    6e-9
 set edge      20e-12
-set release   2e-9
-set start     12e-9
-set filter_c  [expr {(3e-12 + 100e-15) * $cscale}]
+set release   0.2e-9
+set start     0.8e-9
+set c1        [expr {3e-12 * $cscale}]
+set c2        [expr {100e-15 * $cscale}]
 set test_gain 16
 set outs      {0.20 0.35 0.50}
 set default   8
@@ -29,7 +30,7 @@ set default   8
 # 10 GOhm shunt, whose 50 pA at 0.50 V on OUT and TPOUT is read as leakage,
 # so the leak figure reads high when cold.
 set shunt     [bench::shunt 1e12]
-set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 rshunt=$shunt"
+set options   ".option method=trap xmu=0.4 trtol=1 itl4=100 klu rshunt=$shunt"
 
 # ---------------------------------------------------------------------------
 # Netlist pieces
@@ -157,7 +158,10 @@ set body [join [list \
     "Vtpout TPOUT VSS 0.25" \
     $static_options \
     ".control" [join $control "\n"] ".endc"] "\n"]
-set log [bench::run [bench::deck static "testpump static runs" $body]]
+set deck [bench::deck static "testpump static runs" $body]
+set log [bench::run $deck]
+set static_cpu [bench::deck_cpu $deck]
+bench::note [format "static: %.2f s CPU in operating points, corner %s" $static_cpu [bench::corner]]
 
 set vpre [bench::value $log vpre_v]
 set codes [trim_currents $log]
@@ -170,15 +174,17 @@ set leak [leakage_na $log $outs]
 # ---------------------------------------------------------------------------
 
 # UP and DN are asserted together, so OUT takes exactly Iup - Idn. A lone UP
-# or DN pulse would also move the dummy node and its replica loop.
+# or DN pulse would also move the dummy node and its replica loop. The
+# operating point leaves the pump settled, so both rise 1 ns in and the
+# current is read over the nanosecond after that.
 set control {}
 foreach out $outs {
     set tag [string map {. _} $out]
-    lappend control "alterparam vout = $out" "reset" "tran 1p 8n 0 %limit%" \
-        "meas tran both_$tag avg i(vout) from=4n to=5n"
+    lappend control "alterparam vout = $out" "reset" "tran 1p 3n 0 %limit%" \
+        "meas tran both_$tag avg i(vout) from=2n to=3n"
 }
-set together [list 0 3e-9 1 5e-9 0]
-set apart [list 1 3e-9 0 5e-9 1]
+set together [list 0 1e-9 1]
+set apart [list 1 1e-9 0]
 set body [join [list \
     $options \
     ".param vout = 0.35" \
@@ -204,22 +210,38 @@ set mismatch [mismatch_pct $log $currents $outs]
 
 # Every pulse starts from PRE released at VPRE, one run each. The oscillator
 # input on VCTRL is taken as 10 fF of the 20 fF the filter leaves to its loads.
-set control {}
+# Pulses of the same width at two dividers (N = 10 and 20) are run once.
+#
+# VC1 and VCTRL need about 20 ns to meet at ss, so both are read 6 ns after
+# the pulse and the settled step is their charge over C1 + C2. At tt that
+# reading of a one-T0 pulse at N = 20 was 0.01% below the two nodes after
+# 20 ns. The same weighted voltage holds within 1 uV from 50 ps after the
+# PRE release on, so the pulse follows the release by 0.6 ns.
+set control [list "save v(VC1) v(VCTRL)"]
 set runs {}
+set simulated [dict create]
 foreach n $dividers {
     set t0 [expr {1.0 / ($n * $fref)}]
     foreach k $widths {
         set width [expr {$k * $t0}]
-        set stop [expr {$start + $width + $settle}]
-        set settled [expr {$stop - 0.1e-9}]
         set name n${n}_w$k
+        set key [format %.6g $width]
+        if {[dict exists $simulated $key]} {
+            set source [dict get $simulated $key]
+            lappend runs [list $name $n $k $width $source]
+            bench::note [format "N = %d, %d T0 is the %.2f ns pulse of %s and takes its reading" $n $k [expr {$width * 1e9}] $source]
+            continue
+        }
+        dict set simulated $key $name
         lappend runs [list $name $n $k $width]
+        set stop [expr {$start + $width + $settle}]
+        set sample [expr {$stop - 0.1e-9}]
         lappend control "alterparam width = [expr {$width - $edge}]" "reset" \
             "tran 1p [format %.4g $stop] 0 %limit%" \
             "meas tran vc1_before_$name find v(VC1) at=[expr {$start - 0.2e-9}]" \
             "meas tran vctrl_before_$name find v(VCTRL) at=[expr {$start - 0.2e-9}]" \
-            "meas tran vc1_after_$name find v(VC1) at=$settled" \
-            "meas tran vctrl_after_$name find v(VCTRL) at=$settled" \
+            "meas tran vc1_after_$name find v(VC1) at=$sample" \
+            "meas tran vctrl_after_$name find v(VCTRL) at=$sample" \
             "meas tran vc1_peak_$name max v(VC1) from=$release to=$stop" \
             "meas tran vctrl_peak_$name max v(VCTRL) from=$release to=$stop"
     }
@@ -241,7 +263,7 @@ set body [join [list \
     ".control" [join $control "\n"] ".endc"] "\n"]
 set log [bench::transient pulses "testpump test pulses" $body]
 
-lassign [test_steps $log $runs $ip $filter_c $test_gain] step_error peak per_width
+lassign [test_steps $log $runs $ip $c1 $c2 $test_gain] step_error peak per_width
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -262,3 +284,5 @@ bench::figure updn_mismatch_pct $mismatch
 bench::figure leak_na $leak
 bench::figure trim_ratio [trim_ratio $codes]
 bench::cpu_note
+bench::note [format "bench CPU in ngspice, operating points included: %.1f s at corner %s" \
+    [expr {$static_cpu + $bench::total_cpu}] [bench::corner]]

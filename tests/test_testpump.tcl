@@ -85,15 +85,24 @@ test mismatch_missing { outcome { mismatch_pct [ngspice_log testpump both_0_20 0
 # Test pulses
 # ---------------------------------------------------------------------------
 
-# 16 times 16 uA for 0.4 and 0.8 ns into 3.1 pF: 33.03 and 66.06 mV. The
-# settled steps are 2% high and 3% low on the first run, exact and 5% high
-# on the second.
+# 16 times 16 uA for 0.4 and 0.8 ns into 3 pF and 0.1 pF: 33.03 and 66.06
+# mV. Read before the nodes meet, VC1 is above and VCTRL below the settled
+# step, which is 2% high on the first run and 5% high on the second.
 set ip 16.0
-set filter_c 3.1e-12
+set c1 3e-12
+set c2 0.1e-12
 set gain 16
 set runs {{n10_w1 10 1 0.4e-9} {n20_w4 20 4 0.8e-9}}
 set step_1 [expr {16 * 16e-6 * 0.4e-9 / 3.1e-12}]
 set step_2 [expr {2 * $step_1}]
+
+# VC1 and VCTRL steps that settle to the given step with VCTRL at a share of it
+proc node_steps {settled share} {
+    global c1 c2
+    set vctrl [expr {$share * $settled}]
+    return [list [expr {(($c1 + $c2) * $settled - $c2 * $vctrl) / $c1}] $vctrl]
+}
+
 proc pulse_log {vc1_1 vctrl_1 vc1_2 vctrl_2} {
     return [ngspice_log testpump \
         vc1_before_n10_w1 0.25 vctrl_before_n10_w1 0.25 \
@@ -103,38 +112,75 @@ proc pulse_log {vc1_1 vctrl_1 vc1_2 vctrl_2} {
         vc1_after_n20_w4 [expr {0.25 + $vc1_2}] vctrl_after_n20_w4 [expr {0.25 + $vctrl_2}] \
         vc1_peak_n20_w4 "0.33 at= 1.29e-08" vctrl_peak_n20_w4 "0.36 at= 1.30e-08"]
 }
-set pulses [pulse_log [expr {1.02 * $step_1}] [expr {0.97 * $step_1}] $step_2 [expr {1.05 * $step_2}]]
-lassign [test_steps $pulses $runs $ip $filter_c $gain] step_error peak per_width
+
+proc steps_log {settled_1 share_1 settled_2 share_2} {
+    return [pulse_log {*}[node_steps $settled_1 $share_1] {*}[node_steps $settled_2 $share_2]]
+}
+
+set pulses [steps_log [expr {1.02 * $step_1}] 0.97 [expr {1.05 * $step_2}] 0.95]
+lassign [test_steps $pulses $runs $ip $c1 $c2 $gain] step_error peak per_width
 test step_error_known { set step_error } 5.0 1e-6
 test step_peak        { set peak } 0.36 1e-12
-test step_charge      { set per_width } [list [expr {1.02 * 16 * 16e-6}] [expr {16 * 16e-6}]] 1e-12
-test step_error_first { lindex [test_steps $pulses [lreverse $runs] $ip $filter_c $gain] 0 } 5.0 1e-6
-test step_peak_first  { lindex [test_steps $pulses [lreverse $runs] $ip $filter_c $gain] 1 } 0.36 1e-12
-test step_error_vc1 {
-    lindex [test_steps [pulse_log [expr {0.94 * $step_1}] $step_1 $step_2 $step_2] $runs $ip $filter_c $gain] 0
+test step_charge      { set per_width } [list [expr {1.02 * 16 * 16e-6}] [expr {1.05 * 16 * 16e-6}]] 1e-12
+test step_error_first { lindex [test_steps $pulses [lreverse $runs] $ip $c1 $c2 $gain] 0 } 5.0 1e-6
+test step_peak_first  { lindex [test_steps $pulses [lreverse $runs] $ip $c1 $c2 $gain] 1 } 0.36 1e-12
+test step_error_low {
+    lindex [test_steps [steps_log [expr {0.94 * $step_1}] 0.97 $step_2 0.95] $runs $ip $c1 $c2 $gain] 0
 } 6.0 1e-6
 test step_note {
     set notes {}
-    test_steps $pulses $runs $ip $filter_c $gain
+    test_steps $pulses $runs $ip $c1 $c2 $gain
     lindex $notes 0
-} {N = 10, 1 T0: step 33.69 mV on VC1, 32.04 mV on VCTRL, expected 33.03 mV}
+} {N = 10, 1 T0: 33.73 mV on VC1 and 32.68 mV on VCTRL, settled step 33.693 mV, expected 33.032 mV}
+
+# The charge weighs VC1 by C1: read with the nodes swapped, the first run
+# settles 0.96% low in place of 2% high
+test step_nodes_swapped {
+    lassign [node_steps [expr {1.02 * $step_1}] 0.97] vc1 vctrl
+    lindex [test_steps [pulse_log $vctrl $vc1 {*}[node_steps $step_2 0.95]] $runs $ip $c1 $c2 $gain] 0
+} [expr {100.0 * (1.0 - 1.02 * (3.0 * 0.97 + 0.1 * (3.1 - 0.1 * 0.97) / 3.0) / 3.1)}] 1e-6
 
 # A step of the wrong sign is 200% off, and half a step 50% off
 test step_sign {
-    lindex [test_steps [pulse_log [expr {-$step_1}] $step_1 $step_2 $step_2] $runs $ip $filter_c $gain] 0
+    lindex [test_steps [steps_log [expr {-$step_1}] 0.97 $step_2 0.95] $runs $ip $c1 $c2 $gain] 0
 } 200.0 1e-6
 test step_half {
-    lindex [test_steps [pulse_log $step_1 $step_1 $step_2 [expr {0.5 * $step_2}]] $runs $ip $filter_c $gain] 0
+    lindex [test_steps [steps_log $step_1 0.97 [expr {0.5 * $step_2}] 0.95] $runs $ip $c1 $c2 $gain] 0
 } 50.0 1e-6
+
+# A pulse of the same width reads the run it shares, at its own N and T0
+set shared [list {n10_w1 10 1 0.4e-9} {n20_w2 20 2 0.4e-9 n10_w1}]
+test step_shared {
+    lindex [test_steps $pulses $shared $ip $c1 $c2 $gain] 2
+} [list [expr {1.02 * 16 * 16e-6}] [expr {1.02 * 16 * 16e-6}]] 1e-12
+test step_shared_note {
+    set notes {}
+    test_steps $pulses $shared $ip $c1 $c2 $gain
+    lindex $notes 1
+} {N = 20, 2 T0: 33.73 mV on VC1 and 32.68 mV on VCTRL, settled step 33.693 mV, expected 33.032 mV}
+
+# Nodes read too far apart, or a pulse that moved nothing, stop the bench
+test step_apart {
+    outcome { test_steps [steps_log $step_1 0.89 $step_2 0.95] $runs $ip $c1 $c2 $gain }
+} {error: bench: N = 10, 1 T0: VC1 and VCTRL are still 11.4% of the step apart when read}
+test step_apart_second {
+    outcome { test_steps [steps_log $step_1 0.97 $step_2 1.12] $runs $ip $c1 $c2 $gain }
+} {error: bench: N = 20, 4 T0: VC1 and VCTRL are still 12.4% of the step apart when read}
+test step_none {
+    outcome { test_steps [pulse_log 0 0 $step_2 $step_2] $runs $ip $c1 $c2 $gain }
+} {error: bench: N = 10, 1 T0: the test pulse moved neither filter node}
 test step_missing {
-    outcome { test_steps [string map {vctrl_after_n20_w4 vctrl_after_n20} $pulses] $runs $ip $filter_c $gain }
+    outcome { test_steps [string map {vctrl_after_n20_w4 vctrl_after_n20} $pulses] $runs $ip $c1 $c2 $gain }
 } {error: bench: the log has no value for vctrl_after_n20_w4}
+test step_shared_missing {
+    outcome { test_steps $pulses [list {n20_w2 20 2 0.4e-9 n10_w2}] $ip $c1 $c2 $gain }
+} {error: bench: the log has no value for vc1_after_n10_w2}
 test step_garbled {
-    outcome { test_steps [string map {"0.36 at" "0.3.6 at"} $pulses] $runs $ip $filter_c $gain }
+    outcome { test_steps [string map {"0.36 at" "0.3.6 at"} $pulses] $runs $ip $c1 $c2 $gain }
 } {error: bench: vctrl_peak_n20_w4 is not a number: 0.3.6}
 
-test spread_known     { spread_pct $per_width } [expr {100.0 * 0.02 / 1.01}] 1e-9
-test spread_reversed  { spread_pct [lreverse $per_width] } [expr {100.0 * 0.02 / 1.01}] 1e-9
+test spread_known     { spread_pct $per_width } [expr {100.0 * 0.03 / 1.035}] 1e-9
+test spread_reversed  { spread_pct [lreverse $per_width] } [expr {100.0 * 0.03 / 1.035}] 1e-9
 test spread_negative  { spread_pct {-2.6112e-4 -2.56e-4} } [expr {100.0 * 0.02 / 1.01}] 1e-9
 test spread_integers  { spread_pct {1 2} } [expr {100.0 / 1.5}] 1e-9
 test spread_empty     { outcome { spread_pct {} } } {error: bench: spread of nothing}

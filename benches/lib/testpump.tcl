@@ -71,29 +71,43 @@ proc mismatch_pct {log currents outs} {
 # Test pulses
 # ---------------------------------------------------------------------------
 
-# Settled steps on VC1 and VCTRL against gain times Ip times the width over
-# the filter capacitance. Runs are {name n k width} with Ip in uA. Returns
-# the largest error in percent, the highest peak and the VC1 charge per
-# second of pulse width for each run.
-proc test_steps {log runs ip filter_c gain} {
+# Test steps against gain times Ip times the width over C1 + C2. Runs are
+# {name n k width ?source?} with Ip in uA, where source names the run whose
+# readings a pulse of the same width shares. Both filter nodes are read
+# before they have met, so the settled step is the charge on C1 and C2
+# over their sum. Returns the largest error in percent, the highest peak
+# and the charge per second of pulse width for each run.
+proc test_steps {log runs ip c1 c2 gain} {
+    set filter_c [expr {$c1 + $c2}]
     set step_error 0.0
     set peak 0.0
     set per_width {}
     foreach run $runs {
-        lassign $run name n k width
+        lassign $run name n k width source
+        if {$source eq ""} { set source $name }
         set expected [expr {$gain * $ip * 1e-6 * $width / $filter_c}]
         foreach node {vc1 vctrl} {
-            set step($node) [expr {[bench::value $log ${node}_after_$name] - [bench::value $log ${node}_before_$name]}]
-            set error [expr {100.0 * abs($step($node) / $expected - 1.0)}]
-            if {$error > $step_error} { set step_error $error }
-            set value [bench::value $log ${node}_peak_$name]
+            set step($node) [expr {[bench::value $log ${node}_after_$source] - [bench::value $log ${node}_before_$source]}]
+            set value [bench::value $log ${node}_peak_$source]
             if {$value > $peak} { set peak $value }
         }
+        set settled [expr {($c1 * $step(vc1) + $c2 * $step(vctrl)) / $filter_c}]
+        if {$settled == 0.0} { bench::fail "N = $n, $k T0: the test pulse moved neither filter node" }
+
+        # An error of 10% in C2 moves the reading by 0.3% of the gap between
+        # the nodes, so the gap is held within 10% of the step
+        set gap [expr {abs($step(vctrl) - $step(vc1)) / abs($settled)}]
+        if {$gap > 0.1} {
+            bench::fail [format "N = %d, %d T0: VC1 and VCTRL are still %.1f%% of the step apart when read" $n $k [expr {100.0 * $gap}]]
+        }
+
+        set error [expr {100.0 * abs($settled / $expected - 1.0)}]
+        if {$error > $step_error} { set step_error $error }
 
         # Charge per T0 is divided by T0 as well, so that N = 10, 16 and 20 compare
-        lappend per_width [expr {$step(vc1) * $filter_c / $width}]
-        bench::note [format "N = %d, %d T0: step %.2f mV on VC1, %.2f mV on VCTRL, expected %.2f mV" \
-            $n $k [expr {$step(vc1) * 1e3}] [expr {$step(vctrl) * 1e3}] [expr {$expected * 1e3}]]
+        lappend per_width [expr {$settled * $filter_c / $width}]
+        bench::note [format "N = %d, %d T0: %.2f mV on VC1 and %.2f mV on VCTRL, settled step %.3f mV, expected %.3f mV" \
+            $n $k [expr {$step(vc1) * 1e3}] [expr {$step(vctrl) * 1e3}] [expr {$settled * 1e3}] [expr {$expected * 1e3}]]
     }
     return [list $step_error $peak $per_width]
 }
