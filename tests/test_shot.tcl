@@ -90,4 +90,37 @@ test value_missing    { outcome { value_at $coarse v(up) 1e-9 } } {error: measur
 test value_garbled    { outcome { value_at [dict replace $coarse v(phok) {0.0 abc 0.1 0.5 0.5}] v(phok) 1.5e-9 } } {error: *} glob
 test value_phok_read  { expr {[value_at $table v(phok) [edge_after $table v(ref) rise 0.3e-9]] > $half} } 0
 
+# Latest edge before a time
+test last_latest   { last_edge $table v(upss) 3e-9 } 2.6e-9 1e-16
+test last_rise     { last_edge $table v(upss) 2.5e-9 } 2.2e-9 1e-16
+test last_strict   { last_edge $table v(upss) 2.2e-9 } 1.2e-9 1e-16
+test last_fall_only { last_edge $table v(phok) 5e-9 } 1.5e-9 1e-16
+test last_none     { last_edge $table v(upss) 1.0e-9 } {}
+test last_runt     { last_edge $table v(dn) 5e-9 } {}
+test last_missing  { outcome { last_edge $table v(up) 1e-9 } } {error: measure: no column v(up)*} glob
+test last_garbled {
+    outcome { last_edge [dict replace $table v(upss) [lreplace [dict get $table v(upss)] 9 9 x]] v(upss) 3e-9 }
+} {error: measure: *'x', which is not a number} glob
+
+# ---------------------------------------------------------------------------
+# Power over a shortened cycle
+# ---------------------------------------------------------------------------
+
+# 1 uA of leakage out of the supply, with 10 uA more from 0.5 to 0.6 ns.
+# Over 2 ns of a 4 ns period at 0.7 V: 2.1 fJ simulated and 0.7 uW for the
+# other 2 ns, 0.875 uW in all
+set supply_times {0 0.5e-9 0.5e-9 0.6e-9 0.6e-9 2e-9}
+set supply_currents {-1e-6 -1e-6 -11e-6 -11e-6 -1e-6 -1e-6}
+test power_stretched { stretched_power $supply_times $supply_currents 0.7 0 2e-9 4e-9 1.5e-9 2e-9 } 0.875e-6 1e-12
+test power_whole     { stretched_power $supply_times $supply_currents 0.7 0 2e-9 2e-9 1.5e-9 2e-9 } 1.05e-6 1e-12
+test power_quiet_inside { stretched_power $supply_times $supply_currents 0.7 0 2e-9 4e-9 0.1e-9 0.4e-9 } 0.875e-6 1e-12
+test power_quiet_pulse { stretched_power $supply_times $supply_currents 0.7 0 2e-9 4e-9 0.4e-9 2e-9 } 1.09375e-6 1e-12
+test power_quiet_after  { outcome { stretched_power $supply_times $supply_currents 0.7 0 2e-9 4e-9 1.5e-9 2.5e-9 } } {error: bench: quiet stretch*} glob
+test power_quiet_before { outcome { stretched_power $supply_times $supply_currents 0.7 0.5e-9 2e-9 4e-9 0 1e-9 } } {error: bench: quiet stretch*} glob
+test power_quiet_swapped { outcome { stretched_power $supply_times $supply_currents 0.7 0 2e-9 4e-9 2e-9 1.5e-9 } } {error: bench: quiet stretch*} glob
+test power_period_short { outcome { stretched_power $supply_times $supply_currents 0.7 0 2e-9 1e-9 1.5e-9 2e-9 } } {error: bench: period *} glob
+test power_beyond  { outcome { stretched_power $supply_times $supply_currents 0.7 0 3e-9 4e-9 2.5e-9 3e-9 } } {error: measure: power window lies outside*} glob
+test power_garbled { outcome { stretched_power $supply_times [lreplace $supply_currents 2 2 abc] 0.7 0 2e-9 4e-9 1.5e-9 2e-9 } } {error: measure: *'abc'*} glob
+test power_short_list { outcome { stretched_power $supply_times [lrange $supply_currents 0 end-1] 0.7 0 2e-9 4e-9 1.5e-9 2e-9 } } {error: measure: times and currents differ*} glob
+
 finish

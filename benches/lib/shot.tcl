@@ -47,3 +47,26 @@ proc value_at {table column at} {
     }
     bench::fail "$column has no sample at $at"
 }
+
+# Latest rising or falling edge of a column before a time, or nothing
+proc last_edge {table column before} {
+    set last ""
+    foreach time [concat [edges $table $column rise] [edges $table $column fall]] {
+        if {$time < $before && ($last eq "" || $time > $last)} { set last $time }
+    }
+    return $last
+}
+
+# Mean power over a period of which only the first part, from to to, was
+# simulated. The rest of the period is taken at the mean power of a quiet
+# stretch inside that part.
+proc stretched_power {times currents volts from to period quiet_from quiet_to} {
+    if {!($from <= $quiet_from && $quiet_from < $quiet_to && $quiet_to <= $to)} {
+        bench::fail "quiet stretch $quiet_from to $quiet_to is not inside the window $from to $to"
+    }
+    set simulated [expr {$to - $from}]
+    if {$period < $simulated} { bench::fail "period $period is shorter than the simulated $simulated" }
+    set active [measure::mean_power $times $currents $volts $from $to]
+    set idle [measure::mean_power $times $currents $volts $quiet_from $quiet_to]
+    return [expr {($active * $simulated + $idle * ($period - $simulated)) / $period}]
+}
