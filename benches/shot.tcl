@@ -15,11 +15,14 @@ set period 4e-9
 set edge   20e-12
 set settle 0.1e-9
 
-# The detector's operating point at ff needs more than the default 100
-# iterations. The higher limit costs CPU at tt, so only ff and cold runs
-# take it. Cold runs also need the shunt on every node.
+# Operating point by source stepping alone. Direct iteration does not
+# converge on the detector, and the gmin stepping that ngspice tries next
+# took 400 iterations a deck at tt and 1400 at ff, against 75 to 250 for
+# source stepping, which finds the same point. ff and cold runs keep
+# itl1=1000, and cold runs need the shunt on every node.
 set cold [bench::cold]
-set iterations [expr {[bench::corner] eq "ff" || $cold ? "itl1=1000" : ""}]
+set iterations "noopiter gminsteps=0"
+if {[bench::corner] eq "ff" || $cold} { append iterations " itl1=1000" }
 if {$cold} { append iterations " rshunt=[bench::shunt]" }
 
 # ---------------------------------------------------------------------------
