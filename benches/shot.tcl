@@ -118,10 +118,10 @@ proc run_case {name body} {
 # PFDEN stays low, so UP and DN must stay low too.
 
 # REF rises 1 ns after SSARM, and FB falls at least 0.2 ns before that.
-# Each clock's period is twice its low phase, so REF is still high when
-# FB rises, as in the self-test. Keep the 1 ns, because the detector
-# settles slowly after SSARM: a REF edge 0.35 ns after it read UPSS
-# 0.2 ps wider at ss.
+# REF stays high until 0.3 ns after FB rises, as in the self-test, where
+# the offset is under half the period. Keep the 1 ns, because the
+# detector settles slowly after SSARM: a REF edge 0.35 ns after it read
+# UPSS 0.2 ps wider at ss.
 set clock_fall 0.05e-9
 set arm 0.1e-9
 set upss_error 0.0
@@ -130,17 +130,22 @@ foreach t0 {200 400} {
     foreach count {0 1 2 3} { lappend offsets_ps [expr {$t0 * $count}] }
 }
 set offsets_ps [lsort -unique -integer $offsets_ps]
+
+# One shot runs a second cycle to show that no second shot follows. The
+# 200 ps shot does, because its cycle is the shortest of those that give
+# a pulse.
+set second_cycle_ps 200
 foreach offset_ps $offsets_ps {
     set offset [expr {$offset_ps * 1e-12}]
     set shot_edge [expr {max($arm + 1e-9, $clock_fall + $offset + 0.2e-9)}]
     set low [expr {$shot_edge - $clock_fall}]
+    set shot_cycle [expr {$low + $offset + 0.3e-9}]
 
-    # the widest shot runs one more cycle to show that no second shot follows
     set stop [expr {$shot_edge + $offset + 0.2e-9}]
-    if {$offset_ps == [lindex $offsets_ps end]} { set stop [expr {$stop + 2.0 * $low}] }
+    if {$offset_ps == $second_cycle_ps} { set stop [expr {$stop + $shot_cycle}] }
 
     set table [case_deck shot_$offset_ps $shot_edge 1 $offset {0} [list 0 $arm 1] $stop \
-        -low $low -cycle [expr {2.0 * $low}] -select 1]
+        -low $low -cycle $shot_cycle -select 1]
     set ref_rise [edge_after $table v(ref) rise [expr {$shot_edge - 0.5e-9}]]
     set fb_rise [edge_after $table v(fb) rise [expr {$ref_rise - 0.5e-9}]]
     set measured [expr {$fb_rise - $ref_rise}]
