@@ -16,10 +16,10 @@ set edge   20e-12
 set settle 0.1e-9
 
 # Operating point by source stepping alone. Direct iteration does not
-# converge on the detector, and the gmin stepping that ngspice tries next
-# took 400 iterations a deck at tt and 1400 at ff, against 75 to 250 for
-# source stepping, which finds the same point. ff and cold runs keep
-# itl1=1000, and cold runs need the shunt on every node.
+# converge on the detector, and with the gmin stepping that ngspice tries
+# next a deck took about 500 iterations at tt and 1400 at ff, against 75
+# to 250 by source stepping, which finds the same point. ff and cold runs
+# keep itl1=1000, and cold runs need the shunt on every node.
 set cold [bench::cold]
 set iterations "noopiter gminsteps=0"
 if {[bench::corner] eq "ff" || $cold} { append iterations " itl1=1000" }
