@@ -14,14 +14,18 @@ source [file join $here lib measure.tcl]
 set window_low      0.20
 set window_high     0.50
 set window_mid      0.35
-set settle          0.4e-9
-set step_settle     0.4e-9
-set periods         3
+set settle_periods  2.0
+set window_periods  1.25
+set first_settle    1.2e-9
+set first_period    300e-12
+set first_supply    0.6
 set steps_per_cycle 100
+set step_rungs      3
 set target_ghz      4.0
 set startup_band    16
 set startup_by      10e-9
 set precharge_c     3.1p
+set bias_rungs      25
 
 # ---------------------------------------------------------------------------
 # Measurements
@@ -39,21 +43,64 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Frequency between two times, rising and falling edges averaged so that a
-# drifting duty cycle cancels. Returns the frequency and the first and last
-# rising edge used.
-proc window_frequency {times values level from to} {
-    set frequencies {}
-    foreach direction {rise fall} {
-        set edges {}
-        foreach edge [measure::crossings $times $values $level $direction] {
-            if {$edge > $from && $edge < $to} { lappend edges $edge }
+# Period of the ring from the zero crossings of its four differential
+# stages in both directions, each of the eight streams read from its first
+# to its last crossing in the window. Each stage is {positive negative}.
+# Returns the mean period and the first and last crossing of the stream
+# with the most whole periods, earliest first on a tie.
+proc ring_period {times stages from to} {
+    if {[llength $stages] == 0} { error "no ring stages" }
+    set periods {}
+    set span {}
+    set most 0
+    foreach stage $stages {
+        if {[llength $stage] != 2} { error "a stage is {positive negative}" }
+        lassign $stage positive negative
+        if {[llength $positive] != [llength $times] || [llength $negative] != [llength $times]} {
+            error "a stage and the times differ in length"
         }
-        if {[llength $edges] < 4} { error "[llength $edges] $direction edges from $from to $to s, 4 needed" }
-        lappend frequencies [measure::frequency $edges]
-        if {$direction eq "rise"} { set span [list [lindex $edges 0] [lindex $edges end]] }
+        set difference [lmap p $positive n $negative { expr {$p - $n} }]
+        foreach direction {rise fall} {
+            set inside {}
+            foreach edge [measure::crossings $times $difference 0 $direction] {
+                if {$edge > $from && $edge < $to} { lappend inside $edge }
+            }
+            set count [expr {[llength $inside] - 1}]
+            if {$count < 1} continue
+            lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / $count}]
+            if {$count > $most || ($count == $most && [lindex $inside 0] < [lindex $span 0])} {
+                set most $count
+                set span [list [lindex $inside 0] [lindex $inside end]]
+            }
+        }
     }
-    return [list [mean $frequencies] {*}$span]
+    if {[llength $periods] == 0} {
+        error [format "no stage crosses twice in one direction from %.4f to %.4f ns" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    return [list [mean $periods] {*}$span]
+}
+
+# Node voltages of the first operating point that ngspice lists before a
+# transient, as a dict in lower case without the branch currents
+proc initial_solution {text} {
+    set lines [split [string map [list "\r" ""] $text] "\n"]
+    set start [lsearch -regexp $lines {^\s*Initial Transient Solution\s*$}]
+    if {$start < 0} { error "the log lists no initial transient solution" }
+    set header [lsearch -start $start -regexp $lines {^\s*-+\s+-+\s*$}]
+    if {$header < 0} { error "the initial transient solution has no table" }
+    set solution [dict create]
+    foreach line [lrange $lines $header+1 end] {
+        if {[string trim $line] eq ""} break
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![measure::is_number [lindex $words 1]]} {
+            error "unparsed line in the initial transient solution: '[string trim $line]'"
+        }
+        lassign $words node value
+        if {[string match "*#branch" $node]} continue
+        dict set solution [string tolower $node] $value
+    }
+    if {[dict size $solution] == 0} { error "the initial transient solution is empty" }
+    return $solution
 }
 
 # The band that holds the target nearest the middle of its window. Each band
@@ -75,6 +122,25 @@ proc band_for {target bands window_low window_high} {
     set share [expr {($target - $low) / ($high - $low)}]
     set span [expr {$window_high - $window_low}]
     return [list $code [expr {$window_low + $share * $span}] [expr {($high - $low) / $span}] $share]
+}
+
+# Mean over the last span of a record, trapezoidal, so that the
+# alternating points of a trapezoidal run at rest average out
+proc final_mean {times values span} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} { error "times and values differ in length or are too short" }
+    set stop [lindex $times end]
+    set from [expr {$stop - $span}]
+    if {$span <= 0 || $from < [lindex $times 0]} { error "the record is shorter than the span of $span s" }
+    set sum 0.0
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] previous_time [lrange $times 0 end-1] previous [lrange $values 0 end-1] {
+        if {$time <= $from} continue
+        if {$previous_time < $from} {
+            set previous [expr {$previous + ($value - $previous) * ($from - $previous_time) / ($time - $previous_time)}]
+            set previous_time $from
+        }
+        set sum [expr {$sum + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+    }
+    return [expr {$sum / $span}]
 }
 
 # Start-up verdict from the rising CKP edges: ten edges within the limit after
@@ -106,13 +172,23 @@ proc transition_time {times values swing direction} {
     return [mean $widths]
 }
 
-# Last time the record lies outside the fraction of its final value
+# Time at which the record last enters the band of the fraction around its
+# final value, interpolated between the samples on either side of the edge
 proc settle_time {times values fraction} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} { error "times and values differ in length or are too short" }
     set final [lindex $values end]
+    set band [expr {$fraction * abs($final)}]
     set settled [lindex $times 0]
+    set was_outside 0
     foreach time $times value $values {
-        if {abs($value - $final) > $fraction * abs($final)} { set settled $time }
+        set outside [expr {abs($value - $final) > $band}]
+        if {$was_outside && !$outside} {
+            set edge [expr {$previous > $final ? $final + $band : $final - $band}]
+            set settled [expr {$previous_time + ($edge - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set was_outside $outside
+        set previous $value
+        set previous_time $time
     }
     return $settled
 }
@@ -173,64 +249,162 @@ proc fixture {vctrl code {pwren_at ""} {bias_running 0}} {
 # ---------------------------------------------------------------------------
 # Band sweep
 # ---------------------------------------------------------------------------
-# One deck steps through the 32 codes. Each run starts from the preset state
-# with PWREN high and VCTRL at the bottom of the window, and VCTRL steps to
-# the top once enough cycles have been seen. Run lengths and time steps follow
-# the period of the code before, since every code is slower than the one
-# before it. Steps are capped at the ladder's limit. The operating point of
-# the stopped ring often fails to converge, so the sweep avoids it.
+# Every band and end of the window is a run of its own from an operating
+# point. A run that goes on from another band leaves each unit it drops
+# with its far plate near 0 V, and that plate takes tens of ns to reach
+# VDD through its 1 MOhm, so the ring ran 0.8% fast for ns afterwards.
+#
+# The ring starts from a running state: VR at the mean of the code before,
+# stage 1 at 0.44 of VR on both sides and stages 2 to 4 at the rails. The
+# far plates of unused units start at VDD less the offset of their node
+# from half of VR, so that they sit at VDD once the ring runs. From the
+# old preset of every stage at the rails the ring took 1.5 ns to settle,
+# and it ran 0.2% slow for tens of ns on the offset plates.
+#
+# The stopped ring needs gmin stepping, about 1 s of CPU an operating
+# point, so a first run lists every node and the sweep takes the list as
+# nodesets. Each run then converges in a few iterations.
 
-proc sweep_deck {} {
-    global settle step_settle periods vdd window_low window_high steps_per_cycle
-    set level [expr {$vdd / 2}]
-    set lines [list ".control" "set wr_singlescale" "set wr_vecnames" "let period = 220e-12"]
-    for {set code 0} {$code < 32} {incr code} {
-        # the codes where a higher bit sets in slow down the most
-        set slower [expr {$code % 16 == 0 ? 1.3 : $code % 8 == 0 ? 1.2 : 1.1}]
-        lappend lines \
-            "let guess = $slower * period" \
-            "let switch = $settle + ($periods + 1.2) * guess" \
-            "let stop = switch + $step_settle + ($periods + 1.2) * guess" \
-            "let step = guess / $steps_per_cycle" \
-            "if step > %limit%" "let step = %limit%" "end" \
-            "alterparam code=$code" \
-            "alterparam switch=\$&switch" \
-            "reset" \
-            "tran \$&step \$&stop 0 \$&step" \
-            "wrdata sweep_$code.txt v(ckp) v(vctrl) i(vvco)" \
-            "meas tran first when v(ckp)=$level rise=1 td=$settle" \
-            "meas tran second when v(ckp)=$level rise=2 td=$settle" \
-            "let period = second - first" \
-            "echo switch $code \$&switch"
+proc sweep_preset {} {
+    set lines {}
+    set ring [list "v(xv.vr)={vrg}" "v(xv.op1)={0.44*vrg}" "v(xv.on1)={0.44*vrg}"]
+    foreach stage {2 3 4} { lappend ring "v(xv.op$stage)=0" "v(xv.on$stage)={vrg}" }
+    lappend lines ".ic [join $ring]"
+
+    foreach stage {1 2 3 4} {
+        foreach side {op on} {
+            set node [expr {$stage == 1 ? "0.44*vrg" : $side eq "op" ? "0" : "vrg"}]
+            set plates {}
+            for {set bit 0} {$bit < 5} {incr bit} {
+                set unused "(1-floor(code/[expr {1 << $bit}])+2*floor(code/[expr {2 << $bit}]))"
+                lappend plates "v(xv.k$side${stage}_$bit)={$unused*(vdd+$node-0.5*vrg)}"
+            }
+            lappend lines ".ic [join $plates]"
+        }
     }
-    lappend lines ".endc"
-    set source "pwl(0 $window_low {switch} $window_low {switch+20p} $window_high)"
-    set preset {}
-    foreach stage {1 2 3 4} { lappend preset "v(xv.op$stage)=$vdd" "v(xv.on$stage)=0" }
-    return ".param switch=2n\n[fixture $source 0]\n.ic [join $preset]\n[join $lines \n]"
+    return [join $lines "\n"]
 }
 
-# Frequency and kc_vco current on each side of the VCTRL step
-proc band_result {path switch} {
-    global settle step_settle vdd
+# Preset nodes stay out of the nodesets. The band lines, their inverters
+# and kc_vco's own band inverters swap rails with their bit, which the
+# first run has at 0, so those follow the code. Without that every code
+# with a bit set went through gmin stepping.
+proc sweep_nodesets {solution} {
+    set pairs {}
+    dict for {node value} $solution {
+        if {[regexp {^xv\.(vr|o[pn][1-4]|ko[pn][1-4]_[0-4])$} $node]} continue
+        if {[regexp {^(?:bn|band)([0-4])$|^xb([0-4])\.|^xv\.bandb([0-4])$} $node -> a b c]} {
+            set bit "$a$b$c"
+            set set_bit "(floor(code/[expr {1 << $bit}])-2*floor(code/[expr {2 << $bit}]))"
+            lappend pairs "v($node)={$value+(vdd-2*$value)*$set_bit}"
+        } else {
+            lappend pairs "v($node)=$value"
+        }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $pairs]} {incr index 8} {
+        lappend lines ".nodeset [join [lrange $pairs $index $index+7]]"
+    }
+    return [join $lines "\n"]
+}
+
+proc sweep_vectors {} {
+    set vectors {}
+    foreach stage {1 2 3 4} { lappend vectors "v(xv.op$stage)" "v(xv.on$stage)" }
+    return [concat $vectors v(ckp) v(xv.vr) i(vvco)]
+}
+
+proc sweep_body {nodesets control} {
+    global vdd window_low first_supply
+    set vrg [format %.4f [expr {$first_supply * $vdd}]]
+    return [join [list ".param vset=$window_low vrg=$vrg" [fixture "{vset}" 0] ".option klu" [sweep_preset] $nodesets \
+        ".save [join [sweep_vectors]]" $control] "\n"]
+}
+
+# A short run at the first code for the node list
+proc sweep_start_deck {} {
+    return [sweep_body "" ".control\ntran 1p 2p 0 %limit%\n.endc"]
+}
+
+# Code 0 settles for 1.2 ns at one rung, because its period and VR are
+# not known yet. Run lengths and steps of the others follow the period
+# guessed for each code: 1.15 times that of code 0 for code 1, then a
+# straight line through the two codes before with 3% to spare. The window
+# holds a whole period of at least one stream down to a guess 7% short.
+# Steps are a hundredth of the guess up to three rungs of the ladder
+# (6 ps at the first). The slowest band read its period 0.02% long at
+# 6.6 ps against 2 ps, and stalled on the kit inverters at 9 ps.
+proc sweep_deck {nodesets} {
+    global vdd window_low window_high settle_periods window_periods first_settle first_period first_supply
+    global steps_per_cycle step_rungs
+    set lines [list ".control" "set wr_singlescale" "set wr_vecnames"]
+    foreach voltage [list $window_low $window_high] end {low high} {
+        lappend lines "let guess = $first_period" "let supply = [expr {$first_supply * $vdd}]"
+        for {set code 0} {$code < 32} {incr code} {
+            if {$code == 0} {
+                lappend lines "let from = $first_settle" "let step = %limit%"
+            } else {
+                lappend lines "let from = $settle_periods * guess" "let step = guess / $steps_per_cycle" \
+                    "if step > $step_rungs * %limit%" "let step = $step_rungs * %limit%" "end"
+            }
+            lappend lines \
+                "let stop = from + $window_periods * guess" \
+                "echo run $end $code \$&from \$&stop" \
+                "alterparam code=$code" \
+                "alterparam vset=$voltage" \
+                "alterparam vrg=\$&supply" \
+                "reset" \
+                "tran \$&step \$&stop 0 \$&step" \
+                "wrdata sweep_${end}_$code.txt [join [sweep_vectors]]" \
+                "let stage = v(xv.op4) - v(xv.on4)" \
+                "meas tran rise_last when stage=0 rise=last" \
+                "meas tran fall_last when stage=0 fall=last" \
+                "meas tran supply_mean avg v(xv.vr) from=\$&from to=\$&stop" \
+                "let period = 2 * abs(rise_last - fall_last)" \
+                "let supply = supply_mean"
+            if {$code == 0} {
+                lappend lines "let guess = 1.15 * period"
+            } else {
+                lappend lines "let guess = 1.03 * (2 * period - \$previous)" "if guess < period" "let guess = period" "end"
+            }
+            # vectors stay with the run that made them, variables do not
+            lappend lines "set previous = \"\$&period\""
+        }
+    }
+    lappend lines ".endc"
+    return [sweep_body $nodesets [join $lines "\n"]]
+}
+
+# Frequency and kc_vco current of one run. CKP must follow the ring over
+# the run after its first half.
+proc band_result {path from to vdd} {
     set table [measure::read_table $path]
     set times [measure::column $table time]
-    set clock [measure::column $table v(ckp)]
-    set current [measure::column $table i(vvco)]
-    set result {}
-    foreach {from to} [list $settle $switch [expr {$switch + $step_settle}] [lindex $times end]] {
-        if {[catch {window_frequency $times $clock [expr {$vdd / 2}] $from $to} found]} {
-            bench::fail "[file tail $path]: $found"
-        }
-        lassign $found frequency first last
-        lappend result $frequency [expr {[measure::mean_power $times $current $vdd $first $last] / $vdd}]
+    set stages {}
+    foreach stage {1 2 3 4} {
+        lappend stages [list [measure::column $table v(xv.op$stage)] [measure::column $table v(xv.on$stage)]]
     }
-    return $result
+    lassign [ring_period $times $stages $from $to] period first last
+
+    set counts {}
+    foreach values [list [measure::column $table v(ckp)] [lmap p [lindex $stages 3 0] n [lindex $stages 3 1] { expr {$p - $n} }]] \
+            level [list [expr {$vdd / 2}] 0] {
+        set count 0
+        foreach edge [measure::crossings $times $values $level rise] {
+            if {$edge > $from / 2 && $edge < $to} { incr count }
+        }
+        lappend counts $count
+    }
+    lassign $counts clock ring
+    if {$clock < 2 || abs($clock - $ring) > 1} { error "CKP rose $clock times where the ring rose $ring times" }
+
+    set current [measure::column $table i(vvco)]
+    return [list [expr {1.0 / $period}] [expr {[measure::mean_power $times $current $vdd $first $last] / $vdd}]]
 }
 
 proc main {} {
     global vdd temp f i window_low window_high window_mid target_ghz
-    global startup_band startup_by precharge_c
+    global startup_band startup_by precharge_c bias_rungs
 
     set dir [bench::setup]
     set vdd [bench::vdd]
@@ -240,12 +414,16 @@ proc main {} {
 
     # Band sweep
     set started [clock milliseconds]
-    set text [bench::transient sweep "vco band sweep over the fine window" [sweep_deck] 1500 $temp]
-    for {set code 0} {$code < 32} {incr code} {
-        if {![regexp -line "^switch $code (\\S+)" $text -> switch]} { bench::fail "the sweep log has no switch time for code $code" }
-        lassign [band_result sweep_$code.txt $switch] low i(low,$code) high i(high,$code)
-        set f(low,$code) [expr {$low / 1e9}]
-        set f(high,$code) [expr {$high / 1e9}]
+    set text [bench::transient sweep_start "vco operating point for the sweep" [sweep_start_deck] 300 $temp]
+    if {[catch {initial_solution $text} solution]} { bench::fail "sweep_start.log: $solution" }
+    set text [bench::transient sweep "vco band sweep over the fine window" [sweep_deck [sweep_nodesets $solution]] 1500 $temp]
+    foreach end {low high} {
+        for {set code 0} {$code < 32} {incr code} {
+            if {![regexp -line "^run $end $code (\\S+) (\\S+)\\s*\$" $text -> from to]} { bench::fail "the sweep log has no window for code $code at the $end end" }
+            if {[catch {band_result sweep_${end}_$code.txt $from $to $vdd} found]} { bench::fail "sweep_${end}_$code.txt: $found" }
+            lassign $found frequency i($end,$code)
+            set f($end,$code) [expr {$frequency / 1e9}]
+        }
     }
     bench::note "band sweep took [expr {([clock milliseconds] - $started) / 1000}] s of wall time"
 
@@ -300,7 +478,7 @@ proc main {} {
         lappend pattern "v(xv.op$stage)=$value" "v(xv.on$stage)=$value"
     }
     set body [fixture $window_mid $startup_band 1e-9]
-    append body "\n.ic [join $pattern]\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append body "\n.option klu\n.ic [join $pattern]\n.save v(ckp) v(pwren)\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "tran 1p [expr {$startup_by + 2.5e-9}] 0 %limit% uic\nwrdata startup.txt v(ckp) v(pwren)\n.endc"
     bench::transient startup "vco start-up from equal sides" $body 1800 $temp
 
@@ -321,7 +499,10 @@ proc main {} {
 
     # Bias start-up and precharge. kc_bias runs alone with its two
     # consumers' diodes, from every inner node at 0 V and at VDD. A switch
-    # closes VPRE onto the filter's 3.1 pF at time zero.
+    # closes VPRE onto the filter's 3.1 pF at time zero. The deck holds no
+    # ring, so its step limit is 25 rungs of the ladder (50 ps at the
+    # first). The pump current alternates by 0.2% from point to point at
+    # rest, so the final values are means over the last 1 ns.
     set nodes {ng pg nr a b c e x su vt pwrenb}
     set ok 1
     foreach start [list 0 $vdd] name {zero full} {
@@ -340,18 +521,26 @@ NVC  IVCO IVCO VCS VCS pmos_lvt l=80n nfin=32
 NSW  VPRE VDD LOAD 0 nmos_lvt l=20n nfin=2
 CPR  LOAD 0 {$precharge_c*cscale}
 .ic [join $ic] v(load)=0
+.save v(load) v(vpre) i(vcp) i(vvc)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 400n 0 %limit% uic
+let step = $bias_rungs * %limit%
+tran 1p 400n 0 \$&step uic
 wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc)
 .endc"
         bench::transient bias_$name "kc_bias start-up from $start V" $body 1800 $temp
 
         set table [measure::read_table bias_$name.txt]
-        set cp [expr {1e6 * [lindex [measure::column $table i(vcp)] end]}]
-        set vco [expr {1e6 * [lindex [measure::column $table i(vvc)] end]}]
-        set vpre [lindex [measure::column $table v(vpre)] end]
+        set times [measure::column $table time]
+        set final {}
+        foreach vector {i(vcp) i(vvc) v(vpre)} {
+            if {[catch {final_mean $times [measure::column $table $vector] 1e-9} value]} { bench::fail "bias_$name.txt: $value" }
+            lappend final $value
+        }
+        lassign $final cp vco vpre
+        set cp [expr {1e6 * $cp}]
+        set vco [expr {1e6 * $vco}]
         bench::note [format "bias from %s V: IBIAS_CP %.2f uA, IBIAS_VCO %.2f uA, VPRE %.3f V" $start $cp $vco $vpre]
         if {$cp < 5 || $cp > 20 || $vco < 10 || $vco > 40} { set ok 0 }
         if {$name eq "zero"} {

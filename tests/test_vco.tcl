@@ -29,51 +29,153 @@ proc wave {stop expression} {
 set pi [expr {acos(-1)}]
 
 # ---------------------------------------------------------------------------
-# Frequency in a window
+# Ring period
 # ---------------------------------------------------------------------------
 
-lassign [wave 3e-9 {0.35 + 0.35 * sin(2 * $::pi * 4e9 * $t)}] times values
-test "4 GHz sine" {
-    lindex [window_frequency $times $values 0.35 0.1e-9 2.9e-9] 0
-} 4e9 1e5
+set cases [file join $root tests cases]
 
-lassign [wave 3e-9 {0.35 + 0.35 * sin(2 * $::pi * 2e9 * $t)}] times values
-test "2 GHz sine is not read as 4 GHz" {
-    lindex [window_frequency $times $values 0.35 0.1e-9 2.9e-9] 0
-} 2e9 1e5
+# Four differential stages 45 degrees apart, 1 ps samples. The frequency is
+# an expression in t, so that it can change during the record.
+proc ring {stop phase_expression} {
+    set times {}
+    set stages {{{} {}} {{} {}} {{} {}} {{} {}}}
+    for {set k 0} {$k * 1e-12 <= $stop} {incr k} {
+        set t [expr {$k * 1e-12}]
+        lappend times $t
+        set phase [expr $phase_expression]
+        for {set stage 0} {$stage < 4} {incr stage} {
+            set swing [expr {0.2 * sin($phase - $stage * $::pi / 4)}]
+            lset stages $stage 0 end+1 [expr {0.2 + $swing}]
+            lset stages $stage 1 end+1 [expr {0.2 - $swing}]
+        }
+    }
+    return [list $times $stages]
+}
 
-# 2 GHz up to 2.5 ns, then 4 GHz: only the window counts
-lassign [wave 4e-9 {0.35 + 0.35 * ($t < 2.5e-9 ? sin(2 * $::pi * 2e9 * $t) : sin(2 * $::pi * 4e9 * ($t - 2.5e-9)))}] times values
-test "window keeps the later frequency" {
-    lindex [window_frequency $times $values 0.35 2.6e-9 4e-9] 0
-} 4e9 2e6
-test "window keeps the earlier frequency" {
-    lindex [window_frequency $times $values 0.35 0.1e-9 2.45e-9] 0
-} 2e9 2e6
+lassign [ring 2e-9 {2 * $::pi * 4e9 * $t}] times stages
+test "4 GHz ring over one and a quarter periods" {
+    lindex [ring_period $times $stages 0.5e-9 0.8125e-9] 0
+} 250e-12 0.01e-12
+test "span of the stream with the most periods" {
+    lrange [ring_period $times $stages 0.51e-9 1.3e-9] 1 2
+} {0.53125e-9 1.28125e-9} 0.01e-12
 
-# An offset that drifts moves rising and falling edges apart; the mean of the
-# two stays within 0.1 percent while rising edges alone are off by more
-lassign [wave 3e-9 {0.35 + 0.3 * sin(2 * $::pi * 4e9 * $t) + 0.04 * exp(-$t / 1e-9)}] times values
-test "drifting offset cancels" {
-    lindex [window_frequency $times $values 0.35 0.2e-9 2.9e-9] 0
-} 4e9 4e6
-test "rising edges alone are biased" {
-    set edges [measure::crossings $times $values 0.35 rise]
-    expr {abs([measure::frequency [lrange $edges 1 end]] / 4e9 - 1) > 0.001}
-} 1
+lassign [ring 2e-9 {2 * $::pi * 2e9 * $t}] times stages
+test "2 GHz ring is not read as 4 GHz" {
+    lindex [ring_period $times $stages 0.5e-9 1.125e-9] 0
+} 500e-12 0.01e-12
 
-lassign [wave 3e-9 {0.35 + 0.35 * sin(2 * $::pi * 4e9 * $t)}] times values
-test "first and last rising edge returned" {
-    lrange [window_frequency $times $values 0.35 0.2e-9 2.9e-9] 1 2
-} {2.5e-10 2.75e-9} 1e-13
+# 2 GHz up to 1 ns, then 4 GHz: only the window counts
+lassign [ring 2e-9 {$t < 1e-9 ? 2 * $::pi * 2e9 * $t : 2 * $::pi * (2 + 4e9 * ($t - 1e-9))}] times stages
+test "window keeps the later period" {
+    lindex [ring_period $times $stages 1.1e-9 1.5e-9] 0
+} 250e-12 0.01e-12
+test "window keeps the earlier period" {
+    lindex [ring_period $times $stages 0.1e-9 0.95e-9] 0
+} 500e-12 0.01e-12
 
-test "too few edges fails" {
-    window_frequency $times $values 0.35 0.2e-9 0.8e-9
-} "error: * edges from * s, 4 needed" glob
-test "flat record fails" {
-    lassign [wave 1e-9 {0.2}] flat_times flat_values
-    window_frequency $flat_times $flat_values 0.35 0 1e-9
-} "error: 0 rise edges*" glob
+# Stage 2 runs late by 20 ps from 0.5 ns on: its rising and falling
+# periods across the step read 20 ps long, the others stay
+lassign [ring 2e-9 {2 * $::pi * 4e9 * $t}] times stages
+set late {}
+foreach t $times {
+    set phase [expr {2 * $::pi * 4e9 * ($t < 0.5e-9 ? $t : $t - 20e-12) - $::pi / 4}]
+    lappend late [expr {0.2 * sin($phase)}]
+}
+lset stages 1 [list [lmap swing $late { expr {0.2 + $swing} }] [lmap swing $late { expr {0.2 - $swing} }]]
+test "mean of the eight streams" {
+    lindex [ring_period $times $stages 0.4e-9 0.8e-9] 0
+} [expr {250e-12 + 2 * 20e-12 / 8}] 0.05e-12
+test "sides of a stage swapped give the same period" {
+    set swapped [lmap stage $stages { lreverse $stage }]
+    lindex [ring_period $times $swapped 0.4e-9 0.8e-9] 0
+} [expr {250e-12 + 2 * 20e-12 / 8}] 0.05e-12
+
+# Stage 1 alone crosses more often: the span comes from it in either order
+lassign [ring 2e-9 {2 * $::pi * 4e9 * $t}] times stages
+lassign [ring 2e-9 {2 * $::pi * 2e9 * $t}] - slow
+set mixed [list [lindex $slow 0] [lindex $slow 1] [lindex $stages 0]]
+test "most periods win, fast stage last" {
+    lrange [ring_period $times $mixed 0.1e-9 0.9e-9] 1 2
+} {0.125e-9 0.875e-9} 0.01e-12
+test "most periods win, fast stage first" {
+    lrange [ring_period $times [lreverse $mixed] 0.1e-9 0.9e-9] 1 2
+} {0.125e-9 0.875e-9} 0.01e-12
+
+test "window shorter than a period fails" {
+    ring_period $times $stages 0.5e-9 0.7e-9
+} "error: no stage crosses twice*" glob
+test "flat ring fails" {
+    set flat [lrepeat [llength $times] 0.2]
+    ring_period $times [list [list $flat $flat]] 0 2e-9
+} "error: no stage crosses twice*" glob
+test "stage shorter than the times fails" {
+    ring_period $times [list [list [lrange [lindex $stages 0 0] 1 end] [lindex $stages 0 1]]] 0 2e-9
+} "error: *differ in length" glob
+test "stage that is not a pair fails" {
+    ring_period $times [list [lindex $stages 0 0]] 0 2e-9
+} "error: a stage is*" glob
+
+# ---------------------------------------------------------------------------
+# One run of the sweep
+# ---------------------------------------------------------------------------
+
+# A table as the sweep writes it: 4 GHz ring, CKP at the given frequency,
+# kc_vco drawing 0.8 mA with a ripple
+proc sweep_table {name clock_hz} {
+    lassign [ring 1.5e-9 {2 * $::pi * 4e9 * $t}] times stages
+    set lines [list "time v(xv.op1) v(xv.on1) v(xv.op2) v(xv.on2) v(xv.op3) v(xv.on3) v(xv.op4) v(xv.on4) v(ckp) v(xv.vr) i(vvco)"]
+    foreach t $times index [lsearch -all $times *] {
+        set row [list $t]
+        foreach stage $stages { lappend row [lindex $stage 0 $index] [lindex $stage 1 $index] }
+        set clock [expr {$clock_hz == 0 ? 0.0 : 0.35 - 0.35 * sin(2 * $::pi * $clock_hz * $t)}]
+        lappend row $clock 0.42 [expr {-0.8e-3 - 0.3e-3 * sin(2 * $::pi * 8e9 * $t)}]
+        lappend lines $row
+    }
+    return [write $name [join $lines "\n"]]
+}
+
+test "frequency and current of a run" {
+    band_result [sweep_table sweep_good.txt 4e9] 0.5e-9 0.8125e-9 0.7
+} {4e9 0.8e-3} {1e-6}
+test "CKP at half the ring frequency fails" {
+    band_result [sweep_table sweep_half.txt 2e9] 0.5e-9 0.8125e-9 0.7
+} "error: CKP rose * times where the ring rose * times" glob
+test "CKP stuck fails" {
+    band_result [sweep_table sweep_stuck.txt 0] 0.5e-9 0.8125e-9 0.7
+} "error: CKP rose 0 times*" glob
+test "missing table fails" {
+    band_result [file join $scratch none.txt] 0.5e-9 0.8125e-9 0.7
+} "error: *no table*" glob
+
+# ---------------------------------------------------------------------------
+# Operating point for the nodesets
+# ---------------------------------------------------------------------------
+
+set solution [initial_solution [read_case vco_initial_solution.txt]]
+test "node voltages read" {
+    list [dict get $solution xv.vr] [dict get $solution xv.vs] [dict get $solution xpw.x_pm_invx1_asap7_75t_l%a.1]
+} {0.42 0.00620024 2.78472e-11} 1e-12
+test "branch currents left out" {
+    llength [lsearch -all [dict keys $solution] *#branch]
+} 0
+test "every node of the listing" {
+    dict size $solution
+} 15
+test "garbled node voltage fails" {
+    initial_solution [read_case vco_initial_garbled.txt]
+} "error: unparsed line * 'xv.vs *0.0062oops'" glob
+test "log without a listing fails" {
+    initial_solution "Circuit: * deck\nNo. of Data Rows : 16\n"
+} "error: the log lists no initial transient solution" glob
+
+test "preset nodes left out of the nodesets" {
+    set text [sweep_nodesets $solution]
+    list [regexp {v\(xv\.vs\)=0\.00620024} $text] [regexp {v\(xv\.(vr|op1|kop1_0)\)} $text] [llength [regexp -all -inline {(?n)^\.nodeset } $text]]
+} {1 0 2}
+test "band lines follow their bit" {
+    sweep_nodesets [dict create bn3 0.7 xb1.n_y_7 1e-7 xv.bandb4 0.6997 xv.vs 0.0062]
+} ".nodeset v(bn3)={0.7+(vdd-2*0.7)*(floor(code/8)-2*floor(code/16))} v(xb1.n_y_7)={1e-7+(vdd-2*1e-7)*(floor(code/2)-2*floor(code/4))} v(xv.bandb4)={0.6997+(vdd-2*0.6997)*(floor(code/16)-2*floor(code/32))} v(xv.vs)=0.0062"
 
 # ---------------------------------------------------------------------------
 # Band for a target frequency
@@ -154,6 +256,42 @@ for {set k 0} {$k <= 2000} {incr k} {
 test "settling to 2 percent" {
     settle_time $times $values 0.02
 } [expr {10e-9 * log(50)}] 0.2e-9
+# 5 ns samples: the edge is interpolated between them
+set times {}
+set rising {}
+set falling {}
+for {set k 0} {$k <= 40} {incr k} {
+    set t [expr {$k * 5e-9}]
+    lappend times $t
+    lappend rising [expr {0.25 * (1 - exp(-$t / 20e-9))}]
+    lappend falling [expr {0.25 * (1 + exp(-$t / 20e-9))}]
+}
+test "settling from below between coarse samples" {
+    settle_time $times $rising 0.02
+} [expr {20e-9 * log(50)}] 1.5e-9
+test "settling from above between coarse samples" {
+    settle_time $times $falling 0.02
+} [expr {20e-9 * log(50)}] 1.5e-9
+# Points alternating about 9.777 uA every 50 ps, then a ramp
+set times {}
+set values {}
+for {set k 0} {$k <= 100} {incr k} {
+    lappend times [expr {$k * 50e-12}]
+    lappend values [expr {$k % 2 ? 9.766e-6 : 9.788e-6}]
+}
+test "final mean of alternating points" {
+    final_mean $times $values 1e-9
+} 9.777e-6 1e-12
+test "final mean of a ramp from inside a step" {
+    final_mean {0 1e-9 2e-9} {0 1 3} 1.5e-9
+} [expr {(0.25 * 1.5 + 2.0) / 1.5}] 1e-9
+test "final mean over more than the record fails" {
+    final_mean {0 1e-9} {1 1} 2e-9
+} "error: the record is shorter*" glob
+test "final mean of unequal lengths fails" {
+    final_mean {0 1e-9 2e-9} {1 1} 1e-9
+} "error: *" glob
+
 test "settling of unequal lengths fails" {
     settle_time {0 1} {0} 0.02
 } "error: *" glob
