@@ -254,12 +254,12 @@ proc fixture {vctrl code {pwren_at ""} {bias_running 0}} {
 # with its far plate near 0 V, and that plate takes tens of ns to reach
 # VDD through its 1 MOhm, so the ring ran 0.8% fast for ns afterwards.
 #
-# The ring starts from a running state: VR at the mean of the code before,
-# stage 1 at 0.44 of VR on both sides and stages 2 to 4 at the rails. The
-# far plates of unused units start at VDD less the offset of their node
-# from half of VR, so that they sit at VDD once the ring runs. From the
-# old preset of every stage at the rails the ring took 1.5 ns to settle,
-# and it ran 0.2% slow for tens of ns on the offset plates.
+# The preset is a state seen in a settled cycle: VR at the mean of the code
+# before, stage 1 at 0.44 of VR on both sides and stages 2 to 4 at the
+# rails. The far plates of unused units start at VDD less the offset of
+# their node from half of VR, so that they sit at VDD once the ring runs.
+# From the old preset of every stage at the rails the ring took 1.5 ns to
+# settle, and it ran 0.2% slow for tens of ns on the offset plates.
 #
 # The stopped ring needs gmin stepping, about 1 s of CPU an operating
 # point, so a first run lists every node and the sweep takes the list as
@@ -501,15 +501,17 @@ proc main {} {
     # consumers' diodes, from every inner node at 0 V and at VDD. A switch
     # closes VPRE onto the filter's 3.1 pF at time zero. The deck holds no
     # ring, so its step limit is 25 rungs of the ladder (50 ps at the
-    # first). The pump current alternates by 0.2% from point to point at
-    # rest, so the final values are means over the last 1 ns.
+    # first). It runs with gear, because trapezoidal steps of 10 ps and up
+    # stalled on the kit inverter at ff and -40 C, and at rest the pump
+    # current alternated by up to 3% from point to point. The final values
+    # are means over the last 1 ns.
     set nodes {ng pg nr a b c e x su vt pwrenb}
     set ok 1
     foreach start [list 0 $vdd] name {zero full} {
         set ic {}
         foreach node $nodes { lappend ic "v(xbi.$node)=$start" }
         set body "
-.option method=trap rshunt=1e10
+.option method=gear rshunt=1e10
 vdd  VDD 0 {vdd}
 vcp  VDD CPS 0
 vvc  VDD VCS 0
