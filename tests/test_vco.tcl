@@ -173,6 +173,18 @@ test "preset nodes left out of the nodesets" {
     set text [sweep_nodesets $solution]
     list [regexp {v\(xv\.vs\)=0\.00620024} $text] [regexp {v\(xv\.(vr|op1|kop1_0)\)} $text] [llength [regexp -all -inline {(?n)^\.nodeset } $text]]
 } {1 0 2}
+set vdd 0.7
+test "every band at both ends, code 0 at one rung" {
+    set deck [sweep_deck ""]
+    list [llength [regexp -all -inline {(?n)^tran } $deck]] [llength [regexp -all -inline {(?n)^let step = %limit%$} $deck]] \
+        [regexp {(?n)^echo run low 31 } $deck] [regexp {(?n)^echo run high 0 } $deck] [regexp {(?n)^alterparam vset=0.50$} $deck]
+} {64 2 1 1 1}
+test "far plates of unused units follow the code" {
+    set preset [sweep_preset]
+    list [regexp -- {v\(xv\.kop2_3\)=\{\(1-floor\(code/8\)\+2\*floor\(code/16\)\)\*\(vdd\+0-0\.5\*vrg\)\}} $preset] \
+        [regexp -- {v\(xv\.kon3_0\)=\{\(1-floor\(code/1\)\+2\*floor\(code/2\)\)\*\(vdd\+vrg-0\.5\*vrg\)\}} $preset] \
+        [regexp -- {v\(xv\.kop1_4\)=\{[^ ]*\(vdd\+0\.44\*vrg-0\.5\*vrg\)\}} $preset]
+} {1 1 1}
 test "band lines follow their bit" {
     sweep_nodesets [dict create bn3 0.7 xb1.n_y_7 1e-7 xv.bandb4 0.6997 xv.vs 0.0062]
 } ".nodeset v(bn3)={0.7+(vdd-2*0.7)*(floor(code/8)-2*floor(code/16))} v(xb1.n_y_7)={1e-7+(vdd-2*1e-7)*(floor(code/2)-2*floor(code/4))} v(xv.bandb4)={0.6997+(vdd-2*0.6997)*(floor(code/16)-2*floor(code/32))} v(xv.vs)=0.0062"
