@@ -15,7 +15,7 @@ set cscale [bench::param cscale]
 set period    0.25
 set release   0.2
 set arm_at    8.6
-set stop      27.7
+set stop      15.7
 set preset    0.30
 set sample    1.0e-9
 set test_gain 16
@@ -27,28 +27,35 @@ set c2        [expr {100e-15 * $cscale}]
 # keep the kit inverters from ringing at a T0P edge when cold
 set options ".option method=trap xmu=0.4 klu rshunt=1e12"
 
+# Ground is node 0 itself, with no VSS source. A 0 V source on VSS raised
+# this deck from 3.2 to 5.3 Newton iterations a time step.
+set ground 0
+
 # ---------------------------------------------------------------------------
 # Netlist pieces
 # ---------------------------------------------------------------------------
 
 # Static logic level through a kit inverter
 proc level_lines {node level {supply VDD}} {
-    return [split [bench::driver [string tolower $node] $node [bench::level $level] -supply $supply] "\n"]
+    global ground
+    return [split [bench::driver [string tolower $node] $node [bench::level $level] -supply $supply -ground $ground] "\n"]
 }
 
 # Logic level changing at the given times in ns, as {initial time level ...}
 proc timed_lines {node changes {supply VDD}} {
+    global ground
     set seconds [lindex $changes 0]
     foreach {time level} [lrange $changes 1 end] { lappend seconds [expr {$time * 1e-9}] $level }
-    return [split [bench::driver [string tolower $node] $node [bench::level $seconds] -supply $supply] "\n"]
+    return [split [bench::driver [string tolower $node] $node [bench::level $seconds] -supply $supply -ground $ground] "\n"]
 }
 
 # CK through 1 kOhm and a kit inverter pair
 proc clock_lines {supply} {
-    global vdd period
+    global vdd period ground
     set high [expr {$period / 2.0 - 0.02}]
     set waveform "PULSE(0 $vdd 0.05n 20p 20p ${high}n ${period}n)"
-    return [split [bench::driver ck CK $waveform -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply $supply -resistance 1k] "\n"]
+    return [split [bench::driver ck CK $waveform -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} \
+        -supply $supply -ground $ground -resistance 1k] "\n"]
 }
 
 proc trim_lines {code} {
@@ -61,8 +68,9 @@ proc trim_lines {code} {
 
 # Bias with the oscillator's input diode on IBIAS_VCO
 proc bias_lines {} {
+    global ground
     return [concat [level_lines PWREN 1] [list \
-        "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias" \
+        "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD $ground kc_bias" \
         "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"]]
 }
 
@@ -84,9 +92,10 @@ proc deck_nets {lines} {
 }
 
 proc wire_lines {lines} {
+    global ground
     set loads {}
     set nets [deck_nets $lines]
-    foreach net $nets { lappend loads "Cwire_$net $net VSS {cwire}" }
+    foreach net $nets { lappend loads "Cwire_$net $net $ground {cwire}" }
     return $loads
 }
 
@@ -95,14 +104,14 @@ proc wire_lines {lines} {
 # ---------------------------------------------------------------------------
 
 # UP on with OUT and TPOUT held at the preset level, default trim code
-set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0"]
+set lines [list "Vsupply VDD 0 {vdd}"]
 lappend lines {*}[bias_lines] {*}[trim_lines $default]
 foreach {node level} {UP 1 UPB 0 DN 0 DNB 1 CPEN 1 PRE 0 TSEL 1 UPSS 0 T0P 0} {
     lappend lines {*}[level_lines $node $level]
 }
-lappend lines "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
-    "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp" \
-    "Vout OUT VSS $preset" "Vtpout TPOUT VSS $preset"
+lappend lines "Xselect UPSS T0P TSEL TP VDD $ground kc_tsel" \
+    "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD $ground kc_cp" \
+    "Vout OUT $ground $preset" "Vtpout TPOUT $ground $preset"
 set nets [concat VDD [lsearch -all -inline -not -regexp [deck_nets $lines] {(?i)^(OUT|TPOUT|T0P|drive_t0p_.*)$}]]
 lappend lines {*}[wire_lines $lines]
 lappend lines ".control" "op" "let current = i(vout)" {echo "ip = $&current"}
@@ -116,13 +125,15 @@ set expected [expr {$test_gain * $ip * $period * 1e-9}]
 set idle [idle_nodes $log {xbias xpump xselect} [string tolower $nets]]
 
 # ---------------------------------------------------------------------------
-# Transient runs
+# Transient run
 # ---------------------------------------------------------------------------
 
-# Loop open with the test pump on T0P. N = 16 (P = 8, S = 0).
+# Loop open with the test pump on T0P. N = 16 (P = 8, S = 0). T0ARM is held
+# low over the first two FB rises after RSTN and then raised, and one FB
+# rise with it held high follows the armed one.
 proc run_case {name title t0arm} {
-    global options release stop preset default idle
-    set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})" "Vground VSS 0 0"]
+    global options release stop preset default idle ground
+    set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})"]
     lappend lines {*}[clock_lines VDDD] {*}[bias_lines] {*}[trim_lines $default]
     foreach {node level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0} {
         lappend lines {*}[level_lines $node $level VDDD]
@@ -131,14 +142,14 @@ proc run_case {name title t0arm} {
         lappend lines {*}[level_lines $node $level]
     }
     lappend lines {*}[timed_lines RSTN [list 0 $release 1] VDDD] {*}[timed_lines T0ARM $t0arm VDDD]
-    lappend lines "Xdiv CK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDDD VSS kc_div" \
-        "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
-        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL VC1 VDD VSS kc_cp" \
-        "Xfilter VCTRL VC1 VSS kc_lf"
+    lappend lines "Xdiv CK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDDD $ground kc_div" \
+        "Xselect UPSS T0P TSEL TP VDD $ground kc_tsel" \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL VC1 VDD $ground kc_cp" \
+        "Xfilter VCTRL VC1 $ground kc_lf"
 
     # next stages: detector FB input, oscillator input on VCTRL
-    lappend lines "Xfb_load VSS VDDD FB fb_next INVx1_ASAP7_75t_L" \
-        "Coscillator VCTRL VSS {10f*cscale}"
+    lappend lines "Xfb_load $ground VDDD FB fb_next INVx1_ASAP7_75t_L" \
+        "Coscillator VCTRL $ground {10f*cscale}"
     lappend lines {*}[wire_lines $lines]
 
     # The divider has no DC operating point, so the run starts from zero
@@ -156,39 +167,35 @@ proc run_case {name title t0arm} {
     return [measure::read_table [file join $bench::dir $name.txt]]
 }
 
-# Events and T0P pulses of one run, after RSTN is released
-proc run_events {table} {
-    global vdd release stop sample c1 c2 expected
-    set time [measure::column $table time]
-    set rises {}
-    foreach edge [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise] {
-        if {$edge > $release * 1e-9} { lappend rises $edge }
-    }
-    if {[llength $rises] < 7} { bench::fail "FB rose [llength $rises] times, seven are needed" }
-    set instants [sample_instants $rises $sample [expr {$stop * 1e-9}]]
-    set charges [filter_charges $time [measure::column $table v(vc1)] \
-        [measure::column $table v(vctrl)] $c1 $c2 $instants]
-    set events [charge_events $charges [expr {$expected / 4.0}]]
-    set t0p 0
-    foreach edge [measure::crossings $time [measure::column $table v(t0p)] [expr {$vdd / 2}] rise] {
-        if {$edge > $release * 1e-9} { incr t0p }
-    }
-    return [list $rises $events $t0p [llength $instants]]
-}
-
-set table [run_case armed "arm, T0ARM raised" [list 0 $arm_at 1]]
-lassign [run_events $table] rises armed_events armed_t0p samples
+set table [run_case arm "arm, T0ARM low for two FB rises, then raised" [list 0 $arm_at 1]]
 set time [measure::column $table time]
+
+# Filter charge a fixed delay after RSTN and after each FB rise, so that the
+# first FB rise falls inside a sampled cycle too
+set rises {}
+foreach edge [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise] {
+    if {$edge > $release * 1e-9} { lappend rises $edge }
+}
+if {[llength $rises] < 4} { bench::fail "FB rose [llength $rises] times, four are needed" }
+set instants [concat [expr {$release * 1e-9 + $sample}] [sample_instants $rises $sample [expr {$stop * 1e-9}]]]
+if {[lindex $rises 0] <= [lindex $instants 0]} { bench::fail "FB rose before the first charge sample" }
+set charges [filter_charges $time [measure::column $table v(vc1)] [measure::column $table v(vctrl)] $c1 $c2 $instants]
+
 set arm_rise [lindex [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise] 0]
 if {$arm_rise eq ""} { bench::fail "T0ARM never rose" }
-arm_placement $rises $arm_rise 1.5e-9 2.5e-9 5
-set vc1 [measure::column $table v(vc1)]
-bench::note [format "armed: %d FB cycles sampled, VC1 %.4f V to %.4f V, %d T0P pulses" \
-    [expr {$samples - 1}] [lindex $vc1 0] [lindex $vc1 end] $armed_t0p]
+arm_placement $rises $arm_rise 1.5e-9 2.5e-9 2
+lassign [split_events $instants $charges [expr {$expected / 4.0}] $arm_rise 2 2] unarmed_events armed_events
 
-set table [run_case unarmed "arm, T0ARM held low" [list 0]]
-lassign [run_events $table] rises unarmed_events unarmed_t0p samples
-bench::note [format "unarmed: %d FB cycles sampled, %d T0P pulses" [expr {$samples - 1}] $unarmed_t0p]
+set unarmed_t0p 0
+set armed_t0p 0
+foreach edge [measure::crossings $time [measure::column $table v(t0p)] [expr {$vdd / 2}] rise] {
+    if {$edge <= $release * 1e-9} continue
+    if {$edge < $arm_rise} { incr unarmed_t0p } else { incr armed_t0p }
+}
+set vc1 [measure::column $table v(vc1)]
+bench::note [format "%d intervals sampled, VC1 %.4f V to %.4f V, T0ARM up at %.3f ns" \
+    [expr {[llength $instants] - 1}] [lindex $vc1 0] [lindex $vc1 end] [expr {$arm_rise * 1e9}]]
+bench::note "T0P pulses: $unarmed_t0p with T0ARM low, $armed_t0p after it rose"
 
 # ---------------------------------------------------------------------------
 # Figures

@@ -71,6 +71,30 @@ test error_none          { charge_error_pct {} 68e-15 } 100.0 1e-9
 test error_two           { charge_error_pct {68e-15 68e-15} 68e-15 } 100.0 1e-9
 test error_expected      { charge_error_pct {68e-15} 0 } "error: bench: *" glob
 
+# One run: a sample after RSTN and after each FB rise, T0ARM up at 8.6 ns
+set instants {1.2e-9 3.6e-9 7.6e-9 11.6e-9 15.6e-9}
+set quiet    {900e-15 900.2e-15 900.4e-15 900.4e-15 900.6e-15}
+set armed    {900e-15 900e-15 900e-15 968e-15 968e-15}
+set early    {900e-15 968e-15 968e-15 968e-15 968e-15}
+set twice    {900e-15 900e-15 900e-15 968e-15 1036e-15}
+
+proc counts {sides} { lmap side $sides { llength $side } }
+
+test split_armed         { counts [split_events $instants $armed $threshold 8.6e-9 2 2] } {0 1}
+test split_armed_charge  { lindex [split_events $instants $armed $threshold 8.6e-9 2 2] 1 } {68e-15} 1e-20
+test split_unarmed       { counts [split_events $instants $early $threshold 8.6e-9 2 2] } {1 0}
+test split_unarmed_charge { lindex [split_events $instants $early $threshold 8.6e-9 2 2] 0 } {68e-15} 1e-20
+test split_quiet         { counts [split_events $instants $quiet $threshold 8.6e-9 2 2] } {0 0}
+test split_twice         { lindex [split_events $instants $twice $threshold 8.6e-9 2 2] 1 } {68e-15 68e-15} 1e-20
+test split_on_sample     { counts [split_events $instants $armed $threshold 7.6e-9 2 2] } {0 1}
+test split_late_arm      { counts [split_events $instants $armed $threshold 12.6e-9 2 1] } {1 0}
+test split_before_all    { counts [split_events $instants $armed $threshold 1e-9 0 2] } {0 1}
+test split_few_unarmed   { split_events $instants $armed $threshold 5.0e-9 2 2 } "error: bench: 1 sampled FB cycles before*" glob
+test split_few_armed     { split_events $instants $armed $threshold 12.6e-9 2 2 } "error: bench: 1 sampled FB cycles after*" glob
+test split_lengths       { split_events $instants [lrange $armed 1 end] $threshold 8.6e-9 2 2 } "error: bench: *length*" glob
+test split_order         { split_events {1.2e-9 7.6e-9 3.6e-9 11.6e-9 15.6e-9} $armed $threshold 8.6e-9 2 2 } "error: bench: *do not rise*" glob
+test split_garbled       { split_events $instants $armed $threshold 8.6ns 2 2 } "error: bench: *not a number*" glob
+
 # ---------------------------------------------------------------------------
 # Schedule
 # ---------------------------------------------------------------------------
@@ -82,6 +106,7 @@ test arm_one_edge        { arm_placement $rises 4.6e-9 1.5e-9 2.5e-9 5 } "error:
 test arm_early           { arm_placement $rises 7.0e-9 1.5e-9 2.5e-9 5 } "error: bench: *outside*" glob
 test arm_late            { arm_placement $rises 9.6e-9 1.5e-9 2.5e-9 5 } "error: bench: *outside*" glob
 test arm_too_few_after   { arm_placement $rises 12.6e-9 1.5e-9 2.5e-9 5 } "error: bench: *only 4 FB edges*" glob
+test arm_two_following   { arm_placement {2.6e-9 6.6e-9 10.6e-9 14.6e-9} 8.6e-9 1.5e-9 2.5e-9 2 } 2
 test arm_no_edges        { arm_placement {} 8.6e-9 1.5e-9 2.5e-9 5 } "error: bench: *after 0 FB edges*" glob
 
 # ---------------------------------------------------------------------------

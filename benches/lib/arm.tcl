@@ -67,6 +67,30 @@ proc charge_events {charges threshold} {
     return $events
 }
 
+# Events before and after T0ARM rose, as {unarmed armed}. Intervals that
+# end before the rise are unarmed, and the one holding the rise opens the
+# armed side. Each side must hold the given number of intervals at least.
+proc split_events {instants charges threshold arm unarmed_least armed_least} {
+    if {[llength $instants] != [llength $charges]} { bench::fail "sample instants and charges differ in length" }
+    if {![string is double -strict $arm]} { bench::fail "T0ARM rise '$arm' is not a number" }
+    foreach before [lrange $instants 0 end-1] after [lrange $instants 1 end] {
+        if {$after <= $before} { bench::fail "sample instants do not rise" }
+    }
+    set last -1
+    foreach at $instants {
+        if {$at <= $arm} { incr last }
+    }
+    set unarmed [expr {max($last, 0)}]
+    set armed [expr {[llength $instants] - 1 - $unarmed}]
+    if {$unarmed < $unarmed_least} { bench::fail "$unarmed sampled FB cycles before T0ARM rose, $unarmed_least are needed" }
+    if {$armed < $armed_least} { bench::fail "$armed sampled FB cycles after T0ARM rose, $armed_least are needed" }
+    set sides {}
+    foreach from [list 0 $unarmed] to [list $unarmed end] count [list $unarmed $armed] {
+        lappend sides [expr {$count ? [charge_events [lrange $charges $from $to] $threshold] : {}}]
+    }
+    return $sides
+}
+
 # Error in percent of the summed event charge against the expected charge.
 # No event at all is a 100% error.
 proc charge_error_pct {events expected} {
