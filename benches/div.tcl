@@ -81,13 +81,21 @@ set unarmed 0
 
 # Divide by 10 at 5 GHz. T0ARM rises in the FB low time after the first FB
 # edge. TDEL rises between the falls of R1 and R2 after the fourth, where
-# the divider must hold it until R2 follows.
+# the divider must hold it until R2 follows. The run ends once the T0P slot
+# of the sixth FB rise after T0ARM has closed, since a pulse can start only
+# at an FB rise.
 set period 0.2
+set arm 2.9
 set controls [dict create \
     p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
-    rstn {{0 0} {0.3 1}} tdel {{0 0} {8.6 1}} t0arm {{0 0} {2.9 1}}]
-set table [run_case div_n10 "divider, N = 10 at 5 GHz" $period 14.9 $controls]
+    rstn {{0 0} {0.3 1}} tdel {{0 0} {8.6 1}} t0arm [list {0 0} [list $arm 1]]]
+set table [run_case div_n10 "divider, N = 10 at 5 GHz" $period 13.9 $controls]
 lassign [count_errors $table $controls $period] error rises ck
+set following 0
+foreach edge $rises {
+    if {$edge * 1e9 > $arm} { incr following }
+}
+if {$following < 6} { bench::fail "div_n10 holds $following FB rises after T0ARM, six are needed" }
 set count_error [expr {max($count_error, $error)}]
 set delays [fb_delays $rises $ck]
 set before {}
@@ -97,7 +105,6 @@ foreach edge $rises delay $delays {
 }
 set tdel_error [expr {abs([mean $after] - [mean $before]) * 1e12}]
 bench::note "FB delay from CK [format %.1f [expr {[mean $before] * 1e12}]] ps, with TDEL [format %.1f [expr {[mean $after] * 1e12}]] ps"
-set arm 2.9
 set window [expr {$arm + 6 * 10 * $period}]
 foreach pulse [pulses $table $controls] {
     lassign $pulse start rise fall
@@ -111,41 +118,63 @@ foreach pulse [pulses $table $controls] {
     }
 }
 
-# T0ARM at several phases of FB, divide by 10 at 5 GHz. The arm flop samples
-# T0ARM on the FB rising edge only, so T0ARM is placed just before and just
-# after the second FB rise of div_n10 and on its FB fall. Exactly one pulse,
-# one CK period wide, must follow, and none in the FB cycle after it. The arm
-# history flop keeps its power-up state until the first FB cycle after RSTN
-# ends, so a T0ARM rise inside that cycle can be lost; the logic holds
-# T0ARM low for microseconds after reset, and the sweep starts after it.
+# T0ARM at several phases of FB, divide by 10 at 5 GHz, in one run. The arm
+# flop samples T0ARM on the FB rising edge only, so T0ARM is placed just
+# before and just after an FB rise and on an FB fall. Each arrival is held
+# high for 4.4 ns, and exactly one pulse, one CK period wide, must follow
+# in that window, none in the FB cycle after it. T0ARM then stays low for
+# the arm flops to clear before the next arrival, and a pulse outside the
+# windows counts as unarmed. The arm history flop keeps its power-up state
+# until the first FB cycle after RSTN ends, so a T0ARM rise inside that
+# cycle can be lost; the logic holds T0ARM low for microseconds after
+# reset, and the sweep starts after it.
 set fb_rise [expr {[lindex $rises 1] * 1e9}]
 set fb_fall ""
 foreach edge [measure::crossings [measure::column $table time] [measure::column $table v(fb)] [expr {$vdd / 2}] fall] {
     if {$edge * 1e9 > $fb_rise} { set fb_fall [expr {$edge * 1e9}]; break }
 }
 if {$fb_fall eq ""} { bench::fail "div_n10 has no FB fall after its first rise" }
+
+# Arrivals at FB cycles 0, 4, 7 and 10 from the second FB rise of div_n10,
+# whose edges the sweep repeats without TDEL
+set cycle [expr {10 * $period}]
+set hold 4.4
+set phases [list \
+    early [expr {$fb_rise - 0.040}] \
+    edge  [expr {$fb_rise + 4 * $cycle - 0.022}] \
+    fall  [expr {$fb_fall + 7 * $cycle}] \
+    after [expr {$fb_rise + 10 * $cycle - 0.010}]]
+set controls [dict create \
+    p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
+    rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm [arm_schedule [dict values $phases] $hold]]
+set table [run_case div_arm "divider, N = 10 at 5 GHz, T0ARM at four phases" $period \
+    [expr {[lindex $phases end] + $hold}] $controls]
+set time [measure::column $table time]
+set arrivals [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise]
+set edges [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise]
+if {[llength $arrivals] != [dict size $phases] || [llength $edges] == 0} {
+    bench::fail "div_arm has [llength $arrivals] T0ARM rises for [dict size $phases] phases"
+}
+set expected {}
+for {set index 1} {$fb_rise + ($index - 1) * $cycle < [lindex $phases end] + $hold} {incr index} {
+    lappend expected [expr {($fb_rise + ($index - 1) * $cycle) * 1e-9}]
+}
+set drift [expr {[edge_drift $edges $expected] * 1e12}]
+if {$drift > 1.0} { bench::fail "FB in div_arm lies [format %.2f $drift] ps off the edges of div_n10" }
+
+set windows [lmap arrival $arrivals { list $arrival [expr {$arrival + $hold * 1e-9}] }]
+set sorted [window_pulses [pulses $table $controls] $windows]
+incr unarmed [llength [lindex $sorted end]]
 set phase_counts {}
 set phase_width_error 0
-foreach {label at} [list early [expr {$fb_rise - 0.040}] edge [expr {$fb_rise - 0.022}] \
-                         after [expr {$fb_rise - 0.010}] fall $fb_fall] {
-    set controls [dict create \
-        p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
-        rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm [list {0 0} [list $at 1]]]
-    set table [run_case arm_$label "divider, N = 10 at 5 GHz, T0ARM $label" $period [expr {$at + 4.4}] $controls]
-    set time [measure::column $table time]
-    set arrival [lindex [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise] 0]
-    set edges [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise]
-    if {$arrival eq "" || [llength $edges] == 0} { bench::fail "arm_$label has no T0ARM or FB rise" }
+foreach label [dict keys $phases] arrival $arrivals found [lrange $sorted 0 end-1] {
     set nearest [lindex $edges 0]
     foreach edge $edges {
         if {abs($edge - $arrival) < abs($nearest - $arrival)} { set nearest $edge }
     }
-    set count 0
     set widths {}
-    foreach pulse [pulses $table $controls] {
+    foreach pulse $found {
         lassign $pulse start rise fall
-        if {$start < $arrival} { incr unarmed; continue }
-        incr count
         set width ""
         if {$rise ne "" && $fall ne ""} { set width [expr {($fall - $rise) * 1e12}] }
         if {$width eq ""} {
@@ -156,8 +185,8 @@ foreach {label at} [list early [expr {$fb_rise - 0.040}] edge [expr {$fb_rise - 
         lappend widths [expr {$width eq "" ? "runt" : [format "%.1f ps" $width]}]
     }
     bench::note [format "T0ARM %s, %+.1f ps from the nearest FB rise: %d T0P pulse(s), %s" \
-        $label [expr {($arrival - $nearest) * 1e12}] $count [join $widths ", "]]
-    lappend phase_counts $count
+        $label [expr {($arrival - $nearest) * 1e12}] [llength $found] [join $widths ", "]]
+    lappend phase_counts [llength $found]
 }
 set armed_least [tcl::mathfunc::min {*}$phase_counts]
 set armed_most  [tcl::mathfunc::max {*}$phase_counts]
@@ -198,15 +227,17 @@ foreach low $lows {
 set obuf_rise [expr {[mean $rise_times] * 1e12}]
 bench::note "buffer power [format %.0f [expr {$buf_power * 1e6}]] uW at 4 GHz into 50 fF"
 
-# Divide by 10 at 6 GHz, the top band of the fast corner. The slow corner
-# is held to 5 GHz.
+# Divide by 10 at 6 GHz, the top band of the fast corner, over three FB
+# cycles. The slow corner is held to 5 GHz.
 if {$corner ne "ss"} {
     set period [expr {1.0 / 6.0}]
     set controls [dict create \
         p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
         rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm {{0 0}}]
-    set table [run_case div_6g "divider, N = 10 at 6 GHz" $period 7.6 $controls]
-    set count_error [expr {max($count_error, [lindex [count_errors $table $controls $period] 0])}]
+    set table [run_case div_6g "divider, N = 10 at 6 GHz" $period 6.4 $controls]
+    lassign [count_errors $table $controls $period] error rises
+    if {[llength $rises] < 4} { bench::fail "div_6g holds [llength $rises] FB rises, four are needed" }
+    set count_error [expr {max($count_error, $error)}]
     incr unarmed [llength [pulses $table $controls]]
 } else {
     bench::note "no 6 GHz run at the slow corner"

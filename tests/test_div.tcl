@@ -177,4 +177,37 @@ test t0p_release { llength [pulses $table [with $divide_10 rstn {{0 0} {0.05 1}}
 test t0p_none    { pulses [divider_table {10 10}] $divide_10 } {}
 test t0p_missing { outcome { pulses [dict remove $table v(t0p)] $divide_10 } } {error: measure: no column v(t0p)*} glob
 
+# ---------------------------------------------------------------------------
+# Arm sweep
+# ---------------------------------------------------------------------------
+
+test schedule_four  { join [arm_schedule {3.28 11.30 18.52 23.31} 4.4] } \
+    {0 0 3.28 1 7.68 0 11.30 1 15.7 0 18.52 1 22.92 0 23.31 1} 1e-9
+test schedule_one   { join [arm_schedule {3.28} 4.4] } {0 0 3.28 1} 1e-9
+test schedule_overlap { outcome { arm_schedule {3.28 7.0} 4.4 } } {error: bench: T0ARM arrival at 7.0 ns comes before*} glob
+test schedule_order   { outcome { arm_schedule {11.3 3.28} 4.4 } } {error: bench: T0ARM arrival at 3.28 ns*} glob
+test schedule_none    { outcome { arm_schedule {} 4.4 } } {error: bench: no T0ARM arrival*} glob
+test schedule_hold    { outcome { arm_schedule {3.28} 0 } } {error: bench: arm window*} glob
+test schedule_garbled { outcome { arm_schedule {3.28 x} 4.4 } } {error: bench: T0ARM arrival 'x' is not a number}
+
+# Pulses one in the first window, none in the second, two in the third and
+# one between windows
+set found [list {3.31e-9 3.33e-9 3.51e-9} {9.30e-9 9.32e-9 9.52e-9} \
+    {19.31e-9 19.33e-9 19.53e-9} {21.31e-9 - -} {23.5e-9 23.52e-9 23.72e-9}]
+set spans {{3.28e-9 7.68e-9} {11.30e-9 15.70e-9} {18.52e-9 22.92e-9} {23.31e-9 27.71e-9}}
+set sorted [window_pulses $found $spans]
+test window_counts   { lmap side $sorted { llength $side } } {1 0 2 1 1}
+test window_outside  { lindex $sorted end 0 0 } 9.30e-9 1e-18
+test window_second   { lindex $sorted 2 1 1 } - 
+test window_reversed { lmap side [window_pulses [lreverse $found] $spans] { llength $side } } {1 0 2 1 1}
+test window_edges    { lmap side [window_pulses {{3.28e-9 - -} {7.68e-9 - -}} {{3.28e-9 7.68e-9}}] { llength $side } } {2 0}
+test window_none     { window_pulses {} $spans } {{} {} {} {} {}}
+test window_no_spans { lmap side [window_pulses $found {}] { llength $side } } 5
+
+test drift_exact   { edge_drift {1.3e-9 3.3e-9 5.3e-9} {3.3e-9 5.3e-9} } 0.0 1e-18
+test drift_late    { edge_drift {3.3e-9 5.3015e-9 7.3e-9} {3.3e-9 5.3e-9 7.3e-9} } 1.5e-12 1e-18
+test drift_early   { edge_drift {3.3e-9 5.2985e-9 7.3e-9} {3.3e-9 5.3e-9 7.3e-9} } 1.5e-12 1e-18
+test drift_missing { edge_drift {3.3e-9 7.3e-9} {3.3e-9 5.3e-9 7.3e-9} } 2e-9 1e-18
+test drift_empty   { outcome { edge_drift {} {3.3e-9} } } {error: bench: no edge seen to compare}
+
 finish

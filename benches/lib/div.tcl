@@ -148,3 +148,61 @@ proc pulses {table controls} {
     }
     return $found
 }
+
+# ---------------------------------------------------------------------------
+# Arm sweep
+# ---------------------------------------------------------------------------
+
+# T0ARM schedule in ns for arrivals held high for a window each and low in
+# between. Each arrival must come after the window before it has closed.
+proc arm_schedule {arrivals hold} {
+    if {![string is double -strict $hold] || $hold <= 0} { bench::fail "arm window '$hold' must be a positive number" }
+    if {[llength $arrivals] == 0} { bench::fail "no T0ARM arrival to schedule" }
+    set schedule {{0 0}}
+    set closed 0
+    foreach at $arrivals {
+        if {![string is double -strict $at]} { bench::fail "T0ARM arrival '$at' is not a number" }
+        if {$at <= $closed} { bench::fail "T0ARM arrival at $at ns comes before the window before it closes at $closed ns" }
+        set closed [expr {$at + $hold}]
+        lappend schedule [list $at 1] [list $closed 0]
+    }
+    return [lrange $schedule 0 end-1]
+}
+
+# Pulses {start rise fall} sorted into windows {from to}, as a list of the
+# pulses of each window followed by the list of pulses outside every window
+proc window_pulses {pulses windows} {
+    set inside [lrepeat [llength $windows] {}]
+    set outside {}
+    foreach pulse $pulses {
+        set start [lindex $pulse 0]
+        set found -1
+        set index 0
+        foreach window $windows {
+            lassign $window from to
+            if {$start >= $from && $start <= $to} { set found $index; break }
+            incr index
+        }
+        if {$found < 0} {
+            lappend outside $pulse
+        } else {
+            lset inside $found [concat [lindex $inside $found] [list $pulse]]
+        }
+    }
+    return [concat $inside [list $outside]]
+}
+
+# Largest distance from each expected edge to the nearest edge seen
+proc edge_drift {seen expected} {
+    if {[llength $seen] == 0} { bench::fail "no edge seen to compare" }
+    set worst 0.0
+    foreach edge $expected {
+        set nearest ""
+        foreach found $seen {
+            set distance [expr {abs($found - $edge)}]
+            if {$nearest eq "" || $distance < $nearest} { set nearest $distance }
+        }
+        set worst [expr {max($worst, $nearest)}]
+    }
+    return $worst
+}
