@@ -171,7 +171,7 @@ set table [run_case arm "arm, T0ARM low for two FB rises, then raised" [list 0 $
 set time [measure::column $table time]
 
 # Filter charge a fixed delay after RSTN and after each FB rise, so that the
-# first FB rise falls inside a sampled cycle too
+# first FB rise falls inside a sampled interval too
 set rises {}
 foreach edge [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise] {
     if {$edge > $release * 1e-9} { lappend rises $edge }
