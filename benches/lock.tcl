@@ -43,16 +43,6 @@ proc lock::cycle {result n} {
     error "N = $n: lock was never declared: [join $flags { and }] at cycle [dict get $values flag_cycle], band $band, searches $searches"
 }
 
-# CPU seconds of this process and of every child it has waited for
-proc lock::process_cpu {} {
-    if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} { error "no clock tick rate: $ticks" }
-    set handle [open /proc/self/stat r]
-    set text [read $handle]
-    close $handle
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -111,7 +101,7 @@ proc lock::main {} {
     if {[llength $failures]} { bench::fail [join $failures "; "] }
 
     bench::note [format "CPU: block runs %.1f s, lock runs %.1f s, budget %d s a corner" [dict get $blocks cpu] $cpu_runs $budget]
-    bench::note [format "CPU: bench with every child process %.1f s at corner %s" [process_cpu] $corner]
+    bench::cpu_total_note
     bench::figure lock_time_us [model::lock_time_us $cycles $fref] %.3f
 }
 

@@ -260,7 +260,7 @@ bench::note "$passed of [expr {[llength $results] / 2}] cases passed"
 # The count covers this process and every child it waited for: the case
 # children with their ngspice runs, iverilog and vvp.
 
-bench::note [format "logic bench: %.0f s CPU, against %.0f s" [logic::cpu_now] $budget_s]
+bench::note [format "logic bench: %.0f s CPU, against %.0f s" [bench::cpu_now] $budget_s]
 
 bench::figure failures $failures %d
 bench::figure reset_unknowns $reset_unknowns %d

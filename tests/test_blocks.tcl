@@ -311,7 +311,6 @@ set env(KC_MODEL_JOBS) 1
 test lanes_in_turn {blocks::lanes {{expr {6 * 7}} {string length abcd}}} {42 4}
 test lanes_in_turn_failure {blocks::lanes {{bench::fail "no edges in band 3"} {expr {1}}}} {error: bench: lane 1 (bench::fail) failed: bench: no edges in band 3}
 unset env(KC_MODEL_JOBS)
-test cpu_count     {expr {[blocks::children_cpu] >= 0}} 1
 
 
 # Shunt on every node for cold operating points only

@@ -79,24 +79,24 @@ test host_twice {
 # Own user 15 s and system 2.5 s, waited-for children 410 s and 72.5 s, at
 # 100 ticks a second; the name holds a space and a parenthesis
 
-test stat_seconds { logic::stat_seconds [read_case logic_stat.txt] 100 } 500.0 1e-9
-test stat_seconds_ticks { logic::stat_seconds [read_case logic_stat.txt] 250 } 200.0 1e-9
+test stat_seconds { bench::stat_seconds [read_case logic_stat.txt] 100 } 500.0 1e-9
+test stat_seconds_ticks { bench::stat_seconds [read_case logic_stat.txt] 250 } 200.0 1e-9
 test stat_short {
-    outcome { logic::stat_seconds [read_case logic_stat_short.txt] 100 }
-} "error: logic: the stat line has 13 fields after the name, not 15 or more"
+    outcome { bench::stat_seconds [read_case logic_stat_short.txt] 100 }
+} "error: the stat line has 13 fields after the name, not 15 or more"
 test stat_garbled {
-    outcome { logic::stat_seconds [string map {" 41000 " " 41k00 "} [read_case logic_stat.txt]] 100 }
-} "error: logic: CPU field '41k00' of the stat line is not a count"
+    outcome { bench::stat_seconds [string map {" 41000 " " 41k00 "} [read_case logic_stat.txt]] 100 }
+} "error: CPU field '41k00' of the stat line is not a count"
 test stat_no_name {
-    outcome { logic::stat_seconds "27566 S 27564" 100 }
-} "error: logic: no process name in the stat line '27566 S 27564'"
+    outcome { bench::stat_seconds "27566 S 27564" 100 }
+} "error: no process name in the stat line '27566 S 27564'"
 test stat_no_ticks {
-    outcome { logic::stat_seconds [read_case logic_stat.txt] "" }
-} "error: logic: clock ticks '' are not a positive count"
+    outcome { bench::stat_seconds [read_case logic_stat.txt] "" }
+} "error: clock ticks '' are not a positive count"
 test cpu_now_grows {
-    set before [logic::cpu_now]
+    set before [bench::cpu_now]
     exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
-    expr {[logic::cpu_now] > $before && $before >= 0}
+    expr {[bench::cpu_now] > $before && $before >= 0}
 } 1
 
 # ---------------------------------------------------------------------------

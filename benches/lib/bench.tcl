@@ -220,6 +220,46 @@ proc bench::without_stop {text} {
 }
 
 # ---------------------------------------------------------------------------
+# CPU of the whole bench
+# ---------------------------------------------------------------------------
+# The kernel counts a child's CPU into its parent once the child has been
+# waited for, so a bench's total holds every ngspice, iverilog and lane it
+# ran. ngspice's own analysis time is wall time and misses operating points.
+
+# Seconds of user and system CPU of a process and of its waited-for
+# children, from the text of /proc/PID/stat and the clock ticks a second
+proc bench::stat_seconds {text ticks} {
+    set close [string last ")" $text]
+    if {$close < 0} { error "no process name in the stat line '[string trim $text]'" }
+    set fields [regexp -all -inline {\S+} [string range $text $close+1 end]]
+    if {[llength $fields] < 15} { error "the stat line has [llength $fields] fields after the name, not 15 or more" }
+    set total 0
+    foreach field [lrange $fields 11 14] {
+        if {![string is integer -strict $field] || $field < 0} { error "CPU field '$field' of the stat line is not a count" }
+        incr total $field
+    }
+    if {![string is integer -strict $ticks] || $ticks <= 0} { error "clock ticks '$ticks' are not a positive count" }
+    return [expr {double($total) / $ticks}]
+}
+
+# CPU so far of this process and its children. The exec also reaps any
+# background child that has ended, so that its CPU is counted.
+proc bench::cpu_now {} {
+    variable ticks
+    if {[catch {exec getconf CLK_TCK} ticks]} { fail "no clock tick rate for the CPU count: $ticks" }
+    if {[catch {open /proc/self/stat r} handle]} { fail "no CPU count: $handle" }
+    set text [read $handle]
+    close $handle
+    if {[catch {stat_seconds $text [string trim $ticks]} seconds]} { fail $seconds }
+    return $seconds
+}
+
+# Closing line of every bench, read for the CPU table of a sign-off run
+proc bench::cpu_total_note {} {
+    note [format "CPU: bench with every child process %.1f s at corner %s" [cpu_now] [corner]]
+}
+
+# ---------------------------------------------------------------------------
 # Wire loads of the top level
 # ---------------------------------------------------------------------------
 

@@ -70,29 +70,12 @@ proc blocks::charge {part cpu} {
     dict set spent $part [expr {[dict get $spent $part] + $cpu}]
 }
 
-# CPU seconds of every child process this one has waited for. ngspice's
-# own figure covers only the last analysis after a reset, and misses the
-# operating points, so the kernel's count is used.
-proc blocks::children_cpu {} {
-    variable ticks
-    if {![info exists ticks]} {
-        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
-            bench::fail "no clock tick rate for the CPU count: $ticks"
-        }
-    }
-    if {[catch {open /proc/self/stat r} handle]} { bench::fail "no CPU count: $handle" }
-    set text [read $handle]
-    close $handle
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # Transient through the ladder, with its CPU put against a part
 proc blocks::transient {part name title body} {
     variable timeout
-    set before [children_cpu]
+    set before [bench::cpu_now]
     set text [bench::transient $name $title $body $timeout]
-    charge $part [expr {[children_cpu] - $before}]
+    charge $part [expr {[bench::cpu_now] - $before}]
     return $text
 }
 

@@ -126,30 +126,6 @@ proc logic::host_values {text} {
     return $values
 }
 
-# CPU seconds of a process and of every child it has waited for, from the
-# text of /proc/PID/stat and the kernel's clock ticks a second
-proc logic::stat_seconds {text ticks} {
-    set close [string last ")" $text]
-    if {$close < 0} { fail "no process name in the stat line '[string trim $text]'" }
-    set fields [regexp -all -inline {\S+} [string range $text $close+1 end]]
-    if {[llength $fields] < 15} { fail "the stat line has [llength $fields] fields after the name, not 15 or more" }
-    set total 0
-    foreach field [lrange $fields 11 14] {
-        if {![string is integer -strict $field] || $field < 0} { fail "CPU field '$field' of the stat line is not a count" }
-        incr total $field
-    }
-    if {![string is integer -strict $ticks] || $ticks <= 0} { fail "clock ticks '$ticks' are not a positive count" }
-    return [expr {double($total) / $ticks}]
-}
-
-proc logic::cpu_now {} {
-    if {[catch {exec getconf CLK_TCK} ticks]} { fail "no clock tick rate for the CPU count: $ticks" }
-    if {[catch {open /proc/self/stat r} handle]} { fail "no CPU count: $handle" }
-    set text [read $handle]
-    close $handle
-    return [stat_seconds $text [string trim $ticks]]
-}
-
 # Count of unknown output bits printed by the reset bench
 proc logic::reset_unknowns {text} {
     if {![regexp {(?n)^reset_unknowns = ([0-9]+)$} $text -> count]} { fail "the reset bench printed no count" }
