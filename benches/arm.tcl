@@ -208,3 +208,4 @@ bench::figure arm_pulses_armed [llength $armed_events] %d
 bench::figure arm_pulses_unarmed [llength $unarmed_events] %d
 bench::figure arm_charge_error_pct [charge_error_pct $armed_events $expected] %.2f
 bench::cpu_note
+bench::cpu_total_note

@@ -260,3 +260,4 @@ bench::figure obuf_rise_ps $obuf_rise %.2f
 if {$widths_seen == 0} { bench::fail "no whole T0P pulse to measure" }
 bench::figure t0p_width_error_ps $width_error %.2f
 bench::cpu_note
+bench::cpu_total_note

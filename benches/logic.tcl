@@ -264,3 +264,4 @@ bench::note [format "logic bench: %.0f s CPU, against %.0f s" [bench::cpu_now] $
 
 bench::figure failures $failures %d
 bench::figure reset_unknowns $reset_unknowns %d
+bench::cpu_total_note

@@ -437,3 +437,4 @@ pump::report {spur_dbc static_phase_error_ps zero_offset_ps kvco_ghz_per_v vlock
         kvco_ghz_per_v [expr {$kvco / 1e9}] vlock_v $vlock band $band ip_ua [expr {$up(nominal) * 1e6}] \
         leak_vctrl_na [expr {$leak(idle,out) * 1e9}] leak_vc1_na [expr {$leak(idle,tpout) * 1e9}] bench_cpu_s $total] \
     {band %d}
+bench::cpu_total_note

@@ -169,6 +169,7 @@ proc main {} {
     bench::figure step_max [tcl::mathfunc::max {*}$steps]
     bench::figure updn_mismatch_pct $worst
     bench::cpu_note
+    bench::cpu_total_note
 }
 
 # The tests source this file for its procedures alone

@@ -248,3 +248,4 @@ bench::figure deadzone_ok $monotonic %d
 bench::note [format "complement skew %.2f ps, detector power %.1f uW at 250 MHz, 25 ps lag" \
     [expr {$skew * 1e12}] [expr {$power * 1e6}]]
 bench::cpu_note
+bench::cpu_total_note

@@ -286,3 +286,4 @@ bench::figure trim_ratio [trim_ratio $codes]
 bench::cpu_note
 bench::note [format "bench CPU in ngspice, operating points included: %.1f s at corner %s" \
     [expr {$static_cpu + $bench::total_cpu}] [bench::corner]]
+bench::cpu_total_note

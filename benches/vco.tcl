@@ -569,6 +569,7 @@ wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc)
         bench::note "VCTRL capacitance not measured, see vctrl_cin.log"
     }
     bench::cpu_note
+    bench::cpu_total_note
 }
 
 # The tests source this file for its procedures alone
