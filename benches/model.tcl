@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# model.tcl    behavioural loop: lock, calibration and self-test
+# model.tcl    behavioural loop: calibration, loop figures and self-test
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -16,13 +16,16 @@ set corner [bench::corner]
 # ---------------------------------------------------------------------------
 
 set fref       250e6
-set self_tests {10 16 20}
-set cal_only   {11 12 13 14 15 17 18 19}
+set self_tests {20}
+set cal_only   {10 11 12 13 14 15 16 17 18 19}
 set r5_scales  {0.3 3.0}
 set r5_n       16
+set budget     840
 
-# The pump gain is forced to each end of the trim only at ss and ff, where
-# the calibrated code lies nearest an end.
+# The self-test runs at N = 20 alone, the case of the single-shot reset
+# error (R2), and every other N runs its calibration. The pump gain is
+# forced to each end of the trim only at ss and ff, where the calibrated
+# code lies nearest an end.
 
 # ---------------------------------------------------------------------------
 # Block figures at this corner
@@ -75,16 +78,15 @@ dict for {n result} $results {
 }
 
 # ---------------------------------------------------------------------------
-# Lock time
+# Lock from reset
 # ---------------------------------------------------------------------------
+# Lock time is judged by the lock bench. Every run here starts from reset,
+# so its lock cycle is logged as it comes.
 
-set cycles {}
-foreach n $self_tests {
+foreach n [lsort -integer [dict keys $results]] {
     set cycle [model::host_value [dict get $results $n] lock_cycle]
     bench::note [format "N = %2d: lock declared at cycle %d, %.3f us after reset release" $n $cycle [expr {$cycle / $fref * 1e6}]]
-    lappend cycles $cycle
 }
-set lock_time [model::lock_time_us $cycles $fref]
 
 # ---------------------------------------------------------------------------
 # Calibration and loop figures
@@ -136,7 +138,6 @@ foreach n $self_tests {
 }
 set bist_worst [model::extreme max $bist_all]
 
-bench::figure lock_time_us   $lock_time                  %.3f
 bench::figure kres_ps        [expr {$kres_worst * 1e12}] %.3f
 bench::figure bist_error_pct $bist_worst                 %.2f
 
@@ -165,7 +166,7 @@ if {$corner ne "tt"} {
     bench::note "R5: the pump gain is forced to the ends of the trim at ss and ff only"
 }
 
-bench::note [format "CPU: block runs %.1f s, model runs %.1f s, budget 600 s a corner" [dict get $blocks cpu] $cpu_runs]
+bench::note [format "CPU: block runs %.1f s, model runs %.1f s" [dict get $blocks cpu] $cpu_runs]
 
 # ---------------------------------------------------------------------------
 # Bandwidth and phase margin
@@ -252,7 +253,9 @@ bench::note [format "jitter: rms from 10 kHz to 100 MHz, oscillator %.3f ps, pum
     [expr {[dict get $rms ref] * 1e12}] [expr {[dict get $rms total] * 1e12}]]
 bench::note "jitter: the detector's own noise is not in the estimate; the divider's is taken inside the reference term"
 noise::write_table $estimate [file join $bench::dir phase_noise.txt]
-bench::note [format "CPU: jitter runs %.1f s (ring %.1f s, pump %.1f s)" \
-    [expr {[dict get $ring cpu] + [dict get $pump cpu]}] [dict get $ring cpu] [dict get $pump cpu]]
+set cpu_jitter [expr {[dict get $ring cpu] + [dict get $pump cpu]}]
+bench::note [format "CPU: jitter runs %.1f s (ring %.1f s, pump %.1f s)" $cpu_jitter [dict get $ring cpu] [dict get $pump cpu]]
+bench::note [format "CPU: block, model and jitter runs %.1f s in all, budget %d s a corner" \
+    [expr {[dict get $blocks cpu] + $cpu_runs + $cpu_jitter}] $budget]
 
 bench::figure jitter_rms_ps [expr {[dict get $rms total] * 1e12}] %.3f

@@ -372,6 +372,35 @@ check "FB steady through TDEL" [expr {abs($steady) < 1e-12}] "([format %.2f [exp
 check "T0P width" [expr {abs($t0p_fall - $t0p_rise - 250e-12) < 1e-12 && $t0p_rise > 40.01e-9 && $t0p_rise < 40.03e-9}] "($t0p_rise $t0p_fall)"
 check "one T0P" [expr {$t0p_top < 0.01}] "($t0p_top)"
 
+# Reference of the scenario decks: REF crosses 0.35 V rising at 1.01 ns and
+# falling at 3.01 ns, every 4 ns. A bridge pair reads it as the logic does,
+# so each copied edge comes 1 ps (breakpoint) + 1 ps (bridge) + 10 ps (half
+# the ramp) after the crossing, at the 2 ns step limit of the scenarios.
+simulate reference [join [list \
+    "* reference clock of the scenario decks" \
+    ".param vdd=0.7" \
+    {*}[model::reference_lines 250e6] \
+    "Aref \[REF\] \[ref_d\] sense" \
+    "Acopy \[ref_d\] \[COPY\] copy" \
+    ".model sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)" \
+    ".model copy dac_bridge(out_low=0 out_high=0.7 t_rise=20p t_fall=20p)" \
+    ".option method=trap reltol=1e-4" \
+    ".control" \
+    "tran 2n 40n 0 2n" \
+    "meas tran copy_rise1 when v(copy)=0.35 rise=1" \
+    "meas tran copy_rise9 when v(copy)=0.35 rise=9" \
+    "meas tran copy_fall1 when v(copy)=0.35 fall=1" \
+    "meas tran ref_early max v(ref) from=0 to=0.9n" \
+    "rusage everything" ".endc" ".end"] "\n"]
+set log [model::read_file [file join $scratch reference.log]]
+foreach name {copy_rise1 copy_rise9 copy_fall1 ref_early} { set $name [bench::value $log $name] }
+check "REF read 1 ps after its rising crossing" [expr {abs($copy_rise1 - 1.022e-9) < 0.5e-12}] "($copy_rise1)"
+check "REF period 4 ns" [expr {abs($copy_rise9 - $copy_rise1 - 32e-9) < 0.5e-12}] "($copy_rise9)"
+check "REF read 1 ps after its falling crossing" [expr {abs($copy_fall1 - 3.022e-9) < 0.5e-12}] "($copy_fall1)"
+check "REF low before its first edge" [expr {$ref_early < 0.01}] "($ref_early)"
+check "garbled reference frequency" [string match "error:*positive number*" [outcome {model::reference_lines 250x}]]
+check "reference frequency of zero" [string match "error:*positive number*" [outcome {model::reference_lines 0}]]
+
 # ---------------------------------------------------------------------------
 # Scenario through the co-simulator
 # ---------------------------------------------------------------------------

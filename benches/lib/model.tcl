@@ -344,7 +344,7 @@ namespace eval model {
         vpre           0.25
         fref           250e6
         rstn_time      10e-9
-        maxstep        1e-9
+        maxstep        2e-9
         tstop          ""
         vdd            0.7
         rscale         1.0
@@ -408,6 +408,22 @@ proc model::band_table {blocks scale} {
     return [join $lines "\n"]
 }
 
+# Reference clock, first rising through half the swing at 1.01 ns
+# REF is a smooth function of time, and a repeating ramp on EDGES puts a
+# breakpoint 1 ps after every REF crossing, so both edges reach the bridges
+# within 1 ps. A PULSE source for REF set four breakpoints a cycle, and the
+# small steps after each of them cost about 20 of the 27 time points of an
+# open cycle.
+proc model::reference_lines {fref} {
+    if {![string is double -strict $fref] || $fref <= 0} { fail "the reference frequency must be a positive number, not $fref" }
+    set first 1.01e-9
+    set period [expr {1.0 / $fref}]
+    set gain [expr {2.2 / (2 * acos(-1) * $fref * 20e-12)}]
+    return [list \
+        [format "Bref    REF 0 V={0.5*vdd*(1+tanh(%.6g*sin(2*pi*%.9g*(time-%.6g))))}" $gain $fref $first] \
+        [format "Vedges  EDGES 0 PWL(0 0 %.9g 1 %.9g 0) r=0 td=%.6g" [expr {$period / 2}] $period [expr {$first + 1e-12}]]]
+}
+
 # Deck body of a case at N, with the compiled logic at vvp
 proc model::deck {case n settings vvp} {
     return [scenario_body [scenario_options $case $n $settings] $n $vvp]
@@ -426,13 +442,11 @@ proc model::scenario_body {options n vvp} {
     lappend lines [band_table $blocks [dict get $options band_scale]]
 
     # Supplies, reset and reference
-    # REF falls over 1 ns, because only its rising edge needs an exact time
-    # and a slow edge lets the time step grow again at once.
     lappend lines \
         "Vsupply VDD 0 {vdd}" \
         "Vvpre   VPRE 0 [dict get $options vpre]" \
         [format "Vrstn   RSTN 0 PWL(0 0 %.6g 0 %.6g {vdd})" [dict get $options rstn_time] [expr {[dict get $options rstn_time] + 20e-12}]] \
-        [format "Vref    REF 0 PULSE(0 {vdd} 1n 20p 1n %.6g %.6g)" [expr {$period / 2 - 520e-12}] $period]
+        {*}[reference_lines $fref]
 
     # Logic through the co-simulator
     set bridged [lmap name $outputs {string cat d_ [string tolower $name]}]
@@ -502,6 +516,9 @@ proc model::scenario_body {options n vvp} {
     # figure. The stop level is above the bridge's unknown level of vdd/2.
     # Only the monitor and DONE are saved, since every other figure comes
     # from the host's lines.
+    # The step limit is half the 4 ns reference period, the spacing of the
+    # REF breakpoints. A calibration run at N = 11 took 142,440 time points
+    # at 2 ns, 197,120 at 1 ns and 221,640 at 4 ns, with the same host lines.
     set tstop [dict get $options tstop]
     set maxstep [dict get $options maxstep]
     lappend lines \
