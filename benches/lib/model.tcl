@@ -413,7 +413,8 @@ proc model::band_table {blocks scale} {
 # breakpoint 1 ps after every REF crossing, so both edges reach the bridges
 # within 1 ps. A PULSE source for REF set four breakpoints a cycle, and the
 # small steps after each of them cost about 20 of the 27 time points of an
-# open cycle.
+# open cycle. The ramp is a repeating PWL, because a PULSE with 2 ns ramps
+# and no flat top set its breakpoints in the first period only.
 proc model::reference_lines {fref} {
     if {![string is double -strict $fref] || $fref <= 0} { fail "the reference frequency must be a positive number, not $fref" }
     set first 1.01e-9
