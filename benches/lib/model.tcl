@@ -513,6 +513,9 @@ proc model::scenario_body {options n vvp} {
     # Run
     # The default reltol of 1e-3 lets VCTRL settle 0.3 mV off, 2% of the
     # step of a one-period test pulse, so it is tightened tenfold.
+    # KLU took 18% fewer Newton iterations and 34% fewer rejected steps
+    # than the default solver in a self-test run at N = 20 at ff, with the
+    # same host lines. No scenario deck runs .noise, which KLU breaks.
     # The run stops once the host is done, which it prints after its last
     # figure. The stop level is above the bridge's unknown level of vdd/2.
     # Only the monitor and DONE are saved, since every other figure comes
@@ -524,7 +527,7 @@ proc model::scenario_body {options n vvp} {
     set maxstep [dict get $options maxstep]
     lappend lines \
         ".ic v(VCTRL)=[dict get $options vpre] v(VC1)=[dict get $options vpre]" \
-        ".option method=trap reltol=1e-4" \
+        ".option method=trap reltol=1e-4 klu" \
         ".save v(overtime) v(DONE)" \
         ".control" \
         [format "stop when v(DONE) > %.6g" [expr {0.75 * [dict get $options vdd]}]] \
