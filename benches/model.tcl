@@ -259,3 +259,4 @@ bench::note [format "CPU: block, model and jitter runs %.1f s in all, budget %d 
     [expr {[dict get $blocks cpu] + $cpu_runs + $cpu_jitter}] $budget]
 
 bench::figure jitter_rms_ps [expr {[dict get $rms total] * 1e12}] %.3f
+bench::cpu_total_note
