@@ -13,7 +13,7 @@ KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
 VA        := $(wildcard model/*.va)
 OSDI      := $(VA:model/%.va=build/model/%.osdi)
 
-.PHONY: all deps netlists kit model lock tuning test signoff clean
+.PHONY: all deps netlists kit model lock tuning test signoff cpu_table clean
 
 all: deps netlists kit model
 
@@ -73,6 +73,10 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
+
+# CPU of every bench and fault run of the last sign-off run
+cpu_table:
+	tclsh benches/cpu_table.tcl build/signoff/katabatic
 
 clean:
 	rm -rf build

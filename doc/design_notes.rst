@@ -2306,3 +2306,1224 @@ margin, and at ff the row is missed low (section 16), so the 40 to 60 ps
 window cannot hold both the process spread and a doubled wire with this
 delay chain. No fix is made. The row stands in signoff/pending with the
 ff figure, and the doubled figure is kept in the study.
+
+27 Lock bench
+=============
+
+Lock time is judged on a bench of its own (lock.lock_time_us), so that a
+fault on it reruns a short bench and not the whole model bench. The bench
+measures the blocks on transistors at the corner, then runs the model's
+cold case (reset, band search and acquisition from the default code) at
+N = 10, 16 and 20, and prints the latest of the three lock cycles.
+
+27.1 Block runs for a lock from reset
+-------------------------------------
+
+A lock from reset uses the band table at VPRE for the search, the fit of
+the band it keeps, the pump current at code 8, the divider delay and the
+reset overlap. It never leaves code 8 and never fires the test pump. The
+lock bench therefore runs the search set at VPRE, the bands that the search
+can keep for the three N at all three control voltages, the pump at code 8
+alone, the divider and the detector. The other trim codes are given the
+design steps from code 8 and the test pump 16 times its current, and the
+log says so. The model bench calls blocks::measure with no options and gets
+the same runs as before.
+
+The CPU of the block runs is listed below. Each figure is the sum of the
+bench's own ngspice runs on the schematic, taken with a load average of 8
+to 14 on the 8 cores, so the figures carry up to about 30% of load noise.
+
+======  =========================  ===================
+corner  full block set, model      lock bench
+        bench's default (s)        block runs (s)
+======  =========================  ===================
+tt      111.0                      61.8
+ss      103.4                      76.2
+ff      154.7                      101.9
+======  =========================  ===================
+
+The CI run of ae6a2b5 gave 241 to 328 s for the full set in the model
+bench. With the three lock runs and the co-simulator builds, the lock
+bench took 67.4 s at tt, 81.8 s at ss and 107.8 s at ff, against 240 s.
+The lock runs take 1.4 to 1.9 s each. Most of the rest is the oscillator,
+above all at ff, where six bands were simulated at every control voltage.
+
+27.2 Figures against the model bench
+------------------------------------
+
+To compare like with like, a scratch bench ran blocks::measure with its
+defaults (every band that N = 10 to 20 selects) and then the same three
+cold runs. The lock cycles of each run, all model runs on block figures
+from the schematic, are listed below with the model bench's figure from
+the CI run of ae6a2b5.
+
+======  ================  ================  ==============
+corner  lock bench        full block set    model bench,
+        N = 10, 16, 20    N = 10, 16, 20    CI (us)
+======  ================  ================  ==============
+tt      518, 496, 502     491, 513, 518     2.072
+ss      505, 521, 516     522, 520, 513     2.088
+ff      488, 508, 510     484, 503, 511     2.044
+======  ================  ================  ==============
+
+The lock bench prints 2.072 us at tt, 2.084 us at ss and 2.040 us at ff.
+The full block set gives 2.072, 2.088 and 2.044 us, the model bench's
+figures exactly. A single N moves by up to 27 cycles between the two, and
+the worst of three by at most 2 cycles (8 ns) over every run.
+
+The cause is the phase of FB at loop closure. During the search the ring
+runs for five count windows in bands that are mostly not simulated, so
+their frequencies come from the bank fit, which depends on which bands were
+simulated beside them. The phase at closure, and with it the first cycles
+of acquisition, then differs. The same holds for the simulated bands
+themselves, since one transient steps through a lane's bands and each
+window carries a little of the settling from the band before it. Two lock
+bench runs at ss gave 497, 515 and 520 cycles and then 505, 521 and 516,
+when one more band came into the first round. The lock figure therefore
+carries about 0.1 us of noise for a single N and a few cycles for the
+worst of three.
+
+27.3 Band kept one count above N fref
+-------------------------------------
+
+In the first lock bench run at ff, N = 10 locked in band 24, which the
+bench had not simulated, because its table picked band 25 (2.4346 GHz at
+VPRE, against 2.5039 GHz for band 24). The search keeps a band whose FB
+count over 64 REF cycles is at most 64, and a band up to 1/64 above
+N fref can count 64 in such a window. N = 20 locked in band 7 (5.0201 GHz
+against 5.0 GHz), which the table did not select either and which only an
+earlier round had simulated. The lock bench now also simulates the
+band selected at N fref × 65/64 (blocks::measure -margin), so at ff bands
+7, 8, 12, 24 and 25 are simulated, and every band that a lock run used at
+each corner was a simulated one. The model bench keeps its own rule. With
+its default block set at ff (the scratch run of 27.2), N = 10 also locked
+in band 24 from the bank fit.
+
+27.4 Planted fault on lock time
+-------------------------------
+
+Lock time is the search, about 1.8 us from reset release whatever the loop
+does, plus acquisition and the 32 cycles of the declaration. With
+ζωn = Ip·Kvco·R/(2N), the envelope of acquisition has a time constant of
+about 30 ns at tt and N = 16 (Ip = 10.16 µA, Kvco = 5.3 GHz/V,
+ζ ≈ 1.0), and acquisition takes 20 to 40 cycles. Both the pull-in of VCTRL
+from VPRE and the phase settling scale as 1/(Ip·Kvco). Passing 4 us needs
+about 550 cycles of acquisition, so Ip·Kvco must fall about 20 times. The
+logic's 1024-cycle acquisition time-out bounds it from the other side: a
+run that has not locked by then searches again and flags, and the bench
+then stops with that reason, which is not a catch.
+
+The model's pump scale was swept on the lock bench's block figures first.
+The worst lock cycle of the three N is listed below (model runs).
+
+======  ==========================================================
+corner  pump scale: worst lock cycle
+======  ==========================================================
+tt      0.13: 684, 0.10: 780, 0.08: 824, 0.06: 976, 0.04: 1130
+ss      0.12: 718, 0.10: 746, 0.083: 857, 0.06: 949
+ff      0.035: 1124, 0.030: 1102, 0.026: 1263
+======  ==========================================================
+
+At tt a scale of 0.005 timed out twice and set the acquisition flag at
+cycle 2891 for every N. A scale of about 0.05 or less is needed.
+
+Slips in the pump's default path were then tried in the pump block run at
+code 8 (schematic, tt). The results are listed below.
+
+==========================================  ==============  =====
+slip                                        Ip, code 8      ratio
+==========================================  ==============  =====
+none                                        10.155 µA       1
+NF0 drawn with 1 fin, not 10                1.198 µA        0.118
+NC0 drawn with 1 fin, not 12                1.070 µA        0.105
+NUP drawn with 3 fins, not 34               0.941 µA        0.093
+NCD0 drawn with 130 fins, not 13            1.318 µA        0.130
+NF0 drawn 400 nm long, not 40 nm            1.432 µA        0.141
+NUP left at the symbol's l=20n nfin=2       2.227 µA        0.219
+NF0 in nmos_rvt, not nmos_lvt               1.563 µA        0.154
+NUP in pmos_sram, not pmos_lvt              0.695 µA        0.068
+NF0 in nmos_sram, not nmos_lvt              0.089 µA        0.0088
+==========================================  ==============  =====
+
+A wrong fin count in one mirror gives about a tenth, which the sweep puts
+near 3.1 to 3.4 us. The UP source NUP drawn as pmos_sram mirrors the
+low-threshold VBP diode through a higher threshold in weak inversion, so
+its loss grows as the temperature falls: 0.358 µA at ff (3.0%), 0.695 µA
+at tt and 1.339 µA at ss (14%). The replica amplifier pulls the DN sink
+down with it (UP and DN within 0.2%). NF0 in nmos_sram is too strong and
+would not lock. On a copy with that slip the lock bench at tt stopped with
+the host's reason: N = 10 and 20 timed out twice and set the acquisition
+flag at cycles 2887 and 2889, and N = 16 locked only after its second
+search, at cycle 2741. The fault tests/faults/pump_source_sram.patch is
+therefore NUP in pmos_sram.
+
+The lock bench was run by hand on a copy with the patch and
+``make netlists``. The results (block figures from the schematic, lock
+runs in the model) are listed below.
+
+======  ============  ================  ============
+corner  Ip, code 8    N = 10, 16, 20    lock_time_us
+======  ============  ================  ============
+tt      0.695 µA      854, 740, 938     3.752
+ss      1.339 µA      630, 717, 670     2.868
+ff      0.358 µA      755, 1180, 981    4.720
+======  ============  ================  ============
+
+The row fails at ff only, 0.72 us past the limit, and every run locked in
+its first acquisition. The faulted bench took 67.9 s at tt, 72.3 s at ss
+and 112.8 s at ff.
+
+28 Model bench CPU time
+=======================
+
+In the last CI run the model bench took 23.7, 25.2 and 24.5 CPU-minutes
+at tt, ss and ff against a budget of 14 a corner: block runs 241 to 328 s,
+scenario runs 1029 to 1149 s and jitter runs 112 to 128 s. The bench was
+profiled and changed on the schematic with ``signoff sim`` at one corner
+at a time and two runs side by side (KC_MODEL_JOBS=2). Other runs shared
+the machine at a load of 11 to 16 on 8 cores, so time-point counts, which
+do not depend on the load, are given beside the CPU times.
+
+28.1 Where the time went
+------------------------
+
+The unchanged bench (commit a35b03f, each co-simulating run pinned to a
+core of its own) was run at tt on this machine. Its parts are listed
+below.
+
+===================  ===========  ==========================  =========
+part                 simulated    accepted time points        CPU (s)
+===================  ===========  ==========================  =========
+block runs                                                    124.1
+self-test runs       3 × 178 µs   1,267,296 to 1,372,673      397.4
+calibration runs     8 × 37 µs    248,585 to 307,547          212.2
+jitter runs                                                   52.9
+===================  ===========  ==========================  =========
+
+A self-test run holds 44,550 reference cycles, so it took about 29 time
+points a cycle. An open cycle took 27, and about 20 of them came after
+the four breakpoints that the PULSE source of REF set in each cycle, at
+both ends of its 20 ps rise and of its 1 ns fall. After a breakpoint
+ngspice restarts the step at a tenth of the smaller of the previous step
+and the gap to the next breakpoint. The step therefore fell to 2 ps at
+the start of the rise and to 1.6 ps at its end, and took about ten
+doublings to reach the 1 ns limit again. A profile of a calibration run
+with perf gave 60% of the samples to ngspice itself, 21% to the kernel
+(mostly the hand-over to the co-simulator at each accepted point), 7% to
+the C library, 2% to Icarus and 3% to the XSPICE code models, so the
+cost of a run follows its number of time points.
+
+28.2 Self-test windows
+----------------------
+
+Each window holds 4096 open reference cycles and follows a closed-loop
+wait of 256 cycles and a relock. A self-test run holds ten windows. The
+first two are the base and pulse windows of its calibration (N0 and
+N_CAL). The other eight are four pairs, each a window without the shot
+and a window with it, for the zero reading D_SS0 and for offsets of 1, 2
+and 3 T0. Every one of the eight is needed for the three readings and
+their zero, so none was dropped.
+
+The self-test now runs at N = 20 alone, the case of the single-shot reset
+error of review row R2, and N = 10 to 19 run their calibration only. That
+makes 22 calibration windows and 8 self-test windows a corner in place of
+46 windows. The jitter estimate at N = 16 takes its band and code from
+the calibration run at N = 16, and R9 takes N = 20 from the self-test
+run. Lock time is judged by the lock bench, so the model bench no longer
+prints lock_time_us. Every run still logs its lock cycle.
+
+28.3 Reference without breakpoints
+----------------------------------
+
+REF is now a B source, vdd/2·(1 + tanh(g·sin(2π·fref·(t − 1.01 ns)))) with
+g set for a 20 ps edge, and it sets no breakpoints. A repeating PWL ramp
+on a spare node (EDGES) sets one breakpoint 1 ps after each rising and
+each falling crossing of REF. The bridges therefore read both REF edges
+1 ps after the crossing. The PULSE source was read about 4 ps after its
+rising crossing, and its falling crossing, in the middle of the 1 ns
+fall, up to about 130 ps late. With two breakpoints a cycle, 2 ns apart,
+the step after each restarts at up to a tenth of 2 ns, so the step limit
+of the scenario decks was raised from 1 ns to 2 ns.
+
+The variants below were run on the calibration deck of N = 11 at tt. Each
+gave N0 = 4096, N_CAL = 4197 and code 7.
+
+==================================================  =========  =========
+REF source and step limit                           accepted   rejected
+==================================================  =========  =========
+PULSE, 1 ns (before)                                260,607    28,973
+PULSE, 2 ns                                         274,994    34,693
+Verilog-A source with a step bound, 1 ns            192,519    54,395
+B source and PWL breakpoints, 1 ns                  197,120    35,939
+B source and PWL breakpoints, 2 ns (kept)           142,440    13,609
+B source and PWL breakpoints, 4 ns                  221,640    38,410
+==================================================  =========  =========
+
+The Verilog-A source bounded each step to end 1 ps past the next REF
+crossing, as the phase divider does for FB, and it was not kept. The two
+bounds rejected each other's steps whenever an FB and a REF crossing lay
+close together, which is the case in lock and in every window without a
+pulse. A step that landed just past one crossing ended a little short of
+the other, where the second bound was smaller than the step, and the step
+restarted from about 1.7 ps. A PULSE source with 2 ns ramps and no flat
+top was also tried as the source of the breakpoints, but ngspice set them
+in its first period only, and later in the run REF was read up to 110 ps
+late. The repeating PWL source keeps them for the whole run.
+
+The self-test run at N = 20 gained less. At tt it took 847,266 time
+points against 1,267,296. At ff, on the same block figures, it took
+949,616 accepted and 163,814 rejected points and 3.66 million iterations
+against 1,284,225, 141,896 and 4.03 million with the unchanged deck, and
+130.7 s of CPU against 141.2 s. Its windows with a pulse take about 13 points a
+cycle, but its windows without one took 25 to 45. In those windows FB
+stays within a few picoseconds of REF. Where the FB crossing falls just
+after a REF breakpoint, the step that the breakpoint ends short of the FB
+crossing is rejected by the divider's bound, and it is tried again from
+the previous point with a step of about 1.8 ps, which then grows at most
+twofold a point. Where it falls just before, the divider's step lands a
+few picoseconds short of the breakpoint and the step grows again from
+there. A breakpoint 21 ps ahead of each rising REF crossing, tried on the
+first 45 µs of the ff self-test, gave 326,773 points against 215,839 and
+was not kept. A divider bound that also landed 1 ps past each REF
+crossing, and once past both where the two lay within 3 ps, took 169,024
+accepted and 63,978 rejected points on the calibration deck of N = 11 and
+was not kept either. This is the largest share of the model runs still
+open.
+
+28.4 Solver
+-----------
+
+The scenario decks now run on KLU, as the loop decks do. The self-test
+deck of N = 20 at ff took 793,242 accepted and 107,682 rejected points
+and 3.00 million iterations on KLU against 949,616, 163,814 and 3.66
+million on the default sparse solver, and the calibration deck of N = 11
+at tt took 496,476 iterations against 510,820, each with the same host
+lines. Where the rejected steps of the default solver come from was not
+traced further. No scenario deck runs .noise, which KLU breaks.
+
+28.5 Results
+------------
+
+The rows before and after the change are listed below. The figures
+before are those of the last CI run at ss and ff, and those of the
+unchanged bench on this machine at tt.
+
+==============  =====  =======  =======  =======  =======  =======  =======
+row             unit   tt       tt       ss       ss       ff       ff
+                       before   after    before   after    before   after
+==============  =====  =======  =======  =======  =======  =======  =======
+bw_low          MHz    9.086    9.086    11.15    11.151   7.33     7.355
+bw_high         MHz    9.901    9.901    11.98    11.976   7.82     7.934
+phase_margin    deg    65.44    65.44    67.5     67.45    59.0     59.03
+kres            ps     4.196    4.196    4.16     4.162    4.27     4.247
+bist_error      %      1.50     1.50     3.6      1.16     2.8      1.16
+jitter          ps     11.500   11.500   9.1      9.111    12.8     12.753
+==============  =====  =======  =======  =======  =======  =======  =======
+
+At tt and ss the calibrated codes for N = 10 to 20 were unchanged
+(7 7 7 7 7 7 6 7 7 8 8 and 11 11 12 11 12 12 11 11 11 12 12). At tt the
+host values moved by one count in three places: N_CAL at N = 15 read 4168
+against 4167, N_CAL at N = 17 read 4162 against 4163, and the reading of
+1 T0 at N = 20 read D = 104 against 105. A count is the step of these
+figures, and no row moved at tt. The lock cycles moved by up to 5 cycles.
+The cause is the new REF, whose rising edge now reaches the logic and the
+detector 3 ps earlier against its crossing, and whose falling edge, which
+times the count windows, is read 1 ps after a crossing at 3.01 ns in
+place of up to about 130 ps after one at 3.00 ns.
+
+At ff the codes read 2 3 3 2 3 3 3 3 3 3 3 against 2 2 2 2 3 3 3 3 3 3 3
+in the CI run. The calibration runs of N = 11 and 12 were repeated with
+the unchanged deck on the block figures of the new ff run. At N = 12 the
+old deck read N_CAL = 4236 and code 2, and the new one 4235 and code 3. A
+difference of 140 counts at N = 12 lies 0.04% above the bound between
+codes 2 and 3 (140 × 12 × 2439 = 4,097,520 against 4,096,000), so one
+count moves the code. At N = 11 the band search chose band 21 and code 2
+with the old deck, and band 22 and code 3 with the new one, from 64-cycle
+counts whose windows the new REF times differently. One trim step moves
+the bandwidth at that N by about 8%. bw_high at ff now comes from N = 12
+at code 3 (7.93 MHz), while N = 14 reads 7.82 MHz, the CI figure, as
+before. kres moved from 4.27 to 4.25 ps, its worst now at N = 13. Both
+moves are one step of the calibration and lie far inside their limits.
+
+bist_error is now the worst reading at N = 20 alone. At tt the three
+self-tests of the unchanged bench read 1.0, 0.7 and 1.5% at N = 10, 16
+and 20, so the figure kept its 1.50%. At ss it fell from 3.6 to 1.16% and
+at ff from 2.8 to 1.16%. The self-test runs of N = 16 and 20 were repeated
+at ff with the unchanged deck on the block figures of the new ff run. N =
+20 gave the same counts as the new deck (D_SS0 49, D 98, 147 and 197,
+1.16%), and N = 16 gave D_SS0 60 and D 125, 187 and 251, which read as
+4.5% at its one-T0 point. The worst reading at ss and ff therefore came
+from N = 16 or 10, which no longer run the self-test. R2 concerns N = 20,
+where the reset path is the largest share of T0, and that reading is
+unchanged.
+
+The rows above are those of the final runs on KLU. The runs before the
+change of section 28.4 gave the same figures at every corner.
+
+The CPU time of the bench's simulations is given below in seconds, from
+the bench's own CPU lines. The runs after the change are the final ones
+on KLU, at a load of 2 to 8 on 8 cores, like the run before.
+
+============  =========  =======  =======  =======
+part          tt before  tt       ss       ff
+============  =========  =======  =======  =======
+block runs    124.1      109.5    151.9    118.1
+model runs    609.6      281.0    329.0    325.1
+jitter runs   52.9       56.2     57.9     65.4
+sum           786.6      446.7    538.8    508.7
+============  =========  =======  =======  =======
+
+The model runs at ss and ff include the two calibration runs of R5. The
+block and jitter runs took the same steps before and after, so their
+spread is the load of the machine. The runs without KLU, made at a load of
+13 to 16, took 557.3, 594.1 and 697.9 s. Each corner now takes 7.4 to 9.0
+CPU-minutes on this machine. The last CI run took 1.5 to 2.7 times as
+long for the block runs as the runs here, depending on the load here, so
+the budget of 14 is not yet shown to hold in CI. The windows without a
+pulse of section 28.3 are the next lever.
+
+.. LOOP-NOTE
+
+30 Oscillator bench CPU time
+============================
+
+In the last CI run the vco bench took 10.3 to 14.3 CPU-minutes a corner
+and temperature point against a budget of 4. Every figure below is a vco
+bench figure from the schematic netlists of kc_vco and kc_bias, from
+``signoff sim signoff/katabatic.toml vco --corner C --at temp=T`` or from
+a deck of that bench run by hand, as named. The machine was shared by
+other runs (load average 8 to 16 on 8 cores), and the same start-up deck
+with the same 6270 steps took 14.3 s at a load of 8 and 25.2 s at a load
+of 15, so step counts are given beside the CPU times.
+
+30.1 Where the time went
+------------------------
+
+The runs of the bench at tt and −40 C before the change are listed below
+(bench CPU 392.3 s, 6.6 CPU-minutes for the whole command).
+
+==================  ==============================  ========  =======
+run                 simulated                       steps     CPU (s)
+==================  ==============================  ========  =======
+band sweep          32 runs, 142 ns                 71243     255.2
+start-up            12.5 ns                         6270      14.3
+bias from 0 V       400 ns                          200012    61.9
+bias from VDD       400 ns                          200012    60.9
+==================  ==============================  ========  =======
+
+Each band was one run from an operating point of the ring held at the
+rails, which went through gmin stepping at about 1 s of CPU. The run read
+CKP from 0.4 ns after release, stepped VCTRL from 0.20 to 0.50 V and read
+again 0.4 ns later, about 4.4 ns a band. The bias runs hold no ring, yet
+the 2 ps limit set every one of their steps.
+
+30.2 Settling of the old band sweep
+-----------------------------------
+
+The old readings were taken before the ring had settled, and every error
+was on the side of less margin. The frequency at 0.20 V read up to 4.0%
+high at tt and −40 C and up to 5.8% high at ss and 125 C, and the
+frequency at 0.50 V up to 1.0% and 1.9% low. Four causes were found on
+band 16 at tt and −40 C, each by reading the period of every cycle of a
+hand-run deck at 2 ps.
+
+1. The operating point of the held ring puts VR at 0.669 V against
+   0.42 V running. VR falls within 0.5 ns, and through the gate-drain
+   capacitance of the 800-fin header it pulls IBIAS from 0.372 to 0.350 V,
+   which recovers over about 1 ns. The ring ran 1.1% fast 1 ns after
+   release.
+2. After the VCTRL step IBIAS settles over about 1 ns in the same way,
+   and the period read 0.25% long 0.7 ns after the step.
+3. CKP comes from an AC-coupled buffer (50 kOhm, 10 fF), whose bias moves
+   the duty cycle for about 1 ns after a start. The mean of rising and
+   falling periods removes most of that but not all.
+4. Every unused unit keeps its far plate at VDD through 1 MOhm. With
+   each stage held at a rail, that plate ends up about 0.5 V off VDD once
+   the node swings about half of VR, and it returns over tens of ns. The
+   ring ran 0.2% slow on it after 3.5 ns.
+
+A sweep that goes from band to band in one transient without a restart
+was tried and dropped. A unit that is switched off keeps its far plate
+near 0 V, and band 16 entered from band 15 ran 0.8% fast for more than
+2 ns, because the plate takes tens of ns to reach VDD.
+
+30.3 New band sweep
+-------------------
+
+Every band at each end of the window is now a run of its own from an
+operating point, 64 runs in one ngspice process. The preset is a running
+state of the ring, taken from a settled cycle: VR at the mean of the
+code before, stage 1 at 0.44 of VR on both sides and stages 2 to 4 at the
+rails. The far plates of unused units start at VDD less the offset of
+their node from half of VR. The frequency is read from the zero crossings
+of the four differential stages in both directions, which no buffer
+moves, and CKP must rise as often as the ring over each run. The window
+starts two guessed periods after release and is 1.25 guessed periods
+long, so it holds a whole period of at least one of the eight streams.
+Code 0 settles for 1.2 ns at one rung. The steps are a hundredth of the
+guessed period up to 6 ps at the first rung, and the slowest band stalled
+on the kit inverters at 9 ps.
+
+A first short run lists every node of the operating point, and the sweep
+takes the list as nodesets, with the band lines following their bit.
+Five operating points then took 0.46 s of CPU in all, against about 1 s
+each with gmin stepping.
+
+A reference sweep with the same preset, four periods of settling, a
+window of 1.5 periods and a 2 ps limit was run by hand at tt and −40 C
+and at ss and 125 C. The bench agrees with it within 0.06% at tt and
+within 0.10% at ss and 125 C on every band and end, and the least overlap
+within 0.08 and 0.10 percentage points. A few bands are listed below, in
+GHz.
+
+=====================  ======  =====  =========
+band and end           before  after  reference
+=====================  ======  =====  =========
+tt, −40 C, 0, 0.50 V   9.583   9.628  9.628
+tt, −40 C, 1, 0.20 V   6.483   6.236  6.233
+tt, −40 C, 16, 0.20 V  2.415   2.393  2.393
+tt, −40 C, 31, 0.20 V  1.505   1.488  1.488
+ss, 125 C, 0, 0.20 V   6.509   6.275  6.276
+ss, 125 C, 1, 0.50 V   7.067   7.212  7.206
+ss, 125 C, 31, 0.20 V  1.308   1.295  1.295
+=====================  ======  =====  =========
+
+The least overlap lies between bands 0 and 1 at every point run, and the
+old settling error fell on both of its ends. At ss and 125 C it read
+7.23% before and 14.92% after, against 14.82% from the reference.
+
+30.4 Bias start-up runs
+-----------------------
+
+The bias decks hold no ring, so their step limit is now 25 rungs of the
+ladder (50 ps at the first), 8017 steps against 200012. With trapezoidal
+steps of 10 ps and up the deck from VDD stalled at ff and −40 C at
+8.8 ps, on the drain of the kit inverter that drives PWREN, at every rung
+of the scaled ladder, and 5 ps ran. At rest the trapezoidal pump current
+also alternated from point to point at tt and −40 C, by 0.2% from 0 V
+and by 3% from VDD (9.61 and 9.94 uA at 50 ps), so the old figure was
+that of the last point. The decks now run with gear, and the currents and VPRE
+are means over the last 1 ns. The settling time is interpolated between
+the samples on either side of the 2% band. By hand at ff and −40 C, gear
+at 50 ps and trapezoidal steps at 5 ps gave the same currents within
+0.01%, VPRE within 0.01 mV and the settling time within 0.01 ns. From VDD
+the old run at tt and −40 C read the pump current at its last point as
+9.58 uA, and the new run reads 9.78 uA, as from 0 V.
+
+30.5 Results
+------------
+
+The bench was run once at each point below before and after the change.
+The CPU is the user time of the whole command in seconds, with the
+closing line of the bench (bench CPU in ngspice transients) in
+parentheses. The load average was 7 to 16 throughout. Every run after
+the change stayed at the first rung of the ladder, and the bias decks
+took 8017 to 8019 steps against 200012.
+
+=========  ===========  ===========  ==================  =================
+point      CPU before   CPU after    sweep steps before  sweep steps after
+=========  ===========  ===========  ==================  =================
+tt, −40 C  398 (392.3)  125 (119.9)  71243               22403
+tt, 125 C  334 (328.8)  72 (67.4)    64215               22260
+ss, −40 C  478 (472.3)  90 (86.1)    90485               23744
+ss, 125 C  473 (467.8)  115 (111.0)  78355               22840
+ff, −40 C  437 (431.5)  96 (91.3)    59558               22238
+ff, 125 C  402 (396.6)  99 (94.6)    54787               22238
+=========  ===========  ===========  ==================  =================
+
+The rows and the other figures are compared below at each point. Every
+row is met at every point. The start-up figures are unchanged, and the
+bias figures moved by the point-to-point alternation of 30.4 at most.
+The band figures moved by the settling errors of 30.2, each towards more
+margin: the lowest frequency fell by up to 1.7%, the highest rose by up
+to 0.8%, and the least overlap rose by 4.0 to 7.7 percentage points.
+The oscillator gain rose with the ranges of the bands, by up to 38% for
+the least Kvco/f (ss and 125 C) and 19% for Kvco at 4 GHz (ss and
+125 C).
+
+======================  ================  ======  ================  ======
+figure                  tt, −40 C before  after   tt, 125 C before  after
+======================  ================  ======  ================  ======
+vco_low (GHz)           1.505             1.488   1.747             1.718
+vco_high (GHz)          9.583             9.628   9.056             9.118
+vco_overlap (%)         23.52             28.58   10.41             17.1
+vco_startup             1                 1       1                 1
+bias_startup            1                 1       1                 1
+``kvco_min_pct_per_v``  99.86             110.9   59.54             75.59
+``kvco_max_pct_per_v``  129.3             131.2   89.14             93.06
+``band_4g``             10                10      11                11
+``vctrl_4g_v``          0.356             0.36    0.343             0.353
+``kvco_4g_ghz_per_v``   4.722             5.025   3.191             3.647
+``ivco_4g_ma``          0.7338            0.7363  0.841             0.8455
+``startup_ns``          3.567             3.567   3.25              3.25
+``ckp_rise_ps``         14.61             14.61   18.96             18.96
+``ckp_fall_ps``         12.41             12.41   15.35             15.35
+``ibias_cp_ua``         9.79              9.78    10.61             10.59
+``ibias_vco_ua``        19.76             19.77   21.5              21.49
+``vpre_v``              0.2381            0.2381  0.2336            0.2336
+``vpre_settle_ns``      117.5             117.5   127.5             127.5
+``vctrl_cin_ff``        0.57              0.57    0.59              0.59
+======================  ================  ======  ================  ======
+
+======================  ================  ======  ================  ======
+figure                  ss, −40 C before  after   ss, 125 C before  after
+======================  ================  ======  ================  ======
+vco_low (GHz)           1.085             1.077   1.308             1.295
+vco_high (GHz)          8.133             8.197   7.747             7.809
+vco_overlap (%)         22.88             29.89   7.225             14.92
+vco_startup             1                 1       1                 1
+bias_startup            1                 1       1                 1
+``kvco_min_pct_per_v``  102               118.7   52.48             72.58
+``kvco_max_pct_per_v``  134.6             137.4   83.52             88.43
+``band_4g``             6                 6       7                 7
+``vctrl_4g_v``          0.352             0.359   0.341             0.354
+``kvco_4g_ghz_per_v``   4.849             5.275   2.947             3.5
+``ivco_4g_ma``          0.5731            0.5764  0.6755            0.6804
+``startup_ns``          4.749             4.749   4.197             4.197
+``ckp_rise_ps``         18.94             18.94   24.74             24.74
+``ckp_fall_ps``         15.95             15.95   19.64             19.64
+``ibias_cp_ua``         7.65              7.64    8.92              8.91
+``ibias_vco_ua``        15.45             15.47   18.12             18.12
+``vpre_v``              0.2246            0.2246  0.2193            0.2193
+``vpre_settle_ns``      155.6             155.6   169.1             169.1
+``vctrl_cin_ff``        0.54              0.54    0.56              0.56
+======================  ================  ======  ================  ======
+
+======================  ================  ======  ================  ======
+figure                  ff, −40 C before  after   ff, 125 C before  after
+======================  ================  ======  ================  ======
+vco_low (GHz)           1.988             1.975   2.299             2.269
+vco_high (GHz)          10.88             10.9    10.28             10.34
+vco_overlap (%)         25.06             29.1    12.61             18.4
+vco_startup             1                 1       1                 1
+bias_startup            1                 1       1                 1
+``kvco_min_pct_per_v``  98.55             107.5   60.93             75.46
+``kvco_max_pct_per_v``  128.3             130.8   89.77             95.35
+``band_4g``             15                15      17                17
+``vctrl_4g_v``          0.344             0.348   0.361             0.367
+``kvco_4g_ghz_per_v``   4.848             5.088   3.307             3.677
+``ivco_4g_ma``          0.8849            0.8876  1.065             1.067
+``startup_ns``          2.769             2.769   2.551             2.551
+``ckp_rise_ps``         11.54             11.54   14.74             14.74
+``ckp_fall_ps``         9.92              9.92    12.34             12.34
+``ibias_cp_ua``         11.93             11.88   12.7              12.68
+``ibias_vco_ua``        24.08             24      25.67             25.67
+``vpre_v``              0.2509            0.2509  0.2472            0.2472
+``vpre_settle_ns``      87.6              87.6    94.8              94.8
+``vctrl_cin_ff``        0.6               0.6     0.62              0.62
+======================  ================  ======  ================  ======
+
+The oscillator runs of the block benches also go from band to band in one
+transient, start from the held ring and read CKP, so the hazards of 30.2
+apply to them as well. They were not changed here.
+
+31 CPU time of the arm and divider benches
+==========================================
+
+The figures below are schematic figures, each from one
+``signoff sim signoff/katabatic.toml BENCH --corner CORNER`` run unless a
+note says otherwise. A CPU time is the bench's own total of its ngspice
+transients. The runs were made while 6 to 16 other simulations shared the
+8 cores, and the same deck with the same steps took up to two thirds more
+CPU in one run than in another (div_n17 at tt, 7920 steps, from 63.1 s to
+99.4 s), so step counts are given beside the CPU times.
+
+31.1 Ground source in the arm deck
+----------------------------------
+
+The arm decks tied VSS to ground through a 0 V source. On the first 3 ns
+of the armed deck at tt, that source raised the Newton iterations from
+5339 to 8717 over the same 1655 time steps, and the CPU time from 21.5 s
+to 37.9 s with the two decks run side by side. The divider alone in the
+same deck gave 9913 iterations with the source and 5266 without, over
+1650 steps, so the divider's switching sets the extra iterations and the
+bias and pump devices are evaluated in each of them. The arm decks now use
+node 0 as ground. The armed event at tt is 39.04 fC with either ground,
+the same to the 0.01 fC that the log prints. The div decks already used
+node 0.
+
+31.2 Arm bench in one run
+-------------------------
+
+The armed and unarmed cases were two runs of 31.7 ns each. They are now
+one run of 15.7 ns. T0ARM is low over the first two FB rises after RSTN
+and rises at 8.6 ns, as in the old armed run, and one FB rise with T0ARM
+held high follows the armed one. The filter charge is sampled 1 ns after
+RSTN and 1 ns after each FB rise, so the first FB rise also lies inside a
+sampled interval. Intervals that end before T0ARM rises give the unarmed
+figure, and the rest give the armed figure. The old unarmed run looked at
+six FB rises with T0ARM low, and the one run looks at two.
+
+A first version raised T0ARM at 12.6 ns, after three FB rises, and ran for
+19.7 ns. At tt it gave 39.25 fC (4.41%) against 39.04 fC (4.92%) and took
+177.6 s, so the arm time of the old armed run was kept.
+
+The figures and CPU times are listed below. The old figures are those of
+the CI run of ae6a2b5, and the old bench's run at tt on this machine gave
+the same figures.
+
+===========================  ==========  ==========  ==========
+figure or run                tt          ss          ff
+===========================  ==========  ==========  ==========
+arm_pulses_armed, old, new   1, 1        1, 1        1, 1
+arm_pulses_unarmed           0, 0        0, 0        0, 0
+arm_charge_error_pct         4.92, 4.92  4.13, 4.13  5.08, 5.08
+armed event, new             39.04 fC    36.06 fC    45.82 fC
+old CPU, CI run of ae6a2b5   23.7 min    25.1 min    25.0 min
+old CPU, this machine        784.9 s
+old steps                    30194
+new CPU                      129.2 s     113.5 s     123.3 s
+new steps                    8572        8572        8574
+===========================  ==========  ==========  ==========
+
+31.3 Arm sweep in one run
+-------------------------
+
+The four T0ARM phases of the divider bench (20) were four runs of 7.7 to
+8.9 ns, each from power-up. They are now one run, div_arm, of 31.7 ns. The
+arrivals are placed from the second FB rise of div_n10, as before, at FB
+cycles 0 (early, 40 ps before the rise at the source), 4 (edge, 22 ps
+before), 7 (on the FB fall) and 10 (after, 10 ps before). Each arrival is
+held high for 4.4 ns. T0ARM then falls, arm1 clears in the next FB low
+time and arm2 at the FB rise after it, so the next arrival comes one or
+two FB cycles after a window closes. Pulses outside the four windows count
+as unarmed. The run stops the bench if its FB rises lie more than 1 ps
+from those of div_n10 carried forward.
+
+The early phase is the first arrival of the run, so that part of the deck
+is the same as the old early run. Every phase kept its offset from the
+nearest FB rise and its pulse width at every corner, and the early phase
+still gives the short pulse of 20. At tt the offsets and widths are
+−23.6 ps and 179.7 ps, −5.5 ps and 199.2 ps, −780.5 ps and 199.2 ps, and
++6.4 ps and 199.2 ps. The early phase gives 190.8 ps at ff and 198.6 ps
+at ss.
+
+div_n10 now ends at 13.9 ns, 0.4 ns after the sixth FB rise after T0ARM,
+and div_6g at 6.4 ns, after its fourth FB rise. A T0P pulse can start only
+at an FB rise, and nothing later was read. The bench stops if either run
+holds fewer FB rises than its rows read.
+
+The figures, steps and CPU times are listed below. The old figures are
+those of the CI run of ae6a2b5.
+
+=============================  ============  ============  ============
+figure or run                  tt            ss            ff
+=============================  ============  ============  ============
+count_error, old, new          0, 0          0, 0          0, 0
+t0p_width_error_ps             0.79, 0.79    1.42, 1.42    0.36, 0.36
+t0p_pulses_armed               1, 1          1, 1          1, 1
+t0p_pulses_unarmed             0, 0          0, 0          0, 0
+tdel_error_ps                  1.61, 1.61    2.18, 2.18    1.2, 1.2
+t0p_armed_least and most       1, 1          1, 1          1, 1
+t0p_phase_width_error_ps       20.26, 20.26  1.42, 1.42    9.22, 9.22
+old CPU, CI run of ae6a2b5     12.2 min      11.1 min      12.7 min
+old steps                      42526
+new CPU                        435.8 s       396.7 s       449.0 s
+new steps                      38832         35141         38831
+=============================  ============  ============  ============
+
+The old and the new bench were also run at tt side by side, outside
+signoff, so that both met the same load. The old bench took 453.9 s in
+42526 steps and the new one 430.3 s in 38832 steps, with the same figures.
+
+31.4 Divider bench over its budget
+----------------------------------
+
+At the 2 ps rung the divider decks take about 1.8 ps a step, and on this
+machine 8 to 16 ms of CPU a step with the load. The rows need about 69 ns
+of simulation at tt and ff: the six FB cycles after T0ARM in div_n10, the
+four arm windows of 4.4 ns with the clearing between them, three count
+intervals at N = 17 and 20, one at N = 16 and three at 6 GHz, each run
+after its own start from power-up. That is about 38,800 steps, or 350 to
+450 s, against the 240 s budget. The one-run sweep saves the starts of
+three runs less the clearing cycles, 13% of the sweep's steps and 9% of
+the bench's. A further cut needs fewer simulated nanoseconds than the rows
+now read, or a coarser first rung, and neither was made. The budget stays
+missed.
+
+A coarser rung was tried by hand on the tt decks of div_arm and div_n17
+at a 3 ps limit. Neither stalled, and they took 11143 and 5664 steps
+against 15576 and 7920, 28% fewer. The counts were unchanged. The early
+phase read −24.1 ps from its FB rise and 179.9 ps wide (20.1 ps short,
+against 20.26 ps), and the other phases 198.95 ps against 199.21 ps. A
+3 ps first rung for the whole bench would take it to about 28,000 steps
+at tt, still above the budget at the present cost a step. Its full-width
+pulses came out 0.26 ps narrower, which would move t0p_width by about as
+much, so it was left for a change of the ladder itself with runs at every
+corner.
+
+32 CPU time of the testpump and pump benches
+============================================
+
+In the last CI run the testpump bench took about 14.3 CPU-minutes a
+corner against a budget of 4, and the pump bench 7.0, 6.8 and 12.7 at tt,
+ss and ff against 5. Both benches were profiled from their own logs on the
+schematic, each run with ``signoff sim signoff/katabatic.toml BENCH``
+at one corner. Other runs shared the machine (load average 8 to 15 on 8
+cores), and the same deck with the same steps took up to 2.5 times more
+CPU from one run to the next, so step counts are given beside the CPU
+times. Every figure below comes from the schematic.
+
+32.1 Test pump bench profile
+----------------------------
+
+The runs of the testpump bench at tt before the change are listed below.
+
+=========  ==========================  =======  =======
+run        simulated                   steps    CPU (s)
+=========  ==========================  =======  =======
+static     23 operating points         none     18.5
+mismatch   3 × 8 ns                    12063    31.5
+pulses     12 × 32.2 to 33.6 ns        196574   428.9
+=========  ==========================  =======  =======
+
+The 2 ps limit set nearly every step of the pulse runs. Each pulse run
+released PRE at 2 ns, started the pulse at 12 ns and read both filter
+nodes 20 ns after it, so 30 ns of each run lay outside the pulse and its
+recovery. The 20 ns were needed because VC1 and VCTRL meet through the
+filter resistor with a time constant of about 2 ns at ss, and each node
+was read on its own. The mismatch runs read their current from 4 to 5 ns
+and ran on to 8 ns. One T0 at N = 10 and two T0 at N = 20 are the same
+0.4 ns pulse, and two T0 at N = 10 and four T0 at N = 20 the same 0.8 ns
+pulse, so two of the twelve runs repeated others exactly.
+
+32.2 Test steps read by their charge
+------------------------------------
+
+After the test pump has switched off, the charge on C1 and C2 no longer
+changes, and both nodes settle to that charge over C1 + C2, the same sum
+that the expected step uses (3 pF and 100 fF, each scaled by cscale).
+Both nodes are now read 5.9 ns after the end of T0P, and the settled
+step is taken as (C1·ΔVC1 + C2·ΔVCTRL)/(C1 + C2). The capacitance on
+VCTRL is not exactly 100 fF, so the reading carries an error in
+proportion to the gap between the nodes when they are read. On one run
+at tt (one T0 at N = 20) the reading was 0.22% low 0.5 ns after the
+pulse, 0.094% low after 2 ns, 0.009% low after 6 ns and within 0.001%
+after 10 ns, against both nodes read after 20 ns (10.4201 mV). When read,
+the gap is about 3% of the step at tt and ff and up to 6.5% at ss. The
+bench stops if it exceeds 10%, where an error of 10% in C2 would move the
+reading by 0.03%. The error is nearly the same share of every step, so
+the charge spread moves less than the step error.
+
+The same weighted voltage held within 1 uV from 50 ps after the PRE
+release until the pulse, so PRE is now released at 0.2 ns and the pulse
+starts at 0.8 ns. Each pulse run is now 6.8 ns plus its pulse.
+
+32.3 Changes kept
+-----------------
+
+1. The test steps are read by their charge 6 ns after the pulse, 0.6 ns
+   after the PRE release (32.2).
+2. A pulse whose width another divider has already run takes that run's
+   reading, and the log names the run. Ten runs cover the twelve pulses.
+3. The UP and DN mismatch runs assert both pumps 1 ns in and read the
+   current from 2 to 3 ns, 1 ns after the edge as before, then stop. The
+   operating point leaves the pump settled, so nothing before the edge is
+   read. The three currents were unchanged to four digits.
+4. The transient decks of the testpump bench use KLU, and the pulse runs
+   save VC1 and VCTRL only. A pulse run took the same 32403 iterations
+   with KLU as with the sparse solver.
+5. The static runs log their CPU time, and the bench closes with its
+   total for operating points and transients together.
+
+32.4 Seed operating points of the pump bench at ff
+--------------------------------------------------
+
+At ff the seed operating points took 155 s, while each point that was
+found took 0.2 to 10 s. Seeds 4 and 5 fail the first try, Newton from
+the nominal nodeset, and are found by gmin stepping. After the failed
+Newton, ngspice fell back to its own transient operating point, which ran
+about 65 s before it failed as well, with an iteration limit of 100 or
+1000. The first try now turns that fallback off (``optran`` with a step
+of 0), and the failed Newton of seed 4 took 3 s in place of 70 s. The
+seed operating points at ff then took 26 to 42 s, and every seed reached
+the same point as before.
+
+The probe run of the nominal offsets found its operating point by gmin
+stepping of its own. It now starts from the nominal operating point at
+lock, as the lock run already did, and took the same 4188 steps and 9129
+iterations at tt.
+
+32.5 KLU on the pump decks
+--------------------------
+
+With KLU the probe run at ff took 22466 iterations for its 4188 steps,
+against 9064 with the sparse solver, and 74 s of CPU against 30 s. The
+cause was not traced. The pump decks keep the sparse solver, and their
+cycle runs save only the six vectors that the tables hold.
+
+32.6 Results
+------------
+
+The rows of the testpump bench before and after the change are listed
+below. Each figure before the change comes from the previous bench run
+on this machine at the same corner.
+
+==========================  ======  ======  ======  ======  ======  ======
+row                         tt old  tt new  ss old  ss new  ff old  ff new
+==========================  ======  ======  ======  ======  ======  ======
+tp_step_error (%)           2.603   2.61    2.586   2.6     2.73    2.721
+tp_charge_spread (%)        1.402   1.401   1.558   1.558   1.236   1.227
+tp_peak (V)                 0.3223  0.3223  0.2916  0.2916  0.3624  0.3624
+updn_mismatch (%)           0.2615  0.2615  1.405   1.405   0.1782  0.1782
+leak (nA)                   0.1786  0.1786  1.092   1.092   0.3953  0.3953
+==========================  ======  ======  ======  ======  ======  ======
+
+The step error moved by 0.014 points and the spread by 0.009 points at
+most, well inside the 0.05 to 0.07 points between the 2 ps and 1 ps runs
+of 11.4. The CPU of the bench, operating points included, is given below
+in seconds. The second figure at tt is a rerun of the final bench with
+the load average near 14, which took the same steps.
+
+=========  ==============  ==============  ==============
+corner     before          after           pulse steps
+=========  ==============  ==============  ==============
+tt         479             108, 170        196574, 37920
+ss         575             136             196574, 37920
+ff         552             156             196574, 37920
+=========  ==============  ==============  ==============
+
+The pump bench kept every figure at every corner: static phase error
+13.06, 10.17 and 12.87 ps and spur −81.36, −88.48 and −67.61 dBc at tt,
+ss and ff. Every seed line of the log (UP current, charge, offset and
+zero-charge offset) and the nominal probe charges are the same as before,
+and every run took the same steps. The bench CPU and the part of it
+taken by the seed operating points are listed below.
+
+=========  ==========  ==========  ====================  ====================
+corner     before (s)  after (s)   seed points, before   seed points, after
+=========  ==========  ==========  ====================  ====================
+tt         260         269         2.7 s                 3.2 s
+ss         293         275         3.1 s                 3.4 s
+ff         391         328, 329    155.0 s               25.6 s, 42.2 s
+=========  ==========  ==========  ====================  ====================
+
+At tt and ss the change leaves the same work, and the difference is the
+load of the machine. At ff the 130 s that the seeds' fallback took is
+gone, but the lock and seed runs took 162 s before and 206 to 227 s after
+for the same 25,828 steps, with load averages of 10 to 14. The pump bench
+still runs at about 4.5 to 5.5 CPU-minutes a corner on a loaded machine.
+Its ten one-cycle seed runs and the two-cycle lock and probe runs hold
+about four fifths of its steps, and each runs until 0.3 ns before the
+next REF edge, where its charge is read. A copy of the seed 7 run at tt
+with the pump's OUT and TPOUT currents recorded showed why a shorter seed
+run does not serve. Of the 0.0605 fC that the pump put into the filter
+over the cycle, 0.0032 fC (5%) came at the falling REF and FB edges, 2 ns
+after the rising ones. The charge read from the filter voltages at 4.2 ns
+was 0.0609 fC, 0.8% above the integral of the currents, which is about
+0.1 ps of that seed's zero-charge offset.
+
+33 Shot bench CPU time
+======================
+
+The shot bench took 3.0, 3.0 and 3.5 CPU-minutes at tt, ss and ff in the
+CI run of ae6a2b5, against a budget of 2. Every figure below is a shot
+bench figure from the schematic netlists of kc_pfd and kc_tsel, from
+``signoff sim signoff/katabatic.toml shot --corner C`` or from a deck of
+that bench run by hand, as named. CPU times were taken while 8 to 16
+simulations shared the 8 cores, and the same deck with the same steps
+varied by up to 50% from run to run. Step counts are therefore given
+beside them, and the comparisons of section 33.4 come from runs made side
+by side.
+
+33.1 Where the time went
+------------------------
+
+The runs of the bench at tt before the change are listed below (bench
+CPU 109.2 s). Every transient ran at the 2 ps rung of the ladder from
+start to end, about 500 steps a simulated ns, and no run stalled.
+
+==========================  ===========  ======  =======
+runs                        simulated    steps   CPU (s)
+==========================  ===========  ======  =======
+shot, six offsets           22.5 ns      11496   54.3
+select                      0.9 ns       471     4.0
+PHOK, three cases           3 × 4.4 ns   6746    33.0
+lock, five offsets          5 × 0.7 ns   1875    17.8
+==========================  ===========  ======  =======
+
+Most of the simulated time was waiting, not switching. Each shot deck
+waited 1.75 ns between SSARM and the REF edge, each PHOK deck ran a whole
+4 ns cycle for a window that settles 0.3 ns after its first edge, and
+the widest shot ran 4 ns more to show that no second shot follows. In
+the phok_lag25 deck ngspice took 2.26 Newton iterations a step, and the
+device loads took 8.05 s of its 9.34 s of transient time.
+
+Every deck also paid for its operating point. Direct iteration never
+converged on the detector, so ngspice went on to gmin stepping: about
+500 iterations in all at tt, and about 1400 at ff, where itl1=1000 let
+the direct iteration run ten times longer before it gave up. At ff that
+was 3 to 4 s of CPU for each of the 15 decks, about the half minute by
+which ff exceeded tt in CI.
+
+Three other levers were tried by hand on the shot_1200, phok_lag25 and
+lock_5 decks at tt and left.
+
+- A coarser step limit. At 10 ps and 20 ps every deck stopped with
+  "Timestep too small" at drive_ref_0 within the first 0.25 ns. At 5 ps
+  the decks ran, but the UPSS error of shot_1200 fell from 0.86 to
+  0.26 ps and the UP width of lock_5 rose by 0.56 ps, more than the step
+  noise of 11.4.
+- KLU. Two pairs of phok_lag25 runs took 10.7 and 12.9 s with KLU and
+  10.9 and 8.9 s without, so no gain showed through the load.
+- Fewer saved vectors. The table came out byte for byte the same and
+  the CPU moved within the load noise. It is kept for the memory.
+
+33.2 Changes
+------------
+
+No step limit, ladder rung, corner, offset or row was changed.
+
+1. The operating point is found by source stepping alone (noopiter and
+   gminsteps=0). It took 105 iterations on the lock_0 deck at tt,
+   against 529, and 120 to 276 on the lock_0, shot_400 and phok_lag25
+   decks at ff, against about 1420. It found the same point: no node
+   differed by more than 55 uV, and those that moved at all are inner
+   stack nodes held by off devices. ff and cold runs keep itl1=1000 and
+   cold runs the shunt.
+2. Each shot deck raises SSARM at 0.1 ns, 50 ps after the clocks fall,
+   and REF rises 1 ns after SSARM. FB falls at least 0.2 ns before REF
+   rises, and REF stays high until 0.3 ns after FB rises, so FB is low
+   when REF rises and REF is still high when FB rises, as in the
+   self-test, where the offset is under half the 4 ns period. The second
+   cycle, which shows that no second shot follows, moved from the widest
+   shot (4 ns) to the 200 ps shot (1.55 ns), whose cycle is the shortest
+   of the shots that give a pulse. Each deck ends 0.2 ns after the FB
+   source edge.
+3. The PHOK decks run a 1.6 ns detector cycle in place of 4 ns, and PHOK
+   is still read at the REF rising edge after one cycle. The bench logs
+   the last PHOK edge before the read and stops if it comes after the
+   REF fall. The detector power of the phok_lag25 deck is taken back to
+   a 4 ns period by adding the mean power of the 0.2 ns before the
+   falling edges for the 2.4 ns that are not simulated.
+4. The lock decks end 0.2 ns after the first edge in place of 0.4 ns.
+5. The test select, its two drivers and the TP load are placed only in
+   the shot and select decks, which read TP.
+6. Only the vectors written to the table are saved.
+
+The steps of a bench run fell from 20588 to 11611 at every corner.
+
+33.3 UPSS after SSARM
+---------------------
+
+A first form of change 2 kept SSARM at 0.45 ns and put the REF edge
+0.35 ns after it for the three smallest offsets. upss_error then rose
+from 0.86 to 0.97 ps at tt and from 0.87 to 1.08 ps at ss. The width
+depends on the time from SSARM to the REF edge and not on the time since
+the start of the run, as the hand runs of the shot_400 deck at ss below
+show.
+
+================  =============  ===============
+SSARM to REF      clocks fall    UPSS error (ps)
+================  =============  ===============
+0.35 ns           0.2 ns         1.077
+0.35 ns           0.6 ns         1.077
+0.75 ns           0.2 ns         0.949
+0.95 ns           0.2 ns         0.865
+0.95 ns           0.05 ns        0.865
+1.15 ns           0.2 ns         0.904
+1.75 ns           0.2 ns         0.87 (bench before the change)
+================  =============  ===============
+
+At tt the same first form gave 0.95 and 0.97 ps at 0.35 ns (offsets of
+200 and 400 ps), 0.92 ps at 0.55 ns, 0.90 ps at 0.75 ns and 0.87 ps at
+1.15 ns, against 0.86 ps at 1.75 ns. The cause inside the detector was
+not traced. The shot decks therefore wait 1 ns after SSARM. In the
+product the logic changes SSARM on a REF falling edge, 2 ns ahead of the
+REF edge that starts the shot.
+
+33.4 Results
+------------
+
+The bench before the change (commit a35b03f) and after it (commit
+3b952db) was run side by side at each corner, so that both saw the same
+load. The figures are listed below.
+
+==============================  ========  ======  ======  ======  ======  ======  ======
+figure                          limit     tt      tt      ss      ss      ff      ff
+                                          before  after   before  after   before  after
+==============================  ========  ======  ======  ======  ======  ======  ======
+upss_error (ps)                 ≤ 3       0.8597  0.8384  0.8727  0.8635  1.060   1.045
+phok_lead150                    0         0       0       0       0       0       0
+phok_lag150                     0         0       0       0       0       0       0
+phok_lag25                      1         1       1       1       1       1       1
+reset_width (ps)                40–60     42.86   42.86   58.13   58.13   33.14   33.14
+deadzone                        1         1       1       1       1       1       1
+detector power, 250 MHz (uW)              4.8     4.8     4.8     4.8     5.5     5.5
+steps                                     20588   11611   20586   11611   20588   11611
+bench CPU (s)                             133.8   75.3    107.8   65.2    107.7   43.3
+==============================  ========  ======  ======  ======  ======  ======  ======
+
+Every row kept its reading. upss_error moved by 0.02 ps at most, within
+the 0.24 ps that it moved between the 2 ps and 1 ps limits (11.4). The
+select delays, the complement skew and the net widths of the dead-zone
+cases came out the same to 0.01 ps. reset_width stays open at ff with
+the same 33.14 ps.
+
+The bench CPU fell to 0.56, 0.60 and 0.40 of the earlier bench at tt, ss
+and ff. ff gains most because its operating points cost most. The
+machine load moved the absolute figures widely: commit 1a53aaa, which
+differs from 3b952db only in the second cycle, took 66.7 s and 96.8 s
+at ff in two runs. On the CI figures of 3.0, 3.0 and 3.5 CPU-minutes the
+ratios give about 1.7, 1.8 and 1.4 CPU-minutes.
+
+The bench at commit 1a53aaa was also run once at the four crossings of
+the corners. Every row held apart from reset_width with fast transistors
+at −40 C, as before (design notes 16.6). upss_error and reset_width were
+0.884 and 49.82 ps at slow and cold, 1.259 and 42.54 ps at fast and hot
+at low supply, 0.8634 and 56.95 ps with fast passives and 1.046 and
+33.73 ps with slow passives.
+
+33.5 Planted slip in the lock window
+------------------------------------
+
+tests/faults/pfd_window_from_ref.patch replaces the planted slip of the
+pump bench. It connects the top of R4, the first RC stage of the FB
+window, to ref_drive4 in place of fb_drive4, as when the REF row of the
+window is copied and one pin is not renamed. fb_d6 then follows REF, so
+DN is sampled a window after REF, as in the first cut of design review
+R3. With FB 150 ps early, DN has been reset by then and PHOK reads high.
+
+The faulted bench was run in a copy of the project at commit 3b952db at
+each corner. It gave phok_lead150 = 1 at tt, ss and ff, against 0
+without the slip. Every other row gave the same figure as without it.
+Of the notes, only the last PHOK edge of the phok_lag150 deck moved, by
+2 to 4 ps, and the UPSS width of the 1200 ps shot at ff, by 0.01 ps. The
+bench CPU was 55.4 s at tt, 65.3 s at ss and 47.1 s at ff, about 2.8
+CPU-minutes for the three corners.
+
+34 Logic bench CPU time
+=======================
+
+The logic bench runs once, at tt, against a budget of 480 s of CPU. Its
+last CI run took 18.8 CPU-minutes, before each co-simulating ngspice run
+was pinned to a core of its own. Every run below was made with
+``signoff sim`` at tt, two runs side by side, while other benches held the
+machine at a load of 7 to 15 on 8 cores, so the CPU times read higher than
+they would on an idle machine. All figures come from the behavioural loop
+model through d_cosim, or from Icarus where that is stated.
+
+34.1 Where the time goes
+------------------------
+
+The CPU of each model case is listed below, in seconds, for the run of
+commit a35b03f (pinned runs, nothing else changed) and for the run of this
+change. The whole bench is taken from the shell's count for a35b03f and
+from the bench's own note for this change. Both runs gave the same host
+values in every case.
+
+==============  ========  ===========
+case            a35b03f   this change
+==============  ========  ===========
+cold_n10        1.5       1.3
+cold_n16        1.6       1.4
+cold_n20        1.5       1.4
+bands_high      0.9       1.3
+bands_low       1.3       1.4
+cal_n16         27.7      29.8
+late_30ps       23.3      23.6
+lostlock        3.2       3.2
+leakstep        121.9     123.7
+selftest_n10    149.3     143.1
+selftest_n20    130.6     148.5
+leak_n10        121.6     142.5
+leak_n20        112.8     120.1
+gain_high       22.8      22.0
+gain_low        24.7      23.8
+model cases     745       787
+whole bench     752       792
+==============  ========  ===========
+
+The five self-test cases take 84% of the bench. Each runs ten windows of
+4096 open REF cycles, two for calibration and two for each of the four
+samples, and these are 92% of the 44,600 cycles of the run at N = 20. That
+run accepted 1,246,443 points, 28 a cycle, in 3.8 million iterations. A
+profile of cal_n16 pinned to one core put 61% of the time in ngspice, 21.5%
+in the kernel and 6.3% in the C library, 3.4% in libgomp and 2.0% in
+Icarus. The kernel and library share is the thread hand-off between
+ngspice and Icarus. d_cosim advances Icarus at every accepted time point
+and not only at input events, so the hand-offs follow the point count.
+The stop condition on DONE costs nothing measurable. The cal_n16 deck run
+without it to the time at which DONE rose took 274,524 points against 274,520 and 26.1 s
+against 26.1 s.
+
+34.2 Reference cycles
+---------------------
+
+Every window that a case runs is read by its check. The window length is
+fixed at 4096 cycles in kc_fb_count, each sample is a base and a pulse
+window, and check_selftest reads all three readings, so no case can run
+fewer windows. The cold cases at N = 10, 16 and 20 and cal_n16 are
+prefixes of the self-test runs at the same N. Reading them from the longer
+runs would save about 33 s, but searches_end and flags_end would then be
+read after the self-test and not at the end of their own sequence, so each
+case keeps its own run.
+
+34.3 Step limit
+---------------
+
+The step limit that the bench passes to the scenario deck was varied on
+the cal_n16 deck of the run of a35b03f. The results are listed below.
+
+==========  ========  ========  ======
+limit (ns)  accepted  rejected  N_CAL
+==========  ========  ========  ======
+0.4         307,120   38,008    4167
+0.5         275,983   26,541    4167
+0.6         275,770   26,614    4166
+0.7         244,715   12,739    4167
+0.8         283,728   34,496    4167
+0.9         259,082   27,278    4167
+1.0         274,520   34,105    4167
+2.0         295,056   42,822    4166
+4.0         295,056   42,822    4166
+==========  ========  ========  ======
+
+The point count follows no order in the limit, because the limit mostly
+changes which steps after an edge are rejected. A value chosen for the
+fewest points holds only for the deck it was chosen on, and any change to
+the scenario deck moves it, so the limit stays at 1 ns.
+
+34.4 Verilator in place of Icarus
+---------------------------------
+
+The logic, the cosim wrapper and the host were built with vlnggen
+(``--timing``) and run in the same decks. cal_n16 gave the same host values
+in 274,515 points against 274,520, and took 21.8 s against 30.7 s with the
+two runs side by side, with 0.8 s of system time against 6.0 s. lostlock
+gave the same host values. selftest_n10 declared lock at cycle 510 against
+489, with d_ss0 at 104 against 105 and readings of 106, 207 and 315 against
+105, 207 and 314. Verilator runs the host's non-blocking assignments in
+its initial blocks as blocking ones (its INITIALDLY warning), which moves
+the register accesses against the logic's own clock edges. It is also
+two-state, so the unknown-output checks of the wrapper and of the model
+monitor could no longer fire, and each set of defines took about 16 s of
+CPU to build. Verilator was therefore not taken. The decks and the build
+belong to the model library, and the host's register tasks would have to
+be rewritten first.
+
+34.5 Host line split by the stop message
+----------------------------------------
+
+In a run of the bench with the acq_timer_kept fault, case leak_n20 ended
+with "host line not understood: 'host: 3 : condition met: stop when
+v(done) > 0.525'". Icarus buffers its output apart from ngspice, and
+ngspice's stop message was written at a boundary of Icarus's buffer that
+fell inside a host line. The same can fail a clean case at random. The
+cosim wrapper now flushes Icarus's output on every REF fall, so the
+buffer only ever holds whole lines. The same fault deck then gave whole
+lines, and cal_n16 took the same 274,520 points and printed the same host
+lines with and without the flush (34.9 s against 34.1 s side by side).
+
+34.6 Outcome
+------------
+
+The bench took 792 s of CPU in the run of this change against 480 s, with
+both rows met (logic_bench 0 failures and logic_reset 0 unknown bits) and
+every host value of the fifteen model cases as in the run of a35b03f. The
+rest of the bench, the nine Icarus cases, the reset test and the builds,
+takes about 5 s. With pinning the bench took 12.5 to 13.2 CPU-minutes on
+a loaded machine, against 18.8 in the last CI run without it. What
+remains is the cost of an accepted point in the scenario deck and the
+hand-off to Icarus at every point, both in the model library, and neither
+was changed here.
