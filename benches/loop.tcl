@@ -139,7 +139,7 @@ set lock_error [measure::largest_magnitude [lrange $errors end-19 end]]
 set lock_point [loop::lock_point $errors]
 bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps, lock point %.2f ps" \
     [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}] [expr {$lock_point * 1e12}]]
-bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU)"
+bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU at a [dict get $settling limit] step limit)"
 loop::end "settling run"
 
 # ---------------------------------------------------------------------------

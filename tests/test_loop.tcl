@@ -281,4 +281,116 @@ test band_top        { lindex [loop::band_search stub_band 9e9] 0 } 0
 test band_probes     { expr {[dict size [lindex [loop::band_search stub_band 4.1e9] 1]] <= 5} } 1
 test band_probed     { dict get [lindex [loop::band_search stub_band 4.1e9] 1] 15 } 5e9 1e-3
 
+# ---------------------------------------------------------------------------
+# Step-limit ladders of the jobs
+# ---------------------------------------------------------------------------
+
+test ladder_settling   {loop::ladder settling} {5p 2p 1p 0.5p}
+test ladder_transistor {loop::ladder transistor} {}
+test ladder_oscillator {loop::ladder oscillator} {}
+
+# A corner as signoff gives it, with empty cell files, and a tclsh that has
+# sourced the bench library, because bench::fail ends the process
+set cases [file join $root tests cases]
+set scratch [scratch_folder test_loop home bin]
+set corner [file join $scratch corner]
+file mkdir $corner
+foreach file {header.spice cells.spice} {
+    set handle [open [file join $corner $file] w]
+    puts $handle "* $file for the ladder tests"
+    if {$file eq "header.spice"} { puts $handle ".param cwire=0.15f" }
+    close $handle
+}
+set saved_env [array get env]
+array set env [list HOME [file join $scratch home] SIGNOFF_DIR $corner SIGNOFF_HEADER [file join $corner header.spice] \
+    SIGNOFF_NETLIST [file join $corner cells.spice] SIGNOFF_CORNER tt SIGNOFF_VDD 0.7 SIGNOFF_TEMP 25]
+unset -nocomplain env(KC_LOOP_JOBS)
+file copy -force [file join $cases ngspice_stall_5p.sh] [file join $scratch bin ngspice]
+
+proc child {script {stall 0}} {
+    global root scratch cases
+    set path [file join $scratch child.tcl]
+    set handle [open $path w]
+    if {$stall} { puts $handle [list set ::env(PATH) "[file join $scratch bin]:$::env(PATH)"] }
+    puts $handle [list source [file join $root benches lib bench.tcl]]
+    puts $handle [list source [file join $root benches lib loop.tcl]]
+    puts $handle "proc cost_of {name cost} { return \$cost }"
+    puts $handle "bench::setup"
+    puts $handle [list set body [read_case bench_limit.sp]]
+    puts $handle $script
+    close $handle
+    return [run [info nameofexecutable] $path]
+}
+
+proc last_line {result} { lindex [split [lindex $result 1] "\n"] end }
+
+# A job alone runs in this process at its own first rung, and the bench
+# ladder is put back after it
+set result [child {
+    set runs [loop::run_jobs [list [list alone {ladder alone} $body 60 cost_of {5p 2p}]]]
+    puts [list [dict get $runs alone limit] $bench::limits]
+}]
+test alone_exit    {lindex $result 0} 0
+test alone_note    {lindex [split [lindex $result 1] "\n"] 0} {# alone: * s CPU, * steps at a 5p step limit, corner tt} glob
+test alone_limit   {lindex [last_line $result] 0} 5p
+test alone_restored {lindex [last_line $result] 1} {2p 1p 0.5p}
+test alone_card    {regexp -line {^\.tran 1p 400p 0 5p$} [bench::read_text [file join $corner alone.sp]]} 1
+
+set result [child {
+    set runs [loop::run_jobs [list [list default {ladder default} $body 60 cost_of {}]]]
+    puts [dict get $runs default limit]
+}]
+test default_limit {last_line $result} 2p
+
+# Side by side, each job keeps its own ladder, in either order
+set result [child {
+    set runs [loop::run_jobs [list [list coarse {ladder coarse} $body 60 cost_of {5p 2p}] \
+        [list plain {ladder plain} $body 60 cost_of {}]]]
+    puts [list [dict get $runs coarse limit] [dict get $runs plain limit]]
+}]
+test side_exit      {lindex $result 0} 0
+test side_ladders   {last_line $result} {5p 2p}
+set result [child {
+    set runs [loop::run_jobs [list [list plain {ladder plain} $body 60 cost_of {}] \
+        [list coarse {ladder coarse} $body 60 cost_of {5p 2p}]]]
+    puts [list [dict get $runs coarse limit] [dict get $runs plain limit]]
+}]
+test side_swapped   {last_line $result} {5p 2p}
+
+# A stall at 5 ps is run again at 2 ps, alone and side by side
+set result [child {
+    set runs [loop::run_jobs [list [list stall {ladder stall} $body 60 cost_of {5p 2p 1p}]]]
+    puts [dict get $runs stall]
+} 1]
+test stall_exit   {lindex $result 0} 0
+test stall_first  {lindex [split [lindex $result 1] "\n"] 0} {# stall: stalled at a 5p step limit after * s CPU and 50 steps, corner tt; again one rung finer} glob
+test stall_cost   {lrange [last_line $result] 2 end} {steps 200 limit 2p}
+set result [child {
+    set runs [loop::run_jobs [list [list stall {ladder stall} $body 60 cost_of {5p 2p}] \
+        [list plain {ladder plain} $body 60 cost_of {}]]]
+    puts [list [dict get $runs stall limit] [dict get $runs plain limit]]
+} 1]
+test stall_side   {last_line $result} {2p 2p}
+
+# A ladder whose last rung stalls, and one that is not in picoseconds, fail
+set result [child {
+    loop::run_jobs [list [list stall {ladder stall} $body 60 cost_of {5p}] [list plain {ladder plain} $body 60 cost_of {}]]
+} 1]
+test stall_last   {list [lindex $result 0] [last_line $result]} {1 {bench: side-by-side runs failed: stall}}
+set result [child {
+    loop::run_jobs [list [list stall {ladder stall} $body 60 cost_of {5p}]]
+} 1]
+test stall_alone  {list [lindex $result 0] [last_line $result]} {1 {bench: stall.sp: '*Timestep too small*'; see *}} glob
+set result [child {
+    loop::run_jobs [list [list garbled {ladder garbled} $body 60 cost_of {5 2p}]]
+}]
+test ladder_garbled {lindex $result 1} {bench: garbled: step limit '5' is not in picoseconds}
+set result [child {
+    loop::run_jobs [list [list garbled {ladder garbled} $body 60 cost_of {5ps}] [list plain {ladder plain} $body 60 cost_of {}]]
+}]
+test ladder_garbled_side {list [lindex $result 0] [last_line $result]} {1 {bench: side-by-side runs failed: garbled}}
+
+array unset env
+array set env $saved_env
+
 finish

@@ -7,6 +7,10 @@ namespace eval loop {
     variable period 4e-9
     variable tref_probe 1e-9
     variable tstart 5e-9
+
+    # The settling deck holds no ring, so its ladder starts at 5 ps. A
+    # 10 ps first rung stalled at 8 ns at tt.
+    variable settling_ladder {5p 2p 1p 0.5p}
 }
 
 proc loop::bits {value width prefix} {
@@ -173,18 +177,38 @@ proc loop::results {name cost} {
         vctrl [dict get $data $vctrl] vc1 [dict get $data $vc1] idd [dict get $data $idd]]
 }
 
-# A job is {name title body timeout finish}, and finish turns the run's
-# name and cost into its result
-proc loop::top_job {name variant settings ic tstop behaviour} {
-    return [list $name "loop bench: $name, $variant" [body $name $variant $settings $ic $tstop $behaviour] 3600 loop::results]
+# A job is {name title body timeout finish ladder}. finish turns the run's
+# name and cost into its result, and an empty ladder is the bench default.
+proc loop::top_job {name variant settings ic tstop behaviour {ladder ""}} {
+    return [list $name "loop bench: $name, $variant" [body $name $variant $settings $ic $tstop $behaviour] 3600 loop::results $ladder]
+}
+
+# Step-limit ladder of a top-deck variant
+proc loop::ladder {variant} {
+    variable settling_ladder
+    if {$variant eq "settling"} { return $settling_ladder }
+    return ""
+}
+
+# bench::transient on a ladder of the job's own
+proc loop::transient {name title body timeout ladder} {
+    if {$ladder eq ""} { return [bench::transient $name $title $body $timeout] }
+    foreach limit $ladder {
+        if {![regexp {^[0-9]+(\.[0-9]+)?p$} $limit]} { bench::fail "$name: step limit '$limit' is not in picoseconds" }
+    }
+    set default $bench::limits
+    set bench::limits $ladder
+    set status [catch {bench::transient $name $title $body $timeout} text options]
+    set bench::limits $default
+    return -options $options $text
 }
 
 # ---------------------------------------------------------------------------
 # Runs side by side
 # ---------------------------------------------------------------------------
-# Each job is {name title body timeout}. A job runs bench::transient in a
-# tclsh of its own, at most two at once (KC_LOOP_JOBS sets another number),
-# and its notes are passed on as they come. A job that fails lets the others
+# A job runs its ladder of transients in a tclsh of its own, at most two
+# at once (KC_LOOP_JOBS sets another number), and its notes are passed on
+# as they come. A job that fails lets the others
 # finish, then stops the bench.
 
 namespace eval loop {
@@ -208,13 +232,14 @@ proc loop::side_by_side {jobs} {
     set handle [open $script w]
     puts $handle [join [list \
         "source [list [bench::path benches/lib/bench.tcl]]" \
+        "source [list [bench::path benches/lib/loop.tcl]]" \
         "fconfigure stdout -buffering line" \
-        "lassign \$argv name title file timeout" \
+        "lassign \$argv name title file timeout ladder" \
         "bench::setup" \
         "set handle \[open \$file r\]" \
         "set body \[read \$handle\]" \
         "close \$handle" \
-        "bench::transient \$name \$title \$body \$timeout" \
+        "loop::transient \$name \$title \$body \$timeout \$ladder" \
         "set cost \[bench::cost\]" \
         "puts \"cost \[dict get \$cost cpu\] \[dict get \$cost steps\] \[dict get \$cost limit\]\""] "\n"]
     close $handle
@@ -223,13 +248,13 @@ proc loop::side_by_side {jobs} {
     set running 0
     while {[llength $queue] > 0 || $running > 0} {
         while {[llength $queue] > 0 && $running < $width} {
-            lassign [lindex $queue 0] name title body timeout
+            lassign [lindex $queue 0] name title body timeout - ladder
             set queue [lrange $queue 1 end]
             set file [file join $bench::dir $name.body]
             set handle [open $file w]
             puts $handle $body
             close $handle
-            set pipe [open |[list [info nameofexecutable] $script $name $title $file $timeout 2>@1] r]
+            set pipe [open |[list [info nameofexecutable] $script $name $title $file $timeout $ladder 2>@1] r]
             fconfigure $pipe -blocking 0 -buffering line
             fileevent $pipe readable [list loop::job_line $pipe $name]
             dict set outcome $name ""
@@ -270,8 +295,8 @@ proc loop::job_line {pipe name} {
 # The result is a dictionary of runs by name.
 proc loop::run_jobs {jobs} {
     if {[llength $jobs] == 1} {
-        lassign [lindex $jobs 0] name title body timeout
-        bench::transient $name $title $body $timeout
+        lassign [lindex $jobs 0] name title body timeout - ladder
+        transient $name $title $body $timeout $ladder
         set costs [dict create $name [bench::cost]]
     } else {
         set costs [side_by_side $jobs]
@@ -339,7 +364,7 @@ proc loop::open_job {name variant v tstop {behaviour {}}} {
 # Closed loop: the detector is enabled just before the first REF edge
 proc loop::closed_job {name variant vctrl tref duration behaviour} {
     set settings [list tref $tref tpfden [expr {$tref - 1e-9}] cpen 1]
-    return [top_job $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour]
+    return [top_job $name $variant $settings $vctrl [expr {$tref + $duration}] $behaviour [ladder $variant]]
 }
 
 # Length of a closed run that ends half a nanosecond past REF edge last,
@@ -760,7 +785,7 @@ proc loop::model_job {name behaviour vctrl lag duration} {
     if {![regsub -line {^tran \S+ (\S+) 0 \S+$} $body {tran %limit% \1 0 %limit%} body]} {
         bench::fail "the model deck has no tran line"
     }
-    return [list $name "loop bench: $name, behavioural model" $body 1800 loop::model_result]
+    return [list $name "loop bench: $name, behavioural model" $body 1800 loop::model_result ""]
 }
 
 proc loop::model_result {name cost} {
