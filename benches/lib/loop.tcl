@@ -8,8 +8,10 @@ namespace eval loop {
     variable tref_probe 1e-9
     variable tstart 5e-9
 
-    # The settling deck holds no ring, so its ladder starts at 5 ps. A
-    # 10 ps first rung stalled at 8 ns at tt.
+    # The settling deck holds no ring, so its ladder starts at 5 ps. At ff
+    # the 5 ps rung stalls at the first REF edge and the run goes on at
+    # 2 ps. A 3 ps rung passes there but reads the ff lock error about 1 ps
+    # low, so it is left out.
     variable settling_ladder {5p 2p 1p 0.5p}
 }
 
@@ -198,7 +200,7 @@ proc loop::transient {name title body timeout ladder} {
     }
     set default $bench::limits
     set bench::limits $ladder
-    set status [catch {bench::transient $name $title $body $timeout} text options]
+    catch {bench::transient $name $title $body $timeout} text options
     set bench::limits $default
     return -options $options $text
 }
@@ -208,8 +210,8 @@ proc loop::transient {name title body timeout ladder} {
 # ---------------------------------------------------------------------------
 # A job runs its ladder of transients in a tclsh of its own, at most two
 # at once (KC_LOOP_JOBS sets another number), and its notes are passed on
-# as they come. A job that fails lets the others
-# finish, then stops the bench.
+# as they come. A job that fails lets the others finish, then stops the
+# bench.
 
 namespace eval loop {
     variable width 2
