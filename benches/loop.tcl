@@ -29,6 +29,8 @@ set judge_ns   400
 set slice_ns   10
 set budget_s   1800
 set step       65e-12
+set step_low   50e-12
+set step_high  80e-12
 set step_lag   100e-12
 set preset_tol 3e-4
 set settled    6e-9
@@ -109,12 +111,27 @@ set behaviour [dict create f0 $f0 kvco $kvco vref 0.35 k2 $k2 tdelay $tdelay ip 
 loop::end "slice"
 
 # ---------------------------------------------------------------------------
-# Settling run, with the model beside it
+# Model settling run
 # ---------------------------------------------------------------------------
+# Its lock point places the phase step of the ten transistor cycles, so
+# that they need not wait for the settling run's own
 
-loop::begin "settling run"
+loop::begin "model settling run"
 set settle_s [expr {$settle_ns * 1e-9}]
 set settle_length [loop::run_length [expr {int(round($settle_s / $period)) - 1}] $period]
+set model_settling [dict get [loop::run_jobs [list [loop::model_job model $behaviour $vstart $step_lag $settle_s]]] model]
+set model_point [loop::lock_point [dict get $model_settling errors]]
+bench::note [format "model settling: lock point %.2f ps" [expr {$model_point * 1e12}]]
+loop::end "model settling run"
+
+# ---------------------------------------------------------------------------
+# Settling run and ten transistor cycles, side by side
+# ---------------------------------------------------------------------------
+
+# The ten-cycle run holds the loop open for its first 10 ns, as in the
+# slice, so that the preset's frequency is measured in place before the
+# detector is enabled
+loop::begin "settling run and ten cycles"
 if {$form eq "full"} {
     set settling_name "full transistor settling run"
     set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice]
@@ -127,11 +144,14 @@ if {$form eq "full"} {
     set settling_variant settling
 }
 set tref_settling [loop::reference_time $fb_edge $step_lag $path]
+set fb_cycles [loop::expected_edge $slice $vlock $vstart $kvco $f_slice $slice_s]
+set tref_cycles [loop::reference_time $fb_cycles [expr {$model_point + $step}] $path]
+set cycles_length [loop::run_length 10 $period]
 set runs [loop::run_jobs [list \
     [loop::closed_job settling $settling_variant $vstart $tref_settling $settle_length $behaviour] \
-    [loop::model_job model $behaviour $vstart $step_lag $settle_s]]]
+    [loop::closed_job cycles transistor $vstart $tref_cycles $cycles_length $behaviour]]]
 set settling [loop::closed_result [dict get $runs settling] $tref_settling]
-set model_settling [dict get $runs model]
+set cycles [loop::closed_result [dict get $runs cycles] $tref_cycles]
 
 set errors [dict get $settling errors]
 if {[llength $errors] < 40} { bench::fail "the settling run gave only [llength $errors] reference cycles" }
@@ -140,20 +160,23 @@ set lock_point [loop::lock_point $errors]
 bench::note [format "settling: first error %.1f ps, last 20 cycles within %.2f ps, lock point %.2f ps" \
     [expr {[lindex $errors 0] * 1e12}] [expr {$lock_error * 1e12}] [expr {$lock_point * 1e12}]]
 bench::note "lock_error_ps from the $settling_name ([llength $errors] cycles, [format %.0f [dict get $settling cpu]] s CPU at a [dict get $settling limit] step limit)"
-loop::end "settling run"
+
+# A step outside the plan's 50 to 80 ps, where the model's lock point lies
+# far from the transistors', runs the ten cycles again from the settling
+# run's own
+set placed [expr {[lindex [dict get $cycles errors] 0] - $lock_point}]
+if {$placed < $step_low || $placed > $step_high} {
+    bench::note [format "ten cycles: a step of %.1f ps from the lock point, outside %.0f to %.0f ps; run again from the settling run's lock point" \
+        [expr {$placed * 1e12}] [expr {$step_low * 1e12}] [expr {$step_high * 1e12}]]
+    set tref_cycles [loop::reference_time $fb_cycles [expr {$lock_point + $step}] $path]
+    set runs [loop::run_jobs [list [loop::closed_job cycles transistor $vstart $tref_cycles $cycles_length $behaviour]]]
+    set cycles [loop::closed_result [dict get $runs cycles] $tref_cycles]
+}
+loop::end "settling run and ten cycles"
 
 # ---------------------------------------------------------------------------
 # Ten reference cycles on transistors, a phase step from the lock point
 # ---------------------------------------------------------------------------
-
-# The loop is held open for the first 10 ns, as in the slice, so that the
-# preset's frequency is measured in place in this same run before the
-# detector is enabled
-loop::begin "ten cycles"
-set fb_edge [loop::expected_edge $slice $vlock $vstart $kvco $f_slice $slice_s]
-set tref_cycles [loop::reference_time $fb_edge [expr {$lock_point + $step}] $path]
-set runs [loop::run_jobs [list [loop::closed_job cycles transistor $vstart $tref_cycles [loop::run_length 10 $period] $behaviour]]]
-set cycles [loop::closed_result [dict get $runs cycles] $tref_cycles]
 
 set f_preset [loop::in_place_frequency $cycles $settled [expr {$tref_cycles - 1e-9}]]
 set preset_error [expr {$f_preset / $ftarget - 1}]
@@ -172,7 +195,6 @@ set first_error [lindex [dict get $cycles errors] 0]
 bench::note [format "ten cycles: first error %.1f ps, a step of %.1f ps from the lock point" \
     [expr {$first_error * 1e12}] [expr {($first_error - $lock_point) * 1e12}]]
 bench::note "count_error, wrong_corrections and power_mw from the $cycles_name ([format %.0f [dict get $cycles cpu]] s CPU)"
-loop::end "ten cycles"
 
 # ---------------------------------------------------------------------------
 # Model against transistors on the same phase step
@@ -182,7 +204,6 @@ loop::end "ten cycles"
 # frequency measured at the preset
 loop::begin "model ten cycles"
 set settling_error [loop::step_error $settling $model_settling $step_lag]
-set model_point [loop::lock_point [dict get $model_settling errors]]
 set offset [expr {$vstart - 0.35}]
 set f_model [expr {$f0 + $kvco * $offset + $k2 * $offset * $offset}]
 set stepped [dict replace $behaviour f0 [expr {$f0 + $f_preset - $f_model}]]
@@ -226,3 +247,4 @@ bench::figure trim               $trim %d
 bench::figure slice_cpu_s        $cpu
 bench::figure slice_steps        $steps %d
 bench::figure bench_cpu_s        $total
+bench::cpu_total_note
