@@ -2682,7 +2682,213 @@ long for the block runs as the runs here, depending on the load here, so
 the budget of 14 is not yet shown to hold in CI. The windows without a
 pulse of section 28.3 are the next lever.
 
-.. LOOP-NOTE
+29 Loop bench CPU time
+======================
+
+In the last CI run the loop bench took 45.5, 44.5 and 46.2 CPU-minutes at
+tt, ss and ff against a budget of 30 a corner. The settling run took about
+1390 s of it at the 2 ps rung, the ten transistor cycles about 1050 s and
+the slice about 230 s. Every figure below is a loop bench figure from the
+schematic netlists, either from ``signoff sim signoff/katabatic.toml loop
+--corner C`` or from a settling deck of that bench run by hand, as named.
+The machine was shared by other runs at a load of 2 to 16 on 8 cores, so
+step counts are given beside the CPU times.
+
+29.1 Settling run from a 5 ps rung
+----------------------------------
+
+The settling run holds no ring, because its oscillator and divider are
+behavioural, so its step-limit ladder now starts at 5 ps and goes on to
+2, 1 and 0.5 ps on a stall. The ten transistor cycles and the slice keep
+the 2 ps ladder of the bench library, because they hold the ring. A
+10 ps rung stalled at 8 ns at tt and was not taken.
+
+Before the change the CI run's settling deck at tt was run at both limits.
+At 5 ps it took 719 s of CPU and 59,306 steps against 1464 s and 128,658
+steps at 2 ps. The lock error over the last 20 cycles was 7.94 ps against
+8.05 ps, and the settled errors were 1 ps apart.
+
+The settling decks of the loop bench runs at tt and ss after the change
+were then run by hand at 2 ps. The table below compares them with the
+bench's own 5 ps runs of the same decks.
+
+======================================  ========  ========  ========  ========
+settling run                            tt, 5 ps  tt, 2 ps  ss, 5 ps  ss, 2 ps
+======================================  ========  ========  ========  ========
+steps                                   58,611    128,352   58,630    128,360
+CPU (s)                                 318       857       385       789
+lock_error_ps (last 20 cycles)          8.23      8.05      4.96      5.61
+lock point (ps)                         −5.85     −5.93     −3.95     −4.44
+settling_error_pct                      6.27      5.82      3.51      4.08
+======================================  ========  ========  ========  ========
+
+The 2 ps runs give the CI run's lock errors (8.05 and 5.61 ps) to the
+printed digit. At tt the lock error and the lock point moved by less than
+0.2 ps at 5 ps, which is within the ripple of the last 20 cycles. At ss
+the lock error read 0.65 ps lower and the lock point moved 0.49 ps towards
+zero. The errors of single cycles differed by at most 4.1 ps at tt
+(cycle 18) and 1.4 ps at ss (cycle 13), in the overshoot after the 100 ps
+step where the error changes fastest, and by at most 1.3 and 0.8 ps over
+the last 20 cycles. The second figure settling_error_pct therefore moved
+by about half a point at both corners.
+
+The same two decks were also run at 1 ps, which took 245,169 and 245,180
+steps and 1410 and 1443 s of CPU. Their lock errors and lock points set
+the step noise of the 2 ps runs, as listed below.
+
+====================  ========  ========  ========  ========  ========  ========
+figure                tt, 1 ps  tt, 2 ps  tt, 5 ps  ss, 1 ps  ss, 2 ps  ss, 5 ps
+====================  ========  ========  ========  ========  ========  ========
+lock_error_ps         8.45      8.05      8.23      5.74      5.61      4.96
+lock point (ps)       −6.31     −5.93     −5.85     −4.55     −4.44     −3.95
+settling_error_pct    6.50      5.82      6.27      4.23      4.08      3.51
+====================  ========  ========  ========  ========  ========  ========
+
+At tt the 5 ps reading lies within the 0.4 ps that separates the 1 ps and
+2 ps runs. At ss it does not. There the 1 ps and 2 ps runs are 0.13 ps
+apart, and the 5 ps run reads the lock error 0.65 ps below the 2 ps run
+and 0.78 ps below the 1 ps run. The cause is the step limit alone, because
+the decks are otherwise the same. A coarser limit moves the lock point
+towards zero at ss and ff, presumably because the narrow UP and DN pulses
+of the detector are resolved in fewer steps. The ss lock error stays
+19.3 ps inside its 25 ps limit, but the 5 ps rung reads it about 0.7 ps
+optimistic, and a settling ladder that starts at 2 ps at ss would remove
+that at a cost of about 400 s of CPU there.
+
+29.2 Stall at ff at the 5 ps rung
+---------------------------------
+
+At ff the 5 ps rung stalled after 18 s of CPU and 1913 steps, at 7.938 ns
+with "trouble with node ref_in", 3.5 ps after the end of the first REF
+ramp.
+The run then went on at 2 ps, so the stall cost 18 s. The same deck stalled
+at 4 ps at the same edge, and at 5 ps with xmu=0.4 it stalled at the third
+REF edge. At 3 ps it ran through. After the breakpoint at the end of the
+ramp the steps start at a tenth of the limit and double, and the run
+failed on its fourth step, 3.5 ps after the ramp at 5 ps and 2.8 ps after
+it at 4 ps, while the REF inverters were switching.
+
+A 3 ps rung was not added, because the ff settling run depends on the step
+limit more than the tt run does. The ff deck of the bench run was run
+by hand at 1, 2 and 3 ps, with the results below.
+
+=============================  ========  ========  ========
+settling run at ff             1 ps      2 ps      3 ps
+=============================  ========  ========  ========
+steps                          245,164   128,358   89,529
+CPU                            1333 s    886 s     663 s
+lock_error_ps                  9.07      8.05      6.87
+lock point                     −6.44 ps  −5.57 ps  −4.23 ps
+settling_error_pct             8.29      7.02      7.35
+=============================  ========  ========  ========
+
+Each coarser limit reads the lock error about 1 ps lower and moves the lock
+point about 1 ps towards zero, which is presumably the narrow reset pulse
+of the detector at ff (1.3) resolved in fewer steps. A 3 ps rung would
+therefore have read the ff lock error 1.2 ps lower than at 2 ps while
+saving only a quarter of the run. The ff settling run stays at 2 ps, and
+its 2 ps reading is itself about 1 ps below the 1 ps one.
+
+29.3 Order of the runs
+----------------------
+
+The ten transistor cycles cannot take over the slice. Their preset VCTRL
+comes from the slice's in-place frequency, and the oscillator fit alone
+was +0.335%, +0.431% and −0.174% off in place at tt, ss and ff, six to
+fourteen times the 0.03% that the preset must meet. Their REF edge is
+placed from the lock point, which comes from the settling run, and the
+settling run needs the slice's divider delay, reference path and
+oscillator offset. The order therefore stays slice, settling run with the
+model beside it, ten cycles and model ten cycles. The ten cycles' open
+lead-in of about 11 ns cannot start from the slice's state either, because
+it starts from a different preset and ngspice cannot carry one run's
+state into another.
+
+The runs already end 0.5 ns past the last REF edge that a row reads and
+save only the vectors read, so no further saving of that kind was found.
+
+29.4 Results
+------------
+
+The loop bench was run at each corner after the change, at tt with two
+runs side by side (KC_LOOP_JOBS=2) and at ss and ff with one
+(KC_LOOP_JOBS=1). Its figures against those of the last CI run are listed
+below.
+
+=====================  ========  ========  ========  ========  ========  ========
+figure                 tt, CI    tt, new   ss, CI    ss, new   ff, CI    ff, new
+=====================  ========  ========  ========  ========  ========  ========
+lock_error_ps          8.05      8.23      5.61      4.96      8.05      8.05
+count_error            0         0         0         0         0         0
+wrong_corrections      0         0         0         0         0         0
+power_mw               0.77      0.772
+step_error_pct         16.2      16.36     15.6      16.18     10.7      10.66
+settling run limit     2 ps      5 ps      2 ps      5 ps      2 ps      2 ps
+=====================  ========  ========  ========  ========  ========  ========
+
+The counts and signs are unchanged at every corner, and ff reads as in the
+CI run because its settling run stayed at 2 ps. The lock error moved at
+tt and ss with the 5 ps rung, as shown above. The agreement figure moved by
+0.2 points at tt and 0.6 points at ss. Its step noise is about one point
+(section 19.4), and at ss the ten cycles also started from a lock point 0.49 ps
+nearer zero, which moves their REF edge by that much.
+
+The CPU time of each part is given in the next table, in seconds.
+
+=======================  ======  ======  ======
+part                     tt      ss      ff
+=======================  ======  ======  ======
+band search              24      33      28
+oscillator fit           10      15      13
+pump currents            4       4       5
+slice                    110     102     166
+settling run and model   330     396     919
+ten cycles               621     565     766
+model ten cycles         2       2       2
+loop bench               1102    1118    1900
+=======================  ======  ======  ======
+
+At tt and ss the bench is within its 1800 s on this machine. At ff it is
+not, because its settling run stays at 2 ps. A step here costs less than
+in the CI run, whose slice took about 230 s for the same 5059 steps
+against 109 s at tt and 164 s at ff here. Taken from the CI run's own part
+times, with its settling run at the 5 ps rung (about 700 s in place of
+1390 s), the bench would take about 2030 s (34 CPU-minutes) at tt and ss
+there and about 2790 s at ff, so the 30-minute budget is met on this
+machine but probably not in CI.
+
+29.5 Settling run and ten cycles side by side
+---------------------------------------------
+
+The ten cycles need the settling run only for the lock point that places
+their phase step, and the plan allows a step of 50 to 80 ps. They are now
+placed from the lock point of the model's own settling run, which takes
+about 10 s of CPU, and run beside the transistor settling run. The step
+is then measured from the settling run's lock point. A step outside 50
+to 80 ps runs the ten cycles again from the settling run's lock point,
+and the log says so. CPU is unchanged, but the loop bench's wall time at
+tt fell from about 23 to 13.5 minutes on a lightly loaded machine, and
+the loop bench is the longest path of the sign-off run.
+
+At tt the model's lock point was −0.43 ps against −5.85 ps on
+transistors, so the step came out at 67.1 ps, against 61.7 ps when it was
+placed from the settling run. The figures of that run are listed below.
+
+=====================  ===============  ===============
+figure                 step placed      step placed
+                       from settling    from the model
+=====================  ===============  ===============
+lock_error_ps          8.23             8.23
+count_error            0                0
+wrong_corrections      0                0
+power_mw               0.772            0.7725
+step_error_pct         16.36            14.19
+loop bench CPU         1102 s           1186 s
+=====================  ===============  ===============
+
+The agreement figure moved by 2.2 points because the step itself is 5 ps
+larger, and the four corrections it compares grow with the step on both
+sides. Both steps lie inside the 50 to 80 ps of the plan.
 
 30 Oscillator bench CPU time
 ============================
@@ -3527,3 +3733,59 @@ a loaded machine, against 18.8 in the last CI run without it. What
 remains is the cost of an accepted point in the scenario deck and the
 hand-off to Icarus at every point, both in the model library, and neither
 was changed here.
+
+35 CPU of the sign-off run
+==========================
+
+The budgets of the plan are CPU-minutes a corner, retries included, and
+every bench now closes its log with one line that gives its whole CPU,
+child processes included (bench::cpu_total_note). ``make cpu_table``
+turns those lines into a table by bench, point and fault, and CI prints
+it after the sign-off run.
+
+35.1 Co-simulating runs pinned to one core
+------------------------------------------
+
+A d_cosim run hands over between ngspice and Icarus at every time point.
+On an idle core each wake-up is slow, so such a run took 65.7 s of wall
+time and 50.7 s of CPU alone, against 35.4 s and 35.1 s pinned to one
+core. bench::attempt now claims a free core for every deck that holds a
+d_cosim instance, with a lock file under TMPDIR for the length of the run,
+and starts ngspice under taskset on it. With every core claimed the run
+goes unpinned. The model, lock, logic and loop benches all go through
+it.
+
+35.2 Faults aimed at short benches
+----------------------------------
+
+signoff reruns a fault's row at every corner after all rows have run, so
+the model fault on bw_high reran the whole model bench three times and
+ran past signoff's 60 minutes on a clean clone. The three faults are now
+aimed at the shortest bench that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 20 20
+
+   * - Fault
+     - Slip
+     - Bench and row
+     - Note
+   * - pump_source_sram
+     - the loop pump's UP source drawn as pmos_sram
+     - lock bench, lock_time (fails at ff)
+     - 27.4
+   * - pfd_window_from_ref
+     - the first RC stage of the FB lock window fed from REF
+     - shot bench, phok_lead150 (fails at every corner)
+     - 33.5
+   * - acq_timer_kept
+     - the acquisition timer not cleared at a loop closure
+     - logic bench, logic_bench
+     - none; the patch holds its own account
+
+The half-size test pump and the swapped replica inputs are no longer
+planted, because no short bench shows them. A fault whose patch no longer
+applies fails in signoff with patch's own reason. This was run once by
+hand on a copy with a context line of acq_timer_kept.patch changed, and
+gave "error acq_timer_kept: patch exited with 1: 1 out of 1 hunk FAILED".
