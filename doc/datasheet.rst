@@ -22,13 +22,12 @@ net of each testbench's top deck.
   trim of about 10%, and a 16-times test pump on the same filter.
 - Loop gain calibrated in place for each band: bandwidth 7 to 13 MHz and
   phase margin of at least 55° at every corner and N (model bench, CI
-  run of ae6a2b5).
+  run of 64d5f52).
 - Jitter self-test reading REF-to-FB offsets of one to three oscillator
   periods with a resolution of about 4.2 ps a count (model bench, CI run
-  of ae6a2b5), into a
-  64-bin histogram.
-- Lock from reset, band search included, in about 2.1 us (model bench,
-  CI run of ae6a2b5).
+  of 64d5f52), into a 64-bin histogram.
+- Lock from reset, band search included, in about 2.1 us (lock bench,
+  model on block figures from the schematic, CI run of 64d5f52).
 - SystemVerilog control logic with an 8-bit register port, routed by the
   kit's OpenROAD flow.
 
@@ -332,13 +331,15 @@ The items below are not covered by this release, and each stands in
 - A T0ARM rise in the last 25 ps or so before the arm latch closes gives
   a T0P pulse 20 ps short at tt (divider bench). In calibration and
   self-test windows the loop is open, so T0ARM can land there.
-- The oscillator's band bank still spans about 1.6 to 9.3 GHz at tt. A
-  re-centred bank meets every oscillator row but has not been run in the
-  loop.
+- The oscillator's band bank still spans about 1.7 to 9.1 GHz at tt and
+  125 C (vco bench, CI run of 64d5f52). A re-centred bank meets every
+  oscillator row but has not been run in the loop.
 - Every block's shortest bench has run at the four crossings. With fast
   transistors and slow passives the test charge spread is 2.05% against
   2%, and the reset overlap is 33.7 ps, as at ff.
 - Mismatch is run in the pump bench only. Its spread of the default pump
   current (6.2 to 16.9 uA at tt) has not been placed in the model.
-- The CPU budgets of the loop, model and pump benches and of the whole CI
-  run are exceeded.
+- The divider and logic benches exceed their CPU budgets (6.1 and 8.4
+  CPU-minutes against 4 and 8 in the CI run of 64d5f52). Every other
+  bench is within its budget, and the whole sign-off run took 172
+  CPU-minutes.

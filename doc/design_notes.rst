@@ -3789,3 +3789,45 @@ planted, because no short bench shows them. A fault whose patch no longer
 applies fails in signoff with patch's own reason. This was run once by
 hand on a copy with a context line of acq_timer_kept.patch changed, and
 gave "error acq_timer_kept: patch exited with 1: 1 out of 1 hunk FAILED".
+
+35.3 Sign-off run after the changes
+-----------------------------------
+
+The CI run of commit 64d5f52 (``.ci/run`` on a clean clone with an empty
+home folder, 8 cores) took 28 minutes of wall time and 172 CPU-minutes of
+bench and fault runs, against 90 minutes and about 581 CPU-minutes for
+the CI run of ae6a2b5. The CPU of each bench is listed below in CPU-minutes a corner,
+from the closing line of each bench's log.
+
+==========  ===========  ===================  ======
+bench       ae6a2b5      64d5f52              budget
+==========  ===========  ===================  ======
+loop        44.5 – 46.2  18.3 – 25.9          30
+model       23.7 – 25.2  8.9 – 9.5            14
+lock        (in model)   1.1 – 1.6            4
+vco         11.0 – 14.3  1.8 – 2.0            4
+arm         23.7 – 25.1  1.5 – 1.9            3
+testpump    14.2 – 14.3  1.7 – 2.0            4
+div         11.1 – 12.7  5.8 – 6.1            4
+pump        6.8 – 12.7   3.7 – 4.7            5
+shot        3.0 – 3.5    0.9 – 1.0            2
+logic       18.8         8.4                  8
+faults      87 in all    12.4 in all          18
+==========  ===========  ===================  ======
+
+The earlier figures are the simulations alone for the model bench, and
+the newer ones every process of each bench. The loop bench at ff was the
+longest path, ending 25 minutes into the sign-off run. The div bench
+misses its budget with the attempts of section 31.4, and the logic bench
+misses by 0.4 CPU-minutes with those of section 34. Both stand in
+signoff/pending.
+
+Every row met before was met again. The figures that moved by more than
+their step noise are the oscillator bands, now read on a settled ring
+(section 30), bist_error, now read at N = 20 alone (section 28.2), and
+the agreement figure of the loop bench, whose step is now placed from the
+model's lock point (section 29.5). The agreement figure was 14.2%, 12.1%
+and 8.7% at tt, ss and ff against 16.2%, 15.6% and 10.7% in the CI run of
+ae6a2b5. The steps were 67.1, 68.6 and 72.7 ps, against 61.7 ps at tt
+when the step was placed from the settling run's lock point.
+

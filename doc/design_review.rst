@@ -278,7 +278,7 @@ plan or the benches.
        inside a bench, and the CPU budgets of the plan.
      - CPU time of every bench and corner in the CI log; figures at 2 ps
        against 1 ps at tt
-     - covered: every bench on the 2 ps ladder; figures at 2 ps and 1 ps at tt in the design notes, section 11 and 12. The loop bench took 2892 to 2986 s of CPU a corner in the CI run of fecf392 against 1800 s, and the model bench 1791 to 2159 s against 600 s (listed in signoff/pending)
+     - covered: every bench on the 2 ps ladder, the loop's settling run on a 5 ps first rung (design notes 29); figures at 2 ps and 1 ps at tt in the design notes, sections 11 and 12. In the CI run of 64d5f52 the loop bench took 18.3 to 25.9 CPU-minutes a corner and the model bench 8.9 to 9.5, within their budgets of 30 and 14
    * - F3
      - Kvco/f measured 1.0 to 1.35 /V against 0.7 /V in the plan, so the tt
        pump target sat at trim code 2 and the ff target fell below code 0.
@@ -362,7 +362,7 @@ against the requirements and the first cut's measurements.
      - 30 minutes a corner with retries, only the block runs and model runs
        that the loop bench compares, and independent runs side by side.
      - CPU table of the loop bench at every corner
-     - partly covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of ae6a2b5 it took 44.5 to 46.2 CPU-minutes a corner, over the 30-minute budget, mostly in the 240 ns settling run and the ten transistor cycles (listed in signoff/pending as loop_cpu)
+     - covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of 64d5f52 it took 18.9, 18.3 and 25.9 CPU-minutes at tt, ss and ff, with the settling run and the ten cycles side by side (design notes 29)
 
 7 Review of the corners and the logic
 =====================================
@@ -412,7 +412,11 @@ run against the RTL in Icarus. The findings below changed the plan.
        in a short bench of its own.
      - CPU table by bench, corner and fault from the CI log, and the CI
        wall time
-     - STATUS_C2
+     - covered: the CI run of 64d5f52 took 28 minutes of wall time on 8
+       cores and 172 CPU-minutes in all (160 in the benches, 12 in the
+       three faults), and CI prints the table by bench, point and fault.
+       Every bench meets its budget except div (5.8 to 6.1 a corner
+       against 4) and logic (8.4 against 8), both in signoff/pending
    * - C3
      - The routed logic holds 7725 cells, 960 of them set-reset flip-flops
        with a tie cell each, 512 of them the histogram. The flow took 104
@@ -547,7 +551,11 @@ plan.
        aimed, the loop is budgeted from its measured floor (30 a corner),
        and the sum is aimed at 200 and held under 280.
      - CPU table by bench, corner and fault in the CI log
-     - STATUS_W4
+     - covered: the model bench took 8.9 to 9.5 CPU-minutes a corner, the
+       lock bench 1.1 to 1.6, the loop bench 18.3 to 25.9 and the faults
+       12.4 in all in the CI run of 64d5f52, whose whole sum was 172.
+       On a 2-core machine the same CPU takes at least 86 minutes of
+       wall time, so that stays a risk
    * - W5
      - A 40 kΩ, 3 pF header filter has its corner at 1.3 MHz at tt and
        1.7 MHz at ff, where the calibrated bandwidth falls to 7.5 MHz, so
