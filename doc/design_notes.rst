@@ -1234,6 +1234,9 @@ The charge is far from a straight line in the offset there, so these
 figures are extrapolations, but the nominal charge stays negative from
 −12 to +84 ps, so the true offset lies beyond +84 ps.
 
+The slip is no longer planted, because the pump bench that shows it is
+not among the shortest benches (section 35.2).
+
 13.5 Time-out under load
 ------------------------
 
@@ -2281,6 +2284,10 @@ the fault at ff as well. Without it every row read as in the CI run
 test charges were the same to 0.01 fC, and the readings moved by one or
 two counts (D_SS0 at N = 16 went from 62 to 60), which the row's 20% limit
 leaves far inside.
+
+The half-size test pump is no longer planted. It reran the whole model
+bench at three corners, and the model fault is now aimed at the lock
+bench (section 35.2).
 
 26 Doubled wire loads
 =====================
