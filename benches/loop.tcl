@@ -223,7 +223,7 @@ loop::end "model ten cycles"
 # CPU time
 # ---------------------------------------------------------------------------
 
-set total [loop::cpu_now]
+set total [bench::cpu_now]
 foreach {part spent} $loop::parts {
     bench::note [format "CPU %-30s %6.0f s" $part $spent]
 }

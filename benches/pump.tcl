@@ -426,7 +426,7 @@ set spur [pump::spur_dbc $kvco [lindex $amplitudes 0] $fref]
 # Figures
 # ---------------------------------------------------------------------------
 
-set total [loop::cpu_now]
+set total [bench::cpu_now]
 foreach {part spent} $loop::parts {
     bench::note [format "CPU %-20s %6.1f s" $part $spent]
 }

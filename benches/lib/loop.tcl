@@ -314,31 +314,16 @@ proc loop::run_jobs {jobs} {
 # ---------------------------------------------------------------------------
 # CPU time and progress
 # ---------------------------------------------------------------------------
-# CPU of this process and every child it has waited for (ngspice and the
-# side-by-side jobs), from /proc.
+# CPU so far of this process and its children, from bench::cpu_now
 
 namespace eval loop {
-    variable ticks ""
     variable parts {}
     variable started [dict create]
 }
 
-proc loop::cpu_now {} {
-    variable ticks
-    if {$ticks eq ""} {
-        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} { set ticks 100 }
-    }
-    set handle [open /proc/self/stat r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {\)\s+(.*)$} $text -> rest]} { bench::fail "cannot read /proc/self/stat" }
-    lassign [lrange $rest 11 14] user system child_user child_system
-    return [expr {double($user + $system + $child_user + $child_system) / $ticks}]
-}
-
 proc loop::begin {part} {
     variable started
-    set now [cpu_now]
+    set now [bench::cpu_now]
     dict set started $part $now
     bench::note [format "start %s (%.0f s CPU so far)" $part $now]
 }
@@ -346,7 +331,7 @@ proc loop::begin {part} {
 proc loop::end {part} {
     variable started
     variable parts
-    set now [cpu_now]
+    set now [bench::cpu_now]
     set spent [expr {$now - [dict get $started $part]}]
     lappend parts $part $spent
     bench::note [format "end %s: %.0f s CPU (%.0f s so far)" $part $spent $now]
