@@ -340,6 +340,7 @@ The items below are not covered by this release, and each stands in
 - Mismatch is run in the pump bench only. Its spread of the default pump
   current (6.2 to 16.9 uA at tt) has not been placed in the model.
 - The divider and logic benches exceed their CPU budgets (6.1 and 8.4
-  CPU-minutes against 4 and 8 in the CI run of 64d5f52). Every other
-  bench is within its budget, and the whole sign-off run took 172
-  CPU-minutes.
+  CPU-minutes against 4 and 8 in the CI run of 64d5f52), and a second CI
+  run, of 12b9b71, read every bench about 20% higher, with the loop and
+  pump benches at ff over theirs. The whole sign-off run took 172 and
+  202 CPU-minutes in the two runs.

@@ -3838,3 +3838,19 @@ and 8.7% at tt, ss and ff against 16.2%, 15.6% and 10.7% in the CI run of
 ae6a2b5. The steps were 67.1, 68.6 and 72.7 ps, against 61.7 ps at tt
 when the step was placed from the settling run's lock point.
 
+35.4 Second sign-off run
+------------------------
+
+The CI run of commit 12b9b71, whose benches differ from 64d5f52 only in
+how the loop and pump benches read their CPU count, was made on the same
+machine with nothing else running. Every row figure came out the same to
+the last digit, but every bench read about 20% more CPU: 201.9
+CPU-minutes in all (189.9 in the benches and 12.0 in the faults) and 32
+minutes of wall time. The loop bench took 24.0, 22.8 and 31.2 CPU-minutes
+at tt, ss and ff, the pump bench 4.3, 4.5 and 5.8, the div bench 7.9, 7.1
+and 7.5, and the logic bench 9.9. The loop and pump benches at ff are
+therefore within their budgets in one run and over them in the other,
+and both stay in signoff/pending with the div and logic benches. The
+cause of the 20% was not found, and CPU figures from a single run carry
+at least that much doubt.
+

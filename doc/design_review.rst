@@ -278,7 +278,7 @@ plan or the benches.
        inside a bench, and the CPU budgets of the plan.
      - CPU time of every bench and corner in the CI log; figures at 2 ps
        against 1 ps at tt
-     - covered: every bench on the 2 ps ladder, the loop's settling run on a 5 ps first rung (design notes 29); figures at 2 ps and 1 ps at tt in the design notes, sections 11 and 12. In the CI run of 64d5f52 the loop bench took 18.3 to 25.9 CPU-minutes a corner and the model bench 8.9 to 9.5, within their budgets of 30 and 14
+     - covered: every bench on the 2 ps ladder, the loop's settling run on a 5 ps first rung (design notes 29); figures at 2 ps and 1 ps at tt in the design notes, sections 11 and 12. In the CI run of 64d5f52 the loop bench took 18.3 to 25.9 CPU-minutes a corner and the model bench 8.9 to 9.5, within their budgets of 30 and 14, but the CI run of 12b9b71 read the loop bench at ff at 31.2 (loop_cpu in signoff/pending)
    * - F3
      - Kvco/f measured 1.0 to 1.35 /V against 0.7 /V in the plan, so the tt
        pump target sat at trim code 2 and the ff target fell below code 0.
@@ -362,7 +362,7 @@ against the requirements and the first cut's measurements.
      - 30 minutes a corner with retries, only the block runs and model runs
        that the loop bench compares, and independent runs side by side.
      - CPU table of the loop bench at every corner
-     - covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of 64d5f52 it took 18.9, 18.3 and 25.9 CPU-minutes at tt, ss and ff, with the settling run and the ten cycles side by side (design notes 29)
+     - covered: every run's CPU is logged and the loop bench prints its CPU by part; in the CI run of 64d5f52 it took 18.9, 18.3 and 25.9 CPU-minutes at tt, ss and ff, with the settling run and the ten cycles side by side (design notes 29), and 24.0, 22.8 and 31.2 in the CI run of 12b9b71, so ff stays listed as loop_cpu
 
 7 Review of the corners and the logic
 =====================================
@@ -416,7 +416,10 @@ run against the RTL in Icarus. The findings below changed the plan.
        cores and 172 CPU-minutes in all (160 in the benches, 12 in the
        three faults), and CI prints the table by bench, point and fault.
        Every bench meets its budget except div (5.8 to 6.1 a corner
-       against 4) and logic (8.4 against 8), both in signoff/pending
+       against 4) and logic (8.4 against 8). A second run, of 12b9b71,
+       read every bench about 20% higher (201.9 CPU-minutes, 32 minutes),
+       with the loop bench at ff at 31.2 and the pump bench at ff at 5.8.
+       The four stand in signoff/pending
    * - C3
      - The routed logic holds 7725 cells, 960 of them set-reset flip-flops
        with a tie cell each, 512 of them the histogram. The flow took 104
