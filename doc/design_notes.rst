@@ -3845,7 +3845,7 @@ The CI run of commit 12b9b71, whose benches differ from 64d5f52 only in
 how the loop and pump benches read their CPU count, was made on the same
 machine with nothing else running. Every row figure came out the same to
 the last digit, but every bench read about 20% more CPU: 201.9
-CPU-minutes in all (189.9 in the benches and 12.0 in the faults) and 32
+CPU-minutes in all (189.9 in the benches and about 12 in the faults) and 32
 minutes of wall time. The loop bench took 24.0, 22.8 and 31.2 CPU-minutes
 at tt, ss and ff, the pump bench 4.3, 4.5 and 5.8, the div bench 7.9, 7.1
 and 7.5, and the logic bench 9.9. The loop and pump benches at ff are
