@@ -284,6 +284,4 @@ bench::figure updn_mismatch_pct $mismatch
 bench::figure leak_na $leak
 bench::figure trim_ratio [trim_ratio $codes]
 bench::cpu_note
-bench::note [format "bench CPU in ngspice, operating points included: %.1f s at corner %s" \
-    [expr {$static_cpu + $bench::total_cpu}] [bench::corner]]
 bench::cpu_total_note

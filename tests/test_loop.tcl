@@ -325,7 +325,7 @@ proc child {script {stall 0}} {
 proc last_line {result} { lindex [split [lindex $result 1] "\n"] end }
 
 # A job alone runs in this process at its own first rung, and the bench
-# ladder is put back after it
+# ladder is left as it was
 set result [child {
     set runs [loop::run_jobs [list [list alone {ladder alone} $body 60 cost_of {5p 2p}]]]
     puts [list [dict get $runs alone limit] $bench::limits]

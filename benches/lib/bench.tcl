@@ -246,7 +246,8 @@ proc bench::stat_seconds {text ticks} {
 # background child that has ended, so that its CPU is counted.
 proc bench::cpu_now {} {
     variable ticks
-    if {[catch {exec getconf CLK_TCK} ticks]} { fail "no clock tick rate for the CPU count: $ticks" }
+    if {![info exists ticks] && [catch {exec getconf CLK_TCK} ticks]} { fail "no clock tick rate for the CPU count: $ticks" }
+    exec true
     if {[catch {open /proc/self/stat r} handle]} { fail "no CPU count: $handle" }
     set text [read $handle]
     close $handle
@@ -396,7 +397,8 @@ proc bench::level {changes {edge 20e-12}} {
 # The body carries %limit% where the .tran card takes its step limit. A run
 # that stalls with "Timestep too small" is tried again one rung finer,
 # because the kit devices can stall a trapezoidal step across an edge. Any
-# other failure stops the bench at once.
+# other failure stops the bench at once. A deck that holds no ring may
+# bring a coarser ladder of its own.
 
 namespace eval bench {
     variable limits {2p 1p 0.5p}
@@ -404,18 +406,22 @@ namespace eval bench {
     variable total_cpu 0.0
 }
 
-proc bench::transient {name title body {timeout 1800} {temp ""}} {
+proc bench::transient {name title body {timeout 1800} {temp ""} {ladder ""}} {
     variable limits
     variable last
     variable total_cpu
     if {[string first %limit% $body] < 0} { fail "$name: the deck has no %limit% in its .tran card" }
-    foreach limit $limits {
+    if {$ladder eq ""} { set ladder $limits }
+    foreach limit $ladder {
+        if {![regexp {^[0-9]+(\.[0-9]+)?p$} $limit]} { fail "$name: step limit '$limit' is not in picoseconds" }
+    }
+    foreach limit $ladder {
         set deck [deck $name $title [string map [list %limit% $limit] $body] $temp]
         set status [catch {attempt $deck $timeout} text]
         set log [read_text [file rootname $deck].log]
         set cpu [process_cpu [read_text [file rootname $deck].cpu]]
         set steps [data_rows $log]
-        if {$status && (![regexp -nocase {timestep too small} $log] || $limit eq [lindex $limits end])} {
+        if {$status && (![regexp -nocase {timestep too small} $log] || $limit eq [lindex $ladder end])} {
             fail $text
         }
         if {$cpu eq ""} { fail "$name: no CPU time for [file tail $deck]" }

@@ -192,19 +192,6 @@ proc loop::ladder {variant} {
     return ""
 }
 
-# bench::transient on a ladder of the job's own
-proc loop::transient {name title body timeout ladder} {
-    if {$ladder eq ""} { return [bench::transient $name $title $body $timeout] }
-    foreach limit $ladder {
-        if {![regexp {^[0-9]+(\.[0-9]+)?p$} $limit]} { bench::fail "$name: step limit '$limit' is not in picoseconds" }
-    }
-    set default $bench::limits
-    set bench::limits $ladder
-    catch {bench::transient $name $title $body $timeout} text options
-    set bench::limits $default
-    return -options $options $text
-}
-
 # ---------------------------------------------------------------------------
 # Runs side by side
 # ---------------------------------------------------------------------------
@@ -234,14 +221,13 @@ proc loop::side_by_side {jobs} {
     set handle [open $script w]
     puts $handle [join [list \
         "source [list [bench::path benches/lib/bench.tcl]]" \
-        "source [list [bench::path benches/lib/loop.tcl]]" \
         "fconfigure stdout -buffering line" \
         "lassign \$argv name title file timeout ladder" \
         "bench::setup" \
         "set handle \[open \$file r\]" \
         "set body \[read \$handle\]" \
         "close \$handle" \
-        "loop::transient \$name \$title \$body \$timeout \$ladder" \
+        "bench::transient \$name \$title \$body \$timeout {} \$ladder" \
         "set cost \[bench::cost\]" \
         "puts \"cost \[dict get \$cost cpu\] \[dict get \$cost steps\] \[dict get \$cost limit\]\""] "\n"]
     close $handle
@@ -298,7 +284,7 @@ proc loop::job_line {pipe name} {
 proc loop::run_jobs {jobs} {
     if {[llength $jobs] == 1} {
         lassign [lindex $jobs 0] name title body timeout - ladder
-        transient $name $title $body $timeout $ladder
+        bench::transient $name $title $body $timeout "" $ladder
         set costs [dict create $name [bench::cost]]
     } else {
         set costs [side_by_side $jobs]
