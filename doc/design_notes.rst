@@ -3854,3 +3854,9 @@ and both stay in signoff/pending with the div and logic benches. The
 cause of the 20% was not found, and CPU figures from a single run carry
 at least that much doubt.
 
+A third run, of commit e7e4cfa, which passes the settling run's ladder to
+bench::transient as an argument, gave every row figure again to the last
+digit, in 32 minutes and 199.0 CPU-minutes (188.2 in the benches). The
+loop bench took 23.4, 22.9 and 32.4 CPU-minutes at tt, ss and ff, and the
+pump bench 4.1, 4.0 and 5.5, so the higher reading of 12b9b71 held.
+
