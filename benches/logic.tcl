@@ -52,6 +52,7 @@ set icarus_cases {
     tb_leakstep    leakstep  16 {}                     {check_selftest 16}
     tb_selftest    selftest  20 {}                     {check_selftest 20}
     tb_late_30ps   cal       16 {KC_LATE=30.0}         {check_cal 16}
+    tb_refusal     refusal   16 {}                     {check_refusal 16}
 }
 
 # ---------------------------------------------------------------------------

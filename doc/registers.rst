@@ -68,7 +68,9 @@ writes. Command bits of CTRL act once and read as 0.
      - 1
      - W
      - 0
-     - SAMPLE: take one self-test sample (a window pair)
+     - SAMPLE: take one self-test sample (a window pair). It is refused
+       with ABORT until the selected band has been calibrated since the
+       last band search.
    * -
      -
      - 2
@@ -80,7 +82,7 @@ writes. Command bits of CTRL act once and read as 0.
      - 3
      - W
      - 0
-     - HCLEAR: clear the histogram
+     - HCLEAR: clear the histogram, which takes 64 REF cycles
    * - 0x1
      - NDIV
      - 4:0
@@ -227,9 +229,19 @@ The words are listed below.
      - HIST
      - Count of histogram bin SEL − 64, saturating at 255
 
-A reading R is placed in bin (R >> HCFG) + 32, limited to 0 to 63. With
+D and D_CAL are formed from the stored counts when they are read. A
+reading R is placed in bin (R >> HCFG) + 32, limited to 0 to 63. With
 k_RES = 4.0 ps a count, one T0 at N = 16 reads about 62 counts and lands
 in bin 39 at HCFG = 3.
+
+The 64 bins circulate through a ring of flip-flops, one bin a REF cycle,
+and are written, cleared and read where the ring closes. A HIST word
+therefore follows its bin within 64 REF cycles, and the host waits 66 REF
+cycles after writing SEL, or after a sample has ended, before it reads
+DATALO. A sample ends once its bin has been written, at most 64 cycles
+after its second window. The histogram is cleared in the 64 REF cycles
+after reset is released, and after HCLEAR. REF must run for the clear,
+as for every other part of the logic.
 
 5 Operation
 ===========
@@ -283,8 +295,11 @@ A calibration sets TRIM to 8, counts N0 and then N_CAL, and picks the
 code whose trim gain g brings (N_CAL − N0)·N·g nearest to 1000 on a
 logarithmic scale, because the target difference is T0/k* = 1000/N counts
 at k* = 4.0 ps. The trim gains are g = 1.46^(c/4 − 2)·1.10^(c mod 4) for
-code c, so code 8 has g = 1. A sample counts BASE and then PULSE, each
-window from a fresh lock.
+code c, so code 8 has g = 1. The product (N_CAL − N0)·N is formed by N
+additions, one a REF cycle, and is then compared with the 17 code
+boundaries one a cycle, so a calibration ends about 40 cycles after its
+second window. A sample counts BASE and then PULSE, each window from a
+fresh lock.
 
 6 Lock and flags
 ================
@@ -322,3 +337,10 @@ command. A calibration result more than half a step beyond code 0 or
 code 15, or a difference N_CAL − N0 of zero or less, clamps TRIM to the end
 code and sets CAL_FLAG. A command that arrives while the logic holds with
 a flag, or one that a restart cuts short, ends with ABORT and DONE set.
+
+A sample needs the k_RES of the band it runs in. SAMPLE is therefore
+refused with ABORT and DONE set, and no window is opened, until a
+calibration of the selected band has ended since the last band search.
+Every search clears this, whether it follows a new N, a loss of lock or
+an acquisition time-out, and so does reset. A calibration that ends with
+CAL_FLAG still counts, because N_CAL − N0 is known.

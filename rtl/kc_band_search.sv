@@ -49,8 +49,6 @@ module kc_band_search (
             speed       <= '0;
             bit_index   <= '0;
             last_step   <= 1'b0;
-            last_count  <= '0;
-            result      <= '0;
             settle      <= '0;
             waiting     <= 1'b0;
             band        <= RESET_BAND;
@@ -69,7 +67,6 @@ module kc_band_search (
                 speed      <= '0;
                 bit_index  <= 3'd4;
                 last_step  <= 1'b0;
-                last_count <= '0;
                 settle     <= '0;
                 flag       <= 1'b0;
                 band       <= ~5'b10000;
@@ -85,10 +82,7 @@ module kc_band_search (
                     end
                 end
 
-                COUNTING: if (count_done) begin
-                    result  <= count;
-                    state   <= JUDGE;
-                end
+                COUNTING: if (count_done) state <= JUDGE;
 
                 JUDGE: begin
                     settle <= '0;
@@ -97,7 +91,6 @@ module kc_band_search (
                         state <= FINISH;
                     end else begin
                         speed      <= next_speed;
-                        last_count <= next_count;
                         if (bit_index != 0) begin
                             bit_index <= bit_index - 1'b1;
                             band      <= ~(next_speed | (5'd1 << (bit_index - 1'b1)));
@@ -124,6 +117,13 @@ module kc_band_search (
                 default: state <= IDLE;
             endcase
         end
+    end
+
+    // Counts are loaded before any use, so they need no reset
+    always_ff @(posedge ref_clk) begin
+        if (start) last_count <= '0;
+        else if (state == COUNTING && count_done) result <= count;
+        else if (state == JUDGE && !last_step) last_count <= next_count;
     end
 
 endmodule

@@ -31,7 +31,8 @@ module kc_fb_count (
     logic [1:0]  toggle_sync;
     logic        toggle_seen;
     logic        fb_toggle;
-    logic [15:0] fb_held;
+    logic [2:0]  gate_sync;
+    logic [15:0] fb_count;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -41,7 +42,6 @@ module kc_fb_count (
             toggle_sync <= '0;
             toggle_seen <= 1'b0;
             done        <= 1'b0;
-            count       <= '0;
         end else begin
             toggle_sync <= {toggle_sync[0], fb_toggle};
             done        <= 1'b0;
@@ -62,16 +62,14 @@ module kc_fb_count (
                     timer <= timer - 1'b1;
                 end
 
-                // The FB side holds its count before it flips the toggle, so
+                // The FB side stops its count before it flips the toggle, so
                 // the count is stable once the toggle is seen here. A stopped
                 // FB returns a count of 0 after WAIT_CYCLES to avoid a hang.
                 HOLD: if (toggle_sync[1] != toggle_seen) begin
                     phase <= IDLE;
-                    count <= fb_held;
                     done  <= 1'b1;
                 end else if (timer == 0) begin
                     phase <= IDLE;
-                    count <= '0;
                     done  <= 1'b1;
                 end else begin
                     timer <= timer - 1'b1;
@@ -82,6 +80,16 @@ module kc_fb_count (
         end
     end
 
+    // The count is taken only on the cycle that raises done, so it needs
+    // no reset.
+    wire handed  = phase == HOLD && toggle_sync[1] != toggle_seen;
+    wire stopped = phase == HOLD && !handed && timer == 0;
+
+    always_ff @(negedge ref_clk) begin
+        if (handed)       count <= fb_count;
+        else if (stopped) count <= '0;
+    end
+
     assign idle = (phase == IDLE);
 
     // -----------------------------------------------------------------------
@@ -90,28 +98,24 @@ module kc_fb_count (
     // Reset releases without regard to FB. The gate synchroniser is low at
     // release, so no counter flop can change on the first FB edges.
 
-    logic [2:0]  gate_sync;
-    logic [15:0] fb_count;
-
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
             gate_sync <= '0;
-            fb_count  <= '0;
-            fb_held   <= '0;
             fb_toggle <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[1:0], gate};
-
-            if (gate_sync[1] && !gate_sync[2])
-                fb_count <= 16'd1;
-            else if (gate_sync[1] && fb_count != 16'hffff)
-                fb_count <= fb_count + 1'b1;
-
-            if (!gate_sync[1] && gate_sync[2]) begin
-                fb_held   <= fb_count;
-                fb_toggle <= !fb_toggle;
-            end
+            if (!gate_sync[1] && gate_sync[2]) fb_toggle <= !fb_toggle;
         end
+    end
+
+    // The count stops with the gate and holds until the next window, so
+    // the REF side takes it once the toggle arrives. It is loaded before
+    // any use and needs no reset.
+    always_ff @(posedge fb) begin
+        if (gate_sync[1] && !gate_sync[2])
+            fb_count <= 16'd1;
+        else if (gate_sync[1] && fb_count != 16'hffff)
+            fb_count <= fb_count + 1'b1;
     end
 
 endmodule

@@ -17,58 +17,65 @@ module kc_gain_cal (
     output logic        done,
     output logic        flag,
     output logic [15:0] n0,
-    output logic [15:0] ncal
+    output logic [15:0] ncal,
+    output logic [15:0] dcal
 );
 
     localparam logic [3:0] DEFAULT_CODE = 4'd8;
 
     // The target difference is T0/k* = 1000/N counts (k* = 4.0 ps), so a
     // code fits when (N_CAL - N0)·N·g(code) is near 1000, with g the trim
-    // gain against code 8. BOUND holds 4096·g at the geometric midpoints
-    // between codes, then half a step outside code 0 and code 15.
-    localparam logic [34:0] TARGET = 35'd4096000;
-
-    function automatic logic [13:0] bound(input logic [4:0] index);
+    // gain against code 8. Each limit is ceil(4096000 / (4096·g)) taken at
+    // the geometric midpoint between two codes, then half a step outside
+    // code 15 and code 0. A product P lies below a midpoint exactly when
+    // P < limit, so one comparator walks the table.
+    function automatic logic [11:0] limit(input logic [4:0] index);
         case (index)
-            5'd0:    bound = 14'd2015;
-            5'd1:    bound = 14'd2217;
-            5'd2:    bound = 14'd2439;
-            5'd3:    bound = 14'd2679;
-            5'd4:    bound = 14'd2942;
-            5'd5:    bound = 14'd3237;
-            5'd6:    bound = 14'd3560;
-            5'd7:    bound = 14'd3911;
-            5'd8:    bound = 14'd4296;
-            5'd9:    bound = 14'd4726;
-            5'd10:   bound = 14'd5198;
-            5'd11:   bound = 14'd5710;
-            5'd12:   bound = 14'd6272;
-            5'd13:   bound = 14'd6899;
-            5'd14:   bound = 14'd7589;
-            5'd15:   bound = 14'd1832;
-            default: bound = 14'd8348;
+            5'd0:    limit = 12'd2033;
+            5'd1:    limit = 12'd1848;
+            5'd2:    limit = 12'd1680;
+            5'd3:    limit = 12'd1529;
+            5'd4:    limit = 12'd1393;
+            5'd5:    limit = 12'd1266;
+            5'd6:    limit = 12'd1151;
+            5'd7:    limit = 12'd1048;
+            5'd8:    limit = 12'd954;
+            5'd9:    limit = 12'd867;
+            5'd10:   limit = 12'd788;
+            5'd11:   limit = 12'd718;
+            5'd12:   limit = 12'd654;
+            5'd13:   limit = 12'd594;
+            5'd14:   limit = 12'd540;
+            5'd15:   limit = 12'd2236;
+            default: limit = 12'd491;
         endcase
     endfunction
 
-    localparam logic [2:0] IDLE = 3'd0, BASE = 3'd1, PULSE = 3'd2, COMPARE = 3'd3, FINISH = 3'd4;
+    localparam logic [2:0] IDLE = 3'd0, BASE = 3'd1, PULSE = 3'd2, CHECK = 3'd3, SCALE = 3'd4, COMPARE = 3'd5,
+                           FINISH = 3'd6;
 
     logic [2:0]  state;
     logic [4:0]  index;
     logic [4:0]  code;
-    logic [20:0] product;
     logic        low_out;
     logic        high_out;
+    logic [20:0] product;
 
-    wire signed [16:0] difference = $signed({1'b0, window_count}) - $signed({1'b0, n0});
-    wire        [34:0] scaled     = product * bound(index);
-    wire               below      = scaled < TARGET;
+    // Difference and scaling
+    // N_CAL - N0 is scaled by N over N cycles of one adder, since nothing
+    // in the calibration is urgent.
+    wire [16:0] difference = {1'b0, ncal} - {1'b0, n0};
+    wire        positive   = !difference[16] && difference[15:0] != '0;
+    wire        below      = product < 21'(limit(index));
 
+    assign dcal = difference[15:0];
+
+    // Control
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
             index          <= '0;
             code           <= '0;
-            product        <= '0;
             low_out        <= 1'b0;
             high_out       <= 1'b0;
             window_request <= 1'b0;
@@ -77,8 +84,6 @@ module kc_gain_cal (
             busy           <= 1'b0;
             done           <= 1'b0;
             flag           <= 1'b0;
-            n0             <= '0;
-            ncal           <= '0;
         end else begin
             done           <= 1'b0;
             window_request <= 1'b0;
@@ -97,25 +102,28 @@ module kc_gain_cal (
                 end
 
                 BASE: if (window_done) begin
-                    n0             <= window_count;
                     state          <= PULSE;
                     window_request <= 1'b1;
                     window_pulse   <= 1'b1;
                 end
 
+                PULSE: if (window_done) state <= CHECK;
+
                 // A difference of zero or less means no usable pump gain,
                 // which is flagged with the strongest code.
-                PULSE: if (window_done) begin
-                    ncal     <= window_count;
+                CHECK: begin
                     index    <= '0;
-                    code     <= '0;
+                    code     <= positive ? 5'd0 : 5'd15;
                     low_out  <= 1'b0;
-                    high_out <= 1'b0;
-                    product  <= difference > 0 ? 21'(difference[15:0]) * 21'(n_value) : '0;
-                    state    <= difference > 0 ? COMPARE : FINISH;
-                    if (difference <= 0) begin
-                        code     <= 5'd15;
-                        high_out <= 1'b1;
+                    high_out <= !positive;
+                    state    <= positive ? SCALE : FINISH;
+                end
+
+                SCALE: begin
+                    index <= index + 1'b1;
+                    if (index == n_value - 1'b1) begin
+                        index <= '0;
+                        state <= COMPARE;
                     end
                 end
 
@@ -138,6 +146,24 @@ module kc_gain_cal (
                 default: state <= IDLE;
             endcase
         end
+    end
+
+    // Counts and product
+    // Data only, so cleared by the synchronised reset and kept off the
+    // set-reset flip-flops.
+    always_ff @(posedge ref_clk) begin
+        if (!rst_n) begin
+            n0   <= '0;
+            ncal <= '0;
+        end else if (!abort) begin
+            if (state == BASE && window_done) n0 <= window_count;
+            if (state == PULSE && window_done) ncal <= window_count;
+        end
+    end
+
+    always_ff @(posedge ref_clk) begin
+        if (state == CHECK) product <= '0;
+        else if (state == SCALE) product <= product + 21'(dcal);
     end
 
 endmodule

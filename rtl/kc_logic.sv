@@ -62,7 +62,7 @@ module kc_logic (
     logic        lock_declared, steady, complete, held_long, timeout, lost;
 
     logic        cal_start, cal_busy, cal_done, cal_flag, cal_request, cal_pulse;
-    logic [15:0] n0, ncal;
+    logic [15:0] n0, ncal, dcal;
 
     logic        sample_start, sample_busy, sample_done;
     logic [15:0] sample_pulse, sample_base, sample_d, d_ss0, reading;
@@ -86,7 +86,7 @@ module kc_logic (
         .abort_flag   (abort_flag),
         .command_done (command_done),
         .complete     (complete),
-        .band, .trim, .searches, .n0, .ncal, .sample_pulse, .sample_base, .sample_d,
+        .band, .trim, .searches, .n0, .ncal, .dcal, .sample_pulse, .sample_base, .sample_d,
         .d_ss0, .reading, .last_bin, .lock_time, .hist_value
     );
 
@@ -140,7 +140,7 @@ module kc_logic (
         .busy           (cal_busy),
         .done           (cal_done),
         .flag           (cal_flag),
-        .n0, .ncal
+        .n0, .ncal, .dcal
     );
 
     kc_self_test self_test (
@@ -167,12 +167,24 @@ module kc_logic (
     // Commands
     // =======================================================================
 
-    wire  holding = closed && !settled;
-    wire  command = cal_command || sample_command;
+    // A sample needs the k_RES of the band it runs in, so it is refused
+    // until the band has been calibrated since the last search.
+    logic calibrated;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)            calibrated <= 1'b0;
+        else if (search_start) calibrated <= 1'b0;
+        else if (cal_done)     calibrated <= 1'b1;
+    end
+
+    wire  holding  = closed && !settled;
+    wire  command  = cal_command || sample_command;
+    wire  sampling = sample_command && !cal_command;
+    wire  refused  = !busy && ((command && holding) || (sampling && !calibrated));
 
     assign busy         = cal_busy || sample_busy;
     assign cal_start    = cal_command && !busy && !holding;
-    assign sample_start = sample_command && !cal_command && !busy && !holding;
+    assign sample_start = sampling && !busy && !holding && calibrated;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -183,7 +195,7 @@ module kc_logic (
                 abort_flag   <= 1'b0;
                 command_done <= 1'b0;
             end
-            if ((command && holding && !busy) || (restart && busy)) begin
+            if (refused || (restart && busy)) begin
                 abort_flag   <= 1'b1;
                 command_done <= 1'b1;
             end
@@ -195,17 +207,20 @@ module kc_logic (
     // Lock time
     // =======================================================================
 
+    // The count is data, so the synchronised reset clears it; the flag
+    // that stops it is control.
     logic        lock_seen;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)             lock_seen <= 1'b0;
+        else if (lock_declared) lock_seen <= 1'b1;
+    end
+
+    always_ff @(posedge ref_clk) begin
+        if (!rst_n)
             lock_time <= '0;
-            lock_seen <= 1'b0;
-        end else if (lock_declared) begin
-            lock_seen <= 1'b1;
-        end else if (!lock_seen && lock_time != 16'hffff) begin
+        else if (!lock_seen && !lock_declared && lock_time != 16'hffff)
             lock_time <= lock_time + 1'b1;
-        end
     end
 
     // =======================================================================

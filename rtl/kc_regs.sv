@@ -34,6 +34,7 @@ module kc_regs (
     input  logic [7:0]  searches,
     input  logic [15:0] n0,
     input  logic [15:0] ncal,
+    input  logic [15:0] dcal,
     input  logic [15:0] sample_pulse,
     input  logic [15:0] sample_base,
     input  logic [15:0] sample_d,
@@ -125,7 +126,7 @@ module kc_regs (
         else case (word_select)
             4'd0:    word = n0;
             4'd1:    word = ncal;
-            4'd2:    word = ncal - n0;
+            4'd2:    word = dcal;
             4'd3:    word = sample_pulse;
             4'd4:    word = sample_base;
             4'd5:    word = sample_d;

@@ -70,7 +70,6 @@ module kc_self_test (
             window_open    <= 1'b0;
             window_closing <= 1'b0;
             window_done    <= 1'b0;
-            window_count   <= '0;
         end else begin
             count_start    <= 1'b0;
             window_closing <= 1'b0;
@@ -101,7 +100,6 @@ module kc_self_test (
                     window_open    <= 1'b0;
                     window_closing <= 1'b1;
                     window_done    <= 1'b1;
-                    window_count   <= count;
                     hold_off       <= 1'b0;
                 end
 
@@ -109,6 +107,10 @@ module kc_self_test (
             endcase
         end
     end
+
+    // The count stays put until the counter's next window, which starts
+    // well after the users have taken it on window_done.
+    assign window_count = count;
 
     assign tsel  = window_open && test_window;
     assign tdel  = window_open && test_window;
@@ -119,16 +121,18 @@ module kc_self_test (
     // Sample pairs
     // =======================================================================
 
-    localparam logic [1:0] S_IDLE = 2'd0, S_BASE = 2'd1, S_PULSE = 2'd2, S_BIN = 2'd3;
+    localparam logic [2:0] S_IDLE = 3'd0, S_BASE = 3'd1, S_PULSE = 3'd2, S_READ = 3'd3,
+                           S_BIN = 3'd4, S_STORE = 3'd5;
 
-    logic [1:0] sample_state;
+    logic [2:0] sample_state;
     logic       zero_sample;
-    logic       bin_write;
+    logic       stored;
 
     wire signed [15:0] shifted = $signed(reading) >>> bin_shift;
     wire signed [15:0] centred = shifted + 16'sd32;
     wire        [5:0]  bin     = centred < 0 ? 6'd0 : centred > 63 ? 6'd63 : centred[5:0];
 
+    // Control
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             sample_state <= S_IDLE;
@@ -137,17 +141,9 @@ module kc_self_test (
             test_pulse   <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
-            bin_write    <= 1'b0;
-            sample_pulse <= '0;
-            sample_base  <= '0;
-            sample_d     <= '0;
-            d_ss0        <= '0;
-            reading      <= '0;
-            last_bin     <= '0;
         end else begin
             test_request <= 1'b0;
             done         <= 1'b0;
-            bin_write    <= 1'b0;
 
             if (abort) begin
                 sample_state <= S_IDLE;
@@ -162,30 +158,22 @@ module kc_self_test (
                 end
 
                 S_BASE: if (window_done) begin
-                    sample_base  <= window_count;
                     sample_state <= S_PULSE;
                     test_request <= 1'b1;
                     test_pulse   <= 1'b1;
                 end
 
-                S_PULSE: if (window_done) begin
-                    sample_pulse <= window_count;
-                    sample_d     <= window_count - sample_base;
-                    if (zero_sample) begin
-                        d_ss0        <= window_count - sample_base;
-                        reading      <= '0;
-                        sample_state <= S_IDLE;
-                        busy         <= 1'b0;
-                        done         <= 1'b1;
-                    end else begin
-                        reading      <= window_count - sample_base - d_ss0;
-                        sample_state <= S_BIN;
-                    end
+                S_PULSE: if (window_done) sample_state <= S_READ;
+
+                S_READ: begin
+                    sample_state <= zero_sample ? S_IDLE : S_BIN;
+                    busy         <= !zero_sample;
+                    done         <= zero_sample;
                 end
 
-                S_BIN: begin
-                    last_bin     <= bin;
-                    bin_write    <= 1'b1;
+                S_BIN: sample_state <= S_STORE;
+
+                S_STORE: if (stored) begin
                     sample_state <= S_IDLE;
                     busy         <= 1'b0;
                     done         <= 1'b1;
@@ -196,22 +184,74 @@ module kc_self_test (
         end
     end
 
-    // =======================================================================
-    // Histogram
-    // =======================================================================
+    // Counts and reading
+    // Data only, so cleared by the synchronised reset. D is not stored,
+    // because it follows from the two counts.
+    assign sample_d = sample_pulse - sample_base;
 
-    logic [7:0] hist [64];
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge ref_clk) begin
         if (!rst_n) begin
-            for (int i = 0; i < 64; i++) hist[i] <= '0;
-        end else if (hist_clear) begin
-            for (int i = 0; i < 64; i++) hist[i] <= '0;
-        end else if (bin_write && hist[last_bin] != 8'hff) begin
-            hist[last_bin] <= hist[last_bin] + 1'b1;
+            sample_pulse <= '0;
+            sample_base  <= '0;
+            d_ss0        <= '0;
+            reading      <= '0;
+            last_bin     <= '0;
+        end else if (!abort) begin
+            if (sample_state == S_BASE && window_done) sample_base <= window_count;
+            if (sample_state == S_PULSE && window_done) sample_pulse <= window_count;
+            if (sample_state == S_READ) begin
+                if (zero_sample) begin
+                    d_ss0   <= sample_d;
+                    reading <= '0;
+                end else begin
+                    reading <= sample_d - d_ss0;
+                end
+            end
+            if (sample_state == S_BIN) last_bin <= bin;
         end
     end
 
-    assign hist_value = hist[hist_index];
+    // =======================================================================
+    // Histogram
+    // =======================================================================
+    // The 64 bins circulate through a ring of plain flip-flops, one stage a
+    // REF cycle, and pass one incrementer, one clear and one read port at
+    // its end. A bin is therefore written or read within 64 cycles, which
+    // a sample pair of over 8000 cycles never notices, and the ring needs
+    // no address decoder, bin multiplexer or reset pin.
+
+    localparam int BINS   = 64;
+    localparam int WIDTH  = 8;
+    localparam int STAGES = BINS * WIDTH;
+
+    logic [STAGES-1:0] ring;
+    logic [5:0]        position;
+    logic [6:0]        clear_left;
+
+    wire       clearing = clear_left != '0;
+    wire [7:0] end_bin  = ring[STAGES-1 -: WIDTH];
+    assign     stored   = sample_state == S_STORE && !clearing && position == last_bin;
+    wire [7:0] head     = clearing ? 8'd0 : stored && end_bin != 8'hff ? end_bin + 1'b1 : end_bin;
+
+    // The clear runs for one whole turn after reset and after HCLEAR.
+    // Reset holds it, so the ring fills with zeros while REF runs in reset.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            position   <= '0;
+            clear_left <= 7'(BINS);
+        end else begin
+            position <= position + 1'b1;
+            if (hist_clear)    clear_left <= 7'(BINS);
+            else if (clearing) clear_left <= clear_left - 1'b1;
+        end
+    end
+
+    always_ff @(posedge ref_clk) ring <= {ring[STAGES-WIDTH-1:0], head};
+
+    // Read port
+    always_ff @(posedge ref_clk) begin
+        if (clearing)                     hist_value <= '0;
+        else if (position == hist_index)  hist_value <= head;
+    end
 
 endmodule

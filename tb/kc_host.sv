@@ -37,7 +37,11 @@ module kc_host (
                    ABORT = 5, DONE = 6, COMPLETE = 7;
 
     // Words behind SEL
-    localparam int W_N0 = 0, W_NCAL = 1, W_PULSE = 3, W_BASE = 4, W_D = 5, W_READING = 7, W_BIN = 8;
+    localparam int W_N0 = 0, W_NCAL = 1, W_PULSE = 3, W_BASE = 4, W_D = 5, W_READING = 7, W_BIN = 8,
+                   W_HIST = 64;
+
+    // A histogram word follows SEL within one turn of the bin ring
+    localparam int HIST_WAIT = 66;
 
     // Cycle limits of each wait
     localparam int LOCK_LIMIT    = 8000;
@@ -46,6 +50,7 @@ module kc_host (
 
     int   cycle;
     logic failed;
+    int   sample_bin[4];
 
     always_ff @(posedge ref_clk or negedge rstn) begin
         if (!rstn) cycle <= 0;
@@ -90,6 +95,14 @@ module kc_host (
         int raw;
         read_word(index, raw);
         value = raw >= 32768 ? raw - 65536 : raw;
+    endtask
+
+    task automatic read_hist(input int bin, output int value);
+        logic [7:0] low;
+        write_register(SEL, 8'(W_HIST + bin));
+        repeat (HIST_WAIT) @(posedge ref_clk);
+        read_register(DATALO, low);
+        value = low;
     endtask
 
     // Poll STATUS every cycle until a bit of the mask is set. The cycle
@@ -174,6 +187,7 @@ module kc_host (
         end else begin
             read_signed(W_READING, reading);
             read_word(W_BIN, bin);
+            sample_bin[offset] = bin;
             $display("host: sample%0d = %0d", offset, pulse);
             $display("host: base%0d = %0d", offset, base);
             $display("host: d%0d = %0d", offset, difference);
@@ -183,10 +197,50 @@ module kc_host (
         $display("host: abort%0d = %0d", offset, bit_of(status, ABORT));
     endtask
 
-    // Bins of 8 counts, so that readings of 1 to 3 T0 land apart
+    // Bins of 8 counts, so that readings of 1 to 3 T0 land apart. The
+    // histogram, cleared by reset, is read back, then cleared and read
+    // again.
     task automatic self_test();
+        int count;
         write_register(HCFG, 8'd3);
         for (int offset = 0; offset <= 3 && !failed; offset++) sample(offset);
+        if (failed) return;
+        for (int offset = 1; offset <= 3; offset++) begin
+            read_hist(sample_bin[offset], count);
+            $display("host: hist%0d = %0d", offset, count);
+        end
+        read_hist(32, count);
+        $display("host: hist_zero = %0d", count);
+        write_register(CTRL, 8'h08);
+        read_hist(sample_bin[1], count);
+        $display("host: hist_cleared = %0d", count);
+    endtask
+
+    // A sample before the band is calibrated, which must be refused
+    task automatic refused_sample(input string key);
+        logic [7:0] status;
+        int at;
+        write_register(CTRL, 8'h02);
+        wait_status(8'(1 << DONE), COMMAND_LIMIT, "end of refused sample", status, at);
+        if (failed) return;
+        $display("host: %s = %0d", key, bit_of(status, ABORT));
+    endtask
+
+    // Samples refused after lock and after a new search, and taken after
+    // the calibration between them
+    task automatic refusals();
+        logic [7:0] status;
+        int at;
+        refused_sample("refused_lock");
+        if (!failed) calibrate();
+        if (!failed) sample(0);
+        if (failed) return;
+        write_register(NDIV, 8'(N));
+        repeat (8) @(posedge ref_clk);
+        wait_status(8'(1 << COMPLETE | 1 << BAND_FLAG | 1 << ACQ_FLAG), LOCK_LIMIT, "second lock", status, at);
+        if (failed) return;
+        $display("host: relock_flags = %0d", status[5:2]);
+        refused_sample("refused_search");
     endtask
 
     task automatic lose_lock();
@@ -255,6 +309,7 @@ module kc_host (
                 leak <= 1'b1;
                 if (!failed) self_test();
             end
+            "refusal":  begin cold_start(); if (!failed) refusals(); end
             "lostlock": begin
                 write_register(NDIV, 8'(N));
                 lose_lock();

@@ -57,13 +57,16 @@ module kc_logic_reset_tb;
         for (int i = 0; i < 38; i++) unknown_seen[i] = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
 
         // After release: every bit known on every cycle, the register port
-        // swept across its addresses
+        // swept across its addresses, with SEL stepped through the result
+        // words and the histogram bins
         @(negedge ref_clk);
         rstn = 1'b1;
         for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
             @(negedge ref_clk);
-            reg_addr = 4'(cycle);
-            phok     = cycle > 600;
+            reg_addr  = 4'(cycle);
+            reg_we    = reg_addr == 4'h7;
+            reg_wdata = 8'(cycle / 16);
+            phok      = cycle > 600;
             for (int i = 0; i < 38; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_seen[i] = 1'b1;
         end

@@ -105,8 +105,9 @@ test cpu_now_grows {
 
 set good {
     lock_cycle 512 band 15 band_flag 0 acq_flag 0 searches 1 n0 4096 ncal 4156 trim 8 cal_flag 0
-    cal_abort 0 cal_cycles 8764 d_ss0 60 abort0 0 reading1 61 abort1 0 reading2 123 abort2 0
-    reading3 183 abort3 0 searches_end 1 flags_end 0
+    cal_abort 0 cal_cycles 8781 d_ss0 60 abort0 0 reading1 61 bin1 39 abort1 0 reading2 123
+    bin2 47 abort2 0 reading3 183 bin3 54 abort3 0 hist1 1 hist2 1 hist3 1 hist_zero 0
+    hist_cleared 0 searches_end 1 flags_end 0
 }
 test check_good {
     logic::check_selftest $good 16
@@ -120,6 +121,48 @@ test check_reading_double {
 test check_restart {
     failures { logic::check_selftest [dict replace $good searches_end 2] 16 }
 } {{a single search (searches_end = 2)}}
+# Two readings in one bin, given in both orders, and a bin left after HCLEAR
+test check_hist_shared {
+    logic::check_selftest [dict replace $good bin3 47 hist2 2 hist3 2] 16
+} {}
+test check_hist_shared_first {
+    logic::check_selftest [dict replace $good bin1 47 hist1 2 hist2 2] 16
+} {}
+test check_hist_one_of_two {
+    failures { logic::check_selftest [dict replace $good bin3 47 hist2 1 hist3 2] 16 }
+} {{bin 47 holds 2 of the readings (hist2 = 1)}}
+test check_hist_double {
+    failures { logic::check_selftest [dict replace $good hist2 2] 16 }
+} {{bin 47 holds 1 of the readings (hist2 = 2)}}
+test check_hist_zero {
+    failures { logic::check_selftest [dict replace $good hist_zero 1] 16 }
+} {{bin 32 holds 0 of the readings (hist_zero = 1)}}
+test check_hist_kept {
+    failures { logic::check_selftest [dict replace $good hist_cleared 1] 16 }
+} {{bin cleared by HCLEAR (hist_cleared = 1)}}
+test check_hist_missing {
+    failures { logic::check_selftest [dict remove $good hist3] 16 }
+} {{bin 54 holds 1 of the readings: no hist3}}
+
+# Sample refusal before calibration and after a new search
+set refusal {
+    lock_cycle 512 band 15 band_flag 0 acq_flag 0 searches 1 refused_lock 1 n0 4096 ncal 4156
+    trim 8 cal_flag 0 cal_abort 0 cal_cycles 8777 d_ss0 60 abort0 0 relock_flags 0
+    refused_search 1 searches_end 2 flags_end 8
+}
+test check_refusal_good {
+    logic::check_refusal $refusal 16
+} {}
+test check_refusal_accepted {
+    failures { logic::check_refusal [dict replace $refusal refused_lock 0] 16 }
+} {{sample refused before calibration (refused_lock = 0)}}
+test check_refusal_after_search {
+    failures { logic::check_refusal [dict replace $refusal refused_search 0] 16 }
+} {{sample refused after a new search (refused_search = 0)}}
+test check_refusal_after_cal {
+    failures { logic::check_refusal [dict replace $refusal abort0 1] 16 }
+} {{sample taken after calibration (abort0 = 1)}}
+
 test check_missing {
     failures { logic::check_cal [dict remove $good cal_flag] 16 }
 } {{calibration neither flagged nor cut short: no cal_flag}}
@@ -187,6 +230,7 @@ test bands_slow { logic::check_unreachable [scenario cold KC_N=20 KC_BANDS=0.45]
 test bands_fast { logic::check_unreachable [scenario cold KC_N=10 KC_BANDS=1.8] } {}
 
 test lostlock { logic::check_lostlock [scenario lostlock KC_N=16] } {}
+test refusal { logic::check_refusal [scenario refusal KC_N=16] 16 } {}
 
 # ---------------------------------------------------------------------------
 # d_cosim

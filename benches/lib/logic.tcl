@@ -210,6 +210,44 @@ proc logic::check_selftest {values n} {
             lappend failures [format "%s = %d against %.1f (%+.0f%%)" $key [dict get $values $key] $expected [expr {100 * $error}]]
         }
     }
+    return [concat $failures [check_histogram $values]]
+}
+
+# Histogram after the three readings: each bin read holds as many counts as
+# readings landed in it, the zero bin none, and a cleared bin reads 0
+proc logic::check_histogram {values} {
+    set failures {}
+    foreach k {1 2 3} {
+        if {![dict exists $values bin$k]} { lappend failures "no bin$k"; return $failures }
+    }
+    foreach k {1 2 3} {
+        set landed 0
+        foreach j {1 2 3} {
+            if {[dict get $values bin$j] == [dict get $values bin$k]} { incr landed }
+        }
+        expect failures $values "\$hist$k == $landed" "bin [dict get $values bin$k] holds $landed of the readings"
+    }
+    set landed 0
+    foreach j {1 2 3} {
+        if {[dict get $values bin$j] == 32} { incr landed }
+    }
+    expect failures $values "\$hist_zero == $landed" "bin 32 holds $landed of the readings"
+    expect failures $values {$hist_cleared == 0} "bin cleared by HCLEAR"
+    return $failures
+}
+
+# A sample refused after lock and after a new search, and taken after the
+# calibration between them
+proc logic::check_refusal {values n} {
+    variable lock_bound
+    set failures {}
+    expect failures $values "\$lock_cycle <= $lock_bound" "lock within $lock_bound cycles"
+    expect failures $values {$band_flag == 0 && $acq_flag == 0 && $relock_flags == 0} "no flag"
+    expect failures $values {$refused_lock == 1} "sample refused before calibration"
+    expect failures $values {$cal_flag == 0 && $cal_abort == 0} "calibration neither flagged nor cut short"
+    expect failures $values {$abort0 == 0} "sample taken after calibration"
+    expect failures $values {$refused_search == 1} "sample refused after a new search"
+    expect failures $values {$searches_end == 2} "two searches"
     return $failures
 }
 
