@@ -113,10 +113,15 @@ selftest_plot:
 
 .PHONY: flow
 
-# The kit's OpenROAD flow on kc_logic in build/flow, then the layout picture.
-# The script runs on its own while the flow is kept out of CI.
+# The kit's OpenROAD flow on kc_logic in build/flow, as the flow bench of
+# the sign-off run does it, then the layout picture. flow_png draws the
+# picture from the layout that the last run left.
 flow: all
 	tclsh flow/flow.tcl
+	$(MAKE) flow_png
+
+.PHONY: flow_png
+flow_png:
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/kc_logic/base/6_final.gds doc/plots/flow.png
 
 # ---------------------------------------------------------------------------

@@ -36,7 +36,12 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+
+# One site of padding each side keeps neighbouring pins apart, which cuts
+# the router's pin access about threefold; the higher density makes room
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY     = 0.70
 
 # ---------------------------------------------------------------------------
 # Timing repair and reports

@@ -114,6 +114,20 @@ proc flow::stage_time {text} {
     return [list [expr {3600 * $hours + 60 * $minutes + $seconds}] [expr {$user + $system}]]
 }
 
+# Notes each finished stage log not yet shown, and returns those shown
+proc flow::show_stages {logs shown} {
+    foreach path [lsort [glob -nocomplain -directory $logs *.log]] {
+        set stage [file rootname [file tail $path]]
+        if {[string match *.tmp $stage] || $stage in $shown} continue
+        set text [read_text $path]
+        if {![regexp -line {^Elapsed time: } $text]} continue
+        lassign [stage_time $text] stage_wall stage_cpu
+        bench::note [format "%-26s %7.1f s wall %7.1f s CPU" $stage $stage_wall $stage_cpu]
+        lappend shown $stage
+    }
+    return $shown
+}
+
 # Seconds of user and system time summed over the stage logs
 proc flow::cpu_seconds {logs} {
     set total 0.0
@@ -155,23 +169,30 @@ proc flow::run {} {
     file mkdir $work
     set log [file join $work flow.log]
 
-    bench::note "OpenROAD flow on kc_logic in $work"
-    set started [clock seconds]
-    set status [catch {
-        exec bash -c {cd "$1" && make -f "$2/Makefile" DESIGN_CONFIG="$3" WORK_HOME="$1" NUM_CORES="$5" finish > "$4" 2>&1} \
-            flow $work $::env(FLOW_HOME) [file join $root flow config.mk] $log $threads
-    } message]
-    set wall [expr {[clock seconds] - $started}]
-
     set logs [file join $work logs asap7 kc_logic base]
     set reports [file join $work reports asap7 kc_logic base]
     set results [file join $work results asap7 kc_logic base]
+
+    # Each stage is logged with its wall and CPU time as it ends
+    bench::note "OpenROAD flow on kc_logic in $work"
+    set started [clock seconds]
+    set pipe [open |[list bash -c {cd "$1" && make -f "$2/Makefile" DESIGN_CONFIG="$3" WORK_HOME="$1" NUM_CORES="$5" finish > "$4" 2>&1} \
+        flow $work $::env(FLOW_HOME) [file join $root flow config.mk] $log $threads] r]
+    fconfigure $pipe -blocking 0
+    set shown {}
+    while {1} {
+        read $pipe
+        set ended [eof $pipe]
+        set shown [show_stages $logs $shown]
+        if {$ended} break
+        after 5000
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    set wall [expr {[clock seconds] - $started}]
+
     if {$status} { bench::fail "the flow failed after $wall s ($message); see $log" }
     check_stages $logs
-    foreach stage $stages {
-        lassign [stage_time [read_text [file join $logs $stage.log]]] stage_wall stage_cpu
-        bench::note [format "%-20s %7.1f s wall %7.1f s CPU" $stage $stage_wall $stage_cpu]
-    }
     bench::note [format "flow finished in %d s of wall time, %.0f s of CPU at %d threads" $wall [cpu_seconds $logs] $threads]
 
     check_derate [read_text [file join $results 6_final.sdc]]
@@ -183,6 +204,7 @@ proc flow::run {} {
     bench::figure setup_slack_ns [dict get $slacks setup] %.4f
     bench::figure hold_slack_ns [dict get $slacks hold] %.4f
     bench::figure route_violations $violations %d
+    bench::cpu_total_note
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -116,6 +116,21 @@ test time_last_line    {flow::stage_time "Elapsed time: 0:05.00\[h:\]min:sec. CP
 test time_missing      {flow::stage_time [read_case flow_route_stopped.txt]} {error: bench: a stage log gives no elapsed and CPU time}
 test time_garbled      {flow::stage_time "Elapsed time: 0:1O.00\[h:\]min:sec. CPU time: user 1.00 sys 0.00 (10%)."} {error: bench: a stage log gives no elapsed and CPU time}
 
+# Stages shown as they end: a stage still writing its .tmp log and one
+# without its time line yet are left for a later call
+set running [stage_logs [file join $scratch running] 4_1_cts 4_1_cts]
+close [open [file join $running 5_1_grt.tmp.log] w]
+set first [flow::show_stages $running {}]
+test show_finished     {llength $first} [expr {[lsearch $flow::stages 4_1_cts]}]
+test show_not_running  {expr {"4_1_cts" in $first || "5_1_grt.tmp" in $first}} 0
+test show_once         {flow::show_stages $running $first} $first
+test show_later        {
+    set handle [open [file join $running 4_1_cts.log] a]
+    puts $handle "Elapsed time: 0:12.00\[h:\]min:sec. CPU time: user 20.00 sys 1.00 (170%). Peak memory: 300000KB."
+    close $handle
+    lindex [flow::show_stages $running $first] end
+} 4_1_cts
+
 set sdc "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
 test derate_kept       {flow::check_derate $sdc} {}
 test derate_missing    {flow::check_derate [lindex [split $sdc \n] 0]} {error: bench: the final SDC has no -late derate of 1.05}
