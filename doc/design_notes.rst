@@ -3860,3 +3860,168 @@ digit, in 32 minutes and 199.0 CPU-minutes (188.2 in the benches). The
 loop bench took 23.4, 22.9 and 32.4 CPU-minutes at tt, ss and ff, and the
 pump bench 4.1, 4.0 and 5.5, so the higher reading of 12b9b71 held.
 
+
+36 Logic size and the flow in CI
+================================
+
+The first routed logic held 7725 cells, and the flow took 84 to 104
+CPU-minutes, most of it in detailed routing (sections 17 and 21), so it
+ran outside CI. The logic has been rebuilt toward 3,000 cells, and the
+flow now runs in the sign-off run as the bench ``flow``.
+
+36.1 Cell counts
+----------------
+
+The counts below come from the flow's own synthesis with the hierarchy
+kept (SYNTH_HIERARCHICAL = 1), which gives a few percent more cells than
+the flat synthesis that the flow places. Flat, the logic went from 7725
+cells to 3348. Its 960 set-reset flip-flops, each with a tie cell on its
+set pin, became 214 set-reset flip-flops for control state and 723
+plain ones for data, and the floorplan now inserts 216 tie cells
+against 962.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Module
+     - Before
+     - After
+     - Change
+   * - kc_self_test
+     - 4400
+     - 1321
+     - Histogram in a ring of plain flip-flops (36.2); the window count
+       is taken from the counter and no longer copied; D is formed from
+       the two counts when it is read; counts cleared by the synchronised
+       reset
+   * - kc_gain_cal
+     - 2141
+     - 699
+     - Serial arithmetic (36.3); D_CAL formed from the two counts
+   * - kc_regs
+     - 507
+     - 415
+     - D_CAL no longer subtracted here
+   * - kc_fb_count
+     - 339
+     - 271
+     - The held copy of the FB count is dropped, because the count stops
+       with the gate and holds until the next window; counts without reset
+   * - kc_band_search
+     - 275
+     - 269
+     - Counts without reset, since each is loaded before use
+   * - kc_lock_detect
+     - 251
+     - 246
+     - Unchanged source
+   * - kc_seq
+     - 125
+     - 125
+     - Unchanged source
+   * - kc_logic
+     - 148
+     - 150
+     - Lock time cleared by the synchronised reset; sample refusal (36.4)
+   * - Whole logic
+     - 8186
+     - 3496
+     -
+
+36.2 Histogram ring
+-------------------
+
+The 64 bins of 8 bits were a register file with a write decoder, an
+incrementer per addressed bin, a 64-way read multiplexer and an
+asynchronous clear on every bit, about 3,500 cells. They now circulate
+through a ring of 512 plain flip-flops, one bin a REF cycle, and pass a
+single incrementer, clear and read port where the ring closes. A bin is
+written at most 64 cycles after its sample's second window, which a
+sample pair of over 8000 cycles does not notice, and a HIST word follows
+its bin within 64 cycles, so the host waits 66 cycles after writing SEL
+(doc/registers.rst). The ring is cleared for one whole turn after reset,
+and reset holds the clear, so the ring fills with zeros while REF runs in
+reset. The Icarus reset test now steps SEL through the result words and
+the bins. With the clear taken out of reset by hand it counted 8 unknown
+output bits, and 0 with the clear in place.
+
+Each bin keeps 8 bits. The spread of a reading is about 1.25 counts rms
+at 5 ps and k_RES = 4 ps, and an rms within 5% needs about 200 samples.
+At HCFG = 0 about a third of them land in the middle bin, which 6 bits
+would already saturate. An attempt that inverted the data at every stage,
+to use the flip-flops' inverted outputs, gave 642 more inverters, because
+the flow maps plain flip-flops to DFFHQx4, whose output is true.
+
+36.3 Serial calibration
+-----------------------
+
+The calibration compared (N_CAL − N0)·N·B(i) with 4096000 for 17 table
+values B(i) at once, through a 21 by 14 bit multiplier. For an integer
+product P, P·B < 4096000 holds exactly when P < ceil(4096000/B), so the
+table now holds those limits and one comparator walks it, one entry a
+REF cycle. P itself is formed by N additions of N_CAL − N0, one a cycle,
+in one adder. The codes are the same as before in every Icarus case, and
+a calibration takes N + 19 more REF cycles (8781 against 8764 at N = 16).
+
+36.4 Sample refusal
+-------------------
+
+A sample asked before any calibration was accepted and returned counts
+with no k_RES behind them (design review, C6). The logic now keeps a
+flag that a calibration sets when it ends and every band search clears,
+and refuses SAMPLE with ABORT and DONE while it is low. The logic bench
+case tb_refusal takes a sample after lock, calibrates, takes one, writes
+N to force a new search and takes one more; the first and last are
+refused. The model runs the same RTL, and its self-test scenario
+calibrates first, so its runs are unchanged.
+
+36.5 Flow runs
+--------------
+
+The runs below were made with the stock flow at four threads while the
+machine was otherwise lightly loaded, on the logic of 36.1 (3348 cells).
+The figures are CPU-minutes from the stage logs, and the slacks are the
+corner report's, as the flow bench reads them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Settings
+     - Flow
+     - Global routing
+     - Detailed routing
+     - Setup (slow)
+     - Hold (fast)
+   * - As in section 17, four threads
+     - 18.3
+     - 2.8
+     - 13.1
+     - 0.286 ns
+     - 0.018 ns
+   * - As in section 17, two threads
+     - 18.3
+     - 3.1
+     - 12.9
+     - 0.286 ns
+     - 0.018 ns
+   * - One site of padding, density 0.70
+     - 16.5
+     - 0.8
+     - 13.2
+     - 0.283 ns
+     - 0.020 ns
+
+The router left 907, 54, 31 and then no violations in the first form,
+and 720, 55, 52, 1, 1 and none with padding. The thread count changes
+the wall time and not the CPU. Padding cuts pin access in global routing
+threefold, as at 7,700 cells (21.5), and is kept in flow/config.mk. The
+whole flow took about 400 s of wall time at four threads.
+
+The flow's power report gives 0.55 mW for the logic at the slow corner,
+at its default switching activity with FB at 1 GHz, against 0.5 mW in
+the plan's power budget; 51% is in flip-flops and 34% in the clock tree.
+The ring's 512 flip-flops are clocked on every REF cycle. The power row
+of the specification is measured on the transistor loop, which holds no
+logic, so this figure is not in it.
