@@ -53,6 +53,10 @@ set icarus_cases {
     tb_selftest    selftest  20 {}                     {check_selftest 20}
     tb_late_30ps   cal       16 {KC_LATE=30.0}         {check_cal 16}
     tb_refusal     refusal   16 {}                     {check_refusal 16}
+    tb_flag_slow   flagcal   20 {KC_BANDS=0.45}        {check_flagged_cal}
+    tb_flag_fast   flagcal   10 {KC_BANDS=1.8}         {check_flagged_cal}
+    tb_restart     restart   16 {}                     {check_restart}
+    tb_research    research  16 {KC_GAIN=1.6}          {check_research}
 }
 
 # ---------------------------------------------------------------------------

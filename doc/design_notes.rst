@@ -4025,3 +4025,21 @@ the plan's power budget; 51% is in flip-flops and 34% in the clock tree.
 The ring's 512 flip-flops are clocked on every REF cycle. The power row
 of the specification is measured on the transistor loop, which holds no
 logic, so this figure is not in it.
+
+36.6 Faults found in review
+---------------------------
+
+The review of section 9 of the design review found four faults in the
+command handling, each shown by an Icarus case that now runs in the logic
+bench. A CAL written before a search that ended flagged waited for a lock
+that never came, so BUSY stayed set. A flagged search now pulses the
+restart, which ends a waiting command with ABORT. A command written on the
+cycle of a restart started and was cleared in the same cycle, with no DONE
+and no ABORT. It is now refused. After a calibration had moved TRIM, a new
+search closed the loop in its new band at the old code. Every search now
+sets TRIM back to code 8. A reading near the top of the 16-bit range
+wrapped into bin 0, so the bin is formed in 17 bits. The first three
+faults were in the logic before it was made smaller.
+
+The same cases and the Icarus reset test pass with these fixes, and the
+flat synthesis still gives 3348 cells.

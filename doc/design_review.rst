@@ -575,3 +575,90 @@ on the filtered gate, a new N or a loss of lock searched again without a
 bias wait, drift inside a window in the window pairs, the reading moved by
 the second arm flop, the ABORT rule against the restart rules, and the
 histogram's synchronous clear under the Icarus reset test.
+
+9 Review of the smaller logic
+=============================
+
+The rebuilt logic of design notes section 36 (histogram ring, serial
+calibration, synchronous clear of data, sample refusal) was read by a
+reviewer who had no part in it, given the requirements, the plan, the
+RTL, the Icarus testbenches and the register description. Each fault below
+was shown with a failing Icarus case, and each fix has a case of its own
+in the logic bench (tb_*) and in tests/test_rtl.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - A testbench that connects BFAST to kc_logic does not build. The plan
+       has BFAST high from reset until the end of the bias wait, to bypass
+       the ring's bias filter.
+     - high
+     - BFAST comes with the header filter of kc_vco, which is not built yet.
+     - open (review_W5 in signoff/pending)
+   * - L2
+     - CAL written in the bias wait, with a band table that no band can
+       serve, is accepted and waits for a lock that never comes, so BUSY
+       stays set and DONE never rises.
+     - high
+     - A search that ends flagged pulses the restart, which ends the
+       waiting command with ABORT and DONE.
+     - tb_flag_slow, tb_flag_fast
+   * - L3
+     - NDIV and CAL written on consecutive edges: the CAL starts on the
+       cycle that the restart clears it, and neither DONE nor ABORT ever
+       rises. A SAMPLE there was accepted on the old calibration.
+     - medium
+     - A command that meets a restart is refused with ABORT and DONE.
+     - tb_restart
+   * - L4
+     - SAMPLE written while a calibration runs is neither run nor refused,
+       and the calibration's DONE then reads as the end of the sample.
+     - medium
+     - A command written while BUSY is ignored, as the register
+       description now says, and the host waits for DONE between
+       commands.
+     - doc/registers.rst, section 6
+   * - L5
+     - After a calibration that moved TRIM to 3, a new N closes the loop
+       in the new band at TRIM 3, not at the default code.
+     - medium
+     - Every search sets TRIM back to code 8.
+     - tb_research
+   * - L6
+     - FB stops while the gate is open, the window returns 0 as it
+       should, and FB starts again inside the next window, which then
+       returns the old count plus the new edges (54 for 33).
+     - low
+     - Not fixed. The FB side reloads its count on the gate's rising edge,
+       which it misses while FB is stopped. Passing each window start as
+       a toggle would mend it. Bands change only with the gate closed.
+     - open (review_L6 in signoff/pending)
+   * - L7
+     - A reading of 32767 at HCFG = 0 lands in bin 0, because the bin was
+       formed in 16 signed bits.
+     - low
+     - The bin is formed in 17 bits.
+     - bins_largest in tests/test_rtl.tcl
+   * - L8
+     - The register description gave 64 cycles from the second window to
+       the end of a sample, against 67 measured, and 120 with HCLEAR
+       written during the sample.
+     - low
+     - The description gives 68 and 132 cycles.
+     - doc/registers.rst, section 4
+
+The reviewer also checked 33,088 calibrations (every N from 10 to 20 and
+differences from −3 to 3000) against the rule P·B(i) < 4096000 with no
+miss, 481 random samples against a model of the histogram with random
+HCLEAR timing, saturation and reset with full bins, the window timing of
+the self-test scenario against the register description, and the outputs
+with REF and FB stopped during reset, and found them sound. The flow, the
+co-simulation, metastability and the count-based loss of lock during a
+pending window were not checked.

@@ -238,8 +238,9 @@ The 64 bins circulate through a ring of flip-flops, one bin a REF cycle,
 and are written, cleared and read where the ring closes. A HIST word
 therefore follows its bin within 64 REF cycles, and the host waits 66 REF
 cycles after writing SEL, or after a sample has ended, before it reads
-DATALO. A sample ends once its bin has been written, at most 64 cycles
-after its second window. The histogram is cleared in the 64 REF cycles
+DATALO. A sample ends once its bin has been written, at most 68 cycles
+after its second window, or 132 when HCLEAR is written during the
+sample, because the bin waits for the clear. The histogram is cleared in the 64 REF cycles
 after reset is released, and after HCLEAR. REF must run for the clear,
 as for every other part of the logic.
 
@@ -333,10 +334,15 @@ frequency and at least 3% below it.
        sixth step, and its count is above 66
 
 A flagged search leaves the loop closed in the end band and accepts no
-command. A calibration result more than half a step beyond code 0 or
+command. A command written before it, which was waiting for lock, ends
+with ABORT. A calibration result more than half a step beyond code 0 or
 code 15, or a difference N_CAL − N0 of zero or less, clamps TRIM to the end
 code and sets CAL_FLAG. A command that arrives while the logic holds with
-a flag, or one that a restart cuts short, ends with ABORT and DONE set.
+a flag, one written on the cycle that a search restarts, and one that a
+restart cuts short end with ABORT and DONE set. A command written while
+BUSY is set is ignored and leaves STATUS as it is, so the host waits for
+DONE before it writes the next one. Every search sets TRIM back to code
+8, because it may select another band.
 
 A sample needs the k_RES of the band it runs in. SAMPLE is therefore
 refused with ABORT and DONE set, and no window is opened, until a

@@ -7,6 +7,7 @@ module kc_gain_cal (
     input  logic        ref_clk,
     input  logic        start,
     input  logic        abort,
+    input  logic        search,
     input  logic [4:0]  n_value,
     input  logic        window_done,
     input  logic [15:0] window_count,
@@ -145,6 +146,10 @@ module kc_gain_cal (
 
                 default: state <= IDLE;
             endcase
+
+            // A new search may pick another band, so the loop closes
+            // at the default code again
+            if (search) trim <= DEFAULT_CODE;
         end
     end
 

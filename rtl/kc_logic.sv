@@ -132,6 +132,7 @@ module kc_logic (
         .rst_n, .ref_clk,
         .start          (cal_start),
         .abort          (restart),
+        .search         (search_start),
         .n_value,
         .window_done, .window_count,
         .window_request (cal_request),
@@ -180,11 +181,14 @@ module kc_logic (
     wire  holding  = closed && !settled;
     wire  command  = cal_command || sample_command;
     wire  sampling = sample_command && !cal_command;
-    wire  refused  = !busy && ((command && holding) || (sampling && !calibrated));
+    wire  refused  = !busy && ((command && (holding || restart)) || (sampling && !calibrated));
 
+    // A command written while another runs is ignored. One that meets a
+    // restart is refused, because the restart would cut it short before
+    // its block saw it.
     assign busy         = cal_busy || sample_busy;
-    assign cal_start    = cal_command && !busy && !holding;
-    assign sample_start = sampling && !busy && !holding && calibrated;
+    assign cal_start    = cal_command && !busy && !holding && !restart;
+    assign sample_start = sampling && !busy && !holding && !restart && calibrated;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin

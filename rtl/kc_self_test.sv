@@ -129,7 +129,7 @@ module kc_self_test (
     logic       stored;
 
     wire signed [15:0] shifted = $signed(reading) >>> bin_shift;
-    wire signed [15:0] centred = shifted + 16'sd32;
+    wire signed [16:0] centred = $signed({shifted[15], shifted}) + 17'sd32;
     wire        [5:0]  bin     = centred < 0 ? 6'd0 : centred > 63 ? 6'd63 : centred[5:0];
 
     // Control

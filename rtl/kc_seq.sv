@@ -73,9 +73,12 @@ module kc_seq (
                 case (state)
                     BIAS: bias_timer <= bias_timer + 1'b1;
 
+                    // A flagged search also cuts short a command that was
+                    // waiting for lock, since none will come.
                     SEARCH: if (search_done) begin
                         state   <= search_flag ? HOLD : CLOSED;
                         acquire <= 1'b1;
+                        restart <= search_flag;
                     end
 
                     default: ;

@@ -243,6 +243,49 @@ module kc_host (
         refused_sample("refused_search");
     endtask
 
+    // CAL written in the bias wait, before a search that ends flagged
+    task automatic flagged_cal();
+        logic [7:0] status;
+        int at;
+        write_register(NDIV, 8'(N));
+        write_register(CTRL, 8'h01);
+        wait_status(8'(1 << DONE), COMMAND_LIMIT, "end of calibration after a flagged search", status, at);
+        if (failed) return;
+        $display("host: band_flag = %0d", bit_of(status, BAND_FLAG));
+        $display("host: flagged_cal_abort = %0d", bit_of(status, ABORT));
+    endtask
+
+    // NDIV and CAL on consecutive edges, so that the CAL meets the restart
+    task automatic restart_command();
+        logic [7:0] status;
+        int at;
+        @(posedge ref_clk);
+        reg_we    <= 1'b1;
+        reg_addr  <= NDIV;
+        reg_wdata <= 8'(N);
+        @(posedge ref_clk);
+        reg_addr  <= CTRL;
+        reg_wdata <= 8'h01;
+        @(posedge ref_clk);
+        reg_we    <= 1'b0;
+        reg_addr  <= STATUS;
+        wait_status(8'(1 << DONE), COMMAND_LIMIT, "end of the command at the restart", status, at);
+        if (failed) return;
+        $display("host: restart_abort = %0d", bit_of(status, ABORT));
+    endtask
+
+    // Trim after a new search that follows a calibration
+    task automatic search_after_cal();
+        logic [7:0] status, value;
+        int at;
+        write_register(NDIV, 8'(N - 5));
+        repeat (8) @(posedge ref_clk);
+        wait_status(8'(1 << COMPLETE | 1 << BAND_FLAG | 1 << ACQ_FLAG), LOCK_LIMIT, "lock after the new search", status, at);
+        if (failed) return;
+        read_register(TRIM, value);
+        $display("host: trim_relock = %0d", value);
+    endtask
+
     task automatic lose_lock();
         logic [7:0] status;
         int at, declared, lost_at;
@@ -310,6 +353,9 @@ module kc_host (
                 if (!failed) self_test();
             end
             "refusal":  begin cold_start(); if (!failed) refusals(); end
+            "flagcal":  flagged_cal();
+            "restart":  begin cold_start(); if (!failed) calibrate(); if (!failed) restart_command(); end
+            "research": begin cold_start(); if (!failed) calibrate(); if (!failed) search_after_cal(); end
             "lostlock": begin
                 write_register(NDIV, 8'(N));
                 lose_lock();

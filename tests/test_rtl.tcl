@@ -232,6 +232,25 @@ test bands_fast { logic::check_unreachable [scenario cold KC_N=10 KC_BANDS=1.8] 
 test lostlock { logic::check_lostlock [scenario lostlock KC_N=16] } {}
 test refusal { logic::check_refusal [scenario refusal KC_N=16] 16 } {}
 
+# Commands against restarts and flagged searches
+test flagged_cal_slow { logic::check_flagged_cal [scenario flagcal KC_N=20 KC_BANDS=0.45] } {}
+test flagged_cal_fast { logic::check_flagged_cal [scenario flagcal KC_N=10 KC_BANDS=1.8] } {}
+test restart_command  { logic::check_restart [scenario restart KC_N=16] } {}
+test research_trim    { logic::check_research [scenario research KC_N=16 KC_GAIN=1.6] } {}
+test check_research_kept {
+    failures { logic::check_research {lock_cycle 512 cal_flag 0 cal_abort 0 trim 3 trim_relock 3 searches_end 2 flags_end 0} }
+} {{default code after the new search (trim_relock = 3)}}
+test check_restart_accepted {
+    failures { logic::check_restart {lock_cycle 512 cal_flag 0 cal_abort 0 restart_abort 0 searches_end 2} }
+} {{calibration at the restart refused (restart_abort = 0)}}
+
+# Bins of a small reading and of the two largest, at HCFG = 0
+test bins_largest {
+    set compiled [file join $scratch bins.vvp]
+    exec iverilog -g2012 -o $compiled [file join $root rtl kc_self_test.sv] [file join $cases kc_self_test_bins_tb.sv]
+    regexp -all -inline -line {^bins: reading (-?\d+) bin (\d+)$} [logic::simulate $compiled]
+} {{bins: reading 5 bin 37} 5 37 {bins: reading 32724 bin 63} 32724 63 {bins: reading 32767 bin 63} 32767 63}
+
 # ---------------------------------------------------------------------------
 # d_cosim
 # ---------------------------------------------------------------------------

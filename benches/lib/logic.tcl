@@ -236,6 +236,40 @@ proc logic::check_histogram {values} {
     return $failures
 }
 
+# A calibration asked in the bias wait, before a search that ends flagged,
+# ends with ABORT
+proc logic::check_flagged_cal {values} {
+    set failures {}
+    expect failures $values {$band_flag == 1} "band flag"
+    expect failures $values {$flagged_cal_abort == 1} "calibration cut short by the flagged search"
+    return $failures
+}
+
+# A calibration written on the cycle that a new search restarts the loop
+# ends with ABORT
+proc logic::check_restart {values} {
+    variable lock_bound
+    set failures {}
+    expect failures $values "\$lock_cycle <= $lock_bound" "lock within $lock_bound cycles"
+    expect failures $values {$cal_flag == 0 && $cal_abort == 0} "first calibration neither flagged nor cut short"
+    expect failures $values {$restart_abort == 1} "calibration at the restart refused"
+    expect failures $values {$searches_end == 2} "two searches"
+    return $failures
+}
+
+# The loop closes at the default code after a search that follows a
+# calibration away from it
+proc logic::check_research {values} {
+    variable lock_bound
+    set failures {}
+    expect failures $values "\$lock_cycle <= $lock_bound" "lock within $lock_bound cycles"
+    expect failures $values {$cal_flag == 0 && $cal_abort == 0} "calibration neither flagged nor cut short"
+    expect failures $values {$trim != 8} "calibration away from code 8"
+    expect failures $values {$trim_relock == 8} "default code after the new search"
+    expect failures $values {$searches_end == 2 && $flags_end == 0} "two searches and no flag"
+    return $failures
+}
+
 # A sample refused after lock and after a new search, and taken after the
 # calibration between them
 proc logic::check_refusal {values n} {
