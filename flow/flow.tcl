@@ -7,7 +7,7 @@ namespace eval flow {
     variable here    [file dirname [file normalize [info script]]]
     variable root    [file dirname $here]
     variable corners {slow fast}
-    variable threads 4
+    variable threads 2
     variable stages  {1_2_yosys 2_1_floorplan 3_3_place_gp 3_4_place_resized 3_5_place_dp 4_1_cts 5_1_grt 5_2_route 6_report}
 }
 
@@ -162,6 +162,10 @@ proc flow::run {} {
     }
     fconfigure stdout -buffering line
     set ::env(TMPDIR) /tmp
+
+    # Idle OpenMP threads sleep at once, so that on a loaded machine their
+    # spinning is not added to the flow's CPU
+    set ::env(OMP_WAIT_POLICY) PASSIVE
 
     # A fresh folder every run, so that no stage is taken from an earlier one
     set work [file join $root build flow]
