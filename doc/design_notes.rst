@@ -1589,6 +1589,14 @@ the crossings together only with a part that is longer at a fast process
 than at a slow one. Such a part, for example a delay chosen by a code at
 start-up, has not been tried.
 
+The row is therefore recorded as out of reach in ``signoff/shot.toml``,
+with the three attempts above as its records, and it stays in
+``signoff/pending`` with the first cut's figure of 33.14 ps at ff (shot
+bench, CI run of 9f40bcd, schematic). A delay chosen at start-up would
+need the overlap itself measured on the chip, for example by a replica
+of the reset path timed against REF, and a trim of about four steps of
+5 ps. It is not built.
+
 17 Logic flow
 =============
 
