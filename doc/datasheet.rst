@@ -199,10 +199,10 @@ figure. The corners are listed below.
 
 .. include:: characteristics.rst
 
-The logic flow runs outside CI (section 9). Its one run, on commit
-26e4f23, met every row:
-setup slack 0.259 ns at the slow corner, hold slack 0.019 ns at the fast
-corner and no routing violation, with a 5% derate (layout of the logic).
+The logic flow runs in CI as the flow bench. In the CI run of commit
+657870f it met every row: setup slack 0.276 ns at the slow corner, hold
+slack 0.020 ns at the fast corner and no routing violation, with a 5%
+derate (layout of the logic, 3348 cells).
 
 Random jitter and phase noise are estimates from simulated sensitivities
 and device noise: the ring's impulse sensitivity from charge kicks in one
@@ -230,7 +230,7 @@ sensitivities and device noise.
 
 .. image:: plots/phase_noise.png
 
-The routed logic is shown below (logic flow, the run on commit 26e4f23).
+The routed logic is shown below (flow bench, CI run of commit 657870f).
 
 .. image:: plots/flow.png
 
@@ -326,8 +326,6 @@ The items below are not covered by this release, and each stands in
 - The jitter estimate misses the 5 ps row at every corner (11.6 ps at
   tt). Bias noise on the ring supply sets it.
 - The detector's reset overlap is 33 ps at ff against 40 ps.
-- The logic flow runs by ``make flow`` and not in CI, because its
-  detailed routing takes about 100 minutes.
 - A T0ARM rise in the last 25 ps or so before the arm latch closes gives
   a T0P pulse 20 ps short at tt (divider bench). In calibration and
   self-test windows the loop is open, so T0ARM can land there.

@@ -4043,3 +4043,49 @@ faults were in the logic before it was made smaller.
 
 The same cases and the Icarus reset test pass with these fixes, and the
 flat synthesis still gives 3348 cells.
+
+36.7 Flow in CI
+---------------
+
+The flow bench ran in three CI runs on a clean clone. Every run met the
+three rows with the same slacks, 0.276 ns of setup slack at the slow
+corner and 0.020 ns of hold slack at the fast corner, and the router
+ended with no violation. Its CPU varied with the load of the machine, as
+listed below. The figures are the bench's own CPU with every child
+process, from the CI log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 40 12 12
+
+   * - Commit
+     - Threads
+     - Machine
+     - Flow
+     - Detailed routing
+   * - 4fa5dcf
+     - 4
+     - CI and other jobs, load not recorded
+     - 16.6
+     - not kept
+   * - 9f40bcd
+     - 4
+     - CI and three other jobs at equal share
+     - 33.1
+     - 26.7
+   * - 657870f
+     - 2
+     - CI and three other jobs at the lowest priority
+     - 27.1
+     - 22.6
+
+In the run of 657870f the router started from 940 violations and took
+six passes, the last of them a pass on stubborn tiles that alone took
+6.8 CPU-minutes for the last two violations. A run of the flow by itself
+(36.5) had started from 720 and taken 13.2 CPU-minutes in detailed
+routing. The slacks are the same at two and four threads, so placement
+and the clock tree did not change, but the router's first pass left a
+different count, and a loaded machine adds to the CPU of every step. The flow is kept at two threads,
+with idle OpenMP threads sleeping, so that it takes fewer cores from the
+benches beside it. The flow's CPU stays in ``signoff/pending`` (flow_cpu)
+until a CI run on an otherwise idle machine measures it at two threads.

@@ -433,9 +433,11 @@ run against the RTL in Icarus. The findings below changed the plan.
        bench runs in CI.
      - flow bench in CI: setup and hold slack at the slow and fast corners
        with the 5% derate, routing violations, and the flow's CPU
-     - open: the logic is unchanged and the flow runs by make flow only;
-       flow_setup, flow_hold, flow_route and flow_ci stand in
-       signoff/pending
+     - covered: the logic is 3348 cells (design notes 36), and the flow
+       bench in the CI run of 657870f gave 0.276 ns of setup slack, 0.020
+       ns of hold slack and no routing violation. Its 27.1 CPU-minutes
+       miss the 25 of the plan on a loaded machine (16.6 in the CI run of
+       4fa5dcf), so flow_cpu stands in signoff/pending
    * - C4
      - Over the pump bench's ten seeds the loop pump current at the
        default code spreads from 6.2 to 16.9 uA at tt (−40% to +64%). The
@@ -471,7 +473,9 @@ run against the RTL in Icarus. The findings below changed the plan.
      - A sample is refused with ABORT until the selected band has been
        calibrated since the last search.
      - logic bench case
-     - open: not built (review_C6 in signoff/pending)
+     - covered: the logic bench case tb_refusal, in the CI run of
+       657870f, asks SAMPLE after lock with no calibration and reads
+       ABORT
    * - C7
      - The detector's reset overlap is 33 ps at ff against its own 40 to
        60 ps row. The gate path alone spreads about 1.5 to 1 over process
