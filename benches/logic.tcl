@@ -57,6 +57,7 @@ set icarus_cases {
     tb_flag_fast   flagcal   10 {KC_BANDS=1.8}         {check_flagged_cal}
     tb_restart     restart   16 {}                     {check_restart}
     tb_research    research  16 {KC_GAIN=1.6}          {check_research}
+    tb_reset       reset     16 {}                     {check_reset_in_lock}
 }
 
 # ---------------------------------------------------------------------------

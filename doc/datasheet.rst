@@ -58,8 +58,8 @@ control input of the blocks.
 ======
 
 The pins of the IP are listed below. The controls between kc_logic and
-the analog blocks (BAND, TRIM, P, S, PWREN, PFDEN, CPEN, PRE, SSARM, TSEL,
-TDEL, T0ARM, FB and PHOK) are internal.
+the analog blocks (BAND, TRIM, P, S, PWREN, BFAST, PFDEN, CPEN, PRE, SSARM,
+TSEL, TDEL, T0ARM, FB and PHOK) are internal.
 
 .. list-table::
    :header-rows: 1

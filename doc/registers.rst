@@ -248,8 +248,11 @@ as for every other part of the logic.
 ===========
 
 PWREN rises on the first REF falling edge after the internal reset
-release. After 64 REF cycles for bias the band search runs with PRE high
-and the loop open. Each of five binary steps waits 4 cycles for the band
+release. BFAST is high from reset, so that the ring's bias filter is
+bypassed while the bias starts, and falls on the REF falling edge that
+ends the 64-cycle bias wait, the same edge that raises PRE. A reset
+asserted while the loop runs raises BFAST again at once. After the bias
+wait the band search runs with PRE high and the loop open. Each of five binary steps waits 4 cycles for the band
 to settle and counts FB over 64 REF cycles. The search keeps the fastest
 band whose count is at most 64, which is N·fref at VPRE. The loop then
 closes at trim code 8, and lock is declared after 32 consecutive cycles
@@ -258,7 +261,7 @@ with PHOK high.
 Every calibration or sample window waits until lock has held 256 cycles.
 CPEN and PFDEN then fall and the counter gate opens on the same REF
 falling edge, and the gate closes 4096 cycles later. Every control to the
-analog blocks (PWREN, PRE, CPEN, PFDEN, SSARM, T0ARM, TSEL, TDEL) changes
+analog blocks (PWREN, BFAST, PRE, CPEN, PFDEN, SSARM, T0ARM, TSEL, TDEL) changes
 on the REF falling edge. The loop closes again once the count is read,
 which starts a new acquisition. The window kinds are listed below.
 

@@ -23,6 +23,7 @@ module kc_logic (
     output logic       tsel,
     output logic       tdel,
     output logic       t0arm,
+    output logic       bfast,
     output logic       lock,
     output logic       flag
 );
@@ -56,7 +57,7 @@ module kc_logic (
     logic        search_count_start, lock_count_start, window_count_start;
 
     logic        search_start, search_done, search_flag;
-    logic        pwren_next, pre_next, closed, acquire, restart, settled, acq_flag;
+    logic        pwren_next, pre_next, bias_wait, closed, acquire, restart, settled, acq_flag;
     logic [7:0]  searches;
 
     logic        lock_declared, steady, complete, held_long, timeout, lost;
@@ -104,6 +105,7 @@ module kc_logic (
         .complete, .held_long,
         .pwren (pwren_next),
         .pre   (pre_next),
+        .bias_wait,
         .closed, .search_start, .acquire, .restart, .settled, .acq_flag, .searches
     );
 
@@ -232,10 +234,12 @@ module kc_logic (
     // =======================================================================
     // The analog controls change on the REF falling edge, together with the
     // counter gate, so each window opens and closes half a period away from
-    // the FB edges of a locked loop.
+    // the FB edges of a locked loop. BFAST is high from reset to the edge
+    // that ends the bias wait, the same edge that raises PRE.
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
+            bfast <= 1'b1;
             pwren <= 1'b0;
             pre   <= 1'b0;
             cpen  <= 1'b0;
@@ -245,6 +249,7 @@ module kc_logic (
             tsel  <= 1'b0;
             tdel  <= 1'b0;
         end else begin
+            bfast <= bias_wait;
             pwren <= pwren_next;
             pre   <= pre_next;
             cpen  <= closed && !window_open;

@@ -14,6 +14,7 @@ module kc_seq (
     input  logic       held_long,
     output logic       pwren,
     output logic       pre,
+    output logic       bias_wait,
     output logic       closed,
     output logic       search_start,
     output logic       acquire,
@@ -87,8 +88,9 @@ module kc_seq (
         end
     end
 
-    assign pre     = state == SEARCH;
-    assign closed  = state == CLOSED || state == HOLD;
-    assign settled = state == CLOSED;
+    assign pre       = state == SEARCH;
+    assign bias_wait = state == BIAS;
+    assign closed    = state == CLOSED || state == HOLD;
+    assign settled   = state == CLOSED;
 
 endmodule

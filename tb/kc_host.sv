@@ -22,6 +22,7 @@ module kc_host (
     output logic [1:0] off,
     output logic       leak,
     output logic       kick,
+    output logic       reset_request,
     output logic       done
 );
 
@@ -286,6 +287,21 @@ module kc_host (
         $display("host: trim_relock = %0d", value);
     endtask
 
+    // Reset asserted while locked, then a new start from the bias wait
+    task automatic reset_in_lock();
+        logic [7:0] status;
+        int at;
+        reset_request <= 1'b1;
+        @(negedge rstn);
+        reset_request <= 1'b0;
+        @(posedge rstn);
+        repeat (3) @(posedge ref_clk);
+        write_register(NDIV, 8'(N));
+        wait_status(8'(1 << LOCK | 1 << BAND_FLAG | 1 << ACQ_FLAG), LOCK_LIMIT, "lock after the second reset", status, at);
+        if (failed) return;
+        $display("host: relock_cycle = %0d", at);
+    endtask
+
     task automatic lose_lock();
         logic [7:0] status;
         int at, declared, lost_at;
@@ -329,14 +345,15 @@ module kc_host (
     // =======================================================================
 
     initial begin
-        reg_we    = 1'b0;
-        reg_addr  = STATUS;
-        reg_wdata = 8'd0;
-        off       = 2'd0;
-        leak      = 1'b0;
-        kick      = 1'b0;
-        done      = 1'b0;
-        failed    = 1'b0;
+        reg_we        = 1'b0;
+        reg_addr      = STATUS;
+        reg_wdata     = 8'd0;
+        off           = 2'd0;
+        leak          = 1'b0;
+        kick          = 1'b0;
+        reset_request = 1'b0;
+        done          = 1'b0;
+        failed        = 1'b0;
 
         // The logic holds its own reset for two more edges after release
         @(posedge rstn);
@@ -355,6 +372,7 @@ module kc_host (
             "refusal":  begin cold_start(); if (!failed) refusals(); end
             "flagcal":  flagged_cal();
             "restart":  begin cold_start(); if (!failed) calibrate(); if (!failed) restart_command(); end
+            "reset":    begin cold_start(); if (!failed) reset_in_lock(); end
             "research": begin cold_start(); if (!failed) calibrate(); if (!failed) search_after_cal(); end
             "lostlock": begin
                 write_register(NDIV, 8'(N));

@@ -15,24 +15,25 @@ module kc_logic_cosim (
     logic [7:0] reg_wdata, reg_rdata;
     logic [4:0] band;
     logic [3:0] trim, p;
-    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, lock, flag;
+    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, bfast, lock, flag;
     logic [1:0] off;
-    logic       leak, kick, done;
+    logic       leak, kick, reset_request, done;
 
     assign {rstn, ref_clk, fb, phok} = din;
 
     kc_logic logic_core (
         .rstn, .ref_clk, .fb, .phok, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .band, .trim, .p, .s, .pwren, .pfden, .cpen, .pre, .ssarm, .tsel, .tdel, .t0arm,
-        .lock, .flag
+        .bfast, .lock, .flag
     );
 
     kc_host host (
-        .rstn, .ref_clk, .reg_rdata, .reg_we, .reg_addr, .reg_wdata, .off, .leak, .kick, .done
+        .rstn, .ref_clk, .reg_rdata, .reg_we, .reg_addr, .reg_wdata, .off, .leak, .kick,
+        .reset_request, .done
     );
 
     assign dout = {band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm,
-                   lock, flag, off, leak, kick, done, 2'b00};
+                   lock, flag, off, leak, kick, done, bfast, 1'b0};
 
     // Output flush
     // Icarus and ngspice buffer their output apart, so ngspice's stop message

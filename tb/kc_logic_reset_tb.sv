@@ -15,20 +15,20 @@ module kc_logic_reset_tb;
     logic [7:0] reg_wdata, reg_rdata;
     logic [4:0] band;
     logic [3:0] trim, p;
-    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, lock, flag;
+    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, bfast, lock, flag;
 
     kc_logic dut (
         .rstn, .ref_clk, .fb, .phok, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .band, .trim, .p, .s, .pwren, .pfden, .cpen, .pre, .ssarm, .tsel, .tdel, .t0arm,
-        .lock, .flag
+        .bfast, .lock, .flag
     );
 
-    wire [37:0] outputs = {reg_rdata, band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel,
-                           t0arm, lock, flag};
+    wire [38:0] outputs = {reg_rdata, band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel,
+                           t0arm, bfast, lock, flag};
 
-    function automatic int unknown_bits(input logic [37:0] value);
+    function automatic int unknown_bits(input logic [38:0] value);
         int total = 0;
-        for (int i = 0; i < 38; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) total++;
+        for (int i = 0; i < 39; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) total++;
         return total;
     endfunction
 
@@ -39,7 +39,7 @@ module kc_logic_reset_tb;
     initial fb = 1'b0;
     always #(PERIOD / 2 + 37) fb = !fb;
 
-    logic [37:0] unknown_seen;
+    logic [38:0] unknown_seen;
     int          in_reset;
 
     initial begin
@@ -54,7 +54,7 @@ module kc_logic_reset_tb;
         #1;
         in_reset = unknown_bits(outputs);
         $display("reset: unknown bits after %0d cycles in reset = %0d", RESET_CYCLES, in_reset);
-        for (int i = 0; i < 38; i++) unknown_seen[i] = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
+        for (int i = 0; i < 39; i++) unknown_seen[i] = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
 
         // After release: every bit known on every cycle, the register port
         // swept across its addresses, with SEL stepped through the result
@@ -67,7 +67,7 @@ module kc_logic_reset_tb;
             reg_we    = reg_addr == 4'h7;
             reg_wdata = 8'(cycle / 16);
             phok      = cycle > 600;
-            for (int i = 0; i < 38; i++)
+            for (int i = 0; i < 39; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_seen[i] = 1'b1;
         end
         $display("reset_unknowns = %0d", $countones(unknown_seen));

@@ -50,18 +50,19 @@ module kc_logic_tb;
     logic [7:0] reg_wdata, reg_rdata;
     logic [4:0] band;
     logic [3:0] trim, p;
-    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, lock, flag;
+    logic       s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, bfast, lock, flag;
     logic [1:0] off;
-    logic       leak, kick, done;
+    logic       leak, kick, reset_request, done;
 
     kc_logic dut (
         .rstn, .ref_clk, .fb, .phok, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .band, .trim, .p, .s, .pwren, .pfden, .cpen, .pre, .ssarm, .tsel, .tdel, .t0arm,
-        .lock, .flag
+        .bfast, .lock, .flag
     );
 
     kc_host host (
-        .rstn, .ref_clk, .reg_rdata, .reg_we, .reg_addr, .reg_wdata, .off, .leak, .kick, .done
+        .rstn, .ref_clk, .reg_rdata, .reg_we, .reg_addr, .reg_wdata, .off, .leak, .kick,
+        .reset_request, .done
     );
 
     initial ref_clk = 1'b0;
@@ -71,6 +72,24 @@ module kc_logic_tb;
         rstn = 1'b0;
         repeat (5) @(posedge ref_clk);
         #(PERIOD / 4) rstn = 1'b1;
+    end
+
+    // Reset asserted again at the host's request, with BFAST read two
+    // cycles into it and timed from the release to its fall
+    always @(posedge reset_request) begin
+        int waited;
+        rstn = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        $display("host: bfast_in_reset = %0d", bfast);
+        repeat (3) @(posedge ref_clk);
+        #(PERIOD / 4) rstn = 1'b1;
+        waited = 0;
+        while (bfast === 1'b1 && waited < 1000) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+        $display("host: bfast_wait = %0d", waited);
+        $display("host: pre_at_bfast_fall = %0d", pre);
     end
 
     // =======================================================================

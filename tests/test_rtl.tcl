@@ -244,6 +244,15 @@ test check_restart_accepted {
     failures { logic::check_restart {lock_cycle 512 cal_flag 0 cal_abort 0 restart_abort 0 searches_end 2} }
 } {{calibration at the restart refused (restart_abort = 0)}}
 
+# Reset asserted while locked
+test reset_in_lock { logic::check_reset_in_lock [scenario reset KC_N=16] } {}
+test check_reset_bfast_low {
+    failures { logic::check_reset_in_lock {lock_cycle 512 bfast_in_reset 0 bfast_wait 0 pre_at_bfast_fall 1 relock_cycle 522} }
+} {{BFAST high in reset (bfast_in_reset = 0)} {BFAST low at the end of the bias wait (bfast_wait = 0)}}
+test check_reset_bfast_late {
+    failures { logic::check_reset_in_lock {lock_cycle 512 bfast_in_reset 1 bfast_wait 68 pre_at_bfast_fall 0 relock_cycle 522} }
+} {{BFAST low at the end of the bias wait (bfast_wait = 68)} {PRE high as BFAST falls (pre_at_bfast_fall = 0)}}
+
 # Bins of a small reading and of the two largest, at HCFG = 0
 test bins_largest {
     set compiled [file join $scratch bins.vvp]

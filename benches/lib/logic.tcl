@@ -270,6 +270,20 @@ proc logic::check_research {values} {
     return $failures
 }
 
+# Reset asserted while locked: BFAST high in reset, low again at the end of
+# the bias wait (two synchroniser cycles, 64 of bias and the falling edge),
+# the same edge that raises PRE, and lock again
+proc logic::check_reset_in_lock {values} {
+    variable lock_bound
+    set failures {}
+    expect failures $values "\$lock_cycle <= $lock_bound" "lock within $lock_bound cycles"
+    expect failures $values {$bfast_in_reset == 1} "BFAST high in reset"
+    expect failures $values {$bfast_wait >= 66 && $bfast_wait <= 67} "BFAST low at the end of the bias wait"
+    expect failures $values {$pre_at_bfast_fall == 1} "PRE high as BFAST falls"
+    expect failures $values "\$relock_cycle <= $lock_bound" "lock again within $lock_bound cycles"
+    return $failures
+}
+
 # A sample refused after lock and after a new search, and taken after the
 # calibration between them
 proc logic::check_refusal {values n} {

@@ -358,7 +358,7 @@ namespace eval model {
     variable outputs {
         BAND4 BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0 P3 P2 P1 P0 S
         PWREN PFDEN CPEN PRE SSARM TSEL TDEL T0ARM LOCK FLAG OFF1 OFF0 LEAK KICK DONE
-        SPARE1 SPARE0
+        BFAST SPARE0
     }
     # Measurement windows a case runs, each closed loop plus 4096 open cycles
     variable windows {cold 0 cal 2 selftest 10 leakstep 10 lostlock 0}

@@ -23,13 +23,14 @@ module kc_logic (
     output logic       tsel,
     output logic       tdel,
     output logic       t0arm,
+    output logic       bfast,
     output logic       lock,
     output logic       flag
 );
 
     // Every register reads as STATUS with LOCK set
     always_ff @(posedge ref_clk or negedge rstn) begin
-        if (!rstn) {reg_rdata, band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, lock, flag} <= '0;
+        if (!rstn) {reg_rdata, band, trim, p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, bfast, lock, flag} <= '0;
         else       {reg_rdata, lock} <= {8'h01, 1'b1};
     end
 

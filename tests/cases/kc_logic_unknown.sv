@@ -23,13 +23,14 @@ module kc_logic (
     output logic       tsel,
     output logic       tdel,
     output logic       t0arm,
+    output logic       bfast,
     output logic       lock,
     output logic       flag
 );
 
     // TRIM[1:0] are left undriven
     always_ff @(posedge ref_clk or negedge rstn) begin
-        if (!rstn) {reg_rdata, band, trim[3:2], p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, lock, flag} <= '0;
+        if (!rstn) {reg_rdata, band, trim[3:2], p, s, pwren, pfden, cpen, pre, ssarm, tsel, tdel, t0arm, bfast, lock, flag} <= '0;
         else       pwren <= 1'b1;
     end
 
