@@ -15,7 +15,7 @@ set cscale [bench::param cscale]
 set period    0.25
 set release   0.2
 set arm_at    8.6
-set stop      15.7
+set stop      19.7
 set preset    0.30
 set sample    1.0e-9
 set test_gain 16
@@ -129,8 +129,9 @@ set idle [idle_nodes $log {xbias xpump xselect} [string tolower $nets]]
 # ---------------------------------------------------------------------------
 
 # Loop open with the test pump on T0P. N = 16 (P = 8, S = 0). T0ARM is held
-# low over the first two FB rises after RSTN and then raised, and one FB
-# rise with it held high follows the armed one.
+# low over the first two FB rises after RSTN and then raised. T0P comes on
+# the second FB rise after it, and one FB rise with T0ARM held high follows
+# the armed one.
 proc run_case {name title t0arm} {
     global options release stop preset default idle ground
     set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})"]
@@ -183,8 +184,8 @@ set charges [filter_charges $time [measure::column $table v(vc1)] [measure::colu
 
 set arm_rise [lindex [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise] 0]
 if {$arm_rise eq ""} { bench::fail "T0ARM never rose" }
-arm_placement $rises $arm_rise 1.5e-9 2.5e-9 2
-lassign [split_events $instants $charges [expr {$expected / 4.0}] $arm_rise 2 2] unarmed_events armed_events
+arm_placement $rises $arm_rise 1.5e-9 2.5e-9 3
+lassign [split_events $instants $charges [expr {$expected / 4.0}] $arm_rise 2 3] unarmed_events armed_events
 
 set unarmed_t0p 0
 set armed_t0p 0

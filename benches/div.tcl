@@ -119,15 +119,15 @@ foreach pulse [pulses $table $controls] {
 }
 
 # T0ARM at several phases of FB, divide by 10 at 5 GHz, in one run. The arm
-# flop samples T0ARM on the FB rising edge only, so T0ARM is placed just
-# before and just after an FB rise and on an FB fall. Each arrival is held
-# high for 4.4 ns, and exactly one pulse, one CK period wide, must follow
-# in that window, none in the FB cycle after it. T0ARM then stays low for
-# the arm flops to clear before the next arrival, and a pulse outside the
-# windows counts as unarmed. The arm history flop keeps its power-up state
-# until the first FB cycle after RSTN ends, so a T0ARM rise inside that
-# cycle can be lost; the logic holds T0ARM low for microseconds after
-# reset, and the sweep starts after it.
+# latch closes on the FB rise, so T0ARM is placed just before and just after
+# an FB rise and on an FB fall. T0P comes on the second FB rise after
+# T0ARM, or on the third when the latch missed it, so each arrival is held
+# high for three FB cycles. Exactly one pulse, one CK period wide, must
+# come in that window, with at least one FB rise after it while T0ARM is
+# still high. A pulse outside the windows counts as unarmed. RSTN presets
+# the arm flops and armck stops while RSTN holds the counter, so a T0ARM
+# rise before the first FB rise after RSTN is lost. The logic holds T0ARM
+# low for microseconds after reset, and the sweep starts after it.
 set fb_rise [expr {[lindex $rises 1] * 1e9}]
 set fb_fall ""
 foreach edge [measure::crossings [measure::column $table time] [measure::column $table v(fb)] [expr {$vdd / 2}] fall] {
@@ -135,15 +135,11 @@ foreach edge [measure::crossings [measure::column $table time] [measure::column 
 }
 if {$fb_fall eq ""} { bench::fail "div_n10 has no FB fall after its first rise" }
 
-# Arrivals at FB cycles 0, 4, 7 and 10 from the second FB rise of div_n10,
-# whose edges the sweep repeats without TDEL
+# Arrivals from the second FB rise of div_n10, whose edges the sweep repeats
+# without TDEL
 set cycle [expr {10 * $period}]
-set hold 4.4
-set phases [list \
-    early [expr {$fb_rise - 0.040}] \
-    edge  [expr {$fb_rise + 4 * $cycle - 0.022}] \
-    fall  [expr {$fb_fall + 7 * $cycle}] \
-    after [expr {$fb_rise + 10 * $cycle - 0.010}]]
+set hold [expr {3 * $cycle + 0.4}]
+set phases [arm_phases $fb_rise $fb_fall $cycle]
 set controls [dict create \
     p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
     rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm [arm_schedule [dict values $phases] $hold]]
@@ -182,7 +178,17 @@ foreach label [dict keys $phases] arrival $arrivals found [lrange $sorted 0 end-
         } else {
             set phase_width_error [expr {max($phase_width_error, abs($width - $period * 1e3))}]
         }
-        lappend widths [expr {$width eq "" ? "runt" : [format "%.1f ps" $width]}]
+        set shape [expr {$width eq "" ? "runt" : [format "%.1f ps" $width]}]
+        lappend widths "$shape on FB rise [pulse_rise $edges $arrival $start]"
+    }
+    if {[llength $found] > 0} {
+        set held 0
+        foreach edge $edges {
+            if {$edge > $arrival && $edge <= $arrival + $hold * 1e-9} { incr held }
+        }
+        if {$held <= [pulse_rise $edges $arrival [lindex $found end 0]]} {
+            bench::fail "no FB rise follows the T0P pulse of phase $label while T0ARM is high"
+        }
     }
     bench::note [format "T0ARM %s, %+.1f ps from the nearest FB rise: %d T0P pulse(s), %s" \
         $label [expr {($arrival - $nearest) * 1e12}] [llength $found] [join $widths ", "]]

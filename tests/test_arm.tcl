@@ -95,6 +95,16 @@ test split_lengths       { split_events $instants [lrange $armed 1 end] $thresho
 test split_order         { split_events {1.2e-9 7.6e-9 3.6e-9 11.6e-9 15.6e-9} $armed $threshold 8.6e-9 2 2 } "error: bench: *do not rise*" glob
 test split_garbled       { split_events $instants $armed $threshold 8.6ns 2 2 } "error: bench: *not a number*" glob
 
+# The run of 19.7 ns, with T0P on the second FB rise after T0ARM and one
+# sampled FB cycle with T0ARM high after it
+set longer   {1.2e-9 3.6e-9 7.6e-9 11.6e-9 15.6e-9 19.6e-9}
+set second   {900e-15 900e-15 900e-15 900e-15 968e-15 968e-15}
+set first    {900e-15 900e-15 900e-15 968e-15 968e-15 968e-15}
+test split_second_rise   { lindex [split_events $longer $second $threshold 8.6e-9 2 3] 1 } {68e-15} 1e-20
+test split_first_rise    { lindex [split_events $longer $first $threshold 8.6e-9 2 3] 1 } {68e-15} 1e-20
+test split_second_counts { counts [split_events $longer $second $threshold 8.6e-9 2 3] } {0 1}
+test split_short_run     { split_events $instants $armed $threshold 8.6e-9 2 3 } "error: bench: 2 sampled FB cycles after*3 are needed" glob
+
 # ---------------------------------------------------------------------------
 # Schedule
 # ---------------------------------------------------------------------------
@@ -107,6 +117,8 @@ test arm_early           { arm_placement $rises 7.0e-9 1.5e-9 2.5e-9 5 } "error:
 test arm_late            { arm_placement $rises 9.6e-9 1.5e-9 2.5e-9 5 } "error: bench: *outside*" glob
 test arm_too_few_after   { arm_placement $rises 12.6e-9 1.5e-9 2.5e-9 5 } "error: bench: *only 4 FB edges*" glob
 test arm_two_following   { arm_placement {2.6e-9 6.6e-9 10.6e-9 14.6e-9} 8.6e-9 1.5e-9 2.5e-9 2 } 2
+test arm_three_following { arm_placement {2.6e-9 6.6e-9 10.6e-9 14.6e-9 18.6e-9} 8.6e-9 1.5e-9 2.5e-9 3 } 3
+test arm_two_of_three    { arm_placement {2.6e-9 6.6e-9 10.6e-9 14.6e-9} 8.6e-9 1.5e-9 2.5e-9 3 } "error: bench: only 2 FB edges after T0ARM rose, 3 are needed"
 test arm_no_edges        { arm_placement {} 8.6e-9 1.5e-9 2.5e-9 5 } "error: bench: *after 0 FB edges*" glob
 
 # ---------------------------------------------------------------------------

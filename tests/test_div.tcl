@@ -181,6 +181,21 @@ test t0p_missing { outcome { pulses [dict remove $table v(t0p)] $divide_10 } } {
 # Arm sweep
 # ---------------------------------------------------------------------------
 
+# FB rising at 3.3 ns and falling at 4.3 ns, 2 ns a cycle
+test phases_known   { dict values [arm_phases 3.3 4.3 2.0] } {3.26 13.278 22.3 29.29} 1e-9
+test phases_labels  { dict keys [arm_phases 3.3 4.3 2.0] } {early edge fall after}
+test phases_cycle   { dict values [arm_phases 3.3 4.3 1.5] } {3.26 10.778 17.8 22.79} 1e-9
+test phases_swapped { outcome { arm_phases 4.3 3.3 2.0 } } {error: bench: FB fall at 3.3 ns does not follow*} glob
+test phases_late    { outcome { arm_phases 3.3 5.5 2.0 } } {error: bench: FB fall at 5.5 ns does not follow*} glob
+test phases_garbled { outcome { arm_phases 3.3 4.3x 2.0 } } {error: bench: FB time '4.3x' is not a number}
+test phases_cycle_zero { outcome { arm_phases 3.3 4.3 0 } } {error: bench: FB cycle 0 must be positive}
+
+# Windows of three FB cycles fit the four phases, and the old spacing of
+# FB cycles 0, 4, 7 and 10 overlaps them
+test schedule_phases { join [arm_schedule [dict values [arm_phases 3.3 4.3 2.0]] 6.4] } \
+    {0 0 3.26 1 9.66 0 13.278 1 19.678 0 22.3 1 28.7 0 29.29 1} 1e-9
+test schedule_old_spacing { outcome { arm_schedule {3.26 11.278 18.3 23.29} 6.4 } } \
+    {error: bench: T0ARM arrival at 23.29 ns comes before the window before it closes at 24.7* ns} glob
 test schedule_four  { join [arm_schedule {3.28 11.30 18.52 23.31} 4.4] } \
     {0 0 3.28 1 7.68 0 11.30 1 15.7 0 18.52 1 22.92 0 23.31 1} 1e-9
 test schedule_one   { join [arm_schedule {3.28} 4.4] } {0 0 3.28 1} 1e-9
@@ -203,6 +218,19 @@ test window_reversed { lmap side [window_pulses [lreverse $found] $spans] { llen
 test window_edges    { lmap side [window_pulses {{3.28e-9 - -} {7.68e-9 - -}} {{3.28e-9 7.68e-9}}] { llength $side } } {2 0}
 test window_none     { window_pulses {} $spans } {{} {} {} {} {}}
 test window_no_spans { lmap side [window_pulses $found {}] { llength $side } } 5
+
+# T0P leading its FB rise by 2 ps and lagging it by 10 ps, after an arrival
+# before an FB rise and after one
+set fb_edges {3.3e-9 5.3e-9 7.3e-9 9.3e-9}
+test rise_second        { pulse_rise $fb_edges 3.28e-9 5.298e-9 } 2
+test rise_third         { pulse_rise $fb_edges 3.28e-9 7.31e-9 } 3
+test rise_first         { pulse_rise $fb_edges 3.28e-9 3.31e-9 } 1
+test rise_arrival_after { pulse_rise $fb_edges 3.306e-9 7.298e-9 } 2
+test rise_reversed      { pulse_rise [lreverse $fb_edges] 3.28e-9 7.31e-9 } 3
+test rise_before        { pulse_rise $fb_edges 6.0e-9 5.3e-9 } 0
+test rise_no_edges      { outcome { pulse_rise {} 3.28e-9 5.3e-9 } } {error: bench: no FB rise to place a T0P pulse on}
+test rise_garbled_edge  { outcome { pulse_rise {3.3e-9 5.3e-9x} 3.28e-9 5.3e-9 } } {error: bench: FB edge '5.3e-9x' is not a number}
+test rise_garbled_start { outcome { pulse_rise $fb_edges 3.28e-9 {} } } {error: bench: time '' is not a number}
 
 test drift_exact   { edge_drift {1.3e-9 3.3e-9 5.3e-9} {3.3e-9 5.3e-9} } 0.0 1e-18
 test drift_late    { edge_drift {3.3e-9 5.3015e-9 7.3e-9} {3.3e-9 5.3e-9 7.3e-9} } 1.5e-12 1e-18

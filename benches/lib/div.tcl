@@ -153,6 +153,28 @@ proc pulses {table controls} {
 # Arm sweep
 # ---------------------------------------------------------------------------
 
+# T0ARM arrivals in ns at four phases of FB, from an FB rise, the fall
+# after it and the FB cycle. Early and edge leave the source 40 and 22 ps
+# before an FB rise, fall on an FB fall, and after 10 ps before a rise, so
+# that it reaches the cell just after the rise. T0P fires only when arm2
+# goes from low to high, so every arrival must find arm2 cleared by an
+# armck after the window before it closed. With windows of three FB
+# cycles that puts the arrivals at FB cycles 0, 5, 9 and 13.
+proc arm_phases {fb_rise fb_fall cycle} {
+    foreach value [list $fb_rise $fb_fall $cycle] {
+        if {![string is double -strict $value]} { bench::fail "FB time '$value' is not a number" }
+    }
+    if {$cycle <= 0} { bench::fail "FB cycle $cycle must be positive" }
+    if {$fb_fall <= $fb_rise || $fb_fall >= $fb_rise + $cycle} {
+        bench::fail "FB fall at $fb_fall ns does not follow the rise at $fb_rise ns within a cycle"
+    }
+    return [list \
+        early [expr {$fb_rise - 0.040}] \
+        edge  [expr {$fb_rise + 5 * $cycle - 0.022}] \
+        fall  [expr {$fb_fall + 9 * $cycle}] \
+        after [expr {$fb_rise + 13 * $cycle - 0.010}]]
+}
+
 # T0ARM schedule in ns for arrivals held high for a window each and low in
 # between. Each arrival must come after the window before it has closed.
 proc arm_schedule {arrivals hold} {
@@ -190,6 +212,28 @@ proc window_pulses {pulses windows} {
         }
     }
     return [concat $inside [list $outside]]
+}
+
+# Which FB rise after an arrival a T0P pulse starts on, counting the rise
+# nearest the pulse's start, in seconds. T0P can lead FB by a gate delay,
+# so the pulse is matched to the nearest rise and not the last one before
+# it. The pulse comes on the second FB rise after T0ARM, or on the third
+# when T0ARM reaches the arm latch just after it has closed.
+proc pulse_rise {edges arrival start} {
+    foreach value [list $arrival $start] {
+        if {![string is double -strict $value]} { bench::fail "time '$value' is not a number" }
+    }
+    if {[llength $edges] == 0} { bench::fail "no FB rise to place a T0P pulse on" }
+    set nearest ""
+    foreach edge $edges {
+        if {![string is double -strict $edge]} { bench::fail "FB edge '$edge' is not a number" }
+        if {$nearest eq "" || abs($edge - $start) < abs($nearest - $start)} { set nearest $edge }
+    }
+    set count 0
+    foreach edge $edges {
+        if {$edge > $arrival && $edge <= $nearest} { incr count }
+    }
+    return $count
 }
 
 # Largest distance from each expected edge to the nearest edge seen
