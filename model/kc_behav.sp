@@ -312,6 +312,10 @@ Btp TP VSS V={V(TSEL) > vdd/2 ? V(UPSS) : V(T0P)}
 * period t0 = 1/(N fref) wide after each rise of T0ARM. TDEL acts in
 * kc_pfd_shot, because a latch on the phase stalled the time step. Needs
 * kc_phasediv.osdi loaded.
+* kc_div fires T0P on the second or third FB rise after T0ARM, not at its
+* rise. The counter's first counted edge is the third FB edge after the
+* gate, which opens with T0ARM, so the earlier pulse here gives the same
+* count.
 
 .subckt kc_oscdiv F0 KVCO K2 VCTRL PWREN KICK P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS
 + params: n=16 tdelay=30p t0=250p kick=0.1

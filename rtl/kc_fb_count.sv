@@ -111,6 +111,11 @@ module kc_fb_count (
     // The count stops with the gate and holds until the next window, so
     // the REF side takes it once the toggle arrives. It is loaded before
     // any use and needs no reset.
+    //
+    // The first counted edge is the third FB edge after the gate opens.
+    // T0ARM rises on the same REF edge, and kc_div fires T0P on the second
+    // FB rise after it, or on the third when T0ARM meets the arm latch as
+    // it closes, so every counted FB cycle follows the test step.
     always_ff @(posedge fb) begin
         if (gate_sync[1] && !gate_sync[2])
             fb_count <= 16'd1;
