@@ -141,7 +141,10 @@ with the flag set.
 A calibration compares two windows of 4096 REF cycles with the loop
 opened. Before each, the loop locks and holds lock for 256 cycles. In the
 first window the test pump fires one pulse one oscillator period wide
-(T0), and in the second it fires none. The difference N_CAL − N0 gives
+(T0), and in the second it fires none. T0ARM rises as the window opens,
+and the divider fires the pulse on the second FB rise after it, or on
+the third when T0ARM meets the arm latch as it closes. The count starts
+on the third FB edge, so every counted cycle follows the pulse. The difference N_CAL − N0 gives
 the resolution k_RES = T0/(N_CAL − N0), and the logic sets TRIM so that
 the difference meets the target count of the band. A result beyond the
 trim range clamps TRIM to the end code and sets the calibration flag.
@@ -328,9 +331,6 @@ The items below are not covered by this release, and each stands in
 - The detector's reset overlap is 33 ps at ff against 40 ps.
 - The logic flow runs by ``make flow`` and not in CI, because its
   detailed routing takes about 100 minutes.
-- A T0ARM rise in the last 25 ps or so before the arm latch closes gives
-  a T0P pulse 20 ps short at tt (divider bench). In calibration and
-  self-test windows the loop is open, so T0ARM can land there.
 - The oscillator's band bank still spans about 1.7 to 9.1 GHz at tt and
   125 C (vco bench, CI run of 64d5f52). A re-centred bank meets every
   oscillator row but has not been run in the loop.

@@ -1936,12 +1936,13 @@ FB drifts against REF, so a T0ARM rise can land in the latch's last
 25 ps or so of each 4 ns FB cycle. A short pulse there moves one reading
 by up to 9% of one T0 at N = 20.
 
-The fix is not yet made. A second armck flop after arm2, with the enable
-taken as arm2·arm3b, would change the enable only at armck, about 200 ps
-after the FB rise and far from either end of a T0P pulse, at the cost of
-one FB cycle of delay to T0P, which the logic, its model and the arm and
-model benches would all have to follow. The row t0p_phase_width keeps the
-case and stands in signoff/pending.
+The fix is a second armck flop after arm2, with the enable taken as
+arm2·arm3b (section 37). The enable now changes only at armck, one CK
+period after the FB rise and far from either end of a T0P pulse, and T0P
+comes one FB cycle later. With it the case about 24 ps before the FB rise
+gives a pulse of 199.2 ps at tt, 198.6 ps at ss and 199.6 ps at ff on
+the schematic (div bench, commit 5c9a729), as the other three phases do,
+and t0p_phase_width is met at every corner.
 
 21 Logic flow run time
 ======================
@@ -4043,3 +4044,114 @@ faults were in the logic before it was made smaller.
 
 The same cases and the Icarus reset test pass with these fixes, and the
 flat synthesis still gives 3348 cells.
+
+
+37 Second arm flop
+==================
+
+The short T0P pulse of section 20 came from the enable arm1·arm2b, which
+rose as soon as the arm latch passed T0ARM. A T0ARM rise in the last 25 ps
+or so before the latch closed therefore raised the enable inside a pulse.
+The arm latch xa1 passes T0ARM while R1 and R2 are low, and the flop xa2
+takes its output on armck, which rises with R2. A second preset flop, xa3,
+now takes arm2 on the same clock, and the T0P enable is arm2·arm3b in
+place of arm1·arm2b. arm2 and arm3 change only just after R2 rises, while
+R2 holds the T0P gate (R1·R2b·enable) low, so the enable never changes
+inside a pulse. An arm1 that rose late, as the latch closed, has one CK
+period, from the R1 rise to the R2 rise, to settle before xa2 takes it.
+RSTN presets xa3 with xa2, so arm3b and the enable are low in reset.
+
+T0P now comes on the second FB rise after T0ARM, or on the third when
+T0ARM reaches the latch after it has closed. The first FB rise closes the
+latch with arm1 high, armck then raises arm2 and the enable, T0P fires on
+the second FB rise, and the armck after it raises arm3 and ends the
+enable. A T0ARM rise before the first FB rise after RSTN is still lost,
+because the preset arm2 then stays high (section 20).
+
+37.1 Bench changes
+------------------
+
+Each T0ARM arrival of div_arm is now held high for three FB cycles and
+0.4 ns (6.4 ns at N = 10 and 5 GHz) in place of 4.4 ns, so that the
+window holds a pulse on the third FB rise and one FB rise after it. Each
+arrival must also find arm2 cleared, which takes a latch-open time with
+T0ARM low and then an armck, so the arrivals moved from FB cycles 0, 4, 7
+and 10 to 0, 5, 9 and 13 (arm_phases in benches/lib/div.tcl), and
+div_arm now runs for 35.7 ns in place of 27.7 ns. The log names the FB
+rise after T0ARM that each pulse starts on (pulse_rise), and the bench
+stops if no FB rise with T0ARM still high follows a pulse in its window.
+The rows t0p_phase_min and t0p_phase_max now count within three FB cycles,
+with their limits unchanged. div_n10 is unchanged, because its six FB
+cycles after T0ARM already hold the later pulse, which now starts at
+5.31 ns in place of 3.31 ns.
+
+The arm bench raises T0ARM at 8.6 ns as before, and the pulse now comes
+on the FB rise at 14.6 ns. The run ends at 19.7 ns in place of 15.7 ns,
+so that one sampled FB cycle with T0ARM high still follows the armed
+one, and the bench asks for three FB rises and three sampled intervals
+after T0ARM.
+
+37.2 Calibration timing
+-----------------------
+
+The logic raises T0ARM and opens the counter gate on the same REF falling
+edge. The FB side of kc_fb_count takes the gate through two flops and
+counts from the third FB edge after the gate opens. T0P on the second or
+third FB rise after T0ARM therefore comes before that edge or on it, and
+every counted FB cycle follows the test step, as it did with the pulse
+on the first FB rise. The logic is unchanged, and a comment in
+kc_fb_count now states the dependence. The model's oscillator and
+divider (kc_oscdiv) fire T0P when T0ARM rises, and the behavioural loop
+of the logic bench adds the test charge at the first REF rise after
+T0ARM. Both also come before the counted cycles, so neither was changed,
+and the model, lock, loop and logic benches were not rerun.
+
+37.3 Results
+------------
+
+The figures below are schematic figures from one
+``signoff sim signoff/katabatic.toml BENCH --corner CORNER`` run each on
+commit 5c9a729. The runs were made one at a time at ``nice -n 19`` on two
+cores while a CI run loaded the machine (load 10 to 15 on 8 cores). The
+old figures are those of the CI run of 64d5f52, and the old step counts
+those of section 31. A CPU time is the bench's total of its ngspice
+transients. A pulse's FB rise is counted from T0ARM, for the early, edge,
+fall and after phases in that order.
+
+=============================  ============  ============  ============
+figure or run                  tt            ss            ff
+=============================  ============  ============  ============
+t0p_phase_width_error_ps       20.26, 0.79   1.42, 1.42    9.22, 0.36
+early phase offset, width      −23.6, 199.2  −22.3, 198.6  −24.7, 199.6
+FB rise of each phase's pulse  2, 3, 2, 2    3, 3, 2, 2    2, 3, 2, 2
+t0p_width_error_ps, new        0.79          1.42          0.36
+tdel_error_ps, new             1.61          2.18          1.20
+other div rows, new            met           met           met
+div steps, old, new            38832, 43312  35141, 39621  38831, 43309
+div CPU, new                   661.6 s       551.8 s       609.1 s
+armed event, new               39.25 fC      36.17 fC      46.20 fC
+arm_charge_error_pct           4.92, 4.41    4.13, 3.85    5.08, 4.28
+other arm rows, new            met           met           met
+arm steps, old, new            8572, 10748   8572, 10748   8574, 10750
+arm CPU, new                   202.6 s       200.8 s       192.7 s
+=============================  ============  ============  ============
+
+The offsets and widths are in ps. Every phase at every corner gives one
+full-width pulse, and t0p_phase_width is met at tt, ss and ff. The early
+phase read 179.7 ps at tt before the change. The edge phase, about 5 ps
+before the FB rise, now misses the latch at every corner and gives its
+pulse on the third FB rise, and the early phase, about 23 ps before it,
+misses the latch at ss only. The armed pulse of the arm bench now comes
+at 14.6 ns in place of 10.6 ns, and its 39.25 fC at tt is the figure of
+the trial in section 31.2 whose pulse came at the same time.
+
+The div bench takes 11.5% more steps at tt and ff and 12.7% more at ss,
+all in div_arm, and the arm bench 25% more. On the loaded machine a step
+cost 14 to 19 ms against about 9 to 13 ms in the CI run of 64d5f52, so
+only the step counts compare directly with the CI figures. At the CPU a
+step of that CI run the div bench would take about 6.8, 6.5 and 6.8
+CPU-minutes, still over its budget of 4 (div_cpu in signoff/pending), and
+the arm bench about 1.9, 2.3 and 2.4 against 3. No CI run has been made on
+this commit. With every child process the arm bench read 3.4, 3.4 and 3.3
+CPU-minutes on the loaded machine, so it stands in signoff/pending as
+arm_cpu until a CI run shows its figure.

@@ -215,9 +215,10 @@ findings are listed in the table below.
      - div bench: one pulse one CK period wide for T0ARM arriving at
        several phases
      - div bench, four arrival phases at every corner: one pulse at each
-       (rows t0p_phase_min and t0p_phase_max); at tt the phase 24.5 ps
-       before the FB rise gives a pulse 18.2 ps short, so row
-       t0p_phase_width is open (design notes 20)
+       (rows t0p_phase_min and t0p_phase_max); the phase about 24 ps
+       before the FB rise gave a pulse 18.2 ps short at tt until the
+       second arm flop of C5, and row t0p_phase_width is now met at every
+       corner (design notes 20 and 37)
    * - A3
      - A fired state held on a dynamic node must last the whole 16.4 us
        window. One extra pulse doubles N_CAL − N0 and halves Ip after
@@ -460,9 +461,11 @@ run against the RTL in Icarus. The findings below changed the plan.
        model follow.
      - div bench arm sweep: row t0p_phase_width at four phases at every
        corner
-     - open: the div bench shows the short pulse at every corner, and the
-       second flop is not yet in kc_div (t0p_phase_width in
-       signoff/pending)
+     - covered: the second flop is in kc_div, and the div bench meets
+       t0p_phase_width at tt, ss and ff (0.79, 1.42 and 0.36 ps on the
+       schematic, signoff sim runs of commit 5c9a729, not yet a CI run).
+       T0P comes no later than the first counted FB edge, so the logic
+       and the model are unchanged (design notes 37)
    * - C6
      - A self-test sample asked straight after lock, before any
        calibration, was accepted. It returned a reading of 60 counts with
