@@ -4103,8 +4103,9 @@ on the first FB rise. The logic is unchanged, and a comment in
 kc_fb_count now states the dependence. The model's oscillator and
 divider (kc_oscdiv) fire T0P when T0ARM rises, and the behavioural loop
 of the logic bench adds the test charge at the first REF rise after
-T0ARM. Both also come before the counted cycles, so neither was changed,
-and the model, lock, loop and logic benches were not rerun.
+T0ARM. Both also come before the counted cycles, so neither was changed.
+The logic bench was run again on commit 7c389f8 and met logic_bench and
+logic_reset. The model, lock and loop benches were not rerun.
 
 37.3 Results
 ------------
