@@ -142,12 +142,13 @@ A calibration compares two windows of 4096 REF cycles with the loop
 opened. Before each, the loop locks and holds lock for 256 cycles. In the
 first window the test pump fires one pulse one oscillator period wide
 (T0), and in the second it fires none. T0ARM rises as the window opens,
-and the divider fires the pulse on the second FB rise after it, or on
-the third when T0ARM meets the arm latch as it closes. The count starts
-on the third FB edge, so every counted cycle follows the pulse. The difference N_CAL − N0 gives
-the resolution k_RES = T0/(N_CAL − N0), and the logic sets TRIM so that
-the difference meets the target count of the band. A result beyond the
-trim range clamps TRIM to the end code and sets the calibration flag.
+and the divider fires the pulse on the second FB rise after it, or on the
+third when T0ARM meets the arm latch as it closes. The count starts on the
+third FB edge, so every counted cycle follows the pulse. The difference
+N_CAL − N0 gives the resolution k_RES = T0/(N_CAL − N0), and the logic
+sets TRIM so that the difference meets the target count of the band. A
+result beyond the trim range clamps TRIM to the end code and sets the
+calibration flag.
 
 5.3 Self-test
 -------------
