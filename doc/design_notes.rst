@@ -4156,3 +4156,13 @@ the arm bench about 1.9, 2.3 and 2.4 against 3. No CI run has been made on
 this commit. With every child process the arm bench read 3.4, 3.4 and 3.3
 CPU-minutes on the loaded machine, so it stands in signoff/pending as
 arm_cpu until a CI run shows its figure.
+
+The old and the new div bench were also run back to back at tt, on
+commits ee5bf35 and f222ae8 (the same cell and bench as 5c9a729), when
+the load had fallen to about 2 to 5. The old bench took 475.8 s in 38832
+steps and read 20.26 ps, and the new one 604.4 s in 43312 steps and read
+0.79 ps, 27% more CPU for 11.5% more steps. The second flop adds 30
+devices to the 388 of kc_div, 8% more for each step. div_n17, with the
+same 7920 steps in both, took 82.9 s and 114.5 s, 38% more, so the load
+still moved these figures well beyond what the cell explains. The divider
+power at 4 GHz and tt rose from 27.0 to 27.2 uW.
