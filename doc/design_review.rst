@@ -488,8 +488,10 @@ run against the RTL in Icarus. The findings below changed the plan.
      - A delay chosen at start-up, or the row stands out of reach with its
        analysis and the three attempts.
      - shot bench at the corners and the crossings
-     - open: reset_width stands in signoff/pending with the three attempts
-       of design notes 16
+     - out of reach: reset_width is recorded so in signoff/shot.toml, with
+       the three attempts of design notes 16 as its records, and stays in
+       signoff/pending at 33.14 ps at ff (CI run of 9f40bcd); a delay
+       chosen at start-up is not built
 
 The review also ran and found sound an independent alias sum of the
 sampled loop gain, which gives the model bench's 9.09 MHz and 65.4° at
