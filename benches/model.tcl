@@ -51,6 +51,31 @@ set settings [dict create blocks $blocks vdd [bench::vdd] \
     rscale [bench::param rscale] cscale [bench::param cscale] cwire [bench::param cwire]]
 
 # ---------------------------------------------------------------------------
+# Worst mismatch seed of the pump
+# ---------------------------------------------------------------------------
+# At ss and ff, where the calibrated codes lie nearest the ends of the
+# trim, the pump bench's seeds are drawn again here and one calibration
+# runs with the pump scaled to the seed furthest from nominal.
+
+set seed_cpu 0.0
+if {$corner ne "tt"} {
+    source [file join $here lib pump.tcl]
+    lassign [pump::seed_currents [bench::param vt_sigma] $blocks::pump_v $blocks::pump_code 900] \
+        seed_nominal seed_pairs seed_cpu
+    foreach pair $seed_pairs {
+        lassign $pair seed current
+        bench::note [format "seed %2d: UP %.3f uA at code %d, %+.1f%% of nominal" $seed [expr {$current * 1e6}] \
+            $blocks::pump_code [expr {100.0 * ($current / $seed_nominal - 1.0)}]]
+    }
+    lassign [pump::current_spread $seed_nominal $seed_pairs] seed_worst seed_current seed_deviation
+    set seed_scale [expr {$seed_current / $seed_nominal}]
+    set seed_n [model::seed_divider $seed_scale]
+    bench::note [format "worst seed %d: %.3f uA against %.3f uA nominal at OUT = %.2f V (%+.1f%%), calibrated at N = %d with pump_scale %.4f (%.1f s CPU in operating points)" \
+        $seed_worst [expr {$seed_current * 1e6}] [expr {$seed_nominal * 1e6}] $blocks::pump_v $seed_deviation \
+        $seed_n $seed_scale $seed_cpu]
+}
+
+# ---------------------------------------------------------------------------
 # Scenarios
 # ---------------------------------------------------------------------------
 
@@ -63,6 +88,9 @@ if {$corner ne "tt"} {
     foreach scale $r5_scales {
         lappend jobs pump$scale cal $r5_n [dict merge $settings [dict create pump_scale $scale name model_cal_pump$scale]]
     }
+}
+if {$corner ne "tt"} {
+    lappend jobs seed cal $seed_n [dict merge $settings [dict create pump_scale $seed_scale name model_cal_seed$seed_worst]]
 }
 if {[catch {model::scenarios $jobs [bench::width KC_MODEL_JOBS 2]} runs]} { bench::fail $runs }
 set results [dict create]
@@ -166,7 +194,29 @@ if {$corner ne "tt"} {
     bench::note "R5: the pump gain is forced to the ends of the trim at ss and ff only"
 }
 
-bench::note [format "CPU: block runs %.1f s, model runs %.1f s" [dict get $blocks cpu] $cpu_runs]
+# ---------------------------------------------------------------------------
+# Calibration at the worst seed
+# ---------------------------------------------------------------------------
+
+if {$corner ne "tt"} {
+    set result [dict get $runs seed]
+    set code [model::host_value $result trim]
+    set flag [model::host_value $result cal_flag]
+    set cycle [model::host_value $result lock_cycle]
+    set lock_us [expr {$cycle / $fref * 1e6}]
+    bench::note [format "worst seed %d at N = %d: code %d, calibration flag %d, lock declared at cycle %d, %.3f us after reset release (%.1f s CPU)" \
+        $seed_worst $seed_n $code $flag $cycle $lock_us [dict get $result cpu]]
+    set misses [model::seed_misses $code $flag $lock_us]
+    if {[llength $misses]} {
+        bench::note "worst seed $seed_worst misses: [join $misses {; }]"
+    } else {
+        bench::note "worst seed $seed_worst: a code to spare at each end of the trim, no flag, and lock within 4 us"
+    }
+} else {
+    bench::note "the worst mismatch seed is calibrated at ss and ff only"
+}
+
+bench::note [format "CPU: block runs %.1f s, model runs %.1f s, seed operating points %.1f s" [dict get $blocks cpu] $cpu_runs $seed_cpu]
 
 # ---------------------------------------------------------------------------
 # Bandwidth and phase margin
@@ -255,8 +305,8 @@ bench::note "jitter: the detector's own noise is not in the estimate; the divide
 noise::write_table $estimate [file join $bench::dir phase_noise.txt]
 set cpu_jitter [expr {[dict get $ring cpu] + [dict get $pump cpu]}]
 bench::note [format "CPU: jitter runs %.1f s (ring %.1f s, pump %.1f s)" $cpu_jitter [dict get $ring cpu] [dict get $pump cpu]]
-bench::note [format "CPU: block, model and jitter runs %.1f s in all, budget %d s a corner" \
-    [expr {[dict get $blocks cpu] + $cpu_runs + $cpu_jitter}] $budget]
+bench::note [format "CPU: block, model, seed and jitter runs %.1f s in all, budget %d s a corner" \
+    [expr {[dict get $blocks cpu] + $cpu_runs + $cpu_jitter + $seed_cpu}] $budget]
 
 bench::figure jitter_rms_ps [expr {[dict get $rms total] * 1e12}] %.3f
 bench::cpu_total_note

@@ -27,9 +27,9 @@ set vpre      0.25
 set window    {0.20 0.50}
 set span      0.02
 set code      8
-set seeds     {1 2 3 4 5 6 7 8 9 10}
+set seeds     $pump::seeds
 set probes    {12e-12 -12e-12}
-set cells     {kc_pfd kc_cp kc_tsel kc_bias}
+set cells     $pump::seed_cells
 set harmonics 5
 set timeout   900
 
@@ -51,15 +51,7 @@ bench::note "corner $corner, N = $divider, REF [expr {$fref / 1e6}] MHz, pump co
 # Netlist pieces
 # ---------------------------------------------------------------------------
 
-proc level_line {name level} {
-    return [bench::driver $name [string toupper $name] [bench::level [list $level]]]
-}
-
-proc code_lines {code} {
-    set lines {}
-    foreach {bit level} [loop::bits $code 4 trim] { lappend lines [level_line $bit $level] }
-    return [join $lines "\n"]
-}
+foreach name {level_line code_lines wire_lines} { interp alias {} $name {} pump::$name }
 
 # Clock at REF, or at FB with one offset for each cycle, through a source
 # resistance and a kit inverter pair. REF and FB take the same path, so
@@ -80,67 +72,10 @@ proc clock_line {name node offsets} {
         -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -resistance 1k]
 }
 
-proc wire_lines {nets} {
-    set lines {}
-    foreach net $nets { lappend lines "Cwire_$net $net VSS {cwire}" }
-    return [join $lines "\n"]
-}
+set options $pump::options
 
-# Plain Newton seldom finds the pump's operating point from nothing, so
-# dynamic gmin stepping starts at once. At ff one seed lost its pump
-# operating point on a driver node, which 1 TOhm on every node (0.3 pA)
-# mends, and another seed's lock run found its operating point only with
-# 1000 iterations in place of 100, even from the nominal nodeset.
-set options ".option method=trap noopiter rshunt=1e12 itl1=1000"
-
-# Subcircuits of one mismatch seed, renamed with the seed's suffix
 proc seed_include {seed} {
-    global cells sigma
-    set handle [open $::env(SIGNOFF_NETLIST) r]
-    set text [read $handle]
-    close $handle
-    lassign [pump::mismatch_netlist $text $cells $seed $sigma _seed$seed] netlist devices
-    set path [file join $bench::dir seed_$seed.spice]
-    set handle [open $path w]
-    puts $handle "* mismatch seed $seed: $devices devices"
-    puts $handle $netlist
-    close $handle
-    return [list ".include \"$path\"" $devices]
-}
-
-# ---------------------------------------------------------------------------
-# Pump alone in operating points
-# ---------------------------------------------------------------------------
-# OUT and TPOUT are held at the lock voltage by sources that read the
-# current. A positive current charges the filter. UP alone gives the loop
-# pump current, and with nominal devices both pumps then idle as in lock,
-# then both disabled, for the leakage.
-
-proc static_body {suffix include vlock {leakage 0}} {
-    global options vdd code
-    set control [list "op" "let current = i(vout)" {echo "up_current = $&current"}]
-    if {$leakage} {
-        foreach {name level} {up 0 upb 1} { lappend control "alter vdrive_$name dc = [expr {$level ? 0 : $vdd}]" }
-    }
-    foreach state [expr {$leakage ? {idle off} : {}}] {
-        if {$state eq "off"} { lappend control "alter vdrive_cpen dc = $vdd" }
-        lappend control "op" "let into_out = i(vout)" "let into_tpout = i(vtpout)" \
-            "echo \"${state}_out = \$&into_out\"" "echo \"${state}_tpout = \$&into_tpout\""
-    }
-    return [join [list \
-        $include \
-        $options \
-        "Vsupply VDD 0 {vdd}" \
-        "Vground VSS 0 0" \
-        [join [blocks::bias_lines $suffix] "\n"] \
-        [level_line up 1] [level_line upb 0] [level_line dn 0] [level_line dnb 1] \
-        [level_line tp 0] [level_line cpen 1] [level_line pre 0] \
-        [code_lines $code] \
-        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp$suffix" \
-        "Vout OUT VSS $vlock" \
-        "Vtpout TPOUT VSS $vlock" \
-        [wire_lines {UP UPB DN DNB TP IBIAS VPRE}] \
-        ".control" [join $control "\n"] ".endc"] "\n"]
+    return [pump::seed_include $seed $::sigma]
 }
 
 # ---------------------------------------------------------------------------
@@ -317,7 +252,7 @@ bench::note "seeds [join $seeds {, }]: delvtrand on each of [lindex $variants en
 
 foreach {variant suffix include devices} $variants {
     set log [bench::run [bench::deck static_$variant "pump bench: pump currents, $variant" \
-        [static_body $suffix $include $vlock [expr {$variant eq "nominal"}]]] $timeout]
+        [pump::static_body $suffix $include $vlock $code [expr {$variant eq "nominal"}]]] $timeout]
     set up($variant) [bench::value $log up_current]
     if {$up($variant) <= 0} { bench::fail "$variant: UP gives [format %.4g $up($variant)] A" }
     if {$variant eq "nominal"} {
@@ -326,6 +261,14 @@ foreach {variant suffix include devices} $variants {
         }
     }
 }
+
+foreach seed $seeds {
+    bench::note [format "seed %2d: UP %.3f uA at code %d, %+.1f%% of nominal" $seed [expr {$up(seed$seed) * 1e6}] $code \
+        [expr {100.0 * ($up(seed$seed) / $up(nominal) - 1.0)}]]
+}
+lassign [pump::current_spread $up(nominal) [lmap seed $seeds {list $seed $up(seed$seed)}]] spread_seed spread_current spread
+bench::note [format "pump current spread at code %d: worst seed %d at %.3f uA against %.3f uA nominal, %+.1f%%" \
+    $code $spread_seed [expr {$spread_current * 1e6}] [expr {$up(nominal) * 1e6}] $spread]
 bench::note [format "leakage at %.4f V, %s C, into VCTRL and VC1: %+.3f and %+.3f nA with both pumps idle as in lock, %+.3f and %+.3f nA with both disabled" \
     $vlock [bench::temp] [expr {$leak(idle,out) * 1e9}] [expr {$leak(idle,tpout) * 1e9}] \
     [expr {$leak(off,out) * 1e9}] [expr {$leak(off,tpout) * 1e9}]]
@@ -432,9 +375,10 @@ foreach {part spent} $loop::parts {
 }
 bench::note [format "CPU %-20s %6.1f s at corner %s" "pump bench" $total $corner]
 
-pump::report {spur_dbc static_phase_error_ps zero_offset_ps kvco_ghz_per_v vlock_v band ip_ua leak_vctrl_na leak_vc1_na bench_cpu_s} \
+pump::report {spur_dbc static_phase_error_ps zero_offset_ps kvco_ghz_per_v vlock_v band ip_ua ip8_spread_pct leak_vctrl_na leak_vc1_na bench_cpu_s} \
     [dict create spur_dbc $spur static_phase_error_ps [expr {abs($worst) * 1e12}] zero_offset_ps [expr {$zero * 1e12}] \
         kvco_ghz_per_v [expr {$kvco / 1e9}] vlock_v $vlock band $band ip_ua [expr {$up(nominal) * 1e6}] \
+        ip8_spread_pct [expr {abs($spread)}] \
         leak_vctrl_na [expr {$leak(idle,out) * 1e9}] leak_vc1_na [expr {$leak(idle,tpout) * 1e9}] bench_cpu_s $total] \
     {band %d}
 bench::cpu_total_note

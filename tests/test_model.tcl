@@ -277,6 +277,26 @@ check "unknown output" [string match "error:*went unknown*" [outcome {model::hos
 check "co-simulator not loaded" [string match "error:*did not load*" [outcome {model::scenario_read "Unable to open input file x.vvp\nhost: done" none.log}]]
 
 # ---------------------------------------------------------------------------
+# Calibration at a mismatch seed
+# ---------------------------------------------------------------------------
+
+test seed_low      { model::seed_divider 0.88 } 20
+test seed_high     { model::seed_divider 1.12 } 10
+test seed_nominal  { model::seed_divider 1.0 } 10
+test seed_garbled  { outcome { model::seed_divider - } } {error: model: pump scale '-' is not a positive number}
+test seed_zero     { outcome { model::seed_divider 0 } } {error: model: pump scale '0' is not a positive number}
+
+test seed_holds    { model::seed_misses 13 0 2.1 } {}
+test seed_ends     { model::seed_misses 1 0 3.99 } {}
+test seed_code_15  { model::seed_misses 15 0 2.1 } {{code 15 leaves no code to spare}}
+test seed_code_0   { model::seed_misses 0 0 2.1 } {{code 0 leaves no code to spare}}
+test seed_flag     { model::seed_misses 14 1 2.1 } {{calibration flag set}}
+test seed_slow     { model::seed_misses 7 0 4.2 } {{lock at 4.200 us, beyond 4.0 us}}
+test seed_all      { llength [model::seed_misses 15 1 8.0] } 3
+test seed_no_code  { outcome { model::seed_misses {} 0 2.1 } } {error: model: calibration code '' is not a whole number}
+test seed_no_lock  { outcome { model::seed_misses 7 0 nan } } {error: model: lock time 'nan' us is not a positive number}
+
+# ---------------------------------------------------------------------------
 # Blocks in the model
 # ---------------------------------------------------------------------------
 

@@ -112,6 +112,32 @@ test worst_empty     { outcome { pump::worst {} } } \
 test worst_garbled   { outcome { pump::worst {{1 2e-12} {2 -}} } } {error: bench: seed 2: '-' is not a number}
 
 # ---------------------------------------------------------------------------
+# Pump current spread over the seeds
+# ---------------------------------------------------------------------------
+
+# 10 uA nominal: seed 2 lies 15% high and seed 1 14% low, so seed 2 is the
+# worst in either order; a low seed wins when it lies further out
+set currents {{1 8.6e-6} {2 11.5e-6} {3 10.2e-6}}
+test spread_high          { pump::current_spread 10e-6 $currents } {2 11.5e-6 15.0} 1e-9
+test spread_high_reversed { pump::current_spread 10e-6 [lreverse $currents] } {2 11.5e-6 15.0} 1e-9
+test spread_low           { pump::current_spread 10e-6 {{4 8.0e-6} {5 11.9e-6}} } {4 8.0e-6 -20.0} 1e-9
+test spread_low_reversed  { pump::current_spread 10e-6 {{5 11.9e-6} {4 8.0e-6}} } {4 8.0e-6 -20.0} 1e-9
+test spread_nominal       { lindex [pump::current_spread 5e-6 $currents] 2 } 130.0 1e-9
+test spread_one           { pump::current_spread 10e-6 {{7 10.5e-6}} } {7 10.5e-6 5.0} 1e-9
+test spread_empty   { outcome { pump::current_spread 10e-6 {} } } \
+    {error: bench: no mismatch seed gave a pump current, so there is no spread}
+test spread_garbled { outcome { pump::current_spread 10e-6 {{1 9e-6} {2 -}} } } \
+    {error: bench: seed 2: pump current '-' is not a positive number}
+test spread_no_current { outcome { pump::current_spread 10e-6 {{1 9e-6} {2 0}} } } \
+    {error: bench: seed 2: pump current '0' is not a positive number}
+test spread_short   { outcome { pump::current_spread 10e-6 {{1 9e-6} {2}} } } \
+    {error: bench: '2' is not a seed and a current}
+test spread_no_nominal { outcome { pump::current_spread nan $currents } } \
+    {error: bench: nominal pump current 'nan' is not a positive number}
+test spread_negative_nominal { outcome { pump::current_spread -10e-6 $currents } } \
+    {error: bench: nominal pump current '-10e-6' is not a positive number}
+
+# ---------------------------------------------------------------------------
 # Cycles from a table
 # ---------------------------------------------------------------------------
 

@@ -737,6 +737,32 @@ proc model::lock_time_us {cycles fref} {
 }
 
 # ---------------------------------------------------------------------------
+# Calibration at a mismatch seed
+# ---------------------------------------------------------------------------
+# The calibration targets rise with N, so a pump current scaled below
+# nominal is calibrated at N = 20, where its code lies nearest code 15,
+# and one above nominal at N = 10, nearest code 0.
+
+proc model::seed_divider {scale} {
+    if {![string is double -strict $scale] || $scale != $scale || $scale <= 0} { fail "pump scale '$scale' is not a positive number" }
+    return [expr {$scale < 1.0 ? 20 : 10}]
+}
+
+# What a seed's calibration leaves short of a code to spare at each end
+# and of lock within the limit, as a list of reasons, empty when it holds
+proc model::seed_misses {code flag lock_us {limit_us 4.0}} {
+    foreach {name value} [list code $code flag $flag] {
+        if {![string is integer -strict $value]} { fail "calibration $name '$value' is not a whole number" }
+    }
+    if {![string is double -strict $lock_us] || $lock_us != $lock_us || $lock_us <= 0} { fail "lock time '$lock_us' us is not a positive number" }
+    set misses {}
+    if {$flag} { lappend misses "calibration flag set" }
+    if {$code < 1 || $code > 14} { lappend misses "code $code leaves no code to spare" }
+    if {$lock_us > $limit_us} { lappend misses [format "lock at %.3f us, beyond %.1f us" $lock_us $limit_us] }
+    return $misses
+}
+
+# ---------------------------------------------------------------------------
 # Scenarios side by side
 # ---------------------------------------------------------------------------
 # Each scenario runs in a child tclsh that writes NAME.result, or its reason

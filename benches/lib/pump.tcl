@@ -2,7 +2,19 @@
 # pump.tcl    mismatch draws, cycle charges, phase error and spur
 # ---------------------------------------------------------------------------
 
-namespace eval pump {}
+namespace eval pump {
+    # Plain Newton seldom finds the pump's operating point from nothing, so
+    # dynamic gmin stepping starts at once. At ff one seed lost its pump
+    # operating point on a driver node, which 1 TOhm on every node (0.3 pA)
+    # mends, and another seed's lock run found its operating point only with
+    # 1000 iterations in place of 100, even from the nominal nodeset.
+    variable options ".option method=trap noopiter rshunt=1e12 itl1=1000"
+
+    # Draws run over the devices of these cells in this order, so every
+    # bench that names a seed must give the same list
+    variable seed_cells {kc_pfd kc_cp kc_tsel kc_bias}
+    variable seeds      {1 2 3 4 5 6 7 8 9 10}
+}
 
 # ---------------------------------------------------------------------------
 # Mismatch
@@ -83,6 +95,112 @@ proc pump::mismatch_netlist {text cells seed sigma suffix} {
         }
     }
     return [list [join $lines "\n"] $count]
+}
+
+# Subcircuits of one seed from the signoff netlist, renamed with the suffix
+# _seedN and written beside the decks. Returns {include devices}.
+proc pump::seed_include {seed sigma} {
+    variable seed_cells
+    set handle [open $::env(SIGNOFF_NETLIST) r]
+    set text [read $handle]
+    close $handle
+    lassign [mismatch_netlist $text $seed_cells $seed $sigma _seed$seed] netlist devices
+    set path [file join $bench::dir seed_$seed.spice]
+    set handle [open $path w]
+    puts $handle "* mismatch seed $seed: $devices devices"
+    puts $handle $netlist
+    close $handle
+    return [list ".include \"$path\"" $devices]
+}
+
+# ---------------------------------------------------------------------------
+# Pump current under mismatch
+# ---------------------------------------------------------------------------
+
+# Logic level through a kit inverter, the way kc_logic drives the block
+proc pump::level_line {name level} {
+    return [bench::driver $name [string toupper $name] [bench::level [list $level]]]
+}
+
+proc pump::code_lines {code} {
+    set lines {}
+    foreach {bit level} [loop::bits $code 4 trim] { lappend lines [level_line $bit $level] }
+    return [join $lines "\n"]
+}
+
+proc pump::wire_lines {nets} {
+    set lines {}
+    foreach net $nets { lappend lines "Cwire_$net $net VSS {cwire}" }
+    return [join $lines "\n"]
+}
+
+# Pump and bias alone in operating points. OUT and TPOUT are held at vout
+# by sources that read the current, and a positive current charges the
+# filter. UP alone gives the loop pump current. With leakage set, both
+# pumps then idle as in lock, then both are disabled.
+proc pump::static_body {suffix include vout code {leakage 0}} {
+    variable options
+    set vdd [bench::vdd]
+    set control [list "op" "let current = i(vout)" {echo "up_current = $&current"}]
+    if {$leakage} {
+        foreach {name level} {up 0 upb 1} { lappend control "alter vdrive_$name dc = [expr {$level ? 0 : $vdd}]" }
+    }
+    foreach state [expr {$leakage ? {idle off} : {}}] {
+        if {$state eq "off"} { lappend control "alter vdrive_cpen dc = $vdd" }
+        lappend control "op" "let into_out = i(vout)" "let into_tpout = i(vtpout)" \
+            "echo \"${state}_out = \$&into_out\"" "echo \"${state}_tpout = \$&into_tpout\""
+    }
+    return [join [list \
+        $include \
+        $options \
+        "Vsupply VDD 0 {vdd}" \
+        "Vground VSS 0 0" \
+        [join [blocks::bias_lines $suffix] "\n"] \
+        [level_line up 1] [level_line upb 0] [level_line dn 0] [level_line dnb 1] \
+        [level_line tp 0] [level_line cpen 1] [level_line pre 0] \
+        [code_lines $code] \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE OUT TPOUT VDD VSS kc_cp$suffix" \
+        "Vout OUT VSS $vout" \
+        "Vtpout TPOUT VSS $vout" \
+        [wire_lines {UP UPB DN DNB TP IBIAS VPRE}] \
+        ".control" [join $control "\n"] ".endc"] "\n"]
+}
+
+# UP current at one code of the nominal devices and of every seed, in A,
+# as {nominal {seed current ...} cpu}
+proc pump::seed_currents {sigma vout code timeout} {
+    variable seeds
+    set deck [bench::deck static_nominal "pump current, nominal" [static_body "" "" $vout $code]]
+    set nominal [bench::value [bench::run $deck $timeout] up_current]
+    set cpu [bench::deck_cpu $deck]
+    set pairs {}
+    foreach seed $seeds {
+        set include [lindex [seed_include $seed $sigma] 0]
+        set deck [bench::deck static_seed$seed "pump current, seed $seed" [static_body _seed$seed $include $vout $code]]
+        lappend pairs [list $seed [bench::value [bench::run $deck $timeout] up_current]]
+        set cpu [expr {$cpu + [bench::deck_cpu $deck]}]
+    }
+    return [list $nominal $pairs $cpu]
+}
+
+# Seed whose current lies furthest from the nominal current, as
+# {seed current deviation}, the deviation signed and in percent
+proc pump::current_spread {nominal pairs} {
+    if {![string is double -strict $nominal] || $nominal != $nominal || $nominal <= 0} {
+        bench::fail "nominal pump current '$nominal' is not a positive number"
+    }
+    if {[llength $pairs] == 0} { bench::fail "no mismatch seed gave a pump current, so there is no spread" }
+    set worst ""
+    foreach pair $pairs {
+        if {[llength $pair] != 2} { bench::fail "'$pair' is not a seed and a current" }
+        lassign $pair seed current
+        if {![string is double -strict $current] || $current != $current || $current <= 0} {
+            bench::fail "seed $seed: pump current '$current' is not a positive number"
+        }
+        set deviation [expr {100.0 * ($current / $nominal - 1.0)}]
+        if {$worst eq "" || abs($deviation) > abs([lindex $worst 2])} { set worst [list $seed $current $deviation] }
+    }
+    return $worst
 }
 
 # ---------------------------------------------------------------------------
