@@ -27,7 +27,7 @@ set vpre      0.25
 set window    {0.20 0.50}
 set span      0.02
 set code      8
-set seeds     $pump::seeds
+set seeds     [pump::seed_list $pump::seeds]
 set probes    {12e-12 -12e-12}
 set cells     $pump::seed_cells
 set harmonics 5

@@ -137,6 +137,22 @@ test spread_no_nominal { outcome { pump::current_spread nan $currents } } \
 test spread_negative_nominal { outcome { pump::current_spread -10e-6 $currents } } \
     {error: bench: nominal pump current '-10e-6' is not a positive number}
 
+# Seed lists
+test seed_list          { pump::seed_list {3 1 2} } {3 1 2}
+test seed_list_bench    { llength [pump::seed_list $pump::seeds] } 10
+test seed_list_empty    { outcome { pump::seed_list {} } } \
+    {error: bench: the bench names no mismatch seeds, so the pump current has no spread}
+test seed_list_twice    { outcome { pump::seed_list {1 2 1} } } {error: bench: seed 1 is named twice}
+test seed_list_garbled  { outcome { pump::seed_list {1 x} } } {error: bench: seed 'x' is not a whole number above 0}
+test seed_list_zero     { outcome { pump::seed_list {0 1} } } {error: bench: seed '0' is not a whole number above 0}
+
+# A bench with no seeds stops before any run
+set saved $pump::seeds
+set pump::seeds {}
+test seed_currents_empty { outcome { pump::seed_currents 0.02 0.3 8 10 } } \
+    {error: bench: the bench names no mismatch seeds, so the pump current has no spread}
+set pump::seeds $saved
+
 # ---------------------------------------------------------------------------
 # Cycles from a table
 # ---------------------------------------------------------------------------

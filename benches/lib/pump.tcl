@@ -97,6 +97,17 @@ proc pump::mismatch_netlist {text cells seed sigma suffix} {
     return [list [join $lines "\n"] $count]
 }
 
+# The seed list itself, which must name at least one seed, each once
+proc pump::seed_list {seeds} {
+    if {[llength $seeds] == 0} { bench::fail "the bench names no mismatch seeds, so the pump current has no spread" }
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 1} { bench::fail "seed '$seed' is not a whole number above 0" }
+        if {[info exists seen($seed)]} { bench::fail "seed $seed is named twice" }
+        set seen($seed) 1
+    }
+    return $seeds
+}
+
 # Subcircuits of one seed from the signoff netlist, renamed with the suffix
 # _seedN and written beside the decks. Returns {include devices}.
 proc pump::seed_include {seed sigma} {
@@ -170,6 +181,7 @@ proc pump::static_body {suffix include vout code {leakage 0}} {
 # as {nominal {seed current ...} cpu}
 proc pump::seed_currents {sigma vout code timeout} {
     variable seeds
+    seed_list $seeds
     set deck [bench::deck static_nominal "pump current, nominal" [static_body "" "" $vout $code]]
     set nominal [bench::value [bench::run $deck $timeout] up_current]
     set cpu [bench::deck_cpu $deck]
