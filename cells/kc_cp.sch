@@ -464,30 +464,30 @@ C {lab_pin.sym} -420 1270 0 0 {name=l286 lab=VBTAIL}
 C {lab_pin.sym} -380 1300 0 0 {name=l287 lab=VSS}
 C {lab_pin.sym} -380 1270 0 0 {name=l288 lab=VSS}
 T {2.5 uA tail} -340 1310 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 1270 0 0 {name=NA1P model=nmos_lvt l=40n nfin=4}
+C {devices/nfet.sym} -40 1270 0 0 {name=NA1P model=nmos_lvt l=160n nfin=64}
 C {lab_pin.sym} -20 1240 0 0 {name=l289 lab=MIRROR1}
 C {lab_pin.sym} -60 1270 0 0 {name=l290 lab=DUMMY}
 C {lab_pin.sym} -20 1300 0 0 {name=l291 lab=TAIL1}
 C {lab_pin.sym} -20 1270 0 0 {name=l292 lab=VSS}
-T {weak inversion, input down to 0.2 V} 20 1310 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 320 1270 0 0 {name=NA1M model=nmos_lvt l=40n nfin=4}
+T {weak inversion, input down to 0.2 V; 64 fins for offset} 20 1310 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 320 1270 0 0 {name=NA1M model=nmos_lvt l=160n nfin=64}
 C {lab_pin.sym} 340 1240 0 0 {name=l293 lab=VBN}
 C {lab_pin.sym} 300 1270 0 0 {name=l294 lab=OUT}
 C {lab_pin.sym} 340 1300 0 0 {name=l295 lab=TAIL1}
 C {lab_pin.sym} 340 1270 0 0 {name=l296 lab=VSS}
-T {weak inversion, input down to 0.2 V} 380 1310 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 1270 0 0 {name=NA1D model=pmos_lvt l=40n nfin=2}
+T {weak inversion, input down to 0.2 V; 64 fins for offset} 380 1310 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 680 1270 0 0 {name=NA1D model=pmos_lvt l=160n nfin=32}
 C {lab_pin.sym} 700 1240 0 0 {name=l297 lab=MIRROR1}
 C {lab_pin.sym} 660 1270 0 0 {name=l298 lab=MIRROR1}
 C {lab_pin.sym} 700 1300 0 0 {name=l299 lab=VDD}
 C {lab_pin.sym} 700 1270 0 0 {name=l300 lab=VDD}
-T {load, sets output near 0.4 V} 740 1310 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 1270 0 0 {name=NA1L model=pmos_lvt l=40n nfin=2}
+T {load, sets output near 0.4 V; 32 fins for offset} 740 1310 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 1270 0 0 {name=NA1L model=pmos_lvt l=160n nfin=32}
 C {lab_pin.sym} 1060 1240 0 0 {name=l301 lab=VBN}
 C {lab_pin.sym} 1020 1270 0 0 {name=l302 lab=MIRROR1}
 C {lab_pin.sym} 1060 1300 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 1060 1270 0 0 {name=l304 lab=VDD}
-T {load, sets output near 0.4 V} 1100 1310 0 0 0.15 0.15 {}
+T {load, sets output near 0.4 V; 32 fins for offset} 1100 1310 0 0 0.15 0.15 {}
 C {res.sym} 1400 1270 0 0 {name=RA1 value="\{10k*rscale\}" m=1}
 C {lab_pin.sym} 1400 1240 0 0 {name=l305 lab=VBN}
 C {lab_pin.sym} 1400 1300 0 0 {name=l306 lab=COMP1}
@@ -578,30 +578,30 @@ C {lab_pin.sym} -60 2030 0 0 {name=l358 lab=VBTAIL}
 C {lab_pin.sym} -20 2060 0 0 {name=l359 lab=VSS}
 C {lab_pin.sym} -20 2030 0 0 {name=l360 lab=VSS}
 T {2.5 uA tail} 20 2070 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 320 2030 0 0 {name=NA2P model=nmos_lvt l=40n nfin=4}
+C {devices/nfet.sym} 320 2030 0 0 {name=NA2P model=nmos_lvt l=160n nfin=64}
 C {lab_pin.sym} 340 2000 0 0 {name=l361 lab=MIRROR2}
 C {lab_pin.sym} 300 2030 0 0 {name=l362 lab=TPHOLD}
 C {lab_pin.sym} 340 2060 0 0 {name=l363 lab=TAIL2}
 C {lab_pin.sym} 340 2030 0 0 {name=l364 lab=VSS}
-T {holds TPSRC at TPOUT: no Vds on the open gate} 380 2070 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 680 2030 0 0 {name=NA2M model=nmos_lvt l=40n nfin=4}
+T {weak inversion, input down to 0.2 V; 64 fins for offset} 380 2070 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 680 2030 0 0 {name=NA2M model=nmos_lvt l=160n nfin=64}
 C {lab_pin.sym} 700 2000 0 0 {name=l365 lab=VBNTEST}
 C {lab_pin.sym} 660 2030 0 0 {name=l366 lab=TPOUT}
 C {lab_pin.sym} 700 2060 0 0 {name=l367 lab=TAIL2}
 C {lab_pin.sym} 700 2030 0 0 {name=l368 lab=VSS}
-T {weak inversion, input down to 0.2 V} 740 2070 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 2030 0 0 {name=NA2D model=pmos_lvt l=40n nfin=2}
+T {weak inversion, input down to 0.2 V; 64 fins for offset} 740 2070 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 2030 0 0 {name=NA2D model=pmos_lvt l=160n nfin=32}
 C {lab_pin.sym} 1060 2000 0 0 {name=l369 lab=MIRROR2}
 C {lab_pin.sym} 1020 2030 0 0 {name=l370 lab=MIRROR2}
 C {lab_pin.sym} 1060 2060 0 0 {name=l371 lab=VDD}
 C {lab_pin.sym} 1060 2030 0 0 {name=l372 lab=VDD}
-T {load, sets output near 0.4 V} 1100 2070 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 2030 0 0 {name=NA2L model=pmos_lvt l=40n nfin=2}
+T {load, sets output near 0.4 V; 32 fins for offset} 1100 2070 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1400 2030 0 0 {name=NA2L model=pmos_lvt l=160n nfin=32}
 C {lab_pin.sym} 1420 2000 0 0 {name=l373 lab=VBNTEST}
 C {lab_pin.sym} 1380 2030 0 0 {name=l374 lab=MIRROR2}
 C {lab_pin.sym} 1420 2060 0 0 {name=l375 lab=VDD}
 C {lab_pin.sym} 1420 2030 0 0 {name=l376 lab=VDD}
-T {load, sets output near 0.4 V} 1460 2070 0 0 0.15 0.15 {}
+T {load, sets output near 0.4 V; 32 fins for offset} 1460 2070 0 0 0.15 0.15 {}
 C {res.sym} -400 2180 0 0 {name=RA2 value="\{20k*rscale\}" m=1}
 C {lab_pin.sym} -400 2150 0 0 {name=l377 lab=VBNTEST}
 C {lab_pin.sym} -400 2210 0 0 {name=l378 lab=COMP2}
