@@ -262,108 +262,108 @@ C {lab_pin.sym} -420 210 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} -380 240 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} -380 210 0 0 {name=l156 lab=VDD}
 T {dummy source switch} -340 250 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -40 210 0 0 {name=NREF model=pmos_lvt l=3.84u nfin=457}
+C {devices/pfet.sym} -40 210 0 0 {name=NREF model=pmos_lvt l=640n nfin=160}
 C {lab_pin.sym} -20 180 0 0 {name=l157 lab=IBIAS}
 C {lab_pin.sym} -60 210 0 0 {name=l158 lab=IBIAS}
 C {lab_pin.sym} -20 240 0 0 {name=l159 lab=S0}
 C {lab_pin.sym} -20 210 0 0 {name=l160 lab=VDD}
-T {10 uA diode, long and wide for matching; 457 sets code 8} 20 250 0 0 0.15 0.15 {}
+T {10 uA diode, 16 x fins and length for matching} 20 250 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 210 0 0 {name=NC0S model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 180 0 0 {name=l161 lab=S1A}
 C {lab_pin.sym} 300 210 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 340 240 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 340 210 0 0 {name=l164 lab=VDD}
 T {dummy source switch} 380 250 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 210 0 0 {name=NC0 model=pmos_lvt l=3.84u nfin=576}
+C {devices/pfet.sym} 680 210 0 0 {name=NC0 model=pmos_lvt l=640n nfin=192}
 C {lab_pin.sym} 700 180 0 0 {name=l165 lab=VBTRIM}
 C {lab_pin.sym} 660 210 0 0 {name=l166 lab=IBIAS}
 C {lab_pin.sym} 700 240 0 0 {name=l167 lab=S1A}
 C {lab_pin.sym} 700 210 0 0 {name=l168 lab=VDD}
-T {1.26 x IBIAS at the diode length} 740 250 0 0 0.15 0.15 {}
+T {12/10 of IBIAS} 740 250 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1040 210 0 0 {name=NC1S model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1060 180 0 0 {name=l169 lab=S1B}
 C {lab_pin.sym} 1020 210 0 0 {name=l170 lab=TRIM2B}
 C {lab_pin.sym} 1060 240 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 1060 210 0 0 {name=l172 lab=VDD}
 T {TRIM2 switch} 1100 250 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 210 0 0 {name=NC1 model=pmos_lvt l=3.84u nfin=288}
+C {devices/pfet.sym} 1400 210 0 0 {name=NC1 model=pmos_lvt l=640n nfin=96}
 C {lab_pin.sym} 1420 180 0 0 {name=l173 lab=VBTRIM}
 C {lab_pin.sym} 1380 210 0 0 {name=l174 lab=IBIAS}
 C {lab_pin.sym} 1420 240 0 0 {name=l175 lab=S1B}
 C {lab_pin.sym} 1420 210 0 0 {name=l176 lab=VDD}
-T {half of NC0: coarse step 1.5 with TRIM2} 1460 250 0 0 0.15 0.15 {}
+T {18/12: 1.46 with the drain offset} 1460 250 0 0 0.15 0.15 {}
 C {devices/nfet.sym} -400 360 0 0 {name=NCD0S model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} -380 330 0 0 {name=l177 lab=T1A}
 C {lab_pin.sym} -420 360 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} -380 390 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} -380 360 0 0 {name=l180 lab=VSS}
 T {dummy source switch} -340 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 360 0 0 {name=NCD0 model=nmos_lvt l=3.84u nfin=624}
+C {devices/nfet.sym} -40 360 0 0 {name=NCD0 model=nmos_lvt l=640n nfin=208}
 C {lab_pin.sym} -20 330 0 0 {name=l181 lab=VBTRIM}
 C {lab_pin.sym} -60 360 0 0 {name=l182 lab=VBTRIM}
 C {lab_pin.sym} -20 390 0 0 {name=l183 lab=T1A}
 C {lab_pin.sym} -20 360 0 0 {name=l184 lab=VSS}
-T {coarse diode, long and wide for matching} 20 400 0 0 0.15 0.15 {}
+T {coarse diode, 16 x fins and length for matching} 20 400 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 320 360 0 0 {name=NCD1S model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 340 330 0 0 {name=l185 lab=T1B}
 C {lab_pin.sym} 300 360 0 0 {name=l186 lab=TRIM3B}
 C {lab_pin.sym} 340 390 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 340 360 0 0 {name=l188 lab=VSS}
 T {off for TRIM3} 380 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 680 360 0 0 {name=NCD1 model=nmos_lvt l=3.84u nfin=768}
+C {devices/nfet.sym} 680 360 0 0 {name=NCD1 model=nmos_lvt l=640n nfin=256}
 C {lab_pin.sym} 700 330 0 0 {name=l189 lab=VBTRIM}
 C {lab_pin.sym} 660 360 0 0 {name=l190 lab=VBTRIM}
 C {lab_pin.sym} 700 390 0 0 {name=l191 lab=T1B}
 C {lab_pin.sym} 700 360 0 0 {name=l192 lab=VSS}
-T {(624+768)/624: 2.2 with TRIM3 low} 740 400 0 0 0.15 0.15 {}
+T {29/13: 2.15 with the drain offset} 740 400 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 360 0 0 {name=NF0S model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 1060 330 0 0 {name=l193 lab=T2A}
 C {lab_pin.sym} 1020 360 0 0 {name=l194 lab=VDD}
 C {lab_pin.sym} 1060 390 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 1060 360 0 0 {name=l196 lab=VSS}
 T {dummy source switch} 1100 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1400 360 0 0 {name=NF0 model=nmos_lvt l=3.84u nfin=480}
+C {devices/nfet.sym} 1400 360 0 0 {name=NF0 model=nmos_lvt l=640n nfin=160}
 C {lab_pin.sym} 1420 330 0 0 {name=l197 lab=VBP}
 C {lab_pin.sym} 1380 360 0 0 {name=l198 lab=VBTRIM}
 C {lab_pin.sym} 1420 390 0 0 {name=l199 lab=T2A}
 C {lab_pin.sym} 1420 360 0 0 {name=l200 lab=VSS}
-T {fine stage, long and wide for matching} 1460 400 0 0 0.15 0.15 {}
+T {fine stage, 16 x fins and length for matching} 1460 400 0 0 0.15 0.15 {}
 C {devices/nfet.sym} -400 510 0 0 {name=NF1S model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -380 480 0 0 {name=l201 lab=T2B}
 C {lab_pin.sym} -420 510 0 0 {name=l202 lab=TRIM0}
 C {lab_pin.sym} -380 540 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} -380 510 0 0 {name=l204 lab=VSS}
 T {TRIM0 switch} -340 550 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 510 0 0 {name=NF1 model=nmos_lvt l=3.84u nfin=48}
+C {devices/nfet.sym} -40 510 0 0 {name=NF1 model=nmos_lvt l=640n nfin=16}
 C {lab_pin.sym} -20 480 0 0 {name=l205 lab=VBP}
 C {lab_pin.sym} -60 510 0 0 {name=l206 lab=VBTRIM}
 C {lab_pin.sym} -20 540 0 0 {name=l207 lab=T2B}
 C {lab_pin.sym} -20 510 0 0 {name=l208 lab=VSS}
-T {a tenth of NF0: 1.10 with TRIM0} 20 550 0 0 0.15 0.15 {}
+T {11/10 = 1.10 with TRIM0} 20 550 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 510 0 0 {name=NFD0S model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 340 480 0 0 {name=l209 lab=S2A}
 C {lab_pin.sym} 300 510 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 340 540 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 340 510 0 0 {name=l212 lab=VDD}
 T {dummy source switch} 380 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=1.6u nfin=560}
+C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=640n nfin=224}
 C {lab_pin.sym} 700 480 0 0 {name=l213 lab=VBP}
 C {lab_pin.sym} 660 510 0 0 {name=l214 lab=VBP}
 C {lab_pin.sym} 700 540 0 0 {name=l215 lab=S2A}
 C {lab_pin.sym} 700 510 0 0 {name=l216 lab=VDD}
-T {VBP diode, long and wide for matching} 740 550 0 0 0.15 0.15 {}
+T {VBP diode, 8 x fins and length for matching} 740 550 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1040 510 0 0 {name=NFD1S model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1060 480 0 0 {name=l217 lab=S2B}
 C {lab_pin.sym} 1020 510 0 0 {name=l218 lab=TRIM1}
 C {lab_pin.sym} 1060 540 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 1060 510 0 0 {name=l220 lab=VDD}
 T {off for TRIM1} 1100 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=1.6u nfin=120}
+C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=640n nfin=48}
 C {lab_pin.sym} 1420 480 0 0 {name=l221 lab=VBP}
 C {lab_pin.sym} 1380 510 0 0 {name=l222 lab=VBP}
 C {lab_pin.sym} 1420 540 0 0 {name=l223 lab=S2B}
 C {lab_pin.sym} 1420 510 0 0 {name=l224 lab=VDD}
-T {680/560 = 1.21 with TRIM1} 1460 550 0 0 0.15 0.15 {}
+T {34/28 = 1.21 with TRIM1} 1460 550 0 0 0.15 0.15 {}
 C {capa.sym} -400 660 0 0 {name=CVBP value="\{4p*cscale\}" m=1}
 C {lab_pin.sym} -400 630 0 0 {name=l225 lab=VBP}
 C {lab_pin.sym} -400 690 0 0 {name=l226 lab=VDD}
@@ -374,12 +374,12 @@ C {lab_pin.sym} -60 660 0 0 {name=l228 lab=VSS}
 C {lab_pin.sym} -20 690 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} -20 660 0 0 {name=l230 lab=VDD}
 T {dummy source switch} 20 700 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 320 660 0 0 {name=NTAILM model=pmos_lvt l=3.84u nfin=46}
+C {devices/pfet.sym} 320 660 0 0 {name=NTAILM model=pmos_lvt l=640n nfin=16}
 C {lab_pin.sym} 340 630 0 0 {name=l231 lab=VBTAIL}
 C {lab_pin.sym} 300 660 0 0 {name=l232 lab=IBIAS}
 C {lab_pin.sym} 340 690 0 0 {name=l233 lab=SB}
 C {lab_pin.sym} 340 660 0 0 {name=l234 lab=VDD}
-T {a tenth of NREF: 1 uA for both amplifiers} 380 700 0 0 0.15 0.15 {}
+T {1 uA for both amplifiers, a tenth of NREF} 380 700 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 680 660 0 0 {name=NTAILD model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 700 630 0 0 {name=l235 lab=VBTAIL}
 C {lab_pin.sym} 660 660 0 0 {name=l236 lab=VBTAIL}
@@ -394,12 +394,12 @@ C {lab_pin.sym} -420 970 0 0 {name=l240 lab=VSS}
 C {lab_pin.sym} -380 1000 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} -380 970 0 0 {name=l242 lab=VDD}
 T {dummy source switch} -340 1010 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -40 970 0 0 {name=NUP model=pmos_lvt l=1.6u nfin=680}
+C {devices/pfet.sym} -40 970 0 0 {name=NUP model=pmos_lvt l=640n nfin=272}
 C {lab_pin.sym} -20 940 0 0 {name=l243 lab=UPSRC}
 C {lab_pin.sym} -60 970 0 0 {name=l244 lab=VBP}
 C {lab_pin.sym} -20 1000 0 0 {name=l245 lab=S3}
 C {lab_pin.sym} -20 970 0 0 {name=l246 lab=VDD}
-T {NFD0+NFD1: 1:1 at code 8, holds Ip to OUT = 0.5 V} 20 1010 0 0 0.15 0.15 {}
+T {34/34: code 8 at 10.2 uA, 8 x fins and length} 20 1010 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 970 0 0 {name=NUOUTP model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 940 0 0 {name=l247 lab=OUT}
 C {lab_pin.sym} 300 970 0 0 {name=l248 lab=UPOUTB}
@@ -504,12 +504,12 @@ C {lab_pin.sym} -420 1730 0 0 {name=l310 lab=VSS}
 C {lab_pin.sym} -380 1760 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} -380 1730 0 0 {name=l312 lab=VDD}
 T {dummy source switch} -340 1770 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -40 1730 0 0 {name=NTP model=pmos_lvt l=1.6u nfin=10880}
+C {devices/pfet.sym} -40 1730 0 0 {name=NTP model=pmos_lvt l=640n nfin=4352}
 C {lab_pin.sym} -20 1700 0 0 {name=l313 lab=TPSRC}
 C {lab_pin.sym} -60 1730 0 0 {name=l314 lab=VBP}
 C {lab_pin.sym} -20 1760 0 0 {name=l315 lab=S4}
 C {lab_pin.sym} -20 1730 0 0 {name=l316 lab=VDD}
-T {16 x NUP at its length} 20 1770 0 0 0.15 0.15 {}
+T {16 x NUP} 20 1770 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 1730 0 0 {name=NTOUTP model=pmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 340 1700 0 0 {name=l317 lab=TPOUT}
 C {lab_pin.sym} 300 1730 0 0 {name=l318 lab=TPOUT_P}
