@@ -1219,8 +1219,10 @@ Over the ten seeds the UP current at the default code spreads from 6.2 to
 phase error stays within the limit, because the replica amplifier holds DN
 to UP in each seed. Calibration sets the code for each band, but the loop
 runs from the default code during acquisition, and the lock time row is
-judged on the model with the nominal current. No run has yet placed these
-currents in the model.
+judged on the model with the nominal current. The pump bench now prints
+the largest deviation as the row ip8_spread, and the model bench
+calibrates at ss and ff with the worst seed's current. Section 39 gives
+the sigma budget behind the spread and the sizes tried against it.
 
 13.4 Replica amplifier inputs swapped
 -------------------------------------
@@ -4043,3 +4045,156 @@ faults were in the logic before it was made smaller.
 
 The same cases and the Icarus reset test pass with these fixes, and the
 flat synthesis still gives 3348 cells.
+
+39 Pump current under mismatch
+==============================
+
+The loop pump current at the default code (code 8) is set by a chain of
+mirrors: the CTAT and PTAT shares of kc_bias summed into IBIAS_CP, the
+reference diode NREF of kc_cp, the coarse stage (NC0 into NCD0), the fine
+stage (NF0 into NFD0 and NFD1) and the output source NUP. The pump bench
+draws a threshold offset of vt_sigma/sqrt(nfin) on every device of
+kc_pfd, kc_cp, kc_tsel and kc_bias for ten fixed seeds, and its row
+ip8_spread holds the largest deviation of a seed's UP current at code 8
+from the nominal current to 13%.
+
+39.1 Sigma budget
+-----------------
+
+Each mirror and bias device of the first cut was shifted by ±5 mV in turn,
+and the change of the UP current at code 8 in an operating point of the
+pump bench's own nominal deck (tt, OUT at the lock voltage) gave its
+sensitivity. Times vt_sigma/sqrt(nfin), this is the device's share of the
+current's sigma, on a logarithmic scale. The script that did this is not
+part of the project. The largest shares are listed below.
+
+=======  ======  ====  ===============  ==========
+cell     device  fins  d ln I / dVt     share
+=======  ======  ====  ===============  ==========
+kc_bias  N13     2     9.9 /V           14.1%
+kc_cp    NF0     10    21.3 /V          13.5%
+kc_bias  N4      4     −12.4 /V         12.4%
+kc_cp    NCD0    13    −20.8 /V         11.5%
+kc_bias  N1      4     −10.5 /V         10.5%
+kc_bias  N2      4     9.7 /V           9.7%
+kc_cp    NREF    10    −15.4 /V         9.7%
+kc_bias  N10     4     −9.5 /V          9.5%
+kc_cp    NC0     12    15.8 /V          9.1%
+kc_bias  N11     2     5.6 /V           7.9%
+kc_cp    NUP     34    22.2 /V          7.6%
+kc_bias  N9      4     7.3 /V           7.3%
+kc_bias  N8      4     −6.9 /V          6.9%
+kc_cp    NFD0    28    −17.9 /V         6.8%
+=======  ======  ====  ===============  ==========
+
+In quadrature kc_bias gives 28.8% and kc_cp 24.6%, 37.9% in all. The
+source switches, the start-up devices and every other device give less
+than 0.3% each. The pump mirrors run at 0.3 to 1 uA a fin, near weak
+inversion (about 16 to 22 /V), so their share falls only with the fin
+count. The bias core runs in moderate inversion (about 10 /V), but its
+devices have 2 to 4 fins. The worst of the ten seeds lies about 1.3 sigma
+out in the first cut. With the seeds drawn
+as they are, holding the worst within 13% needs a sigma near 7%, about a
+thirtieth of the first cut's variance, so kc_bias alone must come down
+about sixfold.
+
+39.2 Long mirrors and a long bias core
+--------------------------------------
+
+Commit 4faff2d scaled the fin count and the length of the mirrors
+together, which keeps each device's current density and operating point.
+The bias devices N1 to N14 went to 64 times (2.56 um, 256 fins in the
+core, N3 at 1024), the inner pump mirrors to 48 times the fins and 96
+times the length (3.84 um), and the VBP stage with NUP and NTP to 20
+times (1.6 um, NTP at 10880 fins). N12 and N14 took 264 fins in place of
+256 to keep IBIAS_VCO within 1% at every corner. The pump bench
+(schematic) then gave the results below.
+
+======================  ===========  ===========  ===========
+figure                  4faff2d tt   191fc4f tt   191fc4f ss
+======================  ===========  ===========  ===========
+ip8_spread_pct          9.56         9.56         7.72
+static_phase_error_ps   44.83        11.53        15.72
+spur_dbc                −80.01       −79.60       −86.44
+ip_ua                   10.20        10.20        8.83
+bench_cpu_s             250.7        327.4        260.6
+======================  ===========  ===========  ===========
+
+The static phase error of 4faff2d is a design failure. Its cause is the
+replica amplifier's offset, about 24 mV of sigma from a 4-fin input pair
+and 2-fin loads, which the 20 times larger drain capacitance of NUP on
+UPSRC turns into a charge at every UP edge (seed 9 lost 0.49 fC a cycle,
+about 35 fF times 14 mV). Commit 191fc4f gave both amplifiers of kc_cp
+64-fin input pairs and 32-fin loads at 160 nm, which cut the offset about
+fourfold. The ff run of the pump bench was not made on this form. The
+seed operating points alone, run outside the bench at OUT = 0.30 V, gave
+a worst seed of +11.3% at ff.
+
+The bias core of 191fc4f cannot be kept. Its gates carry several
+picofarads at about 5 uA, and from 0 V the bias currents reached 1% of
+their final values only after 134 ns at tt, 173 ns at ss and 82 ns at ff.
+The ring in the oscillator bench's start-up fixture (band 16, VCTRL at
+0.35 V, kc_bias enabled with PWREN, tt) ran at 1.33 GHz at −40 C and
+1.96 GHz at 125 C over its last five edges by 12.5 ns, against 2.92 and
+3.19 GHz with the first cut, so the vco_startup row would be lost. These
+start-up decks were run outside the oscillator bench, which was not run
+on either form. A core both matched and fast cannot be had from sizes
+alone. A wide core at the first cut's length (16 and 32 times the fins,
+with R1 and R2 raised) moved both outputs by 1.5 to 2 times and still gave
+19 to 23% at tt in the same operating points, and was dropped untuned.
+
+39.3 Present sizes
+------------------
+
+Commit 6d290bf returns kc_bias to the first cut and sizes the pump mirrors
+of kc_cp at 16 times the fins and length of the first cut (NREF, NC0,
+NC1, NCD0, NCD1, NF0, NF1 and NTAILM, 640 nm) and the VBP stage at 8 times
+(NFD0, NFD1, NUP and NTP, 640 nm), with the amplifiers of 191fc4f. Every
+mirror keeps its current density, so in operating points of the seed
+decks the nominal current at code 8 stays within 1.6% of the first cut at
+every corner (10.34, 9.31 and 12.26 uA at OUT = 0.30 V, against 10.27,
+9.41 and 12.07 uA), and IBIAS, VBTRIM and VBP stay within 15 mV. By hand,
+VBP, the slowest node, now carries about 7 pF of gates beside its 4 pF
+capacitor. By the budget of section 39.1 kc_cp falls to about 6.7% of
+sigma, while kc_bias keeps its 28.8%. The pump bench (schematic, commit
+6d290bf) gave the figures below.
+
+======================  ========  ========  ========
+figure                  tt        ss        ff
+======================  ========  ========  ========
+ip8_spread_pct          55.86     44.07     67.41
+worst seed              9         9         9
+static_phase_error_ps   4.98      6.56      4.51
+spur_dbc                −82.20    −87.85    −68.56
+ip_ua                   10.43     9.36      12.34
+leak_vctrl_na           −0.004    −0.011    −0.006
+leak_vc1_na             −0.013    −0.023    −0.021
+bench_cpu_s             362.5     358.8     361.4
+======================  ========  ========  ========
+
+The spread falls from +63.6% to +55.9% at tt and stays far outside 13%
+at every corner, because the bias core now carries nearly all of it. Seed
+9 is the worst at every corner (16.25, 13.48 and 20.66 uA), and seed 7
+the lowest (−25.7%, −20.2% and −31.4%). The static phase error
+is lower than the first cut's 13.06 ps at tt, since the larger amplifier
+pair holds DN to UP more closely. The first cut's pump bench at tt took
+321.8 s of CPU on this machine with one other run beside it, and these
+runs 359 to 362 s, with a CI run on the machine throughout, against the
+budget of 300 s. The device sizes do not change the number of devices or
+of time steps, so the rise is taken to be load rather than the change.
+With the replica amplifier's input pair larger, OUT carries 1.3 fF with
+both pumps idle, against 0.5 fF in the first cut (an AC run of the
+nominal operating-point deck at tt, outside the bench), well within the
+20 fF of parasitics that the model adds to C2.
+
+39.4 What is left
+-----------------
+
+The ip8_spread row stays open at every corner. Meeting it needs a bias
+reference for the pump whose devices are sized for matching (a sixfold
+smaller sigma than the first cut's kc_bias) while the ring still starts
+within 10 ns, for example a pump reference of its own that settles
+within the 256 ns bias wait, or a ring start that does not wait for the
+bias core. Either changes the architecture and needs its own review. The
+kc_cp sizes of section 39.3 are kept, since they take the pump's own
+share from 24.6% to about 6.7% of sigma without moving an operating point.

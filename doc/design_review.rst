@@ -447,8 +447,10 @@ run against the RTL in Icarus. The findings below changed the plan.
        calibrates with the worst seed's current at ss and ff.
      - pump bench: current spread over the seeds at every corner; model
        bench: calibrated codes with the worst seed at ss and ff
-     - open: the pump bench logs the spread, but the mirrors are unchanged
-       and no row holds it (pump_mismatch in signoff/pending)
+     - open: the row ip8_spread holds it and kc_cp's mirrors are resized,
+       but the bias core of kc_bias keeps the spread at 44 to 67%, and a
+       core sized for matching slows the ring start (design notes, section
+       39; pump_mismatch in signoff/pending)
    * - C5
      - A T0ARM rise about 24 ps before an FB rise passes the arm latch as
        it closes, so T0P comes out 18 to 20 ps short, up to 9% of one
@@ -542,7 +544,9 @@ plan.
      - pump bench: default-code current over the seeds at every corner;
        model: calibrated codes at ss and ff with the worst seed, within
        codes 1 to 14 with no flag, and lock time at the worst seed
-     - open: not built (review_W3 and pump_mismatch in signoff/pending)
+     - open: the model calibrates with the worst seed's current at ss and
+       ff and logs the code, the flag and the lock time, but the spread is
+       not held to ±13% (review_W3 and pump_mismatch in signoff/pending)
    * - W4
      - The budget table added to 200 only by allowing 10 a corner for the
        model bench and 18 for all faults, while calibration at 11 N and
