@@ -346,19 +346,19 @@ C {lab_pin.sym} 300 510 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 340 540 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 340 510 0 0 {name=l212 lab=VDD}
 T {dummy source switch} 380 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=640n nfin=224}
+C {devices/pfet.sym} 680 510 0 0 {name=NFD0 model=pmos_lvt l=80n nfin=28}
 C {lab_pin.sym} 700 480 0 0 {name=l213 lab=VBP}
 C {lab_pin.sym} 660 510 0 0 {name=l214 lab=VBP}
 C {lab_pin.sym} 700 540 0 0 {name=l215 lab=S2A}
 C {lab_pin.sym} 700 510 0 0 {name=l216 lab=VDD}
-T {VBP diode, 8 x fins and length for matching} 740 550 0 0 0.15 0.15 {}
+T {34/34: code 8 at 10.2 uA, codes 3 to 11 over the corners} 740 550 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1040 510 0 0 {name=NFD1S model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1060 480 0 0 {name=l217 lab=S2B}
 C {lab_pin.sym} 1020 510 0 0 {name=l218 lab=TRIM1}
 C {lab_pin.sym} 1060 540 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 1060 510 0 0 {name=l220 lab=VDD}
 T {off for TRIM1} 1100 550 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=640n nfin=48}
+C {devices/pfet.sym} 1400 510 0 0 {name=NFD1 model=pmos_lvt l=80n nfin=6}
 C {lab_pin.sym} 1420 480 0 0 {name=l221 lab=VBP}
 C {lab_pin.sym} 1380 510 0 0 {name=l222 lab=VBP}
 C {lab_pin.sym} 1420 540 0 0 {name=l223 lab=S2B}
@@ -394,12 +394,12 @@ C {lab_pin.sym} -420 970 0 0 {name=l240 lab=VSS}
 C {lab_pin.sym} -380 1000 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} -380 970 0 0 {name=l242 lab=VDD}
 T {dummy source switch} -340 1010 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -40 970 0 0 {name=NUP model=pmos_lvt l=640n nfin=272}
+C {devices/pfet.sym} -40 970 0 0 {name=NUP model=pmos_lvt l=80n nfin=34}
 C {lab_pin.sym} -20 940 0 0 {name=l243 lab=UPSRC}
 C {lab_pin.sym} -60 970 0 0 {name=l244 lab=VBP}
 C {lab_pin.sym} -20 1000 0 0 {name=l245 lab=S3}
 C {lab_pin.sym} -20 970 0 0 {name=l246 lab=VDD}
-T {34/34: code 8 at 10.2 uA, 8 x fins and length} 20 1010 0 0 0.15 0.15 {}
+T {0.30 uA/fin at code 8: holds Ip to OUT = 0.5 V} 20 1010 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 970 0 0 {name=NUOUTP model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 940 0 0 {name=l247 lab=OUT}
 C {lab_pin.sym} 300 970 0 0 {name=l248 lab=UPOUTB}
@@ -504,12 +504,12 @@ C {lab_pin.sym} -420 1730 0 0 {name=l310 lab=VSS}
 C {lab_pin.sym} -380 1760 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} -380 1730 0 0 {name=l312 lab=VDD}
 T {dummy source switch} -340 1770 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -40 1730 0 0 {name=NTP model=pmos_lvt l=640n nfin=4352}
+C {devices/pfet.sym} -40 1730 0 0 {name=NTP model=pmos_lvt l=80n nfin=544}
 C {lab_pin.sym} -20 1700 0 0 {name=l313 lab=TPSRC}
 C {lab_pin.sym} -60 1730 0 0 {name=l314 lab=VBP}
 C {lab_pin.sym} -20 1760 0 0 {name=l315 lab=S4}
 C {lab_pin.sym} -20 1730 0 0 {name=l316 lab=VDD}
-T {16 x NUP} 20 1770 0 0 0.15 0.15 {}
+T {16 x NUP, 80n for 3% droop over a 0.15 V step} 20 1770 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 1730 0 0 {name=NTOUTP model=pmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 340 1700 0 0 {name=l317 lab=TPOUT}
 C {lab_pin.sym} 300 1730 0 0 {name=l318 lab=TPOUT_P}
@@ -578,30 +578,30 @@ C {lab_pin.sym} -60 2030 0 0 {name=l358 lab=VBTAIL}
 C {lab_pin.sym} -20 2060 0 0 {name=l359 lab=VSS}
 C {lab_pin.sym} -20 2030 0 0 {name=l360 lab=VSS}
 T {2.5 uA tail} 20 2070 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 320 2030 0 0 {name=NA2P model=nmos_lvt l=160n nfin=64}
+C {devices/nfet.sym} 320 2030 0 0 {name=NA2P model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 340 2000 0 0 {name=l361 lab=MIRROR2}
 C {lab_pin.sym} 300 2030 0 0 {name=l362 lab=TPHOLD}
 C {lab_pin.sym} 340 2060 0 0 {name=l363 lab=TAIL2}
 C {lab_pin.sym} 340 2030 0 0 {name=l364 lab=VSS}
-T {weak inversion, input down to 0.2 V; 64 fins for offset} 380 2070 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 680 2030 0 0 {name=NA2M model=nmos_lvt l=160n nfin=64}
+T {holds TPSRC at TPOUT: no Vds on the open gate} 380 2070 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 680 2030 0 0 {name=NA2M model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 700 2000 0 0 {name=l365 lab=VBNTEST}
 C {lab_pin.sym} 660 2030 0 0 {name=l366 lab=TPOUT}
 C {lab_pin.sym} 700 2060 0 0 {name=l367 lab=TAIL2}
 C {lab_pin.sym} 700 2030 0 0 {name=l368 lab=VSS}
-T {weak inversion, input down to 0.2 V; 64 fins for offset} 740 2070 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 2030 0 0 {name=NA2D model=pmos_lvt l=160n nfin=32}
+T {weak inversion, input down to 0.2 V} 740 2070 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 2030 0 0 {name=NA2D model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1060 2000 0 0 {name=l369 lab=MIRROR2}
 C {lab_pin.sym} 1020 2030 0 0 {name=l370 lab=MIRROR2}
 C {lab_pin.sym} 1060 2060 0 0 {name=l371 lab=VDD}
 C {lab_pin.sym} 1060 2030 0 0 {name=l372 lab=VDD}
-T {load, sets output near 0.4 V; 32 fins for offset} 1100 2070 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 2030 0 0 {name=NA2L model=pmos_lvt l=160n nfin=32}
+T {load, sets output near 0.4 V} 1100 2070 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1400 2030 0 0 {name=NA2L model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1420 2000 0 0 {name=l373 lab=VBNTEST}
 C {lab_pin.sym} 1380 2030 0 0 {name=l374 lab=MIRROR2}
 C {lab_pin.sym} 1420 2060 0 0 {name=l375 lab=VDD}
 C {lab_pin.sym} 1420 2030 0 0 {name=l376 lab=VDD}
-T {load, sets output near 0.4 V; 32 fins for offset} 1460 2070 0 0 0.15 0.15 {}
+T {load, sets output near 0.4 V} 1460 2070 0 0 0.15 0.15 {}
 C {res.sym} -400 2180 0 0 {name=RA2 value="\{20k*rscale\}" m=1}
 C {lab_pin.sym} -400 2150 0 0 {name=l377 lab=VBNTEST}
 C {lab_pin.sym} -400 2210 0 0 {name=l378 lab=COMP2}
