@@ -262,19 +262,19 @@ C {lab_pin.sym} -420 210 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} -380 240 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} -380 210 0 0 {name=l156 lab=VDD}
 T {dummy source switch} -340 250 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -40 210 0 0 {name=NREF model=pmos_lvt l=640n nfin=160}
+C {devices/pfet.sym} -40 210 0 0 {name=NREF model=pmos_lvt l=40n nfin=10}
 C {lab_pin.sym} -20 180 0 0 {name=l157 lab=IBIAS}
 C {lab_pin.sym} -60 210 0 0 {name=l158 lab=IBIAS}
 C {lab_pin.sym} -20 240 0 0 {name=l159 lab=S0}
 C {lab_pin.sym} -20 210 0 0 {name=l160 lab=VDD}
-T {10 uA diode, 16 x fins and length for matching} 20 250 0 0 0.15 0.15 {}
+T {10 uA diode, 1 uA/fin} 20 250 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 320 210 0 0 {name=NC0S model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 340 180 0 0 {name=l161 lab=S1A}
 C {lab_pin.sym} 300 210 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 340 240 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 340 210 0 0 {name=l164 lab=VDD}
 T {dummy source switch} 380 250 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 210 0 0 {name=NC0 model=pmos_lvt l=640n nfin=192}
+C {devices/pfet.sym} 680 210 0 0 {name=NC0 model=pmos_lvt l=40n nfin=12}
 C {lab_pin.sym} 700 180 0 0 {name=l165 lab=VBTRIM}
 C {lab_pin.sym} 660 210 0 0 {name=l166 lab=IBIAS}
 C {lab_pin.sym} 700 240 0 0 {name=l167 lab=S1A}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1020 210 0 0 {name=l170 lab=TRIM2B}
 C {lab_pin.sym} 1060 240 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 1060 210 0 0 {name=l172 lab=VDD}
 T {TRIM2 switch} 1100 250 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1400 210 0 0 {name=NC1 model=pmos_lvt l=640n nfin=96}
+C {devices/pfet.sym} 1400 210 0 0 {name=NC1 model=pmos_lvt l=40n nfin=6}
 C {lab_pin.sym} 1420 180 0 0 {name=l173 lab=VBTRIM}
 C {lab_pin.sym} 1380 210 0 0 {name=l174 lab=IBIAS}
 C {lab_pin.sym} 1420 240 0 0 {name=l175 lab=S1B}
@@ -298,19 +298,19 @@ C {lab_pin.sym} -420 360 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} -380 390 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} -380 360 0 0 {name=l180 lab=VSS}
 T {dummy source switch} -340 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 360 0 0 {name=NCD0 model=nmos_lvt l=640n nfin=208}
+C {devices/nfet.sym} -40 360 0 0 {name=NCD0 model=nmos_lvt l=40n nfin=13}
 C {lab_pin.sym} -20 330 0 0 {name=l181 lab=VBTRIM}
 C {lab_pin.sym} -60 360 0 0 {name=l182 lab=VBTRIM}
 C {lab_pin.sym} -20 390 0 0 {name=l183 lab=T1A}
 C {lab_pin.sym} -20 360 0 0 {name=l184 lab=VSS}
-T {coarse diode, 16 x fins and length for matching} 20 400 0 0 0.15 0.15 {}
+T {coarse diode, 10/29 into the fine stage} 20 400 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 320 360 0 0 {name=NCD1S model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 340 330 0 0 {name=l185 lab=T1B}
 C {lab_pin.sym} 300 360 0 0 {name=l186 lab=TRIM3B}
 C {lab_pin.sym} 340 390 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 340 360 0 0 {name=l188 lab=VSS}
 T {off for TRIM3} 380 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 680 360 0 0 {name=NCD1 model=nmos_lvt l=640n nfin=256}
+C {devices/nfet.sym} 680 360 0 0 {name=NCD1 model=nmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 700 330 0 0 {name=l189 lab=VBTRIM}
 C {lab_pin.sym} 660 360 0 0 {name=l190 lab=VBTRIM}
 C {lab_pin.sym} 700 390 0 0 {name=l191 lab=T1B}
@@ -322,19 +322,19 @@ C {lab_pin.sym} 1020 360 0 0 {name=l194 lab=VDD}
 C {lab_pin.sym} 1060 390 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 1060 360 0 0 {name=l196 lab=VSS}
 T {dummy source switch} 1100 400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1400 360 0 0 {name=NF0 model=nmos_lvt l=640n nfin=160}
+C {devices/nfet.sym} 1400 360 0 0 {name=NF0 model=nmos_lvt l=40n nfin=10}
 C {lab_pin.sym} 1420 330 0 0 {name=l197 lab=VBP}
 C {lab_pin.sym} 1380 360 0 0 {name=l198 lab=VBTRIM}
 C {lab_pin.sym} 1420 390 0 0 {name=l199 lab=T2A}
 C {lab_pin.sym} 1420 360 0 0 {name=l200 lab=VSS}
-T {fine stage, 16 x fins and length for matching} 1460 400 0 0 0.15 0.15 {}
+T {fine stage, 10 fins} 1460 400 0 0 0.15 0.15 {}
 C {devices/nfet.sym} -400 510 0 0 {name=NF1S model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -380 480 0 0 {name=l201 lab=T2B}
 C {lab_pin.sym} -420 510 0 0 {name=l202 lab=TRIM0}
 C {lab_pin.sym} -380 540 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} -380 510 0 0 {name=l204 lab=VSS}
 T {TRIM0 switch} -340 550 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 510 0 0 {name=NF1 model=nmos_lvt l=640n nfin=16}
+C {devices/nfet.sym} -40 510 0 0 {name=NF1 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} -20 480 0 0 {name=l205 lab=VBP}
 C {lab_pin.sym} -60 510 0 0 {name=l206 lab=VBTRIM}
 C {lab_pin.sym} -20 540 0 0 {name=l207 lab=T2B}
@@ -374,12 +374,12 @@ C {lab_pin.sym} -60 660 0 0 {name=l228 lab=VSS}
 C {lab_pin.sym} -20 690 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} -20 660 0 0 {name=l230 lab=VDD}
 T {dummy source switch} 20 700 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 320 660 0 0 {name=NTAILM model=pmos_lvt l=640n nfin=16}
+C {devices/pfet.sym} 320 660 0 0 {name=NTAILM model=pmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 340 630 0 0 {name=l231 lab=VBTAIL}
 C {lab_pin.sym} 300 660 0 0 {name=l232 lab=IBIAS}
 C {lab_pin.sym} 340 690 0 0 {name=l233 lab=SB}
 C {lab_pin.sym} 340 660 0 0 {name=l234 lab=VDD}
-T {1 uA for both amplifiers, a tenth of NREF} 380 700 0 0 0.15 0.15 {}
+T {1 uA for both amplifiers} 380 700 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 680 660 0 0 {name=NTAILD model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 700 630 0 0 {name=l235 lab=VBTAIL}
 C {lab_pin.sym} 660 660 0 0 {name=l236 lab=VBTAIL}
@@ -464,30 +464,30 @@ C {lab_pin.sym} -420 1270 0 0 {name=l286 lab=VBTAIL}
 C {lab_pin.sym} -380 1300 0 0 {name=l287 lab=VSS}
 C {lab_pin.sym} -380 1270 0 0 {name=l288 lab=VSS}
 T {2.5 uA tail} -340 1310 0 0 0.15 0.15 {}
-C {devices/nfet.sym} -40 1270 0 0 {name=NA1P model=nmos_lvt l=160n nfin=64}
+C {devices/nfet.sym} -40 1270 0 0 {name=NA1P model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} -20 1240 0 0 {name=l289 lab=MIRROR1}
 C {lab_pin.sym} -60 1270 0 0 {name=l290 lab=DUMMY}
 C {lab_pin.sym} -20 1300 0 0 {name=l291 lab=TAIL1}
 C {lab_pin.sym} -20 1270 0 0 {name=l292 lab=VSS}
-T {weak inversion, input down to 0.2 V; 64 fins for offset} 20 1310 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 320 1270 0 0 {name=NA1M model=nmos_lvt l=160n nfin=64}
+T {weak inversion, input down to 0.2 V} 20 1310 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 320 1270 0 0 {name=NA1M model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 340 1240 0 0 {name=l293 lab=VBN}
 C {lab_pin.sym} 300 1270 0 0 {name=l294 lab=OUT}
 C {lab_pin.sym} 340 1300 0 0 {name=l295 lab=TAIL1}
 C {lab_pin.sym} 340 1270 0 0 {name=l296 lab=VSS}
-T {weak inversion, input down to 0.2 V; 64 fins for offset} 380 1310 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 680 1270 0 0 {name=NA1D model=pmos_lvt l=160n nfin=32}
+T {weak inversion, input down to 0.2 V} 380 1310 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 680 1270 0 0 {name=NA1D model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 700 1240 0 0 {name=l297 lab=MIRROR1}
 C {lab_pin.sym} 660 1270 0 0 {name=l298 lab=MIRROR1}
 C {lab_pin.sym} 700 1300 0 0 {name=l299 lab=VDD}
 C {lab_pin.sym} 700 1270 0 0 {name=l300 lab=VDD}
-T {load, sets output near 0.4 V; 32 fins for offset} 740 1310 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 1270 0 0 {name=NA1L model=pmos_lvt l=160n nfin=32}
+T {load, sets output near 0.4 V} 740 1310 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 1270 0 0 {name=NA1L model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1060 1240 0 0 {name=l301 lab=VBN}
 C {lab_pin.sym} 1020 1270 0 0 {name=l302 lab=MIRROR1}
 C {lab_pin.sym} 1060 1300 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 1060 1270 0 0 {name=l304 lab=VDD}
-T {load, sets output near 0.4 V; 32 fins for offset} 1100 1310 0 0 0.15 0.15 {}
+T {load, sets output near 0.4 V} 1100 1310 0 0 0.15 0.15 {}
 C {res.sym} 1400 1270 0 0 {name=RA1 value="\{10k*rscale\}" m=1}
 C {lab_pin.sym} 1400 1240 0 0 {name=l305 lab=VBN}
 C {lab_pin.sym} 1400 1300 0 0 {name=l306 lab=COMP1}
