@@ -4093,10 +4093,9 @@ than 0.3% each. The pump mirrors run at 0.3 to 1 uA a fin, near weak
 inversion (about 16 to 22 /V), so their share falls only with the fin
 count. The bias core runs in moderate inversion (about 10 /V), but its
 devices have 2 to 4 fins. The worst of the ten seeds lies about 1.3 sigma
-out in the first cut. With the seeds drawn
-as they are, holding the worst within 13% needs a sigma near 7%, about a
-thirtieth of the first cut's variance, so kc_bias alone must come down
-about sixfold.
+out in the first cut. With the seeds drawn as they are, holding the
+worst within 13% needs a sigma near 7%, about a thirtieth of the first
+cut's variance, so kc_bias alone must come down about sixfold.
 
 39.2 Long mirrors and a long bias core
 --------------------------------------
@@ -4143,27 +4142,24 @@ alone. A wide core at the first cut's length (16 and 32 times the fins,
 with R1 and R2 raised) moved both outputs by 1.5 to 2 times and still gave
 19 to 23% at tt in the same operating points, and was dropped untuned.
 
-39.3 Present sizes
-------------------
+39.3 Wider pump mirrors alone
+-----------------------------
 
-Commit 6d290bf returns kc_bias to the first cut and sizes the pump mirrors
-of kc_cp at 16 times the fins and length of the first cut (NREF, NC0,
+Commit 6d290bf returned kc_bias to the first cut and sized the pump
+mirrors of kc_cp at 16 times the first cut's fins and length (NREF, NC0,
 NC1, NCD0, NCD1, NF0, NF1 and NTAILM, 640 nm) and the VBP stage at 8 times
 (NFD0, NFD1, NUP and NTP, 640 nm), with the amplifiers of 191fc4f. Every
-mirror keeps its current density, so in operating points of the seed
-decks the nominal current at code 8 stays within 1.6% of the first cut at
+mirror kept its current density, so in operating points of the seed decks
+the nominal current at code 8 stayed within 1.6% of the first cut at
 every corner (10.34, 9.31 and 12.26 uA at OUT = 0.30 V, against 10.27,
-9.41 and 12.07 uA), and IBIAS, VBTRIM and VBP stay within 15 mV. By hand,
-VBP, the slowest node, now carries about 7 pF of gates beside its 4 pF
-capacitor. By the budget of section 39.1 kc_cp falls to about 6.7% of
-sigma, while kc_bias keeps its 28.8%. The pump bench (schematic, commit
-6d290bf) gave the figures below.
+9.41 and 12.07 uA). By the budget of section 39.1 kc_cp fell to about
+6.7% of sigma, while kc_bias kept its 28.8%. The pump bench (schematic,
+commit 6d290bf) gave the figures below.
 
 ======================  ========  ========  ========
 figure                  tt        ss        ff
 ======================  ========  ========  ========
 ip8_spread_pct          55.86     44.07     67.41
-worst seed              9         9         9
 static_phase_error_ps   4.98      6.56      4.51
 spur_dbc                −82.20    −87.85    −68.56
 ip_ua                   10.43     9.36      12.34
@@ -4172,29 +4168,82 @@ leak_vc1_na             −0.013    −0.023    −0.021
 bench_cpu_s             362.5     358.8     361.4
 ======================  ========  ========  ========
 
-The spread falls from +63.6% to +55.9% at tt and stays far outside 13%
-at every corner, because the bias core now carries nearly all of it. Seed
-9 is the worst at every corner (16.25, 13.48 and 20.66 uA), and seed 7
-the lowest (−25.7%, −20.2% and −31.4%). The static phase error
-is lower than the first cut's 13.06 ps at tt, since the larger amplifier
-pair holds DN to UP more closely. The first cut's pump bench at tt took
-321.8 s of CPU on this machine with one other run beside it, and these
-runs 359 to 362 s, with a CI run on the machine throughout, against the
-budget of 300 s. The device sizes do not change the number of devices or
-of time steps, so the rise is taken to be load rather than the change.
-With the replica amplifier's input pair larger, OUT carries 1.3 fF with
-both pumps idle, against 0.5 fF in the first cut (an AC run of the
-nominal operating-point deck at tt, outside the bench), well within the
-20 fF of parasitics that the model adds to C2.
+Seed 9 was the worst at every corner (16.25, 13.48 and 20.66 uA). The
+spread fell from +63.6% to +55.9% at tt but stayed far outside 13%,
+because the bias core carried nearly all of it. The larger amplifier pair
+brought the static phase error under the first cut's 13.06 ps at tt. The
+first cut's pump bench at tt took 321.8 s of CPU with one other run
+beside it, and these runs took about 360 s with a CI run on the machine,
+against the budget of 300 s. With the larger amplifier pair OUT carried
+1.3 fF with both pumps idle, against 0.5 fF in the first cut (an AC run
+of the nominal operating-point deck at tt, outside the bench).
 
-39.4 What is left
+The testpump bench (schematic) then failed two rows at ss, a design
+failure. The charge spread over 1 to 4 T0 rose from 1.558% (CI run of
+64d5f52) to 2.606% and updn_mismatch from 1.405% to 3.018%, against 2% and
+3%, with step errors of 5.0 to 5.9% in place of 2.6%. The same rows held at tt (1.552% and
+0.481%) and ff (1.266% and 0.253%). At 640 nm the VBP stage leaves
+saturation sooner near 0.5 V at the low supply, and the eightfold NTP
+adds eight times its gate-drain charge to VBP and its drain charge to
+TPSRC. With the VBP stage at 80 nm and still eight times the fins (a
+form not committed), ss gave 2.413% and 2.254%, so the charge spread
+stayed out. Commit 8fdd860 then
+kept only the inner mirrors at 16 times, with the VBP stage, the test
+pump and the hold amplifier as in the first cut. The charge spread came
+back to 1.581% at ss, but updn_mismatch read 3.351%, which points at the
+larger replica amplifier or at its tail bias from the wider NTAILM. Neither
+was tried apart. In operating points that form gave 10.25 uA at
+tt and a worst seed of +66.2%, no better than the first cut, because
+seed 9's share from kc_cp no longer offset part of its share from
+kc_bias.
+
+39.4 Outcome
+------------
+
+None of these forms meets the spread without losing a met row, so
+commit af27431 returns kc_cp and kc_bias to the first cut, and the spread
+row stays open. On the first cut the pump bench gave 63.62% at tt (seed 9,
+commit ebcb603, schematic), and the seed operating points alone, run
+outside the bench, give +49.1% at ss and +77.7% at ff.
+
+At ss and ff the model bench draws the pump bench's seeds again, takes
+the seed furthest from the nominal current at code 8 (OUT = 0.35 V),
+scales the pump current of every code by that seed's ratio, and
+calibrates once, at N = 20 for a seed below nominal and at N = 10 for one
+above, where the code lies nearest an end of the trim. The runs below are
+from the model on the block figures of commit 6d290bf (model bench, the
+cells of 6d290bf, on commit 679d285).
+
+=============================  =======================  =======================
+figure                         ss                       ff
+=============================  =======================  =======================
+codes for N = 10 to 20         12 12 12 11 12 12 11     2 3 3 3 3 3 3 3 3 3 3
+                               12 11 12 12
+lock, nominal current          1.98 to 2.14 us          1.94 to 2.04 us
+worst seed                     9, +44.1%                9, +67.7%
+worst seed calibrated at       N = 10                   N = 10
+worst seed code and flag       8, 0                     0, 1
+worst seed lock                2.064 us                 1.936 us
+bench CPU                      741.5 s                  684.3 s
+=============================  =======================  =======================
+
+At ss the worst seed keeps a code to spare at each end. At ff it needs a
+code below 0, and calibration stops at code 0 with the flag, as the
+review foresaw. The nominal codes lie at 11 and 12 at ss and at 2 and 3 at
+ff, so a seed 20% low at ss would calibrate near code 14 and one 20%
+high at ff near code 1. Lock at the worst seed stays
+well within 4 us at both corners, since it starts from the default code.
+
+39.5 What is left
 -----------------
 
-The ip8_spread row stays open at every corner. Meeting it needs a bias
-reference for the pump whose devices are sized for matching (a sixfold
-smaller sigma than the first cut's kc_bias) while the ring still starts
-within 10 ns, for example a pump reference of its own that settles
-within the 256 ns bias wait, or a ring start that does not wait for the
-bias core. Either changes the architecture and needs its own review. The
-kc_cp sizes of section 39.3 are kept, since they take the pump's own
-share from 24.6% to about 6.7% of sigma without moving an operating point.
+Meeting the spread needs a pump reference whose devices are sized for
+matching, about a sixfold smaller sigma than the first cut's kc_bias,
+while the ring still starts within 10 ns. A pump reference of its own
+that settles within the 256 ns bias wait would do, or a ring start that
+does not wait for the bias core. Either changes the architecture and needs
+its own review. The pump mirrors of kc_cp then need 16 times the first
+cut's fins or more, since they run in weak inversion. The VBP stage and
+the test pump must stay at 80 nm, the test pump's larger gate charge on
+VBP must be met by a larger VBP capacitor, and the replica amplifier's
+offset must fall without moving its operating range.

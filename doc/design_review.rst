@@ -447,10 +447,11 @@ run against the RTL in Icarus. The findings below changed the plan.
        calibrates with the worst seed's current at ss and ff.
      - pump bench: current spread over the seeds at every corner; model
        bench: calibrated codes with the worst seed at ss and ff
-     - open: the row ip8_spread holds it and kc_cp's mirrors are resized,
-       but the bias core of kc_bias keeps the spread at 44 to 67%, and a
-       core sized for matching slows the ring start (design notes, section
-       39; pump_mismatch in signoff/pending)
+     - open: the row ip8_spread holds it, but the bias core of kc_bias
+       sets most of the spread, a core sized for matching slows the ring
+       start, and wider pump mirrors alone lose two test pump rows at ss,
+       so the sizes stay as in the first cut (design notes, section 39;
+       pump_mismatch in signoff/pending)
    * - C5
      - A T0ARM rise about 24 ps before an FB rise passes the arm latch as
        it closes, so T0P comes out 18 to 20 ps short, up to 9% of one
