@@ -4211,28 +4211,32 @@ the seed furthest from the nominal current at code 8 (OUT = 0.35 V),
 scales the pump current of every code by that seed's ratio, and
 calibrates once, at N = 20 for a seed below nominal and at N = 10 for one
 above, where the code lies nearest an end of the trim. The runs below are
-from the model on the block figures of commit 6d290bf (model bench, the
-cells of 6d290bf, on commit 679d285).
+from the model on the block figures of the first cut (model bench, commit
+af27431) and of the wider mirrors (cells of 6d290bf, on commit 679d285).
 
-=============================  =======================  =======================
-figure                         ss                       ff
-=============================  =======================  =======================
-codes for N = 10 to 20         12 12 12 11 12 12 11     2 3 3 3 3 3 3 3 3 3 3
-                               12 11 12 12
-lock, nominal current          1.98 to 2.14 us          1.94 to 2.04 us
-worst seed                     9, +44.1%                9, +67.7%
-worst seed calibrated at       N = 10                   N = 10
-worst seed code and flag       8, 0                     0, 1
-worst seed lock                2.064 us                 1.936 us
-bench CPU                      741.5 s                  684.3 s
-=============================  =======================  =======================
+=============================  ==============  ==============  ==============  ==============
+figure                         ss, first cut   ff, first cut   ss, 6d290bf     ff, 6d290bf
+=============================  ==============  ==============  ==============  ==============
+codes for N = 10 to 14         11 11 12 11 12  2 3 3 2 3       12 12 12 11 12  2 3 3 3 3
+codes for N = 15 to 20         12 11 11 11     3 3 3 3 3 3     12 11 12 11     3 3 3 3 3 3
+                               12 12                           12 12
+lock, nominal current (us)     1.98 to 2.14    1.94 to 2.04    1.98 to 2.14    1.94 to 2.04
+worst seed                     9, +48.9%       4, +77.9%       9, +44.1%       9, +67.7%
+calibrated at                  N = 10          N = 10          N = 10          N = 10
+code and flag                  7, 0            0, 1            8, 0            0, 1
+lock at the worst seed (us)    2.060           1.936           2.064           1.936
+bench CPU (s)                  710.3           813.0           741.5           684.3
+=============================  ==============  ==============  ==============  ==============
 
 At ss the worst seed keeps a code to spare at each end. At ff it needs a
 code below 0, and calibration stops at code 0 with the flag, as the
 review foresaw. The nominal codes lie at 11 and 12 at ss and at 2 and 3 at
-ff, so a seed 20% low at ss would calibrate near code 14 and one 20%
-high at ff near code 1. Lock at the worst seed stays
-well within 4 us at both corners, since it starts from the default code.
+ff, so the seeds far below nominal fail as well. On the first cut seed 7
+lies 31.1% low at ss and 47.6% low at ff, which by the trim's steps of
+about 10% needs code 15 or more at ss, but the model calibrates only the
+seed furthest from nominal, so that case was not run. Lock at the worst
+seed stays well within 4 us, since the search and acquisition run at the
+default code before calibration. The model bench was not run at tt.
 
 39.5 What is left
 -----------------
