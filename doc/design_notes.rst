@@ -4202,9 +4202,12 @@ kc_bias.
 
 None of these forms meets the spread without losing a met row, so
 commit af27431 returns kc_cp and kc_bias to the first cut, and the spread
-row stays open. On the first cut the pump bench gave 63.62% at tt (seed 9,
-commit ebcb603, schematic), and the seed operating points alone, run
-outside the bench, give +49.1% at ss and +77.7% at ff.
+row stays open. On the first cut the pump bench (schematic) gave 63.62%
+at tt (seed 9, commit ebcb603), 49.18% at ss (seed 9) and 77.67% at ff
+(seed 4, both on commit af27431). The static phase error was 13.06, 10.17
+and 12.87 ps and the spur −81.36, −88.48 and −67.61 dBc. These ss and ff
+runs took 466 and 437.5 s of CPU with other work on the machine, against
+the budget of 300 s.
 
 At ss and ff the model bench draws the pump bench's seeds again, takes
 the seed furthest from the nominal current at code 8 (OUT = 0.35 V),
