@@ -1219,8 +1219,10 @@ Over the ten seeds the UP current at the default code spreads from 6.2 to
 phase error stays within the limit, because the replica amplifier holds DN
 to UP in each seed. Calibration sets the code for each band, but the loop
 runs from the default code during acquisition, and the lock time row is
-judged on the model with the nominal current. No run has yet placed these
-currents in the model.
+judged on the model with the nominal current. The pump bench now prints
+the largest deviation as the row ip8_spread, and the model bench
+calibrates at ss and ff with the worst seed's current. Section 39 gives
+the sigma budget behind the spread and the sizes tried against it.
 
 13.4 Replica amplifier inputs swapped
 -------------------------------------
@@ -4219,3 +4221,212 @@ devices to the 388 of kc_div, 8% more for each step. div_n17, with the
 same 7920 steps in both, took 82.9 s and 114.5 s, 38% more, so the load
 still moved these figures well beyond what the cell explains. The divider
 power at 4 GHz and tt rose from 27.0 to 27.2 uW.
+
+39 Pump current under mismatch
+==============================
+
+The loop pump current at the default code (code 8) is set by a chain of
+mirrors: the CTAT and PTAT shares of kc_bias summed into IBIAS_CP, the
+reference diode NREF of kc_cp, the coarse stage (NC0 into NCD0), the fine
+stage (NF0 into NFD0 and NFD1) and the output source NUP. The pump bench
+draws a threshold offset of vt_sigma/sqrt(nfin) on every device of
+kc_pfd, kc_cp, kc_tsel and kc_bias for ten fixed seeds, and its row
+ip8_spread holds the largest deviation of a seed's UP current at code 8
+from the nominal current to 13%.
+
+39.1 Sigma budget
+-----------------
+
+Each mirror and bias device of the first cut was shifted by ±5 mV in turn,
+and the change of the UP current at code 8 in an operating point of the
+pump bench's own nominal deck (tt, OUT at the lock voltage) gave its
+sensitivity. Times vt_sigma/sqrt(nfin), this is the device's share of the
+current's sigma, on a logarithmic scale. The script that did this is not
+part of the project. The largest shares are listed below.
+
+=======  ======  ====  ===============  ==========
+cell     device  fins  d ln I / dVt     share
+=======  ======  ====  ===============  ==========
+kc_bias  N13     2     9.9 /V           14.1%
+kc_cp    NF0     10    21.3 /V          13.5%
+kc_bias  N4      4     −12.4 /V         12.4%
+kc_cp    NCD0    13    −20.8 /V         11.5%
+kc_bias  N1      4     −10.5 /V         10.5%
+kc_bias  N2      4     9.7 /V           9.7%
+kc_cp    NREF    10    −15.4 /V         9.7%
+kc_bias  N10     4     −9.5 /V          9.5%
+kc_cp    NC0     12    15.8 /V          9.1%
+kc_bias  N11     2     5.6 /V           7.9%
+kc_cp    NUP     34    22.2 /V          7.6%
+kc_bias  N9      4     7.3 /V           7.3%
+kc_bias  N8      4     −6.9 /V          6.9%
+kc_cp    NFD0    28    −17.9 /V         6.8%
+=======  ======  ====  ===============  ==========
+
+In quadrature kc_bias gives 28.8% and kc_cp 24.6%, 37.9% in all. The
+source switches, the start-up devices and every other device give less
+than 0.3% each. The pump mirrors run at 0.3 to 1 uA a fin, near weak
+inversion (about 16 to 22 /V), so their share falls only with the fin
+count. The bias core runs in moderate inversion (about 10 /V), but its
+devices have 2 to 4 fins. The worst of the ten seeds lies about 1.3 sigma
+out in the first cut. With the seeds drawn as they are, holding the
+worst within 13% needs a sigma near 7%, about a thirtieth of the first
+cut's variance, so kc_bias alone must come down about sixfold.
+
+39.2 Long mirrors and a long bias core
+--------------------------------------
+
+Commit 4faff2d scaled the fin count and the length of the mirrors
+together, which keeps each device's current density and operating point.
+The bias devices N1 to N14 went to 64 times (2.56 um, 256 fins in the
+core, N3 at 1024), the inner pump mirrors to 48 times the fins and 96
+times the length (3.84 um), and the VBP stage with NUP and NTP to 20
+times (1.6 um, NTP at 10880 fins). N12 and N14 took 264 fins in place of
+256 to keep IBIAS_VCO within 1% at every corner. The pump bench
+(schematic) then gave the results below.
+
+======================  ===========  ===========  ===========
+figure                  4faff2d tt   191fc4f tt   191fc4f ss
+======================  ===========  ===========  ===========
+ip8_spread_pct          9.56         9.56         7.72
+static_phase_error_ps   44.83        11.53        15.72
+spur_dbc                −80.01       −79.60       −86.44
+ip_ua                   10.20        10.20        8.83
+bench_cpu_s             250.7        327.4        260.6
+======================  ===========  ===========  ===========
+
+The static phase error of 4faff2d is a design failure. Its cause is the
+replica amplifier's offset, about 24 mV of sigma from a 4-fin input pair
+and 2-fin loads, which the 20 times larger drain capacitance of NUP on
+UPSRC turns into a charge at every UP edge (seed 9 lost 0.49 fC a cycle,
+about 35 fF times 14 mV). Commit 191fc4f gave both amplifiers of kc_cp
+64-fin input pairs and 32-fin loads at 160 nm, which cut the offset about
+fourfold. The ff run of the pump bench was not made on this form. The
+seed operating points alone, run outside the bench at OUT = 0.30 V, gave
+a worst seed of +11.3% at ff.
+
+The bias core of 191fc4f cannot be kept. Its gates carry several
+picofarads at about 5 uA, and from 0 V the bias currents reached 1% of
+their final values only after 134 ns at tt, 173 ns at ss and 82 ns at ff.
+The ring in the oscillator bench's start-up fixture (band 16, VCTRL at
+0.35 V, kc_bias enabled with PWREN, tt) ran at 1.33 GHz at −40 C and
+1.96 GHz at 125 C over its last five edges by 12.5 ns, against 2.92 and
+3.19 GHz with the first cut, so the vco_startup row would be lost. These
+start-up decks were run outside the oscillator bench, which was not run
+on either form. A core both matched and fast cannot be had from sizes
+alone. A wide core at the first cut's length (16 and 32 times the fins,
+with R1 and R2 raised) moved both outputs by 1.5 to 2 times and still gave
+19 to 23% at tt in the same operating points, and was dropped untuned.
+
+39.3 Wider pump mirrors alone
+-----------------------------
+
+Commit 6d290bf returned kc_bias to the first cut and sized the pump
+mirrors of kc_cp at 16 times the first cut's fins and length (NREF, NC0,
+NC1, NCD0, NCD1, NF0, NF1 and NTAILM, 640 nm) and the VBP stage at 8 times
+(NFD0, NFD1, NUP and NTP, 640 nm), with the amplifiers of 191fc4f. Every
+mirror kept its current density, so in operating points of the seed decks
+the nominal current at code 8 stayed within 1.6% of the first cut at
+every corner (10.34, 9.31 and 12.26 uA at OUT = 0.30 V, against 10.27,
+9.41 and 12.07 uA). By the budget of section 39.1 kc_cp fell to about
+6.7% of sigma, while kc_bias kept its 28.8%. The pump bench (schematic,
+commit 6d290bf) gave the figures below.
+
+======================  ========  ========  ========
+figure                  tt        ss        ff
+======================  ========  ========  ========
+ip8_spread_pct          55.86     44.07     67.41
+static_phase_error_ps   4.98      6.56      4.51
+spur_dbc                −82.20    −87.85    −68.56
+ip_ua                   10.43     9.36      12.34
+leak_vctrl_na           −0.004    −0.011    −0.006
+leak_vc1_na             −0.013    −0.023    −0.021
+bench_cpu_s             362.5     358.8     361.4
+======================  ========  ========  ========
+
+Seed 9 was the worst at every corner (16.25, 13.48 and 20.66 uA). The
+spread fell from +63.6% to +55.9% at tt but stayed far outside 13%,
+because the bias core carried nearly all of it. The larger amplifier pair
+brought the static phase error under the first cut's 13.06 ps at tt. The
+first cut's pump bench at tt took 321.8 s of CPU with one other run
+beside it, and these runs took about 360 s with a CI run on the machine,
+against the budget of 300 s. With the larger amplifier pair OUT carried
+1.3 fF with both pumps idle, against 0.5 fF in the first cut (an AC run
+of the nominal operating-point deck at tt, outside the bench).
+
+The testpump bench (schematic) then failed two rows at ss, a design
+failure. The charge spread over 1 to 4 T0 rose from 1.558% (CI run of
+64d5f52) to 2.606% and updn_mismatch from 1.405% to 3.018%, against 2% and
+3%, with step errors of 5.0 to 5.9% in place of 2.6%. The same rows held at tt (1.552% and
+0.481%) and ff (1.266% and 0.253%). At 640 nm the VBP stage leaves
+saturation sooner near 0.5 V at the low supply, and the eightfold NTP
+adds eight times its gate-drain charge to VBP and its drain charge to
+TPSRC. With the VBP stage at 80 nm and still eight times the fins (a
+form not committed), ss gave 2.413% and 2.254%, so the charge spread
+stayed out. Commit 8fdd860 then
+kept only the inner mirrors at 16 times, with the VBP stage, the test
+pump and the hold amplifier as in the first cut. The charge spread came
+back to 1.581% at ss, but updn_mismatch read 3.351%, which points at the
+larger replica amplifier or at its tail bias from the wider NTAILM. Neither
+was tried apart. In operating points that form gave 10.25 uA at
+tt and a worst seed of +66.2%, no better than the first cut, because
+seed 9's share from kc_cp no longer offset part of its share from
+kc_bias.
+
+39.4 Outcome
+------------
+
+None of these forms meets the spread without losing a met row, so
+commit af27431 returns kc_cp and kc_bias to the first cut, and the spread
+row stays open. On the first cut the pump bench (schematic) gave 63.62%
+at tt (seed 9, commit ebcb603), 49.18% at ss (seed 9) and 77.67% at ff
+(seed 4, both on commit af27431). The static phase error was 13.06, 10.17
+and 12.87 ps and the spur −81.36, −88.48 and −67.61 dBc. These ss and ff
+runs took 466 and 437.5 s of CPU with other work on the machine, against
+the budget of 300 s.
+
+At ss and ff the model bench draws the pump bench's seeds again, takes
+the seed furthest from the nominal current at code 8 (OUT = 0.35 V),
+scales the pump current of every code by that seed's ratio, and
+calibrates once, at N = 20 for a seed below nominal and at N = 10 for one
+above, where the code lies nearest an end of the trim. The runs below are
+from the model on the block figures of the first cut (model bench, commit
+af27431) and of the wider mirrors (cells of 6d290bf, on commit 679d285).
+
+=============================  ==============  ==============  ==============  ==============
+figure                         ss, first cut   ff, first cut   ss, 6d290bf     ff, 6d290bf
+=============================  ==============  ==============  ==============  ==============
+codes for N = 10 to 14         11 11 12 11 12  2 3 3 2 3       12 12 12 11 12  2 3 3 3 3
+codes for N = 15 to 20         12 11 11 11     3 3 3 3 3 3     12 11 12 11     3 3 3 3 3 3
+                               12 12                           12 12
+lock, nominal current (us)     1.98 to 2.14    1.94 to 2.04    1.98 to 2.14    1.94 to 2.04
+worst seed                     9, +48.9%       4, +77.9%       9, +44.1%       9, +67.7%
+calibrated at                  N = 10          N = 10          N = 10          N = 10
+code and flag                  7, 0            0, 1            8, 0            0, 1
+lock at the worst seed (us)    2.060           1.936           2.064           1.936
+bench CPU (s)                  710.3           813.0           741.5           684.3
+=============================  ==============  ==============  ==============  ==============
+
+At ss the worst seed keeps a code to spare at each end. At ff it needs a
+code below 0, and calibration stops at code 0 with the flag, as the
+review foresaw. The nominal codes lie at 11 and 12 at ss and at 2 and 3 at
+ff, so the seeds far below nominal fail as well. On the first cut seed 7
+lies 31.1% low at ss and 47.6% low at ff, which by the trim's steps of
+about 10% needs code 15 or more at ss, but the model calibrates only the
+seed furthest from nominal, so that case was not run. Lock at the worst
+seed stays well within 4 us, since the search and acquisition run at the
+default code before calibration. The model bench was not run at tt.
+
+39.5 What is left
+-----------------
+
+Meeting the spread needs a pump reference whose devices are sized for
+matching, about a sixfold smaller sigma than the first cut's kc_bias,
+while the ring still starts within 10 ns. A pump reference of its own
+that settles within the 256 ns bias wait would do, or a ring start that
+does not wait for the bias core. Either changes the architecture and needs
+its own review. The pump mirrors of kc_cp then need 16 times the first
+cut's fins or more, since they run in weak inversion. The VBP stage and
+the test pump must stay at 80 nm, the test pump's larger gate charge on
+VBP must be met by a larger VBP capacitor, and the replica amplifier's
+offset must fall without moving its operating range.
