@@ -4222,6 +4222,56 @@ same 7920 steps in both, took 82.9 s and 114.5 s, 38% more, so the load
 still moved these figures well beyond what the cell explains. The divider
 power at 4 GHz and tt rose from 27.0 to 27.2 uW.
 
+
+38 Ring bias filter
+===================
+
+The jitter row is set by bias noise on the ring supply VR through the 25x
+header mirror (section 14). A form of kc_vco with the header split into a
+filtered bias share (500 fins, its gate behind 200 kΩ and 3 pF, a corner
+of 0.35 MHz at ff) and an unfiltered fine share (300 fins), with a bypass
+of the filter resistor closed while BFAST is high, was built and run on
+the branch vco15. The figures below come from signoff sim runs on that
+branch, on the schematic, and the jitter figures are estimates from
+simulated sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - jitter, model bench (ps)
+     - 4.08
+     - 3.68
+     - 4.74
+   * - bias term of the jitter (ps)
+     - 3.37
+     - 2.69
+     - 4.14
+   * - ring start after PWREN at −40 C (ns)
+     - 3.76
+     - 5.03
+     - 2.92
+
+Every vco row was met at the six points, and the lock bench locked in
+2.08 us at tt. The form is not yet in kc_vco, because the loop bench at tt
+then missed the agreement row with 25.26% against 20% (14.19% in the CI
+run of 657870f). The corrections on transistors were 15.56, 16.19, 14.67
+and 12.89 ps over the first four cycles against 14.34, 14.11, 11.79 and
+9.64 ps in the model, so the two part by about 1 ps more in every cycle,
+as a slow drift of the ring's frequency would make them. The ten cycles
+start with uic, with VR at zero, and the filtered header gate is held at
+the diode's level by its initial condition alone. The rise of VR at the
+start couples into that gate through the gate-drain capacitance of the
+500-fin header, and the gate then recovers over the filter's 600 ns,
+through the whole of the ten cycles. This is the likely cause, but it has
+not been shown by a run. A start of the ten cycles with VR and the gate at
+their running levels, read from the slice, is the proposed mend, after
+which the loop bench must run again at every corner.
+
 39 Pump current under mismatch
 ==============================
 
