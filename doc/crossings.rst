@@ -9,8 +9,8 @@ Each block's shortest bench is run once, outside CI, at the crossings of the
 specification's ranges that the three sign-off corners leave out. Every
 figure below comes from simulation of the schematics (pre-layout, ideal
 resistors and capacitors, the locked wire load on every local net of the
-cells). The runs were made on commits 92f4c1304973 and e0d3b73b8a0c and
-8da9f8fb6711 and f632341d0a30 with the step-limit ladder of the benches.
+cells). The runs were made on commits a0c216489e61 and 352b5598afcc and
+efb100c8f74f with the step-limit ladder of the benches.
 
 The conditions are listed below.
 
@@ -88,7 +88,7 @@ those of the plain corner, which CI runs.
 3 Slow and cold
 ===============
 
-The runs at ss with VDD = 0.665 V, -40 C took 41.5 minutes of wall time and
+The runs at ss with VDD = 0.665 V, -40 C took 16.9 minutes of wall time and
 met every row. The table below gives every row of their benches.
 
 .. list-table::
@@ -101,15 +101,15 @@ met every row. The table below gives every row of their benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 1.085
+     - 1.077
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 8.133
+     - 8.197
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 22.9
+     - 29.89
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -125,7 +125,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``t0p_width``
      - ≤ 5 ps
-     - 0.88
+     - 1.27
      - met on the schematic
    * - ``t0p_armed_min``
      - ≥ 1
@@ -141,11 +141,23 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``tdel``
      - ≤ 5 ps
-     - 1.72
+     - 1.89
+     - met on the schematic
+   * - ``t0p_phase_min``
+     - ≥ 1
+     - 1
+     - met on the schematic
+   * - ``t0p_phase_max``
+     - ≤ 1
+     - 1
+     - met on the schematic
+   * - ``t0p_phase_width``
+     - ≤ 5 ps
+     - 1.27
      - met on the schematic
    * - ``upss_error``
      - ≤ 3 ps
-     - 0.9314
+     - 0.884
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -161,7 +173,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
-     - 49.91
+     - 49.82
      - met on the schematic
    * - ``deadzone``
      - ≥ 1
@@ -173,11 +185,11 @@ met every row. The table below gives every row of their benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 2.732
+     - 2.546
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.735
+     - 1.561
      - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
@@ -185,7 +197,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``updn_mismatch``
      - ≤ 3 %
-     - 0.09173
+     - 0.09176
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
@@ -193,23 +205,23 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml div --corner ss --at
-vdd=0.665 --at temp=-40 -j 1 --out build/study/crossings/ss_cold/div``
-(commit 92f4c1304973, exit 0), ``signoff sim signoff/katabatic.toml
-pump_codes --corner ss --at vdd=0.665 --at temp=-40 -j 1 --out
-build/study/crossings/ss_cold/pump_codes`` (commit e0d3b73b8a0c, exit 1),
+vdd=0.665 --at temp=-40 -j 2 --out build/study/crossings/ss_cold/div``
+(commit a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml
+pump_codes --corner ss --at vdd=0.665 --at temp=-40 -j 2 --out
+build/study/crossings/ss_cold/pump_codes`` (commit 352b5598afcc, exit 1),
 ``signoff sim signoff/katabatic.toml shot --corner ss --at vdd=0.665 --at
-temp=-40 -j 1 --out build/study/crossings/ss_cold/shot`` (commit
-8da9f8fb6711, exit 0), ``signoff sim signoff/katabatic.toml testpump
---corner ss --at vdd=0.665 --at temp=-40 -j 1 --out
-build/study/crossings/ss_cold/testpump`` (commit e0d3b73b8a0c, exit 0),
+temp=-40 -j 2 --out build/study/crossings/ss_cold/shot`` (commit
+a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml testpump
+--corner ss --at vdd=0.665 --at temp=-40 -j 2 --out
+build/study/crossings/ss_cold/testpump`` (commit 352b5598afcc, exit 0),
 ``signoff sim signoff/katabatic.toml vco --corner ss --at vdd=0.665 --at
-temp=-40 -j 1 --out build/study/crossings/ss_cold/vco`` (commit
-92f4c1304973, exit 0).
+temp=-40 -j 5 --out build/study/crossings/ss_cold/vco`` (commit
+efb100c8f74f, exit 0).
 
 4 Fast and hot at low supply
 ============================
 
-The runs at ff with VDD = 0.665 V, 125 C took 40.8 minutes of wall time and
+The runs at ff with VDD = 0.665 V, 125 C took 18.0 minutes of wall time and
 met every row. The table below gives every row of their benches.
 
 .. list-table::
@@ -222,15 +234,15 @@ met every row. The table below gives every row of their benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 2.189
+     - 2.166
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 9.847
+     - 9.897
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 12
+     - 17.69
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -246,7 +258,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``t0p_width``
      - ≤ 5 ps
-     - 0.29
+     - 0.61
      - met on the schematic
    * - ``t0p_armed_min``
      - ≥ 1
@@ -262,11 +274,23 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``tdel``
      - ≤ 5 ps
-     - 1.48
+     - 1.54
+     - met on the schematic
+   * - ``t0p_phase_min``
+     - ≥ 1
+     - 1
+     - met on the schematic
+   * - ``t0p_phase_max``
+     - ≤ 1
+     - 1
+     - met on the schematic
+   * - ``t0p_phase_width``
+     - ≤ 5 ps
+     - 0.61
      - met on the schematic
    * - ``upss_error``
      - ≤ 3 ps
-     - 1.279
+     - 1.259
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -282,7 +306,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
-     - 42.62
+     - 42.54
      - met on the schematic
    * - ``deadzone``
      - ≥ 1
@@ -294,11 +318,11 @@ met every row. The table below gives every row of their benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 2.661
+     - 2.516
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.228
+     - 1.107
      - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
@@ -306,7 +330,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``updn_mismatch``
      - ≤ 3 %
-     - 2.705
+     - 2.706
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
@@ -314,23 +338,23 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml div --corner ff --at
-vdd=0.665 --at temp=125 -j 1 --out build/study/crossings/ff_hot_low/div``
-(commit 92f4c1304973, exit 0), ``signoff sim signoff/katabatic.toml
-pump_codes --corner ff --at vdd=0.665 --at temp=125 -j 1 --out
-build/study/crossings/ff_hot_low/pump_codes`` (commit 92f4c1304973, exit 1),
+vdd=0.665 --at temp=125 -j 2 --out build/study/crossings/ff_hot_low/div``
+(commit a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml
+pump_codes --corner ff --at vdd=0.665 --at temp=125 -j 2 --out
+build/study/crossings/ff_hot_low/pump_codes`` (commit 352b5598afcc, exit 1),
 ``signoff sim signoff/katabatic.toml shot --corner ff --at vdd=0.665 --at
-temp=125 -j 1 --out build/study/crossings/ff_hot_low/shot`` (commit
-92f4c1304973, exit 0), ``signoff sim signoff/katabatic.toml testpump
---corner ff --at vdd=0.665 --at temp=125 -j 1 --out
-build/study/crossings/ff_hot_low/testpump`` (commit 92f4c1304973, exit 0),
+temp=125 -j 2 --out build/study/crossings/ff_hot_low/shot`` (commit
+a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml testpump
+--corner ff --at vdd=0.665 --at temp=125 -j 2 --out
+build/study/crossings/ff_hot_low/testpump`` (commit 352b5598afcc, exit 0),
 ``signoff sim signoff/katabatic.toml vco --corner ff --at vdd=0.665 --at
-temp=125 -j 1 --out build/study/crossings/ff_hot_low/vco`` (commit
-92f4c1304973, exit 0).
+temp=125 -j 5 --out build/study/crossings/ff_hot_low/vco`` (commit
+efb100c8f74f, exit 0).
 
 5 Slow transistors with fast passives
 =====================================
 
-The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 29.2 minutes of
+The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 9.0 minutes of
 wall time and met every row. The table below gives every row of their
 benches.
 
@@ -344,15 +368,15 @@ benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 1.788
+     - 1.768
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 8.696
+     - 8.738
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 7.647
+     - 11.97
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -386,9 +410,21 @@ benches.
      - ≤ 5 ps
      - none
      - not run, equal to the plain corner
+   * - ``t0p_phase_min``
+     - ≥ 1
+     - none
+     - not run, equal to the plain corner
+   * - ``t0p_phase_max``
+     - ≤ 1
+     - none
+     - not run, equal to the plain corner
+   * - ``t0p_phase_width``
+     - ≤ 5 ps
+     - none
+     - not run, equal to the plain corner
    * - ``upss_error``
      - ≤ 3 ps
-     - 0.902
+     - 0.8634
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -404,7 +440,7 @@ benches.
      - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
-     - 57.18
+     - 56.95
      - met on the schematic
    * - ``deadzone``
      - ≥ 1
@@ -416,42 +452,42 @@ benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 2.501
+     - 2.333
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.188
+     - 1.051
      - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
-     - 0.3249
+     - 0.325
      - met on the schematic
    * - ``updn_mismatch``
      - ≤ 3 %
-     - 0.9117
+     - 0.9134
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
-     - 0.6845
+     - 0.6844
      - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml pump_codes --corner ss
---at rscale=0.85 --at cscale=0.90 --at temp=125 -j 1 --out
-build/study/crossings/ss_fast_passives/pump_codes`` (commit 92f4c1304973,
+--at rscale=0.85 --at cscale=0.90 --at temp=125 -j 2 --out
+build/study/crossings/ss_fast_passives/pump_codes`` (commit 352b5598afcc,
 exit 1), ``signoff sim signoff/katabatic.toml shot --corner ss --at
-rscale=0.85 --at cscale=0.90 --at temp=125 -j 1 --out
-build/study/crossings/ss_fast_passives/shot`` (commit 92f4c1304973, exit 0),
+rscale=0.85 --at cscale=0.90 --at temp=125 -j 2 --out
+build/study/crossings/ss_fast_passives/shot`` (commit a0c216489e61, exit 0),
 ``signoff sim signoff/katabatic.toml testpump --corner ss --at rscale=0.85
---at cscale=0.90 --at temp=125 -j 1 --out
-build/study/crossings/ss_fast_passives/testpump`` (commit f632341d0a30, exit
+--at cscale=0.90 --at temp=125 -j 2 --out
+build/study/crossings/ss_fast_passives/testpump`` (commit 352b5598afcc, exit
 0), ``signoff sim signoff/katabatic.toml vco --corner ss --at rscale=0.85
---at cscale=0.90 --at temp=125 -j 1 --out
-build/study/crossings/ss_fast_passives/vco`` (commit 92f4c1304973, exit 0).
+--at cscale=0.90 --at temp=125 -j 5 --out
+build/study/crossings/ss_fast_passives/vco`` (commit efb100c8f74f, exit 0).
 
 6 Fast transistors with slow passives
 =====================================
 
-The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 39.0 minutes of
+The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 14.0 minutes of
 wall time and did not meet every row. The table below gives every row of
 their benches.
 
@@ -465,15 +501,15 @@ their benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 1.339
+     - 1.335
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 8.959
+     - 9.014
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 25.08
+     - 30.19
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -507,9 +543,21 @@ their benches.
      - ≤ 5 ps
      - none
      - not run, equal to the plain corner
+   * - ``t0p_phase_min``
+     - ≥ 1
+     - none
+     - not run, equal to the plain corner
+   * - ``t0p_phase_max``
+     - ≤ 1
+     - none
+     - not run, equal to the plain corner
+   * - ``t0p_phase_width``
+     - ≤ 5 ps
+     - none
+     - not run, equal to the plain corner
    * - ``upss_error``
      - ≤ 3 ps
-     - 0.9177
+     - 1.046
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -525,7 +573,7 @@ their benches.
      - met on the schematic
    * - ``reset_width``
      - 40 to 60 ps
-     - 33.66
+     - 33.73
      - missed on the schematic
    * - ``deadzone``
      - ≥ 1
@@ -537,37 +585,37 @@ their benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 3.302
+     - 3.234
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 2.048
-     - missed on the schematic
+     - 1.969
+     - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
-     - 0.3232
+     - 0.3233
      - met on the schematic
    * - ``updn_mismatch``
      - ≤ 3 %
-     - 0.2138
+     - 0.217
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
-     - 0.3952
+     - 0.3953
      - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml pump_codes --corner ff
---at rscale=1.15 --at cscale=1.10 --at temp=-40 -j 1 --out
-build/study/crossings/ff_slow_passives/pump_codes`` (commit 92f4c1304973,
+--at rscale=1.15 --at cscale=1.10 --at temp=-40 -j 2 --out
+build/study/crossings/ff_slow_passives/pump_codes`` (commit 352b5598afcc,
 exit 1), ``signoff sim signoff/katabatic.toml shot --corner ff --at
-rscale=1.15 --at cscale=1.10 --at temp=-40 -j 1 --out
-build/study/crossings/ff_slow_passives/shot`` (commit 8da9f8fb6711, exit 1),
+rscale=1.15 --at cscale=1.10 --at temp=-40 -j 2 --out
+build/study/crossings/ff_slow_passives/shot`` (commit a0c216489e61, exit 1),
 ``signoff sim signoff/katabatic.toml testpump --corner ff --at rscale=1.15
---at cscale=1.10 --at temp=-40 -j 1 --out
-build/study/crossings/ff_slow_passives/testpump`` (commit 92f4c1304973, exit
-1), ``signoff sim signoff/katabatic.toml vco --corner ff --at rscale=1.15
---at cscale=1.10 --at temp=-40 -j 1 --out
-build/study/crossings/ff_slow_passives/vco`` (commit 8da9f8fb6711, exit 0).
+--at cscale=1.10 --at temp=-40 -j 2 --out
+build/study/crossings/ff_slow_passives/testpump`` (commit 352b5598afcc, exit
+0), ``signoff sim signoff/katabatic.toml vco --corner ff --at rscale=1.15
+--at cscale=1.10 --at temp=-40 -j 5 --out
+build/study/crossings/ff_slow_passives/vco`` (commit efb100c8f74f, exit 0).
 
 7 Failures and mends
 ====================
@@ -582,10 +630,10 @@ a design one (design notes 22.1). Runs above 0 C keep their earlier
 options, and the ff corner, which is at −40 C, was run again with the new
 options and meets the same rows as before.
 
-The cells are the same in every commit named above. The testpump and
-pump_codes benches of commit 8da9f8fb6711 set 10 pS in place of 100 pS
-below 0 C, and the later commits differ from it in that value, in the
-study script and in the documents only.
+The div and shot benches ran on commit a0c216489e61, which holds the
+second arm flop of kc_div, the pump_codes and testpump benches on
+352b5598afcc, and the vco bench on efb100c8f74f. Every bench ran on cells
+equal to those of the last of them.
 
 The rows not met where a bench ran are listed below. ``trim_code8`` is
 held at tt alone, and its current follows the bias at the other
@@ -601,15 +649,18 @@ conditions, so it is not counted among them.
      - Cause
      - Outcome
    * - Fast transistors with slow passives
-     - testpump
-     - ``tp_charge_spread`` 2.048% against 2%.
-     - About 0.9 fC is lost at each test pulse, whatever the passives. The bias resistor, 1.35 times that of the ff corner, lowers Ip at code 8 from 12.16 to 9.11 uA, so the loss grows from 2.3 to 3.1% of the shortest pulse (N = 20, one T0) (design notes 22.2).
-     - Kept as a listed miss. The mend proposed is to lengthen the test pump's current pulse by about 6 ps in the TP path of kc_cp, which has not been run at the corners.
-   * - Fast transistors with slow passives
      - shot
-     - ``reset_width`` 33.66 ps against 40 to 60 ps.
-     - The open row of the ff corner (33.03 ps there), whose cause is the process spread of the reset path (design notes 1.3 and 16.7).
-     - Stays open, as at the ff corner.
+     - ``reset_width`` 33.73 ps against 40 to 60 ps.
+     - The open row of the ff corner (33.14 ps there in the CI run of 9f40bcd), whose cause is the process spread of the reset path (design notes 1.3 and 16.7).
+     - Recorded as out of reach, as at the ff corner.
+
+The testpump bench with fast transistors and slow passives met
+``tp_charge_spread`` with 1.969% against 2%, where an earlier run had read
+2.048%. The bench has read each step by its charge 6 ns after the pulse
+since commit 5bec317, and the cells of the test path are unchanged. The
+fixed loss of about 0.9 fC a test pulse (design notes 22.2) is still
+there, and it leaves 0.03 points of margin. The proposed skew of the TP
+path has not been made.
 
 The runs also gave the figures below, which no row holds.
 
@@ -618,11 +669,8 @@ The runs also gave the figures below, which no row holds.
   code that calibration picks there was not found, because the model
   bench is not part of the crossings.
 - At fast and hot at low supply, the pump_codes bench gave 4.23% of UP
-  less DN current at code 0 and OUT = 0.50 V, against 0.37% at 0.20 V.
-  The testpump bench, at code 8, met the 3% row with 2.705%. The leakage
-  there was 2.956 nA against 5 nA.
+  less DN current at code 0 and OUT = 0.50 V. The testpump bench, at code
+  8, met the 3% row with 2.706%. The leakage there was 2.956 nA against
+  5 nA.
 - With ss transistors and fast passives, the least band overlap was
-  7.65% against 5%.
-
-The first div run at fast and hot at low supply was ended by a signal
-from outside the study after 4.4 minutes and was run again.
+  11.97% against 5%.

@@ -11,10 +11,10 @@ a design one (design notes 22.1). Runs above 0 C keep their earlier
 options, and the ff corner, which is at −40 C, was run again with the new
 options and meets the same rows as before.
 
-The cells are the same in every commit named above. The testpump and
-pump_codes benches of commit 8da9f8fb6711 set 10 pS in place of 100 pS
-below 0 C, and the later commits differ from it in that value, in the
-study script and in the documents only.
+The div and shot benches ran on commit a0c216489e61, which holds the
+second arm flop of kc_div, the pump_codes and testpump benches on
+352b5598afcc, and the vco bench on efb100c8f74f. Every bench ran on cells
+equal to those of the last of them.
 
 The rows not met where a bench ran are listed below. ``trim_code8`` is
 held at tt alone, and its current follows the bias at the other
@@ -30,15 +30,18 @@ conditions, so it is not counted among them.
      - Cause
      - Outcome
    * - Fast transistors with slow passives
-     - testpump
-     - ``tp_charge_spread`` 2.048% against 2%.
-     - About 0.9 fC is lost at each test pulse, whatever the passives. The bias resistor, 1.35 times that of the ff corner, lowers Ip at code 8 from 12.16 to 9.11 uA, so the loss grows from 2.3 to 3.1% of the shortest pulse (N = 20, one T0) (design notes 22.2).
-     - Kept as a listed miss. The mend proposed is to lengthen the test pump's current pulse by about 6 ps in the TP path of kc_cp, which has not been run at the corners.
-   * - Fast transistors with slow passives
      - shot
-     - ``reset_width`` 33.66 ps against 40 to 60 ps.
-     - The open row of the ff corner (33.03 ps there), whose cause is the process spread of the reset path (design notes 1.3 and 16.7).
-     - Stays open, as at the ff corner.
+     - ``reset_width`` 33.73 ps against 40 to 60 ps.
+     - The open row of the ff corner (33.14 ps there in the CI run of 9f40bcd), whose cause is the process spread of the reset path (design notes 1.3 and 16.7).
+     - Recorded as out of reach, as at the ff corner.
+
+The testpump bench with fast transistors and slow passives met
+``tp_charge_spread`` with 1.969% against 2%, where an earlier run had read
+2.048%. The bench has read each step by its charge 6 ns after the pulse
+since commit 5bec317, and the cells of the test path are unchanged. The
+fixed loss of about 0.9 fC a test pulse (design notes 22.2) is still
+there, and it leaves 0.03 points of margin. The proposed skew of the TP
+path has not been made.
 
 The runs also gave the figures below, which no row holds.
 
@@ -47,11 +50,8 @@ The runs also gave the figures below, which no row holds.
   code that calibration picks there was not found, because the model
   bench is not part of the crossings.
 - At fast and hot at low supply, the pump_codes bench gave 4.23% of UP
-  less DN current at code 0 and OUT = 0.50 V, against 0.37% at 0.20 V.
-  The testpump bench, at code 8, met the 3% row with 2.705%. The leakage
-  there was 2.956 nA against 5 nA.
+  less DN current at code 0 and OUT = 0.50 V. The testpump bench, at code
+  8, met the 3% row with 2.706%. The leakage there was 2.956 nA against
+  5 nA.
 - With ss transistors and fast passives, the least band overlap was
-  7.65% against 5%.
-
-The first div run at fast and hot at low supply was ended by a signal
-from outside the study after 4.4 minutes and was run again.
+  11.97% against 5%.
