@@ -652,7 +652,7 @@ conditions, so it is not counted among them.
      - shot
      - ``reset_width`` 33.73 ps against 40 to 60 ps.
      - The open row of the ff corner (33.14 ps there in the CI run of 9f40bcd), whose cause is the process spread of the reset path (design notes 1.3 and 16.7).
-     - Recorded as out of reach, as at the ff corner.
+     - Stays open, as at the ff corner.
 
 The testpump bench with fast transistors and slow passives met
 ``tp_charge_spread`` with 1.969% against 2%, where an earlier run had read

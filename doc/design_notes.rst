@@ -1591,13 +1591,14 @@ the crossings together only with a part that is longer at a fast process
 than at a slow one. Such a part, for example a delay chosen by a code at
 start-up, has not been tried.
 
-The row is therefore recorded as out of reach in ``signoff/shot.toml``,
-with the three attempts above as its records, and it stays in
-``signoff/pending`` with the first cut's figure of 33.14 ps at ff (shot
-bench, CI run of 9f40bcd, schematic). A delay chosen at start-up would
-need the overlap itself measured on the chip, for example by a replica
-of the reset path timed against REF, and a trim of about four steps of
-5 ps. It is not built.
+The row stays in ``signoff/pending`` with the first cut's figure of
+33.14 ps at ff (shot bench, CI run of 9f40bcd, schematic). An entry that
+named these sections as the row's out-of-reach records in
+``signoff/shot.toml`` was refused by the sign-off run of 5fe14a2, which
+takes each record as a file, so the row is not yet marked out of reach
+there. A delay chosen at start-up would need the overlap itself measured
+on the chip, for example by a replica of the reset path timed against
+REF, and a trim of about four steps of 5 ps. It is not built.
 
 17 Logic flow
 =============
@@ -4098,8 +4099,14 @@ routing. The slacks are the same at two and four threads, so placement
 and the clock tree did not change, but the router's first pass left a
 different count, and a loaded machine adds to the CPU of every step.
 The flow is kept at two threads, with idle OpenMP threads sleeping, so
-that it takes fewer cores from the benches beside it. The flow's CPU stays in ``signoff/pending`` (flow_cpu)
+that it takes fewer cores from the benches beside it. The flow's CPU stood in ``signoff/pending`` (flow_cpu)
 until a CI run on an otherwise idle machine measures it at two threads.
+
+That run was the CI run of 5fe14a2, with no other job on the machine. The
+flow met its rows with the same slacks in 24.9 CPU-minutes, 19.1 of them
+in detailed routing, within the 25 of the plan, so flow_cpu has left
+``signoff/pending``. The margin is small, and the same flow has taken up
+to 33.1 CPU-minutes on a loaded machine.
 
 37 Second arm flop
 ==================

@@ -436,9 +436,9 @@ run against the RTL in Icarus. The findings below changed the plan.
        with the 5% derate, routing violations, and the flow's CPU
      - covered: the logic is 3348 cells (design notes 36), and the flow
        bench in the CI run of 657870f gave 0.276 ns of setup slack, 0.020
-       ns of hold slack and no routing violation. Its 27.1 CPU-minutes
-       miss the 25 of the plan on a loaded machine (16.6 in the CI run of
-       4fa5dcf), so flow_cpu stands in signoff/pending
+       ns of hold slack and no routing violation. It took 27.1 CPU-minutes
+       there with other jobs on the machine and 24.9 in the CI run of
+       5fe14a2 with none, against 25
    * - C4
      - Over the pump bench's ten seeds the loop pump current at the
        default code spreads from 6.2 to 16.9 uA at tt (−40% to +64%). The
@@ -491,10 +491,9 @@ run against the RTL in Icarus. The findings below changed the plan.
      - A delay chosen at start-up, or the row stands out of reach with its
        analysis and the three attempts.
      - shot bench at the corners and the crossings
-     - out of reach: reset_width is recorded so in signoff/shot.toml, with
-       the three attempts of design notes 16 as its records, and stays in
-       signoff/pending at 33.14 ps at ff (CI run of 9f40bcd); a delay
-       chosen at start-up is not built
+     - open: reset_width stands in signoff/pending at 33.14 ps at ff (CI
+       run of 9f40bcd) with the analysis and three attempts of design
+       notes 16; a delay chosen at start-up is not built
 
 The review also ran and found sound an independent alias sum of the
 sampled loop gain, which gives the model bench's 9.09 MHz and 65.4° at
