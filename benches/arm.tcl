@@ -71,7 +71,7 @@ proc bias_lines {} {
     global ground
     return [concat [level_lines PWREN 1] [list \
         "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD $ground kc_bias" \
-        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"]]
+        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=20"]]
 }
 
 # Nets of the deck outside the blocks, supplies left out

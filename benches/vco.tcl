@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
 source [file join $here lib measure.tcl]
+source [file join $here lib noise.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -26,6 +27,9 @@ set startup_band    16
 set startup_by      10e-9
 set precharge_c     3.1p
 set bias_rungs      25
+set bias_wait       256e-9
+set bias_stop       400e-9
+set handover_span   4e-9
 
 # ---------------------------------------------------------------------------
 # Measurements
@@ -193,6 +197,44 @@ proc settle_time {times values fraction} {
     return $settled
 }
 
+# Mean of a record from one time to another, trapezoidal
+proc span_mean {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} { error "times and values differ in length or are too short" }
+    if {$to <= $from} { error "an empty span from $from to $to s" }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} { error "the record does not cover $from to $to s" }
+    set sum 0.0
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] previous_time [lrange $times 0 end-1] previous [lrange $values 0 end-1] {
+        if {$time <= $from || $previous_time >= $to} continue
+        set width [expr {$time - $previous_time}]
+        if {$width <= 0} continue
+        set left [expr {max($previous_time, $from)}]
+        set right [expr {min($time, $to)}]
+        set at_left [expr {$previous + ($value - $previous) * ($left - $previous_time) / $width}]
+        set at_right [expr {$previous + ($value - $previous) * ($right - $previous_time) / $width}]
+        set sum [expr {$sum + 0.5 * ($at_left + $at_right) * ($right - $left)}]
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Largest move, in percent, of the mean over one span after a handover
+# against the mean over the span before it. Spans follow one another from
+# one span after the handover to the end of the record, so the switching
+# edge itself is left out.
+proc handover_pct {times values at span} {
+    set before [span_mean $times $values [expr {$at - $span}] $at]
+    if {$before == 0} { error "the record is zero before the handover" }
+    set largest ""
+    set from [expr {$at + $span}]
+    while {$from + $span <= [lindex $times end] * (1 + 1e-12)} {
+        set to [expr {min($from + $span, [lindex $times end])}]
+        set moved [expr {100.0 * abs([span_mean $times $values $from $to] / $before - 1)}]
+        if {$largest eq "" || $moved > $largest} { set largest $moved }
+        set from $to
+    }
+    if {$largest eq ""} { error "the record ends within two spans of the handover" }
+    return $largest
+}
+
 # ---------------------------------------------------------------------------
 # Fixture
 # ---------------------------------------------------------------------------
@@ -200,7 +242,9 @@ proc settle_time {times values fraction} {
 # levels reach the cells through kit inverters, so each source carries the
 # complement. VCTRL is a plain source, because the input is a gate. The
 # second INVx1 and CLP stand for the divider's CK input and kc_obuf. kc_bias
-# has its own enable so that the sweep need not wait for it.
+# has its own enable so that the sweep need not wait for it. BFAST is low
+# in every run of a ring already going, and high from the start to the end
+# of the bias wait in a run that raises PWREN, as the logic drives it.
 
 set fixture {
 .option method=trap rshunt=1e10
@@ -209,6 +253,8 @@ vdd  VDD  0 {vdd}
 vvco VDDV 0 {vdd}
 @PWREN_SOURCE@
 XPW  0 VDD PWRENB_IN PWREN INVx1_ASAP7_75t_L
+@BFAST_SOURCE@
+XBF  0 VDD BFASTB_IN BFAST INVx1_ASAP7_75t_L
 vb4  BN4 0 {vdd*(1-floor(code/16)+2*floor(code/32))}
 vb3  BN3 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
 vb2  BN2 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
@@ -220,7 +266,7 @@ XB2  0 VDD BN2 BAND2 INVx1_ASAP7_75t_L
 XB1  0 VDD BN1 BAND1 INVx1_ASAP7_75t_L
 XB0  0 VDD BN0 BAND0 INVx1_ASAP7_75t_L
 vct  VCTRL 0 @VCTRL@
-XV   VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS PWREN CKP CKN VDDV 0 kc_vco
+XV   VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS PWREN BFAST CKP CKN VDDV 0 kc_vco
 XBI  BIASEN ICP IBIAS VPRE VDD 0 kc_bias
 vbib BIASENB_IN 0 @BIAS_SOURCE@
 XBE  0 VDD BIASENB_IN BIASEN INVx1_ASAP7_75t_L
@@ -238,12 +284,15 @@ proc fixture {vctrl code {pwren_at ""} {bias_running 0}} {
     if {$pwren_at eq ""} {
         set source "vpwb PWRENB_IN 0 0"
         set bias 0
+        set fast "vbfb BFASTB_IN 0 {vdd}"
     } else {
         set edge "pwl(0 {vdd} $pwren_at {vdd} [expr {$pwren_at + 20e-12}] 0)"
         set source "vpwb PWRENB_IN 0 $edge"
         set bias [expr {$bias_running ? 0 : $edge}]
+        set fall [expr {$pwren_at + $::bias_wait}]
+        set fast "vbfb BFASTB_IN 0 pwl(0 0 $fall 0 [expr {$fall + 20e-12}] {vdd})"
     }
-    return [string map [list @VCTRL@ $vctrl @CODE@ $code @PWREN_SOURCE@ $source @BIAS_SOURCE@ $bias] $::fixture]
+    return [string map [list @VCTRL@ $vctrl @CODE@ $code @PWREN_SOURCE@ $source @BIAS_SOURCE@ $bias @BFAST_SOURCE@ $fast] $::fixture]
 }
 
 # ---------------------------------------------------------------------------
@@ -403,7 +452,7 @@ proc band_result {path from to vdd} {
 }
 
 proc main {} {
-    global vdd temp f i window_low window_high window_mid target_ghz
+    global vdd temp f i window_low window_high window_mid target_ghz first_supply
     global startup_band startup_by precharge_c bias_rungs
 
     set dir [bench::setup]
@@ -497,54 +546,78 @@ proc main {} {
     }
 
 
-    # Bias start-up and precharge. kc_bias runs alone with its two
-    # consumers' diodes, from every inner node at 0 V and at VDD. A switch
-    # closes VPRE onto the filter's 3.1 pF at time zero. The deck holds no
-    # ring, so its step limit is 25 rungs of the ladder (50 ps at the
-    # first). It runs with gear, because trapezoidal steps of 10 ps and up
-    # stalled on the kit inverter at ff and -40 C, and at rest the pump
-    # current alternated by up to 3% from point to point. The final values
-    # are means over the last 1 ns.
+    # Bias start-up, precharge and the ring bias filter. kc_bias runs with
+    # its two consumers from every inner node at 0 V and at VDD. kc_vco is
+    # the probe cell with its ring nodes and VR held at one level, so that
+    # the ring draws nothing and VR reads the header current. A switch closes
+    # VPRE onto the filter's 3.1 pF at time zero, and BFAST falls at the end
+    # of the bias wait. The deck holds no ring, so its step limit is 25
+    # rungs of the ladder (50 ps at the first). It runs with gear, because
+    # trapezoidal steps of 10 ps and up stalled on the kit inverter at ff
+    # and -40 C, and at rest the pump current alternated by up to 3% from
+    # point to point. The final values are means over the last 1 ns.
+    global bias_wait bias_stop handover_span
     set nodes {ng pg nr a b c e x su vt pwrenb}
+    set filter_nodes {filter feed hgate fine bypass delay}
+    set probe [noise::probe_cell $::env(SIGNOFF_NETLIST)]
+    set held [format %.4f [expr {$first_supply * $vdd}]]
     set ok 1
     foreach start [list 0 $vdd] name {zero full} {
         set ic {}
         foreach node $nodes { lappend ic "v(xbi.$node)=$start" }
+        foreach node $filter_nodes { lappend ic "v(xv.$node)=$start" }
         set body "
+$probe
 .option method=gear rshunt=1e10
 vdd  VDD 0 {vdd}
 vcp  VDD CPS 0
-vvc  VDD VCS 0
+vvc  IVCOP IVCO 0
 vpwb PWRENB_IN 0 0
 XPW  0 VDD PWRENB_IN PWREN INVx1_ASAP7_75t_L
+vbfb BFASTB_IN 0 pwl(0 0 $bias_wait 0 [expr {$bias_wait + 20e-12}] {vdd})
+XBF  0 VDD BFASTB_IN BFAST INVx1_ASAP7_75t_L
 XBI  PWREN ICP IVCO VPRE VDD 0 kc_bias
 NCP  ICP ICP CPS CPS pmos_lvt l=40n nfin=4
-NVC  IVCO IVCO VCS VCS pmos_lvt l=80n nfin=32
+vct  VCTRL 0 $window_mid
+vrh  HOLD 0 $held
+vvr  VR 0 $held
+XV   VCTRL 0 0 0 0 0 IVCOP PWREN BFAST CKP CKN VDD 0 HOLD HOLD HOLD HOLD HOLD HOLD HOLD HOLD VR kc_vco_probe
 NSW  VPRE VDD LOAD 0 nmos_lvt l=20n nfin=2
 CPR  LOAD 0 {$precharge_c*cscale}
 .ic [join $ic] v(load)=0
-.save v(load) v(vpre) i(vcp) i(vvc)
+.save v(load) v(vpre) i(vcp) i(vvc) i(vvr)
 .control
 set wr_singlescale
 set wr_vecnames
 let step = $bias_rungs * %limit%
-tran 1p 400n 0 \$&step uic
-wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc)
+tran 1p $bias_stop 0 \$&step uic
+wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc) i(vvr)
 .endc"
-        bench::transient bias_$name "kc_bias start-up from $start V" $body 1800 $temp
+        bench::transient bias_$name "kc_bias and the ring bias filter from $start V" $body 1800 $temp
 
         set table [measure::read_table bias_$name.txt]
         set times [measure::column $table time]
         set final {}
-        foreach vector {i(vcp) i(vvc) v(vpre)} {
+        foreach vector {i(vcp) i(vvc) v(vpre) i(vvr)} {
             if {[catch {final_mean $times [measure::column $table $vector] 1e-9} value]} { bench::fail "bias_$name.txt: $value" }
             lappend final $value
         }
-        lassign $final cp vco vpre
+        lassign $final cp vco vpre header
         set cp [expr {1e6 * $cp}]
         set vco [expr {1e6 * $vco}]
-        bench::note [format "bias from %s V: IBIAS_CP %.2f uA, IBIAS_VCO %.2f uA, VPRE %.3f V" $start $cp $vco $vpre]
+        bench::note [format "bias from %s V: IBIAS_CP %.2f uA, IBIAS_VCO %.2f uA, VPRE %.3f V, header %.1f uA into VR at %s V" \
+            $start $cp $vco $vpre [expr {1e6 * $header}] $held]
         if {$cp < 5 || $cp > 20 || $vco < 10 || $vco > 40} { set ok 0 }
+
+        # Header current over the bias wait and after BFAST falls
+        set current [measure::column $table i(vvr)]
+        if {[catch {handover_pct $times $current $bias_wait $handover_span} moved]} { bench::fail "bias_$name.txt: $moved" }
+        set waiting [lmap time $times value $current {expr {$time <= $bias_wait ? $value : [break]}}]
+        set settle [settle_time [lrange $times 0 [llength $waiting]-1] $waiting 0.01]
+        bench::note [format "bias from %s V: header within 1%% of its level at the end of the bias wait from %.1f ns, moved %.3f%% after BFAST fell" \
+            $start [expr {1e9 * $settle}] $moved]
+        lappend handovers $moved
+        lappend settles $settle
         if {$name eq "zero"} {
             set settled [settle_time [measure::column $table time] [measure::column $table v(load)] 0.02]
             set results [list $cp $vco $vpre $settled]
@@ -556,6 +629,8 @@ wrdata bias_$name.txt v(load) v(vpre) i(vcp) i(vvc)
     bench::figure ibias_vco_ua $vco %.2f
     bench::figure vpre_v $vpre %.4f
     bench::figure vpre_settle_ns [expr {1e9 * $settled}] %.1f
+    bench::figure bias_handover_pct [tcl::mathfunc::max {*}$handovers] %.4f
+    bench::figure bias_settle_ns [expr {1e9 * [tcl::mathfunc::max {*}$settles]}] %.1f
 
     # VCTRL input capacitance, for information. Its operating point is that
     # of a running ring, which may not converge, so a failure leaves a note.

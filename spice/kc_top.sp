@@ -30,12 +30,14 @@ Vpre    pre_s    0  {vdd*(1-pre)}
 Vtsel   tsel_s   0  {vdd*(1-tsel)}
 Vtdel   tdel_s   0  {vdd*(1-tdel)}
 Vt0arm  t0arm_s  0  {vdd*(1-t0arm)}
+Vbfast  bfast_s  0  {vdd*(1-bfast)}
 Xdssarm VSS VDD  ssarm_s  SSARM  INVx1_ASAP7_75t_L
 Xdcpen  VSS VDD  cpen_s   CPEN   INVx1_ASAP7_75t_L
 Xdpre   VSS VDD  pre_s    PRE    INVx1_ASAP7_75t_L
 Xdtsel  VSS VDD  tsel_s   TSEL   INVx1_ASAP7_75t_L
 Xdtdel  VSS VDD  tdel_s   TDEL   INVx1_ASAP7_75t_L
 Xdt0arm VSS VDD  t0arm_s  T0ARM  INVx1_ASAP7_75t_L
+Xdbfast VSS VDD  bfast_s  BFAST  INVx1_ASAP7_75t_L
 
 * Band, trim and divider codes
 Vband4  band4_s  0  {vdd*(1-band4)}
@@ -75,7 +77,7 @@ Xpfd    REF FB PFDEN SSARM UP UPB DN DNB UPSS PHOK VDD VSS  kc_pfd
 Xtsel   UPSS T0P TSEL TP VDD VSS  kc_tsel
 Xcp     UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE VCTRL VC1 VDD VSS  kc_cp
 Xlf     VCTRL VC1 VSS  kc_lf
-Xvco    VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS_VCO PWREN CKP CKN VDD VSS  kc_vco
+Xvco    VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS_VCO PWREN BFAST CKP CKN VDD VSS  kc_vco
 Xdiv    CKP P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD VSS  kc_div
 Xbias   PWREN IBIAS_CP IBIAS_VCO VPRE VDD VSS  kc_bias
 Xobuf   CKP CKN CKOUT VDD VSS  kc_obuf
@@ -127,3 +129,4 @@ Cw39  P2        VSS  {cwire}
 Cw40  P1        VSS  {cwire}
 Cw41  P0        VSS  {cwire}
 Cw42  S         VSS  {cwire}
+Cw43  BFAST     VSS  {cwire}

@@ -174,6 +174,11 @@ test deck_band_sources {
     set body [blocks::oscillator_deck osc $windows]
     list [regexp -all -line {^vb[0-4] BN[0-4] 0 pwl\(} $body] [regexp -all {floor\(code} $body] [regexp {\.tran 1p 4\.53e-09 0 %limit%} $body]
 } {5 0 1}
+test deck_bfast_low {
+    set body [blocks::oscillator_deck osc $windows]
+    list [regexp -all -line {^vbfb BFASTB_IN 0 \{vdd\}$} $body] [regexp -all -line {^XV .* PWREN BFAST CKP CKN .*kc_vco$} $body]
+} {1 1}
+test bias_lines_diode {lindex [blocks::bias_lines] 2} {Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=20}
 
 # A clock whose period is 250 ps before 2 ns and 200 ps after
 set times {}

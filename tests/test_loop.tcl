@@ -98,6 +98,29 @@ test bank_settling   {loop::bank_state settling} {}
 test drop_missing {loop::drop_controls "Vcpen cpen_s 0 0\nXdcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" {cpen}} \
     {error: bench: the top deck has no line for control cpen}
 
+# BFAST is low in every top-deck run, because each starts from lock
+test settling_drops_bfast   {regexp -line {^Xdbfast\s} $settling_deck} 0
+test oscillator_keeps_bfast {regexp -line {^Xdbfast\s} $oscillator_deck} 1
+test oscillator_vco_bfast   {regexp -line {^Xvco\s.*\sPWREN BFAST CKP\s} $oscillator_deck} 1
+test bfast_low_by_default   {regexp -line {^\.param bfast=0$} [loop::parameters {}]} 1
+
+# Bias state read from a listing, with the filter preset from IBIAS_VCO
+set listing [read [set handle [open [file join $root tests cases loop_bias_print.txt] r]]]
+close $handle
+rename loop::pump_deck loop::pump_deck_run
+proc loop::pump_deck {args} { return $::listing }
+test bias_state_plain {loop::bias_state 0.30 xbias} \
+    {.ic v(xbias.ng)=2.874512e-01 v(xbias.pg)=3.910221e-01 v(xbias.nr)=4.812345e-02 v(xbias.e)=2.501000e-01 v(xbias.vt)=6.998000e-01}
+test bias_state_filter {lrange [loop::bias_state 0.30 xbias 1] 6 end} \
+    {v(ibias_vco)=4.217350e-01 v(xvco.filter)=4.217350e-01 v(xvco.hgate)=4.217350e-01 v(xvco.delay)=0.7 v(xvco.bfastb)=0.7}
+set listing [string map {"ibias_vco = 4.217350e-01" "ibias_vco = nan"} $listing]
+test bias_state_garbled_diode {loop::bias_state 0.31 xbias 1} {error: bench: bias state: the operating point gave no IBIAS_VCO}
+set listing [string map {"ibias_vco = nan\n" ""} $listing]
+test bias_state_no_diode {loop::bias_state 0.32 xbias 1} {error: bench: bias state: the operating point gave no IBIAS_VCO}
+test bias_state_no_diode_plain {llength [loop::bias_state 0.32 xbias]} 6
+rename loop::pump_deck {}
+rename loop::pump_deck_run loop::pump_deck
+
 # ---------------------------------------------------------------------------
 # Counts, corrections, power and step error
 # ---------------------------------------------------------------------------

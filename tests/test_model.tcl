@@ -128,6 +128,12 @@ set delay [model::reference_delay [model::options {}]]
 check "reference delay" [expr {abs($delay - 1.6325e-9) < 1e-15}] "($delay)"
 check "unknown option" [string match "error:*unknown option*" [outcome {model::loop_body gain 2}]]
 
+# The transistor oscillator takes BFAST low, the behavioural one has no pin
+set line [lsearch -inline -regexp [split [model::loop_body vco kc_vco] "\n"] {^Xvco }]
+check "kc_vco instance with BFAST low" [expr {$line eq "Xvco VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS_VCO PWREN 0 CKP CKN VDD 0 kc_vco"}] "($line)"
+set line [lsearch -inline -regexp [split [model::loop_body] "\n"] {^Xvco }]
+check "kc_vco_beh instance without BFAST" [string match "Xvco VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS_VCO PWREN CKP CKN VDD 0 kc_vco_beh *" $line] "($line)"
+
 # ---------------------------------------------------------------------------
 # Oscillator
 # ---------------------------------------------------------------------------

@@ -184,6 +184,49 @@ test group_mean_free {
 test group_one_point { noise::node_group {{0 1}} 1e-15 8 {{1e3 1e-12 1e10 1e-12}} } \
     "error: noise: 1 noise points, two or more needed"
 
+# Jitter of each group through the loop, against the continuous error
+# function of the loop above integrated here on the same grid
+set white [noise::node_group {{0.0 0.5} {0.5 0.5}} 20e-15 8 [lrepeat 4 {1e3 1e-12 1e10 1e-12}]]
+set double [noise::node_group {{0.0 1.0} {0.5 1.0}} 20e-15 8 [lrepeat 4 {1e3 1e-12 1e10 1e-12}]]
+proc direct_rms {group} {
+    set grid [noise::grid]
+    set psd [lmap f $grid {expr {[noise::group_sphi $group 4e9 $f] * [lindex [direct $f] 0] / 2.0}}]
+    return [noise::jitter [noise::integrate $grid $psd] 4e9]
+}
+test group_rms_white { expr {[lindex [noise::group_rms $loop 4e9 [list $white] 4e9] 0] / [direct_rms $white]} } 1.0 5e-3
+test group_rms_doubled { expr {[lindex [noise::group_rms $loop 4e9 [list $double] 4e9] 0] / [lindex [noise::group_rms $loop 4e9 [list $white] 4e9] 0]} } 2.0 1e-9
+test group_rms_order { noise::group_rms $loop 4e9 [list $white $double] 4e9 } [list [direct_rms $white] [expr {2 * [direct_rms $white]}]] 1e-14
+test group_rms_reversed { noise::group_rms $loop 4e9 [list $double $white] 4e9 } [list [expr {2 * [direct_rms $white]}] [direct_rms $white]] 1e-14
+test group_rms_sum {
+    set estimate [noise::estimate $loop 4e9 [list noise::oscillator_sphi [list $white $double] 4e9] {1e3 1e-30 1e10 1e-30} 0.0 0.0]
+    set rms [dict get $estimate rms]
+    lassign [dict get $rms groups] first second
+    expr {sqrt($first * $first + $second * $second) / [dict get $rms osc]}
+} 1.0 1e-9
+test group_rms_none { noise::group_rms $loop 4e9 {} 4e9 } "error: noise: no node groups"
+test group_rms_garbled { noise::group_rms $loop 4e9 {{gamma}} 4e9 } "error: *" glob
+test group_rms_bad_loop { noise::group_rms {ip 10e-6} 4e9 [list $white] 4e9 } "error: *no kvco*" glob
+
+# ---------------------------------------------------------------------------
+# Ring bias filter in the netlist
+# ---------------------------------------------------------------------------
+
+proc filter_of {name} { noise::bias_filter [bench::read_text [file join $::cases $name]] }
+
+test filter_values { dict get [filter_of noise_vco_filter.spice] r } 70e3 1e-6
+test filter_capacitor { dict get [filter_of noise_vco_filter.spice] c } 3e-12 1e-18
+test filter_time {
+    set filter [filter_of noise_vco_filter.spice]
+    expr {[dict get $filter r] * [dict get $filter c]}
+} 210e-9 1e-15
+test filter_reversed { set filter [filter_of noise_vco_reversed.spice]; list [dict get $filter r] [dict get $filter c] } {35e3 6e-12} 1e-18
+test filter_no_resistor { filter_of noise_vco_no_resistor.spice } "error: noise: kc_vco has no bias filter resistor into FILTER*" glob
+test filter_no_capacitor { filter_of noise_vco_no_capacitor.spice } "error: noise: kc_vco has no bias filter capacitor from FILTER to VDD*" glob
+test filter_garbled { filter_of noise_vco_garbled.spice } "error: noise: kc_vco bias filter R44: noise: value '{seventy*rscale}' is not a number" exact
+test filter_capacitor_to_ground { filter_of noise_vco_swapped.spice } "error: noise: kc_vco has no bias filter capacitor*" glob
+test filter_missing_file { filter_of no_such_netlist.spice } "error: noise: the netlist holds no kc_vco"
+test value_suffixes { lmap word {70k {3p*cscale} 1meg 2.5e-3 {200f}} {noise::spice_value $word} } {70000.0 3e-12 1000000.0 0.0025 2e-13} 1e-20
+
 # ---------------------------------------------------------------------------
 # ngspice noise output
 # ---------------------------------------------------------------------------

@@ -309,6 +309,69 @@ test "settling of unequal lengths fails" {
 } "error: *" glob
 
 # ---------------------------------------------------------------------------
+# Bias filter handover
+# ---------------------------------------------------------------------------
+
+test "span mean of a ramp between samples" {
+    span_mean {0 1e-9 2e-9} {0 1 3} 0.5e-9 1.5e-9
+} [expr {0.75 * 0.5 + 1.5 * 0.5}] 1e-9
+test "span mean outside the record fails" {
+    span_mean {0 1e-9} {1 1} 0.5e-9 2e-9
+} "error: the record does not cover*" glob
+test "empty span fails" {
+    span_mean {0 1e-9} {1 1} 0.5e-9 0.5e-9
+} "error: an empty span*" glob
+
+# Header current of 600 uA that steps at 256 ns, 0.1 ns samples to 400 ns
+proc header {step {at 256e-9} {drift 0}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        lappend times $t
+        set value 600e-6
+        if {$t > $at} { set value [expr {600e-6 * (1 + $step + $drift * (1 - exp(-($t - $at) / 210e-9)))}] }
+        lappend values $value
+    }
+    return [list $times $values]
+}
+test "no move across the handover" {
+    handover_pct {*}[header 0] 256e-9 4e-9
+} 0.0 1e-9
+test "step up of 2 percent" {
+    handover_pct {*}[header 0.02] 256e-9 4e-9
+} 2.0 1e-6
+test "step down of 2 percent" {
+    handover_pct {*}[header -0.02] 256e-9 4e-9
+} 2.0 1e-6
+test "drift after the handover is read at its largest" {
+    handover_pct {*}[header 0 256e-9 -0.01] 256e-9 4e-9
+} [expr {100 * 0.01 * (1 - exp(-(396e-9 - 256e-9) / 210e-9))}] 0.01
+test "a step before the handover is not a move" {
+    handover_pct {*}[header 0.02 200e-9] 256e-9 4e-9
+} 0.0 1e-9
+test "record ending at the handover fails" {
+    handover_pct {*}[header 0] 398e-9 4e-9
+} "error: the record*" glob
+test "zero record fails" {
+    handover_pct {0 1e-9 2e-9 3e-9 4e-9} {0 0 0 0 0} 1e-9 1e-9
+} "error: the record is zero*" glob
+
+# ---------------------------------------------------------------------------
+# Fixture controls
+# ---------------------------------------------------------------------------
+
+test "BFAST low in a run of a ring already going" {
+    regexp -line -inline {^vbfb .*$} [fixture 0.35 16]
+} {{vbfb BFASTB_IN 0 {vdd}}}
+test "BFAST high from the start to the end of the bias wait" {
+    regexp -line -inline {^vbfb .*$} [fixture 0.35 16 1e-9]
+} [list [format "vbfb BFASTB_IN 0 pwl(0 0 %s 0 %s {vdd})" [expr {1e-9 + 256e-9}] [expr {1e-9 + 256e-9 + 20e-12}]]]
+test "kc_vco takes BFAST after PWREN" {
+    regexp -line -inline {^XV .*$} [fixture 0.35 16]
+} {{XV   VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS PWREN BFAST CKP CKN VDDV 0 kc_vco}}
+
+# ---------------------------------------------------------------------------
 # Tuning plot
 # ---------------------------------------------------------------------------
 

@@ -624,7 +624,7 @@ proc blocks::operating_point_options {} {
 proc blocks::bias_lines {{suffix ""}} {
     return [list [bench::driver pwren PWREN [bench::level {1}]] \
         "Xbias PWREN IBIAS IBIAS_VCO VPRE VDD VSS kc_bias$suffix" \
-        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32"]
+        "Nvco_diode IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=20"]
 }
 
 # ---------------------------------------------------------------------------

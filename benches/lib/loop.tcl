@@ -40,7 +40,7 @@ proc loop::set_codes {band trim} {
 proc loop::parameters {settings} {
     variable codes
     set values [dict merge {
-        band 16 trim 8 cpen 0 pre 0 ssarm 0 tsel 0 tdel 0 t0arm 0
+        band 16 trim 8 cpen 0 pre 0 ssarm 0 tsel 0 tdel 0 t0arm 0 bfast 0
         tref 1e-9 tpwren 0.1e-9 trstn 0.3e-9 tpfden 1
     } $codes $settings]
     set values [dict merge $values [bits [dict get $values band] 5 band] [bits [dict get $values trim] 4 trim]]
@@ -85,13 +85,13 @@ proc loop::top {variant behaviour} {
         append text "\n.model vcodiv kc_vcodiv\n"
         append text "Nvcodiv VCTRL VDD FB VDD VSS vcodiv n=[dict get $codes n] [join $values]\n"
         append text "Cvcodiv VCTRL VSS [dict get $behaviour cin]\n"
-        append text "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32\n"
+        append text "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=20\n"
     }
     if {$variant eq "oscillator"} {
         set text [drop_controls $text {rstn pfden ssarm cpen pre tsel tdel t0arm trim3 trim2 trim1 trim0 p3 p2 p1 p0 s}]
     }
     if {$variant eq "settling"} {
-        set text [drop_controls $text {band4 band3 band2 band1 band0 p3 p2 p1 p0 s tdel t0arm}]
+        set text [drop_controls $text {band4 band3 band2 band1 band0 p3 p2 p1 p0 s tdel t0arm bfast}]
     }
     foreach {cell replacement} $swaps {
         if {![regsub -line "\\s$cell\\s*$" $text " $replacement" text]} {
@@ -130,7 +130,7 @@ proc loop::body {name variant settings ic tstop behaviour} {
         [top $variant $behaviour] \
         [parameters $settings] \
         ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
-        [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}]] \
+        [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] [expr {$variant ne "settling"}]] \
         [bank_state $variant] \
         ".options method=trap klu" \
         ".save $vectors" \
@@ -465,7 +465,7 @@ proc loop::pump_deck {name title v code up analysis} {
     lappend lines \
         "Xcp UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE OUT TPOUT VDD VSS kc_cp" \
         "Xbias PWREN IBIAS_CP IBIAS_VCO VPRE VDD VSS kc_bias" \
-        "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=32" \
+        "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=20" \
         "Vout OUT 0 $v" "Vtpout TPOUT 0 $v" \
         ".op" ".control" "run" $analysis ".endc"
     return [bench::run [bench::deck $name $title [join $lines "\n"]]]
@@ -504,11 +504,11 @@ proc loop::pump_code {v target} {
 # point with the pump idle at v. The whole loop has no operating point and
 # starts from zero, and the pump's bias capacitors would take some hundred
 # nanoseconds to charge from there.
-proc loop::bias_state {v blocks} {
+proc loop::bias_state {v blocks {filter 0}} {
     variable codes
     variable state
     set trim [expr {[dict exists $codes trim] ? [dict get $codes trim] : 8}]
-    set key $v/$trim/$blocks
+    set key $v/$trim/$blocks/$filter
     if {![info exists state($key)]} {
         set text [pump_deck bias_state "loop bench: pump and bias at rest" $v $trim 0 "print all"]
         set lines {}
@@ -517,6 +517,18 @@ proc loop::bias_state {v blocks} {
             lappend lines "v($node)=$value"
         }
         if {[llength $lines] < 5} { bench::fail "bias state: the operating point gave [llength $lines] pump and bias nodes" }
+
+        # The ring's bias filter settles over 210 ns, so a run from zero
+        # would drift through its whole length. It starts at the diode's
+        # level, read from the stand-in diode, with the start-up delay of
+        # kc_vco long past, so the 0.1 ns of PWREN low cannot park it.
+        if {$filter} {
+            if {![regexp -line {^\s*ibias_vco\s*=\s*(\S+)\s*$} $text -> diode] || ![measure::is_number $diode]} {
+                bench::fail "bias state: the operating point gave no IBIAS_VCO"
+            }
+            lappend lines "v(ibias_vco)=$diode" "v(xvco.filter)=$diode" "v(xvco.hgate)=$diode" \
+                "v(xvco.delay)=[bench::vdd]" "v(xvco.bfastb)=[bench::vdd]"
+        }
         set state($key) ".ic [join $lines]"
     }
     return $state($key)

@@ -170,7 +170,7 @@ proc model::loop_body {args} {
             [instance Xcp {UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_CP VPRE VCTRL VC1 VDD 0} $cp \
                 [list ip $ip mismatch $mismatch]] \
             "Xlf VCTRL VC1 0 kc_lf" \
-            [instance Xvco {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS_VCO PWREN CKP CKN VDD 0} $vco \
+            [instance Xvco [concat {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS_VCO PWREN} [expr {[string match *_beh $vco] ? "" : 0}] {CKP CKN VDD 0}] $vco \
                 [list f0 $f0 kvco $kvco vref $vref k2 $k2 cin $cin phase0 $phase0]] \
             [instance Xdiv {CKP P3 P2 P1 P0 S RSTN TDEL T0ARM FB T0P VDD 0} $div \
                 [list n [expr {int($n)}] tdelay $tdelay trise $trise]]

@@ -402,6 +402,46 @@ proc noise::probe_cell {netlist} {
     return [join [concat [list $header] [lrange $lines 1 end]] "\n"]
 }
 
+# Value of an ideal R or C as written in a cell netlist, with any corner
+# factor taken off (70k, {3p*cscale})
+proc noise::spice_value {word} {
+    set text [string tolower [string trim $word "{}"]]
+    regsub {\*\s*[rc]scale$} $text "" text
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> number suffix]} {
+        fail "value '$word' is not a number"
+    }
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} $suffix]}]
+    return [expr {$number * $scale}]
+}
+
+# Nominal resistor and capacitor of the ring's bias filter in kc_vco, the
+# R into FILTER and the C from FILTER to VDD
+proc noise::bias_filter {text} {
+    set inside 0
+    set found [dict create]
+    foreach line [split [string map [list "\n+" " "] $text] "\n"] {
+        if {[regexp -nocase {^\.subckt\s+kc_vco\s} $line]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} continue
+        lassign $words name a b value
+        set pair [lsort [list [string toupper $a] [string toupper $b]]]
+        set kind [string tolower [string index $name 0]]
+        if {$kind eq "r" && "FILTER" in $pair} { dict set found r [list $name $value] }
+        if {$kind eq "c" && $pair eq {FILTER VDD}} { dict set found c [list $name $value] }
+    }
+    if {!$inside} { fail "the netlist holds no kc_vco" }
+    foreach {key what} {r "resistor into FILTER" c "capacitor from FILTER to VDD"} {
+        if {![dict exists $found $key]} { fail "kc_vco has no bias filter $what, so the VR noise would be taken unfiltered" }
+        lassign [dict get $found $key] name value
+        if {[catch {spice_value $value} number]} { fail "kc_vco bias filter $name: $number" }
+        if {$number <= 0} { fail "kc_vco bias filter $name is $value" }
+        dict set found $key $number
+    }
+    return $found
+}
+
 # The oscillator fixture with kc_vco_probe in place of kc_vco
 proc noise::ring_fixture {vctrl band} {
     variable ring_nodes
@@ -533,6 +573,13 @@ proc noise::ring {band vctrl frequency} {
     variable spacing
     variable points
     variable kicked
+
+    # Bias filter of the ring supply
+    set filter [bias_filter [bench::read_text $::env(SIGNOFF_NETLIST)]]
+    set tau [expr {[dict get $filter r] * [dict get $filter c] * [bench::param rscale] * [bench::param cscale]}]
+    bench::note [format "ring: bias filter %.1f kOhm and %.2f pF nominal, R C %.0f ns, corner %.2f MHz at this corner" \
+        [expr {[dict get $filter r] * 1e-3}] [expr {[dict get $filter c] * 1e12}] [expr {$tau * 1e9}] \
+        [expr {1e-6 / (2 * $noise::pi * $tau)}]]
 
     set guess [expr {1.0 / $frequency}]
     set node_times [kick_times $first_kick $guess [expr {$node_kicks + 1}]]
@@ -672,7 +719,36 @@ proc noise::estimate {loop f0 oscillator pump duty resistor {reference ""}} {
         set psd [lmap value [dict get $curves $source] {expr {$value / 2.0}}]
         dict set rms $source [jitter [integrate $grid $psd] $f0]
     }
+
+    # Oscillator term by node group, where the ring gives its groups
+    if {[lindex $oscillator 0] eq "noise::oscillator_sphi" && [llength $oscillator] == 3} {
+        set parts [group_rms $loop $f0 {*}[lrange $oscillator 1 2]]
+        dict set rms groups $parts
+        if {[llength $parts] == 2} {
+            bench::note [format "jitter: oscillator term by node group, ring nodes %.3f ps, bias term (VR with the header, bias filter and kc_bias behind it) %.3f ps" \
+                {*}[lmap part $parts {expr {$part * 1e12}}]]
+        }
+    }
     return [dict create grid $grid curves $curves rms $rms]
+}
+
+# Rms jitter of each node group of the ring, shaped by the loop as the
+# oscillator term is, in s and in the order of the groups
+proc noise::group_rms {loop f0 groups ring_f0} {
+    if {[llength $groups] == 0} { fail "no node groups" }
+    set params [dict filter $loop key {*}$loopgain::keys]
+    loopgain::check $params
+    set grid [grid]
+    set result {}
+    foreach group $groups {
+        set psd {}
+        foreach frequency $grid {
+            set error [lindex [closed_loop $params $frequency] 0]
+            lappend psd [expr {[group_sphi $group $ring_f0 $frequency] * $error / 2.0}]
+        }
+        lappend result [jitter [integrate $grid $psd] $f0]
+    }
+    return $result
 }
 
 # Output S_phi of every source at one offset, as dBc/Hz
