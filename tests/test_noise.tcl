@@ -208,6 +208,27 @@ test group_rms_garbled { noise::group_rms $loop 4e9 {{gamma}} 4e9 } "error: *" g
 test group_rms_bad_loop { noise::group_rms {ip 10e-6} 4e9 [list $white] 4e9 } "error: *no kvco*" glob
 
 # ---------------------------------------------------------------------------
+# Ring period before the kicks
+# ---------------------------------------------------------------------------
+
+set steady {}
+for {set k 0} {$k < 12} {incr k} { lappend steady [expr {0.3e-9 + $k * 252e-12}] }
+test period_steady { noise::mean_period $steady 1e-9 } 252e-12 1e-18
+test period_start_skipped { noise::mean_period [concat {0.05e-9 0.2e-9} $steady] 0.29e-9 } 252e-12 1e-18
+test period_too_few { noise::mean_period $steady 2.8e-9 } "error: noise: 2 rising crossings after 2.8e-09 s, three or more needed for a period"
+test period_none { noise::mean_period {} 0 } "error: noise: 0 rising crossings*" glob
+test period_reversed { noise::mean_period [lreverse $steady] 0 } "error: noise: the crossings after 0 s are not in time order"
+test period_deck_limit {
+    set ::env(SIGNOFF_VDD) 0.7
+    set ::env(SIGNOFF_NETLIST) [file join $::cases noise_vco_filter.spice]
+    proc ::fixture {vctrl band} { return "XV VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IBIAS PWREN BFAST CKP CKN VDDV 0 kc_vco" }
+    set deck [noise::period_deck 0.257 8 3e-9]
+    rename ::fixture {}
+    unset ::env(SIGNOFF_NETLIST)
+    list [regexp -line {^\.tran 0\.5p 3e-09 0 %limit%$} $deck] [regexp {wrdata ring_period.txt v\(op1\) v\(on1\)} $deck] [regexp {kc_vco_probe} $deck]
+} {1 1 1}
+
+# ---------------------------------------------------------------------------
 # Ring bias filter in the netlist
 # ---------------------------------------------------------------------------
 

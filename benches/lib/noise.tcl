@@ -470,6 +470,25 @@ proc noise::kick_deck {vctrl band kicks charges supply_kicks supply_charges stop
     return [join $lines "\n"]
 }
 
+# The ring alone up to the first kick, for its period
+proc noise::period_deck {vctrl band stop} {
+    set vdd [bench::vdd]
+    set preset {}
+    foreach stage {1 2 3 4} { lappend preset "v(op$stage)=$vdd" "v(on$stage)=0" }
+    return [join [list [ring_fixture $vctrl $band] ".ic [join $preset]" ".save v(op1) v(on1)" \
+        ".tran 0.5p [format %.6g $stop] 0 %limit%" ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata ring_period.txt v(op1) v(on1)" "rusage everything" ".endc"] "\n"]
+}
+
+# Mean period of rising crossings after a time, from the first to the last
+proc noise::mean_period {crossings from} {
+    set after [lmap crossing $crossings {expr {$crossing > $from ? $crossing : [continue]}}]
+    if {[llength $after] < 3} { fail "[llength $after] rising crossings after [format %.3g $from] s, three or more needed for a period" }
+    set period [expr {([lindex $after end] - [lindex $after 0]) / ([llength $after] - 1)}]
+    if {$period <= 0} { fail "the crossings after [format %.3g $from] s are not in time order" }
+    return $period
+}
+
 # Node voltages at points spread over one cycle from a rising crossing
 proc noise::frozen_points {table start period count} {
     variable ring_nodes
@@ -563,7 +582,7 @@ proc noise::node_charge {band} {
 }
 
 # Kick transient and frozen .noise of the ring at a band and VCTRL. The
-# period guess only places the kicks; the phases are read from the run.
+# period only places the kicks, and the phases are read from the run.
 proc noise::ring {band vctrl frequency} {
     variable node_kicks
     variable supply_kicks
@@ -581,7 +600,17 @@ proc noise::ring {band vctrl frequency} {
         [expr {[dict get $filter r] * 1e-3}] [expr {[dict get $filter c] * 1e12}] [expr {$tau * 1e9}] \
         [expr {1e-6 / (2 * $noise::pi * $tau)}]]
 
-    set guess [expr {1.0 / $frequency}]
+    # The kicks are spaced on the period of the ring itself. Spaced on the
+    # wanted 250 ps with the ring 0.8% slower, their phases fell into five
+    # clusters and the doubled kick into a gap between two of them.
+    bench::transient ring_period "ring period at band $band, VCTRL $vctrl V" [period_deck $vctrl $band $first_kick]
+    set cpu [dict get [bench::cost] cpu]
+    set table [measure::read_table [file join $bench::dir ring_period.txt]]
+    set difference [lmap a [measure::column $table v(op1)] b [measure::column $table v(on1)] {expr {$a - $b}}]
+    set guess [mean_period [measure::crossings [measure::column $table time] $difference 0.0 rise] [expr {$first_kick / 3}]]
+    bench::note [format "ring: %.4f GHz before the kicks against %.4f GHz wanted, and the kicks are spaced on it" \
+        [expr {1e-9 / $guess}] [expr {$frequency * 1e-9}]]
+
     set node_times [kick_times $first_kick $guess [expr {$node_kicks + 1}]]
     set node_charges [lrepeat $node_kicks $kick_charge]
     lappend node_charges [expr {2.0 * $kick_charge}]
@@ -592,7 +621,7 @@ proc noise::ring {band vctrl frequency} {
 
     set text [bench::transient ring_kicks "ring kicks at band $band, VCTRL $vctrl V" \
         [kick_deck $vctrl $band $node_times $node_charges $supply_times $supply_charges $stop]]
-    set cpu [dict get [bench::cost] cpu]
+    set cpu [expr {$cpu + [dict get [bench::cost] cpu]}]
     set table [measure::read_table [file join $bench::dir kicks.txt]]
     set times [measure::column $table time]
     set plus [measure::column $table v(op1)]
@@ -663,7 +692,7 @@ proc noise::ring {band vctrl frequency} {
         lappend node_spectra [read_spectrum [file join $bench::dir noise_node_$k.txt]]
         lappend supply_spectra [read_spectrum [file join $bench::dir noise_supply_$k.txt]]
     }
-    bench::note [format "ring: kick transient %.1f s CPU, frozen .noise at %d points %.1f s CPU" $cpu $points $noise_cpu]
+    bench::note [format "ring: period and kick transients %.1f s CPU, frozen .noise at %d points %.1f s CPU" $cpu $points $noise_cpu]
 
     set groups [list \
         [node_group $node_pairs $qmax [llength $noise::ring_nodes] $node_spectra] \
