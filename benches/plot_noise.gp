@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # plot_noise.gp    phase noise by source from the model bench
 # ---------------------------------------------------------------------------
-# gnuplot -e "table='phase_noise.txt'; output='doc/plots/phase_noise.png'" benches/plot_noise.gp
+# gnuplot -e "table='phase_noise.txt'; output='doc/plots/phase_noise.png'; run='model bench, tt'" benches/plot_noise.gp
 
 set terminal pngcairo size 640,420 font "sans,9"
 set output output
-set title "Phase noise at 4.0 GHz, tt: estimate from simulated sensitivities and device noise"
+if (!exists("run")) run = ""
+set title "Phase noise at 4.0 GHz, tt: estimate from simulated sensitivities and device noise".(run eq "" ? "" : "\n".run)
 set logscale x
 set format x "10^{%L}"
 set xrange [1e4:1e8]

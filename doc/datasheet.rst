@@ -225,8 +225,10 @@ with the model beside them.
 .. image:: plots/lock.png
 
 The phase noise at 4.0 GHz by source at tt is shown below, from the model
-bench in the CI run of commit ae6a2b5. It is an estimate from simulated
-sensitivities and device noise.
+bench at tt on commit e1ab97b (``signoff sim``, not a CI run), with the
+ring bias filter in kc_vco. The loop is the model, and the ring and pump
+sensitivities and noise come from the schematic. It is an estimate from
+simulated sensitivities and device noise.
 
 .. image:: plots/phase_noise.png
 
