@@ -1333,10 +1333,10 @@ listed, put 1.57e-10 A/√Hz into VR at 1 MHz. The devices of kc_bias gave
 itself was not among the largest terms. The loop removes this noise only
 below its bandwidth, so the output peaks near 5 MHz at −85 dBc/Hz.
 
-The row stays open. A low-pass filter on the bias current that kc_bias
-sends to the ring, placed so that the VCTRL path does not pass through
-it, would remove most of the VR term above its corner. This has not been
-tried. The resistor term (Kvco 5.36 GHz/V at the lock point at tt,
+A low-pass filter on the bias current that kc_bias sends to the ring,
+placed so that the VCTRL path does not pass through it, removes most of
+the VR term above its corner. Section 18 tried it, and section 38
+describes the filter now in kc_vco. The resistor term (Kvco 5.36 GHz/V at the lock point at tt,
 R = 20 kΩ) is also above its share of the budget at every corner, and
 the pump term at ss (2.49 ps) comes from its flicker noise, which gives
 −73.2 dBc/Hz at 10 kHz.
@@ -1638,8 +1638,9 @@ model bench alone at tt. Those runs held the tt loop of the present design
 (band 8, code 6, VCTRL 0.2601 V, Kvco 5.356 GHz/V, Ip 8.41 µA, loop delay
 88 ps, reset overlap 42.8 ps) and took 129 to 142 s of CPU each. The
 present design gave 11.62 ps in that form, against 11.61 ps from the whole
-bench. No attempt is taken into the product, and kc_vco and kc_bias are
-unchanged.
+bench. None of these attempts was taken into the product as it stood.
+The filter that kc_vco now holds, with its start-up bypass, is described
+in section 38.
 
 18.1 Attempt 1, filtered bias mirror
 ------------------------------------
@@ -1731,12 +1732,14 @@ Neither sheet is changed. The jitter_rms_ps row stays open with 11.61 ps
 at tt. A filtered bias mirror can bring the estimate near or under 5 ps at
 tt, but only with a way to start the ring at full current within 10 ns and
 to settle the filtered share within 256 ns, for example a switch across
-the filter resistor that opens some time after PWREN. This has not been
-designed. The vco bench was not run at ss or ff, and the model bench was
-not run as a whole, for any attempt.
+the filter resistor that opens some time after PWREN. The vco bench was
+not run at ss or ff, and the model bench was not run as a whole, for any
+attempt. Section 38 adds that switch, driven by BFAST.
 
 19 CPU time of the loop and model benches
-===========================In the CI run of commit fecf392 the loop bench took 2909 s of CPU at tt
+=========================================
+
+In the CI run of commit fecf392 the loop bench took 2909 s of CPU at tt
 against 1800 s, and the model bench about 1790 s against 600 s. Both were
 profiled at tt from their own logs, and the changes kept below leave every
 run at its conditions: the same decks, step limits, presets and lengths of
