@@ -209,6 +209,11 @@ and device noise: the ring's impulse sensitivity from charge kicks in one
 transient, and .noise of the ring at points of its cycle, of the pump and
 of the filter resistor, each shaped by the calibrated loop.
 
+The jitter row of the table predates the ring's bias filter. With the
+filter in kc_vco, the model bench gave 4.08 ps at tt, 3.68 ps at ss and
+4.74 ps at ff (one ``signoff sim`` run at each corner on commit 5c828b4),
+and no CI run has repeated these figures yet.
+
 7 Plots
 =======
 
@@ -325,8 +330,6 @@ The items below are not covered by this release, and each stands in
 
 - No analog layout is drawn on ASAP7, so no figure is from an extracted
   layout and no layout fault is planted.
-- The jitter estimate misses the 5 ps row at every corner (11.6 ps at
-  tt). Bias noise on the ring supply sets it.
 - The detector's reset overlap is 33 ps at ff against 40 ps.
 - The logic flow runs by ``make flow`` and not in CI, because its
   detailed routing takes about 100 minutes.

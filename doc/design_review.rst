@@ -396,8 +396,13 @@ run against the RTL in Icarus. The findings below changed the plan.
        0.8 /V.
      - model bench jitter at tt, ss and ff; vco bench start-up rows with
        BFAST driven as the logic drives it; phase noise by source at tt
-     - open: the header is not yet split and BFAST does not exist; the
-       jitter row stands in signoff/pending
+     - fixed in kc_vco (design notes, section 38): the bias share of the
+       header is filtered by 200 kΩ and 3 pF and bypassed while BFAST is
+       high. The model bench gave 4.08 ps at tt, 3.68 ps at ss and 4.74 ps
+       at ff on commit 5c828b4 (signoff sim, not a CI run), and the vco
+       bench met every row at ss and ff on commit 83c3527. kc_bias is
+       unchanged, because the filter resistor's own noise, not kc_bias,
+       led the bias term, and Kvco/f is not lowered (review_W1)
    * - C2
      - CI took 93 to 103 minutes of wall time on 8 cores against its hard
        limit of 120, with the logic flow still outside it. A repeat on a
@@ -568,7 +573,10 @@ plan.
        devices are sized on the ff figure.
      - model bench: jitter at tt, ss and ff, with the bias term given for
        each corner
-     - open: the filter is not built (review_W5 in signoff/pending)
+     - fixed: R·C is 600 ns at nominal values (corner 0.35 MHz at ff),
+       and the model bench logs the bias term at every corner, 3.37 ps at
+       tt, 2.69 ps at ss and 4.14 ps at ff on commit 5c828b4 (design
+       notes, section 38)
 
 The reviewer also checked and found sound the charge of the BFAST switch
 on the filtered gate, a new N or a loss of lock searched again without a
@@ -600,8 +608,9 @@ in the logic bench (tb_*) and in tests/test_rtl.tcl.
        has BFAST high from reset until the end of the bias wait, to bypass
        the ring's bias filter.
      - high
-     - BFAST comes with the header filter of kc_vco, which is not built yet.
-     - open (review_W5 in signoff/pending)
+     - kc_vco takes BFAST, which the top deck drives from kc_logic
+       through a kit inverter. The vco bench drives it as the logic does.
+     - fixed (design notes, section 38)
    * - L2
      - CAL written in the bias wait, with a band table that no band can
        serve, is accepted and waits for a lock that never comes, so BUSY
