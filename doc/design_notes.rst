@@ -4046,3 +4046,211 @@ faults were in the logic before it was made smaller.
 
 The same cases and the Icarus reset test pass with these fixes, and the
 flat synthesis still gives 3348 cells.
+
+38 Ring bias filter and BFAST
+=============================
+
+The bias share of the ring current is now filtered, as section 18 proposed.
+The header of kc_vco is split in two. The bias share (N2, 500 fins) takes
+its gate from the diode N1 (20 fins) through R44 and C52, with C52 to VDD
+so that the header VSG holds against supply steps. The fine share (N110,
+300 fins) mirrors its own diode N109 (12 fins), which the V-to-I path
+feeds, so VCTRL meets no added pole. Both mirrors keep the ratio of 25.
+While BFAST is high the header gate is tied
+to the diode by N113, and the filter is charged from the diode through
+the bypass N114 and N115. A delay of about 28 ns at tt from PWREN (R45, C53 and
+an inverter) holds the bypass open at start-up, and a filter left parked
+by a long stop (N116, N121) is pulled to 0 V. BFAST comes from kc_logic
+through a kit inverter in the top deck, as the other controls do.
+
+Every figure in this section is from ``signoff sim`` of one bench at one
+corner on this branch, not from a CI run. The vco bench figures come from
+the schematic, and the model bench figures from the loop model with the
+ring and pump sensitivities and noise taken from the schematic. Jitter
+and phase noise are estimates from simulated sensitivities and device
+noise. Most runs were made while CI ran on the same machine, so CPU times
+carry load noise.
+
+38.1 Start-up pulled by the filter resistor
+-------------------------------------------
+
+The first form tied R44 from the diode node to the filter at all times,
+and with it the vco bench at tt and −40 C missed vco_startup: the ring
+ran at 2.56 GHz in band 16 against the 2.96 GHz of the sweep. At start-up the filter sits near VDD, because C52 starts
+uncharged and goes to VDD, and R44 fed about 4.7 µA into the diode node
+throughout the 10 ns window, so N1 and the header carried about a quarter
+less than the diode current. The same run at 125 C passed, since the fine
+share is larger there.
+
+The fix is N122, a switch of 8 fins in series with R44, driven by the
+delayed PWREN like the bypass. In the start-up window the filter is then
+isolated, and the header follows the diode alone. A hand run of the
+failing start-up deck gave 2.914 GHz, 1.6% from the sweep.
+
+38.2 Kicks spaced on the wrong period
+-------------------------------------
+
+The first model bench run at tt (commit 900422b) stopped at the
+linearity check of the ring kicks: the doubled kick read −0.140 against
+−0.038 from the single kicks, 24.7% of the largest gamma against 20%.
+The ring ran at 3.9673 GHz in band 8 at 0.257 V, while the kicks were
+spaced 2.618 periods of the wanted 250 ps. The phase step per kick was
+therefore 0.597, near 3/5, and the 30 phases fell into five clusters. The
+doubled kick landed at 0.713, in a gap where gamma dips, so the
+interpolation between the clusters missed it.
+
+A run of the ring alone up to the first kick now gives the period, and
+the kicks are spaced on it. The same tt run then read the doubled kick
+within 3.9%. The ring runs 0.5 to 1.0% below the frequency that the model
+puts at the lock voltage (3.9717, 3.9586 and 3.9787 GHz before the kicks
+at tt, ss and ff on commit 5c828b4). A likely cause is the oscillator
+runs of the block measurement, which start from a stopped ring with VR at
+VDD, so the drop of VR couples into the filtered gate through the
+header's gate-drain capacitance and then recovers over the filter's time
+constant. This has not been measured.
+
+38.3 Filter resistor noise at ff
+--------------------------------
+
+With R44 = 70 kΩ and C52 = 3 pF (corner 0.76 MHz at tt, 0.99 MHz at ff)
+the model bench gave the jitter below, in ps, on commit e1ab97b. The
+loop resistor row is the loop filter's R, and the bias filter's R44 is
+inside the bias term.
+
+==================  ======  ======
+term                tt      ff
+==================  ======  ======
+ring nodes          1.474   1.515
+bias term (VR)      4.067   5.461
+oscillator          4.326   5.667
+pump                0.618   0.585
+loop resistor       1.650   1.621
+reference           0.127   0.121
+total               4.673   5.925
+==================  ======  ======
+
+The bias term is the VR group of the ring, that is the noise current
+into VR from the header, the filter, the fine path and kc_bias behind
+them. ff missed the 5 ps row. A .noise run of one frozen point of the ff
+ring, with each device's share printed, put 73 to 77% of the VR noise
+power from 0.3 to 2 MHz, and 60% at 5 MHz, in the thermal noise of R44
+itself. The devices of kc_bias gave a few percent each, so sizing them
+for flicker would gain little.
+
+Two changes were tried on the hand decks. C52 of 6 pF settled the header
+current within 1% only at 231 ns from 0 V at tt and −40 C (147 ns with
+3 pF), and moved it 1.88% after BFAST fell, because the bypass and the
+diode's 1/gm set the precharge. It was dropped. R44 of 200 kΩ leaves the
+precharge alone, since the bypass shorts R44 while BFAST is high. In the
+same .noise point at ff it changed the VR noise by +1.6 dB at 0.3 MHz,
+−2.6 dB at 1 MHz, −3.7 dB at 2 MHz and −2.9 dB at 5 MHz, where the loop
+no longer removes it. R44 is now 200 kΩ (R·C 600 ns, corner 0.27 MHz at
+tt and 0.35 MHz at ff).
+
+38.4 Start-up and bias wait
+---------------------------
+
+The vco bench drives BFAST as the logic does: high from the start to the
+end of the 256 ns bias wait in every run that raises PWREN, and low in
+every run of a ring already going. Its bias deck now holds kc_vco with
+the ring nodes and VR held at 0.6 VDD, so that the current into VR is the
+header current alone, and it reports two figures that are not rows. The
+settling time is the last time the header current enters 1% of its level
+at the end of the bias wait. The handover is the largest move, in
+percent, of the mean header current over 4 ns spans after BFAST falls,
+against the 4 ns before it. Each is the worse of the runs from 0 V and
+from VDD.
+
+On commit 5c828b4 the vco bench at ss met every row, but at −40 C the
+run from VDD ended with the header at 476.7 µA against 508.3 µA from 0 V,
+and the header moved 5.90% after BFAST fell. The bypass switches N114
+and N115 had 8 fins each. Their gates are at 0 V and their sources at
+the diode level, so their VSG is only VDD less the diode's VSG, and at
+ss and −40 C they nearly turned off before the filter reached the diode.
+With 32 fins each the same deck, run by hand, moved 0.30% and ended at
+512.6 µA. The bypass now has 32 fins a switch (commit 83c3527). Both
+switches are off once BFAST falls, so the model bench was not rerun for
+this change.
+
+The vco bench figures on commit 83c3527 are listed below. Every row of
+the bench is met at every corner and temperature point. The CPU is that
+of the whole command at each point.
+
+====================  ======  ======  ======  ======  ======  ======
+figure                tt −40  tt 125  ss −40  ss 125  ff −40  ff 125
+====================  ======  ======  ======  ======  ======  ======
+start-up (ns)         3.76    3.41    5.03    4.41    2.92    2.67
+bias settling (ns)    167.4   161.7   231.9   212.1   122.1   120.0
+handover (%)          0.64    0.42    0.48    0.31    0.86    0.57
+f_low_ghz             1.478   1.710   1.068   1.285   1.965   2.263
+f_high_ghz            9.624   9.102   8.186   7.785   10.920  10.340
+overlap_min_pct       29.34   17.33   30.90   15.27   29.47   18.54
+CPU (s)               242     200     179     160     337     182
+====================  ======  ======  ======  ======  ======  ======
+
+The band sweep at ff and −40 C stalled at the 2 ps rung and ran again one
+rung finer, which doubled its CPU. The handover moves of 0.3 to 0.9%
+decay with the filter's time constant after the band search has begun.
+
+38.5 Jitter with the 200 kΩ filter
+----------------------------------
+
+The model bench gave the jitter below, in ps, on commit 5c828b4 (R44 of
+200 kΩ, bypass of 8 fins). The bias filter's corner is 0.27 MHz at tt,
+0.21 MHz at ss and 0.35 MHz at ff.
+
+==================  ======  ======  ======
+term                tt      ss      ff
+==================  ======  ======  ======
+ring nodes          1.460   1.325   1.527
+bias term (VR)      3.372   2.693   4.144
+oscillator          3.675   3.001   4.416
+pump                0.618   1.602   0.585
+loop resistor       1.650   1.389   1.621
+reference           0.127   0.138   0.121
+total               4.078   3.677   4.742
+==================  ======  ======  ======
+
+The row is met at every corner, with 0.26 ps to spare at ff. The bias
+term at ff fell from 5.46 to 4.14 ps with R44 alone. The oscillator term
+is still above the plan's 3.0 ps share at tt and ff, and the loop
+resistor above its 1.0 ps at every corner. Bandwidth, phase margin and
+k_RES stayed within 0.01 MHz, 0.01 degrees and 0.004 ps of the 70 kΩ
+runs at tt and ff, and bist_error moved from 0.88 to 0.85% at tt and
+from 2.05 to 1.56% at ff. At 1 MHz the free-running VR group reads
+−68.7 dBc/Hz at tt, against −65.3 dBc/Hz with 70 kΩ. The runs took 662,
+681 and 782 s of CPU at tt, ss and ff, within the 840 s a corner of the
+model bench, and the new period run adds about 10 s.
+
+The bias filter's R44 still gives most of the VR noise at ff (hand .noise
+run above). A larger C52 with a stronger precharge, or a header with a
+lower gm for its current, would take more of it, and neither was tried.
+
+38.6 Lock from reset
+--------------------
+
+The lock bench at tt on commit 83c3527 locked at every N from reset in
+one search: at cycle 503 (2.012 µs) for N = 10 in band 18, 508 (2.032 µs)
+for N = 16 in band 8 and 520 (2.080 µs) for N = 20 in band 5, against
+4 µs (lock_time 2.080 µs, against 2.07 µs in the CI run of 64d5f52). It
+took 139.5 s of CPU. It is a model of the loop on block figures measured
+on the schematic, and its oscillator runs hold BFAST low, as in lock.
+
+38.7 Runs not made
+------------------
+
+The runs below were not made on this filter.
+
+- The loop bench, which runs the whole transistor loop with kc_vco, at
+  any corner.
+- The pump bench, whose spur row takes Kvco from its own run of kc_vco.
+- The arm bench, whose stand-in for kc_vco's diode on IBIAS_VCO went
+  from 32 to 20 fins to match N1. The testpump and pump_codes benches keep
+  their own stand-in of 16 fins at 40 nm, unchanged.
+- The model bench on commit 83c3527, for the reason given in 38.4.
+- A CI run, the crossings and the wire-load study.
+
+The offset of 0.5 to 1.0% between the ring and the model at the lock
+voltage (38.2) and the effect of the handover move on the first search
+count were not measured. kc_bias is unchanged, because its devices gave
+only a few percent of the VR noise at ff, and Kvco/f is not lowered.
