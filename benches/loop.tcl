@@ -65,6 +65,7 @@ if {$vlock < 0.20 || $vlock > 0.50} {
     bench::fail "band $band reaches [format %.3f [expr {$ftarget / 1e9}]] GHz at VCTRL = [format %.3f $vlock] V, outside the fine window"
 }
 bench::note "band $band: f(0.35 V) = [format %.4f [expr {$f0 / 1e9}]] GHz, Kvco = [format %.3f [expr {$kvco / 1e9}]] GHz/V, lock at VCTRL = [format %.3f $vlock] V"
+bench::note "ring supply at the lock point [loop::set_ring_level $band $vlock] V, the start level of VR in the slice and the cycles"
 loop::end "oscillator fit"
 
 # ---------------------------------------------------------------------------

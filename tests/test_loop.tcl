@@ -39,6 +39,29 @@ test solve_quadratic {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.45]} 0
 test solve_below     {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.30]} 0.30 1e-9
 
 # ---------------------------------------------------------------------------
+# Ring supply start level
+# ---------------------------------------------------------------------------
+
+# VR at 0.30 V to 1 ns, then at 0.44 V: the mean from 1.5 ns is 0.44 V,
+# and from 0.5 ns it weighs both levels by time
+set ring [dict create times {0 1e-9 1e-9 2e-9 3e-9} vr {0.30 0.30 0.44 0.44 0.44}]
+test ring_mean_late  {loop::ring_mean $ring 1.5e-9} 0.44 1e-12
+test ring_mean_both  {loop::ring_mean $ring 0.5e-9} [expr {(0.30 * 0.5 + 0.44 * 2.0) / 2.5}] 1e-12
+test ring_mean_none  {loop::ring_mean [dict create times {0 1e-9} ck {}] 0} {error: bench: the run holds no ring supply}
+test ring_mean_after {loop::ring_mean $ring 5e-9} {error: bench: the run ends before 5.0 ns}
+
+# Supply 0.40 V at 0.25 V, 0.44 V at 0.35 V and 0.50 V at 0.45 V in band 7:
+# the level at 0.30 V lies on the line through the lower two, at 0.42 V on
+# that through the upper two, in whichever order the points were stored
+array set loop::supply {7/0.45 0.50 7/0.25 0.40 7/0.35 0.44 9/0.30 0.60}
+test ring_level_low   {loop::set_ring_level 7 0.30} 0.42 1e-9
+test ring_level_high  {loop::set_ring_level 7 0.42} 0.482 1e-9
+test ring_level_kept  {set loop::ring_level} 0.482 1e-9
+test ring_level_band  {loop::set_ring_level 9 0.30} {error: bench: band 9 has 1 ring supply points}
+array unset loop::supply
+set loop::ring_level ""
+
+# ---------------------------------------------------------------------------
 # Divider delay and expected edges
 # ---------------------------------------------------------------------------
 

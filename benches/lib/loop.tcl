@@ -13,6 +13,14 @@ namespace eval loop {
     # 2 ps. A 3 ps rung passes there but reads the ff lock error about 1 ps
     # low, so it is left out.
     variable settling_ladder {5p 2p 1p 0.5p}
+
+    # Running level of the ring supply VR, from the last oscillator run, or
+    # empty before the first. A run from zero with VR at 0 V kicks the
+    # filtered header gate through the header's gate-drain capacitance as VR
+    # rises: 0.77 mV at tt, which slowed the ring by 0.7% and recovered over
+    # the filter's 600 ns (design notes 38). Started at its running level,
+    # VR leaves the gate within 0.03 mV of the diode.
+    variable ring_level ""
 }
 
 proc loop::bits {value width prefix} {
@@ -124,13 +132,20 @@ proc loop::drop_controls {text names} {
 # 1.5 GB in the settling run and cost a few per cent of CPU. KLU gave the
 # same steps and took a few per cent less CPU than the sparse solver.
 proc loop::body {name variant settings ic tstop behaviour} {
+    variable ring_level
     set table [file join $bench::dir $name.txt]
     set vectors "v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)"
+    set ring ""
+    if {$variant ne "settling"} {
+        append vectors " v(xvco.vr)"
+        if {$ring_level ne ""} { set ring ".ic v(xvco.vr)=$ring_level" }
+    }
     return [join [list \
         [top $variant $behaviour] \
         [parameters $settings] \
         ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
         [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] [expr {$variant ne "settling"}]] \
+        $ring \
         [bank_state $variant] \
         ".options method=trap klu" \
         ".save $vectors" \
@@ -167,16 +182,42 @@ proc loop::results {name cost} {
     set table [file join $bench::dir $name.txt]
     set data [measure::read_table $table]
     set names [dict keys $data]
-    if {[llength $names] != 7} { bench::fail "$table has columns $names" }
-    lassign $names time ref fb ckp vctrl vc1 idd
+    if {[llength $names] ni {7 8}} { bench::fail "$table has columns $names" }
+    lassign $names time ref fb ckp vctrl vc1 idd vr
     set half [expr {[bench::vdd] / 2.0}]
     set times [dict get $data $time]
-    return [dict create cpu [dict get $cost cpu] steps [dict get $cost steps] limit [dict get $cost limit] \
+    set run [dict create cpu [dict get $cost cpu] steps [dict get $cost steps] limit [dict get $cost limit] \
         times $times \
         ref [measure::crossings $times [dict get $data $ref] $half rise] \
         fb [measure::crossings $times [dict get $data $fb] $half rise] \
         ck [measure::crossings $times [dict get $data $ckp] $half rise] \
         vctrl [dict get $data $vctrl] vc1 [dict get $data $vc1] idd [dict get $data $idd]]
+    if {$vr ne ""} { dict set run vr [dict get $data $vr] }
+    return $run
+}
+
+# Mean of a run's ring supply from time from to its end, weighted by time
+proc loop::ring_mean {run from} {
+    if {![dict exists $run vr]} { bench::fail "the run holds no ring supply" }
+    set times [dict get $run times]
+    set values [dict get $run vr]
+    set area 0.0
+    set span 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times $i-1]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from} continue
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        if {$t0 < $from} {
+            set v0 [expr {$v0 + ($v1 - $v0) * ($from - $t0) / ($t1 - $t0)}]
+            set t0 $from
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set span [expr {$span + $t1 - $t0}]
+    }
+    if {$span <= 0} { bench::fail "the run ends before [expr {$from * 1e9}] ns" }
+    return [expr {$area / $span}]
 }
 
 # A job is {name title body timeout finish ladder}. finish turns the run's
@@ -394,6 +435,8 @@ proc loop::band_search {frequency target} {
 proc loop::oscillator_frequencies {band voltages} {
     variable codes
     variable measured
+    variable supply
+    variable ring_level
     set jobs {}
     set wanted [dict create]
     set saved $codes
@@ -416,11 +459,31 @@ proc loop::oscillator_frequencies {band voltages} {
         }
         if {[llength $edges] < 4} { bench::fail "band $band at $v V: the oscillator gave [llength $edges] edges in 3 ns" }
         set measured($band/$v) [measure::frequency $edges]
-        bench::note [format "band %2d at %.3f V: %.4f GHz" $band $v [expr {$measured($band/$v) / 1e9}]]
+        set supply($band/$v) [ring_mean [dict get $runs $name] 1.5e-9]
+        set ring_level [format %.5f $supply($band/$v)]
+        bench::note [format "band %2d at %.3f V: %.4f GHz, ring supply %.4f V" $band $v [expr {$measured($band/$v) / 1e9}] $supply($band/$v)]
     }
     set result {}
     foreach v $voltages { lappend result $measured($band/$v) }
     return $result
+}
+
+# Ring supply at VCTRL v in a band, on the line through the two measured
+# points nearest v; the slice and the cycles then start VR there
+proc loop::set_ring_level {band v} {
+    variable supply
+    variable ring_level
+    set points {}
+    foreach key [array names supply $band/*] {
+        set at [lindex [split $key /] 1]
+        lappend points [list [expr {abs($at - $v)}] $at $supply($key)]
+    }
+    if {[llength $points] < 2} { bench::fail "band $band has [llength $points] ring supply points" }
+    lassign [lsort -real -index 0 $points] a b
+    lassign $a -> x1 y1
+    lassign $b -> x2 y2
+    set ring_level [format %.5f [expr {$y1 + ($y2 - $y1) * ($v - $x1) / ($x2 - $x1)}]]
+    return $ring_level
 }
 
 proc loop::oscillator_frequency {band v} {
