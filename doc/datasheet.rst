@@ -213,6 +213,11 @@ and device noise: the ring's impulse sensitivity from charge kicks in one
 transient, and .noise of the ring at points of its cycle, of the pump and
 of the filter resistor, each shaped by the calibrated loop.
 
+The jitter row of the table predates the ring's bias filter. With the
+filter in kc_vco, the model bench gave 4.08 ps at tt, 3.68 ps at ss and
+4.74 ps at ff (one ``signoff sim`` run at each corner on commit 5c828b4),
+and no CI run has repeated these figures yet.
+
 7 Plots
 =======
 
@@ -229,8 +234,10 @@ with the model beside them.
 .. image:: plots/lock.png
 
 The phase noise at 4.0 GHz by source at tt is shown below, from the model
-bench in the CI run of commit ae6a2b5. It is an estimate from simulated
-sensitivities and device noise.
+bench at tt on commit 5c828b4 (``signoff sim``, not a CI run), with the
+ring bias filter in kc_vco. The loop is the model, and the ring and pump
+sensitivities and noise come from the schematic. It is an estimate from
+simulated sensitivities and device noise.
 
 .. image:: plots/phase_noise.png
 
@@ -327,8 +334,6 @@ The items below are not covered by this release, and each stands in
 
 - No analog layout is drawn on ASAP7, so no figure is from an extracted
   layout and no layout fault is planted.
-- The jitter estimate misses the 5 ps row at every corner (11.6 ps at
-  tt). Bias noise on the ring supply sets it.
 - The detector's reset overlap is 33 ps at ff against 40 ps.
 - The oscillator's band bank still spans about 1.7 to 9.1 GHz at tt and
   125 C (vco bench, CI run of 64d5f52). A re-centred bank meets every

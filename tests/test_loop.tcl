@@ -39,6 +39,29 @@ test solve_quadratic {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.45]} 0
 test solve_below     {loop::solve_frequency 4e9 3e9 1e9 0.35 [quadratic 0.30]} 0.30 1e-9
 
 # ---------------------------------------------------------------------------
+# Ring supply start level
+# ---------------------------------------------------------------------------
+
+# VR at 0.30 V to 1 ns, then at 0.44 V: the mean from 1.5 ns is 0.44 V,
+# and from 0.5 ns it weighs both levels by time
+set ring [dict create times {0 1e-9 1e-9 2e-9 3e-9} vr {0.30 0.30 0.44 0.44 0.44}]
+test ring_mean_late  {loop::ring_mean $ring 1.5e-9} 0.44 1e-12
+test ring_mean_both  {loop::ring_mean $ring 0.5e-9} [expr {(0.30 * 0.5 + 0.44 * 2.0) / 2.5}] 1e-12
+test ring_mean_none  {loop::ring_mean [dict create times {0 1e-9} ck {}] 0} {error: bench: the run holds no ring supply}
+test ring_mean_after {loop::ring_mean $ring 5e-9} {error: bench: the run ends before 5.0 ns}
+
+# Supply 0.40 V at 0.25 V, 0.44 V at 0.35 V and 0.50 V at 0.45 V in band 7:
+# the level at 0.30 V lies on the line through the lower two, at 0.42 V on
+# that through the upper two, in whichever order the points were stored
+array set loop::supply {7/0.45 0.50 7/0.25 0.40 7/0.35 0.44 9/0.30 0.60}
+test ring_level_low   {loop::set_ring_level 7 0.30} 0.42 1e-9
+test ring_level_high  {loop::set_ring_level 7 0.42} 0.482 1e-9
+test ring_level_kept  {set loop::ring_level} 0.482 1e-9
+test ring_level_band  {loop::set_ring_level 9 0.30} {error: bench: band 9 has 1 ring supply points}
+array unset loop::supply
+set loop::ring_level ""
+
+# ---------------------------------------------------------------------------
 # Divider delay and expected edges
 # ---------------------------------------------------------------------------
 
@@ -97,6 +120,29 @@ test bank_count      {llength [regexp -all -inline {v\(xvco\.} $bank]} 40
 test bank_settling   {loop::bank_state settling} {}
 test drop_missing {loop::drop_controls "Vcpen cpen_s 0 0\nXdcpen VSS VDD cpen_s CPEN INVx1_ASAP7_75t_L" {cpen}} \
     {error: bench: the top deck has no line for control cpen}
+
+# BFAST is low in every top-deck run, because each starts from lock
+test settling_drops_bfast   {regexp -line {^Xdbfast\s} $settling_deck} 0
+test oscillator_keeps_bfast {regexp -line {^Xdbfast\s} $oscillator_deck} 1
+test oscillator_vco_bfast   {regexp -line {^Xvco\s.*\sPWREN BFAST CKP\s} $oscillator_deck} 1
+test bfast_low_by_default   {regexp -line {^\.param bfast=0$} [loop::parameters {}]} 1
+
+# Bias state read from a listing, with the filter preset from IBIAS_VCO
+set listing [read [set handle [open [file join $root tests cases loop_bias_print.txt] r]]]
+close $handle
+rename loop::pump_deck loop::pump_deck_run
+proc loop::pump_deck {args} { return $::listing }
+test bias_state_plain {loop::bias_state 0.30 xbias} \
+    {.ic v(xbias.ng)=2.874512e-01 v(xbias.pg)=3.910221e-01 v(xbias.nr)=4.812345e-02 v(xbias.e)=2.501000e-01 v(xbias.vt)=6.998000e-01}
+test bias_state_filter {lrange [loop::bias_state 0.30 xbias 1] 6 end} \
+    {v(ibias_vco)=4.217350e-01 v(xvco.filter)=4.217350e-01 v(xvco.hgate)=4.217350e-01 v(xvco.delay)=0.7 v(xvco.bfastb)=0.7}
+set listing [string map {"ibias_vco = 4.217350e-01" "ibias_vco = nan"} $listing]
+test bias_state_garbled_diode {loop::bias_state 0.31 xbias 1} {error: bench: bias state: the operating point gave no IBIAS_VCO}
+set listing [string map {"ibias_vco = nan\n" ""} $listing]
+test bias_state_no_diode {loop::bias_state 0.32 xbias 1} {error: bench: bias state: the operating point gave no IBIAS_VCO}
+test bias_state_no_diode_plain {llength [loop::bias_state 0.32 xbias]} 6
+rename loop::pump_deck {}
+rename loop::pump_deck_run loop::pump_deck
 
 # ---------------------------------------------------------------------------
 # Counts, corrections, power and step error

@@ -402,6 +402,46 @@ proc noise::probe_cell {netlist} {
     return [join [concat [list $header] [lrange $lines 1 end]] "\n"]
 }
 
+# Value of an ideal R or C as written in a cell netlist, with any corner
+# factor taken off (70k, {3p*cscale})
+proc noise::spice_value {word} {
+    set text [string tolower [string trim $word "{}"]]
+    regsub {\*\s*[rc]scale$} $text "" text
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> number suffix]} {
+        fail "value '$word' is not a number"
+    }
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} $suffix]}]
+    return [expr {$number * $scale}]
+}
+
+# Nominal resistor and capacitor of the ring's bias filter in kc_vco, the
+# R into FILTER and the C from FILTER to VDD
+proc noise::bias_filter {text} {
+    set inside 0
+    set found [dict create]
+    foreach line [split [string map [list "\n+" " "] $text] "\n"] {
+        if {[regexp -nocase {^\.subckt\s+kc_vco\s} $line]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} continue
+        lassign $words name a b value
+        set pair [lsort [list [string toupper $a] [string toupper $b]]]
+        set kind [string tolower [string index $name 0]]
+        if {$kind eq "r" && "FILTER" in $pair} { dict set found r [list $name $value] }
+        if {$kind eq "c" && $pair eq {FILTER VDD}} { dict set found c [list $name $value] }
+    }
+    if {!$inside} { fail "the netlist holds no kc_vco" }
+    foreach {key what} {r "resistor into FILTER" c "capacitor from FILTER to VDD"} {
+        if {![dict exists $found $key]} { fail "kc_vco has no bias filter $what, so the VR noise would be taken unfiltered" }
+        lassign [dict get $found $key] name value
+        if {[catch {spice_value $value} number]} { fail "kc_vco bias filter $name: $number" }
+        if {$number <= 0} { fail "kc_vco bias filter $name is $value" }
+        dict set found $key $number
+    }
+    return $found
+}
+
 # The oscillator fixture with kc_vco_probe in place of kc_vco
 proc noise::ring_fixture {vctrl band} {
     variable ring_nodes
@@ -428,6 +468,25 @@ proc noise::kick_deck {vctrl band kicks charges supply_kicks supply_charges stop
         ".control" "set wr_singlescale" "set wr_vecnames" "run" \
         "wrdata kicks.txt [join $vectors]" "rusage everything" ".endc"
     return [join $lines "\n"]
+}
+
+# The ring alone up to the first kick, for its period
+proc noise::period_deck {vctrl band stop} {
+    set vdd [bench::vdd]
+    set preset {}
+    foreach stage {1 2 3 4} { lappend preset "v(op$stage)=$vdd" "v(on$stage)=0" }
+    return [join [list [ring_fixture $vctrl $band] ".ic [join $preset]" ".save v(op1) v(on1)" \
+        ".tran 0.5p [format %.6g $stop] 0 %limit%" ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata ring_period.txt v(op1) v(on1)" "rusage everything" ".endc"] "\n"]
+}
+
+# Mean period of rising crossings after a time, from the first to the last
+proc noise::mean_period {crossings from} {
+    set after [lmap crossing $crossings {expr {$crossing > $from ? $crossing : [continue]}}]
+    if {[llength $after] < 3} { fail "[llength $after] rising crossings after [format %.3g $from] s, three or more needed for a period" }
+    set period [expr {([lindex $after end] - [lindex $after 0]) / ([llength $after] - 1)}]
+    if {$period <= 0} { fail "the crossings after [format %.3g $from] s are not in time order" }
+    return $period
 }
 
 # Node voltages at points spread over one cycle from a rising crossing
@@ -523,7 +582,7 @@ proc noise::node_charge {band} {
 }
 
 # Kick transient and frozen .noise of the ring at a band and VCTRL. The
-# period guess only places the kicks; the phases are read from the run.
+# period only places the kicks, and the phases are read from the run.
 proc noise::ring {band vctrl frequency} {
     variable node_kicks
     variable supply_kicks
@@ -534,7 +593,24 @@ proc noise::ring {band vctrl frequency} {
     variable points
     variable kicked
 
-    set guess [expr {1.0 / $frequency}]
+    # Bias filter of the ring supply
+    set filter [bias_filter [bench::read_text $::env(SIGNOFF_NETLIST)]]
+    set tau [expr {[dict get $filter r] * [dict get $filter c] * [bench::param rscale] * [bench::param cscale]}]
+    bench::note [format "ring: bias filter %.1f kOhm and %.2f pF nominal, R C %.0f ns, corner %.2f MHz at this corner" \
+        [expr {[dict get $filter r] * 1e-3}] [expr {[dict get $filter c] * 1e12}] [expr {$tau * 1e9}] \
+        [expr {1e-6 / (2 * $noise::pi * $tau)}]]
+
+    # The kicks are spaced on the period of the ring itself. Spaced on the
+    # wanted 250 ps with the ring 0.8% slower, their phases fell into five
+    # clusters and the doubled kick into a gap between two of them.
+    bench::transient ring_period "ring period at band $band, VCTRL $vctrl V" [period_deck $vctrl $band $first_kick]
+    set cpu [dict get [bench::cost] cpu]
+    set table [measure::read_table [file join $bench::dir ring_period.txt]]
+    set difference [lmap a [measure::column $table v(op1)] b [measure::column $table v(on1)] {expr {$a - $b}}]
+    set guess [mean_period [measure::crossings [measure::column $table time] $difference 0.0 rise] [expr {$first_kick / 3}]]
+    bench::note [format "ring: %.4f GHz before the kicks against %.4f GHz wanted, and the kicks are spaced on it" \
+        [expr {1e-9 / $guess}] [expr {$frequency * 1e-9}]]
+
     set node_times [kick_times $first_kick $guess [expr {$node_kicks + 1}]]
     set node_charges [lrepeat $node_kicks $kick_charge]
     lappend node_charges [expr {2.0 * $kick_charge}]
@@ -545,7 +621,7 @@ proc noise::ring {band vctrl frequency} {
 
     set text [bench::transient ring_kicks "ring kicks at band $band, VCTRL $vctrl V" \
         [kick_deck $vctrl $band $node_times $node_charges $supply_times $supply_charges $stop]]
-    set cpu [dict get [bench::cost] cpu]
+    set cpu [expr {$cpu + [dict get [bench::cost] cpu]}]
     set table [measure::read_table [file join $bench::dir kicks.txt]]
     set times [measure::column $table time]
     set plus [measure::column $table v(op1)]
@@ -616,7 +692,7 @@ proc noise::ring {band vctrl frequency} {
         lappend node_spectra [read_spectrum [file join $bench::dir noise_node_$k.txt]]
         lappend supply_spectra [read_spectrum [file join $bench::dir noise_supply_$k.txt]]
     }
-    bench::note [format "ring: kick transient %.1f s CPU, frozen .noise at %d points %.1f s CPU" $cpu $points $noise_cpu]
+    bench::note [format "ring: period and kick transients %.1f s CPU, frozen .noise at %d points %.1f s CPU" $cpu $points $noise_cpu]
 
     set groups [list \
         [node_group $node_pairs $qmax [llength $noise::ring_nodes] $node_spectra] \
@@ -672,7 +748,36 @@ proc noise::estimate {loop f0 oscillator pump duty resistor {reference ""}} {
         set psd [lmap value [dict get $curves $source] {expr {$value / 2.0}}]
         dict set rms $source [jitter [integrate $grid $psd] $f0]
     }
+
+    # Oscillator term by node group, where the ring gives its groups
+    if {[lindex $oscillator 0] eq "noise::oscillator_sphi" && [llength $oscillator] == 3} {
+        set parts [group_rms $loop $f0 {*}[lrange $oscillator 1 2]]
+        dict set rms groups $parts
+        if {[llength $parts] == 2} {
+            bench::note [format "jitter: oscillator term by node group, ring nodes %.3f ps, bias term (VR with the header, bias filter and kc_bias behind it) %.3f ps" \
+                {*}[lmap part $parts {expr {$part * 1e12}}]]
+        }
+    }
     return [dict create grid $grid curves $curves rms $rms]
+}
+
+# Rms jitter of each node group of the ring, shaped by the loop as the
+# oscillator term is, in s and in the order of the groups
+proc noise::group_rms {loop f0 groups ring_f0} {
+    if {[llength $groups] == 0} { fail "no node groups" }
+    set params [dict filter $loop key {*}$loopgain::keys]
+    loopgain::check $params
+    set grid [grid]
+    set result {}
+    foreach group $groups {
+        set psd {}
+        foreach frequency $grid {
+            set error [lindex [closed_loop $params $frequency] 0]
+            lappend psd [expr {[group_sphi $group $ring_f0 $frequency] * $error / 2.0}]
+        }
+        lappend result [jitter [integrate $grid $psd] $f0]
+    }
+    return $result
 }
 
 # Output S_phi of every source at one offset, as dBc/Hz
