@@ -187,6 +187,18 @@ test power_empty      { outcome { measure::mean_power $flat_times [lrepeat 5 -1e
 test power_short      { outcome { measure::mean_power $flat_times [lrepeat 4 -1e-3] 0.7 0 1e-9 } } {error: measure: *differ in length*} glob
 test power_garbled    { outcome { measure::mean_power $flat_times {-1e-3 -1e-3 inf -1e-3 -1e-3} 0.7 0 1e-9 } } {error: measure: *not a number} glob
 
+# Mean of a waveform: a ramp from 0.2 to 0.6 V over 1 ns averages 0.4 V,
+# and its first and last quarters 0.25 and 0.55 V
+set ramp_values {0.2 0.3 0.4 0.5 0.6}
+test mean_ramp       { measure::mean $flat_times $ramp_values 0 1e-9 } 0.4 1e-12
+test mean_early      { measure::mean $flat_times $ramp_values 0 0.25e-9 } 0.25 1e-12
+test mean_late       { measure::mean $flat_times $ramp_values 0.75e-9 1e-9 } 0.55 1e-12
+test mean_falling    { measure::mean $flat_times [lreverse $ramp_values] 0.75e-9 1e-9 } 0.25 1e-12
+test mean_outside    { outcome { measure::mean $flat_times $ramp_values 0.5e-9 2e-9 } } {error: measure: window lies outside the record} exact
+test mean_empty      { outcome { measure::mean $flat_times $ramp_values 0.6e-9 0.5e-9 } } {error: measure: window is empty} exact
+test mean_garbled    { outcome { measure::mean $flat_times {0.2 0.3 x 0.5 0.6} 0 1e-9 } } {error: measure: *not a number} glob
+test mean_backwards  { outcome { measure::mean {0 0.5e-9 0.25e-9 1e-9} {0 0 0 0} 0 1e-9 } } {error: measure: time runs backwards*} glob
+
 # ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------

@@ -33,6 +33,13 @@ namespace eval blocks {
     variable widths       {1 2 3 4}
 
     variable spent [dict create]
+
+    # Running level of the ring supply VR, clamped in the operating point
+    # of every oscillator run once measured. A ring held stopped puts VR
+    # near VDD, and its fall at the start couples into the filtered header
+    # gate, which then holds the ring about 0.7% fast over the filter's
+    # 600 ns (design notes 38.8).
+    variable ring_level ""
 }
 
 # ---------------------------------------------------------------------------
@@ -89,6 +96,7 @@ proc blocks::transient {part name title body} {
 
 proc blocks::lanes {commands} {
     variable here
+    variable ring_level
     if {[llength $commands] > 2} { bench::fail "at most two lanes, not [llength $commands]" }
     set width [bench::width KC_MODEL_JOBS 2]
     set channels {}
@@ -102,6 +110,7 @@ proc blocks::lanes {commands} {
         puts $handle [list source [file join $here bench.tcl]]
         puts $handle [list source [file join $here blocks.tcl]]
         puts $handle "bench::setup"
+        puts $handle [list set blocks::ring_level $ring_level]
         puts $handle "set result \[$command\]"
         puts $handle {puts "blocks-result [list $result]"}
         puts $handle {puts "blocks-cpu [list $blocks::spent]"}
@@ -201,7 +210,8 @@ proc blocks::band_level {bit band v} {
     return [expr {(($band >> $bit) & 1) ? 0 : [bench::vdd]}]
 }
 
-proc blocks::oscillator_deck {name windows} {
+proc blocks::oscillator_deck {name windows {vectors v(ckp)}} {
+    variable ring_level
     set first [lindex $windows 0 0]
     set body [fixture [steps $windows blocks::control_level] $first]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -212,12 +222,33 @@ proc blocks::oscillator_deck {name windows} {
     }
     set preset {}
     foreach stage {1 2 3 4} { lappend preset "v(xv.op$stage)=[bench::vdd]" "v(xv.on$stage)=0" }
+    if {$ring_level ne ""} { lappend preset "v(xv.vr)=$ring_level" }
     set stop [lindex $windows end 4]
     append body "\n.ic [join $preset]" \
-        "\n.save v(ckp)" \
+        "\n.save $vectors" \
         "\n.tran 1p [format %.6g $stop] 0 %limit%" \
-        "\n.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.txt v(ckp)\nrusage everything\n.endc"
+        "\n.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.txt $vectors\nrusage everything\n.endc"
     return $body
+}
+
+# Ring supply of a running ring at VREF in the middle band, over its
+# frequency window
+proc blocks::ring_supply {} {
+    variable vref
+    variable ring_level
+    set ring_level ""
+    set windows [schedule [list [list 16 $vref [dict get [first_guesses 16] 16]]]]
+    blocks::transient oscillator ring_supply "ring supply at band 16, $vref V" \
+        [oscillator_deck ring_supply $windows "v(ckp) v(xv.vr)"]
+    set table [measure::read_table [file join $bench::dir ring_supply.txt]]
+    set times [measure::column $table time]
+    set from [lindex $windows 0 3]
+    if {[catch {measure::mean $times [measure::column $table v(xv.vr)] $from [lindex $times end]} level]} {
+        bench::fail "ring supply: $level"
+    }
+    set ring_level [format %.4f $level]
+    bench::note "ring supply $ring_level V at band 16 and $vref V, the start level of VR in the oscillator runs"
+    return $ring_level
 }
 
 # Frequency in a window, rising and falling edges averaged. A window of
@@ -946,6 +977,7 @@ proc blocks::measure {args} {
     }
     set spent [dict create]
     set started [clock milliseconds]
+    ring_supply
 
     # Search set at VPRE beside the pump, test pump and detector
     set segments {}

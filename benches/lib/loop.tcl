@@ -196,28 +196,13 @@ proc loop::results {name cost} {
     return $run
 }
 
-# Mean of a run's ring supply from time from to its end, weighted by time
+# Mean of a run's ring supply from time from to its end
 proc loop::ring_mean {run from} {
     if {![dict exists $run vr]} { bench::fail "the run holds no ring supply" }
     set times [dict get $run times]
-    set values [dict get $run vr]
-    set area 0.0
-    set span 0.0
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set t0 [lindex $times $i-1]
-        set t1 [lindex $times $i]
-        if {$t1 <= $from} continue
-        set v0 [lindex $values $i-1]
-        set v1 [lindex $values $i]
-        if {$t0 < $from} {
-            set v0 [expr {$v0 + ($v1 - $v0) * ($from - $t0) / ($t1 - $t0)}]
-            set t0 $from
-        }
-        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-        set span [expr {$span + $t1 - $t0}]
-    }
-    if {$span <= 0} { bench::fail "the run ends before [expr {$from * 1e9}] ns" }
-    return [expr {$area / $span}]
+    if {$from >= [lindex $times end]} { bench::fail "the run ends before [expr {$from * 1e9}] ns" }
+    if {[catch {measure::mean $times [dict get $run vr] $from [lindex $times end]} level]} { bench::fail "ring supply: $level" }
+    return $level
 }
 
 # A job is {name title body timeout finish ladder}. finish turns the run's

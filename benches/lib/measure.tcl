@@ -210,32 +210,41 @@ proc measure::overlap_min_pct {bands} {
 }
 
 # Mean power from supply current samples (current out of the supply's plus
-# terminal is negative in ngspice), trapezoidal over the window. The current
-# is interpolated at both ends of the window, which rarely fall on samples.
+# terminal is negative in ngspice) over a window
 proc measure::mean_power {times currents volts from to} {
     if {[llength $times] != [llength $currents] || [llength $times] < 2} { fail "times and currents differ in length or are too short" }
-    numbers times $times
-    numbers currents $currents
     numbers "window and supply" [list $volts $from $to]
     if {$to <= $from} { fail "power window is empty" }
     if {[lindex $times 0] > $from || [lindex $times end] < $to} { fail "power window lies outside the record" }
+    return [expr {-$volts * [mean $times $currents $from $to]}]
+}
 
-    set charge 0.0
+# Time-weighted mean of a waveform over a window, trapezoidal. The values
+# are interpolated at both ends of the window, which rarely fall on samples.
+proc measure::mean {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} { fail "times and values differ in length or are too short" }
+    numbers times $times
+    numbers values $values
+    numbers window [list $from $to]
+    if {$to <= $from} { fail "window is empty" }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} { fail "window lies outside the record" }
+
+    set area 0.0
     set previous_time ""
-    foreach time $times current $currents {
+    foreach time $times value $values {
         if {$previous_time ne "" && $time < $previous_time} { fail "time runs backwards at $time" }
         if {$previous_time ne "" && $time > $previous_time && $time > $from && $previous_time < $to} {
             set left [expr {max($previous_time, $from)}]
             set right [expr {min($time, $to)}]
-            set slope [expr {($current - $previous_current) / ($time - $previous_time)}]
-            set at_left [expr {$previous_current + $slope * ($left - $previous_time)}]
-            set at_right [expr {$previous_current + $slope * ($right - $previous_time)}]
-            set charge [expr {$charge + 0.5 * ($at_left + $at_right) * ($right - $left)}]
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set at_left [expr {$previous_value + $slope * ($left - $previous_time)}]
+            set at_right [expr {$previous_value + $slope * ($right - $previous_time)}]
+            set area [expr {$area + 0.5 * ($at_left + $at_right) * ($right - $left)}]
         }
         set previous_time $time
-        set previous_current $current
+        set previous_value $value
     }
-    return [expr {-$volts * $charge / ($to - $from)}]
+    return [expr {$area / ($to - $from)}]
 }
 
 # Solve A x = y by Gauss elimination with partial pivoting. A pivot no
