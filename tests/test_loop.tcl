@@ -61,6 +61,17 @@ test ring_level_band  {loop::set_ring_level 9 0.30} {error: bench: band 9 has 1 
 array unset loop::supply
 set loop::ring_level ""
 
+# Filter 2.6 mV above the diode from 1 ns, 1 mV below before: the offset
+# from 1 ns is +2.6 mV in either column order, and -2.6 mV with the two
+# waveforms swapped
+set probe [dict create time {0 0.5e-9 1e-9 1.5e-9} v(xvco.filter) {0.369 0.369 0.3726 0.3726} v(ibias_vco) {0.370 0.370 0.370 0.370}]
+test filter_offset_above {loop::filter_offset $probe 1e-9} 0.0026 1e-12
+test filter_offset_order {loop::filter_offset [dict create time {0 0.5e-9 1e-9 1.5e-9} v(ibias_vco) {0.370 0.370 0.370 0.370} v(xvco.filter) {0.369 0.369 0.3726 0.3726}] 1e-9} 0.0026 1e-12
+test filter_offset_below {loop::filter_offset [dict create time {0 0.5e-9 1e-9 1.5e-9} v(ibias_vco) {0.369 0.369 0.3726 0.3726} v(xvco.filter) {0.370 0.370 0.370 0.370}] 1e-9} -0.0026 1e-12
+test filter_offset_late  {loop::filter_offset $probe 2e-9} {error: bench: filter probe: the table ends before 2.0 ns}
+test filter_offset_columns {loop::filter_offset [dict create time {0 1e-9} v(xvco.filter) {0.37 0.37}] 0} {error: bench: filter probe: the table has no column v(ibias_vco)}
+test filter_offset_garbled {loop::filter_offset [dict create time {0 1e-9 2e-9} v(xvco.filter) {0.37 x 0.37} v(ibias_vco) {0.37 0.37 0.37}] 0} {error: bench: filter probe: *} glob
+
 # ---------------------------------------------------------------------------
 # Divider delay and expected edges
 # ---------------------------------------------------------------------------
@@ -135,7 +146,23 @@ proc loop::pump_deck {args} { return $::listing }
 test bias_state_plain {loop::bias_state 0.30 xbias} \
     {.ic v(xbias.ng)=2.874512e-01 v(xbias.pg)=3.910221e-01 v(xbias.nr)=4.812345e-02 v(xbias.e)=2.501000e-01 v(xbias.vt)=6.998000e-01}
 test bias_state_filter {lrange [loop::bias_state 0.30 xbias 1] 6 end} \
-    {v(ibias_vco)=4.217350e-01 v(xvco.filter)=4.217350e-01 v(xvco.hgate)=4.217350e-01 v(xvco.delay)=0.7 v(xvco.bfastb)=0.7}
+    {v(ibias_vco)=4.217350e-01 v(xvco.delay)=0.7 v(xvco.bfastb)=0.7}
+test bias_state_filter_level {set loop::filter_level} 4.217350e-01
+
+# The filter and header gate start below the diode by the probe's offset,
+# and the ring supply at its running level; the settling deck holds none
+set bench::dir [scratch_folder loop_body]
+set loop::filter_offset [dict create transistor 0.0026 oscillator -0.001]
+set loop::ring_level 0.4342
+set cycles_deck [loop::body cycles transistor {} 0.30 1e-9 {}]
+test body_filter_low {regexp -line {^\.ic v\(xvco\.vr\)=0\.4342 v\(xvco\.filter\)=0\.419135 v\(xvco\.hgate\)=0\.419135$} $cycles_deck} 1
+test body_filter_once {llength [regexp -all -inline {xvco\.filter} $cycles_deck]} 1
+test body_saves_ring {regexp -line {^\.save .* v\(xvco\.vr\)$} $cycles_deck} 1
+test body_oscillator_high {regexp {xvco\.filter\)=0\.422735 } [loop::body osc oscillator {} 0.30 1e-9 {}]} 1
+test body_settling_none {regexp {xvco\.(filter|hgate|vr)} [loop::body settling settling {} 0.30 1e-9 {f0 4e9 kvco 5e9 vref 0.35 k2 0 tdelay 40e-12 cin 10e-15}]} 0
+set loop::filter_offset [dict create]
+set loop::ring_level ""
+
 set listing [string map {"ibias_vco = 4.217350e-01" "ibias_vco = nan"} $listing]
 test bias_state_garbled_diode {loop::bias_state 0.31 xbias 1} {error: bench: bias state: the operating point gave no IBIAS_VCO}
 set listing [string map {"ibias_vco = nan\n" ""} $listing]

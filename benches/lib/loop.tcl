@@ -21,6 +21,16 @@ namespace eval loop {
     # the filter's 600 ns (design notes 38). Started at its running level,
     # VR leaves the gate within 0.03 mV of the diode.
     variable ring_level ""
+
+    # Under uic the internal nodes of every kit device start at 0 V, so in
+    # the first step the header's internal source leaps to VDD and lifts
+    # the filtered header gate by about 0.5 V through its gate capacitance.
+    # The gate shares that charge with the filter capacitor, 2.6 mV at tt,
+    # which slows the ring by 0.2% and recovers only over the filter's
+    # 600 ns. The filter and gate therefore start lower by the offset that
+    # a 1.5 ns probe of the same deck leaves on them (design notes 38.8).
+    variable filter_level ""
+    variable filter_offset [dict create]
 }
 
 proc loop::bits {value width prefix} {
@@ -135,10 +145,18 @@ proc loop::body {name variant settings ic tstop behaviour} {
     variable ring_level
     set table [file join $bench::dir $name.txt]
     set vectors "v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)"
+    variable filter_level
+    variable filter_offset
     set ring ""
     if {$variant ne "settling"} {
         append vectors " v(xvco.vr)"
-        if {$ring_level ne ""} { set ring ".ic v(xvco.vr)=$ring_level" }
+        set levels {}
+        if {$ring_level ne ""} { lappend levels "v(xvco.vr)=$ring_level" }
+        bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] 1
+        if {![dict exists $filter_offset $variant]} { filter_probe $variant $settings $ic }
+        set level [format %.6g [expr {$filter_level - [dict get $filter_offset $variant]}]]
+        lappend levels "v(xvco.filter)=$level" "v(xvco.hgate)=$level"
+        set ring ".ic [join $levels]"
     }
     return [join [list \
         [top $variant $behaviour] \
@@ -555,6 +573,7 @@ proc loop::pump_code {v target} {
 proc loop::bias_state {v blocks {filter 0}} {
     variable codes
     variable state
+    variable filter_level
     set trim [expr {[dict exists $codes trim] ? [dict get $codes trim] : 8}]
     set key $v/$trim/$blocks/$filter
     if {![info exists state($key)]} {
@@ -574,12 +593,47 @@ proc loop::bias_state {v blocks {filter 0}} {
             if {![regexp -line {^\s*ibias_vco\s*=\s*(\S+)\s*$} $text -> diode] || ![measure::is_number $diode]} {
                 bench::fail "bias state: the operating point gave no IBIAS_VCO"
             }
-            lappend lines "v(ibias_vco)=$diode" "v(xvco.filter)=$diode" "v(xvco.hgate)=$diode" \
+            set filter_level $diode
+            lappend lines "v(ibias_vco)=$diode" \
                 "v(xvco.delay)=[bench::vdd]" "v(xvco.bfastb)=[bench::vdd]"
         }
         set state($key) ".ic [join $lines]"
     }
     return $state($key)
+}
+
+# Offset of the bias filter from the diode after the start of a run from
+# uic, read from 1 to 1.5 ns of a probe of a deck of the same variant
+proc loop::filter_probe {variant settings ic} {
+    variable filter_offset
+    dict set filter_offset $variant 0.0
+    set name filter_probe_$variant
+    set text [body $name $variant $settings $ic 1.5e-9 {}]
+    set table [file join $bench::dir $name.txt]
+    set vectors "v(xvco.filter) v(ibias_vco)"
+    if {![regsub -line {^\.save .*$} $text ".save $vectors" text] || ![regsub -line {^wrdata .*$} $text "wrdata $table $vectors" text]} {
+        bench::fail "filter probe: the deck has no .save or wrdata line"
+    }
+    bench::transient $name "loop bench: bias filter at the start, $variant" $text 600
+    set offset [filter_offset [measure::read_table $table] 1.0e-9]
+    dict set filter_offset $variant $offset
+    bench::note [format "bias filter %+.2f mV off the diode after the start of the %s deck, so it starts that much lower" [expr {$offset * 1e3}] $variant]
+    return $offset
+}
+
+# Mean of the filter less the diode from time from to the end of the table
+proc loop::filter_offset {data from} {
+    foreach name {time v(xvco.filter) v(ibias_vco)} {
+        if {![dict exists $data $name]} { bench::fail "filter probe: the table has no column $name" }
+    }
+    set times [dict get $data time]
+    set to [lindex $times end]
+    if {$from >= $to} { bench::fail "filter probe: the table ends before [expr {$from * 1e9}] ns" }
+    if {[catch {
+        set difference [lmap a [dict get $data v(xvco.filter)] b [dict get $data v(ibias_vco)] { expr {$a - $b} }]
+        measure::mean $times $difference $from $to
+    } offset]} { bench::fail "filter probe: $offset" }
+    return $offset
 }
 
 # CK rising edge to FB rising edge
