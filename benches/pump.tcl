@@ -193,6 +193,8 @@ proc nodeset_include {log {name nominal}} {
 # ---------------------------------------------------------------------------
 
 loop::begin "oscillator"
+blocks::ring_supply
+
 proc frequency {name points} {
     set segments {}
     set guesses [blocks::first_guesses [lsort -unique [lmap point $points {lindex $point 0}]]]

@@ -4422,7 +4422,41 @@ for N = 16 in band 8 and 520 (2.080 µs) for N = 20 in band 5, against
 took 139.5 s of CPU. It is a model of the loop on block figures measured
 on the schematic, and its oscillator runs hold BFAST low, as in lock.
 
-38.7 Runs not made
+38.7 Start of the transistor loop
+---------------------------------
+
+The loop bench at tt first missed the agreement row on the filter (25.26%
+on commit 7020258, then 25.85% with the ring supply started at its
+running level). A rerun of the ten transistor cycles with the filter
+nodes saved showed the cause. Every run of the loop bench starts from uic,
+and the internal nodes of the kit's devices then start at 0 V. In the
+first step the internal source of the 500-fin header leaps to VDD and
+lifts the header gate by about 0.52 V through its gate capacitance, and
+the gate shares that charge with C52 through N112. The filter then sat
+2.6 mV above the diode, which slowed the ring by about 2.3% at 0.25 V and
+decayed only over the filter's 600 ns. Across the ten cycles the ring
+therefore sped up by about 0.016% a cycle, and the transistor corrections
+drew away from the model's by about 1 ps more every cycle.
+
+Two hand runs at tt showed the size of the effect on the ring alone
+(kc_vco with kc_bias in the model bench's ring deck, band 8, 60 ns from
+an operating point). A ring supply held at 0 V or near VDD at the start
+moved the header gate by +0.77 or −0.84 mV and the period by +0.7% or
+−0.7% against a start at the running level, where the gate stayed within
+0.03 mV of the diode. A 5 mV step of VCTRL changed the period by the same
+amount with the filter in use and bypassed, so the filter adds no pole
+on the control path.
+
+The bench now starts VR at its running level, read from the oscillator
+runs, and starts the filter and the header gate lower by the offset that
+a 1.5 ns probe of the same deck leaves on them (2.62 mV for the oscillator
+deck and 2.64 mV for the whole loop at tt, 4 and 21 s of CPU). The block
+runs of the model and lock benches start from an operating point, in
+which a ring held stopped puts VR near VDD. They now clamp VR at its
+running level, read from a 2.7 ns run of band 16 at 0.35 V (5 to 8 s of
+CPU), so the model's band table is taken with the gate at the diode.
+
+38.8 Runs not made
 ------------------
 
 The runs below were not made on this filter.

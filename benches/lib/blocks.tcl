@@ -38,7 +38,7 @@ namespace eval blocks {
     # of every oscillator run once measured. A ring held stopped puts VR
     # near VDD, and its fall at the start couples into the filtered header
     # gate, which then holds the ring about 0.7% fast over the filter's
-    # 600 ns (design notes 38.8).
+    # 600 ns (design notes 38.7).
     variable ring_level ""
 }
 

@@ -28,7 +28,7 @@ namespace eval loop {
     # The gate shares that charge with the filter capacitor, 2.6 mV at tt,
     # which slows the ring by 0.2% and recovers only over the filter's
     # 600 ns. The filter and gate therefore start lower by the offset that
-    # a 1.5 ns probe of the same deck leaves on them (design notes 38.8).
+    # a 1.5 ns probe of the same deck leaves on them (design notes 38.7).
     variable filter_level ""
     variable filter_offset [dict create]
 }
