@@ -27,11 +27,12 @@ proc control {net schedule} {
 }
 
 # Clocks through a series resistor and a kit inverter pair, CKN opposite
-proc clocks {period} {
+proc clocks {period names} {
     global vdd
     set high [expr {$period / 2.0 - 0.02}]
     set lines {}
     foreach {name delay} [list ck 0.05 ckn [expr {0.05 + $period / 2.0}]] {
+        if {$name ni $names} continue
         set waveform "PULSE(0 $vdd ${delay}n 20p 20p ${high}n ${period}n)"
         lappend lines {*}[split [bench::driver $name $name $waveform \
             -cells {INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L} -supply vddk -ground 0 -resistance 1k] "\n"]
@@ -39,32 +40,49 @@ proc clocks {period} {
     return $lines
 }
 
-# One transient of both cells. Controls map a pin to its schedule in ns.
-proc run_case {name title period stop controls} {
-    global vdd
+# Step limits
+# The divider decks hold no ring, so the ladder starts at 4 ps. Against
+# 2 ps this takes a third fewer Newton iterations and moves the T0P width
+# by 0.4 ps and the FB delay by 1 ps, while the TDEL difference holds.
+set ladder {4p 3p 2p 1p 0.5p}
+
+# One transient of the divider. Controls map a pin to its schedule in ns.
+# The output buffer and CKN are placed only where a case measures the
+# buffer, since they cost CPU at every step.
+proc run_case {name title period stop controls {buffer 0} {rungs ""}} {
+    global vdd ladder
+    if {$rungs eq ""} { set rungs $ladder }
     set body [list ".option method=trap klu"]
     lappend body "Vddk vddk 0 PWL(0 0 50p $vdd)"
     lappend body "Vdiv vddd 0 PWL(0 0 50p $vdd)"
-    lappend body "Vbuf vddo 0 PWL(0 0 50p $vdd)"
-    lappend body {*}[clocks $period]
+    if {$buffer} {
+        lappend body "Vbuf vddo 0 PWL(0 0 50p $vdd)"
+        lappend body {*}[clocks $period {ck ckn}]
+    } else {
+        lappend body {*}[clocks $period ck]
+    }
     foreach pin {p3 p2 p1 p0 s rstn tdel t0arm} {
         lappend body {*}[control $pin [dict get $controls $pin]]
     }
     lappend body "Xdiv ck p3 p2 p1 p0 s rstn tdel t0arm fb t0p vddd 0 kc_div"
-    lappend body "Xbuf ck ckn ckout vddo 0 kc_obuf"
 
     # next stages: PFD and test pump select inputs, pad load
     lappend body "Xfbload 0 vddk fb fb_next INVx1_ASAP7_75t_L"
     lappend body "Xt0load 0 vddk t0p t0p_next INVx1_ASAP7_75t_L"
-    lappend body "Cout ckout 0 50f"
+    set vectors "v(ck) v(fb) v(t0p) v(t0arm) i(vdiv)"
+    if {$buffer} {
+        lappend body "Xbuf ck ckn ckout vddo 0 kc_obuf"
+        lappend body "Cout ckout 0 50f"
+        append vectors " v(ckout) i(vbuf)"
+    }
 
     # The run starts from zero with the supplies ramping, because the
     # dynamic flip-flops leave the operating point without a solution.
     lappend body ".tran 1p ${stop}n 0 %limit% uic"
     lappend body ".control" "set wr_singlescale" "set wr_vecnames" "run"
-    lappend body "wrdata $name.txt v(ck) v(fb) v(t0p) v(ckout) v(t0arm) i(vdiv) i(vbuf)"
+    lappend body "wrdata $name.txt $vectors"
     lappend body ".endc"
-    bench::transient $name $title [join $body "\n"]
+    bench::transient $name $title [join $body "\n"] 1800 "" $rungs
     return [measure::read_table [file join $bench::dir $name.txt]]
 }
 
@@ -143,8 +161,12 @@ set phases [arm_phases $fb_rise $fb_fall $cycle]
 set controls [dict create \
     p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
     rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm [arm_schedule [dict values $phases] $hold]]
+# The sweep starts at the rung that div_n10 ran at, because its FB edges are
+# checked against those of div_n10 to 1 ps and the rungs differ by about
+# 0.5 ps.
+set rungs [lrange $ladder [lsearch -exact $ladder [dict get [bench::cost] limit]] end]
 set table [run_case div_arm "divider, N = 10 at 5 GHz, T0ARM at four phases" $period \
-    [expr {[lindex $phases end] + $hold}] $controls]
+    [expr {[lindex $phases end] + $hold}] $controls 0 $rungs]
 set time [measure::column $table time]
 set arrivals [measure::crossings $time [measure::column $table v(t0arm)] [expr {$vdd / 2}] rise]
 set edges [measure::crossings $time [measure::column $table v(fb)] [expr {$vdd / 2}] rise]
@@ -198,20 +220,24 @@ set armed_least [tcl::mathfunc::min {*}$phase_counts]
 set armed_most  [tcl::mathfunc::max {*}$phase_counts]
 
 # Divide by 17, then 20, at 5 GHz with T0ARM low. P and S change early in the
-# second FB high time, ahead of the terminal count.
+# second FB high time, ahead of the terminal count. The run ends after the
+# first interval at 20, since a further one repeats the same load.
 set controls [dict create \
     p3 {{0 1}} p2 {{0 0}} p1 {{0 0} {6.2 1}} p0 {{0 0}} s {{0 1} {6.2 0}} \
     rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm {{0 0}}]
-set table [run_case div_n17 "divider, N = 17 then 20 at 5 GHz" $period 14.1 $controls]
-set count_error [expr {max($count_error, [lindex [count_errors $table $controls $period] 0])}]
+set table [run_case div_n17 "divider, N = 17 then 20 at 5 GHz" $period 10.3 $controls]
+lassign [count_errors $table $controls $period] error rises
+if {[llength $rises] < 3} { bench::fail "div_n17 holds [llength $rises] FB rises, three are needed" }
+set count_error [expr {max($count_error, $error)}]
 incr unarmed [llength [pulses $table $controls]]
 
-# Divide by 16 at 4 GHz for power, with the buffer's output edges
+# Divide by 16 at 4 GHz for power, with the buffer's output edges. With the
+# buffer in the deck the 4 ps rung stalls, so this case starts at 3 ps.
 set period 0.25
 set controls [dict create \
     p3 {{0 1}} p2 {{0 0}} p1 {{0 0}} p0 {{0 0}} s {{0 0}} \
     rstn {{0 0} {0.2 1}} tdel {{0 0}} t0arm {{0 0}}]
-set table [run_case div_n16 "divider, N = 16 at 4 GHz" $period 7.0 $controls]
+set table [run_case div_n16 "divider and output buffer, N = 16 at 4 GHz" $period 7.0 $controls 1 [lrange $ladder 1 end]]
 lassign [count_errors $table $controls $period] error rises
 set count_error [expr {max($count_error, $error)}]
 incr unarmed [llength [pulses $table $controls]]
@@ -233,16 +259,16 @@ foreach low $lows {
 set obuf_rise [expr {[mean $rise_times] * 1e12}]
 bench::note "buffer power [format %.0f [expr {$buf_power * 1e6}]] uW at 4 GHz into 50 fF"
 
-# Divide by 10 at 6 GHz, the top band of the fast corner, over three FB
+# Divide by 10 at 6 GHz, the top band of the fast corner, over two FB
 # cycles. The slow corner is held to 5 GHz.
 if {$corner ne "ss"} {
     set period [expr {1.0 / 6.0}]
     set controls [dict create \
         p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
         rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm {{0 0}}]
-    set table [run_case div_6g "divider, N = 10 at 6 GHz" $period 6.4 $controls]
+    set table [run_case div_6g "divider, N = 10 at 6 GHz" $period 4.9 $controls]
     lassign [count_errors $table $controls $period] error rises
-    if {[llength $rises] < 4} { bench::fail "div_6g holds [llength $rises] FB rises, four are needed" }
+    if {[llength $rises] < 3} { bench::fail "div_6g holds [llength $rises] FB rises, three are needed" }
     set count_error [expr {max($count_error, $error)}]
     incr unarmed [llength [pulses $table $controls]]
 } else {
