@@ -43,8 +43,11 @@ proc clocks {period names} {
 # Step limits
 # The divider decks hold no ring, so the ladder starts at 4 ps. Against
 # 2 ps this takes a third fewer Newton iterations and moves the T0P width
-# by 0.4 ps and the FB delay by 1 ps, while the TDEL difference holds.
+# by 0.4 ps and the FB delay by 1 ps, while the TDEL difference holds. At
+# ff that rung stalls within the first nanoseconds of every case, so ff
+# starts one rung finer.
 set ladder {4p 3p 2p 1p 0.5p}
+if {$corner eq "ff"} { set ladder [lrange $ladder 1 end] }
 
 # One transient of the divider. Controls map a pin to its schedule in ns.
 # The output buffer and CKN are placed only where a case measures the
@@ -231,8 +234,9 @@ if {[llength $rises] < 3} { bench::fail "div_n17 holds [llength $rises] FB rises
 set count_error [expr {max($count_error, $error)}]
 incr unarmed [llength [pulses $table $controls]]
 
-# Divide by 16 at 4 GHz for power, with the buffer's output edges. With the
-# buffer in the deck the 4 ps rung stalls, so this case starts at 3 ps.
+# Divide by 16 at 4 GHz for power, with the buffer's output edges. The
+# buffer stalls the first rung of the other cases, so this case starts one
+# rung finer.
 set period 0.25
 set controls [dict create \
     p3 {{0 1}} p2 {{0 0}} p1 {{0 0}} p0 {{0 0}} s {{0 0}} \
