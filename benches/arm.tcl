@@ -27,6 +27,12 @@ set c2        [expr {100e-15 * $cscale}]
 # keep the kit inverters from ringing at a T0P edge when cold
 set options ".option method=trap xmu=0.4 klu rshunt=1e12"
 
+# The deck holds no ring, so its ladder starts at 5 ps. Against 2 ps this
+# halves the steps and moves the armed event by 0.1 fC. At ff the 5 and
+# 4 ps rungs stall within the first hundred steps, so ff starts at 3 ps.
+set ladder {5p 4p 3p 2p 1p 0.5p}
+if {[bench::corner] eq "ff"} { set ladder [lrange $ladder 2 end] }
+
 # Ground is node 0 itself, with no VSS source. A 0 V source on VSS raised
 # this deck from 3.2 to 5.3 Newton iterations a time step.
 set ground 0
@@ -133,7 +139,7 @@ set idle [idle_nodes $log {xbias xpump xselect} [string tolower $nets]]
 # the second FB rise after it, and one FB rise with T0ARM held high follows
 # the armed one.
 proc run_case {name title t0arm} {
-    global options release stop preset default idle ground
+    global options release stop preset default idle ground ladder
     set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})"]
     lappend lines {*}[clock_lines VDDD] {*}[bias_lines] {*}[trim_lines $default]
     foreach {node level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0} {
@@ -164,7 +170,7 @@ proc run_case {name title t0arm} {
     lappend lines ".ic [join $initial { }]" ".tran 1p ${stop}n 0 %limit% uic" \
         ".control" "set wr_singlescale" "set wr_vecnames" "run" \
         "wrdata $name.txt v(fb) v(t0p) v(t0arm) v(vc1) v(vctrl)" ".endc"
-    bench::transient $name $title [join $lines "\n"]
+    bench::transient $name $title [join $lines "\n"] 1800 "" $ladder
     return [measure::read_table [file join $bench::dir $name.txt]]
 }
 
