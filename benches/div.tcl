@@ -164,6 +164,7 @@ set phases [arm_phases $fb_rise $fb_fall $cycle]
 set controls [dict create \
     p3 {{0 0}} p2 {{0 1}} p1 {{0 0}} p0 {{0 1}} s {{0 0}} \
     rstn {{0 0} {0.3 1}} tdel {{0 0}} t0arm [arm_schedule [dict values $phases] $hold]]
+
 # The sweep starts at the rung that div_n10 ran at, because its FB edges are
 # checked against those of div_n10 to 1 ps and the rungs differ by about
 # 0.5 ps.
