@@ -4683,3 +4683,87 @@ cut's fins or more, since they run in weak inversion. The VBP stage and
 the test pump must stay at 80 nm, the test pump's larger gate charge on
 VBP must be met by a larger VBP capacitor, and the replica amplifier's
 offset must fall without moving its operating range.
+
+40 Step limits of the divider and arm benches
+============================================
+
+The divider bench took 13.0, 12.5 and 13.5 CPU-minutes a corner in the CI
+run of 5fe14a2 against a budget of 4, and the arm bench 3.5, 4.4 and 4.8
+against 3. At the 2 ps rung both decks ran at the step limit nearly
+everywhere (about 1.8 ps a step), so the step count followed the
+simulated time. Neither deck holds a ring, so both now bring a coarser
+ladder of their own. The figures below are schematic figures from
+``signoff sim`` at each corner on this machine, before on 8ea7d75 (ff from
+the same bench outside signoff) and after on 2c60866 (div) and 3722ec9
+(arm). No CI run has been made on them.
+
+Trials on the div_n10 deck at tt gave the following T0P width and FB
+delay from CK against a 1 ps run of the same deck. The TDEL difference
+moved by 0.07 ps at most up to 4 ps.
+
+====  =========  ========  ================
+rung  T0P width  FB delay  Newton iterations
+====  =========  ========  ================
+1 ps  199.30 ps  44.47 ps
+2 ps  199.16 ps  44.78 ps  26141
+3 ps  198.96 ps  45.30 ps  19937
+4 ps  198.75 ps  45.78 ps  16691
+5 ps  198.56 ps  46.87 ps  14679
+====  =========  ========  ================
+
+The divider ladder starts at 4 ps. Four changes were made:
+
+1. kc_obuf and the CKN driver are placed only in div_n16, the one case
+   that measures the buffer. Elsewhere they cost 4% of the iterations, and
+   with them in the deck the 4 ps rung stalled in the first CK driver
+   inverter within 0.5 ns. Without them CK reaches the divider 0.48 ps
+   earlier, the FB delay from CK falls by 0.15 ps and the T0P width by
+   0.05 ps.
+2. div_n16 keeps the buffer and starts one rung finer than the other
+   cases (3 ps, or 2 ps at ff).
+3. At ff the 4 ps rung stalled within the first 421 to 908 steps of every
+   case, so ff starts at 3 ps. div_arm starts at the rung div_n10 ran at,
+   because its FB edges are checked against those of div_n10 to 1 ps and
+   adjacent rungs differ by about 0.5 ps.
+4. div_n17 ends 0.4 ns after its third FB rise (10.3 ns, was 14.1 ns),
+   so it counts one interval at 17 and the one at 20 that follows the
+   change of P and S. div_6g counts two intervals at 6 GHz (4.9 ns, was
+   6.4 ns). At N = 17 the first FB rise comes 2.52 ns after the start,
+   not 1.32 ns as at N = 10, which a first cut at 9.2 ns missed.
+
+The arm ladder starts at 5 ps. The armed event read 39.25, 39.36 and
+39.17 fC at 2, 4 and 5 ps at tt, with no trend. At ff the 5 and 4 ps
+rungs stalled within 77 and 50 steps, so ff starts at 3 ps.
+
+==========================  ===========  ===========  ===========
+figure or run               tt           ss           ff
+==========================  ===========  ===========  ===========
+div CPU, before, after      588.3 s,     591.2 s,     713.7 s,
+                            353.9 s      286.3 s      448.6 s
+div steps, before, after    43312,       39621,       43309,
+                            22989        21392        29909
+t0p_width_error_ps          0.79, 1.25   1.42, 1.70   0.36, 0.65
+t0p_phase_width_error_ps    0.79, 1.25   1.42, 1.70   0.36, 0.65
+tdel_error_ps               1.61, 1.68   2.18, 2.21   1.20, 1.23
+div_power_uw                27.2, 27.3   24.7, 24.8   32.8, 32.8
+obuf_rise_ps                24.60, 24.61 37.29, 37.32 16.80, 16.80
+arm CPU, before, after      205.7 s,     195.6 s,     215.3 s,
+                            110.7 s      118.1 s      154.4 s
+arm steps, before, after    10748, 4919  10748, 4919  10750, 7600
+arm_charge_error_pct        4.41, 4.61   3.85, 3.86   4.28, 4.32
+==========================  ===========  ===========  ===========
+
+count_error, the armed, unarmed and phase pulse counts and the arm pulse
+counts are unchanged at every corner. The width rows read 0.3 to 0.5 ps
+more, which is the step error of the coarser rung: at 2 ps the width
+already reads 0.14 ps below the 1 ps run. On this machine the divider
+bench now takes 5.9, 4.8 and 7.5 CPU-minutes and stays over its budget of
+4 (div_cpu in signoff/pending). The T0ARM windows of div_n10 and div_arm
+alone take about 15,500 steps at tt. Folding div_n10 into div_arm was
+weighed and not made, because the sweep places its arrivals from FB edges
+of an earlier run, and every order tried needed 50 to 57 ns against the
+49.6 ns of the two runs. A clock without its series resistor ran at 4 ps
+and, with gear integration, at 5 ps, but moved the FB delay by 1.3 and
+3.4 ps, so the driver of the bench library was kept. The arm bench takes
+1.8, 2.0 and 2.6 CPU-minutes here, inside its budget of 3, and stays in
+signoff/pending until a CI run shows it.
