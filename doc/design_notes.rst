@@ -4685,7 +4685,7 @@ VBP must be met by a larger VBP capacitor, and the replica amplifier's
 offset must fall without moving its operating range.
 
 40 Step limits of the divider and arm benches
-============================================
+=============================================
 
 The divider bench took 13.0, 12.5 and 13.5 CPU-minutes a corner in the CI
 run of 5fe14a2 against a budget of 4, and the arm bench 3.5, 4.4 and 4.8
@@ -4735,23 +4735,23 @@ The arm ladder starts at 5 ps. The armed event read 39.25, 39.36 and
 39.17 fC at 2, 4 and 5 ps at tt, with no trend. At ff the 5 and 4 ps
 rungs stalled within 77 and 50 steps, so ff starts at 3 ps.
 
-==========================  ===========  ===========  ===========
-figure or run               tt           ss           ff
-==========================  ===========  ===========  ===========
-div CPU, before, after      588.3 s,     591.2 s,     713.7 s,
-                            353.9 s      286.3 s      448.6 s
-div steps, before, after    43312,       39621,       43309,
-                            22989        21392        29909
-t0p_width_error_ps          0.79, 1.25   1.42, 1.70   0.36, 0.65
-t0p_phase_width_error_ps    0.79, 1.25   1.42, 1.70   0.36, 0.65
-tdel_error_ps               1.61, 1.68   2.18, 2.21   1.20, 1.23
-div_power_uw                27.2, 27.3   24.7, 24.8   32.8, 32.8
-obuf_rise_ps                24.60, 24.61 37.29, 37.32 16.80, 16.80
-arm CPU, before, after      205.7 s,     195.6 s,     215.3 s,
-                            110.7 s      118.1 s      154.4 s
-arm steps, before, after    10748, 4919  10748, 4919  10750, 7600
-arm_charge_error_pct        4.41, 4.61   3.85, 3.86   4.28, 4.32
-==========================  ===========  ===========  ===========
+==========================  ==============  ==============  ==============
+figure or run               tt              ss              ff
+==========================  ==============  ==============  ==============
+div CPU, before, after      588.3 s,        591.2 s,        713.7 s,
+                            353.9 s         286.3 s         448.6 s
+div steps, before, after    43312,          39621,          43309,
+                            22989           21392           29909
+t0p_width_error_ps          0.79, 1.25      1.42, 1.70      0.36, 0.65
+t0p_phase_width_error_ps    0.79, 1.25      1.42, 1.70      0.36, 0.65
+tdel_error_ps               1.61, 1.68      2.18, 2.21      1.20, 1.23
+div_power_uw                27.2, 27.3      24.7, 24.8      32.8, 32.8
+obuf_rise_ps                24.60, 24.61    37.29, 37.32    16.80, 16.80
+arm CPU, before, after      205.7 s,        195.6 s,        215.3 s,
+                            110.7 s         118.1 s         154.4 s
+arm steps, before, after    10748, 4919     10748, 4919     10750, 7600
+arm_charge_error_pct        4.41, 4.61      3.85, 3.86      4.28, 4.32
+==========================  ==============  ==============  ==============
 
 count_error, the armed, unarmed and phase pulse counts and the arm pulse
 counts are unchanged at every corner. The width rows read 0.3 to 0.5 ps
