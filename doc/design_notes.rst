@@ -4293,7 +4293,7 @@ at tt, ss and ff on commit 5c828b4). A likely cause is the oscillator
 runs of the block measurement, which start from a stopped ring with VR at
 VDD, so the drop of VR couples into the filtered gate through the
 header's gate-drain capacitance and then recovers over the filter's time
-constant. This has not been measured.
+constant. Section 38.7 measures it and gives the mend.
 
 38.3 Filter resistor noise at ff
 --------------------------------
