@@ -10,7 +10,7 @@ specification's ranges that the three sign-off corners leave out. Every
 figure below comes from simulation of the schematics (pre-layout, ideal
 resistors and capacitors, the locked wire load on every local net of the
 cells). The runs were made on commits a0c216489e61 and 352b5598afcc and
-efb100c8f74f with the step-limit ladder of the benches.
+daa2210b1bd3 with the step-limit ladder of the benches.
 
 The conditions are listed below.
 
@@ -88,7 +88,7 @@ those of the plain corner, which CI runs.
 3 Slow and cold
 ===============
 
-The runs at ss with VDD = 0.665 V, -40 C took 16.9 minutes of wall time and
+The runs at ss with VDD = 0.665 V, -40 C took 17.0 minutes of wall time and
 met every row. The table below gives every row of their benches.
 
 .. list-table::
@@ -101,15 +101,15 @@ met every row. The table below gives every row of their benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 1.077
+     - 1.068
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 8.197
+     - 8.186
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 29.89
+     - 30.9
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -215,13 +215,13 @@ a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml testpump
 --corner ss --at vdd=0.665 --at temp=-40 -j 2 --out
 build/study/crossings/ss_cold/testpump`` (commit 352b5598afcc, exit 0),
 ``signoff sim signoff/katabatic.toml vco --corner ss --at vdd=0.665 --at
-temp=-40 -j 5 --out build/study/crossings/ss_cold/vco`` (commit
-efb100c8f74f, exit 0).
+temp=-40 -j 2 --out build/study/crossings/ss_cold/vco`` (commit
+daa2210b1bd3, exit 0).
 
 4 Fast and hot at low supply
 ============================
 
-The runs at ff with VDD = 0.665 V, 125 C took 18.0 minutes of wall time and
+The runs at ff with VDD = 0.665 V, 125 C took 18.2 minutes of wall time and
 met every row. The table below gives every row of their benches.
 
 .. list-table::
@@ -234,15 +234,15 @@ met every row. The table below gives every row of their benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 2.166
+     - 2.158
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 9.897
+     - 9.863
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 17.69
+     - 17.63
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -348,13 +348,13 @@ a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml testpump
 --corner ff --at vdd=0.665 --at temp=125 -j 2 --out
 build/study/crossings/ff_hot_low/testpump`` (commit 352b5598afcc, exit 0),
 ``signoff sim signoff/katabatic.toml vco --corner ff --at vdd=0.665 --at
-temp=125 -j 5 --out build/study/crossings/ff_hot_low/vco`` (commit
-efb100c8f74f, exit 0).
+temp=125 -j 2 --out build/study/crossings/ff_hot_low/vco`` (commit
+daa2210b1bd3, exit 0).
 
 5 Slow transistors with fast passives
 =====================================
 
-The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 9.0 minutes of
+The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 8.5 minutes of
 wall time and met every row. The table below gives every row of their
 benches.
 
@@ -368,15 +368,15 @@ benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 1.768
+     - 1.746
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 8.738
+     - 8.707
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 11.97
+     - 12.8
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -481,13 +481,13 @@ build/study/crossings/ss_fast_passives/shot`` (commit a0c216489e61, exit 0),
 --at cscale=0.90 --at temp=125 -j 2 --out
 build/study/crossings/ss_fast_passives/testpump`` (commit 352b5598afcc, exit
 0), ``signoff sim signoff/katabatic.toml vco --corner ss --at rscale=0.85
---at cscale=0.90 --at temp=125 -j 5 --out
-build/study/crossings/ss_fast_passives/vco`` (commit efb100c8f74f, exit 0).
+--at cscale=0.90 --at temp=125 -j 2 --out
+build/study/crossings/ss_fast_passives/vco`` (commit daa2210b1bd3, exit 0).
 
 6 Fast transistors with slow passives
 =====================================
 
-The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 14.0 minutes of
+The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 13.2 minutes of
 wall time and did not meet every row. The table below gives every row of
 their benches.
 
@@ -501,15 +501,15 @@ their benches.
      - Verdict
    * - ``vco_low``
      - ≤ 2.5 GHz
-     - 1.335
+     - 1.33
      - met on the schematic
    * - ``vco_high``
      - ≥ 5.0 GHz
-     - 9.014
+     - 9.02
      - met on the schematic
    * - ``vco_overlap``
      - ≥ 5 %
-     - 30.19
+     - 30.42
      - met on the schematic
    * - ``vco_startup``
      - ≥ 1
@@ -614,8 +614,8 @@ build/study/crossings/ff_slow_passives/shot`` (commit a0c216489e61, exit 1),
 --at cscale=1.10 --at temp=-40 -j 2 --out
 build/study/crossings/ff_slow_passives/testpump`` (commit 352b5598afcc, exit
 0), ``signoff sim signoff/katabatic.toml vco --corner ff --at rscale=1.15
---at cscale=1.10 --at temp=-40 -j 5 --out
-build/study/crossings/ff_slow_passives/vco`` (commit efb100c8f74f, exit 0).
+--at cscale=1.10 --at temp=-40 -j 2 --out
+build/study/crossings/ff_slow_passives/vco`` (commit daa2210b1bd3, exit 0).
 
 7 Failures and mends
 ====================
@@ -632,8 +632,10 @@ options and meets the same rows as before.
 
 The div and shot benches ran on commit a0c216489e61, which holds the
 second arm flop of kc_div, the pump_codes and testpump benches on
-352b5598afcc, and the vco bench on efb100c8f74f. Every bench ran on cells
-equal to those of the last of them.
+352b5598afcc, and the vco bench on daa2210b1bd3, which holds the ring
+bias filter of kc_vco. No other bench of the set holds kc_vco, so every
+bench ran on cells equal to those of the last of them. The div bench ran
+with the 2 ps first rung that it had before design notes 40.
 
 The rows not met where a bench ran are listed below. ``trim_code8`` is
 held at tt alone, and its current follows the bias at the other

@@ -13,8 +13,10 @@ options and meets the same rows as before.
 
 The div and shot benches ran on commit a0c216489e61, which holds the
 second arm flop of kc_div, the pump_codes and testpump benches on
-352b5598afcc, and the vco bench on efb100c8f74f. Every bench ran on cells
-equal to those of the last of them.
+352b5598afcc, and the vco bench on daa2210b1bd3, which holds the ring
+bias filter of kc_vco. No other bench of the set holds kc_vco, so every
+bench ran on cells equal to those of the last of them. The div bench ran
+with the 2 ps first rung that it had before design notes 40.
 
 The rows not met where a bench ran are listed below. ``trim_code8`` is
 held at tt alone, and its current follows the bias at the other
