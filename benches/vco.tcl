@@ -23,6 +23,8 @@ set first_supply    0.6
 set steps_per_cycle 100
 set step_rungs      3
 set target_ghz      4.0
+set vpre            0.25
+set step_targets    {2.5 10 5.0 20}
 set startup_band    16
 set startup_by      10e-9
 set precharge_c     3.1p
@@ -126,6 +128,32 @@ proc band_for {target bands window_low window_high} {
     set share [expr {($target - $low) / ($high - $low)}]
     set span [expr {$window_high - $window_low}]
     return [list $code [expr {$window_low + $share * $span}] [expr {($high - $low) / $span}] $share]
+}
+
+# Band that the logic's search picks for a target, the fastest whose
+# frequency at VPRE does not exceed it, with the step up to the next faster
+# band at VPRE and the bound on that step, 0.224 Kvco/f - 0.976/N, with
+# Kvco/f taken at the target. Returns {code step bound}, or {} when every
+# band at VPRE lies above the target or none lies above the picked one.
+proc band_step {target n bands window_low window_high vpre} {
+    set share [expr {($vpre - $window_low) / ($window_high - $window_low)}]
+    set at {}
+    foreach band $bands {
+        lassign $band code low high
+        if {![string is double -strict $low] || ![string is double -strict $high]} { error "band $code is not a number" }
+        if {$high <= $low} { error "band $code does not rise with VCTRL" }
+        lappend at [list $code [expr {$low + $share * ($high - $low)}] [expr {($high - $low) / ($window_high - $window_low)}]]
+    }
+    set picked ""
+    set faster ""
+    foreach band [lsort -real -index 1 $at] {
+        lassign $band code f
+        if {$f <= $target} { set picked $band } elseif {$faster eq ""} { set faster $band }
+    }
+    if {$picked eq "" || $faster eq ""} { return {} }
+    lassign $picked code f kvco
+    set step [expr {[lindex $faster 1] / $f - 1.0}]
+    return [list $code $step [expr {0.224 * $kvco / $target - 0.976 / $n}]]
 }
 
 # Mean over the last span of a record, trapezoidal, so that the
@@ -452,7 +480,7 @@ proc band_result {path from to vdd} {
 }
 
 proc main {} {
-    global vdd temp f i window_low window_high window_mid target_ghz first_supply
+    global vdd temp f i window_low window_high window_mid target_ghz first_supply vpre step_targets
     global startup_band startup_by precharge_c bias_rungs
 
     set dir [bench::setup]
@@ -505,6 +533,17 @@ proc main {} {
     bench::figure overlap_min_pct [measure::overlap_min_pct $ranges]
     bench::figure kvco_min_pct_per_v [tcl::mathfunc::min {*}$kvco_pct]
     bench::figure kvco_max_pct_per_v [tcl::mathfunc::max {*}$kvco_pct]
+
+    foreach {target n} $step_targets {
+        if {[catch {band_step $target $n $bands $window_low $window_high $vpre} found]} { bench::fail $found }
+        if {$found eq ""} {
+            bench::note "band step at $target GHz: no band lies on both sides of it at $vpre V"
+            continue
+        }
+        lassign $found code step bound
+        bench::note [format "band step at %.1f GHz, N = %d: band %d, %.1f%% to the next faster band at %.2f V, bound %.1f%%, %s" \
+            $target $n $code [expr {100 * $step}] $vpre [expr {100 * $bound}] [expr {$step <= $bound ? "within" : "over"}]]
+    }
 
     if {[catch {band_for $target_ghz $bands $window_low $window_high} found]} { bench::fail $found }
     if {$found eq ""} {

@@ -213,6 +213,32 @@ test "garbled band fails" {
     band_for 4.0 {{3 x 4.4}} 0.2 0.5
 } "error: *" glob
 
+# At 0.25 V (a sixth of the window) band 8 reads 3.2, band 7 3.9 and band 9
+# 4.2 GHz. For 4.0 GHz the search picks band 7, whose step to band 9 is
+# 4.2/3.9 - 1, and with its 6 GHz/V the bound is 0.224 * 6 / 4 - 0.976 / 20.
+set step_bands {{7 3.6 5.4} {8 3.0 4.2} {9 4.0 5.2}}
+test "band step picks the fastest below" {
+    band_step 4.0 20 $step_bands 0.2 0.5 0.25
+} [list 7 [expr {4.2 / 3.9 - 1}] [expr {0.224 * 6.0 / 4.0 - 0.976 / 20}]] 1e-9
+test "band step in reverse order" {
+    band_step 4.0 20 [lreverse $step_bands] 0.2 0.5 0.25
+} [list 7 [expr {4.2 / 3.9 - 1}] [expr {0.224 * 6.0 / 4.0 - 0.976 / 20}]] 1e-9
+test "band step at N = 10 below every band but one" {
+    band_step 3.5 10 $step_bands 0.2 0.5 0.25
+} [list 8 [expr {3.9 / 3.2 - 1}] [expr {0.224 * 4.0 / 3.5 - 0.0976}]] 1e-9
+test "band step with no band below" {
+    band_step 3.0 10 $step_bands 0.2 0.5 0.25
+} {}
+test "band step with no band above" {
+    band_step 4.5 20 $step_bands 0.2 0.5 0.25
+} {}
+test "band step of a falling band fails" {
+    band_step 4.0 20 {{3 4.5 3.9} {4 3.0 4.0}} 0.2 0.5 0.25
+} "error: band 3 does not rise*" glob
+test "band step of a garbled band fails" {
+    band_step 4.0 20 {{3 x 4.4} {4 3.0 4.0}} 0.2 0.5 0.25
+} "error: band 3 is not a number" exact
+
 # ---------------------------------------------------------------------------
 # Start-up verdict
 # ---------------------------------------------------------------------------
