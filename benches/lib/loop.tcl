@@ -8,11 +8,13 @@ namespace eval loop {
     variable tref_probe 1e-9
     variable tstart 5e-9
 
-    # The settling deck holds no ring, so its ladder starts at 5 ps. At ff
-    # the 5 ps rung stalls at the first REF edge and the run goes on at
-    # 2 ps. A 3 ps rung passes there but reads the ff lock error about 1 ps
-    # low, so it is left out.
+    # The settling deck holds no ring, so its ladder starts at 5 ps. The
+    # detector's transitions get finer steps from the grid below.
     variable settling_ladder {5p 2p 1p 0.5p}
+
+    # Breakpoint grid of the settling deck, from each REF ramp on
+    variable grid_spacing 5e-12
+    variable grid_span    200e-12
 
     # Running level of the ring supply VR, from the last oscillator run, or
     # empty before the first. A run from zero with VR at 0 V kicks the
@@ -147,6 +149,7 @@ proc loop::body {name variant settings ic tstop behaviour} {
         [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] [expr {$variant ne "settling"}]] \
         $ring \
         [bank_state $variant] \
+        [expr {$variant eq "settling" ? [step_grid [dict get $settings tref]] : ""}] \
         ".options method=trap klu" \
         ".save $vectors" \
         ".tran 1p $tstop 0 %limit% uic" \
@@ -157,6 +160,29 @@ proc loop::body {name variant settings ic tstop behaviour} {
         "wrdata $table $vectors" \
         "rusage everything" \
         ".endc"] "\n"]
+}
+
+# Breakpoints grid_spacing apart over grid_span from each REF ramp, from a
+# repeated PWL source on a node of its own. At ff a step of 4 ps or more
+# that lands in a transition of the detector turns its Newton solve to
+# NaN, and ngspice retries each shorter step from that NaN until it stops.
+# kc_vcodiv bounds the step about FB edges, and the grid does the same
+# after REF edges. After each breakpoint the step starts again at a tenth
+# of the spacing, so no step within the span exceeds 2 ps.
+proc loop::step_grid {tref} {
+    variable period
+    variable grid_spacing
+    variable grid_span
+    if {![measure::is_number $tref] || $tref < 0} { bench::fail "the grid needs a REF delay of zero or more, not '$tref'" }
+    set count [expr {int(round($grid_span / $grid_spacing))}]
+    if {$count < 1 || $grid_span >= $period} { bench::fail "a grid of $grid_span s in steps of $grid_spacing s does not fit the $period s period" }
+    set points {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend points [format %.6g [expr {$k * $grid_spacing}]] [expr {$k % 2}]
+    }
+    if {$count % 2} { lappend points [format %.6g [expr {($count + 1) * $grid_spacing}]] 0 }
+    lappend points [format %.6g $period] 0
+    return "Vgrid grid 0 PWL([join $points]) td=[format %.10g $tref] r=0\nRgrid grid 0 1k"
 }
 
 # Band-bank units of the ring at their settled levels: a selected unit at
