@@ -328,7 +328,7 @@ test band_probes     { expr {[dict size [lindex [loop::band_search stub_band 4.1
 test band_probed     { dict get [lindex [loop::band_search stub_band 4.1e9] 1] 15 } 5e9 1e-3
 
 # Breakpoint grid of the settling deck: 5 ps apart over 200 ps, a period
-# long, from the REF delay on
+# long, from half a spacing after the REF delay on
 proc grid_times {text} {
     if {![regexp {PWL\(([^)]*)\)} $text -> points]} { return "" }
     set times {}
@@ -336,7 +336,7 @@ proc grid_times {text} {
     return $times
 }
 set grid [loop::step_grid 7.9e-9]
-test grid_delay     {regexp {td=7\.9e-09 r=0\n} $grid} 1
+test grid_delay     {regexp {td=7\.9025e-09 r=0\n} $grid} 1
 test grid_first     {lrange [grid_times $grid] 0 2} {0 5e-12 1e-11} 1e-18
 test grid_last      {lrange [grid_times $grid] end-1 end} {2e-10 4e-09} 1e-18
 test grid_count     {llength [grid_times $grid]} 42
@@ -345,9 +345,10 @@ test grid_load      {regexp -line {^Rgrid grid 0 1k$} $grid} 1
 test grid_odd_count {
     set loop::grid_span 15e-12
     set times [grid_times [loop::step_grid 0]]
+    lappend times [regexp -inline {td=\S+} [loop::step_grid 0]]
     set loop::grid_span 200e-12
     set times
-} {0 5e-12 1e-11 1.5e-11 2e-11 4e-09} 1e-18
+} {0 5e-12 1e-11 1.5e-11 2e-11 4e-09 td=2.5e-12}
 test grid_negative  {loop::step_grid -1e-9} {error: bench: the grid needs a REF delay of zero or more, not '-1e-9'}
 test grid_text      {loop::step_grid late} {error: bench: the grid needs a REF delay*} glob
 test grid_too_long  {
@@ -363,7 +364,7 @@ set settling_body [loop::body settling settling $closed 0.3 250e-9 $behaviour]
 set cycles_body [loop::body cycles transistor $closed 0.3 50e-9 $behaviour]
 rename loop::bias_state {}
 rename loop::bias_state_run loop::bias_state
-test grid_in_settling     {regexp -line {^Vgrid grid 0 PWL\(.*\) td=7\.9e-09 r=0$} $settling_body} 1
+test grid_in_settling     {regexp -line {^Vgrid grid 0 PWL\(.*\) td=7\.9025e-09 r=0$} $settling_body} 1
 test grid_not_in_cycles   {regexp -line {^Vgrid\s} $cycles_body} 0
 
 # ---------------------------------------------------------------------------

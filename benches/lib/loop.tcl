@@ -169,6 +169,8 @@ proc loop::body {name variant settings ic tstop behaviour} {
 # kc_vcodiv bounds the step about FB edges, and the grid does the same
 # after REF edges. After each breakpoint the step starts again at a tenth
 # of the spacing, so no step within the span exceeds 2 ps.
+# The grid sits half a spacing after the ramp's own corners, because a
+# breakpoint a few attoseconds from another stalled the run at the ramp.
 proc loop::step_grid {tref} {
     variable period
     variable grid_spacing
@@ -182,7 +184,8 @@ proc loop::step_grid {tref} {
     }
     if {$count % 2} { lappend points [format %.6g [expr {($count + 1) * $grid_spacing}]] 0 }
     lappend points [format %.6g $period] 0
-    return "Vgrid grid 0 PWL([join $points]) td=[format %.10g $tref] r=0\nRgrid grid 0 1k"
+    set start [expr {$tref + 0.5 * $grid_spacing}]
+    return "Vgrid grid 0 PWL([join $points]) td=[format %.10g $start] r=0\nRgrid grid 0 1k"
 }
 
 # Band-bank units of the ring at their settled levels: a selected unit at
