@@ -2912,6 +2912,70 @@ The agreement figure moved by 2.2 points because the step itself is 5 ps
 larger, and the four corrections it compares grow with the step on both
 sides. Both steps lie inside the 50 to 80 ps of the plan.
 
+29.6 Stall at ff cured by a breakpoint grid
+-------------------------------------------
+
+The stall of 29.2 is not at ref_in. With the debug variable of ngspice
+(``set ngdebug``), ngspice reports the node ref_in as NaN at 7.9383 ns,
+3.5 ps after the first REF ramp, while REF crosses 0.53 V. Its
+convergence test returns on a NaN without naming a node, so the trouble
+node in the message is the first node of the list and not the cause.
+Every shorter step is then retried from the NaN iterate, so the step is
+cut to 6e-24 s without recovering. Tying the floating T0P, CKP and CKN,
+a 1e10 or 1e12 ohm shunt, itl4=50, trtol of 1 or 3, gear and a 1 ohm
+REF source resistance did not cure it (gear and the 1 ohm source moved
+the stall to 8.0915 ns, the detector reset after the first FB edge).
+With kc_pfd replaced by sources the deck ran through. The NaN therefore
+comes from the detector's devices when a step of 4 ps or more lands in
+one of its transitions at −40 C, as in 1.1.
+
+kc_vcodiv already bounds the step about FB edges. The settling deck now
+holds a repeated PWL source on a node of its own with breakpoints 5 ps
+apart over 200 ps of each reference period, starting 2.5 ps after the
+REF ramp. After each breakpoint ngspice restarts the step at a tenth of
+the spacing, so no step within the span exceeds 2 ps. A grid starting at
+the ramp's own corner stalled at every rung, because its first
+breakpoint lay 0.08 fs from the ramp's. A 10 ps rung stalled even with
+the grid, at the first REF fall and at the ramp start.
+
+The ff settling run now runs at the 5 ps rung in 67,852 steps and 549 s
+of CPU, against 128,349 steps and 1125 s with the stall. The loop bench
+took 1676 s at ff against 2317 s, and 1525 s at ss (signoff sim, shared
+machine). The figures before and after are listed below. At tt the
+settling deck of the baseline run was run by hand with the grid, and at
+ss the new deck was run by hand without it; all other runs of the bench
+are unchanged by the grid.
+
+The figures are listed below, on the schematic. The ff runs are whole
+bench runs (8ea7d75 before, 5d60443 after), the ss "after" is a whole
+bench run, and the other columns are hand runs of the settling deck.
+
+==========================  ======  ======  ======  ======  ======  ======
+figure                      tt      tt      ss      ss      ff      ff
+\                           before  after   before  after   before  after
+==========================  ======  ======  ======  ======  ======  ======
+lock_error (ps)             8.048   6.866   4.523   5.240   9.110   9.106
+lock point (ps)             −4.732  −4.822  −3.579  −4.057  −6.242  −6.881
+settling_error (%)          7.055   5.178   3.963   4.012   8.115   8.368
+settling run CPU (s)        520     632     451     563     1125    549
+settling run steps (k)      58.6    67.7    58.6    67.7    128.3   67.9
+bench CPU (s)               1717    \       \       1525    2317    1676
+==========================  ======  ======  ======  ======  ======  ======
+
+The agreement row in these runs predates the start offset of design
+notes 38.7, which is independent of the settling run.
+
+At ff the lock error is unchanged and the lock point moves 0.64 ps away
+from zero. At tt the lock error falls by 1.2 ps because the settling run
+without the grid is ragged near 160 ns, and the grid run settles
+smoothly. At ss it rises by 0.7 ps, which is the 0.65 ps that the 5 ps
+rung read low against 2 ps in 29.1. A hand deck whose grid started
+4.8 fs before the ramp read the ff lock error 0.9 ps higher, so the
+settling run's figures carry about 1 ps of step noise. The tt change of
+wrong_corrections from 1 to 0 is not a change of the loop: cycle 6 of
+the ten cycles carries +0.003 fC at −4.82 ps, and the lock point moved
+by 0.09 ps past it.
+
 30 Oscillator bench CPU time
 ============================
 

@@ -159,7 +159,7 @@ test body_filter_low {regexp -line {^\.ic v\(xvco\.vr\)=0\.4342 v\(xvco\.filter\
 test body_filter_once {llength [regexp -all -inline {xvco\.filter} $cycles_deck]} 1
 test body_saves_ring {regexp -line {^\.save .* v\(xvco\.vr\)$} $cycles_deck} 1
 test body_oscillator_high {regexp {xvco\.filter\)=0\.422735 } [loop::body osc oscillator {} 0.30 1e-9 {}]} 1
-test body_settling_none {regexp {xvco\.(filter|hgate|vr)} [loop::body settling settling {} 0.30 1e-9 {f0 4e9 kvco 5e9 vref 0.35 k2 0 tdelay 40e-12 cin 10e-15}]} 0
+test body_settling_none {regexp {xvco\.(filter|hgate|vr)} [loop::body settling settling {tref 7.9e-9 tpfden 6.9e-9 cpen 1} 0.30 1e-9 {f0 4e9 kvco 5e9 vref 0.35 k2 0 tdelay 40e-12 cin 10e-15}]} 0
 set loop::filter_offset [dict create]
 set loop::ring_level ""
 
@@ -388,7 +388,10 @@ rename loop::bias_state loop::bias_state_run
 proc loop::bias_state {args} { return "" }
 set closed [list tref 7.9e-9 tpfden 6.9e-9 cpen 1]
 set settling_body [loop::body settling settling $closed 0.3 250e-9 $behaviour]
+set loop::filter_offset [dict create transistor 0.0]
+set loop::filter_level 0.37
 set cycles_body [loop::body cycles transistor $closed 0.3 50e-9 $behaviour]
+set loop::filter_offset [dict create]
 rename loop::bias_state {}
 rename loop::bias_state_run loop::bias_state
 test grid_in_settling     {regexp -line {^Vgrid grid 0 PWL\(.*\) td=7\.9025e-09 r=0$} $settling_body} 1
