@@ -22,12 +22,15 @@ net of each testbench's top deck.
   trim of about 10%, and a 16-times test pump on the same filter.
 - Loop gain calibrated in place for each band: bandwidth 7 to 13 MHz and
   phase margin of at least 55° at every corner and N (model bench, CI
-  run of 64d5f52).
+  run of 0113ed9).
+- Ring supply from a header whose bias share is filtered at 0.35 MHz or
+  below, so the jitter estimate is 3.5 to 4.8 ps rms from 10 kHz to
+  100 MHz (model bench, CI run of 0113ed9).
 - Jitter self-test reading REF-to-FB offsets of one to three oscillator
   periods with a resolution of about 4.2 ps a count (model bench, CI run
-  of 64d5f52), into a 64-bin histogram.
+  of 0113ed9), into a 64-bin histogram.
 - Lock from reset, band search included, in about 2.1 us (lock bench,
-  model on block figures from the schematic, CI run of 64d5f52).
+  model on block figures from the schematic, CI run of 0113ed9).
 - SystemVerilog control logic with an 8-bit register port, routed by the
   kit's OpenROAD flow.
 
@@ -204,7 +207,7 @@ figure. The corners are listed below.
 .. include:: characteristics.rst
 
 The logic flow runs in CI as the flow bench. In the CI run of commit
-657870f it met every row: setup slack 0.276 ns at the slow corner, hold
+0113ed9 it met every row: setup slack 0.276 ns at the slow corner, hold
 slack 0.020 ns at the fast corner and no routing violation, with a 5%
 derate (layout of the logic, 3348 cells).
 
@@ -213,10 +216,11 @@ and device noise: the ring's impulse sensitivity from charge kicks in one
 transient, and .noise of the ring at points of its cycle, of the pump and
 of the filter resistor, each shaped by the calibrated loop.
 
-The jitter row of the table predates the ring's bias filter. With the
-filter in kc_vco, the model bench gave 4.08 ps at tt, 3.68 ps at ss and
-4.74 ps at ff (one ``signoff sim`` run at each corner on commit 5c828b4),
-and no CI run has repeated these figures yet.
+The jitter row of the table comes from the ring with its bias filter.
+The bias term, the noise on the ring supply VR from the header, the
+filter and kc_bias behind it, was 3.37 ps at tt, 2.65 ps at ss and
+4.17 ps at ff in the same run, and the filter's own resistor gives most
+of it at ff (design notes 38.3).
 
 7 Plots
 =======
@@ -339,12 +343,13 @@ The items below are not covered by this release, and each stands in
   125 C (vco bench, CI run of 64d5f52). A re-centred bank meets every
   oscillator row but has not been run in the loop.
 - Every block's shortest bench has run at the four crossings. With fast
-  transistors and slow passives the test charge spread is 2.05% against
-  2%, and the reset overlap is 33.7 ps, as at ff.
-- Mismatch is run in the pump bench only. Its spread of the default pump
-  current (6.2 to 16.9 uA at tt) has not been placed in the model.
-- The divider and logic benches exceed their CPU budgets (6.1 and 8.4
-  CPU-minutes against 4 and 8 in the CI run of 64d5f52), and a second CI
-  run, of 12b9b71, read every bench about 20% higher, with the loop and
-  pump benches at ff over theirs. The whole sign-off run took 172 and
-  202 CPU-minutes in the two runs.
+  transistors and slow passives the reset overlap is 33.7 ps, as at ff.
+  The model bench has not run at the crossings.
+- Mismatch is run in the pump bench only. The default pump current
+  spreads by up to 64% at tt and 78% at ff over its ten seeds against
+  13%, and the model calibrates with the worst seed's current at ss and
+  ff, where the ff seed stops at code 0 with the calibration flag.
+- The loop, divider, logic and oscillator benches, and the arm and pump
+  benches at ff, exceed their CPU budgets in the CI run of 0113ed9,
+  whose whole sign-off run took 260.6 CPU-minutes against the 280
+  allowed and the 200 aimed at.

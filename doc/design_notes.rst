@@ -4550,6 +4550,11 @@ commit gave 4.074 ps of jitter, with a bias term of 3.372 ps (estimate
 from simulated sensitivities and device noise), and the lock bench locked
 in 2.076 us at tt on commit 630d0f3.
 
+The CI run of 0113ed9, which also holds the settling grid of section 29.6,
+met every loop row with agreement of 14.3, 14.9 and 7.7% at tt, ss and ff
+and gave jitter of 4.07, 3.53 and 4.76 ps (model bench estimate), with
+bias terms of 3.37, 2.65 and 4.17 ps.
+
 The runs below were not made on this filter. kc_bias is unchanged,
 because its devices gave only a few percent of the VR noise at ff, and
 Kvco/f is not lowered.

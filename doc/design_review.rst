@@ -399,9 +399,11 @@ run against the RTL in Icarus. The findings below changed the plan.
        BFAST driven as the logic drives it; phase noise by source at tt
      - fixed in kc_vco (design notes, section 38): the bias share of the
        header is filtered by 200 kΩ and 3 pF and bypassed while BFAST is
-       high. The model bench gave 4.08 ps at tt, 3.68 ps at ss and 4.74 ps
-       at ff on commit 5c828b4 (signoff sim, not a CI run), and the vco
-       bench met every row at ss and ff on commit 83c3527. kc_bias is
+       high. In the CI run of 0113ed9 the model bench gave 4.07 ps at tt,
+       3.53 ps at ss and 4.76 ps at ff, and the vco bench met every row at
+       the six points. The loop bench meets its agreement row on the
+       filter once its runs start the filter at the diode (section 38.7).
+       kc_bias is
        unchanged, because the filter resistor's own noise, not kc_bias,
        led the bias term, and Kvco/f is not lowered (review_W1)
    * - C2
@@ -418,14 +420,15 @@ run against the RTL in Icarus. The findings below changed the plan.
        in a short bench of its own.
      - CPU table by bench, corner and fault from the CI log, and the CI
        wall time
-     - covered: the CI run of 64d5f52 took 28 minutes of wall time on 8
-       cores and 172 CPU-minutes in all (160 in the benches, 12 in the
-       three faults), and CI prints the table by bench, point and fault.
-       Every bench meets its budget except div (5.8 to 6.1 a corner
-       against 4) and logic (8.4 against 8). A second run, of 12b9b71,
-       read every bench about 20% higher (201.9 CPU-minutes, 32 minutes),
-       with the loop bench at ff at 31.2 and the pump bench at ff at 5.8.
-       The four stand in signoff/pending
+     - covered in part: the CI run of 0113ed9, with the flow, took 39
+       minutes of wall time on 8 cores and 260.6 CPU-minutes in all (248.6
+       in the benches and the flow, 12.0 in the three faults), within 280
+       and 50 but above the 200 aimed at, and CI prints the table by
+       bench, point and fault. The loop bench (31.5 to 33.3 a corner
+       against 30), div (6.4 to 8.6 against 4), logic (10.2 against 8),
+       vco at ff and −40 C (4.9 against 4), and arm and pump at ff (3.2
+       and 6.0 against 3 and 5) miss their budgets and stand in
+       signoff/pending
    * - C3
      - The routed logic holds 7725 cells, 960 of them set-reset flip-flops
        with a tie cell each, 512 of them the histogram. The flow took 104
@@ -472,8 +475,9 @@ run against the RTL in Icarus. The findings below changed the plan.
      - div bench arm sweep: row t0p_phase_width at four phases at every
        corner
      - covered: the second flop is in kc_div, and the div bench meets
-       t0p_phase_width at tt, ss and ff (0.79, 1.42 and 0.36 ps on the
-       schematic, signoff sim runs of commit 5c9a729, not yet a CI run).
+       t0p_phase_width at tt, ss and ff (1.25, 1.70 and 0.65 ps on the
+       schematic in the CI run of 0113ed9, at the 4 ps first rung of
+       design notes 40).
        T0P comes no later than the first counted FB edge, so the logic
        and the model are unchanged (design notes 37)
    * - C6
@@ -546,7 +550,12 @@ plan.
        points against the bound; pump bench: the 4·T0 run at N = 10 and
        20 from the worst lock point plus 26 mV, VCTRL and VC1 at or below
        0.50 V
-     - open: neither run is built (review_W2 in signoff/pending)
+     - open: the vco bench logs the step of the bands picked for 2.5 and
+       5.0 GHz against the bound at the six points, at the present gain,
+       and every step lies within it in the CI run of 0113ed9 (2.5 to
+       11.9% against bounds of 11.7 to 27.8%, the least margin 6.6
+       points at 5.0 GHz), but the pump bench's 4·T0 run from the worst
+       lock point is not built (review_W2 in signoff/pending)
    * - W3
      - The corners use codes 2 to 12. With ±20% of mismatch and a code to
        spare at each end the trim needs about 16 codes of its 15, and a
@@ -588,7 +597,7 @@ plan.
        each corner
      - fixed: R·C is 600 ns at nominal values (corner 0.35 MHz at ff),
        and the model bench logs the bias term at every corner, 3.37 ps at
-       tt, 2.69 ps at ss and 4.14 ps at ff on commit 5c828b4 (design
+       tt, 2.65 ps at ss and 4.17 ps at ff in the CI run of 0113ed9 (design
        notes, section 38)
 
 The reviewer also checked and found sound the charge of the BFAST switch
