@@ -4493,10 +4493,12 @@ The loop bench at tt first missed the agreement row on the filter (25.26%
 on commit 7020258, then 25.85% with the ring supply started at its
 running level). A rerun of the ten transistor cycles with the filter
 nodes saved showed the cause. Every run of the loop bench starts from uic,
-and the internal nodes of the kit's devices then start at 0 V. In the
-first step the internal source of the 500-fin header leaps to VDD and
-lifts the header gate by about 0.52 V through its gate capacitance, and
-the gate shares that charge with C52 through N112. The filter then sat
+and the header gate rose by about 0.52 V in the first step whatever its
+initial value (0.37 V gave 0.89 V, and 0.20 V gave 0.73 V, in 2 ps probe
+runs). The likely cause is that the internal nodes of the kit's devices
+start at 0 V under uic, so the internal source of the 500-fin header
+leaps to VDD and lifts the gate through its gate capacitance. The gate
+shares that charge with C52 through N112. The filter then sat
 2.6 mV above the diode, which slowed the ring by about 2.3% at 0.25 V and
 decayed only over the filter's 600 ns. Across the ten cycles the ring
 therefore sped up by about 0.016% a cycle, and the transistor corrections

@@ -20,16 +20,15 @@ namespace eval loop {
     # empty before the first. A run from zero with VR at 0 V kicks the
     # filtered header gate through the header's gate-drain capacitance as VR
     # rises: 0.77 mV at tt, which slowed the ring by 0.7% and recovered over
-    # the filter's 600 ns (design notes 38). Started at its running level,
+    # the filter's 600 ns (design notes 38.7). Started at its running level,
     # VR leaves the gate within 0.03 mV of the diode.
     variable ring_level ""
 
-    # Under uic the internal nodes of every kit device start at 0 V, so in
-    # the first step the header's internal source leaps to VDD and lifts
-    # the filtered header gate by about 0.5 V through its gate capacitance.
-    # The gate shares that charge with the filter capacitor, 2.6 mV at tt,
-    # which slows the ring by 0.2% and recovers only over the filter's
-    # 600 ns. The filter and gate therefore start lower by the offset that
+    # Under uic the filtered header gate rises by about 0.52 V in the first
+    # step, most likely because the internal nodes of the kit devices start
+    # at 0 V and the header's internal source leaps to VDD. The gate shares
+    # that charge with the filter capacitor, 2.6 mV at tt, which slows the
+    # ring by about 2% and recovers only over the filter's 600 ns. The filter and gate therefore start lower by the offset that
     # a 1.5 ns probe of the same deck leaves on them (design notes 38.7).
     variable filter_level ""
     variable filter_offset [dict create]
