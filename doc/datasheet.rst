@@ -238,8 +238,9 @@ with the model beside them.
 .. image:: plots/lock.png
 
 The phase noise at 4.0 GHz by source at tt is shown below, from the model
-bench at tt on commit 5c828b4 (``signoff sim``, not a CI run), with the
-ring bias filter in kc_vco. The loop is the model, and the ring and pump
+bench at tt on commit 8a14b8a (``signoff sim``, not a CI run, with the
+same design and benches as the CI run of 0113ed9 and the same 4.074 ps),
+with the ring bias filter in kc_vco. The loop is the model, and the ring and pump
 sensitivities and noise come from the schematic. It is an estimate from
 simulated sensitivities and device noise.
 
