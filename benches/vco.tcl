@@ -225,37 +225,18 @@ proc settle_time {times values fraction} {
     return $settled
 }
 
-# Mean of a record from one time to another, trapezoidal
-proc span_mean {times values from to} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} { error "times and values differ in length or are too short" }
-    if {$to <= $from} { error "an empty span from $from to $to s" }
-    if {$from < [lindex $times 0] || $to > [lindex $times end]} { error "the record does not cover $from to $to s" }
-    set sum 0.0
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] previous_time [lrange $times 0 end-1] previous [lrange $values 0 end-1] {
-        if {$time <= $from || $previous_time >= $to} continue
-        set width [expr {$time - $previous_time}]
-        if {$width <= 0} continue
-        set left [expr {max($previous_time, $from)}]
-        set right [expr {min($time, $to)}]
-        set at_left [expr {$previous + ($value - $previous) * ($left - $previous_time) / $width}]
-        set at_right [expr {$previous + ($value - $previous) * ($right - $previous_time) / $width}]
-        set sum [expr {$sum + 0.5 * ($at_left + $at_right) * ($right - $left)}]
-    }
-    return [expr {$sum / ($to - $from)}]
-}
-
 # Largest move, in percent, of the mean over one span after a handover
 # against the mean over the span before it. Spans follow one another from
 # one span after the handover to the end of the record, so the switching
 # edge itself is left out.
 proc handover_pct {times values at span} {
-    set before [span_mean $times $values [expr {$at - $span}] $at]
+    set before [measure::mean $times $values [expr {$at - $span}] $at]
     if {$before == 0} { error "the record is zero before the handover" }
     set largest ""
     set from [expr {$at + $span}]
     while {$from + $span <= [lindex $times end] * (1 + 1e-12)} {
         set to [expr {min($from + $span, [lindex $times end])}]
-        set moved [expr {100.0 * abs([span_mean $times $values $from $to] / $before - 1)}]
+        set moved [expr {100.0 * abs([measure::mean $times $values $from $to] / $before - 1)}]
         if {$largest eq "" || $moved > $largest} { set largest $moved }
         set from $to
     }

@@ -338,16 +338,6 @@ test "settling of unequal lengths fails" {
 # Bias filter handover
 # ---------------------------------------------------------------------------
 
-test "span mean of a ramp between samples" {
-    span_mean {0 1e-9 2e-9} {0 1 3} 0.5e-9 1.5e-9
-} [expr {0.75 * 0.5 + 1.5 * 0.5}] 1e-9
-test "span mean outside the record fails" {
-    span_mean {0 1e-9} {1 1} 0.5e-9 2e-9
-} "error: the record does not cover*" glob
-test "empty span fails" {
-    span_mean {0 1e-9} {1 1} 0.5e-9 0.5e-9
-} "error: an empty span*" glob
-
 # Header current of 600 uA that steps at 256 ns, 0.1 ns samples to 400 ns
 proc header {step {at 256e-9} {drift 0}} {
     set times {}

@@ -28,8 +28,9 @@ namespace eval loop {
     # step, most likely because the internal nodes of the kit devices start
     # at 0 V and the header's internal source leaps to VDD. The gate shares
     # that charge with the filter capacitor, 2.6 mV at tt, which slows the
-    # ring by about 2% and recovers only over the filter's 600 ns. The filter and gate therefore start lower by the offset that
-    # a 1.5 ns probe of the same deck leaves on them (design notes 38.7).
+    # ring by about 2% and recovers only over the filter's 600 ns. The
+    # filter and gate therefore start lower by the offset that a 1.5 ns
+    # probe of the same deck leaves on them (design notes 38.7).
     variable filter_level ""
     variable filter_offset [dict create]
 }
@@ -144,27 +145,29 @@ proc loop::drop_controls {text names} {
 # same steps and took a few per cent less CPU than the sparse solver.
 proc loop::body {name variant settings ic tstop behaviour} {
     variable ring_level
-    set table [file join $bench::dir $name.txt]
-    set vectors "v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)"
     variable filter_level
     variable filter_offset
-    set ring ""
-    if {$variant ne "settling"} {
+    set table [file join $bench::dir $name.txt]
+    set vectors "v(REF) v(FB) v(CKP) v(VCTRL) v(VC1) i(Vdd)"
+    set ring [expr {$variant ne "settling"}]
+    set bias [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] $ring]
+
+    # Ring supply, bias filter and header gate
+    set levels ""
+    if {$ring} {
         append vectors " v(xvco.vr)"
-        set levels {}
         if {$ring_level ne ""} { lappend levels "v(xvco.vr)=$ring_level" }
-        bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] 1
         if {![dict exists $filter_offset $variant]} { filter_probe $variant $settings $ic }
         set level [format %.6g [expr {$filter_level - [dict get $filter_offset $variant]}]]
         lappend levels "v(xvco.filter)=$level" "v(xvco.hgate)=$level"
-        set ring ".ic [join $levels]"
+        set levels ".ic [join $levels]"
     }
     return [join [list \
         [top $variant $behaviour] \
         [parameters $settings] \
         ".ic v(VDD)=[bench::vdd] v(VCTRL)=$ic v(VC1)=$ic" \
-        [bias_state $ic [expr {$variant eq "oscillator" ? "xbias" : "xcp|xbias"}] [expr {$variant ne "settling"}]] \
-        $ring \
+        $bias \
+        $levels \
         [bank_state $variant] \
         [expr {$variant eq "settling" ? [step_grid [dict get $settings tref]] : ""}] \
         ".options method=trap klu" \
@@ -613,10 +616,11 @@ proc loop::bias_state {v blocks {filter 0}} {
         }
         if {[llength $lines] < 5} { bench::fail "bias state: the operating point gave [llength $lines] pump and bias nodes" }
 
-        # The ring's bias filter settles over 210 ns, so a run from zero
-        # would drift through its whole length. It starts at the diode's
-        # level, read from the stand-in diode, with the start-up delay of
-        # kc_vco long past, so the 0.1 ns of PWREN low cannot park it.
+        # The ring's bias filter settles over 600 ns, so a run from zero
+        # would drift through its whole length. Its level is the diode's,
+        # read from the stand-in diode, and body sets it with the start-up
+        # delay of kc_vco long past, so the 0.1 ns of PWREN low cannot park
+        # it.
         if {$filter} {
             if {![regexp -line {^\s*ibias_vco\s*=\s*(\S+)\s*$} $text -> diode] || ![measure::is_number $diode]} {
                 bench::fail "bias state: the operating point gave no IBIAS_VCO"
