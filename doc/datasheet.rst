@@ -22,15 +22,15 @@ net of each testbench's top deck.
   trim of about 10%, and a 16-times test pump on the same filter.
 - Loop gain calibrated in place for each band: bandwidth 7 to 13 MHz and
   phase margin of at least 55° at every corner and N (model bench, CI
-  run of 0113ed9).
+  run of a5f8380).
 - Ring supply from a header whose bias share is filtered at 0.35 MHz or
   below, so the jitter estimate is 3.5 to 4.8 ps rms from 10 kHz to
-  100 MHz (model bench, CI run of 0113ed9).
+  100 MHz (model bench, CI run of a5f8380).
 - Jitter self-test reading REF-to-FB offsets of one to three oscillator
   periods with a resolution of about 4.2 ps a count (model bench, CI run
-  of 0113ed9), into a 64-bin histogram.
+  of a5f8380), into a 64-bin histogram.
 - Lock from reset, band search included, in about 2.1 us (lock bench,
-  model on block figures from the schematic, CI run of 0113ed9).
+  model on block figures from the schematic, CI run of a5f8380).
 - SystemVerilog control logic with an 8-bit register port, routed by the
   kit's OpenROAD flow.
 
@@ -207,7 +207,7 @@ figure. The corners are listed below.
 .. include:: characteristics.rst
 
 The logic flow runs in CI as the flow bench. In the CI run of commit
-0113ed9 it met every row: setup slack 0.276 ns at the slow corner, hold
+a5f8380 it met every row: setup slack 0.276 ns at the slow corner, hold
 slack 0.020 ns at the fast corner and no routing violation, with a 5%
 derate (layout of the logic, 3348 cells).
 
@@ -239,7 +239,7 @@ with the model beside them.
 
 The phase noise at 4.0 GHz by source at tt is shown below, from the model
 bench at tt on commit 8a14b8a (``signoff sim``, not a CI run, with the
-same design and benches as the CI run of 0113ed9 and the same 4.074 ps),
+same design as the CI run of a5f8380 and the same 4.074 ps),
 with the ring bias filter in kc_vco. The loop is the model, and the ring and pump
 sensitivities and noise come from the schematic. It is an estimate from
 simulated sensitivities and device noise.
@@ -350,7 +350,8 @@ The items below are not covered by this release, and each stands in
   spreads by up to 64% at tt and 78% at ff over its ten seeds against
   13%, and the model calibrates with the worst seed's current at ss and
   ff, where the ff seed stops at code 0 with the calibration flag.
-- The loop, divider, logic and oscillator benches, and the arm and pump
-  benches at ff, exceed their CPU budgets in the CI run of 0113ed9,
-  whose whole sign-off run took 260.6 CPU-minutes against the 280
-  allowed and the 200 aimed at.
+- The divider, logic, pump and oscillator benches, and the model bench at
+  ff, exceed their CPU budgets in the CI run of a5f8380, whose whole
+  sign-off run took 258.8 CPU-minutes against the 280 allowed and the 200
+  aimed at. The loop bench and the arm bench at ff were within theirs
+  there but not in the CI run of 0113ed9, of the same benches.

@@ -3209,6 +3209,19 @@ The oscillator runs of the block benches also go from band to band in one
 transient, start from the held ring and read CKP, so the hazards of 30.2
 apply to them as well. They were not changed here.
 
+30.6 Sweep stall at ff and −40 C
+--------------------------------
+
+In the CI runs of 0113ed9 and a5f8380, on kc_vco with the ring bias
+filter, the band sweep at ff and −40 C stalled at the 2 ps rung after
+22,036 steps in both runs (114.5 and 122.0 s of CPU), and ran through at
+1 ps (117.9 and 142.7 s). That point then took 4.9 and 5.7 CPU-minutes
+against the 4 a point of its budget, while every other point took 2.6 to
+3.2. In the CI run of 5fe14a2, before the filter, no point took more than
+3.6. The node and device at the stall were not looked at, so the cause is
+not known, and the ladder is unchanged. The row vco_cpu in
+signoff/pending holds it.
+
 31 CPU time of the arm and divider benches
 ==========================================
 
@@ -4552,9 +4565,9 @@ commit gave 4.074 ps of jitter, with a bias term of 3.372 ps (estimate
 from simulated sensitivities and device noise), and the lock bench locked
 in 2.076 us at tt on commit 630d0f3.
 
-The CI run of 0113ed9, which also holds the settling grid of section 29.6,
-met every loop row with agreement of 14.3, 14.9 and 7.7% at tt, ss and ff
-and gave jitter of 4.07, 3.53 and 4.76 ps (model bench estimate), with
+The CI runs of 0113ed9 and a5f8380, which also hold the settling grid of
+section 29.6, met every loop row with agreement of 14.3, 14.9 and 7.7% at
+tt, ss and ff and gave jitter of 4.07, 3.53 and 4.76 ps (model bench estimate), with
 bias terms of 3.37, 2.65 and 4.17 ps.
 
 The runs below were not made on this filter. kc_bias is unchanged,

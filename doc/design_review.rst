@@ -399,7 +399,7 @@ run against the RTL in Icarus. The findings below changed the plan.
        BFAST driven as the logic drives it; phase noise by source at tt
      - fixed in kc_vco (design notes, section 38): the bias share of the
        header is filtered by 200 kΩ and 3 pF and bypassed while BFAST is
-       high. In the CI run of 0113ed9 the model bench gave 4.07 ps at tt,
+       high. In the CI run of a5f8380 the model bench gave 4.07 ps at tt,
        3.53 ps at ss and 4.76 ps at ff, and the vco bench met every row at
        the six points. The loop bench meets its agreement row on the
        filter once its runs start the filter at the diode (section 38.7).
@@ -420,15 +420,16 @@ run against the RTL in Icarus. The findings below changed the plan.
        in a short bench of its own.
      - CPU table by bench, corner and fault from the CI log, and the CI
        wall time
-     - covered in part: the CI run of 0113ed9, with the flow, took 39
-       minutes of wall time on 8 cores and 260.6 CPU-minutes in all (248.6
-       in the benches and the flow, 12.0 in the three faults), within 280
+     - covered in part: the CI run of a5f8380, with the flow, took 39
+       minutes of wall time on 8 cores and 258.8 CPU-minutes in all (241.7
+       in the benches and the flow, 17.0 in the three faults), within 280
        and 50 but above the 200 aimed at, and CI prints the table by
-       bench, point and fault. The loop bench (31.5 to 33.3 a corner
-       against 30), div (6.4 to 8.6 against 4), logic (10.2 against 8),
-       vco at ff and −40 C (4.9 against 4), and arm and pump at ff (3.2
-       and 6.0 against 3 and 5) miss their budgets and stand in
-       signoff/pending
+       bench, point and fault. Div (5.4 to 7.3 a corner against 4), logic
+       (10.5 against 8), pump (5.8 to 6.4 against 5), model at ff (14.7
+       against 14) and vco at ff and −40 C (5.7 against 4) miss their
+       budgets there, and the loop bench and the arm bench at ff, within
+       theirs there, missed them in the CI run of 0113ed9 (33.3 and 3.2).
+       All stand in signoff/pending
    * - C3
      - The routed logic holds 7725 cells, 960 of them set-reset flip-flops
        with a tie cell each, 512 of them the histogram. The flow took 104
@@ -476,7 +477,7 @@ run against the RTL in Icarus. The findings below changed the plan.
        corner
      - covered: the second flop is in kc_div, and the div bench meets
        t0p_phase_width at tt, ss and ff (1.25, 1.70 and 0.65 ps on the
-       schematic in the CI run of 0113ed9, at the 4 ps first rung of
+       schematic in the CI run of a5f8380, at the 4 ps first rung of
        design notes 40).
        T0P comes no later than the first counted FB edge, so the logic
        and the model are unchanged (design notes 37)
@@ -552,7 +553,7 @@ plan.
        0.50 V
      - open: the vco bench logs the step of the bands picked for 2.5 and
        5.0 GHz against the bound at the six points, at the present gain,
-       and every step lies within it in the CI run of 0113ed9 (2.5 to
+       and every step lies within it in the CI run of a5f8380 (2.5 to
        11.9% against bounds of 11.7 to 27.8%, the least margin 6.6
        points at 5.0 GHz), but the pump bench's 4·T0 run from the worst
        lock point is not built (review_W2 in signoff/pending)
@@ -597,7 +598,7 @@ plan.
        each corner
      - fixed: R·C is 600 ns at nominal values (corner 0.35 MHz at ff),
        and the model bench logs the bias term at every corner, 3.37 ps at
-       tt, 2.65 ps at ss and 4.17 ps at ff in the CI run of 0113ed9 (design
+       tt, 2.65 ps at ss and 4.17 ps at ff in the CI run of a5f8380 (design
        notes, section 38)
 
 The reviewer also checked and found sound the charge of the BFAST switch
