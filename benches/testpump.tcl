@@ -266,6 +266,86 @@ set log [bench::transient pulses "testpump test pulses" $body]
 lassign [test_steps $log $runs $ip $c1 $c2 $test_gain] step_error peak per_width
 
 # ---------------------------------------------------------------------------
+# Window kinds
+# ---------------------------------------------------------------------------
+
+# Each window kind of the register table, with the TSEL, SSARM and T0ARM
+# levels that kc_logic drives in it. The armed input carries its pulse at
+# N = 16: T0P one T0, as in N_CAL, and UPSS two T0, a self-test pulse in
+# the middle of its 1 to 3 T0. TSEL leaves its closed-loop level of 0 on the
+# window's opening edge, before the pulse. Each window runs from PRE
+# released at VPRE, and a 0 V source between TPOUT and VC1 reads the test
+# charge, which must be 16 Ip times the armed width, or none where nothing
+# is armed. The same runs on kc_tsel_beh, the model's select, must put the
+# charge that the cell puts.
+set windows {
+    N0    0 0 0
+    N_CAL 0 0 1
+    BASE  1 0 0
+    PULSE 1 1 0
+}
+set window_t0     [expr {1.0 / (16 * $fref)}]
+set window_widths [dict create UPSS [expr {2 * $window_t0}] T0P $window_t0]
+set window_open   0.4e-9
+set window_stop   [expr {$start + [dict get $window_widths UPSS] + 0.3e-9}]
+set window_from   [expr {$window_open - 0.1e-9}]
+
+proc window_body {select} {
+    global options start edge release window_open window_stop window_from window_widths windows vdd
+    set lines [list $options ".param tsel = 0 ssarm = 0 t0arm = 0"]
+    if {$select eq "kc_tsel_beh"} { lappend lines ".include \"[bench::path model/kc_behav.sp]\"" }
+    lappend lines \
+        "Vsupply VDD 0 {vdd}" \
+        "Vground VSS 0 0" \
+        [bias_lines] \
+        [bench::driver tsel TSEL "PWL(0 {vdd} $window_open {vdd} [expr {$window_open + $edge}] {vdd*(1-tsel)})"] \
+        [bench::driver upss UPSS "PULSE(0 {vdd*ssarm} $start $edge $edge [expr {[dict get $window_widths UPSS] - $edge}] 1)" \
+            -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k] \
+        [t0p_lines "PULSE(0 {vdd*t0arm} $start $edge $edge [expr {[dict get $window_widths T0P] - $edge}] 1)"] \
+        "Xselect UPSS T0P TSEL TP VDD VSS $select" \
+        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL TPOUT VDD VSS kc_cp" \
+        "Vsense TPOUT VC1 0" \
+        "Xfilter VCTRL VC1 VSS kc_lf" \
+        "Coscillator VCTRL VSS {10f*cscale}" \
+        [level_line up UP 0] \
+        [level_line upb UPB 1] \
+        [level_line dn DN 0] \
+        [level_line dnb DNB 1] \
+        [level_line cpen CPEN 0] \
+        [timed_line pre PRE [list 1 $release 0]] \
+        [code_lines $::default] \
+        ".control"
+    foreach {name tsel ssarm t0arm} $windows {
+        lappend lines "alterparam tsel = $tsel" "alterparam ssarm = $ssarm" "alterparam t0arm = $t0arm" "reset" \
+            "tran 1p [format %.4g $window_stop] 0 %limit%" \
+            "meas tran charge_$name integ i(vsense) from=[format %.4g $window_from] to=[format %.4g $window_stop]"
+    }
+    lappend lines ".endc"
+    return [join $lines "\n"]
+}
+
+set window_log [bench::transient windows "testpump window kinds on kc_tsel" [window_body kc_tsel]]
+set model_log [bench::transient windows_model "testpump window kinds on kc_tsel_beh" [window_body kc_tsel_beh]]
+set targets [window_targets $windows $window_widths $ip $test_gain $window_t0]
+set cell_charges [window_charges $window_log $windows]
+set model_charges [window_charges $model_log $windows]
+set expected [dict create]
+set units [dict create]
+dict for {name target} $targets {
+    dict set expected $name [lindex $target 0]
+    dict set units $name [lindex $target 1]
+}
+foreach {name tsel ssarm t0arm} $windows {
+    set armed "no pulse"
+    foreach {input level} [list UPSS $ssarm T0P $t0arm] {
+        if {$level} { set armed [format "a %.0f ps pulse on %s" [expr {[dict get $window_widths $input] * 1e12}] $input] }
+    }
+    bench::note [format "%s (TSEL %d, SSARM %d, T0ARM %d), %s: test charge %.2f fC on kc_tsel and %.2f fC on kc_tsel_beh, expected %.2f fC" \
+        $name $tsel $ssarm $t0arm $armed [expr {[dict get $cell_charges $name] * 1e15}] \
+        [expr {[dict get $model_charges $name] * 1e15}] [expr {[dict get $expected $name] * 1e15}]]
+}
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
@@ -283,5 +363,7 @@ bench::figure ip_ua $ip
 bench::figure updn_mismatch_pct $mismatch
 bench::figure leak_na $leak
 bench::figure trim_ratio [trim_ratio $codes]
+bench::figure tsel_window_error_pct [window_error_pct $cell_charges $expected $units]
+bench::figure tsel_model_error_pct [window_error_pct $model_charges $cell_charges $units]
 bench::cpu_note
 bench::cpu_total_note

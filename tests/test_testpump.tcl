@@ -185,4 +185,78 @@ test spread_negative  { spread_pct {-2.6112e-4 -2.56e-4} } [expr {100.0 * 0.02 /
 test spread_integers  { spread_pct {1 2} } [expr {100.0 / 1.5}] 1e-9
 test spread_empty     { outcome { spread_pct {} } } {error: bench: spread of nothing}
 
+# ---------------------------------------------------------------------------
+# Window kinds
+# ---------------------------------------------------------------------------
+
+# 10 uA, a gain of 16 and T0 of 250 ps: 40 fC for one T0 and 80 fC for the
+# 500 ps pulse on UPSS
+set windows {N0 0 0 0 N_CAL 0 0 1 BASE 1 0 0 PULSE 1 1 0}
+set widths [dict create UPSS 0.5e-9 T0P 0.25e-9]
+set targets [window_targets $windows $widths 10.0 16 0.25e-9]
+test window_targets_known { concat {*}[dict values $targets] } {0 4e-14 4e-14 4e-14 0 4e-14 8e-14 8e-14} 1e-24
+test window_targets_names { dict keys $targets } {N0 N_CAL BASE PULSE}
+# An idle window is judged against one pulse of t0, an armed one against its own width
+test window_targets_t0 {
+    concat {*}[dict values [window_targets $windows $widths 10.0 16 0.3e-9]]
+} {0 4.8e-14 4e-14 4e-14 0 4.8e-14 8e-14 8e-14} 1e-24
+test window_targets_both { outcome { window_targets {N0 0 1 1} $widths 10.0 16 0.25e-9 } } \
+    {error: bench: window N0 arms both UPSS and T0P}
+set expected [dict create]
+set units [dict create]
+dict for {name target} $targets {
+    dict set expected $name [lindex $target 0]
+    dict set units $name [lindex $target 1]
+}
+
+set charges [window_charges [ngspice_log testpump charge_N0 1e-18 charge_N_CAL 39.2e-15 \
+    charge_BASE 0.4e-15 charge_PULSE 81.6e-15] $windows]
+test window_charges_known { dict values $charges } {1e-18 39.2e-15 0.4e-15 81.6e-15} 1e-24
+test window_charges_missing {
+    outcome { window_charges [ngspice_log testpump charge_N0 0 charge_N_CAL 4e-14 charge_BASE 0] $windows }
+} {error: bench: the log has no value for charge_PULSE}
+test window_charges_garbled {
+    outcome { window_charges [ngspice_log testpump charge_N0 0 charge_N_CAL 4e-14 charge_BASE 0 charge_PULSE 8e-1e4] $windows }
+} {error: bench: charge_PULSE is not a number: 8e-1e4}
+
+# 2% high on PULSE against 2% low on N_CAL and 1% on BASE: the largest
+# wins whether it comes first or last
+test window_error_known { window_error_pct $charges $expected $units } 2.0 1e-9
+test window_error_first {
+    window_error_pct [dict create PULSE 84e-15 N0 0 BASE 0 N_CAL 40.4e-15] $expected $units
+} 5.0 1e-9
+test window_error_last {
+    window_error_pct [dict create N0 0 N_CAL 40.4e-15 BASE 0 PULSE 84e-15] $expected $units
+} 5.0 1e-9
+
+# Nothing on N_CAL and PULSE, as a select of the wrong sense gives; the
+# same charges on N0 and BASE; a charge of the wrong sign; half a charge
+test window_error_none {
+    window_error_pct [dict create N0 0 N_CAL 0 BASE 0 PULSE 0] $expected $units
+} 100.0 1e-9
+test window_error_swapped {
+    window_error_pct [dict create N0 40e-15 N_CAL 0 BASE 80e-15 PULSE 0] $expected $units
+} 200.0 1e-9
+test window_error_sign {
+    window_error_pct [dict create N0 0 N_CAL -40e-15 BASE 0 PULSE 80e-15] $expected $units
+} 200.0 1e-9
+test window_error_half {
+    window_error_pct [dict create N0 0 N_CAL 40e-15 BASE 0 PULSE 40e-15] $expected $units
+} 50.0 1e-9
+
+# The model's select read against the cell's charges, in the same units
+test window_model_known {
+    window_error_pct [dict create N0 0 N_CAL 40.8e-15 BASE 0 PULSE 81.6e-15] $charges $units
+} 4.0 1e-6
+test window_model_reversed {
+    window_error_pct $charges [dict create N0 0 N_CAL 40.8e-15 BASE 0 PULSE 81.6e-15] $units
+} 4.0 1e-6
+test window_error_no_reference {
+    outcome { window_error_pct $charges [dict remove $expected BASE] $units }
+} {error: bench: window BASE has no reference}
+test window_error_no_unit {
+    outcome { window_error_pct $charges $expected [dict remove $units N0] }
+} {error: bench: window N0 has no unit}
+test window_error_empty { outcome { window_error_pct {} $expected $units } } {error: bench: no window charges}
+
 finish

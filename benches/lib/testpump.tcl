@@ -122,3 +122,50 @@ proc spread_pct {values} {
     set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
     return [expr {100.0 * ($high - $low) / abs($mean)}]
 }
+
+# ---------------------------------------------------------------------------
+# Window kinds
+# ---------------------------------------------------------------------------
+
+# Charge that each window kind must put on the filter, and the charge its
+# error is taken against, as a dict of name to {expected unit}. Windows are
+# {name tsel ssarm t0arm ...}, widths a dict of the UPSS and T0P pulse
+# widths, Ip in uA. The armed input carries its pulse, so the window must
+# put gain times Ip times its width. A window with nothing armed must put
+# none, judged against one pulse of t0.
+proc window_targets {windows widths ip gain t0} {
+    set targets [dict create]
+    foreach {name tsel ssarm t0arm} $windows {
+        if {$ssarm && $t0arm} { bench::fail "window $name arms both UPSS and T0P" }
+        set width 0.0
+        if {$ssarm} { set width [dict get $widths UPSS] }
+        if {$t0arm} { set width [dict get $widths T0P] }
+        set unit [expr {$gain * $ip * 1e-6 * ($width > 0 ? $width : $t0)}]
+        dict set targets $name [list [expr {$gain * $ip * 1e-6 * $width}] $unit]
+    }
+    return $targets
+}
+
+# Test charge of each window from 'charge_NAME = coulombs', as a dict
+proc window_charges {log windows} {
+    set charges [dict create]
+    foreach {name tsel ssarm t0arm} $windows {
+        dict set charges $name [bench::value $log charge_$name]
+    }
+    return $charges
+}
+
+# Largest difference of the charges from the references, in percent of
+# each window's unit; all three are dicts by window name
+proc window_error_pct {charges references units} {
+    if {[dict size $charges] == 0} { bench::fail "no window charges" }
+    set worst 0.0
+    dict for {name charge} $charges {
+        foreach {what table} [list reference $references unit $units] {
+            if {![dict exists $table $name]} { bench::fail "window $name has no $what" }
+        }
+        set error [expr {100.0 * abs($charge - [dict get $references $name]) / [dict get $units $name]}]
+        if {$error > $worst} { set worst $error }
+    }
+    return $worst
+}
