@@ -112,7 +112,7 @@ proc wire_lines {lines} {
 # UP on with OUT and TPOUT held at the preset level, default trim code
 set lines [list "Vsupply VDD 0 {vdd}"]
 lappend lines {*}[bias_lines] {*}[trim_lines $default]
-foreach {node level} {UP 1 UPB 0 DN 0 DNB 1 CPEN 1 PRE 0 TSEL 1 UPSS 0 T0P 0} {
+foreach {node level} {UP 1 UPB 0 DN 0 DNB 1 CPEN 1 PRE 0 TSEL 0 UPSS 0 T0P 0} {
     lappend lines {*}[level_lines $node $level]
 }
 lappend lines "Xselect UPSS T0P TSEL TP VDD $ground kc_tsel" \
@@ -134,10 +134,10 @@ set idle [idle_nodes $log {xbias xpump xselect} [string tolower $nets]]
 # Transient run
 # ---------------------------------------------------------------------------
 
-# Loop open with the test pump on T0P. N = 16 (P = 8, S = 0). T0ARM is held
-# low over the first two FB rises after RSTN and then raised. T0P comes on
-# the second FB rise after it, and one FB rise with T0ARM held high follows
-# the armed one.
+# Loop open with the test pump on T0P, TSEL low as in N_CAL. N = 16 (P = 8,
+# S = 0). T0ARM is held low over the first two FB rises after RSTN and then
+# raised. T0P comes on the second FB rise after it, and one FB rise with
+# T0ARM held high follows the armed one.
 proc run_case {name title t0arm} {
     global options release stop preset default idle ground ladder
     set lines [list $options "Vsupply VDD 0 {vdd}" "Vdivider VDDD 0 PWL(0 0 50p {vdd})"]
@@ -145,7 +145,7 @@ proc run_case {name title t0arm} {
     foreach {node level} {P3 1 P2 0 P1 0 P0 0 S 0 TDEL 0} {
         lappend lines {*}[level_lines $node $level VDDD]
     }
-    foreach {node level} {UP 0 UPB 1 DN 0 DNB 1 CPEN 0 PRE 0 TSEL 1 UPSS 0} {
+    foreach {node level} {UP 0 UPB 1 DN 0 DNB 1 CPEN 0 PRE 0 TSEL 0 UPSS 0} {
         lappend lines {*}[level_lines $node $level]
     }
     lappend lines {*}[timed_lines RSTN [list 0 $release 1] VDDD] {*}[timed_lines T0ARM $t0arm VDDD]

@@ -115,7 +115,8 @@ proc run_case {name body} {
 # The clocks start high and SSARM rises after their falling edge, so the
 # shot is taken on the first rising edges. FB may still be high when SSARM
 # rises, as in the self-test, and its flip-flop must wait for a fresh edge.
-# PFDEN stays low, so UP and DN must stay low too.
+# PFDEN stays low, so UP and DN must stay low too. TSEL is high, as in a
+# PULSE window, so the shot reaches TP.
 
 # REF rises 1 ns after SSARM, and FB falls at least 0.2 ns before that.
 # REF stays high until 0.3 ns after FB rises, as in the self-test, where
@@ -145,7 +146,7 @@ foreach offset_ps $offsets_ps {
     if {$offset_ps == $second_cycle_ps} { set stop [expr {$stop + $shot_cycle}] }
 
     set table [case_deck shot_$offset_ps $shot_edge 1 $offset {0} [list 0 $arm 1] $stop \
-        -low $low -cycle $shot_cycle -select 1]
+        -low $low -cycle $shot_cycle -select 1 -tsel {1}]
     set ref_rise [edge_after $table v(ref) rise [expr {$shot_edge - 0.5e-9}]]
     set fb_rise [edge_after $table v(fb) rise [expr {$ref_rise - 0.5e-9}]]
     set measured [expr {$fb_rise - $ref_rise}]
@@ -174,8 +175,9 @@ foreach offset_ps $offsets_ps {
 }
 bench::figure upss_error_ps $upss_error
 
-# T0P path through the select, against the UPSS path above
-set table [case_deck select 0.3e-9 0 0 {0} {0} 0.75e-9 -select 1 -tsel {1} -t0p {0 0.3e-9 1 0.6e-9 0}]
+# T0P path through the select with TSEL low, as in an N_CAL window,
+# against the UPSS path above
+set table [case_deck select 0.3e-9 0 0 {0} {0} 0.75e-9 -select 1 -tsel {0} -t0p {0 0.3e-9 1 0.6e-9 0}]
 lassign [lindex [pulses $table v(t0p) $settle] 0] rise fall
 lassign [lindex [pulses $table v(tp) $settle] 0] tp_rise tp_fall
 if {$tp_fall eq ""} { bench::fail "no TP pulse from T0P" }

@@ -37,7 +37,7 @@ set block_benches {
     kc_cp    testpump   "test pump steps, peak and leakage, which pump_codes does not drive"
     kc_bias  pump_codes "bias of the loop pump"
     kc_lf    testpump   "test steps land on C1 and C2"
-    kc_tsel  testpump   "TSEL selects T0P into the test pump, judged by its step rows"
+    kc_tsel  testpump   "TSEL low selects T0P and TSEL high UPSS into the test pump, judged by its step and window rows"
 }
 
 # Crossing conditions, from the corners of the limits file:

@@ -88,13 +88,14 @@ proc bias_lines {} {
         "Vvpre VPRE VSS 0.25"] "\n"]
 }
 
+# TSEL low passes T0P to the test pump, as in an N_CAL window
 proc pump_lines {{out OUT} {tpout TPOUT}} {
     return [join [list \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 0" \
         [bias_lines] \
         [level_line upss UPSS 0] \
-        [level_line tsel TSEL 1] \
+        [level_line tsel TSEL 0] \
         "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
         "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE $out $tpout VDD VSS kc_cp"] "\n"]
 }

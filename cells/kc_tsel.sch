@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kc_tsel.sch    test pump pulse select} -60 -420 0 0 0.4 0.4 {}
+T {kc_tsel.sch    test pump pulse select: TP = UPSS at TSEL 1, T0P at TSEL 0} -60 -420 0 0 0.4 0.4 {}
 C {ipin.sym} 50 -330 0 0 {name=p1 lab=UPSS}
 C {ipin.sym} 160 -330 0 0 {name=p2 lab=T0P}
 C {ipin.sym} 270 -330 0 0 {name=p3 lab=TSEL}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 100 -30 0 0 {name=l5 lab=tsel_b}
 C {lab_pin.sym} 60 0 0 0 {name=l6 lab=TSEL}
 C {lab_pin.sym} 100 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 100 0 0 0 {name=l8 lab=VSS}
-T {nfin 2, single-shot path} 130 -75 0 0 0.16 0.16 {}
+T {nfin 2, UPSS path (TSEL 1)} 130 -75 0 0 0.16 0.16 {}
 C {devices/pfet.sym} 160 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 180 -30 0 0 {name=l9 lab=shot_path_b}
 C {lab_pin.sym} 140 0 0 0 {name=l10 lab=UPSS}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 180 30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l12 lab=VDD}
 C {devices/pfet.sym} 240 0 0 0 {name=N4 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 260 -30 0 0 {name=l13 lab=shot_path_b}
-C {lab_pin.sym} 220 0 0 0 {name=l14 lab=tsel_b}
+C {lab_pin.sym} 220 0 0 0 {name=l14 lab=TSEL}
 C {lab_pin.sym} 260 30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 260 0 0 0 {name=l16 lab=VDD}
 C {devices/nfet.sym} 320 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=2}
@@ -41,10 +41,10 @@ C {lab_pin.sym} 340 30 0 0 {name=l19 lab=shot_path_b_stack}
 C {lab_pin.sym} 340 0 0 0 {name=l20 lab=VSS}
 C {devices/nfet.sym} 400 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=shot_path_b_stack}
-C {lab_pin.sym} 380 0 0 0 {name=l22 lab=tsel_b}
+C {lab_pin.sym} 380 0 0 0 {name=l22 lab=TSEL}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l24 lab=VSS}
-T {nfin 2, T0 path, same gate} 450 -75 0 0 0.16 0.16 {}
+T {nfin 2, T0P path (TSEL 0), same gate} 450 -75 0 0 0.16 0.16 {}
 C {devices/pfet.sym} 480 0 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 500 -30 0 0 {name=l25 lab=period_path_b}
 C {lab_pin.sym} 460 0 0 0 {name=l26 lab=T0P}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l28 lab=VDD}
 C {devices/pfet.sym} 560 0 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 580 -30 0 0 {name=l29 lab=period_path_b}
-C {lab_pin.sym} 540 0 0 0 {name=l30 lab=TSEL}
+C {lab_pin.sym} 540 0 0 0 {name=l30 lab=tsel_b}
 C {lab_pin.sym} 580 30 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l32 lab=VDD}
 C {devices/nfet.sym} 640 0 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 660 30 0 0 {name=l35 lab=period_path_b_stack}
 C {lab_pin.sym} 660 0 0 0 {name=l36 lab=VSS}
 C {devices/nfet.sym} 720 0 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 740 -30 0 0 {name=l37 lab=period_path_b_stack}
-C {lab_pin.sym} 700 0 0 0 {name=l38 lab=TSEL}
+C {lab_pin.sym} 700 0 0 0 {name=l38 lab=tsel_b}
 C {lab_pin.sym} 740 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 740 0 0 0 {name=l40 lab=VSS}
 T {Output} -60 65 0 0 0.3 0.3 {}

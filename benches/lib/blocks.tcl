@@ -661,10 +661,11 @@ proc blocks::bias_lines {{suffix ""}} {
 # ---------------------------------------------------------------------------
 # Test pump charge
 # ---------------------------------------------------------------------------
-# T0P pulses of 1 to 4 T0 at N = 16 through kc_tsel into the test pump at
-# code 8, with the filter on OUT and TPOUT. A 0 V source between TPOUT and
-# VC1 reads the current, and its integral over the pulse is the charge, so
-# the run can stop as soon as the pump has turned off.
+# T0P pulses of 1 to 4 T0 at N = 16 through kc_tsel, with TSEL low as in
+# N_CAL, into the test pump at code 8, with the filter on OUT and TPOUT.
+# A 0 V source between TPOUT and VC1 reads the current, and its integral
+# over the pulse is the charge, so the run can stop as soon as the pump
+# has turned off.
 
 proc blocks::pulse_deck {widths} {
     variable pump_code
@@ -673,7 +674,7 @@ proc blocks::pulse_deck {widths} {
     set start 0.5e-9
     set lines [list "Vsupply VDD 0 {vdd}" "Vground VSS 0 0" ".param width = 250p"]
     lappend lines {*}[bias_lines]
-    foreach {name level} {up 0 upb 1 dn 0 dnb 1 cpen 0 tsel 1 upss 0} {
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1 cpen 0 tsel 0 upss 0} {
         lappend lines [bench::driver $name [string toupper $name] [bench::level [list $level]]]
     }
     lappend lines [bench::driver pre PRE [bench::level [list 1 $release 0]]]
