@@ -9,8 +9,8 @@ Each block's shortest bench is run once, outside CI, at the crossings of the
 specification's ranges that the three sign-off corners leave out. Every
 figure below comes from simulation of the schematics (pre-layout, ideal
 resistors and capacitors, the locked wire load on every local net of the
-cells). The runs were made on commits a0c216489e61 and 352b5598afcc and
-daa2210b1bd3 with the step-limit ladder of the benches.
+cells). The runs were made on commit b5a3350579af with the step-limit ladder
+of the benches.
 
 The conditions are listed below.
 
@@ -77,7 +77,7 @@ The bench run for each block is given below.
      - test steps land on C1 and C2
    * - kc_tsel
      - testpump
-     - TSEL selects T0P into the test pump, judged by its step rows
+     - TSEL low selects T0P and TSEL high UPSS into the test pump, judged by its step and window rows
 
 The loop and model benches are not part of the crossings. The arm bench is
 left out because the testpump bench also drives kc_tsel into the test pump
@@ -88,7 +88,7 @@ those of the plain corner, which CI runs.
 3 Slow and cold
 ===============
 
-The runs at ss with VDD = 0.665 V, -40 C took 17.0 minutes of wall time and
+The runs at ss with VDD = 0.665 V, -40 C took 7.7 minutes of wall time and
 met every row. The table below gives every row of their benches.
 
 .. list-table::
@@ -125,7 +125,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``t0p_width``
      - ≤ 5 ps
-     - 1.27
+     - 1.44
      - met on the schematic
    * - ``t0p_armed_min``
      - ≥ 1
@@ -141,7 +141,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``tdel``
      - ≤ 5 ps
-     - 1.89
+     - 2
      - met on the schematic
    * - ``t0p_phase_min``
      - ≥ 1
@@ -153,11 +153,11 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``t0p_phase_width``
      - ≤ 5 ps
-     - 1.27
+     - 1.44
      - met on the schematic
    * - ``upss_error``
      - ≤ 3 ps
-     - 0.884
+     - 0.8841
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -185,11 +185,11 @@ met every row. The table below gives every row of their benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 2.546
+     - 2.551
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.561
+     - 1.565
      - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
@@ -201,27 +201,35 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
-     - 0.3732
+     - 0.3729
+     - met on the schematic
+   * - ``tsel_windows``
+     - ≤ 10 %
+     - 2.336
+     - met on the schematic
+   * - ``tsel_model_windows``
+     - ≤ 10 %
+     - 0.2611
      - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml div --corner ss --at
 vdd=0.665 --at temp=-40 -j 2 --out build/study/crossings/ss_cold/div``
-(commit a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml
+(commit b5a3350579af, exit 0), ``signoff sim signoff/katabatic.toml
 pump_codes --corner ss --at vdd=0.665 --at temp=-40 -j 2 --out
-build/study/crossings/ss_cold/pump_codes`` (commit 352b5598afcc, exit 1),
+build/study/crossings/ss_cold/pump_codes`` (commit b5a3350579af, exit 1),
 ``signoff sim signoff/katabatic.toml shot --corner ss --at vdd=0.665 --at
 temp=-40 -j 2 --out build/study/crossings/ss_cold/shot`` (commit
-a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml testpump
+b5a3350579af, exit 0), ``signoff sim signoff/katabatic.toml testpump
 --corner ss --at vdd=0.665 --at temp=-40 -j 2 --out
-build/study/crossings/ss_cold/testpump`` (commit 352b5598afcc, exit 0),
+build/study/crossings/ss_cold/testpump`` (commit b5a3350579af, exit 0),
 ``signoff sim signoff/katabatic.toml vco --corner ss --at vdd=0.665 --at
 temp=-40 -j 2 --out build/study/crossings/ss_cold/vco`` (commit
-daa2210b1bd3, exit 0).
+b5a3350579af, exit 0).
 
 4 Fast and hot at low supply
 ============================
 
-The runs at ff with VDD = 0.665 V, 125 C took 18.2 minutes of wall time and
+The runs at ff with VDD = 0.665 V, 125 C took 8.5 minutes of wall time and
 met every row. The table below gives every row of their benches.
 
 .. list-table::
@@ -258,7 +266,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``t0p_width``
      - ≤ 5 ps
-     - 0.61
+     - 0.68
      - met on the schematic
    * - ``t0p_armed_min``
      - ≥ 1
@@ -274,7 +282,7 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``tdel``
      - ≤ 5 ps
-     - 1.54
+     - 1.4
      - met on the schematic
    * - ``t0p_phase_min``
      - ≥ 1
@@ -286,11 +294,11 @@ met every row. The table below gives every row of their benches.
      - met on the schematic
    * - ``t0p_phase_width``
      - ≤ 5 ps
-     - 0.61
+     - 0.68
      - met on the schematic
    * - ``upss_error``
      - ≤ 3 ps
-     - 1.259
+     - 1.258
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -336,25 +344,33 @@ met every row. The table below gives every row of their benches.
      - ≤ 5 nA
      - 2.956
      - met on the schematic
+   * - ``tsel_windows``
+     - ≤ 10 %
+     - 2.431
+     - met on the schematic
+   * - ``tsel_model_windows``
+     - ≤ 10 %
+     - 0.3981
+     - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml div --corner ff --at
 vdd=0.665 --at temp=125 -j 2 --out build/study/crossings/ff_hot_low/div``
-(commit a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml
+(commit b5a3350579af, exit 0), ``signoff sim signoff/katabatic.toml
 pump_codes --corner ff --at vdd=0.665 --at temp=125 -j 2 --out
-build/study/crossings/ff_hot_low/pump_codes`` (commit 352b5598afcc, exit 1),
+build/study/crossings/ff_hot_low/pump_codes`` (commit b5a3350579af, exit 1),
 ``signoff sim signoff/katabatic.toml shot --corner ff --at vdd=0.665 --at
 temp=125 -j 2 --out build/study/crossings/ff_hot_low/shot`` (commit
-a0c216489e61, exit 0), ``signoff sim signoff/katabatic.toml testpump
+b5a3350579af, exit 0), ``signoff sim signoff/katabatic.toml testpump
 --corner ff --at vdd=0.665 --at temp=125 -j 2 --out
-build/study/crossings/ff_hot_low/testpump`` (commit 352b5598afcc, exit 0),
+build/study/crossings/ff_hot_low/testpump`` (commit b5a3350579af, exit 0),
 ``signoff sim signoff/katabatic.toml vco --corner ff --at vdd=0.665 --at
 temp=125 -j 2 --out build/study/crossings/ff_hot_low/vco`` (commit
-daa2210b1bd3, exit 0).
+b5a3350579af, exit 0).
 
 5 Slow transistors with fast passives
 =====================================
 
-The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 8.5 minutes of
+The runs at ss with rscale = 0.85, cscale = 0.90, 125 C took 4.6 minutes of
 wall time and met every row. The table below gives every row of their
 benches.
 
@@ -424,7 +440,7 @@ benches.
      - not run, equal to the plain corner
    * - ``upss_error``
      - ≤ 3 ps
-     - 0.8634
+     - 0.8636
      - met on the schematic
    * - ``phok_lead150``
      - ≤ 0
@@ -452,11 +468,11 @@ benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 2.333
+     - 2.338
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.051
+     - 1.054
      - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
@@ -470,24 +486,32 @@ benches.
      - ≤ 5 nA
      - 0.6844
      - met on the schematic
+   * - ``tsel_windows``
+     - ≤ 10 %
+     - 2.272
+     - met on the schematic
+   * - ``tsel_model_windows``
+     - ≤ 10 %
+     - 0.242
+     - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml pump_codes --corner ss
 --at rscale=0.85 --at cscale=0.90 --at temp=125 -j 2 --out
-build/study/crossings/ss_fast_passives/pump_codes`` (commit 352b5598afcc,
+build/study/crossings/ss_fast_passives/pump_codes`` (commit b5a3350579af,
 exit 1), ``signoff sim signoff/katabatic.toml shot --corner ss --at
 rscale=0.85 --at cscale=0.90 --at temp=125 -j 2 --out
-build/study/crossings/ss_fast_passives/shot`` (commit a0c216489e61, exit 0),
+build/study/crossings/ss_fast_passives/shot`` (commit b5a3350579af, exit 0),
 ``signoff sim signoff/katabatic.toml testpump --corner ss --at rscale=0.85
 --at cscale=0.90 --at temp=125 -j 2 --out
-build/study/crossings/ss_fast_passives/testpump`` (commit 352b5598afcc, exit
+build/study/crossings/ss_fast_passives/testpump`` (commit b5a3350579af, exit
 0), ``signoff sim signoff/katabatic.toml vco --corner ss --at rscale=0.85
 --at cscale=0.90 --at temp=125 -j 2 --out
-build/study/crossings/ss_fast_passives/vco`` (commit daa2210b1bd3, exit 0).
+build/study/crossings/ss_fast_passives/vco`` (commit b5a3350579af, exit 0).
 
 6 Fast transistors with slow passives
 =====================================
 
-The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 13.2 minutes of
+The runs at ff with rscale = 1.15, cscale = 1.10, -40 C took 6.8 minutes of
 wall time and did not meet every row. The table below gives every row of
 their benches.
 
@@ -585,11 +609,11 @@ their benches.
      - missed on the schematic (row held at tt only)
    * - ``tp_step_error``
      - ≤ 20 %
-     - 3.234
+     - 3.233
      - met on the schematic
    * - ``tp_charge_spread``
      - ≤ 2 %
-     - 1.969
+     - 1.968
      - met on the schematic
    * - ``tp_peak``
      - ≤ 0.50 V
@@ -601,21 +625,29 @@ their benches.
      - met on the schematic
    * - ``leak``
      - ≤ 5 nA
-     - 0.3953
+     - 0.3951
+     - met on the schematic
+   * - ``tsel_windows``
+     - ≤ 10 %
+     - 3.083
+     - met on the schematic
+   * - ``tsel_model_windows``
+     - ≤ 10 %
+     - 0.1461
      - met on the schematic
 
 The runs were ``signoff sim signoff/katabatic.toml pump_codes --corner ff
 --at rscale=1.15 --at cscale=1.10 --at temp=-40 -j 2 --out
-build/study/crossings/ff_slow_passives/pump_codes`` (commit 352b5598afcc,
+build/study/crossings/ff_slow_passives/pump_codes`` (commit b5a3350579af,
 exit 1), ``signoff sim signoff/katabatic.toml shot --corner ff --at
 rscale=1.15 --at cscale=1.10 --at temp=-40 -j 2 --out
-build/study/crossings/ff_slow_passives/shot`` (commit a0c216489e61, exit 1),
+build/study/crossings/ff_slow_passives/shot`` (commit b5a3350579af, exit 1),
 ``signoff sim signoff/katabatic.toml testpump --corner ff --at rscale=1.15
 --at cscale=1.10 --at temp=-40 -j 2 --out
-build/study/crossings/ff_slow_passives/testpump`` (commit 352b5598afcc, exit
+build/study/crossings/ff_slow_passives/testpump`` (commit b5a3350579af, exit
 0), ``signoff sim signoff/katabatic.toml vco --corner ff --at rscale=1.15
 --at cscale=1.10 --at temp=-40 -j 2 --out
-build/study/crossings/ff_slow_passives/vco`` (commit daa2210b1bd3, exit 0).
+build/study/crossings/ff_slow_passives/vco`` (commit b5a3350579af, exit 0).
 
 7 Failures and mends
 ====================
@@ -630,12 +662,10 @@ a design one (design notes 22.1). Runs above 0 C keep their earlier
 options, and the ff corner, which is at −40 C, was run again with the new
 options and meets the same rows as before.
 
-The div and shot benches ran on commit a0c216489e61, which holds the
-second arm flop of kc_div, the pump_codes and testpump benches on
-352b5598afcc, and the vco bench on daa2210b1bd3, which holds the ring
-bias filter of kc_vco. No other bench of the set holds kc_vco, so every
-bench ran on cells equal to those of the last of them. The div bench ran
-with the 2 ps first rung that it had before design notes 40.
+Every bench ran on commit b5a3350579af, whose kc_tsel passes UPSS with
+TSEL high and T0P with TSEL low, as the logic drives it (design notes 41).
+The four conditions ran side by side, so their wall times are those of
+runs that shared the machine.
 
 The rows not met where a bench ran are listed below. ``trim_code8`` is
 held at tt alone, and its current follows the bias at the other
@@ -657,12 +687,9 @@ conditions, so it is not counted among them.
      - Stays open, as at the ff corner.
 
 The testpump bench with fast transistors and slow passives met
-``tp_charge_spread`` with 1.969% against 2%, where an earlier run had read
-2.048%. The bench has read each step by its charge 6 ns after the pulse
-since commit 5bec317, and the cells of the test path are unchanged. The
-fixed loss of about 0.9 fC a test pulse (design notes 22.2) is still
-there, and it leaves 0.03 points of margin. The proposed skew of the TP
-path has not been made.
+``tp_charge_spread`` with 1.968% against 2%. The fixed loss of about
+0.9 fC a test pulse (design notes 22.2) leaves 0.03 points of margin
+there. The proposed skew of the TP path has not been made.
 
 The runs also gave the figures below, which no row holds.
 
@@ -675,4 +702,4 @@ The runs also gave the figures below, which no row holds.
   8, met the 3% row with 2.706%. The leakage there was 2.956 nA against
   5 nA.
 - With ss transistors and fast passives, the least band overlap was
-  11.97% against 5%.
+  12.8% against 5%.

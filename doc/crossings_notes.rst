@@ -11,12 +11,10 @@ a design one (design notes 22.1). Runs above 0 C keep their earlier
 options, and the ff corner, which is at −40 C, was run again with the new
 options and meets the same rows as before.
 
-The div and shot benches ran on commit a0c216489e61, which holds the
-second arm flop of kc_div, the pump_codes and testpump benches on
-352b5598afcc, and the vco bench on daa2210b1bd3, which holds the ring
-bias filter of kc_vco. No other bench of the set holds kc_vco, so every
-bench ran on cells equal to those of the last of them. The div bench ran
-with the 2 ps first rung that it had before design notes 40.
+Every bench ran on commit b5a3350579af, whose kc_tsel passes UPSS with
+TSEL high and T0P with TSEL low, as the logic drives it (design notes 41).
+The four conditions ran side by side, so their wall times are those of
+runs that shared the machine.
 
 The rows not met where a bench ran are listed below. ``trim_code8`` is
 held at tt alone, and its current follows the bias at the other
@@ -38,12 +36,9 @@ conditions, so it is not counted among them.
      - Stays open, as at the ff corner.
 
 The testpump bench with fast transistors and slow passives met
-``tp_charge_spread`` with 1.969% against 2%, where an earlier run had read
-2.048%. The bench has read each step by its charge 6 ns after the pulse
-since commit 5bec317, and the cells of the test path are unchanged. The
-fixed loss of about 0.9 fC a test pulse (design notes 22.2) is still
-there, and it leaves 0.03 points of margin. The proposed skew of the TP
-path has not been made.
+``tp_charge_spread`` with 1.968% against 2%. The fixed loss of about
+0.9 fC a test pulse (design notes 22.2) leaves 0.03 points of margin
+there. The proposed skew of the TP path has not been made.
 
 The runs also gave the figures below, which no row holds.
 
@@ -56,4 +51,4 @@ The runs also gave the figures below, which no row holds.
   8, met the 3% row with 2.706%. The leakage there was 2.956 nA against
   5 nA.
 - With ss transistors and fast passives, the least band overlap was
-  11.97% against 5%.
+  12.8% against 5%.

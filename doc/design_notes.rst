@@ -4870,3 +4870,50 @@ and, with gear integration, at 5 ps, but moved the FB delay by 1.3 and
 3.4 ps, so the driver of the bench library was kept. The arm bench takes
 1.8, 2.0 and 2.6 CPU-minutes here, inside its budget of 3, and stays in
 signoff/pending until a CI run shows it.
+
+41 Test select sense
+====================
+
+kc_tsel formed TP = UPSS·!TSEL + T0P·TSEL: the NAND of the UPSS path was
+enabled by tsel_b and that of the T0P path by TSEL. kc_logic drives TSEL
+low in the calibration windows, where T0ARM fires T0P, and high in the
+sample windows, where SSARM arms the single shot, as the register
+description (section 5), the plan and kc_tsel_beh have it. In each window
+that should carry a test pulse the cell passed its idle input, so no test
+charge reached the filter: calibration would read N_CAL − N0 = 0 and
+self-test would read 0.
+
+No bench showed it. The testpump, arm and shot benches held TSEL high to
+pass T0P, the one pairing that worked on that cell and never occurs in
+the logic, and the model bench, which carries the calibration and
+self-test rows, uses kc_tsel_beh, which follows the logic.
+
+The testpump bench now runs each window kind of the register table (N0,
+N_CAL, BASE, PULSE) at the TSEL, SSARM and T0ARM levels of the logic, with
+a 250 ps pulse on T0P where T0ARM is high and a 500 ps pulse on UPSS where
+SSARM is high, and reads the test charge through a 0 V source between
+TPOUT and VC1. ``tsel_windows`` holds the cell's charge against 16·Ip·width,
+or none where nothing is armed. The same runs with kc_tsel_beh in place of
+the cell give ``tsel_model_windows``, the model's charge against the
+cell's, so the model's select stays tied to the cell's sense. Both rows
+are in signoff/testpump.toml. The figures below are schematic figures from
+``signoff sim`` at tt, before on 6ebf8fd and after the fix on b5a3350
+(16·Ip·T0 = 41.46 fC).
+
+======  ====  =====  =====  ===============  ==============  ==============  ===============
+window  TSEL  SSARM  T0ARM  pulse            cell, before    cell, after     kc_tsel_beh
+======  ====  =====  =====  ===============  ==============  ==============  ===============
+N0      0     0      0      none             −0.00 fC        −0.00 fC        −0.00 fC
+N_CAL   0     0      1      250 ps on T0P    −0.00 fC        40.44 fC        40.35 fC
+BASE    1     0      0      none             −0.00 fC        −0.00 fC        −0.00 fC
+PULSE   1     1      0      500 ps on UPSS   0.00 fC         81.52 fC        81.40 fC
+======  ====  =====  =====  ===============  ==============  ==============  ===============
+
+``tsel_windows`` read 100% before and 2.443% after, ``tsel_model_windows``
+98.17% and 0.2214%. The fix swaps the enables of the cell: N4 and N6 now
+take TSEL and N8 and N10 tsel_b, so TP = UPSS·TSEL + T0P·!TSEL. The benches
+that held TSEL high to pass T0P (testpump, arm, and the model's block
+measurement of the test charge) now hold it low, and the shot bench holds
+it high for its single shots and low for its T0P case. The cell's devices
+and sizes are unchanged, and the test step rows at tt moved by 0.002
+points at most (tp_step_error 2.612%, tp_charge_spread 1.402%).
