@@ -53,8 +53,9 @@ The loop and its self-test path are shown below.
                        │ counters, retimed FB, T0P, TDEL, T0ARM │
                        └───────────────────────────────────────┘
 
-kc_tsel selects UPSS or T0P for the test pump, and kc_bias feeds kc_cp,
-kc_vco and VPRE. The logic (kc_logic) runs from REF and drives every
+kc_tsel passes UPSS to the test pump with TSEL high, in the sample
+windows, and T0P with TSEL low, in the calibration windows. kc_bias feeds
+kc_cp, kc_vco and VPRE. The logic (kc_logic) runs from REF and drives every
 control input of the blocks.
 
 3 Pins

@@ -313,6 +313,13 @@ plan or the benches.
        overlap 10.95%, but is not yet in kc_vco (design notes 24). The
        1.9 to 6.5 GHz target itself does not fit, because it puts vco_low
        at ff at 2.5 GHz and band 0 under 5.0 GHz at VPRE at ss.
+   * - F7
+     - kc_tsel passed T0P with TSEL high and UPSS with it low, against the
+       logic, so N_CAL and PULSE put no test charge.
+     - high
+     - Enables swapped.
+     - testpump bench: tsel_windows, tsel_model_windows
+     - covered: testpump bench, every corner
 
 6 Review of the revised plan
 ============================
