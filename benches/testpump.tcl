@@ -113,6 +113,19 @@ proc t0p_lines {source} {
     return [bench::driver t0p T0P $source -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k]
 }
 
+# Loop pump off and the filter preset until PRE falls at release, default code
+proc idle_pump_lines {} {
+    global release default
+    return [join [list \
+        [level_line up UP 0] \
+        [level_line upb UPB 1] \
+        [level_line dn DN 0] \
+        [level_line dnb DNB 1] \
+        [level_line cpen CPEN 0] \
+        [timed_line pre PRE [list 1 $release 0]] \
+        [code_lines $default]] "\n"]
+}
+
 # ---------------------------------------------------------------------------
 # Static runs: trim, pump current, leakage
 # ---------------------------------------------------------------------------
@@ -252,13 +265,7 @@ set body [join [list \
     ".param width = 400p" \
     [pump_lines VCTRL VC1] \
     [t0p_lines "PULSE(0 {vdd} $start $edge $edge {width} 1)"] \
-    [level_line up UP 0] \
-    [level_line upb UPB 1] \
-    [level_line dn DN 0] \
-    [level_line dnb DNB 1] \
-    [level_line cpen CPEN 0] \
-    [timed_line pre PRE [list 1 $release 0]] \
-    [code_lines $default] \
+    [idle_pump_lines] \
     "Xfilter VCTRL VC1 VSS kc_lf" \
     "Coscillator VCTRL VSS {10f*cscale}" \
     ".control" [join $control "\n"] ".endc"] "\n"]
@@ -292,7 +299,7 @@ set window_stop   [expr {$start + [dict get $window_widths UPSS] + 0.3e-9}]
 set window_from   [expr {$window_open - 0.1e-9}]
 
 proc window_body {select} {
-    global options start edge release window_open window_stop window_from window_widths windows vdd
+    global options start edge window_open window_stop window_from window_widths windows
     set lines [list $options ".param tsel = 0 ssarm = 0 t0arm = 0"]
     if {$select eq "kc_tsel_beh"} { lappend lines ".include \"[bench::path model/kc_behav.sp]\"" }
     lappend lines \
@@ -308,13 +315,7 @@ proc window_body {select} {
         "Vsense TPOUT VC1 0" \
         "Xfilter VCTRL VC1 VSS kc_lf" \
         "Coscillator VCTRL VSS {10f*cscale}" \
-        [level_line up UP 0] \
-        [level_line upb UPB 1] \
-        [level_line dn DN 0] \
-        [level_line dnb DNB 1] \
-        [level_line cpen CPEN 0] \
-        [timed_line pre PRE [list 1 $release 0]] \
-        [code_lines $::default] \
+        [idle_pump_lines] \
         ".control"
     foreach {name tsel ssarm t0arm} $windows {
         lappend lines "alterparam tsel = $tsel" "alterparam ssarm = $ssarm" "alterparam t0arm = $t0arm" "reset" \
