@@ -4917,3 +4917,40 @@ measurement of the test charge) now hold it low, and the shot bench holds
 it high for its single shots and low for its T0P case. The cell's devices
 and sizes are unchanged, and the test step rows at tt moved by 0.002
 points at most (tp_step_error 2.612%, tp_charge_spread 1.402%).
+
+41.1 Loop settling run at ss
+----------------------------
+
+The first CI run on the mended cell (commit 4442489) ran the loop bench's
+settling run through at the 5 ps rung at tt and ff, but at ss it stalled
+at the 5, 2 and 1 ps rungs, each at the end of a REF ramp (7.953 ns at
+1 ps, "trouble with node xref1.n_m0_d"), and the 0.5 ps rung had run for
+25 minutes when the CI run was stopped. Every other bench of that run
+gave the figures of the CI run of a5f8380, or the testpump bench's new
+rows. Two causes were looked at.
+
+1. The settling deck takes kc_div out, which left T0P with only its wire
+   load. With TSEL low the mended cell passes T0P to the test pump, so
+   the test pump's switch hung on a floating node. The deck now holds
+   T0P low through a kit inverter, as kc_div does while T0ARM is low.
+   This did not end the stall.
+2. Hand runs of the ss settling deck to 8.3 ns at the 1 ps rung stalled
+   at the same point with the earlier kc_tsel, with and without the T0P
+   inverter, with TP held low in place of kc_tsel, with rshunt = 1e12,
+   with trtol = 1 and without the .ic lines, and at the end of the ramp
+   (7.958 ns) with a 25 ps REF ramp. They ran through with gear
+   integration, without the breakpoint grid of 29.6, and with the sparse
+   solver in place of KLU. The whole deck with the earlier kc_tsel and no
+   T0P inverter stalled at the 5 ps rung at 39.95 ns, so the stall is not
+   the select's: the ss deck sits on it with either cell.
+
+The settling run now uses the sparse solver; the ten transistor cycles,
+the slice and the probes keep KLU. Gear was not taken, because it
+changes the integration behind every figure of the run, and the grid
+stays for the ff stall of 29.6. Hand runs of the three settling decks at
+the 5 ps rung with the sparse solver ran through in 294, 317 and 318 s of
+CPU at ss, tt and ff (67,872, 68,634 and 69,069 steps), against 290 and
+285 s with KLU at tt and ff in the stopped CI run. The whole loop bench
+at ss (``signoff sim``, commit of this change) then gave lock_error
+5.412 ps, agreement 11.03%, no count error and no wrong correction in
+934 s of CPU, against 5.42 ps and 14.9% in the CI run of a5f8380.

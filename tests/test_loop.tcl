@@ -119,6 +119,12 @@ test settling_drops_band   {regexp -line {^Xdband0\s} $settling_deck} 0
 test settling_drops_wire   {regexp -line {^Cw\d+\s+P3\s} $settling_deck} 0
 test settling_keeps_cpen   {regexp -line {^Xdcpen\s} $settling_deck} 1
 test settling_keeps_ssarm  {regexp -line {^Cw\d+\s+SSARM\s} $settling_deck} 1
+# The settling run takes the sparse solver, the transistor runs KLU
+test solver_settling   {loop::solver_options settling} {.options method=trap}
+test solver_transistor {loop::solver_options transistor} {.options method=trap klu}
+test solver_oscillator {loop::solver_options oscillator} {.options method=trap klu}
+# With kc_div gone its T0P output is held low, which kc_tsel passes at TSEL low
+test settling_holds_t0p    {regexp -line {^X\S+\s+VSS\s+VDD\s+VDD\s+T0P\s+INVx1_ASAP7_75t_L$} $settling_deck} 1
 test oscillator_keeps_band {regexp -line {^Xdband0\s} $oscillator_deck} 1
 test oscillator_drops_cpen {regexp -line {^Vcpen\s} $oscillator_deck} 0
 test oscillator_keeps_pwren {regexp -line {^Xdpwren\s} $oscillator_deck} 1

@@ -106,6 +106,9 @@ proc loop::top {variant behaviour} {
         append text "Nvcodiv VCTRL VDD FB VDD VSS vcodiv n=[dict get $codes n] [join $values]\n"
         append text "Cvcodiv VCTRL VSS [dict get $behaviour cin]\n"
         append text "Nvcobias IBIAS_VCO IBIAS_VCO VDD VDD pmos_lvt l=80n nfin=20\n"
+        # kc_div holds T0P low while T0ARM is low, and with TSEL low kc_tsel
+        # passes T0P to the test pump, so T0P must not float
+        append text "Xt0p_idle VSS VDD VDD T0P INVx1_ASAP7_75t_L\n"
     }
     if {$variant eq "oscillator"} {
         set text [drop_controls $text {rstn pfden ssarm cpen pre tsel tdel t0arm trim3 trim2 trim1 trim0 p3 p2 p1 p0 s}]
@@ -170,7 +173,7 @@ proc loop::body {name variant settings ic tstop behaviour} {
         $levels \
         [bank_state $variant] \
         [expr {$variant eq "settling" ? [step_grid [dict get $settings tref]] : ""}] \
-        ".options method=trap klu" \
+        [solver_options $variant] \
         ".save $vectors" \
         ".tran 1p $tstop 0 %limit% uic" \
         ".control" \
@@ -180,6 +183,14 @@ proc loop::body {name variant settings ic tstop behaviour} {
         "wrdata $table $vectors" \
         "rusage everything" \
         ".endc"] "\n"]
+}
+
+# Trapezoidal integration, with KLU except in the settling run. At ss the
+# settling run with KLU stalled at the end of a REF ramp at every rung,
+# also with the earlier kc_tsel, and ran through with the sparse solver in
+# about the same CPU (design notes 41.1).
+proc loop::solver_options {variant} {
+    return [expr {$variant eq "settling" ? ".options method=trap" : ".options method=trap klu"}]
 }
 
 # Breakpoints grid_spacing apart over grid_span from each REF ramp, from a
