@@ -4918,6 +4918,19 @@ it high for its single shots and low for its T0P case. The cell's devices
 and sizes are unchanged, and the test step rows at tt moved by 0.002
 points at most (tp_step_error 2.612%, tp_charge_spread 1.402%).
 
+In the CI run of 01fb6a4 (schematic, model bench on block figures from
+the schematic) ``tsel_windows`` read 2.443, 2.424 and 2.689% at tt, ss
+and ff, and ``tsel_model_windows`` 0.2214, 0.2137 and 0.2165%. The other
+testpump rows moved by 0.005 points at most from the CI run of a5f8380,
+and the arm, shot, div, pump, lock and vco rows and the model bench's
+calibration, bandwidth, phase margin, resolution and jitter rows gave
+the same figures, but for upss_error at ss (0.8635 to 0.8636 ps). The
+self-test error (bist_error) went from 2.71, 1.07
+and 1.75% to 1.69, 1.73 and 1.75%: the model takes its test charge per T0
+from block runs through kc_tsel, now with TSEL low, and a reading is a
+whole count of about 4.2 ps, so 1% at the 400 ps pulse is about one
+count. The loop bench's rows moved with its settling run (41.1).
+
 41.1 Loop settling run at ss
 ----------------------------
 
@@ -4925,9 +4938,10 @@ The first CI run on the mended cell (commit 4442489) ran the loop bench's
 settling run through at the 5 ps rung at tt and ff, but at ss it stalled
 at the 5, 2 and 1 ps rungs, each at the end of a REF ramp (7.953 ns at
 1 ps, "trouble with node xref1.n_m0_d"), and the 0.5 ps rung had run for
-25 minutes when the CI run was stopped. Every other bench of that run
-gave the figures of the CI run of a5f8380, or the testpump bench's new
-rows. Two causes were looked at.
+25 minutes when the CI run was stopped. At ff that run gave agreement
+10.14%, against 7.7% in the CI run of a5f8380. Every other bench of that
+run gave the figures of the CI run of 01fb6a4 listed in 41. Two causes
+were looked at.
 
 1. The settling deck takes kc_div out, which left T0P with only its wire
    load. With TSEL low the mended cell passes T0P to the test pump, so
@@ -4951,6 +4965,13 @@ stays for the ff stall of 29.6. Hand runs of the three settling decks at
 the 5 ps rung with the sparse solver ran through in 294, 317 and 318 s of
 CPU at ss, tt and ff (67,872, 68,634 and 69,069 steps), against 290 and
 285 s with KLU at tt and ff in the stopped CI run. The whole loop bench
-at ss (``signoff sim``, commit of this change) then gave lock_error
+at ss (``signoff sim`` on the code of commit 01fb6a4) then gave lock_error
 5.412 ps, agreement 11.03%, no count error and no wrong correction in
-934 s of CPU, against 5.42 ps and 14.9% in the CI run of a5f8380.
+934 s of CPU, against 5.42 ps and 14.9% in the CI run of a5f8380. In
+the CI run of 01fb6a4 the settling runs took 368, 378 and 377 s at tt, ss
+and ff at the 5 ps rung, and the bench gave lock_error 7.662, 5.412 and
+7.47 ps and agreement 12.81, 11.03 and 10.08% (14.3, 14.9 and 7.7% in the
+CI run of a5f8380), with no count error and no wrong correction. The
+agreement row compares the first corrections of the ten transistor
+cycles, which start from the settling run's lock point, so it follows
+that run's solver.
