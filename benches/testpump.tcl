@@ -88,15 +88,17 @@ proc bias_lines {} {
         "Vvpre VPRE VSS 0.25"] "\n"]
 }
 
-# TSEL low passes T0P to the test pump, as in an N_CAL window
-proc pump_lines {{out OUT} {tpout TPOUT}} {
+# Supplies, bias, select and pumps. The select's UPSS and TSEL drivers
+# default to UPSS low and TSEL low, which passes T0P to the test pump, as
+# in an N_CAL window.
+proc pump_lines {{out OUT} {tpout TPOUT} {select kc_tsel} {inputs ""}} {
+    if {$inputs eq ""} { set inputs [join [list [level_line upss UPSS 0] [level_line tsel TSEL 0]] "\n"] }
     return [join [list \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 0" \
         [bias_lines] \
-        [level_line upss UPSS 0] \
-        [level_line tsel TSEL 0] \
-        "Xselect UPSS T0P TSEL TP VDD VSS kc_tsel" \
+        $inputs \
+        "Xselect UPSS T0P TSEL TP VDD VSS $select" \
         "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE $out $tpout VDD VSS kc_cp"] "\n"]
 }
 
@@ -302,16 +304,13 @@ proc window_body {select} {
     global options start edge window_open window_stop window_from window_widths windows
     set lines [list $options ".param tsel = 0 ssarm = 0 t0arm = 0"]
     if {$select eq "kc_tsel_beh"} { lappend lines ".include \"[bench::path model/kc_behav.sp]\"" }
-    lappend lines \
-        "Vsupply VDD 0 {vdd}" \
-        "Vground VSS 0 0" \
-        [bias_lines] \
+    set inputs [join [list \
         [bench::driver tsel TSEL "PWL(0 {vdd} $window_open {vdd} [expr {$window_open + $edge}] {vdd*(1-tsel)})"] \
         [bench::driver upss UPSS "PULSE(0 {vdd*ssarm} $start $edge $edge [expr {[dict get $window_widths UPSS] - $edge}] 1)" \
-            -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k] \
+            -cells {INVx1_ASAP7_75t_L INVx1_ASAP7_75t_L} -resistance 1k]] "\n"]
+    lappend lines \
+        [pump_lines VCTRL TPOUT $select $inputs] \
         [t0p_lines "PULSE(0 {vdd*t0arm} $start $edge $edge [expr {[dict get $window_widths T0P] - $edge}] 1)"] \
-        "Xselect UPSS T0P TSEL TP VDD VSS $select" \
-        "Xpump UP UPB DN DNB TP CPEN PRE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VPRE VCTRL TPOUT VDD VSS kc_cp" \
         "Vsense TPOUT VC1 0" \
         "Xfilter VCTRL VC1 VSS kc_lf" \
         "Coscillator VCTRL VSS {10f*cscale}" \
@@ -328,15 +327,9 @@ proc window_body {select} {
 
 set window_log [bench::transient windows "testpump window kinds on kc_tsel" [window_body kc_tsel]]
 set model_log [bench::transient windows_model "testpump window kinds on kc_tsel_beh" [window_body kc_tsel_beh]]
-set targets [window_targets $windows $window_widths $ip $test_gain $window_t0]
+lassign [window_targets $windows $window_widths $ip $test_gain $window_t0] expected units
 set cell_charges [window_charges $window_log $windows]
 set model_charges [window_charges $model_log $windows]
-set expected [dict create]
-set units [dict create]
-dict for {name target} $targets {
-    dict set expected $name [lindex $target 0]
-    dict set units $name [lindex $target 1]
-}
 foreach {name tsel ssarm t0arm} $windows {
     set armed "no pulse"
     foreach {input level} [list UPSS $ssarm T0P $t0arm] {

@@ -193,21 +193,16 @@ test spread_empty     { outcome { spread_pct {} } } {error: bench: spread of not
 # 500 ps pulse on UPSS
 set windows {N0 0 0 0 N_CAL 0 0 1 BASE 1 0 0 PULSE 1 1 0}
 set widths [dict create UPSS 0.5e-9 T0P 0.25e-9]
-set targets [window_targets $windows $widths 10.0 16 0.25e-9]
-test window_targets_known { concat {*}[dict values $targets] } {0 4e-14 4e-14 4e-14 0 4e-14 8e-14 8e-14} 1e-24
-test window_targets_names { dict keys $targets } {N0 N_CAL BASE PULSE}
+lassign [window_targets $windows $widths 10.0 16 0.25e-9] expected units
+test window_expected_known { dict values $expected } {0 4e-14 0 8e-14} 1e-24
+test window_units_known    { dict values $units } {4e-14 4e-14 4e-14 8e-14} 1e-24
+test window_targets_names  { list [dict keys $expected] [dict keys $units] } {{N0 N_CAL BASE PULSE} {N0 N_CAL BASE PULSE}}
 # An idle window is judged against one pulse of t0, an armed one against its own width
-test window_targets_t0 {
-    concat {*}[dict values [window_targets $windows $widths 10.0 16 0.3e-9]]
-} {0 4.8e-14 4e-14 4e-14 0 4.8e-14 8e-14 8e-14} 1e-24
+test window_units_t0 {
+    dict values [lindex [window_targets $windows $widths 10.0 16 0.3e-9] 1]
+} {4.8e-14 4e-14 4.8e-14 8e-14} 1e-24
 test window_targets_both { outcome { window_targets {N0 0 1 1} $widths 10.0 16 0.25e-9 } } \
     {error: bench: window N0 arms both UPSS and T0P}
-set expected [dict create]
-set units [dict create]
-dict for {name target} $targets {
-    dict set expected $name [lindex $target 0]
-    dict set units $name [lindex $target 1]
-}
 
 set charges [window_charges [ngspice_log testpump charge_N0 1e-18 charge_N_CAL 39.2e-15 \
     charge_BASE 0.4e-15 charge_PULSE 81.6e-15] $windows]

@@ -128,22 +128,23 @@ proc spread_pct {values} {
 # ---------------------------------------------------------------------------
 
 # Charge that each window kind must put on the filter, and the charge its
-# error is taken against, as a dict of name to {expected unit}. Windows are
+# error is taken against, as two dicts by window name. Windows are
 # {name tsel ssarm t0arm ...}, widths a dict of the UPSS and T0P pulse
 # widths, Ip in uA. The armed input carries its pulse, so the window must
 # put gain times Ip times its width. A window with nothing armed must put
 # none, judged against one pulse of t0.
 proc window_targets {windows widths ip gain t0} {
-    set targets [dict create]
+    set expected [dict create]
+    set units [dict create]
     foreach {name tsel ssarm t0arm} $windows {
         if {$ssarm && $t0arm} { bench::fail "window $name arms both UPSS and T0P" }
         set width 0.0
         if {$ssarm} { set width [dict get $widths UPSS] }
         if {$t0arm} { set width [dict get $widths T0P] }
-        set unit [expr {$gain * $ip * 1e-6 * ($width > 0 ? $width : $t0)}]
-        dict set targets $name [list [expr {$gain * $ip * 1e-6 * $width}] $unit]
+        dict set expected $name [expr {$gain * $ip * 1e-6 * $width}]
+        dict set units $name [expr {$gain * $ip * 1e-6 * ($width > 0 ? $width : $t0)}]
     }
-    return $targets
+    return [list $expected $units]
 }
 
 # Test charge of each window from 'charge_NAME = coulombs', as a dict
