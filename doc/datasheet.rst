@@ -22,15 +22,15 @@ net of each testbench's top deck.
   trim of about 10%, and a 16-times test pump on the same filter.
 - Loop gain calibrated in place for each band: bandwidth 7 to 13 MHz and
   phase margin of at least 55° at every corner and N (model bench, CI
-  run of 01fb6a4).
+  run of 348335b).
 - Ring supply from a header whose bias share is filtered at 0.35 MHz or
   below, so the jitter estimate is 3.5 to 4.8 ps rms from 10 kHz to
-  100 MHz (model bench, CI run of 01fb6a4).
+  100 MHz (model bench, CI run of 348335b).
 - Jitter self-test reading REF-to-FB offsets of one to three oscillator
   periods with a resolution of about 4.2 ps a count (model bench, CI run
-  of 01fb6a4), into a 64-bin histogram.
+  of 348335b), into a 64-bin histogram.
 - Lock from reset, band search included, in about 2.1 us (lock bench,
-  model on block figures from the schematic, CI run of 01fb6a4).
+  model on block figures from the schematic, CI run of 348335b).
 - SystemVerilog control logic with an 8-bit register port, routed by the
   kit's OpenROAD flow.
 
@@ -208,7 +208,7 @@ figure. The corners are listed below.
 .. include:: characteristics.rst
 
 The logic flow runs in CI as the flow bench. In the CI run of commit
-01fb6a4 it met every row: setup slack 0.276 ns at the slow corner, hold
+348335b it met every row: setup slack 0.276 ns at the slow corner, hold
 slack 0.020 ns at the fast corner and no routing violation, with a 5%
 derate (layout of the logic, 3348 cells).
 
@@ -240,7 +240,7 @@ with the model beside them.
 
 The phase noise at 4.0 GHz by source at tt is shown below, from the model
 bench at tt on commit 8a14b8a (``signoff sim``, not a CI run, with the
-same ring, pump and filter as the CI run of 01fb6a4 and the same 4.074 ps),
+same ring, pump and filter as the CI run of 348335b and the same 4.074 ps),
 with the ring bias filter in kc_vco. The loop is the model, and the ring and pump
 sensitivities and noise come from the schematic. It is an estimate from
 simulated sensitivities and device noise.
@@ -253,7 +253,7 @@ The routed logic is shown below (flow bench, CI run of commit 657870f).
 
 The self-test reading against the width of the test pulse is shown below
 for N = 20 at tt, ss and ff, from the model bench in the CI run of commit
-01fb6a4. The readings come from the loop model, with the test
+348335b. The readings come from the loop model, with the test
 charges that the same bench measures on the transistor test pump. The
 reading at zero width is the single-shot offset D_SS0, and the slope is
 one count for each k_RES.
@@ -351,8 +351,8 @@ The items below are not covered by this release, and each stands in
   spreads by up to 64% at tt and 78% at ff over its ten seeds against
   13%, and the model calibrates with the worst seed's current at ss and
   ff, where the ff seed stops at code 0 with the calibration flag.
-- In the CI run of 01fb6a4 the whole sign-off run took 155.3
-  CPU-minutes, within the 200 aimed at, and only the divider bench at ff
-  (4.1 against 4) exceeded its budget. Nearly the same benches took 258.8
-  CPU-minutes in the CI run of a5f8380, with five of them over budget, so
-  the budgets are not yet held reliably on this machine.
+- In the CI run of 348335b the whole sign-off run took 155.0
+  CPU-minutes and 23 minutes of wall time on 8 cores, within the 200 and
+  30 aimed at, and every bench was within its budget. The divider bench
+  at ff took 4.1 CPU-minutes against 4 in the CI run of 01fb6a4, of the
+  same design, so its budget is not yet held reliably.

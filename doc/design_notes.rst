@@ -4918,8 +4918,9 @@ it high for its single shots and low for its T0P case. The cell's devices
 and sizes are unchanged, and the test step rows at tt moved by 0.002
 points at most (tp_step_error 2.612%, tp_charge_spread 1.402%).
 
-In the CI run of 01fb6a4 (schematic, model bench on block figures from
-the schematic) ``tsel_windows`` read 2.443, 2.424 and 2.689% at tt, ss
+In the CI runs of 01fb6a4 and 348335b, which gave the same figures
+(schematic, model bench on block figures from the schematic),
+``tsel_windows`` read 2.443, 2.424 and 2.689% at tt, ss
 and ff, and ``tsel_model_windows`` 0.2214, 0.2137 and 0.2165%. The other
 testpump rows moved by 0.005 points at most from the CI run of a5f8380,
 and the arm, shot, div, pump, lock and vco rows and the model bench's
@@ -4969,7 +4970,8 @@ at ss (``signoff sim`` on the code of commit 01fb6a4) then gave lock_error
 5.412 ps, agreement 11.03%, no count error and no wrong correction in
 934 s of CPU, against 5.42 ps and 14.9% in the CI run of a5f8380. In
 the CI run of 01fb6a4 the settling runs took 368, 378 and 377 s at tt, ss
-and ff at the 5 ps rung, and the bench gave lock_error 7.662, 5.412 and
+and ff at the 5 ps rung (357, 353 and 351 s in that of 348335b), and the
+bench gave lock_error 7.662, 5.412 and
 7.47 ps and agreement 12.81, 11.03 and 10.08% (14.3, 14.9 and 7.7% in the
 CI run of a5f8380), with no count error and no wrong correction. The
 agreement row compares the first corrections of the ten transistor

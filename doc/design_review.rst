@@ -406,7 +406,7 @@ run against the RTL in Icarus. The findings below changed the plan.
        BFAST driven as the logic drives it; phase noise by source at tt
      - fixed in kc_vco (design notes, section 38): the bias share of the
        header is filtered by 200 kΩ and 3 pF and bypassed while BFAST is
-       high. In the CI run of 01fb6a4 the model bench gave 4.07 ps at tt,
+       high. In the CI run of 348335b the model bench gave 4.07 ps at tt,
        3.53 ps at ss and 4.76 ps at ff, and the vco bench met every row at
        the six points. The loop bench meets its agreement row on the
        filter once its runs start the filter at the diode (section 38.7).
@@ -427,16 +427,15 @@ run against the RTL in Icarus. The findings below changed the plan.
        in a short bench of its own.
      - CPU table by bench, corner and fault from the CI log, and the CI
        wall time
-     - covered in part: the CI run of 01fb6a4, with the flow, took 24
-       minutes of wall time on 8 cores and 155.3 CPU-minutes in all (144.9
-       in the benches and the flow, 10.4 in the three faults), within the
-       200 aimed at, and CI prints the table by bench, point and fault.
-       Only div at ff (4.1 against 4) missed its budget there, but the CI
-       run of a5f8380, of nearly the same benches, took 258.8
-       CPU-minutes, with div, logic, pump, model at ff and vco at ff and
-       −40 C over their budgets, so the CPU of the same work varies by up
-       to half between runs on this machine. Every budget missed in
-       either run stands in signoff/pending
+     - covered in part: the CI run of 348335b, with the flow, took 23
+       minutes of wall time on 8 cores and 155.0 CPU-minutes in all (146.2
+       in the benches and the flow, 8.8 in the three faults), within the
+       200 and 30 aimed at, and CI prints the table by bench, point and
+       fault. Every bench met its budget there, but div at ff took 4.1
+       against 4 in the CI run of 01fb6a4, of the same design (div_cpu in
+       signoff/pending). Earlier runs of nearly the same work read 258 to
+       320 CPU-minutes, so the CPU of the same work has varied by up to a
+       factor of two between runs here
    * - C3
      - The routed logic holds 7725 cells, 960 of them set-reset flip-flops
        with a tie cell each, 512 of them the histogram. The flow took 104
@@ -484,7 +483,7 @@ run against the RTL in Icarus. The findings below changed the plan.
        corner
      - covered: the second flop is in kc_div, and the div bench meets
        t0p_phase_width at tt, ss and ff (1.25, 1.70 and 0.65 ps on the
-       schematic in the CI run of 01fb6a4, at the 4 ps first rung of
+       schematic in the CI run of 348335b, at the 4 ps first rung of
        design notes 40).
        T0P comes no later than the first counted FB edge, so the logic
        and the model are unchanged (design notes 37)
@@ -560,7 +559,7 @@ plan.
        0.50 V
      - open: the vco bench logs the step of the bands picked for 2.5 and
        5.0 GHz against the bound at the six points, at the present gain,
-       and every step lies within it in the CI run of 01fb6a4 (2.5 to
+       and every step lies within it in the CI run of 348335b (2.5 to
        11.9% against bounds of 11.7 to 27.8%, the least margin 6.6
        points at 5.0 GHz), but the pump bench's 4·T0 run from the worst
        lock point is not built (review_W2 in signoff/pending)
@@ -605,7 +604,7 @@ plan.
        each corner
      - fixed: R·C is 600 ns at nominal values (corner 0.35 MHz at ff),
        and the model bench logs the bias term at every corner, 3.37 ps at
-       tt, 2.65 ps at ss and 4.17 ps at ff in the CI run of 01fb6a4 (design
+       tt, 2.65 ps at ss and 4.17 ps at ff in the CI run of 348335b (design
        notes, section 38)
 
 The reviewer also checked and found sound the charge of the BFAST switch
